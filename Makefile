@@ -1,0 +1,59 @@
+# boathook-lane: the main jobs. Every target sets itself up (Python packages) on a fresh machine.
+# Sign-off is the installed `signoff` command; only its last line SIGNOFF PASS is signed off.
+
+CORNER ?= tt
+PYTHON ?= python3
+STAMP := build/.pydeps
+
+.PHONY: lane test pytest signoff pending slicer delay sizing channel delay-sweep \
+        model train layout datasheet clean
+
+$(STAMP): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# The whole slice in transistors at one corner: PRBS7 at 2 Gb/s over 5 mm, bits and errors.
+lane: $(STAMP)
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+# The tests: the pytest suite, then the whole sign-off, then the list of what is still open.
+test: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/lane.toml
+	@$(MAKE) --no-print-directory pending
+
+pytest: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(STAMP)
+	signoff run signoff/lane.toml
+
+pending:
+	@echo "--- signoff/pending: what is not met or not built yet ---"
+	@cat signoff/pending
+
+# Block benches at one corner.
+slicer: $(STAMP)
+	signoff sim signoff/lane.toml slicer --corner $(CORNER) --samples 20
+
+delay: $(STAMP)
+	signoff sim signoff/lane.toml delay --corner $(CORNER)
+
+# Generators of committed files.
+sizing: $(STAMP)
+	$(PYTHON) sizing/sweep.py
+
+channel: $(STAMP)
+	$(PYTHON) channel/gen.py --plot
+
+# The recorded sweep of the lane's delay code (long: one lane run for each code tried).
+delay-sweep: $(STAMP)
+	$(PYTHON) -m boathook.delay_sweep --corner $(CORNER)
+
+# Parts of the specification not built yet (signoff/pending lists them).
+model train layout datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

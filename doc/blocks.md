@@ -1,0 +1,46 @@
+# Blocks, ports and conventions
+
+One subcircuit a file, `spice/NAME.sp`, holding `.subckt NAME ...` (private helper subcircuits of
+that block may follow in the same file, named `NAME_*`). The architecture's budgets are in the
+table at the end of this page; sizes are taken at the slow corner from the project's tables in
+sizing/.
+
+## Conventions
+
+- Supplies: every subcircuit ends its port list with `vdd vss`. The slice has one supply; the
+  benches give the aggressor and their own sources supplies of their own.
+- Devices: the kit's `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` (L >= 0.15 um) and, in
+  the slicer only, `sky130_fd_pr__nfet_01v8_lvt` (W >= 0.42 um). Every MOSFET carries ad, as, pd
+  and ps: for a single finger of width W (um), ad = as = 0.29*W (um^2) and pd = ps = 2*(W+0.29) (um);
+  for nf fingers, the shared diffusions are counted once.
+- Passives: `sky130_fd_pr__cap_mim_m3_1` (w, l in um, about 2 fF/um^2), `sky130_fd_pr__res_high_po`
+  (and its fixed-width forms `_0p35`, `_0p69`, `_1p41`, ... ; count the heads in the value), the
+  kit's ESD diodes `sky130_fd_pr__diode_pw2nd_05v5` and `sky130_fd_pr__diode_pd2nw_05v5`.
+- Wire loads: every net longer than a cell carries `Cw_<net>` to vss at 0.15 fF per um of
+  estimated route, with the route length in its comment, until the block is drawn.
+- Nothing behavioural inside a block: no B, E, F, G, H source, no XSPICE (A) instance, no S or W
+  switch, no ideal delay line. Only the benches hold sources.
+- Comments: each device line has a short comment giving the reason for its size and the table row
+  it came from, e.g. `* gm/ID 12 at ss, L 0.15: sizing/gmid_nfet_01v8.csv`.
+- Digital levels: 0 and vdd. Control pins (idle, cal, rst_n, codes) are static or slow; the benches
+  drive them through 1 kOhm.
+- Reference current: a block with an `iref` pin sinks 20 uA into it from the bench (a
+  diode-connected nfet to vss inside the block).
+
+## Ports
+
+| block | ports (in order) | function |
+|---|---|---|
+| tx_clkbuf | ck ckb ck1 ck1b vdd vss | buffers the bench's 1 GHz clock to both phases |
+| tx_div | ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd vss | /2 and /4; while rst_n = 0, ck500 = ck250 = 0; the first rising ck1 edge after rst_n rises makes ck500 rise, and ck250 rises with it |
+| ser_mux | a b ck ckb y vdd vss | 2:1 mux with a retiming latch on b: y follows a while ck is high and the latched b while ck is low |
+| ser8 | d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd vss | input flops on ck250's rising edge, tree 8->4->2->1, d0 leaves first; idle = 1 holds q high, qb low |
+| tx_drv | in inb outp outn vdd vss | pre-driver and final inverters; each leg drives its wire through Cs (cap_mim_m3_1) in parallel with Rs (res_high_po); outp follows in |
+| pad_esd | pad vdd vss | kit ESD diodes to both rails and the pad plate, 150 fF in all |
+| rx_term | padp padn cal inp inn vcm vdd vss | Rt per leg to vcm, vcm = vdd/2 divider with MIM decoupling; cal = 1 opens the series gates and ties inp, inn to vcm |
+| clk_amp | inp inn iref ck ckb vdd vss | 180 mVppd at 1 GHz to rail-to-rail ck, ckb; ck is high while inp > inn |
+| dline | ck ckb dl0 dl1 dl2 dl3 dl4 dl5 dl6 ckd ckdb vdd vss | two matched inverter chains with binary switched capacitors; dl6 is the MSB; a larger code is a longer delay; ckd is in phase with ck |
+| rx_clkbuf | ckd ckdb clk_s clk_sb vdd vss | drives both slicers' clocks and des2to8; clk_s in phase with ckd |
+| slicer | inp inn clk trp trn q qb vdd vss | StrongARM, lvt input pair, NAND SR latch; decides on clk's rising edge, q = 1 when inp - inn exceeds its threshold; holds q while clk is low; trp, trn are its integrating nodes for the trim DAC |
+| trim_dac | iref t0 t1 t2 t3 t4 t5 trp trn vdd vss | offset binary, t5 the MSB: code 32 trims nothing, a code above 32 raises the slicer's threshold (a larger inp - inn is needed for q = 1), 0 and 63 are the ends |
+| des2to8 | de do clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd vss | de from the slicer clocked on clk_s's rise, do from the one on its fall; w0 is the first bit received; w changes on rx_clk250's falling edge, so the logic captures it on the rising edge |
