@@ -135,9 +135,11 @@ def stimulus() -> Stimulus:
     end_ones = len(bits) - 1
     bits += [0] * N_RUN
     end_zeros = len(bits) - 1
+    bits += [1, 0] * 4                       # ends the run of zeros (PRBS7 starts with zeros)
     first = len(bits)
     n_prbs = 127 * N_PRBS_PERIODS
     bits += prbs.prbs7(n_prbs)
+    bits += [1, 0][:(-len(bits)) % 8]          # to a whole word
     bits += [1, 0] * (4 * N_TAIL)
     if len(bits) % 8:
         raise LaneError("the stimulus is not whole words")

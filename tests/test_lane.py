@@ -1,0 +1,149 @@
+"""Tests of the lane bench's own code: the netlist check, the stimulus and its measurements."""
+
+import numpy as np
+import pytest
+
+from boathook import lane, prbs
+from boathook.measure import MeasureError
+
+CLEAN = """* two cells
+.subckt inv a y vdd vss
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMN y a vss vss
++ sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+Cw_y y vss 1f
+.ends inv
+.subckt buf a y vdd vss
+x1 a m vdd vss inv
+x2 m y vdd vss inv
+.ends buf
+"""
+
+
+def test_clean_netlist_passes():
+    lane.check_netlist(CLEAN, ["inv", "buf"])
+
+
+@pytest.mark.parametrize("line", ["Bx y 0 v=v(a)", "E1 y 0 a 0 10", "G1 y 0 a 0 1m",
+                                  "F1 y 0 vx 1", "H1 y 0 vx 1k", "a1 [a] [y] gate",
+                                  "S1 y 0 a 0 sw", "W1 y 0 vx sw"])
+def test_behavioural_element_fails(line):
+    bad = CLEAN.replace("Cw_y y vss 1f", line)
+    with pytest.raises(lane.LaneError, match="behavioural element in inv"):
+        lane.check_netlist(bad, ["inv", "buf"])
+
+
+def test_behavioural_element_in_second_cell_fails():
+    bad = CLEAN.replace("x2 m y vdd vss inv", "x2 m y vdd vss inv\nE2 y 0 m 0 1")
+    with pytest.raises(lane.LaneError, match="in buf"):
+        lane.check_netlist(bad, ["inv", "buf"])
+
+
+def test_missing_cell_fails():
+    with pytest.raises(lane.LaneError, match="missing.*slicer"):
+        lane.check_netlist(CLEAN, ["inv", "buf", "slicer"])
+
+
+def test_stimulus_holds_preamble_and_whole_prbs_periods():
+    s = lane.stimulus()
+    bits = s.bits
+    e1, e0 = s.run_ends
+    assert bits[e1 - lane.N_RUN + 1:e1 + 1] == [1] * lane.N_RUN
+    assert bits[e1 + 1] == 0 and bits[e1 - lane.N_RUN] == 0
+    assert bits[e0 - lane.N_RUN + 1:e0 + 1] == [0] * lane.N_RUN
+    assert e0 == e1 + lane.N_RUN and bits[e0 + 1] == 1
+    assert s.n_prbs % 127 == 0 and s.n_prbs >= 127
+    assert bits[s.first_prbs_bit:s.first_prbs_bit + s.n_prbs] == prbs.prbs7(s.n_prbs)
+    assert all(len(w) == 8 for w in s.words)
+
+
+def test_word_changes_sit_half_a_word_from_ck250():
+    t = lane.word_change_times(3)
+    assert np.allclose(np.diff(t), lane.TWORD)
+    # ck250 starts at the first bench clock edge after rst_n: 4.5 ns; changes at 6.5 ns, 10.5 ns
+    assert t[0] == pytest.approx(6.5e-9)
+
+
+def _nrz(bits, ui, t0, tr, dt=5e-12, lo=0.0, hi=1.8):
+    t = np.arange(0, t0 + (len(bits) + 2) * ui, dt)
+    v = np.full_like(t, lo if bits[0] == 0 else hi)
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            te = t0 + k * ui
+            ramp = np.clip((t - te) / tr, 0, 1)
+            a, b = (lo, hi) if bits[k] else (hi, lo)
+            v = np.where(t >= te, a + (b - a) * ramp, v)
+    return t, v
+
+
+def test_run_ends_found_on_ser8_output():
+    s = lane.stimulus()
+    t0 = 20e-9
+    t, q = _nrz(s.bits, lane.UI, t0, 40e-12)
+    e1, e0 = lane.run_ends(t, q, 1.8, 0.0)
+    # the run of ones ends where bit e1 + 1 (the first zero) starts, and so on
+    assert e1 == pytest.approx(t0 + (s.run_ends[0] + 1) * lane.UI + 20e-12, abs=3e-12)
+    assert e0 == pytest.approx(t0 + (s.run_ends[1] + 1) * lane.UI + 20e-12, abs=3e-12)
+
+
+def test_run_ends_refuses_a_short_run():
+    bits = [1, 0] * 8 + [1] * 20 + [0] * 32 + [1, 0] * 8
+    t, q = _nrz(bits, lane.UI, 5e-9, 40e-12)
+    with pytest.raises(lane.LaneError, match="lasts"):
+        lane.run_ends(t, q, 1.8, 0.0)
+
+
+def test_received_bits_read_words_in_order_at_rising_edges():
+    # two words, w0..w7 = 1,0,0,0,0,0,0,1 then 0,1,1,1,1,1,1,0; w changes on the falling edge
+    tw = 4e-9
+    t = np.arange(0, 12e-9, 5e-12)
+    clk = np.where(np.mod(t, tw) < tw / 2, 0.0, 1.8)       # rises at 2 ns, 6 ns, 10 ns
+    word_a = [1, 0, 0, 0, 0, 0, 0, 1]
+    word_b = [1 - b for b in word_a]
+    cur = np.where(t < 4e-9, 0, np.where(t < 8e-9, 1, 2))  # falling edges at 4 ns and 8 ns
+    table = [word_a, word_b, word_a]
+    words = [np.array([1.8 * table[c][i] for c in cur]) for i in range(8)]
+    bits, edges = lane.received_bits(t, words, clk, 1.8, 1e-9)
+    assert len(edges) == 3
+    assert bits == word_a + word_b + word_a
+
+
+def test_received_bits_dead_clock_fails():
+    t = np.linspace(0, 1e-8, 100)
+    with pytest.raises(lane.LaneError, match="no edges"):
+        lane.received_bits(t, [np.zeros(100)] * 8, np.zeros(100), 1.8, 0.0)
+
+
+def test_word_timing_margin_known():
+    t = np.arange(0, 20e-9, 5e-12)
+    ck250 = np.where(np.mod(t - 0.5e-9, 4e-9) < 2e-9, 1.8, 0.0)   # rises at 0.5, 4.5, 8.5 ns
+    m = lane.check_word_timing(t, ck250, 1.8, [6.0e-9, 10.5e-9])
+    assert m == pytest.approx(1.5e-9, abs=10e-12)
+    m2 = lane.check_word_timing(t, ck250, 1.8, [10.5e-9, 6.0e-9])
+    assert m2 == pytest.approx(m)
+
+
+def test_lane_refuses_to_run_outside_signoff(monkeypatch, capsys):
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(k, raising=False)
+    assert lane.main() == 2
+
+
+def test_lane_fails_on_behavioural_netlist(tmp_path, monkeypatch):
+    net = tmp_path / "cells.spice"
+    text = "".join(f".subckt {c} a y vdd vss\nE1 y 0 a 0 1\n.ends {c}\n" for c in lane.CELLS)
+    net.write_text(text)
+    hdr = tmp_path / "header.spice"
+    hdr.write_text(".param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(hdr))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert lane.main() == 1
+    assert not (tmp_path / "lane.sp").exists()
+
+
+def test_lane_fails_on_missing_waveform(tmp_path):
+    with pytest.raises(MeasureError):
+        from boathook import measure
+        measure.read_wrdata(tmp_path / "lane.txt", lane.SAVED)

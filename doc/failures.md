@@ -24,3 +24,13 @@ Each first cut that did not work, with its cause and its fix, newest last within
   has a bump below about 1 uA/um. Fix: the fall is required above 1 uA/um, where blocks are sized.
 - The first test compared fT at ss and ff at every VGS, but the hot slow corner leaks more at low
   VGS. Fix: compared at equal gm/ID (6, 8, 10) and at VGS 1.7 V.
+
+## Channel (channel/)
+
+- A skin-effect corner of 17 GHz (two skin depths in 1 um of copper) forced 0.37 nH/mm of
+  internal inductance on an 80 Ohm/mm wire and read about 0.1 dB too little loss. Fix: the
+  corner set from a solid wire's internal inductance (mu0/8pi): 127 GHz.
+- Two skin branches fitted only to 25 GHz left one branch at 0 Ohm, which the ladder reader
+  refused. Fix: one branch at 40 GHz, fitted to 50 GHz; zero branches are dropped.
+- The channel tests first took 168 s: multi-threaded BLAS on a shared machine and a 1 ps step.
+  Fix: single-threaded BLAS, a 2 ps step, the transfer evaluated to 60 GHz only; now 5 s.
