@@ -54,10 +54,10 @@ DELAY_CODE = 0          # see DELAY_CODE_REASON
 DELAY_CODE_REASON = ("fixed code: the training logic does not exist yet; the code is taken from "
                      "a recorded sweep of this bench at tt (doc/lane_delay_sweep.md)")
 
-N_WARM = 4              # alternating words while the clocks and the bias settle
+N_WARM = 2              # alternating words while the clocks and the bias settle
 N_RUN = 32              # the preamble's runs of ones and of zeros (bits each)
-N_PRBS_PERIODS = 2      # whole PRBS7 periods sent after the preamble
-N_TAIL = 6              # words after the last compared bit, to flush the pipeline
+N_PRBS_PERIODS = 1      # whole PRBS7 periods sent after the preamble
+N_TAIL = 4              # words after the last compared bit, to flush the pipeline (~10 ns)
 MIN_BITS = 127          # bits that must be compared
 MAX_SHIFT = 96          # bits received from rst_n to the first bit sent: TX, channel and RX latency
 
@@ -281,8 +281,10 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
              "v(rx_clk250)", "v(vcm)", "i(vdd)"] + [f"v(w{i})" for i in range(8)]
     lines += [
         "",
-        ".options method=gear reltol=1e-3",
-        f".tran 2p {t_stop:.4e}",
+        "* gear for the stiff ladder and pads; KLU for a matrix of some 2000 devices; a 10 ps",
+        "* step limit under the truncation-error control (a bit is 500 ps, an edge 30-100 ps)",
+        ".options method=gear reltol=1e-3 klu",
+        f".tran 10p {t_stop:.4e}",
         ".save " + " ".join(saves),
         ".control",
         "set wr_singlescale",

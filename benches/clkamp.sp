@@ -1,0 +1,203 @@
+clkamp: clock amplifier from the clock pads through rx_term, 1 GHz at 180 and 300 mVppd
+* The forwarded clock pair as the channel delivers it: a 1 GHz differential sine around vdd/2 from
+* a 1 kohm source per leg (standing for Rs || channel) into 150 fF pads (cap_mim_m3_1), then
+* rx_term (cal tied low through 1 kohm, as in the clock path) into clk_amp. iref: the bench sinks
+* 20 uA into the pin. Load: dline's input, one kit inverter (n 1 um, p 2 um, itself loaded by a
+* second one) on each of ck and ckb.
+* Two copies run side by side: A at 180 mVppd at the pads (tt), B at 300 mVppd. clk_amp has its
+* own supply in each copy (vdda, vddb) so that its power is read alone.
+* Figures (copy A; copy B's carry the suffix _300):
+*   delay_ps   input crossing (v(inp) = v(inn) at clk_amp's pins) to ck's crossing of vdd/2,
+*              mean of the rising and the falling edges, over 4 cycles after 20 ns of settling
+*              (clk_amp's duty-cycle loop starts from the DC operating point and settles in
+*              about 15 ns; the lane reads its eye after ~60 ns)
+*   duty_pct   ck's mean high time over its mean period, over the same 4 cycles
+*   dcd_ps     (high time - low time)/2 of ck, its absolute value: how far ck's falling edge sits
+*              from the middle of the period (the odd slicer's timing error)
+*   power_uw   clk_amp's mean supply power over the same whole cycles (iref's 20 uA not counted)
+*   vppd_pad_mv, vppd_in_mv   the swing at the pads and at clk_amp's inputs
+*   ck_low_mv, ck_high_mv     ck's extremes (rail-to-rail check)
+
+.param f0=1e9
+.param k_src=3.17
+.param vsa={0.18*k_src/4}
+.param vsb={0.30*k_src/4}
+
+Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
+Vddb vddb 0 {vdd}
+Vcal cal0 0 0
+Rcal cal0 cal 1k
+
+* ---------- copy A: 180 mVppd at the pads ----------
+Vpa spa 0 dc {vdd/2} sin({vdd/2} {vsa} {f0} 0 0 0)
+Vna sna 0 dc {vdd/2} sin({vdd/2} {-vsa} {f0} 0 0 0)
+Rspa spa pada 1k
+Rsna sna padna 1k
+XCpa pada 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XCna padna 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XTa pada padna cal ina inna vcma vdd 0 rx_term
+Iira vdda ira 20u
+XAa ina inna ira cka ckba vdda 0 clk_amp
+XL1na la1 cka 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL1pa la1 cka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2na la2 la1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2pa la2 la1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL3na lb1 ckba 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL3pa lb1 ckba vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL4na lb2 lb1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL4pa lb2 lb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------- copy B: 300 mVppd at the pads ----------
+Vpb spb 0 dc {vdd/2} sin({vdd/2} {vsb} {f0} 0 0 0)
+Vnb snb 0 dc {vdd/2} sin({vdd/2} {-vsb} {f0} 0 0 0)
+Rspb spb padb 1k
+Rsnb snb padnb 1k
+XCpb padb 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XCnb padnb 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XTb padb padnb cal inb innb vcmb vdd 0 rx_term
+Iirb vddb irb 20u
+XAb inb innb irb ckb_ ckbb vddb 0 clk_amp
+XL1nb lc1 ckb_ 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL1pb lc1 ckb_ vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2nb lc2 lc1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2pb lc2 lc1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL3nb ld1 ckbb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL3pb ld1 ckbb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL4nb ld2 ld1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL4pb ld2 ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.tran 1p 25.5n 0 1p
+
+.control
+run
+meas tran vdd_v find v(vdd) at=1n
+let half = vdd_v/2
+let a_vdi = v(ina)-v(inna)
+let a_vdp = v(pada)-v(padna)
+meas tran a_r1 when v(cka)=half rise=1 td=20n
+meas tran a_r2 when v(cka)=half rise=2 td=20n
+meas tran a_r3 when v(cka)=half rise=3 td=20n
+meas tran a_r4 when v(cka)=half rise=4 td=20n
+meas tran a_r5 when v(cka)=half rise=5 td=20n
+meas tran a_f1 when v(cka)=half fall=1 td=20n
+meas tran a_f2 when v(cka)=half fall=2 td=20n
+meas tran a_f3 when v(cka)=half fall=3 td=20n
+meas tran a_f4 when v(cka)=half fall=4 td=20n
+meas tran a_ir1 when a_vdi=0 rise=1 td=20n
+meas tran a_if1 when a_vdi=0 fall=1 td=20n
+meas tran a_ir2 when a_vdi=0 rise=2 td=20n
+meas tran a_if2 when a_vdi=0 fall=2 td=20n
+meas tran a_ir3 when a_vdi=0 rise=3 td=20n
+meas tran a_if3 when a_vdi=0 fall=3 td=20n
+meas tran a_ir4 when a_vdi=0 rise=4 td=20n
+meas tran a_if4 when a_vdi=0 fall=4 td=20n
+meas tran a_pk pp a_vdp from=20n to=24n
+meas tran a_pi pp a_vdi from=20n to=24n
+meas tran a_lo min v(cka) from=20n to=24n
+meas tran a_hi max v(cka) from=20n to=24n
+meas tran a_ia avg i(vdda) from=20n to=24n
+let a_per = (a_r5 - a_r1)/4
+let a_hs = 0
+let a_ds = 0
+let a_dr = 0
+let a_t = a_f1 - a_r1
+let a_hs = a_hs + a_t - a_per*floor(a_t/a_per)
+let a_t = a_r1 - a_ir1
+let a_dr = a_dr + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f1 - a_if1
+let a_ds = a_ds + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f2 - a_r2
+let a_hs = a_hs + a_t - a_per*floor(a_t/a_per)
+let a_t = a_r2 - a_ir2
+let a_dr = a_dr + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f2 - a_if2
+let a_ds = a_ds + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f3 - a_r3
+let a_hs = a_hs + a_t - a_per*floor(a_t/a_per)
+let a_t = a_r3 - a_ir3
+let a_dr = a_dr + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f3 - a_if3
+let a_ds = a_ds + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f4 - a_r4
+let a_hs = a_hs + a_t - a_per*floor(a_t/a_per)
+let a_t = a_r4 - a_ir4
+let a_dr = a_dr + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f4 - a_if4
+let a_ds = a_ds + a_t - a_per*floor(a_t/a_per)
+let a_hi_t = a_hs/4
+let a_lo_t = a_per - a_hi_t
+let delay_ps = 1e12*(a_dr + a_ds)/(2*4)
+let delay_rise_ps = 1e12*a_dr/4
+let delay_fall_ps = 1e12*a_ds/4
+let duty_pct = 100*a_hi_t/a_per
+let dcd_ps = 1e12*abs(a_hi_t - a_lo_t)/2
+let power_uw = -1e6*vdd_v*a_ia
+let vppd_pad_mv = 1000*a_pk
+let vppd_in_mv = 1000*a_pi
+let ck_low_mv = 1000*a_lo
+let ck_high_mv = 1000*a_hi
+let b_vdi = v(inb)-v(innb)
+let b_vdp = v(padb)-v(padnb)
+meas tran b_r1 when v(ckb_)=half rise=1 td=20n
+meas tran b_r2 when v(ckb_)=half rise=2 td=20n
+meas tran b_r3 when v(ckb_)=half rise=3 td=20n
+meas tran b_r4 when v(ckb_)=half rise=4 td=20n
+meas tran b_r5 when v(ckb_)=half rise=5 td=20n
+meas tran b_f1 when v(ckb_)=half fall=1 td=20n
+meas tran b_f2 when v(ckb_)=half fall=2 td=20n
+meas tran b_f3 when v(ckb_)=half fall=3 td=20n
+meas tran b_f4 when v(ckb_)=half fall=4 td=20n
+meas tran b_ir1 when b_vdi=0 rise=1 td=20n
+meas tran b_if1 when b_vdi=0 fall=1 td=20n
+meas tran b_ir2 when b_vdi=0 rise=2 td=20n
+meas tran b_if2 when b_vdi=0 fall=2 td=20n
+meas tran b_ir3 when b_vdi=0 rise=3 td=20n
+meas tran b_if3 when b_vdi=0 fall=3 td=20n
+meas tran b_ir4 when b_vdi=0 rise=4 td=20n
+meas tran b_if4 when b_vdi=0 fall=4 td=20n
+meas tran b_pk pp b_vdp from=20n to=24n
+meas tran b_pi pp b_vdi from=20n to=24n
+meas tran b_lo min v(ckb_) from=20n to=24n
+meas tran b_hi max v(ckb_) from=20n to=24n
+meas tran b_ia avg i(vddb) from=20n to=24n
+let b_per = (b_r5 - b_r1)/4
+let b_hs = 0
+let b_ds = 0
+let b_dr = 0
+let b_t = b_f1 - b_r1
+let b_hs = b_hs + b_t - b_per*floor(b_t/b_per)
+let b_t = b_r1 - b_ir1
+let b_dr = b_dr + b_t - b_per*floor(b_t/b_per)
+let b_t = b_f1 - b_if1
+let b_ds = b_ds + b_t - b_per*floor(b_t/b_per)
+let b_t = b_f2 - b_r2
+let b_hs = b_hs + b_t - b_per*floor(b_t/b_per)
+let b_t = b_r2 - b_ir2
+let b_dr = b_dr + b_t - b_per*floor(b_t/b_per)
+let b_t = b_f2 - b_if2
+let b_ds = b_ds + b_t - b_per*floor(b_t/b_per)
+let b_t = b_f3 - b_r3
+let b_hs = b_hs + b_t - b_per*floor(b_t/b_per)
+let b_t = b_r3 - b_ir3
+let b_dr = b_dr + b_t - b_per*floor(b_t/b_per)
+let b_t = b_f3 - b_if3
+let b_ds = b_ds + b_t - b_per*floor(b_t/b_per)
+let b_t = b_f4 - b_r4
+let b_hs = b_hs + b_t - b_per*floor(b_t/b_per)
+let b_t = b_r4 - b_ir4
+let b_dr = b_dr + b_t - b_per*floor(b_t/b_per)
+let b_t = b_f4 - b_if4
+let b_ds = b_ds + b_t - b_per*floor(b_t/b_per)
+let b_hi_t = b_hs/4
+let b_lo_t = b_per - b_hi_t
+let delay_ps_300 = 1e12*(b_dr + b_ds)/(2*4)
+let duty_pct_300 = 100*b_hi_t/b_per
+let dcd_ps_300 = 1e12*abs(b_hi_t - b_lo_t)/2
+let power_uw_300 = -1e6*vdd_v*b_ia
+let vppd_pad_mv_300 = 1000*b_pk
+print delay_ps delay_rise_ps delay_fall_ps duty_pct dcd_ps power_uw
+print vppd_pad_mv vppd_in_mv ck_low_mv ck_high_mv
+print delay_ps_300 duty_pct_300 dcd_ps_300 power_uw_300 vppd_pad_mv_300
+.endc
+.end

@@ -1,0 +1,108 @@
+clkamp_dcd: clock amplifier duty-cycle distortion with mismatch, 1 GHz at 180 mVppd through rx_term
+* The same circuit as benches/clkamp.sp, copy A only (180 mVppd at the pads, tt source level),
+* run by signoff with device mismatch on and fixed seeds (samples). Input offset in clk_amp moves
+* ck's two edges in opposite directions, so each seed's dcd_ps shows it; the row takes the worst.
+* Figures: dcd_ps = |high time - low time|/2 of ck (how far ck's falling edge sits from the
+*   middle of the period), duty_pct, delay_ps, power_uw as in benches/clkamp.sp: each a mean over
+*   4 cycles after 20 ns, once clk_amp's duty-cycle loop has settled from the DC operating point.
+.param f0=1e9
+.param k_src=3.17
+.param vsa={0.18*k_src/4}
+
+Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
+Vcal cal0 0 0
+Rcal cal0 cal 1k
+
+* ---------- copy A: 180 mVppd at the pads ----------
+Vpa spa 0 dc {vdd/2} sin({vdd/2} {vsa} {f0} 0 0 0)
+Vna sna 0 dc {vdd/2} sin({vdd/2} {-vsa} {f0} 0 0 0)
+Rspa spa pada 1k
+Rsna sna padna 1k
+XCpa pada 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XCna padna 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XTa pada padna cal ina inna vcma vdd 0 rx_term
+Iira vdda ira 20u
+XAa ina inna ira cka ckba vdda 0 clk_amp
+XL1na la1 cka 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL1pa la1 cka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2na la2 la1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2pa la2 la1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL3na lb1 ckba 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL3pa lb1 ckba vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL4na lb2 lb1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL4pa lb2 lb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.tran 1p 25.5n 0 1p
+
+.control
+run
+meas tran vdd_v find v(vdd) at=1n
+let half = vdd_v/2
+let a_vdi = v(ina)-v(inna)
+let a_vdp = v(pada)-v(padna)
+meas tran a_r1 when v(cka)=half rise=1 td=20n
+meas tran a_r2 when v(cka)=half rise=2 td=20n
+meas tran a_r3 when v(cka)=half rise=3 td=20n
+meas tran a_r4 when v(cka)=half rise=4 td=20n
+meas tran a_r5 when v(cka)=half rise=5 td=20n
+meas tran a_f1 when v(cka)=half fall=1 td=20n
+meas tran a_f2 when v(cka)=half fall=2 td=20n
+meas tran a_f3 when v(cka)=half fall=3 td=20n
+meas tran a_f4 when v(cka)=half fall=4 td=20n
+meas tran a_ir1 when a_vdi=0 rise=1 td=20n
+meas tran a_if1 when a_vdi=0 fall=1 td=20n
+meas tran a_ir2 when a_vdi=0 rise=2 td=20n
+meas tran a_if2 when a_vdi=0 fall=2 td=20n
+meas tran a_ir3 when a_vdi=0 rise=3 td=20n
+meas tran a_if3 when a_vdi=0 fall=3 td=20n
+meas tran a_ir4 when a_vdi=0 rise=4 td=20n
+meas tran a_if4 when a_vdi=0 fall=4 td=20n
+meas tran a_pk pp a_vdp from=20n to=24n
+meas tran a_pi pp a_vdi from=20n to=24n
+meas tran a_lo min v(cka) from=20n to=24n
+meas tran a_hi max v(cka) from=20n to=24n
+meas tran a_ia avg i(vdda) from=20n to=24n
+let a_per = (a_r5 - a_r1)/4
+let a_hs = 0
+let a_ds = 0
+let a_dr = 0
+let a_t = a_f1 - a_r1
+let a_hs = a_hs + a_t - a_per*floor(a_t/a_per)
+let a_t = a_r1 - a_ir1
+let a_dr = a_dr + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f1 - a_if1
+let a_ds = a_ds + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f2 - a_r2
+let a_hs = a_hs + a_t - a_per*floor(a_t/a_per)
+let a_t = a_r2 - a_ir2
+let a_dr = a_dr + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f2 - a_if2
+let a_ds = a_ds + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f3 - a_r3
+let a_hs = a_hs + a_t - a_per*floor(a_t/a_per)
+let a_t = a_r3 - a_ir3
+let a_dr = a_dr + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f3 - a_if3
+let a_ds = a_ds + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f4 - a_r4
+let a_hs = a_hs + a_t - a_per*floor(a_t/a_per)
+let a_t = a_r4 - a_ir4
+let a_dr = a_dr + a_t - a_per*floor(a_t/a_per)
+let a_t = a_f4 - a_if4
+let a_ds = a_ds + a_t - a_per*floor(a_t/a_per)
+let a_hi_t = a_hs/4
+let a_lo_t = a_per - a_hi_t
+let delay_ps = 1e12*(a_dr + a_ds)/(2*4)
+let delay_rise_ps = 1e12*a_dr/4
+let delay_fall_ps = 1e12*a_ds/4
+let duty_pct = 100*a_hi_t/a_per
+let dcd_ps = 1e12*abs(a_hi_t - a_lo_t)/2
+let power_uw = -1e6*vdd_v*a_ia
+let vppd_pad_mv = 1000*a_pk
+let vppd_in_mv = 1000*a_pi
+let ck_low_mv = 1000*a_lo
+let ck_high_mv = 1000*a_hi
+print dcd_ps duty_pct delay_ps power_uw
+.endc
+.end

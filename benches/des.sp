@@ -1,0 +1,249 @@
+des2to8 development bench: PRBS7 through the 2:8 deserialiser at 1 GHz clocks
+*
+* Figures (printed as "name = number"):
+*   bits_compared    w bits compared with the pattern (words 1..16: 128 bits)
+*   errors           w bits that differ from the pattern
+*   unclear          w bits further than 20 % of vdd from a rail at the sampling instant
+*   clk_bad          successive sampling edges of rx_clk250 not 4 ns (+-50 ps) apart
+*   reset_bad        w bits not 0, plus rx_clk250 not 1, while rst_n = 0 (read at 3.9 ns)
+*   latency_ns       sampling edge of e0 (clk_s rising at des2to8's pin) to the last w bit of that
+*                    word crossing vdd/2; the worst over the compared words
+*   setup_ns         last w crossing to the rx_clk250 rising edge that samples the word (worst)
+*   hold_ns          that rx_clk250 rising edge to the first w crossing of the next word (worst)
+*   idd_ua, p_uw     des2to8's mean supply current and power over 15 words (60 ns) of PRBS7
+*
+* Sources (1 GHz, UI 500 ps):
+*   clk_s, clk_sb: 0/vdd pulses, 30 ps edges, through 100 ohm, with rx_clkbuf's route
+*   (15 fF each); clk_s rises (50 %) at 1.0 + k ns, clk_sb at 1.5 + k ns.
+*   de, do: the slicers' outputs, PWL with 40 ps edges through 200 ohm. The pattern is PRBS7
+*   (x^7 + x^6 + 1, seed 1111111, b[0] the first bit out), even bits on de and odd bits on do:
+*   e_k = b[2k] decided on clk_s's rise k, o_k = b[2k+1] on clk_sb's rise k (indices mod 127).
+*   Each output changes tq after its decision edge (50 % point), tq = 250 ps, the late end of the
+*   slicer's 100-250 ps (setup at both retiming flip-flops is tightest there; their hold margin
+*   is above 500 ps at either end).
+*   rst_n: low, rising at 4.2 ns through 1 kohm.
+* Loads: each w and rx_clk250 drive a kit inverter on their own supply, the logic's input
+*   (w: nfet 0.42 / pfet 0.84 um, 1.6 fF; rx_clk250: 1 / 2 um, 3.8 fF, a clock-tree root).
+*
+* Alignment: the first word loads on the second clk_sb rise after rst_n rises (5.5 ns), word m
+*   on clk_sb's rise at 5.5 + 4m ns, and holds w_j = b[8m + j] (the latency and framing that
+*   des2to8 states); word m is read at the first rx_clk250 rise after its loading edge, and
+*   clk_bad checks that these rises are 4 ns apart. Word 0 was partly shifted in during reset
+*   and is printed, not compared.
+* Cost: about 2 CPU minutes at tt (72.5 ns, 10 ps maximum step).
+
+.param tq=250p
+
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vdd}
+
+* --- clocks ---
+Vcks cks 0 pulse(0 {vdd} 0.985n 30p 30p 470p 1n)
+Vcksb cksb 0 pulse({vdd} 0 0.985n 30p 30p 470p 1n)
+Rcks cks clk_s 100
+Rcksb cksb clk_sb 100
+Cw_clk_s clk_s 0 15f
+Cw_clk_sb clk_sb 0 15f
+
+* --- slicer outputs: de (e_k from 1.0 + k ns), do (o_k from 1.5 + k ns), delayed by tq ---
+Vde des 0 pwl(
++ 0 0 4n 0 4.04n {vdd} 5n {vdd} 5.04n 0 7n 0 7.04n {vdd} 8n {vdd} 8.04n 0 10n 0 10.04n {vdd}
++ 12n {vdd} 12.04n 0 13n 0 13.04n {vdd} 15n {vdd} 15.04n 0 16n 0 16.04n {vdd} 17n {vdd}
++ 17.04n 0 18n 0 18.04n {vdd} 20n {vdd} 20.04n 0 21n 0 21.04n {vdd} 25n {vdd} 25.04n 0 26n 0
++ 26.04n {vdd} 28n {vdd} 28.04n 0 31n 0 31.04n {vdd} 33n {vdd} 33.04n 0 34n 0 34.04n {vdd}
++ 35n {vdd} 35.04n 0 37n 0 37.04n {vdd} 38n {vdd} 38.04n 0 39n 0 39.04n {vdd} 42n {vdd}
++ 42.04n 0 43n 0 43.04n {vdd} 46n {vdd} 46.04n 0 48n 0 48.04n {vdd} 50n {vdd} 50.04n 0 52n 0
++ 52.04n {vdd} 53n {vdd} 53.04n 0 54n 0 54.04n {vdd} 55n {vdd} 55.04n 0 56n 0 56.04n {vdd}
++ 57n {vdd} 57.04n 0 58n 0 58.04n {vdd} 65n {vdd} 65.04n 0 71n 0 71.04n {vdd} 72n {vdd}
++ 72.04n 0
++ ) td={tq-20p}
+Vdo dos 0 pwl(
++ 0 0 7.5n 0 7.54n {vdd} 8.5n {vdd} 8.54n 0 13.5n 0 13.54n {vdd} 15.5n {vdd} 15.54n 0
++ 19.5n 0 19.54n {vdd} 20.5n {vdd} 20.54n 0 21.5n 0 21.54n {vdd} 22.5n {vdd} 22.54n 0
++ 25.5n 0 25.54n {vdd} 29.5n {vdd} 29.54n 0 31.5n 0 31.54n {vdd} 32.5n {vdd} 32.54n 0
++ 35.5n 0 35.54n {vdd} 36.5n {vdd} 36.54n 0 37.5n 0 37.54n {vdd} 39.5n {vdd} 39.54n 0
++ 41.5n 0 41.54n {vdd} 44.5n {vdd} 44.54n 0 45.5n 0 45.54n {vdd} 46.5n {vdd} 46.54n 0
++ 47.5n 0 47.54n {vdd} 48.5n {vdd} 48.54n 0 50.5n 0 50.54n {vdd} 55.5n {vdd} 55.54n 0
++ 56.5n 0 56.54n {vdd} 57.5n {vdd} 57.54n 0 61.5n 0 61.54n {vdd} 64.5n {vdd} 64.54n 0
++ 67.5n 0 67.54n {vdd} 68.5n {vdd} 68.54n 0 70.5n 0 70.54n {vdd} 71.5n {vdd} 71.54n 0
++ 73.5n 0 73.54n {vdd}
++ ) td={tq-20p}
+Rde des de 200
+Rdo dos do 200
+
+* --- reset ---
+Vrst rsts 0 pwl(0 0 4.2n 0 4.23n {vdd})
+Rrst rsts rst_n 1k
+
+Xdes de do clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd 0 des2to8
+
+* --- the logic's inputs ---
+Xl0n l0 w0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xl0p l0 w0 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xl1n l1 w1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xl1p l1 w1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xl2n l2 w2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xl2p l2 w2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xl3n l3 w3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xl3p l3 w3 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xl4n l4 w4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xl4p l4 w4 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xl5n l5 w5 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xl5p l5 w5 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xl6n l6 w6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xl6p l6 w6 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xl7n l7 w7 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xl7p l7 w7 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xlkn lk rx_clk250 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlkp lk rx_clk250 vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.save v(vdd) v(clk_s) v(clk_sb) v(rx_clk250) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(Vdd)
+.tran 10p 72.5n
+
+.control
+run
+let vsup = v(vdd)[0]
+let thr = vsup / 2
+* PRBS7 bits b[0..126]
+compose b values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 
+let nw = 16
+let errors = 0
+let unclear = 0
+let nbits = 0
+let clk_bad = 0
+let setup_min = 1
+let hold_min = 1
+let lat_max = 0
+
+* reset: w = 0 and rx_clk250 = 1 at 3.9 ns
+let reset_bad = 0
+let j = 0
+while j lt 8
+  meas tran rv_$&j find v(w$&j) at=3.9n
+  let rv = rv_$&j
+  if rv gt thr
+    let reset_bad = reset_bad + 1
+  end
+  let j = j + 1
+end
+meas tran rv_clk find v(rx_clk250) at=3.9n
+if rv_clk lt thr
+  let reset_bad = reset_bad + 1
+end
+
+* word m loads on clk_sb's rise at 5.5 + 4m ns (source) and is sampled on the first rx_clk250
+* rise after that; successive sampling edges must be 4 ns apart (+-50 ps), else clk_bad counts
+let m = 0
+while m le nw
+  let tl = 5.4n + 4n * m
+  meas tran ts_$&m when v(rx_clk250)=$&thr rise=1 td=$&tl
+  let ts = ts_$&m
+  if m gt 0
+    let mp = m - 1
+    let tsp = ts_$&mp
+    let dts = ts - tsp
+    if abs(dts - 4n) gt 50p
+      let clk_bad = clk_bad + 1
+    end
+  end
+  let word = vector(8)
+  let j = 0
+  while j lt 8
+    let idx = 8 * m + j
+    meas tran s_$&idx find v(w$&j) at=$&ts
+    let sv = s_$&idx
+    let word[j] = sv gt thr
+    if m gt 0
+      let k = idx % 127
+      let ex = b[k]
+      let nbits = nbits + 1
+      if word[j] ne ex
+        let errors = errors + 1
+      end
+      if (sv gt 0.2 * vsup) and (sv lt 0.8 * vsup)
+        let unclear = unclear + 1
+      end
+    end
+    let j = j + 1
+  end
+  let d0 = word[0]
+  let d1 = word[1]
+  let d2 = word[2]
+  let d3 = word[3]
+  let d4 = word[4]
+  let d5 = word[5]
+  let d6 = word[6]
+  let d7 = word[7]
+  echo "word $&m  w0..w7 = $&d0 $&d1 $&d2 $&d3 $&d4 $&d5 $&d6 $&d7"
+  let m = m + 1
+end
+
+* timing of words 1..nw: each w bit that differs from the word before crosses vdd/2 once after
+* the loading clk_sb edge; the first changing bit of word m + 1 gives the hold side
+let m = 1
+while m le nw
+  let tc = 0.6n + 4n * m
+  meas tran te_$&m when v(clk_s)=$&thr rise=1 td=$&tc
+  let te = te_$&m
+  let tl = 5.4n + 4n * m
+  let tlast = 0
+  let tfirst = 1
+  let j = 0
+  while j lt 8
+    let idx = 8 * m + j
+    let kprev = (idx - 8) % 127
+    let know = idx % 127
+    let bprev = b[kprev]
+    let bnow = b[know]
+    if bprev ne bnow
+      meas tran tw_$&idx when v(w$&j)=$&thr cross=1 td=$&tl
+      let tw = tw_$&idx
+      if tw gt tlast
+        let tlast = tw
+      end
+      if tw lt tfirst
+        let tfirst = tw
+      end
+    end
+    let j = j + 1
+  end
+  let ts = ts_$&m
+  if tlast gt 0
+    let lat = tlast - te
+    if lat gt lat_max
+      let lat_max = lat
+    end
+    let su = ts - tlast
+    if su lt setup_min
+      let setup_min = su
+    end
+  end
+  if (tfirst lt 1) and (m gt 1)
+    let mp = m - 1
+    let tsp = ts_$&mp
+    let ho = tfirst - tsp
+    if ho lt hold_min
+      let hold_min = ho
+    end
+  end
+  let m = m + 1
+end
+
+meas tran idd avg i(Vdd) from=9.5n to=69.5n
+let idd_ua = -idd * 1e6
+let p_uw = idd_ua * vsup
+let latency_ns = lat_max * 1e9
+let setup_ns = setup_min * 1e9
+let hold_ns = hold_min * 1e9
+echo "bits_compared = $&nbits"
+echo "errors = $&errors"
+echo "unclear = $&unclear"
+echo "clk_bad = $&clk_bad"
+echo "reset_bad = $&reset_bad"
+echo "latency_ns = $&latency_ns"
+echo "setup_ns = $&setup_ns"
+echo "hold_ns = $&hold_ns"
+echo "idd_ua = $&idd_ua"
+echo "p_uw = $&p_uw"
+.endc
+.end

@@ -15,7 +15,8 @@ sizing/.
   for nf fingers, the shared diffusions are counted once.
 - Passives: `sky130_fd_pr__cap_mim_m3_1` (w, l in um, about 2 fF/um^2), `sky130_fd_pr__res_high_po`
   (and its fixed-width forms `_0p35`, `_0p69`, `_1p41`, ... ; count the heads in the value), the
-  kit's ESD diodes `sky130_fd_pr__diode_pw2nd_05v5` and `sky130_fd_pr__diode_pd2nw_05v5`.
+  kit's ESD diodes `sky130_fd_pr__diode_pw2nd_05v5` and `sky130_fd_pr__diode_pd2nw_05v5` in their `_esd`
+  forms (the plain forms carry a near-zero series resistance that stalls the simulator).
 - Wire loads: every net longer than a cell carries `Cw_<net>` to vss at 0.15 fF per um of
   estimated route, with the route length in its comment, until the block is drawn.
 - Nothing behavioural inside a block: no B, E, F, G, H source, no XSPICE (A) instance, no S or W

@@ -34,3 +34,76 @@ Each first cut that did not work, with its cause and its fix, newest last within
   refused. Fix: one branch at 40 GHz, fitted to 50 GHz; zero branches are dropped.
 - The channel tests first took 168 s: multi-threaded BLAS on a shared machine and a 1 ps step.
   Fix: single-threaded BLAS, a 2 ps step, the transfer evaluated to 60 GHz only; now 5 s.
+
+## Receiver termination and clock amplifier (spice/rx_term.sp, spice/clk_amp.sp)
+
+- clk_amp's first pfet diode loads (2/0.3 um at 80 uA) put stage 1's output at 0.43 V and the
+  amplifier did not switch. Fix: loads widened to 6/0.15 um with cross-coupled pfets; output
+  common mode 0.7-0.85 V.
+- With stage 1's output near 0.7 V the self-biased stage's nfet half starved (its tail at 4 mV)
+  and took 370 ps. Fix: a 300 uA tail and wider loads; about 150-170 ps remain.
+- Minimum-size balancing inverters left ck's duty at 46.8 % at ss. Fix: balancing inverters equal
+  to the main ones (1/2 um): 49.2-49.9 % at every corner.
+- The first clk_amp bench counted its source amplitude twice (359 mVppd for 180). Fix: the
+  source scaled to give 180 mVppd at the pads.
+- Counting ck's crossings from t = 0 failed when the first edges moved. Fix: crossings counted
+  after 7 ns and taken modulo the period.
+- The first cut missed its budgets: 493 ps of delay at ss against 250 ps, and a duty error with
+  mismatch of 33.6 ps (seed 11 of 20 at tt) against its 15 ps allocation, as the second review
+  predicted. Fix: the second cut below (duty-correction loop; 10.85 ps worst of 20 seeds).
+
+## Slicer and trim DAC (spice/slicer.sp, spice/trim_dac.sp)
+
+- The slicer remembered its previous decision (±0.7 to ±4.7 mV): with the NAND latch driven
+  straight from the StrongARM's outputs, only the side that switches gets the output's Miller
+  charge. Fix: the NAND's set input on its bottom nfet and a two-inverter buffer per side; memory
+  ≤ 0.09 mV.
+- The first cut took 370 ps to decide at ss, mostly in a weak 1 um NAND pull-up and a small
+  tail. Fix: tail 12 um, NAND pull-up 2.5 um, skewed buffers.
+- The trim reached only −27/+15 mV: switches steering one shared sink put the bit's capacitance
+  on the node it trims, against the current. Fix: an array on each side, switches under the sinks.
+- A one-cycle threshold read started from a fully settled precharge, unlike in use, and read
+  48 mV of reach for 58. Fix: two cycles a step, the second read.
+- A cascode between each DAC array and the integrating nodes brought the ss decision to 268 ps
+  but cut the ff reach to 32 mV; dropped. Open: clk to q at 5 mV is 314/366 ps at ss with the DAC
+  attached, against the 250 ps budget.
+- clk_amp's second cut: a single 100 kOhm/100 fF filter in the duty-correction loop charged from
+  the DC operating point at its open-loop rate: ck's high time overshot by 50 ps at 12 ns and
+  took over 35 ns to settle. Fix: two 1.2 ns sections; settled in about 15 ns.
+- With the loop closed, the nominal duty error stayed at 3.9 ps (tt) and 8.2 ps (ss): a rise/fall
+  asymmetry common to ck and ckb is invisible to a loop that compares them. Fix: output inverter
+  sizing and a stronger cross-coupled pair.
+- A larger correction pair (W 12, 80 uA) loaded stage 1's outputs without adding loop gain
+  (seed 11: 10 ps instead of 8.8). Kept at W 6, 60 uA.
+- Removing the x/y inverter level saved about 95 ps at ss but moved the duty to 53.7 % at ss with
+  p/n = 2 output inverters; p/n 1.2 left 1.1 % between 180 and 300 mVppd. Fix: a cross-coupled
+  pair at half the inverters' size, p/n 1.45.
+- Removing stage 1's cross-coupled gain boost cost 10 ps and 3 % of duty; it stays.
+- Still open: clk_amp's delay is 410 ps at ss against its 250 ps budget, and 1.08 mW at tt.
+
+## Flip-flop and deserialiser (spice/dffr.sp, spice/des2to8.sp)
+
+- The word counter stuck at 00: the first Johnson flip-flop's d was wired to the second's q, not
+  its qb, so no rx_clk250 edge came and no word was loaded. Fix: d from qb (00, 10, 11, 01).
+- The deserialiser bench's first check never ran: in an ngspice control block `>` and `<` are
+  output and input redirection, so the comparisons did nothing and wrote a stray file. Fix: gt,
+  lt, ne, le.
+- Taking de straight on clk_s would have left only the slicer's 100 ps minimum delay, less the
+  block's clock buffer, as hold margin. Fix: de is taken first on clk_sb (about 300 ps setup and
+  500 ps hold).
+
+## Transmit side (spice/tx_*.sp, spice/ser*.sp, spice/pad_esd.sp)
+
+- The kit's plain ESD diodes stalled the simulator: their series resistance at these areas is
+  about 5e-11 Ohm, which cost some 20 Newton iterations a time point; the first bench had not
+  finished after 14 CPU minutes. Fix: the kit's `_esd` forms of the same two diodes (1.11 Ohm in
+  series), their area divided by 1.54 to keep the capacitance.
+- ser8's first cut had one final mux and a splitter (an always-on gate on one side, an inverter
+  on the other), so rise and fall did not cancel: 8.4 ps of duty error at tt, 20.7 ps at ss.
+  Fix: the last stage doubled (a second ser_mux on the complements, mirrored buffers,
+  cross-coupled); ≤ 1.35 ps.
+- ser8's last stage failed setup at ss: the 500 MHz outputs moved about 520 ps after ck1 rose, at
+  or after the ck1 edge that passes them. Fix: both retimed by dffr on ck1's rising edge (1 ns
+  more latency).
+- tx_clkbuf's 4/8 um output stage gave 83 ps edges at ss. Fix: 6/12 um, 69 ps.
+- tx_clkbuf's single-ended duty was 50.64 % at ff with p/n = 2 in its first stage. Fix: p/n 2.33.
