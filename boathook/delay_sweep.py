@@ -53,8 +53,12 @@ def main() -> int:
     ap.add_argument("--codes", default="0:128:8", help="start:stop:step")
     ap.add_argument("--workers", type=int, default=6)
     ap.add_argument("--out", default=str(ROOT / "doc" / "lane_delay_sweep.md"))
+    ap.add_argument("--src", default=None,
+                    help="folder holding header.spice and cells.spice (default: the last "
+                         "`signoff sim` lane run at the corner)")
     a = ap.parse_args()
-    src = ROOT / "build" / "signoff" / "lane.sim.lane" / "spec" / "lane" / a.corner
+    src = (pathlib.Path(a.src).resolve() if a.src else
+           ROOT / "build" / "signoff" / "lane.sim.lane" / "spec" / "lane" / a.corner)
     header, netlist = src / "header.spice", src / "cells.spice"
     for f in (header, netlist):
         if not f.exists():

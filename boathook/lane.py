@@ -60,6 +60,7 @@ N_PRBS_PERIODS = 1      # whole PRBS7 periods sent after the preamble
 N_TAIL = 4              # words after the last compared bit, to flush the pipeline (~10 ns)
 MIN_BITS = 127          # bits that must be compared
 MAX_SHIFT = 96          # bits received from rst_n to the first bit sent: TX, channel and RX latency
+MAX_EYE_LAG = 20        # bits from the capturing ck250 edge to the slicer inputs (ser8, channel)
 
 CHANNEL_DIR = pathlib.Path(__file__).resolve().parent.parent / "channel"
 
@@ -389,7 +390,9 @@ def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float) -> dict[str
     prbs_bits = sent[stim.first_prbs_bit:stim.first_prbs_bit + stim.n_prbs]
     t_first_word = wt[0] + TWORD / 2   # the capture edge of word 0, a bench clock edge
     t0 = t_first_word + stim.first_prbs_bit * UI
-    lag, eye = measure.find_eye(t, vd_in, t0, UI, prbs_bits, max_lag_bits=40)
+    # ser8 emits bit k some 4.3 ns (9 bits) after the edge that captured its word, and the
+    # channel adds about 0.1 ns: lags up to MAX_EYE_LAG bits are searched.
+    lag, eye = measure.find_eye(t, vd_in, t0, UI, prbs_bits, max_lag_bits=MAX_EYE_LAG)
     fig["eye_height_mv"] = 1e3 * max(eye.height, 0.0)
     fig["eye_width_ui"] = eye.width_ui
     fig["eye_lag_bits"] = lag
@@ -427,7 +430,7 @@ def run(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd:
     stim = stimulus()
     wt = word_change_times(len(stim.words))
     t_stop = wt[-1] + TWORD
-    deck = build_deck(str(header), str(netlist), stim, t_stop, trim_code, delay_code)
+    deck = build_deck(str(header.resolve()), str(netlist.resolve()), stim, t_stop, trim_code, delay_code)
     (workdir / "lane.sp").write_text(deck)
     out = workdir / "lane.txt"
     if out.exists():

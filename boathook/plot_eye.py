@@ -1,0 +1,65 @@
+"""The lane's eye at the slicer inputs as a small PNG (make eye, after make lane).
+
+Reads the waveforms that the lane bench wrote (lane.txt in its run folder), folds the slicer
+inputs' differential voltage on the bench clock over the compared PRBS7 bits, exactly as the lane
+measures its eye, and marks each slicer's sampling instants and the eye's open span.
+"""
+
+from __future__ import annotations
+
+import argparse
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from boathook import lane, measure  # noqa: E402
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("run_dir", help="the lane's run folder (holds lane.txt)")
+    ap.add_argument("out", help="the PNG to write")
+    ap.add_argument("--vdd", type=float, default=1.8)
+    ap.add_argument("--title", default="boathook-lane eye at the slicer inputs, tt (schematic)")
+    a = ap.parse_args()
+    try:
+        data = measure.read_wrdata(pathlib.Path(a.run_dir) / "lane.txt", lane.SAVED)
+        stim = lane.stimulus()
+        fig = lane.analyse(data, stim, a.vdd)
+    except (lane.LaneError, measure.MeasureError) as e:
+        print(f"plot_eye: {e}", file=sys.stderr)
+        return 1
+    t = data["time"]
+    vd = data["v(inp)"] - data["v(inn)"]
+    wt = lane.word_change_times(len(stim.words))
+    t0 = wt[0] + lane.TWORD / 2 + stim.first_prbs_bit * lane.UI + int(fig["eye_lag_bits"]) * lane.UI
+    ui = lane.UI
+    f, ax = plt.subplots(figsize=(6.4, 4.0), dpi=80)
+    ph = np.linspace(-0.5 * ui, 1.5 * ui, 161)
+    for k in range(stim.n_prbs - 1):
+        ts = t0 + k * ui + ph
+        ax.plot(ph * 1e12, 1e3 * measure.sample(t, vd, ts), color="tab:blue", lw=0.4, alpha=0.35)
+    for name, edge, col in (("slicer_e", "rise", "tab:red"), ("slicer_o", "fall", "tab:green")):
+        ce = measure.crossings(t, data["v(clk_s)"], a.vdd / 2, edge)
+        ce = ce[(ce > t0) & (ce < t0 + stim.n_prbs * ui)]
+        p = np.mod(ce - t0, ui).mean() * 1e12
+        ax.axvline(p, color=col, lw=1.2, label=f"{name} clock edge")
+    ax.set_xlabel("phase within the bit (ps), folded on the bench clock")
+    ax.set_ylabel("inp - inn (mV)")
+    ax.set_title(a.title, fontsize=9)
+    ax.text(0.01, 0.02, f"{fig['bits']:.0f} bits, {fig['errors']:.0f} errors; eye {fig['eye_height_mv']:.0f} mV, "
+            f"{fig['eye_width_ui']:.2f} UI", transform=ax.transAxes, fontsize=8)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.grid(alpha=0.3)
+    f.tight_layout()
+    f.savefig(a.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

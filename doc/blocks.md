@@ -45,3 +45,27 @@ sizing/.
 | slicer | inp inn clk trp trn q qb vdd vss | StrongARM, lvt input pair, NAND SR latch; decides on clk's rising edge, q = 1 when inp - inn exceeds its threshold; holds q while clk is low; trp, trn are its integrating nodes for the trim DAC |
 | trim_dac | iref t0 t1 t2 t3 t4 t5 trp trn vdd vss | offset binary, t5 the MSB: code 32 trims nothing, a code above 32 raises the slicer's threshold (a larger inp - inn is needed for q = 1), 0 and 63 are the ends |
 | des2to8 | de do clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd vss | de from the slicer clocked on clk_s's rise, do from the one on its fall; w0 is the first bit received; w changes on rx_clk250's falling edge, so the logic captures it on the rising edge |
+
+## Parts not built yet: rules they must keep
+
+These parts are on the pending list (signoff/pending). The rules below come from the design
+review (doc/design_review.rst) and bind them when they are built.
+
+- Logic, idle (second review, case 1): the half-word phase bits of gb16to8 (on clk_tx) and of
+  gb8to16 (on rx_clk250) run on the ungated clocks, so that their relation survives idle whatever
+  the number of cycles each side's gate swallows. The logic bench idles the two sides for cycle
+  counts of different parity and compares user words after wake.
+- Model (second review, case 2): the peak-distortion height is taken on the smaller half of the
+  eye: h(t) = 2·(p(t) − Σk≠0 |p(t+kT)| − Σk |x(t+kT)| − offset − sensitivity), with the trimmed
+  offset (12 mV) and the sensitivity subtracted from each half, not once from the full opening;
+  the budget's model eye is then about 101 mV, not 118 mV. Its test is a known pulse with a
+  non-zero offset.
+- Flow (second review, case 3): the logic's input and output delays come from des2to8 and ser8 as
+  measured at each corner (minimum and maximum), not the flow's default 20 % of the period.
+  des2to8 changes w on rx_clk250's falling edge (built).
+- Training (second review, case 4): the sequencer keeps the earliest complete error-free run of
+  delay codes and has a retraining trigger that acts before the measured drift of the clock
+  path with supply and temperature uses up the margin; the lane holds the code found at tt while
+  supply and temperature move (row prbs_errors_drift).
+- Model (second review, case 5): the model takes the worst duty error of the clock path with
+  mismatch (the clkamp_dcd bench's worst seed) for the odd slicer's sampling instant.

@@ -107,3 +107,34 @@ Each first cut that did not work, with its cause and its fix, newest last within
   more latency).
 - tx_clkbuf's 4/8 um output stage gave 83 ps edges at ss. Fix: 6/12 um, 69 ps.
 - tx_clkbuf's single-ended duty was 50.64 % at ff with p/n = 2 in its first stage. Fix: p/n 2.33.
+
+## Delay line and receive clock buffer (spice/dline.sp, spice/rx_clkbuf.sp)
+
+- `m=` on a subcircuit instance did not reach the kit's transistors, which are subcircuits too,
+  so units were counted once. Fix: a unit-count parameter passed to each device's `m`.
+- A 1x1 um MIM unit made the delay per unit 2.7 times larger at ss than at ff, so ss steps would
+  be too large for the ff range. Fix: a switched MOS capacitor (ratio 1.43).
+- A MOS capacitor with its gate on the node and its switch to vss loaded the line almost as much
+  off as on (60 % more base delay). Fix: the switch in series, the capacitor behind it.
+- 16 stages of 8 units lost the clock at ss, code 127. Fix: 32 stages of 4 units.
+- The first edge after the operating point was 70 ps off at ss (charge stored on the switched
+  capacitors), and a clock started at the operating point swallowed its first pulse. Fix: the
+  bench steps the code in before the clock starts and measures the second of two periods.
+- A half unit with a half-area capacitor weighed 0.75 of a unit and halved the 63-to-64 step.
+  Fix: the half unit is the switch alone.
+- A whole LSB unit on one odd node stepped the rising and falling edges differently (16 against
+  11 ps at tt). Fix: the LSB split across an odd and an even node.
+- An odd inversion count (35) skewed clk_s against clk_sb by about 7 ps. Fix: 36 inversions and
+  an output pfet/nfet ratio of 2.67.
+- Open: the delay bench takes 14 to 20 CPU minutes per corner (128 transients on some 550
+  transistors), against about 2 planned.
+
+## Lane bench (boathook/lane.py)
+
+- The first lane deck ran with ngspice's default SPARSE solver and a 2 ps step limit: 16 CPU
+  minutes had not reached 20 ns. Cause: some 1,700 transistors at 10 ms a matrix load and 500
+  time points a nanosecond. Fix: KLU, a 10 ps step limit under the truncation-error control, one
+  PRBS7 period with the preamble (about 16 CPU minutes a corner).
+- The stimulus first let PRBS7 (which starts with six zeros) follow the run of zeros straight
+  away, so the run read 38 bits; the run-end finder refused it. Fix: an alternating word between
+  the preamble and the PRBS.
