@@ -25,8 +25,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 def one(code: int, header: pathlib.Path, netlist: pathlib.Path, work: pathlib.Path, vdd: float):
     d = work / f"code{code:03d}"
     d.mkdir(parents=True, exist_ok=True)
-    (d / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                  "set numdgt=10\nset ngbehavior=hsa\n")
     try:
         return code, lane.run(header, netlist, d, vdd, delay_code=code), ""
     except (lane.LaneError, measure.MeasureError) as e:
@@ -90,7 +88,7 @@ def main() -> int:
         f"# The lane's delay-code sweep at {a.corner}",
         "",
         f"Made by `make delay-sweep CORNER={a.corner}` on {datetime.date.today().isoformat()}: the whole "
-        "transistor lane (schematic) at each code, trim codes 32, 254 PRBS7 bits compared.",
+        "transistor lane (schematic) at each code, trim codes 32, one PRBS7 period (127 bits) compared.",
         "Margins are each slicer's sampling instant to the early and late edge of the eye at the "
         "slicer inputs (ps; negative outside the eye).",
         "",

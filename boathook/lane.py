@@ -50,9 +50,10 @@ BEHAVIOURAL = set("befghasw")
 
 # Codes until the training logic exists.
 TRIM_CODE = 32          # offset binary: 32 trims nothing
-DELAY_CODE = 0          # see DELAY_CODE_REASON
-DELAY_CODE_REASON = ("fixed code: the training logic does not exist yet; the code is taken from "
-                     "a recorded sweep of this bench at tt (doc/lane_delay_sweep.md)")
+DELAY_CODE = 96         # see DELAY_CODE_REASON
+DELAY_CODE_REASON = ("fixed code: the training logic does not exist yet; the code is the centre of "
+                     "the longest error-free run of codes in a recorded sweep of this bench at tt "
+                     "(make delay-sweep), the rule the training logic follows")
 
 N_WARM = 2              # alternating words while the clocks and the bias settle
 N_RUN = 32              # the preamble's runs of ones and of zeros (bits each)
@@ -61,6 +62,8 @@ N_TAIL = 4              # words after the last compared bit, to flush the pipeli
 MIN_BITS = 127          # bits that must be compared
 MAX_SHIFT = 96          # bits received from rst_n to the first bit sent: TX, channel and RX latency
 MAX_EYE_LAG = 20        # bits from the capturing ck250 edge to the slicer inputs (ser8, channel)
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 CHANNEL_DIR = pathlib.Path(__file__).resolve().parent.parent / "channel"
 
@@ -290,7 +293,7 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=7",
+        "option numdgt=12",
         "run",
         "wrdata lane.txt " + " ".join(saves),
         ".endc",
@@ -432,6 +435,9 @@ def run(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd:
     t_stop = wt[-1] + TWORD
     deck = build_deck(str(header.resolve()), str(netlist.resolve()), stim, t_stop, trim_code, delay_code)
     (workdir / "lane.sp").write_text(deck)
+    # ngspice reads .spiceinit from its working folder: one thread, and the kit's compatibility
+    # mode, as in the sign-off's own decks.
+    (workdir / ".spiceinit").write_text(SPICEINIT)
     out = workdir / "lane.txt"
     if out.exists():
         out.unlink()

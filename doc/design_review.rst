@@ -88,3 +88,57 @@ First round
      - Cs ≈ 100–120 fF; crosstalk budget 35 mV and closure 70 ps at ss with cap high.
      - tx_drv's Cs (spice/tx_drv.sp). The pulse bench's x(t) at ss and the recorded Cs sweep: to
        come with the model.
+
+Second round
+------------
+
+Cases found by reading the plan and the specification again; each was taken to the shortest
+run that shows it where its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - After idle the kept bit slip can be wrong by 8 bits: the two half-word phase bits (gb16to8
+       on clk_tx, gb8to16 on rx_clk250) sit behind separate clock gates; if one side swallows 100
+       cycles and the other 101, every user word joins halves of two words, and the byte-wise
+       PRBS checker still reads zero errors.
+     - risk
+     - Both phase bits run on the ungated clocks (doc/blocks.md, rules for the logic).
+     - To come with the logic: idle the two sides for cycle counts of different parity and
+       compare user words after wake.
+   * - S2
+     - The model took offset and sensitivity once from the full opening: a 60 mV opening less
+       12 mV and 5 mV passes 40 mV, but the smaller half is 30 − 17 = 13 mV (a 26 mV eye).
+     - blocks
+     - Subtract 2·(offset + sensitivity) in h(t) and in the budget (model eye ≈ 101 mV).
+     - To come with the model: a known pulse with a non-zero offset.
+   * - S3
+     - A deserialiser word that changes just after rx_clk250's rising edge races the logic's
+       clock tree, and the flow's default input delay (20 % of the period) hides it.
+     - risk
+     - des2to8 changes w on rx_clk250's falling edge; the flow takes measured I/O delays.
+     - Deserialiser bench (benches/des.sp): w settles 1.77 ns before and holds 2.12 ns after the
+       sampling rise, worst over tt, ss, ff. The flow's I/O delays: to come with the flow.
+   * - S4
+     - A delay code trained at 1.8 V, 25 °C can leave the eye at 1.71 V, 125 °C: the clock path
+       (some 2 ns of inverters) slows by some 15 % while the data path has one mux to drift.
+     - risk
+     - Keep the earliest complete error-free run; hold the code while supply and temperature
+       move; a retraining trigger before the drift uses the margin.
+     - Row prbs_errors_drift: the lane at tt with the typical code held at 1.71 V, 125 °C. The
+       retraining trigger: to come with the logic.
+   * - S5
+     - clk_amp's input offset sets the spacing of the two slicers' clocks (3.5 ps of pulse width
+       a mV at 180 mVppd); 10 mV gives 35 ps against 15 ps allowed, and only the slicer had
+       mismatch seeds.
+     - margin
+     - A duty-correction loop in clk_amp; the model is to take the worst duty error.
+     - Row clk_amp_dcd (bench clkamp_dcd, 20 mismatch seeds at tt): 33.6 ps on the first cut,
+       10.85 ps with the loop. The model's use of it: to come with the model.

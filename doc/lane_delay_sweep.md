@@ -6,12 +6,12 @@ Margins are each slicer's sampling instant to the early and late edge of the eye
 
 | code | errors | bits | eye mV | eye UI | e early | e late | o early | o late |
 |---|---|---|---|---|---|---|---|---|
-| 16 | run failed: ngspice exited 1: see lane.log | | | | | | | |
-| 32 | run failed: ngspice exited 1: see lane.log | | | | | | | |
-| 48 | run failed: ngspice exited 1: see lane.log | | | | | | | |
-| 64 | run failed: ngspice exited 1: see lane.log | | | | | | | |
-| 80 | run failed: ngspice exited 1: see lane.log | | | | | | | |
-| 96 | run failed: ngspice exited 1: see lane.log | | | | | | | |
-| 112 | run failed: ngspice exited 1: see lane.log | | | | | | | |
+| 16 | 8 | 127 | 208 | 0.95 | 451 | 18 | 449 | 21 |
+| 32 | run failed: /work/main/build/delay_sweep/tt/code032/lane.txt: time not strictly increasing | | | | | | | |
+| 48 | 0 | 127 | 205 | 0.94 | 264 | 204 | 262 | 207 |
+| 64 | 1 | 127 | 208 | 0.95 | 428 | 40 | 426 | 43 |
+| 80 | 0 | 127 | 211 | 0.95 | 91 | 377 | 89 | 380 |
+| 96 | 0 | 127 | 205 | 0.94 | 257 | 211 | 255 | 214 |
+| 112 | 0 | 127 | 208 | 0.95 | 427 | 41 | 425 | 43 |
 
-No swept code was error-free.
+Longest error-free run of swept codes: 80 to 112; its centre, code 96, is the lane's fixed code.
