@@ -56,14 +56,14 @@
 .subckt des2to8 de do clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd vss
 
 * --- clock buffers ---
-Xcs1n cksn clk_s vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ input stage: 2.5 fF on clk_s; fanout 2.3 into cs2 (sizing/fo4.csv p2n1)
-Xcs1p cksn clk_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n
-Xcs2n cks cksn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 8 dffr clocks (20 fF) + Cw_cks (12 fF): fanout 5.5, edges about 80 ps at ss
-Xcs2p cks cksn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ 2x n
-Xcb1n cksbn clk_sb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ input stage equal to cs1: both phases load rx_clkbuf alike
-Xcb1p cksbn clk_sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n
-Xcb2n cksb cksbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 dffr clocks (7.5 fF) + Cw_cksb (6 fF): fanout 3.5
-Xcb2p cksb cksbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n
+Xcs1n cksn clk_s vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ input stage: 2.5 fF on clk_s; fanout 2.3 into cs2 (5.8 fF), FO4 102 ps at ss (sizing/fo4.csv p2n1)
+Xcs1p cksn clk_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n: sizing/fo4.csv p2n1
+Xcs2n cks cksn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 8 dffr clocks (20 fF) + Cw_cks (12 fF) from 5.8 fF: fanout 5.5, edges about 80 ps at ss (sizing/fo4.csv ss p2n1)
+Xcs2p cks cksn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ 2x n: sizing/fo4.csv p2n1
+Xcb1n cksbn clk_sb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ input stage equal to cs1: both phases load rx_clkbuf alike (sizing/fo4.csv p2n1)
+Xcb1p cksbn clk_sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n: sizing/fo4.csv p2n1
+Xcb2n cksb cksbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 dffr clocks (7.5 fF) + Cw_cksb (6 fF) from 3.8 fF: fanout 3.5, FO4 102 ps at ss (sizing/fo4.csv p2n1)
+Xcb2p cksb cksbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n: sizing/fo4.csv p2n1
 Cw_cks cks vss 12f $ 80 um trunk along the 8 shift-register flip-flops
 Cw_cksb cksb vss 6f $ 40 um to fe0, fa, fb
 Cw_de de vss 4.5f $ 30 um route from slicer_e
@@ -100,17 +100,17 @@ Cw_cb cb vss 1.5f $ 10 um
 Cw_cb_b cb_b vss 1.5f $ 10 um
 
 * --- word clock: wck = cb through two inverters ---
-Xwk1n wckn cb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 2.5 fF on cb, within dffr's 10 fF; fanout 2.3
-Xwk1p wckn cb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n
-Xwk2n wck wckn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 8 dffr clocks (20 fF) + Cw_wck (9 fF): fanout 5
-Xwk2p wck wckn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ 2x n
+Xwk1n wckn cb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 2.5 fF on cb, within dffr's 10 fF; fanout 2.3 into wk2 (5.8 fF), FO4 102 ps at ss (sizing/fo4.csv p2n1)
+Xwk1p wckn cb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n: sizing/fo4.csv p2n1
+Xwk2n wck wckn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 8 dffr clocks (20 fF) + Cw_wck (9 fF) from 5.8 fF: fanout 5 (sizing/fo4.csv ss p2n1)
+Xwk2p wck wckn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ 2x n: sizing/fo4.csv p2n1
 Cw_wck wck vss 9f $ 60 um along the word register
 
 * --- rx_clk250 = cb_b through two inverters ---
-Xrk1n rkn cb_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 2.5 fF on cb_b; fanout 2.3
-Xrk1p rkn cb_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n
-Xrk2n rx_clk250 rkn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ route (7.5 fF) + the logic's clock input: edges under 80 ps at ss
-Xrk2p rx_clk250 rkn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ 2x n
+Xrk1n rkn cb_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 2.5 fF on cb_b; fanout 2.3 into rk2 (5.8 fF), FO4 102 ps at ss (sizing/fo4.csv p2n1)
+Xrk1p rkn cb_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n: sizing/fo4.csv p2n1
+Xrk2n rx_clk250 rkn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ route (7.5 fF) + the logic's clock input from 5.8 fF: edges under 80 ps at ss (sizing/fo4.csv ss p2n1)
+Xrk2p rx_clk250 rkn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ 2x n: sizing/fo4.csv p2n1
 Cw_rx_clk250 rx_clk250 vss 7.5f $ 50 um to the logic
 
 * --- word register on wck: w = (e0, o0, e1, o1, e2, o2, e3, o3) ---

@@ -61,10 +61,10 @@
 
 .subckt dline ck ckb dl0 dl1 dl2 dl3 dl4 dl5 dl6 ckd ckdb vdd vss
 * --- input inverters: isolate clk_amp from the chains, give node 1 a chain-like input edge ---
-Xain a0 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: sizing/fo4.csv p2n1; light load on clk_amp
+Xain a0 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum p2n1 (1.61 fF in, FO4 102 ps at ss (sizing/fo4.csv p2n1)): light load on clk_amp
 Xaip a0 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
-Xbin b0 ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to ain
-Xbip b0 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to aip
+Xbin b0 ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to ain: sizing/fo4.csv p2n1
+Xbip b0 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to aip: sizing/fo4.csv p2n1
 
 * --- chain a (from ck; its output is ckd) ---
 Xa1 a0 a1 dl6 dl5 dl4 vdd vss dline_stage
@@ -135,29 +135,29 @@ Xb31 b30 b31 dl6 dl5 dl0 vdd vss dline_stageh
 Xb32 b31 b32 dl6 dl5 dl0 vdd vss dline_stageh
 
 * --- output: minimum first inverter (node 32 sees the same load as every other node), then two more ---
-Xao1n ao a32 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to a stage inverter: node 32 loaded like nodes 1-31
-Xao1p ao a32 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-Xbo1n bo b32 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to ao1n
-Xbo1p bo b32 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
+Xao1n ao a32 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to a stage inverter, node 32 loaded like nodes 1-31: sizing/fo4.csv p2n1
+Xao1p ao a32 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
+Xbo1n bo b32 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to ao1n: sizing/fo4.csv p2n1
+Xbo1p bo b32 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 * weak cross-coupling of ao/bo: same size as the driver, averages the two chains' edges
-Xxan bo ao vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross-coupling: equal to ao1n, pulls bo to the complement of ao
-Xxap bo ao vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-Xxbn ao bo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross-coupling, mirror of xan
-Xxbp ao bo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-Xao2n aq ao vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: fanout 3 into ao3 (sizing/fo4.csv cin 1.29 fF/um)
-Xao2p aq ao vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-Xbo2n bq bo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to ao2n
-Xbo2p bq bo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
+Xxan bo ao vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross-coupling: equal to ao1n, pulls bo to the complement of ao (sizing/fo4.csv p2n1)
+Xxap bo ao vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
+Xxbn ao bo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross-coupling, mirror of xan (sizing/fo4.csv p2n1)
+Xxbp ao bo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
+Xao2n aq ao vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum p2n1 (1.61 fF in, FO4 102 ps at ss (sizing/fo4.csv p2n1)): fanout ~2 into ao3 (3.2 fF)
+Xao2p aq ao vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
+Xbo2n bq bo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to ao2n: sizing/fo4.csv p2n1
+Xbo2p bq bo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 * output drivers: rx_clkbuf's input (n 0.84 / p 2.14 um, about 4 fF), the ckd/ckdb pair and 50 um of
 * route (7.5 fF): about 14 fF
-Xao3n ckd aq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum: about 14 fF, fanout 3.5 (sizing/fo4.csv cin 1.29 fF/um)
-Xao3p ckd aq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n
-Xbo3n ckdb bq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to ao3n
-Xbo3p ckdb bq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n
-Xxcn ckdb ckd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross-coupling of ckd/ckdb: half the output driver
-Xxcp ckdb ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-Xxdn ckd ckdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross-coupling, mirror of xcn
-Xxdp ckd ckdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
+Xao3n ckd aq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum (3.2 fF in at 1.29 fF/um) into about 14 fF: fanout ~4, FO4 102 ps at ss (sizing/fo4.csv p2n1)
+Xao3p ckd aq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n: sizing/fo4.csv p2n1
+Xbo3n ckdb bq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to ao3n: sizing/fo4.csv p2n1
+Xbo3p ckdb bq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n: sizing/fo4.csv p2n1
+Xxcn ckdb ckd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross-coupling of ckd/ckdb: minimum p2n1, half the output driver (sizing/fo4.csv)
+Xxcp ckdb ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
+Xxdn ckd ckdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross-coupling, mirror of xcn (sizing/fo4.csv p2n1)
+Xxdp ckd ckdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 
 * --- wire loads ---
 Cw_dl6 dl6 vss 19.5f $ 130 um at 0.15 fF/um
@@ -174,7 +174,7 @@ Cw_ckdb ckdb vss 7.5f $ 50 um to rx_clkbuf
 * One loaded stage: an inverter and 4 units on its output (2 on b6, 1 on b5, 1 on bx;
 * bx = vss on node 32: the dummy).
 .subckt dline_stage in out b6 b5 bx vdd vss
-Xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: sizing/fo4.csv p2n1
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum p2n1 (1.61 fF in, FO4 102 ps at ss (sizing/fo4.csv p2n1)): most delay per fF switched
 Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 Xu6 out b6 vss dline_unit mu=2
 Xu5 out b5 vss dline_unit
@@ -183,7 +183,7 @@ Xux out bx vss dline_unit
 
 * The last two stages: 3 units and a half unit (the LSB's two halves, on an odd and an even node).
 .subckt dline_stageh in out b6 b5 bx vdd vss
-Xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: sizing/fo4.csv p2n1
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum p2n1 (1.61 fF in, FO4 102 ps at ss (sizing/fo4.csv p2n1)): equal to dline_stage
 Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 Xu6 out b6 vss dline_unit mu=2
 Xu5 out b5 vss dline_unit
@@ -192,12 +192,12 @@ Xuh out bx vss dline_unith
 
 * Unit: switch from the node to a MOS capacitor (nfet gate; source, drain and bulk at vss).
 .subckt dline_unit n b vss mu=1
-Xs n b x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={mu} $ switch: minimum width keeps the off load small; mu unit cells in parallel
-Xc vss x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.225 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={mu} $ MOS capacitor 0.19 um2: about 8.7 ps a unit at ff, 12 at ss (header); mu unit cells
+Xs n b x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={mu} $ switch, gate on a static code line: minimum W keeps the off load small; not sized from a table; mu unit cells in parallel
+Xc vss x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.225 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={mu} $ MOS capacitor 0.19 um2: about 8.7 ps a unit at ff, 12 at ss (header); not sized from a table; mu unit cells
 .ends dline_unit
 
 * Half unit: the switch alone; its channel and source diffusion weigh about half a unit (the LSB's
 * two halves step the delay by 1.2 units on the rising edge and 1.0 on the falling one at tt).
 .subckt dline_unith n b vss
-Xs n b x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch: equal to dline_unit's; no capacitor behind it
+Xs n b x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch: equal to dline_unit's, no capacitor behind it; not sized from a table
 .ends dline_unith

@@ -45,39 +45,39 @@
 
 .subckt ser8 d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd vss
 * --- idle: active-low reset of the input flops ---
-Xidn idleb idle vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ static control; drives 8 dffr rst_n pins (~40 fF) in < 1 ns
+Xidn idleb idle vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ static control: 8 dffr rst_n pins + Cw (~42 fF) in < 1 ns; fanout 17 accepted as idle is static; sizing/fo4.csv p2n1
 Xidp idleb idle vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n: sizing/fo4.csv p2n1
 Cw_idleb idleb vss 12f $ 80 um to the eight flops at 0.15 fF/um
 * --- input inverters and flops (qb = d[i]) ---
-Xi0n db0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: one dffr d pin (~2 fF); minimum
+Xi0n db0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: minimum p2n1 (1.61 fF in) into one dffr d pin (~1.5 fF): fanout ~1, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xi0p db0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 Xf0 db0 ck250 idleb fq0 s0 vdd vss dffr $ captures d0 on ck250 rising; qb = d0, 1 in idle
 Cw_s0 s0 vss 1.5f $ 10 um flop to mux at 0.15 fF/um
-Xi1n db1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: one dffr d pin (~2 fF); minimum
+Xi1n db1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: minimum p2n1 (1.61 fF in) into one dffr d pin (~1.5 fF): fanout ~1, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xi1p db1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 Xf1 db1 ck250 idleb fq1 s1 vdd vss dffr $ captures d1 on ck250 rising; qb = d1, 1 in idle
 Cw_s1 s1 vss 1.5f $ 10 um flop to mux at 0.15 fF/um
-Xi2n db2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: one dffr d pin (~2 fF); minimum
+Xi2n db2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: minimum p2n1 (1.61 fF in) into one dffr d pin (~1.5 fF): fanout ~1, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xi2p db2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 Xf2 db2 ck250 idleb fq2 s2 vdd vss dffr $ captures d2 on ck250 rising; qb = d2, 1 in idle
 Cw_s2 s2 vss 1.5f $ 10 um flop to mux at 0.15 fF/um
-Xi3n db3 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: one dffr d pin (~2 fF); minimum
+Xi3n db3 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: minimum p2n1 (1.61 fF in) into one dffr d pin (~1.5 fF): fanout ~1, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xi3p db3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 Xf3 db3 ck250 idleb fq3 s3 vdd vss dffr $ captures d3 on ck250 rising; qb = d3, 1 in idle
 Cw_s3 s3 vss 1.5f $ 10 um flop to mux at 0.15 fF/um
-Xi4n db4 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: one dffr d pin (~2 fF); minimum
+Xi4n db4 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: minimum p2n1 (1.61 fF in) into one dffr d pin (~1.5 fF): fanout ~1, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xi4p db4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 Xf4 db4 ck250 idleb fq4 s4 vdd vss dffr $ captures d4 on ck250 rising; qb = d4, 1 in idle
 Cw_s4 s4 vss 1.5f $ 10 um flop to mux at 0.15 fF/um
-Xi5n db5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: one dffr d pin (~2 fF); minimum
+Xi5n db5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: minimum p2n1 (1.61 fF in) into one dffr d pin (~1.5 fF): fanout ~1, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xi5p db5 d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 Xf5 db5 ck250 idleb fq5 s5 vdd vss dffr $ captures d5 on ck250 rising; qb = d5, 1 in idle
 Cw_s5 s5 vss 1.5f $ 10 um flop to mux at 0.15 fF/um
-Xi6n db6 d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: one dffr d pin (~2 fF); minimum
+Xi6n db6 d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: minimum p2n1 (1.61 fF in) into one dffr d pin (~1.5 fF): fanout ~1, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xi6p db6 d6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 Xf6 db6 ck250 idleb fq6 s6 vdd vss dffr $ captures d6 on ck250 rising; qb = d6, 1 in idle
 Cw_s6 s6 vss 1.5f $ 10 um flop to mux at 0.15 fF/um
-Xi7n db7 d7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: one dffr d pin (~2 fF); minimum
+Xi7n db7 d7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter: minimum p2n1 (1.61 fF in) into one dffr d pin (~1.5 fF): fanout ~1, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xi7p db7 d7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 Xf7 db7 ck250 idleb fq7 s7 vdd vss dffr $ captures d7 on ck250 rising; qb = d7, 1 in idle
 Cw_s7 s7 vss 1.5f $ 10 um flop to mux at 0.15 fF/um
@@ -106,26 +106,26 @@ Cw_rbb rbb vss 1.5f $ 10 um at 0.15 fF/um
 Xmq ra rb ck1b ck1 w vdd vss ser_mux $ d0 d1 d2 ... d7
 Xmqn rab rbb ck1b ck1 wb vdd vss ser_mux $ the complement, same clocks: q and qb paths mirror each other
 * --- dummy loads on ck1b equal to the two retiming flops' clock inputs (dffr: 0.65/1.3 um) ---
-Xdm1n nc1 ck1b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ balances ck1/ck1b loads on tx_clkbuf: as dffr's clock input
-Xdm1p nc1 ck1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as dffr's clock input
-Xdm2n nc2 ck1b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ second dummy, for Xrb
-Xdm2p nc2 ck1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as dffr's clock input
+Xdm1n nc1 ck1b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ dummy, equal to dffr's ckb inverter: balances ck1/ck1b loads on tx_clkbuf; not sized from a table
+Xdm1p nc1 ck1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ dummy, equal to dffr's ckb inverter pfet; not sized from a table
+Xdm2n nc2 ck1b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ second dummy, for Xrb: equal to dffr's ckb inverter; not sized from a table
+Xdm2p nc2 ck1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ dummy, equal to dffr's ckb inverter pfet; not sized from a table
 * --- output buffers: q = w, qb = wb, two inverters each, cross-coupled ---
-Xs1n z1 w vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first buffer: drives the 2/4 um output, fanout 3
+Xs1n z1 w vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first buffer: 3.8 fF in, onto the 2/4 um output (7.7 fF) + cross pair: fanout ~2.5, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xs1p z1 w vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n: sizing/fo4.csv p2n1
-Xs2n z2 wb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of s1 on the qb path
+Xs2n z2 wb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of s1 on the qb path (sizing/fo4.csv p2n1)
 Xs2p z2 wb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n: sizing/fo4.csv p2n1
-Xs3n z1 z2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupling z2 -> z1: holds the paths complementary
+Xs3n z1 z2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupling z2 -> z1: minimum p2n1 (1.61 fF in, sizing/fo4.csv)
 Xs3p z1 z2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
-Xs4n z2 z1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupling z1 -> z2
+Xs4n z2 z1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupling z1 -> z2: minimum p2n1 (sizing/fo4.csv)
 Xs4p z2 z1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
-Xo1n q z1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output: tx_drv pre-driver (~9 fF) + 30 um (4.5 fF) in ~40 ps at ss
+Xo1n q z1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output: 7.7 fF in, tx_drv pre-driver (7.7 fF) + 30 um (4.5 fF) + cross pair: fanout ~2, ~40 ps at ss (sizing/fo4.csv ss p2n1)
 Xo1p q z1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x n: sizing/fo4.csv p2n1
-Xo2n qb z2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output, equal to o1n
+Xo2n qb z2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output, equal to o1n (sizing/fo4.csv p2n1)
 Xo2p qb z2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x n: sizing/fo4.csv p2n1
-Xo3n qb q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ weak cross-coupling at the outputs
+Xo3n qb q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ weak cross-coupling at the outputs: 1/3 of o1 (2.5 fF in, sizing/fo4.csv ss p2n1)
 Xo3p qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n: sizing/fo4.csv p2n1
-Xo4n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ weak cross-coupling, mirror
+Xo4n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ weak cross-coupling, mirror (sizing/fo4.csv p2n1)
 Xo4p q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n: sizing/fo4.csv p2n1
 Cw_q q vss 4.5f $ 30 um to tx_drv at 0.15 fF/um
 Cw_qb qb vss 4.5f $ 30 um to tx_drv at 0.15 fF/um

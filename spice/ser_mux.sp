@@ -25,24 +25,24 @@
 .subckt ser_mux a b ck ckb y vdd vss
 
 * --- retiming latch on b: transparent while ck high ---
-Xt1n b ck x vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ latch TG: ~2.5 kohm at ss into ~3 fF (xb gate), <20 ps
-Xt1p b ckb x vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ TG pair, equal W: passes both levels
-Xl1n xb x vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ latch inverter: drives the mux TG and keeper, ~4 fF
+Xt1n b ck x vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ latch TG: ~2.5 kohm at ss into ~3 fF (xb gate 1.95 um at 1.28 fF/um, sizing/fo4.csv ss), <20 ps
+Xt1p b ckb x vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ TG pair, equal W: passes both levels (sizing/fo4.csv p2n1 gate load)
+Xl1n xb x vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ latch inverter: 2.5 fF in, ~4 fF out (mux TG, keeper): fanout ~1.6, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xl1p xb x vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n for equal edges: sizing/fo4.csv p2n1
-Xk1p kp xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: minimum, hold only (static latch)
-Xk2p x ck kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper enable, on while ck low
-Xk2n x ckb kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper enable, on while ck low
-Xk1n kn xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: minimum
+Xk1p kp xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: minimum W, hold only (static latch); not sized from a table
+Xk2p x ck kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper enable, on while ck low: minimum W; not sized from a table
+Xk2n x ckb kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper enable, on while ck low: minimum W; not sized from a table
+Xk1n kn xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: minimum W, hold only; not sized from a table
 * --- a path: one inversion to match the latch ---
-Xa1n ab a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as the latch inverter: equal polarity and drive
+Xa1n ab a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as the latch inverter: equal polarity and drive (sizing/fo4.csv p2n1)
 Xa1p ab a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n: sizing/fo4.csv p2n1
 * --- mux: ab while ck high, xb while ck low ---
-Xm1n ab ck m vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ mux TG: ~2.5 kohm at ss into ~5 fF (output inverter + 2 TGs)
-Xm1p ab ckb m vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ TG pair, equal W
-Xm2n xb ckb m vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ mux TG, mirror of m1: equal paths for both halves
-Xm2p xb ck m vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ TG pair, equal W
+Xm1n ab ck m vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ mux TG: ~2.5 kohm at ss into ~5 fF (output inverter 3.8 fF at 1.28 fF/um + 2 TGs, sizing/fo4.csv ss)
+Xm1p ab ckb m vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ TG pair, equal W (sizing/fo4.csv p2n1 gate load)
+Xm2n xb ckb m vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ mux TG, mirror of m1: equal paths for both halves (sizing/fo4.csv p2n1 gate load)
+Xm2p xb ck m vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ TG pair, equal W (sizing/fo4.csv p2n1 gate load)
 * --- output ---
-Xo1n y m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output: ~10 fF (next stage + 20 um route) in ~40 ps at ss
+Xo1n y m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output: 3.8 fF in, ~10 fF out (next stage + 20 um route): fanout ~2.6, ~40 ps at ss (sizing/fo4.csv ss p2n1)
 Xo1p y m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n: sizing/fo4.csv p2n1
 
 .ends ser_mux

@@ -25,9 +25,10 @@
 *   clk (50 %) to q (50 %), rising / falling:  alone 247 / 311 ps (ss);
 *   with trim_dac at code 32: 314 / 366 ps (ss), 219 / 259 ps (tt). The 250 ps budget at ss is
 *   not met; the trim DAC's drains and common-mode sink on trp, trn cost about 65 ps.
-* Inputs at vdd/2 (0.855 V at ss): lvt Vth 0.563 V at ss, L 0.15, so once the tail pulls the
-*   pair's source down it starts at gm/ID about 7 and 38 uA/um (sizing/gmid_nfet_01v8_lvt.csv,
-*   ss, L 0.15, Vgs 0.825-0.8875). The other sizes come from transient sweeps of this cell at ss.
+* Inputs at vdd/2 (0.855 V at ss): lvt Vth 0.563 V at ss, L 0.15. While integrating, the tail
+*   sits at 55-75 mV, so Vgs is 0.77-0.79 V and the pair runs at 28-34 uA/um, gm/ID about 8
+*   (sizing/gmid_nfet_01v8_lvt.csv, ss, L 0.15; 8.1-8.6 on the device at ss). The other sizes come
+*   from transient sweeps of this cell at ss.
 * All nets are inside the cell; the routes to trim_dac (trp, trn), from the clock buffer (clk),
 *   from rx_term (inp, inn) and to des2to8 (q, qb) carry their wire loads outside it.
 * Diffusions: single finger ad = as = 0.29*W, pd = ps = 2*(W+0.29); nf fingers of width Wf:
@@ -36,42 +37,42 @@
 .subckt slicer inp inn clk trp trn q qb vdd vss
 
 * --- tail: clk switch ---
-Xmt tail clk vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ tail: pair source below 60 mV within 30 ps of clk at ss; 4 -> 12 um cut the decision by 25 ps
+Xmt tail clk vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ clk switch: pair source below 60 mV within 30 ps at ss (4 -> 12 um cut 25 ps); triode, 0.66 mA at 60-70 mV: outside the gm/ID tables; 15 fF on clk (sizing/fo4.csv)
 
 * --- input pair (lvt): integrating nodes trp (inp side), trn (inn side) ---
-Xm1 trp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ W*L 1.5 um^2: 6.3 mV pair sigma; L at minimum for gm per fF of Cin (13.9 fF measured); gm/ID 7 at ss: sizing/gmid_nfet_01v8_lvt.csv
-Xm2 trn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ matched to Xm1
+Xm1 trp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ gm/ID ~8 at 32 uA/um (330 uA integrating), L 0.15, ss (sizing/gmid_nfet_01v8_lvt.csv); L minimum for gm per fF of Cin; W*L 1.5 um^2: 6.3 mV pair sigma
+Xm2 trn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ matched to Xm1: gm/ID ~8 at 32 uA/um, L 0.15, ss (sizing/gmid_nfet_01v8_lvt.csv)
 
 * --- regenerative latch ---
-Xm3 sn rn trp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ cross nfet: regeneration tau about 30 ps at ss; 2.7 mV sigma ahead of the integration gain
-Xm4 rn sn trn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ matched to Xm3
-Xm5 sn rn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ cross pfet: restores the high side; wider pfets only added load at ss
-Xm6 rn sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ matched to Xm5
+Xm3 sn rn trp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ cross nfet: regeneration tau about 30 ps at ss (transient sweep), 2.7 mV sigma ahead of the integration gain; 3.8 fF on rn (sizing/fo4.csv ss)
+Xm4 rn sn trn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ matched to Xm3 (sizing/fo4.csv ss gate load)
+Xm5 sn rn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ cross pfet: restores the high side; wider only added load at ss (transient sweep); 2.6 fF on rn (sizing/fo4.csv ss)
+Xm6 rn sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ matched to Xm5 (sizing/fo4.csv ss gate load)
 
 * --- precharge (clk low) ---
-Xp1 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges sn (about 10 fF) within 200 ps of the 500 ps low phase at ss
-Xp2 rn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to Xp1
-Xp3 trp clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ precharges trp against trim_dac's sink (up to 92 uA); what the sink leaves undone by clk's edge adds to the trim in the same sense
-Xp4 trn clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ matched to Xp3
+Xp1 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge switch: sn (about 10 fF) within 200 ps of the 500 ps low phase at ss; 1.3 fF on clk (sizing/fo4.csv)
+Xp2 rn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to Xp1 (sizing/fo4.csv gate load)
+Xp3 trp clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ precharge switch: holds trp against trim_dac's sink (up to 92 uA); 3.8 fF on clk (sizing/fo4.csv)
+Xp4 trn clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ matched to Xp3 (sizing/fo4.csv gate load)
 
 * --- buffers: sn -> s1 -> snb, rn -> r1 -> rnb ---
-Xs1n s1 sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfet: skews the trip point up (about 1.0 V at ss) for the falling sn
-Xs1p s1 sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rising s1 drives 3 um of gate in about 25 ps at ss
-Xs2n snb s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling snb drives the NAND's 4.5 um of gate in about 20 ps at ss
-Xs2p snb s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rising edge only in precharge: half strength
-Xr1n r1 rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to Xs1n
-Xr1p r1 rn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to Xs1p
-Xr2n rnb r1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to Xs2n
-Xr2p rnb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to Xs2p
+Xs1n s1 sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfet, p/n 4.8 (not p2n1): trip point up (about 1.0 V at ss) for the falling sn (sizing/fo4.csv base)
+Xs1p s1 sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rising s1 drives s2 (3 um, 3.8 fF) in about 25 ps at ss (sizing/fo4.csv ss p2n1)
+Xs2n snb s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet-heavy: falling snb drives the NAND's 4.5 um (5.8 fF) in about 20 ps at ss (sizing/fo4.csv ss p2n1)
+Xs2p snb s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rising edge only in precharge: half strength (sizing/fo4.csv base)
+Xr1n r1 rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to Xs1n (sizing/fo4.csv base)
+Xr1p r1 rn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to Xs1p (sizing/fo4.csv ss p2n1)
+Xr2n rnb r1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to Xs2n (sizing/fo4.csv ss p2n1)
+Xr2p rnb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to Xs2p (sizing/fo4.csv base)
 
 * --- NAND SR latch: q = NAND(snb, qb), qb = NAND(rnb, q) ---
-Xq_na q qb xq vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND stack (qb, top): q falls in about 60 ps at ss into a dffr d input + 20 um of route
-Xq_nb xq snb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND stack (snb, bottom)
-Xq_pa q snb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ set pull-up: q rises in about 60 ps at ss (W 1 -> 2.5 cut 40 ps)
-Xq_pb q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ hold pull-up: static, kept small so the stack wins fast
-Xqb_na qb q xqb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of Xq_na
-Xqb_nb xqb rnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of Xq_nb
-Xqb_pa qb rnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ mirror of Xq_pa
-Xqb_pb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of Xq_pb
+Xq_na q qb xq vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND stack (qb, top), 2x a 1 um inverter nfet: q falls in about 60 ps at ss into a dffr d + 20 um (sizing/fo4.csv ss p2n1)
+Xq_nb xq snb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND stack (snb, bottom): equal to q_na (sizing/fo4.csv ss p2n1)
+Xq_pa q snb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ set pull-up: q rises in about 60 ps at ss (W 1 -> 2.5 cut 40 ps; sizing/fo4.csv ss p2n1 base)
+Xq_pb q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ hold pull-up: static, kept small so the stack wins fast; not sized from a table
+Xqb_na qb q xqb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of Xq_na (sizing/fo4.csv ss p2n1)
+Xqb_nb xqb rnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of Xq_nb (sizing/fo4.csv ss p2n1)
+Xqb_pa qb rnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ mirror of Xq_pa (sizing/fo4.csv ss p2n1 base)
+Xqb_pb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of Xq_pb; not sized from a table
 
 .ends slicer

@@ -29,33 +29,33 @@
 Xf500 q5b ck1 rst_n q5 q5b vdd vss dffr $ /2 toggle on ck1 rising
 Xf250 q2b q5 rst_n q2 q2b vdd vss dffr $ /2 toggle on q5 rising (/4 of ck1)
 * --- dummy load on ck1b, equal to dffr's local clock inverter (0.65/1.3 um) ---
-Xdmn nc_ck1b ck1b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ balances tx_clkbuf's loads: same as dffr's clock input
-Xdmp nc_ck1b ck1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n: sizing/fo4.csv p2n1
+Xdmn nc_ck1b ck1b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ dummy, equal to dffr's ckb inverter: balances tx_clkbuf's loads; not sized from a table
+Xdmp nc_ck1b ck1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ dummy, equal to dffr's ckb inverter pfet; not sized from a table
 * --- ck500 / ck500b buffers ---
-Xc5an i5 q5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ first buffer: 3 fF on dffr's q, within its 10 fF
+Xc5an i5 q5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ first buffer: 2.5 fF on dffr's q (within its 10 fF), onto c5b (7.7 fF): fanout ~3, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xc5ap i5 q5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n: sizing/fo4.csv p2n1
-Xc5bn ck500 i5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output: ~17 fF in ~40 ps at ss
+Xc5bn ck500 i5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output: 7.7 fF in, ~19 fF out (2 ser_mux, Cw 9 fF, cross pair): fanout ~2.5, ~40 ps at ss (sizing/fo4.csv ss p2n1)
 Xc5bp ck500 i5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x n: sizing/fo4.csv p2n1
-Xc5cn i5b q5b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ first buffer of qb, equal to c5an
+Xc5cn i5b q5b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ first buffer of qb, equal to c5an (fanout ~3, sizing/fo4.csv p2n1)
 Xc5cp i5b q5b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n: sizing/fo4.csv p2n1
-Xc5dn ck500b i5b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output, equal to c5bn
+Xc5dn ck500b i5b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output, equal to c5bn (sizing/fo4.csv p2n1)
 Xc5dp ck500b i5b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x n: sizing/fo4.csv p2n1
-Xc5xn ck500b ck500 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupling: pulls the one-inverter skew of q/qb together
+Xc5xn ck500b ck500 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupling: minimum p2n1 (1.61 fF in, sizing/fo4.csv); pulls q/qb's one-inverter skew together
 Xc5xp ck500b ck500 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
-Xc5yn ck500 ck500b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupling, mirror
+Xc5yn ck500 ck500b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupling, mirror: minimum p2n1 (sizing/fo4.csv)
 Xc5yp ck500 ck500b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n: sizing/fo4.csv p2n1
 * --- ck250 / ck250b buffers ---
-Xc2an i2 q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first buffer: ~4.5 fF on dffr's q
+Xc2an i2 q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first buffer: 3.8 fF on dffr's q, onto c2b (15 fF): fanout ~4, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xc2ap i2 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n: sizing/fo4.csv p2n1
-Xc2bn ck250 i2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ output: ~60 fF in ~60 ps at ss
+Xc2bn ck250 i2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ output: 15 fF in, ~60 fF out: fanout ~4, ~60 ps at ss (sizing/fo4.csv ss p2n1)
 Xc2bp ck250 i2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2x n: sizing/fo4.csv p2n1
-Xc2cn i2b q2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first buffer of qb, equal to c2an
+Xc2cn i2b q2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first buffer of qb, equal to c2an (fanout ~4, sizing/fo4.csv p2n1)
 Xc2cp i2b q2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n: sizing/fo4.csv p2n1
-Xc2dn ck250b i2b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ output, equal to c2bn
+Xc2dn ck250b i2b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ output, equal to c2bn (sizing/fo4.csv p2n1)
 Xc2dp ck250b i2b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2x n: sizing/fo4.csv p2n1
-Xc2xn ck250b ck250 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ weak cross-coupling
+Xc2xn ck250b ck250 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ weak cross-coupling: 1/6 of the output (2.5 fF in at 1.28 fF/um, sizing/fo4.csv ss p2n1)
 Xc2xp ck250b ck250 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n: sizing/fo4.csv p2n1
-Xc2yn ck250 ck250b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ weak cross-coupling, mirror
+Xc2yn ck250 ck250b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ weak cross-coupling, mirror (sizing/fo4.csv p2n1)
 Xc2yp ck250 ck250b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 2x n: sizing/fo4.csv p2n1
 * --- routes to ser8 and the logic ---
 Cw_ck500 ck500 vss 9f $ 60 um at 0.15 fF/um

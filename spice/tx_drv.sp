@@ -24,17 +24,17 @@
 
 .subckt tx_drv in inb outp outn vdd vss
 * --- leg p: in -> pre-driver -> final inverter -> Cs || Rs -> outp ---
-Xprepn prp in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver: drives the final gate (24 um, ~40 fF), fanout ~5
+Xprepn prp in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver: 6 um (7.7 fF) onto the final gate (24 um, 31 fF at 1.28 fF/um): fanout ~4, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xprepp prp in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x n: sizing/fo4.csv p2n1
-Xfinpn drp prp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ final: ~340 ohm at tt into Cs in series with the wire (~90 fF): tau ~30 ps, << UI
+Xfinpn drp prp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ final: ~340 ohm at tt into Cs and the wire (~90 fF), tau ~30 ps << UI; 31 fF in: fanout ~3 (sizing/fo4.csv ss p2n1)
 Xfinpp drp prp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 2x n for equal edges: sizing/fo4.csv p2n1
 Xcsp drp outp sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ Cs = 105 fF at tt (2 fF/um^2 at 7.25 um effective), 120 fF at ss (cap high): review R10 range
 Xrsp drp outp vss sky130_fd_pr__res_high_po_0p35 l=15 $ Rs = 15.9 kohm at tt with both heads (18.5 k ss, 13.6 k ff); tau Rs*Cs = 1.7 ns
 Cw_outp outp vss 3f $ 20 um to the pad at 0.15 fF/um
 * --- leg n: inb -> pre-driver -> final inverter -> Cs || Rs -> outn ---
-Xprenn prn inb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver: drives the final gate (24 um, ~40 fF), fanout ~5
+Xprenn prn inb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver: 6 um (7.7 fF) onto the final gate (24 um, 31 fF at 1.28 fF/um): fanout ~4, FO4 102 ps at ss (sizing/fo4.csv p2n1)
 Xprenp prn inb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x n: sizing/fo4.csv p2n1
-Xfinnn drn prn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ final: ~340 ohm at tt into Cs in series with the wire (~90 fF): tau ~30 ps, << UI
+Xfinnn drn prn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ final: ~340 ohm at tt into Cs and the wire (~90 fF), tau ~30 ps << UI; 31 fF in: fanout ~3 (sizing/fo4.csv ss p2n1)
 Xfinnp drn prn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 2x n for equal edges: sizing/fo4.csv p2n1
 Xcsn drn outn sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ Cs = 105 fF at tt (2 fF/um^2 at 7.25 um effective), 120 fF at ss (cap high): review R10 range
 Xrsn drn outn vss sky130_fd_pr__res_high_po_0p35 l=15 $ Rs = 15.9 kohm at tt with both heads (18.5 k ss, 13.6 k ff); tau Rs*Cs = 1.7 ns
