@@ -401,7 +401,9 @@ def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float) -> dict[str
     fig["eye_lag_bits"] = lag
 
     # Each slicer's sampling instant against that eye: clk_s's rising edge samples slicer_e,
-    # its falling edge slicer_o; taken over the compared bits, the worst of them.
+    # its falling edge slicer_o; taken over the compared bits, the worst of them. The instant is
+    # the clock edge at vdd/2; the slicer decides some 38 ps later (its aperture at tt), which the
+    # clock-path bench of the model is to add (review R1).
     t_lo = t0 + lag * UI
     t_hi = t_lo + stim.n_prbs * UI
     for name, edge in (("e", "rise"), ("o", "fall")):
