@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 STAMP := build/.pydeps
 
-.PHONY: lane test pytest signoff pending slicer delay sizing channel delay-sweep \
+.PHONY: lane test pytest signoff pending eye slicer delay sizing channel delay-sweep \
         model train layout datasheet clean
 
 $(STAMP): requirements.txt
@@ -32,6 +32,11 @@ signoff: $(STAMP)
 pending:
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
+
+# The lane's eye at CORNER as a small PNG, from the last `make lane` run.
+eye: $(STAMP)
+	$(PYTHON) -m boathook.plot_eye build/signoff/lane.sim.lane/spec/lane/$(CORNER) doc/plots/lane_eye_$(CORNER).png \
+	  --title "boathook-lane eye at the slicer inputs, $(CORNER) (schematic, make lane)"
 
 # Block benches at one corner.
 slicer: $(STAMP)

@@ -24,9 +24,18 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("run_dir", help="the lane's run folder (holds lane.txt)")
     ap.add_argument("out", help="the PNG to write")
-    ap.add_argument("--vdd", type=float, default=1.8)
+    ap.add_argument("--vdd", type=float, default=None,
+                    help="the supply (default: read from the run folder's header.spice)")
     ap.add_argument("--title", default="boathook-lane eye at the slicer inputs, tt (schematic)")
     a = ap.parse_args()
+    if a.vdd is None:
+        hdr = pathlib.Path(a.run_dir) / "header.spice"
+        vals = [ln.split("=", 1)[1] for ln in hdr.read_text().splitlines()
+                if ln.startswith(".param vdd=")] if hdr.exists() else []
+        if not vals:
+            print(f"plot_eye: no --vdd and no vdd in {hdr}", file=sys.stderr)
+            return 1
+        a.vdd = float(vals[-1])
     try:
         data = measure.read_wrdata(pathlib.Path(a.run_dir) / "lane.txt", lane.SAVED)
         stim = lane.stimulus()

@@ -24,10 +24,43 @@ failures met: doc/failures.md.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/lane.toml` (transistor schematic with estimated wire loads; no
+block is drawn yet and the model is not built yet, so no figure comes from the model). tt is
+1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap high; ff is 1.89 V, −40 °C, res and cap low.
 
-Every figure above names the run that made it; "schematic" is the transistor netlist with
-estimated wire loads (no block is drawn yet). A short transient run proves no low error rate:
+| Row (limit) | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| PRBS7 errors at 2 Gb/s over 5 mm (0) | 0 of 127 | 0 of 127 | 0 of 127 | lane |
+| PRBS7 errors, tt code held at 1.71 V, 125 °C (0; project row) | 0 of 127 | | | lane |
+| Settled swing at the receiver pads (≥ 150 mVppd) | 205 | 197 | 212 | lane |
+| Eye height at the slicer inputs (≥ 80 mV) | 205 | 210 | 209 | lane |
+| Eye width at the slicer inputs (≥ 0.45 UI) | 0.94 | 0.93 | 0.96 | lane |
+| Clock edge to the eye's edges, slicer_e early / late (ps) | 257 / 211 | 91 / 372 | 158 / 316 | lane |
+| Energy per bit, whole slice, PRBS7 (≤ 10 pJ/b at tt; stretch 6) | 4.31 | 3.98 | 4.68 | lane |
+| Slicer offset after trim, worst of 20 seeds (≤ 12 mV) | 0.88 | 0.88 | 0.88 | slicer |
+| Trim reach, smaller side, worst of 20 seeds (≥ 40 mV) | 48.0 | 61.7 | 43.9 | slicer |
+| Slicer raw offset sigma, 20 seeds (reported) | 7.3 mV | 7.3 mV | 7.5 mV | slicer |
+| Delay line range (≥ 500 ps) | 1285 | 1544 | 1106 | delay |
+| Delay line largest step (≤ 40 ps) | 12.8 | 15.0 | 11.9 | delay |
+| Delay code glitch, runts / extra edges (review R5) | 0 / 0 | 0 / 0 | 0 / 0 | delay |
+| Clock amplifier duty error, worst of 20 seeds (≤ 15 ps; project row) | 10.9 ps | | | clkamp_dcd |
+| Peak-distortion eye, model agreement, logic, flow | not built yet | | | pending |
+
+The lane runs at fixed codes until the training logic exists: trim 32 (no trim) and delay 96,
+the centre of the longest error-free run of codes in the recorded sweep at tt
+(doc/lane_delay_sweep.md). 127 PRBS7 bits are compared at each corner after a preamble of 32
+ones and 32 zeros (the settled swing is read at the ends of those runs). The eye at tt:
+
+![eye at the slicer inputs, tt](doc/plots/lane_eye_tt.png)
+
+Channel loss (5 mm: 1.96 dB at 1 GHz with pads and termination; 8 mm: 5.21 dB), from
+`python3 channel/gen.py --plot`:
+
+![channel loss](doc/plots/channel_loss.png)
+
+
+Each figure above comes from the bench named beside it in that run. A short transient run
+proves no low error rate:
 the lane compares the bits that it states, and ngspice's devices are noiseless in transient.
 Rows not met and parts not built yet are listed in signoff/pending, which CI prints.
 
@@ -41,7 +74,8 @@ pending list). Each command below installs the Python packages it needs on first
     make lane            # the whole slice at CORNER=tt (ss, ff): PRBS7 at 2 Gb/s, bits and errors
     make test            # the pytest suite, then `signoff run signoff/lane.toml`, then the pending list
 
-Other targets: `make slicer` and `make delay` (block benches at CORNER), `make sizing` (the gm/ID
+Other targets: `make eye` (the PNG of the last `make lane` run's eye), `make slicer` and
+`make delay` (block benches at CORNER), `make sizing` (the gm/ID
 and FO4 tables in sizing/), `make channel` (the interposer ladders in channel/ and their loss
 plot), `make delay-sweep` (the lane's delay code swept at CORNER, recorded in
 doc/lane_delay_sweep.md). `make model`, `make train`, `make layout` and `make datasheet` belong to
