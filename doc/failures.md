@@ -138,3 +138,12 @@ Each first cut that did not work, with its cause and its fix, newest last within
 - The stimulus first let PRBS7 (which starts with six zeros) follow the run of zeros straight
   away, so the run read 38 bits; the run-end finder refused it. Fix: an alternating word between
   the preamble and the PRBS.
+- The first delay-code sweep lost code 32: ngspice wrote its time stamps with 7 digits, two time
+  points 10 fs apart printed equal, and the waveform reader refused the file. Fix: 12 digits.
+- A lane run under signoff first ran ngspice without a .spiceinit in its folder (no one-thread
+  setting, no kit compatibility mode). Fix: the lane writes its own .spiceinit, as signoff's
+  decks have.
+- The lane's margins at code 16 (18 ps to the late edge) and code 64 (40 ps) came with 8 and 1
+  errors: the slicer decides some 38 ps after its clock edge, so a late margin under about 40 ps
+  at the clock edge is outside the eye. Kept as measured; the clock-path bench of the model is to
+  add the aperture (review R1).
