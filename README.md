@@ -74,6 +74,9 @@ pending list). Each command below installs the Python packages it needs on first
     make lane            # the whole slice at CORNER=tt (ss, ff): PRBS7 at 2 Gb/s, bits and errors
     make test            # the pytest suite, then `signoff run signoff/lane.toml`, then the pending list
 
+`make test` took 28 minutes on 8 cores (160 CPU minutes, most of them in the four lane runs and
+the three delay-bench runs); `make lane` takes about 16 CPU minutes a corner.
+
 Other targets: `make eye` (the PNG of the last `make lane` run's eye), `make slicer` and
 `make delay` (block benches at CORNER), `make sizing` (the gm/ID
 and FO4 tables in sizing/), `make channel` (the interposer ladders in channel/ and their loss
