@@ -333,6 +333,8 @@ def check_word_timing(t: np.ndarray, ck250: np.ndarray, vdd: float, change_times
     if len(edges) < 2:
         raise LaneError("ck250 has no edges: tx_div is dead")
     ct = np.array([c for c in change_times if edges[0] < c < edges[-1]])
+    if len(ct) == 0:
+        raise LaneError("no change of ser8's inputs falls between ck250's edges: tx_div stopped")
     return float(np.min(np.abs(ct[:, None] - edges[None, :])))
 
 

@@ -123,6 +123,13 @@ def test_word_timing_margin_known():
     assert m2 == pytest.approx(m)
 
 
+def test_word_timing_with_a_stopped_ck250_fails():
+    t = np.arange(0, 20e-9, 5e-12)
+    ck250 = np.where((t > 0.5e-9) & (t < 2.5e-9) | (t > 4.5e-9) & (t < 5e-9), 1.8, 0.0)
+    with pytest.raises(lane.LaneError, match="tx_div stopped"):
+        lane.check_word_timing(t, ck250, 1.8, [6.0e-9, 10.5e-9])
+
+
 def test_lane_refuses_to_run_outside_signoff(monkeypatch, capsys):
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(k, raising=False)
