@@ -178,7 +178,7 @@ def pwl_bits(times: list[float], levels: list[int], vhigh: str, t_edge: float = 
 
 
 def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
-               trim_code: int = TRIM_CODE, delay_code: int = DELAY_CODE) -> str:
+               trim_e: int = TRIM_CODE, trim_o: int = TRIM_CODE, delay_code: int = DELAY_CODE) -> str:
     """The lane's ngspice deck."""
     wt = word_change_times(len(stim.words))
     lines = [
@@ -264,17 +264,18 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
         lv = (delay_code >> i) & 1
         lines.append(f"vdl{i} dl{i}_src 0 {{vdd*{lv}}}")
         lines.append(f"rdl{i} dl{i}_src dl{i} 1k")
-    for i in range(6):
-        lv = (trim_code >> i) & 1
-        lines.append(f"vt{i} t{i}_src 0 {{vdd*{lv}}}")
-        lines.append(f"rt{i} t{i}_src t{i} 1k")
+    for side, code in (("e", trim_e), ("o", trim_o)):
+        for i in range(6):
+            lv = (code >> i) & 1
+            lines.append(f"vt{side}{i} t{side}{i}_src 0 {{vdd*{lv}}}")
+            lines.append(f"rt{side}{i} t{side}{i}_src t{side}{i} 1k")
     lines += [
         "xdl cka ckab dl0 dl1 dl2 dl3 dl4 dl5 dl6 ckd ckdb vdd 0 dline",
         "xrcb ckd ckdb clk_s clk_sb vdd 0 rx_clkbuf",
         "xse inp inn clk_s tpe tne qe qeb vdd 0 slicer",
         "xso inp inn clk_sb tpo tno qo qob vdd 0 slicer",
-        "xte iref_te t0 t1 t2 t3 t4 t5 tpe tne vdd 0 trim_dac",
-        "xto iref_to t0 t1 t2 t3 t4 t5 tpo tno vdd 0 trim_dac",
+        "xte iref_te te0 te1 te2 te3 te4 te5 tpe tne vdd 0 trim_dac",
+        "xto iref_to to0 to1 to2 to3 to4 to5 tpo tno vdd 0 trim_dac",
         "xdes qe qo clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd 0 des2to8",
         "* the logic's inputs: 2 fF each",
     ]
@@ -431,13 +432,15 @@ def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float) -> dict[str
 
 
 def run(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
-        delay_code: int = DELAY_CODE, trim_code: int = TRIM_CODE) -> dict[str, float]:
+        delay_code: int = DELAY_CODE, trim_e: int = TRIM_CODE,
+        trim_o: int = TRIM_CODE) -> dict[str, float]:
     text = netlist.read_text()
     check_netlist(text, CELLS)
     stim = stimulus()
     wt = word_change_times(len(stim.words))
     t_stop = wt[-1] + TWORD
-    deck = build_deck(str(header.resolve()), str(netlist.resolve()), stim, t_stop, trim_code, delay_code)
+    deck = build_deck(str(header.resolve()), str(netlist.resolve()), stim, t_stop, trim_e, trim_o,
+                      delay_code)
     (workdir / "lane.sp").write_text(deck)
     # ngspice reads .spiceinit from its working folder: one thread, and the kit's compatibility
     # mode, as in the sign-off's own decks.
@@ -469,7 +472,8 @@ def main() -> int:
         print(f"lane: {e.args[0]} is not set (the lane runs under signoff)", file=sys.stderr)
         return 2
     print(f"delay_code = {DELAY_CODE}")
-    print(f"trim_code = {TRIM_CODE}")
+    print(f"trim_e = {TRIM_CODE}")
+    print(f"trim_o = {TRIM_CODE}")
     print(f"# delay code: {DELAY_CODE_REASON}")
     try:
         fig = run(header, netlist, workdir, vdd)
