@@ -1,22 +1,11 @@
 clkamp: clock amplifier from the clock pads through rx_term, 1 GHz at 180 and 300 mVppd
-* The forwarded clock pair as the channel delivers it: a 1 GHz differential sine around vdd/2 from
-* a 1 kohm source per leg (standing for Rs || channel) into 150 fF pads (cap_mim_m3_1), then
-* rx_term (cal tied low through 1 kohm, as in the clock path) into clk_amp. iref: the bench sinks
-* 20 uA into the pin. Load: dline's input, one kit inverter (n 1 um, p 2 um, itself loaded by a
-* second one) on each of ck and ckb.
-* Two copies run side by side: A at 180 mVppd at the pads (tt), B at 300 mVppd. clk_amp has its
-* own supply in each copy (vdda, vddb) so that its power is read alone.
-* Figures (copy A; copy B's carry the suffix _300):
-*   delay_ps   input crossing (v(inp) = v(inn) at clk_amp's pins) to ck's crossing of vdd/2,
-*              mean of the rising and the falling edges, over 4 cycles after 20 ns of settling
-*              (clk_amp's duty-cycle loop starts from the DC operating point and settles in
-*              about 15 ns; the lane reads its eye after ~60 ns)
-*   duty_pct   ck's mean high time over its mean period, over the same 4 cycles
-*   dcd_ps     (high time - low time)/2 of ck, its absolute value: how far ck's falling edge sits
-*              from the middle of the period (the odd slicer's timing error)
-*   power_uw   clk_amp's mean supply power over the same whole cycles (iref's 20 uA not counted)
-*   vppd_pad_mv, vppd_in_mv   the swing at the pads and at clk_amp's inputs
-*   ck_low_mv, ck_high_mv     ck's extremes (rail-to-rail check)
+* ============================================================
+* clkamp.sp: clock amplifier from the pads, two swings
+* ============================================================
+* A 1 GHz differential sine around vdd/2 from 1 kohm per leg (Rs and channel) into 150 fF pads,
+* rx_term, then clk_amp, loaded by two kit inverters on each output. Copy A runs at 180 mVppd,
+* copy B at 300 mVppd, each clk_amp on a supply of its own. Figures are means over 4 cycles
+* after 20 ns of settling; copy B's carry the suffix _300.
 
 .param f0=1e9
 .param k_src=3.17
@@ -26,8 +15,6 @@ clkamp: clock amplifier from the clock pads through rx_term, 1 GHz at 180 and 30
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
-Vcal cal0 0 0
-Rcal cal0 cal 1k
 
 * ---------- copy A: 180 mVppd at the pads ----------
 Vpa spa 0 dc {vdd/2} sin({vdd/2} {vsa} {f0} 0 0 0)
@@ -36,9 +23,9 @@ Rspa spa pada 1k
 Rsna sna padna 1k
 XCpa pada 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 XCna padna 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-XTa pada padna cal ina inna vcma vdd 0 rx_term
+XTa pada padna vcma vdd 0 rx_term
 Iira vdda ira 20u
-XAa ina inna ira cka ckba vdda 0 clk_amp
+XAa pada padna ira cka ckba vdda 0 clk_amp
 XL1na la1 cka 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL1pa la1 cka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL2na la2 la1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,9 +42,9 @@ Rspb spb padb 1k
 Rsnb snb padnb 1k
 XCpb padb 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 XCnb padnb 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-XTb padb padnb cal inb innb vcmb vdd 0 rx_term
+XTb padb padnb vcmb vdd 0 rx_term
 Iirb vddb irb 20u
-XAb inb innb irb ckb_ ckbb vddb 0 clk_amp
+XAb padb padnb irb ckb_ ckbb vddb 0 clk_amp
 XL1nb lc1 ckb_ 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL1pb lc1 ckb_ vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL2nb lc2 lc1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,7 +60,7 @@ XL4pb ld2 ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 run
 meas tran vdd_v find v(vdd) at=1n
 let half = vdd_v/2
-let a_vdi = v(ina)-v(inna)
+let a_vdi = v(pada)-v(padna)
 let a_vdp = v(pada)-v(padna)
 meas tran a_r1 when v(cka)=half rise=1 td=20n
 meas tran a_r2 when v(cka)=half rise=2 td=20n
@@ -137,7 +124,7 @@ let vppd_pad_mv = 1000*a_pk
 let vppd_in_mv = 1000*a_pi
 let ck_low_mv = 1000*a_lo
 let ck_high_mv = 1000*a_hi
-let b_vdi = v(inb)-v(innb)
+let b_vdi = v(padb)-v(padnb)
 let b_vdp = v(padb)-v(padnb)
 meas tran b_r1 when v(ckb_)=half rise=1 td=20n
 meas tran b_r2 when v(ckb_)=half rise=2 td=20n

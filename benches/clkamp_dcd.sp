@@ -1,18 +1,16 @@
 clkamp_dcd: clock amplifier duty-cycle distortion with mismatch, 1 GHz at 180 mVppd through rx_term
-* The same circuit as benches/clkamp.sp, copy A only (180 mVppd at the pads, tt source level),
-* run by signoff with device mismatch on and fixed seeds (samples). Input offset in clk_amp moves
-* ck's two edges in opposite directions, so each seed's dcd_ps shows it; the row takes the worst.
-* Figures: dcd_ps = |high time - low time|/2 of ck (how far ck's falling edge sits from the
-*   middle of the period), duty_pct, delay_ps, power_uw as in benches/clkamp.sp: each a mean over
-*   4 cycles after 20 ns, once clk_amp's duty-cycle loop has settled from the DC operating point.
+* ============================================================
+* clkamp_dcd.sp: clock amplifier duty error under mismatch
+* ============================================================
+* Copy A of the clkamp bench alone, run with mismatch and fixed seeds; the row takes the worst
+* seed's dcd_ps.
+
 .param f0=1e9
 .param k_src=3.17
 .param vsa={0.18*k_src/4}
 
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
-Vcal cal0 0 0
-Rcal cal0 cal 1k
 
 * ---------- copy A: 180 mVppd at the pads ----------
 Vpa spa 0 dc {vdd/2} sin({vdd/2} {vsa} {f0} 0 0 0)
@@ -21,9 +19,9 @@ Rspa spa pada 1k
 Rsna sna padna 1k
 XCpa pada 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 XCna padna 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-XTa pada padna cal ina inna vcma vdd 0 rx_term
+XTa pada padna vcma vdd 0 rx_term
 Iira vdda ira 20u
-XAa ina inna ira cka ckba vdda 0 clk_amp
+XAa pada padna ira cka ckba vdda 0 clk_amp
 XL1na la1 cka 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL1pa la1 cka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL2na la2 la1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,7 +37,7 @@ XL4pa lb2 lb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 run
 meas tran vdd_v find v(vdd) at=1n
 let half = vdd_v/2
-let a_vdi = v(ina)-v(inna)
+let a_vdi = v(pada)-v(padna)
 let a_vdp = v(pada)-v(padna)
 meas tran a_r1 when v(cka)=half rise=1 td=20n
 meas tran a_r2 when v(cka)=half rise=2 td=20n

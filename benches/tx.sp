@@ -1,37 +1,11 @@
 boathook-lane TX development bench: tx_clkbuf, tx_div, ser8, tx_drv, pad_esd over the 5 mm channel
-*
-* What it does: the bench's 1 GHz differential clock (100 ohm source, 30 ps edges) drives tx_clkbuf;
-* tx_div makes ck500 and ck250 after rst_n; ser8 serialises a fixed word table (d0 first) to q, qb;
-* one tx_drv drives the data pair from q, qb and a second the clock pair from ck1, ck1b. Each pair:
-* near pad_esd, the 5 mm channel (channel/chan1_5mm.sp, uncoupled: no aggressor in this bench),
-* far pad_esd and Rt = 1 kohm (res_high_po_1p41) per leg to a 0.9 V vcm.
-* Word table (d0..d7), word k presented from 6 + 4(k-1) ns (word 0 from 0), each captured at the
-* ck250 rising edge about 1 ns before its change:
-*   0-3: 10101010 (1010... at q: ser8 DCD and edges); 4-7: 11111111 (32 ones);
-*   8-11: 00000000 (32 zeros; settled swing read at the ends of these two runs, 32 bits each,
-*   more than 10 time constants of the DC path); 12: 11010010; 13: 00101101 (bit-order check);
-*   14-15: 10101010; 16-18: 00000000 with idle = 1 from 70 ns (idle must hold q high).
-* Supplies: each TX block has its own source at {vdd} for its current; the far die's pads and the
-* bench's sources are not counted. Currents are averaged over 9-69 ns (15 ck250 periods).
-* Figures:
-*   swing_mvppd        settled far-end data swing, differential peak to peak (mV)
-*   ser8_dcd_ps        |mean high width - mean low width| of q - qb on 1010 (8 bits each)
-*   ser8_edge_ps       larger of q's 10-90 % rise and fall times
-*   ser8_latency_ps    capturing ck250 rising edge (50 %) to d0 of that word at q - qb = 0
-*   ser8_order_errors  bits of words 12-13 at q that differ from d0..d7 order (16 bits)
-*   ser_mux_settle_ps, ser_mux_settle_frac   last stage: ck1 edge to w at 90 % / 10 %, and that
-*                      over its 500 ps half period (budget < 0.6 at ss)
-*   ser8_last_setup_ps last stage: ra's change to the ck1 falling edge that passes it
-*   data_clk_skew_ps   data pair crossing minus the nearest clock pair crossing at the far pads
-*   div_rst_ck500_v, div_rst_ck250_v   tx_div outputs at 4 ns, in reset
-*   div_ck500_delay_ps, div_ck250_delay_ps   first ck1 rising edge after rst_n rises to the first
-*                      ck500 / ck250 rising edges (both must come from that ck1 edge: < 1000 ps)
-*   idle_q_v, idle_qb_v   q and qb at 81 ns, 11 ns into idle with d = 0
-*   ck1_duty_pct, ck1_duty_se_pct, ck1_edge_ps   tx_clkbuf: differential and single-ended duty, 10-90 %
-*   clk_far_duty_pct   clock pair's duty at the far pads (differential, 8 cycles)
-*   clk_far_mvpp       clock pair's differential peak to peak at the far pads
-*   i_<block>_ua, p_tx_mw, e_tx_pj_per_bit   supply currents, TX power and energy at 2 Gb/s, on
-*                      this word table (not PRBS7: the energy row is the lane bench's)
+* ============================================================
+* tx.sp: transmit side over the 5 mm channel
+* ============================================================
+* Word table (d0..d7), word k presented from 6 + 4(k-1) ns, captured about 1 ns before its change:
+*   0-3 10101010, 4-7 ones, 8-11 zeros (settled swing at the runs' ends), 12 11010010,
+*   13 00101101 (bit order), 14-15 10101010, 16-18 zeros with idle = 1 from 70 ns.
+* Each TX block has its own supply; currents are averaged over 9-69 ns (15 ck250 periods).
 
 * --- TX supplies (counted) ---
 Vclk vdd_clk 0 {vdd}
@@ -49,11 +23,15 @@ Vck cks 0 PULSE(0 {vdd} 0.5n 30p 30p 470p 1n)
 Vckb ckbs 0 PULSE({vdd} 0 0.5n 30p 30p 470p 1n)
 Rck cks ck 100
 Rckb ckbs ckb 100
-* --- controls through 1 kohm: rst_n rises at 4.2 ns; idle low from 4.2 ns to 70 ns ---
+* --- controls through 1 kohm: rst_n rises at 4.2 ns; idle low from 4.2 ns to 70 ns; en high ---
 Vrst rsts 0 PWL(0 0 4.2n 0 4.25n {vdd})
 Rrst rsts rst_n 1k
 Vidle idles 0 PWL(0 {vdd} 4.2n {vdd} 4.25n 0 70n 0 70.05n {vdd})
 Ridle idles idle 1k
+Ven ens 0 {vdd}
+Ren ens en 1k
+Venoff enoffs 0 0
+Renoff enoffs enoff 1k
 * --- data: word table above, 50 ps edges, 200 ohm source ---
 Vd0 dsrc0 0 PWL(0n {vdd} 34n {vdd} 34.05n 0 50n 0 50.05n {vdd} 54n {vdd} 54.05n 0 58n 0 58.05n {vdd} 66n {vdd} 66.05n 0)
 Rd0 dsrc0 d0 200
@@ -76,12 +54,23 @@ Rd7 dsrc7 d7 200
 Xclk ck ckb ck1 ck1b vdd_clk 0 tx_clkbuf
 Xdiv ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd_div 0 tx_div
 Xser d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd_ser 0 ser8
-Xdrd q qb dnp dnn vdd_drd 0 tx_drv
-Xdrc ck1 ck1b cnp cnn vdd_drc 0 tx_drv
+Xdrd q qb en dnp dnn vdd_drd 0 tx_drv
+Xdrc ck1 ck1b en cnp cnn vdd_drc 0 tx_drv
 Xpdnp dnp vdd_pad 0 pad_esd
 Xpdnn dnn vdd_pad 0 pad_esd
 Xpcnp cnp vdd_pad 0 pad_esd
 Xpcnn cnn vdd_pad 0 pad_esd
+* a third driver, disabled, toggled by the bench at 1 GHz: pads and Rt only (not counted)
+Vdro vdd_dro 0 {vdd}
+Vof ofs 0 PULSE(0 {vdd} 0.5n 50p 50p 450p 1n)
+Vofb ofbs 0 PULSE({vdd} 0 0.5n 50p 50p 450p 1n)
+Rof ofs of 200
+Rofb ofbs ofb 200
+Xdro of ofb enoff onp onn vdd_dro 0 tx_drv
+Xponp onp vdd_rx 0 pad_esd
+Xponn onn vdd_rx 0 pad_esd
+Xrtop onp vcm 0 sky130_fd_pr__res_high_po_1p41 l=3.13
+Xrton onn vcm 0 sky130_fd_pr__res_high_po_1p41 l=3.13
 * logic's clk_tx input on ck250: one kit inverter (0.65/1.3 um)
 Xlgn lg_o ck250 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Xlgp lg_o ck250 vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -119,6 +108,23 @@ meas tran v_hi find vdf at=$&th
 meas tran v_lo find vdf at=$&tl
 let swing_mvppd = 1000 * (v_hi - v_lo)
 print swing_mvppd
+* driver: q to the final stage's output, and its edges (data leg p, 1010 words)
+meas tran dq_r when v(q)=$&vh rise=2 td=13n
+meas tran dd_r when v(xdrd.drp)=$&vh rise=1 td=$&dq_r
+meas tran dq_f when v(q)=$&vh fall=2 td=13n
+meas tran dd_f when v(xdrd.drp)=$&vh fall=1 td=$&dq_f
+let drv_delay_ps = 1e12 * ((dd_r - dq_r) + (dd_f - dq_f)) / 2
+meas tran dr_tr trig v(xdrd.drp) val=$&vlo rise=2 td=13n targ v(xdrd.drp) val=$&vhi rise=2 td=13n
+meas tran dr_tf trig v(xdrd.drp) val=$&vhi fall=2 td=13n targ v(xdrd.drp) val=$&vlo fall=2 td=13n
+let drv_edge_ps = 1e12 * max(dr_tr, dr_tf)
+print drv_delay_ps drv_edge_ps
+* disabled driver: differential peak to peak and supply while its inputs toggle
+let vof = v(onp) - v(onn)
+meas tran off_pp pp vof from=9n to=69n
+let off_mvpp = 1000 * off_pp
+meas tran a_dro avg i(Vdro) from=9n to=69n
+let i_drv_off_ua = -1e6 * a_dro
+print off_mvpp i_drv_off_ua
 * ser8 DCD on the 1010 words
 meas tran sq_r1 when qd=0 rise=1 td=13n
 meas tran sq_f1 when qd=0 fall=1 td=13n

@@ -217,8 +217,10 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
         "xtxclk ck ckb ck1 ck1b vdd 0 tx_clkbuf",
         "xdiv ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd 0 tx_div",
         "xser d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd 0 ser8",
-        "xdrv q qb txp txn vdd 0 tx_drv",
-        "xdrvc ck1 ck1b tcp tcn vdd 0 tx_drv",
+        "ven en_src 0 {vdd}",
+        "rven en_src en 1k",
+        "xdrv q qb en txp txn vdd 0 tx_drv",
+        "xdrvc ck1 ck1b en tcp tcn vdd 0 tx_drv",
         "xpad_txp txp vdd 0 pad_esd",
         "xpad_txn txn vdd 0 pad_esd",
         "xpad_tcp tcp vdd 0 pad_esd",
@@ -234,7 +236,7 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
         f"vagb agb_src 0 pwl({pwl_bits(at, [1 - b for b in agg], 'vdd')})",
         "rag ag_src ag 200",
         "ragb agb_src agb 200",
-        "xdrva ag agb tap tan vdda 0 tx_drv",
+        "xdrva ag agb en tap tan vdda 0 tx_drv",
         "xpad_tap tap vdda 0 pad_esd",
         "xpad_tan tan vdda 0 pad_esd",
         "",
@@ -249,16 +251,14 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
         "xpad_rcn rcn vdd 0 pad_esd",
         "xpad_rap rap vdda 0 pad_esd",
         "xpad_ran ran vdda 0 pad_esd",
-        "vcal cal_src 0 0",
-        "rcal cal_src cal 1k",
-        "xterm rxp rxn cal inp inn vcm vdd 0 rx_term",
-        "xtermc rcp rcn cal cinp cinn vcmc vdd 0 rx_term",
-        "xterma rap ran cal ainp ainn vcma vdda 0 rx_term",
+        "xterm rxp rxn vcm vdd 0 rx_term",
+        "xtermc rcp rcn vcmc vdd 0 rx_term",
+        "xterma rap ran vcma vdda 0 rx_term",
         "* the reference currents: 20 uA from the bench into each iref pin",
         "iref_ca vddb iref_ca 20u",
         "iref_te vddb iref_te 20u",
         "iref_to vddb iref_to 20u",
-        "xca cinp cinn iref_ca cka ckab vdd 0 clk_amp",
+        "xca rcp rcn iref_ca cka ckab vdd 0 clk_amp",
     ]
     for i in range(7):
         lv = (delay_code >> i) & 1
@@ -272,8 +272,8 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
     lines += [
         "xdl cka ckab dl0 dl1 dl2 dl3 dl4 dl5 dl6 ckd ckdb vdd 0 dline",
         "xrcb ckd ckdb clk_s clk_sb vdd 0 rx_clkbuf",
-        "xse inp inn clk_s tpe tne qe qeb vdd 0 slicer",
-        "xso inp inn clk_sb tpo tno qo qob vdd 0 slicer",
+        "xse rxp rxn clk_s tpe tne qe qeb vdd 0 slicer",
+        "xso rxp rxn clk_sb tpo tno qo qob vdd 0 slicer",
         "xte iref_te te0 te1 te2 te3 te4 te5 tpe tne vdd 0 trim_dac",
         "xto iref_to to0 to1 to2 to3 to4 to5 tpo tno vdd 0 trim_dac",
         "xdes qe qo clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd 0 des2to8",
@@ -282,7 +282,7 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
     for i in range(8):
         lines.append(f"cw{i} w{i} 0 2f")
     lines.append("crx250 rx_clk250 0 4f")
-    saves = ["v(rxp)", "v(rxn)", "v(inp)", "v(inn)", "v(clk_s)", "v(q)", "v(ck250)",
+    saves = ["v(rxp)", "v(rxn)", "v(clk_s)", "v(q)", "v(ck250)",
              "v(rx_clk250)", "v(vcm)", "i(vdd)"] + [f"v(w{i})" for i in range(8)]
     lines += [
         "",
@@ -303,7 +303,7 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
     return "\n".join(lines) + "\n"
 
 
-SAVED = ["v(rxp)", "v(rxn)", "v(inp)", "v(inn)", "v(clk_s)", "v(q)", "v(ck250)", "v(rx_clk250)",
+SAVED = ["v(rxp)", "v(rxn)", "v(clk_s)", "v(q)", "v(ck250)", "v(rx_clk250)",
          "v(vcm)", "i(vdd)"] + [f"v(w{i})" for i in range(8)]
 
 
@@ -392,7 +392,7 @@ def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float) -> dict[str
     fig["swing_run_bits"] = N_RUN
 
     # The eye at the slicer inputs, folded on the bench clock over the compared bits.
-    vd_in = data["v(inp)"] - data["v(inn)"]
+    vd_in = data["v(rxp)"] - data["v(rxn)"]
     prbs_bits = sent[stim.first_prbs_bit:stim.first_prbs_bit + stim.n_prbs]
     t_first_word = wt[0] + TWORD / 2   # the capture edge of word 0, a bench clock edge
     t0 = t_first_word + stim.first_prbs_bit * UI
