@@ -1,0 +1,113 @@
+// ============================================================
+// idle.sv: idle sequencing and datapath clock gates
+// ============================================================
+
+module idle #(
+  parameter int DRAIN = 16,        // clk_cfg cycles between the TX stop and the RX stop
+  parameter int WAKE  = 4          // clk_cfg cycles between the RX start and the TX start
+) (
+  input  logic clk_cfg,
+  input  logic rst_cfg_n,
+  input  logic request,
+  output logic ack,
+
+  input  logic clk_tx,
+  input  logic rst_tx_n,
+  input  logic tx_boundary,        // last half of a word leaves on this clk_tx edge
+  output logic tx_run,
+  output logic tx_gclk,
+
+  input  logic rx_clk,
+  input  logic rst_rx_n,
+  output logic rx_run,
+  output logic rx_gclk
+);
+
+  typedef enum logic [2:0] {RUNNING, STOPPING, DRAINING, STOPPED, WAKING} state_t;
+
+  state_t     state;
+  logic [5:0] count;
+  logic       tx_stop, rx_stop;
+  logic       tx_stop_sync, rx_stop_sync;
+  logic       tx_stopped, rx_stopped;
+
+  // Order: the TX stops at a word boundary, the RX after the line has drained;
+  // the RX wakes first, so no user word is lost either way.
+  always_ff @(posedge clk_cfg or negedge rst_cfg_n)
+    if (!rst_cfg_n) begin
+      state   <= RUNNING;
+      count   <= '0;
+      tx_stop <= 1'b0;
+      rx_stop <= 1'b0;
+    end else begin
+      case (state)
+        RUNNING:
+          if (request) begin
+            tx_stop <= 1'b1;
+            state   <= STOPPING;
+          end
+        STOPPING:
+          if (!request) begin
+            tx_stop <= 1'b0;
+            state   <= RUNNING;
+          end else if (tx_stopped) begin
+            count <= 6'(DRAIN);
+            state <= DRAINING;
+          end
+        DRAINING:
+          if (!request) begin
+            tx_stop <= 1'b0;
+            state   <= RUNNING;
+          end else if (count == '0) begin
+            rx_stop <= 1'b1;
+            state   <= STOPPED;
+          end else
+            count <= count - 6'd1;
+        STOPPED:
+          if (!request && rx_stopped) begin
+            rx_stop <= 1'b0;
+            count   <= 6'(WAKE);
+            state   <= WAKING;
+          end
+        WAKING:
+          if (rx_stopped)
+            count <= 6'(WAKE);
+          else if (count == '0) begin
+            tx_stop <= 1'b0;
+            state   <= RUNNING;
+          end else
+            count <= count - 6'd1;
+        default:
+          state <= RUNNING;
+      endcase
+    end
+
+  assign ack = (state == STOPPED) & tx_stopped & rx_stopped;
+
+  // TX side, ungated clk_tx
+  sync2 tx_stop_synchroniser (.clk(clk_tx), .rst_n(rst_tx_n), .d(tx_stop), .q(tx_stop_sync));
+
+  always_ff @(posedge clk_tx or negedge rst_tx_n)
+    if (!rst_tx_n)
+      tx_run <= 1'b1;
+    else if (tx_boundary)
+      tx_run <= ~tx_stop_sync;
+
+  clock_gate tx_gate (.clk(clk_tx), .enable(tx_run), .gclk(tx_gclk));
+
+  // RX side, ungated rx_clk250
+  sync2 rx_stop_synchroniser (.clk(rx_clk), .rst_n(rst_rx_n), .d(rx_stop), .q(rx_stop_sync));
+
+  always_ff @(posedge rx_clk or negedge rst_rx_n)
+    if (!rst_rx_n)
+      rx_run <= 1'b1;
+    else
+      rx_run <= ~rx_stop_sync;
+
+  clock_gate rx_gate (.clk(rx_clk), .enable(rx_run), .gclk(rx_gclk));
+
+  // Gate states back to clk_cfg
+  sync2 tx_ack_synchroniser (.clk(clk_cfg), .rst_n(rst_cfg_n), .d(~tx_run), .q(tx_stopped));
+  sync2 rx_ack_synchroniser (.clk(clk_cfg), .rst_n(rst_cfg_n), .d(~rx_run), .q(rx_stopped));
+
+endmodule

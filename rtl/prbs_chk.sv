@@ -1,0 +1,52 @@
+// ============================================================
+// prbs_chk.sv: self-synchronising PRBS checker, saturating count
+// ============================================================
+
+module prbs_chk (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        prbs15,
+  input  logic [7:0]  data,
+  input  logic        clear,
+  input  logic        count,
+  output logic [15:0] errors
+);
+
+  logic [14:0] history;
+  logic [22:0] bits;
+  logic [7:0]  flags;
+  logic [3:0]  flagged;
+  logic [16:0] sum;
+
+  always_comb begin
+    bits    = {data, history};
+    flagged = '0;
+
+    // A run of zeros longer than the sequence holds is the checker's lock-up, so it
+    // counts as errors: a dead or parked input never reads error-free.
+    for (int j = 0; j < 8; j++) begin
+      if (prbs15)
+        flags[j] = (bits[15 + j] != (bits[j] ^ bits[j + 1]))
+                 | (bits[j + 15 -: 15] == '0);
+      else
+        flags[j] = (bits[15 + j] != (bits[j + 8] ^ bits[j + 9]))
+                 | (bits[j + 15 -: 7] == '0);
+      flagged = flagged + {3'b000, flags[j]};
+    end
+
+    sum = {1'b0, errors} + {13'b0, flagged};
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      history <= '0;
+      errors  <= '0;
+    end else begin
+      history <= bits[22:8];
+      if (clear)
+        errors <= '0;
+      else if (count)
+        errors <= sum[16] ? 16'hFFFF : sum[15:0];
+    end
+
+endmodule

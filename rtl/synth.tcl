@@ -1,0 +1,32 @@
+# ============================================================
+# synth.tcl: Yosys synthesis of lane_logic for sky130hd
+# ============================================================
+
+yosys -import
+
+set rtl     [file dirname [file normalize [info script]]]
+set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# The clock gate cell comes from the Liberty as a black box
+read_liberty -lib $liberty
+read_slang -F $rtl/files.f --top lane_logic
+
+synth -top lane_logic -flatten
+dfflibmap -liberty $liberty
+abc -liberty $liberty
+opt_clean -purge
+setundef -zero
+hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+opt_clean -purge
+
+# No latch but the clock gates, no generic cell left
+select -assert-none t:\$_DLATCH* t:\$dlatch* t:\$_SR*
+select -assert-none t:sky130_fd_sc_hd__dl* t:sky130_fd_sc_hd__dlclkp_1 %d
+select -assert-none t:\$_*_ t:\$* %u
+select -assert-count 2 t:sky130_fd_sc_hd__dlclkp_1
+
+check -assert
+tee -o [pwd]/synth_stat.txt stat -liberty $liberty
+if {[info exists ::env(SYNTH_NETLIST)]} {
+  write_verilog -noattr $::env(SYNTH_NETLIST)
+}
