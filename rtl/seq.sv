@@ -327,6 +327,7 @@ module seq #(
         TRIM_SEARCH:
           if (timed_out) begin
             trim_fail <= 1'b1;
+            cal       <= 1'b0;
             state     <= IDLE;
             training  <= 1'b0;
             done      <= 1'b1;
@@ -346,6 +347,7 @@ module seq #(
           // the search result, one code below, one code above; nearest half kept
           if (timed_out) begin
             trim_fail <= 1'b1;
+            cal       <= 1'b0;
             state     <= IDLE;
             training  <= 1'b0;
             done      <= 1'b1;
@@ -374,6 +376,7 @@ module seq #(
                 state     <= CENTRE_SWEEP;
               end else begin
                 trim_fail <= 1'b1;
+                cal       <= 1'b0;
                 state     <= IDLE;
                 training  <= 1'b0;
                 done      <= 1'b1;
