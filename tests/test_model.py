@@ -1,0 +1,280 @@
+# ============================================================================================
+# test_model.py: link model, peak-distortion eye, cascade and budget
+# ============================================================================================
+
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from boathook import budget, cascade, measure, model, prbs
+from boathook.model import ModelError
+
+UI = 500.0
+DT = 2.0
+
+
+def ramps(t, points):
+    """Piecewise-linear wave through (time, value) points, zero outside them."""
+    times, values = zip(*points)
+    return np.interp(t, times, values, left=0.0, right=0.0)
+
+
+# Flat-topped pulse: main cursor 100 mV on 800..1200 ps, post-cursor 20 mV one UI later,
+# crosstalk -8 mV on 750..1250 ps; over 800..1200 h0 = 2 (100 - 20 - 8 - 12 - 5) = 110 mV.
+PULSE = [(700, 0), (800, 100), (1200, 100), (1300, 20), (1700, 20), (1800, 0)]
+XTALK = [(700, 0), (750, -8), (1250, -8), (1300, 0)]
+BIT_PS = [10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 640.0]
+BIT_MV = [-2.0, -4.0, -8.0, -16.0, -32.0, -64.0]
+
+# Zero crossings of h0 for that pulse (worked by hand in the module's terms): on the left
+# 2.16 u - 161 = 0 with u = t - 700, on the right 55 - 1.76 v = 0 with v = t - 1200.
+H0_LEFT = 700 + 161 / 2.16
+H0_RIGHT = 1200 + 55 / 1.76
+
+
+def snapshot(pulse=PULSE, xtalk=XTALK, dcd=10.0, sensitivity=5.0, samples=7600):
+    t = np.arange(samples) * DT
+    delay = [sum(BIT_PS[i] for i in range(7) if c >> i & 1) for c in range(128)]
+    thr = [40.0 + sum(BIT_MV[i] for i in range(6) if c >> i & 1) for c in range(64)]
+    return {"corner": "tt", "vdd": 1.8, "temp": 25.0, "ui_ps": UI,
+            "pulse": {"dt_ps": DT, "p_mv": ramps(t, pulse).tolist(),
+                      "x_mv": ramps(t, xtalk).tolist(), "t_pad_ps": 600.0},
+            "clock": {"lat_q_ps": 300.0, "lat_e_ps": 2000.0, "lat_o_ps": 2000.0 + dcd,
+                      "aperture_e_ps": 40.0, "aperture_o_ps": 42.0, "dcd_ps": dcd,
+                      "supply_ps_per_v": -800.0},
+            "delay": {"d0_ps": 1800.0, "bit_ps": BIT_PS, "d_ps": delay},
+            "trim": {"thr0_mv": 40.0, "bit_mv": BIT_MV, "thr_mv": thr},
+            "slicer": {"sensitivity_mv": sensitivity}}
+
+
+@pytest.fixture
+def link():
+    return model.Link.from_snapshot(snapshot())
+
+
+# --- peak-distortion eye ----------------------------------------------------------------------
+
+def test_height_with_offset_and_sensitivity(link):
+    result = model.pda(link)
+    assert result.height_mv == pytest.approx(110.0, abs=1e-6)
+    assert result.height_e_mv == pytest.approx(110.0, abs=1e-6)
+    assert result.height_o_mv == pytest.approx(110.0, abs=1e-6)
+    assert model.pda(link, offset_mv=0.0).height_mv == pytest.approx(134.0, abs=1e-6)
+
+
+def test_terms_add_up(link):
+    terms = model.terms(link, 1000.0)
+    assert (terms.cursor, terms.isi, terms.xtalk) == pytest.approx((200.0, 40.0, 16.0))
+    assert (terms.offset, terms.sensitivity) == pytest.approx((24.0, 10.0))
+    assert terms.height == pytest.approx(110.0)
+
+
+def test_width_shrinks_by_jitter_on_both_sides(link):
+    result = model.pda(link)
+    assert result.width_e_ui * UI == pytest.approx((H0_RIGHT - 30) - (H0_LEFT + 30), abs=0.01)
+    bare = model.pda(link, jitter_ps=0.0, dcd_mismatch_ps=0.0)
+    assert bare.width_e_ui * UI == pytest.approx(H0_RIGHT - H0_LEFT, abs=0.01)
+
+
+@pytest.mark.parametrize("dcd", [10.0, -10.0])
+def test_odd_slicer_window_both_signs(dcd):
+    link = model.Link.from_snapshot(snapshot(dcd=dcd))
+    result = model.pda(link)
+    assert result.left_ps == pytest.approx(H0_LEFT + 30 + 15 - dcd, abs=0.01)
+    assert result.right_ps == pytest.approx(H0_RIGHT - 30 - 15 - dcd, abs=0.01)
+    assert result.width_o_ui * UI == pytest.approx(H0_RIGHT - H0_LEFT - 90, abs=0.01)
+
+
+def test_odd_slicer_shift():
+    link = model.Link.from_snapshot(snapshot(dcd=40.0))
+    result = model.pda(link, jitter_ps=0.0, dcd_mismatch_ps=0.0)
+    t = result.phases_ps
+    assert np.allclose(result.h_o_mv, model.h0(link, t + 40.0, model.OFFSET_MV), atol=1e-9)
+    assert np.allclose(result.h_e_mv, model.h0(link, t, model.OFFSET_MV), atol=1e-9)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_jitter_worst_side_either_order(side):
+    # a dip on one side of the flat top only: the window's worst must be found on that side
+    base = [(700, 0), (800, 100), (1200, 100), (1300, 0)]
+    dip = [(1000 + side * 20 - 5, 100), (1000 + side * 20, 60), (1000 + side * 20 + 5, 100)]
+    points = sorted(base + dip)
+    link = model.Link.from_snapshot(snapshot(pulse=points, xtalk=[(0, 0), (1, 0)]))
+    h = model.window_min(link, np.array([1000.0]), -30.0, 30.0, 0.0)
+    assert h[0] == pytest.approx(2 * (60 - 5), abs=1e-9)
+    h_far = model.window_min(link, np.array([1000.0 - side * 40]), -30.0, 30.0, 0.0)
+    assert h_far[0] == pytest.approx(2 * (100 - 5), abs=1e-9)
+    h_odd = model.window_min(link, np.array([1000.0 - side * 40]), side * 60 - 5, side * 60 + 5, 0.0)
+    assert h_odd[0] == pytest.approx(2 * (60 - 5), abs=1e-9)
+
+
+def test_window_min_matches_dense_search(link):
+    t = np.array([760.0, 803.3, 1000.0, 1187.9, 1225.0])
+    got = model.window_min(link, t, -30.0, 30.0, 12.0)
+    for ti, gi in zip(t, got):
+        dense = model.h0(link, np.linspace(ti - 30, ti + 30, 6001), 12.0).min()
+        assert gi == pytest.approx(dense, abs=1e-6)
+
+
+def test_error_rate_estimate_known_answer(link):
+    result = model.pda(link)
+    # each tail by hand: half height 55 mV against 100 mV rms, each edge against its own sigma
+    edge = min(result.best_phase_ps - result.left_ps, result.right_ps - result.best_phase_ps)
+    got = model.ber_log10(result, noise_mv=100.0, rj_ps=edge)
+    q = 0.5 * math.erfc(0.55 / math.sqrt(2)) + 0.5 * math.erfc(1 / math.sqrt(2))
+    far = max(result.best_phase_ps - result.left_ps, result.right_ps - result.best_phase_ps)
+    q += 0.5 * math.erfc(far / edge / math.sqrt(2))
+    assert got == pytest.approx(math.log10(q), abs=1e-9)
+
+
+# --- snapshot reading ---------------------------------------------------------------------------
+
+def broken(edit):
+    snap = copy.deepcopy(snapshot())
+    edit(snap)
+    return snap
+
+
+@pytest.mark.parametrize("edit, reason", [
+    (lambda s: s.pop("clock"), "lacks clock"),
+    (lambda s: s["clock"].pop("dcd_ps"), "lacks clock.dcd_ps"),
+    (lambda s: s["pulse"]["p_mv"].__setitem__(10, float("nan")), "NaN"),
+    (lambda s: s["pulse"].__setitem__("p_mv", s["pulse"]["p_mv"][:7000]), "fewer than 30"),
+    (lambda s: s["pulse"].__setitem__("dt_ps", "2"), "not a finite number"),
+    (lambda s: s["delay"]["d_ps"].__setitem__(5, 51.0), "sum of delay.bit_ps"),
+    (lambda s: s["delay"].__setitem__("d_ps", s["delay"]["d_ps"][:127]), "not 128"),
+    (lambda s: s["trim"]["thr_mv"].__setitem__(63, 0.0), "trim.bit_mv"),
+    (lambda s: s["clock"].__setitem__("dcd_ps", 25.0), "lat_o_ps - lat_e_ps"),
+    (lambda s: s["slicer"].__setitem__("sensitivity_mv", -1.0), "negative"),
+    (lambda s: s["pulse"].__setitem__("p_mv", [0.0] * 7600), "no positive peak"),
+])
+def test_garbled_snapshot_fails(edit, reason):
+    with pytest.raises(ModelError, match=reason):
+        model.Link.from_snapshot(broken(edit))
+
+
+def test_not_a_snapshot_fails():
+    with pytest.raises(ModelError):
+        model.Link.from_snapshot(["corner", "tt"])
+    with pytest.raises(ModelError, match="lacks"):
+        model.Link.from_snapshot({})
+
+
+# --- codes and sampling ---------------------------------------------------------------------------
+
+def test_phase_arithmetic(link):
+    assert link.phase_ps("e", 0) == pytest.approx(1700.0)
+    assert link.phase_ps("e", 5) == pytest.approx(2000.0 + 50.0 - 300.0)
+    assert link.phase_ps("o", 5) == pytest.approx(2010.0 + 50.0 - 300.0)
+    assert link.phase_ps("o", 127) == pytest.approx(2010.0 + 1270.0 - 300.0)
+    with pytest.raises(ModelError):
+        link.phase_ps("x", 5)
+    with pytest.raises(ModelError):
+        link.phase_ps("e", 128)
+    with pytest.raises(ModelError):
+        link.phase_ps("e", 2.0)
+
+
+def test_threshold_table(link):
+    assert link.threshold_mv(0) == pytest.approx(40.0)
+    assert link.threshold_mv(33) == pytest.approx(40.0 - 2.0 - 64.0)
+    with pytest.raises(ModelError):
+        link.threshold_mv(64)
+
+
+def hand_wave(bits, agg, shift, t):
+    """sum_j a_j p(t - j UI) + sum_j b_j x(t - j UI - shift), bits repeated 20 times before."""
+    a = 2 * np.array(bits) - 1
+    b = 2 * np.array(agg) - 1
+    v = np.zeros_like(t)
+    for j in range(-20 * len(bits), len(bits) + 4):
+        v += a[j % len(a)] * ramps(t - j * UI, PULSE)
+        v += b[j % len(b)] * ramps(t - j * UI - shift, XTALK)
+    return v
+
+
+def test_sample_against_hand_sum(link):
+    bits = [1, 0, 0, 1, 1, 0, 1]
+    agg = [0, 1, 1]
+    t = 1030.0
+    got = link.sample(bits, t, agg_bits=agg, agg_shift_ps=70.0)
+    want = hand_wave(bits, agg, 70.0, t + np.arange(len(bits)) * UI)
+    assert np.allclose(got, want, atol=1e-9)
+    quiet = link.sample(bits, t, agg_bits=agg, agg_shift_ps=70.0, crosstalk=False)
+    assert np.allclose(quiet, hand_wave(bits, [0], 1e9, t + np.arange(len(bits)) * UI))
+
+
+def test_model_eye_against_hand_built(link):
+    bits = prbs.prbs7(127)
+    agg = prbs.prbs15(300)
+    t = np.arange(0, (127 + 12) * UI, DT)
+    v = hand_wave(bits, agg, 130.0, t)
+    lag, want = measure.find_eye(t * 1e-12, v * 1e-3, 0.0, UI * 1e-12, bits, 8)
+    got = model.model_eye(link, bits, agg, 130.0)
+    assert got.height == pytest.approx(want.height, abs=1e-9)
+    assert (got.left, got.right) == pytest.approx((want.left, want.right), abs=1e-14)
+    margins = model.predicted_margins(link, 5, bits, agg, 130.0)
+    for slicer in ("e", "o"):
+        early, late = measure.margins(link.phase_ps(slicer, 5) * 1e-12, want)
+        assert margins[slicer] == pytest.approx((early * 1e12, late * 1e12), abs=1e-3)
+
+
+def test_bad_bits_fail(link):
+    with pytest.raises(ModelError):
+        link.sample([0, 2, 1], 1000.0)
+    with pytest.raises(ModelError):
+        link.sample([], 1000.0)
+
+
+# --- cascade ----------------------------------------------------------------------------------
+
+def test_abcd_cascade_rc_known_answer():
+    # source R into a shunt C, then a series R into a shunt C: two-section RC ladder by hand
+    f = np.array([0.0, 1e8, 1e9, 5e9])
+    w = 2j * np.pi * f
+    r1, c1, r2, c2 = 100.0, 1e-12, 300.0, 0.5e-12
+    one = np.ones((len(f), 1, 1))
+    chain = cascade.chain(cascade.series(r1 * one), cascade.shunt(w[:, None, None] * c1),
+                          cascade.series(r2 * one), cascade.shunt(w[:, None, None] * c2))
+    got = cascade.far_end(chain, np.ones((len(f), 1)))[:, 0]
+    want = 1 / ((1 + r1 * w * c1) * (1 + r2 * w * c2) + r1 * w * c2)
+    assert np.allclose(got, want, rtol=1e-12)
+    # at 1 GHz: (1 + 0.6283j)(1 + 0.9425j) + 0.3142j = 0.4078 + 1.8850j, |H| = 1 / 1.9286
+    assert abs(got[2]) == pytest.approx(0.5185, abs=1e-4)
+    assert got[0] == pytest.approx(1.0)
+
+
+def test_abcd_from_admittance_of_series_element():
+    f = np.array([1e6, 1e9])
+    z = 50 + 2j * np.pi * f * 1e-9
+    y = np.empty((len(f), 2, 2), dtype=complex)
+    y[:, 0, 0] = y[:, 1, 1] = 1 / z
+    y[:, 0, 1] = y[:, 1, 0] = -1 / z
+    abcd = cascade.abcd_from_y(y)
+    assert np.allclose(abcd[:, 0, 0], 1) and np.allclose(abcd[:, 1, 1], 1)
+    assert np.allclose(abcd[:, 0, 1], z) and np.allclose(abcd[:, 1, 0], 0, atol=1e-15)
+
+
+def test_pulse_from_step():
+    step = np.concatenate((np.zeros(50), np.ones(2000)))
+    p = cascade.pulse_of_step(step, 250)
+    assert p.max() == pytest.approx(0.5)
+    assert np.count_nonzero(p) == 250
+
+
+# --- budget -----------------------------------------------------------------------------------
+
+def test_budget_without_model_json_fails(tmp_path, capsys):
+    assert budget.main(["--route-mm", "5", "--corner", "ss", "--build", str(tmp_path)]) != 0
+    assert "no model.json" in capsys.readouterr().err
+
+
+def test_budget_garbled_model_json_fails(tmp_path, capsys):
+    folder = tmp_path / "ss" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "model.json").write_text(json.dumps({"snapshot": {"corner": "ss"}}))
+    assert budget.main(["--route-mm", "5", "--corner", "ss", "--build", str(tmp_path)]) != 0
+    assert "model.json" in capsys.readouterr().err
