@@ -180,6 +180,14 @@ module lane_logic (
   // ---------------------------------------------------------------
   logic [3:0] slip_sync;
   logic       rx_prbs15_sync, checker_clear, checker_count;
+  logic [7:0] rx_word;
+
+  // rx_w changes on the falling edge: taken first into a register of its own
+  always_ff @(posedge rx_gclk or negedge rst_rx_n)
+    if (!rst_rx_n)
+      rx_word <= '0;
+    else
+      rx_word <= rx_w;
 
   sync_word #(.WIDTH(5)) rx_control (
     .clk   (rx_clk250),
@@ -193,7 +201,7 @@ module lane_logic (
     .gclk       (rx_gclk),
     .rst_n      (rst_rx_n),
     .run        (rx_run),
-    .data       (rx_w),
+    .data       (rx_word),
     .slip       (slip_sync),
     .word       (dout),
     .word_valid (dout_valid)
@@ -203,7 +211,7 @@ module lane_logic (
     .clk    (rx_gclk),
     .rst_n  (rst_rx_n),
     .prbs15 (rx_prbs15_sync),
-    .data   (rx_w),
+    .data   (rx_word),
     .clear  (checker_clear),
     .count  (checker_count),
     .errors (errors)
@@ -214,7 +222,7 @@ module lane_logic (
     .rst_n         (rst_rx_n),
     .request       (request),
     .long_window   (long_window),
-    .data          (rx_w),
+    .data          (rx_word),
     .word          (dout),
     .word_valid    (dout_valid),
     .checker_clear (checker_clear),

@@ -8,44 +8,53 @@ module prbs_chk (
   input  logic        prbs15,
   input  logic [7:0]  data,
   input  logic        clear,
-  input  logic        count,
+  input  logic        count,       // counts this cycle's data, two cycles later
   output logic [15:0] errors
 );
 
   logic [14:0] history;
   logic [22:0] bits;
-  logic [7:0]  flags;
-  logic [3:0]  flagged;
+  logic [7:0]  flags, flags_held;
+  logic        count_held;
+  logic [3:0]  flagged, flagged_held;
   logic [16:0] sum;
 
   always_comb begin
-    bits    = {data, history};
-    flagged = '0;
+    bits = {data, history};
 
     // A run of zeros longer than the sequence holds is the checker's lock-up, so it
     // counts as errors: a dead or parked input never reads error-free.
-    for (int j = 0; j < 8; j++) begin
+    for (int j = 0; j < 8; j++)
       if (prbs15)
         flags[j] = (bits[15 + j] != (bits[j] ^ bits[j + 1]))
                  | (bits[j + 15 -: 15] == '0);
       else
         flags[j] = (bits[15 + j] != (bits[j + 8] ^ bits[j + 9]))
                  | (bits[j + 15 -: 7] == '0);
-      flagged = flagged + {3'b000, flags[j]};
-    end
 
-    sum = {1'b0, errors} + {13'b0, flagged};
+    flagged = '0;
+    for (int j = 0; j < 8; j++)
+      flagged = flagged + {3'b000, flags_held[j]};
+
+    sum = {1'b0, errors} + {13'b0, flagged_held};
   end
 
+  // flags, their count, the sum: one stage each
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      history <= '0;
-      errors  <= '0;
+      history      <= '0;
+      flags_held   <= '0;
+      count_held   <= 1'b0;
+      flagged_held <= '0;
+      errors       <= '0;
     end else begin
-      history <= bits[22:8];
+      history      <= bits[22:8];
+      flags_held   <= flags;
+      count_held   <= count;
+      flagged_held <= count_held ? flagged : 4'd0;
       if (clear)
         errors <= '0;
-      else if (count)
+      else
         errors <= sum[16] ? 16'hFFFF : sum[15:0];
     end
 

@@ -24,12 +24,13 @@ module rx_meter #(
 
   localparam logic [15:0] ALIGN_WORD = 16'h00FF;
 
-  typedef enum logic [1:0] {WAITING, SETTLING, COUNTING} state_t;
+  typedef enum logic [1:0] {WAITING, SETTLING, COUNTING, FINISHING} state_t;
 
   state_t     state;
   logic       request_sync;
   logic       long_held;
   logic [8:0] count;
+  logic [4:0] head;
   logic [2:0] even_ones, odd_ones;
 
   sync2 request_synchroniser (.clk(clk), .rst_n(rst_n), .d(request), .q(request_sync));
@@ -44,6 +45,7 @@ module rx_meter #(
     if (!rst_n) begin
       state       <= WAITING;
       count       <= '0;
+      head        <= '0;
       long_held   <= 1'b0;
       acknowledge <= 1'b0;
       ones_even   <= '0;
@@ -61,6 +63,7 @@ module rx_meter #(
           ones_even <= '0;
           ones_odd  <= '0;
           aligned   <= 1'b1;
+          head      <= '0;
           if (count == '0) begin
             count <= long_held ? 9'(LONG - 1) : 9'(SHORT - 1);
             state <= COUNTING;
@@ -68,19 +71,27 @@ module rx_meter #(
             count <= count - 9'd1;
         end
         COUNTING: begin
-          // ones over the first SHORT cycles, alignment over the first four words
-          if (count >= 9'(long_held ? LONG - SHORT : 0)) begin
+          // ones over the first 16 cycles, alignment over the first four words
+          if (!head[4]) begin
+            head      <= head + 5'd1;
             ones_even <= ones_even + {4'b0, even_ones};
             ones_odd  <= ones_odd  + {4'b0, odd_ones};
           end
-          if (count >= 9'(long_held ? LONG - 8 : SHORT - 8) && word_valid && word != ALIGN_WORD)
+          if (!head[4] && !head[3] && word_valid && word != ALIGN_WORD)
             aligned <= 1'b0;
+          if (count == '0) begin
+            count <= 9'd3;
+            state <= FINISHING;
+          end else
+            count <= count - 9'd1;
+        end
+        FINISHING:
+          // the checker's count is two cycles behind
           if (count == '0) begin
             acknowledge <= request_sync;
             state       <= WAITING;
           end else
             count <= count - 9'd1;
-        end
         default:
           state <= WAITING;
       endcase

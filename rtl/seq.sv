@@ -18,7 +18,7 @@ module seq #(
   input  logic [15:0] timeout,
   input  logic [3:0]  margin,
 
-  // receive-side meter
+  // receive-side meter, stable while acknowledge equals request
   output logic        request,
   output logic        long_window,
   input  logic        acknowledge,
@@ -50,32 +50,89 @@ module seq #(
 );
 
   typedef enum logic [3:0] {
-    IDLE, TRIM_SEARCH, TRIM_NEAR, CENTRE_SWEEP, CENTRE_PICK, ALIGN_SEARCH, WINDOW
+    IDLE, TRIM_SEARCH, TRIM_NEAR, TRIM_CHECK, CENTRE_SWEEP, CENTRE_END, CENTRE_CLOSE,
+    CENTRE_PICK, CENTRE_SET, ALIGN_START, ALIGN_SEARCH, WINDOW
   } state_t;
 
   localparam logic [6:0] HALF = 7'd32;
 
   state_t      state;
   logic        start_pending, trained;
-  logic        measure_go, measure_long, measuring, requested, measured;
-  logic [7:0]  measure_wait, wait_count;
-  logic        acknowledge_sync;
+  logic        measure_go, measure_long, restart_timer;
+  logic [7:0]  measure_wait;
+  logic        measuring, requested, measured, acknowledge_sync;
+  logic [7:0]  wait_count;
+  logic        timed_out;
+
+  // ---------------------------------------------------------------
+  // Meter results, copied once stable
+  // ---------------------------------------------------------------
+  logic        error_free, above_e, above_o, aligned_held;
+  logic [6:0]  ones_e, ones_o;
+  logic [5:0]  distance_e, distance_o;
+  logic [15:0] errors_held;
+
+  function automatic logic [5:0] distance(input logic [6:0] ones);
+    return (ones >= HALF) ? 6'(ones - HALF) : 6'(HALF - ones);
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      error_free   <= 1'b0;
+      above_e      <= 1'b0;
+      above_o      <= 1'b0;
+      aligned_held <= 1'b0;
+      ones_e       <= '0;
+      ones_o       <= '0;
+      distance_e   <= '0;
+      distance_o   <= '0;
+      errors_held  <= '0;
+    end else begin
+      error_free   <= (errors == '0);
+      above_e      <= (ones_even > HALF);
+      above_o      <= (ones_odd > HALF);
+      aligned_held <= aligned;
+      ones_e       <= ones_even;
+      ones_o       <= ones_odd;
+      distance_e   <= distance(ones_even);
+      distance_o   <= distance(ones_odd);
+      errors_held  <= errors;
+    end
 
   // ---------------------------------------------------------------
   // Step time-out, TIMEOUT x 256 clk_cfg cycles
   // ---------------------------------------------------------------
-  logic [23:0] step_timer;
-  logic        step_start, timed_out;
+  logic [7:0]  prescale, remaining_low, remaining_high;
+  logic        tick, borrow;
 
-  assign timed_out = (state != IDLE) && (step_timer[23:8] >= timeout);
-
+  // two halves with a registered borrow, for a short carry path
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      step_timer <= '0;
-    else if (step_start || state == IDLE || (state == WINDOW && measure_go))
-      step_timer <= '0;
-    else if (step_timer != '1)
-      step_timer <= step_timer + 24'd1;
+    if (!rst_n) begin
+      prescale       <= '0;
+      tick           <= 1'b0;
+      borrow         <= 1'b0;
+      remaining_low  <= '0;
+      remaining_high <= '0;
+      timed_out      <= 1'b0;
+    end else if (restart_timer || state == IDLE) begin
+      prescale       <= '0;
+      tick           <= 1'b0;
+      borrow         <= 1'b0;
+      remaining_low  <= timeout[7:0];
+      remaining_high <= timeout[15:8];
+      timed_out      <= 1'b0;
+    end else begin
+      prescale <= prescale + 8'd1;
+      tick     <= (prescale == 8'hFF);
+      borrow   <= 1'b0;
+      if (tick && (remaining_low != '0 || remaining_high != '0)) begin
+        remaining_low <= remaining_low - 8'd1;
+        borrow        <= (remaining_low == '0);
+      end
+      if (borrow)
+        remaining_high <= remaining_high - 8'd1;
+      timed_out <= (remaining_low == '0) && (remaining_high == '0) && !borrow;
+    end
 
   // ---------------------------------------------------------------
   // Measurement through the meter: wait, request, acknowledge
@@ -109,31 +166,32 @@ module seq #(
             requested <= 1'b1;
           end
         end else if (acknowledge_sync == request) begin
-          measuring <= 1'b0;
-          measured  <= 1'b1;
+          // two cycles more, so that the copied results are this window's
+          wait_count <= 8'd1;
+          requested  <= 1'b0;
+          measuring  <= 1'b0;
         end
+      end else if (wait_count != '0) begin
+        wait_count <= wait_count - 8'd1;
+        measured   <= (wait_count == 8'd1);
       end
     end
 
   // ---------------------------------------------------------------
-  // Trim arithmetic
+  // Trim search state
   // ---------------------------------------------------------------
   logic [2:0] bit_index;
   logic [1:0] near_step;
   logic [5:0] sar_e, sar_o, best_e, best_o;
   logic [6:0] best_ones_e, best_ones_o;
-  logic [5:0] distance_e, distance_o, best_distance_e, best_distance_o;
-
-  function automatic logic [5:0] distance(input logic [6:0] ones);
-    return (ones >= HALF) ? 6'(ones - HALF) : 6'(HALF - ones);
-  endfunction
+  logic [5:0] best_distance_e, best_distance_o;
 
   // more ones than half: the threshold is low, so the code must rise
   function automatic logic [5:0] sar_next(input logic [5:0] code, input logic [2:0] index,
-                                          input logic [6:0] ones);
+                                          input logic above);
     logic [5:0] next;
     next = code;
-    if (ones <= HALF)
+    if (!above)
       next[index] = 1'b0;
     if (index != 3'd0)
       next[index - 3'd1] = 1'b1;
@@ -152,38 +210,47 @@ module seq #(
     return (code == 6'd0 || code == 6'd63) && (ones == 7'd0 || ones == 7'd64);
   endfunction
 
-  logic [5:0] final_e, final_o;
-  logic [6:0] final_ones_e, final_ones_o;
-  logic       trim_stuck;
+  // Comparisons and neighbour codes are registered: their inputs hold for a whole
+  // measurement, far longer than the one cycle this costs.
+  logic       closer_e, closer_o;
+  logic [5:0] lower_e, lower_o, upper_e, upper_o;
 
-  assign distance_e   = distance(ones_even);
-  assign distance_o   = distance(ones_odd);
-  assign final_e      = (distance_e < best_distance_e) ? trim_e    : best_e;
-  assign final_o      = (distance_o < best_distance_o) ? trim_o    : best_o;
-  assign final_ones_e = (distance_e < best_distance_e) ? ones_even : best_ones_e;
-  assign final_ones_o = (distance_o < best_distance_o) ? ones_odd  : best_ones_o;
-  assign trim_stuck   = stuck(final_e, final_ones_e) | stuck(final_o, final_ones_o);
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      closer_e <= 1'b0;
+      closer_o <= 1'b0;
+      lower_e  <= '0;
+      lower_o  <= '0;
+      upper_e  <= '0;
+      upper_o  <= '0;
+    end else begin
+      closer_e <= (distance_e < best_distance_e);
+      closer_o <= (distance_o < best_distance_o);
+      lower_e  <= neighbour(sar_e, 2'd1);
+      lower_o  <= neighbour(sar_o, 2'd1);
+      upper_e  <= neighbour(sar_e, 2'd2);
+      upper_o  <= neighbour(sar_o, 2'd2);
+    end
 
   // ---------------------------------------------------------------
   // Centring: error-free runs of delay codes
   // ---------------------------------------------------------------
-  logic [6:0] code, run_start, start_now, close_start, any_start, complete_start, centre;
-  logic [7:0] run_count, length_now, close_length, any_length, complete_length;
-  logic [7:0] pick_length;
+  logic [6:0] code, run_start, any_start, complete_start, centre;
+  logic [7:0] run_count, any_length, complete_length;
   logic [6:0] pick_start;
-  logic       error_free, closing, complete;
+  logic [7:0] pick_length, run_next;
+  logic       longer_any, longer_complete;
 
-  assign error_free   = (errors == '0);
-  assign start_now    = (run_count == '0) ? code : run_start;
-  assign length_now   = run_count + 8'd1;
-  assign closing      = error_free ? (code == 7'd127) : (run_count != '0);
-  assign close_start  = error_free ? start_now : run_start;
-  assign close_length = error_free ? length_now : run_count;
-  // complete: touches neither code 0 nor code 127
-  assign complete     = (close_start != 7'd0) && !(error_free && code == 7'd127);
-
-  assign pick_start   = (complete_length != '0) ? complete_start  : any_start;
-  assign pick_length  = (complete_length != '0) ? complete_length : any_length;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      run_next        <= '0;
+      longer_any      <= 1'b0;
+      longer_complete <= 1'b0;
+    end else begin
+      run_next        <= run_count + 8'd1;
+      longer_any      <= (run_count > any_length);
+      longer_complete <= (run_start != 7'd0) && (run_count > complete_length);
+    end
 
   // ---------------------------------------------------------------
   // Margin monitor
@@ -194,67 +261,29 @@ module seq #(
   // kept code through drift, which raises retrain_req; the centre windows alone feed ERRORS.
   logic [1:0] window_step;
   logic       monitor;
-  logic [7:0] late_sum;
   logic [6:0] late_code, early_code;
+  logic [7:0] late_sum, early_difference;
 
-  assign monitor    = retrain_en & trained & ~override;
-  assign late_sum   = {1'b0, centre} + {4'b0, margin};
-  assign late_code  = late_sum[7] ? 7'd127 : late_sum[6:0];
-  assign early_code = (centre < {3'b0, margin}) ? 7'd0 : centre - {3'b0, margin};
+  assign monitor = retrain_en & trained & ~override;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      late_sum         <= '0;
+      early_difference <= '0;
+      late_code        <= '0;
+      early_code       <= '0;
+    end else begin
+      late_sum         <= {1'b0, centre} + {4'b0, margin};
+      early_difference <= {1'b0, centre} - {4'b0, margin};
+      late_code        <= late_sum[7] ? 7'd127 : late_sum[6:0];
+      early_code       <= early_difference[7] ? 7'd0 : early_difference[6:0];
+    end
 
   // ---------------------------------------------------------------
   // Main sequence
   // ---------------------------------------------------------------
   assign busy  = start_pending | (state != IDLE && state != WINDOW);
   assign quiet = (state == IDLE) & ~start_pending;
-
-  always_comb begin
-    measure_go   = 1'b0;
-    measure_long = 1'b0;
-    measure_wait = 8'(CODE_WAIT);
-    step_start   = 1'b0;
-    case (state)
-      IDLE:
-        if (start_pending) begin
-          measure_go   = 1'b1;
-          measure_wait = 8'(CAL_SETTLE);
-          step_start   = 1'b1;
-        end else if (!idle && tx_prbs) begin
-          measure_go   = 1'b1;
-          measure_long = 1'b1;
-        end
-      TRIM_SEARCH, TRIM_NEAR:
-        if (measured && !timed_out) begin
-          measure_go = 1'b1;
-          if (state == TRIM_NEAR && near_step == 2'd2) begin
-            measure_go   = !trim_stuck;
-            measure_long = 1'b1;
-            measure_wait = 8'(CAL_SETTLE);
-            step_start   = 1'b1;
-          end
-        end
-      CENTRE_SWEEP:
-        if (measured && !timed_out && code != 7'd127) begin
-          measure_go   = 1'b1;
-          measure_long = 1'b1;
-        end
-      CENTRE_PICK:
-        if (pick_length != '0) begin
-          measure_go   = 1'b1;
-          measure_wait = 8'(CAL_SETTLE);
-          step_start   = 1'b1;
-        end
-      ALIGN_SEARCH:
-        if (measured && !timed_out && !aligned && slip != 4'd15)
-          measure_go = 1'b1;
-      WINDOW:
-        if (measured && !timed_out && window_step != 2'd2 && (window_step != 2'd0 || monitor)) begin
-          measure_go   = 1'b1;
-          measure_long = 1'b1;
-        end
-      default: ;
-    endcase
-  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -276,6 +305,10 @@ module seq #(
       window_errors   <= '0;
       run_first       <= '0;
       run_length      <= '0;
+      measure_go      <= 1'b0;
+      measure_long    <= 1'b0;
+      measure_wait    <= '0;
+      restart_timer   <= 1'b0;
       bit_index       <= '0;
       near_step       <= '0;
       sar_e           <= '0;
@@ -293,13 +326,19 @@ module seq #(
       any_length      <= '0;
       complete_start  <= '0;
       complete_length <= '0;
+      pick_start      <= '0;
+      pick_length     <= '0;
       centre          <= '0;
       window_step     <= '0;
     end else begin
+      measure_go    <= 1'b0;
+      measure_long  <= 1'b0;
+      measure_wait  <= 8'(CODE_WAIT);
+      restart_timer <= 1'b0;
       if (start)
         start_pending <= 1'b1;
       if (measured && long_window && (state != WINDOW || window_step == 2'd0))
-        window_errors <= errors;
+        window_errors <= errors_held;
 
       case (state)
         IDLE:
@@ -318,138 +357,188 @@ module seq #(
             trim_e        <= 6'd32;
             trim_o        <= 6'd32;
             bit_index     <= 3'd5;
+            measure_go    <= 1'b1;
+            measure_wait  <= 8'(CAL_SETTLE);
+            restart_timer <= 1'b1;
             state         <= TRIM_SEARCH;
-          end else if (measure_go) begin
-            window_step <= '0;
-            state       <= WINDOW;
+          end else if (!idle && tx_prbs) begin
+            measure_go    <= 1'b1;
+            measure_long  <= 1'b1;
+            restart_timer <= 1'b1;
+            window_step   <= '0;
+            state         <= WINDOW;
           end
 
         TRIM_SEARCH:
           if (timed_out) begin
             trim_fail <= 1'b1;
             cal       <= 1'b0;
-            state     <= IDLE;
             training  <= 1'b0;
             done      <= 1'b1;
+            state     <= IDLE;
           end else if (measured) begin
-            trim_e <= sar_next(trim_e, bit_index, ones_even);
-            trim_o <= sar_next(trim_o, bit_index, ones_odd);
-            if (bit_index == 3'd0) begin
-              sar_e     <= sar_next(trim_e, bit_index, ones_even);
-              sar_o     <= sar_next(trim_o, bit_index, ones_odd);
-              near_step <= 2'd0;
-              state     <= TRIM_NEAR;
-            end else
-              bit_index <= bit_index - 3'd1;
+            trim_e     <= sar_next(trim_e, bit_index, above_e);
+            trim_o     <= sar_next(trim_o, bit_index, above_o);
+            sar_e      <= sar_next(trim_e, bit_index, above_e);
+            sar_o      <= sar_next(trim_o, bit_index, above_o);
+            bit_index  <= bit_index - 3'd1;
+            near_step  <= 2'd0;
+            measure_go <= 1'b1;
+            if (bit_index == 3'd0)
+              state <= TRIM_NEAR;
           end
 
         TRIM_NEAR:
-          // the search result, one code below, one code above; nearest half kept
+          // the search result, one code below, one code above; the nearest half kept
           if (timed_out) begin
             trim_fail <= 1'b1;
             cal       <= 1'b0;
-            state     <= IDLE;
             training  <= 1'b0;
             done      <= 1'b1;
+            state     <= IDLE;
           end else if (measured) begin
-            if (near_step == 2'd0 || distance_e < best_distance_e) begin
+            if (near_step == 2'd0 || closer_e) begin
               best_e          <= trim_e;
-              best_ones_e     <= ones_even;
+              best_ones_e     <= ones_e;
               best_distance_e <= distance_e;
             end
-            if (near_step == 2'd0 || distance_o < best_distance_o) begin
+            if (near_step == 2'd0 || closer_o) begin
               best_o          <= trim_o;
-              best_ones_o     <= ones_odd;
+              best_ones_o     <= ones_o;
               best_distance_o <= distance_o;
             end
-            if (near_step == 2'd2) begin
-              trim_e <= final_e;
-              trim_o <= final_o;
-              if (!trim_stuck) begin
-                // centre: cal = 0, PRBS7 from code 0
-                cal       <= 1'b0;
-                code      <= '0;
-                delay     <= '0;
-                run_count <= '0;
-                any_length      <= '0;
-                complete_length <= '0;
-                state     <= CENTRE_SWEEP;
-              end else begin
-                trim_fail <= 1'b1;
-                cal       <= 1'b0;
-                state     <= IDLE;
-                training  <= 1'b0;
-                done      <= 1'b1;
-              end
-            end else begin
-              near_step <= near_step + 2'd1;
-              trim_e    <= neighbour(sar_e, near_step + 2'd1);
-              trim_o    <= neighbour(sar_o, near_step + 2'd1);
+            if (near_step == 2'd2)
+              state <= TRIM_CHECK;
+            else begin
+              near_step  <= near_step + 2'd1;
+              trim_e     <= (near_step == 2'd0) ? lower_e : upper_e;
+              trim_o     <= (near_step == 2'd0) ? lower_o : upper_o;
+              measure_go <= 1'b1;
             end
           end
+
+        TRIM_CHECK: begin
+          trim_e <= best_e;
+          trim_o <= best_o;
+          if (stuck(best_e, best_ones_e) || stuck(best_o, best_ones_o)) begin
+            trim_fail <= 1'b1;
+            cal       <= 1'b0;
+            training  <= 1'b0;
+            done      <= 1'b1;
+            state     <= IDLE;
+          end else begin
+            // centre: cal = 0, PRBS7 from code 0
+            cal             <= 1'b0;
+            code            <= '0;
+            delay           <= '0;
+            run_count       <= '0;
+            any_length      <= '0;
+            complete_length <= '0;
+            measure_go      <= 1'b1;
+            measure_long    <= 1'b1;
+            measure_wait    <= 8'(CAL_SETTLE);
+            restart_timer   <= 1'b1;
+            state           <= CENTRE_SWEEP;
+          end
+        end
 
         CENTRE_SWEEP:
           if (timed_out) begin
             centre_fail <= 1'b1;
-            state       <= IDLE;
             training    <= 1'b0;
             done        <= 1'b1;
+            state       <= IDLE;
           end else if (measured) begin
+            // a run closes at its first failing code; complete when it does not start at 0
             if (error_free) begin
-              run_start <= start_now;
-              run_count <= length_now;
-            end else
+              if (run_count == '0)
+                run_start <= code;
+              run_count <= run_next;
+            end else begin
               run_count <= '0;
-            if (closing && close_length > any_length) begin
-              any_start  <= close_start;
-              any_length <= close_length;
-            end
-            if (closing && complete && close_length > complete_length) begin
-              complete_start  <= close_start;
-              complete_length <= close_length;
+              if (longer_any) begin
+                any_start  <= run_start;
+                any_length <= run_count;
+              end
+              if (longer_complete) begin
+                complete_start  <= run_start;
+                complete_length <= run_count;
+              end
             end
             if (code == 7'd127)
-              state <= CENTRE_PICK;
+              state <= CENTRE_END;
             else begin
-              code  <= code + 7'd1;
-              delay <= code + 7'd1;
+              code         <= code + 7'd1;
+              delay        <= code + 7'd1;
+              measure_go   <= 1'b1;
+              measure_long <= 1'b1;
             end
           end
 
+        CENTRE_END:
+          state <= CENTRE_CLOSE;
+
+        CENTRE_CLOSE: begin
+          // a run reaching code 127 is never complete
+          if (longer_any) begin
+            any_start  <= run_start;
+            any_length <= run_count;
+          end
+          state <= CENTRE_PICK;
+        end
+
         CENTRE_PICK: begin
-          // first longest complete run, else the longest; its centre, rounded down
+          // first longest complete run, else the longest
+          pick_start  <= (complete_length != '0) ? complete_start  : any_start;
+          pick_length <= (complete_length != '0) ? complete_length : any_length;
+          state       <= CENTRE_SET;
+        end
+
+        CENTRE_SET: begin
           run_first  <= pick_start;
           run_length <= pick_length;
           if (pick_length == '0) begin
             centre_fail <= 1'b1;
-            state       <= IDLE;
             training    <= 1'b0;
             done        <= 1'b1;
+            state       <= IDLE;
           end else begin
-            centre        <= pick_start + 7'((pick_length - 8'd1) >> 1);
-            delay         <= pick_start + 7'((pick_length - 8'd1) >> 1);
-            slip          <= '0;
-            align_pattern <= 1'b1;
-            state         <= ALIGN_SEARCH;
+            // centre of the run, rounded down
+            centre <= pick_start + 7'((pick_length - 8'd1) >> 1);
+            state  <= ALIGN_START;
           end
+        end
+
+        ALIGN_START: begin
+          // align on the word 0x00FF
+          delay         <= centre;
+          slip          <= '0;
+          align_pattern <= 1'b1;
+          measure_go    <= 1'b1;
+          measure_wait  <= 8'(CAL_SETTLE);
+          restart_timer <= 1'b1;
+          state         <= ALIGN_SEARCH;
         end
 
         ALIGN_SEARCH:
           if (timed_out) begin
-            align_fail <= 1'b1;
-            state      <= IDLE;
-            training   <= 1'b0;
-            done       <= 1'b1;
+            align_fail    <= 1'b1;
+            align_pattern <= 1'b0;
+            training      <= 1'b0;
+            done          <= 1'b1;
+            state         <= IDLE;
           end else if (measured) begin
-            if (aligned || slip == 4'd15) begin
-              align_fail    <= ~aligned;
-              trained       <= aligned;
+            if (aligned_held || slip == 4'd15) begin
+              align_fail    <= ~aligned_held;
+              trained       <= aligned_held;
               align_pattern <= 1'b0;
               training      <= 1'b0;
               done          <= 1'b1;
               state         <= IDLE;
-            end else
-              slip <= slip + 4'd1;
+            end else begin
+              slip       <= slip + 4'd1;
+              measure_go <= 1'b1;
+            end
           end
 
         WINDOW:
@@ -463,15 +552,21 @@ module seq #(
             case (window_step)
               2'd0:
                 if (monitor) begin
-                  delay       <= late_code;
-                  window_step <= 2'd1;
+                  delay         <= late_code;
+                  window_step   <= 2'd1;
+                  measure_go    <= 1'b1;
+                  measure_long  <= 1'b1;
+                  restart_timer <= 1'b1;
                 end else
                   state <= IDLE;
               2'd1: begin
                 if (!error_free)
                   retrain_req <= 1'b1;
-                delay       <= early_code;
-                window_step <= 2'd2;
+                delay         <= early_code;
+                window_step   <= 2'd2;
+                measure_go    <= 1'b1;
+                measure_long  <= 1'b1;
+                restart_timer <= 1'b1;
               end
               default: begin
                 if (!error_free)

@@ -11,13 +11,16 @@ set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_h
 read_liberty -lib $liberty
 read_slang -F $rtl/files.f --top lane_logic
 
+# The flow's own exclusions: probes and multi-domain cells
+set dont_use {-dont_use sky130_fd_sc_hd__probe* -dont_use sky130_fd_sc_hd__lpflow_*}
+
 synth -top lane_logic -flatten
-dfflibmap -liberty $liberty
-abc -liberty $liberty
-opt_clean -purge
+dfflibmap -liberty $liberty {*}$dont_use
+abc -liberty $liberty {*}$dont_use
+opt_clean
 setundef -zero
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-opt_clean -purge
+opt_clean
 
 # No latch but the clock gates, no generic cell left
 select -assert-none t:\$_DLATCH* t:\$dlatch* t:\$_SR*
