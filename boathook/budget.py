@@ -67,6 +67,14 @@ def span_ps(phases: np.ndarray, h: np.ndarray) -> float:
     return right - left
 
 
+def heading(label: str, unit: str) -> str:
+    return f"  {label:<62}{unit:>9}"
+
+
+def row(label: str, value: float, form: str = "{:9.1f}") -> str:
+    return f"    {label:<60}" + form.format(value)
+
+
 def report(link: model.Link, route_mm: float, corner: str, path: pathlib.Path,
            data: dict) -> list[str]:
     result = model.pda(link)
@@ -90,28 +98,25 @@ def report(link: model.Link, route_mm: float, corner: str, path: pathlib.Path,
         f"  from {path}",
         f"  pulses from {source}",
         "",
-        "  voltage, differential at the slicer inputs                      mV",
-        f"    cursor at the worst instant ({terms.t_ps:.0f} ps), 2 p            {terms.cursor:9.1f}",
-        f"    ISI, 2 sum |p| at the other cursors                      {-terms.isi:9.1f}",
-        f"    crosstalk, 2 sum |x|                                     {-terms.xtalk:9.1f}",
-        f"    trimmed offset, 2 x {result.offset_mv:g} mV                               "
-        f"{-terms.offset:9.1f}",
-        f"    slicer sensitivity, 2 x {link.sensitivity_mv:g} mV                           "
-        f"{-terms.sensitivity:9.1f}",
-        f"    eye height left (pda_height)                             {result.height_mv:9.1f}",
-        f"    settled swing, for reference                             {settled:9.1f}",
+        heading("voltage, differential at the slicer inputs", "mV"),
+        row(f"cursor at the worst instant ({terms.t_ps:.0f} ps), 2 p", terms.cursor),
+        row("ISI, 2 sum |p| at the other cursors", -terms.isi),
+        row("crosstalk, 2 sum |x|", -terms.xtalk),
+        row(f"trimmed offset, 2 x {result.offset_mv:g} mV", -terms.offset),
+        row(f"slicer sensitivity, 2 x {link.sensitivity_mv:g} mV", -terms.sensitivity),
+        row("eye height left (pda_height)", result.height_mv),
+        row("settled swing, for reference", settled),
         "",
-        "  timing                                                          ps",
-        f"    UI                                                       {ui:9.1f}",
-        f"    ISI and crosstalk closure                                {-(ui - w0):9.1f}",
-        f"    {result.jitter_ps:g} ps peak jitter, both sides                         "
-        f"{-(w0 - w1):9.1f}",
-        f"    DCD between the slicers ({result.dcd_ps:.1f} ps, +-{result.dcd_mismatch_ps:g} ps "
-        f"mismatch)           {-(w1 - w2):9.1f}",
-        f"    eye width (pda_width, {result.width_ui:.3f} UI)                     {w2:9.1f}",
-        f"    dline quantisation, half the largest step                {-quantisation:9.1f}",
-        f"    slicer aperture window (allowance, not measured)         {-APERTURE_PS:9.1f}",
-        f"    width left                                               {left:9.1f}",
+        heading("timing", "ps"),
+        row("UI", ui),
+        row("ISI and crosstalk closure, offset and sensitivity taken", -(ui - w0)),
+        row(f"{result.jitter_ps:g} ps peak jitter, both sides", -(w0 - w1)),
+        row(f"DCD between the slicers ({result.dcd_ps:.1f} ps, +-{result.dcd_mismatch_ps:g} ps "
+            f"mismatch)", -(w1 - w2)),
+        row(f"eye width (pda_width, {result.width_ui:.3f} UI)", w2),
+        row("dline quantisation, half the largest step", -quantisation),
+        row("slicer aperture window (allowance, not measured)", -APERTURE_PS),
+        row("width left", left),
         "",
     ]
 
@@ -121,20 +126,17 @@ def report(link: model.Link, route_mm: float, corner: str, path: pathlib.Path,
     drift = sensitivity * excursion
     jitter = sensitivity * SUPPLY_NOISE_MV * 1e-3
     between = min(drift, RETRAIN_PS)
-    per_side = left / 2 - between - jitter
     lines += [
-        "  clock path from the trained point (separate from pda_width)     ps",
+        heading("clock path from the trained point (outside pda_width)", "ps"),
         f"    supply sensitivity of dline and rx_clkbuf: {sensitivity:.0f} ps/V",
-        f"    drift, supply {link.vdd:.2f} V to {VDD_MIN}-{VDD_MAX} V ({excursion * 1e3:.0f} mV)"
-        f"           {drift:9.1f}",
+        row(f"drift, supply {link.vdd:.2f} V to {VDD_MIN}..{VDD_MAX} V "
+            f"({excursion * 1e3:.0f} mV)", drift),
         "    drift, temperature: not measured (the snapshot has no temperature term)",
-        f"    supply-induced jitter, {SUPPLY_NOISE_MV:g} mV peak supply noise (assumed)  "
-        f"{jitter:9.1f}",
-        f"    drift allowed between retrains (trigger at {RETRAIN_PS:g} ps)           "
-        f"{between:9.1f}",
-        f"    retrains over the whole supply excursion                 "
-        f"{max(0, math.ceil(drift / RETRAIN_PS) - 1):9d}",
-        f"    margin each side: width left / 2, less both              {per_side:9.1f}",
+        row(f"supply-induced jitter, {SUPPLY_NOISE_MV:g} mV peak supply noise (assumed)", jitter),
+        row(f"drift allowed between retrains (trigger at {RETRAIN_PS:g} ps)", between),
+        row("retrains over the whole supply excursion",
+            float(max(0, math.ceil(drift / RETRAIN_PS) - 1)), "{:9.0f}"),
+        row("margin each side: width left / 2, less both", left / 2 - between - jitter),
         "",
         f"  error rate (estimate): 10^{model.ber_log10(result):.1f} at the best phase, with "
         f"{model.NOISE_MV_RMS:g} mV rms Gaussian noise and {model.RJ_PS_RMS:g} ps rms random "

@@ -251,7 +251,7 @@ def deck(header: str, netlist: str) -> str:
         "option numdgt=12",
         f"ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}",
         "wrdata cascade_ac.txt " + " ".join(ac_vectors),
-        f"tran 1p {T_STOP:.4e}",
+        f"tran 2p {T_STOP:.4e}",
         "wrdata cascade.txt v(st) v(stp) v(stn)",
         ".endc",
         ".end",

@@ -278,3 +278,23 @@ def test_budget_garbled_model_json_fails(tmp_path, capsys):
     (folder / "model.json").write_text(json.dumps({"snapshot": {"corner": "ss"}}))
     assert budget.main(["--route-mm", "5", "--corner", "ss", "--build", str(tmp_path)]) != 0
     assert "model.json" in capsys.readouterr().err
+
+
+def test_budget_terms_of_a_known_pulse(tmp_path, capsys):
+    folder = tmp_path / "tt" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "model.json").write_text(json.dumps({"snapshot": snapshot(), "figures": {}}))
+    assert budget.main(["--route-mm", "5", "--corner", "tt", "--build", str(tmp_path)]) == 0
+    rows = {}
+    for line in capsys.readouterr().out.splitlines():
+        label, _, value = line.rpartition(" ")
+        rows[label.strip().split(" (")[0]] = value
+    assert rows["cursor at the worst instant"] == "200.0"
+    assert rows["ISI, 2 sum |p| at the other cursors"] == "-40.0"
+    assert rows["crosstalk, 2 sum |x|"] == "-16.0"
+    assert rows["trimmed offset, 2 x 12 mV"] == "-24.0"
+    assert rows["eye height left"] == "110.0"
+    assert rows["30 ps peak jitter, both sides"] == "-60.0"
+    assert rows["DCD between the slicers"] == "-30.0"
+    assert rows["ISI and crosstalk closure, offset and sensitivity taken"] == "-43.3"
+    assert rows["eye width"] == "366.7"
