@@ -9,5 +9,6 @@ gb8to16.sv
 rx_meter.sv
 idle.sv
 regs.sv
+less_than.sv
 seq.sv
 lane_logic.sv

@@ -14,7 +14,8 @@ module gb8to16 (
 );
 
   logic        phase, running, valid;
-  logic [31:0] history, next_history;
+  logic [31:0] history;
+  logic [18:0] coarse;
 
   // Half-word phase on the ungated clock
   always_ff @(posedge clk or negedge rst_n)
@@ -26,19 +27,19 @@ module gb8to16 (
       running <= run;
     end
 
-  // history[0] is the oldest bit kept
-  assign next_history = {data, history[31:8]};
-
+  // history[0] is the oldest bit kept; the slip is taken in steps of four bits, then one
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       history <= '0;
+      coarse  <= '0;
       word    <= '0;
       valid   <= 1'b0;
     end else begin
-      history <= next_history;
+      history <= {data, history[31:8]};
+      coarse  <= history[{slip[3:2], 2'b00} +: 19];
       valid   <= phase;
       if (phase)
-        word <= next_history[slip +: 16];
+        word <= coarse[slip[1:0] +: 16];
     end
 
   assign word_valid = valid & running;

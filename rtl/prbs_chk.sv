@@ -14,7 +14,7 @@ module prbs_chk (
 
   logic [14:0] history;
   logic [22:0] bits;
-  logic [7:0]  flags, flags_held;
+  logic [7:0]  mismatch, zeros_near, zeros_far, flags;
   logic        count_held;
   logic [3:0]  flagged, flagged_held;
   logic [16:0] sum;
@@ -22,36 +22,48 @@ module prbs_chk (
   always_comb begin
     bits = {data, history};
 
-    // A run of zeros longer than the sequence holds is the checker's lock-up, so it
-    // counts as errors: a dead or parked input never reads error-free.
-    for (int j = 0; j < 8; j++)
-      if (prbs15)
-        flags[j] = (bits[15 + j] != (bits[j] ^ bits[j + 1]))
-                 | (bits[j + 15 -: 15] == '0);
-      else
-        flags[j] = (bits[15 + j] != (bits[j + 8] ^ bits[j + 9]))
-                 | (bits[j + 15 -: 7] == '0);
+    // Zero runs in two parts: bits j+9 to j+15 alone span PRBS7's lock-up window, and
+    // with bits j+1 to j+8 they span PRBS15's.
+    for (int j = 0; j < 8; j++) begin
+      mismatch[j] = prbs15 ? (bits[15 + j] ^ bits[j] ^ bits[j + 1])
+                           : (bits[15 + j] ^ bits[j + 8] ^ bits[j + 9]);
+      zeros_near[j] = (bits[j + 15 -: 7] == '0);
+      zeros_far[j]  = (bits[j + 8 -: 8] == '0);
+    end
+  end
 
+  // A run of zeros longer than the sequence holds is the checker's lock-up, so it
+  // counts as errors: a dead or parked input never reads error-free.
+  logic [7:0] mismatch_held, zeros_near_held, zeros_far_held;
+  logic       prbs15_held;
+
+  always_comb begin
+    flags = mismatch_held | (zeros_near_held & (prbs15_held ? zeros_far_held : 8'hFF));
     flagged = '0;
     for (int j = 0; j < 8; j++)
-      flagged = flagged + {3'b000, flags_held[j]};
-
+      flagged = flagged + {3'b000, flags[j]};
     sum = {1'b0, errors} + {13'b0, flagged_held};
   end
 
   // flags, their count, the sum: one stage each
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      history      <= '0;
-      flags_held   <= '0;
-      count_held   <= 1'b0;
-      flagged_held <= '0;
-      errors       <= '0;
+      history         <= '0;
+      mismatch_held   <= '0;
+      zeros_near_held <= '0;
+      zeros_far_held  <= '0;
+      prbs15_held     <= 1'b0;
+      count_held      <= 1'b0;
+      flagged_held    <= '0;
+      errors          <= '0;
     end else begin
-      history      <= bits[22:8];
-      flags_held   <= flags;
-      count_held   <= count;
-      flagged_held <= count_held ? flagged : 4'd0;
+      history         <= bits[22:8];
+      mismatch_held   <= mismatch;
+      zeros_near_held <= zeros_near;
+      zeros_far_held  <= zeros_far;
+      prbs15_held     <= prbs15;
+      count_held      <= count;
+      flagged_held    <= count_held ? flagged : 4'd0;
       if (clear)
         errors <= '0;
       else

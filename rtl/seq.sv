@@ -51,7 +51,7 @@ module seq #(
 
   typedef enum logic [3:0] {
     IDLE, TRIM_SEARCH, TRIM_NEAR, TRIM_CHECK, CENTRE_SWEEP, CENTRE_END, CENTRE_CLOSE,
-    CENTRE_PICK, CENTRE_SET, ALIGN_START, ALIGN_SEARCH, WINDOW
+    CENTRE_PICK, CENTRE_HALF, CENTRE_SET, ALIGN_START, ALIGN_SEARCH, WINDOW
   } state_t;
 
   localparam logic [6:0] HALF = 7'd32;
@@ -72,8 +72,9 @@ module seq #(
   logic [5:0]  distance_e, distance_o;
   logic [15:0] errors_held;
 
+  // |ones - 32| for ones from 0 to 64
   function automatic logic [5:0] distance(input logic [6:0] ones);
-    return (ones >= HALF) ? 6'(ones - HALF) : 6'(HALF - ones);
+    return (ones[6] | ones[5]) ? {ones[6], ones[4:0]} : ({1'b0, ~ones[4:0]} + 6'd1);
   endfunction
 
   always_ff @(posedge clk or negedge rst_n)
@@ -103,7 +104,10 @@ module seq #(
   // Step time-out, TIMEOUT x 256 clk_cfg cycles
   // ---------------------------------------------------------------
   logic [7:0]  prescale, remaining_low, remaining_high;
-  logic        tick, borrow;
+  logic        tick, borrow, low_zero, high_zero;
+
+  assign low_zero  = (remaining_low == '0);
+  assign high_zero = (remaining_high == '0);
 
   // two halves with a registered borrow, for a short carry path
   always_ff @(posedge clk or negedge rst_n)
@@ -125,13 +129,15 @@ module seq #(
       prescale <= prescale + 8'd1;
       tick     <= (prescale == 8'hFF);
       borrow   <= 1'b0;
-      if (tick && (remaining_low != '0 || remaining_high != '0)) begin
+      if (tick && !low_zero) begin
         remaining_low <= remaining_low - 8'd1;
-        borrow        <= (remaining_low == '0);
+      end else if (tick && !high_zero) begin
+        remaining_low <= 8'hFF;
+        borrow        <= 1'b1;
       end
       if (borrow)
         remaining_high <= remaining_high - 8'd1;
-      timed_out <= (remaining_low == '0) && (remaining_high == '0) && !borrow;
+      timed_out <= low_zero && high_zero && !borrow;
     end
 
   // ---------------------------------------------------------------
@@ -166,8 +172,8 @@ module seq #(
             requested <= 1'b1;
           end
         end else if (acknowledge_sync == request) begin
-          // two cycles more, so that the copied results are this window's
-          wait_count <= 8'd1;
+          // three cycles more, so that the copies and comparisons are this window's
+          wait_count <= 8'd3;
           requested  <= 1'b0;
           measuring  <= 1'b0;
         end
@@ -215,17 +221,16 @@ module seq #(
   logic       closer_e, closer_o;
   logic [5:0] lower_e, lower_o, upper_e, upper_o;
 
+  less_than #(.WIDTH(6)) closer_even (.clk(clk), .rst_n(rst_n), .a(distance_e), .b(best_distance_e), .less(closer_e));
+  less_than #(.WIDTH(6)) closer_odd  (.clk(clk), .rst_n(rst_n), .a(distance_o), .b(best_distance_o), .less(closer_o));
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      closer_e <= 1'b0;
-      closer_o <= 1'b0;
       lower_e  <= '0;
       lower_o  <= '0;
       upper_e  <= '0;
       upper_o  <= '0;
     end else begin
-      closer_e <= (distance_e < best_distance_e);
-      closer_o <= (distance_o < best_distance_o);
       lower_e  <= neighbour(sar_e, 2'd1);
       lower_o  <= neighbour(sar_o, 2'd1);
       upper_e  <= neighbour(sar_e, 2'd2);
@@ -238,18 +243,22 @@ module seq #(
   logic [6:0] code, run_start, any_start, complete_start, centre;
   logic [7:0] run_count, any_length, complete_length;
   logic [6:0] pick_start;
-  logic [7:0] pick_length, run_next;
-  logic       longer_any, longer_complete;
+  logic [7:0] pick_length, run_next, half_length;
+  logic [6:0] code_next;
+  logic       longer_any, longer_complete, longer_than_complete;
+
+  less_than #(.WIDTH(8)) any_compare      (.clk(clk), .rst_n(rst_n), .a(any_length), .b(run_count), .less(longer_any));
+  less_than #(.WIDTH(8)) complete_compare (.clk(clk), .rst_n(rst_n), .a(complete_length), .b(run_count), .less(longer_than_complete));
+
+  assign longer_complete = longer_than_complete & (run_start != 7'd0);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      run_next        <= '0;
-      longer_any      <= 1'b0;
-      longer_complete <= 1'b0;
+      run_next  <= '0;
+      code_next <= '0;
     end else begin
-      run_next        <= run_count + 8'd1;
-      longer_any      <= (run_count > any_length);
-      longer_complete <= (run_start != 7'd0) && (run_count > complete_length);
+      run_next  <= run_count + 8'd1;
+      code_next <= code + 7'd1;
     end
 
   // ---------------------------------------------------------------
@@ -328,6 +337,7 @@ module seq #(
       complete_length <= '0;
       pick_start      <= '0;
       pick_length     <= '0;
+      half_length     <= '0;
       centre          <= '0;
       window_step     <= '0;
     end else begin
@@ -465,18 +475,23 @@ module seq #(
                 complete_length <= run_count;
               end
             end
+            near_step <= '0;
             if (code == 7'd127)
               state <= CENTRE_END;
             else begin
-              code         <= code + 7'd1;
-              delay        <= code + 7'd1;
+              code         <= code_next;
+              delay        <= code_next;
               measure_go   <= 1'b1;
               measure_long <= 1'b1;
             end
           end
 
         CENTRE_END:
-          state <= CENTRE_CLOSE;
+          // the comparisons catch up with the last code
+          if (near_step == 2'd3)
+            state <= CENTRE_CLOSE;
+          else
+            near_step <= near_step + 2'd1;
 
         CENTRE_CLOSE: begin
           // a run reaching code 127 is never complete
@@ -491,6 +506,11 @@ module seq #(
           // first longest complete run, else the longest
           pick_start  <= (complete_length != '0) ? complete_start  : any_start;
           pick_length <= (complete_length != '0) ? complete_length : any_length;
+          state       <= CENTRE_HALF;
+        end
+
+        CENTRE_HALF: begin
+          half_length <= (pick_length - 8'd1) >> 1;
           state       <= CENTRE_SET;
         end
 
@@ -504,7 +524,7 @@ module seq #(
             state       <= IDLE;
           end else begin
             // centre of the run, rounded down
-            centre <= pick_start + 7'((pick_length - 8'd1) >> 1);
+            centre <= pick_start + half_length[6:0];
             state  <= ALIGN_START;
           end
         end
