@@ -345,7 +345,7 @@ module seq #(
       measure_long  <= 1'b0;
       measure_wait  <= 8'(CODE_WAIT);
       restart_timer <= 1'b0;
-      if (start)
+      if (start && !training)
         start_pending <= 1'b1;
       if (measured && long_window && (state != WINDOW || window_step == 2'd0))
         window_errors <= errors_held;
