@@ -36,10 +36,10 @@ module gb8to16 (
       valid   <= 1'b0;
     end else begin
       history <= {data, history[31:8]};
-      coarse  <= history[{slip[3:2], 2'b00} +: 19];
+      coarse  <= history[{1'b0, slip[3:2], 2'b00} +: 19];
       valid   <= phase;
       if (phase)
-        word <= coarse[slip[1:0] +: 16];
+        word <= coarse[{3'b000, slip[1:0]} +: 16];
     end
 
   assign word_valid = valid & running;

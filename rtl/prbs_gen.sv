@@ -10,28 +10,28 @@ module prbs_gen (
 );
 
   // history[14] is the last bit sent, history[0] the oldest kept
-  logic [14:0] history, seeded;
-  logic [22:0] bits;
+  logic [14:0] history, seeded, next_history;
 
-  always_comb begin
-    // All-zero history after a mode change would lock the register
-    seeded = history;
-    if (prbs15 ? (history == '0) : (history[14:8] == '0))
-      seeded = '1;
-
-    // b[k] = b[k-15] ^ b[k-14] or b[k-7] ^ b[k-6]
-    bits[14:0] = seeded;
+  // b[k] = b[k-15] ^ b[k-14] or b[k-7] ^ b[k-6]
+  function automatic logic [14:0] extend(input logic [14:0] kept, input logic long_sequence);
+    logic [22:0] all;
+    all[14:0] = kept;
     for (int j = 0; j < 8; j++)
-      bits[15 + j] = prbs15 ? (bits[j] ^ bits[j + 1]) : (bits[j + 8] ^ bits[j + 9]);
-  end
+      all[15 + j] = long_sequence ? (all[j] ^ all[j + 1]) : (all[j + 8] ^ all[j + 9]);
+    return all[22:8];
+  endfunction
+
+  // All-zero history after a mode change would lock the register
+  assign seeded       = (prbs15 ? (history == '0) : (history[14:8] == '0)) ? '1 : history;
+  assign next_history = extend(seeded, prbs15);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       history <= '1;
       data    <= '0;
     end else begin
-      history <= bits[22:8];
-      data    <= bits[22:15];
+      history <= next_history;
+      data    <= next_history[14:7];
     end
 
 endmodule

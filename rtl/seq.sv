@@ -243,7 +243,8 @@ module seq #(
   logic [6:0] code, run_start, any_start, complete_start, centre;
   logic [7:0] run_count, any_length, complete_length;
   logic [6:0] pick_start;
-  logic [7:0] pick_length, run_next, half_length;
+  logic [7:0] pick_length, run_next;
+  logic [6:0] half_length;
   logic [6:0] code_next;
   logic       longer_any, longer_complete, longer_than_complete;
 
@@ -510,7 +511,7 @@ module seq #(
         end
 
         CENTRE_HALF: begin
-          half_length <= (pick_length - 8'd1) >> 1;
+          half_length <= 7'((pick_length - 8'd1) >> 1);
           state       <= CENTRE_SET;
         end
 
@@ -524,7 +525,7 @@ module seq #(
             state       <= IDLE;
           end else begin
             // centre of the run, rounded down
-            centre <= pick_start + half_length[6:0];
+            centre <= pick_start + half_length;
             state  <= ALIGN_START;
           end
         end
