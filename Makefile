@@ -56,8 +56,13 @@ channel: $(STAMP)
 delay-sweep: $(STAMP)
 	$(PYTHON) -m boathook.delay_sweep --corner $(CORNER)
 
+# The link model at one corner from its block benches, then the worst-case budget at 5 mm.
+model: $(STAMP)
+	signoff sim signoff/lane.toml model --corner $(CORNER) --out build/model/$(CORNER)
+	$(PYTHON) -m boathook.budget --route-mm 5 --corner $(CORNER)
+
 # Parts of the specification not built yet (signoff/pending lists them).
-model train layout datasheet:
+train layout datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
