@@ -26,7 +26,7 @@ def one(code: int, header: pathlib.Path, netlist: pathlib.Path, work: pathlib.Pa
     d = work / f"code{code:03d}"
     d.mkdir(parents=True, exist_ok=True)
     try:
-        return code, lane.run(header, netlist, d, vdd, delay_code=code), ""
+        return code, lane.run(header, netlist, d, vdd, delay_code=code)[0], ""
     except (lane.LaneError, measure.MeasureError) as e:
         return code, None, str(e)
 

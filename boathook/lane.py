@@ -20,16 +20,18 @@ rx_clk250's rising edge) against those sent, over whole PRBS7 periods.
 
 from __future__ import annotations
 
+import argparse
 import os
 import pathlib
 import re
-import subprocess
+import resource
 import sys
+import tomllib
 from dataclasses import dataclass
 
 import numpy as np
 
-from boathook import measure, prbs
+from boathook import measure, prbs, sim
 
 UI = 500e-12            # one bit at 2 Gb/s
 TCK = 2 * UI            # the forwarded clock's period (1 GHz, half rate)
@@ -39,6 +41,10 @@ TWORD = 8 * UI          # one ser8 word (250 MHz)
 T_CK0 = 0.5e-9
 T_EDGE = 30e-12         # edges of the bench's sources
 T_RST = 4.0e-9          # rst_n rises here, 0.5 ns before a bench clock edge
+T_AGG = 150e-12         # aggressor edges after the bench clock's
+
+SAVED = ["v(rxp)", "v(rxn)", "v(clk_s)", "v(q)", "v(ag)", "v(ck250)", "v(rx_clk250)",
+         "v(vcm)", "i(vdd)"] + [f"v(w{i})" for i in range(8)]
 
 # The cells the slice is made of; the lane refuses to run without any of them.
 CELLS = ["dffr", "tx_clkbuf", "tx_div", "ser_mux", "ser8", "tx_drv", "pad_esd", "rx_term",
@@ -48,12 +54,7 @@ CELLS = ["dffr", "tx_clkbuf", "tx_div", "ser_mux", "ser8", "tx_drv", "pad_esd", 
 # XSPICE code models (A) and switches (S, W).
 BEHAVIOURAL = set("befghasw")
 
-# Codes until the training logic exists.
-TRIM_CODE = 32          # offset binary: 32 trims nothing
-DELAY_CODE = 96         # see DELAY_CODE_REASON
-DELAY_CODE_REASON = ("fixed code: the training logic does not exist yet; the code is the centre of "
-                     "the longest error-free run of codes in a recorded sweep of this bench at tt "
-                     "(make delay-sweep), the rule the training logic follows")
+NO_TRIM = 32            # offset binary: 32 trims nothing
 
 N_WARM = 2              # alternating words while the clocks and the bias settle
 N_RUN = 32              # the preamble's runs of ones and of zeros (bits each)
@@ -63,7 +64,6 @@ MIN_BITS = 127          # bits that must be compared
 MAX_SHIFT = 96          # bits received from rst_n to the first bit sent: TX, channel and RX latency
 MAX_EYE_LAG = 20        # bits from the capturing ck250 edge to the slicer inputs (ser8, channel)
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 CHANNEL_DIR = pathlib.Path(__file__).resolve().parent.parent / "channel"
 
@@ -173,12 +173,18 @@ def pwl_bits(times: list[float], levels: list[int], vhigh: str, t_edge: float = 
     return " ".join(f"{t:.6e} {{{vhigh}*{lv}}}" for t, lv in pts)
 
 
+def aggressor(t_stop: float) -> tuple[list[int], list[float]]:
+    """The aggressor's PRBS15 bits and their source edge times."""
+    bits = prbs.prbs15(int(t_stop / UI) + 2, seed=0x1234)
+    return bits, [T_CK0 + T_AGG + k * UI for k in range(len(bits))]
+
+
 # --------------------------------------------------------------------------------------------
 # The deck
 
 
 def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
-               trim_e: int = TRIM_CODE, trim_o: int = TRIM_CODE, delay_code: int = DELAY_CODE) -> str:
+               trim_e: int, trim_o: int, delay_code: int) -> str:
     """The lane's ngspice deck."""
     wt = word_change_times(len(stim.words))
     lines = [
@@ -226,9 +232,7 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
         "xpad_tcp tcp vdd 0 pad_esd",
         "xpad_tcn tcn vdd 0 pad_esd",
     ]
-    # The aggressor: PRBS15 at 2 Gb/s from the bench, its edges with the victim's.
-    agg = prbs.prbs15(int(t_stop / UI) + 2, seed=0x1234)
-    at = [T_CK0 + 150e-12 + k * UI for k in range(len(agg))]
+    agg, at = aggressor(t_stop)
     lines += [
         "",
         "* the aggressor pair: its own tx_drv and supply, an unrelated PRBS15",
@@ -282,8 +286,7 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
     for i in range(8):
         lines.append(f"cw{i} w{i} 0 2f")
     lines.append("crx250 rx_clk250 0 4f")
-    saves = ["v(rxp)", "v(rxn)", "v(clk_s)", "v(q)", "v(ck250)",
-             "v(rx_clk250)", "v(vcm)", "i(vdd)"] + [f"v(w{i})" for i in range(8)]
+    saves = SAVED
     lines += [
         "",
         "* gear for the stiff ladder and pads; KLU for a matrix of some 2000 devices; a 10 ps",
@@ -303,8 +306,6 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
     return "\n".join(lines) + "\n"
 
 
-SAVED = ["v(rxp)", "v(rxn)", "v(clk_s)", "v(q)", "v(ck250)", "v(rx_clk250)",
-         "v(vcm)", "i(vdd)"] + [f"v(w{i})" for i in range(8)]
 
 
 # --------------------------------------------------------------------------------------------
@@ -359,7 +360,46 @@ def run_ends(t: np.ndarray, q: np.ndarray, vdd: float, t_from: float) -> tuple[f
     return float(qe[i + 1]), float(qe[i + 2])
 
 
-def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float) -> dict[str, float]:
+@dataclass
+class Fold:
+    """Where the compared bits sit: the eye at the slicer inputs and the launch instants."""
+    bits: list[int]              # the compared PRBS7 bits
+    eye: measure.Eye             # at the slicer inputs, folded from t_lo
+    t_lo: float                  # fold origin at the slicer inputs (s)
+    t_launch: float              # bit 0's launch at tx_drv's input, ser8's q crossing (s)
+    agg_bits: list[int]          # the aggressor's bits from bit 0's launch on
+    agg_shift: float             # aggressor bit k's launch after victim bit k's (s)
+
+
+def launch_instant(t: np.ndarray, q: np.ndarray, vdd: float, t0: float, bits: list[int]) -> float:
+    """When bit 0 of BITS leaves ser8 (q at vdd/2), its bits expected from t0 on."""
+    lag, qeye = measure.find_eye(t, q, t0, UI, bits, max_lag_bits=MAX_EYE_LAG)
+    if qeye.height < 0.5 * vdd:
+        raise LaneError(f"ser8's output shows no clean eye ({qeye.height:.3f} V)")
+    guess = t0 + lag * UI + qeye.best_phase - UI / 2
+    qe = measure.crossings(t, q, vdd / 2, "both")
+    qe = qe[(qe > guess) & (qe < guess + len(bits) * UI)]
+    if len(qe) < 10:
+        raise LaneError("ser8's output has too few crossings in the compared window")
+    offset = np.median(np.mod(qe - guess + UI / 2, UI) - UI / 2)
+    return float(guess + offset)
+
+
+def aggressor_alignment(t: np.ndarray, ag: np.ndarray, vdd: float, t_stop: float,
+                        t_launch: float, n: int) -> tuple[list[int], float]:
+    """The aggressor's bits from the victim's bit 0 on, and their launch shift (s)."""
+    bits, times = aggressor(t_stop)
+    delay = np.median([c - times[int(round((c - times[0]) / UI))]
+                       for c in measure.crossings(t, ag, vdd / 2, "both")])
+    first = times[0] + delay
+    j0 = int(np.ceil((t_launch - first) / UI))
+    if j0 < 0 or j0 + n > len(bits):
+        raise LaneError("the aggressor's bits do not cover the compared window")
+    return bits[j0:j0 + n], float(first + j0 * UI - t_launch)
+
+
+def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float,
+            aperture_e: float = 0.0, aperture_o: float = 0.0) -> tuple[dict[str, float], Fold]:
     t = data["time"]
     sent = stim.bits
     wt = word_change_times(len(stim.words))
@@ -403,82 +443,176 @@ def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float) -> dict[str
     fig["eye_width_ui"] = eye.width_ui
     fig["eye_lag_bits"] = lag
 
-    # Each slicer's sampling instant against that eye: clk_s's rising edge samples slicer_e,
-    # its falling edge slicer_o; taken over the compared bits, the worst of them. The instant is
-    # the clock edge at vdd/2; the slicer decides some 38 ps later (its aperture at tt), which the
-    # clock-path bench of the model is to add (review R1).
+    # Each slicer's decision instant against that eye: its clock edge at vdd/2 (clk_s rising for
+    # slicer_e, falling for slicer_o) plus its aperture; the worst over the compared bits.
     t_lo = t0 + lag * UI
     t_hi = t_lo + stim.n_prbs * UI
-    for name, edge in (("e", "rise"), ("o", "fall")):
+    for name, edge, aperture in (("e", "rise", aperture_e), ("o", "fall", aperture_o)):
         ce = measure.crossings(t, data["v(clk_s)"], vdd / 2, edge)
         ce = ce[(ce > t_lo) & (ce < t_hi)]
         if len(ce) < 10:
             raise LaneError(f"clk_s has too few {edge} edges in the compared window")
-        phases = np.mod(ce - t_lo, UI)
+        phases = np.mod(ce + aperture - t_lo, UI)
         early, late = zip(*(measure.margins(p, eye) for p in phases))
         fig[f"margin_{name}_early_ps"] = 1e12 * min(early)
         fig[f"margin_{name}_late_ps"] = 1e12 * min(late)
 
     # Energy per bit from the slice's own supply, over whole PRBS7 periods.
-    t_e0 = t0 + lag * UI
-    t_e1 = t_e0 + stim.n_prbs * UI
-    fig["energy_pj_per_bit"] = 1e12 * measure.energy_per_bit(t, data["i(vdd)"], vdd, t_e0, t_e1,
+    fig["energy_pj_per_bit"] = 1e12 * measure.energy_per_bit(t, data["i(vdd)"], vdd, t_lo, t_hi,
                                                              stim.n_prbs)
     fig["vcm_mv"] = 1e3 * float(np.mean(data["v(vcm)"]))
-    return fig
+
+    # Launch instants of the compared bits, for the model's superposition
+    t_launch = launch_instant(t, data["v(q)"], vdd, t0, prbs_bits)
+    agg_bits, agg_shift = aggressor_alignment(t, data["v(ag)"], vdd, float(t[-1]), t_launch,
+                                              stim.n_prbs)
+    return fig, Fold(prbs_bits, eye, t_lo, t_launch, agg_bits, agg_shift)
 
 
 # --------------------------------------------------------------------------------------------
 
 
 def run(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
-        delay_code: int = DELAY_CODE, trim_e: int = TRIM_CODE,
-        trim_o: int = TRIM_CODE) -> dict[str, float]:
-    text = netlist.read_text()
-    check_netlist(text, CELLS)
+        delay_code: int, trim_e: int = NO_TRIM, trim_o: int = NO_TRIM,
+        aperture_e: float = 0.0, aperture_o: float = 0.0) -> tuple[dict[str, float], Fold]:
+    check_netlist(netlist.read_text(), CELLS)
     stim = stimulus()
     wt = word_change_times(len(stim.words))
     t_stop = wt[-1] + TWORD
     deck = build_deck(str(header.resolve()), str(netlist.resolve()), stim, t_stop, trim_e, trim_o,
                       delay_code)
-    (workdir / "lane.sp").write_text(deck)
-    # ngspice reads .spiceinit from its working folder: one thread, and the kit's compatibility
-    # mode, as in the sign-off's own decks.
-    (workdir / ".spiceinit").write_text(SPICEINIT)
-    out = workdir / "lane.txt"
-    if out.exists():
-        out.unlink()
-    proc = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=workdir, capture_output=True, text=True)
-    (workdir / "lane.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise LaneError(f"ngspice exited {proc.returncode}: see lane.log")
-    bad = [ln for ln in (proc.stdout + proc.stderr).splitlines()
-           if re.search(r"\berror\b|timestep too small|singular matrix", ln, re.I)]
-    if bad:
-        raise LaneError("ngspice: " + bad[0].strip())
-    data = measure.read_wrdata(out, SAVED)
-    if data["time"][-1] < 0.999 * t_stop:
-        raise LaneError(f"the transient stopped at {data['time'][-1]:.3e} s of {t_stop:.3e} s")
-    return analyse(data, stim, vdd)
+    try:
+        data = sim.run_deck(deck, workdir, "lane", SAVED, t_stop)
+    except sim.SimError as e:
+        raise LaneError(str(e)) from e
+    return analyse(data, stim, vdd, aperture_e, aperture_o)
 
 
-def main() -> int:
+# --------------------------------------------------------------------------------------------
+# Training point, model and comparison
+
+LIMITS = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "lane.limits.toml"
+
+
+def locked_point(corner: str, limits: pathlib.Path = LIMITS) -> tuple[float, float]:
+    """The locked corner table's supply and temperature for CORNER."""
+    try:
+        table = tomllib.loads(limits.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise LaneError(f"the locked corner table can't be read: {e}") from e
+    for row in table.get("corner", []):
+        if row.get("name") == corner:
+            return float(row["vdd"]), float(row["temp"])
+    raise LaneError(f"corner {corner!r} is not in the locked corner table")
+
+
+def header_at(text: str, vdd: float, temp: float) -> str:
+    """A corner header moved to another supply and temperature."""
+    out, n_temp, n_vdd = [], 0, 0
+    for line in text.splitlines():
+        if re.match(r"\s*\.temp\s", line, re.I):
+            line, n_temp = f".temp {temp:g}", n_temp + 1
+        elif re.match(r"\s*\.param\s+vdd\s*=\s*\S+\s*$", line, re.I):
+            line, n_vdd = f".param vdd={vdd:g}", n_vdd + 1
+        out.append(line)
+    if n_temp != 1 or n_vdd != 1:
+        raise LaneError(f"the header holds {n_temp} .temp and {n_vdd} vdd lines, not one of each")
+    return "\n".join(out) + "\n"
+
+
+def cpu_seconds() -> float:
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return use.ru_utime + use.ru_stime
+
+
+def agreement(link, fold: Fold, fig: dict[str, float], delay_code: int) -> dict[str, float]:
+    """The model's eye and margins for the lane's own bits, against the transistors'."""
+    from boathook import model
+    shift_ps = fold.agg_shift * 1e12
+    out: dict[str, float] = {}
+    eye = model.model_eye(link, fold.bits, fold.agg_bits, shift_ps)
+    bare = model.model_eye(link, fold.bits, fold.agg_bits, shift_ps, crosstalk=False)
+    out["model_eye_height_mv"] = 1e3 * eye.height
+    out["model_eye_width_ui"] = eye.width_ui
+    out["model_eye_height_noxt_mv"] = 1e3 * bare.height
+    out["model_eye_width_noxt_ui"] = bare.width_ui
+    height, width = fig["eye_height_mv"], fig["eye_width_ui"]
+    if height <= 0 or width <= 0:
+        raise LaneError("the transistor eye is closed: no agreement to measure")
+    out["model_height_err_pct"] = 100 * abs(out["model_eye_height_mv"] - height) / height
+    out["model_width_err_pct"] = 100 * abs(out["model_eye_width_ui"] - width) / width
+
+    # margins at the trained code, each slicer and side
+    predicted = model.predicted_margins(link, delay_code, fold.bits, fold.agg_bits, shift_ps)
+    worst = 0.0
+    for slicer in ("e", "o"):
+        for side, value in zip(("early", "late"), predicted[slicer]):
+            out[f"model_margin_{slicer}_{side}_ps"] = value
+            worst = max(worst, abs(value - fig[f"margin_{slicer}_{side}_ps"]))
+    out["margin_err_ps"] = worst
+    return out
+
+
+def bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
+          corner: str, held: bool) -> dict[str, float]:
+    from boathook import blocks, model, train   # blocks reads the netlist check from here
+    check_netlist(netlist.read_text(), CELLS)
+    fig: dict[str, float] = {}
+
+    # training point: the run's own, or the locked corner's when held
+    train_header, train_vdd = header, vdd
+    if held:
+        train_vdd, train_temp = locked_point(corner)
+        train_header = workdir / "train_header.spice"
+        train_header.write_text(header_at(header.read_text(), train_vdd, train_temp))
+        fig["train_vdd"], fig["train_temp"] = train_vdd, train_temp
+
+    # model from the block benches, then training on it
+    c0 = cpu_seconds()
+    snap = blocks.measure_all(train_header, netlist, workdir / "blocks", train_vdd, corner=corner,
+                              temp=fig.get("train_temp"))
+    link = model.Link.from_snapshot(snap)
+    pda = model.pda(link)
+    fig["model_pda_height_mv"], fig["model_pda_width_ui"] = pda.height_mv, pda.width_ui
+    c1 = cpu_seconds()
+    codes = train.train(snap, workdir / "train")
+    c2 = cpu_seconds()
+    fig["trim_e"], fig["trim_o"], fig["delay_code"] = codes["trim_e"], codes["trim_o"], codes["delay"]
+    fig["run_first"], fig["run_length"] = codes["run_first"], codes["run_length"]
+
+    # the transistor lane at those codes
+    clock = snap["clock"]
+    lane_fig, fold = run(header, netlist, workdir, vdd, codes["delay"], codes["trim_e"],
+                         codes["trim_o"], clock["aperture_e_ps"] * 1e-12,
+                         clock["aperture_o_ps"] * 1e-12)
+    c3 = cpu_seconds()
+    fig.update(lane_fig)
+    fig["aperture_e_ps"], fig["aperture_o_ps"] = clock["aperture_e_ps"], clock["aperture_o_ps"]
+    fig.update(agreement(link, fold, lane_fig, codes["delay"]))
+    fig["blocks_cpu_s"], fig["train_cpu_s"], fig["deck_cpu_s"] = c1 - c0, c2 - c1, c3 - c2
+    return fig
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description="the whole slice in transistors, trained")
+    parser.add_argument("--held", action="store_true",
+                        help="train at the corner's locked supply and temperature, run at the row's")
+    args = parser.parse_args(argv)
     try:
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as e:
         print(f"lane: {e.args[0]} is not set (the lane runs under signoff)", file=sys.stderr)
         return 2
-    print(f"delay_code = {DELAY_CODE}")
-    print(f"trim_e = {TRIM_CODE}")
-    print(f"trim_o = {TRIM_CODE}")
-    print(f"# delay code: {DELAY_CODE_REASON}")
+    from boathook import blocks, model, train
     try:
-        fig = run(header, netlist, workdir, vdd)
-    except (LaneError, measure.MeasureError, OSError) as e:
-        print(f"lane: {e}", file=sys.stderr)
+        fig = bench(header, netlist, workdir, vdd, corner, args.held)
+    except (LaneError, measure.MeasureError, blocks.BlockError, model.ModelError,
+            train.TrainError, OSError) as e:
+        print(f"lane: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")

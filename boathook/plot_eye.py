@@ -39,12 +39,12 @@ def main() -> int:
     try:
         data = measure.read_wrdata(pathlib.Path(a.run_dir) / "lane.txt", lane.SAVED)
         stim = lane.stimulus()
-        fig = lane.analyse(data, stim, a.vdd)
+        fig, _ = lane.analyse(data, stim, a.vdd)
     except (lane.LaneError, measure.MeasureError) as e:
         print(f"plot_eye: {e}", file=sys.stderr)
         return 1
     t = data["time"]
-    vd = data["v(inp)"] - data["v(inn)"]
+    vd = data["v(rxp)"] - data["v(rxn)"]
     wt = lane.word_change_times(len(stim.words))
     t0 = wt[0] + lane.TWORD / 2 + stim.first_prbs_bit * lane.UI + int(fig["eye_lag_bits"]) * lane.UI
     ui = lane.UI

@@ -131,9 +131,9 @@ def test_word_timing_with_a_stopped_ck250_fails():
 
 
 def test_lane_refuses_to_run_outside_signoff(monkeypatch, capsys):
-    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         monkeypatch.delenv(k, raising=False)
-    assert lane.main() == 2
+    assert lane.main([]) == 2
 
 
 def test_lane_fails_on_behavioural_netlist(tmp_path, monkeypatch):
@@ -146,7 +146,8 @@ def test_lane_fails_on_behavioural_netlist(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert lane.main() == 1
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert lane.main([]) == 1
     assert not (tmp_path / "lane.sp").exists()
 
 
@@ -154,3 +155,81 @@ def test_lane_fails_on_missing_waveform(tmp_path):
     with pytest.raises(MeasureError):
         from boathook import measure
         measure.read_wrdata(tmp_path / "lane.txt", lane.SAVED)
+
+
+# training point
+
+HEADER = "* tt\n.lib x tt\n.option seed=1\n.temp 125\n.param vdd=1.71\n.param other=3\n"
+
+
+def test_header_moves_to_the_corner_point():
+    text = lane.header_at(HEADER, 1.8, 25)
+    assert ".temp 25\n" in text and ".param vdd=1.8\n" in text
+    assert ".temp 125" not in text and "vdd=1.71" not in text
+    assert ".param other=3" in text
+
+
+@pytest.mark.parametrize("bad", [HEADER.replace(".temp 125\n", ""),
+                                 HEADER.replace(".param vdd=1.71\n", ""),
+                                 HEADER + ".temp 27\n"])
+def test_header_without_one_point_fails(bad):
+    with pytest.raises(lane.LaneError, match="not one of each"):
+        lane.header_at(bad, 1.8, 25)
+
+
+def test_locked_point_reads_the_corner_table(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nvdd = 1.8\ntemp = 25\n'
+                      '[[corner]]\nname = "ss"\nvdd = 1.71\ntemp = 125\n')
+    assert lane.locked_point("ss", limits) == (1.71, 125.0)
+    assert lane.locked_point("tt", limits) == (1.8, 25.0)
+    with pytest.raises(lane.LaneError, match="nokit"):
+        lane.locked_point("nokit", limits)
+    limits.write_text("[[corner]\nname = ")
+    with pytest.raises(lane.LaneError, match="can't be read"):
+        lane.locked_point("tt", limits)
+
+
+def test_the_project_corner_table_holds_the_three_corners():
+    assert lane.locked_point("tt") == (1.8, 25.0)
+    assert lane.locked_point("ss") == (1.71, 125.0)
+    assert lane.locked_point("ff") == (1.89, -40.0)
+
+
+# launch instants for the model's superposition
+
+def digital(bits, t_first, t, edge=30e-12, vdd=1.8):
+    v = np.zeros_like(t)
+    for k, b in enumerate(bits):
+        v = np.where(t >= t_first + k * lane.UI, vdd * b, v)
+    # finite edges: a moving average over the edge time
+    n = max(1, int(round(edge / (t[1] - t[0]))))
+    return np.convolve(v, np.ones(n) / n, mode="same")
+
+
+def test_launch_instant_finds_the_first_bit():
+    t = np.arange(0, 120e-9, 2e-12)
+    bits = prbs.prbs7(127)
+    t0 = 10e-9
+    q = digital([0] * 5 + bits + bits, t0 - 5 * lane.UI + 3 * lane.UI + 137e-12, t)
+    got = lane.launch_instant(t, q, 1.8, t0, bits)
+    assert got == pytest.approx(t0 + 3 * lane.UI + 137e-12, abs=4e-12)
+
+
+def test_launch_instant_on_a_flat_output_fails():
+    t = np.arange(0, 120e-9, 2e-12)
+    with pytest.raises(lane.LaneError, match="no clean eye"):
+        lane.launch_instant(t, np.zeros_like(t), 1.8, 10e-9, prbs.prbs7(127))
+
+
+def test_aggressor_alignment_picks_the_bits_after_the_launch():
+    t_stop = 100e-9
+    bits, times = lane.aggressor(t_stop)
+    t = np.arange(0, t_stop, 2e-12)
+    ag = digital(bits, times[0] + 20e-12, t)             # 20 ps after the sources' edges
+    launch = times[40] + 333e-12
+    got, shift = lane.aggressor_alignment(t, ag, 1.8, t_stop, launch, 127)
+    assert got == bits[41:41 + 127]
+    assert shift == pytest.approx(lane.UI - 333e-12 + 20e-12, abs=4e-12)
+    with pytest.raises(lane.LaneError, match="do not cover"):
+        lane.aggressor_alignment(t, ag, 1.8, t_stop, times[-20], 127)
