@@ -29,7 +29,20 @@ select -assert-none t:\$_*_ t:\$* %u
 select -assert-count 2 t:sky130_fd_sc_hd__dlclkp_1
 
 check -assert
-tee -o [pwd]/synth_stat.txt stat -liberty $liberty
-if {[info exists ::env(SYNTH_NETLIST)]} {
-  write_verilog -noattr $::env(SYNTH_NETLIST)
+
+# Results under build/synth unless SYNTH_OUT says otherwise
+set out build/synth
+if {[info exists ::env(SYNTH_OUT)]} {
+  set out $::env(SYNTH_OUT)
 }
+file mkdir $out
+tee -o $out/stat.txt stat -liberty $liberty
+write_verilog -noattr $out/lane_logic.v
+
+set report [open $out/stat.txt r]
+set text [read $report]
+close $report
+if {![regexp {(\d+)\s+\S+\s+cells\n} $text -> cells]} {
+  error "no cell count in $out/stat.txt"
+}
+puts "cells = $cells"
