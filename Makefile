@@ -61,8 +61,15 @@ model: $(STAMP)
 	signoff sim signoff/lane.toml model --corner $(CORNER) --out build/model/$(CORNER)
 	$(PYTHON) -m boathook.budget --route-mm 5 --corner $(CORNER)
 
+# The training logic: the logic bench's cases, then a training run on the committed tt snapshot
+# with its trace plotted.
+train: $(STAMP)
+	$(PYTHON) -m boathook.logic_bench
+	$(PYTHON) -m boathook.train tests/cases/model_tt.json --workdir build/logic/train \
+	  --plot doc/plots/training_trace.png
+
 # Parts of the specification not built yet (signoff/pending lists them).
-train layout datasheet:
+layout datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

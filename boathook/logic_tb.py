@@ -1,0 +1,818 @@
+# ============================================================================================
+# logic_tb.py: link emulator and cocotb cases around lane_logic
+# ============================================================================================
+
+from __future__ import annotations
+
+import json
+import math
+import os
+from collections import deque
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from boathook import prbs
+
+UI_BITS = 8                 # bits in one rx_w or tx_d word
+CODES = 128                 # delay codes
+TRIM_CODES = 64
+NOISE_MV = 1.0              # slicer input noise, sigma
+AGGRESSOR_SHIFT_PS = 137.0  # the neighbouring pair's bit edges against the victim's
+START_SKIP = 2              # decisions dropped before the first rx word, so that words are unaligned
+FILL_WORDS = 6              # decisions queued before rx_w starts to move (latency in words)
+BATCH_PAIRS = 16            # decision pairs worked out together (four words)
+FILL_WORD = 0xFFFF          # what the transmitter sends while it stops; never a user word here
+
+# clocks, ps
+CLK_TX_PS = 4000
+CLK_CFG_PS = 3998           # the bench's own oscillator, a little off clk_tx
+RX_START_PS = 2700
+TX_START_PS = 1300
+
+# registers
+CTRL, STATUS, TRIM, DELAY, SLIP, ERRORS, TIMEOUT, RUN = range(8)
+CTRL_START, CTRL_IDLE, CTRL_PRBS15, CTRL_TX_PRBS, CTRL_OVERRIDE, CTRL_RETRAIN = (1 << i for i in range(6))
+ST_BUSY, ST_DONE, ST_TRIM_FAIL, ST_CENTRE_FAIL, ST_ALIGN_FAIL, ST_IDLE_ACK, ST_RETRAIN, ST_CAL = (
+    1 << i for i in range(8))
+
+
+class EmulatorError(Exception):
+    """The link emulator cannot run on this model or snapshot."""
+
+
+def decide(values_mv, threshold_mv, noise_mv) -> np.ndarray:
+    """Slicer decisions: 1 where the input exceeds threshold plus noise."""
+    values = np.asarray(values_mv, dtype=float)
+    return (values > threshold_mv + np.asarray(noise_mv, dtype=float)).astype(np.uint8)
+
+
+def word_bits(word: int) -> list[int]:
+    """The 8 bits of a word, bit 0 first."""
+    return [(word >> i) & 1 for i in range(UI_BITS)]
+
+
+def bits_word(bits) -> int:
+    """A word from 8 bits, the first in bit 0."""
+    return sum(int(b) << i for i, b in enumerate(bits))
+
+
+def pulse_span(snapshot: dict, ui_ps: float) -> int:
+    """The longer of the two pulse tables, in whole UI."""
+    try:
+        pulse = snapshot["pulse"]
+        samples = max(len(pulse["p_mv"]), len(pulse["x_mv"]))
+        return math.ceil(samples * float(pulse["dt_ps"]) / ui_ps)
+    except (KeyError, TypeError, ValueError) as e:
+        raise EmulatorError(f"the snapshot's pulse tables are unreadable: {e!r}") from None
+
+
+# --------------------------------------------------------------------------------------------
+# Emulator
+
+
+@dataclass
+class Cursor:
+    """A slicer's linear response at one delay code: v = base + h . tx + hx . aggressor."""
+
+    base: float
+    h: np.ndarray
+    hx: np.ndarray
+    main: int           # offset of the bit the slicer decides, relative to its cursor bit
+
+
+class Emulator:
+    """The analog path from tx_d to rx_w, built on the link model's pulses."""
+
+    def __init__(self, snapshot: dict, link=None, offset_e=0.0, offset_o=0.0, noise_mv=NOISE_MV,
+                 seed=1, far_tx="live", dead_codes=(), start_skip=START_SKIP, crosstalk=True):
+        if far_tx not in ("live", "low", "parked"):
+            raise EmulatorError(f"far_tx must be live, low or parked, got {far_tx!r}")
+        if link is None:
+            from boathook.model import Link
+            link = Link.from_snapshot(snapshot)
+        self.link = link
+        self.ui = float(link.ui_ps)
+        if not self.ui > 0:
+            raise EmulatorError(f"the model's UI is {self.ui} ps")
+        self.offset = {"e": float(offset_e), "o": float(offset_o)}
+        self.noise_mv = float(noise_mv)
+        self.rng = np.random.default_rng(seed)
+        self.far_tx = far_tx
+        self.dead = frozenset(dead_codes)
+        self.crosstalk = crosstalk
+
+        # spans of the response: bits before the cursor (ISI) and after it (sampling latency)
+        phases = [link.phase_ps(s, c) for s in "eo" for c in range(CODES)]
+        self.ahead = max(0, math.ceil(max(phases) / self.ui)) + 2
+        self.behind = pulse_span(snapshot, self.ui) + max(0, math.ceil(-min(phases) / self.ui)) + 2
+        self.cursors = {s: [self.cursor(s, c) for c in range(CODES)] for s in "eo"}
+        self.check_linear()
+
+        self.thresholds = np.array([link.threshold_mv(c) for c in range(TRIM_CODES)], dtype=float)
+        aggressor = prbs.prbs15(32767, seed=0x1ACE)
+        self.aggressor = np.array(aggressor, dtype=np.int8)
+        self.aggressor_ring = np.concatenate((self.aggressor, self.aggressor[:self.behind + self.ahead + 1]))
+
+        self.tx = np.zeros(1 << 16, dtype=np.int8)
+        self.driven = np.zeros(1 << 16, dtype=np.int8)
+        self.sent = 0
+        self.next_pair = 0
+        self.queue = deque()
+        self.skip = start_skip
+        self.started = False
+        self.underflows = 0
+        self.trim = {"e": 32, "o": 32}
+        self.delay = 0
+        self.trim_log = {"e": [], "o": []}      # [code, decisions, ones] dwell records during cal
+        self.noise_block = np.zeros(0)
+        self.noise_at = 0
+
+    # --- model response --------------------------------------------------------------------
+
+    def cursor(self, slicer: str, code: int) -> Cursor:
+        """Linear response of one slicer at one code, taken from the model by single-bit probes."""
+        tau = self.link.phase_ps(slicer, code)
+        n = self.ahead + self.behind + 16
+        j = self.ahead + 8
+        zeros = np.zeros(n, dtype=int)
+        one = zeros.copy()
+        one[j] = 1
+        out0 = np.asarray(self.link.sample(zeros, tau, agg_bits=zeros, crosstalk=self.crosstalk,
+                                           agg_shift_ps=AGGRESSOR_SHIFT_PS), dtype=float)
+        out1 = np.asarray(self.link.sample(one, tau, agg_bits=zeros, crosstalk=self.crosstalk,
+                                           agg_shift_ps=AGGRESSOR_SHIFT_PS), dtype=float)
+        outx = np.asarray(self.link.sample(zeros, tau, agg_bits=one, crosstalk=self.crosstalk,
+                                           agg_shift_ps=AGGRESSOR_SHIFT_PS), dtype=float)
+        if out0.shape != (n,) or out1.shape != (n,) or outx.shape != (n,):
+            raise EmulatorError(f"the model's sample() returned {out0.shape}, expected ({n},)")
+        if not (np.all(np.isfinite(out0)) and np.all(np.isfinite(out1)) and np.all(np.isfinite(outx))):
+            raise EmulatorError(f"the model gives a non-finite sample at {slicer} code {code}")
+
+        # bit j weighs on cursor k = j - d; d runs from -behind to +ahead
+        offsets = np.arange(-self.behind, self.ahead + 1)
+        h = (out1 - out0)[j - offsets]
+        hx = (outx - out0)[j - offsets]
+        return Cursor(base=float(out0[j]), h=h, hx=hx, main=int(offsets[np.argmax(np.abs(h))]))
+
+    def check_linear(self):
+        """Raise unless the probed responses rebuild the model's own samples of a random pattern."""
+        rng = np.random.default_rng(7)
+        n = self.ahead + self.behind + 40
+        bits = rng.integers(0, 2, n)
+        agg = rng.integers(0, 2, n)
+        for slicer, code in (("e", 0), ("o", CODES // 2), ("e", CODES - 1)):
+            tau = self.link.phase_ps(slicer, code)
+            direct = np.asarray(self.link.sample(bits, tau, agg_bits=agg, crosstalk=self.crosstalk,
+                                                 agg_shift_ps=AGGRESSOR_SHIFT_PS), dtype=float)
+            c = self.cursors[slicer][code]
+            offsets = np.arange(-self.behind, self.ahead + 1)
+            rebuilt = np.array([c.base + c.h @ bits[(k + offsets) % n] + c.hx @ agg[(k + offsets) % n]
+                                for k in range(n)])
+            worst = float(np.max(np.abs(direct - rebuilt)))
+            if worst > 0.05:
+                raise EmulatorError(
+                    f"the model is not linear in its bits: {worst:.3f} mV off at {slicer} code {code}")
+
+    # --- streams ---------------------------------------------------------------------------
+
+    def set_codes(self, trim_e: int, trim_o: int, delay: int):
+        """Codes the logic drives now."""
+        for slicer, code in (("e", trim_e), ("o", trim_o)):
+            if code != self.trim[slicer]:
+                self.trim[slicer] = code
+        self.delay = delay
+
+    def is_dead(self) -> bool:
+        """True while the delay code gives no receive clock."""
+        return self.delay in self.dead
+
+    def push(self, word: int, tx_en: int, tx_idle: int):
+        """One clk_tx cycle of the far transmitter: tx_d, tx_en and tx_idle as ser8 takes them."""
+        if self.far_tx == "low":
+            bits = [0] * UI_BITS
+        elif self.far_tx == "parked" or tx_idle:
+            bits = [1] * UI_BITS
+        else:
+            bits = word_bits(word)
+        at = self.behind + self.sent
+        if at + UI_BITS > len(self.tx):
+            self.tx = np.concatenate((self.tx, np.zeros_like(self.tx)))
+            self.driven = np.concatenate((self.driven, np.zeros_like(self.driven)))
+        self.tx[at:at + UI_BITS] = bits
+        self.driven[at:at + UI_BITS] = 1 if tx_en else 0
+        self.sent += UI_BITS
+        self.produce()
+
+    def produce(self):
+        """Decisions for every bit pair whose response is complete."""
+        end = max(self.next_pair, (self.sent - self.ahead) // 2)
+        if end - self.next_pair < BATCH_PAIRS:
+            return
+        pairs = np.arange(self.next_pair, end)
+        self.next_pair = end
+        if len(pairs) == 0 or self.is_dead():
+            return
+        span = np.arange(self.behind + self.ahead + 1)
+        decisions = np.empty(2 * len(pairs), dtype=np.uint8)
+        for slicer, parity in (("e", 0), ("o", 1)):
+            c = self.cursors[slicer][self.delay]
+            k = 2 * pairs + parity
+            v = c.base + self.tx[k[:, None] + span] @ c.h
+            if self.crosstalk:
+                v += self.aggressor_ring[((k - self.behind) % len(self.aggressor))[:, None] + span] @ c.hx
+            floating = self.driven[self.behind + k + c.main] == 0
+            v[floating] = 0.0
+            threshold = self.thresholds[self.trim[slicer]] + self.offset[slicer]
+            d = (v > threshold + self.noise(len(k))).astype(np.uint8)
+            if floating.any():
+                self.log_trim(slicer, int(floating.sum()), int(d[floating].sum()))
+            decisions[parity::2] = d
+        out = decisions.tolist()
+        if self.skip > 0:
+            dropped = min(self.skip, len(out))
+            self.skip -= dropped
+            out = out[dropped:]
+        self.queue.extend(out)
+
+    def noise(self, n: int) -> np.ndarray:
+        """The next n noise samples, mV, drawn in blocks."""
+        if self.noise_at + n > len(self.noise_block):
+            self.noise_block = self.rng.normal(0.0, self.noise_mv, 1 << 16)
+            self.noise_at = 0
+        self.noise_at += n
+        return self.noise_block[self.noise_at - n:self.noise_at]
+
+    def log_trim(self, slicer, decisions, ones):
+        """Count decisions and ones at each trim code the floating input sees."""
+        log = self.trim_log[slicer]
+        code = self.trim[slicer]
+        if not log or log[-1][0] != code:
+            log.append([code, 0, 0])
+        log[-1][1] += decisions
+        log[-1][2] += ones
+
+    def pop_word(self) -> int:
+        """The next rx_w, rx_w[0] the earliest decision; zero until the queue has filled once."""
+        if not self.started:
+            if len(self.queue) < FILL_WORDS * UI_BITS:
+                return 0
+            self.started = True
+        if len(self.queue) < UI_BITS:
+            self.underflows += 1
+            return 0
+        return bits_word(self.queue.popleft() for _ in range(UI_BITS))
+
+    def slip(self, n: int):
+        """Lose n decisions, as des2to8's divider does on an extra clock edge."""
+        for _ in range(min(n, len(self.queue))):
+            self.queue.popleft()
+
+    # --- the model's own verdict -----------------------------------------------------------
+
+    def margins(self, trim_e: int, trim_o: int, periods: int = 16) -> np.ndarray:
+        """Noiseless worst margin (mV) of the interleaved PRBS7 stream at every delay code."""
+        n = 127 * periods
+        bits = np.array(prbs.prbs7(127) * periods, dtype=int)
+        agg = self.aggressor[np.arange(n) % len(self.aggressor)]
+        offsets = np.arange(-self.behind, self.ahead + 1)
+        k_all = np.arange(n)
+        index = (k_all[:, None] + offsets[None, :]) % n
+        tx_rows, agg_rows = bits[index], agg[index]
+        threshold = {"e": self.thresholds[trim_e] + self.offset["e"],
+                     "o": self.thresholds[trim_o] + self.offset["o"]}
+        shifts = range(-self.behind, self.ahead + 1)
+        worst = np.full(CODES, -np.inf)
+        for code in range(CODES):
+            if code in self.dead or self.far_tx != "live":
+                continue
+            per_shift = np.full(len(shifts), np.inf)
+            for slicer, parity in (("e", 0), ("o", 1)):
+                c = self.cursors[slicer][code]
+                rows = slice(parity, None, 2)
+                v = c.base + tx_rows[rows] @ c.h
+                if self.crosstalk:
+                    v = v + agg_rows[rows] @ c.hx
+                k = k_all[rows]
+                for i, s in enumerate(shifts):
+                    want = bits[(k + s) % n]
+                    signed = np.where(want == 1, v - threshold[slicer], threshold[slicer] - v)
+                    per_shift[i] = min(per_shift[i], float(signed.min()))
+            worst[code] = float(per_shift.max())
+        return worst
+
+
+def open_runs(margins, floor_mv=0.0) -> list[tuple[int, int]]:
+    """Runs (first, last) of codes whose margin exceeds floor_mv."""
+    runs, start = [], None
+    for code, m in enumerate(list(margins) + [-np.inf]):
+        if m > floor_mv and start is None:
+            start = code
+        elif m <= floor_mv and start is not None:
+            runs.append((start, code - 1))
+            start = None
+    return runs
+
+
+def centring_verdict(delay: int, margins, codes: int = CODES) -> tuple[bool, str]:
+    """Whether delay sits near the centre of an error-free run that the range holds whole."""
+    runs = open_runs(margins)
+    inside = [r for r in runs if r[0] <= delay <= r[1]]
+    if not inside:
+        return False, f"delay {delay} outside every error-free run {runs}"
+    first, last = inside[0]
+    if first == 0 or last == codes - 1:
+        return False, f"delay {delay} in run {first}-{last}, cut by the range's end"
+    centre = 0.5 * (first + last)
+    allowed = max(2.0, 0.25 * (last - first + 1))
+    if abs(delay - centre) > allowed:
+        return False, f"delay {delay} is {delay - centre:+.1f} codes from run {first}-{last}'s centre"
+    return True, f"delay {delay} in run {first}-{last} (margin {margins[delay]:.1f} mV)"
+
+
+# --------------------------------------------------------------------------------------------
+# Synthetic snapshot
+
+
+def synthetic_snapshot() -> dict:
+    """A made-up tt snapshot of the documented form, for work before the block benches' own."""
+    ui, dt = 500.0, 2.0
+    t = np.arange(0.0, 32 * ui, dt)
+
+    def step(t0, settled, tau, peak, tau_peak):
+        x = np.clip(t - t0, 0.0, None)
+        rise = 1.0 - np.exp(-x / tau)
+        return rise * (settled + peak * np.exp(-x / tau_peak))
+
+    s = step(180.0, 190.0, 350.0, 20.0, 400.0)              # victim's step, pre-emphasis overshoot
+    xs = step(180.0, 0.0, 40.0, 120.0, 120.0)               # aggressor's coupled blip
+    ui_samples = int(ui / dt)
+
+    def pulse(step_mv):
+        delayed = np.concatenate((np.zeros(ui_samples), step_mv[:-ui_samples]))
+        return (step_mv - delayed) / 2.0
+
+    bit_ps = [8.5 * 2 ** i for i in range(7)]
+    bit_mv = [1.9 * 2 ** i for i in range(6)]
+    thr0 = -60.8
+    return {
+        "generator": "synthetic: boathook.logic_tb.synthetic_snapshot() (not a block bench run)",
+        "corner": "tt", "vdd": 1.8, "temp": 25.0, "ui_ps": ui,
+        "pulse": {"dt_ps": dt, "p_mv": [round(v, 4) for v in pulse(s)],
+                  "x_mv": [round(v, 4) for v in pulse(xs)], "t_pad_ps": 120.0},
+        "clock": {"lat_q_ps": 150.0, "lat_e_ps": 2390.0, "lat_o_ps": 2396.0, "aperture_e_ps": 40.0,
+                  "aperture_o_ps": 40.0, "dcd_ps": 6.0, "supply_ps_per_v": -900.0},
+        "delay": {"d0_ps": 1650.0, "bit_ps": bit_ps,
+                  "d_ps": [sum(b for i, b in enumerate(bit_ps) if c >> i & 1) for c in range(CODES)]},
+        "trim": {"thr0_mv": thr0, "bit_mv": bit_mv,
+                 "thr_mv": [round(thr0 + sum(b for i, b in enumerate(bit_mv) if c >> i & 1), 3)
+                            for c in range(TRIM_CODES)]},
+        "slicer": {"sensitivity_mv": 5.0},
+    }
+
+
+# --------------------------------------------------------------------------------------------
+# Cases
+
+
+@dataclass
+class Case:
+    """One bench case: what it does to the link and what the logic must end with."""
+
+    name: str
+    about: str
+    offset_e: float = 0.0
+    offset_o: float = 0.0
+    far_tx: str = "live"
+    expect: str = "trained"         # trained, trim_fail or centre_fail
+    dead: bool = False
+    glitch: bool = False
+    wrap: bool = False
+    words: bool = False
+    idle: bool = False
+
+
+def reach(snapshot: dict) -> dict:
+    """Offsets the trim can just cancel: up (code 0 end) and down (code 63 end), and end steps."""
+    thr = np.asarray(snapshot["trim"]["thr_mv"], dtype=float)
+    return {"up": -thr[0], "down": thr[-1], "lsb_low": thr[1] - thr[0], "lsb_high": thr[-1] - thr[-2]}
+
+
+def cases(snapshot: dict) -> list[Case]:
+    """The bench's cases on a snapshot."""
+    r = reach(snapshot)
+    edge_up = r["up"] - 0.5 * r["lsb_low"]
+    edge_down = r["down"] - 0.5 * r["lsb_high"]
+    return [
+        Case("nominal", "no added offset, user words after training", words=True),
+        Case("offset_plus20", "slicer_e +20 mV, slicer_o -20 mV", 20.0, -20.0),
+        Case("offset_minus20", "slicer_e -20 mV, slicer_o +20 mV", -20.0, 20.0),
+        Case("offset_half", "slicer_e +0.5 mV, slicer_o -0.5 mV", 0.5, -0.5),
+        Case("reach_edge", f"slicer_e +{edge_up:.1f} mV, slicer_o -{edge_down:.1f} mV "
+             "(reach less half a step)", edge_up, -edge_down),
+        Case("reach_edge_swapped", f"slicer_e -{edge_down:.1f} mV, slicer_o +{edge_up:.1f} mV",
+             -edge_down, edge_up),
+        Case("beyond_reach_plus", f"slicer_e +{r['up'] + 5:.1f} mV (reach + 5 mV)",
+             r["up"] + 5.0, 0.0, expect="trim_fail"),
+        Case("beyond_reach_minus", f"slicer_o -{r['down'] + 5:.1f} mV (reach + 5 mV)",
+             0.0, -(r["down"] + 5.0), expect="trim_fail"),
+        Case("silent_tx_low", "far TX dead, driving zeros", far_tx="low", expect="centre_fail"),
+        Case("silent_tx_parked", "far TX parked, driving ones", far_tx="parked",
+             expect="centre_fail"),
+        Case("dead_clock_range", "no receive clock over 40 codes after the first eye", dead=True),
+        Case("rx_clock_glitch", "rx_clk250 glitch and 2-bit slip at code changes in the eye",
+             glitch=True, words=True),
+        Case("eye_wraps_code0", "latency shifted so an eye straddles code 0", wrap=True),
+        Case("idle_wake", "train, words, idle and wake four times, words and codes kept",
+             words=True, idle=True),
+    ]
+
+
+def shifted_for_wrap(snapshot: dict) -> dict:
+    """The snapshot with its clock latency moved so that the first whole eye's centre is code 0."""
+    emu = Emulator(snapshot, noise_mv=0.0)
+    runs = [r for r in open_runs(emu.margins(32, 32)) if r[0] > 0 and r[1] < CODES - 1]
+    if not runs:
+        raise EmulatorError("no whole error-free run of codes to move onto code 0")
+    centre = (runs[0][0] + runs[0][1]) // 2
+    shift = float(snapshot["delay"]["d_ps"][centre])
+    moved = json.loads(json.dumps(snapshot))
+    moved["clock"]["lat_e_ps"] += shift
+    moved["clock"]["lat_o_ps"] += shift
+    runs = open_runs(Emulator(moved, noise_mv=0.0).margins(32, 32))
+    if not runs or runs[0][0] != 0:
+        raise EmulatorError(f"the moved eye does not straddle code 0: runs {runs}")
+    return moved
+
+
+def dead_codes(snapshot: dict) -> range:
+    """The 40 codes after the end of the first whole eye."""
+    emu = Emulator(snapshot, noise_mv=0.0)
+    runs = [r for r in open_runs(emu.margins(32, 32)) if r[0] > 0 and r[1] < CODES - 1]
+    if not runs:
+        raise EmulatorError("no whole error-free run of codes to put a dead range beside")
+    return range(runs[0][1] + 1, min(CODES, runs[0][1] + 41))
+
+
+def compare_words(sent: list[int], received: list[int], least: int) -> tuple[bool, str]:
+    """Received words from the first sent one on must be the sent ones in order, at least `least`."""
+    ok, note = word_order(sent, received, least)
+    if ok or FILL_WORD in sent:
+        return ok, note
+    fill = sum(1 for w in received[received.index(sent[0]):] if w == FILL_WORD) if sent[0] in received else 0
+    if fill:
+        bare_ok, bare = word_order(sent, [w for w in received if w != FILL_WORD], least)
+        note += (f"; {fill} idle-fill words {FILL_WORD:#06x} flagged valid among them, without "
+                 f"which {'the words are equal' if bare_ok else bare}")
+    return ok, note
+
+
+def word_order(sent: list[int], received: list[int], least: int) -> tuple[bool, str]:
+    """The plain comparison behind compare_words."""
+    if not sent:
+        return False, "no user word was taken"
+    if sent[0] not in received:
+        return False, f"the first user word {sent[0]:#06x} never arrived ({len(received)} words seen)"
+    tail = received[received.index(sent[0]):]
+    for i, word in enumerate(tail):
+        if i >= len(sent):
+            return False, f"word {i} ({word:#06x}) arrived but only {len(sent)} were sent"
+        if word != sent[i]:
+            return False, f"word {i}: {word:#06x} arrived, {sent[i]:#06x} sent"
+    if len(tail) < least:
+        return False, f"only {len(tail)} words arrived, {least} expected"
+    return True, f"{len(tail)} words equal"
+
+
+def case_by_name(snapshot: dict, name: str) -> Case:
+    """A bench case, or the training run that train() asks for."""
+    if name == "train":
+        return Case("train", "the whole training at zero added offset")
+    for case in cases(snapshot):
+        if case.name == name:
+            return case
+    raise EmulatorError(f"no case named {name!r}")
+
+
+# --------------------------------------------------------------------------------------------
+# cocotb side
+
+TRAIN_LIMIT_PS = 2_500_000_000                  # 2.5 ms of simulated time for one training
+POLL_PS = 500_000
+DEAD_TIMEOUT = 0x00C0                           # 49152 clk_cfg cycles a step, a sweep takes 38000
+
+
+def value(handle, unknown: int = 0) -> int:
+    """A signal's value, `unknown` when it holds X or Z."""
+    raw = getattr(handle, "_handle", None)
+    try:
+        if raw is not None:
+            return int(raw.get_signal_val_binstr(), 2)     # the fast path past LogicArray
+        return int(handle.value)
+    except ValueError:
+        return unknown
+
+
+class Bench:
+    """The logic's surroundings: clocks, far transmitter, receiver and register port."""
+
+    def __init__(self, dut, emu: Emulator, case: Case, seed: int):
+        from cocotb.triggers import Lock
+        self.dut = dut
+        self.emu = emu
+        self.case = case
+        self.lock = Lock()
+        self.words = np.random.default_rng(seed + 100)
+        self.sent: list[int] = []
+        self.received: list[int] = []
+        self.delay_errors: list[tuple[int, int]] = []
+        self.glitch_codes: set[int] = set()
+        self.glitch_pending = False
+        self.glitches = 0
+        self.tx_stopped_cycles = 0
+        self.rx_stopped_cycles = 0
+        self.logging_errors = False
+        self.unknown_words = 0
+
+    def next_word(self) -> int:
+        """A random user word, never the idle fill."""
+        return int(self.words.integers(0, FILL_WORD))
+
+    async def tx_loop(self):
+        from cocotb.triggers import FallingEdge
+        import cocotb
+        dut, emu = self.dut, self.emu
+        taken = False
+        last_delay = value(dut.delay)
+        tx_run = getattr(dut, "tx_run", None)
+        while True:
+            await FallingEdge(dut.clk_tx)
+            if taken:
+                dut.din.value = self.next_word()
+                taken = False
+            word = value(dut.tx_d, -1)
+            if word < 0:
+                self.unknown_words += 1
+                word = 0
+            delay = value(dut.delay)
+            emu.set_codes(value(dut.trim_e, 32), value(dut.trim_o, 32), delay)
+            emu.push(word, value(dut.tx_en), value(dut.tx_idle))
+            if delay != last_delay:
+                if self.logging_errors:
+                    cocotb.start_soon(self.log_errors(last_delay))
+                if delay in self.glitch_codes:
+                    self.glitch_pending = True
+                last_delay = delay
+            if value(dut.din_take):
+                self.sent.append(value(dut.din))
+                taken = True
+            if tx_run is not None and not value(tx_run, 1):
+                self.tx_stopped_cycles += 1
+
+    async def rx_loop(self):
+        from cocotb.triggers import Timer
+        dut, emu = self.dut, self.emu
+        half = CLK_TX_PS // 2
+        rx_run = getattr(dut, "rx_run", None)
+        dut.rx_clk250.value = 0
+        await Timer(RX_START_PS, unit="ps")
+        while True:
+            if emu.is_dead():
+                await Timer(CLK_TX_PS, unit="ps")
+                continue
+            dut.rx_clk250.value = 1
+            if self.glitch_pending:
+                # a runt low pulse inside the high phase: one extra edge each way
+                self.glitch_pending = False
+                self.glitches += 1
+                await Timer(600, unit="ps")
+                dut.rx_clk250.value = 0
+                dut.rx_w.value = emu.pop_word()
+                emu.slip(2)
+                await Timer(300, unit="ps")
+                dut.rx_clk250.value = 1
+                await Timer(half - 900, unit="ps")
+            else:
+                await Timer(half, unit="ps")
+            if value(dut.dout_valid):
+                self.received.append(value(dut.dout))
+            if rx_run is not None and not value(rx_run, 1):
+                self.rx_stopped_cycles += 1
+            dut.rx_clk250.value = 0
+            dut.rx_w.value = emu.pop_word()
+            await Timer(half, unit="ps")
+
+    async def cfg_cycles(self, n: int):
+        from cocotb.triggers import ClockCycles
+        await ClockCycles(self.dut.clk_cfg, n, rising=False)
+
+    async def write(self, addr: int, data: int):
+        from cocotb.triggers import FallingEdge
+        dut = self.dut
+        async with self.lock:
+            await FallingEdge(dut.clk_cfg)
+            dut.reg_addr.value = addr
+            dut.reg_wdata.value = data
+            dut.reg_we.value = 1
+            await FallingEdge(dut.clk_cfg)
+            dut.reg_we.value = 0
+
+    async def read(self, addr: int) -> int:
+        from cocotb.triggers import FallingEdge
+        dut = self.dut
+        async with self.lock:
+            await FallingEdge(dut.clk_cfg)
+            dut.reg_addr.value = addr
+            await FallingEdge(dut.clk_cfg)
+            return value(dut.reg_rdata, -1)
+
+    async def log_errors(self, code: int):
+        self.delay_errors.append((code, await self.read(ERRORS)))
+
+    async def reset(self):
+        from cocotb.clock import Clock
+        from cocotb.triggers import Timer
+        import cocotb
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.din.value = self.next_word()
+        dut.rx_w.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_we.value = 0
+        dut.reg_wdata.value = 0
+        dut.clk_tx.value = 0
+        Clock(dut.clk_cfg, CLK_CFG_PS, unit="ps").start(start_high=False)
+        await Timer(TX_START_PS, unit="ps")
+        Clock(dut.clk_tx, CLK_TX_PS, unit="ps").start(start_high=False)
+        cocotb.start_soon(self.rx_loop())
+        await Timer(40_000, unit="ps")
+        dut.rst_n.value = 1
+        cocotb.start_soon(self.tx_loop())
+        await self.cfg_cycles(16)
+
+    async def train(self) -> dict:
+        from cocotb.utils import get_sim_time
+        self.logging_errors = True
+        await self.write(CTRL, CTRL_START | CTRL_TX_PRBS)
+        start = get_sim_time("ps")
+        status, busy_seen = 0, False
+        while get_sim_time("ps") - start < TRAIN_LIMIT_PS:
+            await self.cfg_cycles(POLL_PS // CLK_CFG_PS)
+            status = await self.read(STATUS)
+            if status < 0:
+                raise EmulatorError("STATUS reads X")
+            if status & ST_BUSY:
+                busy_seen = True
+            elif busy_seen or status & ST_DONE:
+                break
+        else:
+            raise EmulatorError(f"training still busy after {TRAIN_LIMIT_PS / 1e6:.0f} us")
+        cycles = round((get_sim_time("ps") - start) / CLK_CFG_PS)
+        self.logging_errors = False
+        trim = await self.read(TRIM)
+        run = await self.read(RUN)
+        return {
+            "status": status, "done": bool(status & ST_DONE),
+            "trim_fail": bool(status & ST_TRIM_FAIL), "centre_fail": bool(status & ST_CENTRE_FAIL),
+            "align_fail": bool(status & ST_ALIGN_FAIL),
+            "trim_e": trim & 0x3F, "trim_o": (trim >> 8) & 0x3F,
+            "delay": await self.read(DELAY), "slip": await self.read(SLIP),
+            "run_first": run & 0x7F, "run_length": (run >> 8) & 0xFF, "cycles": cycles,
+        }
+
+    async def user_words(self, count: int):
+        """Let `count` more user words go out and arrive."""
+        target = len(self.sent) + count
+        for _ in range(40 * count):
+            if len(self.sent) >= target:
+                break
+            await self.cfg_cycles(8)
+        await self.cfg_cycles(64)
+
+
+def trim_verdict(result: dict, emu: Emulator) -> tuple[bool, str]:
+    """Each slicer's residual threshold after trim must be within one step of zero."""
+    notes, ok = [], True
+    for slicer in "eo":
+        code = result[f"trim_{slicer}"]
+        residual = emu.thresholds[code] + emu.offset[slicer]
+        steps = np.diff(emu.thresholds)
+        step = float(max(abs(steps[max(code - 1, 0)]), abs(steps[min(code, len(steps) - 1)])))
+        good = abs(residual) <= step
+        ok &= good
+        notes.append(f"trim_{slicer} {code} leaves {residual:+.1f} mV")
+    return ok, ", ".join(notes)
+
+
+async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
+    """Train the logic on one case and judge the outcome."""
+    if case.wrap:
+        snapshot = shifted_for_wrap(snapshot)
+    dead = dead_codes(snapshot) if case.dead else ()
+    emu = Emulator(snapshot, offset_e=case.offset_e, offset_o=case.offset_o, seed=seed,
+                   far_tx=case.far_tx, dead_codes=dead)
+    bench = Bench(dut, emu, case, seed)
+    if case.glitch:
+        runs = [r for r in open_runs(emu.margins(32, 32)) if r[0] > 0 and r[1] < CODES - 1]
+        if not runs:
+            raise EmulatorError("no whole error-free run of codes to glitch in")
+        middle = (runs[0][0] + runs[0][1]) // 2
+        bench.glitch_codes = set(range(middle - 3, middle + 4))
+
+    await bench.reset()
+    if case.dead:
+        # a sweep that stalls on a dead code ends by time-out: keep it short
+        await bench.write(TIMEOUT, DEAD_TIMEOUT)
+    result = await bench.train()
+    margins = emu.margins(result["trim_e"], result["trim_o"])
+    result.update(case=case.name, about=case.about, glitches=bench.glitches,
+                  open_runs=open_runs(margins), dead=[min(dead), max(dead)] if dead else [],
+                  delay_errors=bench.delay_errors, trim_log=emu.trim_log,
+                  margin_mv=[None if not np.isfinite(m) else round(float(m), 2) for m in margins],
+                  underflows=emu.underflows, unknown_words=bench.unknown_words)
+    checks = []
+
+    # outcome of each step against the case's expectation
+    flags = {k: result[k] for k in ("trim_fail", "centre_fail", "align_fail")}
+    if case.expect == "trim_fail":
+        checks.append((flags["trim_fail"], f"trim_fail {int(flags['trim_fail'])} (expected 1)"))
+    elif case.expect == "centre_fail":
+        checks.append((not flags["trim_fail"], f"trim_fail {int(flags['trim_fail'])}"))
+        checks.append((flags["centre_fail"], f"centre_fail {int(flags['centre_fail'])} (expected 1)"))
+    else:
+        checks.append((result["done"] and not flags["trim_fail"],
+                       f"done {int(result['done'])}, trim_fail {int(flags['trim_fail'])}"))
+        checks.append(trim_verdict(result, emu))
+        if case.dead and flags["centre_fail"]:
+            checks.append((True, "centre_fail 1 (the dead codes stalled the sweep)"))
+        else:
+            checks.append((not flags["centre_fail"], f"centre_fail {int(flags['centre_fail'])}"))
+            checks.append(centring_verdict(result["delay"], margins))
+            checks.append((not flags["align_fail"], f"align_fail {int(flags['align_fail'])}"))
+    if dead:
+        checks.append((result["delay"] not in dead or flags["centre_fail"],
+                       f"delay {result['delay']} against dead codes {min(dead)}-{max(dead)}"))
+    if case.glitch:
+        checks.append((bench.glitches > 0, f"{bench.glitches} glitches"))
+
+    # user words, idle and wake
+    if case.words and result["done"] and not any(flags.values()):
+        first = len(bench.sent)
+        await bench.write(CTRL, 0)
+        await bench.user_words(48)
+        if case.idle:
+            checks.extend(await idle_wake(bench))
+        checks.append(compare_words(bench.sent[first:], bench.received, 48))
+
+    result["passed"] = all(ok for ok, _ in checks)
+    result["reason"] = "; ".join(note for _, note in checks)
+    return result
+
+
+IDLE_HOLDS = (40, 41, 42, 43)     # clk_cfg cycles held idle, one wake after each
+
+
+async def idle_wake(bench: Bench) -> list[tuple[bool, str]]:
+    """Idle and wake the logic a few times; codes and slip must hold across each."""
+    checks = []
+    before = [await bench.read(a) for a in (TRIM, DELAY, SLIP)]
+    parities = []
+    for hold in IDLE_HOLDS:
+        tx0, rx0 = bench.tx_stopped_cycles, bench.rx_stopped_cycles
+        await bench.write(CTRL, CTRL_IDLE)
+        for _ in range(100):
+            if await bench.read(STATUS) & ST_IDLE_ACK:
+                break
+        else:
+            checks.append((False, f"no idle_ack after CTRL idle (hold {hold})"))
+            break
+        await bench.cfg_cycles(hold)
+        await bench.write(CTRL, 0)
+        await bench.user_words(8)
+        parities.append((bench.tx_stopped_cycles - tx0, bench.rx_stopped_cycles - rx0))
+    after = [await bench.read(a) for a in (TRIM, DELAY, SLIP)]
+    checks.append((before == after, f"codes and slip {before} before idle, {after} after"))
+    differ = [p for p in parities if (p[0] - p[1]) % 2]
+    checks.append((bool(differ), f"stopped cycles (tx, rx) {parities}, "
+                                 f"{len(differ)} of unequal parity"))
+    return checks
+
+
+try:
+    import cocotb
+
+    @cocotb.test()
+    async def logic_case(dut):
+        """One case named by BOATHOOK_CASE; its result goes to BOATHOOK_RESULT as JSON."""
+        name = os.environ["BOATHOOK_CASE"]
+        out = Path(os.environ["BOATHOOK_RESULT"])
+        seed = int(os.environ.get("BOATHOOK_SEED", "1"))
+        snapshot = json.loads(Path(os.environ["BOATHOOK_SNAPSHOT"]).read_text())
+        try:
+            result = await run_case(dut, case_by_name(snapshot, name), snapshot, seed)
+        except Exception as e:                                  # a case that cannot run
+            result = {"case": name, "error": f"{type(e).__name__}: {e}"}
+        out.write_text(json.dumps(result, indent=1))
+except ImportError:                                             # cocotb not installed
+    pass

@@ -1,0 +1,201 @@
+# ============================================================================================
+# test_logic_bench.py: link emulator, trace and snapshot checks of the logic bench
+# ============================================================================================
+
+import json
+
+import numpy as np
+import pytest
+
+from boathook import logic_bench, logic_tb, prbs, train
+
+
+def snapshot_one_ui_at_64():
+    """The synthetic snapshot with delay bit 6 worth exactly one UI."""
+    snap = logic_tb.synthetic_snapshot()
+    bit_ps = [7.0, 14.0, 28.0, 56.0, 112.0, 224.0, 500.0]
+    snap["delay"]["bit_ps"] = bit_ps
+    snap["delay"]["d_ps"] = [sum(b for i, b in enumerate(bit_ps) if c >> i & 1) for c in range(128)]
+    return snap
+
+
+def floating_word(offset_e, offset_o, trim=32):
+    """rx_w with the far transmitter off: only each slicer's threshold decides."""
+    emu = logic_tb.Emulator(logic_tb.synthetic_snapshot(), offset_e=offset_e, offset_o=offset_o,
+                            noise_mv=0.0, start_skip=0)
+    emu.set_codes(trim, trim, 40)
+    for _ in range(logic_tb.FILL_WORDS + 8):
+        emu.push(0x5A, tx_en=0, tx_idle=0)
+    return emu.pop_word(), emu
+
+
+# --- decision rule -------------------------------------------------------------------------
+
+def test_decide_is_above_threshold_plus_noise():
+    d = logic_tb.decide([10.0, 10.0, -3.0, -3.0], 5.0, [4.0, 6.0, -9.0, -7.0])
+    assert d.tolist() == [1, 0, 1, 0]
+
+
+def test_a_positive_offset_reads_zeros_on_its_own_slicer():
+    # even bits of rx_w come from slicer_e: +5 mV there gives 0s, -5 mV on slicer_o gives 1s
+    word, _ = floating_word(+5.0, -5.0)
+    assert word == 0b10101010
+    word, _ = floating_word(-5.0, +5.0)
+    assert word == 0b01010101
+
+
+def test_trim_code_moves_the_threshold_the_documented_way():
+    # a code above 32 raises the threshold: with +5 mV of offset, code 28 (-7.6 mV) reads ones
+    word, emu = floating_word(+5.0, +5.0, trim=28)
+    assert emu.thresholds[28] == pytest.approx(-7.6, abs=0.01)
+    assert word == 0xFF
+    word, _ = floating_word(-5.0, -5.0, trim=36)
+    assert word == 0x00
+
+
+def test_trim_log_counts_decisions_at_each_code():
+    _, emu = floating_word(+5.0, -5.0)
+    code, decisions, ones = emu.trim_log["e"][0]
+    assert code == 32 and decisions > 0 and ones == 0
+    code, decisions, ones = emu.trim_log["o"][0]
+    assert code == 32 and ones == decisions
+
+
+def test_idle_parks_the_line_high():
+    emu = logic_tb.Emulator(logic_tb.synthetic_snapshot(), noise_mv=0.0, start_skip=0)
+    emu.set_codes(32, 32, 49)
+    for _ in range(logic_tb.FILL_WORDS + 12):
+        emu.push(0x00, tx_en=1, tx_idle=1)
+    assert emu.pop_word() == 0xFF
+
+
+def decided_stream(snap, delay, words=64):
+    emu = logic_tb.Emulator(snap, noise_mv=0.0, start_skip=0, crosstalk=False)
+    emu.set_codes(32, 32, delay)
+    bits = prbs.prbs7(127) * 8
+    for w in range(words):
+        emu.push(logic_tb.bits_word(bits[8 * w:8 * w + 8]), tx_en=1, tx_idle=0)
+    out = []
+    while len(emu.queue) >= 8:
+        out += logic_tb.word_bits(emu.pop_word())
+    return np.array(out[64:])
+
+
+def test_one_ui_of_delay_swaps_even_and_odd():
+    snap = snapshot_one_ui_at_64()
+    early, late = decided_stream(snap, 10), decided_stream(snap, 74)
+    # the later clock decides the next bit: the stream moves by one bit, even becomes odd
+    assert np.array_equal(late[:-1], early[1:len(late)])
+    assert not np.array_equal(late, early[:len(late)])
+
+
+def test_centre_code_decides_prbs_without_error():
+    d = decided_stream(logic_tb.synthetic_snapshot(), 49)
+    errors = d[7:] ^ d[1:-6] ^ d[:-7]
+    assert errors.sum() == 0
+
+
+def test_model_margins_find_the_eyes_of_the_synthetic_link():
+    emu = logic_tb.Emulator(logic_tb.synthetic_snapshot(), noise_mv=0.0)
+    runs = logic_tb.open_runs(emu.margins(32, 32))
+    whole = [r for r in runs if r[0] > 0 and r[1] < 127]
+    assert whole and 25 <= whole[0][1] - whole[0][0] + 1 <= 45
+
+
+# --- verdicts ------------------------------------------------------------------------------
+
+def test_centring_verdict_takes_the_centre_of_a_whole_run():
+    margins = np.full(128, -1.0)
+    margins[0:10] = 5.0
+    margins[40:70] = 5.0
+    assert logic_tb.centring_verdict(55, margins)[0]
+    assert not logic_tb.centring_verdict(5, margins)[0]         # run cut by code 0
+    assert not logic_tb.centring_verdict(42, margins)[0]        # far from the centre
+    assert not logic_tb.centring_verdict(80, margins)[0]        # outside every run
+
+
+def test_compare_words_catches_a_lost_and_an_extra_word():
+    sent = [1, 2, 3, 4, 5]
+    assert logic_tb.compare_words(sent, [9, 9, 1, 2, 3, 4, 5], 5)[0]
+    assert not logic_tb.compare_words(sent, [1, 2, 4, 5], 3)[0]
+    assert not logic_tb.compare_words(sent, [1, 2, 2, 3, 4, 5], 3)[0]
+    ok, note = logic_tb.compare_words(sent, [1, 2, 0xFFFF, 3, 4, 5], 5)
+    assert not ok and "idle-fill" in note and "words are equal" in note
+
+
+# --- trace ---------------------------------------------------------------------------------
+
+TRACE = """# training trace
+result trim_e 30
+result trim_o 35
+result delay 49
+result run_first 32
+result run_length 35
+result trim_fail 0
+result centre_fail 0
+result align_fail 0
+result cycles 38481
+trim e 0 32 64 40
+trim e 1 48 64 0
+trim o 0 32 64 20
+delay 0 812 -12.50
+delay 1 0 30.00
+"""
+
+
+def test_trace_reads_back(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text(TRACE)
+    trace = train.read_trace(path)
+    assert trace["result"]["trim_o"] == 35 and trace["result"]["delay"] == 49
+    assert trace["trim"]["e"] == [(0, 32, 64, 40), (1, 48, 64, 0)]
+    assert trace["delay"][0] == (0, 812, -12.5)
+
+
+@pytest.mark.parametrize("bad", ["trim e 0 32 64 65\n", "trim x 0 32 64 1\n", "delay 0 many 1.0\n",
+                                 "delay 128 0 1.0\n", "words 3\n"])
+def test_trace_garbled_fails(tmp_path, bad):
+    path = tmp_path / "trace.txt"
+    path.write_text(TRACE + bad)
+    with pytest.raises(train.TraceError):
+        train.read_trace(path)
+
+
+def test_trace_without_a_result_fails(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("\n".join(ln for ln in TRACE.splitlines() if "cycles" not in ln))
+    with pytest.raises(train.TraceError):
+        train.read_trace(path)
+
+
+def test_trace_missing_fails(tmp_path):
+    with pytest.raises(train.TraceError):
+        train.read_trace(tmp_path / "none.txt")
+
+
+# --- snapshots -----------------------------------------------------------------------------
+
+def test_missing_snapshot_fails(tmp_path):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.load_snapshot(tmp_path / "model_tt.json")
+
+
+def test_garbled_snapshot_fails(tmp_path):
+    path = tmp_path / "model_tt.json"
+    path.write_text('{"corner": "tt", "ui_ps": ')
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.load_snapshot(path)
+
+
+def test_train_on_a_snapshot_without_pulses_fails(tmp_path):
+    snap = logic_tb.synthetic_snapshot()
+    del snap["pulse"]
+    with pytest.raises(train.TrainError):
+        train.train(snap, tmp_path)
+
+
+def test_emulator_refuses_a_snapshot_without_pulses():
+    snap = logic_tb.synthetic_snapshot()
+    del snap["pulse"]["x_mv"]
+    with pytest.raises(Exception):
+        logic_tb.Emulator(snap)
