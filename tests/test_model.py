@@ -298,3 +298,21 @@ def test_budget_terms_of_a_known_pulse(tmp_path, capsys):
     assert rows["DCD between the slicers"] == "-30.0"
     assert rows["ISI and crosstalk closure, offset and sensitivity taken"] == "-43.3"
     assert rows["eye width"] == "366.7"
+
+
+def test_cascade_compare_known_answer():
+    per_ui = 250
+    transistor = np.zeros(5000)
+    transistor[400], transistor[650], transistor[150] = 100.0, -10.0, 5.0
+    cascade_pulse = transistor.copy()
+    cascade_pulse[400], cascade_pulse[900] = 98.0, 4.0
+    error = cascade.compare(cascade_pulse, transistor, UI, DT)
+    assert error["peak_err_pct"] == pytest.approx(-2.0)
+    assert error["isi_err_pct"] == pytest.approx(4.0)
+    assert error["err_pct"] == pytest.approx(4.0)
+    assert cascade.isi_at_peak(transistor, per_ui) == pytest.approx((100.0, 15.0))
+
+
+def test_cascade_data_garbled_fails():
+    with pytest.raises(cascade.CascadeError):
+        cascade.Parts.from_json({"freq_hz": [1e6, 1e7]})
