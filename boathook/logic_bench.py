@@ -134,11 +134,12 @@ def main() -> int:
         print(f"logic bench: cannot run: {e}", file=sys.stderr)
         return 2
 
-    lines, failures = [], []
+    lines, failures, broken = [], [], []
     for name in names:
         result = run_case(image, name, args.snapshot.resolve(), args.workdir)
         if "error" in result:
             failures.append(name)
+            broken.append(name)
             lines.append(f"case {name}: MISS, could not run: {result['error']}")
             continue
         verdict = "pass" if result["passed"] else "MISS"
@@ -163,6 +164,9 @@ def main() -> int:
     print("\n".join(lines))
     if failures:
         print("missed: " + ", ".join(failures))
+    if broken:
+        print(f"logic bench: cases that could not run: {', '.join(broken)}", file=sys.stderr)
+        return 3
     return 0
 
 

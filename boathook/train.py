@@ -139,7 +139,7 @@ def plot_trace(trace: dict, out: Path, title: str):
                   label=f"kept code {trace['result']['delay']}")
     right.set_xlabel("delay code")
     right.set_xlim(0, 127)
-    right.legend(fontsize=7, loc="upper right")
+    right.legend(fontsize=7, loc="center right", framealpha=0.9)
     right.grid(alpha=0.3)
     fig.suptitle(title, fontsize=8)
     fig.tight_layout()
