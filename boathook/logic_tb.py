@@ -50,7 +50,10 @@ def decide(values_mv, threshold_mv, noise_mv) -> np.ndarray:
 
 def word_bits(word: int) -> list[int]:
     """The 8 bits of a word, bit 0 first."""
-    return [(word >> i) & 1 for i in range(UI_BITS)]
+    return list(WORD_BITS[word & 0xFF])
+
+
+WORD_BITS = [tuple((w >> i) & 1 for i in range(UI_BITS)) for w in range(256)]
 
 
 def bits_word(bits) -> int:
@@ -262,7 +265,11 @@ class Emulator:
         if len(self.queue) < UI_BITS:
             self.underflows += 1
             return 0
-        return bits_word(self.queue.popleft() for _ in range(UI_BITS))
+        pop = self.queue.popleft
+        word = 0
+        for i in range(UI_BITS):
+            word |= pop() << i
+        return word
 
     def slip(self, n: int):
         """Lose n decisions, as des2to8's divider does on an extra clock edge."""
@@ -543,29 +550,31 @@ class Bench:
         from cocotb.triggers import FallingEdge
         import cocotb
         dut, emu = self.dut, self.emu
-        taken = False
-        last_delay = value(dut.delay)
+        clk, tx_d, tx_en, tx_idle = dut.clk_tx, dut.tx_d, dut.tx_en, dut.tx_idle
+        trim_e, trim_o, delay_out, din, din_take = dut.trim_e, dut.trim_o, dut.delay, dut.din, dut.din_take
         tx_run = getattr(dut, "tx_run", None)
+        taken = False
+        last_delay = value(delay_out)
         while True:
-            await FallingEdge(dut.clk_tx)
+            await FallingEdge(clk)
             if taken:
-                dut.din.value = self.next_word()
+                din.value = self.next_word()
                 taken = False
-            word = value(dut.tx_d, -1)
+            word = value(tx_d, -1)
             if word < 0:
                 self.unknown_words += 1
                 word = 0
-            delay = value(dut.delay)
-            emu.set_codes(value(dut.trim_e, 32), value(dut.trim_o, 32), delay)
-            emu.push(word, value(dut.tx_en), value(dut.tx_idle))
+            delay = value(delay_out)
+            emu.set_codes(value(trim_e, 32), value(trim_o, 32), delay)
+            emu.push(word, value(tx_en), value(tx_idle))
             if delay != last_delay:
                 if self.logging_errors:
                     cocotb.start_soon(self.log_errors(last_delay))
                 if delay in self.glitch_codes:
                     self.glitch_pending = True
                 last_delay = delay
-            if value(dut.din_take):
-                self.sent.append(value(dut.din))
+            if value(din_take):
+                self.sent.append(value(din))
                 taken = True
             if tx_run is not None and not value(tx_run, 1):
                 self.tx_stopped_cycles += 1
@@ -573,34 +582,35 @@ class Bench:
     async def rx_loop(self):
         from cocotb.triggers import Timer
         dut, emu = self.dut, self.emu
+        clk, rx_w, dout, dout_valid = dut.rx_clk250, dut.rx_w, dut.dout, dut.dout_valid
         half = CLK_TX_PS // 2
         rx_run = getattr(dut, "rx_run", None)
-        dut.rx_clk250.value = 0
+        clk.value = 0
         await Timer(RX_START_PS, unit="ps")
         while True:
             if emu.is_dead():
                 await Timer(CLK_TX_PS, unit="ps")
                 continue
-            dut.rx_clk250.value = 1
+            clk.value = 1
             if self.glitch_pending:
                 # a runt low pulse inside the high phase: one extra edge each way
                 self.glitch_pending = False
                 self.glitches += 1
                 await Timer(600, unit="ps")
-                dut.rx_clk250.value = 0
-                dut.rx_w.value = emu.pop_word()
+                clk.value = 0
+                rx_w.value = emu.pop_word()
                 emu.slip(2)
                 await Timer(300, unit="ps")
-                dut.rx_clk250.value = 1
+                clk.value = 1
                 await Timer(half - 900, unit="ps")
             else:
                 await Timer(half, unit="ps")
-            if value(dut.dout_valid):
-                self.received.append(value(dut.dout))
+            if value(dout_valid):
+                self.received.append(value(dout))
             if rx_run is not None and not value(rx_run, 1):
                 self.rx_stopped_cycles += 1
-            dut.rx_clk250.value = 0
-            dut.rx_w.value = emu.pop_word()
+            clk.value = 0
+            rx_w.value = emu.pop_word()
             await Timer(half, unit="ps")
 
     async def cfg_cycles(self, n: int):
