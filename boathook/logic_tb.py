@@ -128,6 +128,7 @@ class Emulator:
         self.underflows = 0
         self.trim = {"e": 32, "o": 32}
         self.delay = 0
+        self.drift = 0                          # clock-path drift since training, in codes
         self.trim_log = {"e": [], "o": []}      # [code, decisions, ones] dwell records during cal
         self.noise_block = np.zeros(0)
         self.noise_at = 0
@@ -220,7 +221,7 @@ class Emulator:
         span = np.arange(self.behind + self.ahead + 1)
         decisions = np.empty(2 * len(pairs), dtype=np.uint8)
         for slicer, parity in (("e", 0), ("o", 1)):
-            c = self.cursors[slicer][self.delay]
+            c = self.cursors[slicer][min(max(self.delay + self.drift, 0), CODES - 1)]
             k = 2 * pairs + parity
             v = c.base + self.tx[k[:, None] + span] @ c.h
             if self.crosstalk:
@@ -398,6 +399,7 @@ class Case:
     wrap: bool = False
     words: bool = False
     idle: bool = False
+    drift: bool = False
 
 
 def reach(snapshot: dict) -> dict:
@@ -433,6 +435,8 @@ def cases(snapshot: dict) -> list[Case]:
         Case("eye_wraps_code0", "latency shifted so an eye straddles code 0", wrap=True),
         Case("idle_wake", "train, words, idle and wake four times, words and codes kept",
              words=True, idle=True),
+        Case("drift_monitor", "clock path drifts late a code at a time after training; "
+             "retrain_req must rise while the kept code is still error-free", drift=True),
     ]
 
 
@@ -775,9 +779,34 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
             checks.extend(await idle_wake(bench))
         checks.append(compare_words(bench.sent[first:], bench.received, 48))
 
+    if case.drift and result["done"] and not any(flags.values()):
+        checks.extend(await drift_monitor(bench))
+
     result["passed"] = all(ok for ok, _ in checks)
     result["reason"] = "; ".join(note for _, note in checks)
     return result
+
+
+DRIFT_WAIT = 1500                 # clk_cfg cycles per drift step: three windows and more
+
+
+async def drift_monitor(bench: Bench) -> list[tuple[bool, str]]:
+    """Move the clock path later a code at a time until the margin monitor asks for retraining."""
+    await bench.write(CTRL, CTRL_TX_PRBS | CTRL_RETRAIN)
+    await bench.cfg_cycles(DRIFT_WAIT)
+    steps = []
+    for drift in range(0, 40):
+        bench.emu.drift = drift
+        await bench.cfg_cycles(DRIFT_WAIT)
+        status, errors = await bench.read(STATUS), await bench.read(ERRORS)
+        steps.append((drift, errors))
+        if status & ST_RETRAIN:
+            break
+    else:
+        return [(False, f"no retrain_req after {len(steps)} codes of drift; centre errors {steps}")]
+    dirty = [s for s in steps[:-1] if s[1] != 0]
+    return [(not dirty, f"retrain_req after {steps[-1][0]} codes of drift, centre errors "
+                        f"before it {[s[1] for s in steps[:-1]]}")]
 
 
 IDLE_HOLDS = (40, 41, 42, 43)     # clk_cfg cycles held idle, one wake after each
