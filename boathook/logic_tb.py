@@ -510,7 +510,7 @@ def case_by_name(snapshot: dict, name: str) -> Case:
 # cocotb side
 
 TRAIN_LIMIT_PS = 2_500_000_000                  # 2.5 ms of simulated time for one training
-POLL_PS = 500_000
+POLL_PS = 128 * CLK_CFG_PS
 DEAD_TIMEOUT = 0x00C0                           # 49152 clk_cfg cycles a step, a sweep takes 38000
 
 
@@ -618,8 +618,8 @@ class Bench:
             await Timer(half, unit="ps")
 
     async def cfg_cycles(self, n: int):
-        from cocotb.triggers import ClockCycles
-        await ClockCycles(self.dut.clk_cfg, n, rising=False)
+        from cocotb.triggers import Timer
+        await Timer(n * CLK_CFG_PS, unit="ps")
 
     async def write(self, addr: int, data: int):
         from cocotb.triggers import FallingEdge
