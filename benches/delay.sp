@@ -31,6 +31,9 @@ delay: dline with rx_clkbuf, delay at every code, duty, phase skew, code-change 
 *   dcd_se_ps      largest |d_r - d_f|: clk_s's own high time against ck's
 *   phase_skew_ps  largest |e_f - d_r| and |e_r - d_f|: clk_s and clk_sb crossing apart
 *   delay0_ps, delay127_ps   delay(0), delay(127)
+*   sum_err_steps  largest |delay(c) - delay_sum(c)| over the codes, in mean steps (range/127),
+*                  where delay_sum(c) = delay(0) + the sum over c's set bits i of
+*                  (delay(2^i) - delay(0)): how far the model's per-bit table strays from this one
 * Glitch case (review R5): the clock runs continuously while the code switches, all bits at once,
 *   0 -> 127 at 8 ns, 127 -> 0 at 16 ns, 0 -> 63 at 24 ns, 63 -> 64 at 32 ns, 64 -> 63 at 40 ns,
 *   stop at 48 ns. Between boundaries set in each settled stretch (a quarter period after an
@@ -186,6 +189,27 @@ if sk2 gt phase_skew_ps
 end
 let delay0_ps = dmean[0]
 let delay127_ps = dmean[127]
+
+* ----- per-bit sum against the full table -----
+let step_mean = range_ps/127
+let sum_err_steps = 0
+let k = 0
+while k lt 128
+  let dsum = dmean[0]
+  let bw = 1
+  while bw lt 128
+    let bv = floor(k/bw) - 2*floor(k/(2*bw))
+    if bv gt 0.5
+      let dsum = dsum + dmean[bw] - dmean[0]
+    end
+    let bw = 2*bw
+  end
+  let serr = abs(dmean[k] - dsum)/step_mean
+  if serr gt sum_err_steps
+    let sum_err_steps = serr
+  end
+  let k = k + 1
+end
 echo "# dline + rx_clkbuf delay at each code (ps): code delay_ps d_r d_f e_r e_f" > delay_table.txt
 let k = 0
 while k lt 128
@@ -205,6 +229,7 @@ echo dcd_se_ps = $&dcd_se_ps
 echo phase_skew_ps = $&phase_skew_ps
 echo delay0_ps = $&delay0_ps
 echo delay127_ps = $&delay127_ps
+echo sum_err_steps = $&sum_err_steps
 
 * ----- glitch case: continuous clock, codes 0 -> 127 -> 0 -> 63 -> 64 -> 63 -----
 alter vp pulse = [ 0 $&vv 0.3n 30p 30p 470p 1n 60 ]

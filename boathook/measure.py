@@ -331,3 +331,106 @@ def edge_check(t, v, vdd, period) -> tuple[int, int, int]:
             runts += int(trough > 0.1 * vdd)
         short += int(b - a < 0.25 * period)
     return len(crossings(t, v, mid, "rise")), runts, short
+
+
+# --- block benches: pulses, settling, latency, aperture, binary tables ---------------------------
+
+def step_pulse(t, v, t0, ui, dt, n) -> np.ndarray:
+    """Symbol pulse of a step response: p[k] = (v(t0 + k*dt) - v(t0 + k*dt - ui)) / 2."""
+    if ui <= 0 or dt <= 0 or n < 1:
+        raise MeasureError(f"step_pulse needs ui > 0, dt > 0 and n >= 1, got {ui}, {dt}, {n}")
+    times = t0 + np.arange(n) * dt
+    return 0.5 * (sample(t, v, times) - sample(t, v, times - ui))
+
+
+def exp_settling(t, v, t1, t2, t3):
+    """Time constant and final value of an exponential tail through three equally spaced samples.
+
+    v = final + a*exp(-t/tau): (v3 - v2)/(v2 - v1) = exp(-(t2 - t1)/tau). Returns (tau, final).
+    """
+    if not (t1 < t2 < t3) or not np.isclose(t3 - t2, t2 - t1, rtol=1e-6, atol=0):
+        raise MeasureError(f"exp_settling needs equally spaced t1 < t2 < t3, got {t1}, {t2}, {t3}")
+    v1, v2, v3 = sample(t, v, [t1, t2, t3])
+    if v2 == v1:
+        raise MeasureError("exp_settling: no change between the first two samples")
+    ratio = (v3 - v2) / (v2 - v1)
+    if not 0 < ratio < 0.99:
+        raise MeasureError(f"exp_settling: the tail is not a decaying exponential (ratio {ratio:.4g})")
+    tau = (t2 - t1) / -np.log(ratio)
+    final = v3 + (v3 - v2) * ratio / (1 - ratio)
+    return float(tau), float(final)
+
+
+def launch_delays(ref_edges, out_edges) -> np.ndarray:
+    """For each output edge, its delay from the latest reference edge before it."""
+    ref = np.asarray(ref_edges, dtype=float)
+    out = np.asarray(out_edges, dtype=float)
+    if ref.ndim != 1 or out.ndim != 1 or len(ref) == 0 or len(out) == 0:
+        raise MeasureError("launch_delays needs non-empty 1-D edge lists")
+    if np.any(np.diff(ref) <= 0):
+        raise MeasureError("reference edges not strictly increasing")
+    i = np.searchsorted(ref, out, side="right") - 1
+    if np.any(i < 0):
+        raise MeasureError("an output edge comes before every reference edge")
+    return out - ref[i]
+
+
+def delays_near(ref_edges, out_edges, expected) -> np.ndarray:
+    """For each output edge, its delay from the reference edge nearest to (out - expected)."""
+    ref = np.asarray(ref_edges, dtype=float)
+    out = np.asarray(out_edges, dtype=float)
+    if ref.ndim != 1 or out.ndim != 1 or len(ref) < 2 or len(out) == 0:
+        raise MeasureError("delays_near needs 1-D edge lists, two reference edges at least")
+    if np.any(np.diff(ref) <= 0):
+        raise MeasureError("reference edges not strictly increasing")
+    target = out - expected
+    i = np.clip(np.searchsorted(ref, target), 1, len(ref) - 1)
+    i = np.where(np.abs(ref[i - 1] - target) < np.abs(ref[i] - target), i - 1, i)
+    gap = np.abs(ref[i] - target)
+    if np.any(gap > 0.25 * np.min(np.diff(ref))):
+        raise MeasureError("an output edge lies far from every expected reference edge")
+    return out - ref[i]
+
+
+def paired_delays(ref_edges, out_edges, first, count) -> np.ndarray:
+    """out[k] - ref[k] for k = first .. first + count - 1: the k-th edge in answers the k-th in."""
+    ref = np.asarray(ref_edges, dtype=float)
+    out = np.asarray(out_edges, dtype=float)
+    if first < 0 or count < 1:
+        raise MeasureError(f"paired_delays needs first >= 0 and count >= 1, got {first}, {count}")
+    if len(ref) < first + count or len(out) < first + count:
+        raise MeasureError(f"paired_delays: {len(ref)} input and {len(out)} output edges, "
+                           f"{first + count} needed")
+    d = out[first:first + count] - ref[first:first + count]
+    if np.any(d <= 0):
+        raise MeasureError("an output edge precedes its input edge: the edges are not paired")
+    return d
+
+
+def flip_boundary(offsets, decisions) -> float:
+    """Midpoint between the latest offset that flipped (1) and the earliest that did not (0).
+
+    Every flip must come earlier than every non-flip; both kinds must be present.
+    """
+    x = np.asarray(offsets, dtype=float)
+    d = np.asarray(decisions, dtype=float)
+    if x.ndim != 1 or x.shape != d.shape or np.any((d != 0) & (d != 1)):
+        raise MeasureError("flip_boundary needs equal 1-D offsets and 0/1 decisions")
+    if not (np.any(d == 1) and np.any(d == 0)):
+        raise MeasureError("flip_boundary needs trials on both sides of the boundary")
+    last_flip = x[d == 1].max()
+    first_hold = x[d == 0].min()
+    if last_flip >= first_hold:
+        raise MeasureError(f"decisions are not monotonic in the offset ({last_flip:.4g} flipped, "
+                           f"{first_hold:.4g} did not)")
+    return float(0.5 * (last_flip + first_hold))
+
+
+def bit_sum_table(weights) -> np.ndarray:
+    """table[c] = sum of weights[i] over the set bits i of c, for c = 0 .. 2**len(weights) - 1."""
+    w = np.asarray(weights, dtype=float)
+    if w.ndim != 1 or len(w) < 1 or not np.all(np.isfinite(w)):
+        raise MeasureError("bit_sum_table needs a 1-D list of finite weights")
+    codes = np.arange(2 ** len(w))
+    bits = (codes[:, None] >> np.arange(len(w))[None, :]) & 1
+    return bits @ w

@@ -10,8 +10,9 @@ import numpy as np
 import pytest
 
 from boathook.measure import (
-    Eye, MeasureError, compare_bits, crossings, edge_check, energy_per_bit, eye, find_eye,
-    margins, read_wrdata, sample, settled_swing,
+    Eye, MeasureError, bit_sum_table, compare_bits, crossings, edge_check, energy_per_bit,
+    exp_settling, eye, find_eye, flip_boundary, launch_delays, margins, paired_delays,
+    read_wrdata, sample, settled_swing, step_pulse,
 )
 from boathook.prbs import prbs7
 
@@ -345,3 +346,103 @@ def test_edge_check_counts_edges_runts_and_short_pulses():
     assert edge_check(*clock(glitch), vdd, period) == (7, 0, 3)  # it and both 200 ps gaps short
     with pytest.raises(MeasureError):
         edge_check([0.0, 1e-9, 1e-9], [0.0, 1.8, 0.0], vdd, period)
+
+
+# --- block bench measurements -------------------------------------------------------------------
+
+def test_step_pulse_of_single_pole_step():
+    tau = 300e-12
+    t = np.arange(-2e-9, 10e-9, 1e-12)
+    v = 0.2 + np.where(t > 0, 0.1 * (1 - np.exp(-t / tau)), 0.0)
+    p = step_pulse(t, v, 0.0, UI, 2e-12, 4000)
+    k = np.arange(4000) * 2e-12
+    s = lambda x: np.where(x > 0, 0.1 * (1 - np.exp(-x / tau)), 0.0)
+    assert np.allclose(p, (s(k) - s(k - UI)) / 2, atol=1e-6)
+    assert p[250] == pytest.approx(0.05 * (1 - np.exp(-UI / tau)), rel=1e-3)
+    tail = 0.05 * (np.exp(-UI / tau) - np.exp(-2 * UI / tau))
+    assert p[500] == pytest.approx(tail, rel=1e-3)     # one UI later only the tail is left
+
+
+def test_step_pulse_bad_inputs_fail():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        step_pulse(t, t, 0.1e-9, UI, 2e-12, 10)        # t0 - ui before the waveform
+    with pytest.raises(MeasureError):
+        step_pulse(t, t, 0.6e-9, UI, 2e-12, 1000)      # runs past the end
+    with pytest.raises(MeasureError):
+        step_pulse(t, t, 0.6e-9, UI, -2e-12, 10)
+
+
+def test_exp_settling_known_tau_and_final():
+    t = np.linspace(0, 10e-9, 10001)
+    v = 0.2 - 0.15 * np.exp(-t / 1.5e-9)
+    tau, final = exp_settling(t, v, 2e-9, 4e-9, 6e-9)
+    assert tau == pytest.approx(1.5e-9, rel=1e-3)
+    assert final == pytest.approx(0.2, abs=1e-5)
+    tau, final = exp_settling(t, -v, 2e-9, 4e-9, 6e-9)
+    assert tau == pytest.approx(1.5e-9, rel=1e-3)
+    assert final == pytest.approx(-0.2, abs=1e-5)
+
+
+def test_exp_settling_not_exponential_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError):
+        exp_settling(t, t, 2e-9, 4e-9, 6e-9)                       # ramp: ratio 1
+    with pytest.raises(MeasureError):
+        exp_settling(t, np.cos(t / 1e-9), 1e-9, 3e-9, 5e-9)       # ringing
+    with pytest.raises(MeasureError):
+        exp_settling(t, np.exp(-t / 1e-9), 1e-9, 2e-9, 5e-9)      # unequal spacing
+    with pytest.raises(MeasureError):
+        exp_settling(t, np.ones_like(t), 1e-9, 2e-9, 3e-9)         # flat
+
+
+def test_launch_delays_from_latest_reference():
+    ref = np.array([1.0, 1.5, 2.0, 2.5]) * 1e-9
+    out = np.array([1.2, 1.71, 2.2, 2.72]) * 1e-9
+    assert np.allclose(launch_delays(ref, out), [0.2e-9, 0.21e-9, 0.2e-9, 0.22e-9])
+    with pytest.raises(MeasureError):
+        launch_delays(ref, [0.9e-9])
+    with pytest.raises(MeasureError):
+        launch_delays(ref[::-1], out)
+    with pytest.raises(MeasureError):
+        launch_delays([], out)
+
+
+def test_paired_delays_by_index():
+    ref = np.arange(6) * 1e-9
+    out = ref + 2.3e-9
+    assert np.allclose(paired_delays(ref, out, 2, 3), 2.3e-9)
+    with pytest.raises(MeasureError):
+        paired_delays(ref, out[:4], 2, 3)                  # too few output edges
+    with pytest.raises(MeasureError):
+        paired_delays(ref, ref - 0.1e-9, 0, 3)             # outputs before inputs
+    with pytest.raises(MeasureError):
+        paired_delays(ref, out, 0, 0)
+
+
+def test_flip_boundary_midpoint_in_any_order():
+    x = [-100, 50, 40, 45, 0]
+    d = [1, 0, 1, 0, 1]
+    assert flip_boundary(x, d) == pytest.approx(42.5)
+    assert flip_boundary(x[::-1], d[::-1]) == pytest.approx(42.5)
+
+
+def test_flip_boundary_bad_trials_fail():
+    with pytest.raises(MeasureError):
+        flip_boundary([1, 2, 3], [1, 1, 1])            # one side only
+    with pytest.raises(MeasureError):
+        flip_boundary([1, 2, 3], [1, 0, 1])            # not monotonic
+    with pytest.raises(MeasureError):
+        flip_boundary([1, 2], [1, 0.5])
+    with pytest.raises(MeasureError):
+        flip_boundary([1, 2, 3], [1, 0])
+
+
+def test_bit_sum_table():
+    table = bit_sum_table([1.0, 10.0, 100.0])
+    assert list(table) == [0, 1, 10, 11, 100, 101, 110, 111]
+    assert len(bit_sum_table(np.ones(7))) == 128
+    with pytest.raises(MeasureError):
+        bit_sum_table([])
+    with pytest.raises(MeasureError):
+        bit_sum_table([1.0, np.nan])

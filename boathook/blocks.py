@@ -1,0 +1,947 @@
+# ============================================================================================
+# blocks.py: transistor block benches that feed the link model
+# ============================================================================================
+
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+from boathook import measure, sim
+from boathook.lane import subckt_bodies
+
+UI = 500e-12
+TCK = 2 * UI
+DT = 2e-12
+T_EDGE = 30e-12
+CHANNEL_DIR = pathlib.Path(__file__).resolve().parent.parent / "channel"
+
+N_PULSE = 32 * 250          # 32 UI of pulse at 2 ps
+SENSITIVITY_MV = 5.0        # the slicer's budgeted sensitivity, not measured here
+TRIM_CODES = [0, 1, 2, 4, 8, 16, 32]
+DELAY_CODES = [0, 1, 2, 4, 8, 16, 32, 64]
+TRIM_NEUTRAL = 32
+SUPPLY_STEP = 0.05
+
+T_CK0 = 0.2e-9              # first rising edge of the bench clock (centre)
+T_SETTLE = 24e-9            # clock front end run: clk_amp's duty loop settles in 15-20 ns
+T_MAIN = 6e-9               # full clock path run from the settled state
+T_RST = 1.7e-9
+
+
+class BlockError(Exception):
+    """A block bench that could not be run or measured."""
+
+
+# --------------------------------------------------------------------------------------------
+# Deck pieces
+
+
+def deck_head(title: str, header: pathlib.Path, netlist: pathlib.Path, *channels: str) -> list[str]:
+    lines = [f"* {title}", f".include {header.resolve()}", f".include {netlist.resolve()}"]
+    lines += [f".include {CHANNEL_DIR / (c + '.sp')}" for c in channels]
+    return lines
+
+
+def static_lines(name: str, bits: list[int], nets: list[str]) -> list[str]:
+    """Static control pins, each from its own source through 1 kohm."""
+    out = []
+    for b, net in zip(bits, nets):
+        out.append(f"v{name}{net} {net}_src 0 {{vdd*{b}}}")
+        out.append(f"r{name}{net} {net}_src {net} 1k")
+    return out
+
+
+def code_bits(code: int, width: int) -> list[int]:
+    return [(code >> i) & 1 for i in range(width)]
+
+
+def inverter(name: str, out: str, inp: str, wn: float, wp: float, supply: str = "vdd") -> list[str]:
+    """A kit inverter, single finger."""
+    def geometry(w):
+        return f"w={w} l=0.15 ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"
+    return [f"X{name}n {out} {inp} 0 0 sky130_fd_pr__nfet_01v8 {geometry(wn)}",
+            f"X{name}p {out} {inp} {supply} {supply} sky130_fd_pr__pfet_01v8 {geometry(wp)}"]
+
+
+def control_tail(name: str, vectors: list[str]) -> list[str]:
+    """Copy const vectors into a plot whose scale is an index named time, and write them as r_*."""
+    n = f"length(const.{vectors[0]})"
+    lines = ["setplot new", f"let time = vector({n})", "settype time time", "setscale time"]
+    lines += [f"let r_{v} = const.{v}" for v in vectors]
+    lines += [f"wrdata {name}.txt " + " ".join(f"r_{v}" for v in vectors)]
+    return lines
+
+
+def run_table(deck: str, workdir: pathlib.Path, name: str, vectors: list[str]) -> dict:
+    """Run a deck that ends in control_tail and return its vectors by their own names."""
+    data = sim.run_deck(deck, workdir, name, [f"r_{v}" for v in vectors])
+    return {v: data[f"r_{v}"] for v in vectors}
+
+
+def cpu_children() -> float:
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+# --------------------------------------------------------------------------------------------
+# Trim table
+
+
+def trim_deck(header, netlist, nbis: int = 14, span: float = 0.2) -> str:
+    lines = deck_head("blocks: slicer threshold at trim code 0 and each single bit", header, netlist)
+    lines += [
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd iref dc 20u",
+        "",
+        "* differential input around vdd/2",
+        "Vcm ncm 0 {vdd/2}",
+        "Vdp sp ncm dc 0",
+        "Vdn ncm sm dc 0",
+        "Rsp sp inp 200",
+        "Rsm sm inn 200",
+        "Cw_inp inp 0 4.5f",
+        "Cw_inn inn 0 4.5f",
+        "",
+        "* clock: one decision at 0.3 ns, q read 0.4 ns after clk falls",
+        "Vck cks 0 pulse(0 {vdd} 0.3n 40p 40p 0.46n 1n)",
+        "Rck cks clk 100",
+        "Cw_clk clk 0 7.5f",
+        "",
+    ]
+    lines += static_lines("t", [0] * 6, [f"t{i}" for i in range(6)])
+    lines += [
+        "Xsl inp inn clk trp trn q qb vdd 0 slicer",
+        "Xtd iref t0 t1 t2 t3 t4 t5 trp trn vdd 0 trim_dac",
+        "",
+        "* next stage on each output",
+        *inverter("lq", "ql", "q", 0.65, 1.3),
+        *inverter("lb", "qbl", "qb", 0.65, 1.3),
+        "Cw_q q 0 3f",
+        "Cw_qb qb 0 3f",
+        "",
+        ".control",
+        "let vddv = @vdd[dc]",
+        f"let codes = vector({len(TRIM_CODES)})",
+    ]
+    lines += [f"let codes[{i}] = {c}" for i, c in enumerate(TRIM_CODES)]
+    lines += [
+        f"let thr = vector({len(TRIM_CODES)})*0",
+        f"let unclear = vector({len(TRIM_CODES)})*0",
+        "let ic = 0",
+        f"while ic < {len(TRIM_CODES)}",
+        "  let cc = codes[ic]",
+    ]
+    for k in range(6):
+        lines += [f"  let vb = vddv*(floor(cc/{2 ** k}) - 2*floor(cc/{2 ** (k + 1)}))",
+                  f"  alter vtt{k} dc = $&vb"]
+    lines += [
+        f"  let lo = -{span}",
+        f"  let hi = {span}",
+        "  let ib = 0",
+        f"  while ib < {nbis}",
+        "    let hm = (lo + hi)/4",
+        "    alter vdp dc = $&hm",
+        "    alter vdn dc = $&hm",
+        "    tran 10p 1.25n",
+        "    let qv = v(q)[length(v(q))-1]",
+        "    if abs(qv - vddv/2) < 0.3*vddv",
+        "      let const.unclear[ic] = const.unclear[ic] + 1",
+        "    end",
+        "    if qv > vddv/2",
+        "      let hi = (lo + hi)/2",
+        "    else",
+        "      let lo = (lo + hi)/2",
+        "    end",
+        "    destroy all",
+        "    let ib = ib + 1",
+        "  end",
+        "  let const.thr[ic] = (lo + hi)/2",
+        "  let ic = ic + 1",
+        "end",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        *control_tail("trim", ["codes", "thr", "unclear"]),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def trim_table(header, netlist, workdir) -> dict:
+    data = run_table(trim_deck(header, netlist), workdir, "trim", ["codes", "thr", "unclear"])
+    return trim_from_runs(data["codes"], data["thr"], data["unclear"])
+
+
+def trim_from_runs(codes, thr, unclear, span: float = 0.2) -> dict:
+    """The trim part of the snapshot from thresholds (V) at code 0 and each single bit."""
+    codes = [int(round(c)) for c in codes]
+    if codes != TRIM_CODES or len(thr) != len(codes) or len(unclear) != len(codes):
+        raise BlockError(f"trim: codes {codes} came back, {TRIM_CODES} asked")
+    if np.any(np.asarray(unclear) > 0):
+        raise BlockError(f"trim: undecided slicer outputs at codes "
+                         f"{[c for c, u in zip(codes, unclear) if u > 0]}")
+    thr = 1e3 * np.asarray(thr, dtype=float)
+    if not np.all(np.isfinite(thr)) or np.any(np.abs(thr) > 0.99e3 * span):
+        raise BlockError(f"trim: a threshold at the end of the search range: {thr}")
+    bits = thr[1:] - thr[0]
+    return {"thr0_mv": float(thr[0]), "bit_mv": [float(b) for b in bits],
+            "thr_mv": [float(thr[0] + x) for x in measure.bit_sum_table(bits)]}
+
+
+# --------------------------------------------------------------------------------------------
+# Delay table and supply sensitivity: dline with rx_clkbuf and the slicers' and des2to8's load
+
+
+DELAY_SOURCE = """\
+* clock source: clk_amp's output stage, 1 GHz, two periods
+Vp sp 0 pulse(0 {vdd} 0.3n 30p 30p 470p 1n 2)
+Vn sn 0 pulse({vdd} 0 0.3n 30p 30p 470p 1n 2)
+XS1n ckb sp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1p ckb sp vdd vdd sky130_fd_pr__pfet_01v8 w=2.55 l=0.15 ad=0.7395 as=0.7395 pd=5.68 ps=5.68
+XS2n ck sn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2p ck sn vdd vdd sky130_fd_pr__pfet_01v8 w=2.55 l=0.15 ad=0.7395 as=0.7395 pd=5.68 ps=5.68
+XS3n ckb ck 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.07 l=0.15 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+XS4n ck ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS4p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.07 l=0.15 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+Cw_ck ck 0 7.5f
+Cw_ckb ckb 0 7.5f
+
+* code lines: a source and 1 kohm per bit, stepping to the code before the clock starts
+"""
+
+DELAY_LOAD = """\
+* slicer and des2to8 clock inputs on each phase
+XLs1n ls1 clk_s 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XLs1p ls1 clk_s vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XLs2n ls2 clk_s 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XLs2p ls2 clk_s vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XCs1 ls1 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCs2 ls2 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XLb1n lb1 clk_sb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XLb1p lb1 clk_sb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XLb2n lb2 clk_sb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XLb2p lb2 clk_sb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XCb1 lb1 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCb2 lb2 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+"""
+
+
+def delay_deck(header, netlist, runs: list[tuple[int, float]], title: str, name: str) -> str:
+    """Delay of dline and rx_clkbuf for each (code, supply offset) run, second clock period.
+
+    The first run must be the slowest; the others stop 0.35 ns after its last output edge.
+    """
+    lines = deck_head(title, header, netlist)
+    lines += ["Vdd vdd 0 {vdd}", "Vdut vdut 0 {vdd}", "", DELAY_SOURCE]
+    for i in range(7):
+        lines += [f"Vb{i} s{i} 0 pwl(0 0 50p 0 100p 0)", f"Rb{i} s{i} dl{i} 1k"]
+    lines += [
+        "",
+        "Xdl ck ckb dl0 dl1 dl2 dl3 dl4 dl5 dl6 ckd ckdb vdut 0 dline",
+        "Xrb ckd ckdb clk_s clk_sb vdut 0 rx_clkbuf",
+        "",
+        DELAY_LOAD,
+        ".option trtol=1",
+        ".control",
+        "let vnom = @vdd[dc]",
+        "let tstp = 12e-9",
+        f"let dr = vector({len(runs)})*0",
+        f"let df = vector({len(runs)})*0",
+        f"let codes = vector({len(runs)})*0",
+        f"let supply = vector({len(runs)})*0",
+    ]
+    for n, (code, dv) in enumerate(runs):
+        lines += [f"let codes[{n}] = {code}", f"let supply[{n}] = vnom + {dv}"]
+    lines += [
+        "let n = 0",
+        f"while n < {len(runs)}",
+        "  let vv = const.supply[n]",
+        "  let half = vv/2",
+        "  alter vdd dc = $&vv",
+        "  alter vdut dc = $&vv",
+        "  alter vp pulse = [ 0 $&vv 0.3n 30p 30p 470p 1n 2 ]",
+        "  alter vn pulse = [ $&vv 0 0.3n 30p 30p 470p 1n 2 ]",
+        "  let c = const.codes[n]",
+    ]
+    for k in range(7):
+        lines += [f"  let b{k} = vv*(floor(c/{2 ** k}) - 2*floor(c/{2 ** (k + 1)}))",
+                  f"  alter vb{k} pwl = [ 0 0 50p 0 100p $&b{k} ]"]
+    lines += [
+        "  let ts = const.tstp",
+        "  tran 10p $&ts",
+        "  let vdi = v(ck) - v(ckb)",
+        "  meas tran w_ir when vdi=0 rise=2",
+        "  meas tran w_if when vdi=0 fall=2",
+        "  meas tran w_sr when v(clk_s)=half rise=2",
+        "  meas tran w_sf when v(clk_s)=half fall=2",
+        "  let const.dr[n] = w_sr - w_ir",
+        "  let const.df[n] = w_sf - w_if",
+        "  if n = 0",
+        "    let const.tstp[0] = w_sf + 0.35e-9",
+        "  end",
+        "  destroy all",
+        "  let n = n + 1",
+        "end",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        *control_tail(name, ["codes", "supply", "dr", "df"]),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def delay_runs(header, netlist, workdir, runs, title, name) -> np.ndarray:
+    data = run_table(delay_deck(header, netlist, runs, title, name), workdir, name,
+                     ["codes", "supply", "dr", "df"])
+    codes = [int(round(c)) for c in data["codes"]]
+    if codes != [c for c, _ in runs]:
+        raise BlockError(f"{name}: codes {codes} came back, {[c for c, _ in runs]} asked")
+    d = 0.5 * (data["dr"] + data["df"])
+    if np.any(d <= 0) or np.any(d > 10e-9):
+        raise BlockError(f"{name}: delays out of range: {d}")
+    return d
+
+
+def delay_from_runs(codes, delays) -> dict:
+    """The delay part of the snapshot from delays (s) at code 0 and each single bit, any order."""
+    by_code = dict(zip([int(c) for c in codes], [float(d) * 1e12 for d in delays]))
+    if sorted(by_code) != sorted(DELAY_CODES) or len(codes) != len(DELAY_CODES):
+        raise BlockError(f"delay: codes {list(codes)} given, {DELAY_CODES} needed")
+    bits = [by_code[2 ** i] - by_code[0] for i in range(7)]
+    return {"d0_ps": by_code[0], "bit_ps": bits,
+            "d_ps": [float(x) for x in measure.bit_sum_table(bits)]}
+
+
+def delay_table(header, netlist, workdir) -> dict:
+    runs = [(64, 0.0)] + [(c, 0.0) for c in DELAY_CODES if c != 64]
+    d = delay_runs(header, netlist, workdir, runs,
+                   "blocks: dline with rx_clkbuf at code 0 and each single bit", "delay")
+    if d[0] < max(d):
+        raise BlockError("delay: code 64 is not the slowest single bit, so the runs stopped short")
+    return delay_from_runs([c for c, _ in runs], d)
+
+
+def supply_sensitivity(header, netlist, workdir) -> float:
+    runs = [(0, -SUPPLY_STEP), (0, SUPPLY_STEP)]       # the low supply is the slower
+    d = delay_runs(header, netlist, workdir, runs,
+                   "blocks: dline with rx_clkbuf at code 0, supply 50 mV each side", "supply")
+    return float((d[1] - d[0]) * 1e12 / (2 * SUPPLY_STEP))
+
+
+# --------------------------------------------------------------------------------------------
+# Aperture: one slicer, a clean clock edge and a small input step around it
+
+
+def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, nbis: int = 12,
+                  early: float = -250e-12, late: float = 350e-12) -> str:
+    lo_v = (centre_v - half_step_v) / 2
+    hi_v = (centre_v + half_step_v) / 2
+    lines = deck_head("blocks: slicer aperture from an input step around the clock edge",
+                      header, netlist)
+    lines += [
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd iref dc 20u",
+        "",
+        "* input step: each side moves by half the differential step, 20 ps edges",
+        "Vcm ncm 0 {vdd/2}",
+        f"Vdp sp ncm pwl(0 {lo_v:.6e} 1.3n {lo_v:.6e} 1.32n {hi_v:.6e})",
+        f"Vdn ncm sm pwl(0 {lo_v:.6e} 1.3n {lo_v:.6e} 1.32n {hi_v:.6e})",
+        "Rsp sp inp 200",
+        "Rsm sm inn 200",
+        "Cw_inp inp 0 4.5f",
+        "Cw_inn inn 0 4.5f",
+        "",
+        "* clock: a first decision at 0.3 ns sets q low, the second edge at 1.3 ns is measured",
+        "Vck cks 0 pulse(0 {vdd} 0.28n 40p 40p 0.46n 1n)",
+        "Rck cks clk 100",
+        "Cw_clk clk 0 7.5f",
+        "",
+    ]
+    lines += static_lines("t", code_bits(TRIM_NEUTRAL, 6), [f"t{i}" for i in range(6)])
+    lines += [
+        "Xsl inp inn clk trp trn q qb vdd 0 slicer",
+        "Xtd iref t0 t1 t2 t3 t4 t5 trp trn vdd 0 trim_dac",
+        *inverter("lq", "ql", "q", 0.65, 1.3),
+        *inverter("lb", "qbl", "qb", 0.65, 1.3),
+        "Cw_q q 0 3f",
+        "Cw_qb qb 0 3f",
+        "",
+        ".control",
+        "let vddv = @vdd[dc]",
+        "let half = vddv/2",
+        f"let offset = vector({nbis})*0",
+        f"let flipped = vector({nbis})*0",
+        f"let first = vector({nbis})*0",
+        f"let lo = {early}",
+        f"let hi = {late}",
+        "let ib = 0",
+        f"while ib < {nbis}",
+        "  let mid = (lo + hi)/2",
+        "  let t1 = 1.3e-9 + mid - 10e-12",
+        "  let t2 = t1 + 20e-12",
+        f"  alter vdp pwl = [ 0 {lo_v:.6e} $&t1 {lo_v:.6e} $&t2 {hi_v:.6e} ]",
+        f"  alter vdn pwl = [ 0 {lo_v:.6e} $&t1 {lo_v:.6e} $&t2 {hi_v:.6e} ]",
+        "  tran 2p 2.3n",
+        "  let vdi = v(inp) - v(inn)",
+        f"  meas tran a_in when vdi={centre_v:.6e} cross=1",
+        "  meas tran a_ck when v(clk)=half rise=2",
+        "  meas tran a_q1 find v(q) at=1.25n",
+        "  meas tran a_q2 find v(q) at=2.28n",
+        "  let const.offset[ib] = a_in - a_ck",
+        "  let const.first[ib] = a_q1",
+        "  let const.flipped[ib] = a_q2",
+        "  if a_q2 > half",
+        "    let lo = mid",
+        "  else",
+        "    let hi = mid",
+        "  end",
+        "  destroy all",
+        "  let ib = ib + 1",
+        "end",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        *control_tail("aperture", ["offset", "flipped", "first"]),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def aperture(header, netlist, workdir, vdd, centre_v) -> float:
+    data = run_table(aperture_deck(header, netlist, centre_v), workdir, "aperture",
+                     ["offset", "flipped", "first"])
+    return aperture_from_runs(data["offset"], data["first"], data["flipped"], vdd)
+
+
+def aperture_from_runs(offset, first, flipped, vdd) -> float:
+    """Decision instant after the clock edge (ps) from trials of step offset (s) and q (V)."""
+    first = np.asarray(first, dtype=float)
+    flipped = np.asarray(flipped, dtype=float)
+    for name, v in (("first", first / vdd), ("second", flipped / vdd)):
+        if np.any((v > 0.3) & (v < 0.7)) or np.any(v < -0.1) or np.any(v > 1.1):
+            raise BlockError(f"aperture: undecided slicer output in the {name} decision")
+    if np.any(first > vdd / 2):
+        raise BlockError("aperture: the first decision did not set q low")
+    decisions = (flipped > vdd / 2).astype(int)
+    return 1e12 * measure.flip_boundary(offset, decisions)
+
+
+# --------------------------------------------------------------------------------------------
+# Clock path: ck1 through the clock pair, clk_amp, dline and rx_clkbuf to the slicers
+
+
+def clock_tx_lines(running: bool = False) -> list[str]:
+    """Bench clock, tx_clkbuf, tx_div and ser8 (alternating bits), both pairs' tx_drv.
+
+    running: rst_n is high from the start, the deck continuing a run that released it.
+    """
+    t0 = T_CK0 - T_EDGE / 2
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        "Vddb vddb 0 {vdd}",
+        "",
+        "* bench clock, 1 GHz, both phases through 100 ohm",
+        f"vck ck_src 0 pulse(0 {{vdd}} {t0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {TCK / 2 - T_EDGE:.4e} {TCK:.4e})",
+        f"vckb ckb_src 0 pulse({{vdd}} 0 {t0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {TCK / 2 - T_EDGE:.4e} {TCK:.4e})",
+        "rck ck_src ck 100",
+        "rckb ckb_src ckb 100",
+        "vrst rst_src 0 {vdd}" if running else
+        f"vrst rst_src 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + T_EDGE:.4e} {{vdd}})",
+        "rrst rst_src rst_n 1k",
+    ]
+    lines += static_lines("c", [0, 1] + [1, 0, 1, 0, 1, 0, 1, 0],
+                          ["idle", "en"] + [f"d{i}" for i in range(8)])
+    lines += [
+        "",
+        "xtxclk ck ckb ck1 ck1b vdd 0 tx_clkbuf",
+        "xdiv ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd 0 tx_div",
+        "xser d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd 0 ser8",
+        "xdrv q qb en txp txn vdd 0 tx_drv",
+        "xpad_txp txp vdd 0 pad_esd",
+        "xpad_txn txn vdd 0 pad_esd",
+        "xdrvc ck1 ck1b en tcp tcn vdd 0 tx_drv",
+        "xpad_tcp tcp vdd 0 pad_esd",
+        "xpad_tcn tcn vdd 0 pad_esd",
+        "",
+        "xchc tcp tcn rcp rcn 0 chan1_5mm",
+        "xpad_rcp rcp vdd 0 pad_esd",
+        "xpad_rcn rcn vdd 0 pad_esd",
+        "xtermc rcp rcn vcmc vdd 0 rx_term",
+        "iref_ca vddb iref_ca 20u",
+        "xca rcp rcn iref_ca cka ckab vdd 0 clk_amp",
+    ]
+    return lines
+
+
+STAND_IN = ["la0", "lb0"]
+
+
+def settle_circuit(header, netlist) -> list[str]:
+    lines = deck_head("blocks: clock front end and ser8, clk_amp's duty loop settling",
+                      header, netlist, "chan1_5mm")
+    lines += clock_tx_lines()
+    lines += [
+        "* dline's input inverters stand in for its load",
+        *inverter("la", "la0", "cka", 0.42, 0.84),
+        *inverter("lb", "lb0", "ckab", 0.42, 0.84),
+        "Cla la0 0 2f",
+        "Clb lb0 0 2f",
+        "",
+        ".options method=gear",
+    ]
+    return lines
+
+
+def names_deck(header, netlist) -> str:
+    lines = settle_circuit(header, netlist) + [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let done = vector(2)",
+        "op",
+        "print all",
+        *control_tail("names", ["done"]),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def channel_nodes(text: str, cell: str) -> set[str]:
+    """Nodes of a channel subcircuit that sit on a capacitor."""
+    bodies = subckt_bodies(text)
+    if cell not in bodies:
+        raise BlockError(f"{cell} is not in its channel file")
+    nodes = {tok.lower() for line in bodies[cell] if line[0].lower() == "c"
+             for tok in line.split()[1:3]}
+    if not nodes:
+        raise BlockError(f"{cell} holds no capacitor")
+    return nodes
+
+
+def node_names(log: str, channel: str, cap_nodes: set[str]) -> list[str]:
+    """Node voltages listed by an operating point's `print all`, for a settled start.
+
+    Sources' own nets are left out, and so are the channel's nodes between its resistors and
+    inductors: held apart by the start, an inductor's two ends would set a huge current.
+    """
+    names = []
+    for line in log.splitlines():
+        m = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
+        if not m or any(c in m.group(1) for c in "#(@["):
+            continue
+        name = m.group(1).lower()
+        if name in ("vdd", "vddb") or name.endswith("_src") or name in STAND_IN:
+            continue
+        if name.startswith(channel + ".") and name[len(channel) + 1:] not in cap_nodes:
+            continue
+        try:
+            float(m.group(2))
+        except ValueError:
+            continue
+        names.append(name)
+    return names
+
+
+def settle_deck(header, netlist, saves: list[str], state: list[str]) -> str:
+    lines = settle_circuit(header, netlist) + [
+        ".save " + " ".join(saves + [f"v({n})" for n in state]),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"let state = vector({len(state)})*0",
+        f"tran 5p {T_SETTLE:.4e}",
+        "wrdata settle.txt " + " ".join(saves),
+        "let last = length(time) - 1",
+        *[f"let const.state[{i}] = v({n})[$&last]" for i, n in enumerate(state)],
+        *control_tail("state", ["state"]),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main_deck(header, netlist, ic: dict[str, float], saves: list[str]) -> str:
+    lines = deck_head("blocks: clock path from ck1 to the slicers' clocks, delay code 0",
+                      header, netlist, "chan1_5mm")
+    lines += clock_tx_lines(running=True)
+    lines += static_lines("d", [0] * 7, [f"dl{i}" for i in range(7)])
+    lines += static_lines("e", code_bits(TRIM_NEUTRAL, 6), [f"te{i}" for i in range(6)])
+    lines += static_lines("o", code_bits(TRIM_NEUTRAL, 6), [f"to{i}" for i in range(6)])
+    lines += [
+        "xdl cka ckab dl0 dl1 dl2 dl3 dl4 dl5 dl6 ckd ckdb vdd 0 dline",
+        "xrcb ckd ckdb clk_s clk_sb vdd 0 rx_clkbuf",
+        "",
+        "* slicers on a static input, their trim DACs, des2to8",
+        "vsp sin_p 0 {vdd/2 + 0.05}",
+        "vsn sin_n 0 {vdd/2 - 0.05}",
+        "rsp sin_p inp 200",
+        "rsn sin_n inn 200",
+        "iref_te vddb iref_te 20u",
+        "iref_to vddb iref_to 20u",
+        "xse inp inn clk_s tpe tne qe qeb vdd 0 slicer",
+        "xso inp inn clk_sb tpo tno qo qob vdd 0 slicer",
+        "xte iref_te te0 te1 te2 te3 te4 te5 tpe tne vdd 0 trim_dac",
+        "xto iref_to to0 to1 to2 to3 to4 to5 tpo tno vdd 0 trim_dac",
+        "xdes qe qo clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd 0 des2to8",
+    ]
+    lines += [f"cw{i} w{i} 0 2f" for i in range(8)] + ["crx250 rx_clk250 0 4f", ""]
+    lines += ["* the front end's settled state, from its own run at the same clock phase"]
+    items = [f"v({n})={v:.9g}" for n, v in ic.items()]
+    lines += [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+    lines += [
+        ".options method=gear",
+        ".save " + " ".join(saves),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"tran 5p {T_MAIN:.4e}",
+        "wrdata main.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ser8_latency(t, ck1, q, vdd, t_from) -> float:
+    """Mean delay from a ck1 crossing to the q crossing it launches, alternating bits (s)."""
+    ck1_edges = measure.crossings(t, ck1, vdd / 2, "both")
+    q_edges = measure.crossings(t, q, vdd / 2, "both")
+    q_edges = q_edges[q_edges > t_from]
+    if len(q_edges) < 8:
+        raise BlockError(f"ser8's q has {len(q_edges)} edges after {t_from * 1e9:.1f} ns, "
+                         "alternating bits expected")
+    lat = measure.launch_delays(ck1_edges, q_edges)
+    if np.ptp(lat) > 0.2 * UI or np.min(lat) < 0.05 * UI or np.max(lat) > 0.95 * UI:
+        raise BlockError(f"ser8's launch delays {np.round(lat * 1e12)} ps are not one per ck1 edge")
+    return float(np.mean(lat))
+
+
+def high_time(t, v, vdd, t_from, t_to) -> float:
+    """Mean high time of a clock over whole pulses that start in [t_from, t_to) (s)."""
+    r = measure.crossings(t, v, vdd / 2, "rise")
+    f = measure.crossings(t, v, vdd / 2, "fall")
+    highs = [f[f > x][0] - x for x in r[(r >= t_from) & (r < t_to)] if np.any(f > x)]
+    if len(highs) < 2:
+        raise BlockError("a clock does not toggle in its window")
+    return float(np.mean(highs))
+
+
+def path_latency(t, a, b, vdd, edge, t_from, max_spread=3e-12,
+                 min_count=3) -> tuple[np.ndarray, int]:
+    """Delays from the k-th edge of a to the k-th edge of b, for b's edges after t_from (s),
+    and the first k measured.
+
+    Both start on the same side of vdd/2 and neither may lose an edge, so the k-th edges of a
+    kind answer each other.
+    """
+    if (a[0] > vdd / 2) != (b[0] > vdd / 2):
+        raise BlockError("a clock and its delayed copy start on opposite levels")
+    ca = measure.crossings(t, a, vdd / 2, edge)
+    cb = measure.crossings(t, b, vdd / 2, edge)
+    if len(cb) == 0 or len(ca) == 0 or cb[0] < ca[0]:
+        raise BlockError(f"a delayed clock has a {edge} edge before its input's first")
+    count = int(np.sum(cb > t_from))
+    if count < min_count:
+        raise BlockError(f"only {count} {edge} edges after {t_from * 1e9:.1f} ns")
+    d = measure.paired_delays(ca, cb, len(cb) - count, count)
+    if np.ptp(d) > max_spread:
+        raise BlockError(f"a clock path delay moves {np.ptp(d) * 1e12:.1f} ps over the "
+                         f"measured {edge} edges ({np.round(d * 1e12, 1)} ps)")
+    return d, len(cb) - count
+
+
+def clock_path(header, netlist, workdir, vdd, centre_v) -> tuple[dict, dict[str, float]]:
+    cpu = {}
+    c0 = cpu_children()
+    sim.run_deck(names_deck(header, netlist), workdir, "names", ["r_done"])
+    nodes = node_names((workdir / "names.log").read_text(), "xchc",
+                       channel_nodes((CHANNEL_DIR / "chan1_5mm.sp").read_text(), "chan1_5mm"))
+    for must in ("cka", "ckab", "tcp", "rcp", "ck1"):
+        if must not in nodes:
+            raise BlockError(f"names: the operating point lists no {must}")
+
+    saves_a = ["v(ck1)", "v(q)", "v(cka)"]
+    a = sim.run_deck(settle_deck(header, netlist, saves_a, nodes), workdir, "settle", saves_a,
+                     T_SETTLE)
+    ta = a["time"]
+    state = measure.read_wrdata(workdir / "state.txt", ["r_state"])["r_state"]
+    if len(state) != len(nodes):
+        raise BlockError(f"settle: {len(state)} node voltages written, {len(nodes)} asked")
+    lat_q = ser8_latency(ta, a["v(ck1)"], a["v(q)"], vdd, T_SETTLE / 2)
+    drift = (high_time(ta, a["v(cka)"], vdd, T_SETTLE - 8e-9, T_SETTLE - 4e-9)
+             - high_time(ta, a["v(cka)"], vdd, T_SETTLE - 4e-9, T_SETTLE - TCK))
+    if abs(drift) > 1.5e-12:
+        raise BlockError(f"settle: clk_amp's high time still moves {drift * 1e12:.2f} ps in 4 ns")
+    front = {}
+    for edge in ("rise", "fall"):
+        every, _ = path_latency(ta, a["v(ck1)"], a["v(cka)"], vdd, edge, 0.0, max_spread=TCK / 2)
+        front[edge] = float(np.mean(every[-4:]))
+    cpu["settle"] = cpu_children() - c0
+
+    c0 = cpu_children()
+    saves_b = ["v(ck1)", "v(cka)", "v(clk_s)"]
+    b = sim.run_deck(main_deck(header, netlist, dict(zip(nodes, state)), saves_b), workdir, "main",
+                     saves_b, T_MAIN)
+    tb = b["time"]
+    lat = {}
+    for edge in ("rise", "fall"):
+        ck1 = measure.crossings(tb, b["v(ck1)"], vdd / 2, edge)
+        cka = measure.crossings(tb, b["v(cka)"], vdd / 2, edge)
+        # the first cka edges may come from ck1 edges before the run: left out
+        back, first = path_latency(tb, b["v(cka)"], b["v(clk_s)"], vdd, edge, 0.0, min_count=2)
+        cka = cka[first:first + len(back)]
+        keep = cka > ck1[0] + front[edge] - TCK / 4
+        if np.sum(keep) < 2:
+            raise BlockError(f"main: {np.sum(keep)} clk_s {edge} edges answer a ck1 edge of the run")
+        total = measure.delays_near(ck1, cka[keep], front[edge]) + back[keep]
+        if np.ptp(total) > 3e-12:
+            raise BlockError(f"main: the clock path delay moves {np.ptp(total) * 1e12:.1f} ps")
+        lat[edge] = float(np.mean(total))
+    cpu["main"] = cpu_children() - c0
+
+    c0 = cpu_children()
+    ap = aperture(header, netlist, workdir, vdd, centre_v)
+    cpu["aperture"] = cpu_children() - c0
+    c0 = cpu_children()
+    supply = supply_sensitivity(header, netlist, workdir)
+    cpu["supply"] = cpu_children() - c0
+
+    ap_s = ap * 1e-12
+    clock = {"lat_q_ps": lat_q * 1e12,
+             "lat_e_ps": (lat["rise"] + ap_s) * 1e12, "lat_o_ps": (lat["fall"] + ap_s) * 1e12,
+             "aperture_e_ps": ap, "aperture_o_ps": ap,
+             "dcd_ps": (lat["fall"] - lat["rise"]) * 1e12, "supply_ps_per_v": supply}
+    return clock, cpu
+
+
+# --------------------------------------------------------------------------------------------
+# Pulse: victim and aggressor steps over the 5 mm coupled pairs
+
+
+T_VICTIM = 1.0e-9
+T_AGGRESSOR = T_VICTIM + 17e-9
+T_PULSE_STOP = T_AGGRESSOR + 33 * UI
+
+
+def pulse_deck(header, netlist, saves) -> str:
+    tv, ta = T_VICTIM, T_AGGRESSOR
+    lines = deck_head("blocks: victim and aggressor steps over the 5 mm coupled pairs",
+                      header, netlist, "chan2_5mm")
+    lines += [
+        "Vdd vdd 0 {vdd}",
+        "Vdda vdda 0 {vdd}",
+        "Vddb vddb 0 {vdd}",
+        "",
+        "* each pair's input: a step after a long run of zeros into a stage of ser8's output size",
+        f"vv v_src 0 pwl(0 {{vdd}} {tv:.4e} {{vdd}} {tv + T_EDGE:.4e} 0)",
+        f"vvb vb_src 0 pwl(0 0 {tv:.4e} 0 {tv + T_EDGE:.4e} {{vdd}})",
+        f"va a_src 0 pwl(0 {{vdd}} {ta:.4e} {{vdd}} {ta + T_EDGE:.4e} 0)",
+        f"vab ab_src 0 pwl(0 0 {ta:.4e} 0 {ta + T_EDGE:.4e} {{vdd}})",
+        "rv v_src vz 200",
+        "rvb vb_src vzb 200",
+        "ra a_src az 200",
+        "rab ab_src azb 200",
+        *inverter("vo1", "vin", "vz", 2, 4),
+        *inverter("vo2", "vinb", "vzb", 2, 4),
+        *inverter("vo3", "vinb", "vin", 0.65, 1.3),
+        *inverter("vo4", "vin", "vinb", 0.65, 1.3),
+        *inverter("ao1", "ain", "az", 2, 4, "vdda"),
+        *inverter("ao2", "ainb", "azb", 2, 4, "vdda"),
+        *inverter("ao3", "ainb", "ain", 0.65, 1.3, "vdda"),
+        *inverter("ao4", "ain", "ainb", 0.65, 1.3, "vdda"),
+        "Cw_vin vin 0 4.5f",
+        "Cw_vinb vinb 0 4.5f",
+        "Cw_ain ain 0 4.5f",
+        "Cw_ainb ainb 0 4.5f",
+    ]
+    lines += static_lines("p", [1, 1], ["en", "ena"])
+    lines += [
+        "",
+        "xdrv vin vinb en txp txn vdd 0 tx_drv",
+        "xdrva ain ainb ena tap tan vdda 0 tx_drv",
+        "xpad_txp txp vdd 0 pad_esd",
+        "xpad_txn txn vdd 0 pad_esd",
+        "xpad_tap tap vdda 0 pad_esd",
+        "xpad_tan tan vdda 0 pad_esd",
+        "xch txp txn tap tan rxp rxn rap ran 0 chan2_5mm",
+        "xpad_rxp rxp vdd 0 pad_esd",
+        "xpad_rxn rxn vdd 0 pad_esd",
+        "xpad_rap rap vdda 0 pad_esd",
+        "xpad_ran ran vdda 0 pad_esd",
+        "xterm rxp rxn vcm vdd 0 rx_term",
+        "xterma rap ran vcma vdda 0 rx_term",
+        "",
+        "* both slicers on the victim's pads, clocks held: clk_s low (precharge), clk_sb high",
+        "vcks cks_src 0 0",
+        "vcksb cksb_src 0 {vdd}",
+        "rcks cks_src clk_s 100",
+        "rcksb cksb_src clk_sb 100",
+        "iref_te vddb iref_te 20u",
+        "iref_to vddb iref_to 20u",
+    ]
+    lines += static_lines("e", code_bits(TRIM_NEUTRAL, 6), [f"te{i}" for i in range(6)])
+    lines += static_lines("o", code_bits(TRIM_NEUTRAL, 6), [f"to{i}" for i in range(6)])
+    lines += [
+        "xse rxp rxn clk_s tpe tne qe qeb vdd 0 slicer",
+        "xso rxp rxn clk_sb tpo tno qo qob vdd 0 slicer",
+        "xte iref_te te0 te1 te2 te3 te4 te5 tpe tne vdd 0 trim_dac",
+        "xto iref_to to0 to1 to2 to3 to4 to5 tpo tno vdd 0 trim_dac",
+        *inverter("lqe", "lqe", "qe", 0.65, 1.3),
+        *inverter("lqo", "lqo", "qo", 0.65, 1.3),
+        "",
+        ".options method=gear",
+        ".save " + " ".join(saves),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"tran 2p {T_PULSE_STOP:.4e} 0 5p",
+        "wrdata pulse.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pulse(header, netlist, workdir, vdd) -> tuple[dict, dict]:
+    saves = ["v(vin)", "v(ain)", "v(rxp)", "v(rxn)"]
+    d = sim.run_deck(pulse_deck(header, netlist, saves), workdir, "pulse", saves, T_PULSE_STOP)
+    return pulse_from_waves(d["time"], d["v(vin)"], d["v(ain)"], d["v(rxp)"] - d["v(rxn)"], vdd,
+                            T_VICTIM, T_AGGRESSOR)
+
+
+def pulse_from_waves(t, vin, ain, s_raw, vdd, t_victim, t_aggressor, n=N_PULSE):
+    """The pulse part of the snapshot, and the settled swing and time constant."""
+    def origin(v, t_step):
+        c = measure.crossings(t, v, vdd / 2, "rise")
+        c = c[(c > t_step - 0.1e-9) & (c < t_step + 1e-9)]
+        if len(c) != 1:
+            raise BlockError(f"pulse: a driver input crosses vdd/2 {len(c)} times near its step")
+        return float(c[0])
+
+    tv = origin(vin, t_victim)
+    ta = origin(ain, t_aggressor)
+    base = measure.window_mean(t, s_raw, tv - 0.1e-9, 0.5e-9)
+
+    # the victim's DC path must have settled before the aggressor steps
+    tau, final = measure.exp_settling(t, s_raw, tv + 3e-9, tv + 5e-9, tv + 7e-9)
+    swing = final - base
+    if swing <= 0:
+        raise BlockError(f"pulse: the victim's settled step is {swing * 1e3:.1f} mV")
+    if ta - tv < 8 * tau:
+        raise BlockError(f"pulse: the aggressor steps {(ta - tv) / tau:.1f} time constants "
+                         f"after the victim; 8 are needed")
+    residual = abs(final - measure.sample(t, s_raw, [ta])[0])
+    if residual > 0.002 * swing:
+        raise BlockError(f"pulse: the victim is {residual * 1e3:.2f} mV from settled at the "
+                         f"aggressor's step")
+
+    half = measure.crossings(t, s_raw - base, 0.5 * swing, "rise")
+    half = half[half > tv]
+    if len(half) == 0:
+        raise BlockError("pulse: the victim's step never reaches half its settled value")
+    p = measure.step_pulse(t, s_raw, tv, UI, DT, n)
+    x = measure.step_pulse(t, s_raw, ta, UI, DT, n)
+    snap = {"dt_ps": DT * 1e12, "p_mv": [float(v) for v in 1e3 * p],
+            "x_mv": [float(v) for v in 1e3 * x], "t_pad_ps": float(half[0] - tv) * 1e12}
+    info = {"swing_mvppd": swing * 1e3, "tau_ps": tau * 1e12}
+    return snap, info
+
+
+# --------------------------------------------------------------------------------------------
+
+
+def read_temp(header: pathlib.Path) -> float:
+    m = re.search(r"^\s*\.temp\s+(\S+)", header.read_text(), re.I | re.M)
+    if not m:
+        raise BlockError(f"{header}: no .temp line")
+    return float(m.group(1))
+
+
+def measure_all(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
+                corner: str | None = None, temp: float | None = None,
+                cpu: dict | None = None) -> dict:
+    """The model snapshot of the corner in header and netlist."""
+    header, netlist, workdir = pathlib.Path(header), pathlib.Path(netlist), pathlib.Path(workdir)
+    corner = corner or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BlockError("no corner given and SIGNOFF_CORNER is not set")
+    if temp is None:
+        temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else read_temp(header)
+    cpu = {} if cpu is None else cpu
+
+    c0 = cpu_children()
+    trim = trim_table(header, netlist, workdir / "trim")
+    cpu["trim"] = cpu_children() - c0
+
+    c0 = cpu_children()
+    delay = delay_table(header, netlist, workdir / "delay")
+    cpu["delay"] = cpu_children() - c0
+
+    c0 = cpu_children()
+    pulse_snap, info = pulse(header, netlist, workdir / "pulse", vdd)
+    cpu["pulse"] = cpu_children() - c0
+
+    centre = 1e-3 * (trim["thr0_mv"] + trim["bit_mv"][5])
+    clock, clock_cpu = clock_path(header, netlist, workdir / "clock", vdd, centre)
+    cpu["clock"] = sum(clock_cpu.values())
+    for k, v in clock_cpu.items():
+        cpu[f"clock_{k}"] = v
+
+    for k in ("trim", "delay", "pulse", "clock"):
+        print(f"blocks: {k} bench {cpu[k]:.1f} CPU s", file=sys.stderr)
+    print(f"blocks: settled swing {info['swing_mvppd']:.1f} mVppd, DC path time constant "
+          f"{info['tau_ps']:.0f} ps", file=sys.stderr)
+    return {"corner": corner, "vdd": float(vdd), "temp": float(temp), "ui_ps": UI * 1e12,
+            "pulse": pulse_snap, "clock": clock, "delay": delay, "trim": trim,
+            "slicer": {"sensitivity_mv": SENSITIVITY_MV}}
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m boathook.blocks")
+    parser.add_argument("--out", required=True, type=pathlib.Path)
+    args = parser.parse_args(argv)
+    try:
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as e:
+        print(f"blocks: {e.args[0]} is not set (run under signoff)", file=sys.stderr)
+        return 2
+    cpu: dict[str, float] = {}
+    try:
+        snap = measure_all(header, netlist, workdir / "blocks", vdd, cpu=cpu)
+    except (BlockError, measure.MeasureError, sim.SimError, OSError) as e:
+        print(f"blocks: {e}", file=sys.stderr)
+        return 1
+    args.out.write_text(json.dumps(snap) + "\n")
+    for k, v in cpu.items():
+        print(f"cpu_{k}_s = {v:.4g}")
+    c = snap["clock"]
+    for k in ("lat_q_ps", "lat_e_ps", "lat_o_ps", "aperture_e_ps", "dcd_ps", "supply_ps_per_v"):
+        print(f"{k} = {c[k]:.6g}")
+    print(f"d0_ps = {snap['delay']['d0_ps']:.6g}")
+    print(f"thr0_mv = {snap['trim']['thr0_mv']:.6g}")
+    print(f"t_pad_ps = {snap['pulse']['t_pad_ps']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

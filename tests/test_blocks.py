@@ -1,0 +1,214 @@
+# ============================================================================================
+# test_blocks.py: block bench analysis on synthetic waveforms
+# ============================================================================================
+
+import numpy as np
+import pytest
+
+from boathook import blocks
+from boathook.blocks import BlockError
+from boathook.measure import MeasureError
+
+VDD = 1.8
+UI = 500e-12
+
+
+def square(t, period, delay, high, vdd=VDD):
+    """A clock low at t = 0 whose high pulses start at delay + k*period and last high (s)."""
+    phase = np.mod(t - delay, period)
+    return np.where((t >= delay) & (phase < high), vdd, 0.0)
+
+
+# --- trim -------------------------------------------------------------------------------------
+
+def test_trim_table_from_thresholds():
+    thr = np.array([-60, -58, -56, -52, -44, -28, 4]) * 1e-3
+    trim = blocks.trim_from_runs(blocks.TRIM_CODES, thr, np.zeros(7))
+    assert trim["thr0_mv"] == pytest.approx(-60)
+    assert trim["bit_mv"] == pytest.approx([2, 4, 8, 16, 32, 64])
+    assert len(trim["thr_mv"]) == 64
+    assert trim["thr_mv"][32] == pytest.approx(4)
+    assert trim["thr_mv"][63] == pytest.approx(-60 + 126)
+    assert trim["thr_mv"][5] == pytest.approx(-60 + 2 + 8)
+
+
+def test_trim_bad_runs_fail():
+    thr = np.linspace(-0.06, 0.0, 7)
+    with pytest.raises(BlockError):
+        blocks.trim_from_runs([0, 1, 2, 4, 8, 32, 16], thr, np.zeros(7))      # codes swapped
+    with pytest.raises(BlockError):
+        blocks.trim_from_runs(blocks.TRIM_CODES, thr, [0, 0, 1, 0, 0, 0, 0])  # undecided
+    with pytest.raises(BlockError):
+        blocks.trim_from_runs(blocks.TRIM_CODES, thr + 0.199, np.zeros(7))    # end of range
+    with pytest.raises(BlockError):
+        blocks.trim_from_runs(blocks.TRIM_CODES, thr[:6], np.zeros(7))
+
+
+# --- delay ------------------------------------------------------------------------------------
+
+def test_delay_table_in_any_run_order():
+    weights = np.array([10, 20, 40, 80, 160, 320, 650]) * 1e-12
+    d0 = 1650e-12
+    codes = [64, 0, 1, 2, 4, 8, 16, 32]
+    delays = [d0 + (weights[c.bit_length() - 1] if c else 0.0) for c in codes]
+    table = blocks.delay_from_runs(codes, delays)
+    assert table["d0_ps"] == pytest.approx(1650)
+    assert table["bit_ps"] == pytest.approx([10, 20, 40, 80, 160, 320, 650])
+    assert table["d_ps"][0] == 0
+    assert table["d_ps"][127] == pytest.approx(1280)
+    assert table["d_ps"][65] == pytest.approx(660)
+    again = blocks.delay_from_runs(codes[::-1], delays[::-1])
+    assert again == table
+
+
+def test_delay_table_missing_code_fails():
+    with pytest.raises(BlockError):
+        blocks.delay_from_runs([0, 1, 2, 4, 8, 16, 32], [1e-9] * 7)
+    with pytest.raises(BlockError):
+        blocks.delay_from_runs([0, 1, 2, 4, 8, 16, 32, 32], [1e-9] * 8)
+
+
+# --- aperture ---------------------------------------------------------------------------------
+
+def test_aperture_from_trials():
+    offset = np.array([50, -100, 0, 40, 45, 42]) * 1e-12
+    second = np.array([0, 1, 1, 1, 0, 1]) * VDD
+    first = np.zeros(6)
+    assert blocks.aperture_from_runs(offset, first, second, VDD) == pytest.approx(43.5)
+    assert blocks.aperture_from_runs(offset[::-1], first, second[::-1], VDD) == pytest.approx(43.5)
+
+
+def test_aperture_bad_trials_fail():
+    offset = np.array([-100, 0, 100]) * 1e-12
+    with pytest.raises(BlockError):
+        blocks.aperture_from_runs(offset, np.zeros(3), [VDD, 0.9, 0], VDD)      # undecided
+    with pytest.raises(BlockError):
+        blocks.aperture_from_runs(offset, [0, VDD, 0], [VDD, VDD, 0], VDD)     # first not low
+    with pytest.raises(MeasureError):
+        blocks.aperture_from_runs(offset, np.zeros(3), [VDD, 0, VDD], VDD)     # not monotonic
+
+
+# --- clock path -------------------------------------------------------------------------------
+
+def test_ser8_latency_mean_of_both_launches():
+    t = np.arange(0, 20e-9, 1e-12)
+    ck1 = square(t, 1e-9, 0.2e-9, 0.5e-9)
+    # q launched 170 ps after each rising ck1 edge and 210 ps after each falling one
+    q = square(t, 1e-9, 0.37e-9, 0.54e-9)
+    assert blocks.ser8_latency(t, ck1, q, VDD, 5e-9) == pytest.approx(190e-12, abs=1e-12)
+    q = square(t, 1e-9, 0.41e-9, 0.46e-9)
+    assert blocks.ser8_latency(t, ck1, q, VDD, 5e-9) == pytest.approx(190e-12, abs=1e-12)
+
+
+def test_ser8_latency_without_alternating_bits_fails():
+    t = np.arange(0, 20e-9, 1e-12)
+    ck1 = square(t, 1e-9, 0.2e-9, 0.5e-9)
+    with pytest.raises(BlockError):
+        blocks.ser8_latency(t, ck1, np.zeros_like(t), VDD, 5e-9)
+    late = square(t, 1e-9, 0.2e-9 + 0.49e-9, 0.5e-9)    # launch or a whole UI late: unclear
+    with pytest.raises(BlockError):
+        blocks.ser8_latency(t, ck1, late, VDD, 5e-9)
+
+
+def test_high_time():
+    t = np.arange(0, 10e-9, 1e-12)
+    assert blocks.high_time(t, square(t, 1e-9, 0.1e-9, 0.52e-9), VDD, 2e-9, 8e-9) == \
+        pytest.approx(520e-12, abs=1e-12)
+    with pytest.raises(BlockError):
+        blocks.high_time(t, np.zeros_like(t), VDD, 2e-9, 8e-9)
+
+
+def test_path_latency_pairs_edges_by_count():
+    t = np.arange(0, 12e-9, 1e-12)
+    a = square(t, 1e-9, 0.2e-9, 0.5e-9)
+    b = square(t, 1e-9, 0.2e-9 + 2.3e-9, 0.49e-9)       # 2.3 ns, more than two periods
+    d, first = blocks.path_latency(t, a, b, VDD, "rise", 4e-9)
+    assert np.allclose(d, 2.3e-9, atol=1e-12)
+    assert first == 2
+    d, _ = blocks.path_latency(t, a, b, VDD, "fall", 4e-9)
+    assert np.allclose(d, 2.29e-9, atol=1e-12)
+
+
+def test_path_latency_bad_clocks_fail():
+    t = np.arange(0, 12e-9, 1e-12)
+    a = square(t, 1e-9, 0.2e-9, 0.5e-9)
+    b = square(t, 1e-9, 2.5e-9, 0.5e-9)
+    with pytest.raises(BlockError):
+        blocks.path_latency(t, a, VDD - b, VDD, "rise", 4e-9)       # starts high
+    lost = np.where((t > 6e-9) & (t < 7e-9), 0.0, b)                 # a pulse swallowed
+    with pytest.raises(BlockError):
+        blocks.path_latency(t, a, lost, VDD, "rise", 4e-9)
+    with pytest.raises(BlockError):
+        blocks.path_latency(t, a, b, VDD, "rise", 10.5e-9)           # too few edges
+
+
+def test_node_names_and_channel_nodes():
+    log = "\n".join([
+        "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+        "ck1 = 1.5e-07", "vdd = 1.8", "ck_src = 0", "la0 = 1.8",
+        "xca.ckf = 8.8e-01", "vdd#branch = -1e-3", "xchc.p_1 = 0.8", "xchc.p_0r = 0.81",
+        "@m.x1[id] = 1e-6",
+    ])
+    text = ".subckt chan1_5mm p_in n_in p_out n_out gnd\nRp_0 p_in p_0r 20\nLp_0 p_0r p_1 1n\n" \
+           "Cp_1 p_1 gnd 10f\n.ends chan1_5mm\n"
+    caps = blocks.channel_nodes(text, "chan1_5mm")
+    assert caps == {"p_1", "gnd"}
+    assert blocks.node_names(log, "xchc", caps) == ["ck1", "xca.ckf", "xchc.p_1"]
+    with pytest.raises(BlockError):
+        blocks.channel_nodes(text, "chan2_5mm")
+    with pytest.raises(BlockError):
+        blocks.channel_nodes(text.replace("Cp_1", "Rp_1"), "chan1_5mm")
+
+
+# --- pulse ------------------------------------------------------------------------------------
+
+def pulse_waves(tau=1.2e-9, amp=0.2, xtalk=0.004):
+    """Driver inputs stepping at 1 ns and 18 ns; the victim settles as one pole, the aggressor
+    adds a decaying bump."""
+    t = np.arange(0, 35e-9, 1e-12)
+    vin = np.clip((t - 1e-9) / 30e-12, 0, 1) * VDD
+    ain = np.clip((t - 18e-9) / 30e-12, 0, 1) * VDD
+    tv, ta = 1e-9 + 15e-12, 18e-9 + 15e-12
+    s = -0.1 + np.where(t > tv, amp * (1 - np.exp(-(t - tv) / tau)), 0.0)
+    s = s + np.where(t > ta, xtalk * (t - ta) / 100e-12 * np.exp(-(t - ta) / 100e-12), 0.0)
+    return t, vin, ain, s
+
+
+def test_pulse_of_one_pole_victim_and_aggressor_bump():
+    t, vin, ain, s = pulse_waves()
+    snap, info = blocks.pulse_from_waves(t, vin, ain, s, VDD, 1e-9, 18e-9)
+    assert info["swing_mvppd"] == pytest.approx(200, rel=1e-3)
+    assert info["tau_ps"] == pytest.approx(1200, rel=1e-3)
+    assert snap["t_pad_ps"] == pytest.approx(1200 * np.log(2), abs=1)
+    p = np.array(snap["p_mv"])
+    assert len(p) == blocks.N_PULSE and snap["dt_ps"] == 2.0
+    assert p[250] == pytest.approx(100 * (1 - np.exp(-500 / 1200)), rel=1e-3)
+    x = np.array(snap["x_mv"])
+    assert x.max() == pytest.approx(0.5 * 4 / np.e, rel=2e-2)
+    assert np.argmax(x) * 2 == pytest.approx(100, abs=4)
+
+
+def test_pulse_unsettled_or_garbled_fails():
+    t, vin, ain, s = pulse_waves(tau=2.5e-9)
+    with pytest.raises(BlockError):
+        blocks.pulse_from_waves(t, vin, ain, s, VDD, 1e-9, 18e-9)   # aggressor too early
+    t, vin, ain, s = pulse_waves()
+    with pytest.raises(BlockError):
+        blocks.pulse_from_waves(t, np.zeros_like(t), ain, s, VDD, 1e-9, 18e-9)
+    with pytest.raises(BlockError):
+        blocks.pulse_from_waves(t, vin, ain, -s, VDD, 1e-9, 18e-9)
+
+
+# --- entry points -----------------------------------------------------------------------------
+
+def test_measure_all_needs_a_corner(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(BlockError):
+        blocks.measure_all(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 1.8)
+
+
+def test_main_outside_signoff_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert blocks.main(["--out", str(tmp_path / "s.json")]) == 2
+    assert not (tmp_path / "s.json").exists()
