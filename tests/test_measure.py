@@ -11,7 +11,8 @@ import pytest
 
 from boathook.measure import (
     Eye, MeasureError, bit_sum_table, compare_bits, crossings, edge_check, energy_per_bit,
-    exp_settling, eye, find_eye, flip_boundary, launch_delays, margins, paired_delays,
+    delays_near, exp_settling, eye, find_eye, flip_boundary, launch_delays, margins,
+    paired_delays,
     read_wrdata, sample, settled_swing, step_pulse,
 )
 from boathook.prbs import prbs7
@@ -406,6 +407,19 @@ def test_launch_delays_from_latest_reference():
         launch_delays(ref[::-1], out)
     with pytest.raises(MeasureError):
         launch_delays([], out)
+
+
+def test_delays_near_expected_latency():
+    ref = np.arange(10) * 1e-9
+    out = np.array([2.52, 3.5, 7.49]) * 1e-9
+    assert np.allclose(delays_near(ref, out, 2.5e-9), [2.52e-9, 2.5e-9, 2.49e-9])
+    assert np.allclose(delays_near(ref, out, 0.5e-9), [0.52e-9, 0.5e-9, 0.49e-9])
+    with pytest.raises(MeasureError):
+        delays_near(ref, out, 2.0e-9)                      # half a period from every edge
+    with pytest.raises(MeasureError):
+        delays_near(ref[::-1], out, 2.5e-9)
+    with pytest.raises(MeasureError):
+        delays_near(ref[:1], out, 2.5e-9)
 
 
 def test_paired_delays_by_index():
