@@ -112,12 +112,43 @@ def load_snapshot(path: Path) -> dict:
     return snapshot
 
 
+GENERATOR = ("signoff sim signoff/lane.toml model --corner tt --out build/logic/model_tt -j 1 "
+             "(the model bench: block benches at tt on the schematic netlists), then "
+             "python3 -m boathook.logic_bench --keep-snapshot {source}")
+
+
+def keep_snapshot(source: Path, dest: Path = SNAPSHOT) -> dict:
+    """Copy the snapshot of a model bench run (its model.json) to dest, naming its generator."""
+    from boathook.model import Link
+
+    data = load_snapshot(source)
+    snapshot = data.get("snapshot", data)
+    Link.from_snapshot(snapshot)
+    if snapshot.get("corner") != "tt":
+        raise BenchError(f"{source}: corner {snapshot.get('corner')!r}, the bench wants tt")
+    kept = {"generator": GENERATOR.format(source=source)}
+    kept.update((k, v) for k, v in snapshot.items() if k != "generator")
+    dest.write_text(json.dumps(kept) + "\n")
+    return kept
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description="The logic's bench: cases and reset test.")
     parser.add_argument("--snapshot", type=Path, default=SNAPSHOT)
     parser.add_argument("--workdir", type=Path, default=WORKDIR / "bench")
     parser.add_argument("--case", action="append", help="run only these cases")
+    parser.add_argument("--keep-snapshot", type=Path, metavar="MODEL_JSON",
+                        help="write the bench's snapshot from a model bench run and stop")
     args = parser.parse_args()
+
+    if args.keep_snapshot:
+        try:
+            keep_snapshot(args.keep_snapshot)
+        except Exception as e:                                  # nothing kept on any doubt
+            print(f"logic bench: snapshot not kept: {type(e).__name__}: {e}", file=sys.stderr)
+            return 2
+        print(f"kept {args.keep_snapshot} as {SNAPSHOT}")
+        return 0
 
     from boathook import logic_tb
 

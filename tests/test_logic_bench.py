@@ -199,3 +199,26 @@ def test_emulator_refuses_a_snapshot_without_pulses():
     del snap["pulse"]["x_mv"]
     with pytest.raises(Exception):
         logic_tb.Emulator(snap)
+
+
+def test_keep_snapshot_names_its_generator(tmp_path):
+    source = tmp_path / "model.json"
+    source.write_text(json.dumps({"snapshot": logic_tb.synthetic_snapshot(), "figures": {}}))
+    kept = logic_bench.keep_snapshot(source, tmp_path / "model_tt.json")
+    again = json.loads((tmp_path / "model_tt.json").read_text())
+    assert again == kept and "signoff sim" in again["generator"] and again["corner"] == "tt"
+
+
+def test_keep_snapshot_refuses_another_corner_or_a_broken_model(tmp_path):
+    snap = logic_tb.synthetic_snapshot()
+    snap["corner"] = "ss"
+    source = tmp_path / "model.json"
+    source.write_text(json.dumps({"snapshot": snap}))
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.keep_snapshot(source, tmp_path / "model_tt.json")
+    snap["corner"] = "tt"
+    snap["delay"]["d_ps"] = snap["delay"]["d_ps"][:100]
+    source.write_text(json.dumps({"snapshot": snap}))
+    with pytest.raises(Exception):
+        logic_bench.keep_snapshot(source, tmp_path / "model_tt.json")
+    assert not (tmp_path / "model_tt.json").exists()
