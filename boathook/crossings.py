@@ -51,6 +51,18 @@ CROSSINGS = {c.name: c for c in [
 ]}
 
 
+def locked_corners(limits: pathlib.Path) -> dict[str, Crossing]:
+    """The locked corners, run beside the crossings for comparison."""
+    out = {}
+    for corner in tomllib.loads(limits.read_text())["corner"]:
+        passives = corner.get("res", "typical")
+        if corner.get("cap", passives) != passives:
+            raise FigureError(f"corner {corner['name']}: res and cap differ")
+        out[corner["name"]] = Crossing(corner["name"], corner["process"], corner["vdd"],
+                                       corner["temp"], passives, "locked corner")
+    return out
+
+
 # ---------- benches ----------
 
 @dataclass(frozen=True)
@@ -58,17 +70,19 @@ class Bench:
     name: str
     deck: str
     minutes: float
+    cost: float
     samples: int = 0
     sample_row: str = ""
 
 
+# time-out and expected CPU minutes a run
 BENCHES = {b.name: b for b in [
-    Bench("slicer", "benches/slicer.sp", 5, 20, "trimmed_offset"),
-    Bench("des", "benches/des.sp", 10),
-    Bench("tx", "benches/tx.sp", 20),
-    Bench("delay", "benches/delay.sp", 40),
-    Bench("clkamp", "benches/clkamp.sp", 10),
-    Bench("clkamp_dcd", "benches/clkamp_dcd.sp", 10, 20, "clk_amp_dcd"),
+    Bench("slicer", "benches/slicer.sp", 5, 0.2, 20, "trimmed_offset"),
+    Bench("des", "benches/des.sp", 10, 2),
+    Bench("tx", "benches/tx.sp", 20, 5),
+    Bench("delay", "benches/delay.sp", 40, 20),
+    Bench("clkamp", "benches/clkamp.sp", 10, 2),
+    Bench("clkamp_dcd", "benches/clkamp_dcd.sp", 10, 1, 20, "clk_amp_dcd"),
 ]}
 
 
@@ -83,6 +97,7 @@ class Check:
     source: str = ""
     seeds: str = ""
     rail: bool = False
+    count: bool = False
 
     def bounds(self, vdd: float) -> tuple[float | None, float | None]:
         """Bounds in the figure's unit; rail bounds are fractions of vdd in mV."""
@@ -135,8 +150,8 @@ def checks(limits: pathlib.Path, project: pathlib.Path) -> list[Check]:
         row_check(locked, "trim_range", "slicer", "trim_range_mv", "worst"),
         Check("slicer", "raw_offset_mv", high=10, source=budget, seeds="sigma"),
         Check("slicer", "lsb_mv", high=2, source=budget),
-        Check("slicer", "unclear_decisions", source="reported"),
-        Check("slicer", "unclear_decisions", source="reported", seeds="worst"),
+        Check("slicer", "unclear_decisions", source="reported", count=True),
+        Check("slicer", "unclear_decisions", source="reported", seeds="worst", count=True),
         row_check(locked, "delay_range", "delay", "range_ps"),
         Check("delay", "range_ps", low=900, source=budget + " (at ff)"),
         row_check(locked, "delay_step", "delay", "max_step_ps"),
@@ -144,13 +159,13 @@ def checks(limits: pathlib.Path, project: pathlib.Path) -> list[Check]:
         Check("delay", "min_step_ps", source="reported"),
         Check("delay", "dcd_added_ps", high=5, source=budget),
         Check("delay", "phase_skew_ps", high=5, source=budget),
-        Check("delay", "glitch_runts", high=0, source="design review R5"),
-        Check("delay", "glitch_extra_edges", high=0, source="design review R5"),
+        Check("delay", "glitch_runts", high=0, source="design review R5", count=True),
+        Check("delay", "glitch_extra_edges", high=0, source="design review R5", count=True),
         Check("tx", "swing_mvppd", low=locked["rx_swing"]["min"], source="row rx_swing"),
         Check("tx", "swing_mvppd", low=190, source=budget + " (1.71 V)"),
         Check("tx", "ser8_dcd_ps", high=10, source=budget),
         Check("tx", "ser8_edge_ps", high=120, source=budget),
-        Check("tx", "ser8_order_errors", high=0, source="bench"),
+        Check("tx", "ser8_order_errors", high=0, source="bench", count=True),
         Check("tx", "ser_mux_settle_frac", high=0.6, source=budget),
         Check("tx", "ck1_duty_pct", low=49.5, high=50.5, source=budget),
         Check("tx", "ck1_edge_ps", high=80, source=budget),
@@ -158,11 +173,11 @@ def checks(limits: pathlib.Path, project: pathlib.Path) -> list[Check]:
         Check("tx", "div_ck250_delay_ps", high=1000, source="bench"),
         Check("tx", "clk_far_duty_pct", source="reported"),
         Check("tx", "e_tx_pj_per_bit", source="reported"),
-        Check("des", "errors", high=0, source="bench"),
-        Check("des", "bits_compared", low=128, source="bench"),
-        Check("des", "unclear", high=0, source="bench"),
-        Check("des", "clk_bad", high=0, source="bench"),
-        Check("des", "reset_bad", high=0, source="bench"),
+        Check("des", "errors", high=0, source="bench", count=True),
+        Check("des", "bits_compared", low=128, source="bench", count=True),
+        Check("des", "unclear", high=0, source="bench", count=True),
+        Check("des", "clk_bad", high=0, source="bench", count=True),
+        Check("des", "reset_bad", high=0, source="bench", count=True),
         Check("des", "setup_ns", low=0, source="bench"),
         Check("des", "hold_ns", low=0, source="bench"),
         Check("clkamp", "duty_pct", low=48.5, high=51.5, source=budget),
@@ -211,6 +226,13 @@ def figure(figures: dict[str, str], name: str) -> float:
     return value
 
 
+def whole(value: float, name: str) -> int:
+    """A count that ngspice summed in floating point, as an integer."""
+    if abs(value - round(value)) > 1e-6:
+        raise FigureError(f"{name} not a whole count: {value!r}")
+    return round(value)
+
+
 def seed_statistic(check: Check, values: list[float], vdd: float) -> tuple[float, int]:
     """The seeds' worst value (and its seed, from 1) or their sigma (seed 0)."""
     if len(values) < 2:
@@ -250,7 +272,7 @@ def git(*args: str) -> str:
     return proc.stdout.strip()
 
 
-def write_config(path: pathlib.Path) -> None:
+def write_config(path: pathlib.Path, corners: list[Crossing]) -> None:
     """A private configuration: the crossings as corners, the project's cells, every bench."""
     project = tomllib.loads((ROOT / "signoff/lane.toml").read_text())
     own = locked_rows(ROOT / "signoff/lane.toml")
@@ -259,10 +281,12 @@ def write_config(path: pathlib.Path) -> None:
     lines = ["# " + "=" * 92, "# crossings.toml: crossed corners for the block benches",
              "# " + "=" * 92, "", 'kind = "models"', 'kit = "sky130"', "", "[models]",
              'no_liberty = "block benches at corners outside the locked table"', ""]
-    for c in CROSSINGS.values():
+    for c in corners:
         lines += ["[[corner]]", f'name = "{c.name}"', f'process = "{c.process}"',
-                  f"vdd = {c.vdd}", f"temp = {c.temp}", f'res = "{c.passives}"',
-                  f'cap = "{c.passives}"', ""]
+                  f"vdd = {c.vdd}", f"temp = {c.temp}"]
+        if c.passives != "typical":
+            lines += [f'res = "{c.passives}"', f'cap = "{c.passives}"']
+        lines.append("")
     lines += ["[library]", "cells = [" + ", ".join(f'"{x}"' for x in library["cells"]) + "]",
               f'schematic = "{library["schematic"]}"', ""]
     for b in BENCHES.values():
@@ -283,6 +307,8 @@ def run_one(bench: str, crossing: str, samples: int) -> dict:
     """One signoff sim run in its own folder, with a record of what made it."""
     cmd = command(bench, crossing, samples)
     out = folder(bench, crossing, samples > 0)
+    commit = git("rev-parse", "--short", "HEAD")
+    modified = git("status", "--short", "--", "spice", "benches", "signoff").splitlines()
     started = datetime.datetime.now(datetime.timezone.utc)
     timeout = 60 * BENCHES[bench].minutes * max(1, samples) * 1.5
     try:
@@ -297,8 +323,7 @@ def run_one(bench: str, crossing: str, samples: int) -> dict:
         "command": shlex.join(cmd), "returncode": code, "samples": samples,
         "started": started.strftime("%Y-%m-%d %H:%M UTC"),
         "minutes": round((finished - started).total_seconds() / 60, 1),
-        "commit": git("rev-parse", "--short", "HEAD"),
-        "modified": git("status", "--short", "--", "spice", "benches").splitlines(),
+        "commit": commit, "modified": modified,
         "last_line": text.strip().splitlines()[-1] if text.strip() else "",
     }
     (ROOT / out / RECORD).write_text(json.dumps(record, indent=1))
@@ -326,13 +351,15 @@ def judge(check: Check, crossing: Crossing, logs: list[str] | None) -> Cell:
     if logs is None:
         return Cell("not run", False)
     try:
+        values = [figure(read_figures(text), check.figure) for text in logs]
+        if check.count:
+            values = [whole(v, check.figure) for v in values]
         if check.seeds:
-            values = [figure(read_figures(text), check.figure) for text in logs]
             value, seed = seed_statistic(check, values, crossing.vdd)
         else:
-            if len(logs) != 1:
+            if len(values) != 1:
                 raise FigureError(f"{check.figure}: {len(logs)} logs for a nominal run")
-            value, seed = figure(read_figures(logs[0]), check.figure), 0
+            value, seed = values[0], 0
     except FigureError as e:
         return Cell("**fail**", True, str(e))
     text = f"{value:.4g}" + (f" (seed {seed})" if seed else "")
@@ -372,7 +399,8 @@ def document(generator: str, checks_list: list[Check], crossings: list[Crossing]
              "specification allows also holds the crossings below, at which each block's own bench "
              "is run once outside CI. These runs are not a sign-off.", "",
              "## 1. Crossings", "", "Each crossing is a corner of a private configuration "
-             f"({CONFIG}), with the project's cells and benches.", "",
+             f"({CONFIG}) with the project's cells and benches. The locked corners are run from "
+             "the same configuration for comparison.", "",
              "| crossing | transistors | vdd (V) | temp (C) | res and cap | what it crosses |",
              "|---|---|---|---|---|---|"]
     for c in crossings:
@@ -409,9 +437,10 @@ def document(generator: str, checks_list: list[Check], crossings: list[Crossing]
 
     lines += ["", "## 4. Runs", "",
               "Each figure comes from the run of its bench and crossing below, from the project's "
-              "root. The checkout's commit and the files of spice/ and benches/ that differed "
-              "from it are given, since the runs read the working tree.", "",
-              "| bench | crossing | command | started | minutes | commit | modified | last line |",
+              "root. The checkout's commit and the files of spice/, benches/ and signoff/ that "
+              "differed from it when the run started are given, since the runs read the working "
+              "tree. Each run folder keeps its deck, its netlist and its log.", "",
+              "| bench | crossing | command | started | minutes | commit | modified | exit |",
               "|---|---|---|---|---|---|---|---|"]
     not_run = []
     for bench in BENCHES.values():
@@ -425,7 +454,7 @@ def document(generator: str, checks_list: list[Check], crossings: list[Crossing]
                 modified = ", ".join(m.split()[-1] for m in record["modified"]) or "none"
                 lines.append(f"| {kind} | {c.name} | `{record['command']}` | {record['started']} | "
                              f"{record['minutes']} | {record['commit']} | {modified} | "
-                             f"{record['last_line'][:80]} |")
+                             f"{record['returncode']} |")
 
     lines += ["", "## 5. Not run", ""]
     if not_run:
@@ -445,28 +474,30 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--bench", default="slicer,des,tx,delay",
                         help="benches to run, with commas (all: " + ",".join(BENCHES) + ")")
     parser.add_argument("--crossing", default="all",
-                        help="crossings to run, with commas (all: " + ",".join(CROSSINGS) + ")")
+                        help="crossings to run, with commas (all: " + ",".join(CROSSINGS) +
+                        "; the locked corners tt, ss and ff run for comparison)")
     parser.add_argument("--no-seeds", action="store_true", help="skip the mismatch runs")
     parser.add_argument("--report-only", action="store_true",
                         help="run nothing; write the document from the recorded runs")
     args = parser.parse_args(argv)
 
     benches = list(BENCHES) if args.bench == "all" else args.bench.split(",")
+    columns = CROSSINGS | locked_corners(ROOT / "signoff/lane.limits.toml")
     crossings = list(CROSSINGS) if args.crossing == "all" else args.crossing.split(",")
-    unknown = [b for b in benches if b not in BENCHES] + [c for c in crossings if c not in CROSSINGS]
+    unknown = [b for b in benches if b not in BENCHES] + [c for c in crossings if c not in columns]
     if unknown:
         parser.error("unknown bench or crossing: " + ", ".join(unknown))
     os.chdir(ROOT)
 
     if not args.report_only:
-        write_config(ROOT / CONFIG)
+        write_config(ROOT / CONFIG, list(columns.values()))
         jobs = []
         for b in benches:
             for c in crossings:
                 jobs.append((b, c, 0))
                 if BENCHES[b].samples and not args.no_seeds:
                     jobs.append((b, c, BENCHES[b].samples))
-        jobs.sort(key=lambda j: -BENCHES[j[0]].minutes * max(1, j[2]))
+        jobs.sort(key=lambda j: -BENCHES[j[0]].cost * max(1, j[2]))
         with cf.ThreadPoolExecutor(max_workers=CONCURRENT) as pool:
             futures = {pool.submit(run_one, *job): job for job in jobs}
             for done in cf.as_completed(futures):
@@ -477,11 +508,11 @@ def main(argv: list[str] | None = None) -> int:
         shlex.quote(a) for a in (argv if argv is not None else sys.argv[1:]))
     results = {}
     for b in BENCHES.values():
-        for c in CROSSINGS:
+        for c in columns:
             results[(b.name, c, False)] = collect(b.name, c, False)
             results[(b.name, c, True)] = collect(b.name, c, True) if b.samples else (None, None)
     text = document(generator.strip(), checks(ROOT / "signoff/lane.limits.toml", ROOT / "signoff/lane.toml"),
-                    list(CROSSINGS.values()), results)
+                    list(columns.values()), results)
     (ROOT / DOC).write_text(text)
     print(f"wrote {DOC}")
     return 0

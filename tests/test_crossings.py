@@ -141,3 +141,11 @@ def test_document_lists_failures_and_runs_not_made():
     assert "| des | ss_cold | errors (<= 0) | 3, bound <= 0 | bench |" in text
     assert "des at ff_hot" in text and "des at ss_cold," not in text
     assert "`signoff sim x des`" in text
+
+
+def test_counts_are_whole():
+    check = Check("delay", "glitch_extra_edges", high=0, count=True)
+    assert not judge(check, COLD, ["glitch_extra_edges = 3.5527136788e-15\n"]).failed
+    assert judge(check, COLD, ["glitch_extra_edges = 1.0000000000e+00\n"]).failed
+    cell = judge(check, COLD, ["glitch_extra_edges = 0.5\n"])
+    assert cell.failed and "whole" in cell.note
