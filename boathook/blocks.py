@@ -72,7 +72,7 @@ def inverter(name: str, out: str, inp: str, wn: float, wp: float, supply: str = 
 
 
 def control_tail(name: str, vectors: list[str]) -> list[str]:
-    """Copy const vectors into a plot whose scale is an index named time, and write them as r_*."""
+    """Write const vectors as r_* against an index scale named time."""
     n = f"length(const.{vectors[0]})"
     lines = ["setplot new", f"let time = vector({n})", "settype time time", "setscale time"]
     lines += [f"let r_{v} = const.{v}" for v in vectors]
@@ -81,7 +81,7 @@ def control_tail(name: str, vectors: list[str]) -> list[str]:
 
 
 def run_table(deck: str, workdir: pathlib.Path, name: str, vectors: list[str]) -> dict:
-    """Run a deck that ends in control_tail and return its vectors by their own names."""
+    """Vectors of a deck that ends in control_tail, by their own names."""
     data = sim.run_deck(deck, workdir, name, [f"r_{v}" for v in vectors])
     return {v: data[f"r_{v}"] for v in vectors}
 
@@ -182,7 +182,7 @@ def trim_table(header, netlist, workdir) -> dict:
 
 
 def trim_from_runs(codes, thr, unclear, span: float = 0.2) -> dict:
-    """The trim part of the snapshot from thresholds (V) at code 0 and each single bit."""
+    """Trim table from thresholds (V) at code 0 and each single bit."""
     codes = [int(round(c)) for c in codes]
     if codes != TRIM_CODES or len(thr) != len(codes) or len(unclear) != len(codes):
         raise BlockError(f"trim: codes {codes} came back, {TRIM_CODES} asked")
@@ -237,10 +237,8 @@ XCb2 lb2 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 
 def delay_deck(header, netlist, runs: list[tuple[int, float]], title: str, name: str) -> str:
-    """Delay of dline and rx_clkbuf for each (code, supply offset) run, second clock period.
-
-    The first run must be the slowest; the others stop 0.35 ns after its last output edge.
-    """
+    """Delay of dline and rx_clkbuf at each (code, supply offset), second clock period."""
+    # the first run must be the slowest: the others stop 0.35 ns after its last output edge
     lines = deck_head(title, header, netlist)
     lines += ["Vdd vdd 0 {vdd}", "Vdut vdut 0 {vdd}", "", DELAY_SOURCE]
     for i in range(7):
@@ -315,7 +313,7 @@ def delay_runs(header, netlist, workdir, runs, title, name) -> np.ndarray:
 
 
 def delay_from_runs(codes, delays) -> dict:
-    """The delay part of the snapshot from delays (s) at code 0 and each single bit, any order."""
+    """Delay table from delays (s) at code 0 and each single bit, in any order."""
     by_code = dict(zip([int(c) for c in codes], [float(d) * 1e12 for d in delays]))
     if sorted(by_code) != sorted(DELAY_CODES) or len(codes) != len(DELAY_CODES):
         raise BlockError(f"delay: codes {list(codes)} given, {DELAY_CODES} needed")
@@ -427,7 +425,7 @@ def aperture(header, netlist, workdir, vdd, centre_v) -> float:
 
 
 def aperture_from_runs(offset, first, flipped, vdd) -> float:
-    """Decision instant after the clock edge (ps) from trials of step offset (s) and q (V)."""
+    """Decision instant after the clock edge (ps) from step offsets (s) and q (V)."""
     first = np.asarray(first, dtype=float)
     flipped = np.asarray(flipped, dtype=float)
     for name, v in (("first", first / vdd), ("second", flipped / vdd)):
@@ -444,10 +442,8 @@ def aperture_from_runs(offset, first, flipped, vdd) -> float:
 
 
 def clock_tx_lines(running: bool = False) -> list[str]:
-    """Bench clock, tx_clkbuf, tx_div and ser8 (alternating bits), both pairs' tx_drv.
-
-    running: rst_n is high from the start, the deck continuing a run that released it.
-    """
+    """Bench clock, tx_clkbuf, tx_div, ser8 and both pairs' tx_drv."""
+    # a running deck continues a run that released rst_n, so rst_n is high from the start
     t0 = T_CK0 - T_EDGE / 2
     lines = [
         "Vdd vdd 0 {vdd}",
@@ -533,11 +529,9 @@ def channel_nodes(text: str, cell: str) -> set[str]:
 
 
 def node_names(log: str, channel: str, cap_nodes: set[str]) -> list[str]:
-    """Node voltages listed by an operating point's `print all`, for a settled start.
-
-    Sources' own nets are left out, and so are the channel's nodes between its resistors and
-    inductors: held apart by the start, an inductor's two ends would set a huge current.
-    """
+    """Nodes listed by an operating point's `print all`, to start a run settled."""
+    # Leave out the sources' own nets and the channel's nodes between its resistors and
+    # inductors: an inductor whose two ends are held apart at the start carries a huge current.
     names = []
     for line in log.splitlines():
         m = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
@@ -619,7 +613,7 @@ def main_deck(header, netlist, ic: dict[str, float], saves: list[str]) -> str:
 
 
 def ser8_latency(t, ck1, q, vdd, t_from) -> float:
-    """Mean delay from a ck1 crossing to the q crossing it launches, alternating bits (s)."""
+    """Mean delay from a ck1 crossing to the q crossing it launches (s)."""
     ck1_edges = measure.crossings(t, ck1, vdd / 2, "both")
     q_edges = measure.crossings(t, q, vdd / 2, "both")
     q_edges = q_edges[q_edges > t_from]
@@ -633,7 +627,7 @@ def ser8_latency(t, ck1, q, vdd, t_from) -> float:
 
 
 def high_time(t, v, vdd, t_from, t_to) -> float:
-    """Mean high time of a clock over whole pulses that start in [t_from, t_to) (s)."""
+    """Mean high time of the pulses that start in [t_from, t_to) (s)."""
     r = measure.crossings(t, v, vdd / 2, "rise")
     f = measure.crossings(t, v, vdd / 2, "fall")
     highs = [f[f > x][0] - x for x in r[(r >= t_from) & (r < t_to)] if np.any(f > x)]
@@ -644,12 +638,8 @@ def high_time(t, v, vdd, t_from, t_to) -> float:
 
 def path_latency(t, a, b, vdd, edge, t_from, max_spread=3e-12,
                  min_count=3) -> tuple[np.ndarray, int]:
-    """Delays from the k-th edge of a to the k-th edge of b, for b's edges after t_from (s),
-    and the first k measured.
-
-    Both start on the same side of vdd/2 and neither may lose an edge, so the k-th edges of a
-    kind answer each other.
-    """
+    """Delays from the k-th edge of a to the k-th of b after t_from (s), and the first k."""
+    # pairing by count holds only if both start on the same level and no edge is lost
     if (a[0] > vdd / 2) != (b[0] > vdd / 2):
         raise BlockError("a clock and its delayed copy start on opposite levels")
     ca = measure.crossings(t, a, vdd / 2, edge)
@@ -688,10 +678,16 @@ def clock_path(header, netlist, workdir, vdd, centre_v) -> tuple[dict, dict[str,
              - high_time(ta, a["v(cka)"], vdd, T_SETTLE - 4e-9, T_SETTLE - TCK))
     if abs(drift) > 1.5e-12:
         raise BlockError(f"settle: clk_amp's high time still moves {drift * 1e12:.2f} ps in 4 ns")
+    # ck1 to cka is far below a period (tx_drv, 5 mm and clk_amp), so each cka edge answers the
+    # latest ck1 edge of its kind; clk_amp's AC coupling may swallow the first edges after the start
     front = {}
     for edge in ("rise", "fall"):
-        every, _ = path_latency(ta, a["v(ck1)"], a["v(cka)"], vdd, edge, 0.0, max_spread=TCK / 2)
-        front[edge] = float(np.mean(every[-4:]))
+        ca = measure.crossings(ta, a["v(cka)"], vdd / 2, edge)
+        d = measure.launch_delays(measure.crossings(ta, a["v(ck1)"], vdd / 2, edge),
+                                  ca[ca > T_SETTLE / 2])
+        if np.ptp(d) > 3e-12 or np.max(d) > 0.9 * TCK:
+            raise BlockError(f"settle: ck1 to clk_amp's output takes {np.round(d * 1e12)} ps")
+        front[edge] = float(np.mean(d))
     cpu["settle"] = cpu_children() - c0
 
     c0 = cpu_children()
@@ -827,7 +823,7 @@ def pulse(header, netlist, workdir, vdd) -> tuple[dict, dict]:
 
 
 def pulse_from_waves(t, vin, ain, s_raw, vdd, t_victim, t_aggressor, n=N_PULSE):
-    """The pulse part of the snapshot, and the settled swing and time constant."""
+    """Pulse and crosstalk, with the settled swing and time constant."""
     def origin(v, t_step):
         c = measure.crossings(t, v, vdd / 2, "rise")
         c = c[(c > t_step - 0.1e-9) & (c < t_step + 1e-9)]
@@ -877,7 +873,7 @@ def read_temp(header: pathlib.Path) -> float:
 def measure_all(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
                 corner: str | None = None, temp: float | None = None,
                 cpu: dict | None = None) -> dict:
-    """The model snapshot of the corner in header and netlist."""
+    """The model snapshot at the corner of header and netlist."""
     header, netlist, workdir = pathlib.Path(header), pathlib.Path(netlist), pathlib.Path(workdir)
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:

@@ -333,7 +333,7 @@ def edge_check(t, v, vdd, period) -> tuple[int, int, int]:
     return len(crossings(t, v, mid, "rise")), runts, short
 
 
-# --- block benches: pulses, settling, latency, aperture, binary tables ---------------------------
+# --- block benches ------------------------------------------------------------------------------
 
 def step_pulse(t, v, t0, ui, dt, n) -> np.ndarray:
     """Symbol pulse of a step response: p[k] = (v(t0 + k*dt) - v(t0 + k*dt - ui)) / 2."""
@@ -344,10 +344,7 @@ def step_pulse(t, v, t0, ui, dt, n) -> np.ndarray:
 
 
 def exp_settling(t, v, t1, t2, t3):
-    """Time constant and final value of an exponential tail through three equally spaced samples.
-
-    v = final + a*exp(-t/tau): (v3 - v2)/(v2 - v1) = exp(-(t2 - t1)/tau). Returns (tau, final).
-    """
+    """(tau, final) of v = final + a*exp(-t/tau) through three equally spaced samples."""
     if not (t1 < t2 < t3) or not np.isclose(t3 - t2, t2 - t1, rtol=1e-6, atol=0):
         raise MeasureError(f"exp_settling needs equally spaced t1 < t2 < t3, got {t1}, {t2}, {t3}")
     v1, v2, v3 = sample(t, v, [t1, t2, t3])
@@ -362,7 +359,7 @@ def exp_settling(t, v, t1, t2, t3):
 
 
 def launch_delays(ref_edges, out_edges) -> np.ndarray:
-    """For each output edge, its delay from the latest reference edge before it."""
+    """Each output edge's delay from the latest reference edge before it."""
     ref = np.asarray(ref_edges, dtype=float)
     out = np.asarray(out_edges, dtype=float)
     if ref.ndim != 1 or out.ndim != 1 or len(ref) == 0 or len(out) == 0:
@@ -376,7 +373,7 @@ def launch_delays(ref_edges, out_edges) -> np.ndarray:
 
 
 def delays_near(ref_edges, out_edges, expected) -> np.ndarray:
-    """For each output edge, its delay from the reference edge nearest to (out - expected)."""
+    """Each output edge's delay from the reference edge nearest to out - expected."""
     ref = np.asarray(ref_edges, dtype=float)
     out = np.asarray(out_edges, dtype=float)
     if ref.ndim != 1 or out.ndim != 1 or len(ref) < 2 or len(out) == 0:
@@ -393,7 +390,7 @@ def delays_near(ref_edges, out_edges, expected) -> np.ndarray:
 
 
 def paired_delays(ref_edges, out_edges, first, count) -> np.ndarray:
-    """out[k] - ref[k] for k = first .. first + count - 1: the k-th edge in answers the k-th in."""
+    """out[k] - ref[k] for k in first .. first + count - 1."""
     ref = np.asarray(ref_edges, dtype=float)
     out = np.asarray(out_edges, dtype=float)
     if first < 0 or count < 1:
@@ -408,10 +405,7 @@ def paired_delays(ref_edges, out_edges, first, count) -> np.ndarray:
 
 
 def flip_boundary(offsets, decisions) -> float:
-    """Midpoint between the latest offset that flipped (1) and the earliest that did not (0).
-
-    Every flip must come earlier than every non-flip; both kinds must be present.
-    """
+    """Midpoint between the latest offset that flipped (1) and the earliest that did not (0)."""
     x = np.asarray(offsets, dtype=float)
     d = np.asarray(decisions, dtype=float)
     if x.ndim != 1 or x.shape != d.shape or np.any((d != 0) & (d != 1)):
@@ -427,7 +421,7 @@ def flip_boundary(offsets, decisions) -> float:
 
 
 def bit_sum_table(weights) -> np.ndarray:
-    """table[c] = sum of weights[i] over the set bits i of c, for c = 0 .. 2**len(weights) - 1."""
+    """table[c] = sum of weights[i] over the set bits i of c."""
     w = np.asarray(weights, dtype=float)
     if w.ndim != 1 or len(w) < 1 or not np.all(np.isfinite(w)):
         raise MeasureError("bit_sum_table needs a 1-D list of finite weights")
