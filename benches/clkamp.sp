@@ -8,7 +8,7 @@ clkamp: clock amplifier from the clock pads through rx_term, 1 GHz at 180 and 30
 * after 20 ns of settling; copy B's carry the suffix _300.
 
 .param f0=1e9
-.param k_src=3.17
+.param k_src=2.61
 .param vsa={0.18*k_src/4}
 .param vsb={0.30*k_src/4}
 
@@ -61,7 +61,6 @@ run
 meas tran vdd_v find v(vdd) at=1n
 let half = vdd_v/2
 let a_vdi = v(pada)-v(padna)
-let a_vdp = v(pada)-v(padna)
 meas tran a_r1 when v(cka)=half rise=1 td=20n
 meas tran a_r2 when v(cka)=half rise=2 td=20n
 meas tran a_r3 when v(cka)=half rise=3 td=20n
@@ -79,7 +78,6 @@ meas tran a_ir3 when a_vdi=0 rise=3 td=20n
 meas tran a_if3 when a_vdi=0 fall=3 td=20n
 meas tran a_ir4 when a_vdi=0 rise=4 td=20n
 meas tran a_if4 when a_vdi=0 fall=4 td=20n
-meas tran a_pk pp a_vdp from=20n to=24n
 meas tran a_pi pp a_vdi from=20n to=24n
 meas tran a_lo min v(cka) from=20n to=24n
 meas tran a_hi max v(cka) from=20n to=24n
@@ -120,12 +118,18 @@ let delay_fall_ps = 1e12*a_ds/4
 let duty_pct = 100*a_hi_t/a_per
 let dcd_ps = 1e12*abs(a_hi_t - a_lo_t)/2
 let power_uw = -1e6*vdd_v*a_ia
-let vppd_pad_mv = 1000*a_pk
-let vppd_in_mv = 1000*a_pi
+let vppd_pad_mv = 1000*a_pi
 let ck_low_mv = 1000*a_lo
 let ck_high_mv = 1000*a_hi
+let ck_swing_mv = ck_high_mv - ck_low_mv
+let period_ps = 1e12*a_per
+* rising crossings of ck in 14-24 ns: ten for a live 1 GHz clock
+let a_up = v(cka) gt half
+let a_win = (time gt 14e-9) * (time lt 24e-9)
+let a_n = length(a_up)
+let a_step = (a_up[1,a_n-1] gt a_up[0,a_n-2]) * a_win[1,a_n-1]
+let ck_rises = mean(a_step) * length(a_step)
 let b_vdi = v(padb)-v(padnb)
-let b_vdp = v(padb)-v(padnb)
 meas tran b_r1 when v(ckb_)=half rise=1 td=20n
 meas tran b_r2 when v(ckb_)=half rise=2 td=20n
 meas tran b_r3 when v(ckb_)=half rise=3 td=20n
@@ -143,7 +147,6 @@ meas tran b_ir3 when b_vdi=0 rise=3 td=20n
 meas tran b_if3 when b_vdi=0 fall=3 td=20n
 meas tran b_ir4 when b_vdi=0 rise=4 td=20n
 meas tran b_if4 when b_vdi=0 fall=4 td=20n
-meas tran b_pk pp b_vdp from=20n to=24n
 meas tran b_pi pp b_vdi from=20n to=24n
 meas tran b_lo min v(ckb_) from=20n to=24n
 meas tran b_hi max v(ckb_) from=20n to=24n
@@ -182,9 +185,9 @@ let delay_ps_300 = 1e12*(b_dr + b_ds)/(2*4)
 let duty_pct_300 = 100*b_hi_t/b_per
 let dcd_ps_300 = 1e12*abs(b_hi_t - b_lo_t)/2
 let power_uw_300 = -1e6*vdd_v*b_ia
-let vppd_pad_mv_300 = 1000*b_pk
+let vppd_pad_mv_300 = 1000*b_pi
 print delay_ps delay_rise_ps delay_fall_ps duty_pct dcd_ps power_uw
-print vppd_pad_mv vppd_in_mv ck_low_mv ck_high_mv
+print vppd_pad_mv ck_low_mv ck_high_mv ck_swing_mv period_ps ck_rises
 print delay_ps_300 duty_pct_300 dcd_ps_300 power_uw_300 vppd_pad_mv_300
 .endc
 .end

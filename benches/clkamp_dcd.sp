@@ -6,7 +6,7 @@ clkamp_dcd: clock amplifier duty-cycle distortion with mismatch, 1 GHz at 180 mV
 * seed's dcd_ps.
 
 .param f0=1e9
-.param k_src=3.17
+.param k_src=2.61
 .param vsa={0.18*k_src/4}
 
 Vdd vdd 0 {vdd}
@@ -38,7 +38,6 @@ run
 meas tran vdd_v find v(vdd) at=1n
 let half = vdd_v/2
 let a_vdi = v(pada)-v(padna)
-let a_vdp = v(pada)-v(padna)
 meas tran a_r1 when v(cka)=half rise=1 td=20n
 meas tran a_r2 when v(cka)=half rise=2 td=20n
 meas tran a_r3 when v(cka)=half rise=3 td=20n
@@ -56,7 +55,6 @@ meas tran a_ir3 when a_vdi=0 rise=3 td=20n
 meas tran a_if3 when a_vdi=0 fall=3 td=20n
 meas tran a_ir4 when a_vdi=0 rise=4 td=20n
 meas tran a_if4 when a_vdi=0 fall=4 td=20n
-meas tran a_pk pp a_vdp from=20n to=24n
 meas tran a_pi pp a_vdi from=20n to=24n
 meas tran a_lo min v(cka) from=20n to=24n
 meas tran a_hi max v(cka) from=20n to=24n
@@ -97,10 +95,17 @@ let delay_fall_ps = 1e12*a_ds/4
 let duty_pct = 100*a_hi_t/a_per
 let dcd_ps = 1e12*abs(a_hi_t - a_lo_t)/2
 let power_uw = -1e6*vdd_v*a_ia
-let vppd_pad_mv = 1000*a_pk
-let vppd_in_mv = 1000*a_pi
+let vppd_pad_mv = 1000*a_pi
 let ck_low_mv = 1000*a_lo
 let ck_high_mv = 1000*a_hi
-print dcd_ps duty_pct delay_ps power_uw
+let ck_swing_mv = ck_high_mv - ck_low_mv
+let period_ps = 1e12*a_per
+* rising crossings of ck in 14-24 ns: ten for a live 1 GHz clock
+let a_up = v(cka) gt half
+let a_win = (time gt 14e-9) * (time lt 24e-9)
+let a_n = length(a_up)
+let a_step = (a_up[1,a_n-1] gt a_up[0,a_n-2]) * a_win[1,a_n-1]
+let ck_rises = mean(a_step) * length(a_step)
+print dcd_ps duty_pct delay_ps power_uw ck_swing_mv ck_rises
 .endc
 .end

@@ -36,10 +36,10 @@ sizing/.
 | tx_div | ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd vss | /2 and /4; while rst_n = 0, ck500 = ck250 = 0; the first rising ck1 edge after rst_n rises makes ck500 rise, and ck250 rises with it |
 | ser_mux | a b ck ckb y vdd vss | 2:1 mux with a retiming latch on b: y follows a while ck is high and the latched b while ck is low |
 | ser8 | d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd vss | input flops on ck250's rising edge, tree 8->4->2->1, d0 leaves first; idle = 1 holds q high, qb low |
-| tx_drv | in inb outp outn vdd vss | pre-driver and final inverters; each leg drives its wire through Cs (cap_mim_m3_1) in parallel with Rs (res_high_po); outp follows in |
+| tx_drv | in inb en outp outn vdd vss | per leg an input inverter, a NAND onto the final pfet and a NOR onto the final nfet; each leg drives its wire through Cs (cap_mim_m3_1) in parallel with Rs (res_high_po); outp follows in; en = 0 turns both final devices of each leg off, so the pair floats |
 | pad_esd | pad vdd vss | kit ESD diodes to both rails and the pad plate, 150 fF in all |
-| rx_term | padp padn cal inp inn vcm vdd vss | Rt per leg to vcm, vcm = vdd/2 divider with MIM decoupling; cal = 1 opens the series gates and ties inp, inn to vcm |
-| clk_amp | inp inn iref ck ckb vdd vss | 180 mVppd at 1 GHz to rail-to-rail ck, ckb; ck is high while inp > inn |
+| rx_term | padp padn vcm vdd vss | Rt per leg to vcm, vcm = vdd/2 divider with MIM decoupling, the route's wire load on each pad net; the slicers or clk_amp connect at the pads |
+| clk_amp | inp inn iref ck ckb vdd vss | 180 mVppd at 1 GHz, any common mode (AC-coupled into self-biased inverters), to rail-to-rail ck, ckb with a duty loop; ck is high while inp > inn |
 | dline | ck ckb dl0 dl1 dl2 dl3 dl4 dl5 dl6 ckd ckdb vdd vss | two matched inverter chains with binary switched capacitors; dl6 is the MSB; a larger code is a longer delay; ckd is in phase with ck |
 | rx_clkbuf | ckd ckdb clk_s clk_sb vdd vss | drives both slicers' clocks and des2to8; clk_s in phase with ckd |
 | slicer | inp inn clk trp trn q qb vdd vss | StrongARM, lvt input pair, NAND SR latch; decides on clk's rising edge, q = 1 when inp - inn exceeds its threshold; holds q while clk is low; trp, trn are its integrating nodes for the trim DAC |
