@@ -1,11 +1,9 @@
 * ============================================================
 * clk_amp.sp: forwarded-clock amplifier, rail to rail
 * ============================================================
-* Each pad drives its own inverter chain through a series MIM capacitor. The first inverter of
-* each chain is held at its own trip point by a feedback resistor, so the pads' common mode and
-* the corner do not set its bias. ck is four inversions of inp, ckb four of inn. Each phase has
-* a duty loop that compares its low-passed output with vdd/2 and steers current into the first
-* stage's input node, which the feedback resistor turns into an offset ahead of the second stage.
+* Each pad drives its own inverter chain through a series capacitor, and the first inverter sits
+* at its own trip point through a feedback resistor. Each phase's duty loop compares its
+* low-passed output with vdd/2 and steers current into that first stage's input.
 
 .subckt clk_amp inp inn iref ck ckb vdd vss
 

@@ -1,10 +1,8 @@
 * ============================================================
 * tx_drv.sp: capacitively coupled wire driver with enable
 * ============================================================
-* The final pfet and nfet of each leg have separate gate drivers (NAND onto the pfet, NOR onto
-* the nfet), so en = 0 turns both off with no device stacked in the final stage. Each leg is
-* fed from the opposite input through an inverter, which keeps the load on in and inb as small
-* as a single inverter's.
+* NAND and NOR gate drivers let en = 0 turn both final devices off with none stacked. Each leg
+* takes the opposite input through an inverter, so in and inb see one inverter's load.
 
 .subckt tx_drv in inb en outp outn vdd vss
 
