@@ -447,7 +447,7 @@ def predicted_margins(link: Link, code: int, bits, agg_bits=None, agg_shift_ps: 
     out = {}
     for slicer in ("e", "o"):
         early, late = measure.margins(link.phase_ps(slicer, code) * 1e-12, eye)
-        out[slicer] = (early * 1e12, late * 1e12)
+        out[slicer] = (float(early) * 1e12, float(late) * 1e12)
     return out
 
 
