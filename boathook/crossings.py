@@ -78,9 +78,9 @@ class Bench:
 # time-out and expected CPU minutes a run
 BENCHES = {b.name: b for b in [
     Bench("slicer", "benches/slicer.sp", 5, 0.2, 20, "trimmed_offset"),
-    Bench("des", "benches/des.sp", 10, 2),
-    Bench("tx", "benches/tx.sp", 20, 5),
     Bench("delay", "benches/delay.sp", 40, 20),
+    Bench("tx", "benches/tx.sp", 20, 5),
+    Bench("des", "benches/des.sp", 10, 2),
     Bench("clkamp", "benches/clkamp.sp", 10, 2),
     Bench("clkamp_dcd", "benches/clkamp_dcd.sp", 10, 1, 20, "clk_amp_dcd"),
 ]}
@@ -129,13 +129,14 @@ def locked_rows(path: pathlib.Path) -> dict[str, dict]:
 
 
 def row_check(rows: dict[str, dict], name: str, bench: str, figure: str, seeds: str = "",
-              source: str = "") -> Check:
+              source: str = "", count: bool = False) -> Check:
     row = rows.get(name)
     if row is None:
         raise FigureError(f"row {name} is not in the limits")
     if row["figure"] != f"{bench}.{figure}":
         raise FigureError(f"row {name} holds {row['figure']}, not {bench}.{figure}")
-    return Check(bench, figure, row.get("min"), row.get("max"), source or f"row {name}", seeds)
+    return Check(bench, figure, row.get("min"), row.get("max"), source or f"row {name}", seeds,
+                 count=count)
 
 
 def checks(limits: pathlib.Path, project: pathlib.Path) -> list[Check]:
@@ -192,10 +193,21 @@ def checks(limits: pathlib.Path, project: pathlib.Path) -> list[Check]:
         out.insert(out.index(Check("delay", "min_step_ps", source="reported")),
                    row_check(own, "delay_sum_err", "delay", "sum_err_steps",
                              source="project row delay_sum_err"))
+    cold = " (ss, -40 C)"
+    for name, figure_name in [("clk_amp_cold_edges", "ck_rises"), ("clk_amp_cold_swing", "ck_swing_mv"),
+                              ("clk_amp_cold_delay", "delay_ps")]:
+        if name in own:
+            check = row_check(own, name, "clkamp", figure_name, source=f"project row {name}" + cold,
+                              count=figure_name == "ck_rises")
+            out.append(check)
+            if figure_name != "delay_ps":
+                out.append(Check("clkamp_dcd", figure_name, check.low, check.high, check.source,
+                                 "worst", count=check.count))
     if "clk_amp_dcd" in own:
         out.append(row_check(own, "clk_amp_dcd", "clkamp_dcd", "dcd_ps", "worst",
-                             source="project row clk_amp_dcd"))
-    return out
+                             source="project row clk_amp_dcd (tt)"))
+    order = list(BENCHES)
+    return sorted(out, key=lambda c: order.index(c.bench))
 
 
 # ---------- figures ----------
