@@ -112,21 +112,18 @@ def load_snapshot(path: Path) -> dict:
     return snapshot
 
 
-GENERATOR = ("signoff sim signoff/lane.toml model --corner tt --out build/logic/model_tt -j 1 "
-             "(the model bench: block benches at tt on the schematic netlists), then "
-             "python3 -m boathook.logic_bench --keep-snapshot {source}")
-
-
-def keep_snapshot(source: Path, dest: Path = SNAPSHOT) -> dict:
-    """Copy the snapshot of a model bench run (its model.json) to dest, naming its generator."""
+def keep_snapshot(source: Path, generator: str, dest: Path = SNAPSHOT) -> dict:
+    """Copy a block bench snapshot (or a model bench's model.json) to dest, naming its generator."""
     from boathook.model import Link
 
+    if not generator or not generator.strip():
+        raise BenchError("a kept snapshot must name the command that made it")
     data = load_snapshot(source)
     snapshot = data.get("snapshot", data)
     Link.from_snapshot(snapshot)
     if snapshot.get("corner") != "tt":
         raise BenchError(f"{source}: corner {snapshot.get('corner')!r}, the bench wants tt")
-    kept = {"generator": GENERATOR.format(source=source)}
+    kept = {"generator": generator.strip()}
     kept.update((k, v) for k, v in snapshot.items() if k != "generator")
     dest.write_text(json.dumps(kept) + "\n")
     return kept
@@ -137,13 +134,14 @@ def main() -> int:
     parser.add_argument("--snapshot", type=Path, default=SNAPSHOT)
     parser.add_argument("--workdir", type=Path, default=WORKDIR / "bench")
     parser.add_argument("--case", action="append", help="run only these cases")
-    parser.add_argument("--keep-snapshot", type=Path, metavar="MODEL_JSON",
-                        help="write the bench's snapshot from a model bench run and stop")
+    parser.add_argument("--keep-snapshot", type=Path, metavar="JSON",
+                        help="write the bench's snapshot from a block or model bench run and stop")
+    parser.add_argument("--generator", help="the command that made the kept snapshot")
     args = parser.parse_args()
 
     if args.keep_snapshot:
         try:
-            keep_snapshot(args.keep_snapshot)
+            keep_snapshot(args.keep_snapshot, args.generator)
         except Exception as e:                                  # nothing kept on any doubt
             print(f"logic bench: snapshot not kept: {type(e).__name__}: {e}", file=sys.stderr)
             return 2

@@ -204,9 +204,11 @@ def test_emulator_refuses_a_snapshot_without_pulses():
 def test_keep_snapshot_names_its_generator(tmp_path):
     source = tmp_path / "model.json"
     source.write_text(json.dumps({"snapshot": logic_tb.synthetic_snapshot(), "figures": {}}))
-    kept = logic_bench.keep_snapshot(source, tmp_path / "model_tt.json")
+    kept = logic_bench.keep_snapshot(source, "signoff sim X blocks", tmp_path / "model_tt.json")
     again = json.loads((tmp_path / "model_tt.json").read_text())
-    assert again == kept and "signoff sim" in again["generator"] and again["corner"] == "tt"
+    assert again == kept and again["generator"] == "signoff sim X blocks" and again["corner"] == "tt"
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.keep_snapshot(source, " ", tmp_path / "other.json")
 
 
 def test_keep_snapshot_refuses_another_corner_or_a_broken_model(tmp_path):
@@ -215,10 +217,16 @@ def test_keep_snapshot_refuses_another_corner_or_a_broken_model(tmp_path):
     source = tmp_path / "model.json"
     source.write_text(json.dumps({"snapshot": snap}))
     with pytest.raises(logic_bench.BenchError):
-        logic_bench.keep_snapshot(source, tmp_path / "model_tt.json")
+        logic_bench.keep_snapshot(source, "g", tmp_path / "model_tt.json")
     snap["corner"] = "tt"
     snap["delay"]["d_ps"] = snap["delay"]["d_ps"][:100]
     source.write_text(json.dumps({"snapshot": snap}))
     with pytest.raises(Exception):
-        logic_bench.keep_snapshot(source, tmp_path / "model_tt.json")
+        logic_bench.keep_snapshot(source, "g", tmp_path / "model_tt.json")
     assert not (tmp_path / "model_tt.json").exists()
+
+
+def test_committed_snapshot_names_its_generator():
+    snap = logic_bench.load_snapshot(logic_bench.SNAPSHOT)
+    assert "boathook.blocks" in snap["generator"] and snap["corner"] == "tt"
+    assert "synthetic" not in snap["generator"]
