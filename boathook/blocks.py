@@ -32,7 +32,7 @@ SUPPLY_STEP = 0.05
 
 T_CK0 = 0.2e-9              # first rising edge of the bench clock (centre)
 T_SETTLE = 24e-9            # clock front end run: clk_amp's duty loop settles in 15-20 ns
-T_MAIN = 6e-9               # full clock path run from the settled state
+T_MAIN_SPARE = 0.4e-9       # full clock path run: past two answered edges of each kind
 T_RST = 1.7e-9
 
 
@@ -569,7 +569,7 @@ def settle_deck(header, netlist, saves: list[str], state: list[str]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def main_deck(header, netlist, ic: dict[str, float], saves: list[str]) -> str:
+def main_deck(header, netlist, ic: dict[str, float], saves: list[str], t_stop: float) -> str:
     lines = deck_head("blocks: clock path from ck1 to the slicers' clocks, delay code 0",
                       header, netlist, "chan1_5mm")
     lines += clock_tx_lines(running=True)
@@ -604,7 +604,7 @@ def main_deck(header, netlist, ic: dict[str, float], saves: list[str]) -> str:
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"tran 5p {T_MAIN:.4e}",
+        f"tran 5p {t_stop:.4e}",
         "wrdata main.txt " + " ".join(saves),
         ".endc",
         ".end",
@@ -656,7 +656,7 @@ def path_latency(t, a, b, vdd, edge, t_from, max_spread=3e-12,
     return d, len(cb) - count
 
 
-def clock_path(header, netlist, workdir, vdd, centre_v) -> tuple[dict, dict[str, float]]:
+def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[str, float]]:
     cpu = {}
     c0 = cpu_children()
     sim.run_deck(names_deck(header, netlist), workdir, "names", ["r_done"])
@@ -691,9 +691,12 @@ def clock_path(header, netlist, workdir, vdd, centre_v) -> tuple[dict, dict[str,
     cpu["settle"] = cpu_children() - c0
 
     c0 = cpu_children()
+    # stop after the second falling clk_s edge that answers a ck1 edge of this run, from dline's
+    # delay d0 (s) in the delay table
+    t_main = T_CK0 + TCK / 2 + max(front.values()) + d0 + TCK + T_MAIN_SPARE
     saves_b = ["v(ck1)", "v(cka)", "v(clk_s)"]
-    b = sim.run_deck(main_deck(header, netlist, dict(zip(nodes, state)), saves_b), workdir, "main",
-                     saves_b, T_MAIN)
+    b = sim.run_deck(main_deck(header, netlist, dict(zip(nodes, state)), saves_b, t_main), workdir,
+                     "main", saves_b, t_main)
     tb = b["time"]
     lat = {}
     for edge in ("rise", "fall"):
@@ -895,7 +898,8 @@ def measure_all(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Pa
     cpu["pulse"] = cpu_children() - c0
 
     centre = 1e-3 * (trim["thr0_mv"] + trim["bit_mv"][5])
-    clock, clock_cpu = clock_path(header, netlist, workdir / "clock", vdd, centre)
+    clock, clock_cpu = clock_path(header, netlist, workdir / "clock", vdd, centre,
+                                  delay["d0_ps"] * 1e-12)
     cpu["clock"] = sum(clock_cpu.values())
     for k, v in clock_cpu.items():
         cpu[f"clock_{k}"] = v
