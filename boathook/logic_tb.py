@@ -8,7 +8,7 @@ import json
 import math
 import os
 from collections import deque
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -229,7 +229,7 @@ class Emulator:
             floating = self.driven[self.behind + k + c.main] == 0
             v[floating] = 0.0
             threshold = self.thresholds[self.trim[slicer]] + self.offset[slicer]
-            d = (v > threshold + self.noise(len(k))).astype(np.uint8)
+            d = decide(v, threshold, self.noise(len(k)))
             if floating.any():
                 self.log_trim(slicer, int(floating.sum()), int(d[floating].sum()))
             decisions[parity::2] = d
