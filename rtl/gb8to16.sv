@@ -7,13 +7,17 @@ module gb8to16 (
   input  logic        gclk,        // rx_clk250 through the idle gate
   input  logic        rst_n,
   input  logic        run,         // idle gate enable
+  input  logic        stopping,    // transmitter's stop request, synchronised
   input  logic [7:0]  data,
   input  logic [3:0]  slip,
   output logic [15:0] word,
   output logic        word_valid
 );
 
+  localparam logic [15:0] MARK = 16'h5A3C;     // gb16to8's idle mark
+
   logic        phase, running, valid;
+  logic        stopping_last, armed, fill, present, is_mark;
   logic [31:0] history;
   logic [18:0] coarse;
 
@@ -42,6 +46,30 @@ module gb8to16 (
         word <= coarse[{3'b000, slip[1:0]} +: 16];
     end
 
-  assign word_valid = valid & running;
+  // Idle fill: after a stop request the first mark closes the user words and opens the
+  // fill; the first word of the fill that is not all ones is the wake mark and closes it.
+  // A user word equal to the mark that is still on the line when the request arrives
+  // ends the user words early.
+  assign present = valid & running;
+  assign is_mark = (word == MARK);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      stopping_last <= 1'b0;
+      armed         <= 1'b0;
+      fill          <= 1'b0;
+    end else begin
+      stopping_last <= stopping;
+      if (stopping && !stopping_last)
+        armed <= 1'b1;
+      else if (present && !fill && armed && is_mark)
+        armed <= 1'b0;
+      if (present && fill)
+        fill <= (word == '1);
+      else if (present && armed && is_mark)
+        fill <= 1'b1;
+    end
+
+  assign word_valid = present & ~fill & ~(armed & is_mark);
 
 endmodule

@@ -20,7 +20,8 @@ module idle #(
   input  logic rx_clk,
   input  logic rst_rx_n,
   output logic rx_run,
-  output logic rx_gclk
+  output logic rx_gclk,
+  output logic rx_stopping         // tx_stop on rx_clk, for the receiver's idle marks
 );
 
   typedef enum logic [2:0] {RUNNING, STOPPING, DRAINING, STOPPED, WAKING} state_t;
@@ -32,7 +33,9 @@ module idle #(
   logic       tx_stopped, rx_stopped;
 
   // Order: the TX stops at a word boundary, the RX after the line has drained;
-  // the RX wakes first, so no user word is lost either way.
+  // the RX wakes first, so no user word is lost either way. Once raised, tx_stop holds
+  // until the TX has stopped, and a new request waits until it runs again, so that each
+  // stop request gives one stop and one wake, each with its mark.
   always_ff @(posedge clk_cfg or negedge rst_cfg_n)
     if (!rst_cfg_n) begin
       state   <= RUNNING;
@@ -42,15 +45,12 @@ module idle #(
     end else begin
       case (state)
         RUNNING:
-          if (request) begin
+          if (request && !tx_stopped) begin
             tx_stop <= 1'b1;
             state   <= STOPPING;
           end
         STOPPING:
-          if (!request) begin
-            tx_stop <= 1'b0;
-            state   <= RUNNING;
-          end else if (tx_stopped) begin
+          if (tx_stopped) begin
             count <= 6'(DRAIN);
             state <= DRAINING;
           end
@@ -97,6 +97,7 @@ module idle #(
 
   // RX side, ungated rx_clk250
   sync2 rx_stop_synchroniser (.clk(rx_clk), .rst_n(rst_rx_n), .d(rx_stop), .q(rx_stop_sync));
+  sync2 rx_mark_synchroniser (.clk(rx_clk), .rst_n(rst_rx_n), .d(tx_stop), .q(rx_stopping));
 
   always_ff @(posedge rx_clk or negedge rst_rx_n)
     if (!rst_rx_n)

@@ -119,7 +119,7 @@ module lane_logic (
   // ---------------------------------------------------------------
   // Idle: gates and their enables on the ungated clocks
   // ---------------------------------------------------------------
-  logic tx_gclk, rx_gclk, tx_run, rx_run, tx_phase;
+  logic tx_gclk, rx_gclk, tx_run, rx_run, tx_phase, rx_stopping;
 
   idle idle_control (
     .clk_cfg     (clk_cfg),
@@ -134,7 +134,8 @@ module lane_logic (
     .rx_clk      (rx_clk250),
     .rst_rx_n    (rst_rx_n),
     .rx_run      (rx_run),
-    .rx_gclk     (rx_gclk)
+    .rx_gclk     (rx_gclk),
+    .rx_stopping (rx_stopping)
   );
 
   // ---------------------------------------------------------------
@@ -201,6 +202,7 @@ module lane_logic (
     .gclk       (rx_gclk),
     .rst_n      (rst_rx_n),
     .run        (rx_run),
+    .stopping   (rx_stopping),
     .data       (rx_word),
     .slip       (slip_sync),
     .word       (dout),

@@ -454,8 +454,11 @@ module seq #(
         end
 
         CENTRE_SWEEP:
+          // on a failure the code in force before centring returns, as the swept one
+          // may give no receive clock
           if (timed_out) begin
             centre_fail <= 1'b1;
+            delay       <= centre;
             training    <= 1'b0;
             done        <= 1'b1;
             state       <= IDLE;
@@ -520,6 +523,7 @@ module seq #(
           run_length <= pick_length;
           if (pick_length == '0) begin
             centre_fail <= 1'b1;
+            delay       <= centre;
             training    <= 1'b0;
             done        <= 1'b1;
             state       <= IDLE;
