@@ -143,7 +143,7 @@ def checks(limits: pathlib.Path, project: pathlib.Path) -> list[Check]:
     """The figures judged at each crossing, with their bounds and where those come from."""
     locked = locked_rows(limits)
     own = locked_rows(project)
-    budget = "architecture budget"
+    budget = "Architecture, Blocks"
     out = [
         row_check(locked, "trimmed_offset", "slicer", "trimmed_offset_mv"),
         row_check(locked, "trimmed_offset", "slicer", "trimmed_offset_mv", "worst"),
@@ -160,8 +160,8 @@ def checks(limits: pathlib.Path, project: pathlib.Path) -> list[Check]:
         Check("delay", "min_step_ps", source="reported"),
         Check("delay", "dcd_added_ps", high=5, source=budget),
         Check("delay", "phase_skew_ps", high=5, source=budget),
-        Check("delay", "glitch_runts", high=0, source="design review R5", count=True),
-        Check("delay", "glitch_extra_edges", high=0, source="design review R5", count=True),
+        Check("delay", "glitch_runts", high=0, source="Design review, R5", count=True),
+        Check("delay", "glitch_extra_edges", high=0, source="Design review, R5", count=True),
         Check("tx", "swing_mvppd", low=locked["rx_swing"]["min"], source="row rx_swing"),
         Check("tx", "swing_mvppd", low=190, source=budget + " (1.71 V)"),
         Check("tx", "ser8_dcd_ps", high=10, source=budget),
@@ -420,8 +420,9 @@ def document(generator: str, checks_list: list[Check], crossings: list[Crossing]
 
     lines += ["", "## 2. Figures", "",
               "The table gives each figure at each crossing, with its bound and the bound's source. "
-              "A row's bound is the locked limit; the architecture's budgets are design targets. "
-              "Figures in bold miss their bound; \"not run\" marks a bench not run at that crossing.",
+              "A row's bound is a locked limit or a project row of the sign-off configuration, "
+              "and the architecture's block budgets are design targets. Figures in bold miss "
+              "their bound, and \"not run\" marks a bench not run at that crossing.",
               "", "| bench | figure (bound) | source | " + " | ".join(names) + " |",
               "|---|---|---|" + "---|" * len(names)]
     failures = []
@@ -430,12 +431,14 @@ def document(generator: str, checks_list: list[Check], crossings: list[Crossing]
         for c in crossings:
             record, logs = results[(check.bench, c.name, bool(check.seeds))]
             cell = judge(check, c, logs)
+
+            # exit 1 is a missed row of the private configuration, whose figures still stand
+            if record and record["returncode"] not in (0, 1):
+                cell = Cell("**fail**", True, f"signoff exited {record['returncode']}: "
+                                              f"{record['last_line'][:100]}")
             cells.append(cell.text)
             if cell.failed:
-                note = cell.note
-                if record and record["returncode"] != 0:
-                    note += f" (signoff exited {record['returncode']}: {record['last_line'][:100]})"
-                failures.append((check, c, note))
+                failures.append((check, c, cell.note))
         lines.append(f"| {check.bench} | {check.label()} | {check.source} | " + " | ".join(cells) + " |")
 
     lines += ["", "## 3. Failures", ""]

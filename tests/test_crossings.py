@@ -149,3 +149,14 @@ def test_counts_are_whole():
     assert judge(check, COLD, ["glitch_extra_edges = 1.0000000000e+00\n"]).failed
     cell = judge(check, COLD, ["glitch_extra_edges = 0.5\n"])
     assert cell.failed and "whole" in cell.note
+
+
+def test_a_run_that_signoff_could_not_finish_fails():
+    check = Check("des", "errors", high=0, source="bench")
+    results = {(b, n, s): (None, None) for b in ["slicer", "delay", "tx", "des", "clkamp", "clkamp_dcd"]
+               for n in CROSSINGS for s in (False, True)}
+    record = {"command": "signoff sim x des", "returncode": 2, "samples": 0, "started": "t",
+              "minutes": 0.1, "commit": "abc", "modified": [], "last_line": "SIGNOFF ERROR: x"}
+    results[("des", "ff_hot", False)] = (record, ["errors = 0\n"])
+    text = document("python3 -m boathook.crossings", [check], list(CROSSINGS.values()), results)
+    assert "| des | ff_hot | errors (<= 0) | signoff exited 2: SIGNOFF ERROR: x | bench |" in text
