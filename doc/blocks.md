@@ -46,10 +46,59 @@ sizing/.
 | trim_dac | iref t0 t1 t2 t3 t4 t5 trp trn vdd vss | offset binary, t5 the MSB: code 32 trims nothing, a code above 32 raises the slicer's threshold (a larger inp - inn is needed for q = 1), 0 and 63 are the ends |
 | des2to8 | de do clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd vss | de from the slicer clocked on clk_s's rise, do from the one on its fall; w0 is the first bit received; w changes on rx_clk250's falling edge, so the logic captures it on the rising edge |
 
-## Parts not built yet: rules they must keep
+## Offset calibration
 
-These parts are on the pending list (signoff/pending). The rules below come from the design
-review (doc/design_review.rst) and bind them when they are built.
+The slicers are trimmed with the far transmitter's data pair disabled (tx_drv en = 0). Both
+final devices of each leg are then off, so the pair floats behind Cs and Rs and both receive
+pads settle to the receiver's vcm through Rt. The slicers see zero differential input at their own
+common mode, and no switch sits in the signal path. The logic's cal output reaches the transmit
+side as tx_en = not cal through the TX-side synchroniser, and the sequencer waits 64 clk_cfg
+cycles (256 ns) after each change of cal before it counts, because the synchroniser, the wire's
+Rt·C and the floating driver node together take some 20 to 35 ns to settle.
+
+## Logic (rtl/)
+
+The training logic is synthesisable SystemVerilog for sky130hd, one module a file, with
+lane_logic as its top. `yosys -c rtl/synth.tcl` maps it and prints its cell count.
+
+| module | clock | function |
+|---|---|---|
+| gb16to8 | clk_tx | 16-bit words at 125 MHz to 8 bits at 250 MHz, d[0] first; user words, PRBS, the align word 0x00FF or idle fill |
+| prbs_gen | clk_tx | PRBS7 or PRBS15, 8 bits a cycle |
+| prbs_chk | rx_clk250 | self-synchronising checker, saturating error count; its all-zero lock-up counts as errors |
+| rx_meter | rx_clk250 | a count window: synchronised clear, settling cycles, count, handshake to clk_cfg |
+| gb8to16 | rx_clk250 | 8 to 16 bits with a bit slip of 0 to 15; drops the words the transmit side marks as idle fill |
+| seq | clk_cfg | trim, centre and align, each with a time-out and a fail flag; the margin monitor |
+| regs | clk_cfg | control, status, codes, error count, time-out, run and monitor step |
+| idle | ungated clocks | stops the transmit side, drains, stops the receive side; wakes in the opposite order |
+| clock_gate | - | the kit's sky130_fd_sc_hd__dlclkp_1 in synthesis, its latch and gate in simulation |
+| sync2, sync_word, reset_sync, less_than | - | synchronisers, reset release per clock, a registered comparison |
+
+The register map is on clk_cfg, 16 bits wide. A read returns the register at reg_addr in the same
+cycle, and a write takes effect on the clk_cfg edge with reg_we high.
+
+| addr | name | bits |
+|---|---|---|
+| 0 | CTRL (rw) | 0 start (reads 0, ignored while training), 1 idle, 2 prbs15, 3 tx_prbs, 4 override, 5 retrain_en |
+| 1 | STATUS (ro) | 0 busy, 1 done, 2 trim_fail, 3 centre_fail, 4 align_fail, 5 idle_ack, 6 retrain_req, 7 cal |
+| 2 | TRIM (rw) | 5:0 trim_e, 13:8 trim_o; reads the codes in force, writes take effect with override |
+| 3 | DELAY (rw) | 6:0 delay, as TRIM |
+| 4 | SLIP (rw) | 3:0 bit slip, as TRIM |
+| 5 | ERRORS (ro) | the checker's count over the last centring window (saturating) |
+| 6 | TIMEOUT (rw) | time-out of each step in units of 256 clk_cfg cycles, 0x0200 after reset |
+| 7 | RUN (ro) | 6:0 first code of the kept run, 15:8 its length |
+| 8 | MARGIN (rw) | 3:0 the margin monitor's step in delay codes, 3 after reset |
+
+Training runs in about 39,000 clk_cfg cycles (157 µs): the trim search in about 550 cycles, the
+centring over 128 codes in about 37,800 and the alignment in under 950. The centring keeps the
+earliest complete error-free run of codes (the first of the longest runs that touches neither end
+of the range, if there is one) and sets its centre. After training, with retrain_en set, the
+margin monitor moves the delay code by the MARGIN step (3 codes, about 40 ps) to each side after
+every centre window and raises retrain_req on errors at either side.
+
+## Rules from the design review
+
+These rules come from the design review (doc/design_review.rst) and bind the parts they name.
 
 - Logic, idle (second review, case 1): the half-word phase bits of gb16to8 (on clk_tx) and of
   gb8to16 (on rx_clk250) run on the ungated clocks, so that their relation survives idle whatever
@@ -65,7 +114,9 @@ review (doc/design_review.rst) and bind them when they are built.
   des2to8 changes w on rx_clk250's falling edge (built).
 - Training (second review, case 4): the sequencer keeps the earliest complete error-free run of
   delay codes and has a retraining trigger that acts before the measured drift of the clock
-  path with supply and temperature uses up the margin; the lane holds the code found at tt while
-  supply and temperature move (row prbs_errors_drift).
-- Model (second review, case 5): the model takes the worst duty error of the clock path with
-  mismatch (the clkamp_dcd bench's worst seed) for the odd slicer's sampling instant.
+  path with supply and temperature uses up the margin; the bench lane_held holds the codes found
+  at tt while supply and temperature move to either end (rows prbs_errors_drift and
+  prbs_errors_drift_cold).
+- Model (second review, case 5): the odd slicer samples at t + DCD, where DCD is the clock
+  path's measured duty error plus, in the worse direction, the bound of the row clk_amp_dcd
+  (15 ps) for its spread with mismatch, because benches share no results.
