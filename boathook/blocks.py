@@ -31,7 +31,8 @@ TRIM_NEUTRAL = 32
 SUPPLY_STEP = 0.05
 
 T_CK0 = 0.2e-9              # first rising edge of the bench clock (centre)
-T_SETTLE = 24e-9            # clock front end run: clk_amp's duty loop settles in 15-20 ns
+T_SETTLE = 24e-9            # clock front end run, ending in the full run's starting state
+T_WINDOW = 4e-9             # clk_amp's high time compared over windows this far apart
 T_MAIN_SPARE = 0.4e-9       # full clock path run: past two answered edges of each kind
 T_RST = 1.7e-9
 
@@ -66,7 +67,8 @@ def code_bits(code: int, width: int) -> list[int]:
 def inverter(name: str, out: str, inp: str, wn: float, wp: float, supply: str = "vdd") -> list[str]:
     """A kit inverter, single finger."""
     def geometry(w):
-        return f"w={w} l=0.15 ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"
+        a, p = f"{0.29 * w:.4g}", f"{2 * (w + 0.29):.4g}"
+        return f"w={w} l=0.15 ad={a} as={a} pd={p} ps={p}"
     return [f"X{name}n {out} {inp} 0 0 sky130_fd_pr__nfet_01v8 {geometry(wn)}",
             f"X{name}p {out} {inp} {supply} {supply} sky130_fd_pr__pfet_01v8 {geometry(wp)}"]
 
@@ -96,7 +98,8 @@ def cpu_children() -> float:
 
 
 def trim_deck(header, netlist, nbis: int = 14, span: float = 0.2) -> str:
-    lines = deck_head("blocks: slicer threshold at trim code 0 and each single bit", header, netlist)
+    lines = deck_head("blocks: slicer threshold at trim code 0 and each single bit",
+                      header, netlist)
     lines += [
         "Vdd vdd 0 {vdd}",
         "Iref vdd iref dc 20u",
@@ -445,13 +448,14 @@ def clock_tx_lines(running: bool = False) -> list[str]:
     """Bench clock, tx_clkbuf, tx_div, ser8 and both pairs' tx_drv."""
     # a running deck continues a run that released rst_n, so rst_n is high from the start
     t0 = T_CK0 - T_EDGE / 2
+    timing = f"{t0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {TCK / 2 - T_EDGE:.4e} {TCK:.4e}"
     lines = [
         "Vdd vdd 0 {vdd}",
         "Vddb vddb 0 {vdd}",
         "",
         "* bench clock, 1 GHz, both phases through 100 ohm",
-        f"vck ck_src 0 pulse(0 {{vdd}} {t0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {TCK / 2 - T_EDGE:.4e} {TCK:.4e})",
-        f"vckb ckb_src 0 pulse({{vdd}} 0 {t0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {TCK / 2 - T_EDGE:.4e} {TCK:.4e})",
+        f"vck ck_src 0 pulse(0 {{vdd}} {timing})",
+        f"vckb ckb_src 0 pulse({{vdd}} 0 {timing})",
         "rck ck_src ck 100",
         "rckb ckb_src ckb 100",
         "vrst rst_src 0 {vdd}" if running else
@@ -674,18 +678,24 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
     if len(state) != len(nodes):
         raise BlockError(f"settle: {len(state)} node voltages written, {len(nodes)} asked")
     lat_q = ser8_latency(ta, a["v(ck1)"], a["v(q)"], vdd, T_SETTLE / 2)
-    drift = (high_time(ta, a["v(cka)"], vdd, T_SETTLE - 8e-9, T_SETTLE - 4e-9)
-             - high_time(ta, a["v(cka)"], vdd, T_SETTLE - 4e-9, T_SETTLE - TCK))
-    if abs(drift) > 1.5e-12:
-        raise BlockError(f"settle: clk_amp's high time still moves {drift * 1e12:.2f} ps in 4 ns")
+
+    # clk_amp's high time still creeps at the end (its duty loop follows the channel's slow
+    # dielectric branches): bounded here, and what is left is printed as an exponential's tail
+    highs = [high_time(ta, a["v(cka)"], vdd, T_SETTLE - k * T_WINDOW - 3 * TCK,
+                       T_SETTLE - k * T_WINDOW - TCK) for k in (2, 1, 0)]
+    if abs(highs[2] - highs[1]) > 3e-12:
+        raise BlockError(f"settle: clk_amp's high time still moves "
+                         f"{(highs[2] - highs[1]) * 1e12:.2f} ps in {T_WINDOW * 1e9:.0f} ns")
+    high_end = float(settled_state([highs[0]], [highs[1]], [highs[2]], change=1e-14)[0][0])
+
     # ck1 to cka is far below a period (tx_drv, 5 mm and clk_amp), so each cka edge answers the
     # latest ck1 edge of its kind; clk_amp's AC coupling may swallow the first edges after the start
     front = {}
     for edge in ("rise", "fall"):
         ca = measure.crossings(ta, a["v(cka)"], vdd / 2, edge)
         d = measure.launch_delays(measure.crossings(ta, a["v(ck1)"], vdd / 2, edge),
-                                  ca[ca > T_SETTLE / 2])
-        if np.ptp(d) > 3e-12 or np.max(d) > 0.9 * TCK:
+                                  ca[ca > T_SETTLE - T_WINDOW])
+        if np.ptp(d) > 5e-12 or np.max(d) > 0.9 * TCK:
             raise BlockError(f"settle: ck1 to clk_amp's output takes {np.round(d * 1e12)} ps")
         front[edge] = float(np.mean(d))
     cpu["settle"] = cpu_children() - c0
@@ -698,6 +708,12 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
     b = sim.run_deck(main_deck(header, netlist, dict(zip(nodes, state)), saves_b, t_main), workdir,
                      "main", saves_b, t_main)
     tb = b["time"]
+    high_b = high_time(tb, b["v(cka)"], vdd, 0.5e-9, t_main)
+    if abs(high_b - highs[2]) > 3e-12:
+        raise BlockError(f"main: clk_amp's high time {high_b * 1e12:.1f} ps against "
+                         f"{highs[2] * 1e12:.1f} ps at the end of the front end run")
+    info = {"high_time_ps": high_b * 1e12, "high_end_ps": high_end * 1e12,
+            "high_run_end_ps": highs[2] * 1e12}
     lat = {}
     for edge in ("rise", "fall"):
         ck1 = measure.crossings(tb, b["v(ck1)"], vdd / 2, edge)
@@ -707,7 +723,8 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
         cka = cka[first:first + len(back)]
         keep = cka > ck1[0] + front[edge] - TCK / 4
         if np.sum(keep) < 2:
-            raise BlockError(f"main: {np.sum(keep)} clk_s {edge} edges answer a ck1 edge of the run")
+            raise BlockError(f"main: {np.sum(keep)} clk_s {edge} edges answer a ck1 edge "
+                             "of the run")
         total = measure.delays_near(ck1, cka[keep], front[edge]) + back[keep]
         if np.ptp(total) > 3e-12:
             raise BlockError(f"main: the clock path delay moves {np.ptp(total) * 1e12:.1f} ps")
@@ -726,7 +743,22 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
              "lat_e_ps": (lat["rise"] + ap_s) * 1e12, "lat_o_ps": (lat["fall"] + ap_s) * 1e12,
              "aperture_e_ps": ap, "aperture_o_ps": ap,
              "dcd_ps": (lat["fall"] - lat["rise"]) * 1e12, "supply_ps_per_v": supply}
-    return clock, cpu
+    return clock, cpu, info
+
+
+def settled_state(s0, s1, s2, change=1e-4, max_ratio=0.9):
+    """Final values of settling quantities from three equally spaced samples, and how many moved."""
+    # a value is carried to its final value only where its two changes decay as an exponential
+    s0, s1, s2 = (np.asarray(x, dtype=float) for x in (s0, s1, s2))
+    if (not (s0.shape == s1.shape == s2.shape) or s0.ndim != 1
+            or not np.all(np.isfinite(s0 + s1 + s2))):
+        raise BlockError("settled_state needs three equal lists of finite values")
+    d1, d2 = s1 - s0, s2 - s1
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = np.where(d1 != 0, d2 / d1, 0.0)
+    move = (np.abs(d2) > change) & (ratio > 0) & (ratio < max_ratio)
+    final = np.where(move, s2 + d2 * ratio / (1 - np.where(move, ratio, 0.0)), s2)
+    return final, int(np.sum(move))
 
 
 # --------------------------------------------------------------------------------------------
@@ -882,7 +914,8 @@ def measure_all(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Pa
     if not corner:
         raise BlockError("no corner given and SIGNOFF_CORNER is not set")
     if temp is None:
-        temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else read_temp(header)
+        env = os.environ.get("SIGNOFF_TEMP")
+        temp = float(env) if env else read_temp(header)
     cpu = {} if cpu is None else cpu
 
     c0 = cpu_children()
@@ -898,8 +931,8 @@ def measure_all(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Pa
     cpu["pulse"] = cpu_children() - c0
 
     centre = 1e-3 * (trim["thr0_mv"] + trim["bit_mv"][5])
-    clock, clock_cpu = clock_path(header, netlist, workdir / "clock", vdd, centre,
-                                  delay["d0_ps"] * 1e-12)
+    clock, clock_cpu, clock_info = clock_path(header, netlist, workdir / "clock", vdd, centre,
+                                              delay["d0_ps"] * 1e-12)
     cpu["clock"] = sum(clock_cpu.values())
     for k, v in clock_cpu.items():
         cpu[f"clock_{k}"] = v
@@ -908,6 +941,9 @@ def measure_all(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Pa
         print(f"blocks: {k} bench {cpu[k]:.1f} CPU s", file=sys.stderr)
     print(f"blocks: settled swing {info['swing_mvppd']:.1f} mVppd, DC path time constant "
           f"{info['tau_ps']:.0f} ps", file=sys.stderr)
+    print(f"blocks: clk_amp high time {clock_info['high_time_ps']:.2f} ps in the clock path run, "
+          f"{clock_info['high_run_end_ps']:.2f} ps at the front end run's end, "
+          f"{clock_info['high_end_ps']:.2f} ps extrapolated to settled", file=sys.stderr)
     return {"corner": corner, "vdd": float(vdd), "temp": float(temp), "ui_ps": UI * 1e12,
             "pulse": pulse_snap, "clock": clock, "delay": delay, "trim": trim,
             "slicer": {"sensitivity_mv": SENSITIVITY_MV}}

@@ -352,7 +352,8 @@ def exp_settling(t, v, t1, t2, t3):
         raise MeasureError("exp_settling: no change between the first two samples")
     ratio = (v3 - v2) / (v2 - v1)
     if not 0 < ratio < 0.99:
-        raise MeasureError(f"exp_settling: the tail is not a decaying exponential (ratio {ratio:.4g})")
+        raise MeasureError(f"exp_settling: the tail is not a decaying exponential "
+                           f"(ratio {ratio:.4g})")
     tau = (t2 - t1) / -np.log(ratio)
     final = v3 + (v3 - v2) * ratio / (1 - ratio)
     return float(tau), float(final)

@@ -142,6 +142,29 @@ def test_path_latency_bad_clocks_fail():
         blocks.path_latency(t, a, b, VDD, "rise", 10.5e-9)           # too few edges
 
 
+def test_settled_state_extrapolates_decaying_nodes_only():
+    tau = 19e-9
+    t = np.array([16e-9, 20e-9, 24e-9])
+    slow = 0.9 - 0.05 * np.exp(-t / tau)              # the loop filter, still moving
+    rising = 0.3 + 0.02 * np.exp(-t / tau)
+    steady = np.full(3, 1.8)
+    noisy = np.array([0.5, 0.50001, 0.49999])         # below the change threshold
+    ramp = np.array([0.1, 0.2, 0.3])                  # not settling: kept as it ends
+    nodes = np.array([slow, rising, steady, noisy, ramp]).T
+    final, moved = blocks.settled_state(nodes[0], nodes[1], nodes[2])
+    assert moved == 2
+    assert final[0] == pytest.approx(0.9, abs=1e-9)
+    assert final[1] == pytest.approx(0.3, abs=1e-9)
+    assert list(final[2:]) == pytest.approx([1.8, 0.49999, 0.3])
+
+
+def test_settled_state_garbled_fails():
+    with pytest.raises(BlockError):
+        blocks.settled_state([1.0, 2.0], [1.0], [1.0, 2.0])
+    with pytest.raises(BlockError):
+        blocks.settled_state([1.0], [np.nan], [1.0])
+
+
 def test_node_names_and_channel_nodes():
     log = "\n".join([
         "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
