@@ -17,7 +17,7 @@ module gb8to16 (
   localparam logic [15:0] MARK = 16'h5A3C;     // gb16to8's idle mark
 
   logic        phase, running, valid;
-  logic        stopping_last, armed, fill, present, is_mark;
+  logic        fill, present, mark_seen;
   logic [31:0] history;
   logic [18:0] coarse;
 
@@ -46,30 +46,22 @@ module gb8to16 (
         word <= coarse[{3'b000, slip[1:0]} +: 16];
     end
 
-  // Idle fill: after a stop request the first mark closes the user words and opens the
-  // fill; the first word of the fill that is not all ones is the wake mark and closes it.
-  // A user word equal to the mark that is still on the line when the request arrives
-  // ends the user words early.
-  assign present = valid & running;
-  assign is_mark = (word == MARK);
+  // Idle fill. While the stop request is up, a mark closes the user words and opens the
+  // fill; a word that is neither all ones nor the mark ends the fill. That word is user
+  // data if the request is still up (the mark was user data too) and the wake mark once
+  // it is down. A user word equal to the mark among the last few before a stop is lost,
+  // with any all-ones words right after it.
+  assign present   = valid & running;
+  assign mark_seen = present & stopping & (word == MARK);
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      stopping_last <= 1'b0;
-      armed         <= 1'b0;
-      fill          <= 1'b0;
-    end else begin
-      stopping_last <= stopping;
-      if (stopping && !stopping_last)
-        armed <= 1'b1;
-      else if (present && !fill && armed && is_mark)
-        armed <= 1'b0;
-      if (present && fill)
-        fill <= (word == '1);
-      else if (present && armed && is_mark)
-        fill <= 1'b1;
-    end
+    if (!rst_n)
+      fill <= 1'b0;
+    else if (mark_seen)
+      fill <= 1'b1;
+    else if (present && word != '1)
+      fill <= 1'b0;
 
-  assign word_valid = present & ~fill & ~(armed & is_mark);
+  assign word_valid = present & ~mark_seen & (~fill | (stopping & (word != '1)));
 
 endmodule

@@ -33,9 +33,9 @@ module idle #(
   logic       tx_stopped, rx_stopped;
 
   // Order: the TX stops at a word boundary, the RX after the line has drained;
-  // the RX wakes first, so no user word is lost either way. Once raised, tx_stop holds
-  // until the TX has stopped, and a new request waits until it runs again, so that each
-  // stop request gives one stop and one wake, each with its mark.
+  // the RX wakes first, so no user word is lost either way. tx_stop holds for the drain
+  // once raised and stays down for a drain after the TX runs again, so that the receiver
+  // sees each idle mark on the line with the request in the state it belongs to.
   always_ff @(posedge clk_cfg or negedge rst_cfg_n)
     if (!rst_cfg_n) begin
       state   <= RUNNING;
@@ -45,7 +45,11 @@ module idle #(
     end else begin
       case (state)
         RUNNING:
-          if (request && !tx_stopped) begin
+          if (tx_stopped)
+            count <= 6'(DRAIN);
+          else if (count != '0)
+            count <= count - 6'd1;
+          else if (request) begin
             tx_stop <= 1'b1;
             state   <= STOPPING;
           end
@@ -55,14 +59,15 @@ module idle #(
             state <= DRAINING;
           end
         DRAINING:
-          if (!request) begin
+          if (count != '0)
+            count <= count - 6'd1;
+          else if (!request) begin
             tx_stop <= 1'b0;
             state   <= RUNNING;
-          end else if (count == '0) begin
+          end else begin
             rx_stop <= 1'b1;
             state   <= STOPPED;
-          end else
-            count <= count - 6'd1;
+          end
         STOPPED:
           if (!request && rx_stopped) begin
             rx_stop <= 1'b0;
