@@ -36,6 +36,7 @@ RX_DC_SPLIT = 0.025         # V each side of vdd/2 at the load's pads, so the sl
 # Cascade
 F_MAX = 50e9                # transfer taken as zero above
 F_STEP = 50e6               # ladder solved on this grid, transfer interpolated
+F_LOG_TOP = 2e9             # and on a log grid up to here
 SETTLE_PS = 20000.0
 
 
@@ -370,7 +371,9 @@ def pulses(parts: Parts, length_mm: float, ui_ps: float, dt_ps: float,
     f = np.fft.rfftfreq(n, dt_ps * 1e-12)
     band = f <= F_MAX
     zs = interp_complex(f[band], parts.freq_hz, parts.z_source)
-    coarse = np.arange(0.0, F_MAX + F_STEP, F_STEP)
+    # the source's pole near 30 MHz needs a fine grid low down
+    coarse = np.unique(np.concatenate((np.logspace(6, math.log10(F_LOG_TOP), 134),
+                                       np.arange(0.0, F_MAX + F_STEP, F_STEP))))
     through, xtalk = transfers(parts, length_mm, coarse)
     out = []
     for h in (through, xtalk):
@@ -392,7 +395,7 @@ def isi_at_peak(p: np.ndarray, per_ui: int) -> tuple[float, float]:
 
 def compare(p_cascade: np.ndarray, p_transistor: np.ndarray, ui_ps: float,
             dt_ps: float) -> dict[str, float]:
-    """Cascade against transistor pulse: peak and sum of |ISI|, % of the transistor peak."""
+    """Cascade against transistor pulse: peak and sum of |ISI| in % of its peak, edge in ps."""
     per_ui = round(ui_ps / dt_ps)
     peak_c, isi_c = isi_at_peak(np.asarray(p_cascade), per_ui)
     peak_t, isi_t = isi_at_peak(np.asarray(p_transistor), per_ui)
@@ -400,4 +403,14 @@ def compare(p_cascade: np.ndarray, p_transistor: np.ndarray, ui_ps: float,
         raise CascadeError("the transistor pulse has no positive peak")
     peak = 100 * (peak_c - peak_t) / peak_t
     isi = 100 * (isi_c - isi_t) / peak_t
-    return {"peak_err_pct": peak, "isi_err_pct": isi, "err_pct": max(abs(peak), abs(isi))}
+    return {"peak_err_pct": peak, "isi_err_pct": isi, "err_pct": max(abs(peak), abs(isi)),
+            "edge_ps": dt_ps * (half_rise(p_cascade) - half_rise(p_transistor))}
+
+
+def half_rise(p: np.ndarray) -> float:
+    """First crossing of half the peak, in samples."""
+    p = np.asarray(p, dtype=float)
+    i = int(np.argmax(p > p.max() / 2))
+    if i == 0:
+        raise CascadeError("the pulse starts above half its peak")
+    return i - 1 + (p.max() / 2 - p[i - 1]) / (p[i] - p[i - 1])

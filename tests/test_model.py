@@ -310,9 +310,30 @@ def test_cascade_compare_known_answer():
     assert error["peak_err_pct"] == pytest.approx(-2.0)
     assert error["isi_err_pct"] == pytest.approx(4.0)
     assert error["err_pct"] == pytest.approx(4.0)
+    assert error["edge_ps"] == pytest.approx(0.0)
     assert cascade.isi_at_peak(transistor, per_ui) == pytest.approx((100.0, 15.0))
 
 
 def test_cascade_data_garbled_fails():
     with pytest.raises(cascade.CascadeError):
         cascade.Parts.from_json({"freq_hz": [1e6, 1e7]})
+
+
+def test_cascade_settles_where_the_divider_says():
+    # an ideal 1 V step behind Rs || Cs, seen through 1 kohm per leg as the bench sees it;
+    # at 5 mm the far end must settle at Rt / (Rs + 400 + Rt) with no slow error from the
+    # source's pole near 100 MHz
+    rs, cs, rt, dt = 16e3, 105e-15, 1e3, 1.0
+    n = 2 ** 16
+    f = np.fft.rfftfreq(n, dt * 1e-12)
+    z = rs / (1 + 2j * np.pi * f * rs * cs)
+    t = np.arange(n) * dt - cascade.T_BEFORE_PS
+    source = 1e3 * np.clip((t - 50) / 20, 0, 1)
+    loaded = np.cumsum(np.fft.irfft(np.fft.rfft(np.diff(source, prepend=0.0))
+                                    * cascade.R_BIAS / (cascade.R_BIAS + z), n))
+    grid = np.logspace(6, 11, 201)
+    y = (1 / rt + 2j * np.pi * grid * 170e-15)[:, None, None] * np.eye(2)[None]
+    parts = cascade.Parts(grid, rs / (1 + 2j * np.pi * grid * rs * cs), y, y, dt, loaded[:13000])
+    p, _ = cascade.pulses(parts, 5, UI, DT, 8000)
+    settled = 2 * p.sum() * DT / UI
+    assert settled == pytest.approx(1e3 * rt / (rs + 400 + rt), rel=2e-3)
