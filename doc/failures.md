@@ -80,6 +80,24 @@ Each first cut that did not work, with its cause and its fix, newest last within
   pair at half the inverters' size, p/n 1.45.
 - Removing stage 1's cross-coupled gain boost cost 10 ps and 3 % of duty; it stays.
 - Still open: clk_amp's delay is 410 ps at ss against its 250 ps budget, and 1.08 mW at tt.
+- The forwarded clock was lost at ss, 1.71 V, −40 °C, a point inside the specified range that no
+  locked corner pairs: rx_term's series gates passed 118 of 200 mVppd, and clk_amp's regular-Vt
+  nfet pair had no headroom at a 0.855 V common mode. Fix: rx_term without series gates
+  (calibration moved to the far transmitter's enable), and clk_amp AC-coupled into self-biased
+  inverter chains.
+- The first AC-coupled clk_amp still lost the clock at ss, −40 °C (duty 14.6 %, ck up to 1.02 V):
+  the two thresholds (0.82 + 0.91 V) exceed 1.71 V there, so the self-biased inverters ran at
+  5 µA instead of 52 µA, and a single correction pair comparing ck with ckb collapsed its tail as
+  the duty fell. Fix: four stages with the first one four times the second, and a loop for each
+  phase against vdd/2 through an OTA with a difference-current output.
+- That loop oscillated at ss, −40 °C with a period of about 16 ns. Fix: a dominant 14 ns filter
+  pole and the feedback resistor halved.
+- Junction areas raised the ss delay from 226 to 275 ps. Fix: multi-finger devices, a smaller
+  third stage and a quarter-size cross pair: 212 ps.
+- The duty crept by about 1 ps every 4 ns at 20 ns (the first stage's bias, Rf·Cc about 20 ns),
+  2.7 ps at ss, −40 °C. Fix: Rf 65 to 33 kΩ and the loop's tail 0.5 to 4 µA: at most 1.3 ps.
+- The duty settled at 51.1 to 51.3 % at ff (finite loop gain, and ck's duty at vdd/2 sits 0.45 %
+  above its mean). Fix: the 4 µA tail and the loop's reference at 0.4955·vdd.
 
 ## Flip-flop and deserialiser (spice/dffr.sp, spice/des2to8.sp)
 
@@ -107,6 +125,9 @@ Each first cut that did not work, with its cause and its fix, newest last within
   more latency).
 - tx_clkbuf's 4/8 um output stage gave 83 ps edges at ss. Fix: 6/12 um, 69 ps.
 - tx_clkbuf's single-ended duty was 50.64 % at ff with p/n = 2 in its first stage. Fix: p/n 2.33.
+- tx_drv's enable first drove the NAND and NOR straight from the data input, which raised ser8's
+  load from 6 to 10 µm and slowed its q edge from 67 to 79 ps. Fix: an input inverter for each
+  leg, fed from the opposite input; the driver is 35 ps slower, alike on the data and clock pairs.
 
 ## Delay line and receive clock buffer (spice/dline.sp, spice/rx_clkbuf.sp)
 
@@ -147,3 +168,33 @@ Each first cut that did not work, with its cause and its fix, newest last within
   errors: the slicer decides some 38 ps after its clock edge, so a late margin under about 40 ps
   at the clock edge is outside the eye. Kept as measured; the clock-path bench of the model is to
   add the aperture (review R1).
+
+## Training logic and its bench (rtl/, boathook/logic_tb.py)
+
+- Instances named `checker` and `cell` are SystemVerilog keywords, which Icarus and read_slang
+  refused. Fix: renamed.
+- `rename` in a `yosys -c` Tcl script called Tcl's own command, so synthesis under `-q` failed
+  silently and left a stale cell count. Fix: removed; the script fails on any latch but the clock
+  gates and on any unmapped cell.
+- A trim failure kept cal at 1, so tx_en stayed low and the link never came back. Fix: cal is
+  released on every failure path.
+- At the slow Liberty corner, comparators and adders mapped to maj3 chains (about 0.8 ns a stage)
+  gave −8 ns of slack before layout. Fix: the meter's results copied into clk_cfg registers and
+  the comparisons registered in two stages, a split time-out counter, a three-stage checker, rx_w
+  registered and the slip taken in two steps: −0.8 ns before the flow's sizing.
+- The first eye-wrap case moved the model's latency the wrong way. Fix: it shifts by the
+  centre's delay and checks that an error-free run starts at code 0.
+- The emulator's per-bit numpy calls cost about 70 µs a word. Fix: four words at a time.
+- User words were first compared from reset, so words taken before training counted. Fix: the
+  bench trains with tx_prbs set and compares from the switch to user words.
+- The case idle_wake failed: gb8to16 flagged the transmit side's idle fill (0xFF bytes sent
+  while the receive side drained and before it stopped) as user words, about 16 words of 0xFFFF
+  an idle, and the first words after wake were fill. Fix: the transmit side sends a mark word
+  (0x5A3C) in the first word slot after a stop and after a wake, and the receive side drops the
+  fill between them while the synchronised stop request is up. A user word equal to the mark and
+  in flight when a stop begins is still dropped, with any all-ones words right after it.
+- With the idle request's old cancel, or a quick second request, the request could fall before the
+  stop mark arrived or rise before the wake mark. Fix: the request holds for a whole drain in
+  both directions.
+- After a centring failure the delay stayed on the last code swept, which can be a code with no
+  receive clock. Fix: it returns to the code in force before centring.
