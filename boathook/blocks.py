@@ -138,6 +138,8 @@ def trim_deck(header, netlist, nbis: int = 14, span: float = 0.2) -> str:
     lines += [
         f"let thr = vector({len(TRIM_CODES)})*0",
         f"let unclear = vector({len(TRIM_CODES)})*0",
+        f"let umin = vector({len(TRIM_CODES)})*0 + 1",
+        f"let umax = vector({len(TRIM_CODES)})*0 - 1",
         "let ic = 0",
         f"while ic < {len(TRIM_CODES)}",
         "  let cc = codes[ic]",
@@ -157,6 +159,8 @@ def trim_deck(header, netlist, nbis: int = 14, span: float = 0.2) -> str:
         "    let qv = v(q)[length(v(q))-1]",
         "    if abs(qv - vddv/2) < 0.3*vddv",
         "      let const.unclear[ic] = const.unclear[ic] + 1",
+        "      let const.umin[ic] = min(umin[ic], 2*hm)",
+        "      let const.umax[ic] = max(umax[ic], 2*hm)",
         "    end",
         "    if qv > vddv/2",
         "      let hi = (lo + hi)/2",
@@ -172,7 +176,7 @@ def trim_deck(header, netlist, nbis: int = 14, span: float = 0.2) -> str:
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        *control_tail("trim", ["codes", "thr", "unclear"]),
+        *control_tail("trim", ["codes", "thr", "unclear", "umin", "umax"]),
         ".endc",
         ".end",
     ]
@@ -180,18 +184,29 @@ def trim_deck(header, netlist, nbis: int = 14, span: float = 0.2) -> str:
 
 
 def trim_table(header, netlist, workdir) -> dict:
-    data = run_table(trim_deck(header, netlist), workdir, "trim", ["codes", "thr", "unclear"])
-    return trim_from_runs(data["codes"], data["thr"], data["unclear"])
+    data = run_table(trim_deck(header, netlist), workdir, "trim",
+                     ["codes", "thr", "unclear", "umin", "umax"])
+    return trim_from_runs(data["codes"], data["thr"], data["unclear"], data["umin"],
+                          data["umax"])
 
 
-def trim_from_runs(codes, thr, unclear, span: float = 0.2) -> dict:
+# an input this close to the threshold may leave the slicer undecided when it is read
+METASTABLE_V = 2e-3
+
+
+def trim_from_runs(codes, thr, unclear, umin=None, umax=None, span: float = 0.2) -> dict:
     """Trim table from thresholds (V) at code 0 and each single bit."""
     codes = [int(round(c)) for c in codes]
     if codes != TRIM_CODES or len(thr) != len(codes) or len(unclear) != len(codes):
         raise BlockError(f"trim: codes {codes} came back, {TRIM_CODES} asked")
-    if np.any(np.asarray(unclear) > 0):
-        raise BlockError(f"trim: undecided slicer outputs at codes "
-                         f"{[c for c, u in zip(codes, unclear) if u > 0]}")
+
+    # an undecided output is allowed only at inputs inside the metastable window of the threshold
+    umin = np.full(len(codes), 1.0) if umin is None else np.asarray(umin, dtype=float)
+    umax = np.full(len(codes), -1.0) if umax is None else np.asarray(umax, dtype=float)
+    far = [c for c, u, t, lo, hi in zip(codes, unclear, thr, umin, umax)
+           if u > 0 and max(abs(lo - t), abs(hi - t)) > METASTABLE_V]
+    if far:
+        raise BlockError(f"trim: undecided slicer outputs away from the threshold at codes {far}")
     thr = 1e3 * np.asarray(thr, dtype=float)
     if not np.all(np.isfinite(thr)) or np.any(np.abs(thr) > 0.99e3 * span):
         raise BlockError(f"trim: a threshold at the end of the search range: {thr}")

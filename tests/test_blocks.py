@@ -44,6 +44,22 @@ def test_trim_bad_runs_fail():
         blocks.trim_from_runs(blocks.TRIM_CODES, thr[:6], np.zeros(7))
 
 
+def test_trim_undecided_only_at_the_threshold_passes():
+    thr = np.linspace(-0.06, 0.0, 7)
+    unclear = [0, 0, 1, 0, 0, 0, 2]
+    near_lo, near_hi = thr - 0.5e-3, thr + 1.5e-3
+    trim = blocks.trim_from_runs(blocks.TRIM_CODES, thr, unclear, near_lo, near_hi)
+    assert trim["thr0_mv"] == pytest.approx(-60)
+    far_hi = near_hi.copy()
+    far_hi[6] = thr[6] + 5e-3                       # 5 mV away: a real failure to decide
+    with pytest.raises(BlockError, match=r"codes \[32\]"):
+        blocks.trim_from_runs(blocks.TRIM_CODES, thr, unclear, near_lo, far_hi)
+    far_lo = near_lo.copy()
+    far_lo[2] = thr[2] - 5e-3                       # the other side, the other code
+    with pytest.raises(BlockError, match=r"codes \[2\]"):
+        blocks.trim_from_runs(blocks.TRIM_CODES, thr, unclear, far_lo, near_hi)
+
+
 # --- delay ------------------------------------------------------------------------------------
 
 def test_delay_table_in_any_run_order():
