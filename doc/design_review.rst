@@ -29,25 +29,29 @@ First round
      - blocks
      - A clock-path bench at each corner feeds the model's sampling time.
      - The lane prints each slicer's sampling instant against its own eye (margin_e_*, margin_o_*).
-       The clock-path bench inside ``model``: to come with the model.
+       The clock-path bench inside ``model`` and ``lane`` (lat_e_ps, lat_o_ps, lat_q_ps,
+       aperture); the lane's margins run from each slicer's decision instant.
    * - R2
      - The model's pulse came from the TX's step into the pads cascaded with a channel from an ideal
        source: 12× too large, and de-emphasised where the circuit pre-emphasises.
      - blocks
      - p(t) and x(t) from one transistor bench of tx_drv on the project's ladder into rx_term and
        the slicer; other lengths by tx_drv's Thevenin impedance in an ABCD cascade.
-     - To come with the model (the pulse bench, and a test that the cascade matches it at 5 mm).
+     - The pulse bench inside ``model`` and ``lane``; row cascade_5mm_err (the cascade against
+       the transistor pulse at 5 mm).
    * - R3
      - A sign-magnitude trim code broke the binary search: Vos = −20 mV ends at +40 mV residual.
      - blocks
      - Offset-binary code at the DAC: 32 trims nothing, 0 and 63 are the ends.
      - trim_dac is offset binary (spice/trim_dac.sp); the slicer bench's search runs on that code.
-       Logic cases ±20, ±0.5, ±(reach − ½ LSB), ±(reach + 5 mV): to come with the logic.
+       Logic bench cases offset_plus20, offset_minus20, offset_half, reach_edge,
+       reach_edge_swapped, beyond_reach_plus and beyond_reach_minus.
    * - R4
      - The self-synchronising PRBS checker read a stuck-at-0 stream as error-free.
      - blocks
      - The checker counts its all-zero lock-up as errors.
-     - To come with the logic (cases with a silent TX and a dead clock).
+     - Logic bench cases silent_tx_low, silent_tx_parked and dead_clock_range; the planted
+       fault prbs_chk_no_lockup.
    * - R5
      - A delay-code change could glitch rx_clk250, the clock of the sequencer that made it.
      - risk
@@ -55,14 +59,14 @@ First round
        checker through a synchroniser and reads the count through a handshake.
      - The delay bench switches codes 0↔127 and 63↔64 with the clock running and prints runts and
        extra edges (glitch_runts, glitch_extra_edges). The logic case with a glitch on rx_clk250:
-       to come with the logic.
+       the logic bench's case rx_clock_glitch.
    * - R6
      - Idle parked both legs low: Vcm collapsed to 0.42 V, clk_amp lost its bias, words slipped.
      - risk
      - ser8's idle holds q high (the pair parked differentially); the forwarded clock keeps
        running; idle's enable and synchronisers on ungated clocks.
      - ser8's idle input (spice/ser8.sp); rx_term's operating point with the pair parked. The
-       logic case train → idle → wake: to come with the logic.
+       logic bench's case idle_wake (train, idle, wake, user words compared).
    * - R7
      - The settled swing was read after PRBS7's longest run, 119–134 % of settled.
      - risk
@@ -74,14 +78,14 @@ First round
      - margin
      - Range ≥ 900 ps at ff with a 7-bit code, step ≈ 15–20 ps at ss.
      - The delay bench at ff and ss (range_ps, max_step_ps). The logic case whose eye straddles
-       code 0: to come with the logic.
+       code 0: the logic bench's case eye_wraps_code0.
    * - R9
      - The half-rate duty budget summed to 70–85 ps against 25 ps, and h(t) had no duty term.
      - margin
      - Allocations sum to 40 ps (tx_clkbuf ±0.5 %, ser8 10 ps, clk_amp ±1.5 %, dline 5 ps,
        rx_clkbuf 5 ps); the model samples the odd slicer at t + DCD.
      - Each block's header states its allocation and its measured duty error; the lane prints both
-       slicers' margins. The clock-path bench's DCD at each corner: to come with the model.
+       slicers' margins. The clock-path bench's DCD at each corner enters the model (dcd_ps).
    * - R10
      - Cs of 100–250 fF over-emphasised and bought crosstalk, not height (36 mV at 200 fF).
      - margin
@@ -111,14 +115,14 @@ run that shows it where its part is built.
        PRBS checker still reads zero errors.
      - risk
      - Both phase bits run on the ungated clocks (doc/blocks.md, rules for the logic).
-     - To come with the logic: idle the two sides for cycle counts of different parity and
-       compare user words after wake.
+     - The logic bench's case idle_wake: the two sides idled for cycle counts of different
+       parity, user words compared after wake.
    * - S2
      - The model took offset and sensitivity once from the full opening: a 60 mV opening less
        12 mV and 5 mV passes 40 mV, but the smaller half is 30 − 17 = 13 mV (a 26 mV eye).
      - blocks
      - Subtract 2·(offset + sensitivity) in h(t) and in the budget (model eye ≈ 101 mV).
-     - To come with the model: a known pulse with a non-zero offset.
+     - tests/test_model.py: a known pulse with a non-zero offset.
    * - S3
      - A deserialiser word that changes just after rx_clk250's rising edge races the logic's
        clock tree, and the flow's default input delay (20 % of the period) hides it.
@@ -133,7 +137,8 @@ run that shows it where its part is built.
      - Keep the earliest complete error-free run; hold the code while supply and temperature
        move; a retraining trigger before the drift uses the margin.
      - Row prbs_errors_drift: the lane at tt with the typical code held at 1.71 V, 125 °C. The
-       retraining trigger: to come with the logic.
+       rows move to bench lane_held (prbs_errors_drift, prbs_errors_drift_cold); the margin
+       monitor and the logic bench's case drift_monitor.
    * - S5
      - clk_amp's input offset sets the spacing of the two slicers' clocks (3.5 ps of pulse width
        a mV at 180 mVppd); 10 mV gives 35 ps against 15 ps allowed, and only the slicer had
@@ -141,4 +146,156 @@ run that shows it where its part is built.
      - margin
      - A duty-correction loop in clk_amp; the model is to take the worst duty error.
      - Row clk_amp_dcd (bench clkamp_dcd, 20 mismatch seeds at tt): 33.6 ps on the first cut,
-       10.85 ps with the loop. The model's use of it: to come with the model.
+       10.85 ps with the loop, 5.34 ps with the AC-coupled amplifier. The model takes the row's
+       bound, 15 ps, in the worse direction.
+
+Review of the first lane
+------------------------
+
+One read of the landed lane (netlists, benches, the sign-off run and its waveforms), with short
+runs outside CI where a reading raised a doubt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - At ss, 1.71 V, −40 °C the forwarded clock is lost: ck crosses vdd/2 only 1 to 3 times in
+       10 ns; rx_term's series gates pass 118 of 200 mVppd, and clk_amp's regular-Vt nfet pair
+       has no headroom at a 0.855 V common mode.
+     - blocks
+     - rx_term loses its series gates (offset calibration moves to the far transmitter's enable);
+       clk_amp is AC-coupled (290 fF MIM) into self-biased four-inverter chains, with a duty
+       loop for each phase against vdd/2.
+     - Rows clk_amp_cold_edges, clk_amp_cold_swing, clk_amp_cold_duty and clk_amp_cold_delay
+       (bench clkamp at ss, −40 °C); rows prbs_errors_cold, eye_height_cold and eye_width_cold
+       (bench lane at ss, −40 °C, trained there).
+   * - T2
+     - The data pair passed the same gates: about 40 % of a 1 GHz swing lost at ss, −40 °C.
+     - risk
+     - Neither pair has a series device: the slicers connect at the pads, so the series loss
+       is zero at every point of the range.
+     - Rows eye_height_cold and eye_width_cold (bench lane at ss, −40 °C).
+   * - T3
+     - The model's delay table from the full delay bench (14 to 20 CPU minutes a corner) inside
+       every lane run would push CI past its aim.
+     - margin
+     - The model's table is code 0 plus each single bit, added up.
+     - The model's blocks bench builds the short table at every corner; row delay_sum_err
+       holds the sum against the delay bench's full table (see signoff/pending while it misses).
+   * - T4
+     - Both trim DACs shared one code bus in the lane.
+     - risk
+     - A bus for each slicer, trim_e and trim_o.
+     - The lane prints trim_e and trim_o (bench lane).
+   * - T5
+     - Some 2 to 2.7 ns of CMOS clock path with no counterpart in the data path: holding the tt
+       code at 1.71 V, 125 °C moved the late margin from 211 to about 50 ps; supply noise on it
+       was in no budget.
+     - margin
+     - The clock-path bench prints the path's supply sensitivity; the budget prints drift and
+       supply jitter as lines of their own; training keeps the earliest complete error-free run,
+       and a margin monitor (±3 codes, about 40 ps) raises a retraining request.
+     - ``python3 -m boathook.budget --route-mm 5``; rows prbs_errors_drift and
+       prbs_errors_drift_cold (bench lane_held); logic case drift_monitor.
+
+Review of the changed plan
+--------------------------
+
+One reading pass over the changes that the first lane's review asked for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - A lane that trains through its row's supply and temperature retrains at the drifted point,
+       so drift can never fail the row.
+     - risk
+     - Bench lane_held trains at its corner's locked supply and temperature and holds the codes
+       at the row's point.
+     - Rows prbs_errors_drift (tt codes at 1.71 V, 125 °C) and prbs_errors_drift_cold (tt codes
+       at 1.89 V, −40 °C); the bench prints the point it trained at (train_vdd, train_temp).
+   * - U2
+     - Drift scaled to the earliest complete run is still about 130 ps, more than the 140 ps of
+       width to spare at ss if it were put into pda_width.
+     - blocks
+     - pda_width keeps its definition; the budget prints drift and supply jitter as lines of
+       their own against a retraining trigger.
+     - ``python3 -m boathook.budget --route-mm 5`` after ``make model``.
+   * - U3
+     - Eye height and width agreement cannot see where the model samples: a 150 ps latency error
+       leaves both unchanged.
+     - risk
+     - A project row holds each slicer's early and late margins from the model within 30 ps of
+       the lane's; the lane also prints the model eye without crosstalk.
+     - Row model_margin_agreement (lane.margin_err_ps ≤ 30 ps); the lane prints
+       model_eye_height_noxt_mv and model_eye_width_noxt_ui.
+   * - U4
+     - A fifth lane run, the clock-path bench in every model and lane run and a serial rerun of
+       the delay bench would take CI to about 55 minutes.
+     - margin
+     - The per-bit table's check runs inside the delay bench as a row; the clock-path bench starts
+       from a settled duty loop; supply sensitivity on dline and rx_clkbuf alone.
+     - Row delay_sum_err in the delay bench; the clock-path bench starts from the settled state
+       of a short front-end run; CI's time in the README.
+   * - U5
+     - Once the clock pair loses its gates, the data pair's gates become a drift of their own:
+       about 110 ps later cold than hot at 1 GHz.
+     - margin
+     - No series gates on either pair (T2).
+     - Rows eye_height_cold and eye_width_cold; the held-code rows.
+
+Review of the receive-path change
+---------------------------------
+
+One reading pass over the change that answers T1, T2 and U5 (no series gates, calibration at the
+far transmitter, an AC-coupled clock amplifier), given only the specification and the changed
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The trim count could start before the pads settle after the transmitter is disabled: the
+       TX-side synchroniser, Rt·C and the floating driver node take 18 to 34 ns, and a parked
+       link reads all ones, so the first search step goes the wrong way.
+     - risk
+     - The sequencer waits 64 clk_cfg cycles (256 ns) after each change of cal before it counts.
+       The logic bench's emulator switches at once, so the model carries no settling time.
+     - The logic bench's trim cases; the tx bench prints what a disabled driver leaves at the far
+       pads with its inputs toggling (4.9 mVpp).
+   * - V2
+     - The clock input's high-pass corner is Rf/(1 + A), not Rf: 90 to 150 MHz for 200 fF, a
+       phase lead of 14 to 39 ps on the clock alone, drifting with temperature.
+     - margin
+     - Not taken as proposed: Rf (33 kΩ) is set by the duty loop's settling. The lead is part of
+       clk_amp's measured delay over temperature (tt: 153, 166 and 195 ps at 125, 25 and −40 °C;
+       ss: 212 ps hot, 387 ps cold), which the held-code rows judge.
+     - Rows prbs_errors_drift, prbs_errors_drift_cold; the clkamp bench at each corner.
+   * - V3
+     - The self-biased stages' standing current (about 1.8 mW) was in no energy budget.
+     - margin
+     - Counted in the slice's supply: clk_amp draws 1.18 mW at tt and 1.82 mW at ff.
+     - Row energy (bench lane at tt).
+   * - V4
+     - Keeping the later stages could move the cold headroom failure one stage on.
+     - risk
+     - Every stage after the coupling capacitors is a CMOS inverter at its own trip point.
+     - Rows clk_amp_cold_* (bench clkamp at ss, −40 °C).
