@@ -198,3 +198,23 @@ Each first cut that did not work, with its cause and its fix, newest last within
   both directions.
 - After a centring failure the delay stayed on the last code swept, which can be a code with no
   receive clock. Fix: it returns to the code in force before centring.
+
+## Block benches of the model (boathook/blocks.py)
+
+- Starting only clk_amp's filter nodes settled left a transient of about 40 ps over 5 ns in the
+  clock path's delay: the clock stays static for about 0.7 ns before its first edge reaches
+  clk_amp, and the filter's 1 ns sections drift meanwhile. Fix: every front-end node starts from
+  the end state of a short front-end run.
+- `.ic` across the channel's inductors stalled the run at t = 0 (timestep too small). Fix: the
+  nodes between the channel's resistors and inductors are left free.
+- The AC-coupled clk_amp starts at mid-rail and drops its first edge, which broke the pairing of
+  edges by count. Fix: ck1 is paired with cka within one period, on settled edges.
+- clk_amp's high time still drifts at 24 ns (about 1 ps every 2 ns at ss, following slow nodes
+  such as the channel's dielectric branches). An extrapolated settled state did not hold in the
+  full run (501.0 ps against 505.2 ps) and was dropped. The bench bounds the drift (3 ps in 4 ns,
+  and the full run within 3 ps of the first run's end) and prints the extrapolated value.
+- At ss, 1.71 V, −40 °C the trim table stopped on an undecided slicer: the bisection's first step
+  puts the input exactly on a threshold of some 0.01 mV, where the slicer is still metastable when
+  read. Fix: an undecided output is allowed only within 2 mV of the threshold found.
+- The per-bit delay table was short by 54, 64 and 62 ps at code 127 (tt, ss, ff), 5 to 7 mean
+  steps, because dline's delay grows faster than linearly with the load switched in. Fix: @DELAYFIX@
