@@ -31,9 +31,12 @@ delay: dline with rx_clkbuf, delay at every code, duty, phase skew, code-change 
 *   dcd_se_ps      largest |d_r - d_f|: clk_s's own high time against ck's
 *   phase_skew_ps  largest |e_f - d_r| and |e_r - d_f|: clk_s and clk_sb crossing apart
 *   delay0_ps, delay127_ps   delay(0), delay(127)
-*   sum_err_steps  largest |delay(c) - delay_sum(c)| over the codes, in mean steps (range/127),
-*                  where delay_sum(c) = delay(0) + the sum over c's set bits i of
-*                  (delay(2^i) - delay(0)): how far the model's per-bit table strays from this one
+*   sum_err_steps  largest |delay(c) - delay_short(c)| over the codes, in mean steps (range/127):
+*                  how far the model's short table strays from this one. With w_i = delay(2^i) -
+*                  delay(0), S(c) and Q(c) the sums of w_i and w_i^2 over c's set bits,
+*                  delay_short(c) = delay(0) + S + (S^2 - Q)(gamma + gamma2 S), the two gammas
+*                  set so that it meets delay(63) and delay(127) (boathook.measure's
+*                  interaction_table and interaction_fit)
 * Glitch case (review R5): the clock runs continuously while the code switches, all bits at once,
 *   0 -> 127 at 8 ns, 127 -> 0 at 16 ns, 0 -> 63 at 24 ns, 63 -> 64 at 32 ns, 64 -> 63 at 40 ns,
 *   stop at 48 ns. Between boundaries set in each settled stretch (a quarter period after an
@@ -190,26 +193,40 @@ end
 let delay0_ps = dmean[0]
 let delay127_ps = dmean[127]
 
-* ----- per-bit sum against the full table -----
-let step_mean = range_ps/127
-let sum_err_steps = 0
+* ----- short table against the full table -----
+let ssum = vector(128)
+let qsum = vector(128)
 let k = 0
 while k lt 128
-  let dsum = dmean[0]
+  let s = 0
+  let q = 0
   let bw = 1
   while bw lt 128
     let bv = floor(k/bw) - 2*floor(k/(2*bw))
     if bv gt 0.5
-      let dsum = dsum + dmean[bw] - dmean[0]
+      let wi = dmean[bw] - dmean[0]
+      let s = s + wi
+      let q = q + wi*wi
     end
     let bw = 2*bw
   end
-  let serr = abs(dmean[k] - dsum)/step_mean
-  if serr gt sum_err_steps
-    let sum_err_steps = serr
-  end
+  let ssum[k] = s
+  let qsum[k] = q
   let k = k + 1
 end
+* gamma and gamma2 through codes 63 and 127
+let a11 = ssum[63]*ssum[63] - qsum[63]
+let a12 = a11*ssum[63]
+let a21 = ssum[127]*ssum[127] - qsum[127]
+let a22 = a21*ssum[127]
+let y1 = dmean[63] - dmean[0] - ssum[63]
+let y2 = dmean[127] - dmean[0] - ssum[127]
+let det = a11*a22 - a12*a21
+let gamma = (y1*a22 - a12*y2)/det
+let gamma2 = (a11*y2 - a21*y1)/det
+let step_mean = range_ps/127
+let dshort = dmean[0] + ssum + (ssum*ssum - qsum)*(gamma + gamma2*ssum)
+let sum_err_steps = vecmax(abs(dmean - dshort))/step_mean
 echo "# dline + rx_clkbuf delay at each code (ps): code delay_ps d_r d_f e_r e_f" > delay_table.txt
 let k = 0
 while k lt 128

@@ -26,7 +26,8 @@ CHANNEL_DIR = pathlib.Path(__file__).resolve().parent.parent / "channel"
 N_PULSE = 32 * 250          # 32 UI of pulse at 2 ps
 SENSITIVITY_MV = 5.0        # the slicer's budgeted sensitivity, not measured here
 TRIM_CODES = [0, 1, 2, 4, 8, 16, 32]
-DELAY_CODES = [0, 1, 2, 4, 8, 16, 32, 64]
+DELAY_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 63, 127]
+DELAY_FIT_CODES = [63, 127] # codes that fix the interaction term
 TRIM_NEUTRAL = 32
 SUPPLY_STEP = 0.05
 
@@ -331,21 +332,26 @@ def delay_runs(header, netlist, workdir, runs, title, name) -> np.ndarray:
 
 
 def delay_from_runs(codes, delays) -> dict:
-    """Delay table from delays (s) at code 0 and each single bit, in any order."""
+    """Delay table from delays (s) at code 0, each single bit, 63 and 127, in any order."""
+    # dline's delay grows faster than its switched load: pairs of bits add an interaction term
     by_code = dict(zip([int(c) for c in codes], [float(d) * 1e12 for d in delays]))
     if sorted(by_code) != sorted(DELAY_CODES) or len(codes) != len(DELAY_CODES):
         raise BlockError(f"delay: codes {list(codes)} given, {DELAY_CODES} needed")
-    bits = [by_code[2 ** i] - by_code[0] for i in range(7)]
-    return {"d0_ps": by_code[0], "bit_ps": bits,
-            "d_ps": [float(x) for x in measure.bit_sum_table(bits)]}
+    d0 = by_code[0]
+    bits = [by_code[2 ** i] - d0 for i in range(7)]
+    rises = [by_code[c] - d0 for c in DELAY_FIT_CODES]
+    gamma, gamma2 = measure.interaction_fit(bits, DELAY_FIT_CODES, rises)
+    return {"d0_ps": d0, "bit_ps": bits, "d63_ps": rises[0], "d127_ps": rises[1],
+            "gamma_per_ps": gamma, "gamma2_per_ps2": gamma2,
+            "d_ps": [float(x) for x in measure.interaction_table(bits, gamma, gamma2)]}
 
 
 def delay_table(header, netlist, workdir) -> dict:
-    runs = [(64, 0.0)] + [(c, 0.0) for c in DELAY_CODES if c != 64]
+    runs = [(127, 0.0)] + [(c, 0.0) for c in DELAY_CODES if c != 127]
     d = delay_runs(header, netlist, workdir, runs,
-                   "blocks: dline with rx_clkbuf at code 0 and each single bit", "delay")
+                   "blocks: dline with rx_clkbuf at code 0, each single bit, 63 and 127", "delay")
     if d[0] < max(d):
-        raise BlockError("delay: code 64 is not the slowest single bit, so the runs stopped short")
+        raise BlockError("delay: code 127 is not the slowest code run, so the runs stopped short")
     return delay_from_runs([c for c, _ in runs], d)
 
 

@@ -371,7 +371,8 @@ def synthetic_snapshot() -> dict:
                   "x_mv": [round(v, 4) for v in pulse(xs)], "t_pad_ps": 120.0},
         "clock": {"lat_q_ps": 150.0, "lat_e_ps": 2390.0, "lat_o_ps": 2396.0, "aperture_e_ps": 40.0,
                   "aperture_o_ps": 40.0, "dcd_ps": 6.0, "supply_ps_per_v": -900.0},
-        "delay": {"d0_ps": 1650.0, "bit_ps": bit_ps,
+        "delay": {"d0_ps": 1650.0, "bit_ps": bit_ps, "d63_ps": sum(bit_ps[:6]),
+                  "d127_ps": sum(bit_ps), "gamma_per_ps": 0.0, "gamma2_per_ps2": 0.0,
                   "d_ps": [sum(b for i, b in enumerate(bit_ps) if c >> i & 1) for c in range(CODES)]},
         "trim": {"thr0_mv": thr0, "bit_mv": bit_mv,
                  "thr_mv": [round(thr0 + sum(b for i, b in enumerate(bit_mv) if c >> i & 1), 3)

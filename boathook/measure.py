@@ -429,3 +429,32 @@ def bit_sum_table(weights) -> np.ndarray:
     codes = np.arange(2 ** len(w))
     bits = (codes[:, None] >> np.arange(len(w))[None, :]) & 1
     return bits @ w
+
+
+def interaction_table(weights, gamma: float, gamma2: float) -> np.ndarray:
+    """table[c] = S + (S^2 - Q)(gamma + gamma2 S) over the set bits i of c."""
+    # S = sum of weights[i], Q = sum of weights[i]^2: S^2 - Q holds each pair of bits twice
+    w = np.asarray(weights, dtype=float)
+    if not (np.isfinite(gamma) and np.isfinite(gamma2)):
+        raise MeasureError(f"interaction_table needs finite gammas, not {gamma}, {gamma2}")
+    s = bit_sum_table(w)
+    q = bit_sum_table(w * w)
+    return s + (s * s - q) * (gamma + gamma2 * s)
+
+
+def interaction_fit(weights, codes, rises) -> tuple[float, float]:
+    """gamma, gamma2 that put interaction_table through rises at two codes."""
+    w = np.asarray(weights, dtype=float)
+    s = bit_sum_table(w)
+    q = bit_sum_table(w * w)
+    if len(codes) != 2 or len(rises) != 2 or not np.all(np.isfinite(rises)):
+        raise MeasureError(f"interaction_fit needs two codes and two finite rises: {codes}, {rises}")
+    if any(int(c) != c or not 0 <= c < len(s) or bin(int(c)).count("1") < 2 for c in codes):
+        raise MeasureError(f"interaction_fit needs codes of two or more set bits: {codes}")
+    c = [int(x) for x in codes]
+    pair = s[c] ** 2 - q[c]
+    a = np.array([pair, pair * s[c]]).T
+    if abs(np.linalg.det(a)) <= 1e-9 * np.max(np.abs(a)) ** 2:
+        raise MeasureError(f"interaction_fit: codes {codes} do not fix two gammas")
+    gamma, gamma2 = np.linalg.solve(a, np.asarray(rises, dtype=float) - s[c])
+    return float(gamma), float(gamma2)

@@ -150,8 +150,14 @@ class Link:
         number(snap, "delay.d0_ps")
         bit_ps = numbers(snap, "delay.bit_ps", 7)
         d = numbers(snap, "delay.d_ps", DELAY_CODES)
-        if np.max(np.abs(d - bit_sum(0.0, bit_ps, DELAY_CODES))) > TABLE_TOLERANCE:
-            raise ModelError("snapshot delay.d_ps is not the sum of delay.bit_ps over each code")
+        gamma = number(snap, "delay.gamma_per_ps")
+        gamma2 = number(snap, "delay.gamma2_per_ps2")
+        if np.max(np.abs(d - measure.interaction_table(bit_ps, gamma, gamma2))) > TABLE_TOLERANCE:
+            raise ModelError("snapshot delay.d_ps is not the interaction table of delay.bit_ps "
+                             "and delay.gamma_per_ps, gamma2_per_ps2 over each code")
+        for code in (63, 127):
+            if abs(d[code] - number(snap, f"delay.d{code}_ps")) > TABLE_TOLERANCE:
+                raise ModelError(f"snapshot delay.d_ps[{code}] is not delay.d{code}_ps")
         thr0 = number(snap, "trim.thr0_mv")
         bit_mv = numbers(snap, "trim.bit_mv", 6)
         thr = numbers(snap, "trim.thr_mv", TRIM_CODES)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from boathook import blocks
+from boathook import blocks, measure
 from boathook.blocks import BlockError
 from boathook.measure import MeasureError
 
@@ -63,25 +63,32 @@ def test_trim_undecided_only_at_the_threshold_passes():
 # --- delay ------------------------------------------------------------------------------------
 
 def test_delay_table_in_any_run_order():
-    weights = np.array([10, 20, 40, 80, 160, 320, 650]) * 1e-12
+    weights = [10, 20, 40, 80, 160, 320, 650]
     d0 = 1650e-12
-    codes = [64, 0, 1, 2, 4, 8, 16, 32]
-    delays = [d0 + (weights[c.bit_length() - 1] if c else 0.0) for c in codes]
+    full = measure.interaction_table(weights, 2e-4, 1e-7)
+    codes = [127, 0, 1, 2, 4, 8, 16, 32, 64, 63]
+    delays = [d0 + full[c] * 1e-12 for c in codes]
     table = blocks.delay_from_runs(codes, delays)
     assert table["d0_ps"] == pytest.approx(1650)
-    assert table["bit_ps"] == pytest.approx([10, 20, 40, 80, 160, 320, 650])
+    assert table["bit_ps"] == pytest.approx(weights)
+    assert table["gamma_per_ps"] == pytest.approx(2e-4)
+    assert table["gamma2_per_ps2"] == pytest.approx(1e-7)
+    assert table["d127_ps"] == pytest.approx(full[127])
+    assert table["d63_ps"] == pytest.approx(full[63])
     assert table["d_ps"][0] == 0
-    assert table["d_ps"][127] == pytest.approx(1280)
-    assert table["d_ps"][65] == pytest.approx(660)
+    # code 65: S = 660, S^2 - Q = 2 * 10 * 650 = 13000, so 660 + 13000 (2e-4 + 660e-7)
+    assert table["d_ps"][65] == pytest.approx(660 + 13000 * (2e-4 + 660e-7))
     again = blocks.delay_from_runs(codes[::-1], delays[::-1])
-    assert again == table
+    assert again.keys() == table.keys()
+    for key, value in table.items():
+        assert again[key] == pytest.approx(value)
 
 
 def test_delay_table_missing_code_fails():
     with pytest.raises(BlockError):
-        blocks.delay_from_runs([0, 1, 2, 4, 8, 16, 32], [1e-9] * 7)
+        blocks.delay_from_runs([0, 1, 2, 4, 8, 16, 32, 64, 63], [1e-9] * 9)
     with pytest.raises(BlockError):
-        blocks.delay_from_runs([0, 1, 2, 4, 8, 16, 32, 32], [1e-9] * 8)
+        blocks.delay_from_runs([0, 1, 2, 4, 8, 16, 32, 64, 63, 63], [1e-9] * 10)
 
 
 # --- aperture ---------------------------------------------------------------------------------

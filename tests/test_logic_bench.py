@@ -16,6 +16,7 @@ def snapshot_one_ui_at_64():
     bit_ps = [7.0, 14.0, 28.0, 56.0, 112.0, 224.0, 500.0]
     snap["delay"]["bit_ps"] = bit_ps
     snap["delay"]["d_ps"] = [sum(b for i, b in enumerate(bit_ps) if c >> i & 1) for c in range(128)]
+    snap["delay"].update(d63_ps=sum(bit_ps[:6]), d127_ps=sum(bit_ps))
     return snap
 
 

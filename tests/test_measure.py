@@ -11,7 +11,8 @@ import pytest
 
 from boathook.measure import (
     Eye, MeasureError, bit_sum_table, compare_bits, crossings, edge_check, energy_per_bit,
-    delays_near, exp_settling, eye, find_eye, flip_boundary, launch_delays, margins,
+    delays_near, exp_settling, eye, find_eye, flip_boundary, interaction_fit, interaction_table,
+    launch_delays, margins,
     paired_delays,
     read_wrdata, sample, settled_swing, step_pulse,
 )
@@ -460,3 +461,40 @@ def test_bit_sum_table():
         bit_sum_table([])
     with pytest.raises(MeasureError):
         bit_sum_table([1.0, np.nan])
+
+
+def test_interaction_table_by_hand():
+    # weights 10, 20, 40 ps: code 3 has S = 30, S^2 - Q = 900 - 500 = 400; code 7 has S = 70,
+    # S^2 - Q = 4900 - 2100 = 2800
+    table = interaction_table([10.0, 20.0, 40.0], 0.001, 0.0)
+    assert table[3] == pytest.approx(30.4)
+    assert table[7] == pytest.approx(72.8)
+    assert list(table[[0, 1, 2, 4]]) == [0, 10, 20, 40]
+    table = interaction_table([10.0, 20.0, 40.0], 0.001, 1e-5)
+    assert table[3] == pytest.approx(30.0 + 400 * 0.0013)
+    assert table[7] == pytest.approx(70.0 + 2800 * 0.0017)
+    with pytest.raises(MeasureError):
+        interaction_table([10.0, np.nan, 40.0], 0.001, 0.0)
+    with pytest.raises(MeasureError):
+        interaction_table([10.0, 20.0, 40.0], float("nan"), 0.0)
+
+
+def test_interaction_fit_recovers_gammas():
+    weights = [10.0, 20.0, 40.0, 80.0]
+    table = interaction_table(weights, 0.002, -1e-5)
+    gamma, gamma2 = interaction_fit(weights, [7, 15], table[[7, 15]])
+    assert gamma == pytest.approx(0.002)
+    assert gamma2 == pytest.approx(-1e-5)
+    assert interaction_fit(weights, [15, 7], table[[15, 7]]) == pytest.approx((gamma, gamma2))
+
+
+def test_interaction_fit_garbled_fails():
+    weights = [10.0, 20.0, 40.0, 80.0]
+    with pytest.raises(MeasureError):
+        interaction_fit(weights, [8, 15], [80.0, 160.0])     # a single bit fixes nothing
+    with pytest.raises(MeasureError):
+        interaction_fit(weights, [15], [160.0])
+    with pytest.raises(MeasureError):
+        interaction_fit(weights, [7, 15], [70.0, float("nan")])
+    with pytest.raises(MeasureError):
+        interaction_fit(weights, [15, 15], [160.0, 160.0])

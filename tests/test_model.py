@@ -45,7 +45,9 @@ def snapshot(pulse=PULSE, xtalk=XTALK, dcd=10.0, sensitivity=5.0, samples=7600):
             "clock": {"lat_q_ps": 300.0, "lat_e_ps": 2000.0, "lat_o_ps": 2000.0 + dcd,
                       "aperture_e_ps": 40.0, "aperture_o_ps": 42.0, "dcd_ps": dcd,
                       "supply_ps_per_v": -800.0},
-            "delay": {"d0_ps": 1800.0, "bit_ps": BIT_PS, "d_ps": delay},
+            "delay": {"d0_ps": 1800.0, "bit_ps": BIT_PS, "d63_ps": delay[63],
+                      "d127_ps": delay[127], "gamma_per_ps": 0.0, "gamma2_per_ps2": 0.0,
+                      "d_ps": delay},
             "trim": {"thr0_mv": 40.0, "bit_mv": BIT_MV, "thr_mv": thr},
             "slicer": {"sensitivity_mv": sensitivity}}
 
@@ -144,7 +146,10 @@ def broken(edit):
     (lambda s: s["pulse"]["p_mv"].__setitem__(10, float("nan")), "NaN"),
     (lambda s: s["pulse"].__setitem__("p_mv", s["pulse"]["p_mv"][:7000]), "fewer than 30"),
     (lambda s: s["pulse"].__setitem__("dt_ps", "2"), "not a finite number"),
-    (lambda s: s["delay"]["d_ps"].__setitem__(5, 51.0), "sum of delay.bit_ps"),
+    (lambda s: s["delay"]["d_ps"].__setitem__(5, 51.0), "interaction table of delay.bit_ps"),
+    (lambda s: s["delay"].__setitem__("gamma_per_ps", 1e-4), "interaction table of delay.bit_ps"),
+    (lambda s: s["delay"].pop("gamma2_per_ps2"), "lacks delay.gamma2_per_ps2"),
+    (lambda s: s["delay"].__setitem__("d127_ps", 1200.0), "delay.d127_ps"),
     (lambda s: s["delay"].__setitem__("d_ps", s["delay"]["d_ps"][:127]), "not 128"),
     (lambda s: s["trim"]["thr_mv"].__setitem__(63, 0.0), "trim.bit_mv"),
     (lambda s: s["clock"].__setitem__("dcd_ps", 25.0), "lat_o_ps - lat_e_ps"),
@@ -154,6 +159,16 @@ def broken(edit):
 def test_garbled_snapshot_fails(edit, reason):
     with pytest.raises(ModelError, match=reason):
         model.Link.from_snapshot(broken(edit))
+
+
+def test_delay_table_with_interaction_loads():
+    snap = snapshot()
+    table = measure.interaction_table(BIT_PS, 2e-5, 1e-8)
+    snap["delay"].update(gamma_per_ps=2e-5, gamma2_per_ps2=1e-8, d63_ps=float(table[63]),
+                         d127_ps=float(table[127]), d_ps=table.tolist())
+    link = model.Link.from_snapshot(snap)
+    # code 3: S = 30, S^2 - Q = 400, so 30 + 400 (2e-5 + 30e-8) = 30.0092
+    assert link.phase_ps("e", 3) == pytest.approx(2000.0 + 30.0092 - 300.0)
 
 
 def test_not_a_snapshot_fails():
