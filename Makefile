@@ -6,7 +6,7 @@ PYTHON ?= python3
 STAMP := build/.pydeps
 
 .PHONY: lane test pytest signoff pending eye slicer delay sizing channel delay-sweep \
-        model train layout datasheet clean
+        model train synth crossings layout datasheet clean
 
 $(STAMP): requirements.txt
 	mkdir -p build
@@ -67,6 +67,14 @@ train: $(STAMP)
 	$(PYTHON) -m boathook.logic_bench
 	$(PYTHON) -m boathook.train tests/cases/model_tt.json --workdir build/logic/train \
 	  --plot doc/plots/training_trace.png
+
+# The logic through Yosys for sky130hd: no latch but the clock gates, and its cell count.
+synth:
+	yosys -c rtl/synth.tcl
+
+# Block benches at the crossings of the locked corners, recorded in doc/crossed_corners.md (long).
+crossings: $(STAMP)
+	$(PYTHON) -m boathook.crossings
 
 # Parts of the specification not built yet (signoff/pending lists them).
 layout datasheet:
