@@ -486,11 +486,11 @@ def document(generator: str, checks_list: list[Check], crossings: list[Crossing]
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m boathook.crossings",
                                      description="Block benches at crossed corners.")
-    parser.add_argument("--bench", default="slicer,des,tx,delay",
+    parser.add_argument("--bench", default="all",
                         help="benches to run, with commas (all: " + ",".join(BENCHES) + ")")
     parser.add_argument("--crossing", default="all",
                         help="crossings to run, with commas (all: " + ",".join(CROSSINGS) +
-                        "; the locked corners tt, ss and ff run for comparison)")
+                        " and the locked corners tt, ss and ff, run for comparison)")
     parser.add_argument("--no-seeds", action="store_true", help="skip the mismatch runs")
     parser.add_argument("--report-only", action="store_true",
                         help="run nothing; write the document from the recorded runs")
@@ -498,7 +498,7 @@ def main(argv: list[str] | None = None) -> int:
 
     benches = list(BENCHES) if args.bench == "all" else args.bench.split(",")
     columns = CROSSINGS | locked_corners(ROOT / "signoff/lane.limits.toml")
-    crossings = list(CROSSINGS) if args.crossing == "all" else args.crossing.split(",")
+    crossings = list(columns) if args.crossing == "all" else args.crossing.split(",")
     unknown = [b for b in benches if b not in BENCHES] + [c for c in crossings if c not in columns]
     if unknown:
         parser.error("unknown bench or crossing: " + ", ".join(unknown))
