@@ -218,3 +218,12 @@ Each first cut that did not work, with its cause and its fix, newest last within
   read. Fix: an undecided output is allowed only within 2 mV of the threshold found.
 - The per-bit delay table was short by 54, 64 and 62 ps at code 127 (tt, ss, ff), 5 to 7 mean
   steps, because dline's delay grows faster than linearly with the load switched in. Fix: @DELAYFIX@
+
+## Link model (boathook/model.py, boathook/cascade.py)
+
+- A function named `measure` in the cascade shadowed the module of that name, so the first run
+  raised AttributeError. Fix: renamed `characterise`.
+- The cascade's transfer was first solved on a linear 50 MHz grid; the source's pole near 30 to
+  80 MHz left the settled level 7 % high at 16 ns and the ISI 1.6 to 2.3 % low. Fix: a
+  logarithmic grid below 2 GHz (error under 0.05 %), with a test that catches the coarse grid;
+  that 2.3 % is why the row cascade_5mm_err is held to 2 %.
