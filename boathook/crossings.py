@@ -342,6 +342,26 @@ def run_one(bench: str, crossing: str, samples: int) -> dict:
     return record
 
 
+def inputs_changed(paths: list[str], record: dict) -> bool:
+    """Whether a deck or cell differs now from the one that a recorded run read, comments aside."""
+    if any(line.split()[-1] in paths for line in record["modified"]):
+        return True
+    proc = subprocess.run(["git", "diff", "--quiet", "-I", r"^\*", record["commit"], "--", *paths],
+                          cwd=ROOT)
+    if proc.returncode > 1:
+        raise FigureError(f"git cannot compare {paths} with commit {record['commit']}")
+    return proc.returncode == 1
+
+
+def run_inputs(bench: str, crossing: str, seeds: bool) -> list[str]:
+    """The deck and the cells' schematics that a run read."""
+    netlists = ROOT / folder(bench, crossing, seeds) / "netlists"
+    cells = sorted(p.name.split(".")[0] for p in netlists.glob("*.schematic.spice"))
+    if not cells:
+        raise FigureError(f"{bench} at {crossing}: no cells in {netlists}")
+    return [BENCHES[bench].deck] + [f"spice/{cell}.sp" for cell in cells]
+
+
 def sample_logs(out: pathlib.Path, bench: str, crossing: str, samples: int) -> list[pathlib.Path]:
     if samples == 0:
         return [out / "spec" / bench / crossing / "run.log"]
@@ -436,6 +456,8 @@ def document(generator: str, checks_list: list[Check], crossings: list[Crossing]
             if record and record["returncode"] not in (0, 1):
                 cell = Cell("**fail**", True, f"signoff exited {record['returncode']}: "
                                               f"{record['last_line'][:100]}")
+            elif record and record.get("stale"):
+                cell.text += " (older deck)"
             cells.append(cell.text)
             if cell.failed:
                 failures.append((check, c, cell.note))
@@ -454,9 +476,11 @@ def document(generator: str, checks_list: list[Check], crossings: list[Crossing]
               "Each figure comes from the run of its bench and crossing below, from the project's "
               "root. The checkout's commit and the files of spice/, benches/ and signoff/ that "
               "differed from it when the run started are given, since the runs read the working "
-              "tree. Each run folder keeps its deck, its netlist and its log.", "",
-              "| bench | crossing | command | started | minutes | commit | modified | exit |",
-              "|---|---|---|---|---|---|---|---|"]
+              "tree. Each run folder keeps its deck, its netlist and its log. A run whose deck has "
+              "or cells have changed since is marked, and its figures carry \"(older deck)\" above.", "",
+              "| bench | crossing | command | started | minutes | commit | modified | exit | "
+              "inputs changed since |",
+              "|---|---|---|---|---|---|---|---|---|"]
     not_run = []
     for bench in BENCHES.values():
         for c in crossings:
@@ -469,7 +493,7 @@ def document(generator: str, checks_list: list[Check], crossings: list[Crossing]
                 modified = ", ".join(m.split()[-1] for m in record["modified"]) or "none"
                 lines.append(f"| {kind} | {c.name} | `{record['command']}` | {record['started']} | "
                              f"{record['minutes']} | {record['commit']} | {modified} | "
-                             f"{record['returncode']} |")
+                             f"{record['returncode']} | {'yes' if record.get('stale') else 'no'} |")
 
     lines += ["", "## 5. Not run", ""]
     if not_run:
@@ -526,6 +550,9 @@ def main(argv: list[str] | None = None) -> int:
         for c in columns:
             results[(b.name, c, False)] = collect(b.name, c, False)
             results[(b.name, c, True)] = collect(b.name, c, True) if b.samples else (None, None)
+    for (bench, crossing, seeds), (record, _) in results.items():
+        if record:
+            record["stale"] = inputs_changed(run_inputs(bench, crossing, seeds), record)
     text = document(generator.strip(), checks(ROOT / "signoff/lane.limits.toml", ROOT / "signoff/lane.toml"),
                     list(columns.values()), results)
     (ROOT / DOC).write_text(text)
