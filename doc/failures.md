@@ -217,7 +217,12 @@ Each first cut that did not work, with its cause and its fix, newest last within
   puts the input exactly on a threshold of some 0.01 mV, where the slicer is still metastable when
   read. Fix: an undecided output is allowed only within 2 mV of the threshold found.
 - The per-bit delay table was short by 54, 64 and 62 ps at code 127 (tt, ss, ff), 5 to 7 mean
-  steps, because dline's delay grows faster than linearly with the load switched in. Fix: @DELAYFIX@
+  steps, because dline's delay grows faster than linearly with the load switched in. Fix: the
+  short run also takes codes 63 and 127, and the table adds an interaction term
+  (S² − Q)·(γ + γ₂·S) on the per-bit sum S, fitted to land on both: 0.33 steps at tt and 0.60 at
+  ff against the full table.
+- A single interaction term fitted at code 127 alone still missed by 1.06 steps at ff and 1.16
+  at ff and 1.71 V, 125 °C, around codes 63 and 64. Fix: the second term, fitted at code 63.
 
 ## Link model (boathook/model.py, boathook/cascade.py)
 
