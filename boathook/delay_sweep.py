@@ -1,13 +1,4 @@
-"""A recorded sweep of the lane's delay code at one corner (make delay-sweep).
-
-Until the training logic exists, the lane runs at one fixed delay code. This sweep runs the whole
-transistor lane (boathook.lane) at a list of codes, one ngspice run a worker, and writes a table of
-errors and sampling margins to doc/lane_delay_sweep.md, from which the fixed code is taken: the
-centre of the longest run of error-free codes, the rule the training logic follows.
-
-It takes the corner's header and the cells from the last `signoff sim signoff/lane.toml lane`
-run at that corner (build/signoff/lane.sim.lane/spec/lane/CORNER/), so run `make lane` first.
-"""
+"""A recorded sweep of the lane's delay code at one corner (make delay-sweep)."""
 
 from __future__ import annotations
 
