@@ -31,16 +31,16 @@ The table gives each figure at each crossing, with its bound and the bound's sou
 | slicer | lsb_mv (<= 2) | Architecture, Blocks | 1.42 | **2.006** | **2.108** | 1.507 | 1.643 | **2.108** | 1.507 |
 | slicer | unclear_decisions (reported) | reported | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
 | slicer | unclear_decisions, worst of seeds (reported) | reported | 3 (seed 2) | 0 (seed 1) | 0 (seed 1) | 0 (seed 1) | 0 (seed 1) | 0 (seed 1) | 0 (seed 1) |
-| delay | range_ps (>= 500) | row delay_range | 1483 | 1212 | 1544 | 1108 | 1285 | 1544 | 1106 |
-| delay | range_ps (>= 900) | Architecture, Blocks (at ff) | 1483 | 1212 | 1544 | 1108 | 1285 | 1544 | 1106 |
-| delay | max_step_ps (<= 40) | row delay_step | 14.5 | 13.04 | 15.22 | 12.92 | 12.84 | 15.03 | 11.86 |
-| delay | max_step_ps (<= 20) | Architecture, Blocks (at ss) | 14.5 | 13.04 | 15.22 | 12.92 | 12.84 | 15.03 | 11.86 |
-| delay | sum_err_steps (<= 1) | project row delay_sum_err | **2.429** | **8.603** | **5.164** | **5.867** | **5.342** | **5.259** | **7.167** |
-| delay | min_step_ps (reported) | reported | 8.428 | 7.263 | 9.33 | 5.128 | 6.904 | 9.155 | 4.295 |
-| delay | dcd_added_ps (<= 5) | Architecture, Blocks | 3.071 | 1.528 | 1.813 | **5.28** | 3.316 | 1.708 | 4.631 |
-| delay | phase_skew_ps (<= 5) | Architecture, Blocks | **16.93** | **6.397** | 1.039 | 4.694 | 4.875 | 0.971 | 4.621 |
-| delay | glitch_runts (<= 0) | Design review, R5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| delay | glitch_extra_edges (<= 0) | Design review, R5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| delay | range_ps (>= 500) | row delay_range | 1483 | 1212 | 1544 | 1108 | 1285 | 1544 (older deck) | 1106 (older deck) |
+| delay | range_ps (>= 900) | Architecture, Blocks (at ff) | 1483 | 1212 | 1544 | 1108 | 1285 | 1544 (older deck) | 1106 (older deck) |
+| delay | max_step_ps (<= 40) | row delay_step | 14.5 | 13.04 | 15.22 | 12.92 | 12.84 | 15.03 (older deck) | 11.86 (older deck) |
+| delay | max_step_ps (<= 20) | Architecture, Blocks (at ss) | 14.5 | 13.04 | 15.22 | 12.92 | 12.84 | 15.03 (older deck) | 11.86 (older deck) |
+| delay | sum_err_steps (<= 1) | project row delay_sum_err | 0.168 | 0.7392 | 0.3075 | 0.8244 | 0.3291 | **5.259** (older deck) | **7.167** (older deck) |
+| delay | min_step_ps (reported) | reported | 8.428 | 7.263 | 9.33 | 5.128 | 6.904 | 9.155 (older deck) | 4.295 (older deck) |
+| delay | dcd_added_ps (<= 5) | Architecture, Blocks | 3.071 | 1.528 | 1.813 | **5.28** | 3.316 | 1.708 (older deck) | 4.631 (older deck) |
+| delay | phase_skew_ps (<= 5) | Architecture, Blocks | **16.93** | **6.397** | 1.039 | 4.694 | 4.875 | 0.971 (older deck) | 4.621 (older deck) |
+| delay | glitch_runts (<= 0) | Design review, R5 | 0 | 0 | 0 | 0 | 0 | 0 (older deck) | 0 (older deck) |
+| delay | glitch_extra_edges (<= 0) | Design review, R5 | 0 | 0 | 0 | 0 | 0 | 0 (older deck) | 0 (older deck) |
 | tx | swing_mvppd (>= 150) | row rx_swing | 201.4 | 189.5 | 198 | 212.9 | 206.2 | 198.7 | 212.4 |
 | tx | swing_mvppd (>= 190) | Architecture, Blocks (1.71 V) | 201.4 | **189.5** | 198 | 212.9 | 206.2 | 198.7 | 212.4 |
 | tx | ser8_dcd_ps (<= 10) | Architecture, Blocks | 0.81 | 0.99 | 1.35 | 0.7 | 0.88 | 1.35 | 0.7 |
@@ -83,11 +83,6 @@ Each figure below misses its bound or could not be read at the crossing named.
 | slicer | ff_hot | lsb_mv (<= 2) | 2.006, bound <= 2 | Architecture, Blocks |
 | slicer | ss_rc_low | lsb_mv (<= 2) | 2.108, bound <= 2 | Architecture, Blocks |
 | slicer | ss | lsb_mv (<= 2) | 2.108, bound <= 2 | Architecture, Blocks |
-| delay | ss_cold | sum_err_steps (<= 1) | 2.429, bound <= 1 | project row delay_sum_err |
-| delay | ff_hot | sum_err_steps (<= 1) | 8.603, bound <= 1 | project row delay_sum_err |
-| delay | ss_rc_low | sum_err_steps (<= 1) | 5.164, bound <= 1 | project row delay_sum_err |
-| delay | ff_rc_high | sum_err_steps (<= 1) | 5.867, bound <= 1 | project row delay_sum_err |
-| delay | tt | sum_err_steps (<= 1) | 5.342, bound <= 1 | project row delay_sum_err |
 | delay | ss | sum_err_steps (<= 1) | 5.259, bound <= 1 | project row delay_sum_err |
 | delay | ff | sum_err_steps (<= 1) | 7.167, bound <= 1 | project row delay_sum_err |
 | delay | ff_rc_high | dcd_added_ps (<= 5) | 5.28, bound <= 5 | Architecture, Blocks |
@@ -98,66 +93,66 @@ Each figure below misses its bound or could not be read at the crossing named.
 
 ## 4. Runs
 
-Each figure comes from the run of its bench and crossing below, from the project's root. The checkout's commit and the files of spice/, benches/ and signoff/ that differed from it when the run started are given, since the runs read the working tree. Each run folder keeps its deck, its netlist and its log.
+Each figure comes from the run of its bench and crossing below, from the project's root. The checkout's commit and the files of spice/, benches/ and signoff/ that differed from it when the run started are given, since the runs read the working tree. Each run folder keeps its deck, its netlist and its log. A run whose deck has or cells have changed since is marked, and its figures carry "(older deck)" above.
 
-| bench | crossing | command | started | minutes | commit | modified | exit |
-|---|---|---|---|---|---|---|---|
-| slicer | ss_cold | `signoff sim build/crossings/crossings.toml slicer --corner ss_cold --samples 0 --out build/crossings/slicer_ss_cold -j 1` | 2026-12-20 09:02 UTC | 0.1 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| slicer (20 seeds) | ss_cold | `signoff sim build/crossings/crossings.toml slicer --corner ss_cold --samples 20 --out build/crossings/slicer_ss_cold_seeds -j 1` | 2026-12-20 08:53 UTC | 2.5 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| slicer | ff_hot | `signoff sim build/crossings/crossings.toml slicer --corner ff_hot --samples 0 --out build/crossings/slicer_ff_hot -j 1` | 2026-12-20 09:03 UTC | 0.1 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| slicer (20 seeds) | ff_hot | `signoff sim build/crossings/crossings.toml slicer --corner ff_hot --samples 20 --out build/crossings/slicer_ff_hot_seeds -j 1` | 2026-12-20 08:56 UTC | 2.3 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| slicer | ss_rc_low | `signoff sim build/crossings/crossings.toml slicer --corner ss_rc_low --samples 0 --out build/crossings/slicer_ss_rc_low -j 1` | 2026-12-20 09:03 UTC | 0.1 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| slicer (20 seeds) | ss_rc_low | `signoff sim build/crossings/crossings.toml slicer --corner ss_rc_low --samples 20 --out build/crossings/slicer_ss_rc_low_seeds -j 1` | 2026-12-20 08:57 UTC | 2.4 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| slicer | ff_rc_high | `signoff sim build/crossings/crossings.toml slicer --corner ff_rc_high --samples 0 --out build/crossings/slicer_ff_rc_high -j 1` | 2026-12-20 09:03 UTC | 0.2 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| slicer (20 seeds) | ff_rc_high | `signoff sim build/crossings/crossings.toml slicer --corner ff_rc_high --samples 20 --out build/crossings/slicer_ff_rc_high_seeds -j 1` | 2026-12-20 08:58 UTC | 3.1 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| slicer | tt | `signoff sim build/crossings/crossings.toml slicer --corner tt --samples 0 --out build/crossings/slicer_tt -j 1` | 2026-12-20 09:35 UTC | 0.1 | a806b53 | none | 0 |
-| slicer (20 seeds) | tt | `signoff sim build/crossings/crossings.toml slicer --corner tt --samples 20 --out build/crossings/slicer_tt_seeds -j 1` | 2026-12-20 09:29 UTC | 2.4 | 9fc8f17 | none | 0 |
-| slicer | ss | `signoff sim build/crossings/crossings.toml slicer --corner ss --samples 0 --out build/crossings/slicer_ss -j 1` | 2026-12-20 09:35 UTC | 0.1 | a806b53 | none | 0 |
-| slicer (20 seeds) | ss | `signoff sim build/crossings/crossings.toml slicer --corner ss --samples 20 --out build/crossings/slicer_ss_seeds -j 1` | 2026-12-20 09:29 UTC | 2.4 | 9fc8f17 | none | 0 |
-| slicer | ff | `signoff sim build/crossings/crossings.toml slicer --corner ff --samples 0 --out build/crossings/slicer_ff -j 1` | 2026-12-20 09:35 UTC | 0.2 | a806b53 | none | 0 |
-| slicer (20 seeds) | ff | `signoff sim build/crossings/crossings.toml slicer --corner ff --samples 20 --out build/crossings/slicer_ff_seeds -j 1` | 2026-12-20 09:32 UTC | 3.3 | a806b53 | none | 0 |
-| delay | ss_cold | `signoff sim build/crossings/crossings.toml delay --corner ss_cold --samples 0 --out build/crossings/delay_ss_cold -j 1` | 2026-12-20 08:28 UTC | 8.8 | 577bd4c | benches/clkamp.sp, benches/clkamp_dcd.sp, benches/delay.sp | 0 |
-| delay | ff_hot | `signoff sim build/crossings/crossings.toml delay --corner ff_hot --samples 0 --out build/crossings/delay_ff_hot -j 1` | 2026-12-20 08:28 UTC | 7.5 | 577bd4c | benches/clkamp.sp, benches/clkamp_dcd.sp, benches/delay.sp | 0 |
-| delay | ss_rc_low | `signoff sim build/crossings/crossings.toml delay --corner ss_rc_low --samples 0 --out build/crossings/delay_ss_rc_low -j 1` | 2026-12-20 08:35 UTC | 9.2 | 7d310af | benches/clkamp.sp, benches/clkamp_dcd.sp, benches/delay.sp | 0 |
-| delay | ff_rc_high | `signoff sim build/crossings/crossings.toml delay --corner ff_rc_high --samples 0 --out build/crossings/delay_ff_rc_high -j 1` | 2026-12-20 08:36 UTC | 12.6 | 7d310af | benches/clkamp.sp, benches/clkamp_dcd.sp, benches/delay.sp | 0 |
-| delay | tt | `signoff sim build/crossings/crossings.toml delay --corner tt --samples 0 --out build/crossings/delay_tt -j 1` | 2026-12-20 09:07 UTC | 9.8 | 8155662 | benches/clkamp.sp, benches/clkamp_dcd.sp, signoff/lane.toml | 0 |
-| delay | ss | `signoff sim build/crossings/crossings.toml delay --corner ss --samples 0 --out build/crossings/delay_ss -j 1` | 2026-12-20 09:07 UTC | 10.4 | 8155662 | benches/clkamp.sp, benches/clkamp_dcd.sp, signoff/lane.toml | 0 |
-| delay | ff | `signoff sim build/crossings/crossings.toml delay --corner ff --samples 0 --out build/crossings/delay_ff -j 1` | 2026-12-20 09:17 UTC | 12.2 | 896c0a0 | spice/clk_amp.sp, spice/tx_drv.sp | 0 |
-| tx | ss_cold | `signoff sim build/crossings/crossings.toml tx --corner ss_cold --samples 0 --out build/crossings/tx_ss_cold -j 1` | 2026-12-20 08:44 UTC | 3.4 | 7d310af | benches/clkamp.sp, benches/clkamp_dcd.sp, benches/delay.sp | 0 |
-| tx | ff_hot | `signoff sim build/crossings/crossings.toml tx --corner ff_hot --samples 0 --out build/crossings/tx_ff_hot -j 1` | 2026-12-20 08:48 UTC | 4.7 | e9d3692 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| tx | ss_rc_low | `signoff sim build/crossings/crossings.toml tx --corner ss_rc_low --samples 0 --out build/crossings/tx_ss_rc_low -j 1` | 2026-12-20 08:49 UTC | 4.3 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| tx | ff_rc_high | `signoff sim build/crossings/crossings.toml tx --corner ff_rc_high --samples 0 --out build/crossings/tx_ff_rc_high -j 1` | 2026-12-20 08:52 UTC | 4.4 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| tx | tt | `signoff sim build/crossings/crossings.toml tx --corner tt --samples 0 --out build/crossings/tx_tt -j 1` | 2026-12-20 09:18 UTC | 4.1 | 8602a0c | none | 0 |
-| tx | ss | `signoff sim build/crossings/crossings.toml tx --corner ss --samples 0 --out build/crossings/tx_ss -j 1` | 2026-12-20 09:22 UTC | 3.3 | e98a69d | none | 0 |
-| tx | ff | `signoff sim build/crossings/crossings.toml tx --corner ff --samples 0 --out build/crossings/tx_ff -j 1` | 2026-12-20 09:25 UTC | 4.0 | 7d0f117 | none | 0 |
-| des | ss_cold | `signoff sim build/crossings/crossings.toml des --corner ss_cold --samples 0 --out build/crossings/des_ss_cold -j 1` | 2026-12-20 08:59 UTC | 1.4 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| des | ff_hot | `signoff sim build/crossings/crossings.toml des --corner ff_hot --samples 0 --out build/crossings/des_ff_hot -j 1` | 2026-12-20 09:01 UTC | 1.2 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| des | ss_rc_low | `signoff sim build/crossings/crossings.toml des --corner ss_rc_low --samples 0 --out build/crossings/des_ss_rc_low -j 1` | 2026-12-20 09:01 UTC | 1.2 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| des | ff_rc_high | `signoff sim build/crossings/crossings.toml des --corner ff_rc_high --samples 0 --out build/crossings/des_ff_rc_high -j 1` | 2026-12-20 09:02 UTC | 1.4 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 |
-| des | tt | `signoff sim build/crossings/crossings.toml des --corner tt --samples 0 --out build/crossings/des_tt -j 1` | 2026-12-20 09:32 UTC | 1.7 | a806b53 | none | 0 |
-| des | ss | `signoff sim build/crossings/crossings.toml des --corner ss --samples 0 --out build/crossings/des_ss -j 1` | 2026-12-20 09:34 UTC | 1.2 | a806b53 | none | 0 |
-| des | ff | `signoff sim build/crossings/crossings.toml des --corner ff --samples 0 --out build/crossings/des_ff -j 1` | 2026-12-20 09:35 UTC | 1.4 | a806b53 | none | 0 |
-| clkamp | ss_cold | `signoff sim build/crossings/crossings.toml clkamp --corner ss_cold --samples 0 --out build/crossings/clkamp_ss_cold -j 1` | 2026-12-20 09:38 UTC | 0.3 | a806b53 | none | 0 |
-| clkamp | ff_hot | `signoff sim build/crossings/crossings.toml clkamp --corner ff_hot --samples 0 --out build/crossings/clkamp_ff_hot -j 1` | 2026-12-20 09:38 UTC | 0.3 | a806b53 | none | 0 |
-| clkamp | ss_rc_low | `signoff sim build/crossings/crossings.toml clkamp --corner ss_rc_low --samples 0 --out build/crossings/clkamp_ss_rc_low -j 1` | 2026-12-20 09:39 UTC | 0.2 | a806b53 | none | 0 |
-| clkamp | ff_rc_high | `signoff sim build/crossings/crossings.toml clkamp --corner ff_rc_high --samples 0 --out build/crossings/clkamp_ff_rc_high -j 1` | 2026-12-20 09:39 UTC | 0.2 | a806b53 | none | 0 |
-| clkamp | tt | `signoff sim build/crossings/crossings.toml clkamp --corner tt --samples 0 --out build/crossings/clkamp_tt -j 1` | 2026-12-20 09:39 UTC | 0.3 | a806b53 | none | 0 |
-| clkamp | ss | `signoff sim build/crossings/crossings.toml clkamp --corner ss --samples 0 --out build/crossings/clkamp_ss -j 1` | 2026-12-20 09:39 UTC | 0.3 | a806b53 | none | 0 |
-| clkamp | ff | `signoff sim build/crossings/crossings.toml clkamp --corner ff --samples 0 --out build/crossings/clkamp_ff -j 1` | 2026-12-20 09:39 UTC | 0.3 | a806b53 | signoff/lane.toml | 0 |
-| clkamp_dcd | ss_cold | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ss_cold --samples 0 --out build/crossings/clkamp_dcd_ss_cold -j 1` | 2026-12-20 09:51 UTC | 0.2 | 7c7823f | none | 0 |
-| clkamp_dcd (20 seeds) | ss_cold | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ss_cold --samples 20 --out build/crossings/clkamp_dcd_ss_cold_seeds -j 1` | 2026-12-20 09:43 UTC | 2.6 | c2da627 | none | 0 |
-| clkamp_dcd | ff_hot | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ff_hot --samples 0 --out build/crossings/clkamp_dcd_ff_hot -j 1` | 2026-12-20 09:51 UTC | 0.2 | 7c7823f | none | 0 |
-| clkamp_dcd (20 seeds) | ff_hot | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ff_hot --samples 20 --out build/crossings/clkamp_dcd_ff_hot_seeds -j 1` | 2026-12-20 09:43 UTC | 2.5 | c2da627 | none | 0 |
-| clkamp_dcd | ss_rc_low | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ss_rc_low --samples 0 --out build/crossings/clkamp_dcd_ss_rc_low -j 1` | 2026-12-20 09:51 UTC | 0.2 | 7c7823f | none | 0 |
-| clkamp_dcd (20 seeds) | ss_rc_low | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ss_rc_low --samples 20 --out build/crossings/clkamp_dcd_ss_rc_low_seeds -j 1` | 2026-12-20 09:46 UTC | 2.5 | c2da627 | none | 0 |
-| clkamp_dcd | ff_rc_high | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ff_rc_high --samples 0 --out build/crossings/clkamp_dcd_ff_rc_high -j 1` | 2026-12-20 09:52 UTC | 0.2 | 7c7823f | none | 0 |
-| clkamp_dcd (20 seeds) | ff_rc_high | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ff_rc_high --samples 20 --out build/crossings/clkamp_dcd_ff_rc_high_seeds -j 1` | 2026-12-20 09:46 UTC | 2.5 | c2da627 | none | 0 |
-| clkamp_dcd | tt | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner tt --samples 0 --out build/crossings/clkamp_dcd_tt -j 1` | 2026-12-20 09:52 UTC | 0.2 | 7c7823f | none | 0 |
-| clkamp_dcd (20 seeds) | tt | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner tt --samples 20 --out build/crossings/clkamp_dcd_tt_seeds -j 1` | 2026-12-20 09:48 UTC | 2.8 | c2da627 | none | 0 |
-| clkamp_dcd | ss | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ss --samples 0 --out build/crossings/clkamp_dcd_ss -j 1` | 2026-12-20 09:52 UTC | 0.2 | 7c7823f | none | 0 |
-| clkamp_dcd (20 seeds) | ss | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ss --samples 20 --out build/crossings/clkamp_dcd_ss_seeds -j 1` | 2026-12-20 09:48 UTC | 2.8 | c2da627 | none | 0 |
-| clkamp_dcd | ff | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ff --samples 0 --out build/crossings/clkamp_dcd_ff -j 1` | 2026-12-20 09:52 UTC | 0.2 | 7c7823f | none | 0 |
-| clkamp_dcd (20 seeds) | ff | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ff --samples 20 --out build/crossings/clkamp_dcd_ff_seeds -j 1` | 2026-12-20 09:51 UTC | 2.8 | 7c7823f | none | 0 |
+| bench | crossing | command | started | minutes | commit | modified | exit | inputs changed since |
+|---|---|---|---|---|---|---|---|---|
+| slicer | ss_cold | `signoff sim build/crossings/crossings.toml slicer --corner ss_cold --samples 0 --out build/crossings/slicer_ss_cold -j 1` | 2026-12-20 09:02 UTC | 0.1 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| slicer (20 seeds) | ss_cold | `signoff sim build/crossings/crossings.toml slicer --corner ss_cold --samples 20 --out build/crossings/slicer_ss_cold_seeds -j 1` | 2026-12-20 08:53 UTC | 2.5 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| slicer | ff_hot | `signoff sim build/crossings/crossings.toml slicer --corner ff_hot --samples 0 --out build/crossings/slicer_ff_hot -j 1` | 2026-12-20 09:03 UTC | 0.1 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| slicer (20 seeds) | ff_hot | `signoff sim build/crossings/crossings.toml slicer --corner ff_hot --samples 20 --out build/crossings/slicer_ff_hot_seeds -j 1` | 2026-12-20 08:56 UTC | 2.3 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| slicer | ss_rc_low | `signoff sim build/crossings/crossings.toml slicer --corner ss_rc_low --samples 0 --out build/crossings/slicer_ss_rc_low -j 1` | 2026-12-20 09:03 UTC | 0.1 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| slicer (20 seeds) | ss_rc_low | `signoff sim build/crossings/crossings.toml slicer --corner ss_rc_low --samples 20 --out build/crossings/slicer_ss_rc_low_seeds -j 1` | 2026-12-20 08:57 UTC | 2.4 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| slicer | ff_rc_high | `signoff sim build/crossings/crossings.toml slicer --corner ff_rc_high --samples 0 --out build/crossings/slicer_ff_rc_high -j 1` | 2026-12-20 09:03 UTC | 0.2 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| slicer (20 seeds) | ff_rc_high | `signoff sim build/crossings/crossings.toml slicer --corner ff_rc_high --samples 20 --out build/crossings/slicer_ff_rc_high_seeds -j 1` | 2026-12-20 08:58 UTC | 3.1 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| slicer | tt | `signoff sim build/crossings/crossings.toml slicer --corner tt --samples 0 --out build/crossings/slicer_tt -j 1` | 2026-12-20 09:35 UTC | 0.1 | a806b53 | none | 0 | no |
+| slicer (20 seeds) | tt | `signoff sim build/crossings/crossings.toml slicer --corner tt --samples 20 --out build/crossings/slicer_tt_seeds -j 1` | 2026-12-20 09:29 UTC | 2.4 | 9fc8f17 | none | 0 | no |
+| slicer | ss | `signoff sim build/crossings/crossings.toml slicer --corner ss --samples 0 --out build/crossings/slicer_ss -j 1` | 2026-12-20 09:35 UTC | 0.1 | a806b53 | none | 0 | no |
+| slicer (20 seeds) | ss | `signoff sim build/crossings/crossings.toml slicer --corner ss --samples 20 --out build/crossings/slicer_ss_seeds -j 1` | 2026-12-20 09:29 UTC | 2.4 | 9fc8f17 | none | 0 | no |
+| slicer | ff | `signoff sim build/crossings/crossings.toml slicer --corner ff --samples 0 --out build/crossings/slicer_ff -j 1` | 2026-12-20 09:35 UTC | 0.2 | a806b53 | none | 0 | no |
+| slicer (20 seeds) | ff | `signoff sim build/crossings/crossings.toml slicer --corner ff --samples 20 --out build/crossings/slicer_ff_seeds -j 1` | 2026-12-20 09:32 UTC | 3.3 | a806b53 | none | 0 | no |
+| delay | ss_cold | `signoff sim build/crossings/crossings.toml delay --corner ss_cold --samples 0 --out build/crossings/delay_ss_cold -j 1` | 2026-12-20 10:24 UTC | 10.4 | 1b3b098 | none | 0 | no |
+| delay | ff_hot | `signoff sim build/crossings/crossings.toml delay --corner ff_hot --samples 0 --out build/crossings/delay_ff_hot -j 1` | 2026-12-20 10:34 UTC | 8.7 | c7086c2 | none | 0 | no |
+| delay | ss_rc_low | `signoff sim build/crossings/crossings.toml delay --corner ss_rc_low --samples 0 --out build/crossings/delay_ss_rc_low -j 1` | 2026-12-20 10:36 UTC | 8.3 | bd9881c | none | 0 | no |
+| delay | ff_rc_high | `signoff sim build/crossings/crossings.toml delay --corner ff_rc_high --samples 0 --out build/crossings/delay_ff_rc_high -j 1` | 2026-12-20 10:46 UTC | 15.3 | 1836980 | none | 0 | no |
+| delay | tt | `signoff sim build/crossings/crossings.toml delay --corner tt --samples 0 --out build/crossings/delay_tt -j 1` | 2026-12-20 10:46 UTC | 11.7 | 1836980 | none | 0 | no |
+| delay | ss | `signoff sim build/crossings/crossings.toml delay --corner ss --samples 0 --out build/crossings/delay_ss -j 1` | 2026-12-20 09:07 UTC | 10.4 | 8155662 | benches/clkamp.sp, benches/clkamp_dcd.sp, signoff/lane.toml | 0 | yes |
+| delay | ff | `signoff sim build/crossings/crossings.toml delay --corner ff --samples 0 --out build/crossings/delay_ff -j 1` | 2026-12-20 09:17 UTC | 12.2 | 896c0a0 | spice/clk_amp.sp, spice/tx_drv.sp | 0 | yes |
+| tx | ss_cold | `signoff sim build/crossings/crossings.toml tx --corner ss_cold --samples 0 --out build/crossings/tx_ss_cold -j 1` | 2026-12-20 08:44 UTC | 3.4 | 7d310af | benches/clkamp.sp, benches/clkamp_dcd.sp, benches/delay.sp | 0 | no |
+| tx | ff_hot | `signoff sim build/crossings/crossings.toml tx --corner ff_hot --samples 0 --out build/crossings/tx_ff_hot -j 1` | 2026-12-20 08:48 UTC | 4.7 | e9d3692 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| tx | ss_rc_low | `signoff sim build/crossings/crossings.toml tx --corner ss_rc_low --samples 0 --out build/crossings/tx_ss_rc_low -j 1` | 2026-12-20 08:49 UTC | 4.3 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| tx | ff_rc_high | `signoff sim build/crossings/crossings.toml tx --corner ff_rc_high --samples 0 --out build/crossings/tx_ff_rc_high -j 1` | 2026-12-20 08:52 UTC | 4.4 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| tx | tt | `signoff sim build/crossings/crossings.toml tx --corner tt --samples 0 --out build/crossings/tx_tt -j 1` | 2026-12-20 09:18 UTC | 4.1 | 8602a0c | none | 0 | no |
+| tx | ss | `signoff sim build/crossings/crossings.toml tx --corner ss --samples 0 --out build/crossings/tx_ss -j 1` | 2026-12-20 09:22 UTC | 3.3 | e98a69d | none | 0 | no |
+| tx | ff | `signoff sim build/crossings/crossings.toml tx --corner ff --samples 0 --out build/crossings/tx_ff -j 1` | 2026-12-20 09:25 UTC | 4.0 | 7d0f117 | none | 0 | no |
+| des | ss_cold | `signoff sim build/crossings/crossings.toml des --corner ss_cold --samples 0 --out build/crossings/des_ss_cold -j 1` | 2026-12-20 08:59 UTC | 1.4 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| des | ff_hot | `signoff sim build/crossings/crossings.toml des --corner ff_hot --samples 0 --out build/crossings/des_ff_hot -j 1` | 2026-12-20 09:01 UTC | 1.2 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| des | ss_rc_low | `signoff sim build/crossings/crossings.toml des --corner ss_rc_low --samples 0 --out build/crossings/des_ss_rc_low -j 1` | 2026-12-20 09:01 UTC | 1.2 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| des | ff_rc_high | `signoff sim build/crossings/crossings.toml des --corner ff_rc_high --samples 0 --out build/crossings/des_ff_rc_high -j 1` | 2026-12-20 09:02 UTC | 1.4 | ee24b57 | benches/clkamp.sp, benches/clkamp_dcd.sp | 0 | no |
+| des | tt | `signoff sim build/crossings/crossings.toml des --corner tt --samples 0 --out build/crossings/des_tt -j 1` | 2026-12-20 09:32 UTC | 1.7 | a806b53 | none | 0 | no |
+| des | ss | `signoff sim build/crossings/crossings.toml des --corner ss --samples 0 --out build/crossings/des_ss -j 1` | 2026-12-20 09:34 UTC | 1.2 | a806b53 | none | 0 | no |
+| des | ff | `signoff sim build/crossings/crossings.toml des --corner ff --samples 0 --out build/crossings/des_ff -j 1` | 2026-12-20 09:35 UTC | 1.4 | a806b53 | none | 0 | no |
+| clkamp | ss_cold | `signoff sim build/crossings/crossings.toml clkamp --corner ss_cold --samples 0 --out build/crossings/clkamp_ss_cold -j 1` | 2026-12-20 09:38 UTC | 0.3 | a806b53 | none | 0 | no |
+| clkamp | ff_hot | `signoff sim build/crossings/crossings.toml clkamp --corner ff_hot --samples 0 --out build/crossings/clkamp_ff_hot -j 1` | 2026-12-20 09:38 UTC | 0.3 | a806b53 | none | 0 | no |
+| clkamp | ss_rc_low | `signoff sim build/crossings/crossings.toml clkamp --corner ss_rc_low --samples 0 --out build/crossings/clkamp_ss_rc_low -j 1` | 2026-12-20 09:39 UTC | 0.2 | a806b53 | none | 0 | no |
+| clkamp | ff_rc_high | `signoff sim build/crossings/crossings.toml clkamp --corner ff_rc_high --samples 0 --out build/crossings/clkamp_ff_rc_high -j 1` | 2026-12-20 09:39 UTC | 0.2 | a806b53 | none | 0 | no |
+| clkamp | tt | `signoff sim build/crossings/crossings.toml clkamp --corner tt --samples 0 --out build/crossings/clkamp_tt -j 1` | 2026-12-20 09:39 UTC | 0.3 | a806b53 | none | 0 | no |
+| clkamp | ss | `signoff sim build/crossings/crossings.toml clkamp --corner ss --samples 0 --out build/crossings/clkamp_ss -j 1` | 2026-12-20 09:39 UTC | 0.3 | a806b53 | none | 0 | no |
+| clkamp | ff | `signoff sim build/crossings/crossings.toml clkamp --corner ff --samples 0 --out build/crossings/clkamp_ff -j 1` | 2026-12-20 09:39 UTC | 0.3 | a806b53 | signoff/lane.toml | 0 | no |
+| clkamp_dcd | ss_cold | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ss_cold --samples 0 --out build/crossings/clkamp_dcd_ss_cold -j 1` | 2026-12-20 09:51 UTC | 0.2 | 7c7823f | none | 0 | no |
+| clkamp_dcd (20 seeds) | ss_cold | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ss_cold --samples 20 --out build/crossings/clkamp_dcd_ss_cold_seeds -j 1` | 2026-12-20 09:43 UTC | 2.6 | c2da627 | none | 0 | no |
+| clkamp_dcd | ff_hot | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ff_hot --samples 0 --out build/crossings/clkamp_dcd_ff_hot -j 1` | 2026-12-20 09:51 UTC | 0.2 | 7c7823f | none | 0 | no |
+| clkamp_dcd (20 seeds) | ff_hot | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ff_hot --samples 20 --out build/crossings/clkamp_dcd_ff_hot_seeds -j 1` | 2026-12-20 09:43 UTC | 2.5 | c2da627 | none | 0 | no |
+| clkamp_dcd | ss_rc_low | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ss_rc_low --samples 0 --out build/crossings/clkamp_dcd_ss_rc_low -j 1` | 2026-12-20 09:51 UTC | 0.2 | 7c7823f | none | 0 | no |
+| clkamp_dcd (20 seeds) | ss_rc_low | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ss_rc_low --samples 20 --out build/crossings/clkamp_dcd_ss_rc_low_seeds -j 1` | 2026-12-20 09:46 UTC | 2.5 | c2da627 | none | 0 | no |
+| clkamp_dcd | ff_rc_high | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ff_rc_high --samples 0 --out build/crossings/clkamp_dcd_ff_rc_high -j 1` | 2026-12-20 09:52 UTC | 0.2 | 7c7823f | none | 0 | no |
+| clkamp_dcd (20 seeds) | ff_rc_high | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ff_rc_high --samples 20 --out build/crossings/clkamp_dcd_ff_rc_high_seeds -j 1` | 2026-12-20 09:46 UTC | 2.5 | c2da627 | none | 0 | no |
+| clkamp_dcd | tt | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner tt --samples 0 --out build/crossings/clkamp_dcd_tt -j 1` | 2026-12-20 09:52 UTC | 0.2 | 7c7823f | none | 0 | no |
+| clkamp_dcd (20 seeds) | tt | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner tt --samples 20 --out build/crossings/clkamp_dcd_tt_seeds -j 1` | 2026-12-20 09:48 UTC | 2.8 | c2da627 | none | 0 | no |
+| clkamp_dcd | ss | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ss --samples 0 --out build/crossings/clkamp_dcd_ss -j 1` | 2026-12-20 09:52 UTC | 0.2 | 7c7823f | none | 0 | no |
+| clkamp_dcd (20 seeds) | ss | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ss --samples 20 --out build/crossings/clkamp_dcd_ss_seeds -j 1` | 2026-12-20 09:48 UTC | 2.8 | c2da627 | none | 0 | no |
+| clkamp_dcd | ff | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ff --samples 0 --out build/crossings/clkamp_dcd_ff -j 1` | 2026-12-20 09:52 UTC | 0.2 | 7c7823f | none | 0 | no |
+| clkamp_dcd (20 seeds) | ff | `signoff sim build/crossings/crossings.toml clkamp_dcd --corner ff --samples 20 --out build/crossings/clkamp_dcd_ff_seeds -j 1` | 2026-12-20 09:51 UTC | 2.8 | 7c7823f | none | 0 | no |
 
 ## 5. Not run
 
