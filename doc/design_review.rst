@@ -185,9 +185,10 @@ runs outside CI where a reading raised a doubt.
      - The model's delay table from the full delay bench (14 to 20 CPU minutes a corner) inside
        every lane run would push CI past its aim.
      - margin
-     - The model's table is code 0 plus each single bit, added up.
-     - The model's blocks bench builds the short table at every corner; row delay_sum_err
-       holds the sum against the delay bench's full table (see signoff/pending while it misses).
+     - The model's table comes from a short run inside the model and lane benches.
+     - Row delay_sum_err: the short table (code 0, each single bit, codes 63 and 127 with an
+       interaction term) within 0.33, 0.28 and 0.60 mean steps of the full table at tt, ss, ff;
+       the plain per-bit sum was 5.3 to 7.2 steps off.
    * - T4
      - Both trim DACs shared one code bus in the lane.
      - risk

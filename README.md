@@ -2,87 +2,131 @@
 
 boathook-lane is a 2 Gb/s per-wire die-to-die data slice for chiplets on a silicon interposer,
 designed at transistor level in SKY130 at 1.8 V (±5 %, −40 to 125 °C). One slice is a
-differential data lane and a forwarded 1 GHz clock pair over a 5 mm interposer route. Its
-transmitter is capacitively coupled: an inverter drives each wire through a series MIM capacitor,
-with a high-resistance poly path beside it that holds the DC level, so each edge is pre-emphasised
-and the swing stays low without a second supply. The receiver amplifies the forwarded clock,
-delays it on a switched-capacitor line and samples the data with two trimmed StrongARM slicers,
-one on each clock edge; a 2:8 deserialiser follows.
+differential data lane and a forwarded 1 GHz clock pair over a 5 mm interposer route, with the
+training logic that trims its slicers and centres its clock. The transmitter is capacitively
+coupled: an inverter drives each wire through a series MIM capacitor, with a high-resistance poly
+path beside it that holds the DC level, so each edge is pre-emphasised and the swing stays low
+without a second supply. The receiver amplifies the forwarded clock, delays it on a
+switched-capacitor line and samples the data with two trimmed StrongARM slicers, one on each
+clock edge; a 2:8 deserialiser follows. A Python link model built from the blocks' own transistor
+benches predicts the eye, and the logic is trained on that model before the transistors run.
 
 ## Block diagram
 
 ```
- TX die                                                      | interposer |  RX die
- d[7:0] @250M -> ser8 (8:1 mux tree) -> tx_drv -> pad =[5 mm pair]= pad -> rx_term -+-> slicer_e (clk_s rise) -+-> des2to8 -> w[7:0], rx_clk250
-                  ^ ck1, ck500, ck250                                  ^ aggressor   |   slicer_o (clk_s fall) -+
- ck (1 GHz) -> tx_clkbuf -> tx_div                                                   |      ^ trim_dac x2 (6 b)
+ TX die                                                         | interposer |  RX die
+ din[15:0] -> gb16to8, prbs_gen (clk_tx) -> ser8 -> tx_drv (en) -> pad =[5 mm pair]= pad -> rx_term -+-> slicer_e (clk_s rise) -+-> des2to8 -> gb8to16, prbs_chk -> dout[15:0]
+                                    ^ ck1, ck500, ck250                   ^ aggressor              |   slicer_o (clk_s fall) -+      | rx_clk250
+ ck (1 GHz) -> tx_clkbuf -> tx_div                                                                 |      ^ trim_dac x2 (trim_e, trim_o)
               |  ck1 -> tx_drv -> pad =[5 mm pair]= pad -> rx_term -> clk_amp -> dline (7 b) -> rx_clkbuf -> clk_s, clk_sb
+              seq, regs, idle (clk_cfg): trim_e, trim_o, delay, tx_en = not cal
 ```
 
-Blocks, ports and conventions: doc/blocks.md. Design review: doc/design_review.rst. Design
-failures met: doc/failures.md.
+Blocks, ports, the logic's modules and its register map are in doc/blocks.md. The design review
+is in doc/design_review.rst and the design failures met are in doc/failures.md.
 
 ## Results
 
-Figures from `signoff run signoff/lane.toml` (transistor schematic with estimated wire loads; no
-block is drawn yet and the model is not built yet, so no figure comes from the model). tt is
-1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap high; ff is 1.89 V, −40 °C, res and cap low.
+The figures below come from one `signoff run signoff/lane.toml` in the working tree on
+2026-12-20 (schematics with estimated wire loads; the slicer is not drawn yet). Each row says
+whether its figure comes from the transistors (schematic), the link model or the logic's RTL.
+tt is 1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap high; ff is 1.89 V, −40 °C, res and cap
+low; "ss cold" is ss at −40 °C, a crossing of the locked corners inside the specified range.
 
-| Row (limit) | tt | ss | ff | Bench |
-|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s over 5 mm (0) | 0 of 127 | 0 of 127 | 0 of 127 | lane |
-| PRBS7 errors, tt code held at 1.71 V, 125 °C (0; project row) | 0 of 127 | | | lane |
-| Settled swing at the receiver pads (≥ 150 mVppd) | 205 | 197 | 212 | lane |
-| Eye height at the slicer inputs (≥ 80 mV) | 205 | 210 | 209 | lane |
-| Eye width at the slicer inputs (≥ 0.45 UI) | 0.94 | 0.93 | 0.96 | lane |
-| Clock edge to the eye's edges, slicer_e early / late (ps) | 257 / 211 | 91 / 372 | 158 / 316 | lane |
-| Energy per bit, whole slice, PRBS7 (≤ 10 pJ/b at tt; stretch 6) | 4.31 | 3.98 | 4.68 | lane |
-| Slicer offset after trim, worst of 20 seeds (≤ 12 mV) | 0.88 | 0.88 | 0.88 | slicer |
-| Trim reach, smaller side, worst of 20 seeds (≥ 40 mV) | 48.0 | 61.7 | 43.9 | slicer |
-| Slicer raw offset sigma, 20 seeds (reported) | 7.3 mV | 7.3 mV | 7.5 mV | slicer |
-| Delay line range (≥ 500 ps) | 1285 | 1544 | 1106 | delay |
-| Delay line largest step (≤ 40 ps) | 12.8 | 15.0 | 11.9 | delay |
-| Delay code glitch, runts / extra edges (review R5) | 0 / 0 | 0 / 0 | 0 / 0 | delay |
-| Clock amplifier duty error, worst of 20 seeds (≤ 15 ps; project row) | 10.9 ps | | | clkamp_dcd |
-| Peak-distortion eye, model agreement, logic, flow | not built yet | | | pending |
+| Row (limit) | tt | ss | ff | ss cold | Source, bench |
+|---|---|---|---|---|---|
+| PRBS7 errors at 2 Gb/s over 5 mm, trained codes (0) | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | schematic, lane |
+| Trained codes: trim_e / trim_o / delay | 32 / 32 / 62 | 32 / 32 / 39 | 32 / 32 / 63 | 32 / 32 / 28 | RTL on the model, lane |
+| Settled swing at the receiver pads (≥ 150 mVppd) | 205 | 197 | 212 | 200 | schematic, lane |
+| Eye height at the slicer inputs (≥ 80 mV) | 207 | 209 | 207 | 208 | schematic, lane |
+| Eye width at the slicer inputs (≥ 0.45 UI) | 0.946 | 0.930 | 0.954 | 0.934 | schematic, lane |
+| Decision instant to the eye's edges, slicer_e early / late (ps) | 232 / 237 | 232 / 230 | 235 / 237 | 228 / 236 | schematic, lane |
+| Decision instant to the eye's edges, slicer_o early / late (ps) | 231 / 239 | 236 / 227 | 233 / 240 | 217 / 247 | schematic, lane |
+| Energy per bit, whole slice, PRBS7 (≤ 10 pJ/b at tt; stretch 6) | 4.35 | 3.96 | 4.96 | 3.42 | schematic, lane |
+| Model against transistors, eye height (≤ 20 %) | 3.0 % | 5.2 % | 1.3 % | 5.2 % | model and schematic, lane |
+| Model against transistors, eye width (≤ 20 %) | 0.44 % | 0.09 % | 0.23 % | 0.52 % | model and schematic, lane |
+| Model against transistors, margins (≤ 30 ps; project row) | 3.0 ps | 7.3 ps | 6.0 ps | 4.4 ps | model and schematic, lane |
+| Peak-distortion eye height, 12 mV offset, 30 ps jitter (≥ 40 mV) | 149.5 | 139.5 | 157.8 | 142.3 | model, model (ss cold: lane) |
+| Peak-distortion eye width (≥ 0.3 UI) | 0.703 | 0.658 | 0.735 | 0.662 | model, model (ss cold: lane) |
+| Peak-distortion eye over 8 mm, height / width (stretch) | 131 mV / 0.666 | 126 mV / 0.626 | 107 mV / 0.627 | | model (cascade), model |
+| Cascade against the transistor pulse at 5 mm (≤ 2 %; project row) | 0.024 % | 0.045 % | 0.039 % | | model, model |
+| Slicer offset after trim, worst of 20 seeds (≤ 12 mV) | 0.88 | 0.88 | 0.88 | | schematic, slicer |
+| Trim reach, smaller side, worst of 20 seeds (≥ 40 mV) | 48.0 | 61.7 | 43.9 | | schematic, slicer |
+| Slicer raw offset sigma, 20 seeds (reported) | 7.32 mV | 7.27 mV | 7.52 mV | | schematic, slicer |
+| Delay line range (≥ 500 ps) | 1285 | 1544 | 1106 | | schematic, delay |
+| Delay line largest step (≤ 40 ps) | 12.8 | 15.0 | 11.9 | | schematic, delay |
+| Short delay table against the full one (≤ 1 step; project row) | 0.33 | 0.28 | 0.60 | | schematic, delay |
+| Clock amplifier duty error, worst of 20 seeds (≤ 15 ps; project row) | 5.3 ps | | | | schematic, clkamp_dcd |
+| Clock amplifier at ss cold: edges, swing, duty, delay (project rows) | | | | 10, 1782 mV, 49.9 %, 387 ps | schematic, clkamp |
+| Logic bench: failures / cases / unknown bits after reset (0 / ≥ 6 / 0) | 0 / 15 / 0 | | | | RTL, logic |
 
-The lane runs at fixed codes until the training logic exists: trim 32 (no trim) and delay 96,
-the centre of the longest error-free run of codes in the recorded sweep at tt
-(doc/lane_delay_sweep.md). 127 PRBS7 bits are compared at each corner after a preamble of 32
-ones and 32 zeros (the settled swing is read at the ends of those runs). The eye at tt:
+The typical corner's codes held while supply and temperature move (bench lane_held, project rows)
+gave 0 errors of 127 at 1.71 V, 125 °C (late margins 70 and 66 ps) and at 1.89 V, −40 °C (early
+margins 64 and 59 ps). The OpenROAD flow's rows are not built yet. The run ended SIGNOFF FAIL
+for two reasons: pending rows that had since been met (now removed from signoff/pending) and a
+planted model fault that voided the model bench rather than moving its row (since replaced, see
+doc/failures.md). Every open item is in signoff/pending, which CI prints.
+
+127 PRBS7 bits are compared at each corner after a preamble of 32 ones and 32 zeros (the settled
+swing is read at the ends of those runs). A short transient run proves no low error rate, and
+ngspice's devices are noiseless in transient. The model's bit-error rate at ss, 10^−224, is an
+estimate that assumes 1 mV rms of Gaussian noise and 2 ps rms of random jitter only.
+
+The eye at tt, from `make lane` and `make eye` on the fixed-code lane before training existed:
 
 ![eye at the slicer inputs, tt](doc/plots/lane_eye_tt.png)
+
+Training on the model at tt (`make train`): the trim search of each slicer, and the checker's
+errors against the delay code with the code kept:
+
+![training trace](doc/plots/training_trace.png)
 
 Channel loss (5 mm: 1.96 dB at 1 GHz with pads and termination; 8 mm: 5.21 dB), from
 `python3 channel/gen.py --plot`:
 
 ![channel loss](doc/plots/channel_loss.png)
 
-
-Each figure above comes from the bench named beside it in that run. A short transient run
-proves no low error rate:
-the lane compares the bits that it states, and ngspice's devices are noiseless in transient.
-Rows not met and parts not built yet are listed in signoff/pending, which CI prints.
+The block benches at the crossed corners (slow and cold, fast and hot at low supply, passives
+against transistors) are recorded in doc/crossed_corners.md.
 
 ## Set-up and use
 
-The project needs ngspice (45), the SKY130 kit under $PDK_ROOT, Python 3.11 and `signoff`, the
-sign-off command installed on this machine. `signoff` is the project's sign-off: its last line
-decides, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that every failure is on the
-pending list). Each command below installs the Python packages it needs on first use.
+The project needs ngspice (45), the SKY130 kit under $PDK_ROOT, Icarus Verilog, Yosys, Python
+3.11 and `signoff`, the sign-off command installed on this machine. `signoff` is the project's
+sign-off: its last line decides, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that
+every failure is on the pending list). Each command below installs the Python packages it needs
+on first use (cocotb among them).
 
-    make lane            # the whole slice at CORNER=tt (ss, ff): PRBS7 at 2 Gb/s, bits and errors
+    make lane            # the whole slice at CORNER=tt (ss, ff): model, training, PRBS7 in transistors
     make test            # the pytest suite, then `signoff run signoff/lane.toml`, then the pending list
 
-`make test` took 28 minutes on 8 cores (160 CPU minutes, most of them in the four lane runs and
-the three delay-bench runs); `make lane` takes about 16 CPU minutes a corner.
+Other targets:
 
-Other targets: `make eye` (the PNG of the last `make lane` run's eye), `make slicer` and
-`make delay` (block benches at CORNER), `make sizing` (the gm/ID
-and FO4 tables in sizing/), `make channel` (the interposer ladders in channel/ and their loss
-plot), `make delay-sweep` (the lane's delay code swept at CORNER, recorded in
-doc/lane_delay_sweep.md). `make model`, `make train`, `make layout` and `make datasheet` belong to
-parts not built yet and say so.
+| target | what it does |
+|---|---|
+| `make model CORNER=ss` | the model's block benches and the peak-distortion eye, then the budget at 5 mm |
+| `python3 -m boathook.budget --route-mm 5` | the worst-case eye with every voltage and timing term named, from the last `make model` run; drift and supply jitter as lines of their own |
+| `make train` | the logic bench's cases in cocotb on Icarus, and the training trace on the committed tt snapshot |
+| `make synth` | the logic through Yosys for sky130hd, with its cell count (2597 cells) |
+| `make crossings` | the block benches at the crossed corners (long) |
+| `make eye`, `make slicer`, `make delay` | the lane's eye PNG; block benches at CORNER |
+| `make sizing`, `make channel` | the gm/ID and FO4 tables, the interposer ladders and their loss plot |
+| `make delay-sweep` | the lane at a list of delay codes at CORNER |
+
+`make layout` and `make datasheet` belong to parts not built yet and say so.
+
+The CPU time of each bench, in one run with others beside it:
+
+| bench | CPU time a run | runs in `make test` |
+|---|---|---|
+| lane, lane_held | 5 to 11 min of block benches, 15 s of training, 13 to 17 min of transistor lane | 6 |
+| model | 6 to 10 min | 3, and 3 more for its planted fault |
+| delay | 9 to 11 min | 3 |
+| slicer | about 10 s a seed | 60, and 60 more for its planted fault |
+| logic | about 4 min | 1, and 1 more for its planted fault |
+| clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
+
+`make test` takes about 45 minutes on 8 cores, most of it in the six lane runs.
 
 ## Layout of the repository
 
@@ -90,9 +134,10 @@ parts not built yet and say so.
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits |
 | benches/ | ngspice decks: slicer, delay, clock amplifier, transmit side, deserialiser |
-| boathook/ | Python: the lane bench (lane.py), its measurements (measure.py), PRBS, the delay sweep |
+| boathook/ | Python: the lane bench, the model's block benches, the link model, its cascade and budget, the logic bench and training, the crossings, measurements |
+| rtl/ | the training logic in SystemVerilog and its Yosys script |
 | channel/ | the interposer's RLGC ladder, generated by channel/gen.py |
 | sizing/ | gm/ID and FO4 tables, generated by sizing/sweep.py |
 | signoff/ | the sign-off configuration, the locked limits' copy, and the pending list |
-| tests/ | pytest suite; tests/cases/ holds inputs the project wrote, tests/faults/ planted faults |
-| doc/ | blocks, design review, failures, plots |
+| tests/ | pytest suite; tests/cases/ holds inputs the project wrote (the tt model snapshot), tests/faults/ planted faults |
+| doc/ | blocks and logic, design review, failures, crossed corners, plots |
