@@ -64,8 +64,10 @@ The typical corner's codes held while supply and temperature move (bench lane_he
 gave 0 errors of 127 at 1.71 V, 125 °C (late margins 70 and 66 ps) and at 1.89 V, −40 °C (early
 margins 64 and 59 ps). The OpenROAD flow's rows are not built yet. The run ended SIGNOFF FAIL
 for two reasons: pending rows that had since been met (now removed from signoff/pending) and a
-planted model fault that voided the model bench rather than moving its row (since replaced, see
-doc/failures.md). Every open item is in signoff/pending, which CI prints.
+planted model fault that voided the model bench rather than moving its row. That fault was
+replaced by one in rx_term, which the model bench alone gave 24.0 mV at ss and 31.8 mV at tt
+(`signoff sim signoff/lane.toml model` on a patched copy), against the pda_height row's 40 mV.
+Every open item is in signoff/pending, which CI prints.
 
 127 PRBS7 bits are compared at each corner after a preamble of 32 ones and 32 zeros (the settled
 swing is read at the ends of those runs). A short transient run proves no low error rate, and

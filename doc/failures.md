@@ -232,3 +232,14 @@ Each first cut that did not work, with its cause and its fix, newest last within
   80 MHz left the settled level 7 % high at 16 ns and the ISI 1.6 to 2.3 % low. Fix: a
   logarithmic grid below 2 GHz (error under 0.05 %), with a test that catches the coarse grid;
   that 2.3 % is why the row cascade_5mm_err is held to 2 %.
+
+## Planted faults (tests/faults/)
+
+- The first fault planted to move a model row drew tx_drv's series capacitors a tenth as long.
+  The clock pair uses the same driver, so its swing collapsed with the data pair's: clk_amp's
+  duty loop never settled and the model bench stopped with that reason instead of a figure,
+  which the sign-off does not count as a caught fault. A second try drew the DC-path resistors
+  in extra-high-resistance poly: the recharge of Cs through Rs then left a tail slower than the
+  pulse bench's settling check allows, and the bench again stopped with its reason. Fix: the
+  fault is in rx_term (both Rt a tenth as long), which keeps every bench running and takes
+  pda_height to 24.0 mV at ss and 31.8 mV at tt.
