@@ -65,9 +65,10 @@ gave 0 errors of 127 at 1.71 V, 125 °C (late margins 70 and 66 ps) and at 1.89 
 margins 64 and 59 ps). The OpenROAD flow's rows are not built yet. The run ended SIGNOFF FAIL
 for two reasons: pending rows that had since been met (now removed from signoff/pending) and a
 planted model fault that voided the model bench rather than moving its row. That fault was
-replaced by one in rx_term, which the model bench alone gave 24.0 mV at ss and 31.8 mV at tt
-(`signoff sim signoff/lane.toml model` on a patched copy), against the pda_height row's 40 mV.
-Every open item is in signoff/pending, which CI prints.
+replaced by one in rx_term. On a clean clone, `.ci/run` then ended SIGNOFF OPEN once that fault
+was listed as pending: it takes pda_height to 24.0 mV at ss and 31.8 mV at tt, but at ff the
+pulse bench stops in its settling fit, so the row has no value there and the sign-off does not
+count the fault as caught. Every open item is in signoff/pending, which CI prints.
 
 127 PRBS7 bits are compared at each corner after a preamble of 32 ones and 32 zeros (the settled
 swing is read at the ends of those runs). A short transient run proves no low error rate, and
@@ -128,7 +129,7 @@ The CPU time of each bench, in one run with others beside it:
 | logic | about 4 min | 1, and 1 more for its planted fault |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
-`make test` takes about 45 minutes on 8 cores, most of it in the six lane runs.
+`make test` took about 40 minutes on 8 cores on a clean clone, most of it in the six lane runs.
 
 ## Layout of the repository
 

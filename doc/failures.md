@@ -241,5 +241,7 @@ Each first cut that did not work, with its cause and its fix, newest last within
   which the sign-off does not count as a caught fault. A second try drew the DC-path resistors
   in extra-high-resistance poly: the recharge of Cs through Rs then left a tail slower than the
   pulse bench's settling check allows, and the bench again stopped with its reason. Fix: the
-  fault is in rx_term (both Rt a tenth as long), which keeps every bench running and takes
-  pda_height to 24.0 mV at ss and 31.8 mV at tt.
+  fault is in rx_term (both Rt a tenth as long), which takes pda_height to 24.0 mV at ss and
+  31.8 mV at tt. Open: at ff the short Rt settles the DC path before the pulse bench's settling
+  fit (3 to 7 ns) begins, the fit reads a noise ratio of −0.014 and the bench stops, so the
+  sign-off does not count the fault as caught; it is on the pending list.
