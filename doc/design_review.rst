@@ -286,7 +286,7 @@ plan.
      - The clock input's high-pass corner is Rf/(1 + A), not Rf: 90 to 150 MHz for 200 fF, a
        phase lead of 14 to 39 ps on the clock alone, drifting with temperature.
      - margin
-     - Not taken as proposed: Rf (33 kΩ) is set by the duty loop's settling. The lead is part of
+     - Not taken as proposed: Rf (33 kΩ) is set by the duty loop's settling. The phase lead is part of
        clk_amp's measured delay over temperature (tt: 153, 166 and 195 ps at 125, 25 and −40 °C;
        ss: 212 ps hot, 387 ps cold), which the held-code rows judge.
      - Rows prbs_errors_drift, prbs_errors_drift_cold; the clkamp bench at each corner.
