@@ -1,3 +1,6 @@
+// ============================================================
+// files.f: the logic's sources in compile order
+// ============================================================
 sync2.sv
 sync_word.sv
 reset_sync.sv
