@@ -83,6 +83,13 @@ def control_tail(name: str, vectors: list[str]) -> list[str]:
     return lines
 
 
+def transient_tail(name: str, tran: str, saves: list[str]) -> list[str]:
+    """A deck's end: one transient, its vectors written to name.txt."""
+    return [".options method=gear", ".save " + " ".join(saves), ".control", "set wr_singlescale",
+            "set wr_vecnames", "option numdgt=12", tran, f"wrdata {name}.txt " + " ".join(saves),
+            ".endc", ".end"]
+
+
 def run_table(deck: str, workdir: pathlib.Path, name: str, vectors: list[str]) -> dict:
     """Vectors of a deck that ends in control_tail, by their own names."""
     data = sim.run_deck(deck, workdir, name, [f"r_{v}" for v in vectors])
@@ -622,18 +629,7 @@ def main_deck(header, netlist, ic: dict[str, float], saves: list[str], t_stop: f
     lines += ["* the front end's settled state, from its own run at the same clock phase"]
     items = [f"v({n})={v:.9g}" for n, v in ic.items()]
     lines += [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
-    lines += [
-        ".options method=gear",
-        ".save " + " ".join(saves),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"tran 5p {t_stop:.4e}",
-        "wrdata main.txt " + " ".join(saves),
-        ".endc",
-        ".end",
-    ]
+    lines += transient_tail("main", f"tran 5p {t_stop:.4e}", saves)
     return "\n".join(lines) + "\n"
 
 
@@ -857,16 +853,7 @@ def pulse_deck(header, netlist, saves) -> str:
         *inverter("lqe", "lqe", "qe", 0.65, 1.3),
         *inverter("lqo", "lqo", "qo", 0.65, 1.3),
         "",
-        ".options method=gear",
-        ".save " + " ".join(saves),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"tran 2p {T_PULSE_STOP:.4e} 0 5p",
-        "wrdata pulse.txt " + " ".join(saves),
-        ".endc",
-        ".end",
+        *transient_tail("pulse", f"tran 2p {T_PULSE_STOP:.4e} 0 5p", saves),
     ]
     return "\n".join(lines) + "\n"
 
