@@ -30,6 +30,7 @@ DELAY_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 63, 127]
 DELAY_FIT_CODES = [63, 127] # codes that fix the interaction term
 TRIM_NEUTRAL = 32
 SUPPLY_STEP = 0.05
+SETTLED = 0.002              # DC path within this fraction of its swing
 
 T_CK0 = 0.2e-9              # first rising edge of the bench clock (centre)
 T_SETTLE = 24e-9            # clock front end run, ending in the full run's starting state
@@ -879,7 +880,15 @@ def pulse_from_waves(t, vin, ain, s_raw, vdd, t_victim, t_aggressor, n=N_PULSE):
     base = measure.window_mean(t, s_raw, tv - 0.1e-9, 0.5e-9)
 
     # the victim's DC path must have settled before the aggressor steps
-    tau, final = measure.exp_settling(t, s_raw, tv + 3e-9, tv + 5e-9, tv + 7e-9)
+    fit = (tv + 3e-9, tv + 5e-9, tv + 7e-9)
+    try:
+        (tau, final), bound = measure.exp_settling(t, s_raw, *fit), False
+    except measure.MeasureError:
+        # no exponential left in the window: settled if flat over its second half
+        v2, v3 = measure.sample(t, s_raw, fit[1:])
+        if abs(v3 - v2) > SETTLED * abs(v3 - base):
+            raise
+        tau, final, bound = float((fit[1] - tv) / np.log(1 / SETTLED)), float(v3), True
     swing = final - base
     if swing <= 0:
         raise BlockError(f"pulse: the victim's settled step is {swing * 1e3:.1f} mV")
@@ -887,7 +896,7 @@ def pulse_from_waves(t, vin, ain, s_raw, vdd, t_victim, t_aggressor, n=N_PULSE):
         raise BlockError(f"pulse: the aggressor steps {(ta - tv) / tau:.1f} time constants "
                          f"after the victim; 8 are needed")
     residual = abs(final - measure.sample(t, s_raw, [ta])[0])
-    if residual > 0.002 * swing:
+    if residual > SETTLED * swing:
         raise BlockError(f"pulse: the victim is {residual * 1e3:.2f} mV from settled at the "
                          f"aggressor's step")
 
@@ -899,7 +908,7 @@ def pulse_from_waves(t, vin, ain, s_raw, vdd, t_victim, t_aggressor, n=N_PULSE):
     x = measure.step_pulse(t, s_raw, ta, UI, DT, n)
     snap = {"dt_ps": DT * 1e12, "p_mv": [float(v) for v in 1e3 * p],
             "x_mv": [float(v) for v in 1e3 * x], "t_pad_ps": float(half[0] - tv) * 1e12}
-    info = {"swing_mvppd": swing * 1e3, "tau_ps": tau * 1e12}
+    info = {"swing_mvppd": swing * 1e3, "tau_ps": tau * 1e12, "tau_bound": bound}
     return snap, info
 
 
@@ -948,7 +957,7 @@ def measure_all(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Pa
     for k in ("trim", "delay", "pulse", "clock"):
         print(f"blocks: {k} bench {cpu[k]:.1f} CPU s", file=sys.stderr)
     print(f"blocks: settled swing {info['swing_mvppd']:.1f} mVppd, DC path time constant "
-          f"{info['tau_ps']:.0f} ps", file=sys.stderr)
+          f"{'at most ' if info['tau_bound'] else ''}{info['tau_ps']:.0f} ps", file=sys.stderr)
     print(f"blocks: clk_amp high time {clock_info['high_time_ps']:.2f} ps in the clock path run, "
           f"{clock_info['high_run_end_ps']:.2f} ps at the front end run's end, "
           f"{clock_info['high_end_ps']:.2f} ps extrapolated to settled", file=sys.stderr)

@@ -224,7 +224,7 @@ def test_pulse_of_one_pole_victim_and_aggressor_bump():
     t, vin, ain, s = pulse_waves()
     snap, info = blocks.pulse_from_waves(t, vin, ain, s, VDD, 1e-9, 18e-9)
     assert info["swing_mvppd"] == pytest.approx(200, rel=1e-3)
-    assert info["tau_ps"] == pytest.approx(1200, rel=1e-3)
+    assert info["tau_ps"] == pytest.approx(1200, rel=1e-3) and not info["tau_bound"]
     assert snap["t_pad_ps"] == pytest.approx(1200 * np.log(2), abs=1)
     p = np.array(snap["p_mv"])
     assert len(p) == blocks.N_PULSE and snap["dt_ps"] == 2.0
@@ -234,10 +234,25 @@ def test_pulse_of_one_pole_victim_and_aggressor_bump():
     assert np.argmax(x) * 2 == pytest.approx(100, abs=4)
 
 
+def test_pulse_settled_before_the_fit_window():
+    t, vin, ain, s = pulse_waves(tau=0.25e-9, amp=0.12)
+    s = s + 20e-6 * np.sin(t / 370e-12)
+    snap, info = blocks.pulse_from_waves(t, vin, ain, s, VDD, 1e-9, 18e-9)
+    assert info["swing_mvppd"] == pytest.approx(120, rel=1e-3)
+    assert info["tau_ps"] == pytest.approx(5000 / np.log(1 / blocks.SETTLED), rel=1e-6)
+    assert info["tau_bound"]
+    assert snap["t_pad_ps"] == pytest.approx(250 * np.log(2), abs=1)
+    p = np.array(snap["p_mv"])
+    assert p[250] == pytest.approx(60 * (1 - np.exp(-500 / 250)), rel=1e-3)
+
+
 def test_pulse_unsettled_or_garbled_fails():
     t, vin, ain, s = pulse_waves(tau=2.5e-9)
     with pytest.raises(BlockError):
         blocks.pulse_from_waves(t, vin, ain, s, VDD, 1e-9, 18e-9)   # aggressor too early
+    t, vin, ain, s = pulse_waves(tau=0.25e-9)
+    with pytest.raises((BlockError, MeasureError)):                  # ringing, not settled
+        blocks.pulse_from_waves(t, vin, ain, s + 2e-3 * np.cos(t / 0.5e-9), VDD, 1e-9, 18e-9)
     t, vin, ain, s = pulse_waves()
     with pytest.raises(BlockError):
         blocks.pulse_from_waves(t, np.zeros_like(t), ain, s, VDD, 1e-9, 18e-9)

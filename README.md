@@ -62,13 +62,10 @@ low; "ss cold" is ss at −40 °C, a crossing of the locked corners inside the s
 
 The typical corner's codes held while supply and temperature move (bench lane_held, project rows)
 gave 0 errors of 127 at 1.71 V, 125 °C (late margins 70 and 66 ps) and at 1.89 V, −40 °C (early
-margins 64 and 59 ps). The OpenROAD flow's rows are not built yet. The run ended SIGNOFF FAIL
-for two reasons: pending rows that had since been met (now removed from signoff/pending) and a
-planted model fault that voided the model bench rather than moving its row. That fault was
-replaced by one in rx_term. On a clean clone, `.ci/run` then ended SIGNOFF OPEN once that fault
-was listed as pending: it takes pda_height to 24.0 mV at ss and 31.8 mV at tt, but at ff the
-pulse bench stops in its settling fit, so the row has no value there and the sign-off does not
-count the fault as caught. Every open item is in signoff/pending, which CI prints.
+margins 64 and 59 ps). The OpenROAD flow's rows are not built yet. The planted model fault
+(both termination resistors drawn a tenth as long) takes pda_height to 24.0 mV at ss, 31.8 mV at
+tt and 38.3 mV at ff, each against 40 mV (model bench on a patched copy). Every open item is in
+signoff/pending, which CI prints.
 
 127 PRBS7 bits are compared at each corner after a preamble of 32 ones and 32 zeros (the settled
 swing is read at the ends of those runs). A short transient run proves no low error rate, and

@@ -242,6 +242,7 @@ Each first cut that did not work, with its cause and its fix, newest last within
   in extra-high-resistance poly: the recharge of Cs through Rs then left a tail slower than the
   pulse bench's settling check allows, and the bench again stopped with its reason. Fix: the
   fault is in rx_term (both Rt a tenth as long), which takes pda_height to 24.0 mV at ss and
-  31.8 mV at tt. Open: at ff the short Rt settles the DC path before the pulse bench's settling
-  fit (3 to 7 ns) begins, the fit reads a noise ratio of −0.014 and the bench stops, so the
-  sign-off does not count the fault as caught; it is on the pending list.
+  31.8 mV at tt. At ff the short Rt settles the DC path before the pulse bench's settling
+  fit (3 to 7 ns) begins, the fit read a noise ratio of −0.014 and the bench stopped. Fix: a tail
+  that is no exponential but is flat to 0.2 % of the swing from 5 to 7 ns counts as settled, with
+  its time constant given as a bound. The fault then takes pda_height to 38.3 mV at ff.
