@@ -35,7 +35,7 @@ proc sd {cont x y1 y2} {
     R m1    [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
 }
 
-# diffusion with n fingers, contacted at every strip
+# contacted finger row
 proc fingers {diff cont x0 n y1 y2} {
     R $diff [expr {$x0 - 0.145}] $y1 [expr {$x0 + $n*$::pitch + 0.145}] $y2
     for {set i 0} {$i <= $n} {incr i} {sd $cont [expr {$x0 + $i*$::pitch}] $y1 $y2}
@@ -43,7 +43,7 @@ proc fingers {diff cont x0 n y1 y2} {
 
 proc gate {x y1 y2} {vw poly $x $y1 $y2 0.15}
 
-# poly contact; bare leaves it on li
+# poly contact, bare on li only
 proc pcon {x y {bare 0}} {
     R poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     R pc   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -54,7 +54,7 @@ proc pcon {x y {bare 0}} {
     }
 }
 
-# li to m1 point
+# li to metal1
 proc lim1 {x y} {
     R li   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     R mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -140,7 +140,7 @@ foreach {x1 x2 xc} {-0.795 -0.165 -0.48  1.125 1.755 1.44} {
 }
 hw m2 -0.64 1.6 $yt 0.32
 
-# dummies tied to tail
+# dummies, every terminal on tail
 foreach s {-1 1} {
     pcon [expr {$s*2.16}] $yt
     vw m1 [expr {$s*2.4}] $ytop [expr {$yt + 0.115}] 0.23
@@ -164,7 +164,7 @@ proc side {} {
     global ylatch yn yp yvdd ygate
     set ylt [expr {$ylatch + 1.5}]
 
-    # cross nfet, gates shared with the cross pfet
+    # cross nfet under cross pfet
     fingers ndiff ndc -3.6 2 $ylatch $ylt
     foreach x {-3.36 -2.88} {gate $x [expr {$ylatch - 0.13}] [expr {$yp + 1.13}]}
     R poly -3.765 10.815 -2.805 11.145
@@ -194,7 +194,7 @@ proc side {} {
     via2 -0.96 12.0
     foreach {x y} {-3.6 12.3 -2.64 12.3 -1.44 12.8 -0.48 12.8} {vw m1 $x $y $yvdd 0.23}
 
-    # buffers and NAND: n row below, p row above, shared gates
+    # buffers, n and p sharing gates
     set ytap 7.2
     taprow psd psc -8.3 -4.0 $ytap
     vw m1 -8.15 0 [expr {$ytap + 0.48}] 0.3
@@ -212,7 +212,7 @@ proc side {} {
     via1 -4.11 $ygate
     hw m1 -5.31 -4.685 $ygate 0.26
 
-    # NAND: qb gate left, snb gate right
+    # NAND, qb gate outside
     R ndiff -8.065 [expr {$yn - 2}] -6.255 $yn
     sd ndc -7.92 [expr {$yn - 2}] $yn
     sd ndc -6.4 [expr {$yn - 2}] $yn
@@ -249,7 +249,7 @@ foreach x {-3.6 3.6} {
     via2 $x 10.6
 }
 
-# sn and rn swap tracks at the centre
+# sn and rn crossover
 foreach x {-2.6 2.6} {
     via2 $x 11.8
     vw m3 $x 11.635 12.8 0.33
@@ -280,7 +280,7 @@ vw m3 -6.4 12.2 14.35 0.33
 hw m3 -6.565 7.395 14.2 0.3
 vw m3 7.23 10.76 14.35 0.33
 
-# qb through the latch row, on metal2 under the metal3 columns
+# qb under the metal3 columns
 via1 7.92 9.5
 vw m2 7.92 9.34 10.01 0.32
 via2 7.92 9.85
