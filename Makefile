@@ -6,7 +6,7 @@ PYTHON ?= python3
 STAMP := build/.pydeps
 
 .PHONY: lane test pytest signoff pending eye slicer delay sizing channel delay-sweep \
-        model train synth crossings layout datasheet clean
+        model train synth crossings draw layout datasheet clean
 
 $(STAMP): requirements.txt
 	mkdir -p build
@@ -17,17 +17,20 @@ $(STAMP): requirements.txt
 lane: $(STAMP)
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
-# The tests: the pytest suite, then the whole sign-off, then the list of what is still open.
-test: $(STAMP)
+# The tests: the pytest suite, then the whole sign-off of each configuration, then the list of
+# what is still open.
+test: $(STAMP) draw
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/lane.toml
-	@$(MAKE) --no-print-directory pending
+	status=0; for config in signoff/lane.toml signoff/slicer.toml; do \
+	  signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP)
-	signoff run signoff/lane.toml
+signoff: $(STAMP) draw
+	status=0; for config in signoff/lane.toml signoff/slicer.toml; do \
+	  signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "--- signoff/pending: what is not met or not built yet ---"
@@ -76,8 +79,19 @@ synth:
 crossings: $(STAMP)
 	$(PYTHON) -m boathook.crossings
 
+# The slicer drawn by its Magic script into build/layout/ (GDS is never committed).
+draw:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slicer.tcl
+
+# The slicer drawn and signed off alone, then the lane at CORNER on its extracted netlist.
+layout: $(STAMP) draw
+	signoff run signoff/slicer.toml
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+	klayout -zz -r layout/plot.py
+
 # Parts of the specification not built yet (signoff/pending lists them).
-layout datasheet:
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

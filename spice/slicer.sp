@@ -50,10 +50,10 @@ Xm5 sn rn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.5
 Xm6 rn sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ matched to Xm5 (sizing/fo4.csv ss gate load)
 
 * --- precharge (clk low) ---
-Xp1 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge switch: sn (about 10 fF) within 200 ps of the 500 ps low phase at ss; 1.3 fF on clk (sizing/fo4.csv)
-Xp2 rn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to Xp1 (sizing/fo4.csv gate load)
-Xp3 trp clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ precharge switch: holds trp against trim_dac's sink (up to 92 uA); 3.8 fF on clk (sizing/fo4.csv)
-Xp4 trn clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ matched to Xp3 (sizing/fo4.csv gate load)
+Xp1 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge switch: 1.5 um clears the last decision from sn in the drawn cell (1 um left 27 mV between sn and rn at ss)
+Xp2 rn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to Xp1
+Xp3 trp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge switch: 3 um fought the start of integration; 1.5 um took 140 ps off the drawn cell's decision at ss, and the trim step grew to 2.9 mV
+Xp4 trn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to Xp3
 
 * --- buffers: sn -> s1 -> snb, rn -> r1 -> rnb ---
 Xs1n s1 sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfet, p/n 4.8 (not p2n1): trip point up (about 1.0 V at ss) for the falling sn (sizing/fo4.csv base)
@@ -66,13 +66,13 @@ Xr2n rnb r1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 Xr2p rnb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to Xs2p (sizing/fo4.csv base)
 
 * --- NAND SR latch: q = NAND(snb, qb), qb = NAND(rnb, q) ---
-Xq_na q qb xq vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND stack (qb, top), 2x a 1 um inverter nfet: q falls in about 60 ps at ss into a dffr d + 20 um (sizing/fo4.csv ss p2n1)
-Xq_nb xq snb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND stack (snb, bottom): equal to q_na (sizing/fo4.csv ss p2n1)
-Xq_pa q snb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ set pull-up: q rises in about 60 ps at ss (W 1 -> 2.5 cut 40 ps; sizing/fo4.csv ss p2n1 base)
-Xq_pb q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ hold pull-up: static, kept small so the stack wins fast; not sized from a table
-Xqb_na qb q xqb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of Xq_na (sizing/fo4.csv ss p2n1)
-Xqb_nb xqb rnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of Xq_nb (sizing/fo4.csv ss p2n1)
-Xqb_pa qb rnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ mirror of Xq_pa (sizing/fo4.csv ss p2n1 base)
-Xqb_pb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of Xq_pb; not sized from a table
+Xq_na q qb xq vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND stack (qb, top): 1.5x the first cut, for q's 5 fF of drawn route
+Xq_nb xq snb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND stack (snb, bottom): equal to Xq_na
+Xq_pa q snb vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ set pull-up: 1.5x the first cut, for q's drawn route
+Xq_pb q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ hold pull-up: static, kept small so the stack wins fast
+Xqb_na qb q xqb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of Xq_na
+Xqb_nb xqb rnb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of Xq_nb
+Xqb_pa qb rnb vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ mirror of Xq_pa
+Xqb_pb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ mirror of Xq_pb
 
 .ends slicer
