@@ -10,7 +10,7 @@ set ypair  5.2
 set ylatch 8.6
 set yn     10.1
 set yp     11.3
-set yvdd   14.1
+set yvdd   15.35
 set ygate  10.45
 
 set S 1
@@ -178,24 +178,26 @@ proc side {} {
     vw m2 -4.11 8.69 10.61 0.32
 
     # cross pfet and its precharge
-    fingers pdiff pdc -3.6 3 $yp [expr {$yp + 1}]
-    gate -2.4 10.815 [expr {$yp + 1.13}]
+    fingers pdiff pdc -3.6 2 $yp [expr {$yp + 1}]
+    R pdiff -2.725 $yp -2.015 [expr {$yp + 1.5}]
+    sd pdc -2.16 $yp [expr {$yp + 1.5}]
+    gate -2.4 10.815 [expr {$yp + 1.63}]
     pcon -2.4 10.98
     foreach x {-3.12 -2.16} {via1 $x 11.8}
     hw m2 -3.28 -2.0 11.8 0.32
 
     # trp precharge
-    fingers pdiff pdc -1.44 2 $yp [expr {$yp + 1.5}]
-    foreach x {-1.2 -0.72} {gate $x 10.815 [expr {$yp + 1.63}]}
-    R poly -1.275 10.815 -0.645 11.145
+    fingers pdiff pdc -1.44 1 $yp [expr {$yp + 1.5}]
+    gate -1.2 10.815 [expr {$yp + 1.63}]
+    R poly -1.275 10.815 -0.795 11.145
     pcon -0.96 10.98
     via1 -0.96 11.55
     vw m2 -0.96 11.39 12.16 0.32
     via2 -0.96 12.0
-    foreach {x y} {-3.6 12.3 -2.64 12.3 -1.44 12.8 -0.48 12.8} {vw m1 $x $y $yvdd 0.23}
+    foreach {x y} {-3.6 12.3 -2.64 12.3 -1.44 12.8} {vw m1 $x $y $yvdd 0.23}
 
     # buffers, n and p sharing gates
-    set ytap 7.2
+    set ytap 6.2
     taprow psd psc -8.3 -4.0 $ytap
     vw m1 -8.15 0 [expr {$ytap + 0.48}] 0.3
     foreach {x wn wp} {-4.56 0.42 2  -5.6 2 1} {
@@ -213,22 +215,22 @@ proc side {} {
     hw m1 -5.31 -4.685 $ygate 0.26
 
     # NAND, qb gate outside
-    R ndiff -8.065 [expr {$yn - 2}] -6.255 $yn
-    sd ndc -7.92 [expr {$yn - 2}] $yn
-    sd ndc -6.4 [expr {$yn - 2}] $yn
-    fingers pdiff pdc -7.92 1 $yp [expr {$yp + 0.5}]
-    fingers pdiff pdc -6.88 1 $yp [expr {$yp + 2.5}]
-    foreach {x wp} {-7.68 0.5 -6.64 2.5} {
-        gate $x [expr {$yn - 2.13}] [expr {$yp + $wp + 0.13}]
+    R ndiff -8.065 [expr {$yn - 3}] -6.255 $yn
+    sd ndc -7.92 [expr {$yn - 3}] $yn
+    sd ndc -6.4 [expr {$yn - 3}] $yn
+    fingers pdiff pdc -7.92 1 $yp [expr {$yp + 0.75}]
+    fingers pdiff pdc -6.88 1 $yp [expr {$yp + 3.75}]
+    foreach {x wp} {-7.68 0.75 -6.64 3.75} {
+        gate $x [expr {$yn - 3.13}] [expr {$yp + $wp + 0.13}]
         pcon $x $ygate 1
         hw li $x [expr {$x + 0.535}] $ygate 0.17
         lim1 [expr {$x + 0.45}] $ygate
     }
     hw m1 -6.35 -5.725 $ygate 0.26
     vw m1 -7.92 $yn $yp 0.23
-    vw m1 -6.4 [expr {$ytap + 0.48}] [expr {$yn - 2}] 0.23
-    vw m1 -7.44 [expr {$yp + 0.5}] $yvdd 0.23
-    vw m1 -6.88 [expr {$yp + 2.5}] $yvdd 0.23
+    vw m1 -6.4 [expr {$ytap + 0.48}] [expr {$yn - 3}] 0.23
+    vw m1 -7.44 [expr {$yp + 0.75}] $yvdd 0.23
+    vw m1 -6.88 [expr {$yp + 3.75}] $yvdd 0.23
     foreach x {-7.92 -6.4} {via1 $x 11.55}
     hw m2 -8.08 -6.24 11.55 0.32
     via1 -7.23 $ygate
