@@ -233,6 +233,30 @@ Each first cut that did not work, with its cause and its fix, newest last within
   logarithmic grid below 2 GHz (error under 0.05 %), with a test that catches the coarse grid;
   that 2.3 % is why the row cascade_5mm_err is held to 2 %.
 
+## Slicer layout (layout/slicer.tcl)
+
+- LVS split trp and trn: the metal3 columns joining the input pair, the cross nfets and the
+  trp/trn precharge were missing. Fix: drawn.
+- Metal spacing (met1.2, met2.2): notches between via pads on tracks narrower than the pads.
+  Fix: metal2 tracks 0.32 µm (a via pad's width) and metal1 jogs 0.26 µm.
+- The decision bench gave no value, because q never switched: rn's crossing ran on metal2 over the
+  clk bar (clk to rn 0.40 fF against 0.23 fF to sn), so the clock edge kicked rn and sn fell at
+  either sign of a 5 mV input. With the crossings swapped the imbalance reversed. Fix: a centre
+  crossover where sn and rn change tracks, clear of the clk bar (5.74 and 5.46 fF).
+- A q/qb crossover at the top raised their coupling to 1.9 fF and slowed the decision. Fix:
+  reverted; qb runs through the latch row instead (5.07 fF).
+- The first extracted cell decided in 348 ps at tt and 526 ps at ss, against 259 and 368 ps for
+  the schematic and the 450 ps row: the schematic had been sized with no wire inside the cell,
+  and about 5.5 fF of route landed on each of sn, rn, trp, trn, q and qb. Probing showed sn and
+  rn 27 mV apart when a decision began (the side that fell last was precharged short), and the
+  3 µm trp/trn precharge devices held the integrating nodes up into the clock edge. Fix, chosen
+  by scaling device groups in the extracted netlist at ss: the trp/trn precharge 3 to 1.5 µm, the
+  sn/rn precharge 1 to 1.5 µm, the SR latch 1.5 times wider, and the cell redrawn: 303 ps at tt,
+  397 ps at ss and 231 ps at ff (`signoff sim signoff/slicer.toml decision`, extracted).
+- The 3.75 µm NAND pull-up ran into the vdd rail and the 3 µm nfets into the side tap rows. Fix:
+  the rail moved up and the taps down (the cell grew from 256.6 to 278.3 µm²); folding the
+  pull-up into two fingers would have kept the height but not the schematic's single finger.
+
 ## Planted faults (tests/faults/)
 
 - The first fault planted to move a model row drew tx_drv's series capacitors a tenth as long.
