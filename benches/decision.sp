@@ -30,6 +30,9 @@ Rt3 c0 t3 1k
 Rt4 c0 t4 1k
 Rt5 c5 t5 1k
 
+* the trim DAC is the slicer's load here, from its schematic
+.include $ROOT/spice/trim_dac.sp
+
 * device under test
 Xsl inp inn clk trp trn q qb vdd 0 slicer
 Xtd iref t0 t1 t2 t3 t4 t5 trp trn vdd 0 trim_dac
