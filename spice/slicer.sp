@@ -37,7 +37,7 @@
 .subckt slicer inp inn clk trp trn q qb vdd vss
 
 * --- tail: clk switch ---
-Xmt tail clk vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ clk switch: pair source below 60 mV within 30 ps at ss (4 -> 12 um cut 25 ps); triode, 0.66 mA at 60-70 mV: outside the gm/ID tables; 15 fF on clk (sizing/fo4.csv)
+Xmt tail clk vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ clk switch: 12 -> 18 um took 40 ps off the drawn cell's decision at ss (more tail current); 22 fF on clk
 
 * --- input pair (lvt): integrating nodes trp (inp side), trn (inn side) ---
 Xm1 trp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ gm/ID ~8 at 32 uA/um (330 uA integrating), L 0.15, ss (sizing/gmid_nfet_01v8_lvt.csv); L minimum for gm per fF of Cin; W*L 1.5 um^2: 6.3 mV pair sigma
@@ -46,14 +46,14 @@ Xm2 trn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.1
 * --- regenerative latch ---
 Xm3 sn rn trp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ cross nfet: regeneration tau about 30 ps at ss (transient sweep), 2.7 mV sigma ahead of the integration gain; 3.8 fF on rn (sizing/fo4.csv ss)
 Xm4 rn sn trn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ matched to Xm3 (sizing/fo4.csv ss gate load)
-Xm5 sn rn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ cross pfet: restores the high side; wider only added load at ss (transient sweep); 2.6 fF on rn (sizing/fo4.csv ss)
-Xm6 rn sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ matched to Xm5 (sizing/fo4.csv ss gate load)
+Xm5 sn rn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross pfet: restores the high side; 1 um, half the first cut, is lighter on sn and rn in the drawn cell
+Xm6 rn sn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to Xm5
 
 * --- precharge (clk low) ---
 Xp1 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge switch: 1.5 um clears the last decision from sn in the drawn cell (1 um left 27 mV between sn and rn at ss)
 Xp2 rn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to Xp1
-Xp3 trp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge switch: 3 um fought the start of integration; 1.5 um took 140 ps off the drawn cell's decision at ss, and the trim step grew to 2.9 mV
-Xp4 trn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to Xp3
+Xp3 trp clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ precharge switch: 2.5 um restores trp within the low phase against trim_dac's 45 uA at ss, -40 C (1.5 um left trp and trn 100 mV apart, a decision's memory)
+Xp4 trn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matched to Xp3
 
 * --- buffers: sn -> s1 -> snb, rn -> r1 -> rnb ---
 Xs1n s1 sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfet, p/n 4.8 (not p2n1): trip point up (about 1.0 V at ss) for the falling sn (sizing/fo4.csv base)
@@ -66,13 +66,13 @@ Xr2n rnb r1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 Xr2p rnb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to Xs2p (sizing/fo4.csv base)
 
 * --- NAND SR latch: q = NAND(snb, qb), qb = NAND(rnb, q) ---
-Xq_na q qb xq vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND stack (qb, top): 1.5x the first cut, for q's 5 fF of drawn route
-Xq_nb xq snb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND stack (snb, bottom): equal to Xq_na
-Xq_pa q snb vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ set pull-up: 1.5x the first cut, for q's drawn route
-Xq_pb q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ hold pull-up: static, kept small so the stack wins fast
-Xqb_na qb q xqb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of Xq_na
-Xqb_nb xqb rnb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of Xq_nb
-Xqb_pa qb rnb vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ mirror of Xq_pa
-Xqb_pb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ mirror of Xq_pb
+Xq_na q qb xq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND stack (qb, top): twice the first cut, for q's 5 fF of drawn route
+Xq_nb xq snb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND stack (snb, bottom): equal to Xq_na
+Xq_pa q snb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ set pull-up: twice the first cut, for q's drawn route
+Xq_pb q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold pull-up: static, kept small so the stack wins fast
+Xqb_na qb q xqb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of Xq_na
+Xqb_nb xqb rnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of Xq_nb
+Xqb_pa qb rnb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror of Xq_pa
+Xqb_pb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of Xq_pb
 
 .ends slicer
