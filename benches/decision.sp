@@ -6,10 +6,13 @@ boathook-lane slicer decision bench: clock to q for a 5 mV input
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 20u
 
-* 5 mV differential, sign changing every cycle while clk is low
+* 5 mV differential: decisions 1 1 0 1 0 0 1 0 1 1 on the clk edges at 1.3 ns + k ns, so that
+* each edge follows a repeated decision as well as a changed one
 Vcm ncm 0 {vdd/2}
-Vdp sp ncm pulse(-2.5m 2.5m 0.8n 40p 40p 0.96n 2n)
-Vdn sm ncm pulse(2.5m -2.5m 0.8n 40p 40p 0.96n 2n)
+Vdp sp ncm pwl(0 -2.5m 0.80n -2.5m 0.84n 2.5m 2.80n 2.5m 2.84n -2.5m 3.80n -2.5m 3.84n 2.5m
++ 4.80n 2.5m 4.84n -2.5m 6.80n -2.5m 6.84n 2.5m 7.80n 2.5m 7.84n -2.5m 8.80n -2.5m 8.84n 2.5m)
+Vdn sm ncm pwl(0 2.5m 0.80n 2.5m 0.84n -2.5m 2.80n -2.5m 2.84n 2.5m 3.80n 2.5m 3.84n -2.5m
++ 4.80n -2.5m 4.84n 2.5m 6.80n 2.5m 6.84n -2.5m 7.80n -2.5m 7.84n 2.5m 8.80n 2.5m 8.84n -2.5m)
 Rsp sp inp 200
 Rsm sm inn 200
 Cw_inp inp 0 4.5f
@@ -47,17 +50,33 @@ Cw_qb qb 0 3f
 
 .control
 set num_threads=1
-tran 1p 6.2n
+tran 1p 11.3n
 let vh = 0.5 * v(vdd)[0]
 
-* q rises on the positive cycles (clk at 3.3 ns and 5.3 ns), falls on the negative ones
-meas tran r1 trig v(clk) val=$&vh rise=1 td=3.2n targ v(q) val=$&vh rise=1 td=3.2n
-meas tran r2 trig v(clk) val=$&vh rise=1 td=5.2n targ v(q) val=$&vh rise=1 td=5.2n
-meas tran f1 trig v(clk) val=$&vh rise=1 td=2.2n targ v(q) val=$&vh fall=1 td=2.2n
-meas tran f2 trig v(clk) val=$&vh rise=1 td=4.2n targ v(q) val=$&vh fall=1 td=4.2n
-let tcq_rise_ps = 1e12 * max(r1, r2)
-let tcq_fall_ps = 1e12 * max(f1, f2)
+* every change of q, from its clk edge
+meas tran f3 trig v(clk) val=$&vh rise=1 td=3.2n targ v(q) val=$&vh fall=1 td=3.2n
+meas tran r4 trig v(clk) val=$&vh rise=1 td=4.2n targ v(q) val=$&vh rise=1 td=4.2n
+meas tran f5 trig v(clk) val=$&vh rise=1 td=5.2n targ v(q) val=$&vh fall=1 td=5.2n
+meas tran r7 trig v(clk) val=$&vh rise=1 td=7.2n targ v(q) val=$&vh rise=1 td=7.2n
+meas tran f8 trig v(clk) val=$&vh rise=1 td=8.2n targ v(q) val=$&vh fall=1 td=8.2n
+meas tran r9 trig v(clk) val=$&vh rise=1 td=9.2n targ v(q) val=$&vh rise=1 td=9.2n
+let tcq_rise_ps = 1e12 * max(max(r4, r7), r9)
+let tcq_fall_ps = 1e12 * max(max(f3, f5), f8)
 let tcq_ps = max(tcq_rise_ps, tcq_fall_ps)
-print tcq_rise_ps tcq_fall_ps tcq_ps
+
+* each decision, read while the SR latch holds it
+meas tran q1 find v(q) at=2.25n
+meas tran q2 find v(q) at=3.25n
+meas tran q3 find v(q) at=4.25n
+meas tran q4 find v(q) at=5.25n
+meas tran q5 find v(q) at=6.25n
+meas tran q6 find v(q) at=7.25n
+meas tran q7 find v(q) at=8.25n
+meas tran q8 find v(q) at=9.25n
+meas tran q9 find v(q) at=10.25n
+meas tran q10 find v(q) at=11.25n
+let wrong_decisions = (q1 lt vh) + (q2 lt vh) + (q3 gt vh) + (q4 lt vh) + (q5 gt vh)
+let wrong_decisions = wrong_decisions + (q6 gt vh) + (q7 lt vh) + (q8 gt vh) + (q9 lt vh) + (q10 lt vh)
+print tcq_rise_ps tcq_fall_ps tcq_ps wrong_decisions
 .endc
 .end
