@@ -300,3 +300,54 @@ plan.
      - risk
      - Every stage after the coupling capacitors is a CMOS inverter at its own trip point.
      - Rows clk_amp_cold_* (bench clkamp at ss, −40 °C).
+
+Checks of the drawn slicer
+--------------------------
+
+The slicer is the one drawn block. Its layout is checked by the sign-off's analog configuration
+(signoff/slicer.toml: DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen,
+extraction), and every bench that holds a slicer simulates the extracted netlist. The table keeps
+each case that the drawing failed and the check that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The first extracted cell decided in 526 ps at ss (348 ps at tt) against 368 ps for the
+       schematic: about 5.5 fF of route on each of sn, rn, trp, trn, q and qb, none of it in the
+       schematic's sizing. sn and rn began a decision 27 mV apart.
+     - blocks
+     - Resized from the extracted netlist, scaled device group by device group at ss: the tail
+       switch 12 to 18 µm, the cross pfets 2 to 1 µm, the sn/rn precharge 1 to 1.5 µm, the SR
+       latch twice the first cut, the trp/trn precharge 3 to 2.5 µm; the cell redrawn.
+     - Row decision_time (≤ 450 ps, signoff/slicer.toml); the slicer rows of signoff/lane.toml.
+   * - L4
+     - A first resize took the trp/trn precharge to 1.5 µm: 397 ps at ss, but trp and trn then
+       began a decision up to 106 mV apart after the trim DAC's sink, so two equal 5 mV inputs
+       gave two different decisions. A bench that alternates its input every cycle passes such a
+       cell.
+     - blocks
+     - Precharge 2.5 µm (2 µm still fails at ss, −40 °C). The decision bench takes each decision
+       after a repeated and after a changed one.
+     - Row decision_memory (0 wrong of 10, signoff/slicer.toml); the model's aperture bench and
+       the lane at ss and at ss, −40 °C.
+   * - L2
+     - rn's crossing over the clk bar coupled 0.40 fF to clk against 0.23 fF for sn, so the
+       clock edge decided every cycle the same way.
+     - blocks
+     - sn and rn change tracks at a centre crossover clear of the clk bar; clk reaches both halves
+       alike.
+     - Decision bench (both signs of 5 mV); the slicer bench's 20 seeds on the extracted netlist.
+   * - L3
+     - A layout that misses a contact or via, or crosses two nets, would still simulate if only its
+       schematic were used.
+     - risk
+     - Every bench with a slicer reads the extracted netlist (layout key in signoff/lane.toml).
+     - LVS match; planted fault slicer_layout_crossover_via (one via of sn's crossover left out),
+       caught by LVS.

@@ -87,7 +87,28 @@ Channel loss (5 mm: 1.96 dB at 1 GHz with pads and termination; 8 mm: 5.21 dB), 
 ![channel loss](doc/plots/channel_loss.png)
 
 The block benches at the crossed corners (slow and cold, fast and hot at low supply, passives
-against transistors) are recorded in doc/crossed_corners.md.
+against transistors) are recorded in doc/crossed_corners.md, from a run on the schematic slicer.
+
+## The drawn slicer
+
+The slicer is the one drawn block: layout/slicer.tcl places and wires its devices in Magic (the
+lvt input pair interdigitated between dummies, the latch and precharge mirrored about the cell's
+axis, clk on the axis to both halves). The cell is 17.30 by 16.09 µm (278.3 µm²). It has no DRC
+error in the kit's KLayout deck or Magic's full rules, and netgen matches it to spice/slicer.sp
+(`signoff run signoff/slicer.toml`, SIGNOFF PASS). Every bench with a slicer in it, the lane
+included, simulates the extracted netlist. The extracted wiring capacitance of the inner nets is
+given below (each net's capacitors, coupling counted on both nets).
+
+| net | inp | inn | trp | trn | sn | rn | clk | q | qb |
+|---|---|---|---|---|---|---|---|---|---|
+| wiring (fF) | 1.49 | 1.38 | 5.53 | 5.50 | 5.67 | 5.53 | 4.73 | 5.50 | 5.67 |
+
+Its own row holds the clock-to-q time for a 5 mV input, with the trim DAC at code 32 and the
+deserialiser's inverter as loads, to 450 ps: the deserialiser takes the even slicer's output on
+the other clock edge, 500 ps on, with 30 ps of setup. The extracted cell gives 303, 397 and 231 ps
+at tt, ss and ff (bench decision); its schematic alone gives 239, 318 and 178 ps.
+
+![slicer layout](doc/plots/slicer_layout.png)
 
 ## Set-up and use
 
@@ -98,7 +119,7 @@ every failure is on the pending list). Each command below installs the Python pa
 on first use (cocotb among them).
 
     make lane            # the whole slice at CORNER=tt (ss, ff): model, training, PRBS7 in transistors
-    make test            # the pytest suite, then `signoff run signoff/lane.toml`, then the pending list
+    make test            # the slicer drawn, the pytest suite, `signoff run` on signoff/lane.toml and signoff/slicer.toml, the pending list
 
 Other targets:
 
@@ -112,8 +133,10 @@ Other targets:
 | `make eye`, `make slicer`, `make delay` | the lane's eye PNG; block benches at CORNER |
 | `make sizing`, `make channel` | the gm/ID and FO4 tables, the interposer ladders and their loss plot |
 | `make delay-sweep` | the lane at a list of delay codes at CORNER |
+| `make draw` | the slicer drawn by its Magic script into build/layout/ |
+| `make layout` | the slicer drawn, `signoff run signoff/slicer.toml` (DRC, LVS, extraction, its row), the lane at CORNER on the extracted slicer, and the layout's picture |
 
-`make layout` and `make datasheet` belong to parts not built yet and say so.
+`make datasheet` belongs to a part not built yet and says so.
 
 The CPU time of each bench, in one run with others beside it:
 

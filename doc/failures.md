@@ -253,6 +253,15 @@ Each first cut that did not work, with its cause and its fix, newest last within
   by scaling device groups in the extracted netlist at ss: the trp/trn precharge 3 to 1.5 µm, the
   sn/rn precharge 1 to 1.5 µm, the SR latch 1.5 times wider, and the cell redrawn: 303 ps at tt,
   397 ps at ss and 231 ps at ff (`signoff sim signoff/slicer.toml decision`, extracted).
+- That resize broke the lane at ss: the model's aperture bench found the second of two equal
+  decisions flipped at any input step time, and the lane stopped there at ss and at ss, −40 °C.
+  The 1.5 µm trp/trn precharge could not restore the integrating nodes in the 500 ps low phase
+  against the trim DAC's 45 µA a side: trp and trn began the next decision at 1.35 and 1.46 V,
+  106 mV apart, which outweighs 5 mV. The decision bench had alternated its input every cycle,
+  which that memory helps, so it passed. Fix: the decision bench now takes ten decisions, each
+  after a repeated or a changed one, and counts wrong ones (row decision_memory); the precharge
+  went back to 2.5 µm (2 µm still failed at ss, −40 °C on the scaled netlist), and the time was
+  won instead with an 18 µm tail switch, 1 µm cross pfets and a NAND latch twice the first cut.
 - The 3.75 µm NAND pull-up ran into the vdd rail and the 3 µm nfets into the side tap rows. Fix:
   the rail moved up and the taps down (the cell grew from 256.6 to 278.3 µm²); folding the
   pull-up into two fingers would have kept the height but not the schematic's single finger.
