@@ -335,8 +335,9 @@ each case that the drawing failed and the check that now covers it.
      - blocks
      - Precharge 2.5 µm (2 µm still fails at ss, −40 °C). The decision bench takes each decision
        after a repeated and after a changed one.
-     - Row decision_memory (0 wrong of 10, signoff/slicer.toml); the model's aperture bench and
-       the lane at ss and at ss, −40 °C.
+     - Row decision_memory (0 wrong of 10, signoff/slicer.toml), which the first resize's
+       drawing misses with 5 wrong of 10 at ss, hot and cold (it toggles every cycle); the
+       model's aperture bench and the lane at ss and at ss, −40 °C.
    * - L2
      - rn's crossing over the clk bar coupled 0.40 fF to clk against 0.23 fF for sn, so the
        clock edge decided every cycle the same way.
