@@ -93,7 +93,7 @@ against transistors) are recorded in doc/crossed_corners.md, from a run on the s
 
 The slicer is the one drawn block: layout/slicer.tcl places and wires its devices in Magic (the
 lvt input pair interdigitated between dummies, the latch and precharge mirrored about the cell's
-axis, clk on the axis to both halves). The cell is 17.30 by 16.09 µm (278.3 µm²). It has no DRC
+axis, clk on the axis to both halves). The cell is 17.30 by 18.84 µm (325.9 µm²). It has no DRC
 error in the kit's KLayout deck or Magic's full rules, and netgen matches it to spice/slicer.sp
 (`signoff run signoff/slicer.toml`, SIGNOFF PASS). Every bench with a slicer in it, the lane
 included, simulates the extracted netlist. The extracted wiring capacitance of the inner nets is
@@ -101,12 +101,14 @@ given below (each net's capacitors, coupling counted on both nets).
 
 | net | inp | inn | trp | trn | sn | rn | clk | q | qb |
 |---|---|---|---|---|---|---|---|---|---|
-| wiring (fF) | 1.49 | 1.38 | 5.53 | 5.50 | 5.67 | 5.53 | 4.73 | 5.50 | 5.67 |
+| wiring (fF) | 1.45 | 1.38 | 5.83 | 5.80 | 5.55 | 5.36 | 5.13 | 6.02 | 6.24 |
 
-Its own row holds the clock-to-q time for a 5 mV input, with the trim DAC at code 32 and the
-deserialiser's inverter as loads, to 450 ps: the deserialiser takes the even slicer's output on
-the other clock edge, 500 ps on, with 30 ps of setup. The extracted cell gives 303, 397 and 231 ps
-at tt, ss and ff (bench decision); its schematic alone gives 239, 318 and 178 ps.
+The cell's own rows hold the clock-to-q time for a 5 mV input to 450 ps and allow no wrong
+decision, over ten decisions that each follow a repeated or a changed one, with the trim DAC at
+code 32 and the deserialiser's inverter as loads. The deserialiser takes the even slicer's output
+on the other clock edge, 500 ps on, with 30 ps of setup. The extracted cell gives 317, 435 and
+230 ps at tt, ss and ff (bench decision, 0 wrong decisions); its schematic alone gives 237, 332
+and 167 ps.
 
 ![slicer layout](doc/plots/slicer_layout.png)
 

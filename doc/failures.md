@@ -261,7 +261,8 @@ Each first cut that did not work, with its cause and its fix, newest last within
   which that memory helps, so it passed. Fix: the decision bench now takes ten decisions, each
   after a repeated or a changed one, and counts wrong ones (row decision_memory); the precharge
   went back to 2.5 µm (2 µm still failed at ss, −40 °C on the scaled netlist), and the time was
-  won instead with an 18 µm tail switch, 1 µm cross pfets and a NAND latch twice the first cut.
+  won instead with an 18 µm tail switch, 1 µm cross pfets and a NAND latch twice the first cut:
+  317, 435 and 230 ps at tt, ss and ff on the redrawn cell, with no wrong decision.
 - The 3.75 µm NAND pull-up ran into the vdd rail and the 3 µm nfets into the side tap rows. Fix:
   the rail moved up and the taps down (the cell grew from 256.6 to 278.3 µm²); folding the
   pull-up into two fingers would have kept the height but not the schematic's single finger.
