@@ -20,11 +20,12 @@
 *   nfet 3.356 mV*um, pfet 5.856 mV*um. The input pair (W*L = 1.5 um^2) contributes
 *   5.456*sqrt(2/1.5) = 6.3 mV; the latch's share is divided by the integration gain.
 *
-* Sizes are set at the slow corner (ss, 1.71 V, 125 C) for a fast 5 mV decision. Measured at
-*   5 mV, alternating decisions, next-stage loads, build/slicer/extra_*.sp (nominal devices):
-*   clk (50 %) to q (50 %), rising / falling:  alone 247 / 311 ps (ss);
-*   with trim_dac at code 32: 314 / 366 ps (ss), 219 / 259 ps (tt). The 250 ps budget at ss is
-*   not met; the trim DAC's drains and common-mode sink on trp, trn cost about 65 ps.
+* Sizes are set at the slow corner (ss, 1.71 V, 125 C) for a fast 5 mV decision on the drawn
+*   cell (layout/slicer.tcl), whose wiring adds 5 to 6 fF on each of sn, rn, trp, trn, q and qb.
+*   Bench decision (signoff/slicer.toml), trim_dac at code 32, clk (50 %) to q (50 %), worst of
+*   six changes of q: 317 / 435 / 230 ps extracted at tt / ss / ff, 237 / 332 / 167 ps as this
+*   schematic. The 250 ps budget at ss is not met; the trim DAC's drains and common-mode sink on
+*   trp, trn cost about 65 ps.
 * Inputs at vdd/2 (0.855 V at ss): lvt Vth 0.563 V at ss, L 0.15. While integrating, the tail
 *   sits at 55-75 mV, so Vgs is 0.77-0.79 V and the pair runs at 28-34 uA/um, gm/ID about 8
 *   (sizing/gmid_nfet_01v8_lvt.csv, ss, L 0.15; 8.1-8.6 on the device at ss). The other sizes come
