@@ -306,8 +306,8 @@ Checks of the drawn slicer
 
 The slicer is the one drawn block. Its layout is checked by the sign-off's analog configuration
 (signoff/slicer.toml: DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen,
-extraction), and every bench that holds a slicer simulates the extracted netlist. The table keeps
-each case that the drawing failed and the check that now covers it.
+extraction, and the cell's own rows on the extracted netlist). The table keeps each case that the
+drawing failed and the check that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -323,10 +323,12 @@ each case that the drawing failed and the check that now covers it.
        schematic: about 5.5 fF of route on each of sn, rn, trp, trn, q and qb, none of it in the
        schematic's sizing. sn and rn began a decision 27 mV apart.
      - blocks
-     - Resized from the extracted netlist, scaled device group by device group at ss: the tail
-       switch 12 to 18 µm, the cross pfets 2 to 1 µm, the sn/rn precharge 1 to 1.5 µm, the SR
-       latch twice the first cut, the trp/trn precharge 3 to 2.5 µm; the cell redrawn.
-     - Row decision_time (≤ 450 ps, signoff/slicer.toml); the slicer rows of signoff/lane.toml.
+     - Open. A resize chosen by scaling device groups of the extracted netlist at ss (tail
+       switch 18 µm, cross pfets 1 µm, sn/rn precharge 1.5 µm, SR latch twice the first cut,
+       trp/trn precharge 2.5 µm) met the row at 435 ps, but the model's and the lane's decks at
+       ff then did not reach their operating point in time. The first sizes stay, the lane
+       simulates the schematic, and the row is pending with its three attempts.
+     - Row decision_time (≤ 450 ps, signoff/slicer.toml; 522 ps at ss on the drawn cell).
    * - L4
      - A first resize took the trp/trn precharge to 1.5 µm: 397 ps at ss, but trp and trn then
        began a decision up to 106 mV apart after the trim DAC's sink, so two equal 5 mV inputs
@@ -344,11 +346,13 @@ each case that the drawing failed and the check that now covers it.
      - blocks
      - sn and rn change tracks at a centre crossover clear of the clk bar; clk reaches both halves
        alike.
-     - Decision bench (both signs of 5 mV); the slicer bench's 20 seeds on the extracted netlist.
+     - Rows decision_time and decision_memory: both signs of 5 mV, each after a repeated and
+       after a changed decision, on the extracted netlist.
    * - L3
      - A layout that misses a contact or via, or crosses two nets, would still simulate if only its
        schematic were used.
      - risk
-     - Every bench with a slicer reads the extracted netlist (layout key in signoff/lane.toml).
+     - The cell's rows read the extracted netlist. The lane's benches read it once the drawn cell
+       meets its decision-time row (pending).
      - LVS match; planted fault slicer_layout_crossover_via (one via of sn's crossover left out),
        caught by LVS.

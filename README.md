@@ -28,7 +28,8 @@ is in doc/design_review.rst and the design failures met are in doc/failures.md.
 ## Results
 
 The figures below come from one `signoff run signoff/lane.toml` in the working tree on
-2026-12-20 (schematics with estimated wire loads; the slicer is not drawn yet). Each row says
+2026-12-20 (schematics with estimated wire loads; the slicer is drawn, but the lane simulates its
+schematic until the drawn cell meets its own row, see below). Each row says
 whether its figure comes from the transistors (schematic), the link model or the logic's RTL.
 tt is 1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap high; ff is 1.89 V, −40 °C, res and cap
 low; "ss cold" is ss at −40 °C, a crossing of the locked corners inside the specified range.
@@ -93,22 +94,25 @@ against transistors) are recorded in doc/crossed_corners.md, from a run on the s
 
 The slicer is the one drawn block: layout/slicer.tcl places and wires its devices in Magic (the
 lvt input pair interdigitated between dummies, the latch and precharge mirrored about the cell's
-axis, clk on the axis to both halves). The cell is 17.30 by 18.84 µm (325.9 µm²). It has no DRC
+axis, clk on the axis to both halves). The cell is 17.30 by 14.84 µm (256.7 µm²). It has no DRC
 error in the kit's KLayout deck or Magic's full rules, and netgen matches it to spice/slicer.sp
-(`signoff run signoff/slicer.toml`, SIGNOFF PASS). Every bench with a slicer in it, the lane
-included, simulates the extracted netlist. The extracted wiring capacitance of the inner nets is
-given below (each net's capacitors, coupling counted on both nets).
+(`signoff run signoff/slicer.toml`). The extracted wiring capacitance of the inner nets is given
+below (each net's capacitors, coupling counted on both nets).
 
 | net | inp | inn | trp | trn | sn | rn | clk | q | qb |
 |---|---|---|---|---|---|---|---|---|---|
-| wiring (fF) | 1.45 | 1.38 | 5.83 | 5.80 | 5.55 | 5.36 | 5.13 | 6.02 | 6.24 |
+| wiring (fF) | 1.49 | 1.38 | 5.68 | 5.65 | 5.74 | 5.46 | 5.00 | 4.87 | 5.07 |
 
 The cell's own rows hold the clock-to-q time for a 5 mV input to 450 ps and allow no wrong
 decision, over ten decisions that each follow a repeated or a changed one, with the trim DAC at
-code 32 and the deserialiser's inverter as loads. The deserialiser takes the even slicer's output
-on the other clock edge, 500 ps on, with 30 ps of setup. The extracted cell gives 317, 435 and
-230 ps at tt, ss and ff (bench decision, 0 wrong decisions); its schematic alone gives 237, 332
-and 167 ps.
+code 32 and the deserialiser's inverter as loads (the deserialiser takes the even slicer's output
+on the other clock edge, 500 ps on, with 30 ps of setup). The drawn cell makes no wrong decision
+but takes 347, 522 and 251 ps at tt, ss and ff (bench decision, extracted), against 258, 366 and
+188 ps for its schematic, so the decision-time row is open at ss. Three resizes are recorded in
+signoff/pending and doc/failures.md: the one that met the row (435 ps at ss) left the ff
+operating point of the model's and the lane's decks unsolved within their time limits. Until the
+drawn slicer meets its row, the lane, the model and the slicer bench simulate its schematic, and
+every lane figure above is from the schematic.
 
 ![slicer layout](doc/plots/slicer_layout.png)
 
@@ -136,7 +140,7 @@ Other targets:
 | `make sizing`, `make channel` | the gm/ID and FO4 tables, the interposer ladders and their loss plot |
 | `make delay-sweep` | the lane at a list of delay codes at CORNER |
 | `make draw` | the slicer drawn by its Magic script into build/layout/ |
-| `make layout` | the slicer drawn, `signoff run signoff/slicer.toml` (DRC, LVS, extraction, its row), the lane at CORNER on the extracted slicer, and the layout's picture |
+| `make layout` | the slicer drawn, `signoff run signoff/slicer.toml` (DRC, LVS, extraction, its rows), the lane at CORNER, and the layout's picture |
 
 `make datasheet` belongs to a part not built yet and says so.
 

@@ -262,7 +262,12 @@ Each first cut that did not work, with its cause and its fix, newest last within
   after a repeated or a changed one, and counts wrong ones (row decision_memory); the precharge
   went back to 2.5 µm (2 µm still failed at ss, −40 °C on the scaled netlist), and the time was
   won instead with an 18 µm tail switch, 1 µm cross pfets and a NAND latch twice the first cut:
-  317, 435 and 230 ps at tt, ss and ff on the redrawn cell, with no wrong decision.
+  317, 435 and 230 ps at tt, ss and ff on the redrawn cell, with no wrong decision. Open: with
+  those sizes the model's and the lane's benches at ff ran past their 20 and 40 minute limits; the
+  clock-path deck at ff did not reach its operating point in 5 minutes (gmin stepping), with the
+  resized schematic as with its extraction, where the first sizes take under 3 minutes. The
+  slicer keeps its first sizes and drawing, the lane simulates its schematic, and the
+  decision-time row is pending with these attempts (522 ps at ss on the first drawing).
 - The 3.75 µm NAND pull-up ran into the vdd rail and the 3 µm nfets into the side tap rows. Fix:
   the rail moved up and the taps down (the cell grew from 256.6 to 278.3 µm²); folding the
   pull-up into two fingers would have kept the height but not the schematic's single finger.
