@@ -155,7 +155,8 @@ The CPU time of each bench, in one run with others beside it:
 | logic | about 4 min | 1, and 1 more for its planted fault |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
-`make test` took about 40 minutes on 8 cores on a clean clone, most of it in the six lane runs.
+`make test` took 46.5 minutes on 8 cores on a clean clone (`.ci/run`, both configurations), most
+of it in the six lane runs.
 
 ## Layout of the repository
 
