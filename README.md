@@ -29,7 +29,8 @@ is in doc/design_review.rst and the design failures met are in doc/failures.md.
 
 The figures below come from one `signoff run signoff/lane.toml` in the working tree on
 2026-12-20 (schematics with estimated wire loads; the slicer is drawn, but the lane simulates its
-schematic until the drawn cell meets its own row, see below). Each row says
+schematic until the drawn cell meets its own row, see below); `.ci/run` on a clean clone at
+commit d9b0dd5 gave the same lane and model figures. Each row says
 whether its figure comes from the transistors (schematic), the link model or the logic's RTL.
 tt is 1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap high; ff is 1.89 V, −40 °C, res and cap
 low; "ss cold" is ss at −40 °C, a crossing of the locked corners inside the specified range.
