@@ -43,38 +43,43 @@ proc fingers {diff cont x0 n y1 y2} {
 
 proc gate {x y1 y2} {vw poly $x $y1 $y2 0.15}
 
+# box centred on x y, half sizes dx dy
+proc C {layer x y dx dy} {
+    R $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
 # poly contact, bare on li only
 proc pcon {x y {bare 0}} {
-    R poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    R pc   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    R li   [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    C poly $x $y 0.165 0.165
+    C pc   $x $y 0.085 0.085
+    C li   $x $y 0.165 0.085
     if {!$bare} {
-        R mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        R m1   [expr {$x - 0.16}] [expr {$y - 0.115}] [expr {$x + 0.16}] [expr {$y + 0.115}]
+        C mcon $x $y 0.085 0.085
+        C m1   $x $y 0.16  0.115
     }
 }
 
 # li to metal1
 proc lim1 {x y} {
-    R li   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    R mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    R m1   [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    C li   $x $y 0.085 0.085
+    C mcon $x $y 0.085 0.085
+    C m1   $x $y 0.16  0.13
 }
 
 proc via1 {x y} {
-    R m1   [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    R m2   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    C m1   $x $y 0.16 0.13
+    C m2   $x $y 0.16 0.16
+    C via1 $x $y 0.13 0.13
 }
 
 proc via2 {x y} {
-    R m2   [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
-    R m3   [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    C m2   $x $y 0.185 0.16
+    C m3   $x $y 0.165 0.165
+    C via2 $x $y 0.14  0.14
 }
 
 proc pin {name layer x y {port 1}} {
-    R $layer [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    C $layer $x $y 0.05 0.05
     label $name c $layer
     if {$port} {port make}
 }
