@@ -84,9 +84,9 @@ def control_tail(name: str, vectors: list[str]) -> list[str]:
     return lines
 
 
-def transient_tail(name: str, tran: str, saves: list[str]) -> list[str]:
+def transient_tail(name: str, tran: str, saves: list[str], options: str = "") -> list[str]:
     """A deck's end: one transient, its vectors written to name.txt."""
-    return [".options method=gear", ".save " + " ".join(saves), ".control", "set wr_singlescale",
+    return [f".options method=gear {options}".rstrip(), ".save " + " ".join(saves), ".control", "set wr_singlescale",
             "set wr_vecnames", "option numdgt=12", tran, f"wrdata {name}.txt " + " ".join(saves),
             ".endc", ".end"]
 
@@ -583,6 +583,26 @@ def node_names(log: str, channel: str, cap_nodes: set[str]) -> list[str]:
     return names
 
 
+def receive_state(log: str, front: dict[str, float]) -> dict[str, float]:
+    """The receive deck's node voltages, less the nets that the front end run sets."""
+    state = {}
+    for line in log.splitlines():
+        m = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
+        if not m or any(c in m.group(1) for c in "#(@["):
+            continue
+        name = m.group(1).lower()
+        if name in ("vdd", "vddb", "done") or name.endswith("_src") or name in front:
+            continue
+        try:
+            state[name] = float(m.group(2))
+        except ValueError as e:
+            raise BlockError(f"receive: {line.strip()!r} is no node voltage") from e
+    for must in ("clk_s", "clk_sb", "qe", "xse.sn", "xso.rn", "w0"):
+        if must not in state:
+            raise BlockError(f"receive: the operating point lists no {must}")
+    return state
+
+
 def settle_deck(header, netlist, saves: list[str], state: list[str]) -> str:
     lines = settle_circuit(header, netlist) + [
         ".save " + " ".join(saves + [f"v({n})" for n in state]),
@@ -602,11 +622,9 @@ def settle_deck(header, netlist, saves: list[str], state: list[str]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def main_deck(header, netlist, ic: dict[str, float], saves: list[str], t_stop: float) -> str:
-    lines = deck_head("blocks: clock path from ck1 to the slicers' clocks, delay code 0",
-                      header, netlist, "chan1_5mm")
-    lines += clock_tx_lines(running=True)
-    lines += static_lines("d", [0] * 7, [f"dl{i}" for i in range(7)])
+def receive_lines() -> list[str]:
+    """dline to des2to8 at delay code 0, both slicers on a static input."""
+    lines = static_lines("d", [0] * 7, [f"dl{i}" for i in range(7)])
     lines += static_lines("e", code_bits(TRIM_NEUTRAL, 6), [f"te{i}" for i in range(6)])
     lines += static_lines("o", code_bits(TRIM_NEUTRAL, 6), [f"to{i}" for i in range(6)])
     lines += [
@@ -627,10 +645,44 @@ def main_deck(header, netlist, ic: dict[str, float], saves: list[str], t_stop: f
         "xdes qe qo clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd 0 des2to8",
     ]
     lines += [f"cw{i} w{i} 0 2f" for i in range(8)] + ["crx250 rx_clk250 0 4f", ""]
-    lines += ["* the front end's settled state, from its own run at the same clock phase"]
+    return lines
+
+
+def receive_deck(header, netlist, state: dict[str, float]) -> str:
+    """The receive side alone, its clocks held where the front end run left them."""
+    lines = deck_head("blocks: receive side at the full run's start, clocks held",
+                      header, netlist)
+    lines += ["Vdd vdd 0 {vdd}", "Vddb vddb 0 {vdd}", "vrst rst_src 0 {vdd}", "rrst rst_src rst_n 1k"]
+    lines += [f"v{n} {n} 0 {state[n]:.9g}" for n in ("cka", "ckab")]
+    lines += receive_lines()
+    lines += [
+        "* a latch held in evaluation has a metastable DC solution that Newton's method",
+        "* wanders around at ff; a transient from zero settles it as the circuit would",
+        ".options method=gear klu",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "optran 0 0 0 10p 2n 0",
+        "let done = vector(2)",
+        "op",
+        "print all",
+        *control_tail("receive", ["done"]),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main_deck(header, netlist, ic: dict[str, float], saves: list[str], t_stop: float) -> str:
+    lines = deck_head("blocks: clock path from ck1 to the slicers' clocks, delay code 0",
+                      header, netlist, "chan1_5mm")
+    lines += clock_tx_lines(running=True)
+    lines += receive_lines()
+    lines += ["* the front end's settled state, from its own run at the same clock phase, and the",
+              "* receive side's state on those clocks"]
     items = [f"v({n})={v:.9g}" for n, v in ic.items()]
     lines += [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
-    lines += transient_tail("main", f"tran 5p {t_stop:.4e}", saves)
+    lines += transient_tail("main", f"tran 5p {t_stop:.4e}", saves, "klu")
     return "\n".join(lines) + "\n"
 
 
@@ -722,8 +774,11 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
     # stop after the second falling clk_s edge that answers a ck1 edge of this run, from dline's
     # delay d0 (s) in the delay table
     t_main = T_CK0 + TCK / 2 + max(front.values()) + d0 + TCK + T_MAIN_SPARE
+    front_state = dict(zip(nodes, state))
+    sim.run_deck(receive_deck(header, netlist, front_state), workdir, "receive", ["r_done"])
+    rx_state = receive_state((workdir / "receive.log").read_text(), front_state)
     saves_b = ["v(ck1)", "v(cka)", "v(clk_s)"]
-    b = sim.run_deck(main_deck(header, netlist, dict(zip(nodes, state)), saves_b, t_main), workdir,
+    b = sim.run_deck(main_deck(header, netlist, front_state | rx_state, saves_b, t_main), workdir,
                      "main", saves_b, t_main)
     tb = b["time"]
     high_b = high_time(tb, b["v(cka)"], vdd, 0.5e-9, t_main)
