@@ -10,16 +10,19 @@ set ypair  5.2
 set ylatch 8.6
 set yn     10.1
 set yp     11.3
-set yvdd   14.1
+set yvdd   16.6
 set ygate  10.45
 
 set S 1
+set lift 0
 
 proc R {layer x1 y1 x2 y2} {
     set a [expr {$::S * $x1}]
     set b [expr {$::S * $x2}]
     if {$a > $b} {lassign [list $a $b] b a}
     if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    set y1 [expr {$y1 + $::lift}]
+    set y2 [expr {$y2 + $::lift}]
     box values [format %.3fum $a] [format %.3fum $y1] [format %.3fum $b] [format %.3fum $y2]
     paint $layer
 }
@@ -100,25 +103,28 @@ box values 0 0 0 0
 # rails and taps
 # ------------------------------------------------------------
 taprow psd psc -$half $half 0
-taprow nsd nsc -$half $half $yvdd
-R nwell -8.65 [expr {$yp - 0.18}] 8.65 [expr {$yvdd + 0.66}]
 
 # ------------------------------------------------------------
 # tail switch: clk gate row below
 # ------------------------------------------------------------
-fingers ndiff ndc -0.96 4 $ytail [expr {$ytail + 3}]
-foreach x {-0.72 -0.24 0.24 0.72} {gate $x 0.86 [expr {$ytail + 3.13}]}
+fingers ndiff ndc -0.96 4 $ytail [expr {$ytail + 4.5}]
+foreach x {-0.72 -0.24 0.24 0.72} {gate $x 0.86 [expr {$ytail + 4.63}]}
 R poly -0.795 0.86 0.795 1.19
 foreach x {-0.48 0.48} {pcon $x 1.025}
 R m1 -0.64 0.91 0.64 1.14
 via1 0 1.025
 vw m2 0 0.865 1.685 0.32
 via2 0 1.5
-vw m3 0 1.335 12.015 0.33
+vw m3 0 1.335 13.515 0.33
 foreach x {-0.48 0.48} {via1 $x 3.8}
 foreach x {-1.7 1.7} {vw m1 $x 0 3.96 0.26; via1 $x 3.8}
 hw m2 -1.86 1.86 3.8 0.32
-foreach x {-0.96 0 0.96} {vw m1 $x [expr {$ytail + 3}] $ypair 0.23}
+foreach x {-0.96 0 0.96} {vw m1 $x [expr {$ytail + 4.5}] [expr {$ypair + 1.5}] 0.23}
+
+# all above stands 1.5 um higher, on the tail switch
+set lift 1.5
+taprow nsd nsc -$half $half $yvdd
+R nwell -8.65 [expr {$yp - 0.18}] 8.65 [expr {$yvdd + 0.66}]
 
 # ------------------------------------------------------------
 # input pair: dummy AA BB AA BB dummy
@@ -171,7 +177,8 @@ proc side {} {
 
     # cross nfet under cross pfet
     fingers ndiff ndc -3.6 2 $ylatch $ylt
-    foreach x {-3.36 -2.88} {gate $x [expr {$ylatch - 0.13}] [expr {$yp + 1.13}]}
+    gate -3.36 [expr {$ylatch - 0.13}] 11.145
+    gate -2.88 [expr {$ylatch - 0.13}] [expr {$yp + 1.13}]
     R poly -3.765 10.815 -2.805 11.145
     pcon -3.6 10.98
     foreach x {-3.6 -2.64} {via1 $x 9.35}
@@ -183,26 +190,28 @@ proc side {} {
     vw m2 -4.11 8.69 10.61 0.32
 
     # cross pfet and its precharge
-    fingers pdiff pdc -3.6 3 $yp [expr {$yp + 1}]
-    gate -2.4 10.815 [expr {$yp + 1.13}]
+    fingers pdiff pdc -3.12 1 $yp [expr {$yp + 1}]
+    R pdiff -2.725 $yp -2.015 [expr {$yp + 1.5}]
+    sd pdc -2.16 $yp [expr {$yp + 1.5}]
+    gate -2.4 10.815 [expr {$yp + 1.63}]
     pcon -2.4 10.98
     foreach x {-3.12 -2.16} {via1 $x 11.8}
     hw m2 -3.28 -2.0 11.8 0.32
 
     # trp precharge
-    fingers pdiff pdc -1.44 2 $yp [expr {$yp + 1.5}]
-    foreach x {-1.2 -0.72} {gate $x 10.815 [expr {$yp + 1.63}]}
-    R poly -1.275 10.815 -0.645 11.145
+    fingers pdiff pdc -1.44 1 $yp [expr {$yp + 2.5}]
+    gate -1.2 10.815 [expr {$yp + 2.63}]
+    R poly -1.275 10.815 -0.795 11.145
     pcon -0.96 10.98
     via1 -0.96 11.55
     vw m2 -0.96 11.39 12.16 0.32
     via2 -0.96 12.0
-    foreach {x y} {-3.6 12.3 -2.64 12.3 -1.44 12.8 -0.48 12.8} {vw m1 $x $y $yvdd 0.23}
+    foreach {x y} {-2.64 12.3 -1.44 13.8} {vw m1 $x $y $yvdd 0.23}
 
     # buffers, n and p sharing gates
-    set ytap 7.2
+    set ytap 5.2
     taprow psd psc -8.3 -4.0 $ytap
-    vw m1 -8.15 0 [expr {$ytap + 0.48}] 0.3
+    vw m1 -8.15 [expr {-$::lift}] [expr {$ytap + 0.48}] 0.3
     foreach {x wn wp} {-4.56 0.42 2  -5.6 2 1} {
         fingers ndiff ndc [expr {$x - 0.24}] 1 [expr {$yn - $wn}] $yn
         fingers pdiff pdc [expr {$x - 0.24}] 1 $yp [expr {$yp + $wp}]
@@ -218,22 +227,22 @@ proc side {} {
     hw m1 -5.31 -4.685 $ygate 0.26
 
     # NAND, qb gate outside
-    R ndiff -8.065 [expr {$yn - 2}] -6.255 $yn
-    sd ndc -7.92 [expr {$yn - 2}] $yn
-    sd ndc -6.4 [expr {$yn - 2}] $yn
-    fingers pdiff pdc -7.92 1 $yp [expr {$yp + 0.5}]
-    fingers pdiff pdc -6.88 1 $yp [expr {$yp + 2.5}]
-    foreach {x wp} {-7.68 0.5 -6.64 2.5} {
-        gate $x [expr {$yn - 2.13}] [expr {$yp + $wp + 0.13}]
+    R ndiff -8.065 [expr {$yn - 4}] -6.255 $yn
+    sd ndc -7.92 [expr {$yn - 4}] $yn
+    sd ndc -6.4 [expr {$yn - 4}] $yn
+    fingers pdiff pdc -7.92 1 $yp [expr {$yp + 1}]
+    fingers pdiff pdc -6.88 1 $yp [expr {$yp + 5}]
+    foreach {x wp} {-7.68 1 -6.64 5} {
+        gate $x [expr {$yn - 4.13}] [expr {$yp + $wp + 0.13}]
         pcon $x $ygate 1
         hw li $x [expr {$x + 0.535}] $ygate 0.17
         lim1 [expr {$x + 0.45}] $ygate
     }
     hw m1 -6.35 -5.725 $ygate 0.26
     vw m1 -7.92 $yn $yp 0.23
-    vw m1 -6.4 [expr {$ytap + 0.48}] [expr {$yn - 2}] 0.23
-    vw m1 -7.44 [expr {$yp + 0.5}] $yvdd 0.23
-    vw m1 -6.88 [expr {$yp + 2.5}] $yvdd 0.23
+    vw m1 -6.4 [expr {$ytap + 0.48}] [expr {$yn - 4}] 0.23
+    vw m1 -7.44 [expr {$yp + 1}] $yvdd 0.23
+    vw m1 -6.88 [expr {$yp + 5}] $yvdd 0.23
     foreach x {-7.92 -6.4} {via1 $x 11.55}
     hw m2 -8.08 -6.24 11.55 0.32
     via1 -7.23 $ygate
@@ -307,9 +316,10 @@ pin trn m3 0.96 8.0
 pin q m3 0 14.2
 pin qb m2 0 9.85
 pin vdd m1 0 [expr {$yvdd + 0.24}]
-pin vss m1 0 0.24
 pin sn m1 -3.12 10.3 0
 pin rn m1 3.12 10.3 0
+set lift 0
+pin vss m1 0 0.24
 
 select top cell
 file mkdir build/layout

@@ -20,11 +20,12 @@
 *   nfet 3.356 mV*um, pfet 5.856 mV*um. The input pair (W*L = 1.5 um^2) contributes
 *   5.456*sqrt(2/1.5) = 6.3 mV; the latch's share is divided by the integration gain.
 *
-* Sizes are set at the slow corner (ss, 1.71 V, 125 C) for a fast 5 mV decision. Measured at
-*   5 mV, alternating decisions, next-stage loads, build/slicer/extra_*.sp (nominal devices):
-*   clk (50 %) to q (50 %), rising / falling:  alone 247 / 311 ps (ss);
-*   with trim_dac at code 32: 314 / 366 ps (ss), 219 / 259 ps (tt). The 250 ps budget at ss is
-*   not met; the trim DAC's drains and common-mode sink on trp, trn cost about 65 ps.
+* Sizes are set at the slow corner (ss, 1.71 V, 125 C) for a fast 5 mV decision on the drawn
+*   cell (layout/slicer.tcl), whose wiring adds 5 to 6 fF on each of sn, rn, trp, trn, q and qb.
+*   Bench decision (signoff/slicer.toml), trim_dac at code 32, clk (50 %) to q (50 %), worst of
+*   six changes of q: 317 / 435 / 230 ps extracted at tt / ss / ff, 237 / 332 / 167 ps as this
+*   schematic. The 250 ps budget at ss is not met; the trim DAC's drains and common-mode sink on
+*   trp, trn cost about 65 ps.
 * Inputs at vdd/2 (0.855 V at ss): lvt Vth 0.563 V at ss, L 0.15. While integrating, the tail
 *   sits at 55-75 mV, so Vgs is 0.77-0.79 V and the pair runs at 28-34 uA/um, gm/ID about 8
 *   (sizing/gmid_nfet_01v8_lvt.csv, ss, L 0.15; 8.1-8.6 on the device at ss). The other sizes come
@@ -37,7 +38,7 @@
 .subckt slicer inp inn clk trp trn q qb vdd vss
 
 * --- tail: clk switch ---
-Xmt tail clk vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ clk switch: pair source below 60 mV within 30 ps at ss (4 -> 12 um cut 25 ps); triode, 0.66 mA at 60-70 mV: outside the gm/ID tables; 15 fF on clk (sizing/fo4.csv)
+Xmt tail clk vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ clk switch: 12 -> 18 um took 40 ps off the drawn cell's decision at ss (more tail current); 22 fF on clk
 
 * --- input pair (lvt): integrating nodes trp (inp side), trn (inn side) ---
 Xm1 trp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ gm/ID ~8 at 32 uA/um (330 uA integrating), L 0.15, ss (sizing/gmid_nfet_01v8_lvt.csv); L minimum for gm per fF of Cin; W*L 1.5 um^2: 6.3 mV pair sigma
@@ -46,14 +47,14 @@ Xm2 trn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.1
 * --- regenerative latch ---
 Xm3 sn rn trp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ cross nfet: regeneration tau about 30 ps at ss (transient sweep), 2.7 mV sigma ahead of the integration gain; 3.8 fF on rn (sizing/fo4.csv ss)
 Xm4 rn sn trn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ matched to Xm3 (sizing/fo4.csv ss gate load)
-Xm5 sn rn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ cross pfet: restores the high side; wider only added load at ss (transient sweep); 2.6 fF on rn (sizing/fo4.csv ss)
-Xm6 rn sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ matched to Xm5 (sizing/fo4.csv ss gate load)
+Xm5 sn rn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross pfet: restores the high side; 1 um, half the first cut, is lighter on sn and rn in the drawn cell
+Xm6 rn sn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to Xm5
 
 * --- precharge (clk low) ---
-Xp1 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge switch: sn (about 10 fF) within 200 ps of the 500 ps low phase at ss; 1.3 fF on clk (sizing/fo4.csv)
-Xp2 rn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to Xp1 (sizing/fo4.csv gate load)
-Xp3 trp clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ precharge switch: holds trp against trim_dac's sink (up to 92 uA); 3.8 fF on clk (sizing/fo4.csv)
-Xp4 trn clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ matched to Xp3 (sizing/fo4.csv gate load)
+Xp1 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge switch: 1.5 um clears the last decision from sn in the drawn cell (1 um left 27 mV between sn and rn at ss)
+Xp2 rn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to Xp1
+Xp3 trp clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ precharge switch: 2.5 um restores trp within the low phase against trim_dac's 45 uA at ss, -40 C (1.5 um left trp and trn 100 mV apart, a decision's memory)
+Xp4 trn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matched to Xp3
 
 * --- buffers: sn -> s1 -> snb, rn -> r1 -> rnb ---
 Xs1n s1 sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfet, p/n 4.8 (not p2n1): trip point up (about 1.0 V at ss) for the falling sn (sizing/fo4.csv base)
@@ -66,13 +67,13 @@ Xr2n rnb r1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 Xr2p rnb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to Xs2p (sizing/fo4.csv base)
 
 * --- NAND SR latch: q = NAND(snb, qb), qb = NAND(rnb, q) ---
-Xq_na q qb xq vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND stack (qb, top), 2x a 1 um inverter nfet: q falls in about 60 ps at ss into a dffr d + 20 um (sizing/fo4.csv ss p2n1)
-Xq_nb xq snb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND stack (snb, bottom): equal to q_na (sizing/fo4.csv ss p2n1)
-Xq_pa q snb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ set pull-up: q rises in about 60 ps at ss (W 1 -> 2.5 cut 40 ps; sizing/fo4.csv ss p2n1 base)
-Xq_pb q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ hold pull-up: static, kept small so the stack wins fast; not sized from a table
-Xqb_na qb q xqb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of Xq_na (sizing/fo4.csv ss p2n1)
-Xqb_nb xqb rnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of Xq_nb (sizing/fo4.csv ss p2n1)
-Xqb_pa qb rnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ mirror of Xq_pa (sizing/fo4.csv ss p2n1 base)
-Xqb_pb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of Xq_pb; not sized from a table
+Xq_na q qb xq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND stack (qb, top): twice the first cut, for q's 5 fF of drawn route
+Xq_nb xq snb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND stack (snb, bottom): equal to Xq_na
+Xq_pa q snb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ set pull-up: twice the first cut, for q's drawn route
+Xq_pb q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold pull-up: static, kept small so the stack wins fast
+Xqb_na qb q xqb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of Xq_na
+Xqb_nb xqb rnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of Xq_nb
+Xqb_pa qb rnb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror of Xq_pa
+Xqb_pb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of Xq_pb
 
 .ends slicer
