@@ -84,8 +84,7 @@ draw:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slicer.tcl
 
-# The slicer drawn and signed off alone, then the lane at CORNER (the slicer's schematic until the
-# drawn cell meets its decision-time row).
+# The slicer drawn and signed off alone, then the lane at CORNER on its extracted netlist.
 layout: $(STAMP) draw
 	signoff run signoff/slicer.toml
 	signoff sim signoff/lane.toml lane --corner $(CORNER)

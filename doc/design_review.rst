@@ -323,12 +323,12 @@ drawing failed and the check that now covers it.
        schematic: about 5.5 fF of route on each of sn, rn, trp, trn, q and qb, none of it in the
        schematic's sizing. sn and rn began a decision 27 mV apart.
      - blocks
-     - Open. A resize chosen by scaling device groups of the extracted netlist at ss (tail
-       switch 18 µm, cross pfets 1 µm, sn/rn precharge 1.5 µm, SR latch twice the first cut,
-       trp/trn precharge 2.5 µm) met the row at 435 ps, but the model's and the lane's decks at
-       ff then did not reach their operating point in time. The first sizes stay, the lane
-       simulates the schematic, and the row is pending with its three attempts.
-     - Row decision_time (≤ 450 ps, signoff/slicer.toml; 522 ps at ss on the drawn cell).
+     - A resize chosen by scaling device groups of the extracted netlist at ss: tail switch
+       18 µm, cross pfets 1 µm, sn/rn precharge 1.5 µm, SR latch twice the first cut, trp/trn
+       precharge 2.5 µm, and the cell redrawn. The model's and the lane's decks then stalled at
+       their operating point at ff; they now start the latches from a short transient.
+     - Row decision_time (≤ 450 ps, signoff/slicer.toml): 435 ps at ss on the drawn cell, 522 ps
+       on the first drawing.
    * - L4
      - A first resize took the trp/trn precharge to 1.5 µm: 397 ps at ss, but trp and trn then
        began a decision up to 106 mV apart after the trim DAC's sink, so two equal 5 mV inputs
@@ -352,7 +352,7 @@ drawing failed and the check that now covers it.
      - A layout that misses a contact or via, or crosses two nets, would still simulate if only its
        schematic were used.
      - risk
-     - The cell's rows read the extracted netlist. The lane's benches read it once the drawn cell
-       meets its decision-time row (pending).
+     - The cell's rows read the extracted netlist, and so do the lane's benches (the slicer's
+       layout key in signoff/lane.toml).
      - LVS match; planted fault slicer_layout_crossover_via (one via of sn's crossover left out),
        caught by LVS.

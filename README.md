@@ -28,33 +28,32 @@ is in doc/design_review.rst and the design failures met are in doc/failures.md.
 ## Results
 
 The figures below come from one `signoff run signoff/lane.toml` in the working tree on
-2026-12-20 (schematics with estimated wire loads; the slicer is drawn, but the lane simulates its
-schematic until the drawn cell meets its own row, see below); `.ci/run` on a clean clone at
-commit d9b0dd5 gave the same lane and model figures. Each row says
-whether its figure comes from the transistors (schematic), the link model or the logic's RTL.
-tt is 1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap high; ff is 1.89 V, −40 °C, res and cap
-low; "ss cold" is ss at −40 °C, a crossing of the locked corners inside the specified range.
+2026-12-20, with the slicer simulated from its extracted layout and every other block from its
+schematic with estimated wire loads. Each row says whether its figure comes from those
+transistors ("extracted slicer"), from schematics alone, from the link model or from the logic's
+RTL. tt is 1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap high; ff is 1.89 V, −40 °C, res and
+cap low; "ss cold" is ss at −40 °C, a crossing of the locked corners inside the specified range.
 
 | Row (limit) | tt | ss | ff | ss cold | Source, bench |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s over 5 mm, trained codes (0) | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | schematic, lane |
-| Trained codes: trim_e / trim_o / delay | 32 / 32 / 62 | 32 / 32 / 39 | 32 / 32 / 63 | 32 / 32 / 28 | RTL on the model, lane |
-| Settled swing at the receiver pads (≥ 150 mVppd) | 205 | 197 | 212 | 200 | schematic, lane |
-| Eye height at the slicer inputs (≥ 80 mV) | 207 | 209 | 207 | 208 | schematic, lane |
-| Eye width at the slicer inputs (≥ 0.45 UI) | 0.946 | 0.930 | 0.954 | 0.934 | schematic, lane |
-| Decision instant to the eye's edges, slicer_e early / late (ps) | 232 / 237 | 232 / 230 | 235 / 237 | 228 / 236 | schematic, lane |
-| Decision instant to the eye's edges, slicer_o early / late (ps) | 231 / 239 | 236 / 227 | 233 / 240 | 217 / 247 | schematic, lane |
-| Energy per bit, whole slice, PRBS7 (≤ 10 pJ/b at tt; stretch 6) | 4.35 | 3.96 | 4.96 | 3.42 | schematic, lane |
-| Model against transistors, eye height (≤ 20 %) | 3.0 % | 5.2 % | 1.3 % | 5.2 % | model and schematic, lane |
-| Model against transistors, eye width (≤ 20 %) | 0.44 % | 0.09 % | 0.23 % | 0.52 % | model and schematic, lane |
-| Model against transistors, margins (≤ 30 ps; project row) | 3.0 ps | 7.3 ps | 6.0 ps | 4.4 ps | model and schematic, lane |
-| Peak-distortion eye height, 12 mV offset, 30 ps jitter (≥ 40 mV) | 149.5 | 139.5 | 157.8 | 142.3 | model, model (ss cold: lane) |
-| Peak-distortion eye width (≥ 0.3 UI) | 0.703 | 0.658 | 0.735 | 0.662 | model, model (ss cold: lane) |
-| Peak-distortion eye over 8 mm, height / width (stretch) | 131 mV / 0.666 | 126 mV / 0.626 | 107 mV / 0.627 | | model (cascade), model |
-| Cascade against the transistor pulse at 5 mm (≤ 2 %; project row) | 0.024 % | 0.045 % | 0.039 % | | model, model |
-| Slicer offset after trim, worst of 20 seeds (≤ 12 mV) | 0.88 | 0.88 | 0.88 | | schematic, slicer |
-| Trim reach, smaller side, worst of 20 seeds (≥ 40 mV) | 48.0 | 61.7 | 43.9 | | schematic, slicer |
-| Slicer raw offset sigma, 20 seeds (reported) | 7.32 mV | 7.27 mV | 7.52 mV | | schematic, slicer |
+| PRBS7 errors at 2 Gb/s over 5 mm, trained codes (0) | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | extracted slicer, lane |
+| Trained codes: trim_e / trim_o / delay | 33 / 33 / 61 | 33 / 33 / 37 | 34 / 33 / 62 | 33 / 33 / 26 | RTL on the model, lane |
+| Settled swing at the receiver pads (≥ 150 mVppd) | 205 | 197 | 212 | 200 | extracted slicer, lane |
+| Eye height at the slicer inputs (≥ 80 mV) | 208 | 209 | 206 | 209 | extracted slicer, lane |
+| Eye width at the slicer inputs (≥ 0.45 UI) | 0.946 | 0.930 | 0.954 | 0.934 | extracted slicer, lane |
+| Decision instant to the eye's edges, slicer_e early / late (ps) | 233 / 237 | 226 / 235 | 232 / 240 | 228 / 236 | extracted slicer, lane |
+| Decision instant to the eye's edges, slicer_o early / late (ps) | 232 / 238 | 233 / 230 | 229 / 243 | 216 / 248 | extracted slicer, lane |
+| Energy per bit, whole slice, PRBS7 (≤ 10 pJ/b at tt; stretch 6) | 4.51 | 4.10 | 5.14 | 3.54 | extracted slicer, lane |
+| Model against transistors, eye height (≤ 20 %) | 2.7 % | 5.3 % | 1.5 % | 4.9 % | model and extracted slicer, lane |
+| Model against transistors, eye width (≤ 20 %) | 0.39 % | 0.05 % | 0.19 % | 0.50 % | model and extracted slicer, lane |
+| Model against transistors, margins (≤ 30 ps; project row) | 3.7 ps | 7.4 ps | 6.7 ps | 4.4 ps | model and extracted slicer, lane |
+| Peak-distortion eye height, 12 mV offset, 30 ps jitter (≥ 40 mV) | 149.5 | 139.5 | 158.1 | 142.3 | model, model (ss cold: lane) |
+| Peak-distortion eye width (≥ 0.3 UI) | 0.703 | 0.657 | 0.735 | 0.662 | model, model (ss cold: lane) |
+| Peak-distortion eye over 8 mm, height / width (stretch) | 131 mV / 0.666 | 126 mV / 0.626 | 107 mV / 0.625 | | model (cascade), model |
+| Cascade against the transistor pulse at 5 mm (≤ 2 %; project row) | 0.024 % | 0.020 % | 0.061 % | | model, model |
+| Slicer offset after trim, worst of 20 seeds (≤ 12 mV) | 0.88 | 1.07 | 1.07 | | extracted slicer, slicer |
+| Trim reach, smaller side, worst of 20 seeds (≥ 40 mV) | 46.3 | 59.2 | 43.4 | | extracted slicer, slicer |
+| Slicer raw offset sigma, 20 seeds (reported) | 7.35 mV | 7.20 mV | 8.10 mV | | extracted slicer, slicer |
 | Delay line range (≥ 500 ps) | 1285 | 1544 | 1106 | | schematic, delay |
 | Delay line largest step (≤ 40 ps) | 12.8 | 15.0 | 11.9 | | schematic, delay |
 | Short delay table against the full one (≤ 1 step; project row) | 0.33 | 0.28 | 0.60 | | schematic, delay |
@@ -63,8 +62,8 @@ low; "ss cold" is ss at −40 °C, a crossing of the locked corners inside the s
 | Logic bench: failures / cases / unknown bits after reset (0 / ≥ 6 / 0) | 0 / 15 / 0 | | | | RTL, logic |
 
 The typical corner's codes held while supply and temperature move (bench lane_held, project rows)
-gave 0 errors of 127 at 1.71 V, 125 °C (late margins 70 and 66 ps) and at 1.89 V, −40 °C (early
-margins 64 and 59 ps). The OpenROAD flow's rows are not built yet. The planted model fault
+gave 0 errors of 127 at 1.71 V, 125 °C (late margins 71 and 64 ps) and at 1.89 V, −40 °C (early
+margins 64 and 59 ps), on the extracted slicer. The OpenROAD flow's rows are not built yet. The planted model fault
 (both termination resistors drawn a tenth as long) takes pda_height to 24.0 mV at ss, 31.8 mV at
 tt and 38.3 mV at ff, each against 40 mV (model bench on a patched copy). Every open item is in
 signoff/pending, which CI prints.
@@ -89,31 +88,38 @@ Channel loss (5 mm: 1.96 dB at 1 GHz with pads and termination; 8 mm: 5.21 dB), 
 ![channel loss](doc/plots/channel_loss.png)
 
 The block benches at the crossed corners (slow and cold, fast and hot at low supply, passives
-against transistors) are recorded in doc/crossed_corners.md, from a run on the schematic slicer.
+against transistors) are recorded in doc/crossed_corners.md, from a run on the slicer's schematic
+at its first sizes, before its resize for the drawing.
 
 ## The drawn slicer
 
 The slicer is the one drawn block: layout/slicer.tcl places and wires its devices in Magic (the
 lvt input pair interdigitated between dummies, the latch and precharge mirrored about the cell's
-axis, clk on the axis to both halves). The cell is 17.30 by 14.84 µm (256.7 µm²). It has no DRC
+axis, clk on the axis to both halves). The cell is 17.30 by 18.84 µm (325.9 µm²). It has no DRC
 error in the kit's KLayout deck or Magic's full rules, and netgen matches it to spice/slicer.sp
-(`signoff run signoff/slicer.toml`). The extracted wiring capacitance of the inner nets is given
+(`signoff run signoff/slicer.toml`). Every bench with a slicer in it, the lane included,
+simulates the extracted netlist. The extracted wiring capacitance of the inner nets is given
 below (each net's capacitors, coupling counted on both nets).
 
 | net | inp | inn | trp | trn | sn | rn | clk | q | qb |
 |---|---|---|---|---|---|---|---|---|---|
-| wiring (fF) | 1.49 | 1.38 | 5.68 | 5.65 | 5.74 | 5.46 | 5.00 | 4.87 | 5.07 |
+| wiring (fF) | 1.45 | 1.38 | 5.83 | 5.80 | 5.55 | 5.36 | 5.13 | 6.02 | 6.24 |
 
 The cell's own rows hold the clock-to-q time for a 5 mV input to 450 ps and allow no wrong
 decision, over ten decisions that each follow a repeated or a changed one, with the trim DAC at
-code 32 and the deserialiser's inverter as loads (the deserialiser takes the even slicer's output
-on the other clock edge, 500 ps on, with 30 ps of setup). The drawn cell makes no wrong decision
-but takes 347, 522 and 251 ps at tt, ss and ff (bench decision, extracted), against 258, 366 and
-188 ps for its schematic, so the decision-time row is open at ss. Three resizes are recorded in
-signoff/pending and doc/failures.md: the one that met the row (435 ps at ss) left the ff
-operating point of the model's and the lane's decks unsolved within their time limits. Until the
-drawn slicer meets its row, the lane, the model and the slicer bench simulate its schematic, and
-every lane figure above is from the schematic.
+code 32 and the deserialiser's inverter as loads. The deserialiser takes the even slicer's output
+on the other clock edge, 500 ps on, with 30 ps of setup. The extracted cell gives 317, 435 and
+230 ps at tt, ss and ff (bench decision, 0 wrong decisions); its schematic alone gives 237, 332
+and 167 ps. The table below sets the extracted slicer against its schematic at tt.
+
+| at tt | decision time (ps) | raw offset sigma, 20 seeds (mV) | trimmed offset, worst (mV) | trim reach, worst (mV) | trained codes e / o / delay | eye height (mV) | eye width (UI) | energy (pJ/b) |
+|---|---|---|---|---|---|---|---|---|
+| extracted slicer | 317 | 7.35 | 0.88 | 46.3 | 33 / 33 / 61 | 207.7 | 0.946 | 4.51 |
+| schematic slicer | 237 | 7.46 | 1.07 | 54.7 | 32 / 32 / 62 | 207.7 | 0.946 | 4.42 |
+
+The schematic row comes from `signoff sim signoff/lane.toml lane --corner tt --schematic` and
+`signoff sim signoff/lane.toml slicer --corner tt --schematic --samples 20`, the decision times
+from `signoff sim signoff/slicer.toml decision` with and without `--schematic`.
 
 ![slicer layout](doc/plots/slicer_layout.png)
 
@@ -145,19 +151,18 @@ Other targets:
 
 `make datasheet` belongs to a part not built yet and says so.
 
-The CPU time of each bench, in one run with others beside it:
+The CPU time of each bench, in one `signoff run signoff/lane.toml` with others beside it:
 
 | bench | CPU time a run | runs in `make test` |
 |---|---|---|
-| lane, lane_held | 5 to 11 min of block benches, 15 s of training, 13 to 17 min of transistor lane | 6 |
-| model | 6 to 10 min | 3, and 3 more for its planted fault |
-| delay | 9 to 11 min | 3 |
+| lane, lane_held | 3.5 to 4.5 min of block benches, 10 s of training, 12 to 17 min of transistor lane | 6 |
+| model | about 4 min | 3, and 3 more for its planted fault |
+| delay | 10 to 15 min | 3 |
 | slicer | about 10 s a seed | 60, and 60 more for its planted fault |
-| logic | about 4 min | 1, and 1 more for its planted fault |
+| logic | about 3 min | 1, and 1 more for its planted fault |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
-`make test` took 46.5 minutes on 8 cores on a clean clone (`.ci/run`, both configurations), most
-of it in the six lane runs.
+CI_TIME
 
 ## Layout of the repository
 

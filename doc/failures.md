@@ -262,12 +262,19 @@ Each first cut that did not work, with its cause and its fix, newest last within
   after a repeated or a changed one, and counts wrong ones (row decision_memory); the precharge
   went back to 2.5 µm (2 µm still failed at ss, −40 °C on the scaled netlist), and the time was
   won instead with an 18 µm tail switch, 1 µm cross pfets and a NAND latch twice the first cut:
-  317, 435 and 230 ps at tt, ss and ff on the redrawn cell, with no wrong decision. Open: with
-  those sizes the model's and the lane's benches at ff ran past their 20 and 40 minute limits; the
-  clock-path deck at ff did not reach its operating point in 5 minutes (gmin stepping), with the
-  resized schematic as with its extraction, where the first sizes take under 3 minutes. The
-  slicer keeps its first sizes and drawing, the lane simulates its schematic, and the
-  decision-time row is pending with these attempts (522 ps at ss on the first drawing).
+  317, 435 and 230 ps at tt, ss and ff on the redrawn cell, with no wrong decision.
+- With those sizes the model's and the lane's benches at ff ran past their 20 and 40 minute
+  limits: the clock-path deck at ff did not reach its operating point in 5 minutes (gmin
+  stepping, then true gmin stepping), with the resized schematic as with its extraction, and the
+  lane deck stalled the same way. A deck of one slicer and its trim DAC with the clock held high
+  showed the cause: the latch held in evaluation has a DC solution at its metastable point (sn and
+  rn both at 0.79 V), and Newton's method wandered around it; without the slicers, their trim
+  DACs and des2to8, a short clock-path deck at ff converged in 13 s. Fix: the clock-path deck first solves the receive side alone
+  (dline to des2to8, its clocks held at the front end run's last values) by 2 ns of transient
+  from zero (ngspice's optran), and the full run starts from the front end's state and that one
+  (36 s for the deck at ff, where the first sizes took 4 minutes); the lane deck, which starts
+  cold, starts by the same transient. The resized slicer and its drawing came back, and the
+  lane's benches simulate its extraction.
 - The 3.75 µm NAND pull-up ran into the vdd rail and the 3 µm nfets into the side tap rows. Fix:
   the rail moved up and the taps down (the cell grew from 256.6 to 278.3 µm²); folding the
   pull-up into two fingers would have kept the height but not the schematic's single finger.
