@@ -162,7 +162,8 @@ The CPU time of each bench, in one `signoff run signoff/lane.toml` with others b
 | logic | about 3 min | 1, and 1 more for its planted fault |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
-CI_TIME
+`signoff run signoff/lane.toml` took 40 minutes in the working tree (its rows 32 minutes, its
+faults 8), with two other lane runs beside it on the same 8 cores.
 
 ## Layout of the repository
 
