@@ -163,7 +163,7 @@ The CPU time of each bench, in one `signoff run signoff/lane.toml` with others b
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
 `signoff run signoff/lane.toml` took 40 minutes in the working tree (its rows 32 minutes, its
-faults 8), with two other lane runs beside it on the same 8 cores.
+faults 8), with other runs beside it on the same 8 cores.
 
 ## Layout of the repository
 
