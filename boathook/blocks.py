@@ -534,18 +534,14 @@ def settle_circuit(header, netlist) -> list[str]:
     return lines
 
 
+def operating_point_tail(name: str, first: list[str]) -> list[str]:
+    """A deck's end: its operating point printed whole."""
+    return [".control", "set wr_singlescale", "set wr_vecnames", *first, "let done = vector(2)",
+            "op", "print all", *control_tail(name, ["done"]), ".endc", ".end"]
+
+
 def names_deck(header, netlist) -> str:
-    lines = settle_circuit(header, netlist) + [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "let done = vector(2)",
-        "op",
-        "print all",
-        *control_tail("names", ["done"]),
-        ".endc",
-        ".end",
-    ]
+    lines = settle_circuit(header, netlist) + operating_point_tail("names", [])
     return "\n".join(lines) + "\n"
 
 
@@ -659,17 +655,8 @@ def receive_deck(header, netlist, state: dict[str, float]) -> str:
         "* a latch held in evaluation has a metastable DC solution that Newton's method",
         "* wanders around at ff; a transient from zero settles it as the circuit would",
         ".options method=gear klu",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "optran 0 0 0 10p 2n 0",
-        "let done = vector(2)",
-        "op",
-        "print all",
-        *control_tail("receive", ["done"]),
-        ".endc",
-        ".end",
     ]
+    lines += operating_point_tail("receive", ["optran 0 0 0 10p 2n 0"])
     return "\n".join(lines) + "\n"
 
 
