@@ -27,13 +27,13 @@ is in doc/design_review.rst and the design failures met are in doc/failures.md.
 
 ## Results
 
-The figures below come from one `signoff run signoff/lane.toml` in the working tree on
-2026-12-20, with the slicer simulated from its extracted layout and every other block from its
-schematic with estimated wire loads; `.ci/run` on a clean clone at commit 836ce4b gave the same
-figures. Each row says whether its figure comes from those
-transistors ("extracted slicer"), from schematics alone, from the link model or from the logic's
-RTL. tt is 1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap high; ff is 1.89 V, −40 °C, res and
-cap low; "ss cold" is ss at −40 °C, a crossing of the locked corners inside the specified range.
+The figures below come from one `signoff run signoff/lane.toml` in the working tree on 2026-12-20,
+with the slicer simulated from its extracted layout and every other block from its schematic with
+estimated wire loads; `.ci/run` on a clean clone at commit 836ce4b gave the same figures. Each row
+says whether its figure comes from those transistors ("extracted slicer"), from schematics alone,
+from the link model or from the logic's RTL. tt is 1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap
+high; ff is 1.89 V, −40 °C, res and cap low; "ss cold" is ss at −40 °C, a crossing of the locked
+corners inside the specified range.
 
 | Row (limit) | tt | ss | ff | ss cold | Source, bench |
 |---|---|---|---|---|---|
