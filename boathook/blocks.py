@@ -86,9 +86,9 @@ def control_tail(name: str, vectors: list[str]) -> list[str]:
 
 def transient_tail(name: str, tran: str, saves: list[str], options: str = "") -> list[str]:
     """A deck's end: one transient, its vectors written to name.txt."""
-    return [f".options method=gear {options}".rstrip(), ".save " + " ".join(saves), ".control", "set wr_singlescale",
-            "set wr_vecnames", "option numdgt=12", tran, f"wrdata {name}.txt " + " ".join(saves),
-            ".endc", ".end"]
+    return [f".options method=gear {options}".rstrip(), ".save " + " ".join(saves), ".control",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=12", tran,
+            f"wrdata {name}.txt " + " ".join(saves), ".endc", ".end"]
 
 
 def run_table(deck: str, workdir: pathlib.Path, name: str, vectors: list[str]) -> dict:
@@ -557,22 +557,31 @@ def channel_nodes(text: str, cell: str) -> set[str]:
     return nodes
 
 
-def node_names(log: str, channel: str, cap_nodes: set[str]) -> list[str]:
-    """Nodes listed by an operating point's `print all`, to start a run settled."""
-    # Leave out the sources' own nets and the channel's nodes between its resistors and
-    # inductors: an inductor whose two ends are held apart at the start carries a huge current.
-    names = []
+def printed_nodes(log: str) -> list[tuple[str, str]]:
+    """Node voltages in a `print all` listing, less the supplies and the sources' own nets."""
+    out = []
     for line in log.splitlines():
         m = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
         if not m or any(c in m.group(1) for c in "#(@["):
             continue
         name = m.group(1).lower()
-        if name in ("vdd", "vddb") or name.endswith("_src") or name in STAND_IN:
+        if name not in ("vdd", "vddb") and not name.endswith("_src"):
+            out.append((name, m.group(2)))
+    return out
+
+
+def node_names(log: str, channel: str, cap_nodes: set[str]) -> list[str]:
+    """Nodes listed by an operating point's `print all`, to start a run settled."""
+    # Leave out the channel's nodes between its resistors and inductors: an inductor whose two
+    # ends are held apart at the start carries a huge current.
+    names = []
+    for name, value in printed_nodes(log):
+        if name in STAND_IN:
             continue
         if name.startswith(channel + ".") and name[len(channel) + 1:] not in cap_nodes:
             continue
         try:
-            float(m.group(2))
+            float(value)
         except ValueError:
             continue
         names.append(name)
@@ -582,17 +591,13 @@ def node_names(log: str, channel: str, cap_nodes: set[str]) -> list[str]:
 def receive_state(log: str, front: dict[str, float]) -> dict[str, float]:
     """The receive deck's node voltages, less the nets that the front end run sets."""
     state = {}
-    for line in log.splitlines():
-        m = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
-        if not m or any(c in m.group(1) for c in "#(@["):
-            continue
-        name = m.group(1).lower()
-        if name in ("vdd", "vddb", "done") or name.endswith("_src") or name in front:
+    for name, value in printed_nodes(log):
+        if name in front:
             continue
         try:
-            state[name] = float(m.group(2))
+            state[name] = float(value)
         except ValueError as e:
-            raise BlockError(f"receive: {line.strip()!r} is no node voltage") from e
+            raise BlockError(f"receive: {name} = {value} is no node voltage") from e
     for must in ("clk_s", "clk_sb", "qe", "xse.sn", "xso.rn", "w0"):
         if must not in state:
             raise BlockError(f"receive: the operating point lists no {must}")
@@ -648,7 +653,8 @@ def receive_deck(header, netlist, state: dict[str, float]) -> str:
     """The receive side alone, its clocks held where the front end run left them."""
     lines = deck_head("blocks: receive side at the full run's start, clocks held",
                       header, netlist)
-    lines += ["Vdd vdd 0 {vdd}", "Vddb vddb 0 {vdd}", "vrst rst_src 0 {vdd}", "rrst rst_src rst_n 1k"]
+    lines += ["Vdd vdd 0 {vdd}", "Vddb vddb 0 {vdd}", "vrst rst_src 0 {vdd}",
+              "rrst rst_src rst_n 1k"]
     lines += [f"v{n} {n} 0 {state[n]:.9g}" for n in ("cka", "ckab")]
     lines += receive_lines()
     lines += [

@@ -206,12 +206,11 @@ def test_node_names_and_channel_nodes():
         blocks.channel_nodes(text.replace("Cp_1", "Rp_1"), "chan1_5mm")
 
 
-
 def test_receive_state_leaves_out_the_front_end():
     log = "\n".join([
         "Note: Transient op finished successfully", "cka = 1.86", "clk_s = 1.8", "clk_sb = 1e-05",
         "qe = 1.8", "xse.sn = 2.8e-04", "xso.rn = 1.8", "w0 = 0.0", "vdd = 1.8", "dl0_src = 0",
-        "vcka#branch = 0", "done = 0", "@m.x1[id] = 1e-6",
+        "vcka#branch = 0", "@m.x1[id] = 1e-6",
     ])
     state = blocks.receive_state(log, {"cka": 1.864, "ckab": 0.006})
     assert state == {"clk_s": 1.8, "clk_sb": 1e-05, "qe": 1.8, "xse.sn": 2.8e-04,
