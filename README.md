@@ -29,7 +29,7 @@ is in doc/design_review.rst and the design failures met are in doc/failures.md.
 
 The figures below come from one `signoff run signoff/lane.toml` in the working tree on 2026-12-20,
 with the slicer simulated from its extracted layout and every other block from its schematic with
-estimated wire loads; `.ci/run` on a clean clone at commit 836ce4b gave the same figures. Each row
+estimated wire loads; `.ci/run` on a clean clone at commit 70b9cc0 gave the same figures. Each row
 says whether its figure comes from those transistors ("extracted slicer"), from schematics alone,
 from the link model or from the logic's RTL. tt is 1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap
 high; ff is 1.89 V, −40 °C, res and cap low; "ss cold" is ss at −40 °C, a crossing of the locked
@@ -163,8 +163,9 @@ The CPU time of each bench, in one `signoff run signoff/lane.toml` with others b
 | logic | about 3 min | 1, and 1 more for its planted fault |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
-`make test` took 40.8 minutes on 8 cores on a clean clone (`.ci/run` at commit 836ce4b, both
-configurations): the lane's rows 30 minutes, its faults 10, most of it in the six lane runs.
+`make test` took 43.9 minutes on 8 cores on a clean clone (`.ci/run` at commit 70b9cc0, both
+configurations; 40.8 minutes at 836ce4b): the lane's rows 33 minutes, its faults 10, most of it in
+the six lane runs.
 
 ## Layout of the repository
 
