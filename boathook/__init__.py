@@ -1,1 +1,3 @@
-"""boathook-lane: link model, pattern generators and waveform measurements of the 2 Gb/s slice."""
+# ============================================================================================
+# __init__.py: link model, benches and measurements
+# ============================================================================================

@@ -1,4 +1,6 @@
-"""A recorded sweep of the lane's delay code at one corner (make delay-sweep)."""
+# ============================================================================================
+# delay_sweep.py: the lane at a list of delay codes
+# ============================================================================================
 
 from __future__ import annotations
 
@@ -37,7 +39,8 @@ def best_run(codes: list[int], ok: dict[int, bool]) -> list[int]:
 
 
 def main() -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="A recorded sweep of the lane's delay code at one "
+                                             "corner (make delay-sweep).")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--codes", default="0:128:8", help="start:stop:step")
     ap.add_argument("--workers", type=int, default=6)

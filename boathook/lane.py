@@ -1,22 +1,6 @@
-"""The lane bench: the whole slice in transistors, PRBS7 at 2 Gb/s over the 5 mm channel.
-
-Run by signoff as a command bench (`python3 -m boathook.lane`) once for each corner. It builds its
-deck from $SIGNOFF_HEADER (the corner's models, temperature and vdd) and $SIGNOFF_NETLIST (the
-slice's cells), runs ngspice in $SIGNOFF_DIR, measures the waveforms with boathook.measure, and
-prints its figures as "name = number". It exits non-zero, with the reason, when a cell of the
-netlist holds a behavioural element, when the simulation or a measurement fails, or when fewer
-bits than asked are compared.
-
-The slice:  ser8 -> tx_drv -> pads -> 5 mm pair -> pads -> rx_term -> slicer_e, slicer_o -> des2to8,
-with the forwarded clock ck1 -> tx_drv -> pads -> its own pair -> pads -> rx_term -> clk_amp ->
-dline -> rx_clkbuf -> clk_s, clk_sb. The neighbouring pair is driven by a tx_drv of its own, on a
-supply of its own, with an unrelated PRBS15.
-
-The stimulus: words of 8 bits at 250 MHz into ser8 (d0 first), a few alternating words while the
-clocks start, a preamble of 32 ones and 32 zeros (the settled swing is read at the ends of those
-runs), then PRBS7. Bits are compared after the deserialiser (des2to8's words, sampled on
-rx_clk250's rising edge) against those sent, over whole PRBS7 periods.
-"""
+# ============================================================================================
+# lane.py: the whole slice in transistors, trained
+# ============================================================================================
 
 from __future__ import annotations
 
@@ -37,8 +21,8 @@ UI = 500e-12            # one bit at 2 Gb/s
 TCK = 2 * UI            # the forwarded clock's period (1 GHz, half rate)
 TWORD = 8 * UI          # one ser8 word (250 MHz)
 
-# The bench's 1 GHz clock: rising edges at T_CK0 + n*TCK.
-T_CK0 = 0.5e-9
+# bench clock and sources
+T_CK0 = 0.5e-9          # first rising edge, then every TCK
 T_EDGE = 30e-12         # edges of the bench's sources
 T_RST = 4.0e-9          # rst_n rises here, 0.5 ns before a bench clock edge
 T_AGG = 150e-12         # aggressor edges after the bench clock's
@@ -46,12 +30,11 @@ T_AGG = 150e-12         # aggressor edges after the bench clock's
 SAVED = ["v(rxp)", "v(rxn)", "v(clk_s)", "v(q)", "v(ag)", "v(ck250)", "v(rx_clk250)",
          "v(vcm)", "i(vdd)"] + [f"v(w{i})" for i in range(8)]
 
-# The cells the slice is made of; the lane refuses to run without any of them.
+# cells the deck needs
 CELLS = ["dffr", "tx_clkbuf", "tx_div", "ser_mux", "ser8", "tx_drv", "pad_esd", "rx_term",
          "clk_amp", "dline", "rx_clkbuf", "slicer", "trim_dac", "des2to8"]
 
-# Element letters that are behavioural in ngspice: controlled sources (B, E, F, G, H),
-# XSPICE code models (A) and switches (S, W).
+# controlled sources, XSPICE models and switches
 BEHAVIOURAL = set("befghasw")
 
 NO_TRIM = 32            # offset binary: 32 trims nothing
@@ -152,12 +135,8 @@ def stimulus() -> Stimulus:
 
 
 def word_change_times(n_words: int) -> list[float]:
-    """When the bench changes ser8's inputs: half a word after the ck250 edges that capture.
-
-    After rst_n rises, the first bench clock edge starts ck250 (doc/blocks.md, tx_div), so
-    ck250 rises near T_FIRST + n*TWORD; the inputs change half a word later and are stable
-    around each capturing edge.
-    """
+    """Times at which ser8's inputs change, half a word after each capturing ck250 edge."""
+    # ck250 starts on the first bench clock edge after rst_n rises
     t_first = T_CK0 + np.ceil((T_RST - T_CK0) / TCK) * TCK
     return [t_first + TWORD / 2 + k * TWORD for k in range(n_words)]
 
@@ -309,18 +288,13 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
     return "\n".join(lines) + "\n"
 
 
-
-
 # --------------------------------------------------------------------------------------------
 # The analysis
 
 
 def received_bits(t: np.ndarray, words: list[np.ndarray], clk: np.ndarray, vdd: float,
                   t_from: float) -> tuple[list[int], np.ndarray]:
-    """des2to8's words, sampled at rx_clk250's rising edges after t_from, as one bit stream.
-
-    w changes on rx_clk250's falling edge, so the rising edge sits half a period inside it.
-    """
+    """des2to8's words at rx_clk250's rising edges after t_from, as one bit stream."""
     edges = measure.crossings(t, clk, vdd / 2, "rise")
     edges = edges[edges > t_from]
     if len(edges) < 2:
@@ -344,11 +318,9 @@ def check_word_timing(t: np.ndarray, ck250: np.ndarray, vdd: float, change_times
 
 
 def run_ends(t: np.ndarray, q: np.ndarray, vdd: float, t_from: float) -> tuple[float, float]:
-    """The ends of the preamble's run of ones and run of zeros on ser8's output q (seconds).
+    """Ends of the preamble's runs of ones and zeros on ser8's output q (s).
 
-    The warm-up alternates every bit; the run of ones is the first gap of N_RUN bits between
-    crossings of q, and the run of zeros the gap that follows it. The level at the receiver is
-    still that of the run when q ends it, since the channel comes after q.
+    q leads the receiver pads, so the pads still hold the run's level when q ends it.
     """
     qe = measure.crossings(t, q, vdd / 2, "both")
     qe = qe[qe > t_from]
@@ -408,46 +380,41 @@ def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float,
     wt = word_change_times(len(stim.words))
     fig: dict[str, float] = {}
 
-    # ser8's inputs must change well away from the capturing edges.
+    # word timing
     setup = check_word_timing(t, data["v(ck250)"], vdd, wt)
     fig["word_timing_margin_ns"] = setup * 1e9
     if setup < 1.0e-9:
         raise LaneError(f"ser8's inputs change {setup*1e12:.0f} ps from a ck250 edge")
 
-    # Bits, after the deserialiser, against those sent.
+    # bits after des2to8
     words = [data[f"v(w{i})"] for i in range(8)]
     rx, _ = received_bits(t, words, data["v(rx_clk250)"], vdd, T_RST)
-    # Compare over the PRBS7 part only: find the lag on the whole stream, then count there.
+    # lag on the whole stream, errors on PRBS7 only
     cmp_all = measure.compare_bits(sent, rx, max_shift=MAX_SHIFT)
     shift = cmp_all.shift
-    # received index j holds sent index j - shift; the PRBS bits start at stim.first_prbs_bit
     idx = [j for j in range(len(rx))
            if stim.first_prbs_bit <= j - shift < stim.first_prbs_bit + stim.n_prbs]
     errors = sum(rx[j] != sent[j - shift] for j in idx)
     fig["bits"] = len(idx)
     fig["errors"] = errors
 
-    # Settled swing at the receiver pads, at the ends of the preamble's runs. The runs are found
-    # on ser8's output: the first two gaps of about N_RUN bits between its crossings.
+    # settled swing at the preamble's run ends
     t_end_ones, t_end_zeros = run_ends(t, data["v(q)"], vdd, wt[0])
     vd_pads = data["v(rxp)"] - data["v(rxn)"]
     fig["swing_mvppd"] = 1e3 * measure.settled_swing(t, vd_pads, t_end_ones, t_end_zeros, 1e-9)
     fig["swing_run_bits"] = N_RUN
 
-    # The eye at the slicer inputs, folded on the bench clock over the compared bits.
+    # eye at the slicer inputs
     vd_in = data["v(rxp)"] - data["v(rxn)"]
     prbs_bits = sent[stim.first_prbs_bit:stim.first_prbs_bit + stim.n_prbs]
     t_first_word = wt[0] + TWORD / 2   # the capture edge of word 0, a bench clock edge
     t0 = t_first_word + stim.first_prbs_bit * UI
-    # ser8 emits bit k some 4.3 ns (9 bits) after the edge that captured its word, and the
-    # channel adds about 0.1 ns: lags up to MAX_EYE_LAG bits are searched.
     lag, eye = measure.find_eye(t, vd_in, t0, UI, prbs_bits, max_lag_bits=MAX_EYE_LAG)
     fig["eye_height_mv"] = 1e3 * max(eye.height, 0.0)
     fig["eye_width_ui"] = eye.width_ui
     fig["eye_lag_bits"] = lag
 
-    # Each slicer's decision instant against that eye: its clock edge at vdd/2 (clk_s rising for
-    # slicer_e, falling for slicer_o) plus its aperture; the worst over the compared bits.
+    # decision instants against the eye, worst bit
     t_lo = t0 + lag * UI
     t_hi = t_lo + stim.n_prbs * UI
     for name, edge, aperture in (("e", "rise", aperture_e), ("o", "fall", aperture_o)):
@@ -460,12 +427,12 @@ def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float,
         fig[f"margin_{name}_early_ps"] = 1e12 * min(early)
         fig[f"margin_{name}_late_ps"] = 1e12 * min(late)
 
-    # Energy per bit from the slice's own supply, over whole PRBS7 periods.
+    # energy per bit, slice supply
     fig["energy_pj_per_bit"] = 1e12 * measure.energy_per_bit(t, data["i(vdd)"], vdd, t_lo, t_hi,
                                                              stim.n_prbs)
     fig["vcm_mv"] = 1e3 * float(np.mean(data["v(vcm)"]))
 
-    # Launch instants of the compared bits, for the model's superposition
+    # launch instants for the model
     t_launch = launch_instant(t, data["v(q)"], vdd, t0, prbs_bits)
     agg_bits, agg_shift = aggressor_alignment(t, data["v(ag)"], vdd, float(t[-1]), t_launch,
                                               stim.n_prbs)
@@ -473,6 +440,7 @@ def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float,
 
 
 # --------------------------------------------------------------------------------------------
+# One run
 
 
 def run(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
@@ -492,7 +460,7 @@ def run(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd:
 
 
 # --------------------------------------------------------------------------------------------
-# Training point, model and comparison
+# Training, model and comparison
 
 LIMITS = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "lane.limits.toml"
 
@@ -558,7 +526,7 @@ def agreement(link, fold: Fold, fig: dict[str, float], delay_code: int) -> dict[
 
 def bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
           corner: str, held: bool) -> dict[str, float]:
-    from boathook import blocks, model, train   # blocks reads the netlist check from here
+    from boathook import blocks, model, train   # here, as blocks imports lane
     check_netlist(netlist.read_text(), CELLS)
     fig: dict[str, float] = {}
 

@@ -1,9 +1,6 @@
-"""Measurements on ngspice transient waveforms: bits, eye, margins, swing, energy and edges.
-
-Units: times in seconds, voltages in volts, currents in amperes, energy in joules. Waveforms are
-numpy arrays of equal length, time strictly increasing. Every function raises MeasureError on an
-input it cannot measure; none returns a figure from a partial or guessed input.
-"""
+# ============================================================================================
+# measure.py: measurements on ngspice transient waveforms
+# ============================================================================================
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,7 +14,7 @@ class MeasureError(Exception):
 
 @dataclass
 class Compare:
-    """Bit comparison: received lags sent by `shift` bits; `errors` of `bits` compared differ."""
+    """Received bits lag sent ones by `shift`, and `errors` of `bits` compared differ."""
 
     shift: int
     bits: int
@@ -26,34 +23,23 @@ class Compare:
 
 @dataclass
 class Eye:
-    """Eye folded on one UI of the sent bits.
+    """Eye folded on one UI of the sent bits, in s and V."""
 
-    height: max over phase of min(v | bit 1) - max(v | bit 0), V (negative when closed).
-    width_ui: (right - left) / ui, 0 when closed.
-    best_phase: phase of the tallest opening, s, in [0, ui).
-    left, right: edges of the open span around best_phase, s, as phases from the bit's start
-        (left may be negative and right may exceed ui when the span wraps the UI edge).
-    heights: height at each of the nphase phases k * ui / nphase, V.
-    ui: the unit interval the eye was folded on, s (set by eye(); margins() needs it).
-    """
-
-    height: float
-    width_ui: float
-    best_phase: float
-    left: float
-    right: float
-    heights: np.ndarray
-    ui: float = float("nan")
+    height: float               # tallest opening, negative when closed
+    width_ui: float             # 0 when closed
+    best_phase: float           # in [0, ui)
+    left: float                 # open span's edges, from the bit's start
+    right: float                # past 0 or ui when the span wraps
+    heights: np.ndarray         # at phases k * ui / nphase
+    ui: float = float("nan")    # set by eye(), needed by margins()
 
 
 # --- reading ------------------------------------------------------------------------------------
 
 def read_wrdata(path, names) -> dict[str, np.ndarray]:
-    """Read an ngspice wrdata file written with `set wr_singlescale` and `set wr_vecnames`.
+    """Time and the named vectors of a wrdata file (wr_singlescale, wr_vecnames).
 
-    Layout: one header line of vector names (the first is 'time'), then one row per time point:
-    time and each vector. ngspice writes names in lower case; `names` is matched without case.
-    Returns {'time': t, name: values, ...} for 'time' and every name asked for.
+    Names are matched without case, as ngspice writes them in lower case.
     """
     path = Path(path)
     if not path.is_file():
@@ -82,7 +68,7 @@ def read_wrdata(path, names) -> dict[str, np.ndarray]:
 
 
 def parse_row(path, number, line, columns) -> list[float]:
-    """One data row of a wrdata file as floats; exactly `columns` numbers."""
+    """One data row of exactly `columns` numbers."""
     fields = line.split()
     if len(fields) != columns:
         raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {columns}")
@@ -107,7 +93,7 @@ def check_wave(t, v):
 
 
 def sample(t, v, times) -> np.ndarray:
-    """v linearly interpolated at each of `times`; every time must lie in [t[0], t[-1]]."""
+    """v interpolated at `times`, each inside [t[0], t[-1]]."""
     t, v = check_wave(t, v)
     times = np.asarray(times, dtype=float)
     if times.size and (times.min() < t[0] or times.max() > t[-1]):
@@ -118,7 +104,7 @@ def sample(t, v, times) -> np.ndarray:
 
 
 def integral(t, v, t_start, t_stop) -> float:
-    """Trapezoidal integral of v over [t_start, t_stop], ends interpolated; units of v times s."""
+    """Trapezoidal integral of v over [t_start, t_stop], ends interpolated."""
     t, v = check_wave(t, v)
     if not t[0] <= t_start < t_stop <= t[-1]:
         raise MeasureError(
@@ -139,13 +125,10 @@ def window_mean(t, v, t_end, window) -> float:
 # --- bits -------------------------------------------------------------------------------------
 
 def compare_bits(sent, received, max_shift) -> Compare:
-    """Align received on sent and count bit errors.
+    """Received bits against sent ones at the lag 0..max_shift with the fewest errors.
 
-    At shift s the received stream lags the sent one by s bits: received[k] is compared with
-    sent[k - s] for every k where both exist. The shift in 0..max_shift with the fewest errors is
-    kept (ties: the smallest shift). No inversion is tried: a polarity slip shows as errors.
-    The overlap is min(len(received) - s, len(sent)); to compare every sent bit at every shift,
-    capture at least max_shift more bits than were sent. Every shift must overlap by >= 1 bit.
+    Ties go to the smallest lag, and no inversion is tried, so a polarity slip shows as errors.
+    To compare every sent bit at every lag, capture max_shift more bits than were sent.
     """
     sent = check_bits(sent, "sent")
     received = check_bits(received, "received")
@@ -166,7 +149,7 @@ def compare_bits(sent, received, max_shift) -> Compare:
 # --- eye --------------------------------------------------------------------------------------
 
 def check_bits(bits, what) -> np.ndarray:
-    """bits as an int array; raise unless every element is 0 or 1."""
+    """bits as an int array of 0 and 1 only."""
     bits = np.asarray(bits, dtype=int)
     if bits.ndim != 1 or np.any((bits != 0) & (bits != 1)):
         raise MeasureError(f"{what} must be a 1-D sequence of 0 and 1")
@@ -174,9 +157,7 @@ def check_bits(bits, what) -> np.ndarray:
 
 
 def fold_height(samples, bits) -> np.ndarray:
-    """Eye height at each phase: min over bit-1 rows - max over bit-0 rows of samples[k, phase].
-
-    A class with no row gives -inf (no opening can be shown without both levels)."""
+    """Eye height at each phase, -inf unless both bit values occur."""
     ones, zeros = samples[bits == 1], samples[bits == 0]
     if len(ones) == 0 or len(zeros) == 0:
         return np.full(samples.shape[1], -np.inf)
@@ -184,15 +165,10 @@ def fold_height(samples, bits) -> np.ndarray:
 
 
 def eye(t, v, t_first, ui, bits, nphase=100) -> Eye:
-    """Eye of the differential waveform v(t) folded by the sent bits.
+    """Eye of v(t) folded by the sent bits, bit k starting at t_first + k*ui.
 
-    Bit k occupies [t_first + k*ui, t_first + (k+1)*ui). At each phase p = j*ui/nphase, j < nphase,
-    v is sampled at t_first + k*ui + p for every k, and
-        height(p) = min(v | bits == 1) - max(v | bits == 0).
-    The eye height is max height(p), at best_phase. The open span is the contiguous run of
-    phases with height > 0 that holds best_phase; it may run over the UI edge, where a phase
-    p + ui of bit k is the phase p of bit k + 1 (and p - ui that of bit k - 1), and it spans at most
-    one UI. Its edges are the zero crossings of height(p), linearly interpolated between phases.
+    The open span around the best phase may run over the UI edge into the next or the last bit,
+    up to one UI in all.
     """
     bits = check_bits(bits, "bits")
     if not (np.any(bits == 1) and np.any(bits == 0)):
@@ -239,9 +215,7 @@ def zero_phase(p_open, h_open, step, h_closed) -> float:
 
 
 def find_eye(t, v, t0, ui, bits, max_lag_bits, nphase=100) -> tuple[int, Eye]:
-    """Tallest eye over integer lags 0..max_lag_bits, bit k at t0 + (k + lag)*ui; (lag, Eye).
-
-    Ties go to the smallest lag."""
+    """(lag, Eye) of the tallest eye over lags 0..max_lag_bits, ties to the smallest lag."""
     if max_lag_bits < 0:
         raise MeasureError(f"max_lag_bits must be >= 0, got {max_lag_bits}")
     best_lag, best_eye = 0, None
@@ -253,13 +227,10 @@ def find_eye(t, v, t0, ui, bits, max_lag_bits, nphase=100) -> tuple[int, Eye]:
 
 
 def margins(sample_phase, eye) -> tuple[float, float]:
-    """Sampling instant's distance to the eye's edges on a circle of one UI: (early_s, late_s).
+    """(early, late) distance in s of a sampling phase to the eye's edges, modulo one UI.
 
-    sample_phase is the sampling instant measured from any bit start of the fold
-    (t_first + k*ui for any integer k), s. It is taken modulo ui and placed at p, p + ui or
-    p - ui: the place within [left, right] if there is one, else the one nearest the eye.
-    early = p - left and late = right - p, in s; a margin is negative when the instant lies
-    outside the eye on that side.
+    The phase is placed at p, p + ui or p - ui, inside the span if it can be, else nearest to it.
+    A margin is negative outside the eye on its side.
     """
     ui = eye.ui
     if not (np.isfinite(ui) and ui > 0):
@@ -273,17 +244,16 @@ def margins(sample_phase, eye) -> tuple[float, float]:
 # --- levels and energy --------------------------------------------------------------------------
 
 def settled_swing(t, v, t_end_high, t_end_low, window) -> float:
-    """Settled swing, V: mean of v over [t_end_high - window, t_end_high] minus its mean over
-    [t_end_low - window, t_end_low] (the ends of a long run of ones and of zeros)."""
+    """Mean of v over the window before t_end_high less its mean before t_end_low (V)."""
     return window_mean(t, v, t_end_high, window) - window_mean(t, v, t_end_low, window)
 
 
 def energy_per_bit(t, i_supply, vdd, t_start, t_stop, nbits) -> float:
-    """Energy drawn from a supply per bit, J/bit:
-    -vdd * integral(i_supply, t_start..t_stop) / nbits.
+    """Energy drawn from a supply per bit (J).
 
-    i_supply is ngspice's current of the supply's voltage source, positive from its + node
-    through the source to its - node, so a source delivering power reads negative."""
+    ngspice's source current flows from + through the source to -, so a supply delivering power
+    reads negative.
+    """
     if nbits < 1:
         raise MeasureError(f"nbits must be >= 1, got {nbits}")
     return -vdd * integral(t, i_supply, t_start, t_stop) / nbits
@@ -292,10 +262,7 @@ def energy_per_bit(t, i_supply, vdd, t_start, t_stop, nbits) -> float:
 # --- edges --------------------------------------------------------------------------------------
 
 def crossings(t, v, level, edge='rise') -> np.ndarray:
-    """Times where v crosses level, linearly interpolated, s.
-
-    A rising crossing is a step from v < level to v >= level, a falling one from v >= level to
-    v < level; edge is 'rise', 'fall' or 'both'."""
+    """Interpolated times at which v crosses level, v at the level counting as high."""
     if edge not in ("rise", "fall", "both"):
         raise MeasureError(f"edge must be 'rise', 'fall' or 'both', got {edge!r}")
     t, v = check_wave(t, v)
@@ -308,16 +275,14 @@ def crossings(t, v, level, edge='rise') -> np.ndarray:
 
 
 def edge_check(t, v, vdd, period) -> tuple[int, int, int]:
-    """Clock edge check: (edges, runts, short_pulses).
+    """(rising edges, runts, short pulses) of a clock, whole pulses only.
 
-    edges: rising crossings of vdd/2. A pulse is the span between two successive crossings of
-    vdd/2 (high pulse: rise then fall; low pulse: fall then rise); only whole pulses are judged.
-    runts: high pulses whose peak stays below 0.9*vdd plus low pulses whose trough stays above
-    0.1*vdd. short_pulses: pulses shorter than period/4.
+    A runt is a high pulse below 0.9 vdd or a low pulse above 0.1 vdd, and a short pulse lasts
+    less than a quarter period.
     """
     t, v = check_wave(t, v)
     mid = 0.5 * vdd
-    cross = crossings(t, v, mid, "both")    # rise and fall alternate; a rise first if v starts low
+    cross = crossings(t, v, mid, "both")    # alternate, a rise first if v starts low
     first_is_rise = v[0] < mid
     runts = short = 0
     for n in range(len(cross) - 1):

@@ -1,9 +1,6 @@
-"""The lane's eye at the slicer inputs as a small PNG (make eye, after make lane).
-
-Reads the waveforms that the lane bench wrote (lane.txt in its run folder), folds the slicer
-inputs' differential voltage on the bench clock over the compared PRBS7 bits, exactly as the lane
-measures its eye, and marks each slicer's sampling instants and the eye's open span.
-"""
+# ============================================================================================
+# plot_eye.py: the lane's eye as a small PNG
+# ============================================================================================
 
 from __future__ import annotations
 
@@ -21,7 +18,8 @@ from boathook import lane, measure  # noqa: E402
 
 
 def main() -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="The lane's eye at the slicer inputs as a small "
+                                             "PNG (make eye, after make lane).")
     ap.add_argument("run_dir", help="the lane's run folder (holds lane.txt)")
     ap.add_argument("out", help="the PNG to write")
     ap.add_argument("--vdd", type=float, default=None,

@@ -56,6 +56,45 @@ side as tx_en = not cal through the TX-side synchroniser, and the sequencer wait
 cycles (256 ns) after each change of cal before it counts, because the synchroniser, the wire's
 Rt·C and the floating driver node together take some 20 to 35 ns to settle.
 
+## Link model and benches (boathook/)
+
+The Python package boathook holds the benches that signoff runs as commands, the link model built
+from the blocks' own transistor benches, and the measurements they share. A bench builds its
+ngspice decks from $SIGNOFF_HEADER (the corner's models, temperature and vdd) and
+$SIGNOFF_NETLIST (the slice's cells), runs them in $SIGNOFF_DIR and prints its figures as
+`name = number` lines. It exits non-zero, with the reason, when a run or a measurement fails. The
+lane also refuses a netlist in which a cell holds a behavioural element, and fails when fewer than
+127 bits are compared.
+
+The modules are listed below.
+
+| module | command | function |
+|---|---|---|
+| lane | `python3 -m boathook.lane` (bench lane), `--held` (bench lane_held) | block benches and training at the row's point (the locked corner's with `--held`), then the whole slice in transistors at the trained codes and the model against it |
+| model | `python3 -m boathook.model` (bench model) | block benches, the peak-distortion eye at 5 mm and over 8 mm by the cascade, the error-rate estimate |
+| blocks | - | the transistor benches behind the model's snapshot: trim table, delay table, supply sensitivity, aperture, clock path, victim and aggressor pulses |
+| cascade | - | tx_drv's source and the receive loads from ngspice, cascaded with the interposer ladder at other route lengths |
+| budget | `python3 -m boathook.budget` | the worst-case eye with every term named, from the last model run |
+| logic_bench, logic_tb | `python3 -m boathook.logic_bench` (bench logic) | the logic's cocotb cases on Icarus around a link emulator built on the model, then the reset test |
+| train | `python3 -m boathook.train` | one training of the RTL on the model at a snapshot, with its trace |
+| reset_test | - | lane_logic's output bits left unknown after reset |
+| crossings | `python3 -m boathook.crossings` | the block benches at crossed corners, written to doc/crossed_corners.md |
+| delay_sweep | `python3 -m boathook.delay_sweep` | the lane at a list of delay codes, written to doc/lane_delay_sweep.md |
+| plot_eye | `python3 -m boathook.plot_eye` | the lane's eye at the slicer inputs as a PNG, folded as the lane folds it, with each slicer's clock edge |
+| sim, measure, prbs | - | one ngspice run, waveform measurements, PRBS7 and PRBS15 |
+
+The lane drives ser8 with 8-bit words at 250 MHz, d0 first. Two alternating words are sent while
+the clocks and the bias settle, then a preamble of 32 ones and 32 zeros, one alternating word and
+one PRBS7 period. The settled swing is read at the ends of the preamble's runs, and bits are
+compared after des2to8, on rx_clk250's rising edges, over the PRBS7 period. The neighbouring pair
+is driven by a tx_drv of its own, on a supply of its own, with an unrelated PRBS15.
+
+The measurements work in SI units (s, V, A, J) on waveforms whose time strictly increases. Each
+one raises an error on an input it cannot measure and never returns a figure from a partial or
+guessed input. The pattern generators shift each new bit in at bit 0 of the seed, which holds the
+latest bit, so from the all-ones seed PRBS7 starts with six zeros and a one, and PRBS15 with 14
+zeros and a one.
+
 ## Logic (rtl/)
 
 The training logic is synthesisable SystemVerilog for sky130hd, one module a file, with
