@@ -1,5 +1,5 @@
 # ============================================================================================
-# logic_bench.py: the logic's cases around the model, and its reset test
+# logic_bench.py: the logic's cases and its reset test
 # ============================================================================================
 
 from __future__ import annotations
@@ -73,7 +73,7 @@ def cocotb_env(extra: dict) -> dict:
 
 
 def run_case(image: Path, name: str, snapshot: Path, workdir: Path, seed: int = 1) -> dict:
-    """One case in its own vvp run; its result dict, or one holding 'error'."""
+    """Result of one case in its own vvp run, holding 'error' if it could not run."""
     import cocotb_tools.config as config
 
     folder = (workdir / name).resolve()

@@ -1,6 +1,6 @@
-# ============================================================
+# ============================================================================================
 # reset_test.py: lane_logic output bits unknown after reset
-# ============================================================
+# ============================================================================================
 
 from __future__ import annotations
 
@@ -11,7 +11,7 @@ from pathlib import Path
 
 RTL = Path(__file__).resolve().parent.parent / "rtl"
 
-# Fixed top ports (RTL top section of the interfaces)
+# lane_logic's ports
 INPUTS = [("din", 16), ("rx_w", 8), ("reg_addr", 4), ("reg_we", 1), ("reg_wdata", 16)]
 OUTPUTS = [("din_take", 1), ("tx_d", 8), ("tx_idle", 1), ("tx_en", 1), ("dout", 16),
            ("dout_valid", 1), ("trim_e", 6), ("trim_o", 6), ("delay", 7), ("reg_rdata", 16)]

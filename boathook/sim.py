@@ -21,14 +21,14 @@ class SimError(Exception):
 
 def run_deck(deck: str, workdir: pathlib.Path, name: str, saved: list[str],
              t_stop: float | None = None, timeout_s: float = 3600) -> dict[str, np.ndarray]:
-    """Write DECK as NAME.sp in WORKDIR, run it, and read NAME.txt (wrdata of SAVED).
+    """Run DECK as NAME.sp in WORKDIR and read SAVED from NAME.txt.
 
-    The deck must write its vectors with `wrdata NAME.txt` under wr_singlescale and wr_vecnames.
+    The deck must write NAME.txt itself, by wrdata under wr_singlescale and wr_vecnames.
     """
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / f"{name}.sp").write_text(deck)
 
-    # ngspice reads .spiceinit from its working folder: one thread, the kit's compatibility mode
+    # one thread and the kit's compatibility mode, from the run folder's .spiceinit
     (workdir / ".spiceinit").write_text(SPICEINIT)
     out = workdir / f"{name}.txt"
     if out.exists():

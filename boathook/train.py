@@ -1,5 +1,5 @@
 # ============================================================================================
-# train.py: the logic's training on the link model, and its trace
+# train.py: training on the link model, and its trace
 # ============================================================================================
 
 from __future__ import annotations
@@ -27,7 +27,7 @@ class TraceError(Exception):
 
 
 def train(snapshot: dict, workdir: Path, seed: int = 1) -> dict:
-    """Train the RTL on the model at this snapshot with no added offset; the codes it keeps."""
+    """Codes the RTL keeps after training on the model at this snapshot, no offset added."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     if not isinstance(snapshot, dict):
