@@ -209,7 +209,7 @@ def trim_from_runs(codes, thr, unclear, umin=None, umax=None, span: float = 0.2)
     if codes != TRIM_CODES or len(thr) != len(codes) or len(unclear) != len(codes):
         raise BlockError(f"trim: codes {codes} came back, {TRIM_CODES} asked")
 
-    # an undecided output is allowed only at inputs inside the metastable window of the threshold
+    # undecided outputs only inside the metastable window
     umin = np.full(len(codes), 1.0) if umin is None else np.asarray(umin, dtype=float)
     umax = np.full(len(codes), -1.0) if umax is None else np.asarray(umax, dtype=float)
     far = [c for c, u, t, lo, hi in zip(codes, unclear, thr, umin, umax)
@@ -225,7 +225,7 @@ def trim_from_runs(codes, thr, unclear, umin=None, umax=None, span: float = 0.2)
 
 
 # --------------------------------------------------------------------------------------------
-# Delay table and supply sensitivity: dline with rx_clkbuf and the slicers' and des2to8's load
+# Delay table and supply sensitivity
 
 
 DELAY_SOURCE = """\
@@ -265,7 +265,7 @@ XCb2 lb2 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 def delay_deck(header, netlist, runs: list[tuple[int, float]], title: str, name: str) -> str:
     """Delay of dline and rx_clkbuf at each (code, supply offset), second clock period."""
-    # the first run must be the slowest: the others stop 0.35 ns after its last output edge
+    # the first run must be the slowest, as the others stop 0.35 ns after its last output edge
     lines = deck_head(title, header, netlist)
     lines += ["Vdd vdd 0 {vdd}", "Vdut vdut 0 {vdd}", "", DELAY_SOURCE]
     for i in range(7):
@@ -341,7 +341,7 @@ def delay_runs(header, netlist, workdir, runs, title, name) -> np.ndarray:
 
 def delay_from_runs(codes, delays) -> dict:
     """Delay table from delays (s) at code 0, each single bit, 63 and 127, in any order."""
-    # dline's delay grows faster than its switched load: pairs of bits add an interaction term
+    # dline's delay grows faster than its switched load, so pairs of bits add an interaction term
     by_code = dict(zip([int(c) for c in codes], [float(d) * 1e12 for d in delays]))
     if sorted(by_code) != sorted(DELAY_CODES) or len(codes) != len(DELAY_CODES):
         raise BlockError(f"delay: codes {list(codes)} given, {DELAY_CODES} needed")
@@ -371,7 +371,7 @@ def supply_sensitivity(header, netlist, workdir) -> float:
 
 
 # --------------------------------------------------------------------------------------------
-# Aperture: one slicer, a clean clock edge and a small input step around it
+# Aperture
 
 
 def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, nbis: int = 12,
@@ -470,7 +470,7 @@ def aperture_from_runs(offset, first, flipped, vdd) -> float:
 
 
 # --------------------------------------------------------------------------------------------
-# Clock path: ck1 through the clock pair, clk_amp, dline and rx_clkbuf to the slicers
+# Clock path
 
 
 def clock_tx_lines(running: bool = False) -> list[str]:
@@ -572,8 +572,8 @@ def printed_nodes(log: str) -> list[tuple[str, str]]:
 
 def node_names(log: str, channel: str, cap_nodes: set[str]) -> list[str]:
     """Nodes listed by an operating point's `print all`, to start a run settled."""
-    # Leave out the channel's nodes between its resistors and inductors: an inductor whose two
-    # ends are held apart at the start carries a huge current.
+    # The channel's nodes between its resistors and inductors are left out, because an inductor
+    # whose ends start held apart carries a huge current.
     names = []
     for name, value in printed_nodes(log):
         if name in STAND_IN:
@@ -742,8 +742,8 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
         raise BlockError(f"settle: {len(state)} node voltages written, {len(nodes)} asked")
     lat_q = ser8_latency(ta, a["v(ck1)"], a["v(q)"], vdd, T_SETTLE / 2)
 
-    # clk_amp's high time still creeps at the end (its duty loop follows the channel's slow
-    # dielectric branches): bounded here, and what is left is printed as an exponential's tail
+    # clk_amp's high time still creeps at the end, as its duty loop follows the channel's slow
+    # dielectric branches. The creep is bounded here and its tail printed as an exponential's.
     highs = [high_time(ta, a["v(cka)"], vdd, T_SETTLE - k * T_WINDOW - 3 * TCK,
                        T_SETTLE - k * T_WINDOW - TCK) for k in (2, 1, 0)]
     if abs(highs[2] - highs[1]) > 3e-12:
@@ -751,8 +751,8 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
                          f"{(highs[2] - highs[1]) * 1e12:.2f} ps in {T_WINDOW * 1e9:.0f} ns")
     high_end = float(settled_state([highs[0]], [highs[1]], [highs[2]], change=1e-14)[0][0])
 
-    # ck1 to cka is far below a period (tx_drv, 5 mm and clk_amp), so each cka edge answers the
-    # latest ck1 edge of its kind; clk_amp's AC coupling may swallow the first edges after the start
+    # ck1 to cka is far below a period, so each cka edge answers the latest ck1 edge of its kind.
+    # clk_amp's AC coupling may swallow the first edges after the start.
     front = {}
     for edge in ("rise", "fall"):
         ca = measure.crossings(ta, a["v(cka)"], vdd / 2, edge)
@@ -764,8 +764,7 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
     cpu["settle"] = cpu_children() - c0
 
     c0 = cpu_children()
-    # stop after the second falling clk_s edge that answers a ck1 edge of this run, from dline's
-    # delay d0 (s) in the delay table
+    # stop after the second falling clk_s edge that answers this run's ck1, from dline's d0
     t_main = T_CK0 + TCK / 2 + max(front.values()) + d0 + TCK + T_MAIN_SPARE
     front_state = dict(zip(nodes, state))
     sim.run_deck(receive_deck(header, netlist, front_state), workdir, "receive", ["r_done"])
@@ -784,7 +783,7 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
     for edge in ("rise", "fall"):
         ck1 = measure.crossings(tb, b["v(ck1)"], vdd / 2, edge)
         cka = measure.crossings(tb, b["v(cka)"], vdd / 2, edge)
-        # the first cka edges may come from ck1 edges before the run: left out
+        # first cka edges may answer ck1 edges before the run
         back, first = path_latency(tb, b["v(cka)"], b["v(clk_s)"], vdd, edge, 0.0, min_count=2)
         cka = cka[first:first + len(back)]
         keep = cka > ck1[0] + front[edge] - TCK / 4
@@ -828,7 +827,7 @@ def settled_state(s0, s1, s2, change=1e-4, max_ratio=0.9):
 
 
 # --------------------------------------------------------------------------------------------
-# Pulse: victim and aggressor steps over the 5 mm coupled pairs
+# Victim and aggressor pulses
 
 
 T_VICTIM = 1.0e-9
@@ -932,7 +931,7 @@ def pulse_from_waves(t, vin, ain, s_raw, vdd, t_victim, t_aggressor, n=N_PULSE):
     try:
         (tau, final), bound = measure.exp_settling(t, s_raw, *fit), False
     except measure.MeasureError:
-        # no exponential left in the window: settled if flat over its second half
+        # no exponential left, so settled if flat over the window's second half
         v2, v3 = measure.sample(t, s_raw, fit[1:])
         if abs(v3 - v2) > SETTLED * abs(v3 - base):
             raise
@@ -961,6 +960,7 @@ def pulse_from_waves(t, vin, ain, s_raw, vdd, t_victim, t_aggressor, n=N_PULSE):
 
 
 # --------------------------------------------------------------------------------------------
+# Snapshot
 
 
 def read_temp(header: pathlib.Path) -> float:

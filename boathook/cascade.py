@@ -283,7 +283,7 @@ def characterise(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.P
     tran = sim.run_deck(text, workdir, "cascade", ["v(st)", "v(stp)", "v(stn)"], T_STOP)
     freq, ac = read_ac(workdir / "cascade_ac.txt", len(PROBES) + 2 * len(LOADS))
 
-    # source: the bias resistor taken out, the four states averaged
+    # source, bias resistor out, four states averaged
     z = 1 / (1 / ac[:, :len(PROBES)] - 1 / R_BIAS)
     z_source = z.mean(axis=1)
     spread = np.max(np.abs(z - z_source[:, None]) / np.abs(z_source[:, None]))
@@ -291,7 +291,7 @@ def characterise(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.P
         raise CascadeError(f"tx_drv's source impedance is not passive or not alike in its "
                            f"states (spread {spread:.2f})")
 
-    # loads: current into each pad per volt of ac on one pad
+    # loads, pad currents per ac volt
     current = -ac[:, len(PROBES):]
     y = []
     for k in (0, 2):
@@ -300,7 +300,7 @@ def characterise(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.P
         m[:, 0, 1], m[:, 1, 1] = current[:, 2 * k + 2], current[:, 2 * k + 3]
         y.append(m)
 
-    # step: time 0 at the input crossing
+    # step from the input crossing
     t = tran["time"]
     crossings = measure.crossings(t, tran["v(st)"], vdd / 2, "rise")
     if len(crossings) != 1:

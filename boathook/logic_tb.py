@@ -106,7 +106,7 @@ class Emulator:
         self.dead = frozenset(dead_codes)
         self.crosstalk = crosstalk
 
-        # spans of the response: bits before the cursor (ISI) and after it (sampling latency)
+        # response span, ISI before the cursor and latency after
         phases = [link.phase_ps(s, c) for s in "eo" for c in range(CODES)]
         self.ahead = max(0, math.ceil(max(phases) / self.ui)) + 2
         self.behind = pulse_span(snapshot, self.ui) + max(0, math.ceil(-min(phases) / self.ui)) + 2
@@ -598,7 +598,7 @@ class Bench:
                 continue
             clk.value = 1
             if self.glitch_pending:
-                # a runt low pulse inside the high phase: one extra edge each way
+                # runt low pulse in the high phase, one extra edge each way
                 self.glitch_pending = False
                 self.glitches += 1
                 await Timer(600, unit="ps")
@@ -737,7 +737,7 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
 
     await bench.reset()
     if case.dead:
-        # a sweep that stalls on a dead code ends by time-out: keep it short
+        # a sweep stalled on a dead code ends only by time-out, so the time-out is short
         await bench.write(TIMEOUT, DEAD_TIMEOUT)
     result = await bench.train()
     margins = emu.margins(result["trim_e"], result["trim_o"])
@@ -748,7 +748,7 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
                   underflows=emu.underflows, unknown_words=bench.unknown_words)
     checks = []
 
-    # outcome of each step against the case's expectation
+    # step outcomes against the case
     flags = {k: result[k] for k in ("trim_fail", "centre_fail", "align_fail")}
     if case.expect == "trim_fail":
         checks.append((flags["trim_fail"], f"trim_fail {int(flags['trim_fail'])} (expected 1)"))

@@ -146,7 +146,7 @@ class Link:
             raise ModelError(f"snapshot clock.dcd_ps {clock['dcd_ps']} is not "
                              f"lat_o_ps - lat_e_ps ({clock['lat_o_ps'] - clock['lat_e_ps']})")
 
-        # delay and trim tables: each must equal its per-bit sum
+        # delay and trim tables, each its per-bit sum
         number(snap, "delay.d0_ps")
         bit_ps = numbers(snap, "delay.bit_ps", 7)
         d = numbers(snap, "delay.d_ps", DELAY_CODES)
@@ -399,8 +399,8 @@ def worst_instant(link: Link, result: Pda, t_ps: float) -> Terms:
 
 def ber_log10(result: Pda, noise_mv: float = NOISE_MV_RMS, rj_ps: float = RJ_PS_RMS) -> float:
     """log10 of an error-rate estimate at the best phase from the worst-case margins."""
-    # Gaussian noise against half the eye height and random jitter against each edge, on top
-    # of the peak-distortion allowances; every bit is taken as the worst pattern (pessimistic)
+    # Gaussian noise against half the height and random jitter against each edge, on top of the
+    # allowances. Every bit is taken as the worst pattern, so the estimate is pessimistic.
     if noise_mv <= 0 or rj_ps <= 0:
         raise ModelError("noise and jitter sigmas must be > 0")
     if result.height_mv <= 0 or result.width_ui <= 0:
