@@ -31,7 +31,9 @@ class FigureError(Exception):
     """A figure that is missing, garbled or cannot be judged."""
 
 
-# ---------- crossings ----------
+# --------------------------------------------------------------------------------------------
+# Crossings
+
 
 @dataclass(frozen=True)
 class Crossing:
@@ -63,7 +65,9 @@ def locked_corners(limits: pathlib.Path) -> dict[str, Crossing]:
     return out
 
 
-# ---------- benches ----------
+# --------------------------------------------------------------------------------------------
+# Benches
+
 
 @dataclass(frozen=True)
 class Bench:
@@ -86,7 +90,9 @@ BENCHES = {b.name: b for b in [
 ]}
 
 
-# ---------- checks ----------
+# --------------------------------------------------------------------------------------------
+# Checks
+
 
 @dataclass(frozen=True)
 class Check:
@@ -210,7 +216,9 @@ def checks(limits: pathlib.Path, project: pathlib.Path) -> list[Check]:
     return sorted(out, key=lambda c: order.index(c.bench))
 
 
-# ---------- figures ----------
+# --------------------------------------------------------------------------------------------
+# Figures
+
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -268,7 +276,9 @@ def passes(check: Check, value: float, vdd: float) -> bool:
     return (low is None or value >= low) and (high is None or value <= high)
 
 
-# ---------- runs ----------
+# --------------------------------------------------------------------------------------------
+# Runs
+
 
 def folder(bench: str, crossing: str, seeds: bool) -> pathlib.Path:
     return RUNS / (f"{bench}_{crossing}_seeds" if seeds else f"{bench}_{crossing}")
@@ -369,7 +379,9 @@ def sample_logs(out: pathlib.Path, bench: str, crossing: str, samples: int) -> l
             for k in range(1, samples + 1)]
 
 
-# ---------- judging ----------
+# --------------------------------------------------------------------------------------------
+# Judging
+
 
 @dataclass
 class Cell:
@@ -418,7 +430,9 @@ def collect(bench: str, crossing: str, seeds: bool) -> tuple[dict | None, list[s
     return record, logs
 
 
-# ---------- the document ----------
+# --------------------------------------------------------------------------------------------
+# The document
+
 
 def document(generator: str, checks_list: list[Check], crossings: list[Crossing],
              results: dict[tuple[str, str, bool], tuple[dict | None, list[str] | None]]) -> str:
@@ -505,7 +519,9 @@ def document(generator: str, checks_list: list[Check], crossings: list[Crossing]
     return "\n".join(lines) + "\n"
 
 
-# ---------- command line ----------
+# --------------------------------------------------------------------------------------------
+# Command line
+
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m boathook.crossings",
