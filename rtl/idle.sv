@@ -32,10 +32,10 @@ module idle #(
   logic       tx_stop_sync, rx_stop_sync;
   logic       tx_stopped, rx_stopped;
 
-  // Order: the TX stops at a word boundary, the RX after the line has drained;
-  // the RX wakes first, so no user word is lost either way. tx_stop holds for the drain
-  // once raised and stays down for a drain after the TX runs again, so that the receiver
-  // sees each idle mark on the line with the request in the state it belongs to.
+  // The TX stops at a word boundary and the RX after the line has drained, and the RX
+  // wakes first, so no user word is lost either way. tx_stop holds for a drain once raised
+  // and stays down for a drain after the TX runs again, so that the receiver sees each
+  // idle mark with the request in the state it belongs to.
   always_ff @(posedge clk_cfg or negedge rst_cfg_n)
     if (!rst_cfg_n) begin
       state   <= RUNNING;

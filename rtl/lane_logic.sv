@@ -183,7 +183,7 @@ module lane_logic (
   logic       rx_prbs15_sync, checker_clear, checker_count;
   logic [7:0] rx_word;
 
-  // rx_w changes on the falling edge: taken first into a register of its own
+  // rx_w changes on the falling edge, so it is registered first
   always_ff @(posedge rx_gclk or negedge rst_rx_n)
     if (!rst_rx_n)
       rx_word <= '0;

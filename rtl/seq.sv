@@ -216,8 +216,8 @@ module seq #(
     return (code == 6'd0 || code == 6'd63) && (ones == 7'd0 || ones == 7'd64);
   endfunction
 
-  // Comparisons and neighbour codes are registered: their inputs hold for a whole
-  // measurement, far longer than the one cycle this costs.
+  // Comparisons and neighbour codes are registered, which costs a cycle, because their
+  // inputs hold for a whole measurement.
   logic       closer_e, closer_o;
   logic [5:0] lower_e, lower_o, upper_e, upper_o;
 
@@ -265,10 +265,9 @@ module seq #(
   // ---------------------------------------------------------------
   // Margin monitor
   // ---------------------------------------------------------------
-  // While PRBS runs after training, each centre window is followed by one window at the
-  // centre plus MARGIN codes and one at the centre minus MARGIN codes (3 codes, about
-  // 40 ps). Errors at either side mean the eye edge has come within that distance of the
-  // kept code through drift, which raises retrain_req; the centre windows alone feed ERRORS.
+  // Each centre window is followed by one at the centre plus MARGIN and one at the centre
+  // minus MARGIN. Errors at either side raise retrain_req, and only the centre windows feed
+  // ERRORS.
   logic [1:0] window_step;
   logic       monitor;
   logic [6:0] late_code, early_code;
