@@ -106,7 +106,7 @@ class Check:
     count: bool = False
 
     def bounds(self, vdd: float) -> tuple[float | None, float | None]:
-        """Bounds in the figure's unit; rail bounds are fractions of vdd in mV."""
+        """Bounds in the figure's unit, rail bounds taken as fractions of vdd in mV."""
         scale = 1000 * vdd if self.rail else 1.0
         low = None if self.low is None else self.low * scale
         high = None if self.high is None else self.high * scale
@@ -224,7 +224,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def read_figures(text: str) -> dict[str, str]:
-    """Every "name = value" line of a run's log; the last printed value of a name wins."""
+    """Every "name = value" line of a run's log, the last value of a name winning."""
     out: dict[str, str] = {}
     for line in text.splitlines():
         m = FIGURE_LINE.match(line)

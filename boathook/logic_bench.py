@@ -100,7 +100,7 @@ def run_case(image: Path, name: str, snapshot: Path, workdir: Path, seed: int = 
 
 
 def load_snapshot(path: Path) -> dict:
-    """A snapshot file as a dict; raise with the reason if it cannot be read."""
+    """A snapshot file as a dict, or BenchError with the reason."""
     if not path.is_file():
         raise BenchError(f"{path}: no snapshot")
     try:

@@ -23,7 +23,7 @@ AGGRESSOR_SHIFT_PS = 137.0  # the neighbouring pair's bit edges against the vict
 START_SKIP = 2              # decisions dropped before the first rx word, so that words are unaligned
 FILL_WORDS = 6              # decisions queued before rx_w starts to move (latency in words)
 BATCH_PAIRS = 16            # decision pairs worked out together (four words)
-FILL_WORD = 0xFFFF          # what the transmitter sends while it stops; never a user word here
+FILL_WORD = 0xFFFF          # sent while the transmitter stops, never a user word here
 
 # clocks, ps
 CLK_TX_PS = 4000
@@ -154,7 +154,7 @@ class Emulator:
         if not (np.all(np.isfinite(out0)) and np.all(np.isfinite(out1)) and np.all(np.isfinite(outx))):
             raise EmulatorError(f"the model gives a non-finite sample at {slicer} code {code}")
 
-        # bit j weighs on cursor k = j - d; d runs from -behind to +ahead
+        # bit j weighs on cursor k = j - d, for d from -behind to +ahead
         offsets = np.arange(-self.behind, self.ahead + 1)
         h = (out1 - out0)[j - offsets]
         hx = (outx - out0)[j - offsets]
@@ -258,7 +258,7 @@ class Emulator:
         log[-1][2] += ones
 
     def pop_word(self) -> int:
-        """The next rx_w, rx_w[0] the earliest decision; zero until the queue has filled once."""
+        """The next rx_w, bit 0 the earliest decision, zero until the queue first fills."""
         if not self.started:
             if len(self.queue) < FILL_WORDS * UI_BITS:
                 return 0
@@ -814,7 +814,7 @@ IDLE_HOLDS = (40, 41, 42, 43)     # clk_cfg cycles held idle, one wake after eac
 
 
 async def idle_wake(bench: Bench) -> list[tuple[bool, str]]:
-    """Idle and wake the logic a few times; codes and slip must hold across each."""
+    """Idle and wake the logic a few times, codes and slip held across each."""
     checks = []
     before = [await bench.read(a) for a in (TRIM, DELAY, SLIP)]
     parities = []
@@ -844,7 +844,7 @@ try:
 
     @cocotb.test()
     async def logic_case(dut):
-        """One case named by BOATHOOK_CASE; its result goes to BOATHOOK_RESULT as JSON."""
+        """One case named by BOATHOOK_CASE, its result written to BOATHOOK_RESULT as JSON."""
         name = os.environ["BOATHOOK_CASE"]
         out = Path(os.environ["BOATHOOK_RESULT"])
         seed = int(os.environ.get("BOATHOOK_SEED", "1"))

@@ -20,10 +20,10 @@ def lfsr(n: int, degree: int, seed: int) -> list[int]:
 
 
 def prbs7(n: int, seed: int = 0x7F) -> list[int]:
-    """First n bits of PRBS7, x^7 + x^6 + 1: b[k] = b[k-7] XOR b[k-6]; period 127."""
+    """First n bits of PRBS7, b[k] = b[k-7] XOR b[k-6]."""
     return lfsr(n, 7, seed)
 
 
 def prbs15(n: int, seed: int = 0x7FFF) -> list[int]:
-    """First n bits of PRBS15, x^15 + x^14 + 1: b[k] = b[k-15] XOR b[k-14]; period 32767."""
+    """First n bits of PRBS15, b[k] = b[k-15] XOR b[k-14]."""
     return lfsr(n, 15, seed)
