@@ -35,7 +35,7 @@ SETTLED = 0.002              # DC path within this fraction of its swing
 T_CK0 = 0.2e-9              # first rising edge of the bench clock (centre)
 T_SETTLE = 24e-9            # clock front end run, ending in the full run's starting state
 T_WINDOW = 4e-9             # clk_amp's high time compared over windows this far apart
-T_MAIN_SPARE = 0.4e-9       # full clock path run: past two answered edges of each kind
+T_MAIN_SPARE = 0.4e-9       # full clock path run, past two answered edges of each kind
 T_RST = 1.7e-9
 
 

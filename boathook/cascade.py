@@ -24,7 +24,7 @@ gen = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(gen)
 
 # Source and load runs
-R_BIAS = 1000.0             # ohm per leg to vcm: DC bias of the source runs, taken out again
+R_BIAS = 1000.0             # ohm per leg to vcm, the source runs' DC bias, taken out again
 AC_START, AC_STOP, AC_PER_DECADE = 1e6, 100e9, 40
 T_STEP = 1.0e-9             # input edge of the step run
 T_EDGE = 30e-12

@@ -37,14 +37,14 @@ CELLS = ["dffr", "tx_clkbuf", "tx_div", "ser_mux", "ser8", "tx_drv", "pad_esd", 
 # controlled sources, XSPICE models and switches
 BEHAVIOURAL = set("befghasw")
 
-NO_TRIM = 32            # offset binary: 32 trims nothing
+NO_TRIM = 32            # offset binary, 32 trims nothing
 
 N_WARM = 2              # alternating words while the clocks and the bias settle
 N_RUN = 32              # the preamble's runs of ones and of zeros (bits each)
 N_PRBS_PERIODS = 1      # whole PRBS7 periods sent after the preamble
 N_TAIL = 4              # words after the last compared bit, to flush the pipeline (~10 ns)
 MIN_BITS = 127          # bits that must be compared
-MAX_SHIFT = 96          # bits received from rst_n to the first bit sent: TX, channel and RX latency
+MAX_SHIFT = 96          # TX, channel and RX latency in bits from rst_n
 MAX_EYE_LAG = 20        # bits from the capturing ck250 edge to the slicer inputs (ser8, channel)
 
 
@@ -530,7 +530,7 @@ def bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vd
     check_netlist(netlist.read_text(), CELLS)
     fig: dict[str, float] = {}
 
-    # training point: the run's own, or the locked corner's when held
+    # training point, the run's own or the locked corner's
     train_header, train_vdd = header, vdd
     if held:
         train_vdd, train_temp = locked_point(corner)

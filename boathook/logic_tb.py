@@ -788,7 +788,7 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
     return result
 
 
-DRIFT_WAIT = 1500                 # clk_cfg cycles per drift step: three windows and more
+DRIFT_WAIT = 1500                 # clk_cfg cycles per drift step, over three windows
 
 
 async def drift_monitor(bench: Bench) -> list[tuple[bool, str]]:

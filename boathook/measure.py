@@ -201,7 +201,7 @@ def eye(t, v, t_first, ui, bits, nphase=100) -> Eye:
         hi += 1
     while hi - lo + 1 < nphase and height_at(lo - 1) > 0:
         lo -= 1
-    if hi - lo + 1 >= nphase:                       # open at every phase: one full UI
+    if hi - lo + 1 >= nphase:                       # open at every phase, one full UI
         left, right = lo * step, lo * step + ui
     else:
         left = zero_phase(lo * step, height_at(lo), -step, height_at(lo - 1))
@@ -398,7 +398,7 @@ def bit_sum_table(weights) -> np.ndarray:
 
 def interaction_table(weights, gamma: float, gamma2: float) -> np.ndarray:
     """table[c] = S + (S^2 - Q)(gamma + gamma2 S) over the set bits i of c."""
-    # S = sum of weights[i], Q = sum of weights[i]^2: S^2 - Q holds each pair of bits twice
+    # S = sum of weights[i] and Q = sum of weights[i]^2, so S^2 - Q holds each pair twice
     w = np.asarray(weights, dtype=float)
     if not (np.isfinite(gamma) and np.isfinite(gamma2)):
         raise MeasureError(f"interaction_table needs finite gammas, not {gamma}, {gamma2}")
