@@ -83,7 +83,7 @@ def main() -> int:
         "",
         f"Made by `python3 -m boathook.delay_sweep {' '.join(sys.argv[1:])}` on "
         f"{datetime.date.today().isoformat()}: the whole transistor lane (schematic) at each code, "
-        f"trim codes {lane.TRIM_CODE}, {lane.stimulus().n_prbs} PRBS7 bits compared; the corner's "
+        f"both trim codes {lane.NO_TRIM} (no trim), {lane.stimulus().n_prbs} PRBS7 bits compared; the corner's "
         f"header and the cells from {src.relative_to(ROOT) if src.is_relative_to(ROOT) else src}.",
         "Margins are from each slicer's clock edge (clk_s at vdd/2) to the early and late edge of "
         "the eye at the slicer inputs (ps; negative outside the eye); the slicer itself decides "
@@ -105,7 +105,7 @@ def main() -> int:
     if run:
         centre = run[len(run) // 2]
         lines.append(f"Longest error-free run of swept codes: {run[0]} to {run[-1]}; its centre, "
-                     f"code {centre}, is the lane's fixed code.")
+                     f"code {centre}.")
     else:
         lines.append("No swept code was error-free.")
     pathlib.Path(a.out).write_text("\n".join(lines) + "\n")
