@@ -1,9 +1,6 @@
 * ============================================================
 * clk_amp.sp: forwarded-clock amplifier, rail to rail
 * ============================================================
-* Each pad drives its own inverter chain through a series capacitor, and the first inverter sits
-* at its own trip point through a feedback resistor. Each phase's duty loop compares its
-* low-passed output with vdd/2 and steers current into that first stage's input.
 
 .subckt clk_amp inp inn iref ck ckb vdd vss
 
@@ -13,33 +10,33 @@ Xccn inn xn sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ as Xccp
 
 * first stage, self-biased
 X1pn yp xp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ at trip, 0.84 V at ss: 27 uA/um, gm/ID 8.5 (sizing/gmid_nfet_01v8.csv); 4x the next stage for gain when cold
-X1pp yp xp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 2x n (sizing/fo4.csv p2n1)
+X1pp yp xp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 2x n
 X1nn yn xn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as X1pn (sizing/gmid_nfet_01v8.csv)
-X1np yn xn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ as X1pp (sizing/fo4.csv p2n1)
+X1np yn xn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ as X1pp
 XRfp yp xp vss sky130_fd_pr__res_high_po_0p35 l=32 $ about 33 kohm: the bias settles in a few ns; input high-pass near 100 MHz
 XRfn yn xn vss sky130_fd_pr__res_high_po_0p35 l=32 $ as XRfp
 
 * second stage
 X2pn zp yp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same p/n as the first stage, so the same trip point
-X2pp zp yp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x n (sizing/fo4.csv p2n1)
+X2pp zp yp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x n
 X2nn zn yn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as X2pn
-X2np zn yn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as X2pp (sizing/fo4.csv p2n1)
+X2np zn yn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as X2pp
 
 * third stage
 X3pn wp zp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout ~2 onto the output stage (sizing/fo4.csv p2n1)
-X3pp wp zp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ 2x n (sizing/fo4.csv p2n1)
-X3nn wn zn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as X3pn (sizing/fo4.csv p2n1)
-X3np wn zn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as X3pp (sizing/fo4.csv p2n1)
+X3pp wp zp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ 2x n
+X3nn wn zn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as X3pn
+X3np wn zn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ as X3pp
 
 * output stage
 X4pn ck wp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dline input, route, cross pair, filter: ~20 fF, fanout ~3 (sizing/fo4.csv p2n1)
-X4pp ck wp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x n (sizing/fo4.csv p2n1)
-X4nn ckb wn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as X4pn (sizing/fo4.csv p2n1)
-X4np ckb wn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as X4pp (sizing/fo4.csv p2n1)
+X4pp ck wp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x n
+X4nn ckb wn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as X4pn
+X4np ckb wn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as X4pp
 Xcxn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of the output stage: pulls the crossings together
-Xcxp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x n (sizing/fo4.csv p2n1)
+Xcxp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x n
 Xcyn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as Xcxn
-Xcyp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xcxp (sizing/fo4.csv p2n1)
+Xcyp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xcxp
 
 * duty loop: low-pass of ck and ckb
 XRa1 ck ck1f vss sky130_fd_pr__res_high_po w=0.35 l=26 $ 24 kohm
