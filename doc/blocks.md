@@ -21,8 +21,8 @@ sizing/.
   estimated route, with the route length in its comment, until the block is drawn.
 - Nothing behavioural inside a block: no B, E, F, G, H source, no XSPICE (A) instance, no S or W
   switch, no ideal delay line. Only the benches hold sources.
-- Comments: each device line has a short comment giving the reason for its size and the table row
-  it came from, e.g. `* gm/ID 12 at ss, L 0.15: sizing/gmid_nfet_01v8.csv`.
+- Comments: each device line has a short comment giving the reason for its size, and the table
+  row it came from where a table set it, e.g. `* gm/ID 12 at ss, L 0.15: sizing/gmid_nfet_01v8.csv`.
 - Digital levels: 0 and vdd. Control pins (idle, cal, rst_n, codes) are static or slow; the benches
   drive them through 1 kOhm.
 - Reference current: a block with an `iref` pin sinks 20 uA into it from the bench (a
@@ -45,6 +45,7 @@ sizing/.
 | slicer | inp inn clk trp trn q qb vdd vss | StrongARM, lvt input pair, NAND SR latch; decides on clk's rising edge, q = 1 when inp - inn exceeds its threshold; holds q while clk is low; trp, trn are its integrating nodes for the trim DAC |
 | trim_dac | iref t0 t1 t2 t3 t4 t5 trp trn vdd vss | offset binary, t5 the MSB: code 32 trims nothing, a code above 32 raises the slicer's threshold (a larger inp - inn is needed for q = 1), 0 and 63 are the ends |
 | des2to8 | de do clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd vss | de from the slicer clocked on clk_s's rise, do from the one on its fall; w0 is the first bit received; w changes on rx_clk250's falling edge, so the logic captures it on the rising edge |
+| dffr | d ck rst_n q qb vdd vss | rising-edge D flip-flop with asynchronous reset: q = 0 and qb = 1 while rst_n = 0, and the first rising ck edge after rst_n rises captures d |
 
 ## Offset calibration
 
@@ -55,6 +56,305 @@ common mode, and no switch sits in the signal path. The logic's cal output reach
 side as tx_en = not cal through the TX-side synchroniser, and the sequencer waits 64 clk_cfg
 cycles (256 ns) after each change of cal before it counts, because the synchroniser, the wire's
 Rt·C and the floating driver node together take some 20 to 35 ns to settle.
+
+## Blocks in transistors (spice/)
+
+Each block below is described by what its netlist does not show at a glance. Figures are from the
+schematics at the locked corners (tt, ss, ff) and name the bench that gave them. Loads are those
+that each block was sized for.
+
+### tx_clkbuf and tx_div
+
+tx_clkbuf is two matched two-stage inverter chains with weak cross-coupled pairs at the middle
+nodes and at the outputs. The pairs pull each edge towards its complement's, and both chains see
+equal loads, so the differential crossings keep the input's duty. Each phase drives about 40 fF:
+ser8's last-stage muxes (about 8 fF) and retiming flip-flops (about 5 fF), tx_div (about 3 fF),
+the clock pair's tx_drv (about 8 fF) and 100 µm of route (15 fF). ser8 and tx_div hang dummy gates
+of equal size on ck1b where they load only ck1.
+
+tx_div is a ripple divider of two toggling dffr. f500 toggles on ck1 and f250 on f500's q, and
+each output passes two inverters, with a weak cross-coupled pair at the outputs that evens out the
+one-inverter skew between a flip-flop's q and qb. ck250 rises one flip-flop delay after ck500,
+which gives ser8's 500 MHz muxes extra hold margin, because their b latches close on ck500's rising
+edge and their inputs move after ck250's edges. ck500 and ck500b each drive two ser_mux and 60 µm of
+route. ck250 drives ser8's eight input flip-flops, four ser_mux and the logic's clk_tx input (about
+45 fF) over 100 µm, and ck250b drives four ser_mux over 100 µm.
+
+### ser_mux and ser8
+
+In ser_mux, b passes a transmission gate that is open while ck is high into a latch, which a
+clocked keeper holds while ck is low. a is inverted once to match the latch. Two transmission gates
+pass the inverted a while ck is high and the latched b while ck is low, and an inverter drives y.
+Both edges at y are started by a clock edge that switches between two settled nodes, so the two
+halves see the same clock-to-y path and keep ck's duty. a and b must change together once a
+period, while ck is low and after the latch has closed. The cell is sized for the next ser_mux
+input (about 3 fF) or ser8's output stage (about 6 fF) and up to 20 µm of route, which ser8
+carries. It must settle within 0.6 of the half period at ss. The 500 and 250 MHz stages use the same
+cell with two and four times the time and are not measured on their own.
+
+ser8 is built as in the table below. Each mux stage is a ser_mux, which passes its port a first.
+
+| stage | clock | outputs |
+|---|---|---|
+| input | dffr on ck250's rising edge, reset by idle | qb carries d[i], which passes one inverter first |
+| 8 to 4 | ser_mux on ck250b | u0 = (d0, d4), u1 = (d2, d6), u2 = (d1, d5), u3 = (d3, d7) |
+| 4 to 2 | ser_mux on ck500b | va = d0 d2 d4 d6, vb = d1 d3 d5 d7 |
+| retiming | dffr on ck1's rising edge | ra, rb and their complements rab, rbb |
+| 2 to 1 | two ser_mux on ck1b | w from ra and rb, wb from rab and rbb |
+| output | two inverters each, cross-coupled pairs | q from w, qb from wb |
+
+The 500 MHz streams are retimed because, taken straight from the tree, they move one tx_div delay
+and one mux delay after ck1 rises (about 520 ps at ss), past the ck1 falling edge at which the last
+stage starts to pass them. Retimed, they move one clock-to-q after ck1 rises. The doubled last
+stage gives every crossing of q and qb one rising and one falling edge through mirrored devices,
+so the corner's pfet-to-nfet drive ratio does not shift the even bits against the odd ones.
+
+The ck250 rising edge at t = 0 captures d0 to d7. d0 leaves q at the ck1 falling edge 4.5 ns after
+the ck1 rising edge that made this ck250 edge, and d1 to d7 follow every 500 ps, so the next word's
+d0 follows 4 ns later. The latency from the capturing ck250 edge to d0 at q is therefore 4.5 ns less
+tx_div's ck1-to-ck250 delay, plus ck1 to q. With idle = 1 the input flip-flops are reset and every
+tree input carries a one, so q is held high and qb low while the clocks run, once the tree has
+emptied (one word, 4 ns). The first ck250 edge after idle falls captures d again. q and qb drive
+tx_drv's input (about 9 fF) over 30 µm. The clock routes are carried by tx_clkbuf and tx_div.
+
+The transmit bench (benches/tx.sp) gives the figures below for the transmit clocks and the
+serialiser. The last stage's settling is the ck1 edge (50 %) to w at 90 % or 10 %, and its margin
+is the time by which ra changes before the ck1 falling edge that passes it.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ck1 − ck1b duty (%) | 50.00 | 49.99 | 50.00 |
+| ck1 duty at vdd/2 (%) | 49.96 | 49.70 | 50.08 |
+| ck1 10–90 % edge, the larger (ps) | 57 | 69 | 48 |
+| tx_clkbuf supply current (µA) | 340 | 329 | 360 |
+| first ck1 rise after reset to ck500 rising (ps) | 262 | 343 | 205 |
+| first ck1 rise after reset to ck250 rising (ps) | 434 | 573 | 337 |
+| tx_div supply current (µA) | 199 | 194 | 206 |
+| q − qb duty-cycle distortion on 1010 words (ps) | 0.89 | 1.35 | 0.69 |
+| q 10–90 % edge, the larger (ps) | 67 | 80 | 58 |
+| latency, ck250 edge to d0 at q (ns) | 4.25 | 4.17 | 4.30 |
+| last stage settling (ps) | 122 | 165 | 90 |
+| last stage settling, fraction of the half period | 0.24 | 0.33 | 0.18 |
+| ra's change before the ck1 falling edge (ps) | 328 | 266 | 373 |
+| ser8 supply current (µA) | 190 | 187 | 196 |
+
+The bit order is d0 to d7 with no error in 16 bits at each corner, and 11 ns into idle with d = 0
+q is at vdd and qb below 0.1 mV.
+
+### tx_drv, pad_esd and rx_term
+
+Each tx_drv leg takes the opposite input through an inverter, so in and inb each see one
+inverter's load. The inverter drives a NAND onto the final pfet and a NOR onto the final nfet, so
+en = 0 turns both final devices off without a stacked device in the final stage.
+
+In pad_esd, the pad plate's capacitance to the substrate is a cap_mim_m3_1 to vss, so it follows
+the kit's capacitance corner. The diodes are 13 and 19.5 µm² drawn, which the _esd forms' model
+counts 1.54 times (20 and 30 µm²), a small charged-device clamp pair of about 20 fF each at 0.9 V
+of reverse bias at tt. A 1 GHz .ac run of a scratch deck at the pad's 0.9 V operating point gives
+149 fF at tt, 171 fF at ss and 129 fF at ff, against 150 fF ± 15 %, and moving that point from
+0.8 to 1.0 V changes it by 0.2 fF.
+
+### clk_amp
+
+Each pad drives its own inverter chain through a series MIM capacitor, and a feedback resistor
+holds the first inverter at its own trip point, so any input common mode is accepted. Each phase
+has a duty loop that compares its low-passed output with a vdd/2 reference and steers current into
+the first stage's input.
+
+### dline
+
+dline is two matched chains of 32 loaded inverter stages, chain a from ck to ckd and chain b from
+ckb to ckdb. Each chain has 36 inversions (an input inverter, the 32 stages and three output
+inverters). The count is even, so each path from ck to clk_s or clk_sb has as many rising as
+falling stage edges and the corner's drive ratio does not skew one phase against the other. Weak
+cross-coupled pairs at ao, bo and at ckd, ckdb average what is left of the two chains' rise and
+fall difference.
+
+Each stage node carries four equal switched-capacitor units, which the code bits share as in the
+table below.
+
+| bit | units a node | nodes | units in all |
+|---|---|---|---|
+| dl6 | 2 | 1 to 32 | 64 |
+| dl5 | 1 | 1 to 32 | 32 |
+| dl4 | 1 | 1 to 16 | 16 |
+| dl3 | 1 | 17 to 24 | 8 |
+| dl2 | 1 | 25 to 28 | 4 |
+| dl1 | 1 | 29 and 30 | 2 |
+| dl0 | a half unit | 31 and 32 | 1 |
+
+At codes 127, 64 and 63 every node carries the same load within a half unit, so the chain is
+uniform where the MSB changes. Every bit sits on as many odd as even nodes, so its units delay a
+rising and a falling edge alike. A whole LSB unit on one node steps the two edges by different
+amounts, which is why the LSB is split into two half units.
+
+A unit is an nfet switch, its gate on the code line, from the stage node to a MOS capacitor (an
+nfet gate with source, drain and bulk at vss). With the switch off, the node sees only the switch's
+drain junction and overlap. With it on, the capacitor follows the node up to about vdd − Vt, so a
+rising node sees it over its whole swing and a falling node only below vdd − Vt. A stage's rising
+output is therefore slower than its falling one, and as the two alternate along the chain, the
+difference cancels between neighbouring stages. A half unit is the switch alone. A switched MIM
+capacitor is not used, because its own corner spread adds to the drivers' and leaves the ss steps
+too large for the ff range. A MOS capacitor with its gate on the node is not used either, because it
+loads the line nearly as much off as on.
+
+The stage inverters are minimum size, because a minimum driver gives the most delay per fF
+switched and so the least power for the range. With 32 stages a stage takes about 110 ps at ss at
+code 127, and its edges stay well inside the 500 ps half period. A line of 16 stages with 8 units
+each lost the clock at ss at code 127. The 0.84 by 0.225 µm capacitor gives about 8.7 ps a unit at
+ff, enough for 900 ps at ff over 127 units, with an average step of about 12 ps at ss.
+
+The code is static and is driven through 1 kΩ from the logic. A change while the clock runs moves
+the delay within one pass through the line. The code lines run along both chains from pins at the
+output end (a stage pitch of about 4 µm, the chains mirrored about the code bus).
+
+The delay bench (benches/delay.sp, dline with rx_clkbuf) gives the figures below. The range and the
+largest step are rows of the sign-off and are given with the results in the README.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| smallest step (ps) | 6.9 | 9.2 | 4.3 |
+| duty error added, dcd_added_ps (ps) | 3.3 | 1.7 | 4.6 |
+| phase skew (ps) | 4.9 | 1.0 | 4.6 |
+| delay at code 0 (ps) | 1653 | 2314 | 1234 |
+| delay at code 127 (ps) | 2938 | 3858 | 2340 |
+| power at code 0, 64 and 127 (mW) | 1.73, 2.21, 2.68 | 1.63, 2.04, 2.44 | 1.87, 2.43, 2.97 |
+
+No runt and no extra or missing clk_s edge was seen when the code switched between 0 and 127 and
+between 63 and 64.
+
+### rx_clkbuf
+
+rx_clkbuf is two matched two-stage inverter chains with cross-coupled pairs at m, mb and at clk_s,
+clk_sb. The two phases therefore cross together, and the rise and fall difference of dline's
+chains is averaged once more. Each phase drives about 55 fF: one slicer's clock input (10 to
+20 fF), des2to8's clock inputs (about 20 fF) and 100 µm of route (15 fF), which this cell carries.
+Stage 2's pfet is 2.67 times its nfet, against 2.55 for equal rise and fall at tt, to centre clk_s's
+rise on clk_sb's fall over the corners, whose drive ratio moves that crossing by about 8 ps from ss
+to ff. The cross pair at the outputs is half of stage 2, because a full-size pair did not narrow
+that spread and slowed the edges.
+
+### slicer
+
+The clk switch feeds the lvt input pair, whose drains trp and trn are the integrating nodes.
+Cross-coupled nfets above them lead to sn and rn, which carry cross-coupled pfets to vdd and
+precharge pfets. sn sits above trp and falls when inp > inn. sn and rn each pass two inverters
+into a NAND SR latch, q = NAND(snb, qb) and qb = NAND(rnb, q), in which snb low sets q = 1, rnb low
+sets q = 0 and both high hold. Driven straight from sn and rn, the NAND that must switch loads its
+node with its output's Miller charge while the other does not. That gave a memory of the previous
+decision of 0.7 to 1.7 mV at tt (NAND pfet of 1 to 2.5 µm), and through the inverters it is below
+0.1 mV. The first inverter is pfet-heavy, so that it trips early on the falling node, and the
+second nfet-heavy, so that its output falls fast.
+
+The kit's matching constants (σ = A/√(W·L)) are 5.456 mV·µm for the lvt nfet, 3.356 mV·µm for the
+nfet and 5.856 mV·µm for the pfet. The input pair (W·L = 1.5 µm²) contributes 5.456·√(2/1.5) =
+6.3 mV, and the latch's share is divided by the integration gain.
+
+The sizes are set at ss (1.71 V, 125 °C) for a fast 5 mV decision on the drawn cell, whose wiring
+adds 5 to 6 fF to sn, rn, trp, trn, q and qb. With the inputs at vdd/2 (0.855 V) and the lvt
+threshold at 0.563 V, the tail sits at 55 to 75 mV while the pair integrates, so Vgs is 0.77 to
+0.79 V and the pair runs at 28 to 34 µA/µm, a gm/ID of about 8 in the sizing table and 8.1 to 8.6
+on the device. The other sizes come from transient sweeps of the cell at ss. The architecture's
+250 ps budget for the decision at ss is not met, in part because of the trim DAC's drains and
+common-mode sink on trp and trn. The routes to trim_dac, des2to8, the clock buffer and rx_term
+carry their wire loads outside the cell.
+
+### trim_dac
+
+trim_dac holds two binary arrays of unit current sinks, one with its drains on trn and one on trp.
+A switch under each bit's sink turns it on, the trn array's bit k when tk = 1 and the trp array's
+bit k when tk = 0 (a local inverse). One more unit on trp is always on, and its twin on trn is
+always off. trn therefore carries c units and trp 64 − c, so the difference is 2(c − 32) units.
+It is zero at code 32, −64 units at code 0 and +62 units at code 63, in steps of 2 units, while the
+total of 64 units and the capacitance on trp and trn (64 unit drains each) do not depend on the
+code. Current sunk from trn discharges it faster, as a higher inn would, so it raises the
+threshold.
+
+The sinks run all the time. While clk is low the slicer's precharge pfets carry them and hold trp
+and trn near vdd, so the trim acts only while the slicer integrates and stops once trp and trn
+fall below the sinks' headroom after the decision. The switches sit under the sinks and scale with
+the bit (one 0.42 µm switch a unit, the diode's included), so every unit sees the same source drop
+and the binary ratios hold.
+
+The diode holds 14 units at iref/14 = 1.43 µA. The sinks, with their drains at about 1.5 V against
+the diode's 0.74 V, carry 1.52 µA at ss (channel-length modulation, +6.6 %), and 62 units give
+89 µA of difference, about 60 mV of reach at tt. The slicer's sensitivity, measured with an ideal
+sink on trn alone at 10 to 40 µA, is 0.58 mV/µA at tt, 0.80 at ss and 0.48 at ff. With a fixed
+iref the step follows that sensitivity, 1.7 times larger at ss than at ff, so six bits cannot hold
+both a 2 mV step at ss and the 40 mV reach at ff. The reach at ff is kept (about 47 mV), and the
+step at ss is larger (lsb_mv of the slicer bench).
+
+The arrays' drains (about 15 fF a side) and the 90 µA of common-mode sink slow the slicer's
+decision at ss. A cascode at vdd between each array and its node made it faster but cut the reach
+at ff to 32 mV and raised the offset, so none is used. A unit sink (W/L = 0.42/1 µm at 3.4 µA/µm,
+Vgs 0.74 V, gm/ID 8.7 at ss) has a σ(Vth) of 5.2 mV, about 4.5 % of its current. Monotonicity over
+all 64 codes has not been simulated.
+
+### des2to8
+
+de is slicer_e's q, decided on clk_s's rising edge, valid 100 to 250 ps after it and held for one
+period. do is slicer_o's q with the same timing on clk_sb's rising edge. The word is w = (e0, o0,
+e1, o1, e2, o2, e3, o3), in which w0 is the first bit received and e_k is sampled before o_k.
+rx_clk250 is clk_s divided by 4 at 50 % duty. w changes about one dffr clock-to-q after rx_clk250
+falls, so the logic captures w on rx_clk250's rising edge with about 2 ns of margin on each side.
+While rst_n = 0 every flip-flop is cleared (w = 0, rx_clk250 = 1). The block is built as in the
+table below, every flip-flop a dffr reset by rst_n.
+
+| part | clock | function |
+|---|---|---|
+| clock buffers | clk_s, clk_sb | two inverters each, cks for the 8 shift-register flip-flops and cksb for fe0 and the counter. Each pin sees one small inverter (about 2.5 fF). |
+| even phase | cksb, then cks | fe0 takes de half a period after its sampling edge, in the middle of its valid window (about 300 ps of setup and 500 ps of hold margin). fe1 to fe4 shift it on cks. |
+| odd phase | cks | fo1 takes do half a period after its sampling edge, and fo2 to fo4 shift it. |
+| word counter | cksb | a two-stage Johnson counter, clk_s divided by 4 with one bit changing per cycle, started from 00 by rst_n |
+| word register | wck, fb's q buffered | fw0 to fw7, loaded on a clk_sb edge half a period after the shift registers moved (an estimated 450 ps of setup and hold margin) |
+| rx_clk250 | fb's qb buffered | falls as wck rises and the word register loads |
+
+After clk_s's rising edge, fe4 to fe1 hold e0 to e3 and fo4 to fo1 hold o0 to o3 of one word. The
+first wck rise is the second clk_sb rise after rst_n rises. That phase sets which received bit
+lands in w0, and the logic's aligner (gb8to16) chooses the word boundary. The wire loads are
+estimated for a block of 19 flip-flops of about 60 by 40 µm, and the routes of clk_s and clk_sb are
+counted in rx_clkbuf.
+
+The deserialiser bench (benches/des.sp) gives the figures below.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| errors in 128 bits | 0 | 0 | 0 |
+| latency, e0's sampling edge to w valid (ns) | 5.07 | 5.25 | 4.94 |
+| w valid to the sampling rx_clk250 rise, worst (ns) | 1.83 | 1.77 | 1.87 |
+| sampling rx_clk250 rise to the next w change (ns) | 2.15 | 2.20 | 2.12 |
+| supply current (µA) | 582 | 572 | 598 |
+| power (mW) | 1.05 | 0.98 | 1.13 |
+
+The latency is 4.5 clk_s periods to the loading clk_sb edge, then the counter, the wck buffer and
+the word register (about 0.57 ns at tt and 0.75 ns at ss). At ss, slicer outputs that change 100,
+250 or 550 ps after the decision edge give no error and 650 ps gives errors, because the retiming
+flip-flops sample 500 ps plus this block's clock buffer after the decision edge. The power at tt
+is 5 % over the architecture's 1 mW for this block, because 11 flip-flops and two clock buffers
+toggle at 1 GHz.
+
+### dffr
+
+Local inverters make ckb and ckd from ck. The master is open while ck is low and the slave while
+ck is high, both through transmission gates. Reset sits in the master's forward gate
+(m2 = NAND(m1, rst_n)) and in the slave's feedback gate (s1 = NAND(q, rst_n)). It therefore forces
+q = 0 in both clock phases without contention, because with ck high the master drives s1 = 1
+through the slave's gate and with ck low the slave's own feedback NAND does. qb is one inverter
+later than q. The cell is sized for a load of at most 10 fF (one dffr d input or one mux gate and a
+few µm of route) and has no wire loads inside. Its clock pin is 1.95 µm of gate (2.5 fF), its d pin
+one transmission gate (about 1.5 fF) and its rst_n pin 2.9 µm of gate (3.7 fF).
+
+The timing below comes from a one-off deck that is not kept in the project, with ck and d through
+100 Ω with 30 ps edges, q loaded by 5 fF and d swept on a 10 ps grid. Times run from ck's 50 %
+crossing at the pin to q's. Setup is the latest d edge before ck whose clock-to-q grows by at most
+10 %, and hold is the d change after ck's edge that still keeps the old value. ff was not run.
+
+| figure | ss (1.71 V, 125 °C) | tt (1.8 V, 25 °C) |
+|---|---|---|
+| clock to q, q rising (ps) | 193 | 146 |
+| clock to q, q falling (ps) | 225 | 168 |
+| setup (ps) | 30 | 20 |
+| hold (ps) | 10 | 10 |
 
 ## Link model and benches (boathook/)
 
