@@ -1,12 +1,8 @@
-clkamp: clock amplifier from the clock pads through rx_term, 1 GHz at 180 and 300 mVppd
 * ============================================================
 * clkamp.sp: clock amplifier from the pads, two swings
 * ============================================================
-* A 1 GHz differential sine around vdd/2 from 1 kohm per leg (Rs and channel) into 150 fF pads,
-* rx_term, then clk_amp, loaded by two kit inverters on each output. Copy A runs at 180 mVppd,
-* copy B at 300 mVppd, each clk_amp on a supply of its own. Figures are means over 4 cycles
-* after 20 ns of settling; copy B's carry the suffix _300.
 
+* k_src is the source's amplitude over the pad's
 .param f0=1e9
 .param k_src=2.61
 .param vsa={0.18*k_src/4}
@@ -16,7 +12,7 @@ Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 
-* ---------- copy A: 180 mVppd at the pads ----------
+* copy A, 180 mVppd at the pads
 Vpa spa 0 dc {vdd/2} sin({vdd/2} {vsa} {f0} 0 0 0)
 Vna sna 0 dc {vdd/2} sin({vdd/2} {-vsa} {f0} 0 0 0)
 Rspa spa pada 1k
@@ -35,7 +31,7 @@ XL3pa lb1 ckba vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XL4na lb2 lb1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL4pa lb2 lb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---------- copy B: 300 mVppd at the pads ----------
+* copy B, 300 mVppd at the pads
 Vpb spb 0 dc {vdd/2} sin({vdd/2} {vsb} {f0} 0 0 0)
 Vnb snb 0 dc {vdd/2} sin({vdd/2} {-vsb} {f0} 0 0 0)
 Rspb spb padb 1k
@@ -60,6 +56,7 @@ XL4pb ld2 ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 run
 meas tran vdd_v find v(vdd) at=1n
 let half = vdd_v/2
+* copy A
 let a_vdi = v(pada)-v(padna)
 meas tran a_r1 when v(cka)=half rise=1 td=20n
 meas tran a_r2 when v(cka)=half rise=2 td=20n
@@ -123,12 +120,13 @@ let ck_low_mv = 1000*a_lo
 let ck_high_mv = 1000*a_hi
 let ck_swing_mv = ck_high_mv - ck_low_mv
 let period_ps = 1e12*a_per
-* rising crossings of ck in 14-24 ns: ten for a live 1 GHz clock
+* ck rises in 14 to 24 ns, ten when live
 let a_up = v(cka) gt half
 let a_win = (time gt 14e-9) * (time lt 24e-9)
 let a_n = length(a_up)
 let a_step = (a_up[1,a_n-1] gt a_up[0,a_n-2]) * a_win[1,a_n-1]
 let ck_rises = mean(a_step) * length(a_step)
+* copy B
 let b_vdi = v(padb)-v(padnb)
 meas tran b_r1 when v(ckb_)=half rise=1 td=20n
 meas tran b_r2 when v(ckb_)=half rise=2 td=20n
@@ -186,6 +184,7 @@ let duty_pct_300 = 100*b_hi_t/b_per
 let dcd_ps_300 = 1e12*abs(b_hi_t - b_lo_t)/2
 let power_uw_300 = -1e6*vdd_v*b_ia
 let vppd_pad_mv_300 = 1000*b_pi
+* figures
 print delay_ps delay_rise_ps delay_fall_ps duty_pct dcd_ps power_uw
 print vppd_pad_mv ck_low_mv ck_high_mv ck_swing_mv period_ps ck_rises
 print delay_ps_300 duty_pct_300 dcd_ps_300 power_uw_300 vppd_pad_mv_300

@@ -1,10 +1,8 @@
-clkamp_dcd: clock amplifier duty-cycle distortion with mismatch, 1 GHz at 180 mVppd through rx_term
 * ============================================================
 * clkamp_dcd.sp: clock amplifier duty error under mismatch
 * ============================================================
-* Copy A of the clkamp bench alone, run with mismatch and fixed seeds; the row takes the worst
-* seed's dcd_ps.
 
+* k_src is the source's amplitude over the pad's
 .param f0=1e9
 .param k_src=2.61
 .param vsa={0.18*k_src/4}
@@ -12,7 +10,7 @@ clkamp_dcd: clock amplifier duty-cycle distortion with mismatch, 1 GHz at 180 mV
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 
-* ---------- copy A: 180 mVppd at the pads ----------
+* copy A, 180 mVppd at the pads
 Vpa spa 0 dc {vdd/2} sin({vdd/2} {vsa} {f0} 0 0 0)
 Vna sna 0 dc {vdd/2} sin({vdd/2} {-vsa} {f0} 0 0 0)
 Rspa spa pada 1k
@@ -37,6 +35,7 @@ XL4pa lb2 lb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 run
 meas tran vdd_v find v(vdd) at=1n
 let half = vdd_v/2
+* copy A
 let a_vdi = v(pada)-v(padna)
 meas tran a_r1 when v(cka)=half rise=1 td=20n
 meas tran a_r2 when v(cka)=half rise=2 td=20n
@@ -100,12 +99,13 @@ let ck_low_mv = 1000*a_lo
 let ck_high_mv = 1000*a_hi
 let ck_swing_mv = ck_high_mv - ck_low_mv
 let period_ps = 1e12*a_per
-* rising crossings of ck in 14-24 ns: ten for a live 1 GHz clock
+* ck rises in 14 to 24 ns, ten when live
 let a_up = v(cka) gt half
 let a_win = (time gt 14e-9) * (time lt 24e-9)
 let a_n = length(a_up)
 let a_step = (a_up[1,a_n-1] gt a_up[0,a_n-2]) * a_win[1,a_n-1]
 let ck_rises = mean(a_step) * length(a_step)
+* figures
 print dcd_ps duty_pct delay_ps power_uw ck_swing_mv ck_rises
 .endc
 .end

@@ -1,4 +1,3 @@
-boathook-lane slicer decision bench: clock to q for a 5 mV input
 * ============================================================
 * decision.sp: slicer clock to q for 5 mV
 * ============================================================
@@ -6,8 +5,7 @@ boathook-lane slicer decision bench: clock to q for a 5 mV input
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 20u
 
-* 5 mV differential: decisions 1 1 0 1 0 0 1 0 1 1 on the clk edges at 1.3 ns + k ns, so that
-* each edge follows a repeated decision as well as a changed one
+* 5 mV input, decisions 1 1 0 1 0 0 1 0 1 1
 Vcm ncm 0 {vdd/2}
 Vdp sp ncm pwl(0 -2.5m 0.80n -2.5m 0.84n 2.5m 2.80n 2.5m 2.84n -2.5m 3.80n -2.5m 3.84n 2.5m
 + 4.80n 2.5m 4.84n -2.5m 6.80n -2.5m 6.84n 2.5m 7.80n 2.5m 7.84n -2.5m 8.80n -2.5m 8.84n 2.5m)
@@ -18,12 +16,12 @@ Rsm sm inn 200
 Cw_inp inp 0 4.5f
 Cw_inn inn 0 4.5f
 
-* clock: 1 GHz, 40 ps edges, rising at 0.3 ns + k ns
+* clock, 1 GHz
 Vck cks 0 pulse(0 {vdd} 0.3n 40p 40p 0.46n 1n)
 Rck cks clk 100
 Cw_clk clk 0 7.5f
 
-* trim code 32, static through 1 kohm
+* trim code 32
 Vt0 c0 0 dc 0
 Vt5 c5 0 dc {vdd}
 Rt0 c0 t0 1k
@@ -33,14 +31,14 @@ Rt3 c0 t3 1k
 Rt4 c0 t4 1k
 Rt5 c5 t5 1k
 
-* the trim DAC is the slicer's load here, from its schematic
+* trim DAC load, from its schematic
 .include $ROOT/spice/trim_dac.sp
 
 * device under test
 Xsl inp inn clk trp trn q qb vdd 0 slicer
 Xtd iref t0 t1 t2 t3 t4 t5 trp trn vdd 0 trim_dac
 
-* next stage: des2to8's input inverter and 20 um of route on each output
+* next stage, des2to8's input
 Xlqn ql q 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Xlqp ql q vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 Xlbn qbl qb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -53,7 +51,7 @@ set num_threads=1
 tran 1p 11.3n
 let vh = 0.5 * v(vdd)[0]
 
-* every change of q, from its clk edge
+* clk to q, each change of q
 meas tran f3 trig v(clk) val=$&vh rise=1 td=3.2n targ v(q) val=$&vh fall=1 td=3.2n
 meas tran r4 trig v(clk) val=$&vh rise=1 td=4.2n targ v(q) val=$&vh rise=1 td=4.2n
 meas tran f5 trig v(clk) val=$&vh rise=1 td=5.2n targ v(q) val=$&vh fall=1 td=5.2n
@@ -64,7 +62,7 @@ let tcq_rise_ps = 1e12 * max(max(r4, r7), r9)
 let tcq_fall_ps = 1e12 * max(max(f3, f5), f8)
 let tcq_ps = max(tcq_rise_ps, tcq_fall_ps)
 
-* each decision, read while the SR latch holds it
+* decisions, read while held
 meas tran q1 find v(q) at=2.25n
 meas tran q2 find v(q) at=3.25n
 meas tran q3 find v(q) at=4.25n

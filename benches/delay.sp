@@ -1,64 +1,11 @@
-delay: dline with rx_clkbuf, delay at every code, duty, phase skew, code-change glitches, power
-* The receive clock path from dline's input to the slicers' clock pins: dline at each of its 128
-* codes, rx_clkbuf, and the slicers' and des2to8's clock load.
-*
-* Source: a 1 GHz differential clock (30 ps edges) into a kit inverter pair standing for clk_amp's
-*   output stage (n 1 / p 2.55 um, weak cross-coupled pair as clk_amp's duty-balancing inverters),
-*   then 50 um of route (Cw_ck, Cw_ckb) into dline. Code lines: each bit from its own source through
-*   1 kohm (doc/blocks.md), edges set by the line's own load.
-* Load per phase: a slicer clock input (kit inverter n 4 / p 8 um, about 15 fF, sizing/fo4.csv
-*   cin_ff_per_um) and des2to8's clock inputs (kit inverter n 5 / p 10 um, about 19 fF), each
-*   loaded by a 5 fF MIM; rx_clkbuf carries the 100 um route itself.
-* dline and rx_clkbuf share the supply vdut, so their power is read alone.
-*
-* Sweep: one short transient per code. The code lines start at 0 (operating point) and step to the
-*   code before the clock starts; the clock runs two periods (pulse count 2). The first period sets
-*   the switched capacitors' charge as in steady running (its own delay differs by up to 70 ps at
-*   ss); the second is measured. Code 127 runs first, with a long stop time; every other run stops
-*   0.35 ns after code 127's second falling edge would leave the line (no code is slower than 127:
-*   its switch set contains every other code's).
-*   Input instant: the crossing v(ck) = v(ckb). Output instants: clk_s and clk_sb crossing vdd/2.
-*     d_r(c)  ck rising crossing -> clk_s rising     d_f(c)  ck falling crossing -> clk_s falling
-*     e_r(c)  ck falling crossing -> clk_sb rising   e_f(c)  ck rising crossing -> clk_sb falling
-*     delay(c) = (d_r + d_f)/2, the table's delay_ps.
-* Figures:
-*   range_ps       delay(127) - delay(0)
-*   max_step_ps    largest |d_x(c+1) - d_x(c)| over c = 0..126 and x = r, f
-*   min_step_ps    smallest d_x(c+1) - d_x(c) (negative: not monotonic)
-*   dcd_added_ps   largest |e_r - d_r| over the codes: how far the odd slicer's clock edge (clk_sb
-*                  rising) moves against the even slicer's (clk_s rising), the input's own half
-*                  periods taken out
-*   dcd_se_ps      largest |d_r - d_f|: clk_s's own high time against ck's
-*   phase_skew_ps  largest |e_f - d_r| and |e_r - d_f|: clk_s and clk_sb crossing apart
-*   delay0_ps, delay127_ps   delay(0), delay(127)
-*   sum_err_steps  largest |delay(c) - delay_short(c)| over the codes, in mean steps (range/127):
-*                  how far the model's short table strays from this one. With w_i = delay(2^i) -
-*                  delay(0), S(c) and Q(c) the sums of w_i and w_i^2 over c's set bits,
-*                  delay_short(c) = delay(0) + S + (S^2 - Q)(gamma + gamma2 S), the two gammas
-*                  set so that it meets delay(63) and delay(127) (boathook.measure's
-*                  interaction_table and interaction_fit)
-* Glitch case (review R5): the clock runs continuously while the code switches, all bits at once,
-*   0 -> 127 at 8 ns, 127 -> 0 at 16 ns, 0 -> 63 at 24 ns, 63 -> 64 at 32 ns, 64 -> 63 at 40 ns,
-*   stop at 48 ns. Between boundaries set in each settled stretch (a quarter period after an
-*   expected clk_s rising edge), the clk_s edges seen are compared with those expected from the
-*   sweep's delays (every ck edge comes out once); each boundary lies 250 ps from any expected edge.
-*   glitch_extra_edges  sum over the five stretches of |rising seen - expected| + |falling seen -
-*                       expected| of clk_s
-*   glitch_runts        pulses of clk_s or clk_sb that cross 20 % of vdd but not 80 % (or 80 % but
-*                       not 20 % going down), between the first and the last boundary
-* Power: mean supply power of dline and rx_clkbuf over two whole periods in the settled stretches
-*   of the glitch run: power_c0_mw (code 0), power_c63_mw, power_c64_mw, power_c127_mw.
-* Table: delay_table.txt in the run folder: code, delay_ps, d_r, d_f, e_r, e_f (ps).
-* Accuracy and cost: 20 ps maximum time step with trtol=1. Against 2 ps steps this puts every delay
-*   about 15 ps late and moves a step between codes by at most 0.3 ps (codes 63 and 64 at tt and
-*   ss). The second period's delay is within 0.7 ps of a continuously running clock's (ss, code
-*   127). One run takes about 14 CPU minutes at tt and ss and 20 at ff: 128 transients of 4-6 ns
-*   of dline with rx_clkbuf (about 550 MOSFETs) and the 48 ns glitch run.
+* ============================================================
+* delay.sp: delay line and clock buffer at every code
+* ============================================================
 
 Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
 
-* ---------- clock source: clk_amp's output stage ----------
+* clock source, clk_amp's output stage
 Vp sp 0 pulse(0 {vdd} 0.3n 30p 30p 470p 1n 2)
 Vn sn 0 pulse({vdd} 0 0.3n 30p 30p 470p 1n 2)
 XS1n ckb sp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -72,7 +19,7 @@ XS4p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.07 l=0.15 ad=0.3103 as=0.3103 pd
 Cw_ck ck 0 7.5f
 Cw_ckb ckb 0 7.5f
 
-* ---------- code lines: a source and 1 kohm per bit ----------
+* code lines through 1 kohm
 Vb0 s0 0 pwl(0 0 50p 0 100p 0)
 Vb1 s1 0 pwl(0 0 50p 0 100p 0)
 Vb2 s2 0 pwl(0 0 50p 0 100p 0)
@@ -88,11 +35,11 @@ Rb4 s4 dl4 1k
 Rb5 s5 dl5 1k
 Rb6 s6 dl6 1k
 
-* ---------- the device under test ----------
+* device under test
 Xdl ck ckb dl0 dl1 dl2 dl3 dl4 dl5 dl6 ckd ckdb vdut 0 dline
 Xrb ckd ckdb clk_s clk_sb vdut 0 rx_clkbuf
 
-* ---------- load: slicer and des2to8 clock inputs, each phase ----------
+* slicer and des2to8 clock loads
 XLs1n ls1 clk_s 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XLs1p ls1 clk_s vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XLs2n ls2 clk_s 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
@@ -111,14 +58,15 @@ XCb2 lb2 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 .tran 20p 12n
 
 .control
-* ----- results live in the const plot: made before any analysis, filled by index -----
+* Results live in the const plot, made before any analysis and filled by index, so that they
+* outlast the plot of each run, which is destroyed.
 let vv = 0
 let tstp = 12e-9
 let dr = vector(128)
 let df = vector(128)
 let er = vector(128)
 let ef = vector(128)
-* ----- supply value -----
+* supply value
 op
 let const.vv[0] = v(vdd)
 destroy
@@ -126,7 +74,7 @@ let half = vv/2
 let lo20 = 0.2*vv
 let hi80 = 0.8*vv
 
-* ----- sweep: code 127 first (long stop), then 0 .. 126 -----
+* sweep, code 127 first with the long stop
 let n = 0
 while n le 127
   if n eq 0
@@ -168,7 +116,7 @@ while n le 127
   let n = n + 1
 end
 
-* ----- figures from the sweep -----
+* sweep figures
 let dmean = (dr + df)/2
 let sr = dr[1,127] - dr[0,126]
 let sf = df[1,127] - df[0,126]
@@ -193,7 +141,7 @@ end
 let delay0_ps = dmean[0]
 let delay127_ps = dmean[127]
 
-* ----- short table against the full table -----
+* short table against the full one
 let ssum = vector(128)
 let qsum = vector(128)
 let k = 0
@@ -248,10 +196,10 @@ echo delay0_ps = $&delay0_ps
 echo delay127_ps = $&delay127_ps
 echo sum_err_steps = $&sum_err_steps
 
-* ----- glitch case: continuous clock, codes 0 -> 127 -> 0 -> 63 -> 64 -> 63 -----
+* glitch case, clock running
 alter vp pulse = [ 0 $&vv 0.3n 30p 30p 470p 1n 60 ]
 alter vn pulse = [ $&vv 0 0.3n 30p 30p 470p 1n 60 ]
-* all bits at once; 63 -> 64 and back flips all seven bits
+* all bits at once
 alter vb0 pwl = [ 0 0 8n 0 8.05n $&vv 16n $&vv 16.05n 0 24n 0 24.05n $&vv 32n $&vv 32.05n 0 40n 0 40.05n $&vv ]
 alter vb1 pwl = [ 0 0 8n 0 8.05n $&vv 16n $&vv 16.05n 0 24n 0 24.05n $&vv 32n $&vv 32.05n 0 40n 0 40.05n $&vv ]
 alter vb2 pwl = [ 0 0 8n 0 8.05n $&vv 16n $&vv 16.05n 0 24n 0 24.05n $&vv 32n $&vv 32.05n 0 40n 0 40.05n $&vv ]
@@ -272,8 +220,7 @@ let power_c127_mw = -1e3*vv*g_i127
 let power_c63_mw = -1e3*vv*g_i63
 let power_c64_mw = -1e3*vv*g_i64
 
-* boundaries: stretch i holds code gc[i] until gtime[i]; wb[i] is a quarter period after the last
-* expected clk_s rising edge before gt[i] - 100 ps
+* stretch codes, ends and boundaries
 let gc = vector(6)
 let gc[0] = 0
 let gc[1] = 127

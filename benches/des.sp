@@ -1,43 +1,14 @@
-des2to8 development bench: PRBS7 through the 2:8 deserialiser at 1 GHz clocks
-*
-* Figures (printed as "name = number"):
-*   bits_compared    w bits compared with the pattern (words 1..16: 128 bits)
-*   errors           w bits that differ from the pattern
-*   unclear          w bits further than 20 % of vdd from a rail at the sampling instant
-*   clk_bad          successive sampling edges of rx_clk250 not 4 ns (+-50 ps) apart
-*   reset_bad        w bits not 0, plus rx_clk250 not 1, while rst_n = 0 (read at 3.9 ns)
-*   latency_ns       sampling edge of e0 (clk_s rising at des2to8's pin) to the last w bit of that
-*                    word crossing vdd/2; the worst over the compared words
-*   setup_ns         last w crossing to the rx_clk250 rising edge that samples the word (worst)
-*   hold_ns          that rx_clk250 rising edge to the first w crossing of the next word (worst)
-*   idd_ua, p_uw     des2to8's mean supply current and power over 15 words (60 ns) of PRBS7
-*
-* Sources (1 GHz, UI 500 ps):
-*   clk_s, clk_sb: 0/vdd pulses, 30 ps edges, through 100 ohm, with rx_clkbuf's route
-*   (15 fF each); clk_s rises (50 %) at 1.0 + k ns, clk_sb at 1.5 + k ns.
-*   de, do: the slicers' outputs, PWL with 40 ps edges through 200 ohm. The pattern is PRBS7
-*   (x^7 + x^6 + 1, seed 1111111, b[0] the first bit out), even bits on de and odd bits on do:
-*   e_k = b[2k] decided on clk_s's rise k, o_k = b[2k+1] on clk_sb's rise k (indices mod 127).
-*   Each output changes tq after its decision edge (50 % point), tq = 250 ps, the late end of the
-*   slicer's 100-250 ps (setup at both retiming flip-flops is tightest there; their hold margin
-*   is above 500 ps at either end).
-*   rst_n: low, rising at 4.2 ns through 1 kohm.
-* Loads: each w and rx_clk250 drive a kit inverter on their own supply, the logic's input
-*   (w: nfet 0.42 / pfet 0.84 um, 1.6 fF; rx_clk250: 1 / 2 um, 3.8 fF, a clock-tree root).
-*
-* Alignment: the first word loads on the second clk_sb rise after rst_n rises (5.5 ns), word m
-*   on clk_sb's rise at 5.5 + 4m ns, and holds w_j = b[8m + j] (the latency and framing that
-*   des2to8 states); word m is read at the first rx_clk250 rise after its loading edge, and
-*   clk_bad checks that these rises are 4 ns apart. Word 0 was partly shifted in during reset
-*   and is printed, not compared.
-* Cost: about 2 CPU minutes at tt (72.5 ns, 10 ps maximum step).
+* ============================================================
+* des.sp: deserialiser with PRBS7 at 1 GHz clocks
+* ============================================================
 
+* slicer output delay
 .param tq=250p
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 
-* --- clocks ---
+* clocks
 Vcks cks 0 pulse(0 {vdd} 0.985n 30p 30p 470p 1n)
 Vcksb cksb 0 pulse({vdd} 0 0.985n 30p 30p 470p 1n)
 Rcks cks clk_s 100
@@ -45,7 +16,7 @@ Rcksb cksb clk_sb 100
 Cw_clk_s clk_s 0 15f
 Cw_clk_sb clk_sb 0 15f
 
-* --- slicer outputs: de (e_k from 1.0 + k ns), do (o_k from 1.5 + k ns), delayed by tq ---
+* slicer outputs
 Vde des 0 pwl(
 + 0 0 4n 0 4.04n {vdd} 5n {vdd} 5.04n 0 7n 0 7.04n {vdd} 8n {vdd} 8.04n 0 10n 0 10.04n {vdd}
 + 12n {vdd} 12.04n 0 13n 0 13.04n {vdd} 15n {vdd} 15.04n 0 16n 0 16.04n {vdd} 17n {vdd}
@@ -71,13 +42,14 @@ Vdo dos 0 pwl(
 Rde des de 200
 Rdo dos do 200
 
-* --- reset ---
+* reset
 Vrst rsts 0 pwl(0 0 4.2n 0 4.23n {vdd})
 Rrst rsts rst_n 1k
 
+* device under test
 Xdes de do clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd 0 des2to8
 
-* --- the logic's inputs ---
+* the logic's inputs
 Xl0n l0 w0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xl0p l0 w0 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xl1n l1 w1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -105,7 +77,7 @@ run
 let vsup = v(vdd)[0]
 let thr = vsup / 2
 * PRBS7 bits b[0..126]
-compose b values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 
+compose b values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1
 let nw = 16
 let errors = 0
 let unclear = 0
@@ -115,7 +87,7 @@ let setup_min = 1
 let hold_min = 1
 let lat_max = 0
 
-* reset: w = 0 and rx_clk250 = 1 at 3.9 ns
+* reset levels at 3.9 ns
 let reset_bad = 0
 let j = 0
 while j lt 8
@@ -131,8 +103,7 @@ if rv_clk lt thr
   let reset_bad = reset_bad + 1
 end
 
-* word m loads on clk_sb's rise at 5.5 + 4m ns (source) and is sampled on the first rx_clk250
-* rise after that; successive sampling edges must be 4 ns apart (+-50 ps), else clk_bad counts
+* words sampled on rx_clk250
 let m = 0
 while m le nw
   let tl = 5.4n + 4n * m
@@ -178,8 +149,7 @@ while m le nw
   let m = m + 1
 end
 
-* timing of words 1..nw: each w bit that differs from the word before crosses vdd/2 once after
-* the loading clk_sb edge; the first changing bit of word m + 1 gives the hold side
+* latency, setup and hold of words 1 to nw
 let m = 1
 while m le nw
   let tc = 0.6n + 4n * m

@@ -1,32 +1,11 @@
-slicer block bench: raw offset, trim search, trimmed offset and trim reach of slicer + trim_dac
-*
-* Figures (printed as "name = number"):
-*   raw_offset_mv      the slicer's input-referred threshold (inp - inn at which q flips) at code 32
-*   trim_code          the code that the trim search ends on
-*   trimmed_offset_mv  |threshold| at trim_code
-*   trim_range_mv      min(threshold(63) - threshold(32), threshold(32) - threshold(0))
-*   lsb_mv             (threshold(63) - threshold(0)) / 63, the mean step
-*   thr_code0_mv, thr_code63_mv   the ends
-*   thr_res_mv         the threshold measurement's resolution (bracket width)
-*   unclear_decisions  decisions whose q was not within 30 % of a rail at the read instant
-*   cpu_s              CPU seconds of this run
-*
-* Threshold measurement: bisection on a static differential input. Each step runs two 1 GHz
-*   clock cycles with the input held (the first cycle sets a real precharge history and latch
-*   state; the second is read), and q is read 0.4 ns after clk falls, while the SR latch holds.
-*   Range +-200 mV, 11 steps: bracket 0.195 mV; the threshold printed is the bracket's centre.
-* Trim search: a binary search over the offset-binary code by the sign of the threshold (q at
-*   inp - inn = 0: q = 1 means the threshold is below zero, so the code must rise), then the
-*   threshold is measured at the code found and its neighbours, and the smallest |threshold| wins.
-* Sources: inputs at vdd/2 through 200 ohm with 30 um of route each; clk from a 0/vdd pulse with
-*   40 ps edges through 100 ohm and 50 um of route; iref 20 uA from vdd; code bits static
-*   through 1 kohm. Loads: q and qb each drive an inverter of the size of the next stage's input
-*   (nfet 0.65 um, pfet 1.3 um) and 20 um of route.
+* ============================================================
+* slicer.sp: slicer offset, trim search and trim reach
+* ============================================================
 
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 20u
 
-* --- differential input around vdd/2 ---
+* differential input
 Vcm ncm 0 {vdd/2}
 Vdp sp ncm dc 0
 Vdn ncm sm dc 0
@@ -35,12 +14,12 @@ Rsm sm inn 200
 Cw_inp inp 0 4.5f
 Cw_inn inn 0 4.5f
 
-* --- clock: 1 GHz, 40 ps edges, rising at 0.3 ns and 1.3 ns, falling at 0.84 ns and 1.84 ns ---
+* clock
 Vck cks 0 pulse(0 {vdd} 0.3n 40p 40p 0.46n 1n)
 Rck cks clk 100
 Cw_clk clk 0 7.5f
 
-* --- trim code, static through 1 kohm ---
+* trim code
 Vt0 c0 0 dc 0
 Vt1 c1 0 dc 0
 Vt2 c2 0 dc 0
@@ -54,11 +33,11 @@ Rt3 c3 t3 1k
 Rt4 c4 t4 1k
 Rt5 c5 t5 1k
 
-* --- device under test ---
+* device under test
 Xsl inp inn clk trp trn q qb vdd 0 slicer
 Xtd iref t0 t1 t2 t3 t4 t5 trp trn vdd 0 trim_dac
 
-* --- next stage: one inverter input on each output, plus 20 um of route ---
+* next stage
 Xlqn ql q 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Xlqp ql q vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 Xlbn qbl qb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -74,11 +53,11 @@ let rng = 0.2
 let nbis = 11
 let tstop = 1.25e-9
 
-* codes whose threshold is measured: 32, 0, 63, then the search's code and its neighbours
+* thresholds by code
 let thr = vector(64)
 let known = vector(64)*0
 
-* ---------- binary search by sign at inp - inn = 0 ----------
+* code search by sign at zero input
 let code = 0
 let bitw = 32
 while bitw >= 1
@@ -123,7 +102,7 @@ while bitw >= 1
 end
 let found = code
 
-* ---------- thresholds by bisection ----------
+* thresholds by bisection
 let clist = vector(6)
 let clist[0] = 32
 let clist[1] = 0
@@ -192,7 +171,7 @@ while ic < 6
   let ic = ic + 1
 end
 
-* ---------- pick the smallest |threshold| among found-1, found, found+1 ----------
+* smallest threshold near the code found
 let best = found
 let cm = found - 1
 if cm >= 0

@@ -1,29 +1,24 @@
-boathook-lane TX development bench: tx_clkbuf, tx_div, ser8, tx_drv, pad_esd over the 5 mm channel
 * ============================================================
 * tx.sp: transmit side over the 5 mm channel
 * ============================================================
-* Word table (d0..d7), word k presented from 6 + 4(k-1) ns, captured about 1 ns before its change:
-*   0-3 10101010, 4-7 ones, 8-11 zeros (settled swing at the runs' ends), 12 11010010,
-*   13 00101101 (bit order), 14-15 10101010, 16-18 zeros with idle = 1 from 70 ns.
-* Each TX block has its own supply; currents are averaged over 9-69 ns (15 ck250 periods).
 
-* --- TX supplies (counted) ---
+* transmit supplies, counted
 Vclk vdd_clk 0 {vdd}
 Vdiv vdd_div 0 {vdd}
 Vser vdd_ser 0 {vdd}
 Vdrd vdd_drd 0 {vdd}
 Vdrc vdd_drc 0 {vdd}
 Vpad vdd_pad 0 {vdd}
-* --- far die (not counted) ---
+* far die, not counted
 Vrx vdd_rx 0 {vdd}
 Vcm vcm 0 0.9
 
-* --- bench clock: 1 GHz differential, 30 ps edges (0-100 %), 100 ohm source ---
+* clock, 1 GHz differential
 Vck cks 0 PULSE(0 {vdd} 0.5n 30p 30p 470p 1n)
 Vckb ckbs 0 PULSE({vdd} 0 0.5n 30p 30p 470p 1n)
 Rck cks ck 100
 Rckb ckbs ckb 100
-* --- controls through 1 kohm: rst_n rises at 4.2 ns; idle low from 4.2 ns to 70 ns; en high ---
+* controls
 Vrst rsts 0 PWL(0 0 4.2n 0 4.25n {vdd})
 Rrst rsts rst_n 1k
 Vidle idles 0 PWL(0 {vdd} 4.2n {vdd} 4.25n 0 70n 0 70.05n {vdd})
@@ -32,7 +27,7 @@ Ven ens 0 {vdd}
 Ren ens en 1k
 Venoff enoffs 0 0
 Renoff enoffs enoff 1k
-* --- data: word table above, 50 ps edges, 200 ohm source ---
+* data words
 Vd0 dsrc0 0 PWL(0n {vdd} 34n {vdd} 34.05n 0 50n 0 50.05n {vdd} 54n {vdd} 54.05n 0 58n 0 58.05n {vdd} 66n {vdd} 66.05n 0)
 Rd0 dsrc0 d0 200
 Vd1 dsrc1 0 PWL(0n 0 18n 0 18.05n {vdd} 34n {vdd} 34.05n 0 50n 0 50.05n {vdd} 54n {vdd} 54.05n 0)
@@ -50,7 +45,7 @@ Rd6 dsrc6 d6 200
 Vd7 dsrc7 0 PWL(0n 0 18n 0 18.05n {vdd} 34n {vdd} 34.05n 0 54n 0 54.05n {vdd} 58n {vdd} 58.05n 0)
 Rd7 dsrc7 d7 200
 
-* --- TX ---
+* transmit side
 Xclk ck ckb ck1 ck1b vdd_clk 0 tx_clkbuf
 Xdiv ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd_div 0 tx_div
 Xser d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd_ser 0 ser8
@@ -60,7 +55,7 @@ Xpdnp dnp vdd_pad 0 pad_esd
 Xpdnn dnn vdd_pad 0 pad_esd
 Xpcnp cnp vdd_pad 0 pad_esd
 Xpcnn cnn vdd_pad 0 pad_esd
-* a third driver, disabled, toggled by the bench at 1 GHz: pads and Rt only (not counted)
+* disabled driver, inputs toggled
 Vdro vdd_dro 0 {vdd}
 Vof ofs 0 PULSE(0 {vdd} 0.5n 50p 50p 450p 1n)
 Vofb ofbs 0 PULSE({vdd} 0 0.5n 50p 50p 450p 1n)
@@ -71,16 +66,16 @@ Xponp onp vdd_rx 0 pad_esd
 Xponn onn vdd_rx 0 pad_esd
 Xrtop onp vcm 0 sky130_fd_pr__res_high_po_1p41 l=3.13
 Xrton onn vcm 0 sky130_fd_pr__res_high_po_1p41 l=3.13
-* logic's clk_tx input on ck250: one kit inverter (0.65/1.3 um)
+* the logic's clk_tx input
 Xlgn lg_o ck250 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Xlgp lg_o ck250 vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* --- channel: the project's 5 mm RLGC ladder, one uncoupled pair each (no aggressor here) ---
+* 5 mm channel, no aggressor
 .include $ROOT/channel/chan1_5mm.sp
 Xchd dnp dnn dfp dfn 0 chan1_5mm
 Xchc cnp cnn cfp cfn 0 chan1_5mm
 
-* --- far end: pads and Rt = 1 kohm per leg to vcm ---
+* far end, pads and Rt
 Xpdfp dfp vdd_rx 0 pad_esd
 Xpdfn dfn vdd_rx 0 pad_esd
 Xpcfp cfp vdd_rx 0 pad_esd
@@ -99,7 +94,7 @@ let ckd = v(ck1) - v(ck1b)
 let vh = 0.5 * v(vdd_ser)[0]
 let vlo = 0.1 * v(vdd_ser)[0]
 let vhi = 0.9 * v(vdd_ser)[0]
-* settled swing: the last bit of the 32-ones run and of the 32-zeros run, 250 ps before the far-end crossing
+* settled swing at the runs' ends
 meas tran tx_hi when vdf=0 fall=1 td=36n
 meas tran tx_lo when vdf=0 rise=1 td=52n
 let th = tx_hi - 250p
@@ -108,7 +103,7 @@ meas tran v_hi find vdf at=$&th
 meas tran v_lo find vdf at=$&tl
 let swing_mvppd = 1000 * (v_hi - v_lo)
 print swing_mvppd
-* driver: q to the final stage's output, and its edges (data leg p, 1010 words)
+* driver delay and edges
 meas tran dq_r when v(q)=$&vh rise=2 td=13n
 meas tran dd_r when v(xdrd.drp)=$&vh rise=1 td=$&dq_r
 meas tran dq_f when v(q)=$&vh fall=2 td=13n
@@ -118,7 +113,7 @@ meas tran dr_tr trig v(xdrd.drp) val=$&vlo rise=2 td=13n targ v(xdrd.drp) val=$&
 meas tran dr_tf trig v(xdrd.drp) val=$&vhi fall=2 td=13n targ v(xdrd.drp) val=$&vlo fall=2 td=13n
 let drv_edge_ps = 1e12 * max(dr_tr, dr_tf)
 print drv_delay_ps drv_edge_ps
-* disabled driver: differential peak to peak and supply while its inputs toggle
+* disabled driver
 let vof = v(onp) - v(onn)
 meas tran off_pp pp vof from=9n to=69n
 let off_mvpp = 1000 * off_pp
@@ -188,17 +183,17 @@ let sq_pwn = sq_sn / 8
 let ser8_dcd_ps = 1e12 * abs(sq_pwp - sq_pwn)
 let ser8_ui_ps = 1e12 * (sq_pwp + sq_pwn) / 2
 print ser8_dcd_ps ser8_ui_ps
-* ser8 edges (q, single-ended, 10-90 %)
+* ser8 edges
 meas tran q_tr trig v(q) val=$&vlo rise=2 td=13n targ v(q) val=$&vhi rise=2 td=13n
 meas tran q_tf trig v(q) val=$&vhi fall=2 td=13n targ v(q) val=$&vlo fall=2 td=13n
 let ser8_edge_ps = 1e12 * max(q_tr, q_tf)
 print ser8_edge_ps
-* ser8 latency: ck250 rising edge that captures word 12, to its d0 at q
+* ser8 latency, word 12
 meas tran t_c12 when v(ck250)=$&vh rise=1 td=52n
 meas tran t_d12 when qd=0 rise=1 td=$&t_c12
 let ser8_latency_ps = 1e12 * (t_d12 - t_c12)
 print ser8_latency_ps
-* bit order: words 12-13 sampled at the centre of each 500 ps bit
+* bit order, words 12 and 13
 let ser8_order_errors = 0
 let ts0 = t_d12 + 250p
 meas tran ob0 find qd at=$&ts0
@@ -249,7 +244,7 @@ let ts15 = t_d12 + 7750p
 meas tran ob15 find qd at=$&ts15
 let ser8_order_errors = ser8_order_errors + (ob15 lt 0)
 print ser8_order_errors
-* ser_mux settling in the last stage (ck1 edge at 50 % to w at 90 % / 10 %), on the 1010 words
+* last stage settling
 meas tran tck_f when v(ck1)=$&vh fall=1 td=14n
 meas tran tw_r when v(xser.w)=$&vhi rise=1 td=$&tck_f
 meas tran tck_r when v(ck1)=$&vh rise=1 td=14n
@@ -257,18 +252,18 @@ meas tran tw_f when v(xser.w)=$&vlo fall=1 td=$&tck_r
 let ser_mux_settle_ps = 1e12 * max(tw_r - tck_f, tw_f - tck_r)
 let ser_mux_settle_frac = ser_mux_settle_ps / 500
 print ser_mux_settle_ps ser_mux_settle_frac
-* setup margin of the last stage: ra (d0 -> d2 of word 12) to the ck1 falling edge that passes it
+* last stage setup margin
 meas tran t_va when v(xser.ra)=$&vh fall=1 td=$&t_c12
 meas tran t_vp when v(ck1)=$&vh fall=1 td=$&t_va
 let ser8_last_setup_ps = 1e12 * (t_vp - t_va)
 print ser8_last_setup_ps
-* data against clock at the far pads (first data crossing after 14 ns, nearest clock crossing)
+* data against clock, far pads
 meas tran t_dx when vdf=0 rise=1 td=14n
 let t_dx0 = t_dx - 250p
 meas tran t_cx when vcf=0 cross=1 td=$&t_dx0
 let data_clk_skew_ps = 1e12 * (t_dx - t_cx)
 print data_clk_skew_ps
-* tx_div: levels in reset, and the first edges after rst_n rises (4.25 ns)
+* tx_div reset and first edges
 meas tran div_rst_ck500_v find v(ck500) at=4n
 meas tran div_rst_ck250_v find v(ck250) at=4n
 meas tran t_k1 when v(ck1)=$&vh rise=1 td=4.25n
@@ -283,7 +278,7 @@ meas tran idle_qb_v find v(qb) at=81n
 meas tran idle_far_mv find vdf at=81n
 let idle_far_mv = 1000 * idle_far_mv
 print idle_far_mv
-* tx_clkbuf duty and edges at ck1 (60-70 ns)
+* tx_clkbuf duty and edges
 meas tran ck_r1 when ckd=0 rise=1 td=60n
 meas tran ck_f1 when ckd=0 fall=1 td=60n
 meas tran ck_r2 when ckd=0 rise=2 td=60n
@@ -410,7 +405,7 @@ meas tran c_tr trig v(ck1) val=$&vlo rise=1 td=60n targ v(ck1) val=$&vhi rise=1 
 meas tran c_tf trig v(ck1) val=$&vhi fall=1 td=60n targ v(ck1) val=$&vlo fall=1 td=60n
 let ck1_edge_ps = 1e12 * max(c_tr, c_tf)
 print ck1_edge_ps
-* clock pair at the far pads (60-70 ns)
+* clock pair, far pads
 meas tran cf_r1 when vcf=0 rise=1 td=60n
 meas tran cf_f1 when vcf=0 fall=1 td=60n
 meas tran cf_r2 when vcf=0 rise=2 td=60n
@@ -474,7 +469,7 @@ let clk_far_duty_pct = 100 * cf_pwp / (cf_pwp + cf_pwn)
 meas tran clk_far_pp pp vcf from=60n to=70n
 let clk_far_mvpp = 1000 * clk_far_pp
 print clk_far_duty_pct clk_far_mvpp
-* supply currents, 9-69 ns
+* supply currents
 meas tran a_clk avg i(Vclk) from=9n to=69n
 meas tran a_div avg i(Vdiv) from=9n to=69n
 meas tran a_ser avg i(Vser) from=9n to=69n

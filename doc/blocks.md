@@ -356,6 +356,110 @@ crossing at the pin to q's. Setup is the latest d edge before ck whose clock-to-
 | setup (ps) | 30 | 20 |
 | hold (ps) | 10 | 10 |
 
+## Block benches (benches/)
+
+Each block bench is a plain ngspice deck that is fed from {vdd} and prints its figures as
+`name = number`. The table below gives what each deck drives and through which source, its loads
+and the figures it prints.
+
+| deck | drives | loads | figures |
+|---|---|---|---|
+| slicer.sp | slicer and trim_dac. Inputs at vdd/2 through 200 Ω and 30 µm each, clk a 1 GHz pulse with 40 ps edges through 100 Ω and 50 µm, iref 20 µA, code bits static through 1 kΩ. | an inverter (n 0.65, p 1.3 µm) and 20 µm on q and on qb | raw_offset_mv, trim_code, trimmed_offset_mv, trim_range_mv, lsb_mv, thr_code0_mv, thr_code63_mv, thr_res_mv, unclear_decisions, and the CPU time |
+| decision.sp | slicer, with trim_dac at code 32 from its schematic as its load. ±5 mV through 200 Ω and 30 µm each, clk as in slicer.sp. | des2to8's input inverter (n 0.65, p 1.3 µm) and 20 µm on q and on qb | tcq_rise_ps, tcq_fall_ps, tcq_ps, wrong_decisions |
+| delay.sp | dline and rx_clkbuf on a supply of their own. A 1 GHz clock with 30 ps edges through an inverter pair that stands for clk_amp's output stage (n 1, p 2.55 µm, with a weak cross pair) and 50 µm, each code bit from its own source through 1 kΩ. | per phase, a slicer's clock input (an inverter of n 4, p 8 µm, about 15 fF) and des2to8's (n 5, p 10 µm, about 19 fF), each loaded by a 5 fF MIM | range_ps, max_step_ps, min_step_ps, dcd_added_ps, dcd_se_ps, phase_skew_ps, delay0_ps, delay127_ps, sum_err_steps, glitch_runts, glitch_extra_edges, power_c0_mw, power_c63_mw, power_c64_mw, power_c127_mw, and delay_table.txt in the run folder |
+| clkamp.sp | rx_term and clk_amp, twice, each clk_amp on a supply of its own. A 1 GHz sine around vdd/2 from 1 kΩ a leg into 150 fF pads, 180 mVppd at the pads for copy A and 300 mVppd for copy B, iref 20 µA. | two inverters in series (n 1, p 2 µm) on each output | delay_ps, delay_rise_ps, delay_fall_ps, duty_pct, dcd_ps, power_uw, vppd_pad_mv, ck_low_mv, ck_high_mv, ck_swing_mv, period_ps, ck_rises, and copy B's delay, duty, distortion, power and pad swing with the suffix _300 |
+| clkamp_dcd.sp | copy A of clkamp.sp alone, with mismatch on fixed seeds | as clkamp.sp | dcd_ps, duty_pct, delay_ps, power_uw, ck_swing_mv, ck_rises |
+| des.sp | des2to8. clk_s and clk_sb as 1 GHz pulses with 30 ps edges through 100 Ω and 15 fF, de and do with 40 ps edges through 200 Ω, rst_n rising at 4.2 ns through 1 kΩ. | an inverter on each w (n 0.42, p 0.84 µm) and on rx_clk250 (n 1, p 2 µm), on a supply of their own | bits_compared, errors, unclear, clk_bad, reset_bad, latency_ns, setup_ns, hold_ns, idd_ua, p_uw, and each word read |
+| tx.sp | tx_clkbuf, tx_div, ser8, tx_drv for data and for the clock pair, and their pads, each on a supply of its own. A 1 GHz differential clock with 30 ps edges through 100 Ω, rst_n, idle and en through 1 kΩ, d0 to d7 with 50 ps edges through 200 Ω, and a third tx_drv, disabled, whose inputs toggle at 1 GHz. | each pair over the 5 mm channel (no aggressor) into pads and 1 kΩ a leg to a 0.9 V vcm, and the logic's clk_tx input (an inverter of n 0.65, p 1.3 µm) on ck250 | swing_mvppd, drv_delay_ps, drv_edge_ps, off_mvpp, i_drv_off_ua, ser8_dcd_ps, ser8_ui_ps, ser8_edge_ps, ser8_latency_ps, ser8_order_errors, ser_mux_settle_ps, ser_mux_settle_frac, ser8_last_setup_ps, data_clk_skew_ps, div_ck500_delay_ps, div_ck250_delay_ps, idle_far_mv, ck1_duty_pct, ck1_duty_se_pct, ck1_edge_ps, clk_far_duty_pct, clk_far_mvpp, the supply currents i_*_ua, p_tx_mw, e_tx_pj_per_bit |
+
+In clkamp.sp each figure is a mean over four cycles after 20 ns of settling. A row on clkamp_dcd
+takes the worst seed.
+
+The slicer bench finds a threshold by bisection on a static differential input over ±200 mV in 11
+steps, a bracket of 0.195 mV, and prints the bracket's centre. Each step is one transient with one
+decision, on the clk edge at 0.3 ns, and q is read at 1.25 ns while the SR latch holds it. The
+trim search is a binary search over the code by the sign of the decision at zero input. q = 1
+there means that the threshold is below zero, so the code must rise. The threshold is then
+measured at the code found and at its neighbours, and the smallest magnitude wins. trim_range_mv
+is the smaller of threshold(63) − threshold(32) and threshold(32) − threshold(0), and lsb_mv is
+(threshold(63) − threshold(0))/63. A decision is unclear when q lies between 30 % and 70 % of vdd
+at the read instant.
+
+The decision bench gives the slicer ±5 mV in the order 1 1 0 1 0 0 1 0 1 1 on the clk edges at
+1.3 ns + k ns, so that edges follow a repeated decision as well as a changed one. tcq_ps is the
+worst clk-to-q time over the six changes of q, and each decision is read while the SR latch holds
+it.
+
+The delay bench runs one short transient per code. The code lines start at 0 and step to the code
+before the clock starts, and the clock runs two periods. The first period sets the switched
+capacitors' charge as in steady running, and the second is measured. Code 127 runs first with a
+long stop time, and every other run stops 0.35 ns after code 127's second falling edge would leave
+the line, since code 127's switches include every other code's. The input instant is the crossing
+of ck and ckb, and the output instants are clk_s and clk_sb crossing vdd/2. The figures are
+defined in the table below, in which x stands for r or f and c runs over the codes.
+
+| figure | definition |
+|---|---|
+| d_r(c), d_f(c) | ck's rising (falling) crossing to clk_s rising (falling) |
+| e_r(c), e_f(c) | ck's falling (rising) crossing to clk_sb rising (falling) |
+| delay(c) | (d_r + d_f)/2, the table's delay_ps |
+| range_ps | delay(127) − delay(0) |
+| max_step_ps | the largest \|d_x(c+1) − d_x(c)\| |
+| min_step_ps | the smallest d_x(c+1) − d_x(c), negative where the line is not monotonic |
+| dcd_added_ps | the largest \|e_r − d_r\|, how far the odd slicer's clock edge moves against the even slicer's, with the input's half periods taken out |
+| dcd_se_ps | the largest \|d_r − d_f\|, clk_s's own high time against ck's |
+| phase_skew_ps | the largest \|e_f − d_r\| and \|e_r − d_f\|, clk_s and clk_sb crossing apart |
+| sum_err_steps | the largest \|delay(c) − delay_short(c)\|, in mean steps (range/127) |
+
+The short table is the model's. With w_i = delay(2^i) − delay(0), and S(c) and Q(c) the sums of w_i
+and w_i² over c's set bits, delay_short(c) = delay(0) + S + (S² − Q)(γ + γ₂·S), where γ and γ₂
+are set so that it meets delay(63) and delay(127) (interaction_table and interaction_fit in
+boathook.measure).
+
+In the glitch case (the design review's case R5), the clock runs on while the code switches, all
+bits at once, from 0 to 127 at 8 ns, back to 0 at 16 ns, to 63 at 24 ns, to 64 at 32 ns and to 63
+at 40 ns, and the run stops at 48 ns. Boundaries are set in each settled stretch, a quarter period
+after an expected clk_s rising edge and 250 ps from any expected edge. Between them, the clk_s edges
+seen are compared with those that the sweep's delays predict. glitch_extra_edges sums over the
+five stretches the differences in rising and in falling edges. glitch_runts counts the pulses of
+clk_s or clk_sb that cross 20 % of vdd but not 80 % (or 80 % but not 20 % going down) between the
+first and the last boundary. The power figures are means over two whole periods in the settled
+stretches of this run. A maximum time step of 20 ps with trtol=1 puts every delay about 15 ps late
+against 2 ps steps and moves a step between codes by at most 0.3 ps (codes 63 and 64 at tt and
+ss). The second period's delay is within 0.7 ps of a continuously running clock's (ss, code 127).
+
+The deserialiser bench sends PRBS7 (x⁷ + x⁶ + 1 from the seed 1111111, b[0] the first bit), the
+even bits on de and the odd bits on do, so that e_k = b[2k] is decided on clk_s's rise k and
+o_k = b[2k+1] on clk_sb's. Each output changes tq = 250 ps after its decision edge, the late end of
+the slicer's 100 to 250 ps, where setup at both retiming flip-flops is tightest. Their hold margin
+is above 500 ps at either end. The first word loads on the second clk_sb rise after rst_n rises
+(5.5 ns) and word m at 5.5 + 4m ns, holding w_j = b[8m + j]. Word m is read at the first rx_clk250
+rise after its loading edge, and clk_bad counts successive reads that are not 4 ns ± 50 ps apart.
+Word 0 is partly shifted in during reset and is printed, not compared, so words 1 to 16 give 128
+bits. A bit is unclear when it lies further than 20 % of vdd from a rail at the read instant.
+reset_bad counts w bits that are not 0, and rx_clk250 if it is not 1, at 3.9 ns. latency_ns runs
+from the sampling edge of e0 (clk_s rising at the pin) to the last w bit of that word crossing
+vdd/2, setup_ns from that crossing to the rx_clk250 rise that reads the word, and hold_ns from
+that rise to the first w crossing of the next word, each the worst over the words. The supply
+figures are means over 15 words (60 ns).
+
+The transmit bench presents word k from 6 + 4(k − 1) ns and captures it about 1 ns before it
+changes. The words are given in the table below (d0 to d7).
+
+| words | d0 to d7 | use |
+|---|---|---|
+| 0 to 3 | 10101010 | driver delay and edges, ser8's distortion and settling |
+| 4 to 7 | ones | settled swing, read on the last bit of the run |
+| 8 to 11 | zeros | settled swing, read on the last bit of the run |
+| 12 | 11010010 | bit order, ser8's latency |
+| 13 | 00101101 | bit order |
+| 14 and 15 | 10101010 | |
+| 16 to 18 | zeros | idle = 1 from 70 ns |
+
+The settled swing is read 250 ps before the far-end crossing that ends each run. The supply
+currents are means over 9 to 69 ns (15 ck250 periods), and the energy per bit counts the transmit
+side's supplies only.
+
 ## Link model and benches (boathook/)
 
 The Python package boathook holds the benches that signoff runs as commands, the link model built
