@@ -13,9 +13,11 @@ set yp     11.3
 set yvdd   16.6
 set ygate  10.45
 
+# mirror and lift
 set S 1
 set lift 0
 
+# box, mirrored by S and lifted
 proc R {layer x1 y1 x2 y2} {
     set a [expr {$::S * $x1}]
     set b [expr {$::S * $x2}]
@@ -27,6 +29,7 @@ proc R {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# horizontal and vertical wires
 proc hw {layer x1 x2 y w} {R $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}]}
 proc vw {layer x y1 y2 w} {R $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2}
 
@@ -44,6 +47,7 @@ proc fingers {diff cont x0 n y1 y2} {
     for {set i 0} {$i <= $n} {incr i} {sd $cont [expr {$x0 + $i*$::pitch}] $y1 $y2}
 }
 
+# poly gate
 proc gate {x y1 y2} {vw poly $x $y1 $y2 0.15}
 
 # box centred on x y, half sizes dx dy
@@ -69,6 +73,7 @@ proc lim1 {x y} {
     C m1   $x $y 0.16  0.13
 }
 
+# vias
 proc via1 {x y} {
     C m1   $x $y 0.16 0.13
     C m2   $x $y 0.16 0.16
@@ -81,6 +86,7 @@ proc via2 {x y} {
     C via2 $x $y 0.14  0.14
 }
 
+# label and port
 proc pin {name layer x y {port 1}} {
     C $layer $x $y 0.05 0.05
     label $name c $layer
@@ -121,7 +127,7 @@ foreach x {-1.7 1.7} {vw m1 $x 0 3.96 0.26; via1 $x 3.8}
 hw m2 -1.86 1.86 3.8 0.32
 foreach x {-0.96 0 0.96} {vw m1 $x [expr {$ytail + 4.5}] [expr {$ypair + 1.5}] 0.23}
 
-# all above stands 1.5 um higher, on the tail switch
+# from here on 1.5 um up, above the tail switch
 set lift 1.5
 taprow nsd nsc -$half $half $yvdd
 R nwell -8.65 [expr {$yp - 0.18}] 8.65 [expr {$yvdd + 0.66}]
