@@ -90,9 +90,16 @@ layout: $(STAMP) draw
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 	klayout -zz -r layout/plot.py
 
-# Parts of the specification not built yet (signoff/pending lists them).
-datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# The datasheet, written from the committed record of one sign-off run (doc/run/).
+datasheet: $(STAMP)
+	$(PYTHON) -m boathook.datasheet write
+
+# That record, taken from a finished `signoff run` of both configurations, with its plots.
+LANE_RUN ?= build/signoff/lane
+SLICER_RUN ?= build/signoff/slicer
+.PHONY: datasheet-record
+datasheet-record: $(STAMP)
+	$(PYTHON) -m boathook.datasheet record $(LANE_RUN) $(SLICER_RUN)
 
 clean:
 	rm -rf build
