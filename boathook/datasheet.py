@@ -189,6 +189,13 @@ class Row:
     statistic: str
     samples: int
     stretch: bool
+    at: tuple = ()
+
+    def fits(self, point: Point, corners: dict[str, Corner]) -> bool:
+        """Whether a value at this point was run at the row's own supply and temperature."""
+        _, vdd, temp = resolve(point, corners)
+        want = dict(self.at)
+        return want.get("vdd", vdd) == vdd and want.get("temp", temp) == temp
 
 
 def load_config(path: pathlib.Path) -> dict:
@@ -219,8 +226,31 @@ def config_rows(config: dict) -> list[Row]:
         rows.append(Row(spec["name"], figure.split(".")[0], figure, spec.get("about", spec["name"]),
                         spec.get("unit", ""), spec.get("min"), spec.get("max"),
                         spec.get("statistic", ""), int(spec.get("samples", 0)),
-                        bool(spec.get("stretch", False))))
+                        bool(spec.get("stretch", False)), row_at(spec)))
     return rows
+
+
+def row_at(spec: dict) -> tuple:
+    at = spec.get("at", {})
+    if not isinstance(at, dict) or any(isinstance(v, list) for v in at.values()):
+        raise RecordError(f"row {spec.get('name')!r}: at {at!r} is not one point")
+    return tuple(sorted((k, float(v)) for k, v in at.items()))
+
+
+def at_text(at: tuple) -> str:
+    return ";".join(f"{k}={v:g}" for k, v in at)
+
+
+def parse_at(text: str) -> tuple:
+    if not text:
+        return ()
+    pairs = []
+    for item in text.split(";"):
+        key, sep, value = item.partition("=")
+        if not sep or not key:
+            raise RecordError(f"at {text!r}: not name=value")
+        pairs.append((key, finite(value, f"at {text!r}")))
+    return tuple(sorted(pairs))
 
 
 def config_corners(config: dict) -> dict[str, Corner]:
@@ -452,8 +482,8 @@ def name_run(run: pathlib.Path, config: pathlib.Path, command: str | None) -> Ru
         if not isinstance(data, dict) or not isinstance(data.get("inputs"), dict):
             raise RecordError(f"{report}: no inputs")
         stamp = report.stat().st_mtime
-        return RunName(command or f"signoff run {config}", relative(run), run_commit(data["inputs"]),
-                       utc(stamp), str(data.get("verdict", "none")))
+        return RunName(command or f"signoff run {config}", relative(run),
+                       run_commit(data["inputs"]), utc(stamp), str(data.get("verdict", "none")))
     if not command:
         raise RecordError(f"{run}: no report.json, so not a `signoff run`; name the run that made "
                           f"it with --lane-command or --slicer-command")
@@ -547,7 +577,8 @@ def block_energy(run: pathlib.Path, corners: dict[str, Corner], values: list[Val
                                       f"{column_label(k)} but no run folder there")
                 continue
             figures = [printed_figures(read_text(log_of(f))) for f in folders]
-            value = energy_of(source, figures, c.vdd, f"{run}/spec/{source.bench}/{folders[0].name}")
+            where = f"{run}/spec/{source.bench}/{folders[0].name}"
+            value = energy_of(source, figures, c.vdd, where)
             names = folders[0].name if len(folders) == 1 else \
                 f"{folders[0].name} .. {folders[-1].name} ({len(folders)} samples)"
             out.append(Energy(source.block, k, value, source.bench, names, "schematic",
@@ -659,7 +690,7 @@ def lane_points(values: list[Value], rows: dict[str, Row],
     """The lane's columns in this run: every column at which a lane row has a value."""
     out = {}
     for v in values:
-        if v.row in rows and rows[v.row].bench == "lane":
+        if v.row in rows and rows[v.row].bench == "lane" and rows[v.row].fits(v.point, corners):
             k, note = column_of(v.point, corners)
             if not note:
                 out[k] = resolve(v.point, corners)
@@ -704,9 +735,10 @@ def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
         files[f"{label}_values.csv"] = f"# {label}_values.csv: {banner}\n" + values_text
         files[f"{label}_rows.csv"] = csv_text(
             ["row", "bench", "figure", "about", "unit", "min", "max", "statistic", "samples",
-             "stretch"],
+             "stretch", "at"],
             [[r.name, r.bench, r.figure, r.about, r.unit, "" if r.low is None else r.low,
-              "" if r.high is None else r.high, r.statistic, r.samples, int(r.stretch)]
+              "" if r.high is None else r.high, r.statistic, r.samples, int(r.stretch),
+              at_text(r.at)]
              for r in rows.values()], f"{label}_rows.csv: {banner}")
 
     lane_dir, cfg, rows, values, lane_name = runs["lane"]
@@ -767,7 +799,8 @@ def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
     slicer_name = runs["slicer"][4]
     lane_nets = {v.netlist for v in values if v.row in rows and rows[v.row].bench == "lane"}
     if len(lane_nets) != 1:
-        raise RecordError(f"{lane_dir}: the lane's rows ran on {sorted(lane_nets)}, not one netlist")
+        raise RecordError(f"{lane_dir}: the lane's rows ran on {sorted(lane_nets)}, not on one "
+                          f"netlist")
     slicer_netlist = "extracted" if lane_nets == {"layout"} else "schematic"
     lines = [f"# run.txt: {banner}"]
     for label, name in (("lane", lane_name), ("slicer", slicer_name)):
@@ -872,12 +905,12 @@ def read_record(folder: pathlib.Path) -> Record:
         rows[label] = {}
         for r in read_csv(folder / f"{label}_rows.csv",
                           ["row", "bench", "figure", "about", "unit", "min", "max", "statistic",
-                           "samples", "stretch"]):
+                           "samples", "stretch", "at"]):
             rows[label][r["row"]] = Row(
                 r["row"], r["bench"], r["figure"], r["about"], r["unit"],
                 finite(r["min"], f"{label}_rows.csv min") if r["min"] else None,
                 finite(r["max"], f"{label}_rows.csv max") if r["max"] else None,
-                r["statistic"], int(r["samples"] or 0), r["stretch"] == "1")
+                r["statistic"], int(r["samples"] or 0), r["stretch"] == "1", parse_at(r["at"]))
         values[label] = read_values(read_text(folder / f"{label}_values.csv"),
                                     str(folder / f"{label}_values.csv"))
         tables[label] = read_table(read_text(folder / f"{label}_table.md"),
@@ -988,6 +1021,8 @@ def characteristics(rec: Record, label: str) -> list[str]:
     grouped: dict[tuple[str, str], dict[int, list[Value]]] = {}
     netlists: dict[str, set[str]] = {}
     for v in rec.values[label]:
+        if v.row in rows and not rows[v.row].fits(v.point, rec.corners):
+            continue
         k, note = column_of(v.point, rec.corners)
         grouped.setdefault((v.row, note), {}).setdefault(k, []).append(v)
         netlists.setdefault(v.row, set()).add(v.netlist)
@@ -1096,8 +1131,8 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
     doc += [
         "## 1. Description", "",
         "boathook-lane is one die-to-die data slice for chiplets on a silicon interposer, at "
-        "2 Gb/s per wire in SKY130 at 1.8 V (±5 %, −40 to 125 °C). A differential data pair and a "
-        "forwarded 1 GHz clock pair run over a 5 mm interposer route, and the training logic "
+        "2 Gb/s per wire in SKY130 at 1.8 V (±5 %, −40 to 125 °C). A differential data pair "
+        "and a forwarded 1 GHz clock pair run over a 5 mm interposer route, and the training logic "
         "trims the slicers and centres the sampling clock.",
         "",
         "Each transmit leg is an inverter that drives its wire through a series MIM capacitor, "
@@ -1201,8 +1236,8 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
         f"allowances (12 mV offset, 30 ps peak jitter, the slicers' duty error with 15 ps of "
         f"mismatch), and takes every bit as the worst pattern. Ngspice's transient devices are "
         f"noiseless, so no transistor run checks it. The curve is clipped at 10^−300 "
-        f"(its lowest point is 10^{shown(f'{scan_low:.0f}')}). The data come from the model bench of "
-        f"{lane_run}.", "",
+        f"(its lowest point is 10^{shown(f'{scan_low:.0f}')}). The data come from the model "
+        f"bench of {lane_run}.", "",
         f"![margin scan, ss]({plot_link}/{SCAN_PNG})", "",
         "### 6.4 Training", "",
         "The training trace shows the trim search of each slicer and the checker's errors "

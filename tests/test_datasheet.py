@@ -46,6 +46,16 @@ def test_where_off_a_column_is_noted():
     assert datasheet.column_of(datasheet.parse_where("ss temp=125.0"), CORNERS) == (1, "")
 
 
+def test_row_at_its_own_point():
+    cold = Row("eye_height_cold", "lane", "lane.eye_height_mv", "cold eye", "mV", 80, None, "", 0,
+               False, (("temp", -40.0),))
+    assert cold.fits(datasheet.parse_where("ss temp=-40.0"), CORNERS)
+    # a run moved to the corner's own temperature is not the cold row's figure
+    assert not cold.fits(datasheet.parse_where("ss temp=125.0"), CORNERS)
+    assert not cold.fits(datasheet.parse_where("ss"), CORNERS)
+    assert row("eye_height").fits(datasheet.parse_where("ss temp=125.0"), CORNERS)
+
+
 @pytest.mark.parametrize("where", ["", "temp=-40 ss", "ss temp", "ss sample", "ss sample x",
                                    "ss temp=cold"])
 def test_where_garbled_fails(where):
@@ -253,7 +263,8 @@ def test_write_every_section(tmp_path):
     assert ("| differential eye height at the slicer inputs (transistors) | at least 80 | "
             "208.3 | 197.5 | 212 | 201 | mV | extracted slicer, lane | met |") in text
     assert "| slicer offset after trim, worst of 2 seeds | at most 12 | 0.9 |  |" in text
-    assert "| delay line range | at least 500 | 1285 |  |  |  | ps | schematic, delay | met |" in text
+    assert ("| delay line range | at least 500 | 1285 |  |  |  | ps | schematic, delay | met |"
+            in text)
     assert "| at least 40 |  | 139.5 |  |  | mV | model, model | met |" in text
     assert "not run, flow | pending |" in text
     assert "at commit 1234567 on 2026-12-20 10:00 UTC" in text
