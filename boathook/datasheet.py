@@ -44,8 +44,6 @@ GIT_DEPTH = 300
 # the characteristics table's columns: corner, and a temperature other than the corner's own
 COLUMNS = [("tt", None), ("ss", None), ("ff", None), ("ss", -40.0)]
 
-# benches whose deck holds the slicer; the others simulate schematics only
-SLICER_BENCHES = {"lane", "lane_held", "slicer", "decision"}
 
 
 class RecordError(Exception):
@@ -416,6 +414,38 @@ def one_folder(run: pathlib.Path, bench: str, corner: str, vdd: float, temp: flo
     return found[0]
 
 
+def subckt_body(text: str, name: str) -> str | None:
+    m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
+    return m.group(0) if m else None
+
+
+def slicer_kind(run: pathlib.Path, folder: pathlib.Path) -> str:
+    """Which slicer netlist a run folder's deck simulated: extracted, schematic or none."""
+    cells = folder / "cells.spice"
+    body = subckt_body(read_text(cells), "slicer")
+    if body is None:
+        return "none"
+    for kind, name in (("extracted", "slicer.spice"), ("schematic", "slicer.schematic.spice")):
+        path = run / "netlists" / name
+        if path.is_file() and subckt_body(read_text(path), "slicer") == body:
+            return kind
+    raise RecordError(f"{cells}: its slicer is neither {run}/netlists/slicer.spice nor "
+                      f"slicer.schematic.spice")
+
+
+def bench_kinds(run: pathlib.Path) -> dict[str, str]:
+    """The slicer netlist of every bench in a run; all of a bench's folders must agree."""
+    out = {}
+    spec = run / "spec"
+    for bench in sorted(p.name for p in spec.iterdir() if p.is_dir()) if spec.is_dir() else []:
+        kinds = {slicer_kind(run, f) for f in bench_folders(run, bench)}
+        if len(kinds) > 1:
+            raise RecordError(f"{spec / bench}: its runs simulated {sorted(kinds)} slicers")
+        if kinds:
+            out[bench] = kinds.pop()
+    return out
+
+
 def log_of(folder: pathlib.Path) -> pathlib.Path:
     for name in ("command.log", "run.log"):
         if (folder / name).is_file():
@@ -718,7 +748,7 @@ def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
     files: dict[str, str] = {}
 
     # both runs' tables and values
-    runs = {}
+    runs, kinds = {}, {}
     for label, run, config, command in (("lane", lane_run, lane_config, lane_command),
                                         ("slicer", slicer_run, slicer_config, slicer_command)):
         if not run.is_dir():
@@ -730,6 +760,12 @@ def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
         table = read_table(table_text, f"{run}/spec/table.md")
         values = read_values(values_text, f"{run}/spec/values.csv")
         check_values(values, table, rows, f"{run}/spec")
+        kinds[label] = bench_kinds(run)
+        for v in values:
+            bench = rows[v.row].bench
+            if v.netlist == "layout" and kinds[label].get(bench) == "schematic":
+                raise RecordError(f"{run}/spec/values.csv: row {v.row} says layout, but bench "
+                                  f"{bench} simulated the slicer's schematic")
         runs[label] = (run, cfg, rows, values, name_run(run, config, command))
         files[f"{label}_table.md"] = f"<!-- {label}_table.md: {banner} -->\n" + table_text
         files[f"{label}_values.csv"] = f"# {label}_values.csv: {banner}\n" + values_text
@@ -797,11 +833,13 @@ def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
     # the run's name
     ss_column = [k for k in points if COLUMNS[k] == (SCAN_CORNER, None)][0]
     slicer_name = runs["slicer"][4]
-    lane_nets = {v.netlist for v in values if v.row in rows and rows[v.row].bench == "lane"}
-    if len(lane_nets) != 1:
-        raise RecordError(f"{lane_dir}: the lane's rows ran on {sorted(lane_nets)}, not on one "
-                          f"netlist")
-    slicer_netlist = "extracted" if lane_nets == {"layout"} else "schematic"
+    slicer_netlist = kinds["lane"].get("lane", "none")
+    if slicer_netlist == "none":
+        raise RecordError(f"{lane_dir}/spec/lane: the lane's deck holds no slicer")
+    files["netlists.csv"] = csv_text(
+        ["run", "bench", "slicer"],
+        [[label, bench, kind] for label in kinds for bench, kind in kinds[label].items()],
+        f"netlists.csv: {banner}")
     lines = [f"# run.txt: {banner}"]
     for label, name in (("lane", lane_name), ("slicer", slicer_name)):
         lines += [f"{label}_command = {name.command}", f"{label}_folder = {name.folder}",
@@ -855,6 +893,7 @@ class Record:
     budget: str
     scan: np.ndarray
     pending: str
+    kinds: dict[str, dict[str, str]]
 
 
 def read_csv(path: pathlib.Path, header: list[str]) -> list[dict[str, str]]:
@@ -934,8 +973,13 @@ def read_record(folder: pathlib.Path) -> Record:
     budget_text = strip_banner(read_text(folder / f"budget_{SCAN_CORNER}.txt"))
     if "eye height left (pda_height)" not in budget_text:
         raise RecordError(f"{folder}/budget_{SCAN_CORNER}.txt: no pda_height line")
+    kinds: dict[str, dict[str, str]] = {"lane": {}, "slicer": {}}
+    for r in read_csv(folder / "netlists.csv", ["run", "bench", "slicer"]):
+        if r["run"] not in kinds or r["slicer"] not in ("extracted", "schematic", "none"):
+            raise RecordError(f"{folder}/netlists.csv: {r['run']}, {r['slicer']} not known")
+        kinds[r["run"]][r["bench"]] = r["slicer"]
     return Record(run, corners, rows, values, tables, lane_figures, energy, budget_text, scan,
-                  strip_banner(read_text(folder / "pending.txt")))
+                  strip_banner(read_text(folder / "pending.txt")), kinds)
 
 
 # --------------------------------------------------------------------------------------------
@@ -1002,36 +1046,38 @@ def number(value: float) -> str:
     return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
 
 
-def source_words(row: Row, netlists: set[str]) -> str:
+def source_words(row: Row, kind: str) -> str:
+    """Model, RTL, or the transistors with the slicer's extracted or schematic netlist."""
     if row.bench == "model":
         return "model"
     if row.bench == "logic":
         return "RTL"
-    if row.bench in SLICER_BENCHES:
-        kind = "extracted slicer" if netlists == {"layout"} else \
-            "schematic" if netlists == {"schematic"} else "extracted and schematic slicer"
-    else:
-        kind = "schematic"
-    return kind
+    return {"extracted": "extracted slicer", "schematic": "schematic slicer"}.get(kind,
+                                                                                  "schematic")
+
+
+def status_words(status: str) -> str:
+    """A table.md status less the netlist it names (the source column gives it)."""
+    words = status.split(" on the ")[0]
+    return f"{words} (stretch)" if "(stretch)" in status and "(stretch)" not in words else words
 
 
 def characteristics(rec: Record, label: str) -> list[str]:
     rows = rec.rows[label]
+    kinds = rec.kinds[label]
     by_about = {t.about: t for t in rec.tables[label]}
     grouped: dict[tuple[str, str], dict[int, list[Value]]] = {}
-    netlists: dict[str, set[str]] = {}
     for v in rec.values[label]:
         if v.row in rows and not rows[v.row].fits(v.point, rec.corners):
             continue
         k, note = column_of(v.point, rec.corners)
         grouped.setdefault((v.row, note), {}).setdefault(k, []).append(v)
-        netlists.setdefault(v.row, set()).add(v.netlist)
     lines = ["| Parameter | Limit | tt | ss | ff | ss, −40 °C | Unit | Source, bench | Status |",
              "|---|---|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         table_row = by_about.get(row.about) or by_about.get(row.name)
         limit = table_row.limit if table_row else "none"
-        status = table_row.status if table_row else "not in the run's table"
+        status = status_words(table_row.status) if table_row else "not in the run's table"
         notes = sorted({note for (r, note) in grouped if r == name})
         if not notes:
             cells = ["not run"] * len(COLUMNS)
@@ -1046,7 +1092,8 @@ def characteristics(rec: Record, label: str) -> list[str]:
                 cells.append(number(collapse(row, [v.value for v in found])) if found else "")
             about = row.about if not note else f"{row.about}; {shown(note)}"
             lines.append(f"| {about} | {limit} | " + " | ".join(cells) +
-                         f" | {row.unit} | {source_words(row, netlists[name])}, {row.bench} "
+                         f" | {row.unit} | {source_words(row, kinds.get(row.bench, ''))}, "
+                         f"{row.bench} "
                          f"| {status} |")
     return lines
 
@@ -1119,6 +1166,13 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
                 f"with the slicer simulated from its {run['slicer_netlist']} netlist")
     slicer_run = (f"`{run['slicer_command']}` at commit {run['slicer_commit']} on "
                   f"{run['slicer_date']}")
+    verdict = run.get("lane_verdict", "")
+    if verdict.startswith("none"):
+        run_note = (" That record is not a sign-off: it holds single benches run while the "
+                    "datasheet was developed, and only its figures that those benches print are "
+                    "filled in.")
+    else:
+        run_note = f" The run's verdict was SIGNOFF {verdict}." if verdict else ""
     lane_cols = sorted(rec.lane_figures)
     missing_cols = [shown(column_label(k)) for k in range(len(COLUMNS))
                     if k not in rec.lane_figures]
@@ -1173,7 +1227,7 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
         "### 3.2 The slice", "",
         f"The figures below come from {lane_run}. Each row names its source: the transistors "
         f"with the extracted slicer or with schematics only, the link model, or the logic's RTL. "
-        f"A blank cell is a corner at which the row is not run.",
+        f"A blank cell is a corner at which the row is not run.{run_note}",
         "", *characteristics(rec, "lane"), "",
         "### 3.3 The drawn slicer", "",
         f"The drawn slicer's own rows come from {slicer_run}, on its extracted netlist.", "",

@@ -182,6 +182,34 @@ def test_block_energy_needs_the_bench_of_its_rows(tmp_path):
                       ("dline and rx_clkbuf", 0): pytest.approx(0.8)}
 
 
+def test_slicer_netlist_of_each_bench(tmp_path):
+    run = CASES / "run"
+    assert datasheet.bench_kinds(run) == {"lane": "extracted", "slicer": "schematic",
+                                          "delay": "none"}
+    changed = tmp_path / "run"
+    shutil.copytree(run, changed)
+    cells = changed / "spec" / "lane" / "ss" / "cells.spice"
+    cells.write_text(cells.read_text().replace("5.8f", "6.2f"))
+    with pytest.raises(RecordError, match="neither"):
+        datasheet.bench_kinds(changed)
+
+
+def test_one_bench_on_two_netlists_fails(tmp_path):
+    changed = tmp_path / "run"
+    shutil.copytree(CASES / "run", changed)
+    other = changed / "spec" / "slicer" / "tt_sample_2"
+    other.mkdir()
+    shutil.copyfile(changed / "spec" / "lane" / "ss" / "cells.spice", other / "cells.spice")
+    with pytest.raises(RecordError, match="slicers"):
+        datasheet.bench_kinds(changed)
+
+
+def test_status_words():
+    assert datasheet.status_words("met on the schematic") == "met"
+    assert datasheet.status_words("met on the schematic (stretch)") == "met (stretch)"
+    assert datasheet.status_words("not met") == "not met"
+
+
 def test_log_missing_fails(tmp_path):
     with pytest.raises(RecordError):
         datasheet.log_of(tmp_path)
