@@ -34,11 +34,11 @@ module prbs_chk (
 
   // A run of zeros longer than the sequence holds is the checker's lock-up, so it
   // counts as errors: a dead or parked input never reads error-free.
+  // zeros_far_held is taken as all ones under PRBS7, so the flags need no select.
   logic [7:0] mismatch_held, zeros_near_held, zeros_far_held;
-  logic       prbs15_held;
 
   always_comb begin
-    flags = mismatch_held | (zeros_near_held & (prbs15_held ? zeros_far_held : 8'hFF));
+    flags = mismatch_held | (zeros_near_held & zeros_far_held);
     flagged = '0;
     for (int j = 0; j < 8; j++)
       flagged = flagged + {3'b000, flags[j]};
@@ -52,7 +52,6 @@ module prbs_chk (
       mismatch_held   <= '0;
       zeros_near_held <= '0;
       zeros_far_held  <= '0;
-      prbs15_held     <= 1'b0;
       count_held      <= 1'b0;
       flagged_held    <= '0;
       errors          <= '0;
@@ -60,8 +59,7 @@ module prbs_chk (
       history         <= bits[22:8];
       mismatch_held   <= mismatch;
       zeros_near_held <= zeros_near;
-      zeros_far_held  <= zeros_far;
-      prbs15_held     <= prbs15;
+      zeros_far_held  <= zeros_far | {8{~prbs15}};
       count_held      <= count;
       flagged_held    <= count_held ? flagged : 4'd0;
       if (clear)

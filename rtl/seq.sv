@@ -253,13 +253,18 @@ module seq #(
 
   assign longer_complete = longer_than_complete & (run_start != 7'd0);
 
+  // pick_length is set in CENTRE_PICK and judged two states later, in CENTRE_SET
+  logic pick_empty;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      run_next  <= '0;
-      code_next <= '0;
+      run_next   <= '0;
+      code_next  <= '0;
+      pick_empty <= 1'b1;
     end else begin
-      run_next  <= run_count + 8'd1;
-      code_next <= code + 7'd1;
+      run_next   <= run_count + 8'd1;
+      code_next  <= code + 7'd1;
+      pick_empty <= (pick_length == '0);
     end
 
   // ---------------------------------------------------------------
@@ -520,7 +525,7 @@ module seq #(
         CENTRE_SET: begin
           run_first  <= pick_start;
           run_length <= pick_length;
-          if (pick_length == '0) begin
+          if (pick_empty) begin
             centre_fail <= 1'b1;
             delay       <= centre;
             training    <= 1'b0;
