@@ -40,6 +40,8 @@ EYE_PNG = "lane_eye_ss_extracted.png"
 SCAN_PNG = "margin_scan_ss.png"
 COMMITTED_PNGS = ("channel_loss.png", "training_trace.png", "slicer_layout.png")
 GIT_DEPTH = 300
+SCAN_MARGIN_PS = 100.0      # margin scan kept this far outside the open span
+SCAN_STEP_PS = 2.5
 
 # the characteristics table's columns: corner, and a temperature other than the corner's own
 COLUMNS = [("tt", None), ("ss", None), ("ff", None), ("ss", -40.0)]
@@ -484,12 +486,14 @@ def run_commit(inputs: dict[str, str]) -> str:
 
 
 def tree_state() -> str:
+    """HEAD when recorded, for a run that left no record of its inputs."""
     head = git("rev-parse", "--short", "HEAD").strip()
-    changed = git("status", "--porcelain", "--", "spice", "benches", "boathook", "signoff",
-                  "rtl", "channel", "layout", "tests/faults").splitlines()
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", "spice", "benches",
+                  "boathook", "signoff", "rtl", "channel", "layout").splitlines()
+    words = f"{head} when recorded (a `signoff sim` run keeps no record of its inputs)"
     if changed:
-        return f"{head}, with uncommitted changes in {len(changed)} source files"
-    return head
+        words += f", with {len(changed)} source files changed and not committed"
+    return words
 
 
 @dataclass
@@ -653,6 +657,8 @@ def margin_scan(data: dict) -> tuple[list[str], np.ndarray, dict]:
                                       noise, rj, special) for i in range(len(t))])
     table = np.column_stack([t - result.best_phase_ps, result.h_mv, result.h_e_mv, result.h_o_mv,
                              log_ber])
+    keep = (t >= result.left_ps - SCAN_MARGIN_PS) & (t <= result.right_ps + SCAN_MARGIN_PS)
+    table = table[keep][::max(1, round(SCAN_STEP_PS / (t[1] - t[0])))]
     info = {"height_mv": result.height_mv, "width_ui": result.width_ui,
             "ber_log10": model.ber_log10(result), "noise_mv_rms": noise, "rj_ps_rms": rj,
             "offset_mv": result.offset_mv, "jitter_ps": result.jitter_ps,
@@ -845,7 +851,10 @@ def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
         lines += [f"{label}_command = {name.command}", f"{label}_folder = {name.folder}",
                   f"{label}_commit = {name.commit}", f"{label}_date = {name.date}",
                   f"{label}_verdict = {name.verdict}"]
-    lines += [f"slicer_netlist = {slicer_netlist}",
+    lines += [f"slicer_netlist = {slicer_netlist}"]
+    lines += [f"scan_{key} = {info[key]:g}" for key in ("noise_mv_rms", "rj_ps_rms", "offset_mv",
+                                                          "jitter_ps", "dcd_mismatch_ps")]
+    lines += [f"scan_ber_log10 = {info['ber_log10']:.1f}",
               f"eye_folder = {relative(lane_folder[ss_column])}",
               f"model_folder = {relative(model_folder)}",
               f"recorded = {utc(datetime.datetime.now().timestamp())}"]
@@ -859,7 +868,7 @@ def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
         proc = subprocess.run(
             [sys.executable, "-m", "boathook.plot_eye", str(lane_folder[ss_column]), str(eye),
              "--title", f"boathook-lane eye at the slicer inputs, ss ({netlist_words}, "
-                        f"{lane_name.command.split(';')[0]})"],
+                        f"run of {lane_name.date})"],
             cwd=ROOT, capture_output=True, text=True)
         if proc.returncode or not eye.is_file():
             raise RecordError(f"the eye at ss could not be plotted: {proc.stderr.strip()}")
@@ -919,7 +928,8 @@ def read_run_txt(path: pathlib.Path) -> dict[str, str]:
             raise RecordError(f"{path} line {n}: not `key = value`: {line!r}")
         out[key.strip()] = value.strip()
     needed = ["lane_command", "lane_commit", "lane_date", "slicer_command", "slicer_commit",
-              "slicer_date", "slicer_netlist"]
+              "slicer_date", "slicer_netlist", "scan_noise_mv_rms", "scan_rj_ps_rms",
+              "scan_offset_mv", "scan_jitter_ps", "scan_dcd_mismatch_ps", "scan_ber_log10"]
     missing = [k for k in needed if k not in out]
     if missing:
         raise RecordError(f"{path}: no {', '.join(missing)}")
@@ -1056,6 +1066,12 @@ def source_words(row: Row, kind: str) -> str:
                                                                                   "schematic")
 
 
+def limit_text(row: Row) -> str:
+    parts = ([f"at least {number(row.low)}"] if row.low is not None else []) + \
+        ([f"at most {number(row.high)}"] if row.high is not None else [])
+    return ", ".join(parts) or "reported"
+
+
 def status_words(status: str) -> str:
     """A table.md status less the netlist it names (the source column gives it)."""
     words = status.split(" on the ")[0]
@@ -1076,14 +1092,13 @@ def characteristics(rec: Record, label: str) -> list[str]:
              "|---|---|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         table_row = by_about.get(row.about) or by_about.get(row.name)
-        limit = table_row.limit if table_row else "none"
-        status = status_words(table_row.status) if table_row else "not in the run's table"
+        limit = limit_text(row)
         notes = sorted({note for (r, note) in grouped if r == name})
         if not notes:
-            cells = ["not run"] * len(COLUMNS)
-            lines.append(f"| {row.about} | {limit} | " + " | ".join(cells) +
-                         f" | {row.unit} | not run, {row.bench} | {status} |")
+            lines.append(f"| {row.about} | {limit} | " + " | " * (len(COLUMNS) - 1) +
+                         f" | {row.unit} | {row.bench} | not in this run |")
             continue
+        status = status_words(table_row.status) if table_row else "not in the run's table"
         for note in notes:
             per_column = grouped[(name, note)]
             cells = []
@@ -1106,34 +1121,46 @@ def energy_table(rec: Record) -> tuple[list[str], list[str]]:
     whole = blocks.pop("whole slice", {})
     if not whole:
         raise RecordError("energy.csv: no whole-slice figure")
+
+    def cells(values: dict[int, float]) -> str:
+        return " | ".join(f"{values[k]:.3f}" if k in values else "" for k in range(len(COLUMNS)))
+
     lines = ["| Block | tt | ss | ff | ss, −40 °C | Source |", "|---|---|---|---|---|---|"]
     sums: dict[int, float] = {}
     for block, per in blocks.items():
-        cells = [f"{per[k].pj_per_bit:.3f}" if k in per else "" for k in range(len(COLUMNS))]
         notes: dict[str, list[str]] = {}
         for k in sorted(per):
             note = f"{per[k].note}, {per[k].netlist}"
             notes.setdefault(note, []).append(shown(column_label(k)))
         sources = "; ".join(f"{note} ({', '.join(cols)})" if len(notes) > 1 else note
                             for note, cols in notes.items())
-        lines.append(f"| {block} | " + " | ".join(cells) + f" | {sources} |")
+        lines.append(f"| {block} | {cells({k: e.pj_per_bit for k, e in per.items()})} "
+                     f"| {sources} |")
         for k, e in per.items():
             sums[k] = sums.get(k, 0.0) + e.pj_per_bit
-    complete = [k for k in whole if all(k in per for per in blocks.values())]
-    lines.append("| sum of the blocks above | " + " | ".join(
-        f"{sums[k]:.3f}" if k in complete and blocks else "" for k in range(len(COLUMNS))) +
-        " | where every block above has a figure |")
-    lines.append("| whole slice, PRBS7 | " + " | ".join(
-        f"{whole[k].pj_per_bit:.3f}" if k in whole else "" for k in range(len(COLUMNS))) +
-        " | lane, the slice's one supply (extracted slicer) |")
-    lines.append("| rest of the slice, whole less the sum | " + " | ".join(
-        f"{whole[k].pj_per_bit - sums[k]:.3f}" if k in complete and blocks else ""
-        for k in range(len(COLUMNS))) + " | by difference, not measured alone |")
-    measured = set(blocks)
+    complete = [k for k in whole if blocks and all(k in per for per in blocks.values())]
+    if blocks:
+        lines.append(f"| sum of the blocks above | {cells({k: sums[k] for k in complete})} "
+                     f"| where every block above has a figure |")
+    lines.append(f"| whole slice, PRBS7 | {cells({k: e.pj_per_bit for k, e in whole.items()})} "
+                 f"| lane, the slice's one supply |")
+    if blocks:
+        rest = {k: whole[k].pj_per_bit - sums[k] for k in complete}
+        lines.append(f"| rest of the slice, whole less the sum | {cells(rest)} "
+                     f"| by difference, not measured alone |")
     unsplit = list(ALWAYS_UNSPLIT)
-    if not any(b.startswith("tx_") or b == "ser8" for b in measured):
+    if not any(b.startswith("tx_") or b == "ser8" for b in blocks):
         unsplit = ["tx_clkbuf", "tx_div", "ser8", "tx_drv x2", "pad_esd x4"] + unsplit
+    if "clk_amp" not in blocks:
+        unsplit.append("clk_amp")
+    if "dline and rx_clkbuf" not in blocks:
+        unsplit.append("dline and rx_clkbuf")
     return lines, unsplit
+
+
+def cell(text: str) -> str:
+    """Text for a table cell."""
+    return text.replace("|", "/")
 
 
 def pending_rows(text: str) -> list[tuple[str, str]]:
@@ -1162,21 +1189,24 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
     plot_link = os.path.relpath(plots, out.parent)
 
     run = rec.run
-    lane_run = (f"`{run['lane_command']}` at commit {run['lane_commit']} on {run['lane_date']}, "
-                f"with the slicer simulated from its {run['slicer_netlist']} netlist")
-    slicer_run = (f"`{run['slicer_command']}` at commit {run['slicer_commit']} on "
-                  f"{run['slicer_date']}")
     verdict = run.get("lane_verdict", "")
     if verdict.startswith("none"):
-        run_note = (" That record is not a sign-off: it holds single benches run while the "
-                    "datasheet was developed, and only its figures that those benches print are "
-                    "filled in.")
+        run_note = ("That record is not a sign-off. It holds single benches run while the "
+                    "datasheet was developed, so only the figures those benches print are "
+                    "filled in, and it is to be replaced by the record of a full `signoff run`.")
     else:
-        run_note = f" The run's verdict was SIGNOFF {verdict}." if verdict else ""
+        run_note = ""
+    run_lines = ["| | lane and model | drawn slicer |", "|---|---|---|"]
+    for key, label in (("command", "command"), ("folder", "run folder"), ("commit", "commit"),
+                       ("date", "finished"), ("verdict", "verdict")):
+        run_lines.append(f"| {label} | {cell(run.get('lane_' + key, ''))} | "
+                         f"{cell(run.get('slicer_' + key, ''))} |")
+    run_lines.append(f"| slicer netlist | {run['slicer_netlist']} | extracted |")
     lane_cols = sorted(rec.lane_figures)
     missing_cols = [shown(column_label(k)) for k in range(len(COLUMNS))
                     if k not in rec.lane_figures]
     e_lines, unsplit = energy_table(rec)
+    split = any(line.startswith("| sum of the blocks") for line in e_lines)
 
     doc = [f"<!-- datasheet.md: {generated_by('python3 -m boathook.datasheet write')} -->",
            "# boathook-lane datasheet", ""]
@@ -1224,13 +1254,17 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
         "The characteristics are given at the corners below. The ss corner at −40 °C is a "
         "crossing of the locked corners that lies inside the specified range.", "",
         *corner_lines, "",
-        "### 3.2 The slice", "",
-        f"The figures below come from {lane_run}. Each row names its source: the transistors "
-        f"with the extracted slicer or with schematics only, the link model, or the logic's RTL. "
-        f"A blank cell is a corner at which the row is not run.{run_note}",
-        "", *characteristics(rec, "lane"), "",
-        "### 3.3 The drawn slicer", "",
-        f"The drawn slicer's own rows come from {slicer_run}, on its extracted netlist.", "",
+        "### 3.2 The run", "",
+        "Every figure in sections 3 to 6 that is not marked otherwise comes from the run "
+        "recorded in doc/run/, named in the table below." + (f" {run_note}" if run_note else ""),
+        "", *run_lines, "",
+        "### 3.3 The slice", "",
+        "The slice's rows are given below. Each row names its source: the transistors with "
+        "the extracted or the schematic slicer, schematics alone, the link model, or the "
+        "logic's RTL. A blank cell is a corner at which the row was not run.", "",
+        *characteristics(rec, "lane"), "",
+        "### 3.4 The drawn slicer", "",
+        "The drawn slicer's own rows, from its run, are given below.", "",
         *characteristics(rec, "slicer"), ""]
 
     if lane_cols:
@@ -1247,7 +1281,7 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
                     number(rec.lane_figures[k][name]) for k in lane_cols) + " |")
         doc += ["The lane also prints the codes that training found on the model and the margins "
                 "from each slicer's decision instant to the eye's edges, given in the next table "
-                f"(same run, {run['slicer_netlist']} slicer)."
+                f"({run['slicer_netlist']} slicer)."
                 + (f" The run holds no lane at {', '.join(missing_cols)}." if missing_cols else ""),
                 "", *fig_lines, ""]
 
@@ -1255,13 +1289,16 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
     doc += [
         "## 4. Energy per bit", "",
         "The lane measures the slice's one supply, so its figure covers every block together. "
-        "The block benches of the same run that supply a block alone give the split in the "
-        "table below, at 2 Gb/s. They drive their blocks from their own sources and loads, so "
-        "their sum is an estimate beside the whole-slice figure, and the rest of the slice is "
-        "found by difference. A blank cell is a corner at which the bench is not run.", "",
+        + ("The block benches of the same run that supply a block alone give the split in the "
+           "table below, at 2 Gb/s. They drive their blocks from their own sources and loads, so "
+           "their sum is an estimate beside the whole-slice figure, and the rest of the slice is "
+           "found by difference. A blank cell is a corner at which the bench was not run."
+           if split else
+           "No block bench in the run measures a block's own supply, so the whole-slice figure "
+           "in the table below is not split."), "",
         *e_lines, "",
         f"No bench of the run measures these blocks alone: {', '.join(unsplit)}. Their energy "
-        "is inside the rest of the slice and is not split further.", ""]
+        "is inside the whole-slice figure and is not split further.", ""]
 
     # 5
     doc += [
@@ -1280,18 +1317,21 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
         "`python3 channel/gen.py --plot` (make channel).", "",
         f"![channel loss]({plot_link}/channel_loss.png)", "",
         f"### 6.2 Eye at {SCAN_CORNER}", "",
-        f"The eye at the slicer inputs at {SCAN_CORNER} is folded from the lane's waveforms in "
-        f"{lane_run}, by `python3 -m boathook.plot_eye`.", "",
+        f"The eye at the slicer inputs at {SCAN_CORNER} is folded by "
+        f"`python3 -m boathook.plot_eye` from the lane's waveforms in the recorded run, on the "
+        f"{run['slicer_netlist']} slicer.", "",
         f"![eye at the slicer inputs, ss]({plot_link}/{EYE_PNG})", "",
         "### 6.3 Margin scan", "",
         f"The model's peak-distortion height at {SCAN_CORNER} is plotted against the sampling "
         f"phase, with the error-rate estimate at each phase below it. The estimate assumes "
-        f"1 mV rms of Gaussian noise and 2 ps rms of random jitter on top of the worst-case "
-        f"allowances (12 mV offset, 30 ps peak jitter, the slicers' duty error with 15 ps of "
-        f"mismatch), and takes every bit as the worst pattern. Ngspice's transient devices are "
-        f"noiseless, so no transistor run checks it. The curve is clipped at 10^−300 "
-        f"(its lowest point is 10^{shown(f'{scan_low:.0f}')}). The data come from the model "
-        f"bench of {lane_run}.", "",
+        f"{run['scan_noise_mv_rms']} mV rms of Gaussian noise and {run['scan_rj_ps_rms']} ps rms "
+        f"of random jitter on top of the worst-case allowances ({run['scan_offset_mv']} mV "
+        f"offset, {run['scan_jitter_ps']} ps peak jitter, the slicers' duty error with "
+        f"{run['scan_dcd_mismatch_ps']} ps of mismatch), and takes every bit as the worst "
+        f"pattern. Ngspice's transient devices are noiseless, so no transistor run checks it. "
+        f"At the best phase the estimate is 10^{shown(run['scan_ber_log10'])}, and the plot is "
+        f"clipped at 10^−300 (its lowest point is 10^{shown(f'{scan_low:.0f}')}). The data come "
+        f"from the model bench of the recorded run.", "",
         f"![margin scan, ss]({plot_link}/{SCAN_PNG})", "",
         "### 6.4 Training", "",
         "The training trace shows the trim search of each slicer and the checker's errors "

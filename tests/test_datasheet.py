@@ -294,8 +294,9 @@ def test_write_every_section(tmp_path):
     assert ("| delay line range | at least 500 | 1285 |  |  |  | ps | schematic, delay | met |"
             in text)
     assert "| at least 40 |  | 139.5 |  |  | mV | model, model | met |" in text
-    assert "not run, flow | pending |" in text
-    assert "at commit 1234567 on 2026-12-20 10:00 UTC" in text
+    assert ("| worst setup slack (OpenROAD) | at least 0 |  |  |  |  | ns | flow | not in this run |"
+            in text)
+    assert "| commit | 1234567 | 1234567 |" in text
     # energy: the sum where every block has a figure, and the rest by difference
     assert "| sum of the blocks above | 1.500 |" in text
     assert "| whole slice, PRBS7 | 4.500 | 4.100 |" in text
