@@ -492,7 +492,7 @@ def tree_state() -> str:
                   "boathook", "signoff", "rtl", "channel", "layout").splitlines()
     words = f"{head} when recorded (a `signoff sim` run keeps no record of its inputs)"
     if changed:
-        words += f", with {len(changed)} source files changed and not committed"
+        words += f", with {len(changed)} source file{'s' if len(changed) > 1 else ''} changed"
     return words
 
 
@@ -505,9 +505,17 @@ class RunName:
     verdict: str
 
 
-def name_run(run: pathlib.Path, config: pathlib.Path, command: str | None) -> RunName:
+def run_date(run: pathlib.Path) -> str:
+    """When a run's last bench log was written."""
+    logs = [p for name in ("command.log", "run.log") for p in run.glob(f"spec/*/*/{name}")]
+    if not logs:
+        raise RecordError(f"{run}/spec: no bench logs")
+    return utc(max(p.stat().st_mtime for p in logs))
+
+
+def name_run(run: pathlib.Path, config: pathlib.Path, command: str | None,
+             commit: str | None = None) -> RunName:
     report = run / "report.json"
-    values = run / "spec" / "values.csv"
     if report.is_file():
         try:
             data = json.loads(read_text(report))
@@ -517,11 +525,12 @@ def name_run(run: pathlib.Path, config: pathlib.Path, command: str | None) -> Ru
             raise RecordError(f"{report}: no inputs")
         stamp = report.stat().st_mtime
         return RunName(command or f"signoff run {config}", relative(run),
-                       run_commit(data["inputs"]), utc(stamp), str(data.get("verdict", "none")))
+                       commit or run_commit(data["inputs"]), utc(stamp),
+                       str(data.get("verdict", "none")))
     if not command:
         raise RecordError(f"{run}: no report.json, so not a `signoff run`; name the run that made "
                           f"it with --lane-command or --slicer-command")
-    return RunName(command, relative(run), tree_state(), utc(values.stat().st_mtime),
+    return RunName(command, relative(run), commit or tree_state(), run_date(run),
                    "none (not a sign-off)")
 
 
@@ -747,7 +756,8 @@ def check_values(values: list[Value], table: list[TableRow], rows: dict[str, Row
 
 def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
            plots: pathlib.Path, lane_command: str | None = None,
-           slicer_command: str | None = None, lane_config: pathlib.Path = LANE_CONFIG,
+           slicer_command: str | None = None, lane_commit: str | None = None,
+           slicer_commit: str | None = None, lane_config: pathlib.Path = LANE_CONFIG,
            slicer_config: pathlib.Path = SLICER_CONFIG) -> list[pathlib.Path]:
     from boathook import budget, model
     banner = generated_by("python3 -m boathook.datasheet record")
@@ -755,8 +765,9 @@ def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
 
     # both runs' tables and values
     runs, kinds = {}, {}
-    for label, run, config, command in (("lane", lane_run, lane_config, lane_command),
-                                        ("slicer", slicer_run, slicer_config, slicer_command)):
+    for label, run, config, command, commit in (
+            ("lane", lane_run, lane_config, lane_command, lane_commit),
+            ("slicer", slicer_run, slicer_config, slicer_command, slicer_commit)):
         if not run.is_dir():
             raise RecordError(f"{run}: no such run folder")
         cfg = load_config(ROOT / config)
@@ -772,7 +783,7 @@ def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
             if v.netlist == "layout" and kinds[label].get(bench) == "schematic":
                 raise RecordError(f"{run}/spec/values.csv: row {v.row} says layout, but bench "
                                   f"{bench} simulated the slicer's schematic")
-        runs[label] = (run, cfg, rows, values, name_run(run, config, command))
+        runs[label] = (run, cfg, rows, values, name_run(run, config, command, commit))
         files[f"{label}_table.md"] = f"<!-- {label}_table.md: {banner} -->\n" + table_text
         files[f"{label}_values.csv"] = f"# {label}_values.csv: {banner}\n" + values_text
         files[f"{label}_rows.csv"] = csv_text(
@@ -1201,7 +1212,8 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
                        ("date", "finished"), ("verdict", "verdict")):
         run_lines.append(f"| {label} | {cell(run.get('lane_' + key, ''))} | "
                          f"{cell(run.get('slicer_' + key, ''))} |")
-    run_lines.append(f"| slicer netlist | {run['slicer_netlist']} | extracted |")
+    decision = rec.kinds["slicer"].get("decision", "not run")
+    run_lines.append(f"| slicer netlist | {run['slicer_netlist']} | {decision} |")
     lane_cols = sorted(rec.lane_figures)
     missing_cols = [shown(column_label(k)) for k in range(len(COLUMNS))
                     if k not in rec.lane_figures]
@@ -1372,6 +1384,9 @@ def main(argv=None) -> int:
     rec.add_argument("--plots", type=pathlib.Path, default=PLOTS)
     rec.add_argument("--lane-command", help="the run's command, where it left no report.json")
     rec.add_argument("--slicer-command", help="as --lane-command, for the slicer's run")
+    rec.add_argument("--lane-commit", help="the commit the run was made at, where it left no "
+                                           "report.json to find it by")
+    rec.add_argument("--slicer-commit", help="as --lane-commit, for the slicer's run")
     wr = sub.add_parser("write", help="write doc/datasheet.md from doc/run/")
     wr.add_argument("--record", type=pathlib.Path, default=RECORD)
     wr.add_argument("--blocks", type=pathlib.Path, default=BLOCKS)
@@ -1381,7 +1396,8 @@ def main(argv=None) -> int:
     try:
         if args.step == "record":
             for path in record(args.lane_run, args.slicer_run, args.out, args.plots,
-                               args.lane_command, args.slicer_command):
+                               args.lane_command, args.slicer_command, args.lane_commit,
+                               args.slicer_commit):
                 print(f"datasheet: wrote {path}")
         else:
             write(args.record, args.blocks, args.plots, args.out)

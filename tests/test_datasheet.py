@@ -210,6 +210,15 @@ def test_status_words():
     assert datasheet.status_words("not met") == "not met"
 
 
+def test_a_run_without_a_report_needs_its_command(tmp_path):
+    run = make_run(tmp_path, "lane", ["ss"], "errors = 0\n")
+    with pytest.raises(RecordError, match="--lane-command"):
+        datasheet.name_run(run, datasheet.LANE_CONFIG, None)
+    name = datasheet.name_run(run, datasheet.LANE_CONFIG, "signoff sim lane", "abc1234")
+    assert (name.command, name.commit, name.verdict) == ("signoff sim lane", "abc1234",
+                                                         "none (not a sign-off)")
+
+
 def test_log_missing_fails(tmp_path):
     with pytest.raises(RecordError):
         datasheet.log_of(tmp_path)
