@@ -6,7 +6,7 @@ PYTHON ?= python3
 STAMP := build/.pydeps
 
 .PHONY: lane test pytest signoff pending eye slicer delay sizing channel delay-sweep \
-        model train synth crossings draw layout datasheet clean
+        model train synth flow crossings draw layout datasheet clean
 
 $(STAMP): requirements.txt
 	mkdir -p build
@@ -74,6 +74,10 @@ train: $(STAMP)
 # The logic through Yosys for sky130hd: no latch but the clock gates, and its cell count.
 synth:
 	yosys -c rtl/synth.tcl
+
+# The logic through the stock ORFS flow, routed and timed at the slow and fast corners.
+flow:
+	signoff sim signoff/lane.toml flow
 
 # Block benches at the crossings of the locked corners, recorded in doc/crossed_corners.md (long).
 crossings: $(STAMP)
