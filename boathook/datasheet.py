@@ -1317,7 +1317,7 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
         f"## 5. Budget at {SCAN_CORNER}", "",
         f"The model's worst-case budget at {SCAN_CORNER} over {ROUTE_MM} mm is given below, with "
         "every voltage and timing term named. It is the output of `python3 -m boathook.budget` "
-        "on the model bench of the same run.", "",
+        "on the model bench of the recorded run.", "",
         "```", rec.budget.rstrip("\n"), "```", ""]
 
     # 6

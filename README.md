@@ -150,7 +150,7 @@ Other targets:
 | `make draw` | the slicer drawn by its Magic script into build/layout/ |
 | `make layout` | the slicer drawn, `signoff run signoff/slicer.toml` (DRC, LVS, extraction, its rows), the lane at CORNER, and the layout's picture |
 
-`make datasheet` belongs to a part not built yet and says so.
+`make datasheet` writes the datasheet, [doc/datasheet.md](doc/datasheet.md), from the record of one sign-off run committed in doc/run/, which `make datasheet-record` takes from a finished `signoff run` of both configurations.
 
 The CPU time of each bench, in one `signoff run signoff/lane.toml` with others beside it:
 
