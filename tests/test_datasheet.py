@@ -341,3 +341,10 @@ def test_write_fails_on_a_garbled_record(tmp_path):
     (record / "energy.csv").write_text(text)
     with pytest.raises(RecordError):
         datasheet.write(record, CASES / "blocks.md", plots(tmp_path), tmp_path / "d.md")
+
+
+def test_write_on_the_committed_record(tmp_path):
+    root = pathlib.Path(__file__).parent.parent
+    text = datasheet.write(root / datasheet.RECORD, root / datasheet.BLOCKS,
+                           root / datasheet.PLOTS, tmp_path / "datasheet.md")
+    assert [int(m) for m in re.findall(r"^## (\d+)\. ", text, re.M)] == [1, 2, 3, 4, 5, 6, 7]
