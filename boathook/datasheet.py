@@ -1073,8 +1073,12 @@ def source_words(row: Row, kind: str) -> str:
         return "model"
     if row.bench == "logic":
         return "RTL"
-    return {"extracted": "extracted slicer", "schematic": "schematic slicer"}.get(kind,
-                                                                                  "schematic")
+    words = {"extracted": "extracted slicer", "schematic": "schematic slicer"}.get(kind,
+                                                                                   "schematic")
+    name = row.figure.split(".", 1)[1]
+    if row.bench == "lane" and ("model" in name or name == "margin_err_ps"):
+        return f"model and {words}"
+    return words
 
 
 def limit_text(row: Row) -> str:

@@ -204,6 +204,17 @@ def test_one_bench_on_two_netlists_fails(tmp_path):
         datasheet.bench_kinds(changed)
 
 
+def test_source_words():
+    lane = Row("eye_height", "lane", "lane.eye_height_mv", "", "mV", 80, None, "", 0, False)
+    agreement = Row("margin", "lane", "lane.margin_err_ps", "", "ps", None, 30, "", 0, False)
+    assert datasheet.source_words(lane, "extracted") == "extracted slicer"
+    assert datasheet.source_words(lane, "schematic") == "schematic slicer"
+    assert datasheet.source_words(agreement, "extracted") == "model and extracted slicer"
+    assert datasheet.source_words(row("range", bench="delay"), "none") == "schematic"
+    assert datasheet.source_words(row("pda_height", bench="model"), "extracted") == "model"
+    assert datasheet.source_words(row("failures", bench="logic"), "") == "RTL"
+
+
 def test_status_words():
     assert datasheet.status_words("met on the schematic") == "met"
     assert datasheet.status_words("met on the schematic (stretch)") == "met (stretch)"
