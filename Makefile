@@ -6,7 +6,7 @@ PYTHON ?= python3
 STAMP := build/.pydeps
 
 .PHONY: lane test pytest signoff pending eye slicer delay sizing channel delay-sweep \
-        model train synth flow crossings draw layout datasheet clean
+        model train synth flow crossings draw layout datasheet io-delays clean
 
 $(STAMP): requirements.txt
 	mkdir -p build
@@ -78,6 +78,10 @@ synth:
 # The logic through the stock ORFS flow, routed and timed at the slow and fast corners.
 flow:
 	signoff sim signoff/lane.toml flow
+
+# ser8's and des2to8's interface timing at tt, ss and ff for the logic's flow (flow/io_delays.csv).
+io-delays: $(STAMP)
+	$(PYTHON) flow/io_delays.py
 
 # Block benches at the crossings of the locked corners, recorded in doc/crossed_corners.md (long).
 crossings: $(STAMP)
