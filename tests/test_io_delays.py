@@ -399,3 +399,11 @@ def test_corner_logs_must_hold_every_figure(monkeypatch, tmp_path):
         io.collect("tt")
     log.write_text("\n".join(lines) + "\n")
     assert io.collect("tt")["runs"] == 87
+
+
+def test_committed_windows_are_open():
+    value = {(r[0], r[3]): r[4] for r in io.read_table((ROOT / io.TABLE).read_text())}
+    for corner in io.CORNERS:
+        assert value[corner, "setup"] + value[corner, "hold"] > 0
+        assert value[corner, "recovery"] + value[corner, "removal"] > 0
+        assert 0 < value[corner, "delay_min"] <= value[corner, "delay_max"]
