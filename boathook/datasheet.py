@@ -566,7 +566,8 @@ ENERGY_SOURCES = [
     Source("clk_amp", "clkamp", ("power_uw",), "uw",
            "clkamp bench, clk_amp's own supply, 190 mVppd at 1 GHz"),
     Source("dline and rx_clkbuf", "delay", ("power_c63_mw",), "mw",
-           "delay bench at code 63, the slicers' and des2to8's clocks as kit inverters"),
+           "delay bench at code 63 (mid-range, not the trained code), the slicers' and "
+           "des2to8's clock inputs as kit inverters"),
     Source("tx_clkbuf", "tx", ("i_clkbuf_ua",), "ua", "tx bench, its own supply"),
     Source("tx_div", "tx", ("i_div_ua",), "ua", "tx bench, its own supply"),
     Source("ser8", "tx", ("i_ser8_ua",), "ua", "tx bench, its own supply"),
@@ -629,13 +630,13 @@ def block_energy(run: pathlib.Path, corners: dict[str, Corner], values: list[Val
     return out
 
 
-def lane_energy(lane_figures: dict[int, dict[str, float]]) -> list[Energy]:
+def lane_energy(lane_figures: dict[int, dict[str, float]], kind: str) -> list[Energy]:
     out = []
     for k, fig in sorted(lane_figures.items()):
         if "energy_pj_per_bit" not in fig:
             raise RecordError(f"the lane at {column_label(k)} printed no energy_pj_per_bit")
-        out.append(Energy("whole slice", k, fig["energy_pj_per_bit"], "lane", "", "layout",
-                          "lane, one supply for the slice, PRBS7"))
+        out.append(Energy("whole slice", k, fig["energy_pj_per_bit"], "lane", "",
+                          f"{kind} slicer", "lane, one supply for the slice, PRBS7"))
     return out
 
 
@@ -820,7 +821,8 @@ def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
         f"lane_figures.csv: {banner}")
 
     # energy: the whole slice and the blocks that a bench measures alone
-    energy = lane_energy(lane_figures) + block_energy(lane_dir, corners, values, rows)
+    energy = lane_energy(lane_figures, kinds["lane"].get("lane", "none")) + \
+        block_energy(lane_dir, corners, values, rows)
     files["energy.csv"] = csv_text(
         ["block", "column", "pj_per_bit", "bench", "folders", "netlist", "note"],
         [[e.block, column_label(e.column), f"{e.pj_per_bit:.4g}", e.bench, e.folders, e.netlist,
@@ -1157,8 +1159,9 @@ def energy_table(rec: Record) -> tuple[list[str], list[str]]:
     if blocks:
         lines.append(f"| sum of the blocks above | {cells({k: sums[k] for k in complete})} "
                      f"| where every block above has a figure |")
+    kind = next(iter(whole.values())).netlist
     lines.append(f"| whole slice, PRBS7 | {cells({k: e.pj_per_bit for k, e in whole.items()})} "
-                 f"| lane, the slice's one supply |")
+                 f"| lane, the slice's one supply, {kind} |")
     if blocks:
         rest = {k: whole[k].pj_per_bit - sums[k] for k in complete}
         lines.append(f"| rest of the slice, whole less the sum | {cells(rest)} "
@@ -1314,7 +1317,8 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
            "in the table below is not split."), "",
         *e_lines, "",
         f"No bench of the run measures these blocks alone: {', '.join(unsplit)}. Their energy "
-        "is inside the whole-slice figure and is not split further.", ""]
+        f"is inside {'the rest of the slice' if split else 'the whole-slice figure'} and is not "
+        f"split further.", ""]
 
     # 5
     doc += [

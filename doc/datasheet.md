@@ -76,10 +76,10 @@ Every figure in sections 3 to 6 that is not marked otherwise comes from the run 
 
 | | lane and model | drawn slicer |
 |---|---|---|
-| command | signoff sim signoff/lane.toml lane --corner ss --at temp=125 --out build/ds/lane_ss; signoff sim signoff/lane.toml model --corner ss --out build/ds/model_ss | signoff run signoff/slicer.toml |
+| command | signoff sim signoff/lane.toml lane --corner ss --at temp=125 --out build/ds/lane_ss; signoff sim signoff/lane.toml model --corner ss --out build/ds/model_ss; signoff sim signoff/lane.toml delay --corner ss --out build/ds/delay_ss | signoff run signoff/slicer.toml |
 | run folder | build/ds/dev_lane | build/signoff/slicer |
-| commit | 4b82d74 for the lane run (started 01:52 UTC) and 11042a5 for the model run (started 02:12 UTC), HEAD when each started | 0920426 |
-| finished | 2026-12-21 02:18 UTC | 2026-12-21 02:19 UTC |
+| commit | 4b82d74 for the lane (started 01:52 UTC), 11042a5 for the model (02:12 UTC) and 05af802 for the delay line (02:19 UTC), HEAD when each started | be2c6b0 |
+| finished | 2026-12-21 02:29 UTC | 2026-12-21 02:19 UTC |
 | verdict | none (not a sign-off) | PASS |
 | slicer netlist | extracted | extracted |
 
@@ -98,8 +98,8 @@ The slice's rows are given below. Each row names its source: the transistors wit
 | eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 |  | 0.9301 |  |  | UI | extracted slicer, lane | met |
 | whole slice energy per bit on PRBS7 (transistors) | at most 10 |  | 4.095 |  |  | pJ/b | extracted slicer, lane | met |
 | whole slice energy per bit on PRBS7, stretch (transistors) | at most 6 |  | 4.095 |  |  | pJ/b | extracted slicer, lane | met (stretch) |
-| model against transistors: eye height on the same PRBS7 pattern | at most 20 |  | 5.267 |  |  | % | extracted slicer, lane | met |
-| model against transistors: eye width on the same PRBS7 pattern | at most 20 |  | 0.05222 |  |  | % | extracted slicer, lane | met |
+| model against transistors: eye height on the same PRBS7 pattern | at most 20 |  | 5.267 |  |  | % | model and extracted slicer, lane | met |
+| model against transistors: eye width on the same PRBS7 pattern | at most 20 |  | 0.05222 |  |  | % | model and extracted slicer, lane | met |
 | peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 40 |  | 139.5 |  |  | mV | model, model | met |
 | peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 |  | 0.6573 |  |  | UI | model, model | met |
 | stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 |  | 125.9 |  |  | mV | model, model | met (stretch) |
@@ -107,8 +107,8 @@ The slice's rows are given below. Each row names its source: the transistors wit
 | slicer offset after trim, worst of 20 mismatch seeds at each corner (block bench) | at most 12 |  |  |  |  | mV | slicer | not in this run |
 | trim DAC reach, the smaller of its two sides (block bench) | at least 40 |  |  |  |  | mV | slicer | not in this run |
 | slicer raw offset, sigma of 20 mismatch seeds, reported (block bench) | reported |  |  |  |  | mV | slicer | not in this run |
-| delay line range, code 0 to full scale (block bench; the fast corner is the worst) | at least 500 |  |  |  |  | ps | delay | not in this run |
-| delay line largest step between adjacent codes (block bench; the slow corner is the worst) | at most 40 |  |  |  |  | ps | delay | not in this run |
+| delay line range, code 0 to full scale (block bench; the fast corner is the worst) | at least 500 |  | 1544 |  |  | ps | schematic, delay | met |
+| delay line largest step between adjacent codes (block bench; the slow corner is the worst) | at most 40 |  | 15.03 |  |  | ps | schematic, delay | met |
 | failed cases of the logic's self-checking bench around the model | at most 0 |  |  |  |  |  | logic | not in this run |
 | cases run by the logic's bench, a calibration that cannot succeed among them | at least 6 |  |  |  |  |  | logic | not in this run |
 | output bits still unknown after reset (Icarus) | at most 0 |  |  |  |  |  | logic | not in this run |
@@ -121,14 +121,14 @@ The slice's rows are given below. Each row names its source: the transistors wit
 | ck swing, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at 1.71 V and -40 C (block bench) | at least 1500 |  |  |  |  | mV | clkamp | not in this run |
 | ck duty cycle, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 48.5, at most 51.5 |  |  |  |  | % | clkamp | not in this run |
 | clock amplifier delay, pad crossing to ck at vdd/2, 1 GHz at 190 mVppd, ss at -40 C (block bench) | at most 450 |  |  |  |  | ps | clkamp | not in this run |
-| largest gap between the per-bit sum and the full delay table, in mean steps (block bench) | at most 1 |  |  |  |  | steps | delay | not in this run |
+| largest gap between the per-bit sum and the full delay table, in mean steps (block bench) | at most 1 |  | 0.2821 |  |  | steps | schematic, delay | met |
 | cascade against the transistor pulse at 5 mm: the larger of the peak and sum-of-ISI gaps, % of the peak (model) | at most 2 |  | 0.02 |  |  | % | model, model | met |
 | PRBS7 errors with the typical corner's codes held at 1.71 V and 125 C (transistors) | at most 0 |  |  |  |  |  | lane_held | not in this run |
 | PRBS7 errors with the typical corner's codes held at 1.89 V and -40 C (transistors) | at most 0 |  |  |  |  |  | lane_held | not in this run |
 | PRBS7 errors at ss, 1.71 V, -40 C on codes trained there (transistors) | at most 0 |  |  |  |  |  | lane | not in this run |
 | differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 |  |  |  |  | mV | lane | not in this run |
 | eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 |  |  |  |  | UI | lane | not in this run |
-| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 |  | 7.432 |  |  | ps | extracted slicer, lane | met |
+| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 |  | 7.432 |  |  | ps | model and extracted slicer, lane | met |
 
 ### 3.4 The drawn slicer
 
@@ -153,13 +153,16 @@ The lane also prints the codes that training found on the model and the margins 
 
 ## 4. Energy per bit
 
-The lane measures the slice's one supply, so its figure covers every block together. No block bench in the run measures a block's own supply, so the whole-slice figure in the table below is not split.
+The lane measures the slice's one supply, so its figure covers every block together. The block benches of the same run that supply a block alone give the split in the table below, at 2 Gb/s. They drive their blocks from their own sources and loads, so their sum is an estimate beside the whole-slice figure, and the rest of the slice is found by difference. A blank cell is a corner at which the bench was not run.
 
 | Block | tt | ss | ff | ss, −40 °C | Source |
 |---|---|---|---|---|---|
-| whole slice, PRBS7 |  | 4.095 |  |  | lane, the slice's one supply |
+| dline and rx_clkbuf |  | 1.017 |  |  | delay bench at code 63 (mid-range, not the trained code), the slicers' and des2to8's clock inputs as kit inverters, schematic |
+| sum of the blocks above |  | 1.017 |  |  | where every block above has a figure |
+| whole slice, PRBS7 |  | 4.095 |  |  | lane, the slice's one supply, extracted slicer |
+| rest of the slice, whole less the sum |  | 3.078 |  |  | by difference, not measured alone |
 
-No bench of the run measures these blocks alone: tx_clkbuf, tx_div, ser8, tx_drv x2, pad_esd x4, slicer x2, trim_dac x2, des2to8, rx_term, clk_amp, dline and rx_clkbuf. Their energy is inside the whole-slice figure and is not split further.
+No bench of the run measures these blocks alone: tx_clkbuf, tx_div, ser8, tx_drv x2, pad_esd x4, slicer x2, trim_dac x2, des2to8, rx_term, clk_amp. Their energy is inside the rest of the slice and is not split further.
 
 ## 5. Budget at ss
 
@@ -244,7 +247,6 @@ The items below were open when the run was recorded, quoted from the project's p
 | lane:spec:route_violations | the logic's OpenROAD flow is not built yet (bench flow) |
 | lane:spec:timing_derate | the logic's OpenROAD flow is not built yet (bench flow) |
 | flow | the logic through the kit's stock OpenROAD flow (slow and fast corners, 5 % derate, I/O delays measured on ser8 and des2to8) |
-| datasheet | make datasheet |
 | review-S3 | flow: input and output delays measured on des2to8 and ser8 at each corner (des2to8's falling-edge word is built) |
 | slicer-decision-time | clk to q for 5 mV at ss is 435 ps on the drawn slicer, extracted, with the trim DAC attached (bench decision; 332 ps on its schematic), against 250 ps; the deserialiser's retiming allows 450 ps (row decision_time) |
 | trim-dac-lsb | the trim step is up to 2.24 mV at ss on the extracted slicer (slicer bench, 20 seeds) and 2.01 mV at ff, 1.71 V, 125 C on the first sizes' schematic (doc/crossed_corners.md) against a 2 mV budget; a fixed iref cannot hold both the step and the reach (40.6 mV, worst of 20 seeds, at ss, -40 C on the first sizes' schematic; 43.4 mV at ff on the extracted slicer) |

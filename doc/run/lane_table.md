@@ -21,3 +21,6 @@
 | stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 | 125.91 | mV | ss | 125.91 | 125.91 | met on the schematic (stretch) |
 | stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 | 0.62582 | UI | ss | 0.62582 | 0.62582 | met on the schematic (stretch) |
 | cascade against the transistor pulse at 5 mm: the larger of the peak and sum-of-ISI gaps, % of the peak (model) | at most 2 | 0.020004 | % | ss | 0.020004 | 0.020004 | met on the schematic |
+| delay line range, code 0 to full scale (block bench; the fast corner is the worst) | at least 500 | 1543.9 | ps | ss | 1543.9 | 1543.9 | met on the schematic |
+| delay line largest step between adjacent codes (block bench; the slow corner is the worst) | at most 40 | 15.025 | ps | ss | 15.025 | 15.025 | met on the schematic |
+| largest gap between the per-bit sum and the full delay table, in mean steps (block bench) | at most 1 | 0.28215 | steps | ss | 0.28215 | 0.28215 | met on the schematic |
