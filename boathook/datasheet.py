@@ -755,6 +755,27 @@ def check_values(values: list[Value], table: list[TableRow], rows: dict[str, Row
         raise RecordError(f"{what}: table rows not in the configuration: {stray[0]!r}")
 
 
+def check_worst(values: list[Value], table: list[TableRow], rows: dict[str, Row],
+                corners: dict[str, Corner], what: str) -> None:
+    """Each table row's worst figure, found again from the values as the datasheet takes them."""
+    by_about = {r.about: r for r in rows.values()}
+    for t in table:
+        row = by_about.get(t.about) or rows.get(t.about)
+        if row is None or not t.worst or not t.where:
+            continue
+        point = parse_where(t.where)
+        if not row.fits(point, corners):
+            continue
+        at = resolve(point, corners)
+        found = [v.value for v in values if v.row == row.name and
+                 resolve(v.point, corners) == at]
+        worst = finite(t.worst, f"{what}: worst of {row.name}")
+        value = collapse(row, found)
+        if not math.isclose(value, worst, rel_tol=2e-4, abs_tol=1e-9):
+            raise RecordError(f"{what}: row {row.name} at {t.where} comes to {value:.6g} from "
+                              f"values.csv, and its table gives {t.worst}")
+
+
 def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
            plots: pathlib.Path, lane_command: str | None = None,
            slicer_command: str | None = None, lane_commit: str | None = None,
@@ -778,6 +799,7 @@ def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
         table = read_table(table_text, f"{run}/spec/table.md")
         values = read_values(values_text, f"{run}/spec/values.csv")
         check_values(values, table, rows, f"{run}/spec")
+        check_worst(values, table, rows, config_corners(cfg), f"{run}/spec")
         kinds[label] = bench_kinds(run)
         for v in values:
             bench = rows[v.row].bench

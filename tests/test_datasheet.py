@@ -119,6 +119,32 @@ def test_samples_without_a_bound_fail():
         datasheet.collapse(row("reported"), [1.0, 2.0])
 
 
+def record_case(name):
+    return (CASES / "record" / name).read_text()
+
+
+def case_rows():
+    rec = datasheet.read_record(CASES / "record")
+    return rec.rows["lane"]
+
+
+def test_table_worst_found_again():
+    values = datasheet.read_values(record_case("lane_values.csv"))
+    table = datasheet.read_table(record_case("lane_table.md"))
+    datasheet.check_worst(values, table, case_rows(), CORNERS, "case")
+
+
+@pytest.mark.parametrize("old, new", [("| 197.5 | mV | ss |", "| 212 | mV | ss |"),
+                                      ("| 0.9 | mV | tt sample 2 |", "| 0.5 | mV | tt sample 2 |")])
+def test_table_worst_that_differs_fails(old, new):
+    values = datasheet.read_values(record_case("lane_values.csv"))
+    text = record_case("lane_table.md")
+    assert old in text
+    table = datasheet.read_table(text.replace(old, new))
+    with pytest.raises(RecordError, match="comes to"):
+        datasheet.check_worst(values, table, case_rows(), CORNERS, "case")
+
+
 # --------------------------------------------------------------------------------------------
 # run folders, logs and energy
 
