@@ -1303,11 +1303,9 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
         "The slice's rows are given below. Each row names its source: the transistors with "
         "the extracted or the schematic slicer, schematics alone, the link model, or the "
         "logic's RTL. A blank cell is a corner at which the row was not run.", "",
-        *characteristics(rec, "lane"), "",
-        "### 3.4 The drawn slicer", "",
-        "The drawn slicer's own rows, from its run, are given below.", "",
-        *characteristics(rec, "slicer"), ""]
+        *characteristics(rec, "lane"), ""]
 
+    # trained codes and margins
     if lane_cols:
         fig_lines = ["| Figure | " + " | ".join(shown(column_label(k)) for k in lane_cols) + " |",
                      "|---|" + "---|" * len(lane_cols)]
@@ -1323,8 +1321,14 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
         doc += ["The lane also prints the codes that training found on the model and the margins "
                 "from each slicer's decision instant to the eye's edges, given in the next table "
                 f"({run['slicer_netlist']} slicer)."
-                + (f" The run holds no lane at {', '.join(missing_cols)}." if missing_cols else ""),
+                + (f" The recorded run has no lane at {', '.join(missing_cols)}."
+                   if missing_cols else ""),
                 "", *fig_lines, ""]
+
+    doc += [
+        "### 3.4 The drawn slicer", "",
+        "The drawn slicer's own rows, from its run, are given below.", "",
+        *characteristics(rec, "slicer"), ""]
 
     # 4
     doc += [

@@ -130,16 +130,7 @@ The slice's rows are given below. Each row names its source: the transistors wit
 | eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 |  |  |  |  | UI | lane | not in this run |
 | largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 |  | 7.432 |  |  | ps | model and extracted slicer, lane | met |
 
-### 3.4 The drawn slicer
-
-The drawn slicer's own rows, from its run, are given below.
-
-| Parameter | Limit | tt | ss | ff | ss, −40 °C | Unit | Source, bench | Status |
-|---|---|---|---|---|---|---|---|---|
-| clk to q for a 5 mV input, worst change of q after a repeated or a changed decision; loads: the trim DAC at code 32 and the deserialiser's inverter (schematics) | at most 450 | 317.4 | 435.1 | 230.4 |  | ps | extracted slicer, decision | met |
-| wrong decisions of ten at 5 mV, each after a repeated or a changed decision | at most 0 | 0 | 0 | 0 |  |  | extracted slicer, decision | met |
-
-The lane also prints the codes that training found on the model and the margins from each slicer's decision instant to the eye's edges, given in the next table (extracted slicer). The run holds no lane at tt, ff, ss, −40 °C.
+The lane also prints the codes that training found on the model and the margins from each slicer's decision instant to the eye's edges, given in the next table (extracted slicer). The recorded run has no lane at tt, ff, ss, −40 °C.
 
 | Figure | ss |
 |---|---|
@@ -150,6 +141,15 @@ The lane also prints the codes that training found on the model and the margins 
 | slicer_e margin, late (ps) | 234.9 |
 | slicer_o margin, early (ps) | 232.8 |
 | slicer_o margin, late (ps) | 230.1 |
+
+### 3.4 The drawn slicer
+
+The drawn slicer's own rows, from its run, are given below.
+
+| Parameter | Limit | tt | ss | ff | ss, −40 °C | Unit | Source, bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| clk to q for a 5 mV input, worst change of q after a repeated or a changed decision; loads: the trim DAC at code 32 and the deserialiser's inverter (schematics) | at most 450 | 317.4 | 435.1 | 230.4 |  | ps | extracted slicer, decision | met |
+| wrong decisions of ten at 5 mV, each after a repeated or a changed decision | at most 0 | 0 | 0 | 0 |  |  | extracted slicer, decision | met |
 
 ## 4. Energy per bit
 
