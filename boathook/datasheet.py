@@ -1092,11 +1092,14 @@ def number(value: float) -> str:
 
 
 def source_words(row: Row, kind: str) -> str:
-    """Model, RTL, or the transistors with the slicer's extracted or schematic netlist."""
+    """Model, RTL, the logic's flow, or transistors with the slicer's extracted or schematic
+    netlist."""
     if row.bench == "model":
         return "model"
     if row.bench == "logic":
         return "RTL"
+    if row.bench == "flow":
+        return "OpenROAD, sky130hd"
     words = {"extracted": "extracted slicer", "schematic": "schematic slicer"}.get(kind,
                                                                                    "schematic")
     name = row.figure.split(".", 1)[1]

@@ -239,6 +239,7 @@ def test_source_words():
     assert datasheet.source_words(row("range", bench="delay"), "none") == "schematic"
     assert datasheet.source_words(row("pda_height", bench="model"), "extracted") == "model"
     assert datasheet.source_words(row("failures", bench="logic"), "") == "RTL"
+    assert datasheet.source_words(row("setup_slack", bench="flow"), "none") == "OpenROAD, sky130hd"
 
 
 def test_status_words():
