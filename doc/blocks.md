@@ -539,6 +539,76 @@ of the range, if there is one) and sets its centre. After training, with retrain
 margin monitor moves the delay code by the MARGIN step (3 codes, about 40 ps) to each side after
 every centre window and raises retrain_req on errors at either side.
 
+## Flow (flow/)
+
+The logic is placed and routed by the stock OpenROAD flow (ORFS) for sky130hd, run by
+`python3 -m boathook.flow` (bench flow, `make flow`) with flow/config.mk. Synthesis reads
+rtl/files.f through the slang front end. The platform's adder map is left out, because its ripple
+chains of full-adder cells cost 0.75 ns a bit at the slow corner. The flow repairs at two Liberty
+corners together, slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C), with 50 ps of setup and
+hold margin. The kit's library has no view at 125 °C or at 1.71 V, so the slow corner is taken
+below the specified supply. After the clock tree is built, flow/post_cts.tcl reads the SDC again,
+so that the user-side port budgets count from the built tree, and only then repairs timing. The
+routed design is then timed by flow/judge.tcl with one Liberty corner loaded at a time, the SDC
+and the extracted parasitics, and the bench reports the worse of the two corners.
+
+The three clocks are defined on their ports, each at 4 ns, and have no fixed phase to each other.
+Every crossing between them keeps a bound of one period on its data path
+(`set_max_delay -ignore_clock_latency`) and no hold check. Single bits cross through sync2 and
+reset_sync, buses through sync_word, and the meter's results are copied while its handshake holds
+them. rst_n is asynchronous and is bounded the same way. A 5 % on-chip-variation derate (0.95
+early, 1.05 late) is applied to cell and net delays.
+
+| clock | source | period |
+|---|---|---|
+| clk_tx | tx_div's ck250 | 4 ns |
+| rx_clk250 | des2to8 | 4 ns |
+| clk_cfg | the bench | 4 ns |
+
+The port budgets are listed below. ser8 and des2to8 take the same clock nets as the logic's
+clock ports, so their budgets count from the port's edge, and the tree's own delay counts against
+the logic. The other budgets count from the registers' mean clock arrival (signoff's
+at_mean_arrival), because the user's registers hang on the same balanced clocks. The measured
+values are read from flow/io_delays.csv at flow time, the largest of the maxima and the smallest
+of the minima over tt, ss and ff, and a missing row stops the flow.
+
+| ports | clock | max (ns) | min (ns) | source |
+|---|---|---|---|---|
+| tx_d | clk_tx rise, port | ser8 d setup | minus ser8 d hold | flow/io_delays.csv |
+| tx_idle | clk_tx rise, port | ser8 idle recovery | minus ser8 idle removal | flow/io_delays.csv |
+| rx_w | rx_clk250 fall, port | des2to8 w delay_max | des2to8 w delay_min | flow/io_delays.csv |
+| trim_e, trim_o, delay | clk_cfg, mean arrival | 2.0 | 0.0 | half a period for the route to the DACs |
+| tx_en | clk_tx, mean arrival | 2.0 | 0.0 | as above |
+| din | clk_tx, mean arrival | 1.0 | 0.0 | a quarter period outside |
+| reg_addr, reg_we, reg_wdata | clk_cfg, mean arrival | 1.0 | 0.0 | a quarter period outside |
+| din_take, dout, dout_valid | clk_tx, rx_clk250, mean arrival | 1.0 | 0.0 | a quarter period outside |
+| reg_rdata | clk_cfg, mean arrival | 1.0 | 0.0 | a quarter period outside |
+
+din has two cycles for setup, because gb16to8 takes it only on the clk_tx edge that ends
+din_take and din moves on that edge. dout is timed at the full rate, because dout_valid marks it
+in the cycle right after it changes.
+
+The table below gives the flow's figures from one `signoff sim signoff/lane.toml flow` on
+2026-12-21 in the working tree at commit 15a820e. flow/io_delays.csv then held placeholder values
+in the table's format, because the measured table was not yet in, so the port budgets of tx_d,
+tx_idle and rx_w in this run are not the measured ones. The flow took 13.2 minutes of wall time
+and 21.6 minutes of CPU time with NUM_CORES = 2.
+
+| figure | slow | fast | reported | limit |
+|---|---|---|---|---|
+| setup slack (ns) | −0.691 | 1.166 | −0.691 | ≥ 0 |
+| hold slack (ns) | 0.219 | 0.116 | 0.116 | ≥ 0 |
+| violations after detailed routing | | | 0 | 0 |
+| derate in the final SDC (%) | | | 5 | ≥ 5 |
+
+Setup is missed at the slow corner on two kinds of path. On rx_clk250, prbs_chk counts eight
+flags in one cycle (−0.691 ns into flagged_held). On clk_cfg, seq's binary state is decoded into
+its next state and into idle's request in one cycle (−0.516 ns into the state register and
+idle's count). Each needs a further pipeline stage or a one-hot state, and the logic bench must be
+run again after either. Two paths were shortened before this run, with the logic bench still at
+0 failures: seq now judges an empty pick from a register, and prbs_chk masks PRBS7's far zeros
+one stage earlier.
+
 ## Rules from the design review
 
 These rules come from the design review (doc/design_review.rst) and bind the parts they name.
