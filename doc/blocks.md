@@ -589,10 +589,11 @@ din_take and din moves on that edge. dout is timed at the full rate, because dou
 in the cycle right after it changes.
 
 The table below gives the flow's figures from one `signoff sim signoff/lane.toml flow` on
-2026-12-21 in the working tree at commit 15a820e. flow/io_delays.csv then held placeholder values
-in the table's format, because the measured table was not yet in, so the port budgets of tx_d,
-tx_idle and rx_w in this run are not the measured ones. The flow took 13.2 minutes of wall time
-and 21.6 minutes of CPU time with NUM_CORES = 2.
+2026-12-21 in the working tree at commit 15a820e. The flow's own stages read placeholder values
+in the table's format, because the measured table landed (commit 4a61ed5) while the run was
+routing. The judge read the measured table, so the figures hold the measured port budgets on a
+layout repaired against the placeholder ones. The flow took 13.2 minutes of wall time and 21.6
+minutes of CPU time with NUM_CORES = 2.
 
 | figure | slow | fast | reported | limit |
 |---|---|---|---|---|
