@@ -14,7 +14,7 @@ $(STAMP): requirements.txt
 	touch $@
 
 # The whole slice in transistors at one corner: PRBS7 at 2 Gb/s over 5 mm, bits and errors.
-lane: $(STAMP)
+lane: $(STAMP) draw
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 # The tests: the pytest suite, then the whole sign-off of each configuration, then the list of
@@ -42,7 +42,7 @@ eye: $(STAMP)
 	  --title "boathook-lane eye at the slicer inputs, $(CORNER) (schematic, make lane)"
 
 # Block benches at one corner.
-slicer: $(STAMP)
+slicer: $(STAMP) draw
 	signoff sim signoff/lane.toml slicer --corner $(CORNER) --samples 20
 
 delay: $(STAMP)
@@ -60,7 +60,7 @@ delay-sweep: $(STAMP)
 	$(PYTHON) -m boathook.delay_sweep --corner $(CORNER)
 
 # The link model at one corner from its block benches, then the worst-case budget at 5 mm.
-model: $(STAMP)
+model: $(STAMP) draw
 	signoff sim signoff/lane.toml model --corner $(CORNER) --out build/model/$(CORNER)
 	$(PYTHON) -m boathook.budget --route-mm 5 --corner $(CORNER)
 
