@@ -27,8 +27,14 @@ T_EDGE = 30e-12         # edges of the bench's sources
 T_RST = 4.0e-9          # rst_n rises here, 0.5 ns before a bench clock edge
 T_AGG = 150e-12         # aggressor edges after the bench clock's
 
-SAVED = ["v(rxp)", "v(rxn)", "v(clk_s)", "v(q)", "v(ag)", "v(ck250)", "v(rx_clk250)",
-         "v(vcm)", "i(vdd)"] + [f"v(w{i})" for i in range(8)]
+# supply groups, each on its own 0 V ammeter from vdd
+SUPPLY_GROUPS = ("tx_clock", "ser8", "tx_data", "tx_forward", "rx_term", "clk_amp", "dline",
+                 "rx_clkbuf", "slicers", "trim_dacs", "des2to8")
+SPLIT_TOLERANCE = 0.005  # the groups' sum against the whole slice
+
+SAVED = (["v(rxp)", "v(rxn)", "v(clk_s)", "v(q)", "v(ag)", "v(ck250)", "v(rx_clk250)",
+          "v(vcm)", "i(vdd)"] + [f"v(w{i})" for i in range(8)]
+         + [f"i(vm_{g})" for g in SUPPLY_GROUPS])
 
 # cells the deck needs
 CELLS = ["dffr", "tx_clkbuf", "tx_div", "ser_mux", "ser8", "tx_drv", "pad_esd", "rx_term",
@@ -178,6 +184,11 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
         "vdda vdda 0 {vdd}",
         "vddb vddb 0 {vdd}",
         "",
+        "* the slice's supply groups, each on a 0 V ammeter with the sign of i(vdd)",
+    ]
+    lines += [f"vm_{g} vdd_{g} vdd 0" for g in SUPPLY_GROUPS]
+    lines += [
+        "",
         "* the bench's 1 GHz clock, both phases, through 100 ohm with 30 ps edges",
         f"vck ck_src 0 pulse(0 {{vdd}} {T_CK0 - T_EDGE / 2:.4e} {T_EDGE:.3e} {T_EDGE:.3e} "
         f"{TCK / 2 - T_EDGE:.4e} {TCK:.4e})",
@@ -199,17 +210,17 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
     lines += [
         "",
         "* transmit side",
-        "xtxclk ck ckb ck1 ck1b vdd 0 tx_clkbuf",
-        "xdiv ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd 0 tx_div",
-        "xser d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd 0 ser8",
+        "xtxclk ck ckb ck1 ck1b vdd_tx_clock 0 tx_clkbuf",
+        "xdiv ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd_tx_clock 0 tx_div",
+        "xser d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd_ser8 0 ser8",
         "ven en_src 0 {vdd}",
         "rven en_src en 1k",
-        "xdrv q qb en txp txn vdd 0 tx_drv",
-        "xdrvc ck1 ck1b en tcp tcn vdd 0 tx_drv",
-        "xpad_txp txp vdd 0 pad_esd",
-        "xpad_txn txn vdd 0 pad_esd",
-        "xpad_tcp tcp vdd 0 pad_esd",
-        "xpad_tcn tcn vdd 0 pad_esd",
+        "xdrv q qb en txp txn vdd_tx_data 0 tx_drv",
+        "xdrvc ck1 ck1b en tcp tcn vdd_tx_forward 0 tx_drv",
+        "xpad_txp txp vdd_tx_data 0 pad_esd",
+        "xpad_txn txn vdd_tx_data 0 pad_esd",
+        "xpad_tcp tcp vdd_tx_forward 0 pad_esd",
+        "xpad_tcn tcn vdd_tx_forward 0 pad_esd",
     ]
     agg, at = aggressor(t_stop)
     lines += [
@@ -228,20 +239,20 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
         "xchc tcp tcn rcp rcn 0 chan1_5mm",
         "",
         "* receive side",
-        "xpad_rxp rxp vdd 0 pad_esd",
-        "xpad_rxn rxn vdd 0 pad_esd",
-        "xpad_rcp rcp vdd 0 pad_esd",
-        "xpad_rcn rcn vdd 0 pad_esd",
+        "xpad_rxp rxp vdd_rx_term 0 pad_esd",
+        "xpad_rxn rxn vdd_rx_term 0 pad_esd",
+        "xpad_rcp rcp vdd_rx_term 0 pad_esd",
+        "xpad_rcn rcn vdd_rx_term 0 pad_esd",
         "xpad_rap rap vdda 0 pad_esd",
         "xpad_ran ran vdda 0 pad_esd",
-        "xterm rxp rxn vcm vdd 0 rx_term",
-        "xtermc rcp rcn vcmc vdd 0 rx_term",
+        "xterm rxp rxn vcm vdd_rx_term 0 rx_term",
+        "xtermc rcp rcn vcmc vdd_rx_term 0 rx_term",
         "xterma rap ran vcma vdda 0 rx_term",
         "* the reference currents: 20 uA from the bench into each iref pin",
         "iref_ca vddb iref_ca 20u",
         "iref_te vddb iref_te 20u",
         "iref_to vddb iref_to 20u",
-        "xca rcp rcn iref_ca cka ckab vdd 0 clk_amp",
+        "xca rcp rcn iref_ca cka ckab vdd_clk_amp 0 clk_amp",
     ]
     for i in range(7):
         lv = (delay_code >> i) & 1
@@ -253,13 +264,13 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
             lines.append(f"vt{side}{i} t{side}{i}_src 0 {{vdd*{lv}}}")
             lines.append(f"rt{side}{i} t{side}{i}_src t{side}{i} 1k")
     lines += [
-        "xdl cka ckab dl0 dl1 dl2 dl3 dl4 dl5 dl6 ckd ckdb vdd 0 dline",
-        "xrcb ckd ckdb clk_s clk_sb vdd 0 rx_clkbuf",
-        "xse rxp rxn clk_s tpe tne qe qeb vdd 0 slicer",
-        "xso rxp rxn clk_sb tpo tno qo qob vdd 0 slicer",
-        "xte iref_te te0 te1 te2 te3 te4 te5 tpe tne vdd 0 trim_dac",
-        "xto iref_to to0 to1 to2 to3 to4 to5 tpo tno vdd 0 trim_dac",
-        "xdes qe qo clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd 0 des2to8",
+        "xdl cka ckab dl0 dl1 dl2 dl3 dl4 dl5 dl6 ckd ckdb vdd_dline 0 dline",
+        "xrcb ckd ckdb clk_s clk_sb vdd_rx_clkbuf 0 rx_clkbuf",
+        "xse rxp rxn clk_s tpe tne qe qeb vdd_slicers 0 slicer",
+        "xso rxp rxn clk_sb tpo tno qo qob vdd_slicers 0 slicer",
+        "xte iref_te te0 te1 te2 te3 te4 te5 tpe tne vdd_trim_dacs 0 trim_dac",
+        "xto iref_to to0 to1 to2 to3 to4 to5 tpo tno vdd_trim_dacs 0 trim_dac",
+        "xdes qe qo clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd_des2to8 0 des2to8",
         "* the logic's inputs: 2 fF each",
     ]
     for i in range(8):
@@ -333,6 +344,30 @@ def run_ends(t: np.ndarray, q: np.ndarray, vdd: float, t_from: float) -> tuple[f
         if abs(g - N_RUN * UI) > 0.25 * UI:
             raise LaneError(f"a preamble run on ser8's output lasts {g / UI:.2f} bits, not {N_RUN}")
     return float(qe[i + 1]), float(qe[i + 2])
+
+
+def energy_split(t: np.ndarray, data: dict[str, np.ndarray], vdd: float, t_start: float,
+                 t_stop: float, nbits: int) -> dict[str, float]:
+    """Energy per bit of the whole slice and of each supply group (pJ), the sum checked."""
+    try:
+        currents = [data[f"i(vm_{g})"] for g in SUPPLY_GROUPS]
+        whole = data["i(vdd)"]
+    except KeyError as e:
+        raise LaneError(f"supply current {e.args[0]} was not saved") from e
+    fig = {"energy_pj_per_bit": 1e12 * measure.energy_per_bit(t, whole, vdd, t_start, t_stop,
+                                                              nbits)}
+    for g, i in zip(SUPPLY_GROUPS, currents):
+        fig[f"energy_{g}_pj_per_bit"] = 1e12 * measure.energy_per_bit(t, i, vdd, t_start, t_stop,
+                                                                     nbits)
+    total = sum(fig[f"energy_{g}_pj_per_bit"] for g in SUPPLY_GROUPS)
+    if fig["energy_pj_per_bit"] <= 0:
+        raise LaneError(f"the slice draws no energy ({fig['energy_pj_per_bit']:.4g} pJ/b)")
+    error = abs(total - fig["energy_pj_per_bit"]) / fig["energy_pj_per_bit"]
+    if error > SPLIT_TOLERANCE:
+        raise LaneError(f"the supply groups sum to {total:.4g} pJ/b, the slice draws "
+                        f"{fig['energy_pj_per_bit']:.4g} pJ/b ({100 * error:.2f} % apart)")
+    fig["energy_split_err_pct"] = 100 * error
+    return fig
 
 
 @dataclass
@@ -427,9 +462,8 @@ def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float,
         fig[f"margin_{name}_early_ps"] = 1e12 * min(early)
         fig[f"margin_{name}_late_ps"] = 1e12 * min(late)
 
-    # energy per bit, slice supply
-    fig["energy_pj_per_bit"] = 1e12 * measure.energy_per_bit(t, data["i(vdd)"], vdd, t_lo, t_hi,
-                                                             stim.n_prbs)
+    # energy per bit, slice supply and its groups
+    fig.update(energy_split(t, data, vdd, t_lo, t_hi, stim.n_prbs))
     fig["vcm_mv"] = 1e3 * float(np.mean(data["v(vcm)"]))
 
     # launch instants for the model

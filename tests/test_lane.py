@@ -1,5 +1,7 @@
 """Tests of the lane bench's own code: the netlist check, the stimulus and its measurements."""
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -233,3 +235,134 @@ def test_aggressor_alignment_picks_the_bits_after_the_launch():
     assert shift == pytest.approx(lane.UI - 333e-12 + 20e-12, abs=4e-12)
     with pytest.raises(lane.LaneError, match="do not cover"):
         lane.aggressor_alignment(t, ag, 1.8, t_stop, times[-20], 127)
+
+
+# supply branches and the energy split
+
+SPICE = pathlib.Path(__file__).resolve().parent.parent / "spice"
+AGGRESSOR = {"xdrva", "xpad_tap", "xpad_tan", "xpad_rap", "xpad_ran", "xterma"}
+CHANNELS = {"chan2_5mm", "chan1_5mm"}
+
+
+def supply_pins() -> dict[str, int]:
+    """Each cell's position of its vdd pin, from the subcircuits in spice/."""
+    pins = {}
+    for path in SPICE.glob("*.sp"):
+        for line in path.read_text().splitlines():
+            if line.lower().startswith(".subckt"):
+                name, *ports = line.split()[1:]
+                ports = [p for p in ports if "=" not in p]
+                if "vdd" in ports:
+                    pins[name.lower()] = ports.index("vdd")
+    return pins
+
+
+def built_deck():
+    return lane.build_deck("header.spice", "cells.spice", lane.stimulus(), 100e-9, 32, 32, 61)
+
+
+def test_every_block_is_on_exactly_one_measured_branch():
+    lines = [ln.split() for ln in built_deck().splitlines() if ln and not ln.startswith("*")]
+    ammeters = {}
+    for f in lines:
+        if f[0].lower().startswith("vm_"):
+            assert f[2:] == ["vdd", "0"], f
+            assert f[1] not in ammeters.values(), f
+            ammeters[f[0].lower()] = f[1]
+    assert sorted(ammeters) == sorted(f"vm_{g}" for g in lane.SUPPLY_GROUPS)
+
+    # nothing else touches vdd or a group's node but an instance's vdd pin
+    pins = supply_pins()
+    on_branch: dict[str, list[str]] = {}
+    for f in lines:
+        if f[0].startswith("."):
+            continue
+        name, cell, nets = f[0].lower(), f[-1].lower(), f[1:-1]
+        if name.startswith("x") and cell in CHANNELS:
+            assert not set(nets) & ({"vdd"} | set(ammeters.values())), f
+        elif name.startswith("x"):
+            supply = nets[pins[cell]]
+            if name in AGGRESSOR:
+                assert supply == "vdda", f
+            else:
+                assert supply in ammeters.values(), f
+                on_branch.setdefault(supply, []).append(name)
+            others = nets[:pins[cell]] + nets[pins[cell] + 1:]
+            assert not set(others) & ({"vdd"} | set(ammeters.values())), f
+        elif name not in ammeters and name != "vdd":
+            assert not set(f[1:3]) & ({"vdd"} | set(ammeters.values())), f
+    assert sorted(on_branch) == sorted(ammeters.values())
+    assert on_branch["vdd_tx_clock"] == ["xtxclk", "xdiv"]
+    assert on_branch["vdd_tx_data"] == ["xdrv", "xpad_txp", "xpad_txn"]
+    assert on_branch["vdd_tx_forward"] == ["xdrvc", "xpad_tcp", "xpad_tcn"]
+    assert on_branch["vdd_slicers"] == ["xse", "xso"]
+    assert len(on_branch["vdd_rx_term"]) == 6
+    instances = [f for f in lines if f[0].lower().startswith("x") and f[-1] not in CHANNELS]
+    assert sum(len(v) for v in on_branch.values()) == len(instances) - len(AGGRESSOR) == 23
+
+
+def test_every_branch_current_is_saved():
+    deck = built_deck()
+    for g in lane.SUPPLY_GROUPS:
+        assert f"i(vm_{g})" in lane.SAVED
+        assert f"i(vm_{g})" in deck.split(".save", 1)[1].splitlines()[0]
+
+
+def split_data(scale=None):
+    """Constant supply currents: group k draws (k + 1) mA, the whole their sum (ngspice's sign)."""
+    t = np.linspace(0, 100e-9, 1001)
+    data = {"time": t}
+    for k, g in enumerate(lane.SUPPLY_GROUPS):
+        data[f"i(vm_{g})"] = np.full_like(t, -(k + 1) * 1e-3)
+    data["i(vdd)"] = sum(data[f"i(vm_{g})"] for g in lane.SUPPLY_GROUPS)
+    return data
+
+
+def test_energy_split_known_answer():
+    data = split_data()
+    # 1 mA at 1.8 V over 50 ns for 100 bits: 0.9 pJ/b
+    fig = lane.energy_split(data["time"], data, 1.8, 20e-9, 70e-9, 100)
+    for k, g in enumerate(lane.SUPPLY_GROUPS):
+        assert fig[f"energy_{g}_pj_per_bit"] == pytest.approx(0.9 * (k + 1), rel=1e-6)
+    n = len(lane.SUPPLY_GROUPS)
+    assert fig["energy_pj_per_bit"] == pytest.approx(0.9 * n * (n + 1) / 2, rel=1e-6)
+    assert fig["energy_split_err_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_energy_split_keeps_each_group_its_own():
+    data = split_data()
+    first, last = lane.SUPPLY_GROUPS[0], lane.SUPPLY_GROUPS[-1]
+    data[f"i(vm_{first})"], data[f"i(vm_{last})"] = data[f"i(vm_{last})"], data[f"i(vm_{first})"]
+    fig = lane.energy_split(data["time"], data, 1.8, 20e-9, 70e-9, 100)
+    assert fig[f"energy_{first}_pj_per_bit"] == pytest.approx(0.9 * len(lane.SUPPLY_GROUPS))
+    assert fig[f"energy_{last}_pj_per_bit"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("change", ["double", "drop", "sign"])
+def test_energy_split_that_misses_the_whole_fails(change):
+    data = split_data()
+    g = lane.SUPPLY_GROUPS[3]
+    if change == "double":
+        data[f"i(vm_{g})"] = 2 * data[f"i(vm_{g})"]
+    elif change == "drop":
+        data[f"i(vm_{g})"] = np.zeros_like(data["time"])
+    else:
+        data[f"i(vm_{g})"] = -data[f"i(vm_{g})"]
+    with pytest.raises(lane.LaneError, match="sum to"):
+        lane.energy_split(data["time"], data, 1.8, 20e-9, 70e-9, 100)
+
+
+def test_energy_split_just_inside_the_tolerance_passes():
+    data = split_data()
+    data["i(vdd)"] = data["i(vdd)"] * 1.004
+    lane.energy_split(data["time"], data, 1.8, 20e-9, 70e-9, 100)
+    data["i(vdd)"] = data["i(vdd)"] / 1.004 * 1.006
+    with pytest.raises(lane.LaneError, match="sum to"):
+        lane.energy_split(data["time"], data, 1.8, 20e-9, 70e-9, 100)
+
+
+def test_energy_split_without_a_branch_fails():
+    data = split_data()
+    del data[f"i(vm_{lane.SUPPLY_GROUPS[5]})"]
+    with pytest.raises(lane.LaneError, match="not saved"):
+        lane.energy_split(data["time"], data, 1.8, 20e-9, 70e-9, 100)
