@@ -24,6 +24,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from boathook.lane import SPLIT_TOLERANCE, SUPPLY_GROUPS
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RECORD = pathlib.Path("doc/run")
 PLOTS = pathlib.Path("doc/plots")
@@ -576,8 +578,20 @@ ENERGY_SOURCES = [
     Source("pad_esd, transmit pads", "tx", ("i_pad_ua",), "ua", "tx bench, its own supply"),
 ]
 
-# blocks on the lane's supply that no bench of the sign-off measures alone
-ALWAYS_UNSPLIT = ["slicer x2", "trim_dac x2", "des2to8", "rx_term"]
+# the blocks behind each of the lane's supply branches
+GROUP_BLOCKS = {
+    "tx_clock":   "tx_clkbuf, tx_div",
+    "ser8":       "ser8",
+    "tx_data":    "tx_drv (data), pad_esd x2",
+    "tx_forward": "tx_drv (clock), pad_esd x2",
+    "rx_term":    "rx_term x2, pad_esd x4 (data and clock)",
+    "clk_amp":    "clk_amp",
+    "dline":      "dline",
+    "rx_clkbuf":  "rx_clkbuf",
+    "slicers":    "slicer x2",
+    "trim_dacs":  "trim_dac x2",
+    "des2to8":    "des2to8",
+}
 
 
 @dataclass
@@ -637,6 +651,32 @@ def lane_energy(lane_figures: dict[int, dict[str, float]], kind: str) -> list[En
             raise RecordError(f"the lane at {column_label(k)} printed no energy_pj_per_bit")
         out.append(Energy("whole slice", k, fig["energy_pj_per_bit"], "lane", "",
                           f"{kind} slicer", "lane, one supply for the slice, PRBS7"))
+    return out
+
+
+def group_figure(group: str) -> str:
+    return f"energy_{group}_pj_per_bit"
+
+
+def lane_split(lane_figures: dict[int, dict[str, float]]) -> dict[int, dict[str, float]] | None:
+    """Each column's energy by supply group, or None where the lane printed no split."""
+    printed = {k: [g for g in SUPPLY_GROUPS if group_figure(g) in fig]
+               for k, fig in lane_figures.items()}
+    if not any(printed.values()):
+        return None
+    out = {}
+    for k, fig in sorted(lane_figures.items()):
+        missing = [g for g in SUPPLY_GROUPS if g not in printed[k]]
+        if missing:
+            raise RecordError(f"the lane at {column_label(k)} printed no energy for "
+                              f"{', '.join(missing)}")
+        if "energy_pj_per_bit" not in fig:
+            raise RecordError(f"the lane at {column_label(k)} printed no energy_pj_per_bit")
+        out[k] = {g: fig[group_figure(g)] for g in SUPPLY_GROUPS}
+        total, whole = sum(out[k].values()), fig["energy_pj_per_bit"]
+        if whole <= 0 or abs(total - whole) > SPLIT_TOLERANCE * whole:
+            raise RecordError(f"the lane at {column_label(k)}: the groups sum to {total:.4g} "
+                              f"pJ/b against {whole:.4g} pJ/b for the whole slice")
     return out
 
 
@@ -836,6 +876,8 @@ def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
             raise RecordError(f"{log_of(folder)}: no figures printed")
         lane_figures[k] = fig
         lane_folder[k] = folder
+    if lane_split(lane_figures) is None:
+        raise RecordError(f"{lane_dir}/spec/lane: the lane printed no energy by supply group")
     files["lane_figures.csv"] = csv_text(
         ["column", "figure", "value", "folder"],
         [[column_label(k), name, f"{value:.6g}", relative(lane_folder[k])]
@@ -1155,50 +1197,63 @@ def characteristics(rec: Record, label: str) -> list[str]:
     return lines
 
 
-def energy_table(rec: Record) -> tuple[list[str], list[str]]:
-    """The energy table's lines and the blocks it cannot split."""
+def energy_cells(values: dict[int, float]) -> str:
+    return " | ".join(f"{values[k]:.3f}" if k in values else "" for k in range(len(COLUMNS)))
+
+
+def energy_section(rec: Record) -> list[str]:
+    """Section 4: the lane's split by supply group, and the block benches as a cross-check."""
     blocks: dict[str, dict[int, Energy]] = {}
     for e in rec.energy:
         blocks.setdefault(e.block, {})[e.column] = e
     whole = blocks.pop("whole slice", {})
     if not whole:
         raise RecordError("energy.csv: no whole-slice figure")
-
-    def cells(values: dict[int, float]) -> str:
-        return " | ".join(f"{values[k]:.3f}" if k in values else "" for k in range(len(COLUMNS)))
-
-    lines = ["| Block | tt | ss | ff | ss, −40 °C | Source |", "|---|---|---|---|---|---|"]
-    sums: dict[int, float] = {}
-    for block, per in blocks.items():
-        notes: dict[str, list[str]] = {}
-        for k in sorted(per):
-            note = f"{per[k].note}, {per[k].netlist}"
-            notes.setdefault(note, []).append(shown(column_label(k)))
-        sources = "; ".join(f"{note} ({', '.join(cols)})" if len(notes) > 1 else note
-                            for note, cols in notes.items())
-        lines.append(f"| {block} | {cells({k: e.pj_per_bit for k, e in per.items()})} "
-                     f"| {sources} |")
-        for k, e in per.items():
-            sums[k] = sums.get(k, 0.0) + e.pj_per_bit
-    complete = [k for k in whole if blocks and all(k in per for per in blocks.values())]
-    if blocks:
-        lines.append(f"| sum of the blocks above | {cells({k: sums[k] for k in complete})} "
-                     f"| where every block above has a figure |")
     kind = next(iter(whole.values())).netlist
-    lines.append(f"| whole slice, PRBS7 | {cells({k: e.pj_per_bit for k, e in whole.items()})} "
-                 f"| lane, the slice's one supply, {kind} |")
+    split = lane_split(rec.lane_figures)
+
+    # the lane's own branches
+    lines = ["| Group | Blocks | tt | ss | ff | ss, −40 °C |", "|---|---|---|---|---|---|"]
+    if split is None:
+        text = ("The recorded run predates the lane's supply branches. Its lane printed only the "
+                "whole-slice figure, given in the table below, so no split by block is given "
+                "until a run with the branches is recorded.")
+    else:
+        text = ("The lane runs each group of blocks from its own 0 V ammeter on the slice's "
+                f"supply, with the {kind}, and integrates every branch over the same PRBS7 bits "
+                "as the whole slice. The table below gives each group's energy per bit at "
+                "2 Gb/s, with the sum of the groups and the whole slice beside them. The lane "
+                f"fails if the sum is more than {100 * SPLIT_TOLERANCE:g} % from the whole. A "
+                "blank cell is a corner at which the lane was not run.")
+        for g in SUPPLY_GROUPS:
+            lines.append(f"| {g} | {GROUP_BLOCKS[g]} | "
+                         f"{energy_cells({k: per[g] for k, per in split.items()})} |")
+        sums = {k: sum(per.values()) for k, per in split.items()}
+        lines.append(f"| sum of the groups | | {energy_cells(sums)} |")
+    lines.append(f"| whole slice, PRBS7 | every block on vdd | "
+                 f"{energy_cells({k: e.pj_per_bit for k, e in whole.items()})} |")
+    out = [text, "", *lines, ""]
+
+    # block benches, a cross-check
     if blocks:
-        rest = {k: whole[k].pj_per_bit - sums[k] for k in complete}
-        lines.append(f"| rest of the slice, whole less the sum | {cells(rest)} "
-                     f"| by difference, not measured alone |")
-    unsplit = list(ALWAYS_UNSPLIT)
-    if not any(b.startswith("tx_") or b == "ser8" for b in blocks):
-        unsplit = ["tx_clkbuf", "tx_div", "ser8", "tx_drv x2", "pad_esd x4"] + unsplit
-    if "clk_amp" not in blocks:
-        unsplit.append("clk_amp")
-    if "dline and rx_clkbuf" not in blocks:
-        unsplit.append("dline and rx_clkbuf")
-    return lines, unsplit
+        bench_lines = ["| Block | tt | ss | ff | ss, −40 °C | Source |",
+                       "|---|---|---|---|---|---|"]
+        for block, per in blocks.items():
+            notes: dict[str, list[str]] = {}
+            for k in sorted(per):
+                note = f"{per[k].note}, {per[k].netlist}"
+                notes.setdefault(note, []).append(shown(column_label(k)))
+            sources = "; ".join(f"{note} ({', '.join(cols)})" if len(notes) > 1 else note
+                                for note, cols in notes.items())
+            bench_lines.append(f"| {block} | "
+                               f"{energy_cells({k: e.pj_per_bit for k, e in per.items()})} "
+                               f"| {sources} |")
+        beside = "the lane's groups" if split is not None else "the whole-slice figure"
+        out += ["The block benches of the same run that supply a block alone give the figures "
+                "in the next table. They drive their blocks from their own sources and loads, "
+                f"so they are a cross-check beside {beside} and are not part of any sum.", "",
+                *bench_lines, ""]
+    return out
 
 
 def cell(text: str) -> str:
@@ -1249,8 +1304,7 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
     lane_cols = sorted(rec.lane_figures)
     missing_cols = [shown(column_label(k)) for k in range(len(COLUMNS))
                     if k not in rec.lane_figures]
-    e_lines, unsplit = energy_table(rec)
-    split = any(line.startswith("| sum of the blocks") for line in e_lines)
+    energy_lines = energy_section(rec)
 
     doc = [f"<!-- datasheet.md: {generated_by('python3 -m boathook.datasheet write')} -->",
            "# boathook-lane datasheet", ""]
@@ -1336,18 +1390,7 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
     # 4
     doc += [
         "## 4. Energy per bit", "",
-        "The lane measures the slice's one supply, so its figure covers every block together. "
-        + ("The block benches of the same run that supply a block alone give the split in the "
-           "table below, at 2 Gb/s. They drive their blocks from their own sources and loads, so "
-           "their sum is an estimate beside the whole-slice figure, and the rest of the slice is "
-           "found by difference. A blank cell is a corner at which the bench was not run."
-           if split else
-           "No block bench in the run measures a block's own supply, so the whole-slice figure "
-           "in the table below is not split."), "",
-        *e_lines, "",
-        f"No bench of the run measures these blocks alone: {', '.join(unsplit)}. Their energy "
-        f"is inside {'the rest of the slice' if split else 'the whole-slice figure'} and is not "
-        f"split further.", ""]
+        *energy_lines]
 
     # 5
     doc += [

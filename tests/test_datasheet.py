@@ -344,11 +344,14 @@ def test_write_every_section(tmp_path):
     assert ("| worst setup slack (OpenROAD) | at least 0 |  |  |  |  | ns | flow | not in this run |"
             in text)
     assert "| commit | 1234567 | 1234567 |" in text
-    # energy: the sum where every block has a figure, and the rest by difference
-    assert "| sum of the blocks above | 1.500 |" in text
-    assert "| whole slice, PRBS7 | 4.500 | 4.100 |" in text
-    assert "| rest of the slice, whole less the sum | 3.000 |" in text
-    assert "tx_clkbuf" in text.split("## 4.")[1].split("## 5.")[0]
+    # energy: the lane's groups, their sum and the whole slice; the block benches beside them
+    energy = text.split("## 4.")[1].split("## 5.")[0]
+    assert "| tx_clock | tx_clkbuf, tx_div | 0.400 | 0.360 |  |  |" in energy
+    assert "| des2to8 | des2to8 | 0.150 | 0.140 |  |  |" in energy
+    assert "| sum of the groups | | 4.500 | 4.100 |  |  |" in energy
+    assert "| whole slice, PRBS7 | every block on vdd | 4.500 | 4.100 |  |  |" in energy
+    assert "with the extracted slicer" in energy and "predates" not in energy
+    assert "| dline and rx_clkbuf | 0.900 | 0.800 |  |  | delay bench at code 63" in energy
     # the open list, quoted
     assert ("| lane:spec:setup_slack | the logic's OpenROAD flow is not built yet (bench flow) |"
             in text)
@@ -386,3 +389,69 @@ def test_write_on_the_committed_record(tmp_path):
     text = datasheet.write(root / datasheet.RECORD, root / datasheet.BLOCKS,
                            root / datasheet.PLOTS, tmp_path / "datasheet.md")
     assert [int(m) for m in re.findall(r"^## (\d+)\. ", text, re.M)] == [1, 2, 3, 4, 5, 6, 7]
+
+
+# --------------------------------------------------------------------------------------------
+# the lane's energy by supply group
+
+
+def case_lane_figures():
+    return datasheet.read_record(CASES / "record").lane_figures
+
+
+def test_group_names_match_the_lane():
+    from boathook import lane
+    assert tuple(datasheet.GROUP_BLOCKS) == lane.SUPPLY_GROUPS
+
+
+def test_split_known_answer():
+    split = datasheet.lane_split(case_lane_figures())
+    assert sorted(split) == [0, 1]
+    assert split[0]["tx_clock"] == 0.4 and split[0]["des2to8"] == 0.15
+    assert split[1]["tx_clock"] == 0.36 and split[1]["des2to8"] == 0.14
+    assert split[0]["dline"] == 0.8 and split[1]["rx_term"] == 0.04
+
+
+def test_split_of_a_run_before_the_branches_is_none():
+    figures = {k: {n: v for n, v in fig.items() if n == "energy_pj_per_bit"}
+               for k, fig in case_lane_figures().items()}
+    assert datasheet.lane_split(figures) is None
+
+
+@pytest.mark.parametrize("column", [0, 1])
+def test_split_with_a_group_missing_fails(column):
+    figures = case_lane_figures()
+    del figures[column]["energy_slicers_pj_per_bit"]
+    with pytest.raises(RecordError, match="slicers"):
+        datasheet.lane_split(figures)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_split_that_misses_the_whole_fails(factor):
+    figures = case_lane_figures()
+    figures[1]["energy_dline_pj_per_bit"] *= factor
+    with pytest.raises(RecordError, match="sum to"):
+        datasheet.lane_split(figures)
+
+
+def test_write_before_the_branches_says_so(tmp_path):
+    record = tmp_path / "record"
+    shutil.copytree(CASES / "record", record)
+    lines = (record / "lane_figures.csv").read_text().splitlines(keepends=True)
+    (record / "lane_figures.csv").write_text(
+        "".join(ln for ln in lines if not re.match(r"\w+,energy_\w+_pj_per_bit,", ln)))
+    text = datasheet.write(record, CASES / "blocks.md", plots(tmp_path), tmp_path / "d.md")
+    energy = text.split("## 4.")[1].split("## 5.")[0]
+    assert "predates the lane's supply branches" in energy
+    assert "| whole slice, PRBS7 | every block on vdd | 4.500 | 4.100 |  |  |" in energy
+    assert "sum of the groups" not in energy and "| tx_clock |" not in energy
+
+
+def test_write_with_a_group_missing_fails(tmp_path):
+    record = tmp_path / "record"
+    shutil.copytree(CASES / "record", record)
+    lines = (record / "lane_figures.csv").read_text().splitlines(keepends=True)
+    (record / "lane_figures.csv").write_text(
+        "".join(ln for ln in lines if not ln.startswith("ss,energy_ser8_")))
+    with pytest.raises(RecordError, match="ser8"):
+        datasheet.write(record, CASES / "blocks.md", plots(tmp_path), tmp_path / "d.md")
