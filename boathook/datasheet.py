@@ -1215,9 +1215,9 @@ def energy_section(rec: Record) -> list[str]:
     # the lane's own branches
     lines = ["| Group | Blocks | tt | ss | ff | ss, −40 °C |", "|---|---|---|---|---|---|"]
     if split is None:
-        text = ("The recorded run predates the lane's supply branches. Its lane printed only the "
-                "whole-slice figure, given in the table below, so no split by block is given "
-                "until a run with the branches is recorded.")
+        text = ("The recorded run predates the lane's supply branches. Its lane, with the "
+                f"{kind}, printed only the whole-slice figure, given in the table below, so no "
+                "split by block is given until a run with the branches is recorded.")
     else:
         text = ("The lane runs each group of blocks from its own 0 V ammeter on the slice's "
                 f"supply, with the {kind}, and integrates every branch over the same PRBS7 bits "

@@ -153,16 +153,17 @@ The drawn slicer's own rows, from its run, are given below.
 
 ## 4. Energy per bit
 
-The lane measures the slice's one supply, so its figure covers every block together. The block benches of the same run that supply a block alone give the split in the table below, at 2 Gb/s. They drive their blocks from their own sources and loads, so their sum is an estimate beside the whole-slice figure, and the rest of the slice is found by difference. A blank cell is a corner at which the bench was not run.
+The recorded run predates the lane's supply branches. Its lane, with the extracted slicer, printed only the whole-slice figure, given in the table below, so no split by block is given until a run with the branches is recorded.
+
+| Group | Blocks | tt | ss | ff | ss, −40 °C |
+|---|---|---|---|---|---|
+| whole slice, PRBS7 | every block on vdd |  | 4.095 |  |  |
+
+The block benches of the same run that supply a block alone give the figures in the next table. They drive their blocks from their own sources and loads, so they are a cross-check beside the whole-slice figure and are not part of any sum.
 
 | Block | tt | ss | ff | ss, −40 °C | Source |
 |---|---|---|---|---|---|
 | dline and rx_clkbuf |  | 1.017 |  |  | delay bench at code 63 (mid-range, not the trained code), the slicers' and des2to8's clock inputs as kit inverters, schematic |
-| sum of the blocks above |  | 1.017 |  |  | where every block above has a figure |
-| whole slice, PRBS7 |  | 4.095 |  |  | lane, the slice's one supply, extracted slicer |
-| rest of the slice, whole less the sum |  | 3.078 |  |  | by difference, not measured alone |
-
-No bench of the run measures these blocks alone: tx_clkbuf, tx_div, ser8, tx_drv x2, pad_esd x4, slicer x2, trim_dac x2, des2to8, rx_term, clk_amp. Their energy is inside the rest of the slice and is not split further.
 
 ## 5. Budget at ss
 
