@@ -184,11 +184,6 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
         "vdda vdda 0 {vdd}",
         "vddb vddb 0 {vdd}",
         "",
-        "* the slice's supply groups, each on a 0 V ammeter with the sign of i(vdd)",
-    ]
-    lines += [f"vm_{g} vdd_{g} vdd 0" for g in SUPPLY_GROUPS]
-    lines += [
-        "",
         "* the bench's 1 GHz clock, both phases, through 100 ohm with 30 ps edges",
         f"vck ck_src 0 pulse(0 {{vdd}} {T_CK0 - T_EDGE / 2:.4e} {T_EDGE:.3e} {T_EDGE:.3e} "
         f"{TCK / 2 - T_EDGE:.4e} {TCK:.4e})",
@@ -276,6 +271,12 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
     for i in range(8):
         lines.append(f"cw{i} w{i} 0 2f")
     lines.append("crx250 rx_clk250 0 4f")
+    lines += [
+        "",
+        "* the slice's supply groups, each on a 0 V ammeter with the sign of i(vdd). They are",
+        "* listed after the blocks because, listed first, they sent KLU's transient op astray at tt",
+    ]
+    lines += [f"vm_{g} vdd_{g} vdd 0" for g in SUPPLY_GROUPS]
     saves = SAVED
     lines += [
         "",
