@@ -301,6 +301,13 @@ def test_every_block_is_on_exactly_one_measured_branch():
     assert sum(len(v) for v in on_branch.values()) == len(instances) - len(AGGRESSOR) == 23
 
 
+def test_ammeters_follow_the_blocks():
+    names = [ln.split()[0].lower() for ln in built_deck().splitlines() if ln and ln[0] != "*"]
+    last_block = max(k for k, n in enumerate(names) if n.startswith("x"))
+    first_ammeter = min(k for k, n in enumerate(names) if n.startswith("vm_"))
+    assert first_ammeter > last_block
+
+
 def test_every_branch_current_is_saved():
     deck = built_deck()
     for g in lane.SUPPLY_GROUPS:
