@@ -11,13 +11,13 @@ module gb8to16 (
   input  logic [7:0]  data,
   input  logic [3:0]  slip,
   output logic [15:0] word,
-  output logic        word_valid
+  output logic        word_valid   // in the word's second cycle
 );
 
   localparam logic [15:0] MARK = 16'h5A3C;     // gb16to8's idle mark
 
   logic        phase, running, valid;
-  logic        fill, present, mark_seen;
+  logic        fill, present, mark_seen, user_word;
   logic [31:0] history;
   logic [18:0] coarse;
 
@@ -62,6 +62,15 @@ module gb8to16 (
     else if (present && word != '1)
       fill <= 1'b0;
 
-  assign word_valid = present & ~mark_seen & (~fill | (stopping & (word != '1)));
+  assign user_word = present & ~mark_seen & (~fill | (stopping & (word != '1)));
+
+  // The word holds for two cycles, so its mark is registered into the second one, on
+  // the ungated clock so that it never outlasts a stop: the word's two comparisons
+  // leave too little of the first cycle for the port.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      word_valid <= 1'b0;
+    else
+      word_valid <= user_word;
 
 endmodule

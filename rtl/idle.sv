@@ -28,6 +28,7 @@ module idle #(
 
   state_t     state;
   logic [5:0] count;
+  logic       count_zero;      // count == 0, registered off the decisions
   logic       tx_stop, rx_stop;
   logic       tx_stop_sync, rx_stop_sync;
   logic       tx_stopped, rx_stopped;
@@ -38,30 +39,35 @@ module idle #(
   // idle mark with the request in the state it belongs to.
   always_ff @(posedge clk_cfg or negedge rst_cfg_n)
     if (!rst_cfg_n) begin
-      state   <= RUNNING;
-      count   <= '0;
-      tx_stop <= 1'b0;
-      rx_stop <= 1'b0;
+      state      <= RUNNING;
+      count      <= '0;
+      count_zero <= 1'b1;
+      tx_stop    <= 1'b0;
+      rx_stop    <= 1'b0;
     end else begin
       case (state)
         RUNNING:
-          if (tx_stopped)
-            count <= 6'(DRAIN);
-          else if (count != '0)
-            count <= count - 6'd1;
-          else if (request) begin
+          if (tx_stopped) begin
+            count      <= 6'(DRAIN);
+            count_zero <= 1'b0;
+          end else if (!count_zero) begin
+            count      <= count - 6'd1;
+            count_zero <= (count == 6'd1);
+          end else if (request) begin
             tx_stop <= 1'b1;
             state   <= STOPPING;
           end
         STOPPING:
           if (tx_stopped) begin
-            count <= 6'(DRAIN);
-            state <= DRAINING;
+            count      <= 6'(DRAIN);
+            count_zero <= 1'b0;
+            state      <= DRAINING;
           end
         DRAINING:
-          if (count != '0)
-            count <= count - 6'd1;
-          else if (!request) begin
+          if (!count_zero) begin
+            count      <= count - 6'd1;
+            count_zero <= (count == 6'd1);
+          end else if (!request) begin
             tx_stop <= 1'b0;
             state   <= RUNNING;
           end else begin
@@ -70,18 +76,22 @@ module idle #(
           end
         STOPPED:
           if (!request && rx_stopped) begin
-            rx_stop <= 1'b0;
-            count   <= 6'(WAKE);
-            state   <= WAKING;
+            rx_stop    <= 1'b0;
+            count      <= 6'(WAKE);
+            count_zero <= 1'b0;
+            state      <= WAKING;
           end
         WAKING:
-          if (rx_stopped)
-            count <= 6'(WAKE);
-          else if (count == '0) begin
+          if (rx_stopped) begin
+            count      <= 6'(WAKE);
+            count_zero <= 1'b0;
+          end else if (count_zero) begin
             tx_stop <= 1'b0;
             state   <= RUNNING;
-          end else
-            count <= count - 6'd1;
+          end else begin
+            count      <= count - 6'd1;
+            count_zero <= (count == 6'd1);
+          end
         default:
           state <= RUNNING;
       endcase

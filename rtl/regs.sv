@@ -109,19 +109,23 @@ module regs (
       slip   <= use_user ? user_slip   : seq_slip;
     end
 
-  // Reads
-  always_comb
-    case (addr)
-      CTRL:    rdata = {10'b0, retrain_en, override, tx_prbs, prbs15, idle, 1'b0};
-      STATUS:  rdata = {8'b0, status};
-      TRIM:    rdata = {2'b0, trim_o, 2'b0, trim_e};
-      DELAY:   rdata = {9'b0, delay};
-      SLIP:    rdata = {12'b0, slip};
-      ERRORS:  rdata = errors;
-      TIMEOUT: rdata = timeout;
-      RUN:     rdata = {run_length, 1'b0, run_first};
-      MARGIN:  rdata = {12'b0, margin};
-      default: rdata = '0;
-    endcase
+  // Reads, registered: a quarter period on each side leaves too little for the decode
+  // between the ports, so rdata gives the register addressed at the last clk_cfg edge
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      rdata <= '0;
+    else
+      case (addr)
+        CTRL:    rdata <= {10'b0, retrain_en, override, tx_prbs, prbs15, idle, 1'b0};
+        STATUS:  rdata <= {8'b0, status};
+        TRIM:    rdata <= {2'b0, trim_o, 2'b0, trim_e};
+        DELAY:   rdata <= {9'b0, delay};
+        SLIP:    rdata <= {12'b0, slip};
+        ERRORS:  rdata <= errors;
+        TIMEOUT: rdata <= timeout;
+        RUN:     rdata <= {run_length, 1'b0, run_first};
+        MARGIN:  rdata <= {12'b0, margin};
+        default: rdata <= '0;
+      endcase
 
 endmodule

@@ -30,6 +30,7 @@ module rx_meter #(
   logic       request_sync;
   logic       long_held;
   logic [8:0] count;
+  logic       count_zero;      // count == 0, registered off the decisions
   logic [4:0] head;
   logic [2:0] even_ones, odd_ones;
 
@@ -45,6 +46,7 @@ module rx_meter #(
     if (!rst_n) begin
       state       <= WAITING;
       count       <= '0;
+      count_zero  <= 1'b1;
       head        <= '0;
       long_held   <= 1'b0;
       acknowledge <= 1'b0;
@@ -55,20 +57,24 @@ module rx_meter #(
       case (state)
         WAITING:
           if (request_sync != acknowledge) begin
-            long_held <= long_window;
-            count     <= 9'(SETTLE - 1);
-            state     <= SETTLING;
+            long_held  <= long_window;
+            count      <= 9'(SETTLE - 1);
+            count_zero <= (SETTLE == 1);
+            state      <= SETTLING;
           end
         SETTLING: begin
           ones_even <= '0;
           ones_odd  <= '0;
           aligned   <= 1'b1;
           head      <= '0;
-          if (count == '0) begin
-            count <= long_held ? 9'(LONG - 1) : 9'(SHORT - 1);
-            state <= COUNTING;
-          end else
-            count <= count - 9'd1;
+          if (count_zero) begin
+            count      <= long_held ? 9'(LONG - 1) : 9'(SHORT - 1);
+            count_zero <= long_held ? (LONG == 1) : (SHORT == 1);
+            state      <= COUNTING;
+          end else begin
+            count      <= count - 9'd1;
+            count_zero <= (count == 9'd1);
+          end
         end
         COUNTING: begin
           // ones over the first 16 cycles, alignment over the first four words
@@ -79,19 +85,24 @@ module rx_meter #(
           end
           if (!head[4] && !head[3] && word_valid && word != ALIGN_WORD)
             aligned <= 1'b0;
-          if (count == '0) begin
-            count <= 9'd3;
-            state <= FINISHING;
-          end else
-            count <= count - 9'd1;
+          if (count_zero) begin
+            count      <= 9'd5;
+            count_zero <= 1'b0;
+            state      <= FINISHING;
+          end else begin
+            count      <= count - 9'd1;
+            count_zero <= (count == 9'd1);
+          end
         end
         FINISHING:
-          // the checker's count is two cycles behind
-          if (count == '0) begin
+          // the checker's count is four cycles behind
+          if (count_zero) begin
             acknowledge <= request_sync;
             state       <= WAITING;
-          end else
-            count <= count - 9'd1;
+          end else begin
+            count      <= count - 9'd1;
+            count_zero <= (count == 9'd1);
+          end
         default:
           state <= WAITING;
       endcase

@@ -49,14 +49,19 @@ module seq #(
   output logic [7:0]  run_length
 );
 
-  typedef enum logic [3:0] {
+  // The state is one-hot, so that the steps' conditions never wait for a decode
+  typedef enum int unsigned {
     IDLE, TRIM_SEARCH, TRIM_NEAR, TRIM_CHECK, CENTRE_SWEEP, CENTRE_END, CENTRE_CLOSE,
-    CENTRE_PICK, CENTRE_HALF, CENTRE_SET, ALIGN_START, ALIGN_SEARCH, WINDOW
-  } state_t;
+    CENTRE_PICK, CENTRE_HALF, CENTRE_SET, ALIGN_START, ALIGN_SEARCH, WINDOW, STEPS
+  } step_t;
+
+  function automatic logic [STEPS-1:0] one_hot(input step_t step);
+    return (STEPS)'(1) << step;
+  endfunction
 
   localparam logic [6:0] HALF = 7'd32;
 
-  state_t      state;
+  logic [STEPS-1:0] state;
   logic        start_pending, trained;
   logic        measure_go, measure_long, restart_timer;
   logic [7:0]  measure_wait;
@@ -106,10 +111,8 @@ module seq #(
   logic [7:0]  prescale, remaining_low, remaining_high;
   logic        tick, borrow, low_zero, high_zero;
 
-  assign low_zero  = (remaining_low == '0);
-  assign high_zero = (remaining_high == '0);
-
-  // two halves with a registered borrow, for a short carry path
+  // two halves with a registered borrow, for a short carry path; each half's zero flag
+  // is registered with it
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       prescale       <= '0;
@@ -117,13 +120,17 @@ module seq #(
       borrow         <= 1'b0;
       remaining_low  <= '0;
       remaining_high <= '0;
+      low_zero       <= 1'b1;
+      high_zero      <= 1'b1;
       timed_out      <= 1'b0;
-    end else if (restart_timer || state == IDLE) begin
+    end else if (restart_timer || state[IDLE]) begin
       prescale       <= '0;
       tick           <= 1'b0;
       borrow         <= 1'b0;
       remaining_low  <= timeout[7:0];
       remaining_high <= timeout[15:8];
+      low_zero       <= (timeout[7:0] == '0);
+      high_zero      <= (timeout[15:8] == '0);
       timed_out      <= 1'b0;
     end else begin
       prescale <= prescale + 8'd1;
@@ -131,12 +138,16 @@ module seq #(
       borrow   <= 1'b0;
       if (tick && !low_zero) begin
         remaining_low <= remaining_low - 8'd1;
+        low_zero      <= (remaining_low == 8'd1);
       end else if (tick && !high_zero) begin
         remaining_low <= 8'hFF;
+        low_zero      <= 1'b0;
         borrow        <= 1'b1;
       end
-      if (borrow)
+      if (borrow) begin
         remaining_high <= remaining_high - 8'd1;
+        high_zero      <= (remaining_high == 8'd1);
+      end
       timed_out <= low_zero && high_zero && !borrow;
     end
 
@@ -160,7 +171,7 @@ module seq #(
         requested   <= 1'b0;
         wait_count  <= measure_wait;
         long_window <= measure_long;
-      end else if (state == IDLE || timed_out) begin
+      end else if (state[IDLE] || timed_out) begin
         measuring <= 1'b0;
       end else if (measuring) begin
         if (wait_count != '0)
@@ -189,8 +200,8 @@ module seq #(
   logic [2:0] bit_index;
   logic [1:0] near_step;
   logic [5:0] sar_e, sar_o, best_e, best_o;
-  logic [6:0] best_ones_e, best_ones_o;
   logic [5:0] best_distance_e, best_distance_o;
+  logic       best_stuck_e, best_stuck_o;
 
   // more ones than half: the threshold is low, so the code must rise
   function automatic logic [5:0] sar_next(input logic [5:0] code, input logic [2:0] index,
@@ -216,25 +227,21 @@ module seq #(
     return (code == 6'd0 || code == 6'd63) && (ones == 7'd0 || ones == 7'd64);
   endfunction
 
-  // Comparisons and neighbour codes are registered, which costs a cycle, because their
-  // inputs hold for a whole measurement.
+  // Comparisons and the next neighbour code are registered, which costs a cycle,
+  // because their inputs hold for a whole measurement.
   logic       closer_e, closer_o;
-  logic [5:0] lower_e, lower_o, upper_e, upper_o;
+  logic [5:0] near_e, near_o;
 
   less_than #(.WIDTH(6)) closer_even (.clk(clk), .rst_n(rst_n), .a(distance_e), .b(best_distance_e), .less(closer_e));
   less_than #(.WIDTH(6)) closer_odd  (.clk(clk), .rst_n(rst_n), .a(distance_o), .b(best_distance_o), .less(closer_o));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      lower_e  <= '0;
-      lower_o  <= '0;
-      upper_e  <= '0;
-      upper_o  <= '0;
+      near_e <= '0;
+      near_o <= '0;
     end else begin
-      lower_e  <= neighbour(sar_e, 2'd1);
-      lower_o  <= neighbour(sar_o, 2'd1);
-      upper_e  <= neighbour(sar_e, 2'd2);
-      upper_o  <= neighbour(sar_o, 2'd2);
+      near_e <= neighbour(sar_e, near_step + 2'd1);
+      near_o <= neighbour(sar_o, near_step + 2'd1);
     end
 
   // ---------------------------------------------------------------
@@ -251,20 +258,27 @@ module seq #(
   less_than #(.WIDTH(8)) any_compare      (.clk(clk), .rst_n(rst_n), .a(any_length), .b(run_count), .less(longer_any));
   less_than #(.WIDTH(8)) complete_compare (.clk(clk), .rst_n(rst_n), .a(complete_length), .b(run_count), .less(longer_than_complete));
 
-  assign longer_complete = longer_than_complete & (run_start != 7'd0);
+  logic run_after_zero, complete_found, pick_empty;
 
-  // pick_length is set in CENTRE_PICK and judged two states later, in CENTRE_SET
-  logic pick_empty;
+  assign longer_complete = longer_than_complete & run_after_zero;
+
+  // run_start moves a measurement before run_after_zero is read, complete_length last
+  // moves in CENTRE_SWEEP, five cycles before CENTRE_PICK reads complete_found, and
+  // pick_length is set in CENTRE_PICK and judged two states later
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      run_next   <= '0;
-      code_next  <= '0;
-      pick_empty <= 1'b1;
+      run_next       <= '0;
+      code_next      <= '0;
+      run_after_zero <= 1'b0;
+      complete_found <= 1'b0;
+      pick_empty     <= 1'b1;
     end else begin
-      run_next   <= run_count + 8'd1;
-      code_next  <= code + 7'd1;
-      pick_empty <= (pick_length == '0);
+      run_next       <= run_count + 8'd1;
+      code_next      <= code + 7'd1;
+      run_after_zero <= (run_start != '0);
+      complete_found <= (complete_length != '0);
+      pick_empty     <= (pick_length == '0);
     end
 
   // ---------------------------------------------------------------
@@ -296,12 +310,12 @@ module seq #(
   // ---------------------------------------------------------------
   // Main sequence
   // ---------------------------------------------------------------
-  assign busy  = start_pending | (state != IDLE && state != WINDOW);
-  assign quiet = (state == IDLE) & ~start_pending;
+  assign busy  = start_pending | ~(state[IDLE] | state[WINDOW]);
+  assign quiet = state[IDLE] & ~start_pending;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state           <= IDLE;
+      state           <= one_hot(IDLE);
       start_pending   <= 1'b0;
       trained         <= 1'b0;
       done            <= 1'b0;
@@ -329,10 +343,10 @@ module seq #(
       sar_o           <= '0;
       best_e          <= '0;
       best_o          <= '0;
-      best_ones_e     <= '0;
-      best_ones_o     <= '0;
       best_distance_e <= '0;
       best_distance_o <= '0;
+      best_stuck_e    <= 1'b0;
+      best_stuck_o    <= 1'b0;
       code            <= '0;
       run_start       <= '0;
       run_count       <= '0;
@@ -352,11 +366,11 @@ module seq #(
       restart_timer <= 1'b0;
       if (start && !training)
         start_pending <= 1'b1;
-      if (measured && long_window && (state != WINDOW || window_step == 2'd0))
+      if (measured && long_window && (!state[WINDOW] || window_step == 2'd0))
         window_errors <= errors_held;
 
-      case (state)
-        IDLE:
+      unique case (1'b1)
+        state[IDLE]:
           if (start_pending) begin
             // trim: cal = 1, both slicers searched together from code 32
             start_pending <= 1'b0;
@@ -375,22 +389,22 @@ module seq #(
             measure_go    <= 1'b1;
             measure_wait  <= 8'(CAL_SETTLE);
             restart_timer <= 1'b1;
-            state         <= TRIM_SEARCH;
+            state         <= one_hot(TRIM_SEARCH);
           end else if (!idle && tx_prbs) begin
             measure_go    <= 1'b1;
             measure_long  <= 1'b1;
             restart_timer <= 1'b1;
             window_step   <= '0;
-            state         <= WINDOW;
+            state         <= one_hot(WINDOW);
           end
 
-        TRIM_SEARCH:
+        state[TRIM_SEARCH]:
           if (timed_out) begin
             trim_fail <= 1'b1;
             cal       <= 1'b0;
             training  <= 1'b0;
             done      <= 1'b1;
-            state     <= IDLE;
+            state     <= one_hot(IDLE);
           end else if (measured) begin
             trim_e     <= sar_next(trim_e, bit_index, above_e);
             trim_o     <= sar_next(trim_o, bit_index, above_o);
@@ -400,47 +414,47 @@ module seq #(
             near_step  <= 2'd0;
             measure_go <= 1'b1;
             if (bit_index == 3'd0)
-              state <= TRIM_NEAR;
+              state <= one_hot(TRIM_NEAR);
           end
 
-        TRIM_NEAR:
+        state[TRIM_NEAR]:
           // the search result, one code below, one code above; the nearest half kept
           if (timed_out) begin
             trim_fail <= 1'b1;
             cal       <= 1'b0;
             training  <= 1'b0;
             done      <= 1'b1;
-            state     <= IDLE;
+            state     <= one_hot(IDLE);
           end else if (measured) begin
             if (near_step == 2'd0 || closer_e) begin
               best_e          <= trim_e;
-              best_ones_e     <= ones_e;
               best_distance_e <= distance_e;
+              best_stuck_e    <= stuck(trim_e, ones_e);
             end
             if (near_step == 2'd0 || closer_o) begin
               best_o          <= trim_o;
-              best_ones_o     <= ones_o;
               best_distance_o <= distance_o;
+              best_stuck_o    <= stuck(trim_o, ones_o);
             end
             if (near_step == 2'd2)
-              state <= TRIM_CHECK;
+              state <= one_hot(TRIM_CHECK);
             else begin
               near_step  <= near_step + 2'd1;
-              trim_e     <= (near_step == 2'd0) ? lower_e : upper_e;
-              trim_o     <= (near_step == 2'd0) ? lower_o : upper_o;
+              trim_e     <= near_e;
+              trim_o     <= near_o;
               measure_go <= 1'b1;
             end
           end
 
-        TRIM_CHECK: begin
+        state[TRIM_CHECK]: begin
           trim_e <= best_e;
           trim_o <= best_o;
-          if (stuck(best_e, best_ones_e) || stuck(best_o, best_ones_o)) begin
+          if (best_stuck_e || best_stuck_o) begin
             trim_fail <= 1'b1;
             cal       <= 1'b0;
             training  <= 1'b0;
             done      <= 1'b1;
-            state     <= IDLE;
+            state     <= one_hot(IDLE);
           end else begin
             // centre: cal = 0, PRBS7 from code 0
             cal             <= 1'b0;
@@ -453,11 +467,11 @@ module seq #(
             measure_long    <= 1'b1;
             measure_wait    <= 8'(CAL_SETTLE);
             restart_timer   <= 1'b1;
-            state           <= CENTRE_SWEEP;
+            state           <= one_hot(CENTRE_SWEEP);
           end
         end
 
-        CENTRE_SWEEP:
+        state[CENTRE_SWEEP]:
           // on a failure the code in force before centring returns, as the swept one
           // may give no receive clock
           if (timed_out) begin
@@ -465,7 +479,7 @@ module seq #(
             delay       <= centre;
             training    <= 1'b0;
             done        <= 1'b1;
-            state       <= IDLE;
+            state       <= one_hot(IDLE);
           end else if (measured) begin
             // a run closes at its first failing code; complete when it does not start at 0
             if (error_free) begin
@@ -485,7 +499,7 @@ module seq #(
             end
             near_step <= '0;
             if (code == 7'd127)
-              state <= CENTRE_END;
+              state <= one_hot(CENTRE_END);
             else begin
               code         <= code_next;
               delay        <= code_next;
@@ -494,35 +508,35 @@ module seq #(
             end
           end
 
-        CENTRE_END:
+        state[CENTRE_END]:
           // the comparisons catch up with the last code
           if (near_step == 2'd3)
-            state <= CENTRE_CLOSE;
+            state <= one_hot(CENTRE_CLOSE);
           else
             near_step <= near_step + 2'd1;
 
-        CENTRE_CLOSE: begin
+        state[CENTRE_CLOSE]: begin
           // a run reaching code 127 is never complete
           if (longer_any) begin
             any_start  <= run_start;
             any_length <= run_count;
           end
-          state <= CENTRE_PICK;
+          state <= one_hot(CENTRE_PICK);
         end
 
-        CENTRE_PICK: begin
+        state[CENTRE_PICK]: begin
           // first longest complete run, else the longest
-          pick_start  <= (complete_length != '0) ? complete_start  : any_start;
-          pick_length <= (complete_length != '0) ? complete_length : any_length;
-          state       <= CENTRE_HALF;
+          pick_start  <= complete_found ? complete_start  : any_start;
+          pick_length <= complete_found ? complete_length : any_length;
+          state       <= one_hot(CENTRE_HALF);
         end
 
-        CENTRE_HALF: begin
+        state[CENTRE_HALF]: begin
           half_length <= 7'((pick_length - 8'd1) >> 1);
-          state       <= CENTRE_SET;
+          state       <= one_hot(CENTRE_SET);
         end
 
-        CENTRE_SET: begin
+        state[CENTRE_SET]: begin
           run_first  <= pick_start;
           run_length <= pick_length;
           if (pick_empty) begin
@@ -530,15 +544,15 @@ module seq #(
             delay       <= centre;
             training    <= 1'b0;
             done        <= 1'b1;
-            state       <= IDLE;
+            state       <= one_hot(IDLE);
           end else begin
             // centre of the run, rounded down
             centre <= pick_start + half_length;
-            state  <= ALIGN_START;
+            state  <= one_hot(ALIGN_START);
           end
         end
 
-        ALIGN_START: begin
+        state[ALIGN_START]: begin
           // align on the word 0x00FF
           delay         <= centre;
           slip          <= '0;
@@ -546,16 +560,16 @@ module seq #(
           measure_go    <= 1'b1;
           measure_wait  <= 8'(CAL_SETTLE);
           restart_timer <= 1'b1;
-          state         <= ALIGN_SEARCH;
+          state         <= one_hot(ALIGN_SEARCH);
         end
 
-        ALIGN_SEARCH:
+        state[ALIGN_SEARCH]:
           if (timed_out) begin
             align_fail    <= 1'b1;
             align_pattern <= 1'b0;
             training      <= 1'b0;
             done          <= 1'b1;
-            state         <= IDLE;
+            state         <= one_hot(IDLE);
           end else if (measured) begin
             if (aligned_held || slip == 4'd15) begin
               align_fail    <= ~aligned_held;
@@ -563,20 +577,20 @@ module seq #(
               align_pattern <= 1'b0;
               training      <= 1'b0;
               done          <= 1'b1;
-              state         <= IDLE;
+              state         <= one_hot(IDLE);
             end else begin
               slip       <= slip + 4'd1;
               measure_go <= 1'b1;
             end
           end
 
-        WINDOW:
+        state[WINDOW]:
           // centre, late side, early side
           if (timed_out) begin
             window_errors <= 16'hFFFF;
             if (trained)
               delay <= centre;
-            state <= IDLE;
+            state <= one_hot(IDLE);
           end else if (measured) begin
             case (window_step)
               2'd0:
@@ -587,7 +601,7 @@ module seq #(
                   measure_long  <= 1'b1;
                   restart_timer <= 1'b1;
                 end else
-                  state <= IDLE;
+                  state <= one_hot(IDLE);
               2'd1: begin
                 if (!error_free)
                   retrain_req <= 1'b1;
@@ -601,13 +615,13 @@ module seq #(
                 if (!error_free)
                   retrain_req <= 1'b1;
                 delay <= centre;
-                state <= IDLE;
+                state <= one_hot(IDLE);
               end
             endcase
           end
 
         default:
-          state <= IDLE;
+          state <= one_hot(IDLE);
       endcase
     end
 
