@@ -100,7 +100,7 @@ set_output_delay {*}$cfg_outside -max 1.0 [get_ports {reg_rdata[*]}]
 set_output_delay {*}$cfg_outside -min 0.0 [get_ports {reg_rdata[*]}]
 
 # gb16to8 takes din only on the edge that ends din_take, every second clk_tx edge, and
-# din moves on that edge. dout is not relaxed: dout_valid marks it in the cycle right
-# after it changes.
+# din moves on that edge. dout is not relaxed, although dout_valid marks the second
+# of the two cycles that each word holds.
 set_multicycle_path 2 -setup -from [get_ports {din[*]}]
 set_multicycle_path 1 -hold  -from [get_ports {din[*]}]
