@@ -517,8 +517,9 @@ lane_logic as its top. `yosys -c rtl/synth.tcl` maps it and prints its cell coun
 | clock_gate | - | the kit's sky130_fd_sc_hd__dlclkp_1 in synthesis, its latch and gate in simulation |
 | sync2, sync_word, reset_sync, less_than | - | synchronisers, reset release per clock, a registered comparison |
 
-The register map is on clk_cfg, 16 bits wide. A read returns the register at reg_addr in the same
-cycle, and a write takes effect on the clk_cfg edge with reg_we high.
+The register map is on clk_cfg, 16 bits wide. reg_rdata is registered, so it returns the register
+that reg_addr selected at the last clk_cfg edge, and a write takes effect on the clk_cfg edge with
+reg_we high.
 
 | addr | name | bits |
 |---|---|---|
@@ -532,8 +533,9 @@ cycle, and a write takes effect on the clk_cfg edge with reg_we high.
 | 7 | RUN (ro) | 6:0 first code of the kept run, 15:8 its length |
 | 8 | MARGIN (rw) | 3:0 the margin monitor's step in delay codes, 3 after reset |
 
-Training runs in about 39,000 clk_cfg cycles (157 µs): the trim search in about 550 cycles, the
-centring over 128 codes in about 37,800 and the alignment in under 950. The centring keeps the
+Training runs in about 39,200 clk_cfg cycles (157 µs; 39,220 in the logic bench's case nominal):
+the trim search in about 550 cycles, the centring over 128 codes in about 38,000 and the alignment
+in under 950. The centring keeps the
 earliest complete error-free run of codes (the first of the longest runs that touches neither end
 of the range, if there is one) and sets its centre. After training, with retrain_en set, the
 margin monitor moves the delay code by the MARGIN step (3 codes, about 40 ps) to each side after
@@ -585,8 +587,8 @@ of the minima over tt, ss and ff, and a missing row stops the flow.
 | reg_rdata | clk_cfg, mean arrival | 1.0 | 0.0 | a quarter period outside |
 
 din has two cycles for setup, because gb16to8 takes it only on the clk_tx edge that ends
-din_take and din moves on that edge. dout is timed at the full rate, because dout_valid marks it
-in the cycle right after it changes.
+din_take and din moves on that edge. dout is timed at the full rate, although dout_valid marks
+the second of the two cycles that each word holds.
 
 The table below gives the flow's figures from one `signoff sim signoff/lane.toml flow` on
 2026-12-21 in the working tree at commit 15a820e. The flow's own stages read placeholder values
