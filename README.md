@@ -142,7 +142,7 @@ Other targets:
 | `make model CORNER=ss` | the model's block benches and the peak-distortion eye, then the budget at 5 mm |
 | `python3 -m boathook.budget --route-mm 5` | the worst-case eye with every voltage and timing term named, from the last `make model` run; drift and supply jitter as lines of their own |
 | `make train` | the logic bench's cases in cocotb on Icarus, and the training trace on the committed tt snapshot |
-| `make synth` | the logic through Yosys for sky130hd, with its cell count (2597 cells) |
+| `make synth` | the logic through Yosys for sky130hd, with its cell count (2644 cells) |
 | `make crossings` | the block benches at the crossed corners (long) |
 | `make eye`, `make slicer`, `make delay` | the lane's eye PNG; block benches at CORNER |
 | `make sizing`, `make channel` | the gm/ID and FO4 tables, the interposer ladders and their loss plot |
