@@ -1232,7 +1232,12 @@ def energy_section(rec: Record) -> list[str]:
         lines.append(f"| sum of the groups | | {energy_cells(sums)} |")
     lines.append(f"| whole slice, PRBS7 | every block on vdd | "
                  f"{energy_cells({k: e.pj_per_bit for k, e in whole.items()})} |")
-    out = [text, "", *lines, ""]
+    refs = ("The 20 µA reference currents of clk_amp and the trim DACs come from a bench supply "
+            "and are in none of the lane's figures.")
+    if split is not None:
+        refs = ("The trim DACs' own supply pins carry only leakage, because the current they "
+                "steer is drawn through the slicers and counts there. " + refs)
+    out = [text, "", *lines, "", refs, ""]
 
     # block benches, a cross-check
     if blocks:

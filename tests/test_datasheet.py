@@ -351,6 +351,7 @@ def test_write_every_section(tmp_path):
     assert "| sum of the groups | | 4.500 | 4.100 |  |  |" in energy
     assert "| whole slice, PRBS7 | every block on vdd | 4.500 | 4.100 |  |  |" in energy
     assert "with the extracted slicer" in energy and "predates" not in energy
+    assert "carry only leakage" in energy and "reference currents" in energy
     assert "| dline and rx_clkbuf | 0.900 | 0.800 |  |  | delay bench at code 63" in energy
     # the open list, quoted
     assert ("| lane:spec:setup_slack | the logic's OpenROAD flow is not built yet (bench flow) |"
@@ -445,6 +446,7 @@ def test_write_before_the_branches_says_so(tmp_path):
     assert "predates the lane's supply branches" in energy
     assert "| whole slice, PRBS7 | every block on vdd | 4.500 | 4.100 |  |  |" in energy
     assert "sum of the groups" not in energy and "| tx_clock |" not in energy
+    assert "carry only leakage" not in energy and "reference currents" in energy
 
 
 def test_write_with_a_group_missing_fails(tmp_path):

@@ -159,6 +159,8 @@ The recorded run predates the lane's supply branches. Its lane, with the extract
 |---|---|---|---|---|---|
 | whole slice, PRBS7 | every block on vdd |  | 4.095 |  |  |
 
+The 20 µA reference currents of clk_amp and the trim DACs come from a bench supply and are in none of the lane's figures.
+
 The block benches of the same run that supply a block alone give the figures in the next table. They drive their blocks from their own sources and loads, so they are a cross-check beside the whole-slice figure and are not part of any sum.
 
 | Block | tt | ss | ff | ss, −40 °C | Source |
