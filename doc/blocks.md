@@ -590,27 +590,54 @@ din has two cycles for setup, because gb16to8 takes it only on the clk_tx edge t
 din_take and din moves on that edge. dout is timed at the full rate, although dout_valid marks
 the second of the two cycles that each word holds.
 
+### Measured interface timing
+
+The logic's input and output delays in the OpenROAD flow come from flow/io_delays.csv, which
+`make io-delays` (flow/io_delays.py) measures on the cells' schematics at tt, ss and ff. In the
+benches, ser8 is clocked by tx_clkbuf and tx_div, so ck250's edge is the one the slice makes,
+loaded by the logic's clk_tx input. Its eight d pins switch together from 200 Ω sources with 100 ps
+edges and 7.5 fF of route. Setup and hold are found by bisecting the data edge against ck250's
+rising edge, both taken at vdd/2 at ser8's pins. A point passes when every input flop takes the
+right value with a clock-to-q at most 10 % above that of a capture with the data about 1 ns away.
+The table gives the worse of rising and falling data. Recovery is found the same way on the release
+of idle. Removal is the earliest release at which every flop holds its reset value within 10 % of
+vdd until the next edge. des2to8's w delays run from rx_clk250's falling edge to each w crossing
+over 128 bits of PRBS7, with the logic's input inverters as loads. The measured figures are given
+below in ns.
+
+| figure (ns) | tt | ss | ff |
+|---|---|---|---|
+| ser8 d setup | 0.071 | 0.098 | 0.060 |
+| ser8 d hold | −0.024 | −0.016 | −0.028 |
+| ser8 idle recovery | 0.213 | 0.246 | 0.191 |
+| ser8 idle removal | −0.184 | −0.204 | −0.169 |
+| des2to8 w delay, min | 0.177 | 0.226 | 0.142 |
+| des2to8 w delay, max | 0.200 | 0.261 | 0.154 |
+
+A negative hold or removal means that the data or the release may come that long before the clock
+edge. The figures come from one run of `make io-delays` on 2026-12-21: 270 ngspice runs and 70 CPU
+minutes.
+
+### Results
+
 The table below gives the flow's figures from one `signoff sim signoff/lane.toml flow` on
-2026-12-21 in the working tree at commit 15a820e. The flow's own stages read placeholder values
-in the table's format, because the measured table landed (commit 4a61ed5) while the run was
-routing. The judge read the measured table, so the figures hold the measured port budgets on a
-layout repaired against the placeholder ones. The flow took 13.2 minutes of wall time and 21.6
-minutes of CPU time with NUM_CORES = 2.
+2026-12-21 at commit fea3d77. Every stage of the flow and the judge read the measured table
+(flow/io_delays.csv). The flow took 10.5 minutes of wall time and 17.9 minutes of CPU time with
+NUM_CORES = 2.
 
 | figure | slow | fast | reported | limit |
 |---|---|---|---|---|
-| setup slack (ns) | −0.691 | 1.166 | −0.691 | ≥ 0 |
-| hold slack (ns) | 0.219 | 0.116 | 0.116 | ≥ 0 |
+| setup slack (ns) | 0.118 | 1.451 | 0.118 | ≥ 0 |
+| hold slack (ns) | 0.203 | 0.122 | 0.122 | ≥ 0 |
 | violations after detailed routing | | | 0 | 0 |
 | derate in the final SDC (%) | | | 5 | ≥ 5 |
 
-Setup is missed at the slow corner on two kinds of path. On rx_clk250, prbs_chk counts eight
-flags in one cycle (−0.691 ns into flagged_held). On clk_cfg, seq's binary state is decoded into
-its next state and into idle's request in one cycle (−0.516 ns into the state register and
-idle's count). Each needs a further pipeline stage or a one-hot state, and the logic bench must be
-run again after either. Two paths were shortened before this run, with the logic bench still at
-0 failures: seq now judges an empty pick from a register, and prbs_chk masks PRBS7's far zeros
-one stage earlier.
+The slowest paths at the slow corner run from seq's one-hot WINDOW state into the delay code
+(0.118 ns) and from the checker's history into its zero-run flags (0.166 ns). The first routed
+run, at commit 15a820e, missed setup by 0.691 ns on 118 endpoints. The checker then added its
+eight flags in one rx_clk250 cycle, and seq decoded its binary state in the cycle that chose its
+next state and idle's request. doc/failures.md gives those paths and the changes that closed
+them, after which the logic bench still gave 0 failures in 15 cases.
 
 ## Rules from the design review
 

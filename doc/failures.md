@@ -198,6 +198,20 @@ Each first cut that did not work, with its cause and its fix, newest last within
   both directions.
 - After a centring failure the delay stayed on the last code swept, which can be a code with no
   receive clock. Fix: it returns to the code in force before centring.
+- The first routed run (commit 15a820e) missed setup by 0.691 ns at the slow Liberty corner, on
+  118 endpoints. prbs_chk added its eight error flags in one rx_clk250 cycle through three adder
+  levels (−0.691 ns into flagged_held). seq decoded its four-bit state in the same cycle that chose
+  its next state, its codes and idle's request (−0.516 ns into the state, −0.486 ns into idle's
+  count), and the stuck test of the trim check, the run's start test and the time-out's zero tests
+  sat in front of the same multiplexers. The read path from reg_addr to reg_rdata had only the
+  2 ns left between the two port budgets (−0.401 ns), and dout_valid kept only 0.023 ns. Fix: the checker registers its flags, adds
+  them in two halves and then sums the halves, one stage each, with the count window's enable
+  delayed to match and the meter's finishing wait two cycles longer. seq's state is one-hot and
+  its stuck, run-start and pick tests are registered, and the time-out, idle and the meter keep
+  their counters' zero flags in registers. reg_rdata is registered, and gb8to16 registers
+  word_valid into the second cycle of each word. The logic bench still gave 0 failures in 15
+  cases, the planted checker fault was still caught, and the flow met setup by 0.118 ns at
+  commit fea3d77.
 
 ## Block benches of the model (boathook/blocks.py)
 
