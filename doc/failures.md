@@ -168,6 +168,12 @@ Each first cut that did not work, with its cause and its fix, newest last within
   errors: the slicer decides some 38 ps after its clock edge, so a late margin under about 40 ps
   at the clock edge is outside the eye. Kept as measured; the clock-path bench of the model is to
   add the aperture (review R1).
+- The lane's supply was split into one 0 V ammeter a block group, so that the datasheet can give
+  the energy per bit by block. With the ammeters listed before the blocks, the transient operating
+  point (KLU) diverged at tt. Fix: the ammeters are listed after the blocks. Over a 5 ns start
+  the deck then took the same 643 time steps as without them, its voltages within 24 µV, and the
+  whole tt lane kept its figures (`signoff sim signoff/lane.toml lane --corner tt --at temp=25`,
+  commit 996101e: 0 errors of 127, eye 207.7 mV, 4.513 pJ/b against 4.51).
 
 ## Training logic and its bench (rtl/, boathook/logic_tb.py)
 
