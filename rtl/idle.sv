@@ -49,7 +49,7 @@ module idle #(
         RUNNING:
           if (tx_stopped) begin
             count      <= 6'(DRAIN);
-            count_zero <= 1'b0;
+            count_zero <= (DRAIN == 0);
           end else if (!count_zero) begin
             count      <= count - 6'd1;
             count_zero <= (count == 6'd1);
@@ -60,7 +60,7 @@ module idle #(
         STOPPING:
           if (tx_stopped) begin
             count      <= 6'(DRAIN);
-            count_zero <= 1'b0;
+            count_zero <= (DRAIN == 0);
             state      <= DRAINING;
           end
         DRAINING:
@@ -78,13 +78,13 @@ module idle #(
           if (!request && rx_stopped) begin
             rx_stop    <= 1'b0;
             count      <= 6'(WAKE);
-            count_zero <= 1'b0;
+            count_zero <= (WAKE == 0);
             state      <= WAKING;
           end
         WAKING:
           if (rx_stopped) begin
             count      <= 6'(WAKE);
-            count_zero <= 1'b0;
+            count_zero <= (WAKE == 0);
           end else if (count_zero) begin
             tx_stop <= 1'b0;
             state   <= RUNNING;
@@ -98,6 +98,13 @@ module idle #(
     end
 
   assign ack = (state == STOPPED) & tx_stopped & rx_stopped;
+
+`ifndef SYNTHESIS
+  // Simulation checks
+  always @(posedge clk_cfg)
+    if (rst_cfg_n && count_zero != (count == '0))
+      $error("idle: count_zero %b with count %0d", count_zero, count);
+`endif
 
   // TX side, ungated clk_tx
   sync2 tx_stop_synchroniser (.clk(clk_tx), .rst_n(rst_tx_n), .d(tx_stop), .q(tx_stop_sync));

@@ -108,4 +108,11 @@ module rx_meter #(
       endcase
     end
 
+`ifndef SYNTHESIS
+  // Simulation checks
+  always @(posedge clk)
+    if (rst_n && count_zero != (count == '0))
+      $error("rx_meter: count_zero %b with count %0d", count_zero, count);
+`endif
+
 endmodule

@@ -625,4 +625,16 @@ module seq #(
       endcase
     end
 
+`ifndef SYNTHESIS
+  // Simulation checks
+  always @(posedge clk)
+    if (rst_n) begin
+      if ($countones(state) != 1)
+        $error("seq: state %b is not one-hot", state);
+      if (low_zero != (remaining_low == '0) || high_zero != (remaining_high == '0))
+        $error("seq: zero flags %b %b with time-out count %0d %0d",
+               low_zero, high_zero, remaining_high, remaining_low);
+    end
+`endif
+
 endmodule
