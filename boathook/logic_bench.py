@@ -7,6 +7,7 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,7 @@ RTL = ROOT / "rtl"
 SNAPSHOT = ROOT / "tests" / "cases" / "model_tt.json"
 WORKDIR = ROOT / "build" / "logic"
 CASE_TIMEOUT_S = 600
+CHECK_LINE = re.compile(r"^ERROR: (\S+:\d+): (.*)$", re.M)     # Icarus's $error
 
 
 class BenchError(Exception):
@@ -72,6 +74,11 @@ def cocotb_env(extra: dict) -> dict:
     return env
 
 
+def fired_checks(log: str) -> list[str]:
+    """The RTL's simulation checks that fired in a vvp log, each as 'file:line: message'."""
+    return [f"{Path(m.group(1)).name}: {m.group(2)}" for m in CHECK_LINE.finditer(log)]
+
+
 def run_case(image: Path, name: str, snapshot: Path, workdir: Path, seed: int = 1) -> dict:
     """Result of one case in its own vvp run, holding 'error' if it could not run."""
     import cocotb_tools.config as config
@@ -96,7 +103,12 @@ def run_case(image: Path, name: str, snapshot: Path, workdir: Path, seed: int = 
     (folder / "vvp.log").write_text(log)
     if not out.is_file():
         return {"case": name, "error": f"no result (vvp exited {proc.returncode}, see {folder}/vvp.log)"}
-    return json.loads(out.read_text())
+    result = json.loads(out.read_text())
+    fired = fired_checks(log)
+    if fired and "error" not in result:
+        result["passed"] = False
+        result["reason"] += f"; {len(fired)} simulation checks fired, first {fired[0]}"
+    return result
 
 
 def load_snapshot(path: Path) -> dict:

@@ -30,9 +30,11 @@ CLK_TX_PS = 4000
 CLK_CFG_PS = 3998           # the bench's own oscillator, a little off clk_tx
 RX_START_PS = 2700
 TX_START_PS = 1300
+RX_LATE_PS = 44_000         # receive clock's first edge after rst_n rises, a cycle later
 
 # registers
-CTRL, STATUS, TRIM, DELAY, SLIP, ERRORS, TIMEOUT, RUN = range(8)
+CTRL, STATUS, TRIM, DELAY, SLIP, ERRORS, TIMEOUT, RUN, MARGIN = range(9)
+ADDRESSES = 16
 CTRL_START, CTRL_IDLE, CTRL_PRBS15, CTRL_TX_PRBS, CTRL_OVERRIDE, CTRL_RETRAIN = (1 << i for i in range(6))
 ST_BUSY, ST_DONE, ST_TRIM_FAIL, ST_CENTRE_FAIL, ST_ALIGN_FAIL, ST_IDLE_ACK, ST_RETRAIN, ST_CAL = (
     1 << i for i in range(8))
@@ -401,6 +403,11 @@ class Case:
     words: bool = False
     idle: bool = False
     drift: bool = False
+    window: str = ""                # prbs7 or prbs15: errors placed at a window's edges
+    registers: bool = False
+    timeouts: bool = False
+    rx_late: bool = False           # receive clock starts after the reset's release
+    stop_phase: int = 0             # gb8to16's phase at each receive stop
 
 
 def reach(snapshot: dict) -> dict:
@@ -436,8 +443,18 @@ def cases(snapshot: dict) -> list[Case]:
         Case("eye_wraps_code0", "latency shifted so an eye straddles code 0", wrap=True),
         Case("idle_wake", "train, words, idle and wake four times, words and codes kept",
              words=True, idle=True),
+        Case("idle_wake_rx_late", "as idle_wake with the receive clock a cycle later against "
+             "its reset, so that the receiver stops in the other word phase",
+             words=True, idle=True, rx_late=True, stop_phase=1),
         Case("drift_monitor", "clock path drifts late a code at a time after training; "
              "retrain_req must rise while the kept code is still error-free", drift=True),
+        Case("window_edges_prbs7", "PRBS7 errors in a window's first and last words and "
+             "just outside, each window's count against the checker's equations", window="prbs7"),
+        Case("window_edges_prbs15", "as window_edges_prbs7 in PRBS15", window="prbs15"),
+        Case("register_reads", "after training: back-to-back reads of every address, reads "
+             "right after writes, addresses 9 to 15", registers=True),
+        Case("timeout_loads", "TIMEOUT 0 and then 1: training ends in trim_fail by time-out",
+             expect="trim_fail", timeouts=True),
     ]
 
 
@@ -508,6 +525,128 @@ def case_by_name(snapshot: dict, name: str) -> Case:
 
 
 # --------------------------------------------------------------------------------------------
+# Checker reference
+
+CHECKER_TAPS = {"prbs7": (6, 7), "prbs15": (14, 15)}
+
+
+def checker_flags(bits, pattern: str) -> list[int]:
+    """prbs_chk's flag for each bit: a tap mismatch, or a zero run longer than the pattern holds."""
+    if pattern not in CHECKER_TAPS:
+        raise ValueError(f"pattern must be prbs7 or prbs15, got {pattern!r}")
+    near, far = CHECKER_TAPS[pattern]
+    b = [int(x) for x in bits]
+    if any(x not in (0, 1) for x in b):
+        raise ValueError("bits must be 0 or 1")
+    flags = []
+    for n in range(len(b)):
+        if n < far:
+            flags.append(0)
+            continue
+        mismatch = b[n] ^ b[n - near] ^ b[n - far]
+        zeros = not any(b[n - far:n + 1])
+        flags.append(int(mismatch or zeros))
+    return flags
+
+
+def window_count(words: list[int], counted: list[int], pattern: str) -> int:
+    """The unpipelined checker's count: flags over the bits of the words counted."""
+    bits = [b for w in words for b in word_bits(w)]
+    flags = checker_flags(bits, pattern)
+    return sum(sum(flags[UI_BITS * i:UI_BITS * (i + 1)]) for i in counted)
+
+
+# bits flipped in each window, by the word's place: before, first, last, after
+WINDOW_FLIPS = (
+    {},
+    {"first": 0x01},
+    {"last": 0x01},
+    {"before": 0x80, "after": 0x01},
+    {"before": 0x80, "first": 0x01, "last": 0x01, "after": 0x01},
+)
+
+
+class WindowLink:
+    """An error-free PRBS receive stream with bits flipped at the meter's window edges."""
+
+    def __init__(self, dut, pattern: str):
+        length = 127 if pattern == "prbs7" else 32767
+        source = prbs.prbs7(length) if pattern == "prbs7" else prbs.prbs15(length)
+        self.bits = source * UI_BITS        # a whole number of periods and of words
+        self.dut = dut
+        self.pattern = pattern
+        self.at = 0
+        self.words: list[int] = []
+        self.counted: list[int] = []
+        self.windows: list[dict] = []
+        self.acknowledge = 0
+        self.underflows = 0
+
+    def set_codes(self, trim_e: int, trim_o: int, delay: int):
+        pass
+
+    def push(self, word: int, tx_en: int, tx_idle: int):
+        pass
+
+    def is_dead(self) -> bool:
+        return False
+
+    def slip(self, n: int):
+        pass
+
+    def place(self, state: int, count: int, count_zero: int) -> str:
+        """The place of the next word, from the meter's state now: the next edge moves it on."""
+        if state == 1 and count_zero:
+            return "first"
+        if state == 1 and count == 1:
+            return "before"
+        if state == 2 and not count_zero and count == 1:
+            return "last"
+        if state == 2 and count_zero:
+            return "after"
+        return ""
+
+    def pop_word(self) -> int:
+        meter = self.dut.meter
+        index = len(self.words)
+        if index and value(self.dut.checker_count):
+            self.counted.append(index - 1)
+        acknowledge = value(meter.acknowledge)
+        if acknowledge != self.acknowledge and self.windows:
+            self.acknowledge = acknowledge
+            self.windows[-1]["errors"] = value(self.dut.errors, -1)
+
+        place = self.place(value(meter.state), value(meter.count), value(meter.count_zero))
+        if place == "before":
+            self.windows.append({"before": index})
+        elif self.windows and place:
+            self.windows[-1][place] = index
+        number = min(len(self.windows) - 1, len(WINDOW_FLIPS) - 1)
+        flips = WINDOW_FLIPS[number].get(place, 0) if self.windows and place else 0
+
+        start = self.at % len(self.bits)
+        word = bits_word(self.bits[start:start + UI_BITS]) ^ flips
+        self.at += UI_BITS
+        self.words.append(word)
+        return word
+
+    def verdicts(self) -> list[tuple[bool, str]]:
+        """Each finished window: its counted words and the checker's count against the reference."""
+        checks = []
+        for n, w in enumerate(self.windows):
+            if not {"first", "last", "after", "errors"} <= w.keys():
+                continue
+            span = [i for i in self.counted if w["before"] < i < w["after"]]
+            whole = span == list(range(w["first"], w["last"] + 1))
+            expected = window_count(self.words, span, self.pattern)
+            checks.append((whole and w["errors"] == expected,
+                           f"window {n}: words {w['first']}-{w['last']}"
+                           f"{'' if whole else ' (counted ' + str(span[:1]) + '...)'}, "
+                           f"errors {w['errors']}, expected {expected}"))
+        return checks
+
+
+# --------------------------------------------------------------------------------------------
 # cocotb side
 
 TRAIN_LIMIT_PS = 2_500_000_000                  # 2.5 ms of simulated time for one training
@@ -546,6 +685,8 @@ class Bench:
         self.rx_stopped_cycles = 0
         self.logging_errors = False
         self.unknown_words = 0
+        self.stop_phases: list[int] = []
+        self.double_valid = 0
 
     def next_word(self) -> int:
         """A random user word, never the idle fill."""
@@ -590,8 +731,9 @@ class Bench:
         clk, rx_w, dout, dout_valid = dut.rx_clk250, dut.rx_w, dut.dout, dut.dout_valid
         half = CLK_TX_PS // 2
         rx_run = getattr(dut, "rx_run", None)
+        running, valid = 1, 0
         clk.value = 0
-        await Timer(RX_START_PS, unit="ps")
+        await Timer(RX_START_PS + (RX_LATE_PS if self.case.rx_late else 0), unit="ps")
         while True:
             if emu.is_dead():
                 await Timer(CLK_TX_PS, unit="ps")
@@ -612,8 +754,17 @@ class Bench:
                 await Timer(half, unit="ps")
             if value(dout_valid):
                 self.received.append(value(dout))
+                self.double_valid += valid
+                valid = 1
+            else:
+                valid = 0
             if rx_run is not None and not value(rx_run, 1):
                 self.rx_stopped_cycles += 1
+                if running:
+                    self.stop_phases.append(value(dut.rx_gearbox.phase, -1))
+                running = 0
+            else:
+                running = 1
             clk.value = 0
             rx_w.value = emu.pop_word()
             await Timer(half, unit="ps")
@@ -641,6 +792,34 @@ class Bench:
             dut.reg_addr.value = addr
             await FallingEdge(dut.clk_cfg)
             return value(dut.reg_rdata, -1)
+
+    async def read_burst(self, addrs: list[int]) -> list[int]:
+        """Reads on consecutive clk_cfg cycles, one address a cycle."""
+        from cocotb.triggers import FallingEdge
+        dut, out = self.dut, []
+        async with self.lock:
+            await FallingEdge(dut.clk_cfg)
+            dut.reg_addr.value = addrs[0]
+            for addr in addrs[1:] + addrs[-1:]:
+                await FallingEdge(dut.clk_cfg)
+                out.append(value(dut.reg_rdata, -1))
+                dut.reg_addr.value = addr
+        return out
+
+    async def write_then_read(self, addr: int, data: int, cycles: int) -> list[int]:
+        """A write, then reads of the same address on the cycles that follow it."""
+        from cocotb.triggers import FallingEdge
+        dut, out = self.dut, []
+        async with self.lock:
+            await FallingEdge(dut.clk_cfg)
+            dut.reg_addr.value = addr
+            dut.reg_wdata.value = data
+            dut.reg_we.value = 1
+            for _ in range(cycles):
+                await FallingEdge(dut.clk_cfg)
+                dut.reg_we.value = 0
+                out.append(value(dut.reg_rdata, -1))
+        return out
 
     async def log_errors(self, code: int):
         self.delay_errors.append((code, await self.read(ERRORS)))
@@ -722,6 +901,8 @@ def trim_verdict(result: dict, emu: Emulator) -> tuple[bool, str]:
 
 async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
     """Train the logic on one case and judge the outcome."""
+    if case.window:
+        return await window_edges(dut, case, seed)
     if case.wrap:
         snapshot = shifted_for_wrap(snapshot)
     dead = dead_codes(snapshot) if case.dead else ()
@@ -739,6 +920,8 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
     if case.dead:
         # a sweep stalled on a dead code ends only by time-out, so the time-out is short
         await bench.write(TIMEOUT, DEAD_TIMEOUT)
+    if case.timeouts:
+        await bench.write(TIMEOUT, 0)
     result = await bench.train()
     margins = emu.margins(result["trim_e"], result["trim_o"])
     result.update(case=case.name, about=case.about, glitches=bench.glitches,
@@ -752,6 +935,8 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
     flags = {k: result[k] for k in ("trim_fail", "centre_fail", "align_fail")}
     if case.expect == "trim_fail":
         checks.append((flags["trim_fail"], f"trim_fail {int(flags['trim_fail'])} (expected 1)"))
+        if case.timeouts:
+            checks.extend(await short_timeouts(bench, result))
     elif case.expect == "centre_fail":
         checks.append((not flags["trim_fail"], f"trim_fail {int(flags['trim_fail'])}"))
         checks.append((flags["centre_fail"], f"centre_fail {int(flags['centre_fail'])} (expected 1)"))
@@ -777,11 +962,16 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
         await bench.write(CTRL, 0)
         await bench.user_words(48)
         if case.idle:
-            checks.extend(await idle_wake(bench))
+            checks.extend(await idle_wake(bench, first))
         checks.append(compare_words(bench.sent[first:], bench.received, 48))
 
     if case.drift and result["done"] and not any(flags.values()):
         checks.extend(await drift_monitor(bench))
+
+    if case.registers and result["done"]:
+        checks.extend(await register_reads(bench))
+    checks.append((bench.double_valid == 0, f"dout_valid high on {bench.double_valid} "
+                                            "cycles right after another"))
 
     result["passed"] = all(ok for ok, _ in checks)
     result["reason"] = "; ".join(note for _, note in checks)
@@ -813,11 +1003,11 @@ async def drift_monitor(bench: Bench) -> list[tuple[bool, str]]:
 IDLE_HOLDS = (40, 41, 42, 43)     # clk_cfg cycles held idle, one wake after each
 
 
-async def idle_wake(bench: Bench) -> list[tuple[bool, str]]:
+async def idle_wake(bench: Bench, first: int) -> list[tuple[bool, str]]:
     """Idle and wake the logic a few times, codes and slip held across each."""
     checks = []
     before = [await bench.read(a) for a in (TRIM, DELAY, SLIP)]
-    parities = []
+    parities, short = [], []
     for hold in IDLE_HOLDS:
         tx0, rx0 = bench.tx_stopped_cycles, bench.rx_stopped_cycles
         await bench.write(CTRL, CTRL_IDLE)
@@ -827,6 +1017,12 @@ async def idle_wake(bench: Bench) -> list[tuple[bool, str]]:
         else:
             checks.append((False, f"no idle_ack after CTRL idle (hold {hold})"))
             break
+
+        # stopped: every word sent has arrived, once
+        sent = bench.sent[first:]
+        ok, note = word_order(sent, bench.received, len(sent))
+        if not ok:
+            short.append(f"hold {hold}: {note}")
         await bench.cfg_cycles(hold)
         await bench.write(CTRL, 0)
         await bench.user_words(8)
@@ -836,7 +1032,87 @@ async def idle_wake(bench: Bench) -> list[tuple[bool, str]]:
     differ = [p for p in parities if (p[0] - p[1]) % 2]
     checks.append((bool(differ), f"stopped cycles (tx, rx) {parities}, "
                                  f"{len(differ)} of unequal parity"))
+    checks.append((not short, "; ".join(short) or "at each idle_ack every word sent had arrived once"))
+    stops = sorted({(phase, rx % 2) for phase, (_, rx) in zip(bench.stop_phases, parities)})
+    wanted = [(bench.case.stop_phase, 0), (bench.case.stop_phase, 1)]
+    checks.append((stops == wanted, f"receive stops (phase, stopped cycles odd) {stops}"))
     return checks
+
+
+async def register_reads(bench: Bench) -> list[tuple[bool, str]]:
+    """Back-to-back reads of every address, writes to the unused ones, reads right after writes."""
+    checks = []
+    for addr, data in REGISTER_VALUES.items():
+        await bench.write(addr, data)
+    await bench.cfg_cycles(4)
+    held = dict(REGISTER_VALUES)
+    held[CTRL] &= ~CTRL_START
+    for addr in (STATUS, ERRORS, RUN):
+        held[addr] = await bench.read(addr)
+    table = [held[a] for a in range(MARGIN + 1)]
+    want = table + [0] * (ADDRESSES - len(table))
+    checks.append((len(set(table)) == len(table), f"addresses 0-8 hold {[hex(v) for v in table]}"))
+
+    burst = await bench.read_burst(list(range(ADDRESSES)))
+    checks.append((burst == want, f"back-to-back reads of 0-15 gave {[hex(v) for v in burst]}"))
+    for addr in range(MARGIN + 1, ADDRESSES):
+        await bench.write(addr, 0xFFFF)
+    burst = await bench.read_burst(list(reversed(range(ADDRESSES))))
+    checks.append((burst == want[::-1], f"after 0xffff written to 9-15, reads of 15-0 gave "
+                                        f"{[hex(v) for v in burst]}"))
+
+    # the write's own edge returns the old value; codes in force follow a cycle later
+    for addr, data, lag in ((CTRL, CTRL_OVERRIDE, 1), (TIMEOUT, 0x2468, 1), (MARGIN, 0x5, 1),
+                            (TRIM, 0x1B26, 2), (DELAY, 0x31, 2), (SLIP, 0x3, 2)):
+        seen = await bench.write_then_read(addr, data, 3)
+        expected = [table[addr]] * lag + [data] * (3 - lag)
+        checks.append((seen == expected, f"address {addr} read on the 3 cycles after writing "
+                                         f"{data:#x}: {[hex(v) for v in seen]}"))
+    return checks
+
+
+REGISTER_VALUES = {CTRL: CTRL_PRBS15 | CTRL_OVERRIDE | CTRL_RETRAIN, TRIM: 0x2A15, DELAY: 0x4B,
+                   SLIP: 0xC, TIMEOUT: 0x1357, MARGIN: 0x9}
+
+
+async def short_timeouts(bench: Bench, result: dict) -> list[tuple[bool, str]]:
+    """After a training with TIMEOUT 0, one with TIMEOUT 1 (256 clk_cfg cycles a step)."""
+    await bench.write(TIMEOUT, 1)
+    again = await bench.train()
+    return [(result["cycles"] < 2 * POLL_PS // CLK_CFG_PS,
+             f"TIMEOUT 0: trim_fail {int(result['trim_fail'])} after {result['cycles']} cycles"),
+            (again["trim_fail"] and not again["centre_fail"],
+             f"TIMEOUT 1: trim_fail {int(again['trim_fail'])} after {again['cycles']} cycles")]
+
+
+WINDOWS = len(WINDOW_FLIPS) + 2       # windows judged in a window_edges case
+
+
+async def window_edges(dut, case: Case, seed: int) -> dict:
+    """The meter's windows on an ideal PRBS stream, with bits flipped at their edges."""
+    from cocotb.utils import get_sim_time
+    link = WindowLink(dut, case.window)
+    bench = Bench(dut, link, case, seed)
+    await bench.reset()
+    start = get_sim_time("ps")
+    await bench.write(CTRL, CTRL_TX_PRBS | (CTRL_PRBS15 if case.window == "prbs15" else 0))
+    for _ in range(400):
+        await bench.cfg_cycles(32)
+        if sum("errors" in w for w in link.windows) >= WINDOWS:
+            break
+    register = await bench.read(ERRORS)
+    finished = [w["errors"] for w in link.windows if "errors" in w]
+    checks = link.verdicts()
+    checks.append((len(checks) >= WINDOWS, f"{len(checks)} windows judged, {WINDOWS} wanted"))
+    checks.append((register in finished[-2:], f"ERRORS reads {register}"))
+    trim, run = await bench.read(TRIM), await bench.read(RUN)
+    result = {"case": case.name, "about": case.about, "trim_e": trim & 0x3F,
+              "trim_o": (trim >> 8) & 0x3F, "delay": await bench.read(DELAY),
+              "slip": await bench.read(SLIP), "run_first": run & 0x7F, "run_length": run >> 8,
+              "cycles": round((get_sim_time("ps") - start) / CLK_CFG_PS), "windows": link.windows}
+    result["passed"] = all(ok for ok, _ in checks)
+    result["reason"] = "; ".join(note for _, note in checks)
+    return result
 
 
 try:

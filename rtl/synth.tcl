@@ -30,6 +30,16 @@ select -assert-count 2 t:sky130_fd_sc_hd__dlclkp_1
 
 check -assert
 
+# rst_n reaches the three reset synchronisers' six flops only, and each clock gate's
+# enable is a flop on the gate's own clock
+set gates   t:sky130_fd_sc_hd__dlclkp_1
+set enables [list $gates {%x:+[GATE]} w:* %i {%ci1:+[Q]} c:* %i]
+select -assert-count 6 w:rst_n %co1 c:* %i
+select -assert-count 6 w:rst_n %co1 t:sky130_fd_sc_hd__dfrtp_* %i
+select -assert-count 2 {*}$enables t:sky130_fd_sc_hd__df* %i
+select -assert-count 2 $gates {%x:+[CLK]} w:* %i
+select -assert-count 2 {*}$enables {%x:+[CLK]} $gates {%x:+[CLK]} %u w:* %i
+
 # Results under build/synth unless SYNTH_OUT says otherwise
 set out build/synth
 if {[info exists ::env(SYNTH_OUT)]} {

@@ -3,6 +3,7 @@
 # ============================================================================================
 
 import json
+import subprocess
 
 import numpy as np
 import pytest
@@ -231,3 +232,81 @@ def test_committed_snapshot_names_its_generator():
     snap = logic_bench.load_snapshot(logic_bench.SNAPSHOT)
     assert "boathook.blocks" in snap["generator"] and snap["corner"] == "tt"
     assert "synthetic" not in snap["generator"]
+
+
+# --- checker reference and window edges ----------------------------------------------------
+
+@pytest.mark.parametrize("pattern, source, taps", [("prbs7", prbs.prbs7, (6, 7)),
+                                                   ("prbs15", prbs.prbs15, (14, 15))])
+def test_one_flipped_bit_flags_itself_and_its_taps(pattern, source, taps):
+    bits = source(200)
+    assert sum(logic_tb.checker_flags(bits, pattern)) == 0
+    bits[100] ^= 1
+    flags = logic_tb.checker_flags(bits, pattern)
+    assert [n for n, f in enumerate(flags) if f] == [100, 100 + taps[0], 100 + taps[1]]
+
+
+def test_the_patterns_taps_are_not_swapped():
+    assert sum(logic_tb.checker_flags(prbs.prbs15(200), "prbs7")) > 50
+    assert sum(logic_tb.checker_flags(prbs.prbs7(200), "prbs15")) > 50
+
+
+def test_a_zero_run_longer_than_the_pattern_is_flagged():
+    assert logic_tb.checker_flags([0] * 10, "prbs7") == [0] * 7 + [1] * 3
+    assert sum(logic_tb.checker_flags([0] * 15, "prbs15")) == 0
+    assert logic_tb.checker_flags([0] * 16, "prbs15")[15] == 1
+
+
+def test_a_window_counts_its_own_words_only():
+    bits = prbs.prbs7(8 * 40)
+    bits[8 * 20 + 7] ^= 1                       # flags at word 20 bit 7, word 21 bits 5 and 6
+    words = [logic_tb.bits_word(bits[8 * i:8 * i + 8]) for i in range(40)]
+    assert logic_tb.window_count(words, [20], "prbs7") == 1
+    assert logic_tb.window_count(words, [21, 22], "prbs7") == 2
+    assert logic_tb.window_count(words, [19, 20, 21], "prbs7") == 3
+
+
+def test_garbled_checker_input_fails():
+    with pytest.raises(ValueError):
+        logic_tb.checker_flags([0, 1, 2], "prbs7")
+    with pytest.raises(ValueError):
+        logic_tb.checker_flags([0, 1], "prbs9")
+
+
+def test_window_places_follow_the_meters_state():
+    link = logic_tb.WindowLink(None, "prbs7")
+    settling, counting = 1, 2
+    assert link.place(settling, 1, 0) == "before"
+    assert link.place(settling, 0, 1) == "first"
+    assert link.place(counting, 1, 0) == "last"
+    assert link.place(counting, 0, 1) == "after"
+    assert link.place(counting, 2, 0) == ""
+    assert link.place(3, 0, 1) == ""
+
+
+# --- simulation checks ---------------------------------------------------------------------
+
+def test_fired_checks_are_read_from_icarus_errors_only():
+    log = ("     0.00ns INFO     cocotb running logic_case\n"
+           "ERROR: /x/rtl/idle.sv:105: idle: count_zero 0 with count 0\n"
+           "       Time: 78000  Scope: lane_logic.idle_control\n"
+           "  10.00ns ERROR    cocotb Test failed\n"
+           "ERROR: rtl/seq.sv:700: seq: state 0000 is not one-hot\n")
+    assert logic_bench.fired_checks(log) == ["idle.sv:105: idle: count_zero 0 with count 0",
+                                             "seq.sv:700: seq: state 0000 is not one-hot"]
+    assert logic_bench.fired_checks("") == []
+    assert logic_bench.fired_checks("ERROR: no file or line here\n") == []
+
+
+@pytest.mark.parametrize("count", [0, 1, 2])
+def test_idle_stops_and_wakes_at_short_counts(tmp_path, count):
+    rtl = logic_bench.RTL
+    sources = [rtl / "sync2.sv", rtl / "clock_gate.sv", rtl / "idle.sv",
+               logic_bench.ROOT / "tests" / "cases" / "idle_counts_tb.sv"]
+    image = tmp_path / "idle.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-Pidle_counts_tb.DRAIN={count}",
+                    f"-Pidle_counts_tb.WAKE={count}", "-o", str(image)] + [str(s) for s in sources],
+                   check=True, capture_output=True)
+    log = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    assert f"DRAIN {count} WAKE {count}: 3 stops, 3 wakes" in log
+    assert logic_bench.fired_checks(log) == []
