@@ -517,9 +517,11 @@ lane_logic as its top. `yosys -c rtl/synth.tcl` maps it and prints its cell coun
 | clock_gate | - | the kit's sky130_fd_sc_hd__dlclkp_1 in synthesis, its latch and gate in simulation |
 | sync2, sync_word, reset_sync, less_than | - | synchronisers, reset release per clock, a registered comparison |
 
-The register map is on clk_cfg, 16 bits wide. reg_rdata is registered, so it returns the register
-that reg_addr selected at the last clk_cfg edge, and a write takes effect on the clk_cfg edge with
-reg_we high.
+The register map is on clk_cfg, 16 bits wide. A read has one clk_cfg cycle of latency, because
+reg_rdata is registered: it returns the register that reg_addr selected at the last clk_cfg edge.
+A write takes effect on the clk_cfg edge with reg_we high, so a read addressed in the write's own
+cycle returns the old value. TRIM, DELAY and SLIP read the codes in force, which follow a write one
+cycle later.
 
 | addr | name | bits |
 |---|---|---|
@@ -532,6 +534,7 @@ reg_we high.
 | 6 | TIMEOUT (rw) | time-out of each step in units of 256 clk_cfg cycles, 0x0200 after reset |
 | 7 | RUN (ro) | 6:0 first code of the kept run, 15:8 its length |
 | 8 | MARGIN (rw) | 3:0 the margin monitor's step in delay codes, 3 after reset |
+| 9 to 15 | none | read as 0, writes ignored |
 
 Training runs in about 39,200 clk_cfg cycles (157 µs; 39,220 in the logic bench's case nominal):
 the trim search in about 550 cycles, the centring over 128 codes in about 38,000 and the alignment
@@ -540,6 +543,17 @@ earliest complete error-free run of codes (the first of the longest runs that to
 of the range, if there is one) and sets its centre. After training, with retrain_en set, the
 margin monitor moves the delay code by the MARGIN step (3 codes, about 40 ps) to each side after
 every centre window and raises retrain_req on errors at either side.
+
+The checker adds a word's errors to its count five rx_clk250 edges after the word, and the meter
+acknowledges a window two edges after that, so a window counts the errors of exactly the words it
+enables. The logic bench checks this with bits flipped in a window's first and last words and in
+the words on either side, in PRBS7 and PRBS15 (cases window_edges_prbs7 and window_edges_prbs15).
+
+In simulation, idle, rx_meter and seq compare each registered zero flag with its counter, and seq
+checks that its state is one-hot, on every clock edge after reset. The logic bench counts any of
+these checks that fires as a failure of its case. `yosys -c rtl/synth.tcl` also checks that rst_n
+reaches only the six flops of the three reset synchronisers, and that each clock gate's enable
+comes from a flop on that gate's own clock.
 
 ## Flow (flow/)
 
