@@ -750,6 +750,7 @@ class Bench:
                 await Timer(300, unit="ps")
                 clk.value = 1
                 await Timer(half - 900, unit="ps")
+                valid = 0                       # two rising edges since the last sample
             else:
                 await Timer(half, unit="ps")
             if value(dout_valid):
