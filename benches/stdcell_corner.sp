@@ -11,7 +11,7 @@ Xckb clk 0 0 vdd vdd ckb sky130_fd_sc_hd__clkbuf_16
 * a leaf's other flops and route
 Cck ck 0 60f
 
-* launch data: 0, 1, 0 at the edges of 1, 11 and 21 ns
+* launch data 0, 1, 0 at the edges of 1, 11 and 21 ns
 Vd d 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0)
 Xlaunch ck d vdd 0 0 vdd vdd n0 sky130_fd_sc_hd__dfrtp_1
 
