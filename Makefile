@@ -83,6 +83,10 @@ flow:
 io-delays: $(STAMP)
 	$(PYTHON) flow/io_delays.py
 
+# The worst paths' standard cells at the slow Liberty point and the specified slow corner.
+liberty-corner: $(STAMP)
+	$(PYTHON) flow/liberty_corner.py
+
 # Block benches at the crossings of the locked corners, recorded in doc/crossed_corners.md (long).
 crossings: $(STAMP)
 	$(PYTHON) -m boathook.crossings
