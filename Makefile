@@ -6,7 +6,7 @@ PYTHON ?= python3
 STAMP := build/.pydeps
 
 .PHONY: lane test pytest signoff pending eye slicer delay sizing channel delay-sweep \
-        model train synth flow crossings draw layout datasheet io-delays clean
+        model train synth flow crossings draw layout datasheet io-delays liberty-corner clean
 
 $(STAMP): requirements.txt
 	mkdir -p build
