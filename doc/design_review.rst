@@ -301,6 +301,82 @@ plan.
      - Every stage after the coupling capacitors is a CMOS inverter at its own trip point.
      - Rows clk_amp_cold_* (bench clkamp at ss, −40 °C).
 
+Review of the logic's timing change and its flow
+------------------------------------------------
+
+One reading pass over the logic's place-and-route flow and the RTL changes that met setup at the
+slow corner (the error checker's three-stage count, the meter's longer wait, the one-hot
+sequencer, registered zero flags, registered reads, dout_valid's cycle), given only the
+specification and the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - If the checker's pipeline were one stage deeper than the meter's wait allows, a window whose
+       only error is in its last word would hand over 0, and that delay code would be judged clean.
+     - risk
+     - None needed: a word's errors reach the count five rx_clk250 edges after the word, the count
+       enable is delayed alike, and the meter acknowledges two edges later, the margin the
+       unpipelined design had.
+     - Logic-bench cases window_edges_prbs7 and window_edges_prbs15 (errors in a window's first
+       and last word and just outside it, each window's count against a model of the unpipelined
+       checker); a copy with the wait cut to 2 fails them.
+   * - F2
+     - din taken on the edge where it changes: with port-referenced budgets the user's launch at a
+       clock edge would race the logic's own insertion delay.
+     - risk
+     - None in the RTL: the user side's budgets count from the registers' mean clock arrival,
+       because the user's registers sit on the same balanced clock; the 2-cycle setup multicycle
+       on din keeps its hold check on the launch edge (multicycle 1 -hold).
+     - Bench flow: hold slack at the fast corner with these budgets.
+   * - F3
+     - The slow Liberty corner (1.60 V, 100 °C) is not the specified one (1.71 V, 125 °C); which of
+       supply and temperature wins was not shown, against a setup slack of 3 % of the period.
+     - risk
+     - Shown by simulation: on the worst paths' cells the specified corner is faster at every
+       stage (largest ratio 0.899, path 0.867 and 0.843), so the Liberty corner bounds it.
+     - ``make liberty-corner`` (benches/stdcell_corner.sp), recorded in doc/blocks.md, Flow.
+   * - F4
+     - dout_valid, registered on the ungated clock, could stay high through a stop and hand one
+       word over several times.
+     - risk
+     - None needed: the receive side stops only during idle fill, when dout_valid is already 0.
+     - Logic-bench cases idle_wake and idle_wake_rx_late (stops in both word phases, odd and even
+       stopped counts, every word once); every trained case checks that dout_valid is never high
+       on two successive cycles.
+   * - F5
+     - Registered reads change the host's contract: a host that samples in the address's own
+       cycle reads the previously addressed register.
+     - risk
+     - The register map states the one-cycle read latency and what addresses 9 to 15 return.
+     - Logic-bench case register_reads (back-to-back reads of all 16 addresses, a read in a
+       write's own cycle).
+   * - F6
+     - A registered zero flag not equal to its counter after a load: in idle, a load of a zero
+       DRAIN or WAKE count left the flag clear, and the counter wrapped round, 64 cycles late.
+       The built design loads 16 and 4, so it was latent.
+     - risk
+     - The flag takes (count == 0) on every load. Simulation-only checks compare each zero flag
+       with its counter in idle, rx_meter and seq, and seq's state is checked one-hot on every
+       edge; the logic bench fails a case in which one fires.
+     - pytest of idle alone at counts 0, 1 and 2 (30 checks fired on the old code); logic-bench
+       case timeout_loads (TIMEOUT 0 and 1).
+   * - F7
+     - rst_n bounded by one period with no removal check is right only if it drives nothing but
+       the reset synchronisers; a clock gate enabled from another clock would clip a pulse under
+       the crossing bound.
+     - risk
+     - rst_n drives only the three reset_sync instances, and each gate's enable is a flop on its
+       own clock's ungated branch (tx_run on clk_tx, rx_run on rx_clk250).
+     - Yosys select assertions in rtl/synth.tcl (``make synth``); two broken copies fail them.
+
 Checks of the drawn slicer
 --------------------------
 
