@@ -20,7 +20,7 @@ import subprocess
 import sys
 import tempfile
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -112,6 +112,7 @@ class Point:
     corner: str
     at: tuple = ()
     sample: int | None = None
+    summary: str = ""
 
     @property
     def temp(self) -> float | None:
@@ -122,8 +123,14 @@ class Point:
         return dict(self.at).get("vdd")
 
 
+SUMMARY = re.compile(r"^(\S+), (\w+) of (\d+) samples$")
+
+
 def parse_where(where: str) -> Point:
-    """`tt`, `ss temp=-40.0`, `tt sample 3`, `tt vdd=1.71 temp=125.0` as a Point."""
+    """`tt`, `ss temp=-40.0`, `tt sample 3`, `tt, sigma of 20 samples` as a Point."""
+    summary = SUMMARY.match(where)
+    if summary:
+        return replace(parse_where(summary.group(1)), summary=summary.group(2))
     words = where.split()
     if not words or "=" in words[0]:
         raise RecordError(f"where {where!r}: no corner")
@@ -292,9 +299,9 @@ def read_values(text: str, what: str = "values.csv") -> list[Value]:
         row, where, value, unit, netlist = fields
         if not row:
             raise RecordError(f"{what} line {n}: no row name")
-        if netlist not in ("layout", "schematic"):
-            raise RecordError(f"{what} line {n}: netlist {netlist!r} is neither layout nor "
-                              f"schematic")
+        if netlist not in ("layout", "schematic", "configured"):
+            raise RecordError(f"{what} line {n}: netlist {netlist!r} is not layout, schematic "
+                              f"or configured (a command bench with no corner)")
         out.append(Value(row, parse_where(where), finite(value, f"{what} line {n}"), unit,
                          netlist))
     if not out:
@@ -337,6 +344,19 @@ def split_row(line: str) -> list[str]:
     if not (s.startswith("|") and s.endswith("|")):
         raise RecordError(f"not a table row: {line!r}")
     return [c.strip() for c in s[1:-1].split("|")]
+
+
+def figure_of(row: Row, found: list[Value]) -> float:
+    """One figure at a point: a run's own summary of its samples, or the samples collapsed."""
+    summaries = [v for v in found if v.point.summary]
+    if not summaries:
+        return collapse(row, [v.value for v in found])
+    if len(summaries) != 1 or len(found) != 1:
+        raise RecordError(f"row {row.name}: a summary mixed with other values")
+    if summaries[0].point.summary != row.statistic:
+        raise RecordError(f"row {row.name}: a {summaries[0].point.summary} given for a "
+                          f"{row.statistic or 'worst'} row")
+    return summaries[0].value
 
 
 def collapse(row: Row, values: list[float]) -> float:
@@ -807,10 +827,10 @@ def check_worst(values: list[Value], table: list[TableRow], rows: dict[str, Row]
         if not row.fits(point, corners):
             continue
         at = resolve(point, corners)
-        found = [v.value for v in values if v.row == row.name and
+        found = [v for v in values if v.row == row.name and
                  resolve(v.point, corners) == at]
         worst = finite(t.worst, f"{what}: worst of {row.name}")
-        value = collapse(row, found)
+        value = figure_of(row, found)
         if not math.isclose(value, worst, rel_tol=2e-4, abs_tol=1e-9):
             raise RecordError(f"{what}: row {row.name} at {t.where} comes to {value:.6g} from "
                               f"values.csv, and its table gives {t.worst}")
@@ -1188,7 +1208,7 @@ def characteristics(rec: Record, label: str) -> list[str]:
             cells = []
             for k in range(len(COLUMNS)):
                 found = per_column.get(k)
-                cells.append(number(collapse(row, [v.value for v in found])) if found else "")
+                cells.append(number(figure_of(row, found)) if found else "")
             about = row.about if not note else f"{row.about}; {shown(note)}"
             lines.append(f"| {about} | {limit} | " + " | ".join(cells) +
                          f" | {row.unit} | {source_words(row, kinds.get(row.bench, ''))}, "

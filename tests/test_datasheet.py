@@ -457,3 +457,27 @@ def test_write_with_a_group_missing_fails(tmp_path):
         "".join(ln for ln in lines if not ln.startswith("ss,energy_ser8_")))
     with pytest.raises(RecordError, match="ser8"):
         datasheet.write(record, CASES / "blocks.md", plots(tmp_path), tmp_path / "d.md")
+
+
+def test_where_of_a_runs_own_sigma():
+    point = datasheet.parse_where("ss, sigma of 20 samples")
+    assert point == Point("ss", (), None, "sigma")
+    values = datasheet.read_values("row,where,value,unit,netlist\n"
+                                   'raw,"tt, sigma of 20 samples",7.35,mV,schematic\n'
+                                   "slack,tt,0.1177,ns,configured\n")
+    sigma = row("raw", statistic="sigma")
+    assert datasheet.figure_of(sigma, values[:1]) == 7.35
+    # a sigma given for a row that picks a worst, or beside its own samples, is refused
+    with pytest.raises(RecordError):
+        datasheet.figure_of(row("raw", high=12), values[:1])
+    sample = datasheet.read_values("row,where,value,unit,netlist\nraw,tt sample 1,3.0,mV,schematic\n")
+    with pytest.raises(RecordError):
+        datasheet.figure_of(sigma, values[:1] + sample)
+    assert values[1].netlist == "configured"
+
+
+def test_samples_give_their_sigma_when_no_summary():
+    values = datasheet.read_values("row,where,value,unit,netlist\n"
+                                   "raw,tt sample 1,1.0,mV,schematic\n"
+                                   "raw,tt sample 2,3.0,mV,schematic\n")
+    assert datasheet.figure_of(row("raw", statistic="sigma"), values) == pytest.approx(math.sqrt(2))

@@ -56,6 +56,7 @@ The training logic's registers are 16 bits wide on clk_cfg and are given in the 
 | 6 | TIMEOUT (rw) | time-out of each step in units of 256 clk_cfg cycles, 0x0200 after reset |
 | 7 | RUN (ro) | 6:0 first code of the kept run, 15:8 its length |
 | 8 | MARGIN (rw) | 3:0 the margin monitor's step in delay codes, 3 after reset |
+| 9 to 15 | none | read as 0, writes ignored |
 
 ## 3. Electrical characteristics
 
@@ -72,15 +73,15 @@ The characteristics are given at the corners below. The ss corner at −40 °C i
 
 ### 3.2 The run
 
-Every figure in sections 3 to 6 that is not marked otherwise comes from the run recorded in doc/run/, named in the table below. That record is not a sign-off. It holds single benches run while the datasheet was developed, so only the figures those benches print are filled in, and it is to be replaced by the record of a full `signoff run`.
+Every figure in sections 3 to 6 that is not marked otherwise comes from the run recorded in doc/run/, named in the table below.
 
 | | lane and model | drawn slicer |
 |---|---|---|
-| command | signoff sim signoff/lane.toml lane --corner ss --at temp=125 --out build/ds/lane_ss; signoff sim signoff/lane.toml model --corner ss --out build/ds/model_ss; signoff sim signoff/lane.toml delay --corner ss --out build/ds/delay_ss | signoff run signoff/slicer.toml |
-| run folder | build/ds/dev_lane | build/signoff/slicer |
-| commit | 4b82d74 for the lane (started 01:52 UTC), 11042a5 for the model (02:12 UTC) and 05af802 for the delay line (02:19 UTC), HEAD when each started | be2c6b0 |
-| finished | 2026-12-21 02:29 UTC | 2026-12-21 02:19 UTC |
-| verdict | none (not a sign-off) | PASS |
+| command | signoff run signoff/lane.toml | signoff run signoff/slicer.toml |
+| run folder | /work/ci/main/build/signoff/lane | /work/ci/main/build/signoff/slicer |
+| commit | e6d74fb | e6d74fb |
+| finished | 2026-12-21 04:25 UTC | 2026-12-21 04:25 UTC |
+| verdict | PASS | PASS |
 | slicer netlist | extracted | extracted |
 
 ### 3.3 The slice
@@ -89,58 +90,58 @@ The slice's rows are given below. Each row names its source: the transistors wit
 
 | Parameter | Limit | tt | ss | ff | ss, −40 °C | Unit | Source, bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s over 5 mm, typical corner (transistors) | at most 0 |  | 0 |  |  |  | extracted slicer, lane | met |
-| PRBS7 bits compared, typical corner (transistors) | at least 127 |  | 127 |  |  |  | extracted slicer, lane | met |
-| PRBS7 errors at 2 Gb/s over 5 mm, every corner, extracted slicer once drawn (transistors) | at most 0 |  | 0 |  |  |  | extracted slicer, lane | met |
-| PRBS7 bits compared, every corner (transistors) | at least 127 |  | 127 |  |  |  | extracted slicer, lane | met |
-| settled swing at the receiver pads (transistors; the slow corner is the worst) | at least 150 |  | 197.1 |  |  | mVppd | extracted slicer, lane | met |
-| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 |  | 208.7 |  |  | mV | extracted slicer, lane | met |
-| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 |  | 0.9301 |  |  | UI | extracted slicer, lane | met |
-| whole slice energy per bit on PRBS7 (transistors) | at most 10 |  | 4.095 |  |  | pJ/b | extracted slicer, lane | met |
-| whole slice energy per bit on PRBS7, stretch (transistors) | at most 6 |  | 4.095 |  |  | pJ/b | extracted slicer, lane | met (stretch) |
-| model against transistors: eye height on the same PRBS7 pattern | at most 20 |  | 5.267 |  |  | % | model and extracted slicer, lane | met |
-| model against transistors: eye width on the same PRBS7 pattern | at most 20 |  | 0.05222 |  |  | % | model and extracted slicer, lane | met |
-| peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 40 |  | 139.5 |  |  | mV | model, model | met |
-| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 |  | 0.6573 |  |  | UI | model, model | met |
-| stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 |  | 125.9 |  |  | mV | model, model | met (stretch) |
-| stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 |  | 0.6258 |  |  | UI | model, model | met (stretch) |
-| slicer offset after trim, worst of 20 mismatch seeds at each corner (block bench) | at most 12 |  |  |  |  | mV | slicer | not in this run |
-| trim DAC reach, the smaller of its two sides (block bench) | at least 40 |  |  |  |  | mV | slicer | not in this run |
-| slicer raw offset, sigma of 20 mismatch seeds, reported (block bench) | reported |  |  |  |  | mV | slicer | not in this run |
-| delay line range, code 0 to full scale (block bench; the fast corner is the worst) | at least 500 |  | 1544 |  |  | ps | schematic, delay | met |
-| delay line largest step between adjacent codes (block bench; the slow corner is the worst) | at most 40 |  | 15.03 |  |  | ps | schematic, delay | met |
-| failed cases of the logic's self-checking bench around the model | at most 0 |  |  |  |  |  | logic | not in this run |
-| cases run by the logic's bench, a calibration that cannot succeed among them | at least 6 |  |  |  |  |  | logic | not in this run |
-| output bits still unknown after reset (Icarus) | at most 0 |  |  |  |  |  | logic | not in this run |
-| worst setup slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 |  |  |  |  | ns | flow | not in this run |
-| worst hold slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 |  |  |  |  | ns | flow | not in this run |
-| violations left by detailed routing (OpenROAD) | at most 0 |  |  |  |  |  | flow | not in this run |
-| on-chip-variation derate applied to the flow's timing | at least 5 |  |  |  |  | % | flow | not in this run |
-| clock amplifier duty error, worst of 20 mismatch seeds, 180 mVppd at 1 GHz (block bench) | at most 15 |  |  |  |  | ps | clkamp_dcd | not in this run |
-| rising edges of ck in 14-24 ns, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 10, at most 10 |  |  |  |  |  | clkamp | not in this run |
-| ck swing, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at 1.71 V and -40 C (block bench) | at least 1500 |  |  |  |  | mV | clkamp | not in this run |
-| ck duty cycle, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 48.5, at most 51.5 |  |  |  |  | % | clkamp | not in this run |
-| clock amplifier delay, pad crossing to ck at vdd/2, 1 GHz at 190 mVppd, ss at -40 C (block bench) | at most 450 |  |  |  |  | ps | clkamp | not in this run |
-| largest gap between the per-bit sum and the full delay table, in mean steps (block bench) | at most 1 |  | 0.2821 |  |  | steps | schematic, delay | met |
-| cascade against the transistor pulse at 5 mm: the larger of the peak and sum-of-ISI gaps, % of the peak (model) | at most 2 |  | 0.02 |  |  | % | model, model | met |
-| PRBS7 errors with the typical corner's codes held at 1.71 V and 125 C (transistors) | at most 0 |  |  |  |  |  | lane_held | not in this run |
-| PRBS7 errors with the typical corner's codes held at 1.89 V and -40 C (transistors) | at most 0 |  |  |  |  |  | lane_held | not in this run |
-| PRBS7 errors at ss, 1.71 V, -40 C on codes trained there (transistors) | at most 0 |  |  |  |  |  | lane | not in this run |
-| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 |  |  |  |  | mV | lane | not in this run |
-| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 |  |  |  |  | UI | lane | not in this run |
-| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 |  | 7.432 |  |  | ps | model and extracted slicer, lane | met |
+| PRBS7 errors at 2 Gb/s over 5 mm, typical corner (transistors) | at most 0 | 0 |  |  |  |  | extracted slicer, lane | met |
+| PRBS7 bits compared, typical corner (transistors) | at least 127 | 127 |  |  |  |  | extracted slicer, lane | met |
+| PRBS7 errors at 2 Gb/s over 5 mm, every corner, extracted slicer once drawn (transistors) | at most 0 | 0 | 0 | 0 |  |  | extracted slicer, lane | met |
+| PRBS7 bits compared, every corner (transistors) | at least 127 | 127 | 127 | 127 |  |  | extracted slicer, lane | met |
+| settled swing at the receiver pads (transistors; the slow corner is the worst) | at least 150 | 205 | 197.1 | 211.7 |  | mVppd | extracted slicer, lane | met |
+| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 | 207.7 | 208.7 | 205.9 |  | mV | extracted slicer, lane | met |
+| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 | 0.9455 | 0.9301 | 0.954 |  | UI | extracted slicer, lane | met |
+| whole slice energy per bit on PRBS7 (transistors) | at most 10 | 4.513 |  |  |  | pJ/b | extracted slicer, lane | met |
+| whole slice energy per bit on PRBS7, stretch (transistors) | at most 6 | 4.513 |  |  |  | pJ/b | extracted slicer, lane | met (stretch) |
+| model against transistors: eye height on the same PRBS7 pattern | at most 20 | 2.651 | 5.267 | 1.468 |  | % | model and extracted slicer, lane | met |
+| model against transistors: eye width on the same PRBS7 pattern | at most 20 | 0.3866 | 0.05222 | 0.1945 |  | % | model and extracted slicer, lane | met |
+| peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 40 | 149.5 | 139.5 | 158.1 |  | mV | model, model | met |
+| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 | 0.703 | 0.6573 | 0.7352 |  | UI | model, model | met |
+| stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 | 130.8 | 125.9 | 106.8 |  | mV | model, model | met (stretch) |
+| stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 | 0.6656 | 0.6258 | 0.6254 |  | UI | model, model | met (stretch) |
+| slicer offset after trim, worst of 20 mismatch seeds at each corner (block bench) | at most 12 | 0.8789 | 1.074 | 1.074 |  | mV | extracted slicer, slicer | met |
+| trim DAC reach, the smaller of its two sides (block bench) | at least 40 | 46.29 | 59.18 | 43.36 |  | mV | extracted slicer, slicer | met |
+| slicer raw offset, sigma of 20 mismatch seeds, reported (block bench) | reported | 7.349 | 7.196 | 8.102 |  | mV | extracted slicer, slicer | measured (stretch) |
+| delay line range, code 0 to full scale (block bench; the fast corner is the worst) | at least 500 | 1285 | 1544 | 1106 |  | ps | schematic, delay | met |
+| delay line largest step between adjacent codes (block bench; the slow corner is the worst) | at most 40 | 12.84 | 15.03 | 11.86 |  | ps | schematic, delay | met |
+| failed cases of the logic's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL, logic | met |
+| cases run by the logic's bench, a calibration that cannot succeed among them | at least 6 | 20 |  |  |  |  | RTL, logic | met |
+| output bits still unknown after reset (Icarus) | at most 0 | 0 |  |  |  |  | RTL, logic | met |
+| worst setup slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.1177 |  |  |  | ns | OpenROAD, sky130hd, flow | met |
+| worst hold slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.1219 |  |  |  | ns | OpenROAD, sky130hd, flow | met |
+| violations left by detailed routing (OpenROAD) | at most 0 | 0 |  |  |  |  | OpenROAD, sky130hd, flow | met |
+| on-chip-variation derate applied to the flow's timing | at least 5 | 5 |  |  |  | % | OpenROAD, sky130hd, flow | met |
+| clock amplifier duty error, worst of 20 mismatch seeds, 180 mVppd at 1 GHz (block bench) | at most 15 | 5.335 |  |  |  | ps | schematic, clkamp_dcd | met |
+| rising edges of ck in 14-24 ns, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 10, at most 10 |  |  |  | 10 |  | schematic, clkamp | met |
+| ck swing, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at 1.71 V and -40 C (block bench) | at least 1500 |  |  |  | 1782 | mV | schematic, clkamp | met |
+| ck duty cycle, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 48.5, at most 51.5 |  |  |  | 49.91 | % | schematic, clkamp | met |
+| clock amplifier delay, pad crossing to ck at vdd/2, 1 GHz at 190 mVppd, ss at -40 C (block bench) | at most 450 |  |  |  | 386.6 | ps | schematic, clkamp | met |
+| largest gap between the per-bit sum and the full delay table, in mean steps (block bench) | at most 1 | 0.3291 | 0.2821 | 0.6027 |  | steps | schematic, delay | met |
+| cascade against the transistor pulse at 5 mm: the larger of the peak and sum-of-ISI gaps, % of the peak (model) | at most 2 | 0.02441 | 0.02 | 0.06137 |  | % | model, model | met |
+| PRBS7 errors with the typical corner's codes held at 1.71 V and 125 C (transistors); tt at 1.71 V, 125 °C | at most 0 | 0 |  |  |  |  | extracted slicer, lane_held | met |
+| PRBS7 errors with the typical corner's codes held at 1.89 V and -40 C (transistors); tt at 1.89 V, −40 °C | at most 0 | 0 |  |  |  |  | extracted slicer, lane_held | met |
+| PRBS7 errors at ss, 1.71 V, -40 C on codes trained there (transistors) | at most 0 |  |  |  | 0 |  | extracted slicer, lane | met |
+| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 |  |  |  | 208.6 | mV | extracted slicer, lane | met |
+| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 |  |  |  | 0.9341 | UI | extracted slicer, lane | met |
+| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 3.681 | 7.432 | 6.719 |  | ps | model and extracted slicer, lane | met |
 
-The lane also prints the codes that training found on the model and the margins from each slicer's decision instant to the eye's edges, given in the next table (extracted slicer). The recorded run has no lane at tt, ff, ss, −40 °C.
+The lane also prints the codes that training found on the model and the margins from each slicer's decision instant to the eye's edges, given in the next table (extracted slicer).
 
-| Figure | ss |
-|---|---|
-| trained trim_e code | 33 |
-| trained trim_o code | 33 |
-| trained delay code | 37 |
-| slicer_e margin, early (ps) | 226.3 |
-| slicer_e margin, late (ps) | 234.9 |
-| slicer_o margin, early (ps) | 232.8 |
-| slicer_o margin, late (ps) | 230.1 |
+| Figure | tt | ss | ff | ss, −40 °C |
+|---|---|---|---|---|
+| trained trim_e code | 33 | 33 | 34 | 33 |
+| trained trim_o code | 33 | 33 | 34 | 33 |
+| trained delay code | 61 | 37 | 62 | 26 |
+| slicer_e margin, early (ps) | 232.9 | 226.3 | 232.1 | 228.5 |
+| slicer_e margin, late (ps) | 236.5 | 234.9 | 240.3 | 236 |
+| slicer_o margin, early (ps) | 231.9 | 232.8 | 228.8 | 215.9 |
+| slicer_o margin, late (ps) | 237.9 | 230.1 | 243.4 | 248.3 |
 
 ### 3.4 The drawn slicer
 
@@ -153,19 +154,32 @@ The drawn slicer's own rows, from its run, are given below.
 
 ## 4. Energy per bit
 
-The recorded run predates the lane's supply branches. Its lane, with the extracted slicer, printed only the whole-slice figure, given in the table below, so no split by block is given until a run with the branches is recorded.
+The lane runs each group of blocks from its own 0 V ammeter on the slice's supply, with the extracted slicer, and integrates every branch over the same PRBS7 bits as the whole slice. The table below gives each group's energy per bit at 2 Gb/s, with the sum of the groups and the whole slice beside them. The lane fails if the sum is more than 0.5 % from the whole. A blank cell is a corner at which the lane was not run.
 
 | Group | Blocks | tt | ss | ff | ss, −40 °C |
 |---|---|---|---|---|---|
-| whole slice, PRBS7 | every block on vdd |  | 4.095 |  |  |
+| tx_clock | tx_clkbuf, tx_div | 0.485 | 0.446 | 0.537 | 0.417 |
+| ser8 | ser8 | 0.240 | 0.225 | 0.259 | 0.213 |
+| tx_data | tx_drv (data), pad_esd x2 | 0.321 | 0.306 | 0.338 | 0.295 |
+| tx_forward | tx_drv (clock), pad_esd x2 | 0.598 | 0.579 | 0.621 | 0.555 |
+| rx_term | rx_term x2, pad_esd x4 (data and clock) | 0.080 | 0.060 | 0.105 | 0.066 |
+| clk_amp | clk_amp | 0.547 | 0.479 | 0.830 | 0.188 |
+| dline | dline | 0.758 | 0.624 | 0.830 | 0.540 |
+| rx_clkbuf | rx_clkbuf | 0.366 | 0.335 | 0.412 | 0.302 |
+| slicers | slicer x2 | 0.604 | 0.555 | 0.649 | 0.507 |
+| trim_dacs | trim_dac x2 | 0.000 | 0.000 | -0.000 | 0.000 |
+| des2to8 | des2to8 | 0.516 | 0.485 | 0.560 | 0.455 |
+| sum of the groups | | 4.513 | 4.095 | 5.141 | 3.539 |
+| whole slice, PRBS7 | every block on vdd | 4.513 | 4.095 | 5.141 | 3.539 |
 
-The 20 µA reference currents of clk_amp and the trim DACs come from a bench supply and are in none of the lane's figures.
+The trim DACs' own supply pins carry only leakage, because the current they steer is drawn through the slicers and counts there. The 20 µA reference currents of clk_amp and the trim DACs come from a bench supply and are in none of the lane's figures.
 
-The block benches of the same run that supply a block alone give the figures in the next table. They drive their blocks from their own sources and loads, so they are a cross-check beside the whole-slice figure and are not part of any sum.
+The block benches of the same run that supply a block alone give the figures in the next table. They drive their blocks from their own sources and loads, so they are a cross-check beside the lane's groups and are not part of any sum.
 
 | Block | tt | ss | ff | ss, −40 °C | Source |
 |---|---|---|---|---|---|
-| dline and rx_clkbuf |  | 1.017 |  |  | delay bench at code 63 (mid-range, not the trained code), the slicers' and des2to8's clock inputs as kit inverters, schematic |
+| clk_amp | 0.593 |  |  | 0.201 | clkamp_dcd bench, clk_amp's own supply, mean of its mismatch samples, schematic (tt); clkamp bench, clk_amp's own supply, 190 mVppd at 1 GHz, schematic (ss, −40 °C) |
+| dline and rx_clkbuf | 1.102 | 1.017 | 1.207 |  | delay bench at code 63 (mid-range, not the trained code), the slicers' and des2to8's clock inputs as kit inverters, schematic |
 
 ## 5. Budget at ss
 
@@ -173,7 +187,7 @@ The model's worst-case budget at ss over 5 mm is given below, with every voltage
 
 ```
 boathook-lane worst-case eye at 5 mm, corner ss (model)
-  from build/ds/model_ss/spec/model/ss/model.json
+  from /work/ci/main/build/signoff/lane/spec/model/ss/model.json
   pulses from the transistor pulse bench at 5 mm
 
   voltage, differential at the slicer inputs                           mV
@@ -245,12 +259,6 @@ The items below were open when the run was recorded, quoted from the project's p
 
 | Item | Reason |
 |---|---|
-| lane:spec:setup_slack | the logic's OpenROAD flow is not built yet (bench flow); Yosys alone, timed at the slow Liberty corner before sizing, leaves -0.78 ns on clk_cfg and -0.45 ns on rx_clk250 |
-| lane:spec:hold_slack | the logic's OpenROAD flow is not built yet (bench flow) |
-| lane:spec:route_violations | the logic's OpenROAD flow is not built yet (bench flow) |
-| lane:spec:timing_derate | the logic's OpenROAD flow is not built yet (bench flow) |
-| flow | the logic through the kit's stock OpenROAD flow (slow and fast corners, 5 % derate, I/O delays measured on ser8 and des2to8) |
-| review-S3 | flow: input and output delays measured on des2to8 and ser8 at each corner (des2to8's falling-edge word is built) |
 | slicer-decision-time | clk to q for 5 mV at ss is 435 ps on the drawn slicer, extracted, with the trim DAC attached (bench decision; 332 ps on its schematic), against 250 ps; the deserialiser's retiming allows 450 ps (row decision_time) |
 | trim-dac-lsb | the trim step is up to 2.24 mV at ss on the extracted slicer (slicer bench, 20 seeds) and 2.01 mV at ff, 1.71 V, 125 C on the first sizes' schematic (doc/crossed_corners.md) against a 2 mV budget; a fixed iref cannot hold both the step and the reach (40.6 mV, worst of 20 seeds, at ss, -40 C on the first sizes' schematic; 43.4 mV at ff on the extracted slicer) |
 | clk_amp-delay-cold | clk_amp takes 387 ps at ss, 1.71 V, -40 C against its 250 ps budget (212 ps at ss, 125 C); the project row clk_amp_cold_delay holds it to 450 ps, and the held-code rows judge the drift |
