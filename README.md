@@ -22,14 +22,16 @@ benches predicts the eye, and the logic is trained on that model before the tran
               seq, regs, idle (clk_cfg): trim_e, trim_o, delay, tx_en = not cal
 ```
 
-Blocks, ports, the logic's modules and its register map are in doc/blocks.md. The design review
-is in doc/design_review.rst and the design failures met are in doc/failures.md.
+The datasheet is [doc/datasheet.md](doc/datasheet.md). Blocks, ports, the logic's modules, its
+register map and its flow are in doc/blocks.md. The design review is in doc/design_review.rst and
+the design failures met are in doc/failures.md.
 
 ## Results
 
-The figures below come from one `signoff run signoff/lane.toml` in the working tree on 2026-12-20,
-with the slicer simulated from its extracted layout and every other block from its schematic with
-estimated wire loads; `.ci/run` on a clean clone at commit 70b9cc0 gave the same figures. Each row
+The figures below come from `.ci/run` on a clean clone at commit e6d74fb on 2026-12-21, whose
+`signoff run` gave SIGNOFF PASS on signoff/lane.toml and on signoff/slicer.toml, with the slicer
+simulated from its extracted layout and every other block from its schematic with estimated wire
+loads. The datasheet is written from the record of that run in doc/run/. Each row
 says whether its figure comes from those transistors ("extracted slicer"), from schematics alone,
 from the link model or from the logic's RTL. tt is 1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap
 high; ff is 1.89 V, −40 °C, res and cap low; "ss cold" is ss at −40 °C, a crossing of the locked
@@ -60,19 +62,28 @@ corners inside the specified range.
 | Short delay table against the full one (≤ 1 step; project row) | 0.33 | 0.28 | 0.60 | | schematic, delay |
 | Clock amplifier duty error, worst of 20 seeds (≤ 15 ps; project row) | 5.3 ps | | | | schematic, clkamp_dcd |
 | Clock amplifier at ss cold: edges, swing, duty, delay (project rows) | | | | 10, 1782 mV, 49.9 %, 387 ps | schematic, clkamp |
-| Logic bench: failures / cases / unknown bits after reset (0 / ≥ 6 / 0) | 0 / 15 / 0 | | | | RTL, logic |
+| Logic bench: failures / cases / unknown bits after reset (0 / ≥ 6 / 0) | 0 / 20 / 0 | | | | RTL, logic |
+| Setup slack after routing, worst of slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.118 ns | | | | RTL through OpenROAD, flow |
+| Hold slack after routing, worst of slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.122 ns | | | | RTL through OpenROAD, flow |
+| Violations after detailed routing (0); derate applied (≥ 5 %) | 0; 5 % | | | | RTL through OpenROAD, flow |
 
 The typical corner's codes held while supply and temperature move (bench lane_held, project rows)
 gave 0 errors of 127 at 1.71 V, 125 °C (late margins 71 and 64 ps) and at 1.89 V, −40 °C (early
-margins 64 and 59 ps), on the extracted slicer. The OpenROAD flow's rows are not built yet. The planted model fault
+margins 64 and 59 ps), on the extracted slicer. The logic goes through the stock OpenROAD flow
+for sky130hd at 2644 cells; its slow Liberty corner (1.60 V, 100 °C) is slower than the specified
+one on the worst paths' cells (`make liberty-corner`, doc/blocks.md), and its port budgets to ser8
+and des2to8 come from their measured timing (flow/io_delays.csv). The planted model fault
 (both termination resistors drawn a tenth as long) takes pda_height to 24.0 mV at ss, 31.8 mV at
 tt and 38.3 mV at ff, each against 40 mV (model bench on a patched copy). Every open item is in
 signoff/pending, which CI prints.
 
 127 PRBS7 bits are compared at each corner after a preamble of 32 ones and 32 zeros (the settled
 swing is read at the ends of those runs). A short transient run proves no low error rate, and
-ngspice's devices are noiseless in transient. The model's bit-error rate at ss, 10^−224, is an
-estimate that assumes 1 mV rms of Gaussian noise and 2 ps rms of random jitter only.
+ngspice's devices are noiseless in transient. The model's bit-error rate at ss, 10^−226.3, is an
+estimate that assumes 1 mV rms of Gaussian noise and 2 ps rms of random jitter on top of the
+worst-case allowances (datasheet, section 6.3). The energy per bit by block comes from the lane's own
+supply branches (datasheet, section 4): at tt the largest shares are dline's 0.76 pJ/b, the
+slicers' 0.60, the forwarded clock's driver 0.60 and clk_amp's 0.55.
 
 The eye at tt, from `make lane` and `make eye` on the fixed-code lane before training existed:
 
@@ -169,9 +180,9 @@ The CPU time of each bench, in one `signoff run signoff/lane.toml` with others b
 | flow | about 11 min of wall time, 18 CPU minutes (OpenROAD on 2 threads) | 1 |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
-`make test` took 43.9 minutes on 8 cores on a clean clone (`.ci/run` at commit 70b9cc0, both
-configurations; 40.8 minutes at 836ce4b): the lane's rows 33 minutes, its faults 10, most of it in
-the six lane runs.
+`make test` took 46.8 minutes and 225.7 CPU minutes on 8 cores on a clean clone (`.ci/run` at
+commit e6d74fb, both configurations; 43.9 minutes at 70b9cc0, before the flow): the lane's rows 36
+minutes, its faults 10, most of it in the six lane runs. `.ci/run` prints its wall and CPU time.
 
 ## Layout of the repository
 
