@@ -74,8 +74,14 @@ for sky130hd at 2644 cells; its slow Liberty corner (1.60 V, 100 °C) is slower 
 one on the worst paths' cells (`make liberty-corner`, doc/blocks.md), and its port budgets to ser8
 and des2to8 come from their measured timing (flow/io_delays.csv). The planted model fault
 (both termination resistors drawn a tenth as long) takes pda_height to 24.0 mV at ss, 31.8 mV at
-tt and 38.3 mV at ff, each against 40 mV (model bench on a patched copy). Every open item is in
-signoff/pending, which CI prints.
+tt and 38.3 mV at ff, each against 40 mV (model bench on a patched copy).
+
+The release check, `signoff run signoff/lane.toml --release` and `signoff run signoff/slicer.toml
+--release` on the same clean clone at e6d74fb, gave SIGNOFF PASS on both: every row of the locked
+limits is met, and no item of the sign-off is pending. The project's own open items stay in
+signoff/pending, which CI prints: budgets of the architecture that no locked row holds (the
+slicer's 250 ps decision time at ss among them), parts of the model and review cases not built in
+full, and CI's time.
 
 127 PRBS7 bits are compared at each corner after a preamble of 32 ones and 32 zeros (the settled
 swing is read at the ends of those runs). A short transient run proves no low error rate, and
