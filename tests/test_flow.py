@@ -20,20 +20,20 @@ def read(name):
 # --- judge logs ----------------------------------------------------------------------------
 
 def test_slack_keeps_each_sign():
-    assert flow.parse_slack(read("judge_slow.log")) == (-0.124, 0.057)
+    assert flow.parse_slack(read("judge_slow.txt")) == (-0.124, 0.057)
 
 
 def test_clean_constraints_report_nothing():
-    assert flow.parse_check_setup(read("judge_slow.log")) == []
+    assert flow.parse_check_setup(read("judge_slow.txt")) == []
 
 
 def test_unconstrained_endpoints_are_reported():
-    issues = flow.parse_check_setup(read("judge_unconstrained.log"))
+    issues = flow.parse_check_setup(read("judge_unconstrained.txt"))
     assert issues[0].startswith("Warning: There are 2 unconstrained endpoints")
     assert len(issues) == 3
 
 
-@pytest.mark.parametrize("name", ["judge_garbled.log", "judge_cut.log"])
+@pytest.mark.parametrize("name", ["judge_garbled.txt", "judge_cut.txt"])
 def test_garbled_or_cut_slack_fails(name):
     with pytest.raises(flow.FlowError):
         flow.parse_slack(read(name))
@@ -62,12 +62,12 @@ def test_worst_of_nothing_fails():
 # --- routing -------------------------------------------------------------------------------
 
 def test_route_violations_are_the_last_count():
-    assert flow.parse_route_violations(read("route.log")) == 3
+    assert flow.parse_route_violations(read("route.txt")) == 3
 
 
 def test_unfinished_route_fails():
     with pytest.raises(flow.FlowError):
-        flow.parse_route_violations(read("route_unfinished.log"))
+        flow.parse_route_violations(read("route_unfinished.txt"))
     with pytest.raises(flow.FlowError):
         flow.parse_route_violations("[INFO DRT-0198] Complete detail routing.\n")
 
