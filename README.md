@@ -31,7 +31,8 @@ the design failures met are in doc/failures.md.
 The figures below come from `.ci/run` on a clean clone at commit e6d74fb on 2026-12-21, whose
 `signoff run` gave SIGNOFF PASS on signoff/lane.toml and on signoff/slicer.toml, with the slicer
 simulated from its extracted layout and every other block from its schematic with estimated wire
-loads. The datasheet is written from the record of that run in doc/run/. Each row
+loads. The datasheet is written from the record in doc/run/ of the release check that followed on
+the same clone (below), whose figures equal these. Each row
 says whether its figure comes from those transistors ("extracted slicer"), from schematics alone,
 from the link model or from the logic's RTL. tt is 1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap
 high; ff is 1.89 V, −40 °C, res and cap low; "ss cold" is ss at −40 °C, a crossing of the locked

@@ -77,10 +77,10 @@ Every figure in sections 3 to 6 that is not marked otherwise comes from the run 
 
 | | lane and model | drawn slicer |
 |---|---|---|
-| command | signoff run signoff/lane.toml | signoff run signoff/slicer.toml |
+| command | signoff run signoff/lane.toml --release | signoff run signoff/slicer.toml --release |
 | run folder | /work/ci/main/build/signoff/lane | /work/ci/main/build/signoff/slicer |
 | commit | e6d74fb | e6d74fb |
-| finished | 2026-12-21 04:25 UTC | 2026-12-21 04:25 UTC |
+| finished | 2026-12-21 05:14 UTC | 2026-12-21 04:30 UTC |
 | verdict | PASS | PASS |
 | slicer netlist | extracted | extracted |
 
@@ -270,4 +270,22 @@ The items below were open when the run was recorded, quoted from the project's p
 | model-cal-settling | the logic bench's emulator switches the far transmitter at once; the sequencer's 256 ns wait after cal is not exercised against a settling time (review V1) |
 | review-R10-sweep | the recorded sweep of Cs with its crosstalk at ss is not built; x(t) at ss is in the model bench (about 15 mV at the sampling phase, 20 mV at its worst) |
 | drift-low-vdd-cold | the typical corner's codes held at 1.71 V, -40 C gave 0 errors with 22 ps of late margin (one run of lane_held outside CI, on the slicer's schematic at its first sizes); it is not a row, because a seventh lane run would take CI past its time |
-| ci-time | CI aims at 30 minutes; .ci/run took 43.9 minutes on 8 cores on a clean clone at commit 70b9cc0 (lane sign-off rows 33 min, its faults 10 min, the slicer's configuration under a minute; 40.8 minutes at 836ce4b), most of it six lane runs of some 16 CPU minutes each |
+| ci-time | CI aims at 30 minutes; .ci/run took 46.8 minutes and 225.7 CPU minutes on 8 cores on a clean clone at commit e6d74fb (lane sign-off rows 36 min, its faults 10 min, the slicer's configuration under a minute; 43.9 minutes at 70b9cc0 before the flow), most of it six lane runs of some 16 CPU minutes each |
+| review-W1 | slicer_o's decision instant is read on clk_s's falling edge, not on clk_sb's rising edge that clocks it (up to 16.9 ps apart at ss, -40 C); the odd margins, the model's duty term and training carry it |
+| review-W2 | the slicer bench reads a first decision (its run stops at 1.25 ns, before the second clock edge), so precharge history and the trim DAC's state after a swing are not in raw_offset, trimmed_offset or trim_range |
+| review-W3 | the decision bench and the model's aperture bench load q and qb with an inverter; in the lane q drives des2to8's dffr and 4.5 fF of route and qb nothing |
+| review-W4 | lane_held adds the aperture measured at the corner's own point to the margins at the held point, where the slicer is slower |
+| review-W5 | the drawn slicer takes 458.2 ps for 5 mV at ss, 1.71 V, -40 C against the 450 ps that des2to8's retiming allows (a point no row covers; 435.1 ps at ss, 125 C) |
+| review-W6 | the margin monitor is not fenced against a change of pattern, tx_prbs or idle while a side window counts (retrain_req 1 and ERRORS 581 seen on a return to user words) |
+| review-W7 | dead_clock_range passes with the delay's restore after a centring failure deleted (the restore value equals the reset value) |
+| review-W8 | the centring verdict allows max(2, a quarter of the run), so a code some 110 ps off centre passes |
+| review-W9 | centring keeps the first of the longest runs, not the earliest complete one |
+| review-W10 | the budget's clock-path drift leaves out clk_amp and the trained code and is clipped to 40 ps; unclipped, the tt margin each side is about -15 ps; the temperature term is printed as not measured |
+| review-W11 | the peak-distortion eye aligns the aggressor's edges with the victim's; at its worst phase the tt crosstalk term is 41.0 mV, not 24.2, and pda_height 142.0 mV, not 149.5 |
+| review-W12 | CI's cost (row ci-time): no bench's CPU cut yet |
+| review-W13 | the error-rate estimate is taken at the phase of greatest height, not at each slicer's trained instant, and its line names only the noise and random jitter |
+| review-X1 | the fixes of W2, W5 and W10 must not add CPU beyond CI's cuts (with W12) |
+| review-X2 | drift is to be measured against the data (lat_e - lat_q, lat_o - lat_q) and inside the specified range only |
+| review-X3 | the budget credits the margin monitor in user mode, where it does not run |
+| review-X4 | the monitor's fence cases would pass by construction while one register block drives both ends; a side window counts as drift only with clean centre windows around it |
+| review-X5 | the budget falls back on code 0 or the best phase when no code was trained; the lane does not write its trained codes into its snapshot |
