@@ -218,6 +218,34 @@ Each first cut that did not work, with its cause and its fix, newest last within
   word_valid into the second cycle of each word. The logic bench still gave 0 failures in 15
   cases, the planted checker fault was still caught, and the flow met setup by 0.118 ns at
   commit fea3d77.
+- A review of that change found idle's registered zero flag cleared on every load of the drain
+  or wake count, so a count of 0 would have left the flag wrong and the counter would have wrapped
+  round, 64 cycles late. lane_logic loads 16 and 4, so the built design never showed it. Fix: the
+  flag takes (count == 0) on each load; simulation-only checks compare every zero flag with its
+  counter in idle, rx_meter and seq, and a pytest drives idle alone at counts 0, 1 and 2 (30 checks
+  fired on the old code).
+
+## Flow (flow/, boathook/flow.py)
+
+- With a 1 µm core margin, detailed routing left 17 spacing violations between the right edge's
+  met3 pins and the power grid's VDD. Fix: a 4 µm core margin (flow/config.mk); 0 violations since.
+- The platform's adder map built ripple chains of full-adder cells, 0.75 ns a bit at the slow
+  corner. Fix: the map is left out, and Yosys builds its own carry-lookahead.
+
+## Datasheet (boathook/datasheet.py)
+
+- The record's first reader was written against single-bench runs and refused the first full
+  sign-off run: a full run gives a sigma row as one value at "tt, sigma of 20 samples" rather than
+  its samples, and the command benches without corners (logic, flow) carry the netlist
+  "configured". Fix: such a where-string is read as the run's own summary, used only for a row of
+  that statistic and never beside samples, and "configured" is a netlist kind; tests of both.
+
+## Tests (tests/)
+
+- A dry-run test of the Makefile first included `make -n test`. Make runs a recipe line that calls
+  $(MAKE) even in a dry run, so the test started a real sign-off run. Fix: the dry-run test covers
+  lane, slicer, model and layout, whose recipes do not call $(MAKE); test draws the slicer through
+  the same prerequisite.
 
 ## Block benches of the model (boathook/blocks.py)
 
