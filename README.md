@@ -187,9 +187,9 @@ The CPU time of each bench, in one `signoff run signoff/lane.toml` with others b
 | flow | about 11 min of wall time, 18 CPU minutes (OpenROAD on 2 threads) | 1 |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
-`make test` took 46.8 minutes and 225.7 CPU minutes on 8 cores on a clean clone (`.ci/run` at
-commit e6d74fb, both configurations; 43.9 minutes at 70b9cc0, before the flow): the lane's rows 36
-minutes, its faults 10, most of it in the six lane runs. `.ci/run` prints its wall and CPU time.
+`make test` took 42.9 minutes and 212.6 CPU minutes on 8 cores on a clean clone (`.ci/run` at
+commit eb097ca, both configurations; 46.8 minutes at e6d74fb, 43.9 at 70b9cc0 before the flow): the
+lane's rows 34 minutes, its faults 8, most of it in the six lane runs. `.ci/run` prints its wall and CPU time.
 
 ## Layout of the repository
 
