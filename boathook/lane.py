@@ -32,13 +32,17 @@ SUPPLY_GROUPS = ("tx_clock", "ser8", "tx_data", "tx_forward", "rx_term", "clk_am
                  "rx_clkbuf", "slicers", "trim_dacs", "des2to8")
 SPLIT_TOLERANCE = 0.005  # the groups' sum against the whole slice
 
-SAVED = (["v(rxp)", "v(rxn)", "v(clk_s)", "v(q)", "v(ag)", "v(ck250)", "v(rx_clk250)",
-          "v(vcm)", "i(vdd)"] + [f"v(w{i})" for i in range(8)]
+SAVED = (["v(rxp)", "v(rxn)", "v(clk_s)", "v(clk_sb)", "v(q)", "v(ag)", "v(ck250)",
+          "v(rx_clk250)", "v(vcm)", "i(vdd)"] + [f"v(w{i})" for i in range(8)]
          + [f"i(vm_{g})" for g in SUPPLY_GROUPS])
 
 # cells the deck needs
 CELLS = ["dffr", "tx_clkbuf", "tx_div", "ser_mux", "ser8", "tx_drv", "pad_esd", "rx_term",
          "clk_amp", "dline", "rx_clkbuf", "slicer", "trim_dac", "des2to8"]
+
+# each slicer's clock net, both slicers deciding on its rising edge
+SLICER_CLOCKS = (("e", "v(clk_s)"), ("o", "v(clk_sb)"))
+MAX_CLOCK_SKEW = UI / 4  # clk_sb's rise from clk_s's fall; more is a wrong net
 
 # controlled sources, XSPICE models and switches
 BEHAVIOURAL = set("befghasw")
@@ -409,6 +413,45 @@ def aggressor_alignment(t: np.ndarray, ag: np.ndarray, vdd: float, t_stop: float
     return bits[j0:j0 + n], float(first + j0 * UI - t_launch)
 
 
+def decision_edges(t: np.ndarray, data: dict[str, np.ndarray], vdd: float, t_lo: float,
+                   t_hi: float) -> tuple[dict[str, np.ndarray], np.ndarray]:
+    """Each slicer's clock rises between t_lo and t_hi, and clk_sb's rise less clk_s's fall (s)."""
+    edges = {}
+    for name, net in SLICER_CLOCKS:
+        if net not in data:
+            raise LaneError(f"{net}, slicer_{name}'s clock, was not saved")
+        ce = measure.crossings(t, data[net], vdd / 2, "rise")
+        ce = ce[(ce > t_lo) & (ce < t_hi)]
+        if len(ce) < 10:
+            raise LaneError(f"{net} has too few rising edges in the compared window")
+        gaps = np.diff(np.concatenate(([t_lo], ce, [t_hi])))
+        if np.max(gaps) > 1.5 * TCK:
+            raise LaneError(f"{net} stops for {1e9 * np.max(gaps):.1f} ns in the compared window")
+        edges[name] = ce
+
+    # the two chains of rx_clkbuf: clk_sb rises near each fall of clk_s
+    falls = measure.crossings(t, data["v(clk_s)"], vdd / 2, "fall")
+    if len(falls) == 0:
+        raise LaneError("clk_s never falls")
+    skew = np.array([r - falls[np.argmin(np.abs(falls - r))] for r in edges["o"]])
+    if np.max(np.abs(skew)) > MAX_CLOCK_SKEW:
+        raise LaneError(f"clk_sb rises {1e12 * np.max(np.abs(skew)):.0f} ps from clk_s's "
+                        "nearest fall: the slicers' clocks are not a pair")
+    return edges, skew
+
+
+def decision_margins(edges: dict[str, np.ndarray], eye: measure.Eye, t_lo: float,
+                     apertures: dict[str, float]) -> dict[str, float]:
+    """Each slicer's early and late margin (ps), its worst decision against the eye."""
+    fig = {}
+    for name, ce in edges.items():
+        phases = np.mod(ce + apertures[name] - t_lo, UI)
+        early, late = zip(*(measure.margins(p, eye) for p in phases))
+        fig[f"margin_{name}_early_ps"] = 1e12 * min(early)
+        fig[f"margin_{name}_late_ps"] = 1e12 * min(late)
+    return fig
+
+
 def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float,
             aperture_e: float = 0.0, aperture_o: float = 0.0) -> tuple[dict[str, float], Fold]:
     t = data["time"]
@@ -453,15 +496,9 @@ def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float,
     # decision instants against the eye, worst bit
     t_lo = t0 + lag * UI
     t_hi = t_lo + stim.n_prbs * UI
-    for name, edge, aperture in (("e", "rise", aperture_e), ("o", "fall", aperture_o)):
-        ce = measure.crossings(t, data["v(clk_s)"], vdd / 2, edge)
-        ce = ce[(ce > t_lo) & (ce < t_hi)]
-        if len(ce) < 10:
-            raise LaneError(f"clk_s has too few {edge} edges in the compared window")
-        phases = np.mod(ce + aperture - t_lo, UI)
-        early, late = zip(*(measure.margins(p, eye) for p in phases))
-        fig[f"margin_{name}_early_ps"] = 1e12 * min(early)
-        fig[f"margin_{name}_late_ps"] = 1e12 * min(late)
+    edges, skew = decision_edges(t, data, vdd, t_lo, t_hi)
+    fig["clock_skew_ps"] = 1e12 * float(np.mean(skew))
+    fig.update(decision_margins(edges, eye, t_lo, {"e": aperture_e, "o": aperture_o}))
 
     # energy per bit, slice supply and its groups
     fig.update(energy_split(t, data, vdd, t_lo, t_hi, stim.n_prbs))
@@ -586,16 +623,27 @@ def bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vd
     fig["trim_e"], fig["trim_o"], fig["delay_code"] = codes["trim_e"], codes["trim_o"], codes["delay"]
     fig["run_first"], fig["run_length"] = codes["run_first"], codes["run_length"]
 
-    # the transistor lane at those codes
+    # the slicer is slower away from the training point, so a held lane's margins take the
+    # aperture measured again at the row's own supply and temperature
     clock = snap["clock"]
-    lane_fig, fold = run(header, netlist, workdir, vdd, codes["delay"], codes["trim_e"],
-                         codes["trim_o"], clock["aperture_e_ps"] * 1e-12,
-                         clock["aperture_o_ps"] * 1e-12)
+    apertures = {"e": clock["aperture_e_ps"], "o": clock["aperture_o_ps"]}
+    if held:
+        centre = 1e-3 * (snap["trim"]["thr0_mv"] + snap["trim"]["bit_mv"][5])
+        row = blocks.aperture(header, netlist, workdir / "aperture", vdd, centre)
+        apertures = {"e": row, "o": row}
     c3 = cpu_seconds()
+
+    # the transistor lane at those codes
+    lane_fig, fold = run(header, netlist, workdir, vdd, codes["delay"], codes["trim_e"],
+                         codes["trim_o"], apertures["e"] * 1e-12, apertures["o"] * 1e-12)
+    c4 = cpu_seconds()
     fig.update(lane_fig)
-    fig["aperture_e_ps"], fig["aperture_o_ps"] = clock["aperture_e_ps"], clock["aperture_o_ps"]
+    fig["aperture_e_ps"], fig["aperture_o_ps"] = apertures["e"], apertures["o"]
+    fig["aperture_train_e_ps"] = clock["aperture_e_ps"]
+    fig["aperture_train_o_ps"] = clock["aperture_o_ps"]
     fig.update(agreement(link, fold, lane_fig, codes["delay"]))
-    fig["blocks_cpu_s"], fig["train_cpu_s"], fig["deck_cpu_s"] = c1 - c0, c2 - c1, c3 - c2
+    fig["blocks_cpu_s"], fig["train_cpu_s"] = c1 - c0 + c3 - c2, c2 - c1
+    fig["deck_cpu_s"] = c4 - c3
     return fig
 
 

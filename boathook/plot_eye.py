@@ -51,11 +51,13 @@ def main() -> int:
     for k in range(stim.n_prbs - 1):
         ts = t0 + k * ui + ph
         ax.plot(ph * 1e12, 1e3 * measure.sample(t, vd, ts), color="tab:blue", lw=0.4, alpha=0.35)
-    for name, edge, col in (("slicer_e", "rise", "tab:red"), ("slicer_o", "fall", "tab:green")):
-        ce = measure.crossings(t, data["v(clk_s)"], a.vdd / 2, edge)
+    colours = {"e": "tab:red", "o": "tab:green"}
+    for name, net in lane.SLICER_CLOCKS:
+        ce = measure.crossings(t, data[net], a.vdd / 2, "rise")
         ce = ce[(ce > t0) & (ce < t0 + stim.n_prbs * ui)]
         p = np.mod(ce - t0, ui).mean() * 1e12
-        ax.axvline(p, color=col, lw=1.2, label=f"{name} clock edge")
+        ax.axvline(p, color=colours[name], lw=1.2,
+                   label=f"slicer_{name} clock edge ({net[2:-1]} rising)")
     ax.set_xlabel("phase within the bit (ps), folded on the bench clock")
     ax.set_ylabel("inp - inn (mV)")
     ax.set_title(a.title, fontsize=9)

@@ -5,7 +5,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from boathook import lane, prbs
+from boathook import lane, measure, prbs
 from boathook.measure import MeasureError
 
 CLEAN = """* two cells
@@ -373,3 +373,151 @@ def test_energy_split_without_a_branch_fails():
     del data[f"i(vm_{lane.SUPPLY_GROUPS[5]})"]
     with pytest.raises(lane.LaneError, match="not saved"):
         lane.energy_split(data["time"], data, 1.8, 20e-9, 70e-9, 100)
+
+
+# each slicer's decision instant on its own clock's rising edge
+
+def clock_pair(skew, fall_phase=200e-12, high=530e-12, t_stop=80e-9, dt=1e-12, vdd=1.8):
+    """clk_s rising at 200 ps + k TCK, high for HIGH; clk_sb rising SKEW after clk_s falls."""
+    t = np.arange(0, t_stop, dt)
+    phase_s = np.mod(t - fall_phase, lane.TCK)
+    clk_s = np.where(phase_s < high, vdd, 0.0)
+    phase_sb = np.mod(t - fall_phase - high - skew, lane.TCK)
+    clk_sb = np.where(phase_sb < lane.TCK - high, vdd, 0.0)
+    return {"time": t, "v(clk_s)": clk_s, "v(clk_sb)": clk_sb}
+
+
+def open_eye(left=50e-12, right=450e-12):
+    return measure.Eye(height=0.1, width_ui=(right - left) / lane.UI, best_phase=250e-12,
+                       left=left, right=right, heights=np.zeros(100), ui=lane.UI)
+
+
+def pair_margins(skew, apertures=None):
+    data = clock_pair(skew)
+    edges, measured = lane.decision_edges(data["time"], data, 1.8, 10e-9, 70e-9)
+    fig = lane.decision_margins(edges, open_eye(), 10e-9, apertures or {"e": 40e-12, "o": 40e-12})
+    return fig, measured
+
+
+@pytest.mark.parametrize("skew", [12e-12, -12e-12])
+def test_odd_margins_follow_clk_sb_rising_edge(skew):
+    fig, measured = pair_margins(skew)
+    # clk_s rises at phase 200 ps, falls at 230 ps; clk_sb rises at 230 ps + skew; aperture 40 ps
+    assert fig["margin_e_early_ps"] == pytest.approx(190, abs=1.5)
+    assert fig["margin_e_late_ps"] == pytest.approx(210, abs=1.5)
+    assert fig["margin_o_early_ps"] == pytest.approx(220 + 1e12 * skew, abs=1.5)
+    assert fig["margin_o_late_ps"] == pytest.approx(180 - 1e12 * skew, abs=1.5)
+    assert np.allclose(measured, skew, atol=1.5e-12)
+
+
+def test_odd_margins_move_by_the_skew_in_both_orders():
+    late, _ = pair_margins(12e-12)
+    early, _ = pair_margins(-12e-12)
+    assert late["margin_o_early_ps"] - early["margin_o_early_ps"] == pytest.approx(24, abs=1.5)
+    assert late["margin_o_late_ps"] - early["margin_o_late_ps"] == pytest.approx(-24, abs=1.5)
+    assert late["margin_e_early_ps"] == pytest.approx(early["margin_e_early_ps"], abs=1e-3)
+
+
+def test_each_slicer_takes_its_own_aperture():
+    fig, _ = pair_margins(0.0, {"e": 40e-12, "o": 70e-12})
+    assert fig["margin_e_early_ps"] == pytest.approx(190, abs=1.5)
+    assert fig["margin_o_early_ps"] == pytest.approx(250, abs=1.5)
+
+
+def test_missing_clk_sb_fails():
+    data = clock_pair(0.0)
+    del data["v(clk_sb)"]
+    with pytest.raises(lane.LaneError, match="clk_sb.*not saved"):
+        lane.decision_edges(data["time"], data, 1.8, 10e-9, 70e-9)
+
+
+def test_clk_sb_in_phase_with_clk_s_fails():
+    data = clock_pair(0.0)
+    data["v(clk_sb)"] = data["v(clk_s)"]
+    with pytest.raises(lane.LaneError, match="not a pair"):
+        lane.decision_edges(data["time"], data, 1.8, 10e-9, 70e-9)
+
+
+def test_stopped_clk_sb_fails():
+    data = clock_pair(0.0)
+    data["v(clk_sb)"] = np.where(data["time"] < 20e-9, data["v(clk_sb)"], 0.0)
+    with pytest.raises(lane.LaneError, match=r"clk_sb\) stops"):
+        lane.decision_edges(data["time"], data, 1.8, 10e-9, 70e-9)
+
+
+def test_clk_sb_with_too_few_edges_fails():
+    data = clock_pair(0.0)
+    with pytest.raises(lane.LaneError, match="too few rising edges"):
+        lane.decision_edges(data["time"], data, 1.8, 10e-9, 18e-9)
+
+
+def test_lane_saves_both_slicer_clocks(tmp_path):
+    saves = built_deck().split(".save", 1)[1].splitlines()[0].split()
+    assert "v(clk_s)" in saves and "v(clk_sb)" in saves
+    assert [net for _, net in lane.SLICER_CLOCKS] == ["v(clk_s)", "v(clk_sb)"]
+    # a run written before clk_sb was saved is refused
+    old = [n for n in lane.SAVED if n != "v(clk_sb)"]
+    (tmp_path / "lane.txt").write_text(" ".join(["time"] + old) + "\n"
+                                       + " ".join(["0"] * (len(old) + 1)) + "\n"
+                                       + " ".join(["1e-12"] * (len(old) + 1)) + "\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "lane.txt", lane.SAVED)
+
+
+# the held lane's aperture, measured again at the row's own point
+
+def fake_bench(monkeypatch, tmp_path, held):
+    from boathook import blocks, model, train
+    calls = {}
+    snap = {"clock": {"aperture_e_ps": 42.0, "aperture_o_ps": 43.0},
+            "trim": {"thr0_mv": -60.0, "bit_mv": [2, 4, 8, 16, 32, 61.0]}}
+
+    def measure_all(header, netlist, workdir, vdd, corner=None, temp=None):
+        calls["train"] = (pathlib.Path(header).read_text(), vdd)
+        return snap
+
+    def aperture(header, netlist, workdir, vdd, centre_v):
+        calls["aperture"] = (pathlib.Path(header).read_text(), vdd, centre_v)
+        return 71.0
+
+    def run(header, netlist, workdir, vdd, delay_code, trim_e, trim_o, aperture_e, aperture_o):
+        calls["run"] = (aperture_e, aperture_o)
+        return {"margin_o_late_ps": 200.0}, None
+
+    class Pda:
+        height_mv, width_ui = 100.0, 0.6
+
+    monkeypatch.setattr(blocks, "measure_all", measure_all)
+    monkeypatch.setattr(blocks, "aperture", aperture)
+    monkeypatch.setattr(model.Link, "from_snapshot", classmethod(lambda cls, s: object()))
+    monkeypatch.setattr(model, "pda", lambda link: Pda())
+    monkeypatch.setattr(train, "train", lambda s, w: {"trim_e": 30, "trim_o": 33, "delay": 61,
+                                                      "run_first": 40, "run_length": 42})
+    monkeypatch.setattr(lane, "run", run)
+    monkeypatch.setattr(lane, "agreement", lambda link, fold, fig, code: {})
+    monkeypatch.setattr(lane, "check_netlist", lambda text, cells: None)
+    header = tmp_path / "header.spice"
+    header.write_text(".lib x tt\n.temp 125\n.param vdd=1.71\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    fig = lane.bench(header, netlist, tmp_path, 1.71, "tt", held)
+    return fig, calls
+
+
+def test_held_lane_takes_the_aperture_at_the_row(monkeypatch, tmp_path):
+    fig, calls = fake_bench(monkeypatch, tmp_path, held=True)
+    assert ".temp 25" in calls["train"][0] and calls["train"][1] == 1.8
+    text, vdd, centre = calls["aperture"]
+    assert ".temp 125" in text and "vdd=1.71" in text and vdd == 1.71
+    assert centre == pytest.approx(1e-3 * (-60 + 61))
+    assert calls["run"] == pytest.approx((71e-12, 71e-12))
+    assert (fig["aperture_e_ps"], fig["aperture_o_ps"]) == (71.0, 71.0)
+    assert (fig["aperture_train_e_ps"], fig["aperture_train_o_ps"]) == (42.0, 43.0)
+
+
+def test_lane_at_its_own_point_keeps_the_training_aperture(monkeypatch, tmp_path):
+    fig, calls = fake_bench(monkeypatch, tmp_path, held=False)
+    assert "aperture" not in calls
+    assert calls["run"] == pytest.approx((42e-12, 43e-12))
+    assert (fig["aperture_e_ps"], fig["aperture_o_ps"]) == (42.0, 43.0)
+    assert (fig["aperture_train_e_ps"], fig["aperture_train_o_ps"]) == (42.0, 43.0)
