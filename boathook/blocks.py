@@ -403,10 +403,17 @@ def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, n
     lines += [
         "Xsl inp inn clk trp trn q qb vdd 0 slicer",
         "Xtd iref t0 t1 t2 t3 t4 t5 trp trn vdd 0 trim_dac",
-        *inverter("lq", "ql", "q", 0.65, 1.3),
-        *inverter("lb", "qbl", "qb", 0.65, 1.3),
-        "Cw_q q 0 3f",
-        "Cw_qb qb 0 3f",
+        "",
+        "* next stage: des2to8's fe0 on the complement clock through its buffer, qb unloaded",
+        "Vckb cksbs 0 pulse({vdd} 0 0.28n 40p 40p 0.46n 1n)",
+        "Rckb cksbs clkb 100",
+        "Cw_clkb clkb 0 7.5f",
+        *inverter("cb1", "cksbn", "clkb", 0.65, 1.3),
+        *inverter("cb2", "cksb", "cksbn", 1, 2),
+        "Cw_cksb cksb 0 6f",
+        "Xfe0 q cksb vdd e0 e0b vdd 0 dffr",
+        "Cw_q q 0 4.5f",
+        "Cw_e0 e0 0 1.5f",
         "",
         ".control",
         "let vddv = @vdd[dc]",
@@ -450,7 +457,13 @@ def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, n
     return "\n".join(lines) + "\n"
 
 
+APERTURE_CELLS = ["slicer", "trim_dac", "dffr"]
+
+
 def aperture(header, netlist, workdir, vdd, centre_v) -> float:
+    missing = sorted(set(APERTURE_CELLS) - set(subckt_bodies(pathlib.Path(netlist).read_text())))
+    if missing:
+        raise BlockError(f"aperture: the netlist lacks {', '.join(missing)}")
     data = run_table(aperture_deck(header, netlist, centre_v), workdir, "aperture",
                      ["offset", "flipped", "first"])
     return aperture_from_runs(data["offset"], data["first"], data["flipped"], vdd)
@@ -704,23 +717,57 @@ def high_time(t, v, vdd, t_from, t_to) -> float:
 
 
 def path_latency(t, a, b, vdd, edge, t_from, max_spread=3e-12,
-                 min_count=3) -> tuple[np.ndarray, int]:
-    """Delays from the k-th edge of a to the k-th of b after t_from (s), and the first k."""
-    # pairing by count holds only if both start on the same level and no edge is lost
-    if (a[0] > vdd / 2) != (b[0] > vdd / 2):
-        raise BlockError("a clock and its delayed copy start on opposite levels")
+                 min_count=3, inverting=False) -> tuple[np.ndarray, int]:
+    """Delays from the k-th edge of a to the k-th of b after t_from (s), and the first k.
+
+    With inverting, b is a's inverted copy, and each edge of a answers the opposite one of b.
+    """
+    # pairing by count holds only if both start on the levels the path gives and no edge is lost
+    if ((a[0] > vdd / 2) != (b[0] > vdd / 2)) != inverting:
+        raise BlockError("a clock and its delayed copy start on the wrong levels "
+                         f"for {'an inverting' if inverting else 'a'} path")
+    b_edge = {"rise": "fall", "fall": "rise"}[edge] if inverting else edge
     ca = measure.crossings(t, a, vdd / 2, edge)
-    cb = measure.crossings(t, b, vdd / 2, edge)
+    cb = measure.crossings(t, b, vdd / 2, b_edge)
     if len(cb) == 0 or len(ca) == 0 or cb[0] < ca[0]:
-        raise BlockError(f"a delayed clock has a {edge} edge before its input's first")
+        raise BlockError(f"a delayed clock has a {b_edge} edge before its input's first {edge}")
     count = int(np.sum(cb > t_from))
     if count < min_count:
-        raise BlockError(f"only {count} {edge} edges after {t_from * 1e9:.1f} ns")
+        raise BlockError(f"only {count} {b_edge} edges after {t_from * 1e9:.1f} ns")
     d = measure.paired_delays(ca, cb, len(cb) - count, count)
     if np.ptp(d) > max_spread:
         raise BlockError(f"a clock path delay moves {np.ptp(d) * 1e12:.1f} ps over the "
                          f"measured {edge} edges ({np.round(d * 1e12, 1)} ps)")
     return d, len(cb) - count
+
+
+# each slicer's clock: ck1's and cka's edge, the slicer's clock net and whether it inverts cka
+SLICER_PATHS = (("e", "rise", "v(clk_s)", False), ("o", "fall", "v(clk_sb)", True))
+
+
+def slicer_latencies(t, waves, vdd, front) -> dict[str, float]:
+    """ck1's edge to each slicer's clock rising (s), ck1 to cka taken from the front end run."""
+    lat = {}
+    for name, edge, net, inverting in SLICER_PATHS:
+        for must in ("v(ck1)", "v(cka)", net):
+            if must not in waves:
+                raise BlockError(f"main: {must} was not saved")
+        ck1 = measure.crossings(t, waves["v(ck1)"], vdd / 2, edge)
+        cka = measure.crossings(t, waves["v(cka)"], vdd / 2, edge)
+        # first cka edges may answer ck1 edges before the run
+        back, first = path_latency(t, waves["v(cka)"], waves[net], vdd, edge, 0.0, min_count=2,
+                                   inverting=inverting)
+        cka = cka[first:first + len(back)]
+        keep = cka > ck1[0] + front[edge] - TCK / 4
+        if np.sum(keep) < 2:
+            raise BlockError(f"main: {np.sum(keep)} rising edges of {net[2:-1]} answer a ck1 "
+                             "edge of the run")
+        total = measure.delays_near(ck1, cka[keep], front[edge]) + back[keep]
+        if np.ptp(total) > 3e-12:
+            raise BlockError(f"main: the clock path delay to {net[2:-1]} moves "
+                             f"{np.ptp(total) * 1e12:.1f} ps")
+        lat[name] = float(np.mean(total))
+    return lat
 
 
 def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[str, float]]:
@@ -764,12 +811,12 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
     cpu["settle"] = cpu_children() - c0
 
     c0 = cpu_children()
-    # stop after the second falling clk_s edge that answers this run's ck1, from dline's d0
+    # stop after the second rising clk_sb edge that answers this run's ck1, from dline's d0
     t_main = T_CK0 + TCK / 2 + max(front.values()) + d0 + TCK + T_MAIN_SPARE
     front_state = dict(zip(nodes, state))
     sim.run_deck(receive_deck(header, netlist, front_state), workdir, "receive", ["r_done"])
     rx_state = receive_state((workdir / "receive.log").read_text(), front_state)
-    saves_b = ["v(ck1)", "v(cka)", "v(clk_s)"]
+    saves_b = ["v(ck1)", "v(cka)", "v(clk_s)", "v(clk_sb)"]
     b = sim.run_deck(main_deck(header, netlist, front_state | rx_state, saves_b, t_main), workdir,
                      "main", saves_b, t_main)
     tb = b["time"]
@@ -779,21 +826,7 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
                          f"{highs[2] * 1e12:.1f} ps at the end of the front end run")
     info = {"high_time_ps": high_b * 1e12, "high_end_ps": high_end * 1e12,
             "high_run_end_ps": highs[2] * 1e12}
-    lat = {}
-    for edge in ("rise", "fall"):
-        ck1 = measure.crossings(tb, b["v(ck1)"], vdd / 2, edge)
-        cka = measure.crossings(tb, b["v(cka)"], vdd / 2, edge)
-        # first cka edges may answer ck1 edges before the run
-        back, first = path_latency(tb, b["v(cka)"], b["v(clk_s)"], vdd, edge, 0.0, min_count=2)
-        cka = cka[first:first + len(back)]
-        keep = cka > ck1[0] + front[edge] - TCK / 4
-        if np.sum(keep) < 2:
-            raise BlockError(f"main: {np.sum(keep)} clk_s {edge} edges answer a ck1 edge "
-                             "of the run")
-        total = measure.delays_near(ck1, cka[keep], front[edge]) + back[keep]
-        if np.ptp(total) > 3e-12:
-            raise BlockError(f"main: the clock path delay moves {np.ptp(total) * 1e12:.1f} ps")
-        lat[edge] = float(np.mean(total))
+    lat = slicer_latencies(tb, b, vdd, front)
     cpu["main"] = cpu_children() - c0
 
     c0 = cpu_children()
@@ -805,9 +838,9 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
 
     ap_s = ap * 1e-12
     clock = {"lat_q_ps": lat_q * 1e12,
-             "lat_e_ps": (lat["rise"] + ap_s) * 1e12, "lat_o_ps": (lat["fall"] + ap_s) * 1e12,
+             "lat_e_ps": (lat["e"] + ap_s) * 1e12, "lat_o_ps": (lat["o"] + ap_s) * 1e12,
              "aperture_e_ps": ap, "aperture_o_ps": ap,
-             "dcd_ps": (lat["fall"] - lat["rise"]) * 1e12, "supply_ps_per_v": supply}
+             "dcd_ps": (lat["o"] - lat["e"]) * 1e12, "supply_ps_per_v": supply}
     return clock, cpu, info
 
 

@@ -2,6 +2,8 @@
 # test_blocks.py: block bench analysis on synthetic waveforms
 # ============================================================================================
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -111,6 +113,35 @@ def test_aperture_bad_trials_fail():
         blocks.aperture_from_runs(offset, np.zeros(3), [VDD, 0, VDD], VDD)     # not monotonic
 
 
+def test_aperture_deck_loads_q_with_des2to8_first_flip_flop():
+    deck = blocks.aperture_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3)
+    lines = [ln.split() for ln in deck.splitlines() if ln and ln[0] not in "*.+"]
+    on = {}
+    for f in lines:
+        for net in f[1:]:
+            on.setdefault(net, []).append(f[0])
+    assert sorted(on["q"]) == ["Cw_q", "Xfe0", "Xsl"]
+    assert on["qb"] == ["Xsl"]
+    fe0 = next(f for f in lines if f[0] == "Xfe0")
+    assert fe0[1:] == ["q", "cksb", "vdd", "e0", "e0b", "vdd", "0", "dffr"]
+    assert next(f for f in lines if f[0] == "Cw_q")[3] == "4.5f"
+    assert next(f for f in lines if f[0] == "Cw_e0")[3] == "1.5f"
+    # the flop's clock is the complement of the slicer's, through two inverters
+    ck = next(f for f in lines if f[0] == "Vck")
+    ckb = next(f for f in lines if f[0] == "Vckb")
+    assert ck[3:] == ["pulse(0", "{vdd}"] + ckb[5:]
+    assert ckb[3:5] == ["pulse({vdd}", "0"]
+    assert {f[0] for f in lines if "cksbn" in f[1:3]} >= {"Xcb1n", "Xcb1p"}
+
+
+def test_aperture_without_dffr_fails(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text("".join(f".subckt {c} a b\nR1 a b 1\n.ends {c}\n" for c in ("slicer", "trim_dac")))
+    with pytest.raises(BlockError, match="lacks dffr"):
+        blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0)
+    assert not (tmp_path / "aperture.sp").exists()
+
+
 # --- clock path -------------------------------------------------------------------------------
 
 def test_ser8_latency_mean_of_both_launches():
@@ -163,6 +194,63 @@ def test_path_latency_bad_clocks_fail():
         blocks.path_latency(t, a, lost, VDD, "rise", 4e-9)
     with pytest.raises(BlockError):
         blocks.path_latency(t, a, b, VDD, "rise", 10.5e-9)           # too few edges
+
+
+def test_path_latency_through_an_inverting_path():
+    t = np.arange(0, 12e-9, 1e-12)
+    a = square(t, 1e-9, 0.2e-9, 0.5e-9)
+    b = VDD - square(t, 1e-9, 2.5e-9, 0.52e-9)          # falls 2.3 ns after a rises
+    d, _ = blocks.path_latency(t, a, b, VDD, "fall", 4e-9, inverting=True)
+    assert np.allclose(d, 2.32e-9, atol=1e-12)          # rises 2.32 ns after a falls
+    d, _ = blocks.path_latency(t, a, b, VDD, "rise", 4e-9, inverting=True)
+    assert np.allclose(d, 2.3e-9, atol=1e-12)
+    with pytest.raises(BlockError, match="wrong levels"):
+        blocks.path_latency(t, a, VDD - b, VDD, "fall", 4e-9, inverting=True)
+    with pytest.raises(BlockError, match="wrong levels"):
+        blocks.path_latency(t, a, b, VDD, "fall", 4e-9)
+
+
+def clock_path_waves(skew):
+    """ck1, cka 300 ps later, clk_s 1.8 ns after cka but falling 30 ps late, and clk_sb
+    falling as clk_s rises and rising SKEW after 1.8 ns from cka's fall."""
+    t = np.arange(0, 8e-9, 1e-12)
+    return t, {"v(ck1)": square(t, 1e-9, 0.2e-9, 0.5e-9),
+               "v(cka)": square(t, 1e-9, 0.5e-9, 0.5e-9),
+               "v(clk_s)": square(t, 1e-9, 2.3e-9, 0.53e-9),
+               "v(clk_sb)": VDD - square(t, 1e-9, 2.3e-9, 0.5e-9 + skew)}
+
+
+FRONT = {"rise": 300e-12, "fall": 300e-12}
+
+
+@pytest.mark.parametrize("skew", [15e-12, -15e-12])
+def test_odd_latency_from_clk_sb_rising_edge(skew):
+    t, waves = clock_path_waves(skew)
+    lat = blocks.slicer_latencies(t, waves, VDD, FRONT)
+    assert lat["e"] == pytest.approx(2.1e-9, abs=1e-12)
+    # ck1 falls at 0.7 ns, cka at 1.0 ns, clk_sb rises at 2.8 ns + skew (clk_s falls at 2.83 ns)
+    assert lat["o"] == pytest.approx(2.1e-9 + skew, abs=1e-12)
+
+
+def test_odd_latency_moves_by_the_skew_in_both_orders():
+    late = blocks.slicer_latencies(*clock_path_waves(15e-12), VDD, FRONT)
+    early = blocks.slicer_latencies(*clock_path_waves(-15e-12), VDD, FRONT)
+    assert late["o"] - early["o"] == pytest.approx(30e-12, abs=1e-12)
+    assert late["e"] == pytest.approx(early["e"], abs=1e-15)
+
+
+def test_clock_path_without_clk_sb_fails():
+    t, waves = clock_path_waves(0.0)
+    del waves["v(clk_sb)"]
+    with pytest.raises(BlockError, match="clk_sb.*not saved"):
+        blocks.slicer_latencies(t, waves, VDD, FRONT)
+
+
+def test_clock_path_with_clk_sb_in_phase_fails():
+    t, waves = clock_path_waves(0.0)
+    waves["v(clk_sb)"] = waves["v(clk_s)"]
+    with pytest.raises(BlockError, match="wrong levels"):
+        blocks.slicer_latencies(t, waves, VDD, FRONT)
 
 
 def test_settled_state_extrapolates_decaying_nodes_only():
