@@ -88,11 +88,65 @@ let a_t = a_f4 - a_if4
 let a_ds = a_ds + a_t - a_per*floor(a_t/a_per)
 let a_hi_t = a_hs/4
 let a_lo_t = a_per - a_hi_t
+* copy A, ckba: rises as the input falls
+meas tran b_r1 when v(ckba)=half rise=1 td=20n
+meas tran b_r2 when v(ckba)=half rise=2 td=20n
+meas tran b_r3 when v(ckba)=half rise=3 td=20n
+meas tran b_r4 when v(ckba)=half rise=4 td=20n
+meas tran b_f1 when v(ckba)=half fall=1 td=20n
+meas tran b_f2 when v(ckba)=half fall=2 td=20n
+meas tran b_f3 when v(ckba)=half fall=3 td=20n
+meas tran b_f4 when v(ckba)=half fall=4 td=20n
+let b_hs = 0
+let b_ds = 0
+let b_dr = 0
+let b_ph = 0
+let b_t = b_f1 - b_r1
+let b_hs = b_hs + b_t - a_per*floor(b_t/a_per)
+let b_t = b_r1 - a_if1
+let b_dr = b_dr + b_t - a_per*floor(b_t/a_per)
+let b_t = b_f1 - a_ir1
+let b_ds = b_ds + b_t - a_per*floor(b_t/a_per)
+let b_t = b_r1 - a_r1
+let b_ph = b_ph + b_t - a_per*floor(b_t/a_per)
+let b_t = b_f2 - b_r2
+let b_hs = b_hs + b_t - a_per*floor(b_t/a_per)
+let b_t = b_r2 - a_if2
+let b_dr = b_dr + b_t - a_per*floor(b_t/a_per)
+let b_t = b_f2 - a_ir2
+let b_ds = b_ds + b_t - a_per*floor(b_t/a_per)
+let b_t = b_r2 - a_r2
+let b_ph = b_ph + b_t - a_per*floor(b_t/a_per)
+let b_t = b_f3 - b_r3
+let b_hs = b_hs + b_t - a_per*floor(b_t/a_per)
+let b_t = b_r3 - a_if3
+let b_dr = b_dr + b_t - a_per*floor(b_t/a_per)
+let b_t = b_f3 - a_ir3
+let b_ds = b_ds + b_t - a_per*floor(b_t/a_per)
+let b_t = b_r3 - a_r3
+let b_ph = b_ph + b_t - a_per*floor(b_t/a_per)
+let b_t = b_f4 - b_r4
+let b_hs = b_hs + b_t - a_per*floor(b_t/a_per)
+let b_t = b_r4 - a_if4
+let b_dr = b_dr + b_t - a_per*floor(b_t/a_per)
+let b_t = b_f4 - a_ir4
+let b_ds = b_ds + b_t - a_per*floor(b_t/a_per)
+let b_t = b_r4 - a_r4
+let b_ph = b_ph + b_t - a_per*floor(b_t/a_per)
+let b_hi_t = b_hs/4
+let b_lo_t = a_per - b_hi_t
+* ck's figures; dcd_ps is the worse of ck's and ckb's own duty errors
 let delay_ps = 1e12*(a_dr + a_ds)/(2*4)
 let delay_rise_ps = 1e12*a_dr/4
 let delay_fall_ps = 1e12*a_ds/4
 let duty_pct = 100*a_hi_t/a_per
-let dcd_ps = 1e12*abs(a_hi_t - a_lo_t)/2
+let dcd_ck_ps = 1e12*abs(a_hi_t - a_lo_t)/2
+let ckb_delay_ps = 1e12*(b_dr + b_ds)/(2*4)
+let ckb_duty_pct = 100*b_hi_t/a_per
+let dcd_ckb_ps = 1e12*abs(b_hi_t - b_lo_t)/2
+let dcd_ps = max(dcd_ck_ps, dcd_ckb_ps)
+* ckb's rise after ck's, less half a period
+let ckb_skew_ps = 1e12*(b_ph/4 - a_per/2)
 let power_uw = -1e6*vdd_v*a_ia
 let vppd_pad_mv = 1000*a_pi
 let ck_low_mv = 1000*a_lo
@@ -107,5 +161,6 @@ let a_step = (a_up[1,a_n-1] gt a_up[0,a_n-2]) * a_win[1,a_n-1]
 let ck_rises = mean(a_step) * length(a_step)
 * figures
 print dcd_ps duty_pct delay_ps power_uw ck_swing_mv ck_rises
+print dcd_ck_ps dcd_ckb_ps ckb_duty_pct ckb_delay_ps ckb_skew_ps
 .endc
 .end
