@@ -484,6 +484,8 @@ def run_bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path
     figures.update(pda_height_e_mv=result.height_e_mv, pda_width_e_ui=result.width_e_ui,
                    pda_height_o_mv=result.height_o_mv, pda_width_o_ui=result.width_o_ui,
                    pda_best_phase_ps=result.best_phase_ps, dcd_ps=result.dcd_ps)
+    figures.update({key: link.clock[key] for key in ("lat_q_ps", "lat_e_ps", "lat_o_ps",
+                                                     "aperture_e_ps", "aperture_o_ps")})
     figures["ber_log10_estimate"] = ber_log10(result)
     figures["ber_noise_mv_rms"] = NOISE_MV_RMS
     figures["ber_rj_ps_rms"] = RJ_PS_RMS
