@@ -624,7 +624,9 @@ def bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vd
     fig["run_first"], fig["run_length"] = codes["run_first"], codes["run_length"]
 
     # the slicer is slower away from the training point, so a held lane's margins take the
-    # aperture measured again at the row's own supply and temperature
+    # aperture measured again at the row's own supply and temperature. Its input step stays
+    # centred on the training point's threshold at code 32, and a step that no longer crosses
+    # the row's threshold fails the run.
     clock = snap["clock"]
     apertures = {"e": clock["aperture_e_ps"], "o": clock["aperture_o_ps"]}
     if held:

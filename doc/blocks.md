@@ -44,7 +44,7 @@ sizing/.
 | rx_clkbuf | ckd ckdb clk_s clk_sb vdd vss | drives both slicers' clocks and des2to8; clk_s in phase with ckd |
 | slicer | inp inn clk trp trn q qb vdd vss | StrongARM, lvt input pair, NAND SR latch; decides on clk's rising edge, q = 1 when inp - inn exceeds its threshold; holds q while clk is low; trp, trn are its integrating nodes for the trim DAC |
 | trim_dac | iref t0 t1 t2 t3 t4 t5 trp trn vdd vss | offset binary, t5 the MSB: code 32 trims nothing, a code above 32 raises the slicer's threshold (a larger inp - inn is needed for q = 1), 0 and 63 are the ends |
-| des2to8 | de do clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd vss | de from the slicer clocked on clk_s's rise, do from the one on its fall; w0 is the first bit received; w changes on rx_clk250's falling edge, so the logic captures it on the rising edge |
+| des2to8 | de do clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd vss | de from the slicer clocked on clk_s's rise, do from the one clocked on clk_sb's rise; w0 is the first bit received; w changes on rx_clk250's falling edge, so the logic captures it on the rising edge |
 | dffr | d ck rst_n q qb vdd vss | rising-edge D flip-flop with asynchronous reset: q = 0 and qb = 1 while rst_n = 0, and the first rising ck edge after rst_n rises captures d |
 
 ## Offset calibration
@@ -234,6 +234,10 @@ rise on clk_sb's fall over the corners, whose drive ratio moves that crossing by
 to ff. The cross pair at the outputs is half of stage 2, because a full-size pair did not narrow
 that spread and slowed the edges.
 
+slicer_e decides on clk_s's rising edge and slicer_o on clk_sb's. The two edges come from separate
+chains, so the delay bench's phase skew moves the odd slicer's decision against the even one's.
+The lane and the clock-path bench therefore read each slicer's instant on its own clock.
+
 ### slicer
 
 The clk switch feeds the lvt input pair, whose drains trp and trn are the integrating nodes.
@@ -368,12 +372,15 @@ and the figures it prints.
 | decision.sp | slicer, with trim_dac at code 32 from its schematic as its load. ±5 mV through 200 Ω and 30 µm each, clk as in slicer.sp. | des2to8's input inverter (n 0.65, p 1.3 µm) and 20 µm on q and on qb | tcq_rise_ps, tcq_fall_ps, tcq_ps, wrong_decisions |
 | delay.sp | dline and rx_clkbuf on a supply of their own. A 1 GHz clock with 30 ps edges through an inverter pair that stands for clk_amp's output stage (n 1, p 2.55 µm, with a weak cross pair) and 50 µm, each code bit from its own source through 1 kΩ. | per phase, a slicer's clock input (an inverter of n 4, p 8 µm, about 15 fF) and des2to8's (n 5, p 10 µm, about 19 fF), each loaded by a 5 fF MIM | range_ps, max_step_ps, min_step_ps, dcd_added_ps, dcd_se_ps, phase_skew_ps, delay0_ps, delay127_ps, sum_err_steps, glitch_runts, glitch_extra_edges, power_c0_mw, power_c63_mw, power_c64_mw, power_c127_mw, and delay_table.txt in the run folder |
 | clkamp.sp | rx_term and clk_amp, twice, each clk_amp on a supply of its own. A 1 GHz sine around vdd/2 from 1 kΩ a leg into 150 fF pads, 180 mVppd at the pads for copy A and 300 mVppd for copy B, iref 20 µA. | two inverters in series (n 1, p 2 µm) on each output | delay_ps, delay_rise_ps, delay_fall_ps, duty_pct, dcd_ps, power_uw, vppd_pad_mv, ck_low_mv, ck_high_mv, ck_swing_mv, period_ps, ck_rises, and copy B's delay, duty, distortion, power and pad swing with the suffix _300 |
-| clkamp_dcd.sp | copy A of clkamp.sp alone, with mismatch on fixed seeds | as clkamp.sp | dcd_ps, duty_pct, delay_ps, power_uw, ck_swing_mv, ck_rises |
+| clkamp_dcd.sp | copy A of clkamp.sp alone, with mismatch on fixed seeds | as clkamp.sp | dcd_ps, duty_pct, delay_ps, power_uw, ck_swing_mv, ck_rises, dcd_ck_ps, dcd_ckb_ps, ckb_duty_pct, ckb_delay_ps, ckb_skew_ps |
 | des.sp | des2to8. clk_s and clk_sb as 1 GHz pulses with 30 ps edges through 100 Ω and 15 fF, de and do with 40 ps edges through 200 Ω, rst_n rising at 4.2 ns through 1 kΩ. | an inverter on each w (n 0.42, p 0.84 µm) and on rx_clk250 (n 1, p 2 µm), on a supply of their own | bits_compared, errors, unclear, clk_bad, reset_bad, latency_ns, setup_ns, hold_ns, idd_ua, p_uw, and each word read |
 | tx.sp | tx_clkbuf, tx_div, ser8, tx_drv for data and for the clock pair, and their pads, each on a supply of its own. A 1 GHz differential clock with 30 ps edges through 100 Ω, rst_n, idle and en through 1 kΩ, d0 to d7 with 50 ps edges through 200 Ω, and a third tx_drv, disabled, whose inputs toggle at 1 GHz. | each pair over the 5 mm channel (no aggressor) into pads and 1 kΩ a leg to a 0.9 V vcm, and the logic's clk_tx input (an inverter of n 0.65, p 1.3 µm) on ck250 | swing_mvppd, drv_delay_ps, drv_edge_ps, off_mvpp, i_drv_off_ua, ser8_dcd_ps, ser8_ui_ps, ser8_edge_ps, ser8_latency_ps, ser8_order_errors, ser_mux_settle_ps, ser_mux_settle_frac, ser8_last_setup_ps, data_clk_skew_ps, div_ck500_delay_ps, div_ck250_delay_ps, idle_far_mv, ck1_duty_pct, ck1_duty_se_pct, ck1_edge_ps, clk_far_duty_pct, clk_far_mvpp, the supply currents i_*_ua, p_tx_mw, e_tx_pj_per_bit |
 
 In clkamp.sp each figure is a mean over four cycles after 20 ns of settling. A row on clkamp_dcd
-takes the worst seed.
+takes the worst seed. clkamp_dcd.sp reads both outputs, because slicer_e's clock comes from ck and
+slicer_o's from ckb. Its dcd_ps is the worse of the two outputs' own duty errors (dcd_ck_ps and
+dcd_ckb_ps), and ckb_skew_ps is ckb's rise after ck's less half a period. duty_pct and delay_ps
+are ck's.
 
 The slicer bench finds a threshold by bisection on a static differential input over ±200 mV in 11
 steps, a bracket of 0.195 mV, and prints the bracket's centre. Each step is one transient with one
@@ -492,6 +499,23 @@ the clocks and the bias settle, then a preamble of 32 ones and 32 zeros, one alt
 one PRBS7 period. The settled swing is read at the ends of the preamble's runs, and bits are
 compared after des2to8, on rx_clk250's rising edges, over the PRBS7 period. The neighbouring pair
 is driven by a tx_drv of its own, on a supply of its own, with an unrelated PRBS15.
+
+Each slicer decides one aperture after its own clock's rising edge, slicer_e on clk_s and
+slicer_o on clk_sb, and the lane's margins are taken from those instants to the eye's edges. The
+lane saves both clocks and fails when clk_sb does not rise within a quarter UI of a clk_s fall. It
+prints the mean of that skew as clock_skew_ps. In the clock-path bench, lat_e_ps runs from ck1's
+rising edge through cka's rise to clk_s's rise, and lat_o_ps from ck1's falling edge through cka's
+fall to clk_sb's rise, each with the aperture added. dcd_ps is lat_o_ps − lat_e_ps. The aperture
+bench steps the input around the second of two clock edges and bisects for the latest step that
+the decision still takes. q drives des2to8's first flip-flop (a dffr with d = q) on the
+complement clock through des2to8's two-inverter buffer, with 4.5 fF of route on q and 1.5 fF on
+the flop's output, and qb drives nothing, as in the lane.
+
+With `--held`, the block benches and training run at the locked corner's point, and the aperture
+bench runs once more at the row's own supply and temperature, because the slicer is slower away
+from the training point. The margins take the row's aperture (aperture_e_ps, aperture_o_ps), and
+the training point's is printed as aperture_train_e_ps and aperture_train_o_ps. Without `--held`
+both come from the same run and are equal.
 
 The measurements work in SI units (s, V, A, J) on waveforms whose time strictly increases. Each
 one raises an error on an input it cannot measure and never returns a figure from a partial or
