@@ -37,13 +37,21 @@ Rt5 c5 t5 1k
 Xsl inp inn clk trp trn q qb vdd 0 slicer
 Xtd iref t0 t1 t2 t3 t4 t5 trp trn vdd 0 trim_dac
 
-* next stage
-Xlqn ql q 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-Xlqp ql q vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-Xlbn qbl qb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-Xlbp qbl qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-Cw_q q 0 3f
-Cw_qb qb 0 3f
+* des2to8's first flip-flop, from its schematic
+.include $ROOT/spice/dffr.sp
+
+* next stage: des2to8's fe0 on clk_sb through its clock buffer, qb unloaded as in the lane
+Vckb cksbs 0 pulse({vdd} 0 0.3n 40p 40p 0.46n 1n)
+Rckb cksbs clkb 100
+Cw_clkb clkb 0 7.5f
+Xcb1n cksbn clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xcb1p cksbn clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xcb2n cksb cksbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcb2p cksb cksbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_cksb cksb 0 6f
+Xfe0 q cksb vdd e0 e0b vdd 0 dffr
+Cw_q q 0 4.5f
+Cw_e0 e0 0 1.5f
 
 .control
 set num_threads=1
@@ -51,7 +59,9 @@ let vddv = @vdd[dc]
 let unclear = 0
 let rng = 0.2
 let nbis = 11
-let tstop = 1.25e-9
+* Two cycles on the same input, and q read after the second fall, while the latch holds the
+* second decision. The first leaves trp, trn and the trim DAC as in steady running.
+let tstop = 2.25e-9
 
 * thresholds by code
 let thr = vector(64)
