@@ -59,8 +59,8 @@ let vddv = @vdd[dc]
 let unclear = 0
 let rng = 0.2
 let nbis = 11
-* Two cycles on the same input, and q read after the second fall, while the latch holds the
-* second decision. The first leaves trp, trn and the trim DAC as in steady running.
+* Two cycles on the same input, and q read after the second fall while the latch holds the
+* second decision, so that trp, trn and the trim DAC enter it from a decision's swing.
 let tstop = 2.25e-9
 
 * thresholds by code
