@@ -368,8 +368,8 @@ and the figures it prints.
 
 | deck | drives | loads | figures |
 |---|---|---|---|
-| slicer.sp | slicer and trim_dac. Inputs at vdd/2 through 200 Ω and 30 µm each, clk a 1 GHz pulse with 40 ps edges through 100 Ω and 50 µm, iref 20 µA, code bits static through 1 kΩ. | an inverter (n 0.65, p 1.3 µm) and 20 µm on q and on qb | raw_offset_mv, trim_code, trimmed_offset_mv, trim_range_mv, lsb_mv, thr_code0_mv, thr_code63_mv, thr_res_mv, unclear_decisions, and the CPU time |
-| decision.sp | slicer, with trim_dac at code 32 from its schematic as its load. ±5 mV through 200 Ω and 30 µm each, clk as in slicer.sp. | des2to8's input inverter (n 0.65, p 1.3 µm) and 20 µm on q and on qb | tcq_rise_ps, tcq_fall_ps, tcq_ps, wrong_decisions |
+| slicer.sp | slicer and trim_dac. Inputs at vdd/2 through 200 Ω and 30 µm each, clk a 1 GHz pulse with 40 ps edges through 100 Ω and 50 µm, iref 20 µA, code bits static through 1 kΩ. | des2to8's first flip-flop (dffr) and 30 µm on q, clocked by a complementary pulse through 100 Ω, 50 µm and des2to8's two-inverter clock buffer with its 40 µm, and 10 µm on the flip-flop's output. qb is unloaded, as in the lane. | raw_offset_mv, trim_code, trimmed_offset_mv, trim_range_mv, lsb_mv, thr_code0_mv, thr_code63_mv, thr_res_mv, unclear_decisions, and the CPU time |
+| decision.sp | slicer, with trim_dac at code 32 from its schematic as its load. ±5 mV through 200 Ω and 30 µm each, clk as in slicer.sp. | as in slicer.sp | tcq_rise_ps, tcq_fall_ps, tcq_ps, wrong_decisions |
 | delay.sp | dline and rx_clkbuf on a supply of their own. A 1 GHz clock with 30 ps edges through an inverter pair that stands for clk_amp's output stage (n 1, p 2.55 µm, with a weak cross pair) and 50 µm, each code bit from its own source through 1 kΩ. | per phase, a slicer's clock input (an inverter of n 4, p 8 µm, about 15 fF) and des2to8's (n 5, p 10 µm, about 19 fF), each loaded by a 5 fF MIM | range_ps, max_step_ps, min_step_ps, dcd_added_ps, dcd_se_ps, phase_skew_ps, delay0_ps, delay127_ps, sum_err_steps, glitch_runts, glitch_extra_edges, power_c0_mw, power_c63_mw, power_c64_mw, power_c127_mw, and delay_table.txt in the run folder |
 | clkamp.sp | rx_term and clk_amp, twice, each clk_amp on a supply of its own. A 1 GHz sine around vdd/2 from 1 kΩ a leg into 150 fF pads, 180 mVppd at the pads for copy A and 300 mVppd for copy B, iref 20 µA. | two inverters in series (n 1, p 2 µm) on each output | delay_ps, delay_rise_ps, delay_fall_ps, duty_pct, dcd_ps, power_uw, vppd_pad_mv, ck_low_mv, ck_high_mv, ck_swing_mv, period_ps, ck_rises, and copy B's delay, duty, distortion, power and pad swing with the suffix _300 |
 | clkamp_dcd.sp | copy A of clkamp.sp alone, with mismatch on fixed seeds | as clkamp.sp | dcd_ps, duty_pct, delay_ps, power_uw, ck_swing_mv, ck_rises, dcd_ck_ps, dcd_ckb_ps, ckb_duty_pct, ckb_delay_ps, ckb_skew_ps |
@@ -383,14 +383,17 @@ dcd_ckb_ps), and ckb_skew_ps is ckb's rise after ck's less half a period. duty_p
 are ck's.
 
 The slicer bench finds a threshold by bisection on a static differential input over ±200 mV in 11
-steps, a bracket of 0.195 mV, and prints the bracket's centre. Each step is one transient with one
-decision, on the clk edge at 0.3 ns, and q is read at 1.25 ns while the SR latch holds it. The
-trim search is a binary search over the code by the sign of the decision at zero input. q = 1
-there means that the threshold is below zero, so the code must rise. The threshold is then
-measured at the code found and at its neighbours, and the smallest magnitude wins. trim_range_mv
-is the smaller of threshold(63) − threshold(32) and threshold(32) − threshold(0), and lsb_mv is
-(threshold(63) − threshold(0))/63. A decision is unclear when q lies between 30 % and 70 % of vdd
-at the read instant.
+steps, a bracket of 0.195 mV, and prints the bracket's centre. Each step is one transient of two
+clock cycles on the same input, with clk edges at 0.3 and 1.3 ns, and q is read at 2.25 ns, after
+the second fall, while the SR latch holds the second decision. The first decision swings trp, trn
+and, through the sinks' drains, the trim DAC's iref node, as every decision does in use. iref takes
+about 15 cycles to settle, so the reach read at the second decision is still short of its running
+value. The trim search is a binary search over the code by the sign of the decision at zero input.
+q = 1 there means that the threshold is below zero, so the code must rise. The threshold is then
+measured at the code found and at its neighbours, and the smallest magnitude wins. trim_range_mv is
+the smaller of threshold(63) − threshold(32) and threshold(32) − threshold(0), and lsb_mv is
+(threshold(63) − threshold(0))/63. A decision is unclear when q lies between 30 % and 70 % of vdd at
+the read instant.
 
 The decision bench gives the slicer ±5 mV in the order 1 1 0 1 0 0 1 0 1 1 on the clk edges at
 1.3 ns + k ns, so that edges follow a repeated decision as well as a changed one. tcq_ps is the

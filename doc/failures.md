@@ -98,6 +98,38 @@ Each first cut that did not work, with its cause and its fix, newest last within
   2.7 ps at ss, −40 °C. Fix: Rf 65 to 33 kΩ and the loop's tail 0.5 to 4 µA: at most 1.3 ps.
 - The duty settled at 51.1 to 51.3 % at ff (finite loop gain, and ck's duty at vdd/2 sits 0.45 %
   above its mean). Fix: the 4 µA tail and the loop's reference at 0.4955·vdd.
+- The fix for the one-cycle threshold read above never reached the slicer bench: each bisection step
+  stopped at 1.25 ns, before the second clk edge at 1.3 ns, so raw_offset, trimmed_offset and
+  trim_range came from a first decision started at the operating point, and q and qb each drove an
+  inverter that des2to8 does not have. Fix: every step of the bisection and of the code search runs
+  two cycles on the same input and reads q at 2.25 ns, after the second clk fall, and q drives
+  des2to8's first flip-flop on clk_sb as in the decision bench, with qb unloaded. Reach and step
+  grew by about a fifth at every corner. Each decision's swing on trp and trn reaches the trim DAC's
+  iref node through the sinks' drains, and at tt iref stands at 0.775 V before the second edge
+  against 0.750 V at the operating point (code 63). The table below gives the figures on the
+  extracted slicer, nominal and over 20 seeds as the rows take them
+  (`signoff sim signoff/lane.toml slicer --corner C --samples 0` and `--samples 20`, before at
+  9e7e0f8 and after at 5de8e72). Every row is met before and after, and no decision was unclear.
+
+  | figure | tt before | tt after | ss before | ss after | ff before | ff after |
+  |---|---|---|---|---|---|---|
+  | raw_offset_mv, nominal | −1.86 | −1.66 | −1.46 | −1.86 | −2.64 | −2.44 |
+  | raw_offset_mv, sigma of 20 seeds | 7.35 | 7.35 | 7.20 | 6.90 | 8.10 | 8.11 |
+  | trimmed_offset_mv, nominal | 0.29 | 0.49 | 0.49 | 1.66 | 0.49 | 0.49 |
+  | trimmed_offset_mv, worst seed (at most 12) | 0.88 | 1.27 | 1.07 | 1.66 | 1.07 | 1.46 |
+  | trim_range_mv, nominal | 52.1 | 63.1 | 66.0 | 79.1 | 49.0 | 60.7 |
+  | trim_range_mv, worst seed (at least 40) | 46.3 | 56.3 | 59.2 | 70.1 | 43.4 | 54.1 |
+  | lsb_mv, nominal | 1.69 | 2.04 | 2.13 | 2.54 | 1.58 | 1.96 |
+  | lsb_mv, largest seed | 1.78 | 2.15 | 2.24 | 2.67 | 1.67 | 2.07 |
+
+  A nominal run takes 2.1 times the CPU time (15 to 32 s at tt), a third of it for the flip-flop and
+  its clock buffer. Open: iref settles only after about 15 cycles, at 0.810 V (tt, code 63, zero
+  input). The same deck with 16 cycles a step put the ends at −83.1 and +77.1 mV at tt, as 24 cycles
+  did (−67.1 and +61.4 mV at the second decision), and at −103.8 and +92.9 mV at ss, a step of
+  3.1 mV (nominal). Near the threshold the first of the two equal decisions is itself marginal, and
+  the second depends on it. At ss, code 32, nominal, the second flips at −1.85 mV after a 0 and at
+  −0.75 mV after a 1, so a bisection can end on either edge, and the nominal trimmed offset at ss,
+  1.66 mV, exceeds half a step.
 
 ## Flip-flop and deserialiser (spice/dffr.sp, spice/des2to8.sp)
 
