@@ -197,9 +197,11 @@ proc side {} {
 
     # cross pfet and its precharge
     fingers pdiff pdc -3.12 1 $yp [expr {$yp + 1}]
-    R pdiff -2.725 $yp -2.015 [expr {$yp + 1.5}]
-    sd pdc -2.16 $yp [expr {$yp + 1.5}]
-    gate -2.4 10.815 [expr {$yp + 1.63}]
+    R pdiff -2.725 $yp -2.015 [expr {$yp + 2.5}]
+    R pdiff -2.785 [expr {$yp + 1.27}] -2.015 [expr {$yp + 2.5}]
+    sd pdc -2.16 $yp [expr {$yp + 2.5}]
+    sd pdc -2.64 [expr {$yp + 1.27}] [expr {$yp + 2.5}]
+    gate -2.4 10.815 [expr {$yp + 2.63}]
     pcon -2.4 10.98
     foreach x {-3.12 -2.16} {via1 $x 11.8}
     hw m2 -3.28 -2.0 11.8 0.32
@@ -218,7 +220,7 @@ proc side {} {
     set ytap 5.2
     taprow psd psc -8.3 -4.0 $ytap
     vw m1 -8.15 [expr {-$::lift}] [expr {$ytap + 0.48}] 0.3
-    foreach {x wn wp} {-4.56 0.42 2  -5.6 2 1} {
+    foreach {x wn wp} {-4.56 0.42 4  -5.6 2 1} {
         fingers ndiff ndc [expr {$x - 0.24}] 1 [expr {$yn - $wn}] $yn
         fingers pdiff pdc [expr {$x - 0.24}] 1 $yp [expr {$yp + $wp}]
         gate $x [expr {$yn - $wn - 0.13}] [expr {$yp + $wp + 0.13}]
@@ -233,26 +235,38 @@ proc side {} {
     hw m1 -5.31 -4.685 $ygate 0.26
 
     # NAND, qb gate outside
-    R ndiff -8.065 [expr {$yn - 4}] -6.255 $yn
-    sd ndc -7.92 [expr {$yn - 4}] $yn
-    sd ndc -6.4 [expr {$yn - 4}] $yn
+    R ndiff -8.065 [expr {$yn - 1}] -6.255 $yn
+    sd ndc -7.92 [expr {$yn - 1}] $yn
+    sd ndc -6.4 [expr {$yn - 1}] $yn
     fingers pdiff pdc -7.92 1 $yp [expr {$yp + 1}]
     fingers pdiff pdc -6.88 1 $yp [expr {$yp + 5}]
     foreach {x wp} {-7.68 1 -6.64 5} {
-        gate $x [expr {$yn - 4.13}] [expr {$yp + $wp + 0.13}]
+        gate $x [expr {$yn - 1.13}] [expr {$yp + $wp + 0.13}]
         pcon $x $ygate 1
         hw li $x [expr {$x + 0.535}] $ygate 0.17
         lim1 [expr {$x + 0.45}] $ygate
     }
     hw m1 -6.35 -5.725 $ygate 0.26
     vw m1 -7.92 $yn $yp 0.23
-    vw m1 -6.4 [expr {$ytap + 0.48}] [expr {$yn - 4}] 0.23
+    vw m1 -6.4 [expr {$ytap + 0.48}] [expr {$yn - 1}] 0.23
     vw m1 -7.44 [expr {$yp + 1}] $yvdd 0.23
     vw m1 -6.88 [expr {$yp + 5}] $yvdd 0.23
     foreach x {-7.92 -6.4} {via1 $x 11.55}
     hw m2 -8.08 -6.24 11.55 0.32
     via1 -7.23 $ygate
     via2 -7.23 10.76
+
+    # pull-down of the other output, two fingers under the NAND
+    fingers ndiff ndc -7.92 2 6.7 8.2
+    foreach x {-7.68 -7.2} {gate $x 6.185 8.33}
+    R poly -7.755 6.185 -7.125 6.515
+    pcon -7.44 6.35
+    via1 -7.44 6.35
+    hw m2 -7.6 -4.64 6.35 0.32
+    vw m2 -4.8 6.19 10.01 0.32
+    via1 -4.8 9.85
+    vw m1 -7.44 8.2 10.45 0.23
+    foreach x {-7.92 -6.96} {vw m1 $x [expr {$ytap + 0.48}] 6.7 0.23}
 }
 
 side
