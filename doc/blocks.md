@@ -42,7 +42,7 @@ sizing/.
 | clk_amp | inp inn iref ck ckb vdd vss | 180 mVppd at 1 GHz, any common mode (AC-coupled into self-biased inverters), to rail-to-rail ck, ckb with a duty loop; ck is high while inp > inn |
 | dline | ck ckb dl0 dl1 dl2 dl3 dl4 dl5 dl6 ckd ckdb vdd vss | two matched inverter chains with binary switched capacitors; dl6 is the MSB; a larger code is a longer delay; ckd is in phase with ck |
 | rx_clkbuf | ckd ckdb clk_s clk_sb vdd vss | drives both slicers' clocks and des2to8; clk_s in phase with ckd |
-| slicer | inp inn clk trp trn q qb vdd vss | StrongARM, lvt input pair, NAND SR latch; decides on clk's rising edge, q = 1 when inp - inn exceeds its threshold; holds q while clk is low; trp, trn are its integrating nodes for the trim DAC |
+| slicer | inp inn clk trp trn q qb vdd vss | StrongARM, lvt input pair, SR latch driven from both sides; decides on clk's rising edge, q = 1 when inp - inn exceeds its threshold; holds q while clk is low; trp, trn are its integrating nodes for the trim DAC |
 | trim_dac | iref t0 t1 t2 t3 t4 t5 trp trn vdd vss | offset binary, t5 the MSB: code 32 trims nothing, a code above 32 raises the slicer's threshold (a larger inp - inn is needed for q = 1), 0 and 63 are the ends |
 | des2to8 | de do clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd vss | de from the slicer clocked on clk_s's rise, do from the one on its fall; w0 is the first bit received; w changes on rx_clk250's falling edge, so the logic captures it on the rising edge |
 | dffr | d ck rst_n q qb vdd vss | rising-edge D flip-flop with asynchronous reset: q = 0 and qb = 1 while rst_n = 0, and the first rising ck edge after rst_n rises captures d |
@@ -239,12 +239,33 @@ that spread and slowed the edges.
 The clk switch feeds the lvt input pair, whose drains trp and trn are the integrating nodes.
 Cross-coupled nfets above them lead to sn and rn, which carry cross-coupled pfets to vdd and
 precharge pfets. sn sits above trp and falls when inp > inn. sn and rn each pass two inverters
-into a NAND SR latch, q = NAND(snb, qb) and qb = NAND(rnb, q), in which snb low sets q = 1, rnb low
-sets q = 0 and both high hold. Driven straight from sn and rn, the NAND that must switch loads its
-node with its output's Miller charge while the other does not. That gave a memory of the previous
-decision of 0.7 to 1.7 mV at tt (NAND pfet of 1 to 2.5 µm), and through the inverters it is below
-0.1 mV. The first inverter is pfet-heavy, so that it trips early on the falling node, and the
-second nfet-heavy, so that its output falls fast.
+(sn to s1 to snb, rn to r1 to rnb) into an SR latch whose outputs are each driven from both sides.
+snb low pulls q up and r1 high pulls q down; rnb low pulls qb up and s1 high pulls qb down. So q
+falls one inverter after rn, without waiting for qb to rise, and both outputs move at once. Two
+NAND stacks of 1 µm and two 1 µm cross pfets hold the state while clk is low, when s1 = r1 = 0 and
+snb = rnb = 1 turn every driving device off. Driven straight from sn and rn, a switching output
+loads its node with its Miller charge while the other does not. That gave a memory of the previous
+decision of 0.7 to 1.7 mV at tt with the first NAND latch, and through the inverters it is below
+0.4 mV at every corner (table below). The first inverter is pfet-heavy, so that it trips early on
+the falling node, and the second nfet-heavy, so that its output falls fast.
+
+The output stage was a plain NAND SR latch until the drawn cell missed 450 ps at ss, −40 °C (458 ps;
+q's fall waited for qb to rise through the other NAND). The table gives the decision bench's clk
+to q for 5 mV on the extracted cell, and the memory, the shift of the threshold after a +50 mV
+decision against after a −50 mV one (a two-cycle bisection to 1 µV on the extracted cell, run once
+outside CI). "Old" is the NAND latch, on its bench's former load (an inverter on q and qb) and on
+the real load (des2to8's first flip-flop and 4.5 fF of route on q, qb unloaded).
+
+| Point | Old, former load (ps) | Old, real load (ps) | New, real load (ps) | Memory old (mV) | Memory new (mV) |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 25 °C | 317.4 | 309.9 | 245.6 | 0.13 | 0.14 |
+| ss, 1.71 V, 125 °C | 435.1 | 426.9 | 347.7 | 0.43 | 0.36 |
+| ff, 1.89 V, −40 °C | 230.4 | 224.4 | 171.5 | 0.09 | 0.10 |
+| ss, 1.71 V, −40 °C | 458.2 | 447.8 | 373.2 | 0.45 | 0.29 |
+
+The faster sn and rn precharge (2.5 µm) is part of the change: with 1.5 µm and the larger first
+inverters, sn and rn were not back at vdd by the next edge at ss, −40 °C, and the memory there was
+1.4 mV.
 
 The kit's matching constants (σ = A/√(W·L)) are 5.456 mV·µm for the lvt nfet, 3.356 mV·µm for the
 nfet and 5.856 mV·µm for the pfet. The input pair (W·L = 1.5 µm²) contributes 5.456·√(2/1.5) =
@@ -255,8 +276,8 @@ adds 5 to 6 fF to sn, rn, trp, trn, q and qb. With the inputs at vdd/2 (0.855 V)
 threshold at 0.563 V, the tail sits at 55 to 75 mV while the pair integrates, so Vgs is 0.77 to
 0.79 V and the pair runs at 28 to 34 µA/µm, a gm/ID of about 8 in the sizing table and 8.1 to 8.6
 on the device. The other sizes come from transient sweeps of the cell at ss. The architecture's
-250 ps budget for the decision at ss is not met, in part because of the trim DAC's drains and
-common-mode sink on trp and trn. The routes to trim_dac, des2to8, the clock buffer and rx_term
+250 ps budget for the decision at ss is not met (347.7 ps), in part because of the trim DAC's drains
+and common-mode sink on trp and trn. The routes to trim_dac, des2to8, the clock buffer and rx_term
 carry their wire loads outside the cell.
 
 ### trim_dac
