@@ -99,6 +99,19 @@ Each first cut that did not work, with its cause and its fix, newest last within
 - The duty settled at 51.1 to 51.3 % at ff (finite loop gain, and ck's duty at vdd/2 sits 0.45 %
   above its mean). Fix: the 4 µA tail and the loop's reference at 0.4955·vdd.
 
+- The drawn cell missed the deserialiser's 450 ps at ss, 1.71 V, −40 °C: 458 ps for 5 mV (q's rise
+  393 ps), a point that no row covered. Cause: q = NAND(snb, qb) fell only after qb had risen
+  through the other NAND, one NAND delay after q's rise would have come. Fix: each output is
+  driven from both sides, q pulled down from r1 and qb from s1 by 3 µm nfets, with the NAND
+  stacks cut to 1 µm to hold only; row decision_time_cold. The first cut with the pull-downs alone
+  gave 375 ps for q's fall and 413 ps for its rise (s1 and r1 now carry the pull-downs' gates), so
+  the first inverters' pfets went from 2 to 4 µm (381 ps on the drawn cell). Those larger inverters
+  left sn and rn short of vdd at the next clock edge at ss, −40 °C, and the threshold moved by
+  1.4 mV with the previous decision (0.45 mV before). The sn/rn precharge went from 1.5 to 2.5 µm:
+  memory 0.29 mV and 373 ps on the redrawn cell (table in doc/blocks.md, slicer).
+- A stronger second inverter (3 µm nfet) was tried for q's rise and gave nothing (381.6 ps at ss,
+  −40 °C, and 10 ps slower at ss, 125 °C), so it stayed at 2 µm.
+
 ## Flip-flop and deserialiser (spice/dffr.sp, spice/des2to8.sp)
 
 - The word counter stuck at 00: the first Johnson flip-flop's d was wired to the second's q, not
@@ -326,6 +339,9 @@ Each first cut that did not work, with its cause and its fix, newest last within
 - The 3.75 µm NAND pull-up ran into the vdd rail and the 3 µm nfets into the side tap rows. Fix:
   the rail moved up and the taps down (the cell grew from 256.6 to 278.3 µm²); folding the
   pull-up into two fingers would have kept the height but not the schematic's single finger.
+
+- The wider sn/rn precharge first had its added diffusion 0.21 µm above the cross pfet's, a notch
+  that Magic's diff/tap.3 flagged (diffusion spacing 0.27 µm). Fix: it starts 0.27 µm above.
 
 ## Planted faults (tests/faults/)
 
