@@ -432,3 +432,98 @@ drawing failed and the check that now covers it.
        layout key in signoff/lane.toml).
      - LVS match; planted fault slicer_layout_crossover_via (one via of sn's crossover left out),
        caught by LVS.
+
+Review of the slicer's output latch
+-----------------------------------
+
+One reading pass over the changed output stage of the slicer (an SR latch driven from both sides
+in place of the NAND SR latch, hold-only NAND stacks, larger first inverters), given only the
+specification and the changed plan. The runs named "outside CI" used the decision bench's deck on
+the extracted cell with its inputs replaced: a repeated decision at 5, 1 and 0.2 mV of each sign,
+and a two-cycle bisection of the threshold after a +50 mV and after a −50 mV decision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - On a repeated decision with a small input, the losing side's r1 could pull q down before
+       the winner's snb restores it, a glitch while des2to8's master is open.
+     - risk
+     - None needed: the losing side's first inverter does not trip (s1 stays below 14 mV on a
+       5 mV decision at ss, −40 °C). A held q dips to 1.63 V at ss, −40 °C (1.64 V with the
+       NAND latch) at 5 and 1 mV, the clock's feedthrough.
+     - Outside CI: repeated decisions at 5, 1 and 0.2 mV at tt, ss −40 °C and ff, q's extremes
+       while held. Not run at ff, 125 °C or the skewed corners.
+   * - Y2
+     - s1 and r1 now gate devices on q and qb, which hold the last decision, so a memory of it
+       could return.
+     - risk
+     - The wider sn/rn precharge (2.5 µm) was added when the first cut showed 1.4 mV at ss,
+       −40 °C; the memory is now 0.10 to 0.36 mV (0.09 to 0.45 mV with the NAND latch).
+     - Outside CI: the two-cycle bisection at tt, ss, ff and ss −40 °C on the old and the new
+       extracted cell (table in doc/blocks.md, slicer); row decision_memory.
+   * - Y3
+     - The decision bench times only changes of q at ±5 mV with the trim DAC at code 32.
+     - risk
+     - Partly: repeated decisions are read for their level, and the two-cycle slicer bench reads
+       thresholds at codes 0, 32 and 63. Decisions at the ends of the trim range and at smaller
+       inputs are not timed.
+     - To come (signoff/pending review-Y3).
+   * - Y4
+     - An unresolved decision leaves q between the rails, where the NAND latch gave q = qb = 1.
+     - note
+     - None: an input 0.06 mV from the threshold at ss, −40 °C left q at 0.75 V 450 ps after the
+       edge. Such a decision is taken again by des2to8's fe0 and four more flip-flops before the
+       logic counts it.
+     - Outside CI: the repeated-decision run at 0.2 mV.
+   * - Y5
+     - The 450 ps allowance leaves out duty error, jitter and the flip-flop's clock source.
+     - risk
+     - The allowance is the row's; the lane decks carry des2to8 in transistors on clk_s and clk_sb
+       from rx_clkbuf, with the clock path's duty error, at every corner and crossing.
+     - Rows prbs_errors at tt, ss, ff, prbs_errors_cold and the held rows (lane bench).
+   * - Y6
+     - The extracted figure was an estimate, and only ss, −40 °C had the new row.
+     - risk
+     - The figures are from the redrawn cell; decision_time keeps tt, ss (125 °C) and ff.
+     - Rows decision_time (347.7 ps at ss) and decision_time_cold (373.2 ps), signoff/slicer.toml.
+   * - Y7
+     - Device comments no longer matched the devices (p/n 4.8, the buffers' reason).
+     - fault
+     - Rewritten with the present reasons.
+     - spice/slicer.sp read against its devices.
+   * - Y8
+     - The larger first inverters load sn and rn and add kickback.
+     - note
+     - Net effect measured: 75 to 85 ps faster at ss. Kickback onto the shared inputs is not run
+       alone.
+     - Lane rows at every corner (both slicers on the same pads).
+   * - Y9
+     - s1 and r1 now cross to the opposite output, which can couple into q, qb or clk.
+     - note
+     - s1 reaches its pull-down on metal2 under the NAND stack, clear of clk, and the halves are
+       mirrored.
+     - DRC 0 and LVS match (signoff/slicer.toml); the memory run on the extracted cell (Y2).
+   * - Y10
+     - How the unmet 250 ps budget and the new row are carried.
+     - note
+     - The budget stays in signoff/pending (slicer-decision-time) with its best figure; the new
+       row is met on the redrawn cell.
+     - signoff/pending, printed by CI.
+   * - Y11
+     - Crowbar current while both sides drive an output.
+     - note
+     - None: no output is driven from both sides at once in a resolved decision.
+     - Lane energy per bit by block (slicers), README.
+   * - Y12
+     - Hold, start-up and idle: the latch has no reset.
+     - note
+     - des2to8 and the logic see rst_n; the first words after the clock starts are not compared
+       by the lane. Hold with clk stopped for a long time is not run.
+     - Not run.
