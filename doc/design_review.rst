@@ -433,6 +433,112 @@ drawing failed and the check that now covers it.
      - LVS match; planted fault slicer_layout_crossover_via (one via of sn's crossover left out),
        caught by LVS.
 
+Review of the trained lane and the drawn slicer
+-----------------------------------------------
+
+One reading of the landed lane after its logic, model, corners and drawn slicer, by three readers
+side by side (the circuits and benches in ordinary operation; limits, errors and mode changes in
+the logic; the budgets and CPU time), each working concrete cases from the files, with short runs
+outside CI where a reading raised a doubt. W6 to W13 are to come and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - slicer_o is clocked by clk_sb's rising edge, but the lane read its margins, and the
+       clock-path bench its latency and duty term, on clk_s's falling edge; the two come from
+       separate chains in rx_clkbuf, up to 16.9 ps apart at ss, −40 °C.
+     - margin
+     - The lane deck and the clock-path bench save clk_sb; slicer_o's instant is clk_sb's rise,
+       lat_o runs from ck1's fall through cka's fall to clk_sb's rise, and the lane prints
+       clock_skew_ps. clkamp_dcd reads both of clk_amp's outputs and takes the worse.
+     - pytest: test_odd_margins_follow_clk_sb_rising_edge, test_odd_margins_move_by_the_skew_in_both_orders,
+       test_missing_clk_sb_fails (tests/test_lane.py), test_odd_latency_from_clk_sb_rising_edge,
+       test_odd_latency_moves_by_the_skew_in_both_orders (tests/test_blocks.py); the lane's odd
+       margins at every corner.
+   * - W2
+     - The slicer bench stopped at 1.25 ns, before its second clock edge, so it read a first
+       decision out of the operating point.
+     - margin
+     - Two cycles on the same input, the second decision read at 2.25 ns while the latch holds it.
+     - Bench slicer at tt, ss and ff with 20 seeds (rows raw_offset, trimmed_offset, trim_range,
+       unclear_decisions); figures before and after in doc/failures.md.
+   * - W3
+     - The decision and aperture benches loaded q and qb with an inverter that des2to8 does not
+       have.
+     - margin
+     - q drives des2to8's fe0 (spice/dffr.sp) on the complement clock through des2to8's clock
+       buffer, with 4.5 fF of route; qb is unloaded, as in the lane.
+     - Rows decision_time and decision_time_cold (signoff/slicer.toml); pytest
+       test_aperture_deck_loads_q_with_des2to8_first_flip_flop.
+   * - W4
+     - lane_held judged the drifted point with the aperture measured at the training point.
+     - margin
+     - One aperture deck at the row's own point; the margins use it, and both apertures are
+       printed (aperture_e_ps, aperture_train_e_ps).
+     - Rows prbs_errors_drift and prbs_errors_drift_cold; pytest
+       test_held_lane_takes_the_aperture_at_the_row.
+   * - W5
+     - The drawn slicer took 458.2 ps at ss, 1.71 V, −40 °C against the 450 ps of des2to8's
+       retiming, because q's fall waited for qb to rise through the other NAND.
+     - blocks
+     - An SR latch driven from both sides (review Y1 to Y12 below), sn/rn precharge 2.5 µm;
+       373.2 ps there, 347.7 ps at ss, 125 °C.
+     - Row decision_time_cold (ss, −40 °C, at most 450 ps) beside decision_time.
+   * - W6
+     - The margin monitor is not fenced against a change of pattern, tx_prbs or idle while a side
+       window counts.
+     - risk
+     - To come.
+     - To come (signoff/pending review-W6).
+   * - W7
+     - dead_clock_range passes with the delay's restore after a centring failure deleted.
+     - risk
+     - To come.
+     - To come (signoff/pending review-W7).
+   * - W8
+     - The centring verdict allows max(2, a quarter of the run).
+     - risk
+     - To come.
+     - To come (signoff/pending review-W8).
+   * - W9
+     - Centring keeps the first of the longest runs, not the earliest complete one.
+     - margin
+     - To come.
+     - To come (signoff/pending review-W9).
+   * - W10
+     - The budget's clock-path drift leaves out clk_amp and the trained code and is clipped.
+     - margin
+     - To come.
+     - To come (signoff/pending review-W10).
+   * - W11
+     - The peak-distortion eye aligns the aggressor's edges with the victim's.
+     - risk
+     - To come.
+     - To come (signoff/pending review-W11).
+   * - W12
+     - CI's cost is set by benches that repeat work.
+     - margin
+     - To come.
+     - To come (signoff/pending review-W12 and ci-time).
+   * - W13
+     - The error-rate estimate is taken where no slicer samples.
+     - note
+     - To come.
+     - To come (signoff/pending review-W13).
+   * - W14
+     - ``make lane`` on a fresh clone stopped at once: the slicer was not drawn.
+     - blocks
+     - Every target that runs a bench with the slicer depends on ``draw``.
+     - pytest tests/test_makefile.py (a dry run of lane, slicer, model and layout shows the
+       drawing first); ``make lane`` on a fresh clone with an empty HOME.
+
 Review of the slicer's output latch
 -----------------------------------
 

@@ -306,8 +306,14 @@ the diode's 0.74 V, carry 1.52 µA at ss (channel-length modulation, +6.6 %), an
 89 µA of difference, about 60 mV of reach at tt. The slicer's sensitivity, measured with an ideal
 sink on trn alone at 10 to 40 µA, is 0.58 mV/µA at tt, 0.80 at ss and 0.48 at ff. With a fixed
 iref the step follows that sensitivity, 1.7 times larger at ss than at ff, so six bits cannot hold
-both a 2 mV step at ss and the 40 mV reach at ff. The reach at ff is kept (about 47 mV), and the
-step at ss is larger (lsb_mv of the slicer bench).
+both a 2 mV step at ss and the 40 mV reach at ff. The reach at ff is kept, and the step at ss is
+larger (lsb_mv of the slicer bench).
+
+Each decision's swing on trp and trn reaches the iref node through the sinks' drain capacitance,
+and iref rises over about 15 cycles of running (0.750 V at the operating point, 0.775 V before the
+second decision, 0.810 V settled, tt, code 63). Reach and step grow with it. The slicer bench reads
+the second decision, and the reach and step when settled are larger still (doc/failures.md, slicer
+bench).
 
 The arrays' drains (about 15 fF a side) and the 90 µA of common-mode sink slow the slicer's
 decision at ss. A cascode at vdd between each array and its node made it faster but cut the reach
@@ -389,7 +395,7 @@ and the figures it prints.
 
 | deck | drives | loads | figures |
 |---|---|---|---|
-| slicer.sp | slicer and trim_dac. Inputs at vdd/2 through 200 Ω and 30 µm each, clk a 1 GHz pulse with 40 ps edges through 100 Ω and 50 µm, iref 20 µA, code bits static through 1 kΩ. | des2to8's first flip-flop (dffr) and 30 µm on q, clocked by a complementary pulse through 100 Ω, 50 µm and des2to8's two-inverter clock buffer with its 40 µm, and 10 µm on the flip-flop's output. qb is unloaded, as in the lane. | raw_offset_mv, trim_code, trimmed_offset_mv, trim_range_mv, lsb_mv, thr_code0_mv, thr_code63_mv, thr_res_mv, unclear_decisions, and the CPU time |
+| slicer.sp | slicer and trim_dac. Inputs at vdd/2 through 200 Ω and 30 µm each, clk a 1 GHz pulse with 40 ps edges through 100 Ω and 50 µm, iref 20 µA, code bits static through 1 kΩ. | des2to8's first flip-flop (dffr) and 30 µm on q, clocked by a complementary pulse through 100 Ω, 50 µm and des2to8's two-inverter clock buffer with its 40 µm, and 10 µm on the flip-flop's output. qb is unloaded, as in the lane. | raw_offset_mv, trim_code, trimmed_offset_mv, trim_range_mv, lsb_mv, thr_code0_mv, thr_code63_mv, thr_res_mv, unclear_decisions |
 | decision.sp | slicer, with trim_dac at code 32 from its schematic as its load. ±5 mV through 200 Ω and 30 µm each, clk as in slicer.sp. | as in slicer.sp | tcq_rise_ps, tcq_fall_ps, tcq_ps, wrong_decisions |
 | delay.sp | dline and rx_clkbuf on a supply of their own. A 1 GHz clock with 30 ps edges through an inverter pair that stands for clk_amp's output stage (n 1, p 2.55 µm, with a weak cross pair) and 50 µm, each code bit from its own source through 1 kΩ. | per phase, a slicer's clock input (an inverter of n 4, p 8 µm, about 15 fF) and des2to8's (n 5, p 10 µm, about 19 fF), each loaded by a 5 fF MIM | range_ps, max_step_ps, min_step_ps, dcd_added_ps, dcd_se_ps, phase_skew_ps, delay0_ps, delay127_ps, sum_err_steps, glitch_runts, glitch_extra_edges, power_c0_mw, power_c63_mw, power_c64_mw, power_c127_mw, and delay_table.txt in the run folder |
 | clkamp.sp | rx_term and clk_amp, twice, each clk_amp on a supply of its own. A 1 GHz sine around vdd/2 from 1 kΩ a leg into 150 fF pads, 180 mVppd at the pads for copy A and 300 mVppd for copy B, iref 20 µA. | two inverters in series (n 1, p 2 µm) on each output | delay_ps, delay_rise_ps, delay_fall_ps, duty_pct, dcd_ps, power_uw, vppd_pad_mv, ck_low_mv, ck_high_mv, ck_swing_mv, period_ps, ck_rises, and copy B's delay, duty, distortion, power and pad swing with the suffix _300 |
