@@ -1141,7 +1141,7 @@ def table_with(markdown: str, heading: str, first_column: str) -> str:
 DIAGRAM = r"""
  TX die                                                         | interposer |  RX die
  din[15:0] -> gb16to8, prbs_gen (clk_tx) -> ser8 -> tx_drv (en) -> pad =[5 mm pair]= pad -> rx_term -+-> slicer_e (clk_s rise) -+-> des2to8 -> gb8to16, prbs_chk -> dout[15:0]
-                                    ^ ck1, ck500, ck250                   ^ aggressor              |   slicer_o (clk_s fall) -+      | rx_clk250
+                                    ^ ck1, ck500, ck250                   ^ aggressor              |   slicer_o (clk_sb rise) +      | rx_clk250
  ck (1 GHz) -> tx_clkbuf -> tx_div                                                                 |      ^ trim_dac x2 (trim_e, trim_o)
               |  ck1 -> tx_drv -> pad =[5 mm pair]= pad -> rx_term -> clk_amp -> dline (7 b) -> rx_clkbuf -> clk_s, clk_sb
               seq, regs, idle (clk_cfg): trim_e, trim_o, delay, tx_en = not cal

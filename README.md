@@ -16,7 +16,7 @@ benches predicts the eye, and the logic is trained on that model before the tran
 ```
  TX die                                                         | interposer |  RX die
  din[15:0] -> gb16to8, prbs_gen (clk_tx) -> ser8 -> tx_drv (en) -> pad =[5 mm pair]= pad -> rx_term -+-> slicer_e (clk_s rise) -+-> des2to8 -> gb8to16, prbs_chk -> dout[15:0]
-                                    ^ ck1, ck500, ck250                   ^ aggressor              |   slicer_o (clk_s fall) -+      | rx_clk250
+                                    ^ ck1, ck500, ck250                   ^ aggressor              |   slicer_o (clk_sb rise) +      | rx_clk250
  ck (1 GHz) -> tx_clkbuf -> tx_div                                                                 |      ^ trim_dac x2 (trim_e, trim_o)
               |  ck1 -> tx_drv -> pad =[5 mm pair]= pad -> rx_term -> clk_amp -> dline (7 b) -> rx_clkbuf -> clk_s, clk_sb
               seq, regs, idle (clk_cfg): trim_e, trim_o, delay, tx_en = not cal
@@ -122,14 +122,18 @@ below (each net's capacitors, coupling counted on both nets).
 
 | net | inp | inn | trp | trn | sn | rn | clk | q | qb |
 |---|---|---|---|---|---|---|---|---|---|
-| wiring (fF) | 1.45 | 1.38 | 5.83 | 5.80 | 5.55 | 5.36 | 5.13 | 6.02 | 6.24 |
+| wiring (fF) | 1.45 | 1.38 | 5.83 | 5.80 | 5.95 | 5.77 | 5.19 | 6.39 | 6.64 |
 
-The cell's own rows hold the clock-to-q time for a 5 mV input to 450 ps and allow no wrong
-decision, over ten decisions that each follow a repeated or a changed one, with the trim DAC at
-code 32 and the deserialiser's inverter as loads. The deserialiser takes the even slicer's output
-on the other clock edge, 500 ps on, with 30 ps of setup. The extracted cell gives 317, 435 and
-230 ps at tt, ss and ff (bench decision, 0 wrong decisions); its schematic alone gives 237, 332
-and 167 ps. The table below sets the extracted slicer against its schematic at tt.
+The cell's own rows hold the clock-to-q time for a 5 mV input to 450 ps at tt, ss and ff and at
+ss, −40 °C, and allow no wrong decision, over ten decisions that each follow a repeated or a
+changed one. The loads are the trim DAC at code 32 and, on q, the deserialiser's first flip-flop on
+its clock phase with 30 µm of route, as in the lane. The deserialiser takes the even slicer's
+output on the other clock edge, 500 ps on, with 30 ps of setup. The SR latch drives each output
+from both sides, so q's fall does not wait for qb to rise (doc/blocks.md, slicer). The extracted
+cell gives 245.6, 347.7, 171.5 and 373.2 ps at tt, ss, ff and ss cold (bench decision, 0 wrong
+decisions), against 309.9, 426.9, 224.4 and 447.8 ps for the NAND latch before it on the same
+load; its schematic alone gives 189.0, 267.3, 132.0 and 282.7 ps.
+The table below sets the extracted slicer against its schematic at tt.
 
 | at tt | decision time (ps) | raw offset sigma, 20 seeds (mV) | trimmed offset, worst (mV) | trim reach, worst (mV) | trained codes e / o / delay | eye height (mV) | eye width (UI) | energy (pJ/b) |
 |---|---|---|---|---|---|---|---|---|
