@@ -489,7 +489,7 @@ outside CI where a reading raised a doubt. W6 to W13 are to come and stand in si
        retiming, because q's fall waited for qb to rise through the other NAND.
      - blocks
      - An SR latch driven from both sides (review Y1 to Y12 below), sn/rn precharge 2.5 µm;
-       373.2 ps there, 347.7 ps at ss, 125 °C.
+       388.8 ps there, 362.8 ps at ss, 125 °C.
      - Row decision_time_cold (ss, −40 °C, at most 450 ps) beside decision_time.
    * - W6
      - The margin monitor is not fenced against a change of pattern, tx_prbs or idle while a side
@@ -571,7 +571,7 @@ and a two-cycle bisection of the threshold after a +50 mV and after a −50 mV d
        could return.
      - risk
      - The wider sn/rn precharge (2.5 µm) was added when the first cut showed 1.4 mV at ss,
-       −40 °C; the memory is now 0.10 to 0.36 mV (0.09 to 0.45 mV with the NAND latch).
+       −40 °C; the memory is now 0.10 to 0.26 mV (0.09 to 0.45 mV with the NAND latch).
      - Outside CI: the two-cycle bisection at tt, ss, ff and ss −40 °C on the old and the new
        extracted cell (table in doc/blocks.md, slicer); row decision_memory.
    * - Y3
@@ -583,11 +583,19 @@ and a two-cycle bisection of the threshold after a +50 mV and after a −50 mV d
      - To come (signoff/pending review-Y3).
    * - Y4
      - An unresolved decision leaves q between the rails, where the NAND latch gave q = qb = 1.
-     - note
-     - None: an input 0.06 mV from the threshold at ss, −40 °C left q at 0.75 V 450 ps after the
-       edge. Such a decision is taken again by des2to8's fe0 and four more flip-flops before the
-       logic counts it.
-     - Outside CI: the repeated-decision run at 0.2 mV.
+       It happened: in the first release check, the model's and the lane's aperture bench at ss
+       (125 °C) found q at 0.2 to 1.1 V 1 ns after the edge at the bisection's last steps. A
+       decision still open when clk fell had left s1 and r1 high and snb and rnb low, and the
+       0.42 µm first-inverter nfets and 1 µm second-inverter pfets released q and qb only late
+       in precharge, so the 1 µm hold stacks were still resolving at the read.
+     - fault
+     - First-inverter nfets 0.84 µm and second-inverter pfets 2 µm, so the drivers let go early
+       in precharge, and 2 µm hold stacks, which resolve q and qb before the next edge (with the
+       first two alone the bench still stopped at ss, −40 °C). 15 ps on the decision at ss. A decision that is still open 450 ps after
+       the edge is taken again by des2to8's fe0 and four more flip-flops before the logic counts
+       it.
+     - The aperture bench at ss (bench model and the lane's block benches), whose bisection ends
+       within 0.15 ps of the flip; outside CI, the repeated-decision run at 0.2 mV.
    * - Y5
      - The 450 ps allowance leaves out duty error, jitter and the flip-flop's clock source.
      - risk
@@ -598,7 +606,7 @@ and a two-cycle bisection of the threshold after a +50 mV and after a −50 mV d
      - The extracted figure was an estimate, and only ss, −40 °C had the new row.
      - risk
      - The figures are from the redrawn cell; decision_time keeps tt, ss (125 °C) and ff.
-     - Rows decision_time (347.7 ps at ss) and decision_time_cold (373.2 ps), signoff/slicer.toml.
+     - Rows decision_time (362.8 ps at ss) and decision_time_cold (388.8 ps), signoff/slicer.toml.
    * - Y7
      - Device comments no longer matched the devices (p/n 4.8, the buffers' reason).
      - fault

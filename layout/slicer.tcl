@@ -220,7 +220,7 @@ proc side {} {
     set ytap 5.2
     taprow psd psc -8.3 -4.0 $ytap
     vw m1 -8.15 [expr {-$::lift}] [expr {$ytap + 0.48}] 0.3
-    foreach {x wn wp} {-4.56 0.42 4  -5.6 2 1} {
+    foreach {x wn wp} {-4.56 0.84 4  -5.6 2 2} {
         fingers ndiff ndc [expr {$x - 0.24}] 1 [expr {$yn - $wn}] $yn
         fingers pdiff pdc [expr {$x - 0.24}] 1 $yp [expr {$yp + $wp}]
         gate $x [expr {$yn - $wn - 0.13}] [expr {$yp + $wp + 0.13}]
@@ -235,20 +235,20 @@ proc side {} {
     hw m1 -5.31 -4.685 $ygate 0.26
 
     # NAND, qb gate outside
-    R ndiff -8.065 [expr {$yn - 1}] -6.255 $yn
-    sd ndc -7.92 [expr {$yn - 1}] $yn
-    sd ndc -6.4 [expr {$yn - 1}] $yn
+    R ndiff -8.065 [expr {$yn - 2}] -6.255 $yn
+    sd ndc -7.92 [expr {$yn - 2}] $yn
+    sd ndc -6.4 [expr {$yn - 2}] $yn
     fingers pdiff pdc -7.92 1 $yp [expr {$yp + 1}]
     fingers pdiff pdc -6.88 1 $yp [expr {$yp + 5}]
     foreach {x wp} {-7.68 1 -6.64 5} {
-        gate $x [expr {$yn - 1.13}] [expr {$yp + $wp + 0.13}]
+        gate $x [expr {$yn - 2.13}] [expr {$yp + $wp + 0.13}]
         pcon $x $ygate 1
         hw li $x [expr {$x + 0.535}] $ygate 0.17
         lim1 [expr {$x + 0.45}] $ygate
     }
     hw m1 -6.35 -5.725 $ygate 0.26
     vw m1 -7.92 $yn $yp 0.23
-    vw m1 -6.4 [expr {$ytap + 0.48}] [expr {$yn - 1}] 0.23
+    vw m1 -6.4 [expr {$ytap + 0.48}] [expr {$yn - 2}] 0.23
     vw m1 -7.44 [expr {$yp + 1}] $yvdd 0.23
     vw m1 -6.88 [expr {$yp + 5}] $yvdd 0.23
     foreach x {-7.92 -6.4} {via1 $x 11.55}
@@ -257,16 +257,16 @@ proc side {} {
     via2 -7.23 10.76
 
     # pull-down of the other output, two fingers under the NAND
-    fingers ndiff ndc -7.92 2 6.7 8.2
-    foreach x {-7.68 -7.2} {gate $x 6.185 8.33}
-    R poly -7.755 6.185 -7.125 6.515
-    pcon -7.44 6.35
-    via1 -7.44 6.35
-    hw m2 -7.6 -4.64 6.35 0.32
-    vw m2 -4.8 6.19 10.01 0.32
+    fingers ndiff ndc -7.92 2 5.95 6.95
+    foreach x {-7.68 -7.2} {gate $x 5.82 7.43}
+    R poly -7.755 7.1 -6.835 7.43
+    pcon -7.0 7.265
+    via1 -7.0 7.265
+    hw m2 -7.16 -4.64 7.265 0.32
+    vw m2 -4.8 7.105 10.01 0.32
     via1 -4.8 9.85
-    vw m1 -7.44 8.2 10.45 0.23
-    foreach x {-7.92 -6.96} {vw m1 $x [expr {$ytap + 0.48}] 6.7 0.23}
+    vw m1 -7.44 6.95 10.45 0.23
+    foreach x {-7.92 -6.96} {vw m1 $x [expr {$ytap + 0.48}] 5.95 0.23}
 }
 
 side

@@ -122,7 +122,7 @@ below (each net's capacitors, coupling counted on both nets).
 
 | net | inp | inn | trp | trn | sn | rn | clk | q | qb |
 |---|---|---|---|---|---|---|---|---|---|
-| wiring (fF) | 1.45 | 1.38 | 5.83 | 5.80 | 5.95 | 5.77 | 5.19 | 6.39 | 6.64 |
+| wiring (fF) | 1.45 | 1.38 | 5.84 | 5.80 | 5.97 | 5.79 | 5.20 | 6.73 | 6.96 |
 
 The cell's own rows hold the clock-to-q time for a 5 mV input to 450 ps at tt, ss and ff and at
 ss, −40 °C, and allow no wrong decision, over ten decisions that each follow a repeated or a
@@ -130,9 +130,9 @@ changed one. The loads are the trim DAC at code 32 and, on q, the deserialiser's
 its clock phase with 30 µm of route, as in the lane. The deserialiser takes the even slicer's
 output on the other clock edge, 500 ps on, with 30 ps of setup. The SR latch drives each output
 from both sides, so q's fall does not wait for qb to rise (doc/blocks.md, slicer). The extracted
-cell gives 245.6, 347.7, 171.5 and 373.2 ps at tt, ss, ff and ss cold (bench decision, 0 wrong
+cell gives 258.9, 362.8, 182.7 and 388.8 ps at tt, ss, ff and ss cold (bench decision, 0 wrong
 decisions), against 309.9, 426.9, 224.4 and 447.8 ps for the NAND latch before it on the same
-load; its schematic alone gives 189.0, 267.3, 132.0 and 282.7 ps.
+load; its schematic alone gives 199.5, 281.4, 140.1 and 294.9 ps.
 The table below sets the extracted slicer against its schematic at tt.
 
 | at tt | decision time (ps) | raw offset sigma, 20 seeds (mV) | trimmed offset, worst (mV) | trim reach, worst (mV) | trained codes e / o / delay | eye height (mV) | eye width (UI) | energy (pJ/b) |

@@ -246,7 +246,7 @@ precharge pfets. sn sits above trp and falls when inp > inn. sn and rn each pass
 (sn to s1 to snb, rn to r1 to rnb) into an SR latch whose outputs are each driven from both sides.
 snb low pulls q up and r1 high pulls q down; rnb low pulls qb up and s1 high pulls qb down. So q
 falls one inverter after rn, without waiting for qb to rise, and both outputs move at once. Two
-NAND stacks of 1 µm and two 1 µm cross pfets hold the state while clk is low, when s1 = r1 = 0 and
+NAND stacks of 2 µm and two 1 µm cross pfets hold the state while clk is low, when s1 = r1 = 0 and
 snb = rnb = 1 turn every driving device off. Driven straight from sn and rn, a switching output
 loads its node with its Miller charge while the other does not. That gave a memory of the previous
 decision of 0.7 to 1.7 mV at tt with the first NAND latch, and through the inverters it is below
@@ -262,14 +262,19 @@ the real load (des2to8's first flip-flop and 4.5 fF of route on q, qb unloaded).
 
 | Point | Old, former load (ps) | Old, real load (ps) | New, real load (ps) | Memory old (mV) | Memory new (mV) |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 25 °C | 317.4 | 309.9 | 245.6 | 0.13 | 0.14 |
-| ss, 1.71 V, 125 °C | 435.1 | 426.9 | 347.7 | 0.43 | 0.36 |
-| ff, 1.89 V, −40 °C | 230.4 | 224.4 | 171.5 | 0.09 | 0.10 |
-| ss, 1.71 V, −40 °C | 458.2 | 447.8 | 373.2 | 0.45 | 0.29 |
+| tt, 1.8 V, 25 °C | 317.4 | 309.9 | 258.9 | 0.13 | 0.14 |
+| ss, 1.71 V, 125 °C | 435.1 | 426.9 | 362.8 | 0.43 | 0.24 |
+| ff, 1.89 V, −40 °C | 230.4 | 224.4 | 182.7 | 0.09 | 0.10 |
+| ss, 1.71 V, −40 °C | 458.2 | 447.8 | 388.8 | 0.45 | 0.26 |
 
 The faster sn and rn precharge (2.5 µm) is part of the change: with 1.5 µm and the larger first
 inverters, sn and rn were not back at vdd by the next edge at ss, −40 °C, and the memory there was
-1.4 mV.
+1.4 mV. So are the first inverters' 0.84 µm nfets, the second inverters' 2 µm pfets and the 2 µm
+hold stacks. A decision still open when clk falls leaves s1 and r1 both high and snb and rnb both
+low, so both outputs are driven from both sides. The drivers must then let go early in precharge,
+and the hold stacks must resolve q and qb before the next edge. With 0.42 µm, 1 µm and 1 µm the
+model's aperture bench at ss found q still undecided 1 ns after the edge, and with the first two
+changes alone at ss, −40 °C.
 
 The kit's matching constants (σ = A/√(W·L)) are 5.456 mV·µm for the lvt nfet, 3.356 mV·µm for the
 nfet and 5.856 mV·µm for the pfet. The input pair (W·L = 1.5 µm²) contributes 5.456·√(2/1.5) =
@@ -280,7 +285,7 @@ adds 5 to 6 fF to sn, rn, trp, trn, q and qb. With the inputs at vdd/2 (0.855 V)
 threshold at 0.563 V, the tail sits at 55 to 75 mV while the pair integrates, so Vgs is 0.77 to
 0.79 V and the pair runs at 28 to 34 µA/µm, a gm/ID of about 8 in the sizing table and 8.1 to 8.6
 on the device. The other sizes come from transient sweeps of the cell at ss. The architecture's
-250 ps budget for the decision at ss is not met (347.7 ps), in part because of the trim DAC's drains
+250 ps budget for the decision at ss is not met (362.8 ps), in part because of the trim DAC's drains
 and common-mode sink on trp and trn. The routes to trim_dac, des2to8, the clock buffer and rx_term
 carry their wire loads outside the cell.
 

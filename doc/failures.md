@@ -143,6 +143,17 @@ Each first cut that did not work, with its cause and its fix, newest last within
   memory 0.29 mV and 373 ps on the redrawn cell (table in doc/blocks.md, slicer).
 - A stronger second inverter (3 µm nfet) was tried for q's rise and gave nothing (381.6 ps at ss,
   −40 °C, and 10 ps slower at ss, 125 °C), so it stayed at 2 µm.
+- The release check on that cell failed at ss (125 °C): the model's and the lane's aperture bench
+  stopped on an undecided q (0.2 to 1.1 V at 2.28 ns) at the bisection's last steps. A decision
+  still open when clk fell had left s1 and r1 high and snb and rnb low, so q and qb were driven from
+  both sides, and in precharge the 0.42 µm first-inverter nfets cleared s1 and r1 only after some
+  400 ps; the 1 µm hold stacks were still resolving at the read. First fix: first-inverter nfets
+  0.84 µm and second-inverter pfets 2 µm, which let go of q and qb early in precharge. The aperture
+  bench at ss then passed, and at ss, −40 °C it stopped on q = 0.62 V. On the extracted netlist,
+  with the aperture deck's bisection started from two brackets at ss and ss, −40 °C, 2 and 3 µm
+  cross pfets still left an undecided step and 2 or 4 µm hold stacks left none. Fix: 2 µm stacks,
+  and the pull-downs cut to 2 µm (two 1 µm fingers) to fit below them: 258.9, 362.8, 182.7 and
+  388.8 ps at tt, ss, ff and ss, −40 °C, memory 0.10 to 0.26 mV.
 
 ## Flip-flop and deserialiser (spice/dffr.sp, spice/des2to8.sp)
 
