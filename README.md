@@ -28,40 +28,39 @@ the design failures met are in doc/failures.md.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone at commit e6d74fb on 2026-12-21, whose
+The figures below come from `.ci/run` on a clean clone at commit 6ad89b6 on 2026-12-21, whose
 `signoff run` gave SIGNOFF PASS on signoff/lane.toml and on signoff/slicer.toml, with the slicer
 simulated from its extracted layout and every other block from its schematic with estimated wire
-loads. The datasheet is written from the record in doc/run/ of the release check that followed on
-the same clone (below), whose figures equal these. Each row
-says whether its figure comes from those transistors ("extracted slicer"), from schematics alone,
-from the link model or from the logic's RTL. tt is 1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap
-high; ff is 1.89 V, −40 °C, res and cap low; "ss cold" is ss at −40 °C, a crossing of the locked
-corners inside the specified range.
+loads. The datasheet is written from the record in doc/run/ of that run. Each row says whether its
+figure comes from those transistors ("extracted slicer"), from schematics alone, from the link
+model or from the logic's RTL. tt is 1.8 V, 25 °C; ss is 1.71 V, 125 °C, res and cap high; ff is
+1.89 V, −40 °C, res and cap low; "ss cold" is ss at −40 °C, a crossing of the locked corners inside
+the specified range. slicer_e's margins are read on clk_s's rise and slicer_o's on clk_sb's rise.
 
 | Row (limit) | tt | ss | ff | ss cold | Source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors at 2 Gb/s over 5 mm, trained codes (0) | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | extracted slicer, lane |
-| Trained codes: trim_e / trim_o / delay | 33 / 33 / 61 | 33 / 33 / 37 | 34 / 33 / 62 | 33 / 33 / 26 | RTL on the model, lane |
+| Trained codes: trim_e / trim_o / delay | 33 / 33 / 60 | 33 / 33 / 36 | 34 / 33 / 62 | 33 / 33 / 24 | RTL on the model, lane |
 | Settled swing at the receiver pads (≥ 150 mVppd) | 205 | 197 | 212 | 200 | extracted slicer, lane |
-| Eye height at the slicer inputs (≥ 80 mV) | 208 | 209 | 206 | 209 | extracted slicer, lane |
-| Eye width at the slicer inputs (≥ 0.45 UI) | 0.946 | 0.930 | 0.954 | 0.934 | extracted slicer, lane |
-| Decision instant to the eye's edges, slicer_e early / late (ps) | 233 / 237 | 226 / 235 | 232 / 240 | 228 / 236 | extracted slicer, lane |
-| Decision instant to the eye's edges, slicer_o early / late (ps) | 232 / 238 | 233 / 230 | 229 / 243 | 216 / 248 | extracted slicer, lane |
-| Energy per bit, whole slice, PRBS7 (≤ 10 pJ/b at tt; stretch 6) | 4.51 | 4.10 | 5.14 | 3.54 | extracted slicer, lane |
-| Model against transistors, eye height (≤ 20 %) | 2.7 % | 5.3 % | 1.5 % | 4.9 % | model and extracted slicer, lane |
-| Model against transistors, eye width (≤ 20 %) | 0.39 % | 0.05 % | 0.19 % | 0.50 % | model and extracted slicer, lane |
-| Model against transistors, margins (≤ 30 ps; project row) | 3.7 ps | 7.4 ps | 6.7 ps | 4.4 ps | model and extracted slicer, lane |
-| Peak-distortion eye height, 12 mV offset, 30 ps jitter (≥ 40 mV) | 149.5 | 139.5 | 158.1 | 142.3 | model, model (ss cold: lane) |
+| Eye height at the slicer inputs (≥ 80 mV) | 209 | 209 | 206 | 210 | extracted slicer, lane |
+| Eye width at the slicer inputs (≥ 0.45 UI) | 0.945 | 0.930 | 0.954 | 0.934 | extracted slicer, lane |
+| Decision instant to the eye's edges, slicer_e early / late (ps) | 227 / 243 | 223 / 238 | 234 / 238 | 220 / 243 | extracted slicer, lane |
+| Decision instant to the eye's edges, slicer_o early / late (ps) | 226 / 244 | 223 / 239 | 233 / 239 | 220 / 244 | extracted slicer, lane |
+| Energy per bit, whole slice, PRBS7 (≤ 10 pJ/b at tt; stretch 6) | 4.54 | 4.12 | 5.18 | 3.56 | extracted slicer, lane |
+| Model against transistors, eye height (≤ 20 %) | 2.1 % | 5.0 % | 1.6 % | 4.2 % | model and extracted slicer, lane |
+| Model against transistors, eye width (≤ 20 %) | 0.38 % | 0.02 % | 0.18 % | 0.45 % | model and extracted slicer, lane |
+| Model against transistors, margins (≤ 30 ps; project row) | 4.7 ps | 8.2 ps | 7.0 ps | 3.8 ps | model and extracted slicer, lane |
+| Peak-distortion eye height, 12 mV offset, 30 ps jitter (≥ 40 mV) | 149.5 | 139.5 | 158.3 | 142.3 | model, model (ss cold: lane) |
 | Peak-distortion eye width (≥ 0.3 UI) | 0.703 | 0.657 | 0.735 | 0.662 | model, model (ss cold: lane) |
 | Peak-distortion eye over 8 mm, height / width (stretch) | 131 mV / 0.666 | 126 mV / 0.626 | 107 mV / 0.625 | | model (cascade), model |
-| Cascade against the transistor pulse at 5 mm (≤ 2 %; project row) | 0.024 % | 0.020 % | 0.061 % | | model, model |
-| Slicer offset after trim, worst of 20 seeds (≤ 12 mV) | 0.88 | 1.07 | 1.07 | | extracted slicer, slicer |
-| Trim reach, smaller side, worst of 20 seeds (≥ 40 mV) | 46.3 | 59.2 | 43.4 | | extracted slicer, slicer |
-| Slicer raw offset sigma, 20 seeds (reported) | 7.35 mV | 7.20 mV | 8.10 mV | | extracted slicer, slicer |
+| Cascade against the transistor pulse at 5 mm (≤ 2 %; project row) | 0.005 % | 0.020 % | 0.016 % | | model, model |
+| Slicer offset after trim, worst of 20 seeds (≤ 12 mV) | 0.88 | 2.05 | 1.46 | | extracted slicer, slicer |
+| Trim reach, smaller side, worst of 20 seeds (≥ 40 mV) | 59.4 | 74.2 | 56.6 | | extracted slicer, slicer |
+| Slicer raw offset sigma, 20 seeds (reported) | 5.67 mV | 5.59 mV | 6.31 mV | | extracted slicer, slicer |
 | Delay line range (≥ 500 ps) | 1285 | 1544 | 1106 | | schematic, delay |
 | Delay line largest step (≤ 40 ps) | 12.8 | 15.0 | 11.9 | | schematic, delay |
 | Short delay table against the full one (≤ 1 step; project row) | 0.33 | 0.28 | 0.60 | | schematic, delay |
-| Clock amplifier duty error, worst of 20 seeds (≤ 15 ps; project row) | 5.3 ps | | | | schematic, clkamp_dcd |
+| Clock amplifier duty error, worst of both outputs and 20 seeds (≤ 15 ps; project row) | 8.8 ps | | | | schematic, clkamp_dcd |
 | Clock amplifier at ss cold: edges, swing, duty, delay (project rows) | | | | 10, 1782 mV, 49.9 %, 387 ps | schematic, clkamp |
 | Logic bench: failures / cases / unknown bits after reset (0 / ≥ 6 / 0) | 0 / 20 / 0 | | | | RTL, logic |
 | Setup slack after routing, worst of slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.118 ns | | | | RTL through OpenROAD, flow |
@@ -69,28 +68,30 @@ corners inside the specified range.
 | Violations after detailed routing (0); derate applied (≥ 5 %) | 0; 5 % | | | | RTL through OpenROAD, flow |
 
 The typical corner's codes held while supply and temperature move (bench lane_held, project rows)
-gave 0 errors of 127 at 1.71 V, 125 °C (late margins 71 and 64 ps) and at 1.89 V, −40 °C (early
-margins 64 and 59 ps), on the extracted slicer. The logic goes through the stock OpenROAD flow
+gave 0 errors of 127 at 1.71 V, 125 °C (late margins 70 and 71 ps, with the aperture measured there,
+52.0 ps, against 43.6 ps at the training point) and at 1.89 V, −40 °C (early margins 51 and 51 ps,
+aperture 37.0 ps), on the extracted slicer. The logic goes through the stock OpenROAD flow
 for sky130hd at 2644 cells; its slow Liberty corner (1.60 V, 100 °C) is slower than the specified
 one on the worst paths' cells (`make liberty-corner`, doc/blocks.md), and its port budgets to ser8
 and des2to8 come from their measured timing (flow/io_delays.csv). The planted model fault
 (both termination resistors drawn a tenth as long) takes pda_height to 24.0 mV at ss, 31.8 mV at
 tt and 38.3 mV at ff, each against 40 mV (model bench on a patched copy).
 
-The release check, `signoff run signoff/lane.toml --release` and `signoff run signoff/slicer.toml
---release` on the same clean clone at e6d74fb, gave SIGNOFF PASS on both: every row of the locked
-limits is met, and no item of the sign-off is pending. The project's own open items stay in
-signoff/pending, which CI prints: budgets of the architecture that no locked row holds (the
-slicer's 250 ps decision time at ss among them), parts of the model and review cases not built in
-full, and CI's time.
+The release check after this slicer's first redraw, `signoff run signoff/lane.toml --release` at
+acf3d7d, gave SIGNOFF FAIL: the model's and the lane's aperture bench at ss stopped on an undecided
+slicer output (doc/failures.md, slicer). The fix is in 6ad89b6, whose CI run above passed every
+row. `signoff run signoff/slicer.toml --release` gives SIGNOFF PASS at 6ad89b6. The lane's release
+check has not been run again at 6ad89b6. The project's own open items stay in signoff/pending,
+which CI prints: budgets of the architecture that no locked row holds (the slicer's 250 ps decision
+time at ss among them), parts of the model and review cases not built in full, and CI's time.
 
 127 PRBS7 bits are compared at each corner after a preamble of 32 ones and 32 zeros (the settled
 swing is read at the ends of those runs). A short transient run proves no low error rate, and
-ngspice's devices are noiseless in transient. The model's bit-error rate at ss, 10^−226.3, is an
+ngspice's devices are noiseless in transient. The model's bit-error rate at ss, 10^−224.4, is an
 estimate that assumes 1 mV rms of Gaussian noise and 2 ps rms of random jitter on top of the
 worst-case allowances (datasheet, section 6.3). The energy per bit by block comes from the lane's own
-supply branches (datasheet, section 4): at tt the largest shares are dline's 0.76 pJ/b, the
-slicers' 0.60, the forwarded clock's driver 0.60 and clk_amp's 0.55.
+supply branches (datasheet, section 4): at tt the largest shares are dline's 0.75 pJ/b, the
+slicers' 0.63, the forwarded clock's driver 0.60 and clk_amp's 0.55.
 
 The eye at tt, from `make lane` and `make eye` on the fixed-code lane before training existed:
 
@@ -137,12 +138,14 @@ The table below sets the extracted slicer against its schematic at tt.
 
 | at tt | decision time (ps) | raw offset sigma, 20 seeds (mV) | trimmed offset, worst (mV) | trim reach, worst (mV) | trained codes e / o / delay | eye height (mV) | eye width (UI) | energy (pJ/b) |
 |---|---|---|---|---|---|---|---|---|
-| extracted slicer | 317 | 7.35 | 0.88 | 46.3 | 33 / 33 / 61 | 207.7 | 0.946 | 4.51 |
-| schematic slicer | 237 | 7.46 | 1.07 | 54.7 | 32 / 32 / 62 | 207.7 | 0.946 | 4.42 |
+| extracted slicer | 259 | 5.67 | 0.88 | 59.4 | 33 / 33 / 60 | 208.9 | 0.945 | 4.54 |
+| schematic slicer | 200 | 7.35 | 1.27 | 66.4 | 32 / 32 / 62 | 208.4 | 0.945 | 4.43 |
 
-The schematic row comes from `signoff sim signoff/lane.toml lane --corner tt --schematic` and
-`signoff sim signoff/lane.toml slicer --corner tt --schematic --samples 20`, the decision times
-from `signoff sim signoff/slicer.toml decision` with and without `--schematic`.
+The extracted row is the CI run at 6ad89b6. The schematic row comes from `signoff sim
+signoff/lane.toml lane --corner tt --schematic` and `signoff sim signoff/lane.toml slicer --corner tt
+--schematic --samples 20` at acf3d7d, on the latch's first sizes (0.42 µm first-inverter nfets,
+1 µm second-inverter pfets and hold stacks), and its decision time from `signoff sim
+signoff/slicer.toml decision --schematic` at 6ad89b6.
 
 ![slicer layout](doc/plots/slicer_layout.png)
 
@@ -186,14 +189,15 @@ The CPU time of each bench, in one `signoff run signoff/lane.toml` with others b
 | lane, lane_held | 3.5 to 4.5 min of block benches, 10 s of training, 12 to 17 min of transistor lane | 6 |
 | model | about 4 min | 3, and 3 more for its planted fault |
 | delay | 10 to 15 min | 3 |
-| slicer | about 10 s a seed | 60, and 60 more for its planted fault |
+| slicer | about 30 s a seed | 60, and 60 more for its planted fault |
 | logic | about 3 min | 1, and 1 more for its planted fault |
 | flow | about 11 min of wall time, 18 CPU minutes (OpenROAD on 2 threads) | 1 |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
-`make test` took 42.9 minutes and 212.6 CPU minutes on 8 cores on a clean clone (`.ci/run` at
-commit eb097ca, both configurations; 46.8 minutes at e6d74fb, 43.9 at 70b9cc0 before the flow): the
-lane's rows 34 minutes, its faults 8, most of it in the six lane runs. `.ci/run` prints its wall and CPU time.
+`make test` took 68.2 minutes and 352.6 CPU minutes on 8 cores on a clean clone (`.ci/run` at
+commit 6ad89b6, both configurations; 42.9 minutes and 212.6 CPU minutes at eb097ca): the lane's rows
+51 minutes, its faults 16. The slicer bench now runs two cycles on the flip-flop load (about 30 s a
+seed), and the held lanes measure the aperture again. `.ci/run` prints its wall and CPU time.
 
 ## Layout of the repository
 

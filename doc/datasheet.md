@@ -12,7 +12,7 @@ The block diagram of one slice is shown below.
 ```
  TX die                                                         | interposer |  RX die
  din[15:0] -> gb16to8, prbs_gen (clk_tx) -> ser8 -> tx_drv (en) -> pad =[5 mm pair]= pad -> rx_term -+-> slicer_e (clk_s rise) -+-> des2to8 -> gb8to16, prbs_chk -> dout[15:0]
-                                    ^ ck1, ck500, ck250                   ^ aggressor              |   slicer_o (clk_s fall) -+      | rx_clk250
+                                    ^ ck1, ck500, ck250                   ^ aggressor              |   slicer_o (clk_sb rise) +      | rx_clk250
  ck (1 GHz) -> tx_clkbuf -> tx_div                                                                 |      ^ trim_dac x2 (trim_e, trim_o)
               |  ck1 -> tx_drv -> pad =[5 mm pair]= pad -> rx_term -> clk_amp -> dline (7 b) -> rx_clkbuf -> clk_s, clk_sb
               seq, regs, idle (clk_cfg): trim_e, trim_o, delay, tx_en = not cal
@@ -36,9 +36,9 @@ The ports of each block are listed below in netlist order. Every block ends its 
 | clk_amp | inp inn iref ck ckb vdd vss | 180 mVppd at 1 GHz, any common mode (AC-coupled into self-biased inverters), to rail-to-rail ck, ckb with a duty loop; ck is high while inp > inn |
 | dline | ck ckb dl0 dl1 dl2 dl3 dl4 dl5 dl6 ckd ckdb vdd vss | two matched inverter chains with binary switched capacitors; dl6 is the MSB; a larger code is a longer delay; ckd is in phase with ck |
 | rx_clkbuf | ckd ckdb clk_s clk_sb vdd vss | drives both slicers' clocks and des2to8; clk_s in phase with ckd |
-| slicer | inp inn clk trp trn q qb vdd vss | StrongARM, lvt input pair, NAND SR latch; decides on clk's rising edge, q = 1 when inp - inn exceeds its threshold; holds q while clk is low; trp, trn are its integrating nodes for the trim DAC |
+| slicer | inp inn clk trp trn q qb vdd vss | StrongARM, lvt input pair, SR latch driven from both sides; decides on clk's rising edge, q = 1 when inp - inn exceeds its threshold; holds q while clk is low; trp, trn are its integrating nodes for the trim DAC |
 | trim_dac | iref t0 t1 t2 t3 t4 t5 trp trn vdd vss | offset binary, t5 the MSB: code 32 trims nothing, a code above 32 raises the slicer's threshold (a larger inp - inn is needed for q = 1), 0 and 63 are the ends |
-| des2to8 | de do clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd vss | de from the slicer clocked on clk_s's rise, do from the one on its fall; w0 is the first bit received; w changes on rx_clk250's falling edge, so the logic captures it on the rising edge |
+| des2to8 | de do clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd vss | de from the slicer clocked on clk_s's rise, do from the one clocked on clk_sb's rise; w0 is the first bit received; w changes on rx_clk250's falling edge, so the logic captures it on the rising edge |
 | dffr | d ck rst_n q qb vdd vss | rising-edge D flip-flop with asynchronous reset: q = 0 and qb = 1 while rst_n = 0, and the first rising ck edge after rst_n rises captures d |
 
 ### 2.2 Register map
@@ -77,10 +77,10 @@ Every figure in sections 3 to 6 that is not marked otherwise comes from the run 
 
 | | lane and model | drawn slicer |
 |---|---|---|
-| command | signoff run signoff/lane.toml --release | signoff run signoff/slicer.toml --release |
+| command | signoff run signoff/lane.toml | signoff run signoff/slicer.toml |
 | run folder | /work/ci/main/build/signoff/lane | /work/ci/main/build/signoff/slicer |
-| commit | e6d74fb | e6d74fb |
-| finished | 2026-12-21 05:14 UTC | 2026-12-21 04:30 UTC |
+| commit | 6ad89b6 | 6ad89b6 |
+| finished | 2026-12-21 11:20 UTC | 2026-12-21 11:20 UTC |
 | verdict | PASS | PASS |
 | slicer netlist | extracted | extracted |
 
@@ -95,19 +95,19 @@ The slice's rows are given below. Each row names its source: the transistors wit
 | PRBS7 errors at 2 Gb/s over 5 mm, every corner, extracted slicer once drawn (transistors) | at most 0 | 0 | 0 | 0 |  |  | extracted slicer, lane | met |
 | PRBS7 bits compared, every corner (transistors) | at least 127 | 127 | 127 | 127 |  |  | extracted slicer, lane | met |
 | settled swing at the receiver pads (transistors; the slow corner is the worst) | at least 150 | 205 | 197.1 | 211.7 |  | mVppd | extracted slicer, lane | met |
-| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 | 207.7 | 208.7 | 205.9 |  | mV | extracted slicer, lane | met |
-| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 | 0.9455 | 0.9301 | 0.954 |  | UI | extracted slicer, lane | met |
-| whole slice energy per bit on PRBS7 (transistors) | at most 10 | 4.513 |  |  |  | pJ/b | extracted slicer, lane | met |
-| whole slice energy per bit on PRBS7, stretch (transistors) | at most 6 | 4.513 |  |  |  | pJ/b | extracted slicer, lane | met (stretch) |
-| model against transistors: eye height on the same PRBS7 pattern | at most 20 | 2.651 | 5.267 | 1.468 |  | % | model and extracted slicer, lane | met |
-| model against transistors: eye width on the same PRBS7 pattern | at most 20 | 0.3866 | 0.05222 | 0.1945 |  | % | model and extracted slicer, lane | met |
-| peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 40 | 149.5 | 139.5 | 158.1 |  | mV | model, model | met |
-| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 | 0.703 | 0.6573 | 0.7352 |  | UI | model, model | met |
+| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 | 208.9 | 209.2 | 205.6 |  | mV | extracted slicer, lane | met |
+| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 | 0.9453 | 0.9298 | 0.9538 |  | UI | extracted slicer, lane | met |
+| whole slice energy per bit on PRBS7 (transistors) | at most 10 | 4.542 |  |  |  | pJ/b | extracted slicer, lane | met |
+| whole slice energy per bit on PRBS7, stretch (transistors) | at most 6 | 4.542 |  |  |  | pJ/b | extracted slicer, lane | met (stretch) |
+| model against transistors: eye height on the same PRBS7 pattern | at most 20 | 2.078 | 5.003 | 1.642 |  | % | model and extracted slicer, lane | met |
+| model against transistors: eye width on the same PRBS7 pattern | at most 20 | 0.377 | 0.01597 | 0.1759 |  | % | model and extracted slicer, lane | met |
+| peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 40 | 149.5 | 139.5 | 158.3 |  | mV | model, model | met |
+| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 | 0.7028 | 0.6573 | 0.7352 |  | UI | model, model | met |
 | stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 | 130.8 | 125.9 | 106.8 |  | mV | model, model | met (stretch) |
 | stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 | 0.6656 | 0.6258 | 0.6254 |  | UI | model, model | met (stretch) |
-| slicer offset after trim, worst of 20 mismatch seeds at each corner (block bench) | at most 12 | 0.8789 | 1.074 | 1.074 |  | mV | extracted slicer, slicer | met |
-| trim DAC reach, the smaller of its two sides (block bench) | at least 40 | 46.29 | 59.18 | 43.36 |  | mV | extracted slicer, slicer | met |
-| slicer raw offset, sigma of 20 mismatch seeds, reported (block bench) | reported | 7.349 | 7.196 | 8.102 |  | mV | extracted slicer, slicer | measured (stretch) |
+| slicer offset after trim, worst of 20 mismatch seeds at each corner (block bench) | at most 12 | 0.8789 | 2.051 | 1.465 |  | mV | extracted slicer, slicer | met |
+| trim DAC reach, the smaller of its two sides (block bench) | at least 40 | 59.38 | 74.22 | 56.64 |  | mV | extracted slicer, slicer | met |
+| slicer raw offset, sigma of 20 mismatch seeds, reported (block bench) | reported | 5.667 | 5.593 | 6.309 |  | mV | extracted slicer, slicer | measured (stretch) |
 | delay line range, code 0 to full scale (block bench; the fast corner is the worst) | at least 500 | 1285 | 1544 | 1106 |  | ps | schematic, delay | met |
 | delay line largest step between adjacent codes (block bench; the slow corner is the worst) | at most 40 | 12.84 | 15.03 | 11.86 |  | ps | schematic, delay | met |
 | failed cases of the logic's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL, logic | met |
@@ -117,31 +117,31 @@ The slice's rows are given below. Each row names its source: the transistors wit
 | worst hold slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.1219 |  |  |  | ns | OpenROAD, sky130hd, flow | met |
 | violations left by detailed routing (OpenROAD) | at most 0 | 0 |  |  |  |  | OpenROAD, sky130hd, flow | met |
 | on-chip-variation derate applied to the flow's timing | at least 5 | 5 |  |  |  | % | OpenROAD, sky130hd, flow | met |
-| clock amplifier duty error, worst of 20 mismatch seeds, 180 mVppd at 1 GHz (block bench) | at most 15 | 5.335 |  |  |  | ps | schematic, clkamp_dcd | met |
+| clock amplifier duty error, worst of 20 mismatch seeds, 180 mVppd at 1 GHz (block bench) | at most 15 | 8.793 |  |  |  | ps | schematic, clkamp_dcd | met |
 | rising edges of ck in 14-24 ns, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 10, at most 10 |  |  |  | 10 |  | schematic, clkamp | met |
 | ck swing, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at 1.71 V and -40 C (block bench) | at least 1500 |  |  |  | 1782 | mV | schematic, clkamp | met |
 | ck duty cycle, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 48.5, at most 51.5 |  |  |  | 49.91 | % | schematic, clkamp | met |
 | clock amplifier delay, pad crossing to ck at vdd/2, 1 GHz at 190 mVppd, ss at -40 C (block bench) | at most 450 |  |  |  | 386.6 | ps | schematic, clkamp | met |
 | largest gap between the per-bit sum and the full delay table, in mean steps (block bench) | at most 1 | 0.3291 | 0.2821 | 0.6027 |  | steps | schematic, delay | met |
-| cascade against the transistor pulse at 5 mm: the larger of the peak and sum-of-ISI gaps, % of the peak (model) | at most 2 | 0.02441 | 0.02 | 0.06137 |  | % | model, model | met |
+| cascade against the transistor pulse at 5 mm: the larger of the peak and sum-of-ISI gaps, % of the peak (model) | at most 2 | 0.004952 | 0.01999 | 0.01557 |  | % | model, model | met |
 | PRBS7 errors with the typical corner's codes held at 1.71 V and 125 C (transistors); tt at 1.71 V, 125 °C | at most 0 | 0 |  |  |  |  | extracted slicer, lane_held | met |
 | PRBS7 errors with the typical corner's codes held at 1.89 V and -40 C (transistors); tt at 1.89 V, −40 °C | at most 0 | 0 |  |  |  |  | extracted slicer, lane_held | met |
 | PRBS7 errors at ss, 1.71 V, -40 C on codes trained there (transistors) | at most 0 |  |  |  | 0 |  | extracted slicer, lane | met |
-| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 |  |  |  | 208.6 | mV | extracted slicer, lane | met |
-| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 |  |  |  | 0.9341 | UI | extracted slicer, lane | met |
-| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 3.681 | 7.432 | 6.719 |  | ps | model and extracted slicer, lane | met |
+| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 |  |  |  | 210.1 | mV | extracted slicer, lane | met |
+| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 |  |  |  | 0.9336 | UI | extracted slicer, lane | met |
+| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 4.7 | 8.161 | 6.962 |  | ps | model and extracted slicer, lane | met |
 
 The lane also prints the codes that training found on the model and the margins from each slicer's decision instant to the eye's edges, given in the next table (extracted slicer).
 
 | Figure | tt | ss | ff | ss, −40 °C |
 |---|---|---|---|---|
 | trained trim_e code | 33 | 33 | 34 | 33 |
-| trained trim_o code | 33 | 33 | 34 | 33 |
-| trained delay code | 61 | 37 | 62 | 26 |
-| slicer_e margin, early (ps) | 232.9 | 226.3 | 232.1 | 228.5 |
-| slicer_e margin, late (ps) | 236.5 | 234.9 | 240.3 | 236 |
-| slicer_o margin, early (ps) | 231.9 | 232.8 | 228.8 | 215.9 |
-| slicer_o margin, late (ps) | 237.9 | 230.1 | 243.4 | 248.3 |
+| trained trim_o code | 33 | 33 | 33 | 33 |
+| trained delay code | 60 | 36 | 62 | 24 |
+| slicer_e margin, early (ps) | 226.7 | 223.4 | 234.4 | 219.9 |
+| slicer_e margin, late (ps) | 242.7 | 237.7 | 238.2 | 243.5 |
+| slicer_o margin, early (ps) | 226.2 | 223.4 | 233.4 | 220.1 |
+| slicer_o margin, late (ps) | 243.8 | 239.3 | 238.6 | 243.6 |
 
 ### 3.4 The drawn slicer
 
@@ -149,7 +149,8 @@ The drawn slicer's own rows, from its run, are given below.
 
 | Parameter | Limit | tt | ss | ff | ss, −40 °C | Unit | Source, bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| clk to q for a 5 mV input, worst change of q after a repeated or a changed decision; loads: the trim DAC at code 32 and the deserialiser's inverter (schematics) | at most 450 | 317.4 | 435.1 | 230.4 |  | ps | extracted slicer, decision | met |
+| clk to q for a 5 mV input, worst change of q after a repeated or a changed decision; loads: the trim DAC at code 32, and on q the deserialiser's first flip-flop on its clock phase with 4.5 fF of route (schematics) | at most 450 | 258.9 | 362.8 | 182.7 |  | ps | extracted slicer, decision | met |
+| clk to q for a 5 mV input at ss, 1.71 V, -40 C, loads as decision_time | at most 450 |  |  |  | 388.8 | ps | extracted slicer, decision | met |
 | wrong decisions of ten at 5 mV, each after a repeated or a changed decision | at most 0 | 0 | 0 | 0 |  |  | extracted slicer, decision | met |
 
 ## 4. Energy per bit
@@ -161,16 +162,16 @@ The lane runs each group of blocks from its own 0 V ammeter on the slice's suppl
 | tx_clock | tx_clkbuf, tx_div | 0.485 | 0.446 | 0.537 | 0.417 |
 | ser8 | ser8 | 0.240 | 0.225 | 0.259 | 0.213 |
 | tx_data | tx_drv (data), pad_esd x2 | 0.321 | 0.306 | 0.338 | 0.295 |
-| tx_forward | tx_drv (clock), pad_esd x2 | 0.598 | 0.579 | 0.621 | 0.555 |
+| tx_forward | tx_drv (clock), pad_esd x2 | 0.597 | 0.579 | 0.621 | 0.555 |
 | rx_term | rx_term x2, pad_esd x4 (data and clock) | 0.080 | 0.060 | 0.105 | 0.066 |
 | clk_amp | clk_amp | 0.547 | 0.479 | 0.830 | 0.188 |
-| dline | dline | 0.758 | 0.624 | 0.830 | 0.540 |
-| rx_clkbuf | rx_clkbuf | 0.366 | 0.335 | 0.412 | 0.302 |
-| slicers | slicer x2 | 0.604 | 0.555 | 0.649 | 0.507 |
-| trim_dacs | trim_dac x2 | 0.000 | 0.000 | -0.000 | 0.000 |
+| dline | dline | 0.755 | 0.621 | 0.830 | 0.535 |
+| rx_clkbuf | rx_clkbuf | 0.375 | 0.342 | 0.422 | 0.309 |
+| slicers | slicer x2 | 0.627 | 0.578 | 0.675 | 0.527 |
+| trim_dacs | trim_dac x2 | 0.000 | 0.000 | -0.000 | -0.000 |
 | des2to8 | des2to8 | 0.516 | 0.485 | 0.560 | 0.455 |
-| sum of the groups | | 4.513 | 4.095 | 5.141 | 3.539 |
-| whole slice, PRBS7 | every block on vdd | 4.513 | 4.095 | 5.141 | 3.539 |
+| sum of the groups | | 4.542 | 4.122 | 5.176 | 3.560 |
+| whole slice, PRBS7 | every block on vdd | 4.542 | 4.122 | 5.176 | 3.560 |
 
 The trim DACs' own supply pins carry only leakage, because the current they steer is drawn through the slicers and counts there. The 20 µA reference currents of clk_amp and the trim DACs come from a bench supply and are in none of the lane's figures.
 
@@ -191,7 +192,7 @@ boathook-lane worst-case eye at 5 mm, corner ss (model)
   pulses from the transistor pulse bench at 5 mm
 
   voltage, differential at the slicer inputs                           mV
-    cursor at the worst instant (569 ps), 2 p                       293.9
+    cursor at the worst instant (570 ps), 2 p                       293.9
     ISI, 2 sum |p| at the other cursors                             -92.5
     crosstalk, 2 sum |x|                                            -28.0
     trimmed offset, 2 x 12 mV                                       -24.0
@@ -203,7 +204,7 @@ boathook-lane worst-case eye at 5 mm, corner ss (model)
     UI                                                              500.0
     ISI and crosstalk closure, offset and sensitivity taken         -81.3
     30 ps peak jitter, both sides                                   -60.0
-    DCD between the slicers (7.3 ps, +-15 ps mismatch)              -30.0
+    DCD between the slicers (0.6 ps, +-15 ps mismatch)              -30.0
     eye width (pda_width, 0.657 UI)                                 328.7
     dline quantisation, half the largest step                        -7.3
     slicer aperture window (allowance, not measured)                -30.0
@@ -218,7 +219,7 @@ boathook-lane worst-case eye at 5 mm, corner ss (model)
     retrains over the whole supply excursion                            9
     margin each side: width left / 2, less both                      40.0
 
-  error rate (estimate): 10^-226.3 at the best phase, with 1 mV rms Gaussian noise and 2 ps rms random jitter on top of the worst-case allowances
+  error rate (estimate): 10^-224.4 at the best phase, with 1 mV rms Gaussian noise and 2 ps rms random jitter on top of the worst-case allowances
 ```
 
 ## 6. Plots
@@ -237,7 +238,7 @@ The eye at the slicer inputs at ss is folded by `python3 -m boathook.plot_eye` f
 
 ### 6.3 Margin scan
 
-The model's peak-distortion height at ss is plotted against the sampling phase, with the error-rate estimate at each phase below it. The estimate assumes 1 mV rms of Gaussian noise and 2 ps rms of random jitter on top of the worst-case allowances (12 mV offset, 30 ps peak jitter, the slicers' duty error with 15 ps of mismatch), and takes every bit as the worst pattern. Ngspice's transient devices are noiseless, so no transistor run checks it. At the best phase the estimate is 10^−226.3, and the plot is clipped at 10^−300 (its lowest point is 10^−1017). The data come from the model bench of the recorded run.
+The model's peak-distortion height at ss is plotted against the sampling phase, with the error-rate estimate at each phase below it. The estimate assumes 1 mV rms of Gaussian noise and 2 ps rms of random jitter on top of the worst-case allowances (12 mV offset, 30 ps peak jitter, the slicers' duty error with 15 ps of mismatch), and takes every bit as the worst pattern. Ngspice's transient devices are noiseless, so no transistor run checks it. At the best phase the estimate is 10^−224.4, and the plot is clipped at 10^−300 (its lowest point is 10^−1017). The data come from the model bench of the recorded run.
 
 ![margin scan, ss](plots/margin_scan_ss.png)
 
@@ -259,23 +260,20 @@ The items below were open when the run was recorded, quoted from the project's p
 
 | Item | Reason |
 |---|---|
-| slicer-decision-time | clk to q for 5 mV at ss is 435 ps on the drawn slicer, extracted, with the trim DAC attached (bench decision; 332 ps on its schematic), against 250 ps; the deserialiser's retiming allows 450 ps (row decision_time) |
-| trim-dac-lsb | the trim step is up to 2.24 mV at ss on the extracted slicer (slicer bench, 20 seeds) and 2.01 mV at ff, 1.71 V, 125 C on the first sizes' schematic (doc/crossed_corners.md) against a 2 mV budget; a fixed iref cannot hold both the step and the reach (40.6 mV, worst of 20 seeds, at ss, -40 C on the first sizes' schematic; 43.4 mV at ff on the extracted slicer) |
+| slicer-decision-time | clk to q for 5 mV at ss is 362.8 ps on the drawn slicer, extracted, with the trim DAC and des2to8's first flip-flop as loads (row decision_time; 388.8 ps at ss, -40 C, row decision_time_cold), against 250 ps; three attempts are recorded in doc/failures.md (first drawing 526 ps, resize 435 ps, latch driven from both sides 362.8 ps); the trim DAC's drains and sink on trp and trn remain; the deserialiser's retiming allows 450 ps |
+| trim-dac-lsb | the trim step is up to 2.67 mV at ss, 2.15 mV at tt and 2.07 mV at ff on the extracted slicer (slicer bench, second decision, largest of 20 seeds) against a 2 mV budget, and about 3.1 mV at ss once iref has settled (row trim-iref-settling); a fixed iref cannot hold both the step and the reach (54.1 mV at ff, worst of 20 seeds) |
 | clk_amp-delay-cold | clk_amp takes 387 ps at ss, 1.71 V, -40 C against its 250 ps budget (212 ps at ss, 125 C); the project row clk_amp_cold_delay holds it to 450 ps, and the held-code rows judge the drift |
 | clk_amp-power | clk_amp draws 1.18 mW at tt and 1.82 mW at ff against the 1 mW of the energy budget: the self-biased stages' standing current (review V3); the lane's energy row is met |
 | dline-phase-skew | clk_s's rising delay exceeds its falling delay by 16.9 ps at ss, -40 C and 6.4 ps at ff, 1.71 V, 125 C against 5 ps (doc/crossed_corners.md); clk_sb's rising edge tracks clk_s's, so the two slicers' sampling edges stay within 3.1 ps |
 | dline-duty-added | dline adds 5.28 ps of duty error at ff with res and cap high against 5 ps (doc/crossed_corners.md) |
 | tx-swing-target | the settled swing is 189.5 mVppd at ff, 1.71 V, 125 C against the 190 mVppd target (the rx_swing row's 150 is met; doc/crossed_corners.md) |
 | model-aperture-odd | the odd slicer's aperture is taken equal to the even one's (the same cell on clk_sb), not measured |
+| model-trim-first-decision | the model's trim table (bench trim in boathook/blocks.py) still reads a first decision with an inverter on q and qb; the slicer bench reads the second decision on des2to8's flip-flop, with reach and step about a fifth larger |
+| trim-iref-settling | each decision kicks the trim DAC's iref node through the sinks' drains, and iref settles only after about 15 cycles (0.810 V against 0.750 V at the operating point, tt, code 63); settled, the ends of the trim range are -83.1/+77.1 mV at tt against -67.1/+61.4 mV at the second decision (probe decks outside CI); no bench reads the settled state |
 | model-cal-settling | the logic bench's emulator switches the far transmitter at once; the sequencer's 256 ns wait after cal is not exercised against a settling time (review V1) |
 | review-R10-sweep | the recorded sweep of Cs with its crosstalk at ss is not built; x(t) at ss is in the model bench (about 15 mV at the sampling phase, 20 mV at its worst) |
 | drift-low-vdd-cold | the typical corner's codes held at 1.71 V, -40 C gave 0 errors with 22 ps of late margin (one run of lane_held outside CI, on the slicer's schematic at its first sizes); it is not a row, because a seventh lane run would take CI past its time |
-| ci-time | CI aims at 30 minutes; .ci/run took 46.8 minutes and 225.7 CPU minutes on 8 cores on a clean clone at commit e6d74fb (lane sign-off rows 36 min, its faults 10 min, the slicer's configuration under a minute; 43.9 minutes at 70b9cc0 before the flow), most of it six lane runs of some 16 CPU minutes each |
-| review-W1 | slicer_o's decision instant is read on clk_s's falling edge, not on clk_sb's rising edge that clocks it (up to 16.9 ps apart at ss, -40 C); the odd margins, the model's duty term and training carry it |
-| review-W2 | the slicer bench reads a first decision (its run stops at 1.25 ns, before the second clock edge), so precharge history and the trim DAC's state after a swing are not in raw_offset, trimmed_offset or trim_range |
-| review-W3 | the decision bench and the model's aperture bench load q and qb with an inverter; in the lane q drives des2to8's dffr and 4.5 fF of route and qb nothing |
-| review-W4 | lane_held adds the aperture measured at the corner's own point to the margins at the held point, where the slicer is slower |
-| review-W5 | the drawn slicer takes 458.2 ps for 5 mV at ss, 1.71 V, -40 C against the 450 ps that des2to8's retiming allows (a point no row covers; 435.1 ps at ss, 125 C) |
+| ci-time | CI aims at 30 minutes; .ci/run took 42.9 minutes and 212.6 CPU minutes on 8 cores on a clean clone at commit eb097ca (lane sign-off rows 34 min, its faults 8 min, the slicer's configuration under a minute; 46.8 minutes at e6d74fb, 43.9 at 70b9cc0 before the flow), most of it six lane runs of some 16 CPU minutes each |
 | review-W6 | the margin monitor is not fenced against a change of pattern, tx_prbs or idle while a side window counts (retrain_req 1 and ERRORS 581 seen on a return to user words) |
 | review-W7 | dead_clock_range passes with the delay's restore after a centring failure deleted (the restore value equals the reset value) |
 | review-W8 | the centring verdict allows max(2, a quarter of the run), so a code some 110 ps off centre passes |
@@ -289,3 +287,4 @@ The items below were open when the run was recorded, quoted from the project's p
 | review-X3 | the budget credits the margin monitor in user mode, where it does not run |
 | review-X4 | the monitor's fence cases would pass by construction while one register block drives both ends; a side window counts as drift only with clean centre windows around it |
 | review-X5 | the budget falls back on code 0 or the best phase when no code was trained; the lane does not write its trained codes into its snapshot |
+| review-Y3 | the decision bench times changes of q at 5 mV with the trim DAC at code 32 only; decisions at the ends of the trim range and at smaller inputs are not timed |
