@@ -565,7 +565,7 @@ and a two-cycle bisection of the threshold after a +50 mV and after a −50 mV d
        5 mV decision at ss, −40 °C). A held q dips to 1.63 V at ss, −40 °C (1.64 V with the
        NAND latch) at 5 and 1 mV, the clock's feedthrough.
      - Outside CI: repeated decisions at 5, 1 and 0.2 mV at tt, ss −40 °C and ff, q's extremes
-       while held. Not run at ff, 125 °C or the skewed corners.
+       while held. Not run at ff, 125 °C or the skewed corners (signoff/pending review-Y1).
    * - Y2
      - s1 and r1 now gate devices on q and qb, which hold the last decision, so a memory of it
        could return.
@@ -640,4 +640,4 @@ and a two-cycle bisection of the threshold after a +50 mV and after a −50 mV d
      - note
      - des2to8 and the logic see rst_n; the first words after the clock starts are not compared
        by the lane. Hold with clk stopped for a long time is not run.
-     - Not run.
+     - Not run (signoff/pending review-Y12).
