@@ -77,11 +77,12 @@ and des2to8 come from their measured timing (flow/io_delays.csv). The planted mo
 (both termination resistors drawn a tenth as long) takes pda_height to 24.0 mV at ss, 31.8 mV at
 tt and 38.3 mV at ff, each against 40 mV (model bench on a patched copy).
 
-The release check after this slicer's first redraw, `signoff run signoff/lane.toml --release` at
-acf3d7d, gave SIGNOFF FAIL: the model's and the lane's aperture bench at ss stopped on an undecided
-slicer output (doc/failures.md, slicer). The fix is in 6ad89b6, whose CI run above passed every
-row. `signoff run signoff/slicer.toml --release` gives SIGNOFF PASS at 6ad89b6. The lane's release
-check has not been run again at 6ad89b6. The project's own open items stay in signoff/pending,
+The release checks give SIGNOFF PASS on both configurations: `signoff run signoff/lane.toml
+--release` at c2cf37b (spec 36 of 36 in 3466 s, faults 3 of 3 in 678 s; 69.3 minutes and 381.5 CPU
+minutes on 8 cores), and `signoff run signoff/slicer.toml --release` at 6ad89b6. No source, bench
+or layout changed between 6ad89b6 and c2cf37b. The lane's release check after the slicer's first
+redraw (acf3d7d) had failed: the model's and the lane's aperture bench at ss stopped on an
+undecided slicer output (doc/failures.md, slicer), fixed in 6ad89b6. The project's own open items stay in signoff/pending,
 which CI prints: budgets of the architecture that no locked row holds (the slicer's 250 ps decision
 time at ss among them), parts of the model and review cases not built in full, and CI's time.
 
