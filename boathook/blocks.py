@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from boathook import measure, sim
+from boathook import cache, measure, sim
 from boathook.lane import subckt_bodies
 
 UI = 500e-12
@@ -1006,7 +1006,7 @@ def read_temp(header: pathlib.Path) -> float:
 def measure_all(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
                 corner: str | None = None, temp: float | None = None,
                 cpu: dict | None = None) -> dict:
-    """The model snapshot at the corner of header and netlist."""
+    """The model snapshot at the corner of header and netlist, measured once for its inputs."""
     header, netlist, workdir = pathlib.Path(header), pathlib.Path(netlist), pathlib.Path(workdir)
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
@@ -1016,6 +1016,31 @@ def measure_all(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Pa
         temp = float(env) if env else read_temp(header)
     cpu = {} if cpu is None else cpu
 
+    # the lane, the held lanes and the model at one corner share their block benches
+    def make() -> dict:
+        snap, notes = measure_blocks(header, netlist, workdir, vdd, corner, temp, cpu)
+        return {"snapshot": snap, "notes": notes, "cpu": dict(cpu), "made_in": str(workdir)}
+
+    try:
+        name = cache.key(header, netlist, vdd, corner, temp)
+        data, reused = cache.kept(name, make)
+    except (cache.CacheError, OSError) as e:
+        raise BlockError(f"block bench snapshot: {e}") from e
+    if reused:
+        spent = sum(v for k, v in data.get("cpu", {}).items() if k in BENCHES)
+        print(f"blocks: snapshot {name[:12]} kept from {data.get('made_in')} "
+              f"({spent:.1f} CPU s there)", file=sys.stderr)
+    for line in data.get("notes", []):
+        print(line, file=sys.stderr)
+    return data["snapshot"]
+
+
+BENCHES = ("trim", "delay", "pulse", "clock")
+
+
+def measure_blocks(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
+                   corner: str, temp: float, cpu: dict) -> tuple[dict, list[str]]:
+    """The block benches run, and the lines that describe them."""
     c0 = cpu_children()
     trim = trim_table(header, netlist, workdir / "trim")
     cpu["trim"] = cpu_children() - c0
@@ -1035,16 +1060,19 @@ def measure_all(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Pa
     for k, v in clock_cpu.items():
         cpu[f"clock_{k}"] = v
 
-    for k in ("trim", "delay", "pulse", "clock"):
+    for k in BENCHES:
         print(f"blocks: {k} bench {cpu[k]:.1f} CPU s", file=sys.stderr)
-    print(f"blocks: settled swing {info['swing_mvppd']:.1f} mVppd, DC path time constant "
-          f"{'at most ' if info['tau_bound'] else ''}{info['tau_ps']:.0f} ps", file=sys.stderr)
-    print(f"blocks: clk_amp high time {clock_info['high_time_ps']:.2f} ps in the clock path run, "
-          f"{clock_info['high_run_end_ps']:.2f} ps at the front end run's end, "
-          f"{clock_info['high_end_ps']:.2f} ps extrapolated to settled", file=sys.stderr)
-    return {"corner": corner, "vdd": float(vdd), "temp": float(temp), "ui_ps": UI * 1e12,
+    notes = [
+        f"blocks: settled swing {info['swing_mvppd']:.1f} mVppd, DC path time constant "
+        f"{'at most ' if info['tau_bound'] else ''}{info['tau_ps']:.0f} ps",
+        f"blocks: clk_amp high time {clock_info['high_time_ps']:.2f} ps in the clock path run, "
+        f"{clock_info['high_run_end_ps']:.2f} ps at the front end run's end, "
+        f"{clock_info['high_end_ps']:.2f} ps extrapolated to settled",
+    ]
+    snap = {"corner": corner, "vdd": float(vdd), "temp": float(temp), "ui_ps": UI * 1e12,
             "pulse": pulse_snap, "clock": clock, "delay": delay, "trim": trim,
             "slicer": {"sensitivity_mv": SENSITIVITY_MV}}
+    return snap, notes
 
 
 def main(argv=None) -> int:
