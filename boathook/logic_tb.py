@@ -10,6 +10,7 @@ import os
 from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
+from statistics import NormalDist
 
 import numpy as np
 
@@ -24,6 +25,10 @@ START_SKIP = 2              # decisions dropped before the first rx word, so tha
 FILL_WORDS = 6              # decisions queued before rx_w starts to move (latency in words)
 BATCH_PAIRS = 16            # decision pairs worked out together (four words)
 FILL_WORD = 0xFFFF          # sent while the transmitter stops, never a user word here
+LOOPBACK_WORDS = 5          # rx_w is tx_d this many words later on the ideal loopback
+WINDOW_DECISIONS = 1024     # each slicer's decisions in one long window (256 words of 8 bits)
+CLEAN_ODDS = 1e-3           # odds of an error in one window below which a code reads open
+SS_STRETCH = 1.2            # dline at ss spans 1544 ps against 1288 ps at tt
 
 # clocks, ps
 CLK_TX_PS = 4000
@@ -106,6 +111,9 @@ class Emulator:
         self.rng = np.random.default_rng(seed)
         self.far_tx = far_tx
         self.dead = frozenset(dead_codes)
+        self.blind = frozenset()                # codes whose decisions are coin tosses
+        self.far_bits = None                    # the far transmitter's own pattern, once it switches
+        self.far_at = 0
         self.crosstalk = crosstalk
 
         # response span, ISI before the cursor and latency after
@@ -194,12 +202,23 @@ class Emulator:
         """True while the delay code gives no receive clock."""
         return self.delay in self.dead
 
+    def far_pattern(self, bits):
+        """From now on the far transmitter sends these bits over and over, whatever tx_d holds."""
+        bits = np.asarray(bits, dtype=np.int8)
+        if len(bits) == 0 or len(bits) % UI_BITS or np.any((bits != 0) & (bits != 1)):
+            raise EmulatorError(f"a far pattern is whole words of 0 and 1, not {len(bits)} bits")
+        self.far_bits = bits
+        self.far_at = 0
+
     def push(self, word: int, tx_en: int, tx_idle: int):
         """One clk_tx cycle of the far transmitter: tx_d, tx_en and tx_idle as ser8 takes them."""
         if self.far_tx == "low":
             bits = [0] * UI_BITS
         elif self.far_tx == "parked" or tx_idle:
             bits = [1] * UI_BITS
+        elif self.far_bits is not None:
+            bits = self.far_bits[self.far_at:self.far_at + UI_BITS]
+            self.far_at = (self.far_at + UI_BITS) % len(self.far_bits)
         else:
             bits = word_bits(word)
         at = self.behind + self.sent
@@ -222,8 +241,9 @@ class Emulator:
             return
         span = np.arange(self.behind + self.ahead + 1)
         decisions = np.empty(2 * len(pairs), dtype=np.uint8)
+        code = min(max(self.delay + self.drift, 0), CODES - 1)
         for slicer, parity in (("e", 0), ("o", 1)):
-            c = self.cursors[slicer][min(max(self.delay + self.drift, 0), CODES - 1)]
+            c = self.cursors[slicer][code]
             k = 2 * pairs + parity
             v = c.base + self.tx[k[:, None] + span] @ c.h
             if self.crosstalk:
@@ -232,6 +252,9 @@ class Emulator:
             v[floating] = 0.0
             threshold = self.thresholds[self.trim[slicer]] + self.offset[slicer]
             d = decide(v, threshold, self.noise(len(k)))
+            if code in self.blind:
+                driven = ~floating
+                d[driven] = self.rng.integers(0, 2, int(driven.sum()))
             if floating.any():
                 self.log_trim(slicer, int(floating.sum()), int(d[floating].sum()))
             decisions[parity::2] = d
@@ -295,7 +318,7 @@ class Emulator:
         shifts = range(-self.behind, self.ahead + 1)
         worst = np.full(CODES, -np.inf)
         for code in range(CODES):
-            if code in self.dead or self.far_tx != "live":
+            if code in self.dead or code in self.blind or self.far_tx != "live":
                 continue
             per_shift = np.full(len(shifts), np.inf)
             for slicer, parity in (("e", 0), ("o", 1)):
@@ -325,8 +348,30 @@ def open_runs(margins, floor_mv=0.0) -> list[tuple[int, int]]:
     return runs
 
 
-def centring_verdict(delay: int, margins, codes: int = CODES) -> tuple[bool, str]:
-    """Whether delay sits near the centre of an error-free run that the range holds whole."""
+def edge_uncertainty(margins, run, noise_mv: float) -> tuple[int, int]:
+    """Codes at the low and the high end of an open run that a window's noise may close."""
+    m = np.asarray(margins, dtype=float)
+    first, last = run
+    if m.ndim != 1 or np.any(np.isnan(m)) or not 0 <= first <= last < len(m):
+        raise ValueError(f"run {run} on {m.shape} margins, or margins that are not numbers")
+    if not (math.isfinite(noise_mv) and noise_mv >= 0):
+        raise ValueError(f"noise must be a finite sigma of 0 or more, not {noise_mv}")
+    inside = m[first:last + 1]
+    if not np.all(inside > 0):
+        raise ValueError(f"codes {first}-{last} are not an open run")
+
+    # a code whose worst margin is below this limit shows an error in one window with odds
+    # of CLEAN_ODDS or more
+    limit = noise_mv * NormalDist().inv_cdf(1.0 - CLEAN_ODDS / WINDOW_DECISIONS)
+    weak = inside <= limit
+    if weak.all():
+        return len(inside), len(inside)
+    return int(np.argmax(~weak)), int(np.argmax(~weak[::-1]))
+
+
+def centring_verdict(delay: int, margins, noise_mv: float = NOISE_MV,
+                     codes: int = CODES) -> tuple[bool, str]:
+    """Whether delay lies within 2 codes, and the noise's edge uncertainty, of a whole run's centre."""
     runs = open_runs(margins)
     inside = [r for r in runs if r[0] <= delay <= r[1]]
     if not inside:
@@ -334,11 +379,59 @@ def centring_verdict(delay: int, margins, codes: int = CODES) -> tuple[bool, str
     first, last = inside[0]
     if first == 0 or last == codes - 1:
         return False, f"delay {delay} in run {first}-{last}, cut by the range's end"
+    low, high = edge_uncertainty(margins, (first, last), noise_mv)
     centre = 0.5 * (first + last)
-    allowed = max(2.0, 0.25 * (last - first + 1))
+    allowed = 2.0 + 0.5 * max(low, high)
+    note = (f"delay {delay} is {delay - centre:+.1f} codes from run {first}-{last}'s centre "
+            f"(allowed {allowed:.1f}, {low} and {high} codes at its ends within the noise)")
     if abs(delay - centre) > allowed:
-        return False, f"delay {delay} is {delay - centre:+.1f} codes from run {first}-{last}'s centre"
-    return True, f"delay {delay} in run {first}-{last} (margin {margins[delay]:.1f} mV)"
+        return False, note
+    return True, f"{note}, margin {margins[delay]:.1f} mV"
+
+
+def logged_runs(delay_errors, codes: int = CODES) -> list[tuple[int, int]]:
+    """Error-free runs of codes in a sweep's log of (code, errors), the last entry of a code kept."""
+    seen = {}
+    for code, errors in delay_errors:
+        if not 0 <= code < codes:
+            raise ValueError(f"code {code} in the sweep's log")
+        seen[code] = errors
+    missing = sorted(set(range(codes)) - seen.keys())
+    if missing:
+        raise ValueError(f"the sweep's log lacks {len(missing)} codes, the first {missing[0]}")
+    return open_runs([1.0 if seen[c] == 0 else -1.0 for c in range(codes)])
+
+
+def kept_run(runs, codes: int = CODES, longer_by: int = 2):
+    """The run centring keeps: the earliest complete one unless a later one is longer by more
+    than longer_by codes, else the first of the longest, else None."""
+    kept = None
+    for first, last in runs:
+        if not 0 <= first <= last < codes:
+            raise ValueError(f"run {first}-{last} outside codes 0-{codes - 1}")
+        if first > 0 and last < codes - 1:
+            if kept is None or last - first > kept[1] - kept[0] + longer_by:
+                kept = (first, last)
+    if kept is None:
+        for first, last in runs:
+            if kept is None or last - first > kept[1] - kept[0]:
+                kept = (first, last)
+    return kept
+
+
+def run_choice_verdict(delay_errors, result: dict) -> tuple[bool, str]:
+    """RUN and DELAY against the run that the rule keeps among the sweep's own readings."""
+    try:
+        kept = kept_run(logged_runs(delay_errors))
+    except ValueError as e:
+        return False, f"the sweep's log cannot be judged: {e}"
+    if kept is None:
+        return False, "no error-free code in the sweep's log"
+    length = kept[1] - kept[0] + 1
+    delay = kept[0] + (length - 1) // 2
+    ok = (result["run_first"], result["run_length"], result["delay"]) == (kept[0], length, delay)
+    return ok, (f"RUN {result['run_first']}+{result['run_length']}, the sweep's readings keep "
+                f"{kept[0]}+{length} with delay {delay}")
 
 
 # --------------------------------------------------------------------------------------------
@@ -408,6 +501,9 @@ class Case:
     timeouts: bool = False
     rx_late: bool = False           # receive clock starts after the reset's release
     stop_phase: int = 0             # gb8to16's phase at each receive stop
+    loopback: bool = False          # rx_w is tx_d LOOPBACK_WORDS later, no model
+    changes: str = ""               # mode changes under the monitor: prbs15, user, idle, far_early
+    later_longer: int = -1          # two complete runs, the later this many codes longer
 
 
 def reach(snapshot: dict) -> dict:
@@ -437,7 +533,8 @@ def cases(snapshot: dict) -> list[Case]:
         Case("silent_tx_low", "far TX dead, driving zeros", far_tx="low", expect="centre_fail"),
         Case("silent_tx_parked", "far TX parked, driving ones", far_tx="parked",
              expect="centre_fail"),
-        Case("dead_clock_range", "no receive clock over 40 codes after the first eye", dead=True),
+        Case("dead_clock_range", "trained, then retrained with no receive clock over 40 codes "
+             "after the first eye; DELAY must return to the first training's code", dead=True),
         Case("rx_clock_glitch", "rx_clk250 glitch and 2-bit slip at code changes in the eye",
              glitch=True, words=True),
         Case("eye_wraps_code0", "latency shifted so an eye straddles code 0", wrap=True),
@@ -448,6 +545,27 @@ def cases(snapshot: dict) -> list[Case]:
              words=True, idle=True, rx_late=True, stop_phase=1),
         Case("drift_monitor", "clock path drifts late a code at a time after training; "
              "retrain_req must rise while the kept code is still error-free", drift=True),
+        Case("monitor_prbs15", "five-word loopback, monitor on: PRBS7 to PRBS15 while a centre "
+             "window counts, back to PRBS7 and to PRBS15 again while side windows count; no "
+             "retrain_req, ERRORS 0, delay back at the centre, windows going on",
+             loopback=True, changes="prbs15"),
+        Case("monitor_user_words", "five-word loopback, monitor on: PRBS to user words while a "
+             "centre window counts, back to PRBS, to user words while a side window counts; no "
+             "retrain_req, ERRORS 0, delay back at the centre, user words equal",
+             loopback=True, changes="user"),
+        Case("monitor_idle", "five-word loopback, monitor on: idle while a centre window counts "
+             "and while a side window counts, each followed by a wake; no retrain_req, ERRORS 0, "
+             "delay at the centre while idle", loopback=True, changes="idle"),
+        Case("monitor_far_tx_early", "monitor on: the far transmitter switches to PRBS15 as a late "
+             "side window counts, the receiver's register one window later; no retrain_req",
+             changes="far_early"),
+        Case("drift_after_prbs15", "monitor on: PRBS7 to PRBS15 while a side window counts, then "
+             "the clock path drifts late; retrain_req must rise, and only while the kept code is "
+             "still error-free", changes="prbs15", drift=True),
+        Case("two_runs_earliest", "dline stretched to ss's range, two complete runs cut to n and "
+             "n + 2 codes by blinded codes; the earlier must be kept", later_longer=2),
+        Case("two_runs_later_longer", "as two_runs_earliest with the later run n + 3 codes; the "
+             "later must be kept", later_longer=3),
         Case("window_edges_prbs7", "PRBS7 errors in a window's first and last words and "
              "just outside, each window's count against the checker's equations", window="prbs7"),
         Case("window_edges_prbs15", "as window_edges_prbs7 in PRBS15", window="prbs15"),
@@ -473,6 +591,52 @@ def shifted_for_wrap(snapshot: dict) -> dict:
     if not runs or runs[0][0] != 0:
         raise EmulatorError(f"the moved eye does not straddle code 0: runs {runs}")
     return moved
+
+
+def stretched(snapshot: dict, factor: float) -> dict:
+    """The snapshot with every delay code's delay `factor` times as long."""
+    from boathook import measure
+
+    if not (math.isfinite(factor) and factor > 0):
+        raise EmulatorError(f"a delay stretch must be a positive factor, not {factor}")
+    moved = json.loads(json.dumps(snapshot))
+    try:
+        delay = moved["delay"]
+        bit_ps = [float(b) * factor for b in delay["bit_ps"]]
+        gamma = float(delay["gamma_per_ps"]) / factor
+        gamma2 = float(delay["gamma2_per_ps2"]) / factor ** 2
+    except (KeyError, TypeError, ValueError) as e:
+        raise EmulatorError(f"the snapshot's delay table is unreadable: {e!r}") from None
+
+    # the interaction table scales with its weights when gamma goes as 1/f and gamma2 as 1/f^2
+    table = [float(v) for v in measure.interaction_table(bit_ps, gamma, gamma2)]
+    delay.update(bit_ps=bit_ps, gamma_per_ps=gamma, gamma2_per_ps2=gamma2, d_ps=table,
+                 d63_ps=table[63], d127_ps=table[127])
+    return moved
+
+
+def two_runs(emu: Emulator, later_longer: int) -> tuple[frozenset, tuple, tuple]:
+    """Blinded codes that leave only the first two complete runs, cut to n and n + later_longer."""
+    margins = emu.margins(32, 32)
+    complete = [r for r in open_runs(margins) if r[0] > 0 and r[1] < CODES - 1]
+    if len(complete) < 2:
+        raise EmulatorError(f"two complete runs wanted, the model gives {complete}")
+
+    # each cut lies inside its run, clear of the codes that the noise may close, and a code
+    # more for the trim's residual offset
+    solid = []
+    for run in complete[:2]:
+        low, high = edge_uncertainty(margins, run, emu.noise_mv)
+        solid.append((run[0] + low + 1, run[1] - high - 1))
+    n = min(solid[0][1] - solid[0][0] + 1, solid[1][1] - solid[1][0] + 1 - later_longer)
+    if n < 8:
+        raise EmulatorError(f"runs {complete[:2]} are too short to cut to n and n + {later_longer}")
+    cuts = []
+    for (first, last), length in zip(solid, (n, n + later_longer)):
+        start = first + (last - first + 1 - length) // 2
+        cuts.append((start, start + length - 1))
+    kept = {c for first, last in cuts for c in range(first, last + 1)}
+    return frozenset(set(range(CODES)) - kept), cuts[0], cuts[1]
 
 
 def dead_codes(snapshot: dict) -> range:
@@ -522,6 +686,46 @@ def case_by_name(snapshot: dict, name: str) -> Case:
         if case.name == name:
             return case
     raise EmulatorError(f"no case named {name!r}")
+
+
+# --------------------------------------------------------------------------------------------
+# Loopback
+
+
+class Loopback:
+    """An ideal link: rx_w is tx_d LOOPBACK_WORDS words later, coin tosses while tx_en is low."""
+
+    def __init__(self, seed: int):
+        self.queue = deque()
+        self.rng = np.random.default_rng(seed)
+        self.started = False
+        self.underflows = 0
+
+    def set_codes(self, trim_e: int, trim_o: int, delay: int):
+        pass
+
+    def is_dead(self) -> bool:
+        return False
+
+    def slip(self, n: int):
+        pass
+
+    def push(self, word: int, tx_en: int, tx_idle: int):
+        if not tx_en:
+            word = int(self.rng.integers(0, 256))
+        elif tx_idle:
+            word = 0xFF
+        self.queue.append(word & 0xFF)
+
+    def pop_word(self) -> int:
+        if not self.started:
+            if len(self.queue) < LOOPBACK_WORDS:
+                return 0
+            self.started = True
+        if not self.queue:
+            self.underflows += 1
+            return 0
+        return self.queue.popleft()
 
 
 # --------------------------------------------------------------------------------------------
@@ -904,12 +1108,20 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
     """Train the logic on one case and judge the outcome."""
     if case.window:
         return await window_edges(dut, case, seed)
+    if case.loopback:
+        return await loopback_monitor(dut, case, seed)
     if case.wrap:
         snapshot = shifted_for_wrap(snapshot)
+    if case.later_longer >= 0:
+        snapshot = stretched(snapshot, SS_STRETCH)
     dead = dead_codes(snapshot) if case.dead else ()
     emu = Emulator(snapshot, offset_e=case.offset_e, offset_o=case.offset_o, seed=seed,
-                   far_tx=case.far_tx, dead_codes=dead)
+                   far_tx=case.far_tx)
     bench = Bench(dut, emu, case, seed)
+    wanted_run = None
+    if case.later_longer >= 0:
+        emu.blind, earlier, later = two_runs(emu, case.later_longer)
+        wanted_run = earlier if case.later_longer <= 2 else later
     if case.glitch:
         runs = [r for r in open_runs(emu.margins(32, 32)) if r[0] > 0 and r[1] < CODES - 1]
         if not runs:
@@ -927,7 +1139,7 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
     margins = emu.margins(result["trim_e"], result["trim_o"])
     result.update(case=case.name, about=case.about, glitches=bench.glitches,
                   open_runs=open_runs(margins), dead=[min(dead), max(dead)] if dead else [],
-                  delay_errors=bench.delay_errors, trim_log=emu.trim_log,
+                  delay_errors=list(bench.delay_errors), trim_log=emu.trim_log,
                   margin_mv=[None if not np.isfinite(m) else round(float(m), 2) for m in margins],
                   underflows=emu.underflows, unknown_words=bench.unknown_words)
     checks = []
@@ -945,15 +1157,16 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
         checks.append((result["done"] and not flags["trim_fail"],
                        f"done {int(result['done'])}, trim_fail {int(flags['trim_fail'])}"))
         checks.append(trim_verdict(result, emu))
-        if case.dead and flags["centre_fail"]:
-            checks.append((True, "centre_fail 1 (the dead codes stalled the sweep)"))
-        else:
-            checks.append((not flags["centre_fail"], f"centre_fail {int(flags['centre_fail'])}"))
-            checks.append(centring_verdict(result["delay"], margins))
-            checks.append((not flags["align_fail"], f"align_fail {int(flags['align_fail'])}"))
-    if dead:
-        checks.append((result["delay"] not in dead or flags["centre_fail"],
-                       f"delay {result['delay']} against dead codes {min(dead)}-{max(dead)}"))
+        checks.append((not flags["centre_fail"], f"centre_fail {int(flags['centre_fail'])}"))
+        checks.append(centring_verdict(result["delay"], margins, emu.noise_mv))
+        checks.append(run_choice_verdict(result["delay_errors"], result))
+        checks.append((not flags["align_fail"], f"align_fail {int(flags['align_fail'])}"))
+    if wanted_run:
+        checks.append((wanted_run[0] <= result["delay"] <= wanted_run[1],
+                       f"delay {result['delay']} in run {wanted_run[0]}-{wanted_run[1]} of the "
+                       f"runs left open {open_runs(margins)}"))
+    if dead and result["done"] and not any(flags.values()):
+        checks.extend(await dead_retrain(bench, result, dead))
     if case.glitch:
         checks.append((bench.glitches > 0, f"{bench.glitches} glitches"))
 
@@ -967,7 +1180,14 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
         checks.append(compare_words(bench.sent[first:], bench.received, 48))
 
     if case.drift and result["done"] and not any(flags.values()):
-        checks.extend(await drift_monitor(bench))
+        if case.changes == "prbs15":
+            changes, _ = await mode_changes(bench, result["delay"], [("side", MONITOR | CTRL_PRBS15)])
+            checks.extend(changes)
+            checks.extend(await drift_monitor(bench, MONITOR | CTRL_PRBS15))
+        else:
+            checks.extend(await drift_monitor(bench))
+    if case.changes == "far_early" and result["done"] and not any(flags.values()):
+        checks.extend(await far_transmitter_early(bench, result["delay"]))
 
     if case.registers and result["done"]:
         checks.extend(await register_reads(bench))
@@ -979,13 +1199,28 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
     return result
 
 
+async def dead_retrain(bench: Bench, first: dict, dead) -> list[tuple[bool, str]]:
+    """Retrain with no receive clock over the dead codes: the first training's code must return."""
+    bench.emu.dead = frozenset(dead)
+    again = await bench.train()
+    span = f"{min(dead)}-{max(dead)}"
+    return [(again["centre_fail"] and not again["trim_fail"],
+             f"retrained with codes {span} dead: trim_fail {int(again['trim_fail'])}, "
+             f"centre_fail {int(again['centre_fail'])} (expected 0 and 1)"),
+            (again["delay"] == first["delay"],
+             f"DELAY {again['delay']} after that centring failure, {first['delay']} trained before it")]
+
+
 DRIFT_WAIT = 1500                 # clk_cfg cycles per drift step, over three windows
+MONITOR = CTRL_TX_PRBS | CTRL_RETRAIN
 
 
-async def drift_monitor(bench: Bench) -> list[tuple[bool, str]]:
+async def drift_monitor(bench: Bench, control: int = MONITOR) -> list[tuple[bool, str]]:
     """Move the clock path later a code at a time until the margin monitor asks for retraining."""
-    await bench.write(CTRL, CTRL_TX_PRBS | CTRL_RETRAIN)
+    await bench.write(CTRL, control)
     await bench.cfg_cycles(DRIFT_WAIT)
+    if await bench.read(STATUS) & ST_RETRAIN:
+        return [(False, "retrain_req already set before any drift")]
     steps = []
     for drift in range(0, 40):
         bench.emu.drift = drift
@@ -999,6 +1234,140 @@ async def drift_monitor(bench: Bench) -> list[tuple[bool, str]]:
     dirty = [s for s in steps[:-1] if s[1] != 0]
     return [(not dirty, f"retrain_req after {steps[-1][0]} codes of drift, centre errors "
                         f"before it {[s[1] for s in steps[:-1]]}")]
+
+
+# --------------------------------------------------------------------------------------------
+# Mode changes under the margin monitor
+
+COUNTING = 2                      # rx_meter's state while a window counts
+LONG_WORDS = 256                  # words in a long window
+SETTLE_CYCLES = 3000              # clk_cfg cycles after the monitor starts, some three triples
+WATCH_CYCLES = 3200               # clk_cfg cycles watched after each change, some ten windows
+WATCH_STEP = 64                   # clk_cfg cycles between reads while watching
+WINDOW_LIMIT = 6000               # clk_cfg cycles to wait for a window of the kind wanted
+MIN_WINDOWS = 3                   # windows that must finish after a change back to PRBS
+
+MODE_STEPS = {
+    "prbs15": [("centre", MONITOR | CTRL_PRBS15), ("side", MONITOR), ("side", MONITOR | CTRL_PRBS15)],
+    "user": [("centre", CTRL_RETRAIN), ("now", MONITOR), ("side", CTRL_RETRAIN)],
+    "idle": [("centre", MONITOR | CTRL_IDLE), ("now", MONITOR), ("side", MONITOR | CTRL_IDLE),
+             ("now", MONITOR)],
+}
+
+
+async def counting(bench: Bench, wanted) -> bool:
+    """Wait until a long window is a quarter counted at a delay code that wanted() accepts."""
+    dut = bench.dut
+    for _ in range(WINDOW_LIMIT // 4):
+        await bench.cfg_cycles(4)
+        if (value(dut.meter.state) == COUNTING and value(dut.meter.long_held)
+                and value(dut.meter.count, LONG_WORDS) < 3 * LONG_WORDS // 4
+                and wanted(value(dut.delay, -1))):
+            return True
+    return False
+
+
+async def watch(bench: Bench, cycles: int) -> dict:
+    """STATUS and ERRORS read every WATCH_STEP cycles, and the windows the meter finished."""
+    seen = {"retrain": False, "idle_ack": False, "errors": [], "windows": 0}
+    acknowledge = value(bench.dut.acknowledge)
+    for _ in range(cycles // WATCH_STEP):
+        await bench.cfg_cycles(WATCH_STEP)
+        status = await bench.read(STATUS)
+        seen["retrain"] |= status < 0 or bool(status & ST_RETRAIN)
+        seen["idle_ack"] |= status >= 0 and bool(status & ST_IDLE_ACK)
+        seen["errors"].append(await bench.read(ERRORS))
+        now = value(bench.dut.acknowledge)
+        seen["windows"] += now != acknowledge
+        acknowledge = now
+    return seen
+
+
+async def mode_changes(bench: Bench, centre: int, steps) -> tuple[list, int]:
+    """Each CTRL write of steps while its kind of window counts, watched; and where the last
+    write's user words start in bench.sent."""
+    checks = []
+    await bench.write(CTRL, MONITOR)
+    await bench.cfg_cycles(SETTLE_CYCLES)
+    seen = await watch(bench, WATCH_CYCLES)
+    checks.append((not seen["retrain"] and not any(seen["errors"]),
+                   f"before any change: retrain_req {int(seen['retrain'])}, "
+                   f"ERRORS up to {max(seen['errors'])}"))
+
+    first = len(bench.sent)
+    for when, control in steps:
+        tests = {"centre": lambda d: d == centre, "side": lambda d: d >= 0 and d != centre}
+        if when in tests and not await counting(bench, tests[when]):
+            checks.append((False, f"no {when} window counted within {WINDOW_LIMIT} cycles"))
+            break
+        first = len(bench.sent)
+        await bench.write(CTRL, control)
+        await bench.cfg_cycles(16)
+        delay = await bench.read(DELAY)
+        seen = await watch(bench, WATCH_CYCLES)
+        name = f"CTRL {control:#04x} while a {when} window counted" if when != "now" else \
+            f"CTRL {control:#04x}"
+        checks.append((not seen["retrain"] and not any(seen["errors"]),
+                       f"{name}: retrain_req {int(seen['retrain'])}, ERRORS up to "
+                       f"{max(seen['errors'])}, {seen['windows']} windows"))
+        if when != "now":
+            checks.append((delay == centre, f"{name}: DELAY {delay} 16 cycles later, centre {centre}"))
+        if control & CTRL_IDLE:
+            delay = await bench.read(DELAY)
+            checks.append((seen["idle_ack"] and delay == centre,
+                           f"{name}: idle_ack {int(seen['idle_ack'])}, DELAY {delay} while idle"))
+        elif control & CTRL_TX_PRBS:
+            checks.append((seen["windows"] >= MIN_WINDOWS,
+                           f"{name}: {seen['windows']} windows finished, {MIN_WINDOWS} wanted"))
+    return checks, first
+
+
+async def far_transmitter_early(bench: Bench, centre: int) -> list[tuple[bool, str]]:
+    """The far transmitter moves to PRBS15 as a late side window counts, this die's register
+    one window later, as two dies agreeing over a sideband may do."""
+    checks = []
+    margin = await bench.read(MARGIN)
+    await bench.write(CTRL, MONITOR)
+    await bench.cfg_cycles(SETTLE_CYCLES)
+    seen = await watch(bench, WATCH_CYCLES)
+    checks.append((not seen["retrain"] and not any(seen["errors"]),
+                   f"before any change: retrain_req {int(seen['retrain'])}, "
+                   f"ERRORS up to {max(seen['errors'])}"))
+    if not await counting(bench, lambda d: d == min(centre + margin, CODES - 1)):
+        return checks + [(False, f"no late window counted within {WINDOW_LIMIT} cycles")]
+    bench.emu.far_pattern(prbs.prbs15(32767) * UI_BITS)
+    if not await counting(bench, lambda d: d == max(centre - margin, 0)):
+        return checks + [(False, f"no early window counted within {WINDOW_LIMIT} cycles")]
+    await bench.write(CTRL, MONITOR | CTRL_PRBS15)
+    seen = await watch(bench, WATCH_CYCLES)
+    checks.append((not seen["retrain"] and seen["errors"][-1] == 0
+                   and seen["windows"] >= MIN_WINDOWS,
+                   f"far transmitter on PRBS15 a window before the register: retrain_req "
+                   f"{int(seen['retrain'])}, ERRORS read {sorted(set(seen['errors']))}, "
+                   f"last {seen['errors'][-1]}, {seen['windows']} windows"))
+    return checks
+
+
+async def loopback_monitor(dut, case: Case, seed: int) -> dict:
+    """Train on the five-word loopback, then change modes under the margin monitor."""
+    bench = Bench(dut, Loopback(seed), case, seed)
+    await bench.reset()
+    result = await bench.train()
+    flags = [k for k in ("trim_fail", "centre_fail", "align_fail") if result[k]]
+    checks = [(result["done"] and not flags, f"done {int(result['done'])}, failed {flags}"),
+              (result["delay"] == CODES // 2 - 1,
+               f"delay {result['delay']}: the loopback reads every code clean, so 63")]
+    if result["done"] and not flags:
+        changes, first = await mode_changes(bench, result["delay"], MODE_STEPS[case.changes])
+        checks.extend(changes)
+        if case.changes == "user":
+            await bench.user_words(48)
+            checks.append(compare_words(bench.sent[first:], bench.received, 48))
+    checks.append((bench.double_valid == 0, f"dout_valid high on {bench.double_valid} "
+                                            "cycles right after another"))
+    result.update(case=case.name, about=case.about, delay_errors=list(bench.delay_errors),
+                  passed=all(ok for ok, _ in checks), reason="; ".join(note for _, note in checks))
+    return result
 
 
 IDLE_HOLDS = (40, 41, 42, 43)     # clk_cfg cycles held idle, one wake after each

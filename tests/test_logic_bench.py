@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from boathook import logic_bench, logic_tb, prbs, train
+from boathook.model import Link
 
 
 def snapshot_one_ui_at_64():
@@ -114,6 +115,203 @@ def test_centring_verdict_takes_the_centre_of_a_whole_run():
     assert not logic_tb.centring_verdict(5, margins)[0]         # run cut by code 0
     assert not logic_tb.centring_verdict(42, margins)[0]        # far from the centre
     assert not logic_tb.centring_verdict(80, margins)[0]        # outside every run
+
+
+def tent(first, last, low_slope=1.0, high_slope=1.0, codes=128):
+    """Margins rising from each end of a run by their own mV a code, closed elsewhere."""
+    margins = np.full(codes, -1.0)
+    for code in range(first, last + 1):
+        margins[code] = min(low_slope * (code - first + 1), high_slope * (last - code + 1))
+    return margins
+
+
+def test_edge_uncertainty_counts_the_codes_within_the_noise():
+    # Q(k) = 1e-3 / 1024 gives k = 4.76: margins up to 4.76 sigma may read either way
+    assert logic_tb.edge_uncertainty(tent(41, 85), (41, 85), 1.0) == (4, 4)
+    assert logic_tb.edge_uncertainty(tent(41, 85), (41, 85), 2.0) == (9, 9)
+    assert logic_tb.edge_uncertainty(tent(41, 85), (41, 85), 0.0) == (0, 0)
+
+
+def test_edge_uncertainty_keeps_each_end_apart():
+    assert logic_tb.edge_uncertainty(tent(41, 85, 1.0, 2.0), (41, 85), 1.0) == (4, 2)
+    assert logic_tb.edge_uncertainty(tent(41, 85, 2.0, 1.0), (41, 85), 1.0) == (2, 4)
+
+
+@pytest.mark.parametrize("margins, run, noise", [
+    (tent(41, 85), (41, 85), -1.0), (tent(41, 85), (41, 85), float("nan")),
+    (tent(41, 85), (40, 85), 1.0), (tent(41, 85), (41, 128), 1.0),
+    (np.full(128, np.nan), (41, 85), 1.0), (tent(41, 85)[:, None], (41, 85), 1.0)])
+def test_edge_uncertainty_refuses_garbled_input(margins, run, noise):
+    with pytest.raises(ValueError):
+        logic_tb.edge_uncertainty(margins, run, noise)
+
+
+def test_centring_verdict_allows_two_codes_and_the_noise():
+    margins = tent(41, 85)                  # the committed tt trace's run, 1 mV a code at its ends
+    assert logic_tb.centring_verdict(63, margins, 0.0)[0]
+    assert logic_tb.centring_verdict(61, margins, 0.0)[0]
+    assert logic_tb.centring_verdict(65, margins, 0.0)[0]
+    assert not logic_tb.centring_verdict(60, margins, 0.0)[0]
+    assert not logic_tb.centring_verdict(66, margins, 0.0)[0]
+    assert logic_tb.centring_verdict(59, margins, 1.0)[0]       # 2 + 4 / 2 codes
+    assert not logic_tb.centring_verdict(58, margins, 1.0)[0]
+    assert not logic_tb.centring_verdict(68, margins, 1.0)[0]
+    # half the run taken >> 2 in place of >> 1 keeps 41 + 44 / 4 = 52
+    assert not logic_tb.centring_verdict(52, margins, 1.0)[0]
+
+
+def test_kept_run_is_the_earliest_complete_unless_a_later_is_3_longer():
+    assert logic_tb.kept_run([(10, 29), (50, 71)]) == (10, 29)      # 20 and 22 codes
+    assert logic_tb.kept_run([(10, 29), (50, 72)]) == (50, 72)      # 20 and 23
+    assert logic_tb.kept_run([(10, 32), (50, 71)]) == (10, 32)      # 23 and 22
+    assert logic_tb.kept_run([(10, 29), (50, 69)]) == (10, 29)      # equal
+    assert logic_tb.kept_run([(0, 40), (50, 60), (100, 127)]) == (50, 60)
+    # each later run is held against the one kept so far
+    assert logic_tb.kept_run([(10, 19), (30, 41), (60, 71)]) == (10, 19)
+    assert logic_tb.kept_run([(10, 19), (30, 42), (60, 75)]) == (60, 75)
+
+
+def test_kept_run_without_a_complete_one_is_the_first_of_the_longest():
+    assert logic_tb.kept_run([(0, 40), (100, 127)]) == (0, 40)
+    assert logic_tb.kept_run([(0, 27), (100, 127)]) == (0, 27)
+    assert logic_tb.kept_run([(0, 26), (100, 127)]) == (100, 127)
+    assert logic_tb.kept_run([]) is None
+
+
+@pytest.mark.parametrize("runs", [[(50, 40)], [(0, 128)], [(-1, 20)]])
+def test_kept_run_refuses_garbled_runs(runs):
+    with pytest.raises(ValueError):
+        logic_tb.kept_run(runs)
+
+
+def sweep_log(*runs):
+    return [(c, 0 if any(a <= c <= b for a, b in runs) else 7) for c in range(128)]
+
+
+def test_logged_runs_take_the_last_reading_of_each_code():
+    log = sweep_log((41, 85))
+    assert logic_tb.logged_runs(log) == [(41, 85)]
+    assert logic_tb.logged_runs([(60, 5)] + log) == [(41, 85)]
+    assert logic_tb.logged_runs(log + [(60, 5)]) == [(41, 59), (61, 85)]
+
+
+@pytest.mark.parametrize("log", [sweep_log((41, 85))[:-1], sweep_log((41, 85)) + [(128, 0)]])
+def test_logged_runs_refuse_a_log_missing_a_code_or_beyond_the_range(log):
+    with pytest.raises(ValueError):
+        logic_tb.logged_runs(log)
+
+
+def test_run_choice_verdict_holds_run_and_delay_to_the_sweep():
+    log = sweep_log((0, 8), (41, 85), (92, 127))
+    good = {"run_first": 41, "run_length": 45, "delay": 63}
+    assert logic_tb.run_choice_verdict(log, good)[0]
+    assert not logic_tb.run_choice_verdict(log, dict(good, delay=52))[0]
+    assert not logic_tb.run_choice_verdict(log, dict(good, run_first=40))[0]
+    assert not logic_tb.run_choice_verdict(log[1:], good)[0]
+    two = sweep_log((10, 29), (50, 71))
+    assert logic_tb.run_choice_verdict(two, {"run_first": 10, "run_length": 20, "delay": 19})[0]
+    assert not logic_tb.run_choice_verdict(two, {"run_first": 50, "run_length": 22, "delay": 60})[0]
+    assert not logic_tb.run_choice_verdict(sweep_log(), good)[0]
+
+
+# --- cases' links --------------------------------------------------------------------------
+
+def test_loopback_returns_each_word_five_words_later():
+    link = logic_tb.Loopback(seed=1)
+    out = []
+    for word in range(1, 21):                   # the bench pops half a cycle before it pushes
+        out.append(link.pop_word())
+        link.push(word, tx_en=1, tx_idle=0)
+    assert out == [0] * 5 + list(range(1, 16))
+    link.push(0x1234, tx_en=1, tx_idle=1)
+    link.push(0x00, tx_en=0, tx_idle=0)
+    assert [link.pop_word() for _ in range(7)][-2] == 0xFF
+
+
+def test_loopback_tosses_coins_while_tx_en_is_low():
+    link = logic_tb.Loopback(seed=1)
+    for _ in range(64):
+        link.push(0x00, tx_en=0, tx_idle=0)
+    words = [link.pop_word() for _ in range(64)]
+    assert 0.4 < sum(bin(w).count("1") for w in words) / 512 < 0.6
+
+
+def test_far_pattern_replaces_tx_d():
+    emu = logic_tb.Emulator(logic_tb.synthetic_snapshot(), noise_mv=0.0, start_skip=0,
+                            crosstalk=False)
+    emu.set_codes(32, 32, 49)
+    emu.far_pattern(prbs.prbs15(32767) * 8)
+    for _ in range(64):
+        emu.push(0x00, tx_en=1, tx_idle=0)
+    bits = []
+    while len(emu.queue) >= 8:
+        bits += logic_tb.word_bits(emu.pop_word())
+    assert sum(bits[64:]) > 100 and sum(logic_tb.checker_flags(bits[64:], "prbs15")) == 0
+    assert sum(logic_tb.checker_flags(bits[64:], "prbs7")) > 50
+    with pytest.raises(logic_tb.EmulatorError):
+        emu.far_pattern([0, 1, 2, 1, 0, 1, 0, 1])
+    with pytest.raises(logic_tb.EmulatorError):
+        emu.far_pattern([0, 1, 1])
+
+
+def test_blind_codes_toss_coins_on_data_only():
+    emu = logic_tb.Emulator(logic_tb.synthetic_snapshot(), noise_mv=0.0, start_skip=0,
+                            crosstalk=False)
+    emu.blind = frozenset({49})
+    margins = emu.margins(32, 32)
+    assert margins[49] == -np.inf and margins[48] > 0 and margins[50] > 0
+    emu.set_codes(32, 32, 49)
+    bits = prbs.prbs7(127) * 8
+    for w in range(64):
+        emu.push(logic_tb.bits_word(bits[8 * w:8 * w + 8]), tx_en=1, tx_idle=0)
+    out = []
+    while len(emu.queue) >= 8:
+        out += logic_tb.word_bits(emu.pop_word())
+    assert sum(logic_tb.checker_flags(out[64:], "prbs7")) > len(out[64:]) // 4
+
+    # the floating input during cal still follows the threshold
+    floating = logic_tb.Emulator(logic_tb.synthetic_snapshot(), offset_e=5.0, offset_o=-5.0,
+                                 noise_mv=0.0, start_skip=0)
+    floating.blind = frozenset({40})
+    floating.set_codes(32, 32, 40)
+    for _ in range(logic_tb.FILL_WORDS + 8):
+        floating.push(0x5A, tx_en=0, tx_idle=0)
+    assert floating.pop_word() == 0b10101010
+
+
+def test_stretched_delay_table_scales_every_code():
+    snap = logic_bench.load_snapshot(logic_bench.SNAPSHOT)
+    longer = logic_tb.stretched(snap, 1.2)
+    Link.from_snapshot(longer)
+    assert np.allclose(longer["delay"]["d_ps"], 1.2 * np.array(snap["delay"]["d_ps"]), atol=0.05)
+    assert longer["delay"]["d127_ps"] == pytest.approx(1.2 * 1287.73, abs=0.05)
+    assert snap["delay"]["d127_ps"] == pytest.approx(1287.73, abs=0.01)
+    for factor in (0.0, -1.2, float("nan")):
+        with pytest.raises(logic_tb.EmulatorError):
+            logic_tb.stretched(snap, factor)
+    broken = json.loads(json.dumps(snap))
+    del broken["delay"]["bit_ps"]
+    with pytest.raises(logic_tb.EmulatorError):
+        logic_tb.stretched(broken, 1.2)
+
+
+@pytest.mark.parametrize("later_longer", [2, 3])
+def test_two_runs_leave_the_lengths_asked_for(later_longer):
+    snap = logic_tb.stretched(logic_bench.load_snapshot(logic_bench.SNAPSHOT), logic_tb.SS_STRETCH)
+    emu = logic_tb.Emulator(snap)
+    blind, earlier, later = logic_tb.two_runs(emu, later_longer)
+    emu.blind = blind
+    runs = logic_tb.open_runs(emu.margins(32, 32))
+    assert runs == [earlier, later] and 0 < earlier[0] and later[1] < 127
+    assert (later[1] - later[0]) - (earlier[1] - earlier[0]) == later_longer
+    assert logic_tb.kept_run(runs) == (earlier if later_longer <= 2 else later)
+
+
+def test_two_runs_refuse_a_link_with_one_complete_run():
+    emu = logic_tb.Emulator(logic_bench.load_snapshot(logic_bench.SNAPSHOT))
+    emu.blind = frozenset(set(range(128)) - set(range(50, 70)))
+    with pytest.raises(logic_tb.EmulatorError):
+        logic_tb.two_runs(emu, 2)
 
 
 def test_compare_words_catches_a_lost_and_an_extra_word():
