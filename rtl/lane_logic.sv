@@ -81,6 +81,7 @@ module lane_logic (
     .start         (start),
     .idle          (idle_set),
     .tx_prbs       (tx_prbs),
+    .prbs15        (prbs15),
     .override      (override),
     .retrain_en    (retrain_en),
     .timeout       (timeout),

@@ -13,6 +13,7 @@ module seq #(
   input  logic        start,
   input  logic        idle,
   input  logic        tx_prbs,
+  input  logic        prbs15,
   input  logic        override,
   input  logic        retrain_en,
   input  logic [15:0] timeout,
@@ -248,7 +249,7 @@ module seq #(
   // Centring: error-free runs of delay codes
   // ---------------------------------------------------------------
   logic [6:0] code, run_start, any_start, complete_start, centre;
-  logic [7:0] run_count, any_length, complete_length;
+  logic [7:0] run_count, any_length, complete_length, complete_bar;
   logic [6:0] pick_start;
   logic [7:0] pick_length, run_next;
   logic [6:0] half_length;
@@ -256,14 +257,17 @@ module seq #(
   logic       longer_any, longer_complete, longer_than_complete;
 
   less_than #(.WIDTH(8)) any_compare      (.clk(clk), .rst_n(rst_n), .a(any_length), .b(run_count), .less(longer_any));
-  less_than #(.WIDTH(8)) complete_compare (.clk(clk), .rst_n(rst_n), .a(complete_length), .b(run_count), .less(longer_than_complete));
+  less_than #(.WIDTH(8)) complete_compare (.clk(clk), .rst_n(rst_n), .a(complete_bar), .b(run_count), .less(longer_than_complete));
 
   logic run_after_zero, complete_found, pick_empty;
 
   assign longer_complete = longer_than_complete & run_after_zero;
 
-  // run_start moves a measurement before run_after_zero is read, complete_length last
-  // moves in CENTRE_SWEEP, five cycles before CENTRE_PICK reads complete_found, and
+  // A later complete run replaces the kept one only when it is longer by more than 2 codes,
+  // so that the clock stays as early in dline as the eye allows. complete_bar lags
+  // complete_length by a cycle and its comparison takes two more, well inside a
+  // measurement. run_start moves a measurement before run_after_zero is read, complete_length
+  // last moves in CENTRE_SWEEP, five cycles before CENTRE_PICK reads complete_found, and
   // pick_length is set in CENTRE_PICK and judged two states later
 
   always_ff @(posedge clk or negedge rst_n)
@@ -272,12 +276,14 @@ module seq #(
       code_next      <= '0;
       run_after_zero <= 1'b0;
       complete_found <= 1'b0;
+      complete_bar   <= '0;
       pick_empty     <= 1'b1;
     end else begin
       run_next       <= run_count + 8'd1;
       code_next      <= code + 7'd1;
       run_after_zero <= (run_start != '0);
       complete_found <= (complete_length != '0);
+      complete_bar   <= (complete_length == '0) ? '0 : complete_length + 8'd2;
       pick_empty     <= (pick_length == '0);
     end
 
@@ -285,14 +291,36 @@ module seq #(
   // Margin monitor
   // ---------------------------------------------------------------
   // Each centre window is followed by one at the centre plus MARGIN and one at the centre
-  // minus MARGIN. Errors at either side raise retrain_req, and only the centre windows feed
-  // ERRORS.
+  // minus MARGIN, and only the centre windows feed ERRORS. Errors at a side raise retrain_req
+  // only when the centre windows before and after it are clean, because the far transmitter
+  // can change its pattern a window before this die's register does.
   logic [1:0] window_step;
   logic       monitor;
   logic [6:0] late_code, early_code;
   logic [7:0] late_sum, early_difference;
+  logic       centre_clean, side_errors;
 
   assign monitor = retrain_en & trained & ~override;
+
+  // Mode fence: the pattern is latched as a window starts, and a change of pattern, tx_prbs
+  // or idle ends the window. The next window then waits CAL_SETTLE, for the far end's
+  // synchronisers, the line and the checker.
+  logic [2:0] mode_last;
+  logic       mode_moved, mode_off, window_pattern, settle_next;
+
+  assign mode_moved = ({prbs15, tx_prbs, idle} != mode_last);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      mode_last      <= '0;
+      mode_off       <= 1'b0;
+      window_pattern <= 1'b0;
+    end else begin
+      mode_last <= {prbs15, tx_prbs, idle};
+      mode_off  <= state[WINDOW] & ((prbs15 != window_pattern) | ~tx_prbs | idle);
+      if (!state[WINDOW])
+        window_pattern <= prbs15;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -359,6 +387,9 @@ module seq #(
       half_length     <= '0;
       centre          <= '0;
       window_step     <= '0;
+      centre_clean    <= 1'b0;
+      side_errors     <= 1'b0;
+      settle_next     <= 1'b0;
     end else begin
       measure_go    <= 1'b0;
       measure_long  <= 1'b0;
@@ -366,8 +397,10 @@ module seq #(
       restart_timer <= 1'b0;
       if (start && !training)
         start_pending <= 1'b1;
-      if (measured && long_window && (!state[WINDOW] || window_step == 2'd0))
+      if (measured && long_window && !state[WINDOW])
         window_errors <= errors_held;
+      if (mode_moved || training)
+        settle_next <= 1'b1;
 
       unique case (1'b1)
         state[IDLE]:
@@ -393,6 +426,8 @@ module seq #(
           end else if (!idle && tx_prbs) begin
             measure_go    <= 1'b1;
             measure_long  <= 1'b1;
+            measure_wait  <= (settle_next || mode_moved) ? 8'(CAL_SETTLE) : 8'(CODE_WAIT);
+            settle_next   <= 1'b0;
             restart_timer <= 1'b1;
             window_step   <= '0;
             state         <= one_hot(WINDOW);
@@ -525,7 +560,7 @@ module seq #(
         end
 
         state[CENTRE_PICK]: begin
-          // first longest complete run, else the longest
+          // the complete run kept, else the longest
           pick_start  <= complete_found ? complete_start  : any_start;
           pick_length <= complete_found ? complete_length : any_length;
           state       <= one_hot(CENTRE_HALF);
@@ -586,14 +621,27 @@ module seq #(
 
         state[WINDOW]:
           // centre, late side, early side
-          if (timed_out) begin
+          if (mode_off) begin
+            if (trained)
+              delay <= centre;
+            centre_clean <= 1'b0;
+            side_errors  <= 1'b0;
+            state        <= one_hot(IDLE);
+          end else if (timed_out) begin
             window_errors <= 16'hFFFF;
             if (trained)
               delay <= centre;
-            state <= one_hot(IDLE);
+            centre_clean <= 1'b0;
+            side_errors  <= 1'b0;
+            state        <= one_hot(IDLE);
           end else if (measured) begin
             case (window_step)
-              2'd0:
+              2'd0: begin
+                window_errors <= errors_held;
+                if (monitor && centre_clean && side_errors && error_free)
+                  retrain_req <= 1'b1;
+                centre_clean <= error_free;
+                side_errors  <= 1'b0;
                 if (monitor) begin
                   delay         <= late_code;
                   window_step   <= 2'd1;
@@ -602,9 +650,10 @@ module seq #(
                   restart_timer <= 1'b1;
                 end else
                   state <= one_hot(IDLE);
+              end
               2'd1: begin
                 if (!error_free)
-                  retrain_req <= 1'b1;
+                  side_errors <= 1'b1;
                 delay         <= early_code;
                 window_step   <= 2'd2;
                 measure_go    <= 1'b1;
@@ -613,7 +662,7 @@ module seq #(
               end
               default: begin
                 if (!error_free)
-                  retrain_req <= 1'b1;
+                  side_errors <= 1'b1;
                 delay <= centre;
                 state <= one_hot(IDLE);
               end
@@ -623,6 +672,12 @@ module seq #(
         default:
           state <= one_hot(IDLE);
       endcase
+
+      // nothing measured before a change pairs with a window after it
+      if (mode_moved || training) begin
+        centre_clean <= 1'b0;
+        side_errors  <= 1'b0;
+      end
     end
 
 `ifndef SYNTHESIS
