@@ -439,7 +439,8 @@ Review of the trained lane and the drawn slicer
 One reading of the landed lane after its logic, model, corners and drawn slicer, by three readers
 side by side (the circuits and benches in ordinary operation; limits, errors and mode changes in
 the logic; the budgets and CPU time), each working concrete cases from the files, with short runs
-outside CI where a reading raised a doubt. W6 to W13 are to come and stand in signoff/pending.
+outside CI where a reading raised a doubt. A row whose fix is still to come stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -493,25 +494,45 @@ outside CI where a reading raised a doubt. W6 to W13 are to come and stand in si
      - Row decision_time_cold (ss, −40 °C, at most 450 ps) beside decision_time.
    * - W6
      - The margin monitor is not fenced against a change of pattern, tx_prbs or idle while a side
-       window counts.
+       window counts. On a five-word loopback (rx_w is tx_d five words later; logic bench cases
+       monitor_user_words and monitor_prbs15 on the sequencer of commit c2cf37b), a return to
+       user words while a centre window counted read retrain_req 1 and ERRORS up to 565, and a
+       switch to PRBS15 while a side window counted read retrain_req 1 with the delay still on
+       the side code.
      - risk
-     - To come.
-     - To come (signoff/pending review-W6).
+     - seq takes prbs15 and latches it as each window starts. A change of pattern, tx_prbs or
+       idle abandons the window with the delay back at the centre, and the next window waits
+       CAL_SETTLE (64 clk_cfg cycles).
+     - Cases monitor_prbs15, monitor_user_words and monitor_idle (five-word loopback, changes
+       while centre and side windows count: retrain_req 0, ERRORS 0, DELAY at the centre 16
+       cycles after the write); drift_after_prbs15 (retrain_req still rises on drift after a
+       change, at 20 codes with the centre clean). All four missed on the sequencer of commit
+       c2cf37b.
    * - W7
      - dead_clock_range passes with the delay's restore after a centring failure deleted.
      - risk
-     - To come.
-     - To come (signoff/pending review-W7).
+     - The case trains once, retrains with no receive clock over 40 codes after the first eye,
+       and requires centre_fail and DELAY equal to the first training's code.
+     - Case dead_clock_range; planted fault seq_no_delay_restore (both restores deleted), which
+       the case catches (DELAY 85, the first dead code, against 62).
    * - W8
      - The centring verdict allows max(2, a quarter of the run).
      - risk
-     - To come.
-     - To come (signoff/pending review-W8).
+     - 2 codes plus half the larger of the run's edge uncertainties, the codes at each end whose
+       margin is within 4.76 times the case's noise (doc/blocks.md, Logic). The bench also holds
+       RUN and DELAY to the run that the rule keeps among the sweep's own readings.
+     - Every centring case; pytest test_centring_verdict_allows_two_codes_and_the_noise. A
+       ``>> 2`` slip in place of ``>> 1`` in a scratch copy missed nominal, offset_plus20,
+       eye_wraps_code0 and two_runs_earliest (delay 51 against 62 in nominal).
    * - W9
      - Centring keeps the first of the longest runs, not the earliest complete one.
      - margin
-     - To come.
-     - To come (signoff/pending review-W9).
+     - A later complete run replaces the kept one only when it is longer by more than 2 codes
+       (doc/blocks.md, Logic).
+     - Cases two_runs_earliest (dline stretched to 1.2 times, runs of 33 and 35 codes: the
+       earlier is kept, delay 52; the sequencer before the fix kept the later) and
+       two_runs_later_longer (32 and 35 codes: the later is kept, delay 93); pytest
+       test_kept_run_is_the_earliest_complete_unless_a_later_is_3_longer.
    * - W10
      - The budget's clock-path drift leaves out clk_amp and the trained code and is clipped.
      - margin
@@ -538,6 +559,33 @@ outside CI where a reading raised a doubt. W6 to W13 are to come and stand in si
      - Every target that runs a bench with the slicer depends on ``draw``.
      - pytest tests/test_makefile.py (a dry run of lane, slicer, model and layout shows the
        drawing first); ``make lane`` on a fresh clone with an empty HOME.
+
+Review of the changes after W1 to W14
+-------------------------------------
+
+One reading of the changed plan and the work that carries it, given only the specification, the
+limits, the plan and the findings above, without simulation. A row whose fix is still to come
+stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X4
+     - The fence watches this die's register bits, and one register block drives both ends in
+       the bench, so its cases pass by construction. With two dies agreeing over a sideband, a
+       side window between the far transmitter's switch and the receiver's write counts the
+       wrong pattern as drift.
+     - risk
+     - A side window's errors raise retrain_req only when the centre windows before and after
+       it are clean.
+     - Case monitor_far_tx_early: the far transmitter sends PRBS15 from a late side window on,
+       the receiver's register follows a window later; retrain_req 0 (1 before the fix).
 
 Review of the slicer's output latch
 -----------------------------------

@@ -595,18 +595,38 @@ cycle later.
 | 8 | MARGIN (rw) | 3:0 the margin monitor's step in delay codes, 3 after reset |
 | 9 to 15 | none | read as 0, writes ignored |
 
-Training runs in about 39,200 clk_cfg cycles (157 µs; 39,220 in the logic bench's case nominal):
+Training runs in about 39,300 clk_cfg cycles (157 µs; 39,350 in the logic bench's case nominal):
 the trim search in about 550 cycles, the centring over 128 codes in about 38,000 and the alignment
-in under 950. The centring keeps the
-earliest complete error-free run of codes (the first of the longest runs that touches neither end
-of the range, if there is one) and sets its centre. After training, with retrain_en set, the
-margin monitor moves the delay code by the MARGIN step (3 codes, about 40 ps) to each side after
-every centre window and raises retrain_req on errors at either side.
+in under 950. The centring keeps the earliest complete error-free run of codes, a run that
+touches neither end of the range. A later complete run replaces the kept one only when it is
+longer by more than 2 codes, which keeps the clock as early in dline as the eye allows and so
+limits the clock path's drift. With no complete run, the first of the longest runs is kept. The
+delay is set to the kept run's centre, rounded down.
+
+While tx_prbs is set and idle is not, the sequencer counts errors in windows at the trained code
+and copies each count into ERRORS. With retrain_en set after training, the margin monitor follows
+each centre window with one at the centre plus the MARGIN step (3 codes, about 40 ps) and one at
+the centre minus it. Errors at a side raise retrain_req only when the centre windows before and
+after it are both clean, because two dies that agree on the pattern over a sideband can switch
+the far transmitter a window before this receiver's register. The pattern select is latched as
+each window starts. A change of prbs15, tx_prbs or idle abandons the window in progress, returns
+the delay to the centre and drops what the monitor holds, and the first window after a change or
+after training waits CAL_SETTLE (64 clk_cfg cycles) before its request.
 
 The checker adds a word's errors to its count five rx_clk250 edges after the word, and the meter
 acknowledges a window two edges after that, so a window counts the errors of exactly the words it
 enables. The logic bench checks this with bits flipped in a window's first and last words and in
 the words on either side, in PRBS7 and PRBS15 (cases window_edges_prbs7 and window_edges_prbs15).
+
+The logic bench judges each centring against the model's noiseless margins at the trained trim
+codes. The delay must lie within 2 codes of the centre of the error-free run that holds it, plus
+half the larger of the run's two edge uncertainties. An edge's uncertainty is the number of codes
+at that end whose worst margin is at most k·σ, where σ is the case's slicer noise (1 mV) and
+Q(k) = 10⁻³/1024. A code with more margin shows an error in a window of 1024 decisions per slicer
+with odds below 10⁻³. At 1 mV, k·σ is 4.76 mV. The bench also rebuilds the runs from the count
+that the sweep read at each code, applies the rule above, and requires RUN and DELAY to match it.
+The margin monitor's cases change the mode while centre and side windows count, on a five-word
+loopback (rx_w is tx_d five words later) and on the model.
 
 In simulation, idle, rx_meter and seq compare each registered zero flag with its counter, and seq
 checks that its state is one-hot, on every clock edge after reset. The logic bench counts any of
