@@ -230,6 +230,13 @@ Each first cut that did not work, with its cause and its fix, newest last within
   the deck then took the same 643 time steps as without them, its voltages within 24 µV, and the
   whole tt lane kept its figures (`signoff sim signoff/lane.toml lane --corner tt --at temp=25`,
   commit 996101e: 0 errors of 127, eye 207.7 mV, 4.513 pJ/b against 4.51).
+- A shorter preamble (runs of 24 bits instead of 32, still some 8 of the transmitter's DC-path
+  time constants at ss) was tried to cut the lane's CPU. At tt it moved the late margins by 3.2
+  and 4.5 ps and the settled swing by 0.7 % (206.4 against 205.0 mV): the run's end is not settled
+  to the swing's 0.2 %, and the coupling capacitors' charge at the PRBS's start changes the eye.
+  Rejected, the preamble stays at 32. ngspice's bypass alone, on the same deck from the clean
+  CI run at 6ad89b6, cut the deck's CPU from 939 to 782 s with the margins within 0.1 ps, the
+  eye within 0.03 mV and the swing within 0.01 mV, and is kept.
 
 ## Training logic and its bench (rtl/, boathook/logic_tb.py)
 
