@@ -75,6 +75,18 @@ def row(label: str, value: float, form: str = "{:9.1f}") -> str:
     return f"    {label:<60}" + form.format(value)
 
 
+def error_rate_line(link: model.Link, result: model.Pda, route_mm: float, data: dict) -> str:
+    """The estimate at the trained instants, or why there is none."""
+    instants = model.trained_instants(data, link)
+    if instants is None:
+        return ("  error rate (estimate): none, because this run trained no code (the model bench "
+                "alone); the lane prints it at each slicer's trained instant")
+    if route_mm != model.ROUTE_MM:
+        return (f"  error rate (estimate): none at {route_mm:g} mm, because the codes were trained "
+                f"on the {model.ROUTE_MM} mm lane")
+    return "  " + model.error_rate_line(link, result, model.error_rates(link, result, instants))
+
+
 def report(link: model.Link, route_mm: float, corner: str, path: pathlib.Path,
            data: dict) -> list[str]:
     result = model.pda(link)
@@ -101,11 +113,13 @@ def report(link: model.Link, route_mm: float, corner: str, path: pathlib.Path,
         heading("voltage, differential at the slicer inputs", "mV"),
         row(f"cursor at the worst instant ({terms.t_ps:.0f} ps), 2 p", terms.cursor),
         row("ISI, 2 sum |p| at the other cursors", -terms.isi),
-        row("crosstalk, 2 sum |x|", -terms.xtalk),
+        row(f"crosstalk, 2 sum |x| at its worst (aggressor {terms.xtalk_shift_ps:.0f} ps late)",
+            -terms.xtalk),
         row(f"trimmed offset, 2 x {result.offset_mv:g} mV", -terms.offset),
         row(f"slicer sensitivity, 2 x {link.sensitivity_mv:g} mV", -terms.sensitivity),
         row("eye height left (pda_height)", result.height_mv),
         row("settled swing, for reference", settled),
+        row("crosstalk with the aggressor's edges aligned, for reference", terms.xtalk_aligned),
         "",
         heading("timing", "ps"),
         row("UI", ui),
@@ -138,9 +152,7 @@ def report(link: model.Link, route_mm: float, corner: str, path: pathlib.Path,
             float(max(0, math.ceil(drift / RETRAIN_PS) - 1)), "{:9.0f}"),
         row("margin each side: width left / 2, less both", left / 2 - between - jitter),
         "",
-        f"  error rate (estimate): 10^{model.ber_log10(result):.1f} at the best phase, with "
-        f"{model.NOISE_MV_RMS:g} mV rms Gaussian noise and {model.RJ_PS_RMS:g} ps rms random "
-        f"jitter on top of the worst-case allowances",
+        error_rate_line(link, result, route_mm, data),
     ]
     figures = data.get("figures", {})
     if route_mm != model.ROUTE_MM and "cascade_5mm_err_pct" in figures:

@@ -569,7 +569,8 @@ def cpu_seconds() -> float:
 
 
 def agreement(link, fold: Fold, fig: dict[str, float], delay_code: int) -> dict[str, float]:
-    """The model's eye and margins for the lane's own bits, against the transistors'."""
+    """The model's eye and margins for the lane's own bits, against the transistors', and its
+    error-rate estimate at the trained code."""
     from boathook import model
     shift_ps = fold.agg_shift * 1e12
     out: dict[str, float] = {}
@@ -593,7 +594,16 @@ def agreement(link, fold: Fold, fig: dict[str, float], delay_code: int) -> dict[
             out[f"model_margin_{slicer}_{side}_ps"] = value
             worst = max(worst, abs(value - fig[f"margin_{slicer}_{side}_ps"]))
     out["margin_err_ps"] = worst
+    out.update(error_rate(link, model.pda(link), delay_code))
     return out
+
+
+def error_rate(link, pda, delay_code: int) -> dict[str, float]:
+    """The model's error-rate estimate at each slicer's trained instant, its line printed."""
+    from boathook import model
+    rates = model.error_rates(link, pda, model.code_instants(link, delay_code))
+    print(f"# {model.error_rate_line(link, pda, rates)}")
+    return model.error_rate_figures(rates)
 
 
 def bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,

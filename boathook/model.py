@@ -28,6 +28,7 @@ NOISE_MV_RMS = 1.0
 RJ_PS_RMS = 2.0
 
 MIN_PULSE_UI = 30
+XTALK_PHASES = 25           # fewest aggressor phases swept across one UI
 DELAY_CODES = 128
 TRIM_CODES = 64
 TABLE_TOLERANCE = 0.01      # ps or mV between a table and its per-bit sum
@@ -263,9 +264,11 @@ class Terms:
     t_ps: float
     cursor: float
     isi: float
-    xtalk: float
+    xtalk: float                # the aggressor at its worst phase
     offset: float
     sensitivity: float
+    xtalk_shift_ps: float       # that phase: aggressor launched this long after the victim
+    xtalk_aligned: float        # the aggressor's edges on the victim's, for reference
 
     @property
     def height(self) -> float:
@@ -293,26 +296,41 @@ class Pda:
     dcd_ps: float
 
 
+def worst_xtalk(link: Link) -> tuple[float, float]:
+    """(sum over m of |x(tau + m UI)| at its largest, that tau in [0, UI)), mV and ps."""
+    # The aggressor runs an unrelated pattern, so its phase against the victim is any. The sum
+    # is convex between the pulse's samples (the UI is a whole number of them), so a sweep
+    # that holds every sample finds its largest value exactly.
+    per_ui = round(link.ui_ps / link.dt_ps)
+    steps = per_ui * math.ceil(XTALK_PHASES / per_ui)
+    tau = np.arange(steps) * (link.ui_ps / steps)
+    m = link.cursors(0.0, link.ui_ps)
+    total = np.abs(link.xtalk(tau[:, None] + m[None, :] * link.ui_ps)).sum(axis=1)
+    k = int(np.argmax(total))
+    return float(total[k]), float(tau[k])
+
+
 def terms(link: Link, t_ps: float, offset_mv: float = OFFSET_MV) -> Terms:
     """Peak-distortion terms at one sampling instant."""
     m = link.cursors(t_ps)
     p = link.pulse(t_ps + m * link.ui_ps)
-    x = link.xtalk(t_ps + m * link.ui_ps)
+    aligned = link.xtalk(t_ps + m * link.ui_ps)
+    worst, tau = worst_xtalk(link)
     main = float(p[m == 0][0])
-    return Terms(t_ps, 2 * main, 2 * float(np.abs(p[m != 0]).sum()), 2 * float(np.abs(x).sum()),
-                 2 * offset_mv, 2 * link.sensitivity_mv)
+    return Terms(t_ps, 2 * main, 2 * float(np.abs(p[m != 0]).sum()), 2 * worst, 2 * offset_mv,
+                 2 * link.sensitivity_mv, xtalk_shift_ps=float((t_ps - tau) % link.ui_ps),
+                 xtalk_aligned=2 * float(np.abs(aligned).sum()))
 
 
 def h0(link: Link, t_ps: np.ndarray, offset_mv: float) -> np.ndarray:
-    """h(t) = 2 (p - sum|ISI| - sum|x| - offset - sensitivity), no timing allowance."""
+    """h(t) = 2 (p - sum|ISI| - worst sum|x| - offset - sensitivity), no timing allowance."""
     t = np.asarray(t_ps, dtype=float)
     m = link.cursors(float(t.min()), float(t.max()))
-    at = t[:, None] + m[None, :] * link.ui_ps
-    p = link.pulse(at)
-    x = link.xtalk(at)
+    p = link.pulse(t[:, None] + m[None, :] * link.ui_ps)
     main = p[:, m == 0][:, 0]
     isi = np.abs(p).sum(axis=1) - np.abs(main)
-    return 2 * (main - isi - np.abs(x).sum(axis=1) - offset_mv - link.sensitivity_mv)
+    xtalk, _ = worst_xtalk(link)
+    return 2 * (main - isi - xtalk - offset_mv - link.sensitivity_mv)
 
 
 def window_min(link: Link, t_ps: np.ndarray, lo_ps: float, hi_ps: float,
@@ -342,7 +360,13 @@ def open_span(phases: np.ndarray, h: np.ndarray) -> tuple[float, float, float, f
     height = float(h[best])
     if height <= 0:
         return height, float(phases[best]), float(phases[best]), float(phases[best])
-    lo = hi = best
+    left, right = open_run(phases, h, best)
+    return height, float(phases[best]), left, right
+
+
+def open_run(phases: np.ndarray, h: np.ndarray, k: int) -> tuple[float, float]:
+    """(left, right) edges of the open run of h that holds index k, h[k] > 0."""
+    lo = hi = k
     while hi + 1 < len(h) and h[hi + 1] > 0:
         hi += 1
     while lo > 0 and h[lo - 1] > 0:
@@ -351,7 +375,7 @@ def open_span(phases: np.ndarray, h: np.ndarray) -> tuple[float, float, float, f
         raise ModelError("the peak-distortion eye runs off the phases searched")
     left = phases[lo] - (phases[lo] - phases[lo - 1]) * h[lo] / (h[lo] - h[lo - 1])
     right = phases[hi] + (phases[hi + 1] - phases[hi]) * h[hi] / (h[hi] - h[hi + 1])
-    return height, float(phases[best]), float(left), float(right)
+    return float(left), float(right)
 
 
 def pda(link: Link, offset_mv: float = OFFSET_MV, jitter_ps: float = JITTER_PS,
@@ -397,18 +421,146 @@ def worst_instant(link: Link, result: Pda, t_ps: float) -> Terms:
 # Error-rate estimate
 
 
-def ber_log10(result: Pda, noise_mv: float = NOISE_MV_RMS, rj_ps: float = RJ_PS_RMS) -> float:
-    """log10 of an error-rate estimate at the best phase from the worst-case margins."""
-    # Gaussian noise against half the height and random jitter against each edge, on top of the
-    # allowances. Every bit is taken as the worst pattern, so the estimate is pessimistic.
+@dataclass
+class Estimate:
+    """The error-rate estimate at one slicer's decision instant."""
+    slicer: str
+    t_ps: float                 # the instant, moved by whole UIs into the eye
+    height_mv: float            # h there, over the slicer's own timing window
+    early_ps: float             # to the eye's left edge
+    late_ps: float              # to its right edge
+    log10: float
+
+
+def tail_log10(height_mv: float, early_ps: float, late_ps: float,
+               noise_mv: float = NOISE_MV_RMS, rj_ps: float = RJ_PS_RMS) -> float:
+    """log10 of Gaussian noise against half the height plus random jitter against each edge."""
+    # on top of the worst-case allowances, every bit taken as the worst pattern and the
+    # aggressor at its worst phase, so the estimate is pessimistic
     if noise_mv <= 0 or rj_ps <= 0:
         raise ModelError("noise and jitter sigmas must be > 0")
-    if result.height_mv <= 0 or result.width_ui <= 0:
+    if height_mv <= 0 or early_ps <= 0 or late_ps <= 0:
         return math.log10(0.5)
-    tail = [special.log_ndtr(-(result.height_mv / 2) / noise_mv),
-            special.log_ndtr(-(result.best_phase_ps - result.left_ps) / rj_ps),
-            special.log_ndtr(-(result.right_ps - result.best_phase_ps) / rj_ps)]
+    tail = [special.log_ndtr(-(height_mv / 2) / noise_mv), special.log_ndtr(-early_ps / rj_ps),
+            special.log_ndtr(-late_ps / rj_ps)]
     return float(special.logsumexp(tail) / math.log(10))
+
+
+def ber_log10(result: Pda, noise_mv: float = NOISE_MV_RMS, rj_ps: float = RJ_PS_RMS) -> float:
+    """log10 of the estimate at the best phase, the reference of a scan over phase."""
+    if result.width_ui <= 0:
+        return tail_log10(result.height_mv, 0.0, 0.0, noise_mv, rj_ps)
+    return tail_log10(result.height_mv, result.best_phase_ps - result.left_ps,
+                      result.right_ps - result.best_phase_ps, noise_mv, rj_ps)
+
+
+def error_rate(link: Link, result: Pda, slicer: str, t_ps: float,
+               noise_mv: float = NOISE_MV_RMS, rj_ps: float = RJ_PS_RMS) -> Estimate:
+    """The estimate at one slicer's decision instant t_ps (pulse coordinates, as phase_ps)."""
+    if slicer not in ("e", "o"):
+        raise ModelError(f"slicer must be 'e' or 'o', not {slicer!r}")
+    if isinstance(t_ps, bool) or not isinstance(t_ps, (int, float)) or not math.isfinite(t_ps):
+        raise ModelError(f"slicer_{slicer}'s instant is not a finite number: {t_ps!r}")
+
+    # the slicer's own eye: the odd one sits DCD later with the mismatch on its window
+    odd = slicer == "o"
+    phases = result.phases_ps + (result.dcd_ps if odd else 0.0)
+    h = result.h_o_mv if odd else result.h_e_mv
+    half = result.jitter_ps + (result.dcd_mismatch_ps if odd else 0.0)
+    best = int(np.argmax(h))
+    if h[best] <= 0:
+        return Estimate(slicer, float(t_ps), float(h[best]), 0.0, 0.0,
+                        tail_log10(0.0, 0.0, 0.0, noise_mv, rj_ps))
+    left, right = open_run(phases, h, best)
+
+    # whole UIs move the instant onto another bit of the same eye
+    centre = (left + right) / 2
+    ui = link.ui_ps
+    t = centre + (float(t_ps) - centre + ui / 2) % ui - ui / 2
+    height = float(window_min(link, np.array([t]), -half, half, result.offset_mv)[0])
+    early, late = max(t - left, 0.0), max(right - t, 0.0)
+    return Estimate(slicer, t, height, early, late,
+                    tail_log10(height, early, late, noise_mv, rj_ps))
+
+
+def code_instants(link: Link, code: int) -> dict[str, float]:
+    """Each slicer's decision instant at a delay code."""
+    return {slicer: link.phase_ps(slicer, code) for slicer in ("e", "o")}
+
+
+def trained_instants(run: dict, link: Link) -> dict[str, float] | None:
+    """Each slicer's trained instant from a run's 'trained' entry, None where none was trained."""
+    # the entry holds the instants (instant_e_ps, instant_o_ps, as phase_ps gives them) or the
+    # trained delay code (delay); it may stand beside the snapshot or inside it
+    if not isinstance(run, dict):
+        raise ModelError(f"a run is a dict, not {type(run).__name__}")
+    snap = run.get("snapshot")
+    places = [run] + ([snap] if isinstance(snap, dict) else [])
+    found = [place["trained"] for place in places if "trained" in place]
+    if not found:
+        return None
+    if len(found) > 1 and found[0] != found[1]:
+        raise ModelError("the run holds two different 'trained' entries")
+    trained = found[0]
+    if not isinstance(trained, dict):
+        raise ModelError(f"the run's 'trained' entry is not a dict: {trained!r}")
+    keys = [f"instant_{slicer}_ps" for slicer in ("e", "o")]
+    given = [key for key in keys if key in trained]
+    if given:
+        if len(given) != 2:
+            raise ModelError(f"the run's 'trained' entry has {given[0]} but not the other slicer's")
+        instants = {slicer: number(trained, key) for slicer, key in zip(("e", "o"), keys)}
+        if "delay" in trained:
+            at_code = code_instants(link, trained["delay"])
+            if any(abs(instants[s] - at_code[s]) > TABLE_TOLERANCE for s in instants):
+                raise ModelError(f"the run's trained instants are not those of its delay code "
+                                 f"{trained['delay']}")
+        return instants
+    if "delay" in trained:
+        return code_instants(link, trained["delay"])
+    raise ModelError("the run's 'trained' entry holds neither instants nor a delay code")
+
+
+def error_rates(link: Link, result: Pda, instants: dict[str, float],
+                noise_mv: float = NOISE_MV_RMS, rj_ps: float = RJ_PS_RMS) -> dict[str, Estimate]:
+    """The estimate at each slicer's instant."""
+    if not isinstance(instants, dict) or set(instants) != {"e", "o"}:
+        raise ModelError(f"instants must name slicers 'e' and 'o': {instants!r}")
+    return {slicer: error_rate(link, result, slicer, instants[slicer], noise_mv, rj_ps)
+            for slicer in ("e", "o")}
+
+
+def worse(rates: dict[str, Estimate]) -> Estimate:
+    """The slicer with the higher estimate."""
+    return max(rates.values(), key=lambda rate: rate.log10)
+
+
+def allowances(link: Link, result: Pda, noise_mv: float = NOISE_MV_RMS,
+               rj_ps: float = RJ_PS_RMS) -> str:
+    """Every allowance that the estimate rests on, in words."""
+    return (f"{noise_mv:g} mV rms Gaussian noise and {rj_ps:g} ps rms random jitter on top of "
+            f"{result.offset_mv:g} mV trimmed offset, {result.jitter_ps:g} ps peak jitter, "
+            f"{result.dcd_ps:.1f} ps duty error with {result.dcd_mismatch_ps:g} ps mismatch at the "
+            f"odd slicer and {link.sensitivity_mv:.2f} mV slicer sensitivity, every bit the "
+            f"worst pattern and the aggressor at its worst phase")
+
+
+def error_rate_line(link: Link, result: Pda, rates: dict[str, Estimate],
+                    noise_mv: float = NOISE_MV_RMS, rj_ps: float = RJ_PS_RMS) -> str:
+    each = ", ".join(f"slicer_{slicer} 10^{rate.log10:.1f} with {rate.height_mv:.1f} mV and "
+                     f"{rate.early_ps:.0f}/{rate.late_ps:.0f} ps to the edges"
+                     for slicer, rate in rates.items())
+    return (f"error rate (estimate): 10^{worse(rates).log10:.1f} at the trained instants "
+            f"({each}), from {allowances(link, result, noise_mv, rj_ps)}")
+
+
+def error_rate_figures(rates: dict[str, Estimate], noise_mv: float = NOISE_MV_RMS,
+                       rj_ps: float = RJ_PS_RMS) -> dict[str, float]:
+    out = {"ber_log10_estimate": worse(rates).log10}
+    for slicer, rate in rates.items():
+        out[f"ber_log10_{slicer}_estimate"] = rate.log10
+    out["ber_noise_mv_rms"], out["ber_rj_ps_rms"] = noise_mv, rj_ps
+    return out
 
 
 # --------------------------------------------------------------------------------------------
@@ -486,9 +638,9 @@ def run_bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path
                    pda_best_phase_ps=result.best_phase_ps, dcd_ps=result.dcd_ps)
     figures.update({key: link.clock[key] for key in ("lat_q_ps", "lat_e_ps", "lat_o_ps",
                                                      "aperture_e_ps", "aperture_o_ps")})
-    figures["ber_log10_estimate"] = ber_log10(result)
-    figures["ber_noise_mv_rms"] = NOISE_MV_RMS
-    figures["ber_rj_ps_rms"] = RJ_PS_RMS
+    worst = worst_instant(link, result, result.best_phase_ps)
+    figures.update(pda_xtalk_mv=worst.xtalk, pda_xtalk_shift_ps=worst.xtalk_shift_ps,
+                   pda_xtalk_aligned_mv=worst.xtalk_aligned)
 
     # other lengths by the cascade
     cpu2 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -531,9 +683,8 @@ def main() -> int:
     (workdir / "model.json").write_text(json.dumps(out, indent=1))
     for name, value in out["figures"].items():
         print(f"{name} = {value:.6g}")
-    print(f"# error rate: an estimate from the worst-case margins at the best phase, Gaussian "
-          f"noise {NOISE_MV_RMS:g} mV rms and random jitter {RJ_PS_RMS:g} ps rms on top of "
-          f"{OFFSET_MV:g} mV offset and {JITTER_PS:g} ps peak jitter")
+    print("# error rate (estimate): none here, because the model bench trains no code; the lane "
+          "prints it at each slicer's trained instant")
     return 0
 
 

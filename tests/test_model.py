@@ -23,16 +23,18 @@ def ramps(t, points):
 
 
 # Flat-topped pulse: main cursor 100 mV on 800..1200 ps, post-cursor 20 mV one UI later,
-# crosstalk -8 mV on 750..1250 ps; over 800..1200 h0 = 2 (100 - 20 - 8 - 12 - 5) = 110 mV.
+# crosstalk -8 mV on 750..1250 ps. The crosstalk spans more than a UI, so at the aggressor's
+# worst phase two of its samples add (750 and 1250 ps): 16 mV, and over 800..1200
+# h0 = 2 (100 - 20 - 16 - 12 - 5) = 94 mV. With the edges aligned it is 8 mV there.
 PULSE = [(700, 0), (800, 100), (1200, 100), (1300, 20), (1700, 20), (1800, 0)]
 XTALK = [(700, 0), (750, -8), (1250, -8), (1300, 0)]
 BIT_PS = [10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 640.0]
 BIT_MV = [-2.0, -4.0, -8.0, -16.0, -32.0, -64.0]
 
 # Zero crossings of h0 for that pulse (worked by hand in the module's terms): on the left
-# 2.16 u - 161 = 0 with u = t - 700, on the right 55 - 1.76 v = 0 with v = t - 1200.
-H0_LEFT = 700 + 161 / 2.16
-H0_RIGHT = 1200 + 55 / 1.76
+# 2 u - 153 = 0 with u = t - 700, on the right 47 - 1.6 v = 0 with v = t - 1200.
+H0_LEFT = 700 + 153 / 2
+H0_RIGHT = 1200 + 47 / 1.6
 
 
 def snapshot(pulse=PULSE, xtalk=XTALK, dcd=10.0, sensitivity=5.0, samples=7600):
@@ -61,17 +63,20 @@ def link():
 
 def test_height_with_offset_and_sensitivity(link):
     result = model.pda(link)
-    assert result.height_mv == pytest.approx(110.0, abs=1e-6)
-    assert result.height_e_mv == pytest.approx(110.0, abs=1e-6)
-    assert result.height_o_mv == pytest.approx(110.0, abs=1e-6)
-    assert model.pda(link, offset_mv=0.0).height_mv == pytest.approx(134.0, abs=1e-6)
+    assert result.height_mv == pytest.approx(94.0, abs=1e-6)
+    assert result.height_e_mv == pytest.approx(94.0, abs=1e-6)
+    assert result.height_o_mv == pytest.approx(94.0, abs=1e-6)
+    assert model.pda(link, offset_mv=0.0).height_mv == pytest.approx(118.0, abs=1e-6)
 
 
 def test_terms_add_up(link):
     terms = model.terms(link, 1000.0)
-    assert (terms.cursor, terms.isi, terms.xtalk) == pytest.approx((200.0, 40.0, 16.0))
+    assert (terms.cursor, terms.isi, terms.xtalk) == pytest.approx((200.0, 40.0, 32.0))
     assert (terms.offset, terms.sensitivity) == pytest.approx((24.0, 10.0))
-    assert terms.height == pytest.approx(110.0)
+    assert terms.height == pytest.approx(94.0)
+    # worst where x's samples at 750 and 1250 ps fall on the victim's instant: 1000 - 750 + 500
+    assert terms.xtalk_shift_ps == pytest.approx(250.0)
+    assert terms.xtalk_aligned == pytest.approx(16.0)
 
 
 def test_width_shrinks_by_jitter_on_both_sides(link):
@@ -123,13 +128,166 @@ def test_window_min_matches_dense_search(link):
 
 def test_error_rate_estimate_known_answer(link):
     result = model.pda(link)
-    # each tail by hand: half height 55 mV against 100 mV rms, each edge against its own sigma
+    # each tail by hand: half height 47 mV against 100 mV rms, each edge against its own sigma
     edge = min(result.best_phase_ps - result.left_ps, result.right_ps - result.best_phase_ps)
     got = model.ber_log10(result, noise_mv=100.0, rj_ps=edge)
-    q = 0.5 * math.erfc(0.55 / math.sqrt(2)) + 0.5 * math.erfc(1 / math.sqrt(2))
+    q = 0.5 * math.erfc(0.47 / math.sqrt(2)) + 0.5 * math.erfc(1 / math.sqrt(2))
     far = max(result.best_phase_ps - result.left_ps, result.right_ps - result.best_phase_ps)
     q += 0.5 * math.erfc(far / edge / math.sqrt(2))
     assert got == pytest.approx(math.log10(q), abs=1e-9)
+
+
+# --- crosstalk at the aggressor's worst phase ---------------------------------------------------
+
+def spike(t_ps, mv, half_ps=8):
+    return [(t_ps - half_ps, 0), (t_ps, mv), (t_ps + half_ps, 0)]
+
+
+# -3 mV on 900..1100 ps, which the victim's instant at 1000 ps meets with the edges aligned, and
+# a 9 mV spike at 1362 ps, 8 ps wide each side, which only a shifted aggressor meets: the worst
+# is the spike, the aggressor 138 ps late against 1000 ps. A sweep in 20 ps steps misses it.
+BROAD = [(890, 0), (900, -3), (1100, -3), (1110, 0)]
+
+
+def test_crosstalk_worst_phase_known_spike():
+    link = model.Link.from_snapshot(snapshot(xtalk=BROAD + spike(1362, 9.0)))
+    assert model.worst_xtalk(link) == pytest.approx((9.0, 362.0))
+    terms = model.terms(link, 1000.0)
+    assert terms.xtalk == pytest.approx(18.0)
+    assert terms.xtalk_aligned == pytest.approx(6.0)
+    assert terms.xtalk_shift_ps == pytest.approx(138.0)
+    # 2 (100 - 20 - 9 - 12 - 5); with the edges aligned it would read 2 (100 - 20 - 3 - 17) = 120
+    assert model.pda(link).height_mv == pytest.approx(108.0, abs=1e-6)
+    assert model.h0(link, np.array([1000.0]), 12.0)[0] == pytest.approx(108.0)
+
+
+@pytest.mark.parametrize("first, second", [(7.0, -5.0), (-5.0, 7.0)])
+def test_crosstalk_worse_of_two_phases_either_order(first, second):
+    link = model.Link.from_snapshot(snapshot(xtalk=spike(1100, first) + spike(1362, second)))
+    value, tau = model.worst_xtalk(link)
+    assert value == pytest.approx(7.0)
+    assert tau == pytest.approx(100.0 if abs(first) > abs(second) else 362.0)
+
+
+# --- error-rate estimate at the trained instants ------------------------------------------------
+
+def q_tail(z):
+    return 0.5 * math.erfc(z / math.sqrt(2))
+
+
+def test_error_rate_at_trained_instants_known_answer(link):
+    # code 30 puts slicer_e at 2000 ps, two UIs after 1000 ps on the flat top, and slicer_o
+    # 10 ps later; slicer_e's window is 30 ps each side, slicer_o's 30 + 15 ps
+    result = model.pda(link)
+    instants = model.code_instants(link, 30)
+    assert (instants["e"], instants["o"]) == pytest.approx((2000.0, 2010.0))
+
+    # noise alone: half of 94 mV against 47 mV rms is one sigma
+    rates = model.error_rates(link, result, instants, noise_mv=47.0, rj_ps=1.0)
+    for rate in rates.values():
+        assert rate.height_mv == pytest.approx(94.0, abs=1e-6)
+        assert rate.log10 == pytest.approx(math.log10(q_tail(1.0)), abs=1e-9)
+
+    # random jitter alone: slicer_e 193.5 and 199.375 ps to its edges, slicer_o 188.5 and
+    # 174.375 ps, each against 50 ps rms
+    rates = model.error_rates(link, result, instants, noise_mv=1.0, rj_ps=50.0)
+    e, o = rates["e"], rates["o"]
+    assert (e.t_ps, o.t_ps) == pytest.approx((1000.0, 1010.0))
+    assert (e.early_ps, e.late_ps) == pytest.approx((193.5, 199.375), abs=1e-6)
+    assert (o.early_ps, o.late_ps) == pytest.approx((188.5, 174.375), abs=1e-6)
+    assert e.log10 == pytest.approx(math.log10(q_tail(3.87) + q_tail(3.9875)), abs=1e-6)
+    assert o.log10 == pytest.approx(math.log10(q_tail(3.77) + q_tail(3.4875)), abs=1e-6)
+    assert model.worse(rates) is o
+
+
+@pytest.mark.parametrize("dcd, worse_slicer", [(40.0, "o"), (-40.0, "e")])
+def test_error_rate_worse_slicer_either_order(dcd, worse_slicer):
+    # code 42 puts slicer_e at 1120 ps, 79.375 ps before its right edge; slicer_o 40 ps later
+    # has 24.375 ps left, 40 ps earlier 104.375 ps
+    link = model.Link.from_snapshot(snapshot(dcd=dcd))
+    result = model.pda(link)
+    rates = model.error_rates(link, result, model.code_instants(link, 42), noise_mv=1.0,
+                              rj_ps=10.0)
+    other = "e" if worse_slicer == "o" else "o"
+    assert rates["e"].late_ps == pytest.approx(79.375, abs=1e-6)
+    assert rates["o"].late_ps == pytest.approx(79.375 - 15 - dcd, abs=1e-6)
+    assert rates[worse_slicer].log10 > rates[other].log10 + 1
+    assert model.worse(rates).slicer == worse_slicer
+    figures = model.error_rate_figures(rates)
+    assert figures["ber_log10_estimate"] == rates[worse_slicer].log10
+    assert figures[f"ber_log10_{other}_estimate"] == rates[other].log10
+
+
+def test_lane_prints_the_estimate_at_its_trained_code(link, capsys):
+    from boathook import lane
+    result = model.pda(link)
+    figures = lane.error_rate(link, result, 42)
+    rates = model.error_rates(link, result, model.code_instants(link, 42))
+    assert figures["ber_log10_estimate"] == rates["o"].log10
+    assert figures["ber_log10_e_estimate"] == rates["e"].log10
+    assert (figures["ber_noise_mv_rms"], figures["ber_rj_ps_rms"]) == (1.0, 2.0)
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == [f"# {model.error_rate_line(link, result, rates)}"]
+
+
+def test_error_rate_outside_the_eye_is_one_half(link):
+    # code 55 puts slicer_e at 1250 ps, past its right edge at 1199.375 ps
+    result = model.pda(link)
+    rates = model.error_rates(link, result, model.code_instants(link, 55))
+    assert rates["e"].t_ps == pytest.approx(1250.0)
+    assert rates["e"].log10 == pytest.approx(math.log10(0.5))
+    assert model.error_rate_figures(rates)["ber_log10_estimate"] == pytest.approx(math.log10(0.5))
+
+
+def test_error_rate_bad_instant_fails(link):
+    result = model.pda(link)
+    with pytest.raises(ModelError, match="finite"):
+        model.error_rate(link, result, "e", float("nan"))
+    with pytest.raises(ModelError, match="finite"):
+        model.error_rate(link, result, "o", "1000")
+    with pytest.raises(ModelError, match="slicer"):
+        model.error_rate(link, result, "x", 1000.0)
+    with pytest.raises(ModelError, match="'e' and 'o'"):
+        model.error_rates(link, result, {"e": 1000.0})
+
+
+def test_trained_instants_from_a_run(link):
+    assert model.trained_instants({"snapshot": snapshot()}, link) is None
+    got = model.trained_instants({"snapshot": snapshot(), "trained": {"delay": 30}}, link)
+    assert (got["e"], got["o"]) == pytest.approx((2000.0, 2010.0))
+    inside = snapshot()
+    inside["trained"] = {"instant_e_ps": 1110.0, "instant_o_ps": 1120.0}
+    got = model.trained_instants({"snapshot": inside}, link)
+    assert (got["e"], got["o"]) == pytest.approx((1110.0, 1120.0))
+    lane_run = {"snapshot": snapshot(), "trained": {"trim_e": 33, "trim_o": 31, "delay": 42,
+                                                    "instant_e_ps": 2120.0,
+                                                    "instant_o_ps": 2130.0}}
+    got = model.trained_instants(lane_run, link)
+    assert (got["e"], got["o"]) == pytest.approx((2120.0, 2130.0))
+
+
+@pytest.mark.parametrize("trained, reason", [
+    ([30], "not a dict"),
+    ({}, "neither instants nor a delay code"),
+    ({"delay": 128}, "delay code"),
+    ({"delay": "30"}, "delay code"),
+    ({"instant_e_ps": 1000.0}, "not the other"),
+    ({"instant_o_ps": 1000.0}, "not the other"),
+    ({"instant_e_ps": 1000.0, "instant_o_ps": float("nan")}, "finite"),
+    ({"instant_e_ps": "1000", "instant_o_ps": 1010.0}, "finite"),
+    ({"delay": 30, "instant_e_ps": 2000.0, "instant_o_ps": 2000.0}, "not those of its delay code"),
+    ({"delay": 31, "instant_e_ps": 2000.0, "instant_o_ps": 2010.0}, "not those of its delay code"),
+])
+def test_garbled_trained_instants_fail(link, trained, reason):
+    with pytest.raises(ModelError, match=reason):
+        model.trained_instants({"snapshot": snapshot(), "trained": trained}, link)
+
+
+def test_two_different_trained_entries_fail(link):
+    inside = snapshot()
+    inside["trained"] = {"delay": 31}
+    with pytest.raises(ModelError, match="two different"):
+        model.trained_instants({"snapshot": inside, "trained": {"delay": 30}}, link)
 
 
 # --- snapshot reading ---------------------------------------------------------------------------
@@ -306,13 +464,52 @@ def test_budget_terms_of_a_known_pulse(tmp_path, capsys):
         rows[label.strip().split(" (")[0]] = value
     assert rows["cursor at the worst instant"] == "200.0"
     assert rows["ISI, 2 sum |p| at the other cursors"] == "-40.0"
-    assert rows["crosstalk, 2 sum |x|"] == "-16.0"
+    assert rows["crosstalk, 2 sum |x| at its worst"] == "-32.0"
     assert rows["trimmed offset, 2 x 12 mV"] == "-24.0"
-    assert rows["eye height left"] == "110.0"
+    assert rows["eye height left"] == "94.0"
     assert rows["30 ps peak jitter, both sides"] == "-60.0"
     assert rows["DCD between the slicers"] == "-30.0"
-    assert rows["ISI and crosstalk closure, offset and sensitivity taken"] == "-43.3"
-    assert rows["eye width"] == "366.7"
+    assert rows["ISI and crosstalk closure, offset and sensitivity taken"] == "-47.1"
+    assert rows["eye width"] == "362.9"
+
+
+def budget_run(tmp_path, capsys, run):
+    folder = tmp_path / "tt" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "model.json").write_text(json.dumps(run))
+    code = budget.main(["--route-mm", "5", "--corner", "tt", "--build", str(tmp_path)])
+    out, err = capsys.readouterr()
+    return code, [line for line in out.splitlines() if "error rate" in line], err
+
+
+def test_budget_without_a_trained_code_says_so(tmp_path, capsys):
+    code, lines, _ = budget_run(tmp_path, capsys, {"snapshot": snapshot(), "figures": {}})
+    assert code == 0 and len(lines) == 1
+    assert "trained no code" in lines[0]
+    assert "10^" not in lines[0]
+
+
+def test_budget_error_rate_at_the_trained_instants(tmp_path, capsys):
+    # code 42: slicer_o 54.375 ps from its right edge, slicer_e 79.375 ps
+    run = {"snapshot": snapshot(), "figures": {}, "trained": {"delay": 42}}
+    code, lines, _ = budget_run(tmp_path, capsys, run)
+    assert code == 0 and len(lines) == 1
+    link = model.Link.from_snapshot(snapshot())
+    rates = model.error_rates(link, model.pda(link), model.code_instants(link, 42))
+    assert rates["o"].log10 > rates["e"].log10
+    assert f"10^{rates['o'].log10:.1f} at the trained instants" in lines[0]
+    assert f"slicer_e 10^{rates['e'].log10:.1f}" in lines[0]
+    for allowance in ("1 mV rms Gaussian noise", "2 ps rms random jitter", "12 mV trimmed offset",
+                      "30 ps peak jitter", "10.0 ps duty error with 15 ps mismatch",
+                      "5.00 mV slicer sensitivity"):
+        assert allowance in lines[0]
+
+
+def test_budget_garbled_trained_entry_fails(tmp_path, capsys):
+    run = {"snapshot": snapshot(), "figures": {}, "trained": {"instant_e_ps": 1000.0}}
+    code, _, err = budget_run(tmp_path, capsys, run)
+    assert code != 0
+    assert "trained" in err
 
 
 def test_cascade_compare_known_answer():
