@@ -520,8 +520,18 @@ outside CI where a reading raised a doubt. W6 to W13 are to come and stand in si
    * - W11
      - The peak-distortion eye aligns the aggressor's edges with the victim's.
      - risk
-     - To come.
-     - To come (signoff/pending review-W11).
+     - The crosstalk term is the largest ``sum |x(tau + kT)|`` over the aggressor's phase tau,
+       swept at every sample of the pulse across one UI, and holds wherever the slicer samples.
+       The budget's crosstalk row names that phase and prints the aligned term for reference. The
+       superposed eye compared with the lane keeps the lane's own alignment. At tt, ss and ff the
+       term is 40.8, 39.2 and 41.7 mV (the aggressor 139, 136 and 134 ps after the victim at the
+       worst instant), pda_height 134.4, 128.5 and 139.9 mV (149.5, 139.5 and 158.3 aligned) and
+       pda_width 0.693, 0.648 and 0.726 UI (0.703, 0.657 and 0.735 aligned). The term is above
+       the architecture's 35 mV crosstalk allocation at every corner, and no locked row holds it.
+     - pytest: test_crosstalk_worst_phase_known_spike,
+       test_crosstalk_worse_of_two_phases_either_order, test_terms_add_up (tests/test_model.py);
+       bench model at tt, ss and ff (``signoff sim``, one corner each, at 557bc98), rows
+       pda_height and pda_width met.
    * - W12
      - CI's cost is set by benches that repeat work.
      - margin
@@ -530,8 +540,17 @@ outside CI where a reading raised a doubt. W6 to W13 are to come and stand in si
    * - W13
      - The error-rate estimate is taken where no slicer samples.
      - note
-     - To come.
-     - To come (signoff/pending review-W13).
+     - The estimate is taken at each slicer's trained instant (the trained delay code's phase,
+       slicer_o with its duty error and the mismatch in its window), and the lane prints the worse
+       as ber_log10_estimate with each slicer's beside it. Its line names the noise, random jitter,
+       trimmed offset, peak jitter, duty error and sensitivity. The model bench trains no code and
+       prints none, and the budget says so for a run without trained codes.
+     - pytest: test_error_rate_at_trained_instants_known_answer,
+       test_error_rate_worse_slicer_either_order, test_garbled_trained_instants_fail,
+       test_budget_without_a_trained_code_says_so, test_budget_error_rate_at_the_trained_instants,
+       test_lane_prints_the_estimate_at_its_trained_code (tests/test_model.py); bench lane at tt
+       (``signoff sim`` at 557bc98): 10^−983.3 at delay code 60, and 10^−990.2 at code 62 at
+       −40 °C.
    * - W14
      - ``make lane`` on a fresh clone stopped at once: the slicer was not drawn.
      - blocks

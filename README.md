@@ -87,9 +87,12 @@ time at ss among them), parts of the model and review cases not built in full, a
 
 127 PRBS7 bits are compared at each corner after a preamble of 32 ones and 32 zeros (the settled
 swing is read at the ends of those runs). A short transient run proves no low error rate, and
-ngspice's devices are noiseless in transient. The model's bit-error rate at ss, 10^−224.4, is an
-estimate that assumes 1 mV rms of Gaussian noise and 2 ps rms of random jitter on top of the
-worst-case allowances (datasheet, section 6.3). The energy per bit by block comes from the lane's own
+ngspice's devices are noiseless in transient. The model's bit-error rate is an estimate, which
+the lane prints at each slicer's trained instant (ber_log10_estimate, the worse of the two). It
+assumes 1 mV rms of Gaussian noise and 2 ps rms of random jitter on top of the trimmed offset
+(12 mV), 30 ps of peak jitter, the slicers' duty error with 15 ps of mismatch and the slicer's
+sensitivity, with every bit taken as the worst pattern and the aggressor at its worst phase. At
+tt it is 10^−983.3 at delay code 60 (`signoff sim signoff/lane.toml lane --corner tt` at 557bc98). The energy per bit by block comes from the lane's own
 supply branches (datasheet, section 4): at tt the largest shares are dline's 0.75 pJ/b, the
 slicers' 0.63, the forwarded clock's driver 0.60 and clk_amp's 0.55.
 
