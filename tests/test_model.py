@@ -491,7 +491,10 @@ def test_budget_without_a_trained_code_says_so(tmp_path, capsys):
 
 def test_budget_error_rate_at_the_trained_instants(tmp_path, capsys):
     # code 42: slicer_o 54.375 ps from its right edge, slicer_e 79.375 ps
-    run = {"snapshot": snapshot(), "figures": {}, "trained": {"delay": 42}}
+    # the trained entry as the lane writes it
+    trained = {"trim_e": 33, "trim_o": 33, "delay": 42, "vdd": 1.8, "temp": 25.0,
+               "instant_e_ps": 2120.0, "instant_o_ps": 2130.0}
+    run = {"snapshot": snapshot(), "figures": {}, "trained": trained}
     code, lines, _ = budget_run(tmp_path, capsys, run)
     assert code == 0 and len(lines) == 1
     link = model.Link.from_snapshot(snapshot())
