@@ -298,9 +298,9 @@ class Pda:
 
 def worst_xtalk(link: Link) -> tuple[float, float]:
     """(sum over m of |x(tau + m UI)| at its largest, that tau in [0, UI)), mV and ps."""
-    # The aggressor runs an unrelated pattern, so its phase against the victim is any. The sum
-    # is convex between the pulse's samples (the UI is a whole number of them), so a sweep
-    # that holds every sample finds its largest value exactly.
+    # The aggressor runs an unrelated pattern at any phase, and training does not follow it, so
+    # every instant takes the worst phase. The sum is convex between the pulse's samples (the UI
+    # is a whole number of them), so a sweep that holds every sample finds its largest value.
     per_ui = round(link.ui_ps / link.dt_ps)
     steps = per_ui * math.ceil(XTALK_PHASES / per_ui)
     tau = np.arange(steps) * (link.ui_ps / steps)
