@@ -549,8 +549,8 @@ outside CI where a reading raised a doubt. W6 to W13 are to come and stand in si
        test_error_rate_worse_slicer_either_order, test_garbled_trained_instants_fail,
        test_budget_without_a_trained_code_says_so, test_budget_error_rate_at_the_trained_instants,
        test_lane_prints_the_estimate_at_its_trained_code (tests/test_model.py); bench lane at tt
-       (``signoff sim`` at 557bc98): 10^−983.3 at delay code 60, and 10^−990.2 at code 62 at
-       −40 °C.
+       and ss (``signoff sim`` at 557bc98): 10^−983.3 at tt (delay code 60), 10^−990.2 at tt,
+       −40 °C (code 62) and 10^−898.8 at ss (code 36).
    * - W14
      - ``make lane`` on a fresh clone stopped at once: the slicer was not drawn.
      - blocks

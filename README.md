@@ -91,10 +91,12 @@ ngspice's devices are noiseless in transient. The model's bit-error rate is an e
 the lane prints at each slicer's trained instant (ber_log10_estimate, the worse of the two). It
 assumes 1 mV rms of Gaussian noise and 2 ps rms of random jitter on top of the trimmed offset
 (12 mV), 30 ps of peak jitter, the slicers' duty error with 15 ps of mismatch and the slicer's
-sensitivity, with every bit taken as the worst pattern and the aggressor at its worst phase. At
-tt it is 10^−983.3 at delay code 60 (`signoff sim signoff/lane.toml lane --corner tt` at 557bc98). The energy per bit by block comes from the lane's own
-supply branches (datasheet, section 4): at tt the largest shares are dline's 0.75 pJ/b, the
-slicers' 0.63, the forwarded clock's driver 0.60 and clk_amp's 0.55.
+sensitivity, with every bit taken as the worst pattern and the aggressor at its worst phase. It
+is 10^−983.3 at tt (delay code 60) and 10^−898.8 at ss (code 36), from
+`signoff sim signoff/lane.toml lane` at 557bc98 at each corner's own point. The energy per bit
+by block comes from the lane's own supply branches (datasheet, section 4): at tt the largest
+shares are dline's 0.75 pJ/b, the slicers' 0.63, the forwarded clock's driver 0.60 and
+clk_amp's 0.55.
 
 The eye at tt, from `make lane` and `make eye` on the fixed-code lane before training existed:
 
