@@ -8,6 +8,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -69,6 +70,7 @@ def cocotb_env(extra: dict) -> dict:
         "COCOTB_TEST_MODULES": "boathook.logic_tb",
         "TOPLEVEL_LANG": "verilog",
         "COCOTB_TRUST_INERTIAL_WRITES": "1",        # clocks driven from C, not Python
+        "OPENBLAS_NUM_THREADS": "1",                # idle BLAS threads spin for small products
     })
     env.update(extra)
     return env
@@ -79,8 +81,10 @@ def fired_checks(log: str) -> list[str]:
     return [f"{Path(m.group(1)).name}: {m.group(2)}" for m in CHECK_LINE.finditer(log)]
 
 
-def run_case(image: Path, name: str, snapshot: Path, workdir: Path, seed: int = 1) -> dict:
-    """Result of one case in its own vvp run, holding 'error' if it could not run."""
+def run_case(image: Path, name: str, snapshot: Path, workdir: Path, seed: int = 1,
+             cursors: Path | None = None) -> dict:
+    """Result of one case in its own vvp run, holding 'error' if it could not run; the cases
+    of one run share the link model's cursors through the folder `cursors`."""
     import cocotb_tools.config as config
 
     folder = (workdir / name).resolve()
@@ -91,6 +95,9 @@ def run_case(image: Path, name: str, snapshot: Path, workdir: Path, seed: int = 
     env = cocotb_env({"BOATHOOK_CASE": name, "BOATHOOK_RESULT": str(out),
                       "BOATHOOK_SNAPSHOT": str(snapshot), "BOATHOOK_SEED": str(seed),
                       "COCOTB_RESULTS_FILE": str(folder / "results.xml")})
+    if cursors is not None:
+        from boathook.logic_tb import CACHE_ENV
+        env[CACHE_ENV] = str(cursors.resolve())
     command = ["vvp", "-m", str(config.lib_entry("vpi", "icarus")), str(image.resolve()), "-none"]
     try:
         proc = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True,
@@ -175,9 +182,13 @@ def main() -> int:
         print(f"logic bench: cannot run: {e}", file=sys.stderr)
         return 2
 
+    # cursors kept for this run only, so that a change to the model is never missed
+    cursors = args.workdir / "cursors"
+    shutil.rmtree(cursors, ignore_errors=True)
+
     lines, failures, broken = [], [], []
     for name in names:
-        result = run_case(image, name, args.snapshot.resolve(), args.workdir)
+        result = run_case(image, name, args.snapshot.resolve(), args.workdir, cursors=cursors)
         if "error" in result:
             failures.append(name)
             broken.append(name)

@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 import os
@@ -79,6 +80,51 @@ def pulse_span(snapshot: dict, ui_ps: float) -> int:
 
 
 # --------------------------------------------------------------------------------------------
+# Cursor cache
+
+CACHE_ENV = "BOATHOOK_CURSOR_CACHE"     # folder shared by the cases of one bench run
+
+
+def cursor_cache(snapshot: dict, crosstalk: bool) -> Path | None:
+    """The cache file for a snapshot's cursors, None when no cache folder is set."""
+    folder = os.environ.get(CACHE_ENV)
+    if not folder:
+        return None
+    key = json.dumps([snapshot, bool(crosstalk), AGGRESSOR_SHIFT_PS, CODES], sort_keys=True)
+    return Path(folder) / f"{hashlib.sha256(key.encode()).hexdigest()}.npz"
+
+
+def load_cursors(path: Path | None, behind: int, ahead: int) -> dict | None:
+    """Cursors kept by an earlier case of the run, None when there are none of this span."""
+    if path is None or not path.is_file():
+        return None
+    with np.load(path) as archive:
+        kept = {name: archive[name] for name in archive.files}
+    span = behind + ahead + 1
+    if kept["h_e"].shape != (CODES, span) or kept["h_o"].shape != (CODES, span):
+        return None
+    return {s: [Cursor(base=float(kept[f"base_{s}"][c]), h=kept[f"h_{s}"][c].copy(),
+                       hx=kept[f"hx_{s}"][c].copy(), main=int(kept[f"main_{s}"][c]))
+                for c in range(CODES)] for s in "eo"}
+
+
+def save_cursors(path: Path | None, cursors: dict):
+    """Keep cursors for the later cases of the run."""
+    if path is None:
+        return
+    arrays = {}
+    for s in "eo":
+        arrays[f"base_{s}"] = np.array([c.base for c in cursors[s]], dtype=float)
+        arrays[f"h_{s}"] = np.array([c.h for c in cursors[s]], dtype=float)
+        arrays[f"hx_{s}"] = np.array([c.hx for c in cursors[s]], dtype=float)
+        arrays[f"main_{s}"] = np.array([c.main for c in cursors[s]], dtype=int)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f"{path.stem}.{os.getpid()}.npz")
+    np.savez(partial, **arrays)
+    os.replace(partial, path)
+
+
+# --------------------------------------------------------------------------------------------
 # Emulator
 
 
@@ -99,9 +145,11 @@ class Emulator:
                  seed=1, far_tx="live", dead_codes=(), start_skip=START_SKIP, crosstalk=True):
         if far_tx not in ("live", "low", "parked"):
             raise EmulatorError(f"far_tx must be live, low or parked, got {far_tx!r}")
+        cache = None
         if link is None:
             from boathook.model import Link
             link = Link.from_snapshot(snapshot)
+            cache = cursor_cache(snapshot, crosstalk)
         self.link = link
         self.ui = float(link.ui_ps)
         if not self.ui > 0:
@@ -120,7 +168,10 @@ class Emulator:
         phases = [link.phase_ps(s, c) for s in "eo" for c in range(CODES)]
         self.ahead = max(0, math.ceil(max(phases) / self.ui)) + 2
         self.behind = pulse_span(snapshot, self.ui) + max(0, math.ceil(-min(phases) / self.ui)) + 2
-        self.cursors = {s: [self.cursor(s, c) for c in range(CODES)] for s in "eo"}
+        self.cursors = load_cursors(cache, self.behind, self.ahead)
+        if self.cursors is None:
+            self.cursors = {s: [self.cursor(s, c) for c in range(CODES)] for s in "eo"}
+            save_cursors(cache, self.cursors)
         self.check_linear()
 
         self.thresholds = np.array([link.threshold_mv(c) for c in range(TRIM_CODES)], dtype=float)
@@ -315,7 +366,14 @@ class Emulator:
         tx_rows, agg_rows = bits[index], agg[index]
         threshold = {"e": self.thresholds[trim_e] + self.offset["e"],
                      "o": self.thresholds[trim_o] + self.offset["o"]}
-        shifts = range(-self.behind, self.ahead + 1)
+        shifts = np.arange(-self.behind, self.ahead + 1)
+
+        # the bit each decision should give under every shift, one row a shift
+        wanted = {}
+        for parity in (0, 1):
+            k = k_all[parity::2]
+            wanted[parity] = bits[(k[None, :] + shifts[:, None]) % n] == 1
+
         worst = np.full(CODES, -np.inf)
         for code in range(CODES):
             if code in self.dead or code in self.blind or self.far_tx != "live":
@@ -327,11 +385,8 @@ class Emulator:
                 v = c.base + tx_rows[rows] @ c.h
                 if self.crosstalk:
                     v = v + agg_rows[rows] @ c.hx
-                k = k_all[rows]
-                for i, s in enumerate(shifts):
-                    want = bits[(k + s) % n]
-                    signed = np.where(want == 1, v - threshold[slicer], threshold[slicer] - v)
-                    per_shift[i] = min(per_shift[i], float(signed.min()))
+                signed = np.where(wanted[parity], v - threshold[slicer], threshold[slicer] - v)
+                per_shift = np.minimum(per_shift, signed.min(axis=1))
             worst[code] = float(per_shift.max())
         return worst
 
@@ -896,17 +951,43 @@ class Bench:
         """A random user word, never the idle fill."""
         return int(self.words.integers(0, FILL_WORD))
 
+    async def follow(self, handle, unknown: int, held: dict, name: str):
+        """Keep held[name] at a signal's value, woken only when it changes."""
+        change = handle.value_change
+        while True:
+            await change
+            held[name] = value(handle, unknown)
+
+    def held(self, signals: dict) -> dict:
+        """The values of signals {name: (handle, unknown)}, followed from now on.
+
+        A followed value equals a read at the sampling edge only while the signal never
+        changes in the same time step as that edge, so only registered outputs on other
+        edges are followed: clk_cfg rises at odd ps and clk_tx falls at even ps, clk_tx
+        rises half a cycle from its fall, and rx_clk250 rises 2 ns before its fall."""
+        import cocotb
+        held = {}
+        for name, (handle, unknown) in signals.items():
+            if handle is not None:
+                held[name] = value(handle, unknown)
+                cocotb.start_soon(self.follow(handle, unknown, held, name))
+        return held
+
     async def tx_loop(self):
         from cocotb.triggers import FallingEdge
         import cocotb
         dut, emu = self.dut, self.emu
-        clk, tx_d, tx_en, tx_idle = dut.clk_tx, dut.tx_d, dut.tx_en, dut.tx_idle
-        trim_e, trim_o, delay_out, din, din_take = dut.trim_e, dut.trim_o, dut.delay, dut.din, dut.din_take
+        clk, tx_d, din = dut.clk_tx, dut.tx_d, dut.din
         tx_run = getattr(dut, "tx_run", None)
+        held = self.held({"trim_e": (dut.trim_e, 32), "trim_o": (dut.trim_o, 32),
+                          "delay": (dut.delay, 0), "tx_en": (dut.tx_en, 0),
+                          "tx_idle": (dut.tx_idle, 0), "din_take": (dut.din_take, 0),
+                          "tx_run": (tx_run, 1)})
+        falling = FallingEdge(clk)
         taken = False
-        last_delay = value(delay_out)
+        last_delay = held["delay"]
         while True:
-            await FallingEdge(clk)
+            await falling
             if taken:
                 din.value = self.next_word()
                 taken = False
@@ -914,19 +995,19 @@ class Bench:
             if word < 0:
                 self.unknown_words += 1
                 word = 0
-            delay = value(delay_out)
-            emu.set_codes(value(trim_e, 32), value(trim_o, 32), delay)
-            emu.push(word, value(tx_en), value(tx_idle))
+            delay = held["delay"]
+            emu.set_codes(held["trim_e"], held["trim_o"], delay)
+            emu.push(word, held["tx_en"], held["tx_idle"])
             if delay != last_delay:
                 if self.logging_errors:
                     cocotb.start_soon(self.log_errors(last_delay))
                 if delay in self.glitch_codes:
                     self.glitch_pending = True
                 last_delay = delay
-            if value(din_take):
+            if held["din_take"]:
                 self.sent.append(value(din))
                 taken = True
-            if tx_run is not None and not value(tx_run, 1):
+            if tx_run is not None and not held["tx_run"]:
                 self.tx_stopped_cycles += 1
 
     async def rx_loop(self):
@@ -935,12 +1016,14 @@ class Bench:
         clk, rx_w, dout, dout_valid = dut.rx_clk250, dut.rx_w, dut.dout, dut.dout_valid
         half = CLK_TX_PS // 2
         rx_run = getattr(dut, "rx_run", None)
+        held = self.held({"dout_valid": (dout_valid, 0), "rx_run": (rx_run, 1)})
+        half_cycle, whole_cycle = Timer(half, unit="ps"), Timer(CLK_TX_PS, unit="ps")
         running, valid = 1, 0
         clk.value = 0
         await Timer(RX_START_PS + (RX_LATE_PS if self.case.rx_late else 0), unit="ps")
         while True:
             if emu.is_dead():
-                await Timer(CLK_TX_PS, unit="ps")
+                await whole_cycle
                 continue
             clk.value = 1
             if self.glitch_pending:
@@ -956,14 +1039,14 @@ class Bench:
                 await Timer(half - 900, unit="ps")
                 valid = 0                       # two rising edges since the last sample
             else:
-                await Timer(half, unit="ps")
-            if value(dout_valid):
+                await half_cycle
+            if held["dout_valid"]:
                 self.received.append(value(dout))
                 self.double_valid += valid
                 valid = 1
             else:
                 valid = 0
-            if rx_run is not None and not value(rx_run, 1):
+            if rx_run is not None and not held["rx_run"]:
                 self.rx_stopped_cycles += 1
                 if running:
                     self.stop_phases.append(value(dut.rx_gearbox.phase, -1))
@@ -972,7 +1055,7 @@ class Bench:
                 running = 1
             clk.value = 0
             rx_w.value = emu.pop_word()
-            await Timer(half, unit="ps")
+            await half_cycle
 
     async def cfg_cycles(self, n: int):
         from cocotb.triggers import Timer
