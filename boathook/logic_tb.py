@@ -946,6 +946,8 @@ class Bench:
         self.unknown_words = 0
         self.stop_phases: list[int] = []
         self.double_valid = 0
+        self.rx_valid = 0
+        self.rx_running = 1
 
     def next_word(self) -> int:
         """A random user word, never the idle fill."""
@@ -1011,51 +1013,72 @@ class Bench:
                 self.tx_stopped_cycles += 1
 
     async def rx_loop(self):
-        from cocotb.triggers import Timer
+        from cocotb.clock import Clock
+        from cocotb.triggers import FallingEdge, Timer
         dut, emu = self.dut, self.emu
-        clk, rx_w, dout, dout_valid = dut.rx_clk250, dut.rx_w, dut.dout, dut.dout_valid
+        clk, rx_w = dut.rx_clk250, dut.rx_w
         half = CLK_TX_PS // 2
-        rx_run = getattr(dut, "rx_run", None)
-        held = self.held({"dout_valid": (dout_valid, 0), "rx_run": (rx_run, 1)})
         half_cycle, whole_cycle = Timer(half, unit="ps"), Timer(CLK_TX_PS, unit="ps")
-        running, valid = 1, 0
+        falling = FallingEdge(clk)
+        clock = Clock(clk, CLK_TX_PS, unit="ps")
+        rx_run = getattr(dut, "rx_run", None)
+        held = self.held({"rx_run": (rx_run, 1)})
         clk.value = 0
         await Timer(RX_START_PS + (RX_LATE_PS if self.case.rx_late else 0), unit="ps")
+
+        # each pass starts at a rising edge's time
         while True:
             if emu.is_dead():
                 await whole_cycle
                 continue
-            clk.value = 1
-            if self.glitch_pending:
-                # runt low pulse in the high phase, one extra edge each way
-                self.glitch_pending = False
-                self.glitches += 1
-                await Timer(600, unit="ps")
-                clk.value = 0
-                rx_w.value = emu.pop_word()
-                emu.slip(2)
-                await Timer(300, unit="ps")
-                clk.value = 1
-                await Timer(half - 900, unit="ps")
-                valid = 0                       # two rising edges since the last sample
-            else:
+
+            # plain cycles on the C clock; the codes and a glitch for the next rising edge
+            # are settled by clk_tx's falling edge before this falling edge
+            if not self.glitch_pending:
+                clock.start(start_high=True)
+                while True:
+                    await falling
+                    self.rx_sample(held)
+                    rx_w.value = emu.pop_word()
+                    if emu.is_dead() or self.glitch_pending:
+                        break
+                clock.stop()
                 await half_cycle
-            if held["dout_valid"]:
-                self.received.append(value(dout))
-                self.double_valid += valid
-                valid = 1
-            else:
-                valid = 0
-            if rx_run is not None and not held["rx_run"]:
-                self.rx_stopped_cycles += 1
-                if running:
-                    self.stop_phases.append(value(dut.rx_gearbox.phase, -1))
-                running = 0
-            else:
-                running = 1
+                continue
+
+            # runt low pulse in the high phase, one extra edge each way
+            clk.value = 1
+            self.glitch_pending = False
+            self.glitches += 1
+            await Timer(600, unit="ps")
+            clk.value = 0
+            rx_w.value = emu.pop_word()
+            emu.slip(2)
+            await Timer(300, unit="ps")
+            clk.value = 1
+            await Timer(half - 900, unit="ps")
+            self.rx_valid = 0                   # two rising edges since the last sample
+            self.rx_sample(held)
             clk.value = 0
             rx_w.value = emu.pop_word()
             await half_cycle
+
+    def rx_sample(self, held: dict):
+        """dout and the receiver's stops, sampled at rx_clk250's falling edge."""
+        dut = self.dut
+        if value(dut.dout_valid):
+            self.received.append(value(dut.dout))
+            self.double_valid += self.rx_valid
+            self.rx_valid = 1
+        else:
+            self.rx_valid = 0
+        if "rx_run" in held and not held["rx_run"]:
+            self.rx_stopped_cycles += 1
+            if self.rx_running:
+                self.stop_phases.append(value(dut.rx_gearbox.phase, -1))
+            self.rx_running = 0
+        else:
+            self.rx_running = 1
 
     async def cfg_cycles(self, n: int):
         from cocotb.triggers import Timer
