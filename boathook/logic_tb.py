@@ -168,6 +168,7 @@ class Emulator:
         phases = [link.phase_ps(s, c) for s in "eo" for c in range(CODES)]
         self.ahead = max(0, math.ceil(max(phases) / self.ui)) + 2
         self.behind = pulse_span(snapshot, self.ui) + max(0, math.ceil(-min(phases) / self.ui)) + 2
+        self.span = np.arange(self.behind + self.ahead + 1)
         self.cursors = load_cursors(cache, self.behind, self.ahead)
         if self.cursors is None:
             self.cursors = {s: [self.cursor(s, c) for c in range(CODES)] for s in "eo"}
@@ -286,19 +287,25 @@ class Emulator:
         end = max(self.next_pair, (self.sent - self.ahead) // 2)
         if end - self.next_pair < BATCH_PAIRS:
             return
-        pairs = np.arange(self.next_pair, end)
+        first = self.next_pair
         self.next_pair = end
-        if len(pairs) == 0 or self.is_dead():
+        if end == first or self.is_dead():
             return
-        span = np.arange(self.behind + self.ahead + 1)
-        decisions = np.empty(2 * len(pairs), dtype=np.uint8)
+        decisions = np.empty(2 * (end - first), dtype=np.uint8)
         code = min(max(self.delay + self.drift, 0), CODES - 1)
+
+        # every bit's window of the pattern and of the aggressor, both slicers at once
+        bits = np.arange(2 * first, 2 * end)
+        tx_rows = self.tx[bits[:, None] + self.span]
+        if self.crosstalk:
+            agg_rows = self.aggressor_ring[((bits - self.behind) % len(self.aggressor))[:, None]
+                                           + self.span]
         for slicer, parity in (("e", 0), ("o", 1)):
             c = self.cursors[slicer][code]
-            k = 2 * pairs + parity
-            v = c.base + self.tx[k[:, None] + span] @ c.h
+            k = bits[parity::2]
+            v = c.base + tx_rows[parity::2] @ c.h
             if self.crosstalk:
-                v += self.aggressor_ring[((k - self.behind) % len(self.aggressor))[:, None] + span] @ c.hx
+                v += agg_rows[parity::2] @ c.hx
             floating = self.driven[self.behind + k + c.main] == 0
             v[floating] = 0.0
             threshold = self.thresholds[self.trim[slicer]] + self.offset[slicer]
