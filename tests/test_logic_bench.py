@@ -105,6 +105,69 @@ def test_model_margins_find_the_eyes_of_the_synthetic_link():
     assert whole and 25 <= whole[0][1] - whole[0][0] + 1 <= 45
 
 
+
+def slow_margins(emu, trim_e, trim_o, code, periods=16):
+    """One code's worst margin, a shift and a decision at a time."""
+    n = 127 * periods
+    bits = np.array(prbs.prbs7(127) * periods, dtype=int)
+    agg = emu.aggressor[np.arange(n) % len(emu.aggressor)]
+    offsets = np.arange(-emu.behind, emu.ahead + 1)
+    threshold = {"e": emu.thresholds[trim_e] + emu.offset["e"],
+                 "o": emu.thresholds[trim_o] + emu.offset["o"]}
+    best = -np.inf
+    for shift in range(-emu.behind, emu.ahead + 1):
+        worst = np.inf
+        for k in range(n):
+            c = emu.cursors["eo"[k % 2]][code]
+            index = (k + offsets) % n
+            v = c.base + bits[index] @ c.h + agg[index] @ c.hx
+            t = threshold["eo"[k % 2]]
+            worst = min(worst, v - t if bits[(k + shift) % n] == 1 else t - v)
+        best = max(best, worst)
+    return best
+
+
+def test_margins_equal_a_shift_by_shift_reference():
+    # offsets of opposite signs, so that swapping the slicers' thresholds shows
+    emu = logic_tb.Emulator(logic_tb.synthetic_snapshot(), offset_e=4.0, offset_o=-9.0,
+                            noise_mv=0.0)
+    margins = emu.margins(30, 35, periods=2)
+    for code in (15, 45, 70):
+        assert margins[code] == pytest.approx(slow_margins(emu, 30, 35, code, periods=2),
+                                              abs=1e-9)
+    assert margins[15] < 0 < margins[45]
+
+
+def test_cursors_kept_for_a_run_equal_fresh_ones(tmp_path, monkeypatch):
+    snap = logic_tb.synthetic_snapshot()
+    fresh = logic_tb.Emulator(snap)
+    monkeypatch.setenv(logic_tb.CACHE_ENV, str(tmp_path))
+    first = logic_tb.Emulator(snap)
+    assert len(list(tmp_path.glob("*.npz"))) == 1
+    kept = logic_tb.Emulator(snap)
+    for slicer in "eo":
+        for code in (0, 64, 127):
+            a, b = fresh.cursors[slicer][code], kept.cursors[slicer][code]
+            assert (a.base, a.main) == (b.base, b.main)
+            assert np.array_equal(a.h, b.h) and np.array_equal(a.hx, b.hx)
+    assert first.cursors["e"][64].base == kept.cursors["e"][64].base
+
+    # another snapshot or no crosstalk gets its own cursors
+    logic_tb.Emulator(snap, crosstalk=False)
+    logic_tb.Emulator(logic_tb.stretched(snap, 1.2))
+    assert len(list(tmp_path.glob("*.npz"))) == 3
+
+
+def test_garbled_kept_cursors_fail(tmp_path, monkeypatch):
+    snap = logic_tb.synthetic_snapshot()
+    monkeypatch.setenv(logic_tb.CACHE_ENV, str(tmp_path))
+    logic_tb.Emulator(snap)
+    (kept,) = tmp_path.glob("*.npz")
+    kept.write_bytes(b"not an archive")
+    with pytest.raises(Exception):
+        logic_tb.Emulator(snap)
+
+
 # --- verdicts ------------------------------------------------------------------------------
 
 def test_centring_verdict_takes_the_centre_of_a_whole_run():
