@@ -191,7 +191,7 @@ The CPU time of each bench, in one `signoff run signoff/lane.toml` with others b
 | model | about 4 min | 3, and 3 more for its planted fault |
 | delay | 10 to 15 min | 3 |
 | slicer | about 30 s a seed | 60, and 60 more for its planted fault |
-| logic | about 3 min | 1, and 1 more for its planted fault |
+| logic | about 6 min (5.9 CPU minutes in `python3 -m boathook.logic_bench` at f6e899d, 7.3 at 6498c37) | 1, and 1 more for each of its two planted faults |
 | flow | about 11 min of wall time, 18 CPU minutes (OpenROAD on 2 threads) | 1 |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
