@@ -6,7 +6,8 @@ PYTHON ?= python3
 STAMP := build/.pydeps
 
 .PHONY: lane test pytest signoff pending eye slicer delay sizing channel delay-sweep \
-        model train synth flow crossings draw layout datasheet io-delays liberty-corner clean
+        model train synth flow crossings draw layout datasheet io-delays liberty-corner \
+        drift-check clean
 
 $(STAMP): requirements.txt
 	mkdir -p build
@@ -63,6 +64,18 @@ delay-sweep: $(STAMP)
 model: $(STAMP) draw
 	signoff sim signoff/lane.toml model --corner $(CORNER) --out build/model/$(CORNER)
 	$(PYTHON) -m boathook.budget --route-mm 5 --corner $(CORNER)
+
+# The lane's drift of the sampling instants, assembled from its parts, against the model bench's
+# whole clock path run at each end of the range, once at CORNER (long: one model run a point).
+# DRIFT_LANE is a lane's run folder at CORNER; DRIFT_POINTS are its far points.
+DRIFT_LANE ?= build/lane/$(CORNER)
+DRIFT_POINTS ?= vdd=1.71 vdd=1.89 temp=-40 temp=125
+drift-check: $(STAMP) draw
+	for point in $(DRIFT_POINTS); do \
+	  signoff sim signoff/lane.toml model --corner $(CORNER) -j 1 --at $$point \
+	    --out build/drift/$(CORNER)/$$point || exit 1; done
+	$(PYTHON) -m boathook.budget --run $(DRIFT_LANE) \
+	  --check-path $(addprefix build/drift/$(CORNER)/,$(DRIFT_POINTS))
 
 # The training logic: the logic bench's cases, then a training run on the committed tt snapshot
 # with its trace plotted.

@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 from boathook import measure, sim
-from boathook.lane import subckt_bodies
+from boathook.lane import LaneError, header_at, subckt_bodies
 
 UI = 500e-12
 TCK = 2 * UI
@@ -29,7 +29,6 @@ TRIM_CODES = [0, 1, 2, 4, 8, 16, 32]
 DELAY_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 63, 127]
 DELAY_FIT_CODES = [63, 127] # codes that fix the interaction term
 TRIM_NEUTRAL = 32
-SUPPLY_STEP = 0.05
 SETTLED = 0.002              # DC path within this fraction of its swing
 
 T_CK0 = 0.2e-9              # first rising edge of the bench clock (centre)
@@ -263,9 +262,16 @@ XCb2 lb2 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 """
 
 
-def delay_deck(header, netlist, runs: list[tuple[int, float]], title: str, name: str) -> str:
-    """Delay of dline and rx_clkbuf at each (code, supply offset), second clock period."""
-    # the first run must be the slowest, as the others stop 0.35 ns after its last output edge
+def delay_deck(header, netlist, runs: list[tuple], title: str, name: str,
+               t_stop: float | None = None) -> str:
+    """Delay of dline and rx_clkbuf at each (code, supply offset[, temperature]), second period."""
+    # Without t_stop the first run must be the slowest, as the others stop 0.35 ns after its
+    # last output edge. A run whose edge falls past its stop fails its meas, and the deck with it.
+    temps = [r[2] for r in runs if len(r) > 2]
+    if temps and len(temps) != len(runs):
+        raise BlockError(f"{name}: a temperature for some runs but not all")
+    if len(runs) < 2:
+        raise BlockError(f"{name}: the deck's vectors need two runs at least")
     lines = deck_head(title, header, netlist)
     lines += ["Vdd vdd 0 {vdd}", "Vdut vdut 0 {vdd}", "", DELAY_SOURCE]
     for i in range(7):
@@ -279,14 +285,19 @@ def delay_deck(header, netlist, runs: list[tuple[int, float]], title: str, name:
         ".option trtol=1",
         ".control",
         "let vnom = @vdd[dc]",
-        "let tstp = 12e-9",
+        f"let tstp = {t_stop if t_stop else 12e-9:.6e}",
         f"let dr = vector({len(runs)})*0",
         f"let df = vector({len(runs)})*0",
+        f"let dbr = vector({len(runs)})*0",
         f"let codes = vector({len(runs)})*0",
         f"let supply = vector({len(runs)})*0",
+        f"let temps = vector({len(runs)})*0",
     ]
-    for n, (code, dv) in enumerate(runs):
+    for n, run in enumerate(runs):
+        code, dv = run[0], run[1]
         lines += [f"let codes[{n}] = {code}", f"let supply[{n}] = vnom + {dv}"]
+        if temps:
+            lines.append(f"let temps[{n}] = {run[2]}")
     lines += [
         "let n = 0",
         f"while n < {len(runs)}",
@@ -298,6 +309,8 @@ def delay_deck(header, netlist, runs: list[tuple[int, float]], title: str, name:
         "  alter vn pulse = [ $&vv 0 0.3n 30p 30p 470p 1n 2 ]",
         "  let c = const.codes[n]",
     ]
+    if temps:
+        lines += ["  let tc = const.temps[n]", "  set temp = $&tc"]
     for k in range(7):
         lines += [f"  let b{k} = vv*(floor(c/{2 ** k}) - 2*floor(c/{2 ** (k + 1)}))",
                   f"  alter vb{k} pwl = [ 0 0 50p 0 100p $&b{k} ]"]
@@ -309,34 +322,44 @@ def delay_deck(header, netlist, runs: list[tuple[int, float]], title: str, name:
         "  meas tran w_if when vdi=0 fall=2",
         "  meas tran w_sr when v(clk_s)=half rise=2",
         "  meas tran w_sf when v(clk_s)=half fall=2",
+        "  meas tran w_br when v(clk_sb)=half rise=2",
         "  let const.dr[n] = w_sr - w_ir",
         "  let const.df[n] = w_sf - w_if",
-        "  if n = 0",
-        "    let const.tstp[0] = w_sf + 0.35e-9",
-        "  end",
+        "  let const.dbr[n] = w_br - w_if",
+    ]
+    if not t_stop:
+        lines += ["  if n = 0", "    let const.tstp[0] = w_sf + 0.35e-9", "  end"]
+    lines += [
         "  destroy all",
         "  let n = n + 1",
         "end",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        *control_tail(name, ["codes", "supply", "dr", "df"]),
+        *control_tail(name, ["codes", "supply", "temps", "dr", "df", "dbr"]),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def delay_runs(header, netlist, workdir, runs, title, name) -> np.ndarray:
-    data = run_table(delay_deck(header, netlist, runs, title, name), workdir, name,
-                     ["codes", "supply", "dr", "df"])
+def delay_edges(header, netlist, workdir, runs, title, name,
+                t_stop: float | None = None) -> dict[str, np.ndarray]:
+    """Each run's clk_s rise after ck's (e), clk_sb rise after ck's fall (o) and their mean (s)."""
+    data = run_table(delay_deck(header, netlist, runs, title, name, t_stop), workdir, name,
+                     ["codes", "supply", "temps", "dr", "df", "dbr"])
     codes = [int(round(c)) for c in data["codes"]]
-    if codes != [c for c, _ in runs]:
-        raise BlockError(f"{name}: codes {codes} came back, {[c for c, _ in runs]} asked")
-    d = 0.5 * (data["dr"] + data["df"])
-    if np.any(d <= 0) or np.any(d > 10e-9):
-        raise BlockError(f"{name}: delays out of range: {d}")
-    return d
+    if codes != [r[0] for r in runs]:
+        raise BlockError(f"{name}: codes {codes} came back, {[r[0] for r in runs]} asked")
+    out = {"mean": 0.5 * (data["dr"] + data["df"]), "e": data["dr"], "o": data["dbr"]}
+    for key, d in out.items():
+        if len(d) != len(runs) or np.any(d <= 0) or np.any(d > 10e-9):
+            raise BlockError(f"{name}: delays out of range ({key}): {d}")
+    return out
+
+
+def delay_runs(header, netlist, workdir, runs, title, name) -> np.ndarray:
+    return delay_edges(header, netlist, workdir, runs, title, name)["mean"]
 
 
 def delay_from_runs(codes, delays) -> dict:
@@ -363,11 +386,173 @@ def delay_table(header, netlist, workdir) -> dict:
     return delay_from_runs([c for c, _ in runs], d)
 
 
+def supply_ends(vdd: float) -> tuple[float, float]:
+    """The supplies a run at vdd can move to, its own where it sits at an end of the range."""
+    low, high = VDD_RANGE
+    if not low - POINT_TOLERANCE <= vdd <= high + POINT_TOLERANCE:
+        raise BlockError(f"a supply of {vdd:g} V lies outside the specified {low}..{high} V")
+    return (vdd if vdd < low + POINT_TOLERANCE else low,
+            vdd if vdd > high - POINT_TOLERANCE else high)
+
+
 def supply_sensitivity(header, netlist, workdir) -> float:
-    runs = [(0, -SUPPLY_STEP), (0, SUPPLY_STEP)]       # the low supply is the slower
+    """dline and rx_clkbuf at code 0 across the supply range, one-sided at an end (ps/V)."""
+    vdd = read_vdd(pathlib.Path(header))
+    low, high = supply_ends(vdd)
+    runs = [(0, low - vdd), (0, high - vdd)]          # the low supply is the slower
     d = delay_runs(header, netlist, workdir, runs,
-                   "blocks: dline with rx_clkbuf at code 0, supply 50 mV each side", "supply")
-    return float((d[1] - d[0]) * 1e12 / (2 * SUPPLY_STEP))
+                   f"blocks: dline with rx_clkbuf at code 0, {low:g} V and {high:g} V", "supply")
+    return float((d[1] - d[0]) * 1e12 / (high - low))
+
+
+# --------------------------------------------------------------------------------------------
+# Drift of the sampling instants over the specified range
+
+
+VDD_RANGE = (1.71, 1.89)
+TEMP_RANGE = (-40.0, 125.0)
+POINT_TOLERANCE = 1e-3          # V or degrees C: a point this close to an end sits on it
+DRIFT_STOP_SCALE = 1.3          # far runs stop past 1.3 times the trained point's delay
+CLKAMP_SOURCE_MV = 180.0        # clk_amp's input at the pads, the clkamp bench's copy A
+CLKAMP_K_SRC = 2.61             # source amplitude over the pads', as in the clkamp bench
+T_CLKAMP_SETTLE = 20e-9         # clk_amp's bias and duty loop, as in the clkamp bench
+T_CLKAMP_WINDOW = 4e-9
+APERTURE_SPAN = 60e-12          # far points' aperture search, each side of the trained point's
+APERTURE_STEPS = 8
+
+
+def far_points(vdd: float, temp: float) -> list[tuple[float, float]]:
+    """Each end of the supply and of the temperature range away from (vdd, temp), one at a time."""
+    low, high = supply_ends(vdd)
+    points = [(v, temp) for v in (low, high) if abs(v - vdd) > POINT_TOLERANCE]
+    cold, hot = TEMP_RANGE
+    if not cold - POINT_TOLERANCE <= temp <= hot + POINT_TOLERANCE:
+        raise BlockError(f"a temperature of {temp:g} C lies outside the specified "
+                         f"{cold:g}..{hot:g} C")
+    points += [(vdd, t) for t in TEMP_RANGE if abs(t - temp) > POINT_TOLERANCE]
+    return points
+
+
+def clkamp_deck(header, netlist, points: list[tuple[float, float]], vdd: float) -> str:
+    """clk_amp from the pads, as in the clkamp bench, once at each (supply, temperature)."""
+    amp = CLKAMP_SOURCE_MV * 1e-3 * CLKAMP_K_SRC / 4
+    lines = deck_head("blocks: clk_amp's edge delays at the trained point and at the range's ends",
+                      header, netlist)
+    lines += [
+        "Vdd vdd 0 {vdd}",
+        "Vddb vddb 0 {vdd}",
+        "",
+        "* 1 GHz from 1 kohm a leg into the pads, the swing in proportion to the supply",
+        f"Vp sp 0 dc {{vdd/2}} sin({{vdd/2}} {amp:.6e} 1e9 0 0 0)",
+        f"Vn sn 0 dc {{vdd/2}} sin({{vdd/2}} {-amp:.6e} 1e9 0 0 0)",
+        "Rsp sp pad 1k",
+        "Rsn sn padn 1k",
+        "xpad_p pad vdd 0 pad_esd",
+        "xpad_n padn vdd 0 pad_esd",
+        "xterm pad padn vcm vdd 0 rx_term",
+        "iref vddb iref 20u",
+        "xca pad padn iref ck ckb vdd 0 clk_amp",
+        "",
+        "* dline's input inverters stand in for its load",
+        *inverter("la", "la0", "ck", 0.42, 0.84),
+        *inverter("lb", "lb0", "ckb", 0.42, 0.84),
+        "Cla la0 0 2f",
+        "Clb lb0 0 2f",
+        "",
+        ".options method=gear",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+    ]
+    saves = "v(pad) v(padn) v(ck) v(ckb)"
+    for n, (v, t) in enumerate(points):
+        a = amp * v / vdd
+        lines += [
+            f"set temp = {t:g}",
+            f"alter vdd dc = {v:.6g}",
+            f"alter vddb dc = {v:.6g}",
+            f"alter vp dc = {v / 2:.6g}",
+            f"alter vn dc = {v / 2:.6g}",
+            f"alter vp sin = [ {v / 2:.6g} {a:.6e} 1e9 0 0 0 ]",
+            f"alter vn sin = [ {v / 2:.6g} {-a:.6e} 1e9 0 0 0 ]",
+            f"tran 5p {T_CLKAMP_SETTLE + T_CLKAMP_WINDOW:.4e} {T_CLKAMP_SETTLE - 1e-9:.4e}",
+            f"wrdata clkamp_{n}.txt {saves}",
+            "destroy all",
+        ]
+    lines += ["let done = vector(2)", *control_tail("clkamp", ["done"]), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clkamp_edges(t, pad, padn, ck, ckb, vdd, t_from) -> dict[str, float]:
+    """clk_amp's delay from the pads' rising crossing to ck's rise (e), falling to ckb's (o), s."""
+    vdi = pad - padn
+    out = {}
+    for name, edge, wave in (("e", "rise", ck), ("o", "fall", ckb)):
+        inputs = measure.crossings(t, vdi, 0.0, edge)
+        outputs = measure.crossings(t, wave, vdd / 2, "rise")
+        outputs = outputs[outputs > max(t_from, inputs[0] if len(inputs) else np.inf)]
+        if len(outputs) < 3:
+            raise BlockError(f"clkamp: {len(outputs)} rising edges of "
+                             f"{'ck' if name == 'e' else 'ckb'} in the window")
+        d = measure.launch_delays(inputs, outputs)
+        if np.ptp(d) > 3e-12 or np.max(d) > 0.9 * TCK:
+            raise BlockError(f"clkamp: delays {np.round(d * 1e12, 1)} ps are not one settled edge")
+        out[name] = float(np.mean(d))
+    return out
+
+
+def clkamp_delays(header, netlist, workdir, points, vdd) -> list[dict[str, float]]:
+    sim.run_deck(clkamp_deck(header, netlist, points, vdd), workdir, "clkamp", ["r_done"])
+    out = []
+    for n, (v, _) in enumerate(points):
+        w = measure.read_wrdata(workdir / f"clkamp_{n}.txt",
+                                ["v(pad)", "v(padn)", "v(ck)", "v(ckb)"])
+        out.append(clkamp_edges(w["time"], w["v(pad)"], w["v(padn)"], w["v(ck)"], w["v(ckb)"], v,
+                                T_CLKAMP_SETTLE))
+    return out
+
+
+def far_aperture(header, netlist, workdir, vdd, temp, centre_v, aperture_ps) -> float:
+    """The aperture at another point, searched near the trained point's (ps)."""
+    text = pathlib.Path(header).read_text()
+    moved = workdir / "header.spice"
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        moved.write_text(header_at(text, vdd, temp))
+    except LaneError as e:
+        raise BlockError(f"aperture at {vdd:g} V, {temp:g} C: {e}") from e
+    centre = aperture_ps * 1e-12
+    data = run_table(aperture_deck(moved, netlist, centre_v, nbis=APERTURE_STEPS,
+                                   early=centre - APERTURE_SPAN, late=centre + APERTURE_SPAN),
+                     workdir, "aperture", ["offset", "flipped", "first"])
+    return aperture_from_runs(data["offset"], data["first"], data["flipped"], vdd)
+
+
+def drift(header, netlist, workdir, code: int, vdd: float, temp: float, aperture_ps: float,
+          centre_v: float, delay_ps: float) -> dict:
+    """The clock path's parts at a delay code, at the trained point and the range's far ends."""
+    # Each part is taken alone: dline and rx_clkbuf at the code, clk_amp from the pads, the
+    # slicer's aperture. ser8's last mux, the data path's own part, is not run again here.
+    workdir = pathlib.Path(workdir)
+    far = far_points(vdd, temp)
+    points = [(vdd, temp)] + far
+    runs = [(code, v - vdd, t) for v, t in points]
+    stop = 1.8e-9 + DRIFT_STOP_SCALE * delay_ps * 1e-12 + 0.35e-9
+    line = delay_edges(header, netlist, workdir / "dline", runs,
+                       f"blocks: dline with rx_clkbuf at code {code}, trained point and range ends",
+                       "drift", stop)
+    amp = clkamp_delays(header, netlist, workdir / "clkamp", points, vdd)
+    apertures = [aperture_ps] + [far_aperture(header, netlist, workdir / f"aperture_{n}", v, t,
+                                              centre_v, aperture_ps)
+                                 for n, (v, t) in enumerate(far, 1)]
+    rows = []
+    for n, (v, t) in enumerate(points):
+        rows.append({"vdd": v, "temp": t,
+                     "clk_amp_e_ps": amp[n]["e"] * 1e12, "clk_amp_o_ps": amp[n]["o"] * 1e12,
+                     "dline_e_ps": float(line["e"][n]) * 1e12,
+                     "dline_o_ps": float(line["o"][n]) * 1e12, "aperture_ps": apertures[n]})
+    return {"code": int(code), "points": rows}
 
 
 # --------------------------------------------------------------------------------------------
@@ -1000,6 +1185,13 @@ def read_temp(header: pathlib.Path) -> float:
     m = re.search(r"^\s*\.temp\s+(\S+)", header.read_text(), re.I | re.M)
     if not m:
         raise BlockError(f"{header}: no .temp line")
+    return float(m.group(1))
+
+
+def read_vdd(header: pathlib.Path) -> float:
+    m = re.search(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", header.read_text(), re.I | re.M)
+    if not m:
+        raise BlockError(f"{header}: no .param vdd line")
     return float(m.group(1))
 
 

@@ -9,15 +9,21 @@ import json
 import math
 import pathlib
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
-from boathook import cascade, model
+from boathook import blocks, cascade, model
 
-VDD_MIN, VDD_MAX = 1.71, 1.89       # the specified supply range
 SUPPLY_NOISE_MV = 30.0              # peak, on the clock path's supply (assumed)
-RETRAIN_PS = 40.0                   # margin loss at which the retraining trigger acts
 APERTURE_PS = 30.0                  # the slicer's aperture window, allowance (not measured)
+MONITOR_CODES = 3                   # the margin monitor's step after reset (register MARGIN)
+SNAPSHOT_NAMES = ("lane.json", "model.json")
+
+# the held lanes' margins in CI at 6ad89b6 (lane_held, transistors, extracted slicer): the side
+# that each row's point closes, slicer_e and slicer_o, in ps, at the tt codes held at (vdd, temp)
+HELD_RECORDED = {(1.71, 125.0): {"late": (70.0, 71.0)}, (1.89, -40.0): {"early": (51.0, 51.0)}}
+HELD_RECORD_RUN = "lane_held in CI at 6ad89b6"
 
 
 class BudgetError(Exception):
@@ -32,6 +38,22 @@ def find_run(build: pathlib.Path, corner: str) -> pathlib.Path:
     if not runs:
         raise BudgetError(f"no model.json under {folder}: run `make model CORNER={corner}` first")
     return runs[-1]
+
+
+def named_run(path: pathlib.Path) -> pathlib.Path:
+    """A snapshot file, or the one lane.json (else model.json) under a run folder."""
+    if path.is_file():
+        return path
+    if not path.is_dir():
+        raise BudgetError(f"{path}: no such file or folder")
+    for name in SNAPSHOT_NAMES:
+        found = sorted(path.rglob(name))
+        if len(found) > 1:
+            raise BudgetError(f"{len(found)} {name} files under {path}: name one of them "
+                              f"({', '.join(str(f) for f in found)})")
+        if found:
+            return found[0]
+    raise BudgetError(f"no lane.json or model.json under {path}")
 
 
 def load_run(path: pathlib.Path) -> tuple[dict, model.Link]:
@@ -121,23 +143,8 @@ def report(link: model.Link, route_mm: float, corner: str, path: pathlib.Path,
     ]
 
     # clock path drift and supply jitter, outside pda_width
-    sensitivity = abs(link.clock["supply_ps_per_v"])
-    excursion = max(link.vdd - VDD_MIN, VDD_MAX - link.vdd)
-    drift = sensitivity * excursion
-    jitter = sensitivity * SUPPLY_NOISE_MV * 1e-3
-    between = min(drift, RETRAIN_PS)
+    lines += clock_path_lines(link, data, result)
     lines += [
-        heading("clock path from the trained point (outside pda_width)", "ps"),
-        f"    supply sensitivity of dline and rx_clkbuf: {sensitivity:.0f} ps/V",
-        row(f"drift, supply {link.vdd:.2f} V to {VDD_MIN}..{VDD_MAX} V "
-            f"({excursion * 1e3:.0f} mV)", drift),
-        "    drift, temperature: not measured (the snapshot has no temperature term)",
-        row(f"supply-induced jitter, {SUPPLY_NOISE_MV:g} mV peak supply noise (assumed)", jitter),
-        row(f"drift allowed between retrains (trigger at {RETRAIN_PS:g} ps)", between),
-        row("retrains over the whole supply excursion",
-            float(max(0, math.ceil(drift / RETRAIN_PS) - 1)), "{:9.0f}"),
-        row("margin each side: width left / 2, less both", left / 2 - between - jitter),
-        "",
         f"  error rate (estimate): 10^{model.ber_log10(result):.1f} at the best phase, with "
         f"{model.NOISE_MV_RMS:g} mV rms Gaussian noise and {model.RJ_PS_RMS:g} ps rms random "
         f"jitter on top of the worst-case allowances",
@@ -149,19 +156,321 @@ def report(link: model.Link, route_mm: float, corner: str, path: pathlib.Path,
     return lines
 
 
+# --------------------------------------------------------------------------------------------
+# Drift of the sampling instants
+
+
+DRIFT_KEYS = ("vdd", "temp", "clk_amp_e_ps", "clk_amp_o_ps", "dline_e_ps", "dline_o_ps",
+              "aperture_ps")
+SLICERS = ("e", "o")
+
+
+@dataclass
+class PointDrift:
+    """One far point's move of each slicer's sampling instant against the data (ps, later > 0)."""
+    vdd: float
+    temp: float
+    axis: str                               # "supply" or "temperature"
+    shift: dict[str, float]
+    parts: dict[str, dict[str, float]]      # slicer: clk_amp, dline, aperture, data
+
+
+def drift_points(drift, lat_q_ps: float) -> list[PointDrift]:
+    """The far points of a lane's drift record, each slicer's shift split into its parts."""
+    # ser8's last mux is the data path's own part; it is not run at the far points, so lat_q
+    # is scaled by dline's fractional change there, both being chains of plain CMOS gates
+    if not isinstance(drift, dict) or not isinstance(drift.get("points"), list):
+        raise BudgetError("the drift record has no list of points")
+    rows = []
+    for n, point in enumerate(drift["points"]):
+        if not isinstance(point, dict):
+            raise BudgetError(f"drift point {n} is not a record")
+        row = {}
+        for key in DRIFT_KEYS:
+            value = point.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise BudgetError(f"drift point {n} has no finite {key}: {value!r}")
+            row[key] = float(value)
+        for key in DRIFT_KEYS[2:6]:
+            if row[key] <= 0:
+                raise BudgetError(f"drift point {n}: {key} is {row[key]:g} ps")
+        rows.append(row)
+    if len(rows) < 2:
+        raise BudgetError("the drift record holds no far point")
+    base = rows[0]
+    try:
+        expected = blocks.far_points(base["vdd"], base["temp"])
+    except blocks.BlockError as e:
+        raise BudgetError(f"the drift record's trained point: {e}") from e
+    found = [(r["vdd"], r["temp"]) for r in rows[1:]]
+    for v, t in expected:
+        if not any(abs(v - fv) < blocks.POINT_TOLERANCE and abs(t - ft) < blocks.POINT_TOLERANCE
+                   for fv, ft in found):
+            raise BudgetError(f"the drift record lacks the range's end at {v:g} V, {t:g} C")
+    if len(found) != len(expected):
+        raise BudgetError(f"the drift record holds {len(found)} far points, the range "
+                          f"has {len(expected)}")
+
+    out = []
+    for row in rows[1:]:
+        axis = "supply" if abs(row["temp"] - base["temp"]) < blocks.POINT_TOLERANCE else \
+            "temperature"
+        ratio = 0.5 * sum(row[f"dline_{s}_ps"] / base[f"dline_{s}_ps"] for s in SLICERS) - 1
+        shift, parts = {}, {}
+        for s in SLICERS:
+            part = {"clk_amp": row[f"clk_amp_{s}_ps"] - base[f"clk_amp_{s}_ps"],
+                    "dline": row[f"dline_{s}_ps"] - base[f"dline_{s}_ps"],
+                    "aperture": row["aperture_ps"] - base["aperture_ps"],
+                    "data": -lat_q_ps * ratio}
+            parts[s] = part
+            shift[s] = sum(part.values())
+        out.append(PointDrift(row["vdd"], row["temp"], axis, shift, parts))
+    return out
+
+
+def worst_drift(points: list[PointDrift], slicer: str, later: bool,
+                vdd: float, temp: float) -> tuple[float, float, float]:
+    """The largest move one way (ps, signed) and the corner of the range that gives it."""
+    # supply and temperature are taken to act apart, so each axis adds its worst end
+    pick = max if later else min
+    total, at = 0.0, {"supply": vdd, "temperature": temp}
+    for axis in ("supply", "temperature"):
+        best = pick([(0.0, None)] + [(p.shift[slicer], p) for p in points if p.axis == axis],
+                    key=lambda x: x[0])
+        if best[1] is not None:
+            total += best[0]
+            at[axis] = best[1].vdd if axis == "supply" else best[1].temp
+    return total, at["supply"], at["temperature"]
+
+
+def supply_slope(points: list[PointDrift], slicer: str, vdd: float) -> float:
+    """The steeper supply slope of a slicer's instant against the data (ps/V, magnitude)."""
+    slopes = [abs(p.shift[slicer] / (p.vdd - vdd)) for p in points if p.axis == "supply"]
+    if not slopes:
+        raise BudgetError("the drift record holds no supply end")
+    return max(slopes)
+
+
+def combined(points: list[PointDrift], vdd: float, temp: float) -> list[tuple[float, float, dict]]:
+    """Each corner of the range from the trained point's, with each slicer's summed shift."""
+    supply = [(vdd, {s: 0.0 for s in SLICERS})] + [(p.vdd, p.shift) for p in points
+                                                  if p.axis == "supply"]
+    heat = [(temp, {s: 0.0 for s in SLICERS})] + [(p.temp, p.shift) for p in points
+                                                 if p.axis == "temperature"]
+    out = []
+    for v, sv in supply:
+        for t, st in heat:
+            if v == vdd and t == temp:
+                continue
+            out.append((v, t, {s: sv[s] + st[s] for s in SLICERS}))
+    return out
+
+
+def pda_margins(link: model.Link, result: model.Pda, instant_ps: float) -> dict[str, tuple]:
+    """Each slicer's early and late margin (ps) on the peak-distortion eye at the even instant."""
+    out = {}
+    for s, h in (("e", result.h_e_mv), ("o", result.h_o_mv)):
+        height, _, left, right = model.open_span(result.phases_ps, h)
+        if height <= 0:
+            raise BudgetError(f"the peak-distortion eye of slicer_{s} is closed")
+        centre = 0.5 * (left + right)
+        t = centre + (instant_ps - centre + link.ui_ps / 2) % link.ui_ps - link.ui_ps / 2
+        out[s] = (t - left, right - t)
+    return out
+
+
+def monitor_spans(link: model.Link, code: int) -> tuple[float, float]:
+    """The delay the margin monitor moves each way from a code (ps), early side first."""
+    d = link.delay_ps
+    lo, hi = max(0, code - MONITOR_CODES), min(len(d) - 1, code + MONITOR_CODES)
+    return float(d[code] - d[lo]), float(d[hi] - d[code])
+
+
+def trained_code(data: dict) -> dict | None:
+    trained = data.get("trained")
+    if trained is None:
+        return None
+    if not isinstance(trained, dict):
+        raise BudgetError("the run's trained codes are not a record")
+    for key in ("delay", "trim_e", "trim_o", "vdd", "temp"):
+        value = trained.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise BudgetError(f"the run's trained codes lack {key}")
+    if not isinstance(trained["delay"], int) or not 0 <= trained["delay"] < model.DELAY_CODES:
+        raise BudgetError(f"the trained delay code {trained['delay']!r} is not a code")
+    return trained
+
+
+def pair(values: dict | tuple, form: str = "{:.0f}") -> str:
+    a, b = (values["e"], values["o"]) if isinstance(values, dict) else values
+    return f"{form.format(a)}/{form.format(b)}"
+
+
+def clock_path_lines(link: model.Link, data: dict, result: model.Pda) -> list[str]:
+    """Drift, supply-induced jitter and the monitor, at the run's trained code."""
+    title = heading("clock path from the trained point (outside pda_width)", "ps")
+    trained = trained_code(data)
+    if trained is None:
+        return [title,
+                "    no delay code was trained in this run (the model bench does not train), so",
+                "    drift, supply-induced jitter and the monitor's margin are not computed here;",
+                "    they come from a lane's snapshot: python3 -m boathook.budget --run LANE_RUN",
+                ""]
+    code = trained["delay"]
+    vdd, temp = trained["vdd"], trained["temp"]
+    instant = link.phase_ps("e", code)
+    lines = [title,
+             f"    trained at {vdd:g} V, {temp:g} C: delay code {code}, trim {trained['trim_e']}"
+             f"/{trained['trim_o']}; instants {instant:.1f}/{link.phase_ps('o', code):.1f} ps "
+             "after the bit's launch (slicer_e/slicer_o)"]
+    if data.get("drift") is None:
+        run = data.get("run", {})
+        fig = data.get("figures", {})
+        lines += [f"    a held lane: codes trained at {vdd:g} V, {temp:g} C and held at "
+                  f"{run.get('vdd', float('nan')):g} V, {run.get('temp', float('nan')):g} C; the "
+                  "drift is the lane's at the training point"]
+        if all(f"margin_{s}_{side}_ps" in fig for s in SLICERS for side in ("early", "late")):
+            lines.append("    measured there (transistors), early e/o "
+                         + pair({s: fig[f"margin_{s}_early_ps"] for s in SLICERS})
+                         + " ps, late e/o "
+                         + pair({s: fig[f"margin_{s}_late_ps"] for s in SLICERS}) + " ps")
+        return lines + [""]
+
+    points = drift_points(data["drift"], link.clock["lat_q_ps"])
+    base = data["drift"]["points"][0]
+    if abs(base["vdd"] - vdd) > blocks.POINT_TOLERANCE or \
+            abs(base["temp"] - temp) > blocks.POINT_TOLERANCE:
+        raise BudgetError(f"the drift record starts at {base['vdd']:g} V, {base['temp']:g} C, "
+                          f"not at the trained point")
+    if data["drift"].get("code") != code:
+        raise BudgetError(f"the drift record is at code {data['drift'].get('code')!r}, the "
+                          f"trained code is {code}")
+    lines += ["    each slicer's instant against the data at each end, e/o in ps, later positive",
+              "    (data: ser8's last mux, lat_q scaled by dline's fractional change, an estimate)"]
+    for p in points:
+        parts = "  ".join(f"{name} {pair({s: p.parts[s][name] for s in SLICERS}, '{:+.1f}')}"
+                          for name in ("clk_amp", "dline", "aperture", "data"))
+        lines.append(f"      {f'{p.vdd:g} V, {p.temp:g} C':<15}{parts}  "
+                     f"total {pair(p.shift, '{:+.1f}')}")
+    for p in points:
+        if p.axis == "temperature":
+            lines.append(f"    temperature, {temp:g} to {p.temp:g} C: "
+                         f"{pair({s: p.shift[s] / (p.temp - temp) for s in SLICERS}, '{:+.2f}')}"
+                         " ps/C (e/o)")
+
+    late = {s: worst_drift(points, s, True, vdd, temp) for s in SLICERS}
+    early = {s: worst_drift(points, s, False, vdd, temp) for s in SLICERS}
+    slope = max(supply_slope(points, s, vdd) for s in SLICERS)
+    jitter = slope * SUPPLY_NOISE_MV * 1e-3
+    for s in SLICERS:
+        lines.append(row(f"drift late, slicer_{s}, at {late[s][1]:g} V, {late[s][2]:g} C (whole)",
+                         late[s][0]))
+        lines.append(row(f"drift early, slicer_{s}, at {early[s][1]:g} V, {early[s][2]:g} C "
+                         "(whole)", early[s][0]))
+    lines.append(row(f"supply-induced jitter, {slope:.0f} ps/V x {SUPPLY_NOISE_MV:g} mV peak "
+                     "(assumed)", jitter))
+
+    # worst-case margins at the trained instant, user mode: the monitor runs only in PRBS mode
+    margins = pda_margins(link, result, instant)
+    lines += ["", heading("margins at the trained instant, user mode (no monitor credit)", "ps")]
+    for s in SLICERS:
+        for side, index, moved in (("early", 0, -early[s][0]), ("late", 1, late[s][0])):
+            start = margins[s][index]
+            left = start - APERTURE_PS / 2 - moved - jitter
+            lines.append(row(f"slicer_{s} {side}: pda {start:.1f}, less half the aperture window, "
+                             "drift and jitter", left))
+    span_early, span_late = monitor_spans(link, code)
+    lines += ["", heading("margin monitor, PRBS mode only", "ps"),
+              row(f"margin it leaves early, {MONITOR_CODES} codes below code {code}", span_early),
+              row(f"margin it leaves late, {MONITOR_CODES} codes above code {code}", span_late)]
+
+    # the codes held over the range, on the lane's own eye at the trained code
+    fig = data.get("figures", {})
+    keys = [f"model_margin_{s}_{side}_ps" for s in SLICERS for side in ("early", "late")]
+    lines += ["", heading("codes held over the range: margins e/o on the lane's eye (model)", "")]
+    if not all(k in fig for k in keys):
+        lines.append("    the run holds no model margins at the trained code")
+        return lines + [""]
+    at_tt = link.corner == "tt" and abs(vdd - 1.8) < 1e-6 and abs(temp - 25.0) < 1e-6
+    trained_early = {s: fig[f"model_margin_{s}_early_ps"] for s in SLICERS}
+    trained_late = {s: fig[f"model_margin_{s}_late_ps"] for s in SLICERS}
+    lines.append(f"    trained: early {pair(trained_early)}, late {pair(trained_late)}")
+    for v, t, shift in combined(points, vdd, temp):
+        early_m = {s: trained_early[s] + shift[s] for s in SLICERS}
+        late_m = {s: trained_late[s] - shift[s] for s in SLICERS}
+        text = f"    held at {v:g} V, {t:g} C: early {pair(early_m)}, late {pair(late_m)}"
+        recorded = HELD_RECORDED.get((round(v, 3), round(t, 1))) if at_tt else None
+        if recorded:
+            text += "; " + ", ".join(f"{side} {pair(m)}" for side, m in recorded.items()) + \
+                f" measured ({HELD_RECORD_RUN})"
+        lines.append(text)
+    return lines + [""]
+
+
+# --------------------------------------------------------------------------------------------
+# The drift against a whole clock-path run
+
+
+def whole_path_lines(data: dict, link: model.Link, runs: list[pathlib.Path]) -> list[str]:
+    """The lane's assembled drift against the model bench's clock path run at each far point."""
+    trained = trained_code(data)
+    if trained is None or data.get("drift") is None:
+        raise BudgetError("the whole-path check needs a lane's snapshot with its drift record")
+    code = trained["delay"]
+    points = drift_points(data["drift"], link.clock["lat_q_ps"])
+    # the whole path's instant moves with lat_e, the delay table and lat_q, and its data with
+    # the pulse's arrival at the pads (t_pad), which the assembly takes to cancel the clock pair's
+    lines = [f"clock path drift at code {code}, corner {link.corner}: assembled by the lane "
+             "against the model bench's clock path run at each point (ps, later positive)",
+             f"  {'point':<18}{'slicer':>7}{'assembled':>11}{'whole path':>12}{'difference':>12}"
+             f"{'data, est.':>12}{'data, run':>11}{'pads, run':>11}"]
+    # a corner of the range takes the sum of its two ends, as the budget does
+    vdd, temp = trained["vdd"], trained["temp"]
+    estimates = {(p.vdd, p.temp): (p.shift, {s: p.parts[s]["data"] for s in SLICERS})
+                 for p in points}
+    for v, t, shift in combined(points, vdd, temp):
+        if (v, t) not in estimates:
+            parts = [estimates[key][1] for key in ((v, temp), (vdd, t))]
+            estimates[(v, t)] = (shift, {s: parts[0][s] + parts[1][s] for s in SLICERS})
+    for path in runs:
+        _, far = load_run(named_run(path))
+        match = [key for key in estimates if abs(key[0] - far.vdd) < blocks.POINT_TOLERANCE
+                 and abs(key[1] - far.temp) < blocks.POINT_TOLERANCE]
+        if len(match) != 1:
+            raise BudgetError(f"{path}: its point {far.vdd:g} V, {far.temp:g} C is neither an "
+                              "end nor a corner of the lane's range")
+        shift, data_est = estimates[match[0]]
+        pads = far.t_pad_ps - link.t_pad_ps
+        data_run = link.clock["lat_q_ps"] - far.clock["lat_q_ps"]
+        for s in SLICERS:
+            whole = far.phase_ps(s, code) - link.phase_ps(s, code) - pads
+            lines.append(f"  {f'{far.vdd:g} V, {far.temp:g} C':<18}{s:>7}{shift[s]:11.1f}"
+                         f"{whole:12.1f}{shift[s] - whole:12.1f}{data_est[s]:12.1f}"
+                         f"{data_run:11.1f}{0.0 - pads:11.1f}")
+    return lines
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m boathook.budget")
     parser.add_argument("--route-mm", type=float, default=model.ROUTE_MM)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--build", type=pathlib.Path, default=pathlib.Path("build/model"))
+    parser.add_argument("--run", type=pathlib.Path,
+                        help="a lane's or model's run folder or snapshot, in place of --build")
+    parser.add_argument("--check-path", type=pathlib.Path, nargs="+", metavar="MODEL_RUN",
+                        help="model runs at the far points, against the lane's drift (--run)")
     args = parser.parse_args(argv)
     try:
         if not args.route_mm > 0:
             raise BudgetError(f"route length must be > 0 mm, not {args.route_mm}")
-        path = find_run(args.build, args.corner)
+        path = named_run(args.run) if args.run else find_run(args.build, args.corner)
         data, link = load_run(path)
-        lines = report(route_link(data, link, args.route_mm, path), args.route_mm, link.corner,
-                       path, data)
+        if args.check_path:
+            lines = whole_path_lines(data, link, args.check_path)
+        else:
+            lines = report(route_link(data, link, args.route_mm, path), args.route_mm,
+                           link.corner, path, data)
     except (BudgetError, model.ModelError, cascade.CascadeError) as e:
         print(f"budget: {e}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -48,6 +49,7 @@ MAX_CLOCK_SKEW = UI / 4  # clk_sb's rise from clk_s's fall; more is a wrong net
 BEHAVIOURAL = set("befghasw")
 
 NO_TRIM = 32            # offset binary, 32 trims nothing
+SNAPSHOT_NAME = "lane.json"
 
 N_WARM = 2              # alternating words while the clocks and the bias settle
 N_RUN = 32              # the preamble's runs of ones and of zeros (bits each)
@@ -623,6 +625,17 @@ def bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vd
     fig["trim_e"], fig["trim_o"], fig["delay_code"] = codes["trim_e"], codes["trim_o"], codes["delay"]
     fig["run_first"], fig["run_length"] = codes["run_first"], codes["run_length"]
 
+    # the clock path's parts at the trained code, here and at the ends of the range. A held
+    # lane trains where its corner's own lane does, so it leaves this to that lane.
+    drift = None
+    if not held:
+        code = codes["delay"]
+        drift = blocks.drift(train_header, netlist, workdir / "drift", code, train_vdd,
+                             snap["temp"], snap["clock"]["aperture_e_ps"],
+                             1e-3 * (snap["trim"]["thr0_mv"] + snap["trim"]["bit_mv"][5]),
+                             snap["delay"]["d0_ps"] + snap["delay"]["d_ps"][code])
+    c_drift = cpu_seconds()
+
     # the slicer is slower away from the training point, so a held lane's margins take the
     # aperture measured again at the row's own supply and temperature. Its input step stays
     # centred on the training point's threshold at code 32, and a step that no longer crosses
@@ -644,9 +657,29 @@ def bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vd
     fig["aperture_train_e_ps"] = clock["aperture_e_ps"]
     fig["aperture_train_o_ps"] = clock["aperture_o_ps"]
     fig.update(agreement(link, fold, lane_fig, codes["delay"]))
-    fig["blocks_cpu_s"], fig["train_cpu_s"] = c1 - c0 + c3 - c2, c2 - c1
+    fig["blocks_cpu_s"], fig["train_cpu_s"] = c1 - c0 + c3 - c_drift, c2 - c1
+    fig["drift_cpu_s"] = c_drift - c2
     fig["deck_cpu_s"] = c4 - c3
+
+    # the snapshot with its trained codes and instants, for the budget
+    trained = {"trim_e": int(codes["trim_e"]), "trim_o": int(codes["trim_o"]),
+               "delay": int(codes["delay"]), "run_first": int(codes["run_first"]),
+               "run_length": int(codes["run_length"]), "vdd": float(train_vdd),
+               "temp": float(snap["temp"]),
+               "instant_e_ps": link.phase_ps("e", codes["delay"]),
+               "instant_o_ps": link.phase_ps("o", codes["delay"])}
+    run_point = {"vdd": float(vdd), "temp": float(blocks.read_temp(header))}
+    record = {"corner": corner, "snapshot": snap, "trained": trained, "drift": drift,
+              "run": run_point, "figures": fig}
+    (workdir / SNAPSHOT_NAME).write_text(json.dumps(record, indent=1, default=plain))
     return fig
+
+
+def plain(value):
+    """A numpy scalar as the Python number it holds, for the snapshot's JSON."""
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} is not written into the lane's snapshot")
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -93,6 +93,83 @@ def test_delay_table_missing_code_fails():
         blocks.delay_from_runs([0, 1, 2, 4, 8, 16, 32, 64, 63, 63], [1e-9] * 10)
 
 
+def test_delay_deck_reads_clk_sb_and_sets_each_temperature(tmp_path):
+    runs = [(60, 0.0, 25.0), (60, -0.09, 25.0), (60, 0.0, -40.0)]
+    deck = blocks.delay_deck(tmp_path / "h.spice", tmp_path / "n.spice", runs, "t", "drift",
+                             5e-9)
+    assert "meas tran w_br when v(clk_sb)=half rise=2" in deck
+    assert "let const.dbr[n] = w_br - w_if" in deck
+    assert "set temp = $&tc" in deck
+    assert "let temps[2] = -40.0" in deck
+    assert "let tstp = 5.000000e-09" in deck and "w_sf + 0.35e-9" not in deck
+    plain = blocks.delay_deck(tmp_path / "h.spice", tmp_path / "n.spice", [(127, 0.0), (0, 0.0)],
+                              "t", "delay")
+    assert "set temp" not in plain and "w_sf + 0.35e-9" in plain
+    with pytest.raises(BlockError):
+        blocks.delay_deck(tmp_path / "h.spice", tmp_path / "n.spice", [(0, 0.0, 25.0), (1, 0.0)],
+                          "t", "drift")
+
+
+# --- drift ------------------------------------------------------------------------------------
+
+def test_far_points_one_sided_at_the_range_ends():
+    assert blocks.far_points(1.8, 25.0) == [(1.71, 25.0), (1.89, 25.0), (1.8, -40.0),
+                                            (1.8, 125.0)]
+    assert blocks.far_points(1.71, 125.0) == [(1.89, 125.0), (1.71, -40.0)]
+    assert blocks.far_points(1.89, -40.0) == [(1.71, -40.0), (1.89, 125.0)]
+    assert blocks.supply_ends(1.71) == (1.71, 1.89)
+    for vdd, temp in ((1.66, 125.0), (1.94, -40.0), (1.8, 130.0)):
+        with pytest.raises(BlockError, match="outside the specified"):
+            blocks.far_points(vdd, temp)
+
+
+def test_read_vdd_and_temp_of_a_header(tmp_path):
+    header = tmp_path / "h.spice"
+    header.write_text("* tt\n.temp 125\n.param vdd=1.71\n")
+    assert blocks.read_vdd(header) == 1.71
+    assert blocks.read_temp(header) == 125.0
+    header.write_text("* tt\n.temp 125\n")
+    with pytest.raises(BlockError):
+        blocks.read_vdd(header)
+
+
+def clkamp_waves(rise_ps, fall_ps, stop=24e-9, step=0.5e-12):
+    """Pads' 1 GHz sine, ck rising rise_ps after its rising crossing, ckb fall_ps after falling."""
+    t = np.arange(0.0, stop, step)
+    pad = 0.9 + 0.05 * np.sin(2 * np.pi * 1e9 * t)
+    padn = 0.9 - 0.05 * np.sin(2 * np.pi * 1e9 * t)
+    ck = square(t, 1e-9, rise_ps * 1e-12, 0.5e-9)
+    ckb = square(t, 1e-9, 0.5e-9 + fall_ps * 1e-12, 0.5e-9)
+    return t, pad, padn, ck, ckb
+
+
+def test_clkamp_edges_of_known_delays():
+    t, pad, padn, ck, ckb = clkamp_waves(150.0, 170.0)
+    d = blocks.clkamp_edges(t, pad, padn, ck, ckb, VDD, 20e-9)
+    assert d["e"] * 1e12 == pytest.approx(150.0, abs=0.5)
+    assert d["o"] * 1e12 == pytest.approx(170.0, abs=0.5)
+    swapped = blocks.clkamp_edges(t, padn, pad, ck, ckb, VDD, 20e-9)
+    assert swapped["e"] * 1e12 == pytest.approx(650.0, abs=0.5)
+
+
+def test_clkamp_edges_dead_or_wandering_fail():
+    t, pad, padn, ck, ckb = clkamp_waves(150.0, 170.0)
+    with pytest.raises(BlockError):
+        blocks.clkamp_edges(t, pad, padn, np.zeros_like(t), ckb, VDD, 20e-9)
+    late = np.where(t > 22e-9, np.roll(ck, 20), ck)            # 10 ps later after 22 ns
+    with pytest.raises(BlockError, match="not one settled edge"):
+        blocks.clkamp_edges(t, pad, padn, late, ckb, VDD, 20e-9)
+
+
+def test_drift_deck_for_clk_amp_sets_each_point(tmp_path):
+    deck = blocks.clkamp_deck(tmp_path / "h.spice", tmp_path / "n.spice",
+                              [(1.8, 25.0), (1.71, 25.0), (1.8, -40.0)], 1.8)
+    assert deck.count("tran 5p") == 3
+    assert "set temp = -40" in deck and "alter vdd dc = 1.71" in deck
+    assert "wrdata clkamp_2.txt" in deck
+    assert "xca pad padn iref ck ckb vdd 0 clk_amp" in deck
+
+
 # --- aperture ---------------------------------------------------------------------------------
 
 def test_aperture_from_trials():

@@ -1,5 +1,6 @@
 """Tests of the lane bench's own code: the netlist check, the stimulus and its measurements."""
 
+import json
 import pathlib
 
 import numpy as np
@@ -470,11 +471,20 @@ def fake_bench(monkeypatch, tmp_path, held):
     from boathook import blocks, model, train
     calls = {}
     snap = {"clock": {"aperture_e_ps": 42.0, "aperture_o_ps": 43.0},
-            "trim": {"thr0_mv": -60.0, "bit_mv": [2, 4, 8, 16, 32, 61.0]}}
+            "trim": {"thr0_mv": -60.0, "bit_mv": [2, 4, 8, 16, 32, 61.0]},
+            "delay": {"d0_ps": 1600.0, "d_ps": [10.0 * c for c in range(128)]}}
 
     def measure_all(header, netlist, workdir, vdd, corner=None, temp=None):
         calls["train"] = (pathlib.Path(header).read_text(), vdd)
-        return snap
+        return dict(snap, temp=125.0 if temp is None else temp)
+
+    def drift(header, netlist, workdir, code, vdd, temp, aperture_ps, centre_v, delay_ps):
+        calls["drift"] = (code, vdd, temp, aperture_ps, centre_v, delay_ps)
+        return {"code": code, "points": []}
+
+    class Link:
+        def phase_ps(self, slicer, code):
+            return 2000.0 + 10 * code + (12.0 if slicer == "o" else 0.0)
 
     def aperture(header, netlist, workdir, vdd, centre_v):
         calls["aperture"] = (pathlib.Path(header).read_text(), vdd, centre_v)
@@ -489,7 +499,8 @@ def fake_bench(monkeypatch, tmp_path, held):
 
     monkeypatch.setattr(blocks, "measure_all", measure_all)
     monkeypatch.setattr(blocks, "aperture", aperture)
-    monkeypatch.setattr(model.Link, "from_snapshot", classmethod(lambda cls, s: object()))
+    monkeypatch.setattr(blocks, "drift", drift)
+    monkeypatch.setattr(model.Link, "from_snapshot", classmethod(lambda cls, s: Link()))
     monkeypatch.setattr(model, "pda", lambda link: Pda())
     monkeypatch.setattr(train, "train", lambda s, w: {"trim_e": 30, "trim_o": 33, "delay": 61,
                                                       "run_first": 40, "run_length": 42})
@@ -521,3 +532,24 @@ def test_lane_at_its_own_point_keeps_the_training_aperture(monkeypatch, tmp_path
     assert calls["run"] == pytest.approx((42e-12, 43e-12))
     assert (fig["aperture_e_ps"], fig["aperture_o_ps"]) == (42.0, 43.0)
     assert (fig["aperture_train_e_ps"], fig["aperture_train_o_ps"]) == (42.0, 43.0)
+
+
+def test_lane_writes_its_trained_codes_instants_and_drift(monkeypatch, tmp_path):
+    fig, calls = fake_bench(monkeypatch, tmp_path, held=False)
+    record = json.loads((tmp_path / lane.SNAPSHOT_NAME).read_text())
+    trained = record["trained"]
+    assert (trained["trim_e"], trained["trim_o"], trained["delay"]) == (30, 33, 61)
+    assert (trained["vdd"], trained["temp"]) == (1.71, 125.0)
+    assert (trained["instant_e_ps"], trained["instant_o_ps"]) == (2610.0, 2622.0)
+    assert calls["drift"] == pytest.approx((61, 1.71, 125.0, 42.0, 1e-3 * (-60 + 61), 2210.0))
+    assert record["drift"] == {"code": 61, "points": []}
+    assert record["run"] == {"vdd": 1.71, "temp": 125.0}
+    assert record["figures"]["delay_code"] == 61 and "drift_cpu_s" in record["figures"]
+
+
+def test_held_lane_writes_its_codes_and_leaves_the_drift(monkeypatch, tmp_path):
+    fig, calls = fake_bench(monkeypatch, tmp_path, held=True)
+    record = json.loads((tmp_path / lane.SNAPSHOT_NAME).read_text())
+    assert "drift" not in calls and record["drift"] is None
+    assert (record["trained"]["vdd"], record["trained"]["temp"]) == (1.8, 25.0)
+    assert record["run"] == {"vdd": 1.71, "temp": 125.0}

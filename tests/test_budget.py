@@ -1,0 +1,259 @@
+# ============================================================================================
+# test_budget.py: clock-path drift, monitor and held codes in the budget
+# ============================================================================================
+
+import copy
+import json
+
+import numpy as np
+import pytest
+
+from boathook import budget
+
+UI = 500.0
+DT = 2.0
+
+# Flat-topped pulse with no crosstalk: main cursor 100 mV on 800..1200 ps, post-cursor 20 mV one
+# UI later. With 12 mV offset and 5 mV sensitivity h0 opens at 768.5 ps (2u - 137 = 0 on the
+# rise) and closes at 1239.375 ps (63 - 1.6v = 0 on the fall).
+PULSE = [(700, 0), (800, 100), (1200, 100), (1300, 20), (1700, 20), (1800, 0)]
+BIT_PS = [10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 640.0]
+BIT_MV = [-2.0, -4.0, -8.0, -16.0, -32.0, -64.0]
+CODE = 30                   # d = 20 + 40 + 80 + 160 = 300 ps, so slicer_e samples at 2000 ps
+
+# ps/V and ps/C of each part, slicer_e and slicer_o (dline_o is the steeper with supply)
+SLOPES = {"clk_amp_e_ps": (-200.0, -0.8), "clk_amp_o_ps": (-200.0, -0.8),
+          "dline_e_ps": (-1000.0, 0.5), "dline_o_ps": (-1100.0, 0.5), "aperture_ps": (-100.0, 0.1)}
+BASE = {"clk_amp_e_ps": 170.0, "clk_amp_o_ps": 172.0, "dline_e_ps": 2000.0, "dline_o_ps": 2000.0,
+        "aperture_ps": 40.0}
+
+
+def ramps(t, points):
+    times, values = zip(*points)
+    return np.interp(t, times, values, left=0.0, right=0.0)
+
+
+def snapshot(samples=7600):
+    t = np.arange(samples) * DT
+    delay = [sum(BIT_PS[i] for i in range(7) if c >> i & 1) for c in range(128)]
+    thr = [40.0 + sum(BIT_MV[i] for i in range(6) if c >> i & 1) for c in range(64)]
+    return {"corner": "tt", "vdd": 1.8, "temp": 25.0, "ui_ps": UI,
+            "pulse": {"dt_ps": DT, "p_mv": ramps(t, PULSE).tolist(), "x_mv": [0.0] * samples,
+                      "t_pad_ps": 600.0},
+            "clock": {"lat_q_ps": 300.0, "lat_e_ps": 2000.0, "lat_o_ps": 2010.0,
+                      "aperture_e_ps": 40.0, "aperture_o_ps": 40.0, "dcd_ps": 10.0,
+                      "supply_ps_per_v": -1000.0},
+            "delay": {"d0_ps": 1800.0, "bit_ps": BIT_PS, "d63_ps": delay[63],
+                      "d127_ps": delay[127], "gamma_per_ps": 0.0, "gamma2_per_ps2": 0.0,
+                      "d_ps": delay},
+            "trim": {"thr0_mv": 40.0, "bit_mv": BIT_MV, "thr_mv": thr},
+            "slicer": {"sensitivity_mv": 5.0}}
+
+
+def point(vdd, temp, slopes=SLOPES, base=BASE, trained=(1.8, 25.0)):
+    out = {"vdd": vdd, "temp": temp}
+    for key, (per_v, per_c) in slopes.items():
+        out[key] = base[key] + per_v * (vdd - trained[0]) + per_c * (temp - trained[1])
+    return out
+
+
+def lane_record(points=None, trained=(1.8, 25.0), corner="tt"):
+    if points is None:
+        points = [point(1.8, 25.0), point(1.71, 25.0), point(1.89, 25.0), point(1.8, -40.0),
+                  point(1.8, 125.0)]
+    snap = snapshot()
+    snap["corner"], snap["vdd"], snap["temp"] = corner, trained[0], trained[1]
+    return {"corner": corner, "snapshot": snap,
+            "trained": {"trim_e": 33, "trim_o": 34, "delay": CODE, "run_first": 10,
+                        "run_length": 40, "vdd": trained[0], "temp": trained[1],
+                        "instant_e_ps": 2000.0, "instant_o_ps": 2010.0},
+            "drift": {"code": CODE, "points": points},
+            "run": {"vdd": trained[0], "temp": trained[1]},
+            "figures": {"model_margin_e_early_ps": 220.0, "model_margin_e_late_ps": 240.0,
+                        "model_margin_o_early_ps": 221.0, "model_margin_o_late_ps": 239.0}}
+
+
+def run_budget(tmp_path, capsys, record, name="lane.json"):
+    (tmp_path / name).write_text(json.dumps(record))
+    code = budget.main(["--run", str(tmp_path)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def rows(text):
+    out = {}
+    for line in text.splitlines():
+        label, _, value = line.rpartition(" ")
+        out[label.strip()] = value
+    return out
+
+
+# --- drift by hand ----------------------------------------------------------------------------
+# At 1.71 V dline_e is 90 ps and dline_o 99 ps slower, a mean fraction of 0.04725, so the data
+# path (lat_q 300 ps) is 14.175 ps slower: e moves 18 + 90 + 9 - 14.175 = 102.825 ps later and o
+# 111.825 ps; at 1.89 V the same earlier. At -40 C: 52 - 32.5 - 6.5 + 4.875 = 17.875 ps later; at
+# 125 C: -80 + 50 + 10 - 7.5 = -27.5 ps.
+
+def test_drift_of_known_sensitivities():
+    points = budget.drift_points(lane_record()["drift"], 300.0)
+    shifts = {(p.vdd, p.temp): p.shift for p in points}
+    assert shifts[(1.71, 25.0)]["e"] == pytest.approx(102.825)
+    assert shifts[(1.71, 25.0)]["o"] == pytest.approx(111.825)
+    assert shifts[(1.89, 25.0)]["e"] == pytest.approx(-102.825)
+    assert shifts[(1.8, -40.0)]["e"] == pytest.approx(17.875)
+    assert shifts[(1.8, 125.0)]["o"] == pytest.approx(-27.5)
+    assert budget.worst_drift(points, "e", True, 1.8, 25.0) == pytest.approx((120.7, 1.71, -40.0))
+    assert budget.worst_drift(points, "o", False, 1.8, 25.0) == \
+        pytest.approx((-139.325, 1.89, 125.0))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_supply_slope_takes_the_steeper_slicer_in_both_orders(swap):
+    slopes = dict(SLOPES)
+    if swap:
+        slopes["dline_e_ps"], slopes["dline_o_ps"] = slopes["dline_o_ps"], slopes["dline_e_ps"]
+    record = lane_record([point(v, t, slopes) for v, t in
+                          [(1.8, 25.0), (1.71, 25.0), (1.89, 25.0), (1.8, -40.0), (1.8, 125.0)]])
+    points = budget.drift_points(record["drift"], 300.0)
+    steep = max(budget.supply_slope(points, s, 1.8) for s in "eo")
+    assert steep == pytest.approx(111.825 / 0.09)
+
+
+def test_budget_prints_drift_whole_and_margins(tmp_path, capsys):
+    code, out, err = run_budget(tmp_path, capsys, lane_record())
+    assert code == 0, err
+    r = rows(out)
+    assert r["drift late, slicer_e, at 1.71 V, -40 C (whole)"] == "120.7"
+    assert r["drift late, slicer_o, at 1.71 V, -40 C (whole)"] == "129.7"
+    assert r["drift early, slicer_e, at 1.89 V, 125 C (whole)"] == "-130.3"
+    assert r["drift early, slicer_o, at 1.89 V, 125 C (whole)"] == "-139.3"
+    assert r["supply-induced jitter, 1242 ps/V x 30 mV peak (assumed)"] == "37.3"
+    # pda margins at 1000 ps: e 201.5 / 209.375, o (10 ps later, +-15 ps) 196.5 / 184.375
+    label = "slicer_{} {}: pda {}, less half the aperture window, drift and jitter"
+    assert r[label.format("e", "early", "201.5")] == "18.9"
+    assert r[label.format("e", "late", "209.4")] == "36.4"
+    assert r[label.format("o", "early", "196.5")] == "4.9"
+    assert r[label.format("o", "late", "184.4")] == "2.4"
+    # the monitor moves 3 codes from 30: codes 27 (270 ps) and 33 (330 ps)
+    assert r["margin it leaves early, 3 codes below code 30"] == "30.0"
+    assert r["margin it leaves late, 3 codes above code 30"] == "30.0"
+    assert "temperature: not measured" not in out
+    assert "trigger" not in out
+
+
+def test_budget_held_codes_and_recorded_lanes(tmp_path, capsys):
+    code, out, err = run_budget(tmp_path, capsys, lane_record())
+    assert code == 0, err
+    held = [line for line in out.splitlines() if "held at 1.71 V, 125 C" in line]
+    # e moves 102.825 - 27.5 = 75.325 ps later, o 84.325 ps
+    assert held == ["    held at 1.71 V, 125 C: early 295/305, late 165/155; late 70/71 measured "
+                    "(lane_held in CI at 6ad89b6)"]
+    assert any(line.startswith("    held at 1.89 V, -40 C: ") and "early 51/51 measured" in line
+               for line in out.splitlines())
+
+
+def test_budget_one_sided_at_the_slow_corner(tmp_path, capsys):
+    trained = (1.71, 125.0)
+    points = [point(v, t, trained=trained) for v, t in [(1.71, 125.0), (1.89, 125.0),
+                                                         (1.71, -40.0)]]
+    code, out, err = run_budget(tmp_path, capsys, lane_record(points, trained, "ss"))
+    assert code == 0, err
+    r = rows(out)
+    # 1.89 V: -36 - 180 - 18 ps, and the data path 300 ps x (0.09 + 0.099) / 2 = 28.35 ps earlier;
+    # -40 C moves e 132 - 82.5 - 16.5 + 12.375 = 45.375 ps later, so it adds nothing early
+    assert float(r["drift early, slicer_e, at 1.89 V, 125 C (whole)"]) == \
+        pytest.approx(-205.65, abs=0.06)
+    assert float(r["drift late, slicer_e, at 1.71 V, -40 C (whole)"]) == \
+        pytest.approx(45.375, abs=0.06)
+    assert "1.66" not in out and "1.94" not in out
+    assert not any("measured (lane_held" in line for line in out.splitlines())
+
+
+def test_budget_after_the_model_bench_says_no_code_was_trained(tmp_path, capsys):
+    record = {"snapshot": snapshot(), "figures": {}}
+    code, out, err = run_budget(tmp_path, capsys, record, "model.json")
+    assert code == 0, err
+    assert "no delay code was trained in this run" in out
+    assert "drift late" not in out and "ps/V x" not in out
+
+
+@pytest.mark.parametrize("damage", ["no_cold_end", "no_clk_amp", "garbled", "extra_point",
+                                    "wrong_code", "no_points"])
+def test_budget_missing_or_garbled_drift_fails(tmp_path, capsys, damage):
+    record = lane_record()
+    points = record["drift"]["points"]
+    if damage == "no_cold_end":
+        del points[3]
+    elif damage == "no_clk_amp":
+        del points[2]["clk_amp_o_ps"]
+    elif damage == "garbled":
+        points[1]["dline_e_ps"] = "slow"
+    elif damage == "extra_point":
+        points.append(point(1.66, 25.0))
+    elif damage == "wrong_code":
+        record["drift"]["code"] = CODE + 1
+    elif damage == "no_points":
+        record["drift"] = {"code": CODE}
+    code, _, err = run_budget(tmp_path, capsys, record)
+    assert code != 0
+    assert err.startswith("budget: ")
+
+
+def test_budget_run_folder_with_two_snapshots_fails(tmp_path, capsys):
+    for name in ("a", "b"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "lane.json").write_text(json.dumps(lane_record()))
+    assert budget.main(["--run", str(tmp_path)]) != 0
+    assert "2 lane.json files" in capsys.readouterr().err
+
+
+# --- the whole-path check ---------------------------------------------------------------------
+
+def test_whole_path_check_against_a_known_far_run(tmp_path, capsys):
+    lane = tmp_path / "lane"
+    lane.mkdir()
+    (lane / "lane.json").write_text(json.dumps(lane_record()))
+    far = copy.deepcopy(snapshot())
+    far["vdd"] = 1.71
+    far["clock"].update(lat_e_ps=2100.0, lat_o_ps=2120.0, lat_q_ps=314.0, dcd_ps=20.0)
+    far["pulse"]["t_pad_ps"] = 605.0
+    run = tmp_path / "far"
+    run.mkdir()
+    (run / "model.json").write_text(json.dumps({"snapshot": far, "figures": {}}))
+    assert budget.main(["--run", str(lane), "--check-path", str(run)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    e = [line.split() for line in out if line.strip().startswith("1.71 V, 25 C") and " e " in line]
+    o = [line.split() for line in out if line.strip().startswith("1.71 V, 25 C") and " o " in line]
+    # whole path: e 100 - 14 - 5 = 81 ps, o 110 - 14 - 5 = 91 ps, as the data reach the pads
+    # 5 ps later; the data part -14 against the estimate's -14.175
+    assert e[0][5:] == ["102.8", "81.0", "21.8", "-14.2", "-14.0", "-5.0"]
+    assert o[0][5:] == ["111.8", "91.0", "20.8", "-14.2", "-14.0", "-5.0"]
+
+
+def test_whole_path_check_at_a_point_the_lane_lacks_fails(tmp_path, capsys):
+    lane = tmp_path / "lane"
+    lane.mkdir()
+    (lane / "lane.json").write_text(json.dumps(lane_record()))
+    far = snapshot()
+    far["vdd"] = 1.75
+    run = tmp_path / "far"
+    run.mkdir()
+    (run / "model.json").write_text(json.dumps({"snapshot": far, "figures": {}}))
+    assert budget.main(["--run", str(lane), "--check-path", str(run)]) != 0
+    assert "neither an end nor a corner" in capsys.readouterr().err
+
+
+def test_whole_path_check_at_a_corner_sums_both_ends(tmp_path, capsys):
+    lane = tmp_path / "lane"
+    lane.mkdir()
+    (lane / "lane.json").write_text(json.dumps(lane_record()))
+    far = snapshot()
+    far["vdd"], far["temp"] = 1.71, 125.0
+    run = tmp_path / "far"
+    run.mkdir()
+    (run / "model.json").write_text(json.dumps({"snapshot": far, "figures": {}}))
+    assert budget.main(["--run", str(lane), "--check-path", str(run)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    e = [line.split() for line in out if line.strip().startswith("1.71 V, 125 C") and " e " in line]
+    # 102.825 - 27.5 ps assembled against an unchanged whole path; data -14.175 - 7.5
+    assert e[0][5:] == ["75.3", "0.0", "75.3", "-21.7", "0.0", "0.0"]
