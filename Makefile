@@ -66,14 +66,14 @@ model: $(STAMP) draw
 	$(PYTHON) -m boathook.budget --route-mm 5 --corner $(CORNER)
 
 # The lane's drift of the sampling instants, assembled from its parts, against the model bench's
-# whole clock path run at each end of the range, once at CORNER (long: one model run a point).
-# DRIFT_LANE is a lane's run folder at CORNER; DRIFT_POINTS are its far points.
+# whole clock path run at each end and two corners of the range, once at CORNER (long: one model
+# run a point). DRIFT_LANE is a lane's run folder at CORNER; a point's settings join with +.
 DRIFT_LANE ?= build/lane/$(CORNER)
-DRIFT_POINTS ?= vdd=1.71 vdd=1.89 temp=-40 temp=125
+DRIFT_POINTS ?= vdd=1.71 vdd=1.89 temp=-40 temp=125 vdd=1.71+temp=125 vdd=1.89+temp=-40
 drift-check: $(STAMP) draw
 	for point in $(DRIFT_POINTS); do \
-	  signoff sim signoff/lane.toml model --corner $(CORNER) -j 1 --at $$point \
-	    --out build/drift/$(CORNER)/$$point || exit 1; done
+	  signoff sim signoff/lane.toml model --corner $(CORNER) -j 1 \
+	    --at $$(echo $$point | sed 's/+/ --at /g') --out build/drift/$(CORNER)/$$point || exit 1; done
 	$(PYTHON) -m boathook.budget --run $(DRIFT_LANE) \
 	  --check-path $(addprefix build/drift/$(CORNER)/,$(DRIFT_POINTS))
 

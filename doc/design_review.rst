@@ -515,8 +515,14 @@ outside CI where a reading raised a doubt. W6 to W13 are to come and stand in si
    * - W10
      - The budget's clock-path drift leaves out clk_amp and the trained code and is clipped.
      - margin
-     - To come.
-     - To come (signoff/pending review-W10).
+     - The lane measures each slicer's instant against the data at its trained code, at the
+       trained point and at each end of the range (clk_amp alone, dline and rx_clkbuf at the
+       code, the aperture, lat_q scaled). The budget prints the drift whole, the supply-induced
+       jitter from the same slope and the monitor's 3 codes as the margin it leaves.
+     - pytest tests/test_budget.py (known ps/V and ps/°C, both ends and signs, a missing part
+       fails); ``python3 -m boathook.budget --run`` on the lanes at tt and ss and
+       ``make drift-check`` at tt (doc/blocks.md); the negative margins stand in
+       signoff/pending (clock-drift-margin).
    * - W11
      - The peak-distortion eye aligns the aggressor's edges with the victim's.
      - risk
@@ -641,3 +647,51 @@ and a two-cycle bisection of the threshold after a +50 mV and after a −50 mV d
      - des2to8 and the logic see rst_n; the first words after the clock starts are not compared
        by the lane. Hold with clk stopped for a long time is not run.
      - Not run (signoff/pending review-Y12).
+
+Review of the changes after W1 to W14
+-------------------------------------
+
+One reading pass over the changed plan and its work orders, given only the specification, the
+limits, the plan and the findings above. X4 concerns the logic's monitor fence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - A whole clock path settled at vdd ± 50 mV and at the temperature ends in every lane would
+       add some 80 CPU minutes to CI.
+     - margin
+     - The drift is assembled from short runs of the parts at the trained code inside each lane
+       (no settled clock path), and checked once against the model bench's whole clock path in
+       ``make drift-check``.
+     - drift_cpu_s of the lanes at tt and ss (96 and 59 CPU s); ``make drift-check
+       CORNER=tt`` (doc/blocks.md). CI's total against its cuts stands in signoff/pending
+       (review-X1).
+   * - X2
+     - ck1 to clk_s counts the clock pair's own front end and leaves out ser8's last mux; ±50 mV
+       leaves the range at ss and ff; the temperature term was not measured.
+     - margin
+     - Each slicer's instant against the data (lat_e − lat_q, lat_o − lat_q, clk_sb for
+       slicer_o), one-sided inside 1.71 to 1.89 V and −40 to 125 °C, temperature measured.
+     - pytest tests/test_blocks.py (far points one-sided) and tests/test_budget.py (an ss run
+       moves only to 1.89 V and −40 °C); the lanes at tt and ss.
+   * - X3
+     - The budget credited the margin monitor in user mode, where it does not run.
+     - risk
+     - The budget prints the drift and the margins in user mode with no monitor credit, the
+       monitor's margin apart (PRBS mode only), and the margins with the codes held over the
+       range, ss at 1.89 V among them, beside the tt held lanes.
+     - pytest tests/test_budget.py; ``python3 -m boathook.budget --run`` on the lane at ss.
+   * - X5
+     - The budget read the model bench's snapshot, which has no trained code.
+     - risk
+     - The lane writes lane.json with its trained codes, instants and drift; from a model run
+       alone the budget says that no code was trained.
+     - pytest tests/test_lane.py (the snapshot written, held or not) and tests/test_budget.py
+       (no code trained).

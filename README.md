@@ -166,7 +166,9 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make model CORNER=ss` | the model's block benches and the peak-distortion eye, then the budget at 5 mm |
-| `python3 -m boathook.budget --route-mm 5` | the worst-case eye with every voltage and timing term named, from the last `make model` run; drift and supply jitter as lines of their own |
+| `python3 -m boathook.budget --route-mm 5` | the worst-case eye with every voltage and timing term named, from the last `make model` run, which trains no code, so the clock path's lines say so |
+| `python3 -m boathook.budget --run build/lane/tt` | the same from a lane's run folder (its lane.json), with the trained codes: each slicer's drift against the data over the whole specified range, the supply-induced jitter, the margins in user mode and those the margin monitor leaves in PRBS mode, and the margins with the codes held at each corner of the range |
+| `make drift-check CORNER=tt` | the lane's assembled drift against the model bench's whole clock path at each end of the range (one model run a point; DRIFT_LANE names the lane's run folder) |
 | `make train` | the logic bench's cases in cocotb on Icarus, and the training trace on the committed tt snapshot |
 | `make synth` | the logic through Yosys for sky130hd, with its cell count (2644 cells) |
 | `make crossings` | the block benches at the crossed corners (long) |

@@ -518,9 +518,9 @@ The modules are listed below.
 |---|---|---|
 | lane | `python3 -m boathook.lane` (bench lane), `--held` (bench lane_held) | block benches and training at the row's point (the locked corner's with `--held`), then the whole slice in transistors at the trained codes and the model against it |
 | model | `python3 -m boathook.model` (bench model) | block benches, the peak-distortion eye at 5 mm and over 8 mm by the cascade, the error-rate estimate |
-| blocks | - | the transistor benches behind the model's snapshot: trim table, delay table, supply sensitivity, aperture, clock path, victim and aggressor pulses |
+| blocks | - | the transistor benches behind the model's snapshot: trim table, delay table, supply sensitivity at code 0 over the supply range, aperture, clock path, victim and aggressor pulses; for the lane, the clock path's parts at the trained code over the range |
 | cascade | - | tx_drv's source and the receive loads from ngspice, cascaded with the interposer ladder at other route lengths |
-| budget | `python3 -m boathook.budget` | the worst-case eye with every term named, from the last model run |
+| budget | `python3 -m boathook.budget` | the worst-case eye with every term named, from the last model run or a lane's lane.json (`--run`), with the drift of the sampling instants; `--check-path` holds the drift against the model bench's clock path |
 | logic_bench, logic_tb | `python3 -m boathook.logic_bench` (bench logic) | the logic's cocotb cases on Icarus around a link emulator built on the model, then the reset test |
 | train | `python3 -m boathook.train` | one training of the RTL on the model at a snapshot, with its trace |
 | reset_test | - | lane_logic's output bits left unknown after reset |
@@ -557,6 +557,73 @@ one raises an error on an input it cannot measure and never returns a figure fro
 guessed input. The pattern generators shift each new bit in at bit 0 of the seed, which holds the
 latest bit, so from the all-ones seed PRBS7 starts with six zeros and a one, and PRBS15 with 14
 zeros and a one.
+
+### Drift of the sampling instants
+
+Each slicer's decision instant moves against the data when the supply and the temperature leave
+the point where the codes were trained. After training, the lane measures the parts of that
+movement at the trained delay code, at the trained point and at each end of the specified range
+(1.71 and 1.89 V, −40 and 125 °C) that lies away from it, one axis at a time. A run trained at an
+end of a range moves only towards the other end, so ss (1.71 V, 125 °C) goes to 1.89 V and to
+−40 °C, while tt goes to all four ends. The parts are listed in the table below.
+
+| part | run | edge, slicer_e and slicer_o |
+|---|---|---|
+| dline and rx_clkbuf | the delay deck at the trained code, one entry a point, its temperature set in the deck's loop | ck's rise to clk_s's rise, ck's fall to clk_sb's rise |
+| clk_amp | clk_amp alone as in the clkamp bench: 1 GHz at 180 mVppd from 1 kΩ a leg into pad_esd and rx_term, the swing in proportion to the supply, dline's input inverters as load, 20 ns to settle and four periods read | the pads' rising crossing to ck's rise, the falling crossing to ckb's rise |
+| slicer aperture | the aperture deck at the point, in 8 steps within ±60 ps of the trained point's aperture | the same cell for both |
+| ser8's last mux | not run: lat_q is scaled by dline's mean fractional change at the point | both edges |
+
+The clock pair's and the data pair's tx_drv, pads, channel and rx_term are the same circuits, so
+their changes cancel. The instant moves by Δclk_amp + Δdline + Δaperture − Δlat_q, a later instant
+being positive. Supply and temperature are taken to act apart, so the worst move each way adds
+the worst end of each axis. A lane_held run measures no drift of its own, because it trains where
+its corner's lane trains. The lane writes the block benches' snapshot, its trained codes and
+instants (instant_e_ps and instant_o_ps, each decision instant after its bit's launch in the
+model's pulse coordinates), the drift record and its figures into lane.json in its run folder.
+
+`python3 -m boathook.budget --run FOLDER` reads that file, and `make model` runs the budget on
+the model bench's own snapshot, which trains no code, so its clock-path lines say only that. From
+a lane it prints each end's parts and total, the temperature slope, each slicer's drift late and
+early over the whole range with the corner that gives it, and the supply-induced jitter (the
+steeper supply slope of the two slicers times 30 mV of peak supply noise, an assumption). Each
+slicer's margins at the trained instant are taken on the peak-distortion eye (its own open span,
+with the trimmed offset, sensitivity, 30 ps peak jitter and, for slicer_o, the duty error) and
+less half the aperture window, the drift of that side and the jitter. These are the margins in
+user mode, in which the margin monitor does not run and gives no credit. In PRBS mode with
+retrain_en set, the monitor moves the delay by its step (3 codes after reset) each way and raises
+retrain_req on errors there, so it leaves the delay of those 3 codes at the trained code as the
+margin each side when it acts, and the budget prints that delay. Last, the lane's model margins
+at the trained code (model_margin_*) are moved by the drift to each corner of the range, as if
+the codes were held there, and at tt the held lanes' recorded margins are printed beside them.
+
+The budget's clock-path lines before and after this measurement are given below, from the
+lanes at tt and ss run with `signoff sim signoff/lane.toml lane --corner tt --at temp=25` and
+`--corner ss --at temp=125` on 2026-12-21 at commit 8e1499c (the same codes and margins as CI
+at 6ad89b6: delay code 60 at tt and 36 at ss). Before, the budget read the model bench's
+snapshot, took dline and rx_clkbuf alone at code 0 over ±50 mV, printed no temperature term and
+clipped the drift to an assumed 40 ps trigger. Drift is in ps, later positive, and e/o are
+slicer_e and slicer_o.
+
+| line | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| supply sensitivity (ps/V) | 1440, dline and rx_clkbuf at code 0 | 2162, the instant at code 60 | 2190, dline and rx_clkbuf at code 0 | 2132, the instant at code 36 |
+| drift late, e/o | 129.6 over the supply, clipped to 40 | +216.3/+216.1 at 1.71 V, 125 °C | 394.2 over the supply, clipped to 40 | +169.6/+170.4 at 1.71 V, −40 °C |
+| drift early, e/o | as late | −152.3/−152.2 at 1.89 V | as late | −383.8/−383.7 at 1.89 V, 125 °C |
+| temperature | not measured | +0.22 ps/°C to 125 °C, 0.00 to −40 °C | not measured | −1.03 ps/°C to −40 °C |
+| supply-induced jitter, 30 mV peak | 43.2 | 64.9 | 65.7 | 64.0 |
+| margin each side (before: width left / 2 less clipped drift and jitter) | 74.4 (−15.1 unclipped) | | 40.0 (−314.3 unclipped) | |
+| user-mode margin, e early/late | | −56.4/−90.5 | | −299.3/−53.2 |
+| user-mode margin, o early/late | | −71.9/−104.8 | | −313.7/−69.6 |
+| margin the monitor leaves, early/late (3 codes) | | 30.4/30.3 | | 34.5/36.6 |
+| codes held, model margin on the lane's eye, e/o | | late 31/32 at 1.71 V, 125 °C; early 71/71 at 1.89 V, −40 °C | | early −165/−164 at 1.89 V, 125 °C; late 76/75 at 1.71 V, −40 °C |
+
+The margins in user mode come out negative at both corners. They are an architecture budget, no
+locked row holds them, and signoff/pending carries them. At ss a supply that rises from 1.71 to
+1.89 V while user data run moves the instants 384 ps earlier, against some 220 ps of early
+margin on the lane's own eye, and the held codes would sample outside the eye on the model.
+The drift at tt and ss costs 96.4 and 59.0 CPU s in the lane (drift_cpu_s; four ends and two),
+against some 1350 and 1190 CPU s for the whole lane, and nothing in the model bench.
 
 ## Logic (rtl/)
 
