@@ -422,14 +422,22 @@ APERTURE_STEPS = 8
 
 
 def far_points(vdd: float, temp: float) -> list[tuple[float, float]]:
-    """Each end of the supply and of the temperature range away from (vdd, temp), one at a time."""
+    """The supply's ends at (vdd, temp)'s temperature, then each corner of the range but it."""
+    # supply and temperature do not add (at tt, 125 C slows the path at 1.8 V and speeds it at
+    # 1.71 V), so the corners are run themselves
     low, high = supply_ends(vdd)
-    points = [(v, temp) for v in (low, high) if abs(v - vdd) > POINT_TOLERANCE]
     cold, hot = TEMP_RANGE
     if not cold - POINT_TOLERANCE <= temp <= hot + POINT_TOLERANCE:
         raise BlockError(f"a temperature of {temp:g} C lies outside the specified "
                          f"{cold:g}..{hot:g} C")
-    points += [(vdd, t) for t in TEMP_RANGE if abs(t - temp) > POINT_TOLERANCE]
+    points = [(v, temp) for v in (low, high) if abs(v - vdd) > POINT_TOLERANCE]
+    for v in VDD_RANGE:
+        for t in TEMP_RANGE:
+            here = abs(v - vdd) < POINT_TOLERANCE and abs(t - temp) < POINT_TOLERANCE
+            known = any(abs(v - pv) < POINT_TOLERANCE and abs(t - pt) < POINT_TOLERANCE
+                        for pv, pt in points)
+            if not here and not known:
+                points.append((v, t))
     return points
 
 

@@ -170,7 +170,7 @@ class PointDrift:
     """One far point's move of each slicer's sampling instant against the data (ps, later > 0)."""
     vdd: float
     temp: float
-    axis: str                               # "supply" or "temperature"
+    axis: str                               # "supply" (the trained temperature) or "corner"
     shift: dict[str, float]
     parts: dict[str, dict[str, float]]      # slicer: clk_amp, dline, aperture, data
 
@@ -215,7 +215,7 @@ def drift_points(drift, lat_q_ps: float) -> list[PointDrift]:
     out = []
     for row in rows[1:]:
         axis = "supply" if abs(row["temp"] - base["temp"]) < blocks.POINT_TOLERANCE else \
-            "temperature"
+            "corner"
         ratio = 0.5 * sum(row[f"dline_{s}_ps"] / base[f"dline_{s}_ps"] for s in SLICERS) - 1
         shift, parts = {}, {}
         for s in SLICERS:
@@ -231,17 +231,11 @@ def drift_points(drift, lat_q_ps: float) -> list[PointDrift]:
 
 def worst_drift(points: list[PointDrift], slicer: str, later: bool,
                 vdd: float, temp: float) -> tuple[float, float, float]:
-    """The largest move one way (ps, signed) and the corner of the range that gives it."""
-    # supply and temperature are taken to act apart, so each axis adds its worst end
+    """The largest move one way (ps, signed) over the range and the point that gives it."""
     pick = max if later else min
-    total, at = 0.0, {"supply": vdd, "temperature": temp}
-    for axis in ("supply", "temperature"):
-        best = pick([(0.0, None)] + [(p.shift[slicer], p) for p in points if p.axis == axis],
-                    key=lambda x: x[0])
-        if best[1] is not None:
-            total += best[0]
-            at[axis] = best[1].vdd if axis == "supply" else best[1].temp
-    return total, at["supply"], at["temperature"]
+    best = pick([(0.0, vdd, temp)] + [(p.shift[slicer], p.vdd, p.temp) for p in points],
+                key=lambda x: x[0])
+    return best
 
 
 def supply_slope(points: list[PointDrift], slicer: str, vdd: float) -> float:
@@ -252,18 +246,15 @@ def supply_slope(points: list[PointDrift], slicer: str, vdd: float) -> float:
     return max(slopes)
 
 
-def combined(points: list[PointDrift], vdd: float, temp: float) -> list[tuple[float, float, dict]]:
-    """Each corner of the range from the trained point's, with each slicer's summed shift."""
-    supply = [(vdd, {s: 0.0 for s in SLICERS})] + [(p.vdd, p.shift) for p in points
-                                                  if p.axis == "supply"]
-    heat = [(temp, {s: 0.0 for s in SLICERS})] + [(p.temp, p.shift) for p in points
-                                                 if p.axis == "temperature"]
+def temperature_terms(points: list[PointDrift], vdd: float, temp: float) -> list[tuple]:
+    """Each point off the trained temperature, less the same supply at that temperature (ps)."""
+    same = {round(p.vdd, 3): p.shift for p in points if p.axis == "supply"}
+    same[round(vdd, 3)] = {s: 0.0 for s in SLICERS}
     out = []
-    for v, sv in supply:
-        for t, st in heat:
-            if v == vdd and t == temp:
-                continue
-            out.append((v, t, {s: sv[s] + st[s] for s in SLICERS}))
+    for p in points:
+        if p.axis != "supply" and round(p.vdd, 3) in same:
+            base = same[round(p.vdd, 3)]
+            out.append((p.vdd, p.temp, {s: p.shift[s] - base[s] for s in SLICERS}))
     return out
 
 
@@ -346,18 +337,16 @@ def clock_path_lines(link: model.Link, data: dict, result: model.Pda) -> list[st
     if data["drift"].get("code") != code:
         raise BudgetError(f"the drift record is at code {data['drift'].get('code')!r}, the "
                           f"trained code is {code}")
-    lines += ["    each slicer's instant against the data at each end, e/o in ps, later positive",
+    lines += ["    each slicer's instant against the data at each point, e/o in ps, later positive",
               "    (data: ser8's last mux, lat_q scaled by dline's fractional change, an estimate)"]
     for p in points:
         parts = "  ".join(f"{name} {pair({s: p.parts[s][name] for s in SLICERS}, '{:+.1f}')}"
                           for name in ("clk_amp", "dline", "aperture", "data"))
         lines.append(f"      {f'{p.vdd:g} V, {p.temp:g} C':<15}{parts}  "
                      f"total {pair(p.shift, '{:+.1f}')}")
-    for p in points:
-        if p.axis == "temperature":
-            lines.append(f"    temperature, {temp:g} to {p.temp:g} C: "
-                         f"{pair({s: p.shift[s] / (p.temp - temp) for s in SLICERS}, '{:+.2f}')}"
-                         " ps/C (e/o)")
+    for v, t, term in temperature_terms(points, vdd, temp):
+        lines.append(f"    temperature, {temp:g} to {t:g} C at {v:g} V: {pair(term, '{:+.1f}')} ps, "
+                     f"{pair({s: term[s] / (t - temp) for s in SLICERS}, '{:+.2f}')} ps/C (e/o)")
 
     late = {s: worst_drift(points, s, True, vdd, temp) for s in SLICERS}
     early = {s: worst_drift(points, s, False, vdd, temp) for s in SLICERS}
@@ -396,9 +385,10 @@ def clock_path_lines(link: model.Link, data: dict, result: model.Pda) -> list[st
     trained_early = {s: fig[f"model_margin_{s}_early_ps"] for s in SLICERS}
     trained_late = {s: fig[f"model_margin_{s}_late_ps"] for s in SLICERS}
     lines.append(f"    trained: early {pair(trained_early)}, late {pair(trained_late)}")
-    for v, t, shift in combined(points, vdd, temp):
-        early_m = {s: trained_early[s] + shift[s] for s in SLICERS}
-        late_m = {s: trained_late[s] - shift[s] for s in SLICERS}
+    for p in points:
+        v, t = p.vdd, p.temp
+        early_m = {s: trained_early[s] + p.shift[s] for s in SLICERS}
+        late_m = {s: trained_late[s] - p.shift[s] for s in SLICERS}
         text = f"    held at {v:g} V, {t:g} C: early {pair(early_m)}, late {pair(late_m)}"
         recorded = HELD_RECORDED.get((round(v, 3), round(t, 1))) if at_tt else None
         if recorded:
@@ -425,21 +415,15 @@ def whole_path_lines(data: dict, link: model.Link, runs: list[pathlib.Path]) -> 
              "against the model bench's clock path run at each point (ps, later positive)",
              f"  {'point':<18}{'slicer':>7}{'assembled':>11}{'whole path':>12}{'difference':>12}"
              f"{'data, est.':>12}{'data, run':>11}{'pads, run':>11}"]
-    # a corner of the range takes the sum of its two ends, as the budget does
-    vdd, temp = trained["vdd"], trained["temp"]
     estimates = {(p.vdd, p.temp): (p.shift, {s: p.parts[s]["data"] for s in SLICERS})
                  for p in points}
-    for v, t, shift in combined(points, vdd, temp):
-        if (v, t) not in estimates:
-            parts = [estimates[key][1] for key in ((v, temp), (vdd, t))]
-            estimates[(v, t)] = (shift, {s: parts[0][s] + parts[1][s] for s in SLICERS})
     for path in runs:
         _, far = load_run(named_run(path))
         match = [key for key in estimates if abs(key[0] - far.vdd) < blocks.POINT_TOLERANCE
                  and abs(key[1] - far.temp) < blocks.POINT_TOLERANCE]
         if len(match) != 1:
-            raise BudgetError(f"{path}: its point {far.vdd:g} V, {far.temp:g} C is neither an "
-                              "end nor a corner of the lane's range")
+            raise BudgetError(f"{path}: its point {far.vdd:g} V, {far.temp:g} C is not one of "
+                              "the lane's drift points")
         shift, data_est = estimates[match[0]]
         pads = far.t_pad_ps - link.t_pad_ps
         data_run = link.clock["lat_q_ps"] - far.clock["lat_q_ps"]

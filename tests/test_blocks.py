@@ -113,10 +113,12 @@ def test_delay_deck_reads_clk_sb_and_sets_each_temperature(tmp_path):
 # --- drift ------------------------------------------------------------------------------------
 
 def test_far_points_one_sided_at_the_range_ends():
-    assert blocks.far_points(1.8, 25.0) == [(1.71, 25.0), (1.89, 25.0), (1.8, -40.0),
-                                            (1.8, 125.0)]
-    assert blocks.far_points(1.71, 125.0) == [(1.89, 125.0), (1.71, -40.0)]
-    assert blocks.far_points(1.89, -40.0) == [(1.71, -40.0), (1.89, 125.0)]
+    assert blocks.far_points(1.8, 25.0) == [(1.71, 25.0), (1.89, 25.0), (1.71, -40.0),
+                                            (1.71, 125.0), (1.89, -40.0), (1.89, 125.0)]
+    assert blocks.far_points(1.71, 125.0) == [(1.89, 125.0), (1.71, -40.0), (1.89, -40.0)]
+    assert blocks.far_points(1.89, -40.0) == [(1.71, -40.0), (1.71, 125.0), (1.89, 125.0)]
+    assert blocks.far_points(1.8, -40.0) == [(1.71, -40.0), (1.89, -40.0), (1.71, 125.0),
+                                             (1.89, 125.0)]
     assert blocks.supply_ends(1.71) == (1.71, 1.89)
     for vdd, temp in ((1.66, 125.0), (1.94, -40.0), (1.8, 130.0)):
         with pytest.raises(BlockError, match="outside the specified"):

@@ -50,6 +50,10 @@ def snapshot(samples=7600):
             "slicer": {"sensitivity_mv": 5.0}}
 
 
+TT_POINTS = [(1.8, 25.0), (1.71, 25.0), (1.89, 25.0), (1.71, -40.0), (1.71, 125.0), (1.89, -40.0),
+             (1.89, 125.0)]
+
+
 def point(vdd, temp, slopes=SLOPES, base=BASE, trained=(1.8, 25.0)):
     out = {"vdd": vdd, "temp": temp}
     for key, (per_v, per_c) in slopes.items():
@@ -59,8 +63,7 @@ def point(vdd, temp, slopes=SLOPES, base=BASE, trained=(1.8, 25.0)):
 
 def lane_record(points=None, trained=(1.8, 25.0), corner="tt"):
     if points is None:
-        points = [point(1.8, 25.0), point(1.71, 25.0), point(1.89, 25.0), point(1.8, -40.0),
-                  point(1.8, 125.0)]
+        points = [point(v, t) for v, t in TT_POINTS]
     snap = snapshot()
     snap["corner"], snap["vdd"], snap["temp"] = corner, trained[0], trained[1]
     return {"corner": corner, "snapshot": snap,
@@ -91,8 +94,9 @@ def rows(text):
 # --- drift by hand ----------------------------------------------------------------------------
 # At 1.71 V dline_e is 90 ps and dline_o 99 ps slower, a mean fraction of 0.04725, so the data
 # path (lat_q 300 ps) is 14.175 ps slower: e moves 18 + 90 + 9 - 14.175 = 102.825 ps later and o
-# 111.825 ps; at 1.89 V the same earlier. At -40 C: 52 - 32.5 - 6.5 + 4.875 = 17.875 ps later; at
-# 125 C: -80 + 50 + 10 - 7.5 = -27.5 ps.
+# 111.825 ps; at 1.89 V the same earlier. -40 C alone would add 52 - 32.5 - 6.5 + 4.875 =
+# 17.875 ps and 125 C -80 + 50 + 10 - 7.5 = -27.5 ps; the parts are linear here, so each corner
+# is the sum.
 
 def test_drift_of_known_sensitivities():
     points = budget.drift_points(lane_record()["drift"], 300.0)
@@ -100,8 +104,11 @@ def test_drift_of_known_sensitivities():
     assert shifts[(1.71, 25.0)]["e"] == pytest.approx(102.825)
     assert shifts[(1.71, 25.0)]["o"] == pytest.approx(111.825)
     assert shifts[(1.89, 25.0)]["e"] == pytest.approx(-102.825)
-    assert shifts[(1.8, -40.0)]["e"] == pytest.approx(17.875)
-    assert shifts[(1.8, 125.0)]["o"] == pytest.approx(-27.5)
+    assert shifts[(1.71, -40.0)]["e"] == pytest.approx(102.825 + 17.875)
+    assert shifts[(1.89, 125.0)]["o"] == pytest.approx(-111.825 - 27.5)
+    terms = {(v, t): term for v, t, term in budget.temperature_terms(points, 1.8, 25.0)}
+    assert terms[(1.71, -40.0)]["e"] == pytest.approx(17.875)
+    assert terms[(1.89, 125.0)]["o"] == pytest.approx(-27.5)
     assert budget.worst_drift(points, "e", True, 1.8, 25.0) == pytest.approx((120.7, 1.71, -40.0))
     assert budget.worst_drift(points, "o", False, 1.8, 25.0) == \
         pytest.approx((-139.325, 1.89, 125.0))
@@ -112,8 +119,7 @@ def test_supply_slope_takes_the_steeper_slicer_in_both_orders(swap):
     slopes = dict(SLOPES)
     if swap:
         slopes["dline_e_ps"], slopes["dline_o_ps"] = slopes["dline_o_ps"], slopes["dline_e_ps"]
-    record = lane_record([point(v, t, slopes) for v, t in
-                          [(1.8, 25.0), (1.71, 25.0), (1.89, 25.0), (1.8, -40.0), (1.8, 125.0)]])
+    record = lane_record([point(v, t, slopes) for v, t in TT_POINTS])
     points = budget.drift_points(record["drift"], 300.0)
     steep = max(budget.supply_slope(points, s, 1.8) for s in "eo")
     assert steep == pytest.approx(111.825 / 0.09)
@@ -155,7 +161,7 @@ def test_budget_held_codes_and_recorded_lanes(tmp_path, capsys):
 def test_budget_one_sided_at_the_slow_corner(tmp_path, capsys):
     trained = (1.71, 125.0)
     points = [point(v, t, trained=trained) for v, t in [(1.71, 125.0), (1.89, 125.0),
-                                                         (1.71, -40.0)]]
+                                                         (1.71, -40.0), (1.89, -40.0)]]
     code, out, err = run_budget(tmp_path, capsys, lane_record(points, trained, "ss"))
     assert code == 0, err
     r = rows(out)
@@ -240,7 +246,7 @@ def test_whole_path_check_at_a_point_the_lane_lacks_fails(tmp_path, capsys):
     run.mkdir()
     (run / "model.json").write_text(json.dumps({"snapshot": far, "figures": {}}))
     assert budget.main(["--run", str(lane), "--check-path", str(run)]) != 0
-    assert "neither an end nor a corner" in capsys.readouterr().err
+    assert "not one of the lane's drift points" in capsys.readouterr().err
 
 
 def test_whole_path_check_at_a_corner_sums_both_ends(tmp_path, capsys):
