@@ -516,9 +516,10 @@ outside CI where a reading raised a doubt. W6 to W13 are to come and stand in si
      - The budget's clock-path drift leaves out clk_amp and the trained code and is clipped.
      - margin
      - The lane measures each slicer's instant against the data at its trained code, at the
-       trained point and at each end of the range (clk_amp alone, dline and rx_clkbuf at the
-       code, the aperture, lat_q scaled). The budget prints the drift whole, the supply-induced
-       jitter from the same slope and the monitor's 3 codes as the margin it leaves.
+       trained point, at each end of the supply and at each corner of the range (clk_amp alone,
+       dline and rx_clkbuf at the code, the aperture, lat_q scaled). The budget prints the drift
+       whole, the supply-induced jitter from the same slope and the monitor's 3 codes as the
+       margin it leaves.
      - pytest tests/test_budget.py (known ps/V and ps/°C, both ends and signs, a missing part
        fails); ``python3 -m boathook.budget --run`` on the lanes at tt and ss and
        ``make drift-check`` at tt (doc/blocks.md); the negative margins stand in
@@ -678,9 +679,10 @@ limits, the plan and the findings above. X4 concerns the logic's monitor fence.
        leaves the range at ss and ff; the temperature term was not measured.
      - margin
      - Each slicer's instant against the data (lat_e − lat_q, lat_o − lat_q, clk_sb for
-       slicer_o), one-sided inside 1.71 to 1.89 V and −40 to 125 °C, temperature measured.
-     - pytest tests/test_blocks.py (far points one-sided) and tests/test_budget.py (an ss run
-       moves only to 1.89 V and −40 °C); the lanes at tt and ss.
+       slicer_o), one-sided inside 1.71 to 1.89 V and −40 to 125 °C, temperature measured, the
+       corners run themselves because supply and temperature do not add.
+     - pytest tests/test_blocks.py (points one-sided) and tests/test_budget.py (an ss run
+       moves only to 1.89 V and −40 °C); the lanes at tt and ss; ``make drift-check``.
    * - X3
      - The budget credited the margin monitor in user mode, where it does not run.
      - risk

@@ -562,10 +562,14 @@ zeros and a one.
 
 Each slicer's decision instant moves against the data when the supply and the temperature leave
 the point where the codes were trained. After training, the lane measures the parts of that
-movement at the trained delay code, at the trained point and at each end of the specified range
-(1.71 and 1.89 V, −40 and 125 °C) that lies away from it, one axis at a time. A run trained at an
-end of a range moves only towards the other end, so ss (1.71 V, 125 °C) goes to 1.89 V and to
-−40 °C, while tt goes to all four ends. The parts are listed in the table below.
+movement at the trained delay code, at the trained point, at each end of the supply range (1.71
+and 1.89 V) at the trained temperature, and at each corner of the specified range (those
+supplies at −40 and 125 °C). The points stay inside the range, so a run trained at an end of
+it moves only towards the other end: ss (1.71 V, 125 °C) goes to 1.89 V, 125 °C and to both
+supplies at −40 °C, and tt to six points. The corners are run themselves, because supply and
+temperature do not add. At tt, 125 °C moves the instant 21 ps later at 1.8 V but 13 ps earlier
+at 1.71 V, and the sum of the two axes put the instant 44 ps too late at 1.71 V, 125 °C
+(whole-path check below). The parts are listed in the table below.
 
 | part | run | edge, slicer_e and slicer_o |
 |---|---|---|
@@ -576,16 +580,16 @@ end of a range moves only towards the other end, so ss (1.71 V, 125 °C) goes to
 
 The clock pair's and the data pair's tx_drv, pads, channel and rx_term are the same circuits, so
 their changes cancel. The instant moves by Δclk_amp + Δdline + Δaperture − Δlat_q, a later instant
-being positive. Supply and temperature are taken to act apart, so the worst move each way adds
-the worst end of each axis. A lane_held run measures no drift of its own, because it trains where
-its corner's lane trains. The lane writes the block benches' snapshot, its trained codes and
+being positive, and the worst move each way is the largest over the points. A lane_held run
+measures no drift of its own, because it trains where its corner's lane trains. The lane writes the block benches' snapshot, its trained codes and
 instants (instant_e_ps and instant_o_ps, each decision instant after its bit's launch in the
 model's pulse coordinates), the drift record and its figures into lane.json in its run folder.
 
 `python3 -m boathook.budget --run FOLDER` reads that file, and `make model` runs the budget on
 the model bench's own snapshot, which trains no code, so its clock-path lines say only that. From
-a lane it prints each end's parts and total, the temperature slope, each slicer's drift late and
-early over the whole range with the corner that gives it, and the supply-induced jitter (the
+a lane it prints each point's parts and total, the temperature's own term at each supply, each
+slicer's drift late and early over the whole range with the point that gives it, and the
+supply-induced jitter (the
 steeper supply slope of the two slicers times 30 mV of peak supply noise, an assumption). Each
 slicer's margins at the trained instant are taken on the peak-distortion eye (its own open span,
 with the trimmed offset, sensitivity, 30 ps peak jitter and, for slicer_o, the duty error) and
@@ -594,8 +598,8 @@ user mode, in which the margin monitor does not run and gives no credit. In PRBS
 retrain_en set, the monitor moves the delay by its step (3 codes after reset) each way and raises
 retrain_req on errors there, so it leaves the delay of those 3 codes at the trained code as the
 margin each side when it acts, and the budget prints that delay. Last, the lane's model margins
-at the trained code (model_margin_*) are moved by the drift to each corner of the range, as if
-the codes were held there, and at tt the held lanes' recorded margins are printed beside them.
+at the trained code (model_margin_*) are moved by the drift to each point, as if the codes were
+held there, and at tt the held lanes' recorded margins are printed beside them.
 
 The budget's clock-path lines before and after this measurement are given below, from the
 lanes at tt and ss run with `signoff sim signoff/lane.toml lane --corner tt --at temp=25` and
