@@ -671,7 +671,7 @@ limits, the plan and the findings above. X4 concerns the logic's monitor fence.
      - The drift is assembled from short runs of the parts at the trained code inside each lane
        (no settled clock path), and checked once against the model bench's whole clock path in
        ``make drift-check``.
-     - drift_cpu_s of the lanes at tt and ss (96 and 59 CPU s); ``make drift-check
+     - drift_cpu_s of the lanes at tt and ss (135 and 71 CPU s); ``make drift-check
        CORNER=tt`` (doc/blocks.md). CI's total against its cuts stands in signoff/pending
        (review-X1).
    * - X2

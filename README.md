@@ -70,7 +70,12 @@ the specified range. slicer_e's margins are read on clk_s's rise and slicer_o's 
 The typical corner's codes held while supply and temperature move (bench lane_held, project rows)
 gave 0 errors of 127 at 1.71 V, 125 °C (late margins 70 and 71 ps, with the aperture measured there,
 52.0 ps, against 43.6 ps at the training point) and at 1.89 V, −40 °C (early margins 51 and 51 ps,
-aperture 37.0 ps), on the extracted slicer. The logic goes through the stock OpenROAD flow
+aperture 37.0 ps), on the extracted slicer. The budget from the lanes' own snapshots
+(`python3 -m boathook.budget --run`, doc/blocks.md) predicts 70/70 ps and 43/42 ps there on the
+model, and puts the typical corner's drift over the specified range at +245 ps late (1.71 V,
+−40 °C) and −181 ps early (1.89 V, −40 °C), and the slow corner's at −449 ps when the supply rises
+to 1.89 V while user data run. Its margins in user mode come out negative at both corners
+(signoff/pending, clock-drift-margin). The logic goes through the stock OpenROAD flow
 for sky130hd at 2644 cells; its slow Liberty corner (1.60 V, 100 °C) is slower than the specified
 one on the worst paths' cells (`make liberty-corner`, doc/blocks.md), and its port budgets to ser8
 and des2to8 come from their measured timing (flow/io_delays.csv). The planted model fault

@@ -603,7 +603,7 @@ held there, and at tt the held lanes' recorded margins are printed beside them.
 
 The budget's clock-path lines before and after this measurement are given below, from the
 lanes at tt and ss run with `signoff sim signoff/lane.toml lane --corner tt --at temp=25` and
-`--corner ss --at temp=125` on 2026-12-21 at commit 8e1499c (the same codes and margins as CI
+`--corner ss --at temp=125` on 2026-12-21 at commit 30e345d (the same codes and margins as CI
 at 6ad89b6: delay code 60 at tt and 36 at ss). Before, the budget read the model bench's
 snapshot, took dline and rx_clkbuf alone at code 0 over ±50 mV, printed no temperature term and
 clipped the drift to an assumed 40 ps trigger. Drift is in ps, later positive, and e/o are
@@ -612,22 +612,38 @@ slicer_e and slicer_o.
 | line | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|
 | supply sensitivity (ps/V) | 1440, dline and rx_clkbuf at code 0 | 2162, the instant at code 60 | 2190, dline and rx_clkbuf at code 0 | 2132, the instant at code 36 |
-| drift late, e/o | 129.6 over the supply, clipped to 40 | +216.3/+216.1 at 1.71 V, 125 °C | 394.2 over the supply, clipped to 40 | +169.6/+170.4 at 1.71 V, −40 °C |
-| drift early, e/o | as late | −152.3/−152.2 at 1.89 V | as late | −383.8/−383.7 at 1.89 V, 125 °C |
-| temperature | not measured | +0.22 ps/°C to 125 °C, 0.00 to −40 °C | not measured | −1.03 ps/°C to −40 °C |
+| drift late, e/o | 129.6 over the supply, clipped to 40 | +244.8/+245.2 at 1.71 V, −40 °C | 394.2 over the supply, clipped to 40 | +169.6/+170.4 at 1.71 V, −40 °C |
+| drift early, e/o | as late | −181.0/−180.7 at 1.89 V, −40 °C | as late | −448.9/−448.4 at 1.89 V, −40 °C |
+| temperature term, e | not measured | +50.3 (−40 °C) and −16.6 (125 °C) at 1.71 V, −28.8 and +47.0 at 1.89 V | not measured | +169.6 at 1.71 V, −65.1 at 1.89 V (125 to −40 °C) |
 | supply-induced jitter, 30 mV peak | 43.2 | 64.9 | 65.7 | 64.0 |
 | margin each side (before: width left / 2 less clipped drift and jitter) | 74.4 (−15.1 unclipped) | | 40.0 (−314.3 unclipped) | |
-| user-mode margin, e early/late | | −56.4/−90.5 | | −299.3/−53.2 |
-| user-mode margin, o early/late | | −71.9/−104.8 | | −313.7/−69.6 |
+| user-mode margin, e early/late | | −85.1/−119.0 | | −364.5/−53.2 |
+| user-mode margin, o early/late | | −100.4/−133.8 | | −378.4/−69.6 |
 | margin the monitor leaves, early/late (3 codes) | | 30.4/30.3 | | 34.5/36.6 |
-| codes held, model margin on the lane's eye, e/o | | late 31/32 at 1.71 V, 125 °C; early 71/71 at 1.89 V, −40 °C | | early −165/−164 at 1.89 V, 125 °C; late 76/75 at 1.71 V, −40 °C |
 
 The margins in user mode come out negative at both corners. They are an architecture budget, no
-locked row holds them, and signoff/pending carries them. At ss a supply that rises from 1.71 to
-1.89 V while user data run moves the instants 384 ps earlier, against some 220 ps of early
-margin on the lane's own eye, and the held codes would sample outside the eye on the model.
-The drift at tt and ss costs 96.4 and 59.0 CPU s in the lane (drift_cpu_s; four ends and two),
-against some 1350 and 1190 CPU s for the whole lane, and nothing in the model bench.
+locked row holds them, and signoff/pending carries them. The table below gives the lane's own
+margins on the model at the trained code moved by the drift to each point, as if the codes were
+held there, beside the held lanes' measured margins (lane_held in CI at 6ad89b6, transistors).
+
+| corner | point | early e/o (ps) | late e/o (ps) | measured |
+|---|---|---|---|---|
+| tt | trained, 1.8 V, 25 °C | 224/223 | 247/248 | 227/226 early, 243/244 late |
+| tt | 1.71 V, 125 °C | 401/401 | 70/70 | late 70/71 |
+| tt | 1.89 V, −40 °C | 43/42 | 428/429 | early 51/51 |
+| tt | 1.71 V, −40 °C | 468/468 | 3/3 | not run |
+| ss | trained, 1.71 V, 125 °C | 219/220 | 246/245 | 223/223 early, 238/239 late |
+| ss | 1.89 V, 125 °C | −165/−164 | 630/629 | not run |
+| ss | 1.89 V, −40 °C | −230/−229 | 695/694 | not run |
+
+At ss a supply that rises from 1.71 to 1.89 V while user data run moves the instants 384 ps
+earlier at 125 °C and 449 ps at −40 °C, against some 220 ps of early margin, and the held codes
+would sample outside the eye on the model. At tt the codes held at 1.71 V, −40 °C keep 3 ps of
+late margin on the model. The drift costs 134.6 CPU s in the lane at tt (six points) and 70.5 at
+ss (three) (drift_cpu_s), against some 1440 and 1250 CPU s for the whole lane, and nothing in
+the model bench.
+
+WHOLEPATH
 
 ## Logic (rtl/)
 
