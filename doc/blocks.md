@@ -643,7 +643,31 @@ late margin on the model. The drift costs 134.6 CPU s in the lane at tt (six poi
 ss (three) (drift_cpu_s), against some 1440 and 1250 CPU s for the whole lane, and nothing in
 the model bench.
 
-WHOLEPATH
+The drift was checked once against the model bench's whole clock path by `make drift-check
+CORNER=tt` on 2026-12-21 (the tt lane above, and the model bench run with `--at` at each of the
+lane's six points, two at a time, some 5.5 CPU minutes each). The whole path runs from ck1
+through the clock pair's tx_drv, channel and rx_term, clk_amp, dline at code 0 and rx_clkbuf to
+each slicer's clock, with the aperture added and dline's delay table carried to code 60, less
+lat_q. Its data move with lat_q and with the pulse's arrival at the pads (t_pad). The table gives
+slicer_e in ps, and slicer_o lies within 0.8 ps of it.
+
+| point | assembled | whole path | difference | data, estimate | data, run | pads, run |
+|---|---|---|---|---|---|---|
+| 1.71 V, 25 °C | +194.5 | +185.4 | +9.0 | −13.8 | −17.9 | −12.4 |
+| 1.89 V, 25 °C | −152.2 | −145.8 | −6.4 | +11.1 | +14.2 | +9.9 |
+| 1.71 V, −40 °C | +244.8 | +220.7 | +24.1 | −12.9 | −17.2 | −10.3 |
+| 1.71 V, 125 °C | +177.9 | +172.4 | +5.4 | −14.7 | −21.5 | −17.7 |
+| 1.89 V, −40 °C | −181.0 | −176.4 | −4.6 | +14.8 | +19.1 | +15.0 |
+| 1.89 V, 125 °C | −105.2 | −102.4 | −2.8 | +6.8 | +6.1 | +1.7 |
+
+The assembly lies within 9 ps of the whole path except at 1.71 V, −40 °C, where it puts the
+instant 24 ps later, on the side that costs margin. There clk_amp alone, driven by a sine, slows
+by 91 ps, and in the whole path it is driven through the channel by the clock pair's tx_drv. The
+held lanes in CI at 6ad89b6 moved their instants by +174.2 ps at 1.71 V, 125 °C and −176.1 ps at
+1.89 V, −40 °C (their clk_s edges against ser8's output and the data at the pads, read once from
+their waveforms outside CI), within 2 ps of the whole path. A first version summed the supply and
+the temperature ends apart: at 1.71 V, 125 °C it gave +216.3 ps and at 1.89 V, −40 °C
+−152.3 ps, 44 and 24 ps from the whole path, so the corners are now run themselves.
 
 ## Logic (rtl/)
 
