@@ -1,5 +1,5 @@
 # ============================================================================================
-# budget.py: worst-case eye budget from the last model run
+# budget.py: worst-case eye and clock-path drift budget
 # ============================================================================================
 
 from __future__ import annotations
@@ -27,7 +27,7 @@ HELD_RECORD_RUN = "lane_held in CI at 6ad89b6"
 
 
 class BudgetError(Exception):
-    """A model run that cannot be read."""
+    """A model or lane run that cannot be read."""
 
 
 def find_run(build: pathlib.Path, corner: str) -> pathlib.Path:
