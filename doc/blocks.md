@@ -518,9 +518,9 @@ The modules are listed below.
 |---|---|---|
 | lane | `python3 -m boathook.lane` (bench lane), `--held` (bench lane_held) | block benches and training at the row's point (the locked corner's with `--held`), then the whole slice in transistors at the trained codes and the model against it |
 | model | `python3 -m boathook.model` (bench model) | block benches, the peak-distortion eye at 5 mm and over 8 mm by the cascade, the error-rate estimate |
-| blocks | - | the transistor benches behind the model's snapshot: trim table, delay table, supply sensitivity, aperture, clock path, victim and aggressor pulses |
+| blocks | - | the transistor benches behind the model's snapshot: trim table, delay table, supply sensitivity at code 0 over the supply range, aperture, clock path, victim and aggressor pulses; for the lane, the clock path's parts at the trained code over the range |
 | cascade | - | tx_drv's source and the receive loads from ngspice, cascaded with the interposer ladder at other route lengths |
-| budget | `python3 -m boathook.budget` | the worst-case eye with every term named, from the last model run |
+| budget | `python3 -m boathook.budget` | the worst-case eye with every term named, from the last model run or a lane's lane.json (`--run`), with the drift of the sampling instants; `--check-path` holds the drift against the model bench's clock path |
 | logic_bench, logic_tb | `python3 -m boathook.logic_bench` (bench logic) | the logic's cocotb cases on Icarus around a link emulator built on the model, then the reset test |
 | train | `python3 -m boathook.train` | one training of the RTL on the model at a snapshot, with its trace |
 | reset_test | - | lane_logic's output bits left unknown after reset |
@@ -557,6 +557,117 @@ one raises an error on an input it cannot measure and never returns a figure fro
 guessed input. The pattern generators shift each new bit in at bit 0 of the seed, which holds the
 latest bit, so from the all-ones seed PRBS7 starts with six zeros and a one, and PRBS15 with 14
 zeros and a one.
+
+### Drift of the sampling instants
+
+Each slicer's decision instant moves against the data when the supply and the temperature leave
+the point where the codes were trained. After training, the lane measures the parts of that
+movement at the trained delay code, at the trained point, at each end of the supply range (1.71
+and 1.89 V) at the trained temperature, and at each corner of the specified range (those
+supplies at −40 and 125 °C). The points stay inside the range, so a run trained at an end of
+it moves only towards the other end: ss (1.71 V, 125 °C) goes to 1.89 V, 125 °C and to both
+supplies at −40 °C, and tt to six points. The corners are run themselves, because supply and
+temperature do not add. At tt, 125 °C moves the instant 21 ps later at 1.8 V but 13 ps earlier
+at 1.71 V, and the sum of the two axes put the instant 44 ps too late at 1.71 V, 125 °C
+(whole-path check below). The parts are listed in the table below.
+
+| part | run | edge, slicer_e and slicer_o |
+|---|---|---|
+| dline and rx_clkbuf | the delay deck at the trained code, one entry a point, its temperature set in the deck's loop | ck's rise to clk_s's rise, ck's fall to clk_sb's rise |
+| clk_amp | clk_amp alone as in the clkamp bench: 1 GHz at 180 mVppd from 1 kΩ a leg into pad_esd and rx_term, the swing in proportion to the supply, dline's input inverters as load, 20 ns to settle and four periods read | the pads' rising crossing to ck's rise, the falling crossing to ckb's rise |
+| slicer aperture | the aperture deck at the point, in 8 steps within ±60 ps of the trained point's aperture | the same cell for both |
+| ser8's last mux | not run: lat_q is scaled by dline's mean fractional change at the point | both edges |
+
+The clock pair's and the data pair's tx_drv, pads, channel and rx_term are the same circuits, so
+their changes cancel. The instant moves by Δclk_amp + Δdline + Δaperture − Δlat_q, a later instant
+being positive, and the worst move each way is the largest over the points. A lane_held run
+measures no drift of its own, because it trains where its corner's lane trains. The lane writes the block benches' snapshot, its trained codes and
+instants (instant_e_ps and instant_o_ps, each decision instant after its bit's launch in the
+model's pulse coordinates), the drift record and its figures into lane.json in its run folder.
+
+`python3 -m boathook.budget --run FOLDER` reads that file, and `make model` runs the budget on
+the model bench's own snapshot, which trains no code, so its clock-path lines say only that. From
+a lane it prints each point's parts and total, the temperature's own term at each supply, each
+slicer's drift late and early over the whole range with the point that gives it, and the
+supply-induced jitter (the
+steeper supply slope of the two slicers times 30 mV of peak supply noise, an assumption). Each
+slicer's margins at the trained instant are taken on the peak-distortion eye (its own open span,
+with the trimmed offset, sensitivity, 30 ps peak jitter and, for slicer_o, the duty error) and
+less half the aperture window, the drift of that side and the jitter. These are the margins in
+user mode, in which the margin monitor does not run and gives no credit. In PRBS mode with
+retrain_en set, the monitor moves the delay by its step (3 codes after reset) each way and raises
+retrain_req on errors there, so it leaves the delay of those 3 codes at the trained code as the
+margin each side when it acts, and the budget prints that delay. Last, the lane's model margins
+at the trained code (model_margin_*) are moved by the drift to each point, as if the codes were
+held there, and at tt the held lanes' recorded margins are printed beside them.
+
+The budget's clock-path lines before and after this measurement are given below, from the
+lanes at tt and ss run with `signoff sim signoff/lane.toml lane --corner tt --at temp=25` and
+`--corner ss --at temp=125` on 2026-12-21 at commit 30e345d (the same codes and margins as CI
+at 6ad89b6: delay code 60 at tt and 36 at ss). Before, the budget read the model bench's
+snapshot, took dline and rx_clkbuf alone at code 0 over ±50 mV, printed no temperature term and
+clipped the drift to an assumed 40 ps trigger. Drift is in ps, later positive, and e/o are
+slicer_e and slicer_o.
+
+| line | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| supply sensitivity (ps/V) | 1440, dline and rx_clkbuf at code 0 | 2162, the instant at code 60 | 2190, dline and rx_clkbuf at code 0 | 2132, the instant at code 36 |
+| drift late, e/o | 129.6 over the supply, clipped to 40 | +244.8/+245.2 at 1.71 V, −40 °C | 394.2 over the supply, clipped to 40 | +169.6/+170.4 at 1.71 V, −40 °C |
+| drift early, e/o | as late | −181.0/−180.7 at 1.89 V, −40 °C | as late | −448.9/−448.4 at 1.89 V, −40 °C |
+| temperature term, e | not measured | +50.3 (−40 °C) and −16.6 (125 °C) at 1.71 V, −28.8 and +47.0 at 1.89 V | not measured | +169.6 at 1.71 V, −65.1 at 1.89 V (125 to −40 °C) |
+| supply-induced jitter, 30 mV peak | 43.2 | 64.9 | 65.7 | 64.0 |
+| margin each side (before: width left / 2 less clipped drift and jitter) | 74.4 (−15.1 unclipped) | | 40.0 (−314.3 unclipped) | |
+| user-mode margin, e early/late | | −85.1/−119.0 | | −364.5/−53.2 |
+| user-mode margin, o early/late | | −100.4/−133.8 | | −378.4/−69.6 |
+| margin the monitor leaves, early/late (3 codes) | | 30.4/30.3 | | 34.5/36.6 |
+
+The margins in user mode come out negative at both corners. They are an architecture budget, no
+locked row holds them, and signoff/pending carries them. The table below gives the lane's own
+margins on the model at the trained code moved by the drift to each point, as if the codes were
+held there, beside the held lanes' measured margins (lane_held in CI at 6ad89b6, transistors).
+
+| corner | point | early e/o (ps) | late e/o (ps) | measured |
+|---|---|---|---|---|
+| tt | trained, 1.8 V, 25 °C | 224/223 | 247/248 | 227/226 early, 243/244 late |
+| tt | 1.71 V, 125 °C | 401/401 | 70/70 | late 70/71 |
+| tt | 1.89 V, −40 °C | 43/42 | 428/429 | early 51/51 |
+| tt | 1.71 V, −40 °C | 468/468 | 3/3 | not run |
+| ss | trained, 1.71 V, 125 °C | 219/220 | 246/245 | 223/223 early, 238/239 late |
+| ss | 1.89 V, 125 °C | −165/−164 | 630/629 | not run |
+| ss | 1.89 V, −40 °C | −230/−229 | 695/694 | not run |
+
+At ss a supply that rises from 1.71 to 1.89 V while user data run moves the instants 384 ps
+earlier at 125 °C and 449 ps at −40 °C, against some 220 ps of early margin, and the held codes
+would sample outside the eye on the model. At tt the codes held at 1.71 V, −40 °C keep 3 ps of
+late margin on the model. The drift costs 134.6 CPU s in the lane at tt (six points) and 70.5 at
+ss (three) (drift_cpu_s), against some 1440 and 1250 CPU s for the whole lane, and nothing in
+the model bench.
+
+The drift was checked once against the model bench's whole clock path by `make drift-check
+CORNER=tt` on 2026-12-21 (the tt lane above, and the model bench run with `--at` at each of the
+lane's six points, two at a time, some 5.5 CPU minutes each). The whole path runs from ck1
+through the clock pair's tx_drv, channel and rx_term, clk_amp, dline at code 0 and rx_clkbuf to
+each slicer's clock, with the aperture added and dline's delay table carried to code 60, less
+lat_q. Its data move with lat_q and with the pulse's arrival at the pads (t_pad). The table gives
+slicer_e in ps, and slicer_o lies within 0.8 ps of it.
+
+| point | assembled | whole path | difference | data, estimate | data, run | pads, run |
+|---|---|---|---|---|---|---|
+| 1.71 V, 25 °C | +194.5 | +185.4 | +9.0 | −13.8 | −17.9 | −12.4 |
+| 1.89 V, 25 °C | −152.2 | −145.8 | −6.4 | +11.1 | +14.2 | +9.9 |
+| 1.71 V, −40 °C | +244.8 | +220.7 | +24.1 | −12.9 | −17.2 | −10.3 |
+| 1.71 V, 125 °C | +177.9 | +172.4 | +5.4 | −14.7 | −21.5 | −17.7 |
+| 1.89 V, −40 °C | −181.0 | −176.4 | −4.6 | +14.8 | +19.1 | +15.0 |
+| 1.89 V, 125 °C | −105.2 | −102.4 | −2.8 | +6.8 | +6.1 | +1.7 |
+
+The assembly lies within 9 ps of the whole path except at 1.71 V, −40 °C, where it puts the
+instant 24 ps later, on the side that costs margin. There clk_amp alone, driven by a sine, slows
+by 91 ps, and in the whole path it is driven through the channel by the clock pair's tx_drv. The
+held lanes in CI at 6ad89b6 moved their instants by +174.2 ps at 1.71 V, 125 °C and −176.1 ps at
+1.89 V, −40 °C (their clk_s edges against ser8's output and the data at the pads, read once from
+their waveforms outside CI), within 2 ps of the whole path. A first version summed the supply and
+the temperature ends apart: at 1.71 V, 125 °C it gave +216.3 ps and at 1.89 V, −40 °C
+−152.3 ps, 44 and 24 ps from the whole path, so the corners are now run themselves.
 
 ## Logic (rtl/)
 
