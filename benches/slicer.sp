@@ -62,52 +62,48 @@ let nbis = 11
 * Two cycles on the same input, and q read after the second fall while the latch holds the
 * second decision, so that trp, trn and the trim DAC enter it from a decision's swing.
 let tstop = 2.25e-9
+let qv = 0
 
-* thresholds by code
+* threshold grid: cells of the full bisection over +-rng
+let ncell = 2^nbis
+let cell = 2*rng/ncell
+let guard = 8
+let failed = 0
+
+* thresholds by code, decisions at zero input from the search
 let thr = vector(64)
 let known = vector(64)*0
+let zdec = vector(64)*0 - 1
 
 * code search by sign at zero input
 let code = 0
 let bitw = 32
+alter vdp dc = 0
+alter vdn dc = 0
 while bitw >= 1
-  let ctry = code + bitw
-  let cc = ctry
-  let kb = 0
-  while kb < 6
-    let bv = floor(cc/2^kb) - 2*floor(cc/2^(kb+1))
-    let vb = bv*vddv
-    if kb = 0
-      alter vt0 dc = $&vb
-    end
-    if kb = 1
-      alter vt1 dc = $&vb
-    end
-    if kb = 2
-      alter vt2 dc = $&vb
-    end
-    if kb = 3
-      alter vt3 dc = $&vb
-    end
-    if kb = 4
-      alter vt4 dc = $&vb
-    end
-    if kb = 5
-      alter vt5 dc = $&vb
-    end
-    let kb = kb + 1
-  end
-  alter vdp dc = 0
-  alter vdn dc = 0
+  let cc = code + bitw
+  let b0 = vddv*(cc - 2*floor(cc/2))
+  let b1 = vddv*(floor(cc/2) - 2*floor(cc/4))
+  let b2 = vddv*(floor(cc/4) - 2*floor(cc/8))
+  let b3 = vddv*(floor(cc/8) - 2*floor(cc/16))
+  let b4 = vddv*(floor(cc/16) - 2*floor(cc/32))
+  let b5 = vddv*(floor(cc/32) - 2*floor(cc/64))
+  alter vt0 dc = $&b0
+  alter vt1 dc = $&b1
+  alter vt2 dc = $&b2
+  alter vt3 dc = $&b3
+  alter vt4 dc = $&b4
+  alter vt5 dc = $&b5
   tran 10p $&tstop
-  let qv = v(q)[length(v(q))-1]
+  let const.qv[0] = v(q)[length(v(q))-1]
+  destroy all
   if abs(qv - vddv/2) < 0.2*vddv
     let unclear = unclear + 1
   end
+  let zdec[cc] = qv gt vddv/2
   if qv > vddv/2
-    let code = ctry
+    let code = cc
   end
-  destroy all
   let bitw = floor(bitw/2)
 end
 let found = code
@@ -120,6 +116,8 @@ let clist[2] = 63
 let clist[3] = found - 1
 let clist[4] = found
 let clist[5] = found + 1
+let cj = vector(128)
+let cd = vector(128)
 let ic = 0
 while ic < 6
   let cc = clist[ic]
@@ -129,53 +127,180 @@ while ic < 6
   if cc > 63
     let cc = 63
   end
-  if known[cc] = 0
-    let kb = 0
-    while kb < 6
-      let bv = floor(cc/2^kb) - 2*floor(cc/2^(kb+1))
-      let vb = bv*vddv
-      if kb = 0
-        alter vt0 dc = $&vb
-      end
-      if kb = 1
-        alter vt1 dc = $&vb
-      end
-      if kb = 2
-        alter vt2 dc = $&vb
-      end
-      if kb = 3
-        alter vt3 dc = $&vb
-      end
-      if kb = 4
-        alter vt4 dc = $&vb
-      end
-      if kb = 5
-        alter vt5 dc = $&vb
-      end
-      let kb = kb + 1
+  if (known[cc] < 0.5)*(failed < 0.5) > 0.5
+    let b0 = vddv*(cc - 2*floor(cc/2))
+    let b1 = vddv*(floor(cc/2) - 2*floor(cc/4))
+    let b2 = vddv*(floor(cc/4) - 2*floor(cc/8))
+    let b3 = vddv*(floor(cc/8) - 2*floor(cc/16))
+    let b4 = vddv*(floor(cc/16) - 2*floor(cc/32))
+    let b5 = vddv*(floor(cc/32) - 2*floor(cc/64))
+    alter vt0 dc = $&b0
+    alter vt1 dc = $&b1
+    alter vt2 dc = $&b2
+    alter vt3 dc = $&b3
+    alter vt4 dc = $&b4
+    alter vt5 dc = $&b5
+
+    * Where the threshold is expected (V): the search's sign for the codes around zero, the raw
+    * offset less or plus the reach of earlier runs for the ends.
+    let plo = -6.25e-3
+    let phi = 0
+    if zdec[cc] = 0
+      let plo = 0
+      let phi = 6.25e-3
     end
-    let lo = -rng
-    let hi = rng
-    let ib = 0
-    while ib < nbis
-      let mid = (lo + hi)/2
-      let hm = mid/2
-      alter vdp dc = $&hm
-      alter vdn dc = $&hm
-      tran 10p $&tstop
-      let qv = v(q)[length(v(q))-1]
-      if abs(qv - vddv/2) < 0.2*vddv
-        let unclear = unclear + 1
-      end
-      if qv > vddv/2
-        let hi = mid
-      else
-        let lo = mid
-      end
-      destroy all
-      let ib = ib + 1
+    if ic = 0
+      let plo = 4*plo
+      let phi = 4*phi
     end
-    let thr[cc] = (lo + hi)/2
+    if ic = 1
+      let plo = thr[32] - 0.09
+      let phi = thr[32] - 0.055
+    end
+    if ic = 2
+      let dn = thr[32] - thr[0]
+      let plo = thr[32] + 0.955*dn - 0.05*abs(dn) - 1e-3
+      let phi = thr[32] + 0.955*dn + 0.05*abs(dn) + 1e-3
+    end
+
+    * The bisection starts from the smallest cell of the full one that holds that range, so it
+    * steps through the same inputs near the threshold as the full one.
+    let jlo = (plo + rng)/cell + 0.25
+    let jhi = (phi + rng)/cell - 0.25
+    if jlo < 0
+      let jlo = 0
+    end
+    if jhi > ncell - 0.25
+      let jhi = ncell - 0.25
+    end
+    if jhi < jlo
+      let jhi = jlo
+    end
+    let w = 1
+    while abs(floor(jlo/w) - floor(jhi/w)) > 0.5
+      let w = 2*w
+    end
+    let jl = floor(jlo/w)*w
+    let jh = jl + w
+
+    * decisions known for this code
+    let cn = 0
+    if zdec[cc] > -0.5
+      let cj[0] = ncell/2
+      let cd[0] = zdec[cc]
+      let cn = 1
+    end
+
+    * A result within guard cells of an end of the cell holds only if that end decides as
+    * assumed; otherwise the cell grows to the next larger one that reaches past it. A result in
+    * the first or last cell of the full range fails, since nothing bounds it.
+    let a = jl
+    let b = jh
+    let lo_ok = 0
+    let hi_ok = 0
+    let phase = 0
+    while phase < 3
+      let jq = -1
+      if phase = 0
+        if b - a > 1.5
+          let jq = (a + b)/2
+        else
+          let phase = 3
+          if (a < 0.5) + (b > ncell - 0.5) > 0.5
+            let failed = 1
+          else
+            if (a - jl < guard)*(jl > 0.5)*(lo_ok < 0.5) > 0.5
+              let phase = 1
+            else
+              if (jh - b < guard)*(jh < ncell - 0.5)*(hi_ok < 0.5) > 0.5
+                let phase = 2
+              end
+            end
+          end
+        end
+      end
+      if phase = 1
+        let jq = jl
+      end
+      if phase = 2
+        let jq = jh
+      end
+      if jq > -0.5
+        * decision at jq, known or run
+        let dq = -1
+        let i = 0
+        while i < cn
+          if abs(cj[i] - jq) < 0.5
+            let dq = cd[i]
+          end
+          let i = i + 1
+        end
+        if dq < -0.5
+          let hm = (jq*cell - rng)/2
+          alter vdp dc = $&hm
+          alter vdn dc = $&hm
+          tran 10p $&tstop
+          let const.qv[0] = v(q)[length(v(q))-1]
+          destroy all
+          if abs(qv - vddv/2) < 0.2*vddv
+            let unclear = unclear + 1
+          end
+          let dq = qv gt vddv/2
+          let cj[cn] = jq
+          let cd[cn] = dq
+          let cn = cn + 1
+        end
+        let was = phase
+        let grown = 0
+        if was = 0
+          if dq > 0.5
+            let b = jq
+          else
+            let a = jq
+          end
+        end
+        if was = 1
+          let phase = 0
+          if dq < 0.5
+            let lo_ok = 1
+          else
+            let w = jh - jl
+            let nl = jl
+            while nl > jl - 0.5
+              let w = 2*w
+              let nl = floor(jl/w)*w
+            end
+            let jl = nl
+            let jh = nl + w
+            let grown = 1
+          end
+        end
+        if was = 2
+          let phase = 0
+          if dq > 0.5
+            let hi_ok = 1
+          else
+            let w = jh - jl
+            let nh = jh
+            while nh < jh + 0.5
+              let w = 2*w
+              let nl = floor(jl/w)*w
+              let nh = nl + w
+            end
+            let jl = nl
+            let jh = nh
+            let grown = 1
+          end
+        end
+        if grown = 1
+          let a = jl
+          let b = jh
+          let lo_ok = 0
+          let hi_ok = 0
+        end
+      end
+    end
+    let thr[cc] = -rng + (a + 0.5)*cell
     let known[cc] = 1
   end
   let ic = ic + 1
@@ -210,13 +335,23 @@ end
 let lsb_mv = (thr[63] - thr[0])*1000/63
 let thr_res_mv = 2*rng*1000/2^nbis
 let unclear_decisions = unclear
-print raw_offset_mv
-print trim_code
-print trimmed_offset_mv
-print trim_range_mv
-print lsb_mv
-print thr_code0_mv
-print thr_code63_mv
+if failed > 0.5
+  echo raw_offset_mv = failed
+  echo trim_code = failed
+  echo trimmed_offset_mv = failed
+  echo trim_range_mv = failed
+  echo lsb_mv = failed
+  echo thr_code0_mv = failed
+  echo thr_code63_mv = failed
+else
+  print raw_offset_mv
+  print trim_code
+  print trimmed_offset_mv
+  print trim_range_mv
+  print lsb_mv
+  print thr_code0_mv
+  print thr_code63_mv
+end
 print thr_res_mv
 print unclear_decisions
 rusage totcputime
