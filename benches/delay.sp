@@ -62,6 +62,7 @@ XCb2 lb2 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 * outlast the plot of each run, which is destroyed.
 let vv = 0
 let tstp = 12e-9
+let tfall = 0
 let dr = vector(128)
 let df = vector(128)
 let er = vector(128)
@@ -74,14 +75,10 @@ let half = vv/2
 let lo20 = 0.2*vv
 let hi80 = 0.8*vv
 
-* sweep, code 127 first with the long stop
+* sweep from code 127 down, code 127 with the long stop
 let n = 0
 while n le 127
-  if n eq 0
-    let c = 127
-  else
-    let c = n - 1
-  end
+  let c = 127 - n
   let b0 = vv*(c - 2*floor(c/2))
   let b1 = vv*(floor(c/2) - 2*floor(c/4))
   let b2 = vv*(floor(c/4) - 2*floor(c/8))
@@ -96,7 +93,17 @@ while n le 127
   alter vb4 pwl = [ 0 0 50p 0 100p $&b4 ]
   alter vb5 pwl = [ 0 0 50p 0 100p $&b5 ]
   alter vb6 pwl = [ 0 0 50p 0 100p $&b6 ]
+  * Every other run stops 0.15 ns after the second falling edge of the code with c's lowest
+  * clear bit set would leave the line, since that code's switches include c's.
   let ts = const.tstp
+  if n gt 0
+    let bw = 1
+    while floor(c/bw) - 2*floor(c/(2*bw)) gt 0.5
+      let bw = 2*bw
+    end
+    let sup = c + bw
+    let ts = tfall + 1e-12*max(df[sup], er[sup]) + 0.15e-9
+  end
   tran 20p $&ts
   let vdi = v(ck) - v(ckb)
   meas tran w_ir when vdi=0 rise=2
@@ -110,7 +117,7 @@ while n le 127
   let const.er[c] = 1e12*(w_br - w_if)
   let const.ef[c] = 1e12*(w_bf - w_ir)
   if n eq 0
-    let const.tstp[0] = w_if + 1e-12*const.df[127] + 0.35e-9
+    let const.tfall[0] = w_if
   end
   destroy
   let n = n + 1
