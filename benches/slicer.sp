@@ -69,6 +69,7 @@ let ncell = 2^nbis
 let cell = 2*rng/ncell
 let guard = 8
 let failed = 0
+let doubt = 0
 
 * thresholds by code, decisions at zero input from the search
 let thr = vector(64)
@@ -182,6 +183,10 @@ while ic < 6
     end
     let jl = floor(jlo/w)*w
     let jh = jl + w
+    if doubt > 0.5
+      let jl = 0
+      let jh = ncell
+    end
 
     * decisions known for this code
     let cn = 0
@@ -192,8 +197,9 @@ while ic < 6
     end
 
     * A result within guard cells of an end of the cell holds only if that end decides as
-    * assumed; otherwise the cell grows to the next larger one that reaches past it. A result in
-    * the first or last cell of the full range fails, since nothing bounds it.
+    * assumed. Where it does not, this code and every later one bisect the full range, the known
+    * decisions reused, since an expected range has proved wrong. A result in the first or last
+    * cell of the full range fails, since nothing bounds it.
     let a = jl
     let b = jh
     let lo_ok = 0
@@ -264,15 +270,10 @@ while ic < 6
           if dq < 0.5
             let lo_ok = 1
           else
-            let w = jh - jl
-            let nl = jl
-            while nl > jl - 0.5
-              let w = 2*w
-              let nl = floor(jl/w)*w
-            end
-            let jl = nl
-            let jh = nl + w
+            let jl = 0
+            let jh = ncell
             let grown = 1
+            let doubt = 1
           end
         end
         if was = 2
@@ -280,16 +281,10 @@ while ic < 6
           if dq > 0.5
             let hi_ok = 1
           else
-            let w = jh - jl
-            let nh = jh
-            while nh < jh + 0.5
-              let w = 2*w
-              let nl = floor(jl/w)*w
-              let nh = nl + w
-            end
-            let jl = nl
-            let jh = nh
+            let jl = 0
+            let jh = ncell
             let grown = 1
+            let doubt = 1
           end
         end
         if grown = 1

@@ -45,7 +45,18 @@ def thresholds(thr0, weights):
     return [thr0 + sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in range(64)]
 
 
+def search(thr):
+    """The trim code that a binary search by the sign at zero input ends on."""
+    code = 0
+    for width in (32, 16, 8, 4, 2, 1):
+        if thr[code + width] < 0:
+            code += width
+    return code
+
+
 def check(figures, thr, found, best):
+    assert search(thr) == found
+    assert best == min(sorted({max(found - 1, 0), found, min(found + 1, 63)}), key=lambda c: abs(grid(thr[c])))
     number = {name: float(value) for name, value in figures.items()}
     assert number["raw_offset_mv"] == pytest.approx(1e3 * grid(thr[32]), abs=1e-6)
     assert number["thr_code0_mv"] == pytest.approx(1e3 * grid(thr[0]), abs=1e-6)
@@ -57,7 +68,6 @@ def check(figures, thr, found, best):
     assert number["lsb_mv"] == pytest.approx(1e3 * (grid(thr[63]) - grid(thr[0])) / 63, abs=1e-6)
     assert number["thr_res_mv"] == pytest.approx(1e3 * CELL)
     assert number["unclear_decisions"] == 0
-    assert max(c for c in range(64) if thr[c] < 0) == found
 
 
 def test_thresholds_and_trim_found(tmp_path):
@@ -85,6 +95,16 @@ def test_thresholds_outside_their_first_cells(tmp_path):
     figures, _ = run_bench(tmp_path, -0.056, weights)
     check(figures, thr, found=18, best=19)
     assert float(figures["raw_offset_mv"]) == pytest.approx(40, abs=0.1)
+
+
+def test_trim_bus_in_reverse_order(tmp_path):
+    # code 32 reaches the DAC as code 1: one step above code 0, and 72 runs in the full bisection
+    weights = [0.002 * 2**bit for bit in range(6)][::-1]
+    thr = thresholds(-0.0684, weights)
+    figures, runs = run_bench(tmp_path, -0.0684, weights)
+    check(figures, thr, found=62, best=62)
+    assert float(figures["trim_range_mv"]) == pytest.approx(2, abs=0.2)
+    assert runs <= 72
 
 
 @pytest.mark.parametrize("thr0, step, qlevel", [
