@@ -205,6 +205,15 @@ while ic < 6
     let lo_ok = 0
     let hi_ok = 0
     let phase = 0
+
+    * Code 32's far end is checked first, so that a raw offset beyond it (a fault) costs one run
+    * before the full bisection instead of a bisection of the wrong cell.
+    if ic = 0
+      let phase = 2
+      if zdec[cc] > 0.5
+        let phase = 1
+      end
+    end
     while phase < 3
       let jq = -1
       if phase = 0

@@ -98,13 +98,13 @@ def test_thresholds_outside_their_first_cells(tmp_path):
 
 
 def test_trim_bus_in_reverse_order(tmp_path):
-    # code 32 reaches the DAC as code 1: one step above code 0, and 72 runs in the full bisection
+    # code 32 reaches the DAC as code 1, one step above code 0; the full bisection took 61 runs
     weights = [0.002 * 2**bit for bit in range(6)][::-1]
     thr = thresholds(-0.0684, weights)
     figures, runs = run_bench(tmp_path, -0.0684, weights)
     check(figures, thr, found=62, best=62)
     assert float(figures["trim_range_mv"]) == pytest.approx(2, abs=0.2)
-    assert runs <= 72
+    assert runs <= 61
 
 
 @pytest.mark.parametrize("thr0, step, qlevel", [

@@ -399,3 +399,25 @@ Each first cut that did not work, with its cause and its fix, newest last within
   fit (3 to 7 ns) begins, the fit read a noise ratio of −0.014 and the bench stopped. Fix: a tail
   that is no exponential but is flat to 0.2 % of the swing from 5 to 7 ns counts as settled, with
   its time constant given as a bound. The fault then takes pda_height to 38.3 mV at ff.
+
+## Bench run time (benches/slicer.sp, benches/delay.sp)
+
+- The narrowed bisection of the slicer bench first kept each decision with `let dq = qv > vddv/2`,
+  which ngspice's control language reads as a redirection of the output to a file. No decision at
+  zero input was kept, and on the ideal slicer of tests/test_slicer_bench.py every threshold was
+  reported as failed. Fix: comparisons inside `let` are written with gt.
+- The narrowed bisection first grew a cell whose end decided against it one level at a time and
+  bisected each grown cell again. Under the planted trim-bus fault, where code 32 sits 65 mV below
+  zero and the expected ranges of codes 0 and 63 follow from it, a seed took 97 to 120 runs against
+  61 for the full bisection (tt, seeds 1 to 3). Fix: a failed end sends that code and every later
+  one to the full bisection, the decisions already known reused, and code 32's far end (25 mV) is
+  checked before its cell is bisected: 59 runs a seed under the fault, and one run more a seed
+  without it.
+- Saving only q in the slicer bench (`.save v(q)`) took 1 % off a seed at tt, inside the spread
+  between two runs of the same seed, because the device evaluation of the transient steps is 96 %
+  of the CPU time (ngspice's rusage on seed 1). Not kept.
+- The delay bench was tried with a single clock period a code, the first pulse after the code lines
+  step being the measured one. At tt, d_r read 2970.3 ps against 2940.8 ps at code 127 and
+  1659.0 ps against 1653.8 ps at code 0, because the switched capacitors, the line and the buffer
+  start from the operating point's charge. Fix: both periods are kept, and only each run's stop
+  time moved.
