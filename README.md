@@ -188,8 +188,8 @@ The CPU time of each bench, in one `signoff run signoff/lane.toml` with others b
 |---|---|---|
 | lane, lane_held | 3.5 to 4.5 min of block benches, 10 s of training, 12 to 17 min of transistor lane | 6 |
 | model | about 4 min | 3, and 3 more for its planted fault |
-| delay | 10 to 15 min | 3 |
-| slicer | about 30 s a seed | 60, and 60 more for its planted fault |
+| delay | 10 min at tt and ss, 14 min at ff, each run stopping as its own code's edges leave the line (`signoff sim`, -j 1, at ddfe6b1) | 3 |
+| slicer | 16 to 20 s a seed in 38 to 48 runs, 25 s in 59 runs under its planted fault (`signoff sim`, 5 seeds, -j 1, at 2bfee7d) | 60, and 60 more for its planted fault |
 | logic | about 3 min | 1, and 1 more for its planted fault |
 | flow | about 11 min of wall time, 18 CPU minutes (OpenROAD on 2 threads) | 1 |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
