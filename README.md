@@ -62,7 +62,7 @@ the specified range. slicer_e's margins are read on clk_s's rise and slicer_o's 
 | Short delay table against the full one (≤ 1 step; project row) | 0.33 | 0.28 | 0.60 | | schematic, delay |
 | Clock amplifier duty error, worst of both outputs and 20 seeds (≤ 15 ps; project row) | 8.8 ps | | | | schematic, clkamp_dcd |
 | Clock amplifier at ss cold: edges, swing, duty, delay (project rows) | | | | 10, 1782 mV, 49.9 %, 387 ps | schematic, clkamp |
-| Logic bench: failures / cases / unknown bits after reset (0 / ≥ 6 / 0) | 0 / 20 / 0 | | | | RTL, logic |
+| Logic bench: failures / cases / unknown bits after reset (0 / ≥ 6 / 0) | 0 / 27 / 0 | | | | RTL, logic |
 | Setup slack after routing, worst of slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.118 ns | | | | RTL through OpenROAD, flow |
 | Hold slack after routing, worst of slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.122 ns | | | | RTL through OpenROAD, flow |
 | Violations after detailed routing (0); derate applied (≥ 5 %) | 0; 5 % | | | | RTL through OpenROAD, flow |
@@ -76,7 +76,7 @@ model, and puts the typical corner's drift over the specified range at +245 ps l
 −40 °C) and −181 ps early (1.89 V, −40 °C), and the slow corner's at −449 ps when the supply rises
 to 1.89 V while user data run. Its margins in user mode come out negative at both corners
 (signoff/pending, clock-drift-margin). The logic goes through the stock OpenROAD flow
-for sky130hd at 2644 cells; its slow Liberty corner (1.60 V, 100 °C) is slower than the specified
+for sky130hd at 2708 cells; its slow Liberty corner (1.60 V, 100 °C) is slower than the specified
 one on the worst paths' cells (`make liberty-corner`, doc/blocks.md), and its port budgets to ser8
 and des2to8 come from their measured timing (flow/io_delays.csv). The planted model fault
 (both termination resistors drawn a tenth as long) takes pda_height to 24.0 mV at ss, 31.8 mV at
@@ -181,7 +181,7 @@ Other targets:
 | `python3 -m boathook.budget --run build/lane/tt` | the same from a lane's run folder (its lane.json), with the trained codes: each slicer's drift against the data over the whole specified range, the supply-induced jitter, the margins in user mode and those the margin monitor leaves in PRBS mode, and the margins with the codes held at each corner of the range |
 | `make drift-check CORNER=tt` | the lane's assembled drift against the model bench's whole clock path at each end of the range (one model run a point; DRIFT_LANE names the lane's run folder) |
 | `make train` | the logic bench's cases in cocotb on Icarus, and the training trace on the committed tt snapshot |
-| `make synth` | the logic through Yosys for sky130hd, with its cell count (2644 cells) |
+| `make synth` | the logic through Yosys for sky130hd, with its cell count (2708 cells) |
 | `make crossings` | the block benches at the crossed corners (long) |
 | `make eye`, `make slicer`, `make delay` | the lane's eye PNG; block benches at CORNER |
 | `make sizing`, `make channel` | the gm/ID and FO4 tables, the interposer ladders and their loss plot |

@@ -415,7 +415,13 @@ dcd_ckb_ps), and ckb_skew_ps is ckb's rise after ck's less half a period. duty_p
 are ck's.
 
 The slicer bench finds a threshold by bisection on a static differential input over ±200 mV in 11
-steps, a bracket of 0.195 mV, and prints the bracket's centre. Each step is one transient of two
+steps, a bracket of 0.195 mV, and prints the bracket's centre. A threshold whose range is already
+known (code 32 and the neighbours of the code found, from the search's signs at zero input, and
+codes 0 and 63 from the thresholds measured before them) is bisected from the smallest cell of that
+same grid that holds the range, so its last steps test the same inputs as a whole bisection. A
+result near a cell's end has that end checked, and a failed check sends the code and every later
+one back to the whole bisection. A threshold in the first or last cell of ±200 mV is printed as
+failed. Each step is one transient of two
 clock cycles on the same input, with clk edges at 0.3 and 1.3 ns, and q is read at 2.25 ns, after
 the second fall, while the SR latch holds the second decision. The first decision swings trp, trn
 and, through the sinks' drains, the trim DAC's iref node, as every decision does in use. iref takes
@@ -434,9 +440,10 @@ it.
 
 The delay bench runs one short transient per code. The code lines start at 0 and step to the code
 before the clock starts, and the clock runs two periods. The first period sets the switched
-capacitors' charge as in steady running, and the second is measured. Code 127 runs first with a
-long stop time, and every other run stops 0.35 ns after code 127's second falling edge would leave
-the line, since code 127's switches include every other code's. The input instant is the crossing
+capacitors' charge as in steady running, and the second is measured. The codes run from 127 down.
+Code 127 runs first with a long stop time, and every other run stops 0.15 ns after the second
+falling edge would leave the line at the code with its lowest clear bit set, which switches in every
+capacitor that this code does. The input instant is the crossing
 of ck and ckb, and the output instants are clk_s and clk_sb crossing vdd/2. The figures are
 defined in the table below, in which x stands for r or f and c runs over the codes.
 
@@ -519,6 +526,7 @@ The modules are listed below.
 | lane | `python3 -m boathook.lane` (bench lane), `--held` (bench lane_held) | block benches and training at the row's point (the locked corner's with `--held`), then the whole slice in transistors at the trained codes and the model against it |
 | model | `python3 -m boathook.model` (bench model) | block benches, the peak-distortion eye at 5 mm and over 8 mm by the cascade, the error-rate estimate |
 | blocks | - | the transistor benches behind the model's snapshot: trim table, delay table, supply sensitivity at code 0 over the supply range, aperture, clock path, victim and aggressor pulses; for the lane, the clock path's parts at the trained code over the range |
+| cache | - | the block benches' snapshot kept in build/cache/blocks/ under the hash of the netlist and corner header (comments left out), the supply, temperature and corner, and the project's Python, channel and cell sources; the lane, the held lanes and the model at one corner measure it once, a run that finds the snapshot being made waits on its lock, and a failed run keeps nothing |
 | cascade | - | tx_drv's source and the receive loads from ngspice, cascaded with the interposer ladder at other route lengths |
 | budget | `python3 -m boathook.budget` | the worst-case eye with every term named, from the last model run or a lane's lane.json (`--run`), with the drift of the sampling instants; `--check-path` holds the drift against the model bench's clock path |
 | logic_bench, logic_tb | `python3 -m boathook.logic_bench` (bench logic) | the logic's cocotb cases on Icarus around a link emulator built on the model, then the reset test |
