@@ -541,7 +541,11 @@ The lane drives ser8 with 8-bit words at 250 MHz, d0 first. Two alternating word
 the clocks and the bias settle, then a preamble of 32 ones and 32 zeros, one alternating word and
 one PRBS7 period. The settled swing is read at the ends of the preamble's runs, and bits are
 compared after des2to8, on rx_clk250's rising edges, over the PRBS7 period. The neighbouring pair
-is driven by a tx_drv of its own, on a supply of its own, with an unrelated PRBS15.
+is driven by a tx_drv of its own, on a supply of its own, with an unrelated PRBS15. The deck runs
+with ngspice's device bypass, which skips the models of devices whose terminals have not moved.
+Against the same deck without it (tt, the deck of the clean CI run at 6ad89b6) the margins moved by
+under 0.1 ps, the eye by 0.03 mV and the swing by 0.01 mV, and the deck's CPU fell from 939 to
+782 s.
 
 Each slicer decides one aperture after its own clock's rising edge, slicer_e on clk_s and
 slicer_o on clk_sb, and the lane's margins are taken from those instants to the eye's edges. The
