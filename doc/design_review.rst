@@ -563,8 +563,13 @@ signoff/pending.
    * - W12
      - CI's cost is set by benches that repeat work.
      - margin
-     - To come.
-     - To come (signoff/pending review-W12 and ci-time).
+     - The block benches are measured once a corner and kept for the lane, the held lanes and the
+       model; the lane deck runs with device bypass; the slicer bench's bisections start from the
+       cell that holds each known range and the delay bench stops each code at its own bound; the
+       logic bench wakes Python less. CI's 150 CPU minutes are not reached yet.
+     - The clean CI run at 3b5c012: 54.5 minutes and 277.7 CPU minutes against 68.2 and 352.6 at
+       6ad89b6, every row and corner run; the lane deck at tt with and without bypass
+       (doc/failures.md). Open in signoff/pending (review-W12 and ci-time).
    * - W13
      - The error-rate estimate is taken where no slicer samples.
      - note

@@ -28,7 +28,7 @@ the design failures met are in doc/failures.md.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone at commit 6ad89b6 on 2026-12-21, whose
+The figures below come from `.ci/run` on a clean clone at commit 3b5c012 on 2026-12-21, whose
 `signoff run` gave SIGNOFF PASS on signoff/lane.toml and on signoff/slicer.toml, with the slicer
 simulated from its extracted layout and every other block from its schematic with estimated wire
 loads. The datasheet is written from the record in doc/run/ of that run. Each row says whether its
@@ -40,19 +40,19 @@ the specified range. slicer_e's margins are read on clk_s's rise and slicer_o's 
 | Row (limit) | tt | ss | ff | ss cold | Source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors at 2 Gb/s over 5 mm, trained codes (0) | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | extracted slicer, lane |
-| Trained codes: trim_e / trim_o / delay | 33 / 33 / 60 | 33 / 33 / 36 | 34 / 33 / 62 | 33 / 33 / 24 | RTL on the model, lane |
+| Trained codes: trim_e / trim_o / delay | 33 / 33 / 61 | 33 / 33 / 36 | 34 / 34 / 62 | 33 / 33 / 24 | RTL on the model, lane |
 | Settled swing at the receiver pads (≥ 150 mVppd) | 205 | 197 | 212 | 200 | extracted slicer, lane |
 | Eye height at the slicer inputs (≥ 80 mV) | 209 | 209 | 206 | 210 | extracted slicer, lane |
 | Eye width at the slicer inputs (≥ 0.45 UI) | 0.945 | 0.930 | 0.954 | 0.934 | extracted slicer, lane |
-| Decision instant to the eye's edges, slicer_e early / late (ps) | 227 / 243 | 223 / 238 | 234 / 238 | 220 / 243 | extracted slicer, lane |
-| Decision instant to the eye's edges, slicer_o early / late (ps) | 226 / 244 | 223 / 239 | 233 / 239 | 220 / 244 | extracted slicer, lane |
-| Energy per bit, whole slice, PRBS7 (≤ 10 pJ/b at tt; stretch 6) | 4.54 | 4.12 | 5.18 | 3.56 | extracted slicer, lane |
-| Model against transistors, eye height (≤ 20 %) | 2.1 % | 5.0 % | 1.6 % | 4.2 % | model and extracted slicer, lane |
-| Model against transistors, eye width (≤ 20 %) | 0.38 % | 0.02 % | 0.18 % | 0.45 % | model and extracted slicer, lane |
-| Model against transistors, margins (≤ 30 ps; project row) | 4.7 ps | 8.2 ps | 7.0 ps | 3.8 ps | model and extracted slicer, lane |
-| Peak-distortion eye height, 12 mV offset, 30 ps jitter (≥ 40 mV) | 149.5 | 139.5 | 158.3 | 142.3 | model, model (ss cold: lane) |
-| Peak-distortion eye width (≥ 0.3 UI) | 0.703 | 0.657 | 0.735 | 0.662 | model, model (ss cold: lane) |
-| Peak-distortion eye over 8 mm, height / width (stretch) | 131 mV / 0.666 | 126 mV / 0.626 | 107 mV / 0.625 | | model (cascade), model |
+| Decision instant to the eye's edges, slicer_e early / late (ps) | 236 / 233 | 223 / 238 | 234 / 238 | 220 / 243 | extracted slicer, lane |
+| Decision instant to the eye's edges, slicer_o early / late (ps) | 236 / 234 | 223 / 239 | 233 / 239 | 220 / 244 | extracted slicer, lane |
+| Energy per bit, whole slice, PRBS7 (≤ 10 pJ/b at tt; stretch 6) | 4.55 | 4.12 | 5.18 | 3.56 | extracted slicer, lane |
+| Model against transistors, eye height (≤ 20 %) | 2.0 % | 5.0 % | 1.7 % | 4.1 % | model and extracted slicer, lane |
+| Model against transistors, eye width (≤ 20 %) | 0.38 % | 0.01 % | 0.18 % | 0.44 % | model and extracted slicer, lane |
+| Model against transistors, margins (≤ 30 ps; project row) | 4.0 ps | 8.2 ps | 6.8 ps | 3.8 ps | model and extracted slicer, lane |
+| Peak-distortion eye height, 12 mV offset, 30 ps jitter, aggressor at its worst phase (≥ 40 mV) | 134.4 | 128.5 | 139.9 | 130.1 | model, model (ss cold: lane) |
+| Peak-distortion eye width (≥ 0.3 UI) | 0.693 | 0.648 | 0.726 | 0.651 | model, model (ss cold: lane) |
+| Peak-distortion eye over 8 mm, height / width (stretch) | 124 mV / 0.659 | 120 mV / 0.616 | 99 mV / 0.618 | | model (cascade), model |
 | Cascade against the transistor pulse at 5 mm (≤ 2 %; project row) | 0.005 % | 0.020 % | 0.016 % | | model, model |
 | Slicer offset after trim, worst of 20 seeds (≤ 12 mV) | 0.88 | 2.05 | 1.46 | | extracted slicer, slicer |
 | Trim reach, smaller side, worst of 20 seeds (≥ 40 mV) | 59.4 | 74.2 | 56.6 | | extracted slicer, slicer |
@@ -63,29 +63,32 @@ the specified range. slicer_e's margins are read on clk_s's rise and slicer_o's 
 | Clock amplifier duty error, worst of both outputs and 20 seeds (≤ 15 ps; project row) | 8.8 ps | | | | schematic, clkamp_dcd |
 | Clock amplifier at ss cold: edges, swing, duty, delay (project rows) | | | | 10, 1782 mV, 49.9 %, 387 ps | schematic, clkamp |
 | Logic bench: failures / cases / unknown bits after reset (0 / ≥ 6 / 0) | 0 / 27 / 0 | | | | RTL, logic |
-| Setup slack after routing, worst of slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.118 ns | | | | RTL through OpenROAD, flow |
-| Hold slack after routing, worst of slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.122 ns | | | | RTL through OpenROAD, flow |
+| Setup slack after routing, worst of slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.014 ns | | | | RTL through OpenROAD, flow |
+| Hold slack after routing, worst of slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.083 ns | | | | RTL through OpenROAD, flow |
 | Violations after detailed routing (0); derate applied (≥ 5 %) | 0; 5 % | | | | RTL through OpenROAD, flow |
 
 The typical corner's codes held while supply and temperature move (bench lane_held, project rows)
-gave 0 errors of 127 at 1.71 V, 125 °C (late margins 70 and 71 ps, with the aperture measured there,
-52.0 ps, against 43.6 ps at the training point) and at 1.89 V, −40 °C (early margins 51 and 51 ps,
-aperture 37.0 ps), on the extracted slicer. The budget from the lanes' own snapshots
-(`python3 -m boathook.budget --run`, doc/blocks.md) predicts 70/70 ps and 43/42 ps there on the
-model, and puts the typical corner's drift over the specified range at +245 ps late (1.71 V,
+gave 0 errors of 127 at 1.71 V, 125 °C (late margins 60 and 61 ps at delay code 61, with the
+aperture measured there, 52.0 ps, against 43.6 ps at the training point) and at 1.89 V, −40 °C
+(early margins 60 and 60 ps, aperture 37.0 ps), on the extracted slicer. The budget from the lanes'
+own snapshots (`python3 -m boathook.budget --run`, doc/blocks.md; lanes at 30e345d, code 60)
+predicts 70/70 ps and 43/42 ps there on the model for code 60, against 70/71 and 51/51 ps measured
+at that code in the clean CI run at 6ad89b6, and puts the typical corner's drift over the specified range at +245 ps late (1.71 V,
 −40 °C) and −181 ps early (1.89 V, −40 °C), and the slow corner's at −449 ps when the supply rises
 to 1.89 V while user data run. Its margins in user mode come out negative at both corners
 (signoff/pending, clock-drift-margin). The logic goes through the stock OpenROAD flow
 for sky130hd at 2708 cells; its slow Liberty corner (1.60 V, 100 °C) is slower than the specified
 one on the worst paths' cells (`make liberty-corner`, doc/blocks.md), and its port budgets to ser8
 and des2to8 come from their measured timing (flow/io_delays.csv). The planted model fault
-(both termination resistors drawn a tenth as long) takes pda_height to 24.0 mV at ss, 31.8 mV at
-tt and 38.3 mV at ff, each against 40 mV (model bench on a patched copy).
+(both termination resistors drawn a tenth as long) takes pda_height to 5.3 mV at ss, 8.4 mV at
+tt and 11.6 mV at ff, each against 40 mV (its run in the clean CI run at 3b5c012).
 
 The release checks give SIGNOFF PASS on both configurations: `signoff run signoff/lane.toml
 --release` at c2cf37b (spec 36 of 36 in 3466 s, faults 3 of 3 in 678 s; 69.3 minutes and 381.5 CPU
 minutes on 8 cores), and `signoff run signoff/slicer.toml --release` at 6ad89b6. No source, bench
-or layout changed between 6ad89b6 and c2cf37b. The lane's release check after the slicer's first
+or layout changed between 6ad89b6 and c2cf37b. Neither release check has been run again on the
+changes after c2cf37b (the margin monitor's fence, crosstalk at its worst phase, the drift and the
+CPU cuts), which CI at 3b5c012 passed. The lane's release check after the slicer's first
 redraw (acf3d7d) had failed: the model's and the lane's aperture bench at ss stopped on an
 undecided slicer output (doc/failures.md, slicer), fixed in 6ad89b6. The project's own open items stay in signoff/pending,
 which CI prints: budgets of the architecture that no locked row holds (the slicer's 250 ps decision
@@ -98,8 +101,8 @@ the lane prints at each slicer's trained instant (ber_log10_estimate, the worse 
 assumes 1 mV rms of Gaussian noise and 2 ps rms of random jitter on top of the trimmed offset
 (12 mV), 30 ps of peak jitter, the slicers' duty error with 15 ps of mismatch and the slicer's
 sensitivity, with every bit taken as the worst pattern and the aggressor at its worst phase. It
-is 10^−983.3 at tt (delay code 60) and 10^−898.8 at ss (code 36), from
-`signoff sim signoff/lane.toml lane` at 557bc98 at each corner's own point. The energy per bit
+is 10^−983.3 at tt (delay code 61), 10^−898.8 at ss (code 36), 10^−1065.3 at ff and 10^−920.4 at
+ss cold, in the clean CI run at 3b5c012. The energy per bit
 by block comes from the lane's own supply branches (datasheet, section 4): at tt the largest
 shares are dline's 0.75 pJ/b, the slicers' 0.63, the forwarded clock's driver 0.60 and
 clk_amp's 0.55.
@@ -195,22 +198,28 @@ Other targets:
 
 `make datasheet` writes the datasheet, [doc/datasheet.md](doc/datasheet.md), from the record of one sign-off run committed in doc/run/, which `make datasheet-record` takes from a finished `signoff run` of both configurations.
 
-The CPU time of each bench, in one `signoff run signoff/lane.toml` with others beside it:
+The CPU time of each bench, in one `signoff run signoff/lane.toml` with others beside it (the
+lane's and the model's from their own printed figures in the clean CI run at 3b5c012, the others
+from single runs named in the table):
 
 | bench | CPU time a run | runs in `make test` |
 |---|---|---|
-| lane, lane_held | 3.5 to 4.5 min of block benches, 10 s of training, 12 to 17 min of transistor lane | 6 |
-| model | about 4 min | 3, and 3 more for its planted fault |
+| lane | 5.1 to 5.4 min of block benches (once a corner, kept for the model and the held lanes), 15 s of training, 1.2 to 2.3 min of drift at the trained code, 11.7 to 15.5 min of transistor lane | 4 |
+| lane_held | 15 to 17 s with the block benches kept (the aperture at the row's point), 13 s of training, 11.9 to 14.4 min of transistor lane | 2 |
+| model | 55 to 57 s of cascade with the block benches kept; about 6 min under its planted fault, which changes the netlist | 3, and 3 more for its planted fault |
 | delay | 10 min at tt and ss, 14 min at ff, each run stopping as its own code's edges leave the line (`signoff sim`, -j 1, at ddfe6b1) | 3 |
 | slicer | 16 to 20 s a seed in 38 to 48 runs, 25 s in 59 runs under its planted fault (`signoff sim`, 5 seeds, -j 1, at 2bfee7d) | 60, and 60 more for its planted fault |
 | logic | about 6 min (5.9 CPU minutes in `python3 -m boathook.logic_bench` at f6e899d, 7.3 at 6498c37) | 1, and 1 more for each of its two planted faults |
 | flow | about 11 min of wall time, 18 CPU minutes (OpenROAD on 2 threads) | 1 |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
-`make test` took 68.2 minutes and 352.6 CPU minutes on 8 cores on a clean clone (`.ci/run` at
-commit 6ad89b6, both configurations; 42.9 minutes and 212.6 CPU minutes at eb097ca): the lane's rows
-51 minutes, its faults 16. The slicer bench now runs two cycles on the flip-flop load (about 30 s a
-seed), and the held lanes measure the aperture again. `.ci/run` prints its wall and CPU time.
+`make test` took 54.5 minutes and 277.7 CPU minutes on 8 cores on a clean clone (`.ci/run` at
+commit 3b5c012, both configurations): the lane's rows 39 minutes, its faults 14. It took 68.2
+minutes and 352.6 CPU minutes at 6ad89b6. The cuts are the block benches measured once a corner,
+ngspice's device bypass in the lane deck (17 % of its CPU, figures within 0.1 ps), the slicer
+bench's narrowed bisections and the delay bench's per-code stop (every printed figure unchanged),
+and the logic bench's fewer Python wake-ups. The lane's drift runs, the logic bench's seven new
+cases and its second planted fault add to it. `.ci/run` prints its wall and CPU time.
 
 ## Layout of the repository
 

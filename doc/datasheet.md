@@ -78,9 +78,9 @@ Every figure in sections 3 to 6 that is not marked otherwise comes from the run 
 | | lane and model | drawn slicer |
 |---|---|---|
 | command | signoff run signoff/lane.toml | signoff run signoff/slicer.toml |
-| run folder | /work/ci/main/build/signoff/lane | /work/ci/main/build/signoff/slicer |
-| commit | 6ad89b6 | 6ad89b6 |
-| finished | 2026-12-21 11:20 UTC | 2026-12-21 11:20 UTC |
+| run folder | /tmp/tmp.vBJcspwvTo/main/build/signoff/lane | /tmp/tmp.vBJcspwvTo/main/build/signoff/slicer |
+| commit | 3b5c012 | 3b5c012 |
+| finished | 2026-12-21 16:43 UTC | 2026-12-21 16:43 UTC |
 | verdict | PASS | PASS |
 | slicer netlist | extracted | extracted |
 
@@ -94,27 +94,27 @@ The slice's rows are given below. Each row names its source: the transistors wit
 | PRBS7 bits compared, typical corner (transistors) | at least 127 | 127 |  |  |  |  | extracted slicer, lane | met |
 | PRBS7 errors at 2 Gb/s over 5 mm, every corner, extracted slicer once drawn (transistors) | at most 0 | 0 | 0 | 0 |  |  | extracted slicer, lane | met |
 | PRBS7 bits compared, every corner (transistors) | at least 127 | 127 | 127 | 127 |  |  | extracted slicer, lane | met |
-| settled swing at the receiver pads (transistors; the slow corner is the worst) | at least 150 | 205 | 197.1 | 211.7 |  | mVppd | extracted slicer, lane | met |
-| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 | 208.9 | 209.2 | 205.6 |  | mV | extracted slicer, lane | met |
-| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 | 0.9453 | 0.9298 | 0.9538 |  | UI | extracted slicer, lane | met |
-| whole slice energy per bit on PRBS7 (transistors) | at most 10 | 4.542 |  |  |  | pJ/b | extracted slicer, lane | met |
-| whole slice energy per bit on PRBS7, stretch (transistors) | at most 6 | 4.542 |  |  |  | pJ/b | extracted slicer, lane | met (stretch) |
-| model against transistors: eye height on the same PRBS7 pattern | at most 20 | 2.078 | 5.003 | 1.642 |  | % | model and extracted slicer, lane | met |
-| model against transistors: eye width on the same PRBS7 pattern | at most 20 | 0.377 | 0.01597 | 0.1759 |  | % | model and extracted slicer, lane | met |
-| peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 40 | 149.5 | 139.5 | 158.3 |  | mV | model, model | met |
-| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 | 0.7028 | 0.6573 | 0.7352 |  | UI | model, model | met |
-| stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 | 130.8 | 125.9 | 106.8 |  | mV | model, model | met (stretch) |
-| stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 | 0.6656 | 0.6258 | 0.6254 |  | UI | model, model | met (stretch) |
+| settled swing at the receiver pads (transistors; the slow corner is the worst) | at least 150 | 205.1 | 197.1 | 211.7 |  | mVppd | extracted slicer, lane | met |
+| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 | 209 | 209.2 | 205.5 |  | mV | extracted slicer, lane | met |
+| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 | 0.9453 | 0.9297 | 0.9539 |  | UI | extracted slicer, lane | met |
+| whole slice energy per bit on PRBS7 (transistors) | at most 10 | 4.546 |  |  |  | pJ/b | extracted slicer, lane | met |
+| whole slice energy per bit on PRBS7, stretch (transistors) | at most 6 | 4.546 |  |  |  | pJ/b | extracted slicer, lane | met (stretch) |
+| model against transistors: eye height on the same PRBS7 pattern | at most 20 | 2.029 | 5.005 | 1.663 |  | % | model and extracted slicer, lane | met |
+| model against transistors: eye width on the same PRBS7 pattern | at most 20 | 0.377 | 0.01343 | 0.1845 |  | % | model and extracted slicer, lane | met |
+| peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 40 | 134.4 | 128.5 | 139.9 |  | mV | model, model | met |
+| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 | 0.693 | 0.6476 | 0.7262 |  | UI | model, model | met |
+| stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 | 123.5 | 120.1 | 98.51 |  | mV | model, model | met (stretch) |
+| stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 | 0.6585 | 0.6165 | 0.6181 |  | UI | model, model | met (stretch) |
 | slicer offset after trim, worst of 20 mismatch seeds at each corner (block bench) | at most 12 | 0.8789 | 2.051 | 1.465 |  | mV | extracted slicer, slicer | met |
 | trim DAC reach, the smaller of its two sides (block bench) | at least 40 | 59.38 | 74.22 | 56.64 |  | mV | extracted slicer, slicer | met |
 | slicer raw offset, sigma of 20 mismatch seeds, reported (block bench) | reported | 5.667 | 5.593 | 6.309 |  | mV | extracted slicer, slicer | measured (stretch) |
 | delay line range, code 0 to full scale (block bench; the fast corner is the worst) | at least 500 | 1285 | 1544 | 1106 |  | ps | schematic, delay | met |
 | delay line largest step between adjacent codes (block bench; the slow corner is the worst) | at most 40 | 12.84 | 15.03 | 11.86 |  | ps | schematic, delay | met |
 | failed cases of the logic's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL, logic | met |
-| cases run by the logic's bench, a calibration that cannot succeed among them | at least 6 | 20 |  |  |  |  | RTL, logic | met |
+| cases run by the logic's bench, a calibration that cannot succeed among them | at least 6 | 27 |  |  |  |  | RTL, logic | met |
 | output bits still unknown after reset (Icarus) | at most 0 | 0 |  |  |  |  | RTL, logic | met |
-| worst setup slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.1177 |  |  |  | ns | OpenROAD, sky130hd, flow | met |
-| worst hold slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.1219 |  |  |  | ns | OpenROAD, sky130hd, flow | met |
+| worst setup slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.0138 |  |  |  | ns | OpenROAD, sky130hd, flow | met |
+| worst hold slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.0832 |  |  |  | ns | OpenROAD, sky130hd, flow | met |
 | violations left by detailed routing (OpenROAD) | at most 0 | 0 |  |  |  |  | OpenROAD, sky130hd, flow | met |
 | on-chip-variation derate applied to the flow's timing | at least 5 | 5 |  |  |  | % | OpenROAD, sky130hd, flow | met |
 | clock amplifier duty error, worst of 20 mismatch seeds, 180 mVppd at 1 GHz (block bench) | at most 15 | 8.793 |  |  |  | ps | schematic, clkamp_dcd | met |
@@ -128,20 +128,20 @@ The slice's rows are given below. Each row names its source: the transistors wit
 | PRBS7 errors with the typical corner's codes held at 1.89 V and -40 C (transistors); tt at 1.89 V, −40 °C | at most 0 | 0 |  |  |  |  | extracted slicer, lane_held | met |
 | PRBS7 errors at ss, 1.71 V, -40 C on codes trained there (transistors) | at most 0 |  |  |  | 0 |  | extracted slicer, lane | met |
 | differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 |  |  |  | 210.1 | mV | extracted slicer, lane | met |
-| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 |  |  |  | 0.9336 | UI | extracted slicer, lane | met |
-| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 4.7 | 8.161 | 6.962 |  | ps | model and extracted slicer, lane | met |
+| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 |  |  |  | 0.9335 | UI | extracted slicer, lane | met |
+| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 3.955 | 8.239 | 6.768 |  | ps | model and extracted slicer, lane | met |
 
 The lane also prints the codes that training found on the model and the margins from each slicer's decision instant to the eye's edges, given in the next table (extracted slicer).
 
 | Figure | tt | ss | ff | ss, −40 °C |
 |---|---|---|---|---|
 | trained trim_e code | 33 | 33 | 34 | 33 |
-| trained trim_o code | 33 | 33 | 33 | 33 |
-| trained delay code | 60 | 36 | 62 | 24 |
-| slicer_e margin, early (ps) | 226.7 | 223.4 | 234.4 | 219.9 |
-| slicer_e margin, late (ps) | 242.7 | 237.7 | 238.2 | 243.5 |
-| slicer_o margin, early (ps) | 226.2 | 223.4 | 233.4 | 220.1 |
-| slicer_o margin, late (ps) | 243.8 | 239.3 | 238.6 | 243.6 |
+| trained trim_o code | 33 | 33 | 34 | 33 |
+| trained delay code | 61 | 36 | 62 | 24 |
+| slicer_e margin, early (ps) | 236.1 | 223.4 | 234.3 | 219.9 |
+| slicer_e margin, late (ps) | 233.3 | 237.6 | 238.3 | 243.5 |
+| slicer_o margin, early (ps) | 235.8 | 223.4 | 233.4 | 220.1 |
+| slicer_o margin, late (ps) | 233.9 | 239.2 | 238.8 | 243.6 |
 
 ### 3.4 The drawn slicer
 
@@ -162,16 +162,16 @@ The lane runs each group of blocks from its own 0 V ammeter on the slice's suppl
 | tx_clock | tx_clkbuf, tx_div | 0.485 | 0.446 | 0.537 | 0.417 |
 | ser8 | ser8 | 0.240 | 0.225 | 0.259 | 0.213 |
 | tx_data | tx_drv (data), pad_esd x2 | 0.321 | 0.306 | 0.338 | 0.295 |
-| tx_forward | tx_drv (clock), pad_esd x2 | 0.597 | 0.579 | 0.621 | 0.555 |
+| tx_forward | tx_drv (clock), pad_esd x2 | 0.598 | 0.579 | 0.621 | 0.555 |
 | rx_term | rx_term x2, pad_esd x4 (data and clock) | 0.080 | 0.060 | 0.105 | 0.066 |
 | clk_amp | clk_amp | 0.547 | 0.479 | 0.830 | 0.188 |
-| dline | dline | 0.755 | 0.621 | 0.830 | 0.535 |
+| dline | dline | 0.758 | 0.621 | 0.830 | 0.535 |
 | rx_clkbuf | rx_clkbuf | 0.375 | 0.342 | 0.422 | 0.309 |
-| slicers | slicer x2 | 0.627 | 0.578 | 0.675 | 0.527 |
-| trim_dacs | trim_dac x2 | 0.000 | 0.000 | -0.000 | -0.000 |
+| slicers | slicer x2 | 0.628 | 0.579 | 0.676 | 0.528 |
+| trim_dacs | trim_dac x2 | -0.000 | 0.000 | -0.000 | -0.000 |
 | des2to8 | des2to8 | 0.516 | 0.485 | 0.560 | 0.455 |
-| sum of the groups | | 4.542 | 4.122 | 5.176 | 3.560 |
-| whole slice, PRBS7 | every block on vdd | 4.542 | 4.122 | 5.176 | 3.560 |
+| sum of the groups | | 4.546 | 4.123 | 5.177 | 3.561 |
+| whole slice, PRBS7 | every block on vdd | 4.546 | 4.123 | 5.178 | 3.561 |
 
 The trim DACs' own supply pins carry only leakage, because the current they steer is drawn through the slicers and counts there. The 20 µA reference currents of clk_amp and the trim DACs come from a bench supply and are in none of the lane's figures.
 
@@ -188,38 +188,35 @@ The model's worst-case budget at ss over 5 mm is given below, with every voltage
 
 ```
 boathook-lane worst-case eye at 5 mm, corner ss (model)
-  from /work/ci/main/build/signoff/lane/spec/model/ss/model.json
+  from /tmp/tmp.vBJcspwvTo/main/build/signoff/lane/spec/model/ss/model.json
   pulses from the transistor pulse bench at 5 mm
 
   voltage, differential at the slicer inputs                           mV
-    cursor at the worst instant (570 ps), 2 p                       293.9
-    ISI, 2 sum |p| at the other cursors                             -92.5
-    crosstalk, 2 sum |x|                                            -28.0
+    cursor at the worst instant (468 ps), 2 p                       294.8
+    ISI, 2 sum |p| at the other cursors                             -93.1
+    crosstalk, 2 sum |x| at its worst (aggressor 136 ps late)       -39.2
     trimmed offset, 2 x 12 mV                                       -24.0
     slicer sensitivity, 2 x 5 mV                                    -10.0
-    eye height left (pda_height)                                    139.5
+    eye height left (pda_height)                                    128.5
     settled swing, for reference                                    201.7
+    crosstalk with the aggressor's edges aligned, for reference      32.3
 
   timing                                                               ps
     UI                                                              500.0
-    ISI and crosstalk closure, offset and sensitivity taken         -81.3
+    ISI and crosstalk closure, offset and sensitivity taken         -86.2
     30 ps peak jitter, both sides                                   -60.0
     DCD between the slicers (0.6 ps, +-15 ps mismatch)              -30.0
-    eye width (pda_width, 0.657 UI)                                 328.7
+    eye width (pda_width, 0.648 UI)                                 323.8
     dline quantisation, half the largest step                        -7.3
     slicer aperture window (allowance, not measured)                -30.0
-    width left                                                      291.3
+    width left                                                      286.4
 
   clock path from the trained point (outside pda_width)                ps
-    supply sensitivity of dline and rx_clkbuf: 2190 ps/V
-    drift, supply 1.71 V to 1.71..1.89 V (180 mV)                   394.2
-    drift, temperature: not measured (the snapshot has no temperature term)
-    supply-induced jitter, 30 mV peak supply noise (assumed)         65.7
-    drift allowed between retrains (trigger at 40 ps)                40.0
-    retrains over the whole supply excursion                            9
-    margin each side: width left / 2, less both                      40.0
+    no delay code was trained in this run (the model bench does not train), so
+    drift, supply-induced jitter and the monitor's margin are not computed here;
+    they come from a lane's snapshot: python3 -m boathook.budget --run LANE_RUN
 
-  error rate (estimate): 10^-224.4 at the best phase, with 1 mV rms Gaussian noise and 2 ps rms random jitter on top of the worst-case allowances
+  error rate (estimate): none, because this run trained no code (the model bench alone); the lane prints it at each slicer's trained instant
 ```
 
 ## 6. Plots
@@ -238,7 +235,7 @@ The eye at the slicer inputs at ss is folded by `python3 -m boathook.plot_eye` f
 
 ### 6.3 Margin scan
 
-The model's peak-distortion height at ss is plotted against the sampling phase, with the error-rate estimate at each phase below it. The estimate assumes 1 mV rms of Gaussian noise and 2 ps rms of random jitter on top of the worst-case allowances (12 mV offset, 30 ps peak jitter, the slicers' duty error with 15 ps of mismatch), and takes every bit as the worst pattern. Ngspice's transient devices are noiseless, so no transistor run checks it. At the best phase the estimate is 10^−224.4, and the plot is clipped at 10^−300 (its lowest point is 10^−1017). The data come from the model bench of the recorded run.
+The model's peak-distortion height at ss is plotted against the sampling phase, with the error-rate estimate at each phase below it. The estimate assumes 1 mV rms of Gaussian noise and 2 ps rms of random jitter on top of the worst-case allowances (12 mV offset, 30 ps peak jitter, the slicers' duty error with 15 ps of mismatch), and takes every bit as the worst pattern. Ngspice's transient devices are noiseless, so no transistor run checks it. At the best phase the estimate is 10^−289.5, and the plot is clipped at 10^−300 (its lowest point is 10^−899). The data come from the model bench of the recorded run.
 
 ![margin scan, ss](plots/margin_scan_ss.png)
 
@@ -261,30 +258,24 @@ The items below were open when the run was recorded, quoted from the project's p
 | Item | Reason |
 |---|---|
 | slicer-decision-time | clk to q for 5 mV at ss is 362.8 ps on the drawn slicer, extracted, with the trim DAC and des2to8's first flip-flop as loads (row decision_time; 388.8 ps at ss, -40 C, row decision_time_cold), against 250 ps; three attempts are recorded in doc/failures.md (first drawing 526 ps, resize 435 ps, latch driven from both sides 362.8 ps); the trim DAC's drains and sink on trp and trn remain; the deserialiser's retiming allows 450 ps |
-| trim-dac-lsb | the trim step is up to 2.67 mV at ss, 2.15 mV at tt and 2.07 mV at ff on the extracted slicer (slicer bench, second decision, largest of 20 seeds) against a 2 mV budget, and about 3.1 mV at ss once iref has settled (row trim-iref-settling); a fixed iref cannot hold both the step and the reach (54.1 mV at ff, worst of 20 seeds) |
+| trim-dac-lsb | the trim step is up to 2.67 mV at ss, 2.15 mV at tt and 2.07 mV at ff on the extracted slicer (slicer bench, second decision, largest of 20 seeds, at 5de8e72 before the latch change) against a 2 mV budget, and about 3.1 mV at ss once iref has settled (row trim-iref-settling); a fixed iref cannot hold both the step and the reach (54.1 mV at ff, worst of 20 seeds) |
 | clk_amp-delay-cold | clk_amp takes 387 ps at ss, 1.71 V, -40 C against its 250 ps budget (212 ps at ss, 125 C); the project row clk_amp_cold_delay holds it to 450 ps, and the held-code rows judge the drift |
 | clk_amp-power | clk_amp draws 1.18 mW at tt and 1.82 mW at ff against the 1 mW of the energy budget: the self-biased stages' standing current (review V3); the lane's energy row is met |
-| dline-phase-skew | clk_s's rising delay exceeds its falling delay by 16.9 ps at ss, -40 C and 6.4 ps at ff, 1.71 V, 125 C against 5 ps (doc/crossed_corners.md); clk_sb's rising edge tracks clk_s's, so the two slicers' sampling edges stay within 3.1 ps |
+| dline-phase-skew | clk_s's rising delay exceeds its falling delay by 16.9 ps at ss, -40 C and 6.4 ps at ff, 1.71 V, 125 C against 5 ps (doc/crossed_corners.md); the lane reads each slicer on its own clock edge, and clk_sb's rise lies 13.8 ps after clk_s's fall at ss, -40 C (clock_skew_ps, CI at 6ad89b6) |
 | dline-duty-added | dline adds 5.28 ps of duty error at ff with res and cap high against 5 ps (doc/crossed_corners.md) |
 | tx-swing-target | the settled swing is 189.5 mVppd at ff, 1.71 V, 125 C against the 190 mVppd target (the rx_swing row's 150 is met; doc/crossed_corners.md) |
+| xtalk-allocation | the crosstalk term at the aggressor's worst phase is 40.8 mV at tt, 39.2 mV at ss and 41.7 mV at ff (model bench, worst over the aggressor's phase at every instant, at 557bc98) against the architecture's 35 mV allocation; pda_height stays met (134.4, 128.5 and 139.9 mV against 40) |
+| clock-drift-margin | the budget's margins at the trained instant in user mode (no monitor credit) are negative: tt -85/-119 ps early/late for slicer_e and -100/-134 for slicer_o (drift +245 ps at 1.71 V, -40 C and -181 ps at 1.89 V, -40 C, supply jitter 65 ps), ss -365/-53 and -378/-70 (drift +170/-449 ps); ss codes held from 1.71 to 1.89 V leave -165 ps of early margin on the model (-230 at -40 C), tt codes held at 1.71 V, -40 C 3 ps of late margin (python3 -m boathook.budget --run on the lanes at tt and ss, 30e345d); the monitor acts in PRBS mode only |
 | model-aperture-odd | the odd slicer's aperture is taken equal to the even one's (the same cell on clk_sb), not measured |
 | model-trim-first-decision | the model's trim table (bench trim in boathook/blocks.py) still reads a first decision with an inverter on q and qb; the slicer bench reads the second decision on des2to8's flip-flop, with reach and step about a fifth larger |
 | trim-iref-settling | each decision kicks the trim DAC's iref node through the sinks' drains, and iref settles only after about 15 cycles (0.810 V against 0.750 V at the operating point, tt, code 63); settled, the ends of the trim range are -83.1/+77.1 mV at tt against -67.1/+61.4 mV at the second decision (probe decks outside CI); no bench reads the settled state |
+| drift-clkamp-cold | the lane's assembled drift at tt puts the instant 24 ps later than the model bench's whole clock path at 1.71 V, -40 C (244.8 against 220.7 ps; within 9 ps at the other five points), because clk_amp is run alone from a sine (make drift-check at tt, 30e345d, doc/blocks.md); the late drift there is pessimistic by that much |
 | model-cal-settling | the logic bench's emulator switches the far transmitter at once; the sequencer's 256 ns wait after cal is not exercised against a settling time (review V1) |
 | review-R10-sweep | the recorded sweep of Cs with its crosstalk at ss is not built; x(t) at ss is in the model bench (about 15 mV at the sampling phase, 20 mV at its worst) |
 | drift-low-vdd-cold | the typical corner's codes held at 1.71 V, -40 C gave 0 errors with 22 ps of late margin (one run of lane_held outside CI, on the slicer's schematic at its first sizes); it is not a row, because a seventh lane run would take CI past its time |
-| ci-time | CI aims at 30 minutes; .ci/run took 42.9 minutes and 212.6 CPU minutes on 8 cores on a clean clone at commit eb097ca (lane sign-off rows 34 min, its faults 8 min, the slicer's configuration under a minute; 46.8 minutes at e6d74fb, 43.9 at 70b9cc0 before the flow), most of it six lane runs of some 16 CPU minutes each |
-| review-W6 | the margin monitor is not fenced against a change of pattern, tx_prbs or idle while a side window counts (retrain_req 1 and ERRORS 581 seen on a return to user words) |
-| review-W7 | dead_clock_range passes with the delay's restore after a centring failure deleted (the restore value equals the reset value) |
-| review-W8 | the centring verdict allows max(2, a quarter of the run), so a code some 110 ps off centre passes |
-| review-W9 | centring keeps the first of the longest runs, not the earliest complete one |
-| review-W10 | the budget's clock-path drift leaves out clk_amp and the trained code and is clipped to 40 ps; unclipped, the tt margin each side is about -15 ps; the temperature term is printed as not measured |
-| review-W11 | the peak-distortion eye aligns the aggressor's edges with the victim's; at its worst phase the tt crosstalk term is 41.0 mV, not 24.2, and pda_height 142.0 mV, not 149.5 |
+| ci-time | CI aims at 30 minutes; .ci/run took 68.2 minutes and 352.6 CPU minutes on 8 cores on a clean clone at commit 6ad89b6 (lane sign-off rows 51 min, its faults 16 min; 42.9 minutes and 212.6 CPU minutes at eb097ca): six lane runs, and the slicer bench's two cycles on the flip-flop load (about 30 s a seed, 120 seeds with its fault) |
 | review-W12 | CI's cost (row ci-time): no bench's CPU cut yet |
-| review-W13 | the error-rate estimate is taken at the phase of greatest height, not at each slicer's trained instant, and its line names only the noise and random jitter |
-| review-X1 | the fixes of W2, W5 and W10 must not add CPU beyond CI's cuts (with W12) |
-| review-X2 | drift is to be measured against the data (lat_e - lat_q, lat_o - lat_q) and inside the specified range only |
-| review-X3 | the budget credits the margin monitor in user mode, where it does not run |
-| review-X4 | the monitor's fence cases would pass by construction while one register block drives both ends; a side window counts as drift only with clean centre windows around it |
-| review-X5 | the budget falls back on code 0 or the best phase when no code was trained; the lane does not write its trained codes into its snapshot |
+| review-X1 | the drift of W10 adds 135 CPU s to the lane at tt (six points) and 71 at ss (three), none to the model bench, some 6 CPU minutes over CI's four lanes that measure it (drift_cpu_s, lanes at 30e345d); whether CI's cuts (W12) exceed the additions of W2, W5 and W10 is open until they land |
 | review-Y3 | the decision bench times changes of q at 5 mV with the trim DAC at code 32 only; decisions at the ends of the trim range and at smaller inputs are not timed |
+| review-Y1 | a glitch on a held q from the losing side's pull-down was looked for at tt, ss -40 C and ff only (repeated decisions at 5, 1 and 0.2 mV, outside CI); ff at 125 C and the skewed corners are not run |
+| review-Y12 | the latch has no reset; hold with clk stopped for a long time (idle) is not run |

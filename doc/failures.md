@@ -428,3 +428,17 @@ Each first cut that did not work, with its cause and its fix, newest last within
   1659.0 ps against 1653.8 ps at code 0, because the switched capacitors, the line and the buffer
   start from the operating point's charge. Fix: both periods are kept, and only each run's stop
   time moved.
+
+## CI's cost
+
+- CI took 68.2 minutes and 352.6 CPU minutes at 6ad89b6 against an aim of 30 minutes and 150 CPU
+  minutes. First attempt: the block benches measured once for their inputs and kept for the
+  lane, the held lanes and the model at one corner, and ngspice's device bypass in the lane deck.
+  Second: the slicer bench's bisections narrowed to the cell that holds each known range and the
+  delay bench's runs stopped at each code's own bound, every printed figure unchanged. Third: a
+  shorter preamble in the lane (rejected, it moved the margins) and a single clock period a code in
+  the delay bench (rejected, it moved the delays). With the logic bench's fewer Python wake-ups,
+  CI took 54.5 minutes and 277.7 CPU minutes at 3b5c012, the lane's drift runs and the logic
+  bench's new cases and second fault included. Cause of what is left: six transistor lanes of 12
+  to 15 CPU minutes, set by edge activity in dline, des2to8 and ser8, and the delay bench's 128
+  codes at three corners.

@@ -5,27 +5,27 @@
 | PRBS7 bits compared, typical corner (transistors) | at least 127 | 127 |  | tt | 127 | 127 | met on the schematic |
 | PRBS7 errors at 2 Gb/s over 5 mm, every corner, extracted slicer once drawn (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | PRBS7 bits compared, every corner (transistors) | at least 127 | 127 |  | tt | 127 | 127 | met on the schematic |
-| settled swing at the receiver pads (transistors; the slow corner is the worst) | at least 150 | 197.06 | mVppd | ss | 197.06 | 211.68 | met on the schematic |
-| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 | 205.58 | mV | ff | 205.58 | 209.19 | met on the schematic |
-| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 | 0.92976 | UI | ss | 0.92976 | 0.95378 | met on the schematic |
-| whole slice energy per bit on PRBS7 (transistors) | at most 10 | 4.5419 | pJ/b | tt | 4.5419 | 4.5419 | met on the schematic |
-| whole slice energy per bit on PRBS7, stretch (transistors) | at most 6 | 4.5419 | pJ/b | tt | 4.5419 | 4.5419 | met on the schematic (stretch) |
-| model against transistors: eye height on the same PRBS7 pattern | at most 20 | 5.0031 | % | ss | 1.6425 | 5.0031 | met on the schematic |
-| model against transistors: eye width on the same PRBS7 pattern | at most 20 | 0.37698 | % | tt | 0.015965 | 0.37698 | met on the schematic |
-| peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 40 | 139.51 | mV | ss | 139.51 | 158.31 | met on the schematic |
-| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 | 0.65734 | UI | ss | 0.65734 | 0.73522 | met on the schematic |
-| stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 | 106.8 | mV | ff | 106.8 | 130.76 | met on the schematic (stretch) |
-| stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 | 0.6254 | UI | ff | 0.6254 | 0.6656 | met on the schematic (stretch) |
+| settled swing at the receiver pads (transistors; the slow corner is the worst) | at least 150 | 197.07 | mVppd | ss | 197.07 | 211.69 | met on the schematic |
+| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 | 205.54 | mV | ff | 205.54 | 209.19 | met on the schematic |
+| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 | 0.92973 | UI | ss | 0.92973 | 0.95386 | met on the schematic |
+| whole slice energy per bit on PRBS7 (transistors) | at most 10 | 4.546 | pJ/b | tt | 4.546 | 4.546 | met on the schematic |
+| whole slice energy per bit on PRBS7, stretch (transistors) | at most 6 | 4.546 | pJ/b | tt | 4.546 | 4.546 | met on the schematic (stretch) |
+| model against transistors: eye height on the same PRBS7 pattern | at most 20 | 5.005 | % | ss | 1.6631 | 5.005 | met on the schematic |
+| model against transistors: eye width on the same PRBS7 pattern | at most 20 | 0.37702 | % | tt | 0.013427 | 0.37702 | met on the schematic |
+| peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 40 | 128.52 | mV | ss | 128.52 | 139.94 | met on the schematic |
+| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 | 0.64757 | UI | ss | 0.64757 | 0.72618 | met on the schematic |
+| stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 | 98.512 | mV | ff | 98.512 | 123.55 | met on the schematic (stretch) |
+| stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 | 0.61648 | UI | ss | 0.61648 | 0.65851 | met on the schematic (stretch) |
 | slicer offset after trim, worst of 20 mismatch seeds at each corner (block bench) | at most 12 | 2.0508 | mV | ss sample 15 | 0.097656 | 2.0508 | met on the schematic |
 | trim DAC reach, the smaller of its two sides (block bench) | at least 40 | 56.641 | mV | ff sample 18 | 56.641 | 84.766 | met on the schematic |
 | slicer raw offset, sigma of 20 mismatch seeds, reported (block bench) | no limit | 5.6665 | mV | tt, sigma of 20 samples | 5.5932 | 6.3094 | measured on the schematic (stretch) |
 | delay line range, code 0 to full scale (block bench; the fast corner is the worst) | at least 500 | 1106.4 | ps | ff | 1106.4 | 1543.9 | met on the schematic |
 | delay line largest step between adjacent codes (block bench; the slow corner is the worst) | at most 40 | 15.025 | ps | ss | 11.86 | 15.025 | met on the schematic |
 | failed cases of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| cases run by the logic's bench, a calibration that cannot succeed among them | at least 6 | 20 |  | tt | 20 | 20 | met |
+| cases run by the logic's bench, a calibration that cannot succeed among them | at least 6 | 27 |  | tt | 27 | 27 | met |
 | output bits still unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.1177 | ns | tt | 0.1177 | 0.1177 | met |
-| worst hold slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.1219 | ns | tt | 0.1219 | 0.1219 | met |
+| worst setup slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.0138 | ns | tt | 0.0138 | 0.0138 | met |
+| worst hold slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.0832 | ns | tt | 0.0832 | 0.0832 | met |
 | violations left by detailed routing (OpenROAD) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | on-chip-variation derate applied to the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
 | clock amplifier duty error, worst of 20 mismatch seeds, 180 mVppd at 1 GHz (block bench) | at most 15 | 8.7925 | ps | tt sample 10 | 0.35875 | 8.7925 | met on the schematic |
@@ -38,6 +38,6 @@
 | PRBS7 errors with the typical corner's codes held at 1.71 V and 125 C (transistors) | at most 0 | 0 |  | tt temp=125 vdd=1.71 | 0 | 0 | met on the schematic |
 | PRBS7 errors with the typical corner's codes held at 1.89 V and -40 C (transistors) | at most 0 | 0 |  | tt temp=-40 vdd=1.89 | 0 | 0 | met on the schematic |
 | PRBS7 errors at ss, 1.71 V, -40 C on codes trained there (transistors) | at most 0 | 0 |  | ss temp=-40 | 0 | 0 | met on the schematic |
-| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 | 210.11 | mV | ss temp=-40 | 210.11 | 210.11 | met on the schematic |
-| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 | 0.93355 | UI | ss temp=-40 | 0.93355 | 0.93355 | met on the schematic |
-| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 8.1605 | ps | ss | 4.6998 | 8.1605 | met on the schematic |
+| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 | 210.14 | mV | ss temp=-40 | 210.14 | 210.14 | met on the schematic |
+| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 | 0.93354 | UI | ss temp=-40 | 0.93354 | 0.93354 | met on the schematic |
+| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 8.2393 | ps | ss | 3.9549 | 8.2393 | met on the schematic |
