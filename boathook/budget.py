@@ -20,10 +20,12 @@ APERTURE_PS = 30.0                  # the slicer's aperture window, allowance (n
 MONITOR_CODES = 3                   # the margin monitor's step after reset (register MARGIN)
 SNAPSHOT_NAMES = ("lane.json", "model.json")
 
-# the held lanes' margins in CI at 6ad89b6 (lane_held, transistors, extracted slicer): the side
-# that each row's point closes, slicer_e and slicer_o, in ps, at the tt codes held at (vdd, temp)
-HELD_RECORDED = {(1.71, 125.0): {"late": (70.0, 71.0)}, (1.89, -40.0): {"early": (51.0, 51.0)}}
-HELD_RECORD_RUN = "lane_held in CI at 6ad89b6"
+# the held lanes' margins in CI at 3b5c012 (lane_held, transistors, extracted slicer): the side
+# that each row's point closes, slicer_e and slicer_o, in ps, at the tt codes held at (vdd, temp).
+# They stand beside a prediction only for the delay code they were measured at.
+HELD_RECORDED = {(1.71, 125.0): {"late": (60.0, 61.0)}, (1.89, -40.0): {"early": (60.0, 60.0)}}
+HELD_RECORD_CODE = 61
+HELD_RECORD_RUN = "lane_held in CI at 3b5c012"
 
 
 class BudgetError(Exception):
@@ -393,7 +395,8 @@ def clock_path_lines(link: model.Link, data: dict, result: model.Pda) -> list[st
     if not all(k in fig for k in keys):
         lines.append("    the run holds no model margins at the trained code")
         return lines + [""]
-    at_tt = link.corner == "tt" and abs(vdd - 1.8) < 1e-6 and abs(temp - 25.0) < 1e-6
+    at_tt = (link.corner == "tt" and abs(vdd - 1.8) < 1e-6 and abs(temp - 25.0) < 1e-6
+             and code == HELD_RECORD_CODE)
     trained_early = {s: fig[f"model_margin_{s}_early_ps"] for s in SLICERS}
     trained_late = {s: fig[f"model_margin_{s}_late_ps"] for s in SLICERS}
     lines.append(f"    trained: early {pair(trained_early)}, late {pair(trained_late)}")

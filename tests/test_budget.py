@@ -147,14 +147,15 @@ def test_budget_prints_drift_whole_and_margins(tmp_path, capsys):
     assert "trigger" not in out
 
 
-def test_budget_held_codes_and_recorded_lanes(tmp_path, capsys):
+def test_budget_held_codes_and_recorded_lanes(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(budget, "HELD_RECORD_CODE", CODE)
     code, out, err = run_budget(tmp_path, capsys, lane_record())
     assert code == 0, err
     held = [line for line in out.splitlines() if "held at 1.71 V, 125 C" in line]
     # e moves 102.825 - 27.5 = 75.325 ps later, o 84.325 ps
-    assert held == ["    held at 1.71 V, 125 C: early 295/305, late 165/155; late 70/71 measured "
-                    "(lane_held in CI at 6ad89b6)"]
-    assert any(line.startswith("    held at 1.89 V, -40 C: ") and "early 51/51 measured" in line
+    assert held == ["    held at 1.71 V, 125 C: early 295/305, late 165/155; late 60/61 measured "
+                    "(lane_held in CI at 3b5c012)"]
+    assert any(line.startswith("    held at 1.89 V, -40 C: ") and "early 60/60 measured" in line
                for line in out.splitlines())
 
 
@@ -263,3 +264,11 @@ def test_whole_path_check_at_a_corner_sums_both_ends(tmp_path, capsys):
     e = [line.split() for line in out if line.strip().startswith("1.71 V, 125 C") and " e " in line]
     # 102.825 - 27.5 ps assembled against an unchanged whole path; data -14.175 - 7.5
     assert e[0][5:] == ["75.3", "0.0", "75.3", "-21.7", "0.0", "0.0"]
+
+
+def test_budget_recorded_lanes_only_at_their_own_code(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(budget, "HELD_RECORD_CODE", CODE + 1)
+    code, out, err = run_budget(tmp_path, capsys, lane_record())
+    assert code == 0, err
+    assert any("held at 1.71 V, 125 C" in line for line in out.splitlines())
+    assert "measured (lane_held" not in out

@@ -71,11 +71,11 @@ The typical corner's codes held while supply and temperature move (bench lane_he
 gave 0 errors of 127 at 1.71 V, 125 °C (late margins 60 and 61 ps at delay code 61, with the
 aperture measured there, 52.0 ps, against 43.6 ps at the training point) and at 1.89 V, −40 °C
 (early margins 60 and 60 ps, aperture 37.0 ps), on the extracted slicer. The budget from the lanes'
-own snapshots (`python3 -m boathook.budget --run`, doc/blocks.md; lanes at 30e345d, code 60)
-predicts 70/70 ps and 43/42 ps there on the model for code 60, against 70/71 and 51/51 ps measured
-at that code in the clean CI run at 6ad89b6, and puts the typical corner's drift over the specified range at +245 ps late (1.71 V,
-−40 °C) and −181 ps early (1.89 V, −40 °C), and the slow corner's at −449 ps when the supply rises
-to 1.89 V while user data run. Its margins in user mode come out negative at both corners
+own snapshots (`python3 -m boathook.budget --run` on the lanes of the same CI run, doc/blocks.md)
+predicts 59/60 ps and 52/52 ps there on the model, and −8/−8 ps of late margin at 1.71 V, −40 °C,
+where no held lane runs. It puts the typical corner's drift over the specified range at +245 ps late
+(1.71 V, −40 °C) and −182 ps early (1.89 V, −40 °C), and the slow corner's at −449 ps when the
+supply rises to 1.89 V while user data run. Its margins in user mode come out negative at both corners
 (signoff/pending, clock-drift-margin). The logic goes through the stock OpenROAD flow
 for sky130hd at 2708 cells; its slow Liberty corner (1.60 V, 100 °C) is slower than the specified
 one on the worst paths' cells (`make liberty-corner`, doc/blocks.md), and its port budgets to ser8

@@ -648,6 +648,12 @@ held there, beside the held lanes' measured margins (lane_held in CI at 6ad89b6,
 | ss | 1.89 V, 125 °C | −165/−164 | 630/629 | not run |
 | ss | 1.89 V, −40 °C | −230/−229 | 695/694 | not run |
 
+In the clean CI run at 3b5c012 the typical corner trains delay code 61, one code later. The budget
+from that lane's lane.json predicts late 59/60 ps at 1.71 V, 125 °C and early 52/52 ps at 1.89 V,
+−40 °C, against 60/61 and 60/60 ps measured by the held lanes of the same run, and −8/−8 ps of late
+margin at 1.71 V, −40 °C. Its user-mode margins are −76/−134 ps (slicer_e) and −91/−149 ps
+(slicer_o) early/late at tt, and −365/−58 and −379/−74 ps at ss.
+
 At ss a supply that rises from 1.71 to 1.89 V while user data run moves the instants 384 ps
 earlier at 125 °C and 449 ps at −40 °C, against some 220 ps of early margin, and the held codes
 would sample outside the eye on the model. At tt the codes held at 1.71 V, −40 °C keep 3 ps of

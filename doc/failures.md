@@ -344,6 +344,12 @@ Each first cut that did not work, with its cause and its fix, newest last within
   logarithmic grid below 2 GHz (error under 0.05 %), with a test that catches the coarse grid;
   that 2.3 % is why the row cascade_5mm_err is held to 2 %.
 
+- The budget printed the held lanes' measured margins (CI at 6ad89b6, delay code 60) beside its
+  predictions for whatever code a lane had trained. In the CI run at 3b5c012 tt trained code 61,
+  and the budget set 59/60 ps predicted beside 70/71 measured at the other code. Fix: the record
+  names its run and its code (61, CI at 3b5c012), and is printed only beside a run trained at
+  that code.
+
 ## Slicer layout (layout/slicer.tcl)
 
 - LVS split trp and trn: the metal3 columns joining the input pair, the cross nfets and the
