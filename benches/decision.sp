@@ -83,6 +83,14 @@ meas tran q9 find v(q) at=10.25n
 meas tran q10 find v(q) at=11.25n
 let wrong_decisions = (q1 lt vh) + (q2 lt vh) + (q3 gt vh) + (q4 lt vh) + (q5 gt vh)
 let wrong_decisions = wrong_decisions + (q6 gt vh) + (q7 lt vh) + (q8 gt vh) + (q9 lt vh) + (q10 lt vh)
-print tcq_rise_ps tcq_fall_ps tcq_ps wrong_decisions
+
+* reads between 30 and 70 % of vdd, no decision either way
+let band = 0.4*vh
+let undecided_reads = (abs(q1 - vh) lt band) + (abs(q2 - vh) lt band) + (abs(q3 - vh) lt band)
+let undecided_reads = undecided_reads + (abs(q4 - vh) lt band) + (abs(q5 - vh) lt band)
+let undecided_reads = undecided_reads + (abs(q6 - vh) lt band) + (abs(q7 - vh) lt band)
+let undecided_reads = undecided_reads + (abs(q8 - vh) lt band) + (abs(q9 - vh) lt band)
+let undecided_reads = undecided_reads + (abs(q10 - vh) lt band)
+print tcq_rise_ps tcq_fall_ps tcq_ps wrong_decisions undecided_reads
 .endc
 .end
