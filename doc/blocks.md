@@ -380,17 +380,32 @@ later than q. The cell is sized for a load of at most 10 fF (one dffr d input or
 few µm of route) and has no wire loads inside. Its clock pin is 1.95 µm of gate (2.5 fF), its d pin
 one transmission gate (about 1.5 fF) and its rst_n pin 2.9 µm of gate (3.7 fF).
 
-The timing below comes from a one-off deck that is not kept in the project, with ck and d through
-100 Ω with 30 ps edges, q loaded by 5 fF and d swept on a 10 ps grid. Times run from ck's 50 %
-crossing at the pin to q's. Setup is the latest d edge before ck whose clock-to-q grows by at most
-10 %, and hold is the d change after ck's edge that still keeps the old value. ff was not run.
+The timing below comes from the flip-flop bench (benches/dffr.sp), which places the cell as
+des2to8's fe0. d comes through 200 Ω with 40 ps edges and 30 µm of route, ck through 100 Ω, 50 µm
+and des2to8's two-inverter clk_sb buffer, which also drives the clock inverters of fa and fb. q
+drives fe1's d pin, whose master is open because cks falls as cksb rises, and 10 µm of route.
+Times run from ck's 50 % crossing at the pin to q's, and offsets between the pins' 50 % crossings.
+Clock to q is taken with d settled 0.7 ns before the edge. A d edge passes when q takes the right
+value (the new one for setup, the old one for hold), within 30 % of vdd of its rail, with a clock
+to q at most 10 % above the settled one. Setup is the latest passing d edge before ck, and hold
+the earliest passing d edge after it. Each is bisected in 9 steps, to 1.8 ps for setup and 1.2 ps
+for hold, and the last passing offset is printed. A negative setup means that d may arrive after the edge. The figures come from
+`signoff sim signoff/lane.toml dffr --corner CORNER` at commit 7523307 (ss at −40 °C with
+`--corner ss`, which also runs the row dffr_setup_cold's point), about 11 CPU s a point.
 
-| figure | ss (1.71 V, 125 °C) | tt (1.8 V, 25 °C) |
-|---|---|---|
-| clock to q, q rising (ps) | 193 | 146 |
-| clock to q, q falling (ps) | 225 | 168 |
-| setup (ps) | 30 | 20 |
-| hold (ps) | 10 | 10 |
+| figure | tt (1.8 V, 25 °C) | ss (1.71 V, 125 °C) | ff (1.89 V, −40 °C) | ss (1.71 V, −40 °C) |
+|---|---|---|---|---|
+| clock to q, q rising (ps) | 169.8 | 224.5 | 130.5 | 221.8 |
+| clock to q, q falling (ps) | 188.6 | 254.3 | 139.7 | 260.6 |
+| setup, d rising (ps) | −9.5 | −9.0 | −8.7 | −12.1 |
+| setup, d falling (ps) | 7.0 | 5.7 | 9.2 | 6.2 |
+| hold, d rising (ps) | 39.9 | 55.2 | 28.6 | 53.5 |
+| hold, d falling (ps) | 10.6 | 20.2 | 4.1 | 15.0 |
+
+The master's input gate closes on ckb for its nfet and one inverter later on ckd for its pfet, so
+a rising d, which the pfet passes, is still taken after the edge and must be held longest. The rows
+dffr_setup (every corner) and dffr_setup_cold (ss, −40 °C) hold the worse setup to the 30 ps that
+the slicer's decision_time bound leaves for it.
 
 ## Block benches (benches/)
 
@@ -401,7 +416,8 @@ and the figures it prints.
 | deck | drives | loads | figures |
 |---|---|---|---|
 | slicer.sp | slicer and trim_dac. Inputs at vdd/2 through 200 Ω and 30 µm each, clk a 1 GHz pulse with 40 ps edges through 100 Ω and 50 µm, iref 20 µA, code bits static through 1 kΩ. | des2to8's first flip-flop (dffr) and 30 µm on q, clocked by a complementary pulse through 100 Ω, 50 µm and des2to8's two-inverter clock buffer with its 40 µm, and 10 µm on the flip-flop's output. qb is unloaded, as in the lane. | raw_offset_mv, trim_code, trimmed_offset_mv, trim_range_mv, lsb_mv, thr_code0_mv, thr_code63_mv, thr_res_mv, unclear_decisions |
-| decision.sp | slicer, with trim_dac at code 32 from its schematic as its load. ±5 mV through 200 Ω and 30 µm each, clk as in slicer.sp. | as in slicer.sp | tcq_rise_ps, tcq_fall_ps, tcq_ps, wrong_decisions |
+| decision.sp | slicer, with trim_dac at code 32 from its schematic as its load. ±5 mV through 200 Ω and 30 µm each, clk as in slicer.sp. | as in slicer.sp | tcq_rise_ps, tcq_fall_ps, tcq_ps, wrong_decisions, undecided_reads |
+| dffr.sp | dffr as des2to8's fe0. d through 200 Ω with 40 ps edges and 30 µm, ck a 1 GHz pulse with 40 ps edges through 100 Ω, 50 µm and des2to8's clk_sb buffer with its 40 µm and the clock inverters of fa and fb, rst_n high through 1 kΩ. | fe1's d pin (a dffr with its master open) and 10 µm on q, qb unloaded | tcq_rise_ps, tcq_fall_ps, tcq_ps, setup_rise_ps, setup_fall_ps, setup_ps, hold_rise_ps, hold_fall_ps, hold_ps |
 | delay.sp | dline and rx_clkbuf on a supply of their own. A 1 GHz clock with 30 ps edges through an inverter pair that stands for clk_amp's output stage (n 1, p 2.55 µm, with a weak cross pair) and 50 µm, each code bit from its own source through 1 kΩ. | per phase, a slicer's clock input (an inverter of n 4, p 8 µm, about 15 fF) and des2to8's (n 5, p 10 µm, about 19 fF), each loaded by a 5 fF MIM | range_ps, max_step_ps, min_step_ps, dcd_added_ps, dcd_se_ps, phase_skew_ps, delay0_ps, delay127_ps, sum_err_steps, glitch_runts, glitch_extra_edges, power_c0_mw, power_c63_mw, power_c64_mw, power_c127_mw, and delay_table.txt in the run folder |
 | clkamp.sp | rx_term and clk_amp, twice, each clk_amp on a supply of its own. A 1 GHz sine around vdd/2 from 1 kΩ a leg into 150 fF pads, 180 mVppd at the pads for copy A and 300 mVppd for copy B, iref 20 µA. | two inverters in series (n 1, p 2 µm) on each output | delay_ps, delay_rise_ps, delay_fall_ps, duty_pct, dcd_ps, power_uw, vppd_pad_mv, ck_low_mv, ck_high_mv, ck_swing_mv, period_ps, ck_rises, and copy B's delay, duty, distortion, power and pad swing with the suffix _300 |
 | clkamp_dcd.sp | copy A of clkamp.sp alone, with mismatch on fixed seeds | as clkamp.sp | dcd_ps, duty_pct, delay_ps, power_uw, ck_swing_mv, ck_rises, dcd_ck_ps, dcd_ckb_ps, ckb_duty_pct, ckb_delay_ps, ckb_skew_ps |
@@ -431,12 +447,14 @@ q = 1 there means that the threshold is below zero, so the code must rise. The t
 measured at the code found and at its neighbours, and the smallest magnitude wins. trim_range_mv is
 the smaller of threshold(63) − threshold(32) and threshold(32) − threshold(0), and lsb_mv is
 (threshold(63) − threshold(0))/63. A decision is unclear when q lies between 30 % and 70 % of vdd at
-the read instant.
+the read instant. Each read is still taken against vdd/2, so the row slicer_undecided allows no
+unclear decision.
 
 The decision bench gives the slicer ±5 mV in the order 1 1 0 1 0 0 1 0 1 1 on the clk edges at
 1.3 ns + k ns, so that edges follow a repeated decision as well as a changed one. tcq_ps is the
 worst clk-to-q time over the six changes of q, and each decision is read while the SR latch holds
-it.
+it. wrong_decisions reads q against vdd/2, and undecided_reads counts the reads between 30 % and
+70 % of vdd, which the rows decision_undecided and decision_undecided_cold allow none of.
 
 The delay bench runs one short transient per code. The code lines start at 0 and step to the code
 before the clock starts, and the clock runs two periods. The first period sets the switched
