@@ -5,8 +5,7 @@
 Vdd vdd 0 {vdd}
 
 * data through 200 ohm with 40 ps edges, and slicer_e's 30 um of route
-* Each alter below gives five points, as here: a longer pwl overruns ngspice's copy of it.
-Vd ds 0 pwl(0 0 0.6n 0 0.64n {vdd} 2.1n {vdd} 2.2n {vdd})
+Vd ds 0 pwl(0 0 0.6n 0 0.64n {vdd})
 Rd ds d 200
 Cw_d d 0 4.5f
 
@@ -87,7 +86,7 @@ while job < 4
     if job lt 1.5
       let t1 = tedge - x - 20e-12
       let t2 = t1 + 40e-12
-      alter vd pwl = [ 0 $&dold $&t1 $&dold $&t2 $&dnew 2.1e-9 $&dnew 2.2e-9 $&dnew ]
+      alter vd pwl = [ 0 $&dold $&t1 $&dold $&t2 $&dnew ]
     else
       let t1 = tedge + x - 20e-12
       let t2 = t1 + 40e-12
