@@ -390,8 +390,8 @@ value (the new one for setup, the old one for hold), within 30 % of vdd of its r
 to q at most 10 % above the settled one. Setup is the latest passing d edge before ck, and hold
 the earliest passing d edge after it. Each is bisected in 9 steps, to 1.8 ps for setup and 1.2 ps
 for hold, and the last passing offset is printed. A negative setup means that d may arrive after the edge. The figures come from
-`signoff sim signoff/lane.toml dffr --corner CORNER` at commit 7523307 (ss at −40 °C with
-`--corner ss`, which also runs the row dffr_setup_cold's point), about 11 CPU s a point.
+`signoff sim signoff/lane.toml dffr --corner CORNER` at commit f2bd9b8 (ss at −40 °C with
+`--corner ss`, which also runs the row dffr_setup_cold's point), 8 to 12 CPU s a point.
 
 | figure | tt (1.8 V, 25 °C) | ss (1.71 V, 125 °C) | ff (1.89 V, −40 °C) | ss (1.71 V, −40 °C) |
 |---|---|---|---|---|
