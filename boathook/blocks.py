@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from boathook import cache, measure, sim
+from boathook import measure, sim
 from boathook.lane import LaneError, header_at, subckt_bodies
 
 UI = 500e-12
@@ -1206,7 +1206,7 @@ def read_vdd(header: pathlib.Path) -> float:
 def measure_all(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
                 corner: str | None = None, temp: float | None = None,
                 cpu: dict | None = None) -> dict:
-    """The model snapshot at the corner of header and netlist, measured once for its inputs."""
+    """The model snapshot at the corner of header and netlist, measured in workdir."""
     header, netlist, workdir = pathlib.Path(header), pathlib.Path(netlist), pathlib.Path(workdir)
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
@@ -1215,24 +1215,10 @@ def measure_all(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Pa
         env = os.environ.get("SIGNOFF_TEMP")
         temp = float(env) if env else read_temp(header)
     cpu = {} if cpu is None else cpu
-
-    # the lane, the held lanes and the model at one corner share their block benches
-    def make() -> dict:
-        snap, notes = measure_blocks(header, netlist, workdir, vdd, corner, temp, cpu)
-        return {"snapshot": snap, "notes": notes, "cpu": dict(cpu), "made_in": str(workdir)}
-
-    try:
-        name = cache.key(header, netlist, vdd, corner, temp)
-        data, reused = cache.kept(name, make)
-    except (cache.CacheError, OSError) as e:
-        raise BlockError(f"block bench snapshot: {e}") from e
-    if reused:
-        spent = sum(v for k, v in data.get("cpu", {}).items() if k in BENCHES)
-        print(f"blocks: snapshot {name[:12]} kept from {data.get('made_in')} "
-              f"({spent:.1f} CPU s there)", file=sys.stderr)
-    for line in data.get("notes", []):
+    snap, notes = measure_blocks(header, netlist, workdir, vdd, corner, temp, cpu)
+    for line in notes:
         print(line, file=sys.stderr)
-    return data["snapshot"]
+    return snap
 
 
 BENCHES = ("trim", "delay", "pulse", "clock")
