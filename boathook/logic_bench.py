@@ -8,7 +8,6 @@ import argparse
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -25,12 +24,12 @@ class BenchError(Exception):
     """The logic bench could not build or run."""
 
 
-def sources() -> list[Path]:
+def sources(rtl: Path = RTL) -> list[Path]:
     """RTL sources in compile order, from rtl/files.f."""
-    listing = RTL / "files.f"
+    listing = rtl / "files.f"
     if not listing.is_file():
         raise BenchError(f"{listing}: no such file")
-    files = [RTL / line.strip() for line in listing.read_text().splitlines()
+    files = [rtl / line.strip() for line in listing.read_text().splitlines()
              if line.strip() and not line.strip().startswith(("#", "//"))]
     missing = [str(f) for f in files if not f.is_file()]
     if not files or missing:
@@ -38,13 +37,13 @@ def sources() -> list[Path]:
     return files
 
 
-def build(workdir: Path) -> Path:
+def build(workdir: Path, rtl: Path = RTL) -> Path:
     """Compile lane_logic with Icarus into workdir/lane_logic.vvp."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "timescale.f").write_text("+timescale+1ns/1ps\n")
     image = workdir / "lane_logic.vvp"
     command = ["iverilog", "-g2012", "-o", str(image), "-s", "lane_logic",
-               "-f", str(workdir / "timescale.f")] + [str(f) for f in sources()]
+               "-f", str(workdir / "timescale.f")] + [str(f) for f in sources(rtl)]
     proc = subprocess.run(command, capture_output=True, text=True)
     (workdir / "iverilog.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not image.is_file():
@@ -81,10 +80,8 @@ def fired_checks(log: str) -> list[str]:
     return [f"{Path(m.group(1)).name}: {m.group(2)}" for m in CHECK_LINE.finditer(log)]
 
 
-def run_case(image: Path, name: str, snapshot: Path, workdir: Path, seed: int = 1,
-             cursors: Path | None = None) -> dict:
-    """Result of one case in its own vvp run, holding 'error' if it could not run; the cases
-    of one run share the link model's cursors through the folder `cursors`."""
+def run_case(image: Path, name: str, snapshot: Path, workdir: Path, seed: int = 1) -> dict:
+    """Result of one case in its own vvp run, holding 'error' if it could not run."""
     import cocotb_tools.config as config
 
     folder = (workdir / name).resolve()
@@ -95,9 +92,6 @@ def run_case(image: Path, name: str, snapshot: Path, workdir: Path, seed: int = 
     env = cocotb_env({"BOATHOOK_CASE": name, "BOATHOOK_RESULT": str(out),
                       "BOATHOOK_SNAPSHOT": str(snapshot), "BOATHOOK_SEED": str(seed),
                       "COCOTB_RESULTS_FILE": str(folder / "results.xml")})
-    if cursors is not None:
-        from boathook.logic_tb import CACHE_ENV
-        env[CACHE_ENV] = str(cursors.resolve())
     command = ["vvp", "-m", str(config.lib_entry("vpi", "icarus")), str(image.resolve()), "-none"]
     try:
         proc = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True,
@@ -151,7 +145,8 @@ def keep_snapshot(source: Path, generator: str, dest: Path = SNAPSHOT) -> dict:
 def main() -> int:
     parser = argparse.ArgumentParser(description="The logic's bench: cases and reset test.")
     parser.add_argument("--snapshot", type=Path, default=SNAPSHOT)
-    parser.add_argument("--workdir", type=Path, default=WORKDIR / "bench")
+    parser.add_argument("--workdir", type=Path,
+                        default=Path(os.environ.get("SIGNOFF_DIR") or WORKDIR / "bench"))
     parser.add_argument("--case", action="append", help="run only these cases")
     parser.add_argument("--keep-snapshot", type=Path, metavar="JSON",
                         help="write the bench's snapshot from a block or model bench run and stop")
@@ -182,13 +177,9 @@ def main() -> int:
         print(f"logic bench: cannot run: {e}", file=sys.stderr)
         return 2
 
-    # cursors kept for this run only, so that a change to the model is never missed
-    cursors = args.workdir / "cursors"
-    shutil.rmtree(cursors, ignore_errors=True)
-
     lines, failures, broken = [], [], []
     for name in names:
-        result = run_case(image, name, args.snapshot.resolve(), args.workdir, cursors=cursors)
+        result = run_case(image, name, args.snapshot.resolve(), args.workdir)
         if "error" in result:
             failures.append(name)
             broken.append(name)
@@ -197,6 +188,9 @@ def main() -> int:
         verdict = "pass" if result["passed"] else "MISS"
         if not result["passed"]:
             failures.append(name)
+        if "unknown" in result:
+            lines.append(f"case {name}: MISS: {result['reason']}")
+            continue
         lines.append(f"case {name}: {verdict}: trim {result['trim_e']}/{result['trim_o']}, "
                      f"delay {result['delay']}, slip {result['slip']}, "
                      f"run {result['run_first']}+{result['run_length']}, "

@@ -4,7 +4,6 @@
 
 from __future__ import annotations
 
-import hashlib
 import json
 import math
 import os
@@ -80,51 +79,6 @@ def pulse_span(snapshot: dict, ui_ps: float) -> int:
 
 
 # --------------------------------------------------------------------------------------------
-# Cursor cache
-
-CACHE_ENV = "BOATHOOK_CURSOR_CACHE"     # folder shared by the cases of one bench run
-
-
-def cursor_cache(snapshot: dict, crosstalk: bool) -> Path | None:
-    """The cache file for a snapshot's cursors, None when no cache folder is set."""
-    folder = os.environ.get(CACHE_ENV)
-    if not folder:
-        return None
-    key = json.dumps([snapshot, bool(crosstalk), AGGRESSOR_SHIFT_PS, CODES], sort_keys=True)
-    return Path(folder) / f"{hashlib.sha256(key.encode()).hexdigest()}.npz"
-
-
-def load_cursors(path: Path | None, behind: int, ahead: int) -> dict | None:
-    """Cursors kept by an earlier case of the run, None when there are none of this span."""
-    if path is None or not path.is_file():
-        return None
-    with np.load(path) as archive:
-        kept = {name: archive[name] for name in archive.files}
-    span = behind + ahead + 1
-    if kept["h_e"].shape != (CODES, span) or kept["h_o"].shape != (CODES, span):
-        return None
-    return {s: [Cursor(base=float(kept[f"base_{s}"][c]), h=kept[f"h_{s}"][c].copy(),
-                       hx=kept[f"hx_{s}"][c].copy(), main=int(kept[f"main_{s}"][c]))
-                for c in range(CODES)] for s in "eo"}
-
-
-def save_cursors(path: Path | None, cursors: dict):
-    """Keep cursors for the later cases of the run."""
-    if path is None:
-        return
-    arrays = {}
-    for s in "eo":
-        arrays[f"base_{s}"] = np.array([c.base for c in cursors[s]], dtype=float)
-        arrays[f"h_{s}"] = np.array([c.h for c in cursors[s]], dtype=float)
-        arrays[f"hx_{s}"] = np.array([c.hx for c in cursors[s]], dtype=float)
-        arrays[f"main_{s}"] = np.array([c.main for c in cursors[s]], dtype=int)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(f"{path.stem}.{os.getpid()}.npz")
-    np.savez(partial, **arrays)
-    os.replace(partial, path)
-
-
-# --------------------------------------------------------------------------------------------
 # Emulator
 
 
@@ -145,11 +99,9 @@ class Emulator:
                  seed=1, far_tx="live", dead_codes=(), start_skip=START_SKIP, crosstalk=True):
         if far_tx not in ("live", "low", "parked"):
             raise EmulatorError(f"far_tx must be live, low or parked, got {far_tx!r}")
-        cache = None
         if link is None:
             from boathook.model import Link
             link = Link.from_snapshot(snapshot)
-            cache = cursor_cache(snapshot, crosstalk)
         self.link = link
         self.ui = float(link.ui_ps)
         if not self.ui > 0:
@@ -169,10 +121,7 @@ class Emulator:
         self.ahead = max(0, math.ceil(max(phases) / self.ui)) + 2
         self.behind = pulse_span(snapshot, self.ui) + max(0, math.ceil(-min(phases) / self.ui)) + 2
         self.span = np.arange(self.behind + self.ahead + 1)
-        self.cursors = load_cursors(cache, self.behind, self.ahead)
-        if self.cursors is None:
-            self.cursors = {s: [self.cursor(s, c) for c in range(CODES)] for s in "eo"}
-            save_cursors(cache, self.cursors)
+        self.cursors = {s: [self.cursor(s, c) for c in range(CODES)] for s in "eo"}
         self.check_linear()
 
         self.thresholds = np.array([link.threshold_mv(c) for c in range(TRIM_CODES)], dtype=float)
@@ -880,7 +829,7 @@ class WindowLink:
         acknowledge = value(meter.acknowledge)
         if acknowledge != self.acknowledge and self.windows:
             self.acknowledge = acknowledge
-            self.windows[-1]["errors"] = value(self.dut.errors, -1)
+            self.windows[-1]["errors"] = value(self.dut.errors)
 
         place = self.place(value(meter.state), value(meter.count), value(meter.count_zero))
         if place == "before":
@@ -920,15 +869,19 @@ POLL_PS = 128 * CLK_CFG_PS
 DEAD_TIMEOUT = 0x00C0                           # 49152 clk_cfg cycles a step, a sweep takes 38000
 
 
-def value(handle, unknown: int = 0) -> int:
-    """A signal's value, `unknown` when it holds X or Z."""
+class UnknownValue(Exception):
+    """A signal read X or Z."""
+
+
+def value(handle) -> int:
+    """A signal's value; UnknownValue when any of its bits holds X or Z."""
     raw = getattr(handle, "_handle", None)
+    bits = raw.get_signal_val_binstr() if raw is not None else str(handle.value)
     try:
-        if raw is not None:
-            return int(raw.get_signal_val_binstr(), 2)     # the fast path past LogicArray
-        return int(handle.value)
+        return int(bits, 2)                 # the binary string is the fast path past LogicArray
     except ValueError:
-        return unknown
+        name = getattr(handle, "_path", None) or getattr(handle, "_name", repr(handle))
+        raise UnknownValue(f"{name} reads {bits}") from None
 
 
 class Bench:
@@ -950,7 +903,7 @@ class Bench:
         self.tx_stopped_cycles = 0
         self.rx_stopped_cycles = 0
         self.logging_errors = False
-        self.unknown_words = 0
+        self.unknown: UnknownValue | None = None
         self.stop_phases: list[int] = []
         self.double_valid = 0
         self.rx_valid = 0
@@ -960,38 +913,53 @@ class Bench:
         """A random user word, never the idle fill."""
         return int(self.words.integers(0, FILL_WORD))
 
-    async def follow(self, handle, unknown: int, held: dict, name: str):
+    def start(self, coroutine):
+        """Run a coroutine beside the case; an unknown value it reads ends the case."""
+        import cocotb
+
+        async def guarded():
+            try:
+                await coroutine
+            except UnknownValue as e:
+                if self.unknown is None:
+                    self.unknown = e
+
+        cocotb.start_soon(guarded())
+
+    def check(self):
+        """Raise the first unknown value that a coroutine beside the case has read."""
+        if self.unknown is not None:
+            raise self.unknown
+
+    async def follow(self, handle, held: dict, name: str):
         """Keep held[name] at a signal's value, woken only when it changes."""
         change = handle.value_change
         while True:
             await change
-            held[name] = value(handle, unknown)
+            held[name] = value(handle)
 
     def held(self, signals: dict) -> dict:
-        """The values of signals {name: (handle, unknown)}, followed from now on.
+        """The values of signals {name: handle}, followed from now on.
 
         A followed value equals a read at the sampling edge only while the signal never
         changes in the same time step as that edge, so only registered outputs on other
         edges are followed: clk_cfg rises at odd ps and clk_tx falls at even ps, clk_tx
         rises half a cycle from its fall, and rx_clk250 rises 2 ns before its fall."""
-        import cocotb
         held = {}
-        for name, (handle, unknown) in signals.items():
+        for name, handle in signals.items():
             if handle is not None:
-                held[name] = value(handle, unknown)
-                cocotb.start_soon(self.follow(handle, unknown, held, name))
+                held[name] = value(handle)
+                self.start(self.follow(handle, held, name))
         return held
 
     async def tx_loop(self):
         from cocotb.triggers import FallingEdge
-        import cocotb
         dut, emu = self.dut, self.emu
         clk, tx_d, din = dut.clk_tx, dut.tx_d, dut.din
         tx_run = getattr(dut, "tx_run", None)
-        held = self.held({"trim_e": (dut.trim_e, 32), "trim_o": (dut.trim_o, 32),
-                          "delay": (dut.delay, 0), "tx_en": (dut.tx_en, 0),
-                          "tx_idle": (dut.tx_idle, 0), "din_take": (dut.din_take, 0),
-                          "tx_run": (tx_run, 1)})
+        held = self.held({"trim_e": dut.trim_e, "trim_o": dut.trim_o, "delay": dut.delay,
+                          "tx_en": dut.tx_en, "tx_idle": dut.tx_idle, "din_take": dut.din_take,
+                          "tx_run": tx_run})
         falling = FallingEdge(clk)
         taken = False
         last_delay = held["delay"]
@@ -1000,16 +968,13 @@ class Bench:
             if taken:
                 din.value = self.next_word()
                 taken = False
-            word = value(tx_d, -1)
-            if word < 0:
-                self.unknown_words += 1
-                word = 0
+            word = value(tx_d)
             delay = held["delay"]
             emu.set_codes(held["trim_e"], held["trim_o"], delay)
             emu.push(word, held["tx_en"], held["tx_idle"])
             if delay != last_delay:
                 if self.logging_errors:
-                    cocotb.start_soon(self.log_errors(last_delay))
+                    self.start(self.log_errors(last_delay))
                 if delay in self.glitch_codes:
                     self.glitch_pending = True
                 last_delay = delay
@@ -1029,7 +994,7 @@ class Bench:
         falling = FallingEdge(clk)
         clock = Clock(clk, CLK_TX_PS, unit="ps")
         rx_run = getattr(dut, "rx_run", None)
-        held = self.held({"rx_run": (rx_run, 1)})
+        held = self.held({"rx_run": rx_run})
         clk.value = 0
         await Timer(RX_START_PS + (RX_LATE_PS if self.case.rx_late else 0), unit="ps")
 
@@ -1082,14 +1047,16 @@ class Bench:
         if "rx_run" in held and not held["rx_run"]:
             self.rx_stopped_cycles += 1
             if self.rx_running:
-                self.stop_phases.append(value(dut.rx_gearbox.phase, -1))
+                self.stop_phases.append(value(dut.rx_gearbox.phase))
             self.rx_running = 0
         else:
             self.rx_running = 1
 
     async def cfg_cycles(self, n: int):
         from cocotb.triggers import Timer
+        self.check()
         await Timer(n * CLK_CFG_PS, unit="ps")
+        self.check()
 
     async def write(self, addr: int, data: int):
         from cocotb.triggers import FallingEdge
@@ -1109,7 +1076,8 @@ class Bench:
             await FallingEdge(dut.clk_cfg)
             dut.reg_addr.value = addr
             await FallingEdge(dut.clk_cfg)
-            return value(dut.reg_rdata, -1)
+            self.check()
+            return value(dut.reg_rdata)
 
     async def read_burst(self, addrs: list[int]) -> list[int]:
         """Reads on consecutive clk_cfg cycles, one address a cycle."""
@@ -1120,7 +1088,7 @@ class Bench:
             dut.reg_addr.value = addrs[0]
             for addr in addrs[1:] + addrs[-1:]:
                 await FallingEdge(dut.clk_cfg)
-                out.append(value(dut.reg_rdata, -1))
+                out.append(value(dut.reg_rdata))
                 dut.reg_addr.value = addr
         return out
 
@@ -1136,7 +1104,7 @@ class Bench:
             for _ in range(cycles):
                 await FallingEdge(dut.clk_cfg)
                 dut.reg_we.value = 0
-                out.append(value(dut.reg_rdata, -1))
+                out.append(value(dut.reg_rdata))
         return out
 
     async def log_errors(self, code: int):
@@ -1145,7 +1113,6 @@ class Bench:
     async def reset(self):
         from cocotb.clock import Clock
         from cocotb.triggers import Timer
-        import cocotb
         dut = self.dut
         dut.rst_n.value = 0
         dut.din.value = self.next_word()
@@ -1157,10 +1124,10 @@ class Bench:
         Clock(dut.clk_cfg, CLK_CFG_PS, unit="ps").start(start_high=False)
         await Timer(TX_START_PS, unit="ps")
         Clock(dut.clk_tx, CLK_TX_PS, unit="ps").start(start_high=False)
-        cocotb.start_soon(self.rx_loop())
+        self.start(self.rx_loop())
         await Timer(40_000, unit="ps")
         dut.rst_n.value = 1
-        cocotb.start_soon(self.tx_loop())
+        self.start(self.tx_loop())
         await self.cfg_cycles(16)
 
     async def train(self) -> dict:
@@ -1172,8 +1139,6 @@ class Bench:
         while get_sim_time("ps") - start < TRAIN_LIMIT_PS:
             await self.cfg_cycles(POLL_PS // CLK_CFG_PS)
             status = await self.read(STATUS)
-            if status < 0:
-                raise EmulatorError("STATUS reads X")
             if status & ST_BUSY:
                 busy_seen = True
             elif busy_seen or status & ST_DONE:
@@ -1254,7 +1219,7 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
                   open_runs=open_runs(margins), dead=[min(dead), max(dead)] if dead else [],
                   delay_errors=list(bench.delay_errors), trim_log=emu.trim_log,
                   margin_mv=[None if not np.isfinite(m) else round(float(m), 2) for m in margins],
-                  underflows=emu.underflows, unknown_words=bench.unknown_words)
+                  underflows=emu.underflows)
     checks = []
 
     # step outcomes against the case
@@ -1306,6 +1271,7 @@ async def run_case(dut, case: Case, snapshot: dict, seed: int) -> dict:
         checks.extend(await register_reads(bench))
     checks.append((bench.double_valid == 0, f"dout_valid high on {bench.double_valid} "
                                             "cycles right after another"))
+    bench.check()
 
     result["passed"] = all(ok for ok, _ in checks)
     result["reason"] = "; ".join(note for _, note in checks)
@@ -1374,8 +1340,8 @@ async def counting(bench: Bench, wanted) -> bool:
     for _ in range(WINDOW_LIMIT // 4):
         await bench.cfg_cycles(4)
         if (value(dut.meter.state) == COUNTING and value(dut.meter.long_held)
-                and value(dut.meter.count, LONG_WORDS) < 3 * LONG_WORDS // 4
-                and wanted(value(dut.delay, -1))):
+                and value(dut.meter.count) < 3 * LONG_WORDS // 4
+                and wanted(value(dut.delay))):
             return True
     return False
 
@@ -1387,8 +1353,8 @@ async def watch(bench: Bench, cycles: int) -> dict:
     for _ in range(cycles // WATCH_STEP):
         await bench.cfg_cycles(WATCH_STEP)
         status = await bench.read(STATUS)
-        seen["retrain"] |= status < 0 or bool(status & ST_RETRAIN)
-        seen["idle_ack"] |= status >= 0 and bool(status & ST_IDLE_ACK)
+        seen["retrain"] |= bool(status & ST_RETRAIN)
+        seen["idle_ack"] |= bool(status & ST_IDLE_ACK)
         seen["errors"].append(await bench.read(ERRORS))
         now = value(bench.dut.acknowledge)
         seen["windows"] += now != acknowledge
@@ -1478,6 +1444,7 @@ async def loopback_monitor(dut, case: Case, seed: int) -> dict:
             checks.append(compare_words(bench.sent[first:], bench.received, 48))
     checks.append((bench.double_valid == 0, f"dout_valid high on {bench.double_valid} "
                                             "cycles right after another"))
+    bench.check()
     result.update(case=case.name, about=case.about, delay_errors=list(bench.delay_errors),
                   passed=all(ok for ok, _ in checks), reason="; ".join(note for _, note in checks))
     return result
@@ -1593,6 +1560,7 @@ async def window_edges(dut, case: Case, seed: int) -> dict:
               "trim_o": (trim >> 8) & 0x3F, "delay": await bench.read(DELAY),
               "slip": await bench.read(SLIP), "run_first": run & 0x7F, "run_length": run >> 8,
               "cycles": round((get_sim_time("ps") - start) / CLK_CFG_PS), "windows": link.windows}
+    bench.check()
     result["passed"] = all(ok for ok, _ in checks)
     result["reason"] = "; ".join(note for _, note in checks)
     return result
@@ -1610,6 +1578,9 @@ try:
         snapshot = json.loads(Path(os.environ["BOATHOOK_SNAPSHOT"]).read_text())
         try:
             result = await run_case(dut, case_by_name(snapshot, name), snapshot, seed)
+        except UnknownValue as e:
+            result = {"case": name, "passed": False, "unknown": str(e),
+                      "reason": f"an unknown logic value: {e}"}
         except Exception as e:                                  # a case that cannot run
             result = {"case": name, "error": f"{type(e).__name__}: {e}"}
         out.write_text(json.dumps(result, indent=1))

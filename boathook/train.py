@@ -44,6 +44,8 @@ def train(snapshot: dict, workdir: Path, seed: int = 1) -> dict:
     result = logic_bench.run_case(image, "train", snap_path, workdir, seed)
     if "error" in result:
         raise TrainError(f"training cannot run: {result['error']}")
+    if "unknown" in result:
+        raise TrainError(f"training failed: {result['reason']}")
     write_trace(workdir / TRACE_NAME, result, snapshot.get("corner", "?"), seed)
     failed = [k for k in ("trim_fail", "centre_fail", "align_fail") if result[k]]
     if failed or not result["done"]:

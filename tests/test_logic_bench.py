@@ -3,6 +3,7 @@
 # ============================================================================================
 
 import json
+import shutil
 import subprocess
 
 import numpy as np
@@ -138,34 +139,23 @@ def test_margins_equal_a_shift_by_shift_reference():
     assert margins[15] < 0 < margins[45]
 
 
-def test_cursors_kept_for_a_run_equal_fresh_ones(tmp_path, monkeypatch):
+def test_cursors_follow_the_snapshot_and_write_nothing(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
     snap = logic_tb.synthetic_snapshot()
-    fresh = logic_tb.Emulator(snap)
-    monkeypatch.setenv(logic_tb.CACHE_ENV, str(tmp_path))
     first = logic_tb.Emulator(snap)
-    assert len(list(tmp_path.glob("*.npz"))) == 1
-    kept = logic_tb.Emulator(snap)
+    again = logic_tb.Emulator(snap)
     for slicer in "eo":
         for code in (0, 64, 127):
-            a, b = fresh.cursors[slicer][code], kept.cursors[slicer][code]
+            a, b = first.cursors[slicer][code], again.cursors[slicer][code]
             assert (a.base, a.main) == (b.base, b.main)
             assert np.array_equal(a.h, b.h) and np.array_equal(a.hx, b.hx)
-    assert first.cursors["e"][64].base == kept.cursors["e"][64].base
 
-    # another snapshot or no crosstalk gets its own cursors
-    logic_tb.Emulator(snap, crosstalk=False)
-    logic_tb.Emulator(logic_tb.stretched(snap, 1.2))
-    assert len(list(tmp_path.glob("*.npz"))) == 3
-
-
-def test_garbled_kept_cursors_fail(tmp_path, monkeypatch):
-    snap = logic_tb.synthetic_snapshot()
-    monkeypatch.setenv(logic_tb.CACHE_ENV, str(tmp_path))
-    logic_tb.Emulator(snap)
-    (kept,) = tmp_path.glob("*.npz")
-    kept.write_bytes(b"not an archive")
-    with pytest.raises(Exception):
-        logic_tb.Emulator(snap)
+    # a changed snapshot or no crosstalk gets cursors of its own
+    longer = logic_tb.Emulator(logic_tb.stretched(snap, 1.2))
+    assert not np.array_equal(longer.cursors["e"][64].h, first.cursors["e"][64].h)
+    quiet = logic_tb.Emulator(snap, crosstalk=False)
+    assert not np.any(quiet.cursors["o"][64].hx) and np.any(first.cursors["o"][64].hx)
+    assert list(tmp_path.iterdir()) == []
 
 
 # --- verdicts ------------------------------------------------------------------------------
@@ -571,3 +561,26 @@ def test_idle_stops_and_wakes_at_short_counts(tmp_path, count):
     log = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
     assert f"DRAIN {count} WAKE {count}: 3 stops, 3 wakes" in log
     assert logic_bench.fired_checks(log) == []
+
+
+def test_an_unknown_dout_valid_fails_the_case(tmp_path):
+    patch = logic_bench.ROOT / "tests" / "faults" / "dout_valid_unknown.patch"
+    shutil.copytree(logic_bench.RTL, tmp_path / "rtl")
+    subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(patch)], check=True)
+    image = logic_bench.build(tmp_path / "work", tmp_path / "rtl")
+    result = logic_bench.run_case(image, "nominal", logic_bench.SNAPSHOT, tmp_path / "work")
+    assert "error" not in result and result["passed"] is False
+    assert result["unknown"] == "lane_logic.dout_valid reads X"
+
+
+def test_value_refuses_x_and_z():
+    class Handle:
+        _path = "lane_logic.errors"
+
+        def __init__(self, bits):
+            self.value = bits
+
+    assert logic_tb.value(Handle("0101")) == 5
+    for bits in ("01x1", "zzzz", "X"):
+        with pytest.raises(logic_tb.UnknownValue, match="lane_logic.errors reads"):
+            logic_tb.value(Handle(bits))

@@ -516,7 +516,8 @@ from the blocks' own transistor benches, and the measurements they share. A benc
 ngspice decks from $SIGNOFF_HEADER (the corner's models, temperature and vdd) and
 $SIGNOFF_NETLIST (the slice's cells), runs them in $SIGNOFF_DIR and prints its figures as
 `name = number` lines. It exits non-zero, with the reason, when a run or a measurement fails. The
-lane also refuses a netlist in which a cell holds a behavioural element, and fails when fewer than
+lane, the held lanes and the model each run the block benches they use in their own folder, and
+nothing is kept between benches or runs. The lane also refuses a netlist in which a cell holds a behavioural element, and fails when fewer than
 127 bits are compared.
 
 The modules are listed below.
@@ -526,10 +527,9 @@ The modules are listed below.
 | lane | `python3 -m boathook.lane` (bench lane), `--held` (bench lane_held) | block benches and training at the row's point (the locked corner's with `--held`), then the whole slice in transistors at the trained codes and the model against it |
 | model | `python3 -m boathook.model` (bench model) | block benches, the peak-distortion eye at 5 mm and over 8 mm by the cascade, the error-rate estimate |
 | blocks | - | the transistor benches behind the model's snapshot: trim table, delay table, supply sensitivity at code 0 over the supply range, aperture, clock path, victim and aggressor pulses; for the lane, the clock path's parts at the trained code over the range |
-| cache | - | the block benches' snapshot kept in build/cache/blocks/ under the hash of the netlist and corner header (comments left out), the supply, temperature and corner, and the project's Python, channel and cell sources; the lane, the held lanes and the model at one corner measure it once, a run that finds the snapshot being made waits on its lock, and a failed run keeps nothing |
 | cascade | - | tx_drv's source and the receive loads from ngspice, cascaded with the interposer ladder at other route lengths |
 | budget | `python3 -m boathook.budget` | the worst-case eye with every term named, from the last model run or a lane's lane.json (`--run`), with the drift of the sampling instants; `--check-path` holds the drift against the model bench's clock path |
-| logic_bench, logic_tb | `python3 -m boathook.logic_bench` (bench logic) | the logic's cocotb cases on Icarus around a link emulator built on the model, then the reset test |
+| logic_bench, logic_tb | `python3 -m boathook.logic_bench` (bench logic) | the logic's cocotb cases on Icarus around a link emulator built on the model, each case in its own vvp run, then the reset test |
 | train | `python3 -m boathook.train` | one training of the RTL on the model at a snapshot, with its trace |
 | reset_test | - | lane_logic's output bits left unknown after reset |
 | crossings | `python3 -m boathook.crossings` | the block benches at crossed corners, written to doc/crossed_corners.md |
@@ -759,7 +759,8 @@ loopback (rx_w is tx_d five words later) and on the model.
 
 In simulation, idle, rx_meter and seq compare each registered zero flag with its counter, and seq
 checks that its state is one-hot, on every clock edge after reset. The logic bench counts any of
-these checks that fires as a failure of its case. `yosys -c rtl/synth.tcl` also checks that rst_n
+these checks that fires as a failure of its case. A signal that the bench reads as X or Z, a port
+or a state it follows, also fails the case, and the case's reason names the signal. `yosys -c rtl/synth.tcl` also checks that rst_n
 reaches only the six flops of the three reset synchronisers, and that each clock gate's enable
 comes from a flop on that gate's own clock.
 
