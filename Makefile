@@ -7,7 +7,7 @@ STAMP := build/.pydeps
 
 .PHONY: lane test pytest signoff pending eye slicer delay sizing channel delay-sweep \
         model train synth flow crossings draw layout datasheet io-delays liberty-corner \
-        drift-check clean
+        drift-check model-snapshot clean
 
 $(STAMP): requirements.txt
 	mkdir -p build
@@ -77,6 +77,18 @@ drift-check: $(STAMP) draw
 	    --at $$(echo $$point | sed 's/+/ --at /g') --out build/drift/$(CORNER)/$$point || exit 1; done
 	$(PYTHON) -m boathook.budget --run $(DRIFT_LANE) \
 	  --check-path $(addprefix build/drift/$(CORNER)/,$(DRIFT_POINTS))
+
+# The logic bench's tt snapshot (tests/cases/model_tt.json) from the model bench on today's
+# blocks. The snapshot names the commit it was made at, so the tree must be committed first.
+SNAPSHOT_RUN ?= build/model-snapshot
+SNAPSHOT_COMMAND := signoff sim signoff/lane.toml model --corner tt -j 1 --out $(SNAPSHOT_RUN)
+model-snapshot: $(STAMP) draw
+	@git diff --quiet HEAD -- || { echo "model-snapshot: uncommitted changes; commit first"; exit 1; }
+	$(SNAPSHOT_COMMAND)
+	$(PYTHON) -m boathook.logic_bench --keep-snapshot $(SNAPSHOT_RUN)/spec/model/tt/model.json \
+	  --generator "make model-snapshot: $(SNAPSHOT_COMMAND), its model.json kept by \
+	python3 -m boathook.logic_bench --keep-snapshot, at commit $$(git rev-parse --short HEAD); \
+	generated; do not edit"
 
 # The training logic: the logic bench's cases, then a training run on the committed tt snapshot
 # with its trace plotted.
