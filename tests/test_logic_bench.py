@@ -3,6 +3,7 @@
 # ============================================================================================
 
 import json
+import re
 import shutil
 import subprocess
 
@@ -481,8 +482,10 @@ def test_keep_snapshot_refuses_another_corner_or_a_broken_model(tmp_path):
 
 def test_committed_snapshot_names_its_generator():
     snap = logic_bench.load_snapshot(logic_bench.SNAPSHOT)
-    assert "boathook.blocks" in snap["generator"] and snap["corner"] == "tt"
-    assert "synthetic" not in snap["generator"]
+    generator = snap["generator"]
+    assert generator.startswith("make model-snapshot: signoff sim signoff/lane.toml model ")
+    assert re.search(r"at commit [0-9a-f]{7,}; generated; do not edit$", generator)
+    assert snap["corner"] == "tt" and list(snap)[0] == "generator"
 
 
 # --- checker reference and window edges ----------------------------------------------------
