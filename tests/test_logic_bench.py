@@ -201,7 +201,7 @@ def test_edge_uncertainty_refuses_garbled_input(margins, run, noise):
 
 
 def test_centring_verdict_allows_two_codes_and_the_noise():
-    margins = tent(41, 85)                  # the committed tt trace's run, 1 mV a code at its ends
+    margins = tent(41, 85)                  # a tt-like run of 45 codes, 1 mV a code at its ends
     assert logic_tb.centring_verdict(63, margins, 0.0)[0]
     assert logic_tb.centring_verdict(61, margins, 0.0)[0]
     assert logic_tb.centring_verdict(65, margins, 0.0)[0]

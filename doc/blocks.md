@@ -747,6 +747,11 @@ acknowledges a window two edges after that, so a window counts the errors of exa
 enables. The logic bench checks this with bits flipped in a window's first and last words and in
 the words on either side, in PRBS7 and PRBS15 (cases window_edges_prbs7 and window_edges_prbs15).
 
+The logic bench runs on the model bench's snapshot of the blocks at tt, committed as
+tests/cases/model_tt.json. `make model-snapshot` makes it again from the blocks as they stand, on a
+committed tree, and writes the command and the commit into its generator field. Each case works out
+the emulator's cursors from that snapshot in its own process and writes none of them to disk.
+
 The logic bench judges each centring against the model's noiseless margins at the trained trim
 codes. The delay must lie within 2 codes of the centre of the error-free run that holds it, plus
 half the larger of the run's two edge uncertainties. An edge's uncertainty is the number of codes
