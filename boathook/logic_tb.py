@@ -876,9 +876,9 @@ class UnknownValue(Exception):
 def value(handle) -> int:
     """A signal's value; UnknownValue when any of its bits holds X or Z."""
     raw = getattr(handle, "_handle", None)
-    bits = raw.get_signal_val_binstr() if raw is not None else str(handle.value)
+    bits = raw.get_signal_val_binstr() if raw is not None else str(handle.value)   # past LogicArray
     try:
-        return int(bits, 2)                 # the binary string is the fast path past LogicArray
+        return int(bits, 2)
     except ValueError:
         name = getattr(handle, "_path", None) or getattr(handle, "_name", repr(handle))
         raise UnknownValue(f"{name} reads {bits}") from None
