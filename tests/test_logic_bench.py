@@ -3,6 +3,8 @@
 # ============================================================================================
 
 import json
+import re
+import shutil
 import subprocess
 
 import numpy as np
@@ -138,34 +140,23 @@ def test_margins_equal_a_shift_by_shift_reference():
     assert margins[15] < 0 < margins[45]
 
 
-def test_cursors_kept_for_a_run_equal_fresh_ones(tmp_path, monkeypatch):
+def test_cursors_follow_the_snapshot_and_write_nothing(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
     snap = logic_tb.synthetic_snapshot()
-    fresh = logic_tb.Emulator(snap)
-    monkeypatch.setenv(logic_tb.CACHE_ENV, str(tmp_path))
     first = logic_tb.Emulator(snap)
-    assert len(list(tmp_path.glob("*.npz"))) == 1
-    kept = logic_tb.Emulator(snap)
+    again = logic_tb.Emulator(snap)
     for slicer in "eo":
         for code in (0, 64, 127):
-            a, b = fresh.cursors[slicer][code], kept.cursors[slicer][code]
+            a, b = first.cursors[slicer][code], again.cursors[slicer][code]
             assert (a.base, a.main) == (b.base, b.main)
             assert np.array_equal(a.h, b.h) and np.array_equal(a.hx, b.hx)
-    assert first.cursors["e"][64].base == kept.cursors["e"][64].base
 
-    # another snapshot or no crosstalk gets its own cursors
-    logic_tb.Emulator(snap, crosstalk=False)
-    logic_tb.Emulator(logic_tb.stretched(snap, 1.2))
-    assert len(list(tmp_path.glob("*.npz"))) == 3
-
-
-def test_garbled_kept_cursors_fail(tmp_path, monkeypatch):
-    snap = logic_tb.synthetic_snapshot()
-    monkeypatch.setenv(logic_tb.CACHE_ENV, str(tmp_path))
-    logic_tb.Emulator(snap)
-    (kept,) = tmp_path.glob("*.npz")
-    kept.write_bytes(b"not an archive")
-    with pytest.raises(Exception):
-        logic_tb.Emulator(snap)
+    # a changed snapshot or no crosstalk gets cursors of its own
+    longer = logic_tb.Emulator(logic_tb.stretched(snap, 1.2))
+    assert not np.array_equal(longer.cursors["e"][64].h, first.cursors["e"][64].h)
+    quiet = logic_tb.Emulator(snap, crosstalk=False)
+    assert not np.any(quiet.cursors["o"][64].hx) and np.any(first.cursors["o"][64].hx)
+    assert list(tmp_path.iterdir()) == []
 
 
 # --- verdicts ------------------------------------------------------------------------------
@@ -210,7 +201,7 @@ def test_edge_uncertainty_refuses_garbled_input(margins, run, noise):
 
 
 def test_centring_verdict_allows_two_codes_and_the_noise():
-    margins = tent(41, 85)                  # the committed tt trace's run, 1 mV a code at its ends
+    margins = tent(41, 85)                  # a tt-like run of 45 codes, 1 mV a code at its ends
     assert logic_tb.centring_verdict(63, margins, 0.0)[0]
     assert logic_tb.centring_verdict(61, margins, 0.0)[0]
     assert logic_tb.centring_verdict(65, margins, 0.0)[0]
@@ -491,8 +482,10 @@ def test_keep_snapshot_refuses_another_corner_or_a_broken_model(tmp_path):
 
 def test_committed_snapshot_names_its_generator():
     snap = logic_bench.load_snapshot(logic_bench.SNAPSHOT)
-    assert "boathook.blocks" in snap["generator"] and snap["corner"] == "tt"
-    assert "synthetic" not in snap["generator"]
+    generator = snap["generator"]
+    assert generator.startswith("make model-snapshot: signoff sim signoff/lane.toml model ")
+    assert re.search(r"at commit [0-9a-f]{7,}; generated; do not edit$", generator)
+    assert snap["corner"] == "tt" and list(snap)[0] == "generator"
 
 
 # --- checker reference and window edges ----------------------------------------------------
@@ -571,3 +564,26 @@ def test_idle_stops_and_wakes_at_short_counts(tmp_path, count):
     log = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
     assert f"DRAIN {count} WAKE {count}: 3 stops, 3 wakes" in log
     assert logic_bench.fired_checks(log) == []
+
+
+def test_an_unknown_dout_valid_fails_the_case(tmp_path):
+    patch = logic_bench.ROOT / "tests" / "faults" / "dout_valid_unknown.patch"
+    shutil.copytree(logic_bench.RTL, tmp_path / "rtl")
+    subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(patch)], check=True)
+    image = logic_bench.build(tmp_path / "work", tmp_path / "rtl")
+    result = logic_bench.run_case(image, "nominal", logic_bench.SNAPSHOT, tmp_path / "work")
+    assert "error" not in result and result["passed"] is False
+    assert result["unknown"] == "lane_logic.dout_valid reads X"
+
+
+def test_value_refuses_x_and_z():
+    class Handle:
+        _path = "lane_logic.errors"
+
+        def __init__(self, bits):
+            self.value = bits
+
+    assert logic_tb.value(Handle("0101")) == 5
+    for bits in ("01x1", "zzzz", "X"):
+        with pytest.raises(logic_tb.UnknownValue, match="lane_logic.errors reads"):
+            logic_tb.value(Handle(bits))
