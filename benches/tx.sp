@@ -3,46 +3,46 @@
 * ============================================================
 
 * transmit supplies, counted
-Vclk vdd_clk 0 {vdd}
-Vdiv vdd_div 0 {vdd}
-Vser vdd_ser 0 {vdd}
-Vdrd vdd_drd 0 {vdd}
-Vdrc vdd_drc 0 {vdd}
-Vpad vdd_pad 0 {vdd}
-* far die, not counted
+Vclk vdd_clk 0 {vdd_tx}
+Vdiv vdd_div 0 {vdd_tx}
+Vser vdd_ser 0 {vdd_tx}
+Vdrd vdd_drd 0 {vdd_tx}
+Vdrc vdd_drc 0 {vdd_tx}
+Vpad vdd_pad 0 {vdd_tx}
+* receiving die, not counted
 Vrx vdd_rx 0 {vdd}
 Vcm vcm 0 0.9
 
 * clock, 1 GHz differential
-Vck cks 0 PULSE(0 {vdd} 0.5n 30p 30p 470p 1n)
-Vckb ckbs 0 PULSE({vdd} 0 0.5n 30p 30p 470p 1n)
+Vck cks 0 PULSE(0 {vdd_tx} 0.5n 30p 30p 470p 1n)
+Vckb ckbs 0 PULSE({vdd_tx} 0 0.5n 30p 30p 470p 1n)
 Rck cks ck 100
 Rckb ckbs ckb 100
 * controls
-Vrst rsts 0 PWL(0 0 4.2n 0 4.25n {vdd})
+Vrst rsts 0 PWL(0 0 4.2n 0 4.25n {vdd_tx})
 Rrst rsts rst_n 1k
-Vidle idles 0 PWL(0 {vdd} 4.2n {vdd} 4.25n 0 70n 0 70.05n {vdd})
+Vidle idles 0 PWL(0 {vdd_tx} 4.2n {vdd_tx} 4.25n 0 70n 0 70.05n {vdd_tx})
 Ridle idles idle 1k
-Ven ens 0 {vdd}
+Ven ens 0 {vdd_tx}
 Ren ens en 1k
 Venoff enoffs 0 0
 Renoff enoffs enoff 1k
 * data words
-Vd0 dsrc0 0 PWL(0n {vdd} 34n {vdd} 34.05n 0 50n 0 50.05n {vdd} 54n {vdd} 54.05n 0 58n 0 58.05n {vdd} 66n {vdd} 66.05n 0)
+Vd0 dsrc0 0 PWL(0n {vdd_tx} 34n {vdd_tx} 34.05n 0 50n 0 50.05n {vdd_tx} 54n {vdd_tx} 54.05n 0 58n 0 58.05n {vdd_tx} 66n {vdd_tx} 66.05n 0)
 Rd0 dsrc0 d0 200
-Vd1 dsrc1 0 PWL(0n 0 18n 0 18.05n {vdd} 34n {vdd} 34.05n 0 50n 0 50.05n {vdd} 54n {vdd} 54.05n 0)
+Vd1 dsrc1 0 PWL(0n 0 18n 0 18.05n {vdd_tx} 34n {vdd_tx} 34.05n 0 50n 0 50.05n {vdd_tx} 54n {vdd_tx} 54.05n 0)
 Rd1 dsrc1 d1 200
-Vd2 dsrc2 0 PWL(0n {vdd} 34n {vdd} 34.05n 0 54n 0 54.05n {vdd} 66n {vdd} 66.05n 0)
+Vd2 dsrc2 0 PWL(0n {vdd_tx} 34n {vdd_tx} 34.05n 0 54n 0 54.05n {vdd_tx} 66n {vdd_tx} 66.05n 0)
 Rd2 dsrc2 d2 200
-Vd3 dsrc3 0 PWL(0n 0 18n 0 18.05n {vdd} 34n {vdd} 34.05n 0 50n 0 50.05n {vdd} 54n {vdd} 54.05n 0)
+Vd3 dsrc3 0 PWL(0n 0 18n 0 18.05n {vdd_tx} 34n {vdd_tx} 34.05n 0 50n 0 50.05n {vdd_tx} 54n {vdd_tx} 54.05n 0)
 Rd3 dsrc3 d3 200
-Vd4 dsrc4 0 PWL(0n {vdd} 34n {vdd} 34.05n 0 54n 0 54.05n {vdd} 66n {vdd} 66.05n 0)
+Vd4 dsrc4 0 PWL(0n {vdd_tx} 34n {vdd_tx} 34.05n 0 54n 0 54.05n {vdd_tx} 66n {vdd_tx} 66.05n 0)
 Rd4 dsrc4 d4 200
-Vd5 dsrc5 0 PWL(0n 0 18n 0 18.05n {vdd} 34n {vdd} 34.05n 0 54n 0 54.05n {vdd} 58n {vdd} 58.05n 0)
+Vd5 dsrc5 0 PWL(0n 0 18n 0 18.05n {vdd_tx} 34n {vdd_tx} 34.05n 0 54n 0 54.05n {vdd_tx} 58n {vdd_tx} 58.05n 0)
 Rd5 dsrc5 d5 200
-Vd6 dsrc6 0 PWL(0n {vdd} 34n {vdd} 34.05n 0 50n 0 50.05n {vdd} 54n {vdd} 54.05n 0 58n 0 58.05n {vdd} 66n {vdd} 66.05n 0)
+Vd6 dsrc6 0 PWL(0n {vdd_tx} 34n {vdd_tx} 34.05n 0 50n 0 50.05n {vdd_tx} 54n {vdd_tx} 54.05n 0 58n 0 58.05n {vdd_tx} 66n {vdd_tx} 66.05n 0)
 Rd6 dsrc6 d6 200
-Vd7 dsrc7 0 PWL(0n 0 18n 0 18.05n {vdd} 34n {vdd} 34.05n 0 54n 0 54.05n {vdd} 58n {vdd} 58.05n 0)
+Vd7 dsrc7 0 PWL(0n 0 18n 0 18.05n {vdd_tx} 34n {vdd_tx} 34.05n 0 54n 0 54.05n {vdd_tx} 58n {vdd_tx} 58.05n 0)
 Rd7 dsrc7 d7 200
 
 * transmit side
@@ -56,9 +56,9 @@ Xpdnn dnn vdd_pad 0 pad_esd
 Xpcnp cnp vdd_pad 0 pad_esd
 Xpcnn cnn vdd_pad 0 pad_esd
 * disabled driver, inputs toggled
-Vdro vdd_dro 0 {vdd}
-Vof ofs 0 PULSE(0 {vdd} 0.5n 50p 50p 450p 1n)
-Vofb ofbs 0 PULSE({vdd} 0 0.5n 50p 50p 450p 1n)
+Vdro vdd_dro 0 {vdd_tx}
+Vof ofs 0 PULSE(0 {vdd_tx} 0.5n 50p 50p 450p 1n)
+Vofb ofbs 0 PULSE({vdd_tx} 0 0.5n 50p 50p 450p 1n)
 Rof ofs of 200
 Rofb ofbs ofb 200
 Xdro of ofb enoff onp onn vdd_dro 0 tx_drv
@@ -66,9 +66,10 @@ Xponp onp vdd_rx 0 pad_esd
 Xponn onn vdd_rx 0 pad_esd
 Xrtop onp vcm 0 sky130_fd_pr__res_high_po_1p41 l=3.13
 Xrton onn vcm 0 sky130_fd_pr__res_high_po_1p41 l=3.13
-* the logic's clk_tx input
+* the logic's clk_tx input, on the transmitting die, not counted
+Vlg vdd_lg 0 {vdd_tx}
 Xlgn lg_o ck250 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-Xlgp lg_o ck250 vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xlgp lg_o ck250 vdd_lg vdd_lg sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * 5 mm channel, no aggressor
 .include $ROOT/channel/chan1_5mm.sp

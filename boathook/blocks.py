@@ -52,11 +52,11 @@ def deck_head(title: str, header: pathlib.Path, netlist: pathlib.Path, *channels
     return lines
 
 
-def static_lines(name: str, bits: list[int], nets: list[str]) -> list[str]:
+def static_lines(name: str, bits: list[int], nets: list[str], supply: str = "vdd") -> list[str]:
     """Static control pins, each from its own source through 1 kohm."""
     out = []
     for b, net in zip(bits, nets):
-        out.append(f"v{name}{net} {net}_src 0 {{vdd*{b}}}")
+        out.append(f"v{name}{net} {net}_src 0 {{{supply}*{b}}}")
         out.append(f"r{name}{net} {net}_src {net} 1k")
     return out
 
@@ -419,6 +419,8 @@ T_CLKAMP_SETTLE = 20e-9         # clk_amp's bias and duty loop, as in the clkamp
 T_CLKAMP_WINDOW = 4e-9
 APERTURE_SPAN = 60e-12          # far points' aperture search, each side of the trained point's
 APERTURE_STEPS = 8
+T_SER8_FROM = 8e-9              # ser8's q alternates from about 7 ns after the reset at T_RST
+T_SER8_STOP = 13e-9
 
 
 def far_points(vdd: float, temp: float) -> list[tuple[float, float]]:
@@ -441,7 +443,7 @@ def far_points(vdd: float, temp: float) -> list[tuple[float, float]]:
     return points
 
 
-def clkamp_deck(header, netlist, points: list[tuple[float, float]], vdd: float) -> str:
+def clkamp_deck(header, netlist, points: list[tuple[float, float]]) -> str:
     """clk_amp from the pads, as in the clkamp bench, once at each (supply, temperature)."""
     amp = CLKAMP_SOURCE_MV * 1e-3 * CLKAMP_K_SRC / 4
     lines = deck_head("blocks: clk_amp's edge delays at the trained point and at the range's ends",
@@ -450,7 +452,8 @@ def clkamp_deck(header, netlist, points: list[tuple[float, float]], vdd: float) 
         "Vdd vdd 0 {vdd}",
         "Vddb vddb 0 {vdd}",
         "",
-        "* 1 GHz from 1 kohm a leg into the pads, the swing in proportion to the supply",
+        "* 1 GHz from 1 kohm a leg into the pads; the swing is the transmitting die's, so it",
+        "* stays at the trained point's while the receiving die's supply moves",
         f"Vp sp 0 dc {{vdd/2}} sin({{vdd/2}} {amp:.6e} 1e9 0 0 0)",
         f"Vn sn 0 dc {{vdd/2}} sin({{vdd/2}} {-amp:.6e} 1e9 0 0 0)",
         "Rsp sp pad 1k",
@@ -475,15 +478,14 @@ def clkamp_deck(header, netlist, points: list[tuple[float, float]], vdd: float) 
     ]
     saves = "v(pad) v(padn) v(ck) v(ckb)"
     for n, (v, t) in enumerate(points):
-        a = amp * v / vdd
         lines += [
             f"set temp = {t:g}",
             f"alter vdd dc = {v:.6g}",
             f"alter vddb dc = {v:.6g}",
             f"alter vp dc = {v / 2:.6g}",
             f"alter vn dc = {v / 2:.6g}",
-            f"alter vp sin = [ {v / 2:.6g} {a:.6e} 1e9 0 0 0 ]",
-            f"alter vn sin = [ {v / 2:.6g} {-a:.6e} 1e9 0 0 0 ]",
+            f"alter vp sin = [ {v / 2:.6g} {amp:.6e} 1e9 0 0 0 ]",
+            f"alter vn sin = [ {v / 2:.6g} {-amp:.6e} 1e9 0 0 0 ]",
             f"tran 5p {T_CLKAMP_SETTLE + T_CLKAMP_WINDOW:.4e} {T_CLKAMP_SETTLE - 1e-9:.4e}",
             f"wrdata clkamp_{n}.txt {saves}",
             "destroy all",
@@ -510,14 +512,81 @@ def clkamp_edges(t, pad, padn, ck, ckb, vdd, t_from) -> dict[str, float]:
     return out
 
 
-def clkamp_delays(header, netlist, workdir, points, vdd) -> list[dict[str, float]]:
-    sim.run_deck(clkamp_deck(header, netlist, points, vdd), workdir, "clkamp", ["r_done"])
+def clkamp_delays(header, netlist, workdir, points) -> list[dict[str, float]]:
+    sim.run_deck(clkamp_deck(header, netlist, points), workdir, "clkamp", ["r_done"])
     out = []
     for n, (v, _) in enumerate(points):
         w = measure.read_wrdata(workdir / f"clkamp_{n}.txt",
                                 ["v(pad)", "v(padn)", "v(ck)", "v(ckb)"])
         out.append(clkamp_edges(w["time"], w["v(pad)"], w["v(padn)"], w["v(ck)"], w["v(ckb)"], v,
                                 T_CLKAMP_SETTLE))
+    return out
+
+
+SER8_CONTROLS = (["idle", "en"] + [f"d{i}" for i in range(8)], [0, 1] + [1, 0] * 4)
+
+
+def ser8_deck(header, netlist, points: list[tuple[float, float]]) -> str:
+    """tx_clkbuf, tx_div and ser8 on 1010 words, once at each (vdd_tx, temperature)."""
+    t0 = T_CK0 - T_EDGE / 2
+    timing = f"{t0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {TCK / 2 - T_EDGE:.4e} {TCK:.4e}"
+    nets, bits = SER8_CONTROLS
+    lines = deck_head("blocks: ser8's launch delay at the transmitting die's points",
+                      header, netlist)
+    lines += [
+        "Vdd_tx vdd_tx 0 {vdd_tx}",
+        "",
+        "* bench clock, 1 GHz, both phases through 100 ohm",
+        f"vck ck_src 0 pulse(0 {{vdd_tx}} {timing})",
+        f"vckb ckb_src 0 pulse({{vdd_tx}} 0 {timing})",
+        "rck ck_src ck 100",
+        "rckb ckb_src ckb 100",
+        f"vrst rst_src 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + T_EDGE:.4e} {{vdd_tx}})",
+        "rrst rst_src rst_n 1k",
+    ]
+    lines += static_lines("c", bits, nets, "vdd_tx")
+    lines += [
+        "",
+        "* ser8 and its clocks, both pairs' tx_drv and pads as their loads",
+        "xtxclk ck ckb ck1 ck1b vdd_tx 0 tx_clkbuf",
+        "xdiv ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd_tx 0 tx_div",
+        "xser d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd_tx 0 ser8",
+        "xdrv q qb en txp txn vdd_tx 0 tx_drv",
+        "xpad_txp txp vdd_tx 0 pad_esd",
+        "xpad_txn txn vdd_tx 0 pad_esd",
+        "xdrvc ck1 ck1b en tcp tcn vdd_tx 0 tx_drv",
+        "xpad_tcp tcp vdd_tx 0 pad_esd",
+        "xpad_tcn tcn vdd_tx 0 pad_esd",
+        "",
+        ".options method=gear",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+    ]
+    for n, (v, t) in enumerate(points):
+        lines += [
+            f"set temp = {t:g}",
+            f"alter vdd_tx dc = {v:.6g}",
+            f"alter vck pulse = [ 0 {v:.6g} {timing} ]",
+            f"alter vckb pulse = [ {v:.6g} 0 {timing} ]",
+            f"alter vrst pwl = [ 0 0 {T_RST:.4e} 0 {T_RST + T_EDGE:.4e} {v:.6g} ]",
+            *[f"alter vc{net} dc = {v * b:.6g}" for net, b in zip(nets, bits)],
+            f"tran 5p {T_SER8_STOP:.4e}",
+            f"wrdata ser8_{n}.txt v(ck1) v(q)",
+            "destroy all",
+        ]
+    lines += ["let done = vector(2)", *control_tail("ser8", ["done"]), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ser8_delays(header, netlist, workdir, points) -> list[float]:
+    """ck1 to q through ser8's last mux at each (vdd_tx, temperature) (s)."""
+    sim.run_deck(ser8_deck(header, netlist, points), workdir, "ser8", ["r_done"])
+    out = []
+    for n, (v, _) in enumerate(points):
+        w = measure.read_wrdata(workdir / f"ser8_{n}.txt", ["v(ck1)", "v(q)"])
+        out.append(ser8_latency(w["time"], w["v(ck1)"], w["v(q)"], v, T_SER8_FROM))
     return out
 
 
@@ -539,18 +608,23 @@ def far_aperture(header, netlist, workdir, vdd, temp, centre_v, aperture_ps) -> 
 
 def drift(header, netlist, workdir, code: int, vdd: float, temp: float, aperture_ps: float,
           centre_v: float, delay_ps: float) -> dict:
-    """The clock path's parts at a delay code, at the trained point and the range's far ends."""
-    # Each part is taken alone: dline and rx_clkbuf at the code, clk_amp from the pads, the
-    # slicer's aperture. ser8's last mux, the data path's own part, is not run again here.
+    """The clock path's parts at a delay code, at the trained point and the range's far ends,
+    and ser8's launch delay at the transmitting die's."""
+    # Each part is taken alone: dline and rx_clkbuf at the code, clk_amp from the pads and the
+    # slicer's aperture on the receiving die's supply (vdd), ser8 on the transmitting die's
+    # (the header's vdd_tx). The budget pairs the two dies' points.
     workdir = pathlib.Path(workdir)
+    vdd_tx = read_vdd_tx(header)
     far = far_points(vdd, temp)
     points = [(vdd, temp)] + far
+    tx_points = [(vdd_tx, temp)] + far_points(vdd_tx, temp)
     runs = [(code, v - vdd, t) for v, t in points]
     stop = 1.8e-9 + DRIFT_STOP_SCALE * delay_ps * 1e-12 + 0.35e-9
     line = delay_edges(header, netlist, workdir / "dline", runs,
                        f"blocks: dline with rx_clkbuf at code {code}, trained point and range ends",
                        "drift", stop)
-    amp = clkamp_delays(header, netlist, workdir / "clkamp", points, vdd)
+    amp = clkamp_delays(header, netlist, workdir / "clkamp", points)
+    launch = ser8_delays(header, netlist, workdir / "ser8", tx_points)
     apertures = [aperture_ps] + [far_aperture(header, netlist, workdir / f"aperture_{n}", v, t,
                                               centre_v, aperture_ps)
                                  for n, (v, t) in enumerate(far, 1)]
@@ -560,7 +634,8 @@ def drift(header, netlist, workdir, code: int, vdd: float, temp: float, aperture
                      "clk_amp_e_ps": amp[n]["e"] * 1e12, "clk_amp_o_ps": amp[n]["o"] * 1e12,
                      "dline_e_ps": float(line["e"][n]) * 1e12,
                      "dline_o_ps": float(line["o"][n]) * 1e12, "aperture_ps": apertures[n]})
-    return {"code": int(code), "points": rows}
+    ser8 = [{"vdd_tx": v, "temp": t, "lat_q_ps": d * 1e12} for (v, t), d in zip(tx_points, launch)]
+    return {"code": int(code), "vdd_tx": vdd_tx, "points": rows, "ser8": ser8}
 
 
 # --------------------------------------------------------------------------------------------
@@ -680,37 +755,41 @@ def aperture_from_runs(offset, first, flipped, vdd) -> float:
 
 
 def clock_tx_lines(running: bool = False) -> list[str]:
-    """Bench clock, tx_clkbuf, tx_div, ser8 and both pairs' tx_drv."""
+    """Bench clock, tx_clkbuf, tx_div, ser8 and both pairs' tx_drv on vdd_tx, then the clock
+    pair's channel, rx_term and clk_amp on vdd."""
     # a running deck continues a run that released rst_n, so rst_n is high from the start
     t0 = T_CK0 - T_EDGE / 2
     timing = f"{t0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {TCK / 2 - T_EDGE:.4e} {TCK:.4e}"
     lines = [
         "Vdd vdd 0 {vdd}",
+        "Vdd_tx vdd_tx 0 {vdd_tx}",
         "Vddb vddb 0 {vdd}",
         "",
         "* bench clock, 1 GHz, both phases through 100 ohm",
-        f"vck ck_src 0 pulse(0 {{vdd}} {timing})",
-        f"vckb ckb_src 0 pulse({{vdd}} 0 {timing})",
+        f"vck ck_src 0 pulse(0 {{vdd_tx}} {timing})",
+        f"vckb ckb_src 0 pulse({{vdd_tx}} 0 {timing})",
         "rck ck_src ck 100",
         "rckb ckb_src ckb 100",
-        "vrst rst_src 0 {vdd}" if running else
-        f"vrst rst_src 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + T_EDGE:.4e} {{vdd}})",
+        "vrst rst_src 0 {vdd_tx}" if running else
+        f"vrst rst_src 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + T_EDGE:.4e} {{vdd_tx}})",
         "rrst rst_src rst_n 1k",
     ]
     lines += static_lines("c", [0, 1] + [1, 0, 1, 0, 1, 0, 1, 0],
-                          ["idle", "en"] + [f"d{i}" for i in range(8)])
+                          ["idle", "en"] + [f"d{i}" for i in range(8)], "vdd_tx")
     lines += [
         "",
-        "xtxclk ck ckb ck1 ck1b vdd 0 tx_clkbuf",
-        "xdiv ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd 0 tx_div",
-        "xser d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd 0 ser8",
-        "xdrv q qb en txp txn vdd 0 tx_drv",
-        "xpad_txp txp vdd 0 pad_esd",
-        "xpad_txn txn vdd 0 pad_esd",
-        "xdrvc ck1 ck1b en tcp tcn vdd 0 tx_drv",
-        "xpad_tcp tcp vdd 0 pad_esd",
-        "xpad_tcn tcn vdd 0 pad_esd",
+        "* transmitting die",
+        "xtxclk ck ckb ck1 ck1b vdd_tx 0 tx_clkbuf",
+        "xdiv ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd_tx 0 tx_div",
+        "xser d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd_tx 0 ser8",
+        "xdrv q qb en txp txn vdd_tx 0 tx_drv",
+        "xpad_txp txp vdd_tx 0 pad_esd",
+        "xpad_txn txn vdd_tx 0 pad_esd",
+        "xdrvc ck1 ck1b en tcp tcn vdd_tx 0 tx_drv",
+        "xpad_tcp tcp vdd_tx 0 pad_esd",
+        "xpad_tcn tcn vdd_tx 0 pad_esd",
         "",
+        "* receiving die",
         "xchc tcp tcn rcp rcn 0 chan1_5mm",
         "xpad_rcp rcp vdd 0 pad_esd",
         "xpad_rcn rcn vdd 0 pad_esd",
@@ -771,7 +850,7 @@ def printed_nodes(log: str) -> list[tuple[str, str]]:
         if not m or any(c in m.group(1) for c in "#(@["):
             continue
         name = m.group(1).lower()
-        if name not in ("vdd", "vddb") and not name.endswith("_src"):
+        if name not in ("vdd", "vdd_tx", "vddb") and not name.endswith("_src"):
             out.append((name, m.group(2)))
     return out
 
@@ -831,7 +910,8 @@ def settle_deck(header, netlist, saves: list[str], state: list[str]) -> str:
 
 def receive_lines() -> list[str]:
     """dline to des2to8 at delay code 0, both slicers on a static input."""
-    lines = static_lines("d", [0] * 7, [f"dl{i}" for i in range(7)])
+    lines = static_lines("r", [1], ["rx_rst_n"])
+    lines += static_lines("d", [0] * 7, [f"dl{i}" for i in range(7)])
     lines += static_lines("e", code_bits(TRIM_NEUTRAL, 6), [f"te{i}" for i in range(6)])
     lines += static_lines("o", code_bits(TRIM_NEUTRAL, 6), [f"to{i}" for i in range(6)])
     lines += [
@@ -849,7 +929,7 @@ def receive_lines() -> list[str]:
         "xso inp inn clk_sb tpo tno qo qob vdd 0 slicer",
         "xte iref_te te0 te1 te2 te3 te4 te5 tpe tne vdd 0 trim_dac",
         "xto iref_to to0 to1 to2 to3 to4 to5 tpo tno vdd 0 trim_dac",
-        "xdes qe qo clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd 0 des2to8",
+        "xdes qe qo clk_s clk_sb rx_rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd 0 des2to8",
     ]
     lines += [f"cw{i} w{i} 0 2f" for i in range(8)] + ["crx250 rx_clk250 0 4f", ""]
     return lines
@@ -859,8 +939,7 @@ def receive_deck(header, netlist, state: dict[str, float]) -> str:
     """The receive side alone, its clocks held where the front end run left them."""
     lines = deck_head("blocks: receive side at the full run's start, clocks held",
                       header, netlist)
-    lines += ["Vdd vdd 0 {vdd}", "Vddb vddb 0 {vdd}", "vrst rst_src 0 {vdd}",
-              "rrst rst_src rst_n 1k"]
+    lines += ["Vdd vdd 0 {vdd}", "Vddb vddb 0 {vdd}"]
     lines += [f"v{n} {n} 0 {state[n]:.9g}" for n in ("cka", "ckab")]
     lines += receive_lines()
     lines += [
@@ -938,14 +1017,15 @@ def path_latency(t, a, b, vdd, edge, t_from, max_spread=3e-12,
 SLICER_PATHS = (("e", "rise", "v(clk_s)", False), ("o", "fall", "v(clk_sb)", True))
 
 
-def slicer_latencies(t, waves, vdd, front) -> dict[str, float]:
-    """ck1's edge to each slicer's clock rising (s), ck1 to cka taken from the front end run."""
+def slicer_latencies(t, waves, vdd, vdd_tx, front) -> dict[str, float]:
+    """ck1's edge (on vdd_tx) to each slicer's clock rising (s), ck1 to cka taken from the front
+    end run."""
     lat = {}
     for name, edge, net, inverting in SLICER_PATHS:
         for must in ("v(ck1)", "v(cka)", net):
             if must not in waves:
                 raise BlockError(f"main: {must} was not saved")
-        ck1 = measure.crossings(t, waves["v(ck1)"], vdd / 2, edge)
+        ck1 = measure.crossings(t, waves["v(ck1)"], vdd_tx / 2, edge)
         cka = measure.crossings(t, waves["v(cka)"], vdd / 2, edge)
         # first cka edges may answer ck1 edges before the run
         back, first = path_latency(t, waves["v(cka)"], waves[net], vdd, edge, 0.0, min_count=2,
@@ -963,7 +1043,8 @@ def slicer_latencies(t, waves, vdd, front) -> dict[str, float]:
     return lat
 
 
-def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[str, float]]:
+def clock_path(header, netlist, workdir, vdd, vdd_tx, centre_v,
+               d0) -> tuple[dict, dict[str, float]]:
     cpu = {}
     c0 = cpu_children()
     sim.run_deck(names_deck(header, netlist), workdir, "names", ["r_done"])
@@ -980,7 +1061,7 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
     state = measure.read_wrdata(workdir / "state.txt", ["r_state"])["r_state"]
     if len(state) != len(nodes):
         raise BlockError(f"settle: {len(state)} node voltages written, {len(nodes)} asked")
-    lat_q = ser8_latency(ta, a["v(ck1)"], a["v(q)"], vdd, T_SETTLE / 2)
+    lat_q = ser8_latency(ta, a["v(ck1)"], a["v(q)"], vdd_tx, T_SETTLE / 2)
 
     # clk_amp's high time still creeps at the end, as its duty loop follows the channel's slow
     # dielectric branches. The creep is bounded here and its tail printed as an exponential's.
@@ -996,7 +1077,7 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
     front = {}
     for edge in ("rise", "fall"):
         ca = measure.crossings(ta, a["v(cka)"], vdd / 2, edge)
-        d = measure.launch_delays(measure.crossings(ta, a["v(ck1)"], vdd / 2, edge),
+        d = measure.launch_delays(measure.crossings(ta, a["v(ck1)"], vdd_tx / 2, edge),
                                   ca[ca > T_SETTLE - T_WINDOW])
         if np.ptp(d) > 5e-12 or np.max(d) > 0.9 * TCK:
             raise BlockError(f"settle: ck1 to clk_amp's output takes {np.round(d * 1e12)} ps")
@@ -1019,7 +1100,7 @@ def clock_path(header, netlist, workdir, vdd, centre_v, d0) -> tuple[dict, dict[
                          f"{highs[2] * 1e12:.1f} ps at the end of the front end run")
     info = {"high_time_ps": high_b * 1e12, "high_end_ps": high_end * 1e12,
             "high_run_end_ps": highs[2] * 1e12}
-    lat = slicer_latencies(tb, b, vdd, front)
+    lat = slicer_latencies(tb, b, vdd, vdd_tx, front)
     cpu["main"] = cpu_children() - c0
 
     c0 = cpu_children()
@@ -1067,22 +1148,24 @@ def pulse_deck(header, netlist, saves) -> str:
                       header, netlist, "chan2_5mm")
     lines += [
         "Vdd vdd 0 {vdd}",
-        "Vdda vdda 0 {vdd}",
+        "Vdd_tx vdd_tx 0 {vdd_tx}",
+        "Vdda vdda 0 {vdd_tx}",
+        "Vdda_rx vdda_rx 0 {vdd}",
         "Vddb vddb 0 {vdd}",
         "",
         "* each pair's input: a step after a long run of zeros into a stage of ser8's output size",
-        f"vv v_src 0 pwl(0 {{vdd}} {tv:.4e} {{vdd}} {tv + T_EDGE:.4e} 0)",
-        f"vvb vb_src 0 pwl(0 0 {tv:.4e} 0 {tv + T_EDGE:.4e} {{vdd}})",
-        f"va a_src 0 pwl(0 {{vdd}} {ta:.4e} {{vdd}} {ta + T_EDGE:.4e} 0)",
-        f"vab ab_src 0 pwl(0 0 {ta:.4e} 0 {ta + T_EDGE:.4e} {{vdd}})",
+        f"vv v_src 0 pwl(0 {{vdd_tx}} {tv:.4e} {{vdd_tx}} {tv + T_EDGE:.4e} 0)",
+        f"vvb vb_src 0 pwl(0 0 {tv:.4e} 0 {tv + T_EDGE:.4e} {{vdd_tx}})",
+        f"va a_src 0 pwl(0 {{vdd_tx}} {ta:.4e} {{vdd_tx}} {ta + T_EDGE:.4e} 0)",
+        f"vab ab_src 0 pwl(0 0 {ta:.4e} 0 {ta + T_EDGE:.4e} {{vdd_tx}})",
         "rv v_src vz 200",
         "rvb vb_src vzb 200",
         "ra a_src az 200",
         "rab ab_src azb 200",
-        *inverter("vo1", "vin", "vz", 2, 4),
-        *inverter("vo2", "vinb", "vzb", 2, 4),
-        *inverter("vo3", "vinb", "vin", 0.65, 1.3),
-        *inverter("vo4", "vin", "vinb", 0.65, 1.3),
+        *inverter("vo1", "vin", "vz", 2, 4, "vdd_tx"),
+        *inverter("vo2", "vinb", "vzb", 2, 4, "vdd_tx"),
+        *inverter("vo3", "vinb", "vin", 0.65, 1.3, "vdd_tx"),
+        *inverter("vo4", "vin", "vinb", 0.65, 1.3, "vdd_tx"),
         *inverter("ao1", "ain", "az", 2, 4, "vdda"),
         *inverter("ao2", "ainb", "azb", 2, 4, "vdda"),
         *inverter("ao3", "ainb", "ain", 0.65, 1.3, "vdda"),
@@ -1092,22 +1175,25 @@ def pulse_deck(header, netlist, saves) -> str:
         "Cw_ain ain 0 4.5f",
         "Cw_ainb ainb 0 4.5f",
     ]
-    lines += static_lines("p", [1, 1], ["en", "ena"])
+    lines += static_lines("p", [1, 1], ["en", "ena"], "vdd_tx")
     lines += [
         "",
-        "xdrv vin vinb en txp txn vdd 0 tx_drv",
+        "* transmitting die",
+        "xdrv vin vinb en txp txn vdd_tx 0 tx_drv",
         "xdrva ain ainb ena tap tan vdda 0 tx_drv",
-        "xpad_txp txp vdd 0 pad_esd",
-        "xpad_txn txn vdd 0 pad_esd",
+        "xpad_txp txp vdd_tx 0 pad_esd",
+        "xpad_txn txn vdd_tx 0 pad_esd",
         "xpad_tap tap vdda 0 pad_esd",
         "xpad_tan tan vdda 0 pad_esd",
         "xch txp txn tap tan rxp rxn rap ran 0 chan2_5mm",
+        "",
+        "* receiving die",
         "xpad_rxp rxp vdd 0 pad_esd",
         "xpad_rxn rxn vdd 0 pad_esd",
-        "xpad_rap rap vdda 0 pad_esd",
-        "xpad_ran ran vdda 0 pad_esd",
+        "xpad_rap rap vdda_rx 0 pad_esd",
+        "xpad_ran ran vdda_rx 0 pad_esd",
         "xterm rxp rxn vcm vdd 0 rx_term",
-        "xterma rap ran vcma vdda 0 rx_term",
+        "xterma rap ran vcma vdda_rx 0 rx_term",
         "",
         "* both slicers on the victim's pads, clocks held: clk_s low (precharge), clk_sb high",
         "vcks cks_src 0 0",
@@ -1132,20 +1218,20 @@ def pulse_deck(header, netlist, saves) -> str:
     return "\n".join(lines) + "\n"
 
 
-def pulse(header, netlist, workdir, vdd) -> tuple[dict, dict]:
+def pulse(header, netlist, workdir, vdd_tx) -> tuple[dict, dict]:
     saves = ["v(vin)", "v(ain)", "v(rxp)", "v(rxn)"]
     d = sim.run_deck(pulse_deck(header, netlist, saves), workdir, "pulse", saves, T_PULSE_STOP)
-    return pulse_from_waves(d["time"], d["v(vin)"], d["v(ain)"], d["v(rxp)"] - d["v(rxn)"], vdd,
-                            T_VICTIM, T_AGGRESSOR)
+    return pulse_from_waves(d["time"], d["v(vin)"], d["v(ain)"], d["v(rxp)"] - d["v(rxn)"],
+                            vdd_tx, T_VICTIM, T_AGGRESSOR)
 
 
-def pulse_from_waves(t, vin, ain, s_raw, vdd, t_victim, t_aggressor, n=N_PULSE):
-    """Pulse and crosstalk, with the settled swing and time constant."""
+def pulse_from_waves(t, vin, ain, s_raw, vdd_tx, t_victim, t_aggressor, n=N_PULSE):
+    """Pulse and crosstalk, with the settled swing and time constant; vin, ain on vdd_tx."""
     def origin(v, t_step):
-        c = measure.crossings(t, v, vdd / 2, "rise")
+        c = measure.crossings(t, v, vdd_tx / 2, "rise")
         c = c[(c > t_step - 0.1e-9) & (c < t_step + 1e-9)]
         if len(c) != 1:
-            raise BlockError(f"pulse: a driver input crosses vdd/2 {len(c)} times near its step")
+            raise BlockError(f"pulse: a driver input crosses vdd_tx/2 {len(c)} times near its step")
         return float(c[0])
 
     tv = origin(vin, t_victim)
@@ -1203,6 +1289,18 @@ def read_vdd(header: pathlib.Path) -> float:
     return float(m.group(1))
 
 
+def read_vdd_tx(header: pathlib.Path) -> float:
+    """The transmitting die's supply, the header's parameter vdd_tx."""
+    m = re.search(r"^\s*\.param\s+vdd_tx\s*=\s*(\S+)\s*$", pathlib.Path(header).read_text(),
+                  re.I | re.M)
+    if not m:
+        raise BlockError(f"{header}: no .param vdd_tx line (the transmitting die's supply)")
+    try:
+        return float(m.group(1))
+    except ValueError as e:
+        raise BlockError(f"{header}: vdd_tx = {m.group(1)} is no supply") from e
+
+
 def measure_all(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
                 corner: str | None = None, temp: float | None = None,
                 cpu: dict | None = None) -> dict:
@@ -1241,6 +1339,8 @@ BENCHES = ("trim", "delay", "pulse", "clock")
 def measure_blocks(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
                    corner: str, temp: float, cpu: dict) -> tuple[dict, list[str]]:
     """The block benches run, and the lines that describe them."""
+    vdd_tx = read_vdd_tx(header)
+
     c0 = cpu_children()
     trim = trim_table(header, netlist, workdir / "trim")
     cpu["trim"] = cpu_children() - c0
@@ -1250,12 +1350,12 @@ def measure_blocks(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib
     cpu["delay"] = cpu_children() - c0
 
     c0 = cpu_children()
-    pulse_snap, info = pulse(header, netlist, workdir / "pulse", vdd)
+    pulse_snap, info = pulse(header, netlist, workdir / "pulse", vdd_tx)
     cpu["pulse"] = cpu_children() - c0
 
     centre = 1e-3 * (trim["thr0_mv"] + trim["bit_mv"][5])
-    clock, clock_cpu, clock_info = clock_path(header, netlist, workdir / "clock", vdd, centre,
-                                              delay["d0_ps"] * 1e-12)
+    clock, clock_cpu, clock_info = clock_path(header, netlist, workdir / "clock", vdd, vdd_tx,
+                                              centre, delay["d0_ps"] * 1e-12)
     cpu["clock"] = sum(clock_cpu.values())
     for k, v in clock_cpu.items():
         cpu[f"clock_{k}"] = v
@@ -1269,7 +1369,8 @@ def measure_blocks(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib
         f"{clock_info['high_run_end_ps']:.2f} ps at the front end run's end, "
         f"{clock_info['high_end_ps']:.2f} ps extrapolated to settled",
     ]
-    snap = {"corner": corner, "vdd": float(vdd), "temp": float(temp), "ui_ps": UI * 1e12,
+    snap = {"corner": corner, "vdd": float(vdd), "vdd_tx": vdd_tx, "temp": float(temp),
+            "ui_ps": UI * 1e12,
             "pulse": pulse_snap, "clock": clock, "delay": delay, "trim": trim,
             "slicer": {"sensitivity_mv": SENSITIVITY_MV}}
     return snap, notes

@@ -15,15 +15,17 @@ import numpy as np
 
 from boathook import blocks, cascade, model
 
-SUPPLY_NOISE_MV = 30.0              # peak, on the clock path's supply (assumed)
+SUPPLY_NOISE_MV = 30.0              # peak, on each die's supply (assumed)
 APERTURE_PS = 30.0                  # the slicer's aperture window, allowance (not measured)
 MONITOR_CODES = 3                   # the margin monitor's step after reset (register MARGIN)
 SNAPSHOT_NAMES = ("lane.json", "model.json")
 
 # the held lanes' margins in CI at 3b5c012 (lane_held, transistors, extracted slicer): the side
-# that each row's point closes, slicer_e and slicer_o, in ps, at the tt codes held at (vdd, temp).
-# They stand beside a prediction only for the delay code they were measured at.
-HELD_RECORDED = {(1.71, 125.0): {"late": (60.0, 61.0)}, (1.89, -40.0): {"early": (60.0, 60.0)}}
+# that each row's point closes, slicer_e and slicer_o, in ps, at the tt codes held at (vdd,
+# vdd_tx, temp), both dies then on one supply. They stand beside a prediction only for the delay
+# code they were measured at.
+HELD_RECORDED = {(1.71, 1.71, 125.0): {"late": (60.0, 61.0)},
+                 (1.89, 1.89, -40.0): {"early": (60.0, 60.0)}}
 HELD_RECORD_CODE = 61
 HELD_RECORD_RUN = "lane_held in CI at 3b5c012"
 
@@ -176,99 +178,150 @@ def report(link: model.Link, route_mm: float, corner: str, path: pathlib.Path,
 
 DRIFT_KEYS = ("vdd", "temp", "clk_amp_e_ps", "clk_amp_o_ps", "dline_e_ps", "dline_o_ps",
               "aperture_ps")
+SER8_KEYS = ("vdd_tx", "temp", "lat_q_ps")
 SLICERS = ("e", "o")
 
 
 @dataclass
 class PointDrift:
     """One far point's move of each slicer's sampling instant against the data (ps, later > 0)."""
-    vdd: float
+    vdd: float                              # the receiving die's supply
+    vdd_tx: float                           # the transmitting die's
     temp: float
     axis: str                               # "supply" (the trained temperature) or "corner"
     shift: dict[str, float]
     parts: dict[str, dict[str, float]]      # slicer: clk_amp, dline, aperture, data
 
 
-def drift_points(drift, lat_q_ps: float) -> list[PointDrift]:
-    """The far points of a lane's drift record, each slicer's shift split into its parts."""
-    # ser8's last mux is the data path's own part; it is not run at the far points, so lat_q
-    # is scaled by dline's fractional change there, both being chains of plain CMOS gates
-    if not isinstance(drift, dict) or not isinstance(drift.get("points"), list):
-        raise BudgetError("the drift record has no list of points")
-    rows = []
-    for n, point in enumerate(drift["points"]):
+def point_label(vdd: float, vdd_tx: float, temp: float) -> str:
+    return f"RX {vdd:g} V, TX {vdd_tx:g} V, {temp:g} C"
+
+
+def same(a: float, b: float) -> bool:
+    return abs(a - b) < blocks.POINT_TOLERANCE
+
+
+def record_rows(rows, keys: tuple[str, ...], what: str) -> list[dict[str, float]]:
+    """A list of records, each with a finite number under every key."""
+    if not isinstance(rows, list):
+        raise BudgetError(f"the drift record has no list of {what}")
+    out = []
+    for n, point in enumerate(rows):
         if not isinstance(point, dict):
-            raise BudgetError(f"drift point {n} is not a record")
+            raise BudgetError(f"{what} {n} is not a record")
         row = {}
-        for key in DRIFT_KEYS:
+        for key in keys:
             value = point.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)) \
                     or not math.isfinite(value):
-                raise BudgetError(f"drift point {n} has no finite {key}: {value!r}")
+                raise BudgetError(f"{what} {n} has no finite {key}: {value!r}")
             row[key] = float(value)
-        for key in DRIFT_KEYS[2:6]:
-            if row[key] <= 0:
-                raise BudgetError(f"drift point {n}: {key} is {row[key]:g} ps")
-        rows.append(row)
-    if len(rows) < 2:
-        raise BudgetError("the drift record holds no far point")
-    base = rows[0]
-    try:
-        expected = blocks.far_points(base["vdd"], base["temp"])
-    except blocks.BlockError as e:
-        raise BudgetError(f"the drift record's trained point: {e}") from e
-    found = [(r["vdd"], r["temp"]) for r in rows[1:]]
-    for v, t in expected:
-        if not any(abs(v - fv) < blocks.POINT_TOLERANCE and abs(t - ft) < blocks.POINT_TOLERANCE
-                   for fv, ft in found):
-            raise BudgetError(f"the drift record lacks the range's end at {v:g} V, {t:g} C")
-    if len(found) != len(expected):
-        raise BudgetError(f"the drift record holds {len(found)} far points, the range "
-                          f"has {len(expected)}")
-
-    out = []
-    for row in rows[1:]:
-        axis = "supply" if abs(row["temp"] - base["temp"]) < blocks.POINT_TOLERANCE else \
-            "corner"
-        ratio = 0.5 * sum(row[f"dline_{s}_ps"] / base[f"dline_{s}_ps"] for s in SLICERS) - 1
-        shift, parts = {}, {}
-        for s in SLICERS:
-            part = {"clk_amp": row[f"clk_amp_{s}_ps"] - base[f"clk_amp_{s}_ps"],
-                    "dline": row[f"dline_{s}_ps"] - base[f"dline_{s}_ps"],
-                    "aperture": row["aperture_ps"] - base["aperture_ps"],
-                    "data": -lat_q_ps * ratio}
-            parts[s] = part
-            shift[s] = sum(part.values())
-        out.append(PointDrift(row["vdd"], row["temp"], axis, shift, parts))
+        out.append(row)
+    if len(out) < 2:
+        raise BudgetError(f"the drift record holds no far {what}")
     return out
 
 
-def worst_drift(points: list[PointDrift], slicer: str, later: bool,
-                vdd: float, temp: float) -> tuple[float, float, float]:
-    """The largest move one way (ps, signed) over the range and the point that gives it."""
+def check_points(found: list[tuple[float, float]], supply: float, temp: float, what: str) -> None:
+    """The far points of one die's runs against the range's, from its trained point."""
+    try:
+        expected = blocks.far_points(supply, temp)
+    except blocks.BlockError as e:
+        raise BudgetError(f"the drift record's trained point: {e}") from e
+    for v, t in expected:
+        if not any(same(v, fv) and same(t, ft) for fv, ft in found):
+            raise BudgetError(f"the drift record's {what} lack the range's end at {v:g} V, "
+                              f"{t:g} C")
+    if len(found) != len(expected):
+        raise BudgetError(f"the drift record holds {len(found)} far {what}, the range "
+                          f"has {len(expected)}")
+
+
+def drift_points(drift) -> list[PointDrift]:
+    """Each pair of the dies' points at one temperature, each slicer's shift split into parts."""
+    # The receiving die's runs give clk_amp, dline and the aperture at (vdd, temp), the
+    # transmitting die's ser8's launch delay at (vdd_tx, temp). The clock pair's and the data
+    # pair's tx_drv, pads and channel are alike and cancel.
+    if not isinstance(drift, dict):
+        raise BudgetError("the drift record is not a record")
+    rows = record_rows(drift.get("points"), DRIFT_KEYS, "drift point")
+    for n, row in enumerate(rows):
+        for key in DRIFT_KEYS[2:6]:
+            if row[key] <= 0:
+                raise BudgetError(f"drift point {n}: {key} is {row[key]:g} ps")
+    vdd_tx = drift.get("vdd_tx")
+    if isinstance(vdd_tx, bool) or not isinstance(vdd_tx, (int, float)) \
+            or not math.isfinite(vdd_tx):
+        raise BudgetError(f"the drift record has no vdd_tx, the transmitting die's supply: "
+                          f"{vdd_tx!r}")
+    launches = record_rows(drift.get("ser8"), SER8_KEYS, "ser8 point")
+    for n, row in enumerate(launches):
+        if row["lat_q_ps"] <= 0:
+            raise BudgetError(f"ser8 point {n}: lat_q_ps is {row['lat_q_ps']:g} ps")
+
+    base, base_tx = rows[0], launches[0]
+    if not same(base_tx["vdd_tx"], vdd_tx) or not same(base_tx["temp"], base["temp"]):
+        raise BudgetError(f"ser8's runs start at {base_tx['vdd_tx']:g} V, {base_tx['temp']:g} C, "
+                          f"not at the trained {vdd_tx:g} V, {base['temp']:g} C")
+    check_points([(r["vdd"], r["temp"]) for r in rows[1:]], base["vdd"], base["temp"],
+                 "drift points")
+    check_points([(r["vdd_tx"], r["temp"]) for r in launches[1:]], vdd_tx, base["temp"],
+                 "ser8 points")
+
+    out = []
+    for n, row in enumerate(rows):
+        for k, launch in enumerate(launches):
+            if (n == 0 and k == 0) or not same(row["temp"], launch["temp"]):
+                continue
+            axis = "supply" if same(row["temp"], base["temp"]) else "corner"
+            shift, parts = {}, {}
+            for s in SLICERS:
+                part = {"clk_amp": row[f"clk_amp_{s}_ps"] - base[f"clk_amp_{s}_ps"],
+                        "dline": row[f"dline_{s}_ps"] - base[f"dline_{s}_ps"],
+                        "aperture": row["aperture_ps"] - base["aperture_ps"],
+                        "data": -(launch["lat_q_ps"] - base_tx["lat_q_ps"])}
+                parts[s] = part
+                shift[s] = sum(part.values())
+            out.append(PointDrift(row["vdd"], launch["vdd_tx"], row["temp"], axis, shift, parts))
+    return out
+
+
+def worst_drift(points: list[PointDrift], slicer: str, later: bool, vdd: float, vdd_tx: float,
+                temp: float) -> tuple[float, float, float, float]:
+    """The largest move one way (ps, signed) over the range and the point (vdd, vdd_tx, temp)
+    that gives it."""
     pick = max if later else min
-    best = pick([(0.0, vdd, temp)] + [(p.shift[slicer], p.vdd, p.temp) for p in points],
-                key=lambda x: x[0])
-    return best
+    return pick([(0.0, vdd, vdd_tx, temp)] +
+                [(p.shift[slicer], p.vdd, p.vdd_tx, p.temp) for p in points], key=lambda x: x[0])
 
 
-def supply_slope(points: list[PointDrift], slicer: str, vdd: float) -> float:
-    """The steeper supply slope of a slicer's instant against the data (ps/V, magnitude)."""
-    slopes = [abs(p.shift[slicer] / (p.vdd - vdd)) for p in points if p.axis == "supply"]
-    if not slopes:
-        raise BudgetError("the drift record holds no supply end")
-    return max(slopes)
+def supply_slopes(points: list[PointDrift], slicer: str, vdd: float,
+                  vdd_tx: float) -> dict[str, float]:
+    """The steeper slope of a slicer's instant against the data on each die's supply alone, at
+    the trained temperature (ps/V, magnitudes)."""
+    slopes = {"rx": [abs(p.shift[slicer] / (p.vdd - vdd)) for p in points
+                     if p.axis == "supply" and same(p.vdd_tx, vdd_tx) and not same(p.vdd, vdd)],
+              "tx": [abs(p.shift[slicer] / (p.vdd_tx - vdd_tx)) for p in points
+                     if p.axis == "supply" and same(p.vdd, vdd) and not same(p.vdd_tx, vdd_tx)]}
+    for die, found in slopes.items():
+        if not found:
+            raise BudgetError(f"the drift record holds no supply end of the {die.upper()} die "
+                              "alone")
+    return {die: max(found) for die, found in slopes.items()}
 
 
-def temperature_terms(points: list[PointDrift], vdd: float, temp: float) -> list[tuple]:
-    """Each point off the trained temperature, less the same supply at that temperature (ps)."""
-    same = {round(p.vdd, 3): p.shift for p in points if p.axis == "supply"}
-    same[round(vdd, 3)] = {s: 0.0 for s in SLICERS}
+def temperature_terms(points: list[PointDrift], vdd: float, vdd_tx: float,
+                      temp: float) -> list[tuple]:
+    """Each point off the trained temperature, less the same supplies at that temperature (ps)."""
+    at_trained = {(round(p.vdd, 3), round(p.vdd_tx, 3)): p.shift for p in points
+                  if p.axis == "supply"}
+    at_trained[(round(vdd, 3), round(vdd_tx, 3))] = {s: 0.0 for s in SLICERS}
     out = []
     for p in points:
-        if p.axis != "supply" and round(p.vdd, 3) in same:
-            base = same[round(p.vdd, 3)]
-            out.append((p.vdd, p.temp, {s: p.shift[s] - base[s] for s in SLICERS}))
+        key = (round(p.vdd, 3), round(p.vdd_tx, 3))
+        if p.axis != "supply" and key in at_trained:
+            out.append((p.vdd, p.vdd_tx, p.temp,
+                        {s: p.shift[s] - at_trained[key][s] for s in SLICERS}))
     return out
 
 
@@ -332,9 +385,11 @@ def clock_path_lines(link: model.Link, data: dict, result: model.Pda) -> list[st
     if data.get("drift") is None:
         run = data.get("run", {})
         fig = data.get("figures", {})
+        held_tx = f", TX {run['vdd_tx']:g} V" if "vdd_tx" in run else ""
         lines += [f"    a held lane: codes trained at {vdd:g} V, {temp:g} C and held at "
-                  f"{run.get('vdd', float('nan')):g} V, {run.get('temp', float('nan')):g} C; the "
-                  "drift is the lane's at the training point"]
+                  f"{run.get('vdd', float('nan')):g} V{held_tx}, "
+                  f"{run.get('temp', float('nan')):g} C; the drift is the lane's at the training "
+                  "point"]
         if all(f"margin_{s}_{side}_ps" in fig for s in SLICERS for side in ("early", "late")):
             lines.append("    measured there (transistors), early e/o "
                          + pair({s: fig[f"margin_{s}_early_ps"] for s in SLICERS})
@@ -342,37 +397,45 @@ def clock_path_lines(link: model.Link, data: dict, result: model.Pda) -> list[st
                          + pair({s: fig[f"margin_{s}_late_ps"] for s in SLICERS}) + " ps")
         return lines + [""]
 
-    points = drift_points(data["drift"], link.clock["lat_q_ps"])
+    points = drift_points(data["drift"])
     base = data["drift"]["points"][0]
-    if abs(base["vdd"] - vdd) > blocks.POINT_TOLERANCE or \
-            abs(base["temp"] - temp) > blocks.POINT_TOLERANCE:
+    vdd_tx = float(data["drift"]["vdd_tx"])
+    if not same(base["vdd"], vdd) or not same(base["temp"], temp):
         raise BudgetError(f"the drift record starts at {base['vdd']:g} V, {base['temp']:g} C, "
                           f"not at the trained point")
+    if "vdd_tx" in trained and not same(trained["vdd_tx"], vdd_tx):
+        raise BudgetError(f"the drift record's transmitting die starts at {vdd_tx:g} V, the "
+                          f"training's at {trained['vdd_tx']:g} V")
     if data["drift"].get("code") != code:
         raise BudgetError(f"the drift record is at code {data['drift'].get('code')!r}, the "
                           f"trained code is {code}")
-    lines += ["    each slicer's instant against the data at each point, e/o in ps, later positive",
-              "    (data: ser8's last mux, lat_q scaled by dline's fractional change, an estimate)"]
+    lines += [f"    the transmitting die trained at {vdd_tx:g} V",
+              "    each slicer's instant against the data at each point, e/o in ps, later positive",
+              "    (data: ser8's launch delay from ck1, run at the transmitting die's supply)"]
     for p in points:
         parts = "  ".join(f"{name} {pair({s: p.parts[s][name] for s in SLICERS}, '{:+.1f}')}"
                           for name in ("clk_amp", "dline", "aperture", "data"))
-        lines.append(f"      {f'{p.vdd:g} V, {p.temp:g} C':<15}{parts}  "
+        lines.append(f"      {point_label(p.vdd, p.vdd_tx, p.temp):<28}{parts}  "
                      f"total {pair(p.shift, '{:+.1f}')}")
-    for v, t, term in temperature_terms(points, vdd, temp):
-        lines.append(f"    temperature, {temp:g} to {t:g} C at {v:g} V: {pair(term, '{:+.1f}')} ps, "
-                     f"{pair({s: term[s] / (t - temp) for s in SLICERS}, '{:+.2f}')} ps/C (e/o)")
+    for v, v_tx, t, term in temperature_terms(points, vdd, vdd_tx, temp):
+        if same(v, v_tx):
+            lines.append(f"    temperature, {temp:g} to {t:g} C with both dies at {v:g} V: "
+                         f"{pair(term, '{:+.1f}')} ps, "
+                         f"{pair({s: term[s] / (t - temp) for s in SLICERS}, '{:+.2f}')} ps/C")
 
-    late = {s: worst_drift(points, s, True, vdd, temp) for s in SLICERS}
-    early = {s: worst_drift(points, s, False, vdd, temp) for s in SLICERS}
-    slope = max(supply_slope(points, s, vdd) for s in SLICERS)
-    jitter = slope * SUPPLY_NOISE_MV * 1e-3
+    late = {s: worst_drift(points, s, True, vdd, vdd_tx, temp) for s in SLICERS}
+    early = {s: worst_drift(points, s, False, vdd, vdd_tx, temp) for s in SLICERS}
+    slopes = {s: supply_slopes(points, s, vdd, vdd_tx) for s in SLICERS}
+    steep = max(SLICERS, key=lambda s: slopes[s]["rx"] + slopes[s]["tx"])
+    jitter = (slopes[steep]["rx"] + slopes[steep]["tx"]) * SUPPLY_NOISE_MV * 1e-3
     for s in SLICERS:
-        lines.append(row(f"drift late, slicer_{s}, at {late[s][1]:g} V, {late[s][2]:g} C (whole)",
+        lines.append(row(f"drift late, slicer_{s}, at {point_label(*late[s][1:])} (whole)",
                          late[s][0]))
-        lines.append(row(f"drift early, slicer_{s}, at {early[s][1]:g} V, {early[s][2]:g} C "
-                         "(whole)", early[s][0]))
-    lines.append(row(f"supply-induced jitter, {slope:.0f} ps/V x {SUPPLY_NOISE_MV:g} mV peak "
-                     "(assumed)", jitter))
+        lines.append(row(f"drift early, slicer_{s}, at {point_label(*early[s][1:])} (whole)",
+                         early[s][0]))
+    lines.append(row(f"supply-induced jitter, (RX {slopes[steep]['rx']:.0f} + TX "
+                     f"{slopes[steep]['tx']:.0f}) ps/V x {SUPPLY_NOISE_MV:g} mV peak (assumed)",
+                     jitter))
 
     # worst-case margins at the trained instant, user mode: the monitor runs only in PRBS mode
     margins = pda_margins(link, result, instant)
@@ -395,17 +458,18 @@ def clock_path_lines(link: model.Link, data: dict, result: model.Pda) -> list[st
     if not all(k in fig for k in keys):
         lines.append("    the run holds no model margins at the trained code")
         return lines + [""]
-    at_tt = (link.corner == "tt" and abs(vdd - 1.8) < 1e-6 and abs(temp - 25.0) < 1e-6
-             and code == HELD_RECORD_CODE)
+    at_tt = (link.corner == "tt" and abs(vdd - 1.8) < 1e-6 and abs(vdd_tx - 1.8) < 1e-6
+             and abs(temp - 25.0) < 1e-6 and code == HELD_RECORD_CODE)
     trained_early = {s: fig[f"model_margin_{s}_early_ps"] for s in SLICERS}
     trained_late = {s: fig[f"model_margin_{s}_late_ps"] for s in SLICERS}
     lines.append(f"    trained: early {pair(trained_early)}, late {pair(trained_late)}")
     for p in points:
-        v, t = p.vdd, p.temp
         early_m = {s: trained_early[s] + p.shift[s] for s in SLICERS}
         late_m = {s: trained_late[s] - p.shift[s] for s in SLICERS}
-        text = f"    held at {v:g} V, {t:g} C: early {pair(early_m)}, late {pair(late_m)}"
-        recorded = HELD_RECORDED.get((round(v, 3), round(t, 1))) if at_tt else None
+        text = (f"    held at {point_label(p.vdd, p.vdd_tx, p.temp)}: early {pair(early_m)}, "
+                f"late {pair(late_m)}")
+        key = (round(p.vdd, 3), round(p.vdd_tx, 3), round(p.temp, 1))
+        recorded = HELD_RECORDED.get(key) if at_tt else None
         if recorded:
             text += "; " + ", ".join(f"{side} {pair(m)}" for side, m in recorded.items()) + \
                 f" measured ({HELD_RECORD_RUN})"
@@ -423,28 +487,31 @@ def whole_path_lines(data: dict, link: model.Link, runs: list[pathlib.Path]) -> 
     if trained is None or data.get("drift") is None:
         raise BudgetError("the whole-path check needs a lane's snapshot with its drift record")
     code = trained["delay"]
-    points = drift_points(data["drift"], link.clock["lat_q_ps"])
+    points = drift_points(data["drift"])
     # the whole path's instant moves with lat_e, the delay table and lat_q, and its data with
     # the pulse's arrival at the pads (t_pad), which the assembly takes to cancel the clock pair's
     lines = [f"clock path drift at code {code}, corner {link.corner}: assembled by the lane "
              "against the model bench's clock path run at each point (ps, later positive)",
-             f"  {'point':<18}{'slicer':>7}{'assembled':>11}{'whole path':>12}{'difference':>12}"
-             f"{'data, est.':>12}{'data, run':>11}{'pads, run':>11}"]
-    estimates = {(p.vdd, p.temp): (p.shift, {s: p.parts[s]["data"] for s in SLICERS})
+             f"  {'point':<28}{'slicer':>7}{'assembled':>11}{'whole path':>12}{'difference':>12}"
+             f"{'data, ser8':>12}{'data, run':>11}{'pads, run':>11}"]
+    estimates = {(p.vdd, p.vdd_tx, p.temp): (p.shift, {s: p.parts[s]["data"] for s in SLICERS})
                  for p in points}
     for path in runs:
-        _, far = load_run(named_run(path))
-        match = [key for key in estimates if abs(key[0] - far.vdd) < blocks.POINT_TOLERANCE
-                 and abs(key[1] - far.temp) < blocks.POINT_TOLERANCE]
+        far_data, far = load_run(named_run(path))
+        far_tx = far_data["snapshot"].get("vdd_tx")
+        if isinstance(far_tx, bool) or not isinstance(far_tx, (int, float)):
+            raise BudgetError(f"{path}: its snapshot has no vdd_tx, the transmitting die's supply")
+        match = [key for key in estimates
+                 if same(key[0], far.vdd) and same(key[1], far_tx) and same(key[2], far.temp)]
         if len(match) != 1:
-            raise BudgetError(f"{path}: its point {far.vdd:g} V, {far.temp:g} C is not one of "
-                              "the lane's drift points")
+            raise BudgetError(f"{path}: its point {point_label(far.vdd, far_tx, far.temp)} is not "
+                              "one of the lane's drift points")
         shift, data_est = estimates[match[0]]
         pads = far.t_pad_ps - link.t_pad_ps
         data_run = link.clock["lat_q_ps"] - far.clock["lat_q_ps"]
         for s in SLICERS:
             whole = far.phase_ps(s, code) - link.phase_ps(s, code) - pads
-            lines.append(f"  {f'{far.vdd:g} V, {far.temp:g} C':<18}{s:>7}{shift[s]:11.1f}"
+            lines.append(f"  {point_label(far.vdd, far_tx, far.temp):<28}{s:>7}{shift[s]:11.1f}"
                          f"{whole:12.1f}{shift[s] - whole:12.1f}{data_est[s]:12.1f}"
                          f"{data_run:11.1f}{0.0 - pads:11.1f}")
     return lines

@@ -553,17 +553,21 @@ def locked_point(corner: str, limits: pathlib.Path = LIMITS) -> tuple[float, flo
     raise LaneError(f"corner {corner!r} is not in the locked corner table")
 
 
-def header_at(text: str, vdd: float, temp: float) -> str:
+def header_at(text: str, vdd: float, temp: float, vdd_tx: float | None = None) -> str:
     """A corner header moved to another supply and temperature."""
-    out, n_temp, n_vdd = [], 0, 0
+    out, n_temp, n_vdd, n_tx = [], 0, 0, 0
     for line in text.splitlines():
         if re.match(r"\s*\.temp\s", line, re.I):
             line, n_temp = f".temp {temp:g}", n_temp + 1
         elif re.match(r"\s*\.param\s+vdd\s*=\s*\S+\s*$", line, re.I):
             line, n_vdd = f".param vdd={vdd:g}", n_vdd + 1
+        elif vdd_tx is not None and re.match(r"\s*\.param\s+vdd_tx\s*=\s*\S+\s*$", line, re.I):
+            line, n_tx = f".param vdd_tx={vdd_tx:g}", n_tx + 1
         out.append(line)
     if n_temp != 1 or n_vdd != 1:
         raise LaneError(f"the header holds {n_temp} .temp and {n_vdd} vdd lines, not one of each")
+    if vdd_tx is not None and n_tx != 1:
+        raise LaneError(f"the header holds {n_tx} vdd_tx lines, not one")
     return "\n".join(out) + "\n"
 
 

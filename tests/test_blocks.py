@@ -127,12 +127,105 @@ def test_far_points_one_sided_at_the_range_ends():
 
 def test_read_vdd_and_temp_of_a_header(tmp_path):
     header = tmp_path / "h.spice"
-    header.write_text("* tt\n.temp 125\n.param vdd=1.71\n")
+    header.write_text("* tt\n.temp 125\n.param vdd=1.71\n.param vdd_tx=1.89\n")
     assert blocks.read_vdd(header) == 1.71
+    assert blocks.read_vdd_tx(header) == 1.89
     assert blocks.read_temp(header) == 125.0
     header.write_text("* tt\n.temp 125\n")
     with pytest.raises(BlockError):
         blocks.read_vdd(header)
+
+
+@pytest.mark.parametrize("text", ["* tt\n.temp 25\n.param vdd=1.8\n",
+                                  "* tt\n.temp 25\n.param vdd=1.8\n.param vdd_tx=high\n"])
+def test_missing_or_garbled_vdd_tx_fails_before_any_run(tmp_path, monkeypatch, text):
+    header = tmp_path / "h.spice"
+    header.write_text(text)
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("")
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("a deck was run")
+    monkeypatch.setattr(blocks.sim, "run_deck", no_run)
+    with pytest.raises(BlockError, match="vdd_tx"):
+        blocks.read_vdd_tx(header)
+    with pytest.raises(BlockError, match="vdd_tx"):
+        blocks.drift(header, netlist, tmp_path / "drift", 60, 1.8, 25.0, 40.0, 0.0, 2000.0)
+    with pytest.raises(BlockError, match="vdd_tx"):
+        blocks.measure_blocks(header, netlist, tmp_path / "blocks", 1.8, "tt", 25.0, {})
+
+
+def instance_supplies(deck: str) -> dict[str, str]:
+    """Each subcircuit instance's supply pin, the second last node."""
+    out = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and not words[-1].startswith("sky130"):
+            out[words[0].lower()] = words[-3]
+    return out
+
+
+def test_clock_path_decks_feed_each_die_from_its_own_supply(tmp_path):
+    lines = blocks.clock_tx_lines() + blocks.receive_lines()
+    supplies = instance_supplies("\n".join(lines))
+    for name in ("xtxclk", "xdiv", "xser", "xdrv", "xdrvc", "xpad_txp", "xpad_tcn"):
+        assert supplies[name] == "vdd_tx", name
+    for name in ("xpad_rcp", "xtermc", "xca", "xdl", "xrcb", "xse", "xso", "xdes"):
+        assert supplies[name] == "vdd", name
+    text = "\n".join(lines)
+    assert "pulse(0 {vdd_tx}" in text and "vcd0 d0_src 0 {vdd_tx*1}" in text
+    assert "vrrx_rst_n rx_rst_n_src 0 {vdd*1}" in text
+    assert "rx_rst_n w0" in text
+
+
+def test_pulse_deck_feeds_each_die_from_its_own_supply(tmp_path):
+    deck = blocks.pulse_deck(tmp_path / "h.spice", tmp_path / "n.spice", ["v(vin)"])
+    supplies = instance_supplies(deck)
+    for name in ("xdrv", "xpad_txp", "xpad_txn"):
+        assert supplies[name] == "vdd_tx", name
+    for name in ("xpad_rxp", "xterm", "xse", "xso", "xpad_rap", "xterma"):
+        assert supplies[name] in ("vdd", "vdda_rx"), name
+    assert supplies["xdrva"] == "vdda" and "Vdda vdda 0 {vdd_tx}" in deck
+    assert "Xvo1p vin vz vdd_tx vdd_tx" in deck
+    assert "vv v_src 0 pwl(0 {vdd_tx}" in deck
+
+
+def test_ser8_deck_sets_each_transmitting_point(tmp_path):
+    points = [(1.8, 25.0), (1.89, -40.0), (1.71, 125.0)]
+    deck = blocks.ser8_deck(tmp_path / "h.spice", tmp_path / "n.spice", points)
+    assert deck.count("tran 5p") == 3
+    assert "set temp = -40" in deck and "alter vdd_tx dc = 1.89" in deck
+    assert "alter vcd0 dc = 1.89" in deck and "alter vcd1 dc = 0" in deck
+    assert "alter vcidle dc = 0" in deck and "alter vcen dc = 1.71" in deck
+    assert "alter vck pulse = [ 0 1.71 " in deck
+    assert "wrdata ser8_2.txt v(ck1) v(q)" in deck
+    assert instance_supplies(deck)["xser"] == "vdd_tx"
+    assert "{vdd}" not in deck
+
+
+def write_launches(path: pathlib.Path, level: float, delay: float) -> None:
+    """ck1 with 100 ps edges and q with 50 ps edges, both swinging to level, q following each
+    ck1 edge by delay as alternating bits do."""
+    t = np.arange(0, blocks.T_SER8_STOP, 1e-12)
+    ck1 = ramped(t, 1e-9, 0.2e-9, 0.5e-9, 100e-12, level)
+    q = ramped(t, 1e-9, 0.2e-9 + delay, 0.5e-9, 50e-12, level)
+    rows = ["time v(ck1) v(q)"] + [f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(t, ck1, q)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_ser8_delays_of_known_launches_at_each_point(tmp_path, monkeypatch):
+    points = [(1.8, 25.0), (1.71, 25.0), (1.89, 25.0)]
+    delays = [180e-12, 198e-12, 164e-12]
+
+    def run(deck, workdir, name, saves, *args):
+        workdir.mkdir(parents=True, exist_ok=True)
+        for n, ((v, _), d) in enumerate(zip(points, delays)):
+            write_launches(workdir / f"ser8_{n}.txt", v, d)
+        return {}
+    monkeypatch.setattr(blocks.sim, "run_deck", run)
+    found = blocks.ser8_delays(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "ser8",
+                               points)
+    assert found == pytest.approx(delays, abs=0.2e-12)
 
 
 def clkamp_waves(rise_ps, fall_ps, stop=24e-9, step=0.5e-12):
@@ -165,8 +258,11 @@ def test_clkamp_edges_dead_or_wandering_fail():
 
 def test_drift_deck_for_clk_amp_sets_each_point(tmp_path):
     deck = blocks.clkamp_deck(tmp_path / "h.spice", tmp_path / "n.spice",
-                              [(1.8, 25.0), (1.71, 25.0), (1.8, -40.0)], 1.8)
+                              [(1.8, 25.0), (1.71, 25.0), (1.8, -40.0)])
     assert deck.count("tran 5p") == 3
+    # the clock pair's swing is the transmitting die's: the same at every point
+    swings = {line.split()[6] for line in deck.splitlines() if line.startswith("alter vp sin")}
+    assert len(swings) == 1
     assert "set temp = -40" in deck and "alter vdd dc = 1.71" in deck
     assert "wrdata clkamp_2.txt" in deck
     assert "xca pad padn iref ck ckb vdd 0 clk_amp" in deck
@@ -305,31 +401,54 @@ FRONT = {"rise": 300e-12, "fall": 300e-12}
 @pytest.mark.parametrize("skew", [15e-12, -15e-12])
 def test_odd_latency_from_clk_sb_rising_edge(skew):
     t, waves = clock_path_waves(skew)
-    lat = blocks.slicer_latencies(t, waves, VDD, FRONT)
+    lat = blocks.slicer_latencies(t, waves, VDD, VDD, FRONT)
     assert lat["e"] == pytest.approx(2.1e-9, abs=1e-12)
     # ck1 falls at 0.7 ns, cka at 1.0 ns, clk_sb rises at 2.8 ns + skew (clk_s falls at 2.83 ns)
     assert lat["o"] == pytest.approx(2.1e-9 + skew, abs=1e-12)
 
 
 def test_odd_latency_moves_by_the_skew_in_both_orders():
-    late = blocks.slicer_latencies(*clock_path_waves(15e-12), VDD, FRONT)
-    early = blocks.slicer_latencies(*clock_path_waves(-15e-12), VDD, FRONT)
+    late = blocks.slicer_latencies(*clock_path_waves(15e-12), VDD, VDD, FRONT)
+    early = blocks.slicer_latencies(*clock_path_waves(-15e-12), VDD, VDD, FRONT)
     assert late["o"] - early["o"] == pytest.approx(30e-12, abs=1e-12)
     assert late["e"] == pytest.approx(early["e"], abs=1e-15)
+
+
+def ramped(t, period, delay, high, edge, level):
+    """A clock whose edges, edge long, cross level/2 at delay + k*period (rise) and high later."""
+    times, values = [0.0], [0.0]
+    for k in range(int(t[-1] / period) + 1):
+        rise = delay + k * period
+        times += [rise - edge / 2, rise + edge / 2, rise + high - edge / 2, rise + high + edge / 2]
+        values += [0.0, level, level, 0.0]
+    return np.interp(t, times, values)
+
+
+@pytest.mark.parametrize("vdd, vdd_tx", [(1.71, 1.89), (1.89, 1.71)])
+def test_ck1_is_read_at_half_the_transmitting_dies_supply(vdd, vdd_tx):
+    # ck1 swings to vdd_tx with 100 ps edges; read at vdd/2 it would cross 4.8 ps away
+    t = np.arange(0, 8e-9, 1e-12)
+    waves = {"v(ck1)": ramped(t, 1e-9, 0.2e-9, 0.5e-9, 100e-12, vdd_tx),
+             "v(cka)": square(t, 1e-9, 0.5e-9, 0.5e-9, vdd),
+             "v(clk_s)": square(t, 1e-9, 2.3e-9, 0.53e-9, vdd),
+             "v(clk_sb)": vdd - square(t, 1e-9, 2.3e-9, 0.5e-9, vdd)}
+    lat = blocks.slicer_latencies(t, waves, vdd, vdd_tx, FRONT)
+    assert lat["e"] == pytest.approx(2.1e-9, abs=0.5e-12)
+    assert lat["o"] == pytest.approx(2.1e-9, abs=0.5e-12)
 
 
 def test_clock_path_without_clk_sb_fails():
     t, waves = clock_path_waves(0.0)
     del waves["v(clk_sb)"]
     with pytest.raises(BlockError, match="clk_sb.*not saved"):
-        blocks.slicer_latencies(t, waves, VDD, FRONT)
+        blocks.slicer_latencies(t, waves, VDD, VDD, FRONT)
 
 
 def test_clock_path_with_clk_sb_in_phase_fails():
     t, waves = clock_path_waves(0.0)
     waves["v(clk_sb)"] = waves["v(clk_s)"]
     with pytest.raises(BlockError, match="wrong levels"):
-        blocks.slicer_latencies(t, waves, VDD, FRONT)
+        blocks.slicer_latencies(t, waves, VDD, VDD, FRONT)
 
 
 def test_settled_state_extrapolates_decaying_nodes_only():
