@@ -67,10 +67,13 @@ model: $(STAMP) draw
 
 # The lane's drift of the sampling instants, assembled from its parts, against the model bench's
 # whole clock path run at each of its points (tt's by default), once at CORNER (long: one model
-# run a point). DRIFT_LANE is a lane's run folder at CORNER; a point's settings join with +.
+# run a point). DRIFT_LANE is a lane's run folder at CORNER; a point's settings join with +. The
+# last two points put the dies at opposite ends of the supply range.
 DRIFT_LANE ?= build/lane/$(CORNER)
-DRIFT_POINTS ?= vdd=1.71 vdd=1.89 vdd=1.71+temp=-40 vdd=1.71+temp=125 vdd=1.89+temp=-40 \
-                vdd=1.89+temp=125
+DRIFT_POINTS ?= vdd=1.71+vdd_tx=1.71 vdd=1.89+vdd_tx=1.89 vdd=1.71+vdd_tx=1.71+temp=-40 \
+                vdd=1.71+vdd_tx=1.71+temp=125 vdd=1.89+vdd_tx=1.89+temp=-40 \
+                vdd=1.89+vdd_tx=1.89+temp=125 vdd=1.71+vdd_tx=1.89+temp=-40 \
+                vdd=1.89+vdd_tx=1.71+temp=-40
 drift-check: $(STAMP) draw
 	for point in $(DRIFT_POINTS); do \
 	  signoff sim signoff/lane.toml model --corner $(CORNER) -j 1 \

@@ -419,8 +419,9 @@ T_CLKAMP_SETTLE = 20e-9         # clk_amp's bias and duty loop, as in the clkamp
 T_CLKAMP_WINDOW = 4e-9
 APERTURE_SPAN = 60e-12          # far points' aperture search, each side of the trained point's
 APERTURE_STEPS = 8
-T_SER8_FROM = 8e-9              # ser8's q alternates from about 7 ns after the reset at T_RST
-T_SER8_STOP = 13e-9
+T_SER8_FROM = 9e-9              # ser8's q alternates from 7 to 8 ns after the reset at T_RST
+T_SER8_STOP = 14e-9
+SER8_SPREAD = 2e-12             # launches of one edge kind within this of each other
 
 
 def far_points(vdd: float, temp: float) -> list[tuple[float, float]]:
@@ -559,6 +560,7 @@ def ser8_deck(header, netlist, points: list[tuple[float, float]]) -> str:
         "xpad_tcn tcn vdd_tx 0 pad_esd",
         "",
         ".options method=gear",
+        ".save v(ck1) v(q)",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -584,9 +586,18 @@ def ser8_delays(header, netlist, workdir, points) -> list[float]:
     """ck1 to q through ser8's last mux at each (vdd_tx, temperature) (s)."""
     sim.run_deck(ser8_deck(header, netlist, points), workdir, "ser8", ["r_done"])
     out = []
-    for n, (v, _) in enumerate(points):
+    for n, (v, t) in enumerate(points):
         w = measure.read_wrdata(workdir / f"ser8_{n}.txt", ["v(ck1)", "v(q)"])
         out.append(ser8_latency(w["time"], w["v(ck1)"], w["v(q)"], v, T_SER8_FROM))
+
+        # a window that starts before q settles into alternating bits shows in one edge kind
+        ck1 = measure.crossings(w["time"], w["v(ck1)"], v / 2, "both")
+        for edge in ("rise", "fall"):
+            q = measure.crossings(w["time"], w["v(q)"], v / 2, edge)
+            d = measure.launch_delays(ck1, q[q > T_SER8_FROM])
+            if np.ptp(d) > SER8_SPREAD:
+                raise BlockError(f"ser8 at {v:g} V, {t:g} C: q's {edge} launches move "
+                                 f"{np.ptp(d) * 1e12:.1f} ps in the window")
     return out
 
 

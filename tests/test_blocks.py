@@ -228,6 +228,27 @@ def test_ser8_delays_of_known_launches_at_each_point(tmp_path, monkeypatch):
     assert found == pytest.approx(delays, abs=0.2e-12)
 
 
+def test_ser8_delays_before_q_settles_fail(tmp_path, monkeypatch):
+    def run(deck, workdir, name, saves, *args):
+        workdir.mkdir(parents=True, exist_ok=True)
+        path = workdir / "ser8_0.txt"
+        write_launches(path, 1.8, 180e-12)
+        rows = path.read_text().splitlines()
+        # the first rising q edge in the window comes 10 ps late
+        late = [rows[0]]
+        for row in rows[1:]:
+            t, ck1, q = (float(x) for x in row.split())
+            if 9.3e-9 < t < 9.5e-9:                 # q rises at 9.38 ns, ck1 at 9.2 ns
+                q = np.interp(t - 10e-12, [9.355e-9, 9.405e-9], [0.0, 1.8])
+            late.append(f"{t:.6e} {ck1:.6e} {q:.6e}")
+        path.write_text("\n".join(late) + "\n")
+        return {}
+    monkeypatch.setattr(blocks.sim, "run_deck", run)
+    with pytest.raises(BlockError, match="rise launches move 10"):
+        blocks.ser8_delays(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "ser8",
+                           [(1.8, 25.0)])
+
+
 def clkamp_waves(rise_ps, fall_ps, stop=24e-9, step=0.5e-12):
     """Pads' 1 GHz sine, ck rising rise_ps after its rising crossing, ckb fall_ps after falling."""
     t = np.arange(0.0, stop, step)

@@ -7,8 +7,12 @@ sizing/.
 
 ## Conventions
 
-- Supplies: every subcircuit ends its port list with `vdd vss`. The slice has one supply; the
-  benches give the aggressor and their own sources supplies of their own.
+- Supplies: every subcircuit ends its port list with `vdd vss`. The transmitting die (tx_clkbuf,
+  tx_div, ser8, tx_drv and their pads) and the receiving die (its pads, rx_term and every block
+  after them) each have a supply of their own, anywhere in 1.71 to 1.89 V. The corners give the
+  transmitting die's as the parameter vdd_tx and the receiving die's as vdd, equal at the locked
+  corners. A bench that spans both dies feeds each die, and the sources that drive it, from its
+  own supply. The benches give the aggressor and their own sources supplies of their own.
 - Devices: the kit's `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` (L >= 0.15 um) and, in
   the slicer only, `sky130_fd_pr__nfet_01v8_lvt` (W >= 0.42 um). Every MOSFET carries ad, as, pd
   and ps: for a single finger of width W (um), ad = as = 0.29*W (um^2) and pd = ps = 2*(W+0.29) (um);
@@ -394,8 +398,8 @@ crossing at the pin to q's. Setup is the latest d edge before ck whose clock-to-
 
 ## Block benches (benches/)
 
-Each block bench is a plain ngspice deck that is fed from {vdd} and prints its figures as
-`name = number`. The table below gives what each deck drives and through which source, its loads
+Each block bench is a plain ngspice deck that is fed from {vdd}, or from {vdd_tx} on the
+transmitting die, and prints its figures as `name = number`. The table below gives what each deck drives and through which source, its loads
 and the figures it prints.
 
 | deck | drives | loads | figures |
@@ -406,7 +410,7 @@ and the figures it prints.
 | clkamp.sp | rx_term and clk_amp, twice, each clk_amp on a supply of its own. A 1 GHz sine around vdd/2 from 1 kΩ a leg into 150 fF pads, 180 mVppd at the pads for copy A and 300 mVppd for copy B, iref 20 µA. | two inverters in series (n 1, p 2 µm) on each output | delay_ps, delay_rise_ps, delay_fall_ps, duty_pct, dcd_ps, power_uw, vppd_pad_mv, ck_low_mv, ck_high_mv, ck_swing_mv, period_ps, ck_rises, and copy B's delay, duty, distortion, power and pad swing with the suffix _300 |
 | clkamp_dcd.sp | copy A of clkamp.sp alone, with mismatch on fixed seeds | as clkamp.sp | dcd_ps, duty_pct, delay_ps, power_uw, ck_swing_mv, ck_rises, dcd_ck_ps, dcd_ckb_ps, ckb_duty_pct, ckb_delay_ps, ckb_skew_ps |
 | des.sp | des2to8. clk_s and clk_sb as 1 GHz pulses with 30 ps edges through 100 Ω and 15 fF, de and do with 40 ps edges through 200 Ω, rst_n rising at 4.2 ns through 1 kΩ. | an inverter on each w (n 0.42, p 0.84 µm) and on rx_clk250 (n 1, p 2 µm), on a supply of their own | bits_compared, errors, unclear, clk_bad, reset_bad, latency_ns, setup_ns, hold_ns, idd_ua, p_uw, and each word read |
-| tx.sp | tx_clkbuf, tx_div, ser8, tx_drv for data and for the clock pair, and their pads, each on a supply of its own. A 1 GHz differential clock with 30 ps edges through 100 Ω, rst_n, idle and en through 1 kΩ, d0 to d7 with 50 ps edges through 200 Ω, and a third tx_drv, disabled, whose inputs toggle at 1 GHz. | each pair over the 5 mm channel (no aggressor) into pads and 1 kΩ a leg to a 0.9 V vcm, and the logic's clk_tx input (an inverter of n 0.65, p 1.3 µm) on ck250 | swing_mvppd, drv_delay_ps, drv_edge_ps, off_mvpp, i_drv_off_ua, ser8_dcd_ps, ser8_ui_ps, ser8_edge_ps, ser8_latency_ps, ser8_order_errors, ser_mux_settle_ps, ser_mux_settle_frac, ser8_last_setup_ps, data_clk_skew_ps, div_ck500_delay_ps, div_ck250_delay_ps, idle_far_mv, ck1_duty_pct, ck1_duty_se_pct, ck1_edge_ps, clk_far_duty_pct, clk_far_mvpp, the supply currents i_*_ua, p_tx_mw, e_tx_pj_per_bit |
+| tx.sp | tx_clkbuf, tx_div, ser8, tx_drv for data and for the clock pair, and their pads, each on a supply of its own at vdd_tx. A 1 GHz differential clock with 30 ps edges through 100 Ω, rst_n, idle and en through 1 kΩ, d0 to d7 with 50 ps edges through 200 Ω, and a third tx_drv, disabled, whose inputs toggle at 1 GHz. | each pair over the 5 mm channel (no aggressor) into pads and 1 kΩ a leg to a 0.9 V vcm, the pads on vdd, and the logic's clk_tx input (an inverter of n 0.65, p 1.3 µm) on ck250, on a vdd_tx supply that is not counted | swing_mvppd, drv_delay_ps, drv_edge_ps, off_mvpp, i_drv_off_ua, ser8_dcd_ps, ser8_ui_ps, ser8_edge_ps, ser8_latency_ps, ser8_order_errors, ser_mux_settle_ps, ser_mux_settle_frac, ser8_last_setup_ps, data_clk_skew_ps, div_ck500_delay_ps, div_ck250_delay_ps, idle_far_mv, ck1_duty_pct, ck1_duty_se_pct, ck1_edge_ps, clk_far_duty_pct, clk_far_mvpp, the supply currents i_*_ua, p_tx_mw, e_tx_pj_per_bit |
 
 In clkamp.sp each figure is a mean over four cycles after 20 ns of settling. A row on clkamp_dcd
 takes the worst seed. clkamp_dcd.sp reads both outputs, because slicer_e's clock comes from ck and
@@ -513,9 +517,13 @@ side's supplies only.
 
 The Python package boathook holds the benches that signoff runs as commands, the link model built
 from the blocks' own transistor benches, and the measurements they share. A bench builds its
-ngspice decks from $SIGNOFF_HEADER (the corner's models, temperature and vdd) and
+ngspice decks from $SIGNOFF_HEADER (the corner's models, temperature, vdd and vdd_tx) and
 $SIGNOFF_NETLIST (the slice's cells), runs them in $SIGNOFF_DIR and prints its figures as
 `name = number` lines. It exits non-zero, with the reason, when a run or a measurement fails. The
+block benches' pulse, front end and clock-path runs hold both dies: tx_clkbuf, tx_div, ser8, both
+pairs' tx_drv, their pads and the sources that drive them are fed from vdd_tx, and the receiving
+pads, rx_term, clk_amp and the blocks after it from vdd. A header without vdd_tx fails the bench
+before any run. The
 lane also refuses a netlist in which a cell holds a behavioural element, and fails when fewer than
 127 bits are compared.
 
@@ -572,46 +580,60 @@ zeros and a one.
 
 ### Drift of the sampling instants
 
-Each slicer's decision instant moves against the data when the supply and the temperature leave
-the point where the codes were trained. After training, the lane measures the parts of that
-movement at the trained delay code, at the trained point, at each end of the supply range (1.71
-and 1.89 V) at the trained temperature, and at each corner of the specified range (those
-supplies at −40 and 125 °C). The points stay inside the range, so a run trained at an end of
-it moves only towards the other end: ss (1.71 V, 125 °C) goes to 1.89 V, 125 °C and to both
-supplies at −40 °C, and tt to six points. The corners are run themselves, because supply and
-temperature do not add. At tt, 125 °C moves the instant 21 ps later at 1.8 V but 13 ps earlier
-at 1.71 V, and the sum of the two axes put the instant 44 ps too late at 1.71 V, 125 °C
-(whole-path check below). The parts are listed in the table below.
+Each slicer's decision instant moves against the data when the supplies and the temperature leave
+the point where the codes were trained. The two dies have supplies of their own, so the clock
+path on the receiving die and ser8 on the transmitting die move apart. After training, the lane
+measures the parts of that movement at the trained delay code, at the trained point, at each end
+of the supply range (1.71 and 1.89 V) at the trained temperature, and at each corner of the
+specified range (those supplies at −40 and 125 °C), once for each die. The points stay inside the
+range, so a run trained at an end of it moves only towards the other end: ss (1.71 V, 125 °C) goes
+to 1.89 V, 125 °C and to both supplies at −40 °C, and tt to six points. The corners are run
+themselves, because supply and temperature do not add. At tt, 125 °C moves the instant 21 ps later
+at 1.8 V but 13 ps earlier at 1.71 V, and the sum of the two axes put the instant 44 ps too late at
+1.71 V, 125 °C (whole-path check below). The parts are listed in the table below.
 
-| part | run | edge, slicer_e and slicer_o |
-|---|---|---|
-| dline and rx_clkbuf | the delay deck at the trained code, one entry a point, its temperature set in the deck's loop | ck's rise to clk_s's rise, ck's fall to clk_sb's rise |
-| clk_amp | clk_amp alone as in the clkamp bench: 1 GHz at 180 mVppd from 1 kΩ a leg into pad_esd and rx_term, the swing in proportion to the supply, dline's input inverters as load, 20 ns to settle and four periods read | the pads' rising crossing to ck's rise, the falling crossing to ckb's rise |
-| slicer aperture | the aperture deck at the point, in 8 steps within ±60 ps of the trained point's aperture | the same cell for both |
-| ser8's last mux | not run: lat_q is scaled by dline's mean fractional change at the point | both edges |
+| part | die | run | edge, slicer_e and slicer_o |
+|---|---|---|---|
+| dline and rx_clkbuf | receiving (vdd) | the delay deck at the trained code, one entry a point, its temperature set in the deck's loop | ck's rise to clk_s's rise, ck's fall to clk_sb's rise |
+| clk_amp | receiving (vdd) | clk_amp alone as in the clkamp bench: 1 GHz at 180 mVppd from 1 kΩ a leg into pad_esd and rx_term, dline's input inverters as load, 20 ns to settle and four periods read | the pads' rising crossing to ck's rise, the falling crossing to ckb's rise |
+| slicer aperture | receiving (vdd) | the aperture deck at the point, in 8 steps within ±60 ps of the trained point's aperture | the same cell for both |
+| ser8's last mux | transmitting (vdd_tx) | tx_clkbuf, tx_div and ser8 on 1010 words with both pairs' tx_drv and pads as load, one entry a point, 13 ns each, q read from 8 ns | each ck1 edge to the q edge it launches, the mean of both |
 
-The clock pair's and the data pair's tx_drv, pads, channel and rx_term are the same circuits, so
-their changes cancel. The instant moves by Δclk_amp + Δdline + Δaperture − Δlat_q, a later instant
-being positive, and the worst move each way is the largest over the points. A lane_held run
-measures no drift of its own, because it trains where its corner's lane trains. The lane writes the block benches' snapshot, its trained codes and
-instants (instant_e_ps and instant_o_ps, each decision instant after its bit's launch in the
-model's pulse coordinates), the drift record and its figures into lane.json in its run folder.
+The clock pair's swing is set by the transmitting die, so the clk_amp runs keep the trained
+point's swing while the receiving die's supply moves. Its own effect on clk_amp's delay (±5 % of
+swing over the transmitting die's range) is not run. The clock pair's and the data pair's tx_drv,
+pads, channel and rx_term are the same circuits on the same supplies, so their changes cancel.
+
+The budget pairs every receiving point with every transmitting point at the same temperature. At
+each pair the instant moves by Δclk_amp + Δdline + Δaperture − Δlat_q, a later instant being
+positive, the first three taken at the receiving die's supply and Δlat_q at the transmitting
+die's. The worst move each way is the largest over the pairs, and it lies where the dies sit at
+opposite ends: a receiving die at 1.71 V with a transmitting die at 1.89 V slows the clock and
+speeds the data, and the reverse moves the instant earlier. A lane_held run measures no drift of
+its own, because it trains where its corner's lane trains. The lane writes the block benches'
+snapshot, its trained codes and instants (instant_e_ps and instant_o_ps, each decision instant
+after its bit's launch in the model's pulse coordinates), the drift record and its figures into
+lane.json in its run folder. The drift record holds the receiving die's points, the trained
+vdd_tx and ser8's launch delay at each transmitting point, and the budget fails on a record
+without them.
 
 `python3 -m boathook.budget --run FOLDER` reads that file, and `make model` runs the budget on
 the model bench's own snapshot, which trains no code, so its clock-path lines say only that. From
-a lane it prints each point's parts and total, the temperature's own term at each supply, each
-slicer's drift late and early over the whole range with the point that gives it, and the
-supply-induced jitter (the
-steeper supply slope of the two slicers times 30 mV of peak supply noise, an assumption). Each
-slicer's margins at the trained instant are taken on the peak-distortion eye (its own open span,
-with the trimmed offset, sensitivity, 30 ps peak jitter and, for slicer_o, the duty error) and
-less half the aperture window, the drift of that side and the jitter. These are the margins in
+a lane it prints each pair's parts and total, the temperature's own term with both dies at each
+supply, each slicer's drift late and early over the whole range with the pair that gives it, and
+the supply-induced jitter. The jitter is each slicer's slope against the receiving die's supply
+alone plus its slope against the transmitting die's alone, for the steeper slicer, times 30 mV of
+peak noise on each die (an assumption). The two dies' noise is unrelated, so the two terms add.
+Each slicer's margins at the trained instant are taken on the peak-distortion eye (its own open
+span, with the trimmed offset, sensitivity, 30 ps peak jitter and, for slicer_o, the duty error)
+and less half the aperture window, the drift of that side and the jitter. These are the margins in
 user mode, in which the margin monitor does not run and gives no credit. In PRBS mode with
 retrain_en set, the monitor moves the delay by its step (3 codes after reset) each way and raises
 retrain_req on errors there, so it leaves the delay of those 3 codes at the trained code as the
 margin each side when it acts, and the budget prints that delay. Last, the lane's model margins
-at the trained code (model_margin_*) are moved by the drift to each point, as if the codes were
-held there, and at tt the held lanes' recorded margins are printed beside them.
+at the trained code (model_margin_*) are moved by the drift to each pair, as if the codes were
+held there, and at tt the held lanes' recorded margins, taken with both dies on one supply, are
+printed beside them.
 
 The budget's clock-path lines before and after this measurement are given below, from the
 lanes at tt and ss run with `signoff sim signoff/lane.toml lane --corner tt --at temp=25` and
