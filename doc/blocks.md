@@ -709,6 +709,44 @@ their waveforms outside CI), within 2 ps of the whole path. A first version summ
 the temperature ends apart: at 1.71 V, 125 °C it gave +216.3 ps and at 1.89 V, −40 °C
 −152.3 ps, 44 and 24 ps from the whole path, so the corners are now run themselves.
 
+With the two dies on supplies of their own, the lane at tt was run with `signoff sim
+signoff/lane.toml lane --corner tt --at temp=25 -j 1` at commit 5c7d5a1 (delay code 61, trim
+33/33, as in CI at 3b5c012). The table below gives ser8's launch delay at each point of the
+transmitting die and its part in the drift, beside the former estimate (lat_q scaled by dline's
+fractional change). The run agrees with the whole-path check's data column above within 0.1 ps,
+and at the trained point it equals the clock-path bench's lat_q (181.7 ps).
+
+| transmitting die | lat_q (ps) | data part, run (ps) | data part, former estimate (ps) |
+|---|---|---|---|
+| 1.8 V, 25 °C (trained) | 181.7 | | |
+| 1.71 V, 25 °C | 199.6 | −17.9 | −13.7 |
+| 1.89 V, 25 °C | 167.5 | +14.2 | +11.1 |
+| 1.71 V, −40 °C | 198.9 | −17.2 | −12.9 |
+| 1.71 V, 125 °C | 203.2 | −21.5 | −14.7 |
+| 1.89 V, −40 °C | 162.6 | +19.1 | +14.8 |
+| 1.89 V, 125 °C | 175.6 | +6.1 | +6.7 |
+
+The budget's lines from that lane's lane.json are given below, read by the former budget (one
+supply, ser8 estimated) and by the present one (`python3 -m boathook.budget --run` on the run
+folder). Drift is in ps, later positive, and e/o are slicer_e and slicer_o.
+
+| line | one supply | two supplies |
+|---|---|---|
+| drift late, e/o | +241.4/+241.7 at 1.71 V, −40 °C | +273.4/+273.7 at RX 1.71 V, TX 1.89 V, −40 °C |
+| drift early, e/o | −180.1/−179.7 at 1.89 V, −40 °C | −212.0/−211.6 at RX 1.89 V, TX 1.71 V, −40 °C |
+| supply-induced jitter, 30 mV peak | 64.3 (2142 ps/V) | 74.8 (2295 ps/V on RX and 199 ps/V on TX) |
+| user-mode margin, e early/late | −73.7/−129.8 | −116.2/−172.4 |
+| user-mode margin, o early/late | −88.8/−144.5 | −131.3/−187.1 |
+| held codes, late e/o at 1.71 V, −40 °C (model) | −4/−4 | 0/0 with both dies there, −36/−36 with TX at 1.89 V |
+| held codes, early e/o at 1.89 V, −40 °C (model) | 54/53 | 58/58 with both dies there, 22/22 with TX at 1.71 V |
+
+At −40 °C a transmitting die at the other end of the range moves the instant 36.3 ps further
+each way than a transmitting die at the same end, because ser8 then adds to the clock path's
+drift instead of cancelling it. The receiving die's own slope is 2295 ps/V, against 2142 ps/V for
+the two dies together. The drift cost 551 CPU s in that lane (drift_cpu_s, against 134.6 before).
+Judged from the other parts' former cost, the seven ser8 runs of 14 ns took about 410 CPU s of it,
+and about 8 ns of each run fills ser8's pipeline from reset.
+
 ## Logic (rtl/)
 
 The training logic is synthesisable SystemVerilog for sky130hd, one module a file, with
