@@ -533,7 +533,7 @@ The modules are listed below.
 |---|---|---|
 | lane | `python3 -m boathook.lane` (bench lane), `--held` (bench lane_held) | block benches and training at the row's point (the locked corner's with `--held`), then the whole slice in transistors at the trained codes and the model against it |
 | model | `python3 -m boathook.model` (bench model) | block benches, the peak-distortion eye at 5 mm and over 8 mm by the cascade, the error-rate estimate |
-| blocks | - | the transistor benches behind the model's snapshot: trim table, delay table, supply sensitivity at code 0 over the supply range, aperture, clock path, victim and aggressor pulses; for the lane, the clock path's parts at the trained code over the range |
+| blocks | - | the transistor benches behind the model's snapshot: trim table, delay table, supply sensitivity at code 0 over the supply range, aperture, clock path, victim and aggressor pulses; for the lane, the clock path's parts at the trained code over the range and ser8's launch delay over the transmitting die's |
 | cache | - | the block benches' snapshot kept in build/cache/blocks/ under the hash of the netlist and corner header (comments left out), the supply, temperature and corner, and the project's Python, channel and cell sources; the lane, the held lanes and the model at one corner measure it once, a run that finds the snapshot being made waits on its lock, and a failed run keeps nothing |
 | cascade | - | tx_drv's source and the receive loads from ngspice, cascaded with the interposer ladder at other route lengths |
 | budget | `python3 -m boathook.budget` | the worst-case eye with every term named, from the last model run or a lane's lane.json (`--run`), with the drift of the sampling instants; `--check-path` holds the drift against the model bench's clock path |
