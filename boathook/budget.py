@@ -403,9 +403,11 @@ def clock_path_lines(link: model.Link, data: dict, result: model.Pda) -> list[st
     if not same(base["vdd"], vdd) or not same(base["temp"], temp):
         raise BudgetError(f"the drift record starts at {base['vdd']:g} V, {base['temp']:g} C, "
                           f"not at the trained point")
-    if "vdd_tx" in trained and not same(trained["vdd_tx"], vdd_tx):
+    trained_tx = trained.get("vdd_tx", vdd_tx)
+    if isinstance(trained_tx, bool) or not isinstance(trained_tx, (int, float)) \
+            or not same(trained_tx, vdd_tx):
         raise BudgetError(f"the drift record's transmitting die starts at {vdd_tx:g} V, the "
-                          f"training's at {trained['vdd_tx']:g} V")
+                          f"training's at {trained_tx!r} V")
     if data["drift"].get("code") != code:
         raise BudgetError(f"the drift record is at code {data['drift'].get('code')!r}, the "
                           f"trained code is {code}")

@@ -232,7 +232,8 @@ def test_budget_after_the_model_bench_says_no_code_was_trained(tmp_path, capsys)
 @pytest.mark.parametrize("damage", ["no_cold_end", "no_clk_amp", "garbled", "extra_point",
                                     "wrong_code", "no_points", "no_vdd_tx", "garbled_vdd_tx",
                                     "no_ser8", "ser8_no_cold_end", "ser8_garbled",
-                                    "ser8_elsewhere", "trained_tx_differs"])
+                                    "ser8_elsewhere", "trained_tx_differs",
+                                    "trained_tx_garbled"])
 def test_budget_missing_or_garbled_drift_fails(tmp_path, capsys, damage):
     record = lane_record()
     points = record["drift"]["points"]
@@ -251,6 +252,8 @@ def test_budget_missing_or_garbled_drift_fails(tmp_path, capsys, damage):
         record["drift"]["vdd_tx"] = 1.89
     elif damage == "trained_tx_differs":
         record["trained"]["vdd_tx"] = 1.71
+    elif damage == "trained_tx_garbled":
+        record["trained"]["vdd_tx"] = "1.8"
     elif damage == "no_cold_end":
         del points[3]
     elif damage == "no_clk_amp":
