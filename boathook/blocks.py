@@ -419,8 +419,9 @@ T_CLKAMP_SETTLE = 20e-9         # clk_amp's bias and duty loop, as in the clkamp
 T_CLKAMP_WINDOW = 4e-9
 APERTURE_SPAN = 60e-12          # far points' aperture search, each side of the trained point's
 APERTURE_STEPS = 8
-T_SER8_FROM = 9e-9              # ser8's q alternates from 7 to 8 ns after the reset at T_RST
-T_SER8_STOP = 14e-9
+T_SER8_RST = 20e-12             # tx_div's reset ends before ck1's first rise
+T_SER8_FROM = 0.75e-9           # q's first fall, launched from rest, left out
+T_SER8_STOP = 4.75e-9           # four launches of each edge kind
 SER8_SPREAD = 2e-12             # launches of one edge kind within this of each other
 
 
@@ -527,6 +528,20 @@ def clkamp_delays(header, netlist, workdir, points) -> list[dict[str, float]]:
 SER8_CONTROLS = (["idle", "en"] + [f"d{i}" for i in range(8)], [0, 1] + [1, 0] * 4)
 
 
+def ser8_state(word: list[int]) -> list[str]:
+    """.ic lines holding each ser8 flip-flop's closed slave at the word's bit, low nodes only."""
+    # input flop i stores d_i inverted at q (fq_i); the retiming flops take the even bits (ra)
+    # and the odd bits (rb), which the word keeps constant
+    if len(word) != 8 or len(set(word[0::2])) != 1 or len(set(word[1::2])) != 1:
+        raise BlockError(f"ser8's word {word} does not hold its even and odd bits constant")
+    held = []
+    for i, bit in enumerate(word):
+        held.append(f"v(xser.fq{i})=0" if bit else f"v(xser.xf{i}.s1)=0")
+    held.append("v(xser.xra.s1)=0" if word[0] else "v(xser.ra)=0")
+    held.append("v(xser.xrb.s1)=0" if word[1] else "v(xser.rb)=0")
+    return [".ic " + " ".join(held[i:i + 5]) for i in range(0, len(held), 5)]
+
+
 def ser8_deck(header, netlist, points: list[tuple[float, float]]) -> str:
     """tx_clkbuf, tx_div and ser8 on 1010 words, once at each (vdd_tx, temperature)."""
     t0 = T_CK0 - T_EDGE / 2
@@ -542,7 +557,7 @@ def ser8_deck(header, netlist, points: list[tuple[float, float]]) -> str:
         f"vckb ckb_src 0 pulse({{vdd_tx}} 0 {timing})",
         "rck ck_src ck 100",
         "rckb ckb_src ckb 100",
-        f"vrst rst_src 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + T_EDGE:.4e} {{vdd_tx}})",
+        f"vrst rst_src 0 pwl(0 0 {T_SER8_RST:.4e} 0 {T_SER8_RST + T_EDGE:.4e} {{vdd_tx}})",
         "rrst rst_src rst_n 1k",
     ]
     lines += static_lines("c", bits, nets, "vdd_tx")
@@ -559,7 +574,13 @@ def ser8_deck(header, netlist, points: list[tuple[float, float]]) -> str:
         "xpad_tcp tcp vdd_tx 0 pad_esd",
         "xpad_tcn tcn vdd_tx 0 pad_esd",
         "",
-        ".options method=gear",
+        "* ser8's flip-flops start on the word",
+        "* Each closed slave is held at its bit for the operating point, which lets q alternate",
+        "* from ck1's first edge rather than a ck250 cycle after the reset. Only low nodes are",
+        "* held, and the same lines serve every supply.",
+        *ser8_state(bits[2:]),
+        "",
+        ".options method=gear bypass=1",
         ".save v(ck1) v(q)",
         ".control",
         "set wr_singlescale",
@@ -572,7 +593,7 @@ def ser8_deck(header, netlist, points: list[tuple[float, float]]) -> str:
             f"alter vdd_tx dc = {v:.6g}",
             f"alter vck pulse = [ 0 {v:.6g} {timing} ]",
             f"alter vckb pulse = [ {v:.6g} 0 {timing} ]",
-            f"alter vrst pwl = [ 0 0 {T_RST:.4e} 0 {T_RST + T_EDGE:.4e} {v:.6g} ]",
+            f"alter vrst pwl = [ 0 0 {T_SER8_RST:.4e} 0 {T_SER8_RST + T_EDGE:.4e} {v:.6g} ]",
             *[f"alter vc{net} dc = {v * b:.6g}" for net, b in zip(nets, bits)],
             f"tran 5p {T_SER8_STOP:.4e}",
             f"wrdata ser8_{n}.txt v(ck1) v(q)",
@@ -592,12 +613,19 @@ def ser8_delays(header, netlist, workdir, points) -> list[float]:
 
         # a window that starts before q settles into alternating bits shows in one edge kind
         ck1 = measure.crossings(w["time"], w["v(ck1)"], v / 2, "both")
+        count = {}
         for edge in ("rise", "fall"):
             q = measure.crossings(w["time"], w["v(q)"], v / 2, edge)
             d = measure.launch_delays(ck1, q[q > T_SER8_FROM])
+            count[edge] = len(d)
             if np.ptp(d) > SER8_SPREAD:
                 raise BlockError(f"ser8 at {v:g} V, {t:g} C: q's {edge} launches move "
                                  f"{np.ptp(d) * 1e12:.1f} ps in the window")
+
+        # the mean weighs both edge kinds alike only if the window holds as many of each
+        if count["rise"] != count["fall"]:
+            raise BlockError(f"ser8 at {v:g} V, {t:g} C: the window holds {count['rise']} rising "
+                             f"and {count['fall']} falling edges of q")
     return out
 
 

@@ -199,6 +199,8 @@ def test_ser8_deck_sets_each_transmitting_point(tmp_path):
     assert "alter vcidle dc = 0" in deck and "alter vcen dc = 1.71" in deck
     assert "alter vck pulse = [ 0 1.71 " in deck
     assert "wrdata ser8_2.txt v(ck1) v(q)" in deck
+    assert f"tran 5p {blocks.T_SER8_STOP:.4e}" in deck
+    assert deck.count(".ic ") == 2 and "v(xser.fq0)=0" in deck
     assert instance_supplies(deck)["xser"] == "vdd_tx"
     assert "{vdd}" not in deck
 
@@ -228,7 +230,15 @@ def test_ser8_delays_of_known_launches_at_each_point(tmp_path, monkeypatch):
     assert found == pytest.approx(delays, abs=0.2e-12)
 
 
+def first_rise_after(t_from: float, delay: float) -> float:
+    """write_launches' first rising q edge after t_from."""
+    k = np.ceil((t_from - 0.2e-9 - delay) / 1e-9)
+    return 0.2e-9 + delay + k * 1e-9
+
+
 def test_ser8_delays_before_q_settles_fail(tmp_path, monkeypatch):
+    rise = first_rise_after(blocks.T_SER8_FROM, 180e-12)
+
     def run(deck, workdir, name, saves, *args):
         workdir.mkdir(parents=True, exist_ok=True)
         path = workdir / "ser8_0.txt"
@@ -238,8 +248,8 @@ def test_ser8_delays_before_q_settles_fail(tmp_path, monkeypatch):
         late = [rows[0]]
         for row in rows[1:]:
             t, ck1, q = (float(x) for x in row.split())
-            if 9.3e-9 < t < 9.5e-9:                 # q rises at 9.38 ns, ck1 at 9.2 ns
-                q = np.interp(t - 10e-12, [9.355e-9, 9.405e-9], [0.0, 1.8])
+            if abs(t - rise) < 0.1e-9:
+                q = np.interp(t - 10e-12, [rise - 25e-12, rise + 25e-12], [0.0, 1.8])
             late.append(f"{t:.6e} {ck1:.6e} {q:.6e}")
         path.write_text("\n".join(late) + "\n")
         return {}
@@ -247,6 +257,37 @@ def test_ser8_delays_before_q_settles_fail(tmp_path, monkeypatch):
     with pytest.raises(BlockError, match="rise launches move 10"):
         blocks.ser8_delays(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "ser8",
                            [(1.8, 25.0)])
+
+
+@pytest.mark.parametrize("end, shift", [("T_SER8_FROM", -0.5e-9), ("T_SER8_STOP", 0.5e-9)])
+def test_ser8_window_with_unequal_edge_kinds_fails(tmp_path, monkeypatch, end, shift):
+    # one end moved by a UI takes in one more rise (start) or fall (stop)
+    def run(deck, workdir, name, saves, *args):
+        workdir.mkdir(parents=True, exist_ok=True)
+        write_launches(workdir / "ser8_0.txt", 1.8, 180e-12)
+        return {}
+    monkeypatch.setattr(blocks.sim, "run_deck", run)
+    monkeypatch.setattr(blocks, end, getattr(blocks, end) + shift)
+    with pytest.raises(BlockError, match="rising and .* falling edges"):
+        blocks.ser8_delays(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "ser8",
+                           [(1.8, 25.0)])
+
+
+def test_ser8_state_holds_each_flop_on_its_bit():
+    held = " ".join(blocks.ser8_state([1, 0] * 4))
+    assert "v(xser.fq0)=0" in held and "v(xser.xf1.s1)=0" in held
+    assert "v(xser.fq6)=0" in held and "v(xser.xf7.s1)=0" in held
+    assert "v(xser.xra.s1)=0" in held and "v(xser.rb)=0" in held
+    swapped = " ".join(blocks.ser8_state([0, 1] * 4))
+    assert "v(xser.xf0.s1)=0" in swapped and "v(xser.fq1)=0" in swapped
+    assert "v(xser.ra)=0" in swapped and "v(xser.xrb.s1)=0" in swapped
+    assert held.count("=0") == swapped.count("=0") == 10
+
+
+@pytest.mark.parametrize("word", [[1, 1, 0, 0] * 2, [1, 0] * 3, [1, 0, 1, 0, 1, 0, 0, 0]])
+def test_ser8_state_of_a_changing_word_fails(word):
+    with pytest.raises(BlockError, match="even and odd bits"):
+        blocks.ser8_state(word)
 
 
 def clkamp_waves(rise_ps, fall_ps, stop=24e-9, step=0.5e-12):
