@@ -16,7 +16,7 @@ for _v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import numpy as np  # noqa: E402
 
-from boathook import measure, sim  # noqa: E402
+from boathook import blocks, measure, sim  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 _spec = importlib.util.spec_from_file_location("channel_gen", ROOT / "channel" / "gen.py")
@@ -158,13 +158,14 @@ PROBES = ("sap", "sbn", "scp", "sdn")
 LOADS = (("vvp", "vvn"), ("vwp", "vwn"), ("vap", "van"), ("vbp", "vbn"))
 
 
-def inverter(name: str, out: str, inp: str, wn: float, wp: float) -> list[str]:
+def inverter(name: str, out: str, inp: str, wn: float, wp: float,
+             supply: str = "vdd") -> list[str]:
     """A kit inverter, one finger each."""
     def size(w):
         return (f"w={w} l=0.15 ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} "
                 f"ps={2 * (w + 0.29):.4g}")
     return [f"X{name}n {out} {inp} 0 0 sky130_fd_pr__nfet_01v8 {size(wn)}",
-            f"X{name}p {out} {inp} vdd vdd sky130_fd_pr__pfet_01v8 {size(wp)}"]
+            f"X{name}p {out} {inp} {supply} {supply} sky130_fd_pr__pfet_01v8 {size(wp)}"]
 
 
 def deck(header: str, netlist: str) -> str:
@@ -173,20 +174,23 @@ def deck(header: str, netlist: str) -> str:
         f".include {header}",
         f".include {netlist}",
         "",
+        "* tx_drv and its inputs on the transmitting die's supply, the loads on the receiving one's",
         "vdd vdd 0 {vdd}",
+        "vdd_tx vdd_tx 0 {vdd_tx}",
         "vcm vcm 0 {vdd/2}",
-        "ven en_src 0 {vdd}",
+        "vcm_tx vcm_tx 0 {vdd_tx/2}",
+        "ven en_src 0 {vdd_tx}",
         "ren en_src en 1k",
-        "vhi hi_src 0 {vdd}",
+        "vhi hi_src 0 {vdd_tx}",
         "rhi hi_src hi 1k",
         "vlo lo_src 0 0",
         "rlo lo_src lo 1k",
         "",
         "* source impedance: input high (a, b) and low (c, d), one leg probed each",
-        "xsa hi lo en sap san vdd 0 tx_drv",
-        "xsb hi lo en sbp sbn vdd 0 tx_drv",
-        "xsc lo hi en scp scn vdd 0 tx_drv",
-        "xsd lo hi en sdp sdn vdd 0 tx_drv",
+        "xsa hi lo en sap san vdd_tx 0 tx_drv",
+        "xsb hi lo en sbp sbn vdd_tx 0 tx_drv",
+        "xsc lo hi en scp scn vdd_tx 0 tx_drv",
+        "xsd lo hi en sdp sdn vdd_tx 0 tx_drv",
     ]
     outs = ["sap", "san", "sbp", "sbn", "scp", "scn", "sdp", "sdn", "stp", "stn"]
     lines += ["isa 0 sap dc 0 ac 1", "isb 0 sbn dc 0 ac 1", "isc 0 scp dc 0 ac 1",
@@ -194,23 +198,25 @@ def deck(header: str, netlist: str) -> str:
     lines += [
         "",
         "* step into the bias resistors: 30 ps edges from 200 ohm through a stage of ser8's size",
-        f"vst st_src 0 pwl(0 {{vdd}} {T_STEP - T_EDGE / 2:.4e} {{vdd}} {T_STEP + T_EDGE / 2:.4e} 0)",
-        f"vstb stb_src 0 pwl(0 0 {T_STEP - T_EDGE / 2:.4e} 0 {T_STEP + T_EDGE / 2:.4e} {{vdd}})",
+        f"vst st_src 0 pwl(0 {{vdd_tx}} {T_STEP - T_EDGE / 2:.4e} {{vdd_tx}} "
+        f"{T_STEP + T_EDGE / 2:.4e} 0)",
+        f"vstb stb_src 0 pwl(0 0 {T_STEP - T_EDGE / 2:.4e} 0 {T_STEP + T_EDGE / 2:.4e} "
+        f"{{vdd_tx}})",
         f"rst st_src stz {R_INPUT:g}",
         f"rstb stb_src stzb {R_INPUT:g}",
-        *inverter("st1", "st", "stz", 2, 4),
-        *inverter("st2", "stb", "stzb", 2, 4),
-        *inverter("st3", "stb", "st", 0.65, 1.3),
-        *inverter("st4", "st", "stb", 0.65, 1.3),
+        *inverter("st1", "st", "stz", 2, 4, "vdd_tx"),
+        *inverter("st2", "stb", "stzb", 2, 4, "vdd_tx"),
+        *inverter("st3", "stb", "st", 0.65, 1.3, "vdd_tx"),
+        *inverter("st4", "st", "stb", 0.65, 1.3, "vdd_tx"),
         "Cw_st st 0 4.5f",
         "Cw_stb stb 0 4.5f",
-        "xst st stb en stp stn vdd 0 tx_drv",
+        "xst st stb en stp stn vdd_tx 0 tx_drv",
         "",
         "* pads and bias of every source output",
     ]
     for node in outs:
-        lines.append(f"xpad_{node} {node} vdd 0 pad_esd")
-        lines.append(f"rb_{node} {node} vcm {R_BIAS:g}")
+        lines.append(f"xpad_{node} {node} vdd_tx 0 pad_esd")
+        lines.append(f"rb_{node} {node} vcm_tx {R_BIAS:g}")
     lines += [
         "",
         "* receive loads: pads at vdd/2 +- 25 mV, ac on the p pad (v, a) or the n pad (w, b)",
@@ -276,9 +282,12 @@ def read_ac(path: pathlib.Path, count: int) -> tuple[np.ndarray, np.ndarray]:
     return data[:, 0], data[:, 1::2] + 1j * data[:, 2::2]
 
 
-def characterise(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path,
-            vdd: float) -> Parts:
-    """tx_drv's Thevenin source and the receive loads at the corner (ngspice)."""
+def characterise(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path) -> Parts:
+    """tx_drv's Thevenin source on vdd_tx and the receive loads on vdd at the corner (ngspice)."""
+    try:
+        vdd_tx = blocks.read_vdd_tx(header)
+    except blocks.BlockError as e:
+        raise CascadeError(str(e)) from e
     text = deck(str(header.resolve()), str(netlist.resolve()))
     tran = sim.run_deck(text, workdir, "cascade", ["v(st)", "v(stp)", "v(stn)"], T_STOP)
     freq, ac = read_ac(workdir / "cascade_ac.txt", len(PROBES) + 2 * len(LOADS))
@@ -302,9 +311,10 @@ def characterise(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.P
 
     # step from the input crossing
     t = tran["time"]
-    crossings = measure.crossings(t, tran["v(st)"], vdd / 2, "rise")
+    crossings = measure.crossings(t, tran["v(st)"], vdd_tx / 2, "rise")
     if len(crossings) != 1:
-        raise CascadeError(f"the step run's input crosses vdd/2 {len(crossings)} times, not once")
+        raise CascadeError(f"the step run's input crosses vdd_tx/2 {len(crossings)} times, "
+                           "not once")
     diff = tran["v(stp)"] - tran["v(stn)"]
     dt = 1.0
     grid = crossings[0] * 1e12 + np.arange(-T_BEFORE_PS, (t[-1] - crossings[0]) * 1e12 - 1, dt)

@@ -644,7 +644,7 @@ def run_bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path
 
     # other lengths by the cascade
     cpu2 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    parts = cascade.characterise(header, netlist, workdir / "cascade", vdd)
+    parts = cascade.characterise(header, netlist, workdir / "cascade")
     cpu3 = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cascade_cpu_s"] = (cpu3.ru_utime + cpu3.ru_stime) - (cpu2.ru_utime + cpu2.ru_stime)
     p5, x5 = cascade.pulses(parts, ROUTE_MM, link.ui_ps, link.dt_ps, len(link.p_mv))

@@ -534,6 +534,30 @@ def test_cascade_data_garbled_fails():
         cascade.Parts.from_json({"freq_hz": [1e6, 1e7]})
 
 
+def test_cascade_deck_feeds_the_source_from_vdd_tx():
+    supply = {}
+    for line in cascade.deck("h.spice", "n.spice").splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and not words[-1].startswith("sky130"):
+            supply[words[0].lower()] = words[-3]
+    for name in ("xsa", "xsd", "xst", "xpad_sap", "xpad_stn"):
+        assert supply[name] == "vdd_tx", name
+    for name in ("xpad_vp", "xterm_v", "xsve", "xtwo", "xpad_bn"):
+        assert supply[name] == "vdd", name
+    deck = cascade.deck("h.spice", "n.spice")
+    assert "Xst1p st stz vdd_tx vdd_tx" in deck and "rb_sap sap vcm_tx" in deck
+    assert "vcm_tx vcm_tx 0 {vdd_tx/2}" in deck and "vcm vcm 0 {vdd/2}" in deck
+
+
+@pytest.mark.parametrize("line", ["", ".param vdd_tx = high\n"])
+def test_cascade_without_vdd_tx_fails(tmp_path, line):
+    header = tmp_path / "header.spice"
+    header.write_text(f".temp 25\n.param vdd = 1.8\n{line}")
+    with pytest.raises(cascade.CascadeError, match="vdd_tx"):
+        cascade.characterise(header, tmp_path / "netlist.spice", tmp_path / "cascade")
+    assert not (tmp_path / "cascade").exists()
+
+
 def test_cascade_settles_where_the_divider_says():
     # an ideal 1 V step behind Rs || Cs, seen through 1 kohm per leg as the bench sees it;
     # at 5 mm the far end must settle at Rt / (Rs + 400 + Rt) with no slow error from the
