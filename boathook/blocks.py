@@ -421,7 +421,8 @@ APERTURE_SPAN = 60e-12          # far points' aperture search, each side of the 
 APERTURE_STEPS = 8
 T_SER8_RST = 20e-12             # tx_div's reset ends before ck1's first rise
 T_SER8_FROM = 0.75e-9           # q's first fall, launched from rest, left out
-T_SER8_STOP = 4.75e-9           # four launches of each edge kind
+T_SER8_STOP = 3.75e-9           # three launches of each edge kind
+SER8_EDGES = 6
 SER8_SPREAD = 2e-12             # launches of one edge kind within this of each other
 
 
@@ -609,7 +610,7 @@ def ser8_delays(header, netlist, workdir, points) -> list[float]:
     out = []
     for n, (v, t) in enumerate(points):
         w = measure.read_wrdata(workdir / f"ser8_{n}.txt", ["v(ck1)", "v(q)"])
-        out.append(ser8_latency(w["time"], w["v(ck1)"], w["v(q)"], v, T_SER8_FROM))
+        out.append(ser8_latency(w["time"], w["v(ck1)"], w["v(q)"], v, T_SER8_FROM, SER8_EDGES))
 
         # a window that starts before q settles into alternating bits shows in one edge kind
         ck1 = measure.crossings(w["time"], w["v(ck1)"], v / 2, "both")
@@ -1003,12 +1004,12 @@ def main_deck(header, netlist, ic: dict[str, float], saves: list[str], t_stop: f
     return "\n".join(lines) + "\n"
 
 
-def ser8_latency(t, ck1, q, vdd, t_from) -> float:
+def ser8_latency(t, ck1, q, vdd, t_from, min_edges: int = 8) -> float:
     """Mean delay from a ck1 crossing to the q crossing it launches (s)."""
     ck1_edges = measure.crossings(t, ck1, vdd / 2, "both")
     q_edges = measure.crossings(t, q, vdd / 2, "both")
     q_edges = q_edges[q_edges > t_from]
-    if len(q_edges) < 8:
+    if len(q_edges) < min_edges:
         raise BlockError(f"ser8's q has {len(q_edges)} edges after {t_from * 1e9:.1f} ns, "
                          "alternating bits expected")
     lat = measure.launch_delays(ck1_edges, q_edges)
