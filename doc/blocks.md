@@ -615,7 +615,7 @@ at 1.8 V but 13 ps earlier at 1.71 V, and the sum of the two axes put the instan
 | dline and rx_clkbuf | receiving (vdd) | the delay deck at the trained code, one entry a point, its temperature set in the deck's loop | ck's rise to clk_s's rise, ck's fall to clk_sb's rise |
 | clk_amp | receiving (vdd) | clk_amp alone as in the clkamp bench: 1 GHz at 180 mVppd from 1 kΩ a leg into pad_esd and rx_term, dline's input inverters as load, 20 ns to settle and four periods read | the pads' rising crossing to ck's rise, the falling crossing to ckb's rise |
 | slicer aperture | receiving (vdd) | the aperture deck at the point, in 8 steps within ±60 ps of the trained point's aperture | the same cell for both |
-| ser8's last mux | transmitting (vdd_tx) | tx_clkbuf, tx_div and ser8 on 1010 words with both pairs' tx_drv and pads as load, one entry a point, 13 ns each, q read from 8 ns | each ck1 edge to the q edge it launches, the mean of both |
+| ser8's last mux | transmitting (vdd_tx) | tx_clkbuf, tx_div and ser8 on 1010 words with both pairs' tx_drv and pads as load, one entry a point, its flip-flops started on the word, 3.75 ns each, q read from 0.75 ns | each ck1 edge to the q edge it launches, the mean of three of each kind |
 
 The clock pair's swing is set by the transmitting die, so the clk_amp runs keep the trained
 point's swing while the receiving die's supply moves. Its own effect on clk_amp's delay (±5 % of
@@ -764,6 +764,33 @@ drift instead of cancelling it. The receiving die's own slope is 2295 ps/V, agai
 the two dies together. The drift cost 551 CPU s in that lane (drift_cpu_s, against 134.6 before).
 Judged from the other parts' former cost, the seven ser8 runs of 14 ns took about 410 CPU s of it,
 and about 8 ns of each run fills ser8's pipeline from reset.
+
+The ser8 runs now start with each of ser8's flip-flops holding its bit of the word (an `.ic` on
+one low node of every closed slave) and tx_div's reset ending before ck1's first edge, so q
+alternates from ck1's first edge. The first falling launch, made from rest, is left out, and
+three launches of each kind are read from 0.75 ns to 3.75 ns with `.options bypass=1`. A run fails
+when the launches of one kind spread by more than 2 ps or when the window holds unequal numbers
+of rising and falling edges. A longest time step of 10 ps moved every launch delay by 0.9 to
+1.6 ps, so the 5 ps step is kept. The table below compares the seven tt points and the four ss
+points with the former runs, each set run by `ser8_delays` alone under `signoff sim ... --corner
+tt` and `--corner ss` at d4acbb3 (before) and c53671a (after).
+
+| corner | transmitting die | lat_q before (ps) | lat_q after (ps) |
+|---|---|---|---|
+| tt | 1.8 V, 25 °C (trained) | 181.720 | 181.728 |
+| tt | 1.71 V, 25 °C | 199.603 | 199.607 |
+| tt | 1.89 V, 25 °C | 167.505 | 167.506 |
+| tt | 1.71 V, −40 °C | 198.876 | 198.889 |
+| tt | 1.71 V, 125 °C | 203.244 | 203.229 |
+| tt | 1.89 V, −40 °C | 162.584 | 162.596 |
+| tt | 1.89 V, 125 °C | 175.592 | 175.584 |
+| ss | 1.71 V, 125 °C (trained) | 241.089 | 241.060 |
+| ss | 1.89 V, 125 °C | 205.862 | 205.851 |
+| ss | 1.71 V, −40 °C | 241.138 | 241.158 |
+| ss | 1.89 V, −40 °C | 192.918 | 192.945 |
+
+The seven tt runs cost 75.1 CPU s against 343.9 s before, and the four ss runs 47.1 s against
+190.5 s.
 
 ## Logic (rtl/)
 
