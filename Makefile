@@ -101,9 +101,14 @@ io-delays: $(STAMP)
 liberty-corner: $(STAMP)
 	$(PYTHON) flow/liberty_corner.py
 
-# Block benches at the crossings of the locked corners, recorded in doc/crossed_corners.md (long).
-crossings: $(STAMP)
-	$(PYTHON) -m boathook.crossings
+# The block benches' rows at the crossings of the locked corners, judged by signoff on a
+# generated configuration, then doc/crossed_corners.md quoting its table (long: some 50 minutes on
+# 3 cores). The document is written from a failed run as well, and make still fails.
+CROSSING_CORES ?= 3
+crossings: $(STAMP) draw
+	$(PYTHON) -m boathook.crossings config
+	signoff run build/crossings/crossings.toml -j $(CROSSING_CORES); status=$$?; \
+	  $(PYTHON) -m boathook.crossings document || status=1; exit $$status
 
 # The slicer drawn by its Magic script into build/layout/ (GDS is never committed).
 draw:
