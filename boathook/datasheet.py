@@ -15,7 +15,6 @@ import os
 import pathlib
 import re
 import shutil
-import statistics
 import subprocess
 import sys
 import tempfile
@@ -312,11 +311,6 @@ def read_values(text: str, what: str = "values.csv") -> list[Value]:
 @dataclass
 class TableRow:
     about: str
-    limit: str
-    worst: str
-    unit: str
-    where: str
-    status: str
 
 
 def read_table(text: str, what: str = "table.md") -> list[TableRow]:
@@ -335,7 +329,7 @@ def read_table(text: str, what: str = "table.md") -> list[TableRow]:
         cells = split_row(line)
         if len(cells) != len(wanted):
             raise RecordError(f"{what} line {n}: {len(cells)} cells, not {len(wanted)}")
-        out.append(TableRow(cells[0], cells[1], cells[2], cells[3], cells[4], cells[7]))
+        out.append(TableRow(cells[0]))
     return out
 
 
@@ -344,41 +338,6 @@ def split_row(line: str) -> list[str]:
     if not (s.startswith("|") and s.endswith("|")):
         raise RecordError(f"not a table row: {line!r}")
     return [c.strip() for c in s[1:-1].split("|")]
-
-
-def figure_of(row: Row, found: list[Value]) -> float:
-    """One figure at a point: a run's own summary of its samples, or the samples collapsed."""
-    summaries = [v for v in found if v.point.summary]
-    if not summaries:
-        return collapse(row, [v.value for v in found])
-    if len(summaries) != 1 or len(found) != 1:
-        raise RecordError(f"row {row.name}: a summary mixed with other values")
-    if summaries[0].point.summary != row.statistic:
-        raise RecordError(f"row {row.name}: a {summaries[0].point.summary} given for a "
-                          f"{row.statistic or 'worst'} row")
-    return summaries[0].value
-
-
-def collapse(row: Row, values: list[float]) -> float:
-    """One figure at a point from its samples: the worst, or their sigma."""
-    if not values:
-        raise RecordError(f"row {row.name}: no values")
-    if row.statistic == "sigma":
-        if len(values) < 2:
-            raise RecordError(f"row {row.name}: sigma of {len(values)} sample")
-        return statistics.stdev(values)
-    if row.statistic not in ("", "worst"):
-        raise RecordError(f"row {row.name}: statistic {row.statistic!r} is not read here")
-    if row.high is not None and row.low is None:
-        return max(values)
-    if row.low is not None and row.high is None:
-        return min(values)
-    if row.low is not None and row.high is not None:
-        centre = (row.low + row.high) / 2
-        return max(values, key=lambda v: abs(v - centre))
-    if len(values) > 1:
-        raise RecordError(f"row {row.name}: {len(values)} samples and no bound to pick a worst")
-    return values[0]
 
 
 # --------------------------------------------------------------------------------------------
@@ -815,27 +774,6 @@ def check_values(values: list[Value], table: list[TableRow], rows: dict[str, Row
         raise RecordError(f"{what}: table rows not in the configuration: {stray[0]!r}")
 
 
-def check_worst(values: list[Value], table: list[TableRow], rows: dict[str, Row],
-                corners: dict[str, Corner], what: str) -> None:
-    """Each table row's worst figure, found again from the values as the datasheet takes them."""
-    by_about = {r.about: r for r in rows.values()}
-    for t in table:
-        row = by_about.get(t.about) or rows.get(t.about)
-        if row is None or not t.worst or not t.where:
-            continue
-        point = parse_where(t.where)
-        if not row.fits(point, corners):
-            continue
-        at = resolve(point, corners)
-        found = [v for v in values if v.row == row.name and
-                 resolve(v.point, corners) == at]
-        worst = finite(t.worst, f"{what}: worst of {row.name}")
-        value = figure_of(row, found)
-        if not math.isclose(value, worst, rel_tol=2e-4, abs_tol=1e-9):
-            raise RecordError(f"{what}: row {row.name} at {t.where} comes to {value:.6g} from "
-                              f"values.csv, and its table gives {t.worst}")
-
-
 def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
            plots: pathlib.Path, lane_command: str | None = None,
            slicer_command: str | None = None, lane_commit: str | None = None,
@@ -859,7 +797,6 @@ def record(lane_run: pathlib.Path, slicer_run: pathlib.Path, out: pathlib.Path,
         table = read_table(table_text, f"{run}/spec/table.md")
         values = read_values(values_text, f"{run}/spec/values.csv")
         check_values(values, table, rows, f"{run}/spec")
-        check_worst(values, table, rows, config_corners(cfg), f"{run}/spec")
         kinds[label] = bench_kinds(run)
         for v in values:
             bench = rows[v.row].bench
@@ -994,6 +931,7 @@ class Record:
     rows: dict[str, dict[str, Row]]
     values: dict[str, list[Value]]
     tables: dict[str, list[TableRow]]
+    table_lines: dict[str, list[str]]
     lane_figures: dict[int, dict[str, float]]
     energy: list[Energy]
     budget: str
@@ -1046,7 +984,7 @@ def read_record(folder: pathlib.Path) -> Record:
     for r in read_csv(folder / "corners.csv", ["corner", "vdd", "temp", "passives"]):
         corners[r["corner"]] = Corner(r["corner"], finite(r["vdd"], "corners.csv vdd"),
                                       finite(r["temp"], "corners.csv temp"), r["passives"])
-    rows, values, tables = {}, {}, {}
+    rows, values, tables, table_lines = {}, {}, {}, {}
     for label in ("lane", "slicer"):
         rows[label] = {}
         for r in read_csv(folder / f"{label}_rows.csv",
@@ -1059,8 +997,9 @@ def read_record(folder: pathlib.Path) -> Record:
                 r["statistic"], int(r["samples"] or 0), r["stretch"] == "1", parse_at(r["at"]))
         values[label] = read_values(read_text(folder / f"{label}_values.csv"),
                                     str(folder / f"{label}_values.csv"))
-        tables[label] = read_table(read_text(folder / f"{label}_table.md"),
-                                   str(folder / f"{label}_table.md"))
+        table_text = strip_banner(read_text(folder / f"{label}_table.md"))
+        tables[label] = read_table(table_text, str(folder / f"{label}_table.md"))
+        table_lines[label] = [ln.strip() for ln in table_text.splitlines() if ln.strip()]
         check_values(values[label], tables[label], rows[label], str(folder))
     lane_figures: dict[int, dict[str, float]] = {}
     for r in read_csv(folder / "lane_figures.csv", ["column", "figure", "value", "folder"]):
@@ -1085,7 +1024,8 @@ def read_record(folder: pathlib.Path) -> Record:
         if r["run"] not in kinds or r["slicer"] not in ("extracted", "schematic", "none"):
             raise RecordError(f"{folder}/netlists.csv: {r['run']}, {r['slicer']} not known")
         kinds[r["run"]][r["bench"]] = r["slicer"]
-    return Record(run, corners, rows, values, tables, lane_figures, energy, budget_text, scan,
+    return Record(run, corners, rows, values, tables, table_lines, lane_figures, energy,
+                  budget_text, scan,
                   strip_banner(read_text(folder / "pending.txt")), kinds)
 
 
@@ -1170,50 +1110,44 @@ def source_words(row: Row, kind: str) -> str:
     return words
 
 
-def limit_text(row: Row) -> str:
-    parts = ([f"at least {number(row.low)}"] if row.low is not None else []) + \
-        ([f"at most {number(row.high)}"] if row.high is not None else [])
-    return ", ".join(parts) or "reported"
-
-
-def status_words(status: str) -> str:
-    """A table.md status less the netlist it names (the source column gives it)."""
-    words = status.split(" on the ")[0]
-    return f"{words} (stretch)" if "(stretch)" in status and "(stretch)" not in words else words
+def quoted(found: list[Value]) -> str:
+    """A value at one point as the run gives it, or the count of its samples."""
+    if not found:
+        return ""
+    if len(found) == 1 and found[0].point.sample is None:
+        value = found[0]
+        summary = f" ({value.point.summary})" if value.point.summary else ""
+        return f"{value.value:.6g}{summary}"
+    if any(v.point.sample is None for v in found):
+        raise RecordError(f"row {found[0].row}: a value for the point mixed with its samples")
+    return f"{len(found)} samples"
 
 
 def characteristics(rec: Record, label: str) -> list[str]:
+    """Each row's values at the datasheet's columns, quoted from the run's values."""
     rows = rec.rows[label]
     kinds = rec.kinds[label]
-    by_about = {t.about: t for t in rec.tables[label]}
     grouped: dict[tuple[str, str], dict[int, list[Value]]] = {}
     for v in rec.values[label]:
         if v.row in rows and not rows[v.row].fits(v.point, rec.corners):
             continue
         k, note = column_of(v.point, rec.corners)
         grouped.setdefault((v.row, note), {}).setdefault(k, []).append(v)
-    lines = ["| Parameter | Limit | tt | ss | ff | ss, −40 °C | Unit | Source, bench | Status |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Parameter | tt | ss | ff | ss, −40 °C | Unit | Source, bench |",
+             "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
-        table_row = by_about.get(row.about) or by_about.get(row.name)
-        limit = limit_text(row)
         notes = sorted({note for (r, note) in grouped if r == name})
         if not notes:
-            lines.append(f"| {row.about} | {limit} | " + " | " * (len(COLUMNS) - 1) +
-                         f" | {row.unit} | {row.bench} | not in this run |")
+            lines.append(f"| {row.about} | " + " | " * (len(COLUMNS) - 1) +
+                         f" | {row.unit} | {row.bench}, not in this run |")
             continue
-        status = status_words(table_row.status) if table_row else "not in the run's table"
         for note in notes:
             per_column = grouped[(name, note)]
-            cells = []
-            for k in range(len(COLUMNS)):
-                found = per_column.get(k)
-                cells.append(number(figure_of(row, found)) if found else "")
+            cells = [quoted(per_column.get(k, [])) for k in range(len(COLUMNS))]
             about = row.about if not note else f"{row.about}; {shown(note)}"
-            lines.append(f"| {about} | {limit} | " + " | ".join(cells) +
+            lines.append(f"| {about} | " + " | ".join(cells) +
                          f" | {row.unit} | {source_words(row, kinds.get(row.bench, ''))}, "
-                         f"{row.bench} "
-                         f"| {status} |")
+                         f"{row.bench} |")
     return lines
 
 
@@ -1382,9 +1316,14 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
         "recorded in doc/run/, named in the table below." + (f" {run_note}" if run_note else ""),
         "", *run_lines, "",
         "### 3.3 The slice", "",
-        "The slice's rows are given below. Each row names its source: the transistors with "
-        "the extracted or the schematic slicer, schematics alone, the link model, or the "
-        "logic's RTL. A blank cell is a corner at which the row was not run.", "",
+        "Signoff's own table of the slice's rows in the recorded run is quoted below as it "
+        "stands. Its limits, worst figures and status are signoff's.", "",
+        *rec.table_lines["lane"], "",
+        "The values at each corner are quoted from the same run in the next table. Each row "
+        "names its source: the transistors with the extracted or the schematic slicer, "
+        "schematics alone, the link model, or the logic's RTL. A row with mismatch samples "
+        "gives their count, and their worst is in the table above. A blank cell is a corner "
+        "at which the row was not run.", "",
         *characteristics(rec, "lane"), ""]
 
     # trained codes and margins
@@ -1409,7 +1348,9 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
 
     doc += [
         "### 3.4 The drawn slicer", "",
-        "The drawn slicer's own rows, from its run, are given below.", "",
+        "Signoff's table of the drawn slicer's own run is quoted below as it stands, followed "
+        "by the values at each corner.", "",
+        *rec.table_lines["slicer"], "",
         *characteristics(rec, "slicer"), ""]
 
     # 4

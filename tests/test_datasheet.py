@@ -89,60 +89,29 @@ def test_empty_values_fail():
 
 
 # --------------------------------------------------------------------------------------------
-# collapsing samples
+# values quoted as they stand
 
 
-@pytest.mark.parametrize("values", [[0.5, 0.9], [0.9, 0.5]])
-def test_worst_sample_for_a_max(values):
-    assert datasheet.collapse(row("offset", high=12), values) == 0.9
+def values_of(text):
+    return datasheet.read_values("row,where,value,unit,netlist\n" + text)
 
 
-@pytest.mark.parametrize("values", [[46.3, 59.2], [59.2, 46.3]])
-def test_worst_sample_for_a_min(values):
-    assert datasheet.collapse(row("reach", low=40), values) == 46.3
+def test_one_value_is_quoted():
+    assert datasheet.quoted(values_of("eye,ss,197.066,mV,layout\n")) == "197.066"
+    assert datasheet.quoted(values_of('raw,"tt, sigma of 20 samples",7.35,mV,schematic\n')) == \
+        "7.35 (sigma)"
+    assert datasheet.quoted([]) == ""
 
 
-@pytest.mark.parametrize("values", [[49.0, 51.8], [51.8, 49.0]])
-def test_worst_sample_for_a_band(values):
-    assert datasheet.collapse(row("duty", low=48.5, high=51.5), values) == 51.8
+@pytest.mark.parametrize("text", ["offset,tt sample 1,0.5,mV,layout\noffset,tt sample 2,0.9,mV,layout\n",
+                                  "offset,tt sample 2,0.9,mV,layout\noffset,tt sample 1,0.5,mV,layout\n"])
+def test_samples_are_counted_not_judged(text):
+    assert datasheet.quoted(values_of(text)) == "2 samples"
 
 
-def test_sigma_of_samples():
-    assert datasheet.collapse(row("raw", statistic="sigma"), [1.0, 3.0]) == pytest.approx(
-        math.sqrt(2))
-    with pytest.raises(RecordError):
-        datasheet.collapse(row("raw", statistic="sigma"), [1.0])
-
-
-def test_samples_without_a_bound_fail():
-    with pytest.raises(RecordError):
-        datasheet.collapse(row("reported"), [1.0, 2.0])
-
-
-def record_case(name):
-    return (CASES / "record" / name).read_text()
-
-
-def case_rows():
-    rec = datasheet.read_record(CASES / "record")
-    return rec.rows["lane"]
-
-
-def test_table_worst_found_again():
-    values = datasheet.read_values(record_case("lane_values.csv"))
-    table = datasheet.read_table(record_case("lane_table.md"))
-    datasheet.check_worst(values, table, case_rows(), CORNERS, "case")
-
-
-@pytest.mark.parametrize("old, new", [("| 197.5 | mV | ss |", "| 212 | mV | ss |"),
-                                      ("| 0.9 | mV | tt sample 2 |", "| 0.5 | mV | tt sample 2 |")])
-def test_table_worst_that_differs_fails(old, new):
-    values = datasheet.read_values(record_case("lane_values.csv"))
-    text = record_case("lane_table.md")
-    assert old in text
-    table = datasheet.read_table(text.replace(old, new))
-    with pytest.raises(RecordError, match="comes to"):
-        datasheet.check_worst(values, table, case_rows(), CORNERS, "case")
+def test_a_value_beside_its_samples_fails():
+    with pytest.raises(RecordError, match="mixed"):
+        datasheet.quoted(values_of("offset,tt,0.5,mV,layout\noffset,tt sample 1,0.9,mV,layout\n"))
 
 
 # --------------------------------------------------------------------------------------------
@@ -242,12 +211,6 @@ def test_source_words():
     assert datasheet.source_words(row("setup_slack", bench="flow"), "none") == "OpenROAD, sky130hd"
 
 
-def test_status_words():
-    assert datasheet.status_words("met on the schematic") == "met"
-    assert datasheet.status_words("met on the schematic (stretch)") == "met (stretch)"
-    assert datasheet.status_words("not met") == "not met"
-
-
 def test_a_run_without_a_report_needs_its_command(tmp_path):
     run = make_run(tmp_path, "lane", ["ss"], "errors = 0\n")
     with pytest.raises(RecordError, match="--lane-command"):
@@ -334,15 +297,17 @@ def test_write_every_section(tmp_path):
     assert numbers == [1, 2, 3, 4, 5, 6, 7]
     assert "| slicer | inp inn clk trp trn q qb vdd vss | StrongARM |" in text
     assert "| 0 | CTRL (rw) | 0 start |" in text
-    # figures at their corners, from their sources
-    assert ("| differential eye height at the slicer inputs (transistors) | at least 80 | "
-            "208.3 | 197.5 | 212 | 201 | mV | extracted slicer, lane | met |") in text
-    assert "| slicer offset after trim, worst of 2 seeds | at most 12 | 0.9 |  |" in text
-    assert ("| delay line range | at least 500 | 1285 |  |  |  | ps | schematic, delay | met |"
-            in text)
-    assert "| at least 40 |  | 139.5 |  |  | mV | model, model | met |" in text
-    assert ("| worst setup slack (OpenROAD) | at least 0 |  |  |  |  | ns | flow | not in this run |"
-            in text)
+    # signoff's own table, as it stands
+    assert ("| slicer offset after trim, worst of 2 seeds | at most 12 | 0.9 | mV | tt sample 2 | "
+            "0.5 | 0.9 | met |") in text
+    assert "| worst setup slack (OpenROAD) | at least 0 |  | ns |  |  |  | pending |" in text
+    # values at their corners, from their sources
+    assert ("| differential eye height at the slicer inputs (transistors) | 208.3 | 197.5 | 212 | "
+            "201 | mV | extracted slicer, lane |") in text
+    assert "| slicer offset after trim, worst of 2 seeds | 2 samples |  |  |  | mV |" in text
+    assert "| delay line range | 1285 |  |  |  | ps | schematic, delay |" in text
+    assert "| peak-distortion eye height (model) |  | 139.5 |  |  | mV | model, model |" in text
+    assert "| worst setup slack (OpenROAD) |  |  |  |  | ns | flow, not in this run |" in text
     assert "| commit | 1234567 | 1234567 |" in text
     # energy: the lane's groups, their sum and the whole slice; the block benches beside them
     energy = text.split("## 4.")[1].split("## 5.")[0]
@@ -465,19 +430,5 @@ def test_where_of_a_runs_own_sigma():
     values = datasheet.read_values("row,where,value,unit,netlist\n"
                                    'raw,"tt, sigma of 20 samples",7.35,mV,schematic\n'
                                    "slack,tt,0.1177,ns,configured\n")
-    sigma = row("raw", statistic="sigma")
-    assert datasheet.figure_of(sigma, values[:1]) == 7.35
-    # a sigma given for a row that picks a worst, or beside its own samples, is refused
-    with pytest.raises(RecordError):
-        datasheet.figure_of(row("raw", high=12), values[:1])
-    sample = datasheet.read_values("row,where,value,unit,netlist\nraw,tt sample 1,3.0,mV,schematic\n")
-    with pytest.raises(RecordError):
-        datasheet.figure_of(sigma, values[:1] + sample)
+    assert values[0].point.summary == "sigma" and values[0].value == 7.35
     assert values[1].netlist == "configured"
-
-
-def test_samples_give_their_sigma_when_no_summary():
-    values = datasheet.read_values("row,where,value,unit,netlist\n"
-                                   "raw,tt sample 1,1.0,mV,schematic\n"
-                                   "raw,tt sample 2,3.0,mV,schematic\n")
-    assert datasheet.figure_of(row("raw", statistic="sigma"), values) == pytest.approx(math.sqrt(2))

@@ -86,50 +86,95 @@ Every figure in sections 3 to 6 that is not marked otherwise comes from the run 
 
 ### 3.3 The slice
 
-The slice's rows are given below. Each row names its source: the transistors with the extracted or the schematic slicer, schematics alone, the link model, or the logic's RTL. A blank cell is a corner at which the row was not run.
+Signoff's own table of the slice's rows in the recorded run is quoted below as it stands. Its limits, worst figures and status are signoff's.
 
-| Parameter | Limit | tt | ss | ff | ss, −40 °C | Unit | Source, bench | Status |
-|---|---|---|---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s over 5 mm, typical corner (transistors) | at most 0 | 0 |  |  |  |  | extracted slicer, lane | met |
-| PRBS7 bits compared, typical corner (transistors) | at least 127 | 127 |  |  |  |  | extracted slicer, lane | met |
-| PRBS7 errors at 2 Gb/s over 5 mm, every corner, extracted slicer once drawn (transistors) | at most 0 | 0 | 0 | 0 |  |  | extracted slicer, lane | met |
-| PRBS7 bits compared, every corner (transistors) | at least 127 | 127 | 127 | 127 |  |  | extracted slicer, lane | met |
-| settled swing at the receiver pads (transistors; the slow corner is the worst) | at least 150 | 205.1 | 197.1 | 211.7 |  | mVppd | extracted slicer, lane | met |
-| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 | 209 | 209.2 | 205.5 |  | mV | extracted slicer, lane | met |
-| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 | 0.9453 | 0.9297 | 0.9539 |  | UI | extracted slicer, lane | met |
-| whole slice energy per bit on PRBS7 (transistors) | at most 10 | 4.546 |  |  |  | pJ/b | extracted slicer, lane | met |
-| whole slice energy per bit on PRBS7, stretch (transistors) | at most 6 | 4.546 |  |  |  | pJ/b | extracted slicer, lane | met (stretch) |
-| model against transistors: eye height on the same PRBS7 pattern | at most 20 | 2.029 | 5.005 | 1.663 |  | % | model and extracted slicer, lane | met |
-| model against transistors: eye width on the same PRBS7 pattern | at most 20 | 0.377 | 0.01343 | 0.1845 |  | % | model and extracted slicer, lane | met |
-| peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 40 | 134.4 | 128.5 | 139.9 |  | mV | model, model | met |
-| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 | 0.693 | 0.6476 | 0.7262 |  | UI | model, model | met |
-| stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 | 123.5 | 120.1 | 98.51 |  | mV | model, model | met (stretch) |
-| stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 | 0.6585 | 0.6165 | 0.6181 |  | UI | model, model | met (stretch) |
-| slicer offset after trim, worst of 20 mismatch seeds at each corner (block bench) | at most 12 | 0.8789 | 2.051 | 1.465 |  | mV | extracted slicer, slicer | met |
-| trim DAC reach, the smaller of its two sides (block bench) | at least 40 | 59.38 | 74.22 | 56.64 |  | mV | extracted slicer, slicer | met |
-| slicer raw offset, sigma of 20 mismatch seeds, reported (block bench) | reported | 5.667 | 5.593 | 6.309 |  | mV | extracted slicer, slicer | measured (stretch) |
-| delay line range, code 0 to full scale (block bench; the fast corner is the worst) | at least 500 | 1285 | 1544 | 1106 |  | ps | schematic, delay | met |
-| delay line largest step between adjacent codes (block bench; the slow corner is the worst) | at most 40 | 12.84 | 15.03 | 11.86 |  | ps | schematic, delay | met |
-| failed cases of the logic's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL, logic | met |
-| cases run by the logic's bench, a calibration that cannot succeed among them | at least 6 | 27 |  |  |  |  | RTL, logic | met |
-| output bits still unknown after reset (Icarus) | at most 0 | 0 |  |  |  |  | RTL, logic | met |
-| worst setup slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.0138 |  |  |  | ns | OpenROAD, sky130hd, flow | met |
-| worst hold slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.0832 |  |  |  | ns | OpenROAD, sky130hd, flow | met |
-| violations left by detailed routing (OpenROAD) | at most 0 | 0 |  |  |  |  | OpenROAD, sky130hd, flow | met |
-| on-chip-variation derate applied to the flow's timing | at least 5 | 5 |  |  |  | % | OpenROAD, sky130hd, flow | met |
-| clock amplifier duty error, worst of 20 mismatch seeds, 180 mVppd at 1 GHz (block bench) | at most 15 | 8.793 |  |  |  | ps | schematic, clkamp_dcd | met |
-| rising edges of ck in 14-24 ns, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 10, at most 10 |  |  |  | 10 |  | schematic, clkamp | met |
-| ck swing, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at 1.71 V and -40 C (block bench) | at least 1500 |  |  |  | 1782 | mV | schematic, clkamp | met |
-| ck duty cycle, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 48.5, at most 51.5 |  |  |  | 49.91 | % | schematic, clkamp | met |
-| clock amplifier delay, pad crossing to ck at vdd/2, 1 GHz at 190 mVppd, ss at -40 C (block bench) | at most 450 |  |  |  | 386.6 | ps | schematic, clkamp | met |
-| largest gap between the per-bit sum and the full delay table, in mean steps (block bench) | at most 1 | 0.3291 | 0.2821 | 0.6027 |  | steps | schematic, delay | met |
-| cascade against the transistor pulse at 5 mm: the larger of the peak and sum-of-ISI gaps, % of the peak (model) | at most 2 | 0.004952 | 0.01999 | 0.01557 |  | % | model, model | met |
-| PRBS7 errors with the typical corner's codes held at 1.71 V and 125 C (transistors); tt at 1.71 V, 125 °C | at most 0 | 0 |  |  |  |  | extracted slicer, lane_held | met |
-| PRBS7 errors with the typical corner's codes held at 1.89 V and -40 C (transistors); tt at 1.89 V, −40 °C | at most 0 | 0 |  |  |  |  | extracted slicer, lane_held | met |
-| PRBS7 errors at ss, 1.71 V, -40 C on codes trained there (transistors) | at most 0 |  |  |  | 0 |  | extracted slicer, lane | met |
-| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 |  |  |  | 210.1 | mV | extracted slicer, lane | met |
-| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 |  |  |  | 0.9335 | UI | extracted slicer, lane | met |
-| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 3.955 | 8.239 | 6.768 |  | ps | model and extracted slicer, lane | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 errors at 2 Gb/s over 5 mm, typical corner (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| PRBS7 bits compared, typical corner (transistors) | at least 127 | 127 |  | tt | 127 | 127 | met on the schematic |
+| PRBS7 errors at 2 Gb/s over 5 mm, every corner, extracted slicer once drawn (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| PRBS7 bits compared, every corner (transistors) | at least 127 | 127 |  | tt | 127 | 127 | met on the schematic |
+| settled swing at the receiver pads (transistors; the slow corner is the worst) | at least 150 | 197.07 | mVppd | ss | 197.07 | 211.69 | met on the schematic |
+| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 | 205.54 | mV | ff | 205.54 | 209.19 | met on the schematic |
+| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 | 0.92973 | UI | ss | 0.92973 | 0.95386 | met on the schematic |
+| whole slice energy per bit on PRBS7 (transistors) | at most 10 | 4.546 | pJ/b | tt | 4.546 | 4.546 | met on the schematic |
+| whole slice energy per bit on PRBS7, stretch (transistors) | at most 6 | 4.546 | pJ/b | tt | 4.546 | 4.546 | met on the schematic (stretch) |
+| model against transistors: eye height on the same PRBS7 pattern | at most 20 | 5.005 | % | ss | 1.6631 | 5.005 | met on the schematic |
+| model against transistors: eye width on the same PRBS7 pattern | at most 20 | 0.37702 | % | tt | 0.013427 | 0.37702 | met on the schematic |
+| peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 40 | 128.52 | mV | ss | 128.52 | 139.94 | met on the schematic |
+| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 | 0.64757 | UI | ss | 0.64757 | 0.72618 | met on the schematic |
+| stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 | 98.512 | mV | ff | 98.512 | 123.55 | met on the schematic (stretch) |
+| stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 | 0.61648 | UI | ss | 0.61648 | 0.65851 | met on the schematic (stretch) |
+| slicer offset after trim, worst of 20 mismatch seeds at each corner (block bench) | at most 12 | 2.0508 | mV | ss sample 15 | 0.097656 | 2.0508 | met on the schematic |
+| trim DAC reach, the smaller of its two sides (block bench) | at least 40 | 56.641 | mV | ff sample 18 | 56.641 | 84.766 | met on the schematic |
+| slicer raw offset, sigma of 20 mismatch seeds, reported (block bench) | no limit | 5.6665 | mV | tt, sigma of 20 samples | 5.5932 | 6.3094 | measured on the schematic (stretch) |
+| delay line range, code 0 to full scale (block bench; the fast corner is the worst) | at least 500 | 1106.4 | ps | ff | 1106.4 | 1543.9 | met on the schematic |
+| delay line largest step between adjacent codes (block bench; the slow corner is the worst) | at most 40 | 15.025 | ps | ss | 11.86 | 15.025 | met on the schematic |
+| failed cases of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| cases run by the logic's bench, a calibration that cannot succeed among them | at least 6 | 27 |  | tt | 27 | 27 | met |
+| output bits still unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.0138 | ns | tt | 0.0138 | 0.0138 | met |
+| worst hold slack after routing, slow and fast corners, 5% derate (OpenROAD) | at least 0 | 0.0832 | ns | tt | 0.0832 | 0.0832 | met |
+| violations left by detailed routing (OpenROAD) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| on-chip-variation derate applied to the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
+| clock amplifier duty error, worst of 20 mismatch seeds, 180 mVppd at 1 GHz (block bench) | at most 15 | 8.7925 | ps | tt sample 10 | 0.35875 | 8.7925 | met on the schematic |
+| rising edges of ck in 14-24 ns, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 10, at most 10 | 10 |  | ss temp=-40 | 10 | 10 | met on the schematic |
+| ck swing, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at 1.71 V and -40 C (block bench) | at least 1500 | 1782.3 | mV | ss temp=-40 | 1782.3 | 1782.3 | met on the schematic |
+| ck duty cycle, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 48.5, at most 51.5 | 49.908 | % | ss temp=-40 | 49.908 | 49.908 | met on the schematic |
+| clock amplifier delay, pad crossing to ck at vdd/2, 1 GHz at 190 mVppd, ss at -40 C (block bench) | at most 450 | 386.62 | ps | ss temp=-40 | 386.62 | 386.62 | met on the schematic |
+| largest gap between the per-bit sum and the full delay table, in mean steps (block bench) | at most 1 | 0.60266 | steps | ff | 0.28215 | 0.60266 | met on the schematic |
+| cascade against the transistor pulse at 5 mm: the larger of the peak and sum-of-ISI gaps, % of the peak (model) | at most 2 | 0.019993 | % | ss | 0.0049523 | 0.019993 | met on the schematic |
+| PRBS7 errors with the typical corner's codes held at 1.71 V and 125 C (transistors) | at most 0 | 0 |  | tt temp=125 vdd=1.71 | 0 | 0 | met on the schematic |
+| PRBS7 errors with the typical corner's codes held at 1.89 V and -40 C (transistors) | at most 0 | 0 |  | tt temp=-40 vdd=1.89 | 0 | 0 | met on the schematic |
+| PRBS7 errors at ss, 1.71 V, -40 C on codes trained there (transistors) | at most 0 | 0 |  | ss temp=-40 | 0 | 0 | met on the schematic |
+| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 | 210.14 | mV | ss temp=-40 | 210.14 | 210.14 | met on the schematic |
+| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 | 0.93354 | UI | ss temp=-40 | 0.93354 | 0.93354 | met on the schematic |
+| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 8.2393 | ps | ss | 3.9549 | 8.2393 | met on the schematic |
+
+The values at each corner are quoted from the same run in the next table. Each row names its source: the transistors with the extracted or the schematic slicer, schematics alone, the link model, or the logic's RTL. A row with mismatch samples gives their count, and their worst is in the table above. A blank cell is a corner at which the row was not run.
+
+| Parameter | tt | ss | ff | ss, −40 °C | Unit | Source, bench |
+|---|---|---|---|---|---|---|
+| PRBS7 errors at 2 Gb/s over 5 mm, typical corner (transistors) | 0 |  |  |  |  | extracted slicer, lane |
+| PRBS7 bits compared, typical corner (transistors) | 127 |  |  |  |  | extracted slicer, lane |
+| PRBS7 errors at 2 Gb/s over 5 mm, every corner, extracted slicer once drawn (transistors) | 0 | 0 | 0 |  |  | extracted slicer, lane |
+| PRBS7 bits compared, every corner (transistors) | 127 | 127 | 127 |  |  | extracted slicer, lane |
+| settled swing at the receiver pads (transistors; the slow corner is the worst) | 205.051 | 197.066 | 211.685 |  | mVppd | extracted slicer, lane |
+| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | 209.007 | 209.191 | 205.539 |  | mV | extracted slicer, lane |
+| eye width at the slicer inputs (transistors; the slow corner is the worst) | 0.945329 | 0.929733 | 0.953862 |  | UI | extracted slicer, lane |
+| whole slice energy per bit on PRBS7 (transistors) | 4.546 |  |  |  | pJ/b | extracted slicer, lane |
+| whole slice energy per bit on PRBS7, stretch (transistors) | 4.546 |  |  |  | pJ/b | extracted slicer, lane |
+| model against transistors: eye height on the same PRBS7 pattern | 2.02932 | 5.00499 | 1.66314 |  | % | model and extracted slicer, lane |
+| model against transistors: eye width on the same PRBS7 pattern | 0.377019 | 0.013427 | 0.184494 |  | % | model and extracted slicer, lane |
+| peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | 134.433 | 128.517 | 139.935 |  | mV | model, model |
+| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | 0.692999 | 0.647572 | 0.726183 |  | UI | model, model |
+| stretch: peak-distortion eye open over 8 mm, height (model) | 123.545 | 120.067 | 98.5122 |  | mV | model, model |
+| stretch: peak-distortion eye open over 8 mm, width (model) | 0.658509 | 0.61648 | 0.618112 |  | UI | model, model |
+| slicer offset after trim, worst of 20 mismatch seeds at each corner (block bench) | 20 samples | 20 samples | 20 samples |  | mV | extracted slicer, slicer |
+| trim DAC reach, the smaller of its two sides (block bench) | 20 samples | 20 samples | 20 samples |  | mV | extracted slicer, slicer |
+| slicer raw offset, sigma of 20 mismatch seeds, reported (block bench) | 5.66653 (sigma) | 5.59322 (sigma) | 6.30943 (sigma) |  | mV | extracted slicer, slicer |
+| delay line range, code 0 to full scale (block bench; the fast corner is the worst) | 1285.25 | 1543.89 | 1106.39 |  | ps | schematic, delay |
+| delay line largest step between adjacent codes (block bench; the slow corner is the worst) | 12.84 | 15.025 | 11.86 |  | ps | schematic, delay |
+| failed cases of the logic's self-checking bench around the model | 0 |  |  |  |  | RTL, logic |
+| cases run by the logic's bench, a calibration that cannot succeed among them | 27 |  |  |  |  | RTL, logic |
+| output bits still unknown after reset (Icarus) | 0 |  |  |  |  | RTL, logic |
+| worst setup slack after routing, slow and fast corners, 5% derate (OpenROAD) | 0.0138 |  |  |  | ns | OpenROAD, sky130hd, flow |
+| worst hold slack after routing, slow and fast corners, 5% derate (OpenROAD) | 0.0832 |  |  |  | ns | OpenROAD, sky130hd, flow |
+| violations left by detailed routing (OpenROAD) | 0 |  |  |  |  | OpenROAD, sky130hd, flow |
+| on-chip-variation derate applied to the flow's timing | 5 |  |  |  | % | OpenROAD, sky130hd, flow |
+| clock amplifier duty error, worst of 20 mismatch seeds, 180 mVppd at 1 GHz (block bench) | 20 samples |  |  |  | ps | schematic, clkamp_dcd |
+| rising edges of ck in 14-24 ns, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) |  |  |  | 10 |  | schematic, clkamp |
+| ck swing, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at 1.71 V and -40 C (block bench) |  |  |  | 1782.25 | mV | schematic, clkamp |
+| ck duty cycle, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) |  |  |  | 49.9079 | % | schematic, clkamp |
+| clock amplifier delay, pad crossing to ck at vdd/2, 1 GHz at 190 mVppd, ss at -40 C (block bench) |  |  |  | 386.621 | ps | schematic, clkamp |
+| largest gap between the per-bit sum and the full delay table, in mean steps (block bench) | 0.329098 | 0.282146 | 0.602662 |  | steps | schematic, delay |
+| cascade against the transistor pulse at 5 mm: the larger of the peak and sum-of-ISI gaps, % of the peak (model) | 0.00495228 | 0.0199933 | 0.0155703 |  | % | model, model |
+| PRBS7 errors with the typical corner's codes held at 1.71 V and 125 C (transistors); tt at 1.71 V, 125 °C | 0 |  |  |  |  | extracted slicer, lane_held |
+| PRBS7 errors with the typical corner's codes held at 1.89 V and -40 C (transistors); tt at 1.89 V, −40 °C | 0 |  |  |  |  | extracted slicer, lane_held |
+| PRBS7 errors at ss, 1.71 V, -40 C on codes trained there (transistors) |  |  |  | 0 |  | extracted slicer, lane |
+| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) |  |  |  | 210.137 | mV | extracted slicer, lane |
+| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) |  |  |  | 0.933545 | UI | extracted slicer, lane |
+| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | 3.95489 | 8.23935 | 6.76756 |  | ps | model and extracted slicer, lane |
 
 The lane also prints the codes that training found on the model and the margins from each slicer's decision instant to the eye's edges, given in the next table (extracted slicer).
 
@@ -145,13 +190,19 @@ The lane also prints the codes that training found on the model and the margins 
 
 ### 3.4 The drawn slicer
 
-The drawn slicer's own rows, from its run, are given below.
+Signoff's table of the drawn slicer's own run is quoted below as it stands, followed by the values at each corner.
 
-| Parameter | Limit | tt | ss | ff | ss, −40 °C | Unit | Source, bench | Status |
-|---|---|---|---|---|---|---|---|---|
-| clk to q for a 5 mV input, worst change of q after a repeated or a changed decision; loads: the trim DAC at code 32, and on q the deserialiser's first flip-flop on its clock phase with 4.5 fF of route (schematics) | at most 450 | 258.9 | 362.8 | 182.7 |  | ps | extracted slicer, decision | met |
-| clk to q for a 5 mV input at ss, 1.71 V, -40 C, loads as decision_time | at most 450 |  |  |  | 388.8 | ps | extracted slicer, decision | met |
-| wrong decisions of ten at 5 mV, each after a repeated or a changed decision | at most 0 | 0 | 0 | 0 |  |  | extracted slicer, decision | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| clk to q for a 5 mV input, worst change of q after a repeated or a changed decision; loads: the trim DAC at code 32, and on q the deserialiser's first flip-flop on its clock phase with 4.5 fF of route (schematics) | at most 450 | 362.84 | ps | ss | 182.65 | 362.84 | met |
+| clk to q for a 5 mV input at ss, 1.71 V, -40 C, loads as decision_time | at most 450 | 388.83 | ps | ss temp=-40 | 388.83 | 388.83 | met |
+| wrong decisions of ten at 5 mV, each after a repeated or a changed decision | at most 0 | 0 |  | tt | 0 | 0 | met |
+
+| Parameter | tt | ss | ff | ss, −40 °C | Unit | Source, bench |
+|---|---|---|---|---|---|---|
+| clk to q for a 5 mV input, worst change of q after a repeated or a changed decision; loads: the trim DAC at code 32, and on q the deserialiser's first flip-flop on its clock phase with 4.5 fF of route (schematics) | 258.916 | 362.837 | 182.651 |  | ps | extracted slicer, decision |
+| clk to q for a 5 mV input at ss, 1.71 V, -40 C, loads as decision_time |  |  |  | 388.827 | ps | extracted slicer, decision |
+| wrong decisions of ten at 5 mV, each after a repeated or a changed decision | 0 | 0 | 0 |  |  | extracted slicer, decision |
 
 ## 4. Energy per bit
 
