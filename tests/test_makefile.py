@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 # `make -n test` is left out: its recipe calls $(MAKE), which make runs even in a dry run
-@pytest.mark.parametrize("target", ["lane", "slicer", "model", "layout"])
+@pytest.mark.parametrize("target", ["lane", "slicer", "model", "layout", "crossings"])
 def test_slicer_targets_draw_first(target, tmp_path):
     # a dry run from a tree with no build folder, as in a fresh clone
     proc = subprocess.run(["make", "-n", "-C", str(ROOT), target], capture_output=True,
