@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import argparse
 import datetime
+import hashlib
 import json
 import math
 import pathlib
@@ -43,10 +44,11 @@ class Crossing:
 
 
 # Res and cap can't be moved by a row's at, so a process crossing becomes a corner of its own.
+# vdd_tx stays at the corner's own value: no block deck reads it, and signoff refuses a row that
+# moves a parameter its deck never uses.
 CROSSINGS = [
     Crossing("ss_cold", "ss", (("temp", -40),), "", "ss at 1.71 V and −40 °C"),
-    Crossing("ff_hot", "ff", (("vdd", 1.71), ("vdd_tx", 1.71), ("temp", 125)), "",
-             "ff at 1.71 V and 125 °C"),
+    Crossing("ff_hot", "ff", (("vdd", 1.71), ("temp", 125)), "", "ff at 1.71 V and 125 °C"),
     Crossing("ss_rc_low", "ss", (), "low", "ss with res and cap low"),
     Crossing("ff_rc_high", "ff", (), "high", "ff with res and cap high"),
 ]
@@ -168,14 +170,26 @@ def crossing_corners(limits: dict) -> list[dict]:
     return out
 
 
-def point(crossing: Crossing, corners: list[dict]) -> tuple[float, float, str]:
-    """Supply, temperature and passives at which a crossing runs."""
-    found = [c for c in corners if c.get("name") == crossing.corner]
+def held(crossing: Crossing, config: dict) -> tuple[str, dict]:
+    """The corner and at of a crossing's rows in a generated configuration."""
+    found = {(tuple(r.get("corners", [])), tuple(sorted(r.get("at", {}).items())))
+             for r in config.get("spec", []) if r.get("name", "").endswith("_" + crossing.name)}
+    if len(found) != 1:
+        raise CrossingError(f"crossing {crossing.name}: {len(found)} kinds of row, not one")
+    corners, at = found.pop()
+    if len(corners) != 1:
+        raise CrossingError(f"crossing {crossing.name}: rows at {list(corners)}, not one corner")
+    return corners[0], dict(at)
+
+
+def point(crossing: Crossing, config: dict) -> tuple[float, float, str]:
+    """Supply, temperature and passives at which a crossing's rows run."""
+    name, at = held(crossing, config)
+    found = [c for c in config.get("corner", []) if c.get("name") == name]
     if not found:
-        raise CrossingError(f"crossing {crossing.name}: no locked corner {crossing.corner}")
-    corner, at = found[0], dict(crossing.at)
-    return (at.get("vdd", corner["vdd"]), at.get("temp", corner["temp"]),
-            crossing.passives or corner.get("res", "typical"))
+        raise CrossingError(f"crossing {crossing.name}: no corner {name}")
+    corner = found[0]
+    return at.get("vdd", corner["vdd"]), at.get("temp", corner["temp"]), corner.get("res", "typical")
 
 
 def crossed_row(row: dict, crossing: Crossing) -> dict:
@@ -257,8 +271,12 @@ def write_config(path: pathlib.Path = CONFIG) -> pathlib.Path:
     changed = git("status", "--porcelain", "--untracked-files=no").splitlines()
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     (ROOT / STARTED).write_text(f"commit = {commit}\nchanged = {len(changed)}\n"
-                                f"started = {started}\n")
+                                f"started = {started}\nconfig = {digest(text)}\n")
     return target
+
+
+def digest(text: str) -> str:
+    return hashlib.sha256(text.encode()).hexdigest()
 
 
 def git(*args: str) -> str:
@@ -300,7 +318,7 @@ def read_fields(text: str, what: str) -> dict[str, str]:
         if not sep:
             raise CrossingError(f"{what}: not `key = value`: {line!r}")
         out[key.strip()] = value.strip()
-    for key in ("commit", "changed", "started"):
+    for key in ("commit", "changed", "started", "config"):
         if key not in out:
             raise CrossingError(f"{what}: no {key}")
     return out
@@ -323,26 +341,90 @@ def read(path: pathlib.Path) -> str:
         raise CrossingError(f"{path}: cannot be read ({e.strerror or e})") from e
 
 
+def not_passed(report: dict) -> list[str]:
+    """The items of the run that signoff did not pass, in its own words."""
+    checks = report.get("checks")
+    if not isinstance(checks, dict):
+        raise CrossingError("report.json: no checks")
+    lines = []
+    for check, body in checks.items():
+        if not isinstance(body, dict) or not isinstance(body.get("items", []), list):
+            raise CrossingError(f"report.json: check {check} is not read")
+        for item in body.get("items", []):
+            if not isinstance(item, dict) or "status" not in item:
+                raise CrossingError(f"report.json: an item of {check} has no status")
+            if item["status"] != "pass":
+                text = str(item.get("text", "")).replace("|", "/")
+                lines.append(f"| {check} | {item.get('name', '')} | {item['status']} | {text} |")
+    return lines
+
+
+@dataclass
+class Other:
+    command: str
+    commit: str
+    table: list[str]
+
+
 def document(table: list[str], report: dict, started: dict[str, str], finished: str,
-             corners: list[dict]) -> str:
+             config: dict, others: list[Other] = ()) -> str:
     point_lines = ["| Crossing | Transistors | vdd (V) | Temperature (°C) | res and cap | Held as |",
                    "|---|---|---|---|---|---|"]
     for c in CROSSINGS:
-        vdd, temp, passives = point(c, corners)
-        held = f"corner {c.name}" if c.passives else f"corner {c.corner}, at {at_words(c.at)}"
+        vdd, temp, passives = point(c, config)
+        corner, at = held(c, config)
+        where = f"corner {corner}" + (f", at {at_words(tuple(at.items()))}" if at else "")
         point_lines.append(f"| {c.name} | {c.corner} | {vdd:g} | {temp:g} | {passives} | "
-                           f"{held} |")
-    tree = "clean" if started["changed"] == "0" else \
-        f"with {started['changed']} tracked files changed"
-    run_lines = ["| Item | Value |", "|---|---|",
-                 f"| command | `{COMMAND}` (`signoff run {CONFIG} -j {CORES}`) |",
-                 f"| commit | {started['commit']} ({tree}) |",
-                 f"| started | {started['started']} |",
-                 f"| finished | {finished} |",
-                 f"| verdict | {report['verdict']} |"]
+                           f"{where} |")
+    tree = "" if started["changed"] == "0" else \
+        f", with {started['changed']} tracked files changed"
+    run_lines = ["| Run | Command | Commit | Started | Finished | Verdict |",
+                 "|---|---|---|---|---|---|",
+                 f"| crossings | `{COMMAND}`, which runs `signoff run {CONFIG} -j {CORES}` | "
+                 f"{started['commit']}{tree} | {started['started']} | {finished} | "
+                 f"{report['verdict']} |"]
+    for k, other in enumerate(others, start=1):
+        run_lines.append(f"| other {k} | `{other.command}` | {other.commit} | | | none "
+                         "(`signoff sim`) |")
+    failed = not_passed(report)
+    failed_lines = ["| Check | Item | Status | Signoff's text |", "|---|---|---|---|", *failed] \
+        if failed else ["Every item of the run passed."]
     budget_lines = ["| Figure | Budget |", "|---|---|"]
     budget_lines += [f"| {figure} | {budget} |" for figure, budget in BUDGETS]
-    return "\n".join([
+
+    sections = [
+        ("Crossings", [
+            "The crossings are listed below. A crossing of supply and temperature holds each row "
+            "at a locked corner with the row's own `at`. Res and cap cannot be moved that way, so "
+            "a crossing of them is a corner of the generated configuration.", "",
+            *point_lines]),
+        ("Runs", [
+            "The figures come from the runs below, made in the project's root.", "",
+            *run_lines]),
+        ("Rows", [
+            "Every row of the sign-off configuration that a block bench prints is copied with its "
+            "bounds as they stand and held at each crossing. Figures with no row are added with "
+            "no bound, so they are only reported. Signoff's own table of the crossings run is "
+            "quoted below as it stands.", "",
+            *table]),
+        ("Items not passed", [
+            "The items of the crossings run that signoff did not pass are listed below in its "
+            "own words.", "",
+            *failed_lines]),
+    ]
+    for k, other in enumerate(others, start=1):
+        sections.append((f"Other run {k}", [
+            f"The table below is signoff's own, left by `{other.command}` at {other.commit}. "
+            "It holds the rows of the sign-off configuration for the benches named, at the "
+            "point given, and is quoted as it stands.", "",
+            *other.table]))
+    sections.append(("Block budgets", [
+        "The block budgets of the architecture (Architecture, Blocks) are design targets, not "
+        "rows. They are listed below for the figures of the tables above that they concern, "
+        "and nothing compares the two.", "",
+        *budget_lines]))
+
+    lines = [
         "<!-- crossed_corners.md: generated by `python3 -m boathook.crossings document`; "
         "do not edit -->",
         "# Block benches at crossed corners", "",
@@ -350,37 +432,33 @@ def document(table: list[str], report: dict, started: dict[str, str], finished: 
         "cap, and fast transistors with a cold die, a high supply and low res and cap. The "
         "crossings below also lie inside the specified range. There the rows of the block "
         "benches are judged by signoff on a configuration that `make crossings` generates, "
-        "outside CI.", "",
-        "## 1. Crossings", "",
-        "The crossings are listed below. A crossing of supply and temperature holds each row "
-        "at a locked corner with the row's own `at`. Res and cap cannot be moved that way, so "
-        "a crossing of them is a corner of the generated configuration.", "",
-        *point_lines, "",
-        "## 2. Run", "",
-        "The figures come from the run below, in the project's root.", "",
-        *run_lines, "",
-        "## 3. Rows", "",
-        "Every row of the sign-off configuration that a block bench prints is copied with its "
-        "bounds as they stand and held at each crossing. Figures with no row are added with no "
-        "bound, so they are only reported. Signoff's own table of the run is quoted below as "
-        "it stands.", "",
-        *table, "",
-        "## 4. Block budgets", "",
-        "The block budgets of the architecture (Architecture, Blocks) are design targets, not "
-        "rows. They are listed below for the figures of section 3 that they concern, and "
-        "nothing compares the two.", "",
-        *budget_lines, "",
-    ])
+        "outside CI.", ""]
+    for number, (title, body) in enumerate(sections, start=1):
+        lines += [f"## {number}. {title}", "", *body, ""]
+    return "\n".join(lines)
 
 
-def write_document(run: pathlib.Path = RUN, out: pathlib.Path = DOC) -> str:
+def write_document(others: list[tuple[str, str, str]] = (), run: pathlib.Path = RUN,
+                   out: pathlib.Path = DOC) -> str:
+    """The document from the crossings run and any other runs, each as FOLDER, COMMAND, COMMIT."""
     table = table_lines(read(ROOT / run / "spec" / "table.md"), f"{run}/spec/table.md")
     report_path = ROOT / run / "report.json"
     report = read_report(read(report_path), str(report_path))
     started = read_fields(read(ROOT / STARTED), str(STARTED))
     finished = datetime.datetime.fromtimestamp(report_path.stat().st_mtime,
                                                datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    text = document(table, report, started, finished, load(LIMITS).get("corner", []))
+    extra = []
+    for folder, command, commit in others:
+        path = ROOT / folder / "spec" / "table.md"
+        extra.append(Other(command, commit, table_lines(read(path), str(path))))
+    config_text = read(ROOT / CONFIG)
+    if digest(config_text) != started["config"]:
+        raise CrossingError(f"{CONFIG} has been written again since the run")
+    try:
+        config = tomllib.loads(config_text)
+    except tomllib.TOMLDecodeError as e:
+        raise CrossingError(f"{CONFIG}: not TOML: {e}") from e
+    text = document(table, report, started, finished, config, extra)
     (ROOT / out).write_text(text)
     return text
 
@@ -393,13 +471,16 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m boathook.crossings")
     sub = parser.add_subparsers(dest="step", required=True)
     sub.add_parser("config", help=f"write {CONFIG}")
-    sub.add_parser("document", help=f"write {DOC} from the run in {RUN}")
+    doc = sub.add_parser("document", help=f"write {DOC} from the run in {RUN}")
+    doc.add_argument("--other", nargs=3, action="append", default=[],
+                     metavar=("FOLDER", "COMMAND", "COMMIT"),
+                     help="another run's folder, the command and commit that made it")
     args = parser.parse_args(argv)
     try:
         if args.step == "config":
             print(f"crossings: wrote {write_config().relative_to(ROOT)}")
         else:
-            write_document()
+            write_document(args.other)
             print(f"crossings: wrote {DOC}")
     except CrossingError as e:
         print(f"crossings: {e}", file=sys.stderr)

@@ -7,8 +7,8 @@ import tomllib
 import pytest
 
 from boathook.crossings import (
-    CROSSINGS, LIMITS, PROJECT, REPORTED, CrossingError, configuration, crossed_row, document,
-    load, point, read_fields, read_report, table_lines, toml_text,
+    CROSSINGS, LIMITS, PROJECT, REPORTED, CrossingError, Other, configuration, crossed_row,
+    document, held, load, not_passed, point, read_fields, read_report, table_lines, toml_text,
 )
 
 BY_NAME = {c.name: c for c in CROSSINGS}
@@ -71,7 +71,7 @@ def test_supply_and_temperature_crossings_are_at_points(sources):
            "corners": ["ss"], "at": {"temp": -40}}
     hot = crossed_row(row, BY_NAME["ff_hot"])
     assert hot["corners"] == ["ff"]
-    assert hot["at"] == {"vdd": 1.71, "vdd_tx": 1.71, "temp": 125}
+    assert hot["at"] == {"vdd": 1.71, "temp": 125}
     assert hot["min"] == 1500
     cold = crossed_row(row, BY_NAME["ss_cold"])
     assert cold["corners"] == ["ss"] and cold["at"] == {"temp": -40}
@@ -91,10 +91,19 @@ def test_process_crossings_are_corners(sources):
 
 
 def test_points(sources):
-    corners = sources[0]["corner"]
-    assert point(BY_NAME["ss_cold"], corners) == (1.71, -40, "high")
-    assert point(BY_NAME["ff_hot"], corners) == (1.71, 125, "low")
-    assert point(BY_NAME["ff_rc_high"], corners) == (1.89, -40, "high")
+    config = configuration(*sources)
+    assert point(BY_NAME["ss_cold"], config) == (1.71, -40, "high")
+    assert point(BY_NAME["ff_hot"], config) == (1.71, 125, "low")
+    assert point(BY_NAME["ss_rc_low"], config) == (1.71, 125, "low")
+    assert point(BY_NAME["ff_rc_high"], config) == (1.89, -40, "high")
+    assert held(BY_NAME["ff_hot"], config) == ("ff", {"temp": 125, "vdd": 1.71})
+
+
+def test_a_crossing_held_two_ways_fails(sources):
+    config = configuration(*sources)
+    config["spec"][0] = dict(config["spec"][0], corners=["tt"])
+    with pytest.raises(CrossingError, match="2 kinds of row"):
+        point(CROSSINGS[0], config)
 
 
 def test_garbled_row_fails(sources):
@@ -119,14 +128,36 @@ def test_missing_corner_fails(sources):
 
 # ---- the quoted table ------------------------------------------------------------------------
 
-def test_table_is_quoted_as_it_stands():
+REPORT = {"verdict": "FAIL", "checks": {
+    "lock": {"status": "pass", "items": [{"name": "lock", "status": "pass", "text": ""}]},
+    "spec": {"status": "fail", "items": [
+        {"name": "trim_range_ss_cold", "status": "fail", "text": "39.1 mV (at least 40)"},
+        {"name": "delay_range_ss_cold", "status": "pass", "text": "1483 ps (at least 500)"}]},
+    "goals": {"status": "n/a"}}}
+STARTED = {"commit": "abc1234", "changed": "0", "started": "now", "config": "0"}
+
+
+def test_table_is_quoted_as_it_stands(sources):
     lines = table_lines(TABLE.split("\n", 1)[1], "table.md")
     assert lines == TABLE.splitlines()[1:]
-    text = document(lines, {"verdict": "SIGNOFF FAIL"},
-                    {"commit": "abc1234", "changed": "0", "started": "now"}, "later",
-                    load(LIMITS)["corner"])
+    other = Other("signoff sim signoff/lane.toml delay --corner ff", "def5678", lines[:3])
+    text = document(lines, REPORT, STARTED, "later", configuration(*sources), [other])
     assert "| trim DAC reach | at least 40 | 39.1 | mV | ss temp=-40 sample 14 |" in text
-    assert "SIGNOFF FAIL" in text and "abc1234 (clean)" in text
+    assert "| FAIL |" in text and "| abc1234 |" in text
+    assert "| spec | trim_range_ss_cold | fail | 39.1 mV (at least 40) |" in text
+    assert "delay_range_ss_cold" not in text
+    assert "`signoff sim signoff/lane.toml delay --corner ff` at def5678" in text
+    assert [line[:6] for line in text.splitlines() if line.startswith("## ")] == \
+        ["## 1. ", "## 2. ", "## 3. ", "## 4. ", "## 5. ", "## 6. "]
+
+
+def test_items_not_passed_as_signoff_gives_them():
+    assert not_passed(REPORT) == ["| spec | trim_range_ss_cold | fail | 39.1 mV (at least 40) |"]
+    assert not_passed({"verdict": "PASS", "checks": {"spec": {"items": []}}}) == []
+    with pytest.raises(CrossingError):
+        not_passed({"verdict": "FAIL"})
+    with pytest.raises(CrossingError, match="no status"):
+        not_passed({"verdict": "FAIL", "checks": {"spec": {"items": [{"name": "x"}]}}})
 
 
 @pytest.mark.parametrize("text", [
@@ -147,8 +178,48 @@ def test_report_without_verdict_fails(text):
 
 
 def test_start_record_needs_its_fields():
-    assert read_fields("commit = abc\nchanged = 0\nstarted = now\n", "s")["commit"] == "abc"
+    text = "commit = abc\nchanged = 0\nstarted = now\nconfig = 12ab\n"
+    assert read_fields(text, "s")["config"] == "12ab"
     with pytest.raises(CrossingError, match="no commit"):
-        read_fields("changed = 0\nstarted = now\n", "s")
+        read_fields(text.replace("commit = abc\n", ""), "s")
+    with pytest.raises(CrossingError, match="no config"):
+        read_fields(text.replace("config = 12ab\n", ""), "s")
     with pytest.raises(CrossingError, match="key = value"):
         read_fields("commit abc\n", "s")
+
+
+def run_tree(root, sources):
+    import json
+
+    from boathook import crossings
+    config = crossings.toml_text(configuration(*sources))
+    (root / "build/crossings").mkdir(parents=True)
+    (root / "build/signoff/crossings/spec").mkdir(parents=True)
+    (root / "doc").mkdir()
+    (root / crossings.CONFIG).write_text(config)
+    (root / crossings.STARTED).write_text(
+        f"commit = abc1234\nchanged = 0\nstarted = now\nconfig = {crossings.digest(config)}\n")
+    (root / crossings.RUN / "spec/table.md").write_text(TABLE.split("\n", 1)[1])
+    (root / crossings.RUN / "report.json").write_text(json.dumps(REPORT))
+
+
+def test_document_from_a_run(tmp_path, monkeypatch, sources):
+    from boathook import crossings
+    run_tree(tmp_path, sources)
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    text = crossings.write_document()
+    assert (tmp_path / crossings.DOC).read_text() == text
+    assert "| ff_hot | ff | 1.71 | 125 | low | corner ff, at temp = 125, vdd = 1.71 |" in text
+
+
+def test_document_after_the_configuration_changed_fails(tmp_path, monkeypatch, sources):
+    from boathook import crossings
+    run_tree(tmp_path, sources)
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    with open(tmp_path / crossings.CONFIG, "a") as config:
+        config.write("\n")
+    with pytest.raises(CrossingError, match="written again"):
+        crossings.write_document()
+    (tmp_path / crossings.RUN / "report.json").unlink()
+    with pytest.raises(CrossingError, match="cannot be read"):
+        crossings.write_document()
