@@ -102,8 +102,9 @@ liberty-corner: $(STAMP)
 	$(PYTHON) flow/liberty_corner.py
 
 # The block benches' rows at the crossings of the locked corners, judged by signoff on a
-# generated configuration, then doc/crossed_corners.md quoting its table (long: some 50 minutes on
-# 3 cores). The document is written from a failed run as well, and make still fails.
+# generated configuration, then doc/crossed_corners.md quoting its table (long: about an hour on
+# 3 cores, the delay bench taking some 20 minutes at each crossing). The document is written from
+# a failed run as well, and make still fails.
 CROSSING_CORES ?= 3
 crossings: $(STAMP) draw
 	$(PYTHON) -m boathook.crossings config

@@ -91,21 +91,21 @@ REPORTED = [
 
 # The architecture's block budgets, design targets quoted beside the table
 BUDGETS = [
-    ("slicer.raw_offset_mv", "σ ≤ 10 mV"),
-    ("slicer.lsb_mv", "≤ 2 mV"),
-    ("delay.range_ps", "≥ 900 ps at ff"),
-    ("delay.max_step_ps", "≤ 20 ps at ss"),
-    ("delay.dcd_added_ps", "≤ 5 ps"),
-    ("delay.phase_skew_ps", "≤ 5 ps"),
-    ("tx.swing_mvppd", "190 mVppd at 1.71 V"),
-    ("tx.ser8_dcd_ps", "≤ 10 ps"),
-    ("tx.ser8_edge_ps", "≤ 120 ps"),
-    ("tx.ser_mux_settle_frac", "< 0.6 at ss"),
-    ("tx.ck1_duty_pct", "50 ± 0.5 %"),
-    ("tx.ck1_edge_ps", "≤ 80 ps"),
-    ("clkamp.duty_pct", "50 ± 1.5 %"),
-    ("clkamp.delay_ps", "≤ 250 ps"),
-    ("clkamp_dcd.duty_pct", "50 ± 1.5 %"),
+    ("slicer.raw_offset_mv", "slicer raw offset, sigma of 20 mismatch seeds", "σ ≤ 10 mV"),
+    ("slicer.lsb_mv", "trim DAC step", "≤ 2 mV"),
+    ("delay.range_ps", "delay line range", "≥ 900 ps at ff"),
+    ("delay.max_step_ps", "delay line largest step", "≤ 20 ps at ss"),
+    ("delay.dcd_added_ps", "duty error added by dline", "≤ 5 ps"),
+    ("delay.phase_skew_ps", "skew between clk_s and clk_sb", "≤ 5 ps"),
+    ("tx.swing_mvppd", "settled swing at the far pads", "190 mVppd at 1.71 V"),
+    ("tx.ser8_dcd_ps", "ser8 output duty error", "≤ 10 ps"),
+    ("tx.ser8_edge_ps", "ser8 output edges", "≤ 120 ps"),
+    ("tx.ser_mux_settle_frac", "ser_mux settling", "< 0.6 at ss"),
+    ("tx.ck1_duty_pct", "tx_clkbuf duty cycle", "50 ± 0.5 %"),
+    ("tx.ck1_edge_ps", "tx_clkbuf edges", "≤ 80 ps"),
+    ("clkamp.duty_pct", "clk_amp duty cycle", "50 ± 1.5 %"),
+    ("clkamp.delay_ps", "clk_amp delay", "≤ 250 ps"),
+    ("clkamp_dcd.duty_pct", "clk_amp duty cycle under mismatch", "50 ± 1.5 %"),
 ]
 
 
@@ -389,8 +389,8 @@ def document(table: list[str], report: dict, started: dict[str, str], finished: 
     failed = not_passed(report)
     failed_lines = ["| Check | Item | Status | Signoff's text |", "|---|---|---|---|", *failed] \
         if failed else ["Every item of the run passed."]
-    budget_lines = ["| Figure | Budget |", "|---|---|"]
-    budget_lines += [f"| {figure} | {budget} |" for figure, budget in BUDGETS]
+    budget_lines = ["| Figure | Row | Budget |", "|---|---|---|"]
+    budget_lines += [f"| {figure} | {row} | {budget} |" for figure, row, budget in BUDGETS]
 
     sections = [
         ("Crossings", [
