@@ -140,13 +140,15 @@ STARTED = {"commit": "abc1234", "changed": "0", "started": "now", "config": "0"}
 def test_table_is_quoted_as_it_stands(sources):
     lines = table_lines(TABLE.split("\n", 1)[1], "table.md")
     assert lines == TABLE.splitlines()[1:]
-    other = Other("signoff sim signoff/lane.toml delay --corner ff", "def5678", lines[:3])
+    other = Other("signoff sim signoff/lane.toml delay --corner ff", "def5678",
+                  "The delay bench alone.", "then", lines[:3])
     text = document(lines, REPORT, STARTED, "later", configuration(*sources), [other])
     assert "| trim DAC reach | at least 40 | 39.1 | mV | ss temp=-40 sample 14 |" in text
     assert "| FAIL |" in text and "| abc1234 |" in text
     assert "| spec | trim_range_ss_cold | fail | 39.1 mV (at least 40) |" in text
     assert "delay_range_ss_cold" not in text
-    assert "`signoff sim signoff/lane.toml delay --corner ff` at def5678" in text
+    assert "The delay bench alone. The table below is signoff's own, left by " \
+        "`signoff sim signoff/lane.toml delay --corner ff` at def5678" in text
     assert [line[:6] for line in text.splitlines() if line.startswith("## ")] == \
         ["## 1. ", "## 2. ", "## 3. ", "## 4. ", "## 5. ", "## 6. "]
 

@@ -103,8 +103,11 @@ def test_one_value_is_quoted():
     assert datasheet.quoted([]) == ""
 
 
-@pytest.mark.parametrize("text", ["offset,tt sample 1,0.5,mV,layout\noffset,tt sample 2,0.9,mV,layout\n",
-                                  "offset,tt sample 2,0.9,mV,layout\noffset,tt sample 1,0.5,mV,layout\n"])
+FIRST = "offset,tt sample 1,0.5,mV,layout\n"
+SECOND = "offset,tt sample 2,0.9,mV,layout\n"
+
+
+@pytest.mark.parametrize("text", [FIRST + SECOND, SECOND + FIRST])
 def test_samples_are_counted_not_judged(text):
     assert datasheet.quoted(values_of(text)) == "2 samples"
 
