@@ -15,11 +15,12 @@ from boathook import lane, measure
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def one(code: int, header: pathlib.Path, netlist: pathlib.Path, work: pathlib.Path, vdd: float):
+def one(code: int, header: pathlib.Path, netlist: pathlib.Path, work: pathlib.Path, vdd: float,
+        vdd_tx: float):
     d = work / f"code{code:03d}"
     d.mkdir(parents=True, exist_ok=True)
     try:
-        return code, lane.run(header, netlist, d, vdd, delay_code=code)[0], ""
+        return code, lane.run(header, netlist, d, vdd, vdd_tx, delay_code=code)[0], ""
     except (lane.LaneError, measure.MeasureError) as e:
         return code, None, str(e)
 
@@ -64,12 +65,17 @@ def main() -> int:
     if vdd is None:
         print("delay_sweep: the header gives no vdd", file=sys.stderr)
         return 1
+    try:
+        vdd_tx = lane.header_param(header.read_text(), "vdd_tx")
+    except lane.LaneError as e:
+        print(f"delay_sweep: {e}", file=sys.stderr)
+        return 1
     start, stop, step = (int(x) for x in a.codes.split(":"))
     codes = list(range(start, stop, step))
     work = ROOT / "build" / "delay_sweep" / a.corner
     rows = {}
     with cf.ProcessPoolExecutor(max_workers=a.workers) as ex:
-        futs = [ex.submit(one, c, header, netlist, work, vdd) for c in codes]
+        futs = [ex.submit(one, c, header, netlist, work, vdd, vdd_tx) for c in codes]
         for f in cf.as_completed(futs):
             code, fig, err = f.result()
             rows[code] = (fig, err)

@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import pathlib
 import re
@@ -28,13 +29,20 @@ T_EDGE = 30e-12         # edges of the bench's sources
 T_RST = 4.0e-9          # rst_n rises here, 0.5 ns before a bench clock edge
 T_AGG = 150e-12         # aggressor edges after the bench clock's
 
-# supply groups, each on its own 0 V ammeter from vdd
-SUPPLY_GROUPS = ("tx_clock", "ser8", "tx_data", "tx_forward", "rx_term", "clk_amp", "dline",
-                 "rx_clkbuf", "slicers", "trim_dacs", "des2to8")
+# supply groups, each on its own 0 V ammeter from its die's supply
+TX_GROUPS = ("tx_clock", "ser8", "tx_data", "tx_forward")
+RX_GROUPS = ("rx_term", "clk_amp", "dline", "rx_clkbuf", "slicers", "trim_dacs", "des2to8")
+SUPPLY_GROUPS = TX_GROUPS + RX_GROUPS
+SUPPLIES = (("vdd", RX_GROUPS), ("vdd_tx", TX_GROUPS))
 SPLIT_TOLERANCE = 0.005  # the groups' sum against the whole slice
 
-SAVED = (["v(rxp)", "v(rxn)", "v(clk_s)", "v(clk_sb)", "v(q)", "v(ag)", "v(ck250)",
-          "v(rx_clk250)", "v(vcm)", "i(vdd)"] + [f"v(w{i})" for i in range(8)]
+
+def supply_of(group: str) -> str:
+    return next(supply for supply, groups in SUPPLIES if group in groups)
+
+
+SAVED = (["v(rxp)", "v(rxn)", "v(clk_s)", "v(clk_sb)", "v(q)", "v(ag)", "v(ck1)", "v(ck250)",
+          "v(rx_clk250)", "v(vcm)", "i(vdd)", "i(vdd_tx)"] + [f"v(w{i})" for i in range(8)]
          + [f"i(vm_{g})" for g in SUPPLY_GROUPS])
 
 # cells the deck needs
@@ -43,6 +51,9 @@ CELLS = ["dffr", "tx_clkbuf", "tx_div", "ser_mux", "ser8", "tx_drv", "pad_esd", 
 
 # each slicer's clock net, both slicers deciding on its rising edge
 SLICER_CLOCKS = (("e", "v(clk_s)"), ("o", "v(clk_sb)"))
+
+# the edge of ck1 that each slicer's clock answers, through the forwarded clock
+TX_EDGES = {"e": "rise", "o": "fall"}
 MAX_CLOCK_SKEW = UI / 4  # clk_sb's rise from clk_s's fall; more is a wrong net
 
 # controlled sources, XSPICE models and switches
@@ -185,20 +196,25 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
         f".include {CHANNEL_DIR / 'chan2_5mm.sp'}",
         f".include {CHANNEL_DIR / 'chan1_5mm.sp'}",
         "",
-        "* supplies: the slice (measured), the aggressor, the bench's sources",
+        "* supplies: each die's slice (measured), the aggressor's dies, the receive die's sources",
         "vdd vdd 0 {vdd}",
+        "vdd_tx vdd_tx 0 {vdd_tx}",
         "vdda vdda 0 {vdd}",
+        "vdda_tx vdda_tx 0 {vdd_tx}",
         "vddb vddb 0 {vdd}",
         "",
-        "* the bench's 1 GHz clock, both phases, through 100 ohm with 30 ps edges",
-        f"vck ck_src 0 pulse(0 {{vdd}} {T_CK0 - T_EDGE / 2:.4e} {T_EDGE:.3e} {T_EDGE:.3e} "
+        "* the bench's 1 GHz clock into the transmit die, both phases, through 100 ohm, 30 ps edges",
+        f"vck ck_src 0 pulse(0 {{vdd_tx}} {T_CK0 - T_EDGE / 2:.4e} {T_EDGE:.3e} {T_EDGE:.3e} "
         f"{TCK / 2 - T_EDGE:.4e} {TCK:.4e})",
-        f"vckb ckb_src 0 pulse({{vdd}} 0 {T_CK0 - T_EDGE / 2:.4e} {T_EDGE:.3e} {T_EDGE:.3e} "
+        f"vckb ckb_src 0 pulse({{vdd_tx}} 0 {T_CK0 - T_EDGE / 2:.4e} {T_EDGE:.3e} {T_EDGE:.3e} "
         f"{TCK / 2 - T_EDGE:.4e} {TCK:.4e})",
         "rck ck_src ck 100",
         "rckb ckb_src ckb 100",
-        f"vrst rst_src 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + T_EDGE:.4e} {{vdd}})",
-        "rrst rst_src rst_n 1k",
+        "* rst_n at once on both dies, each at its own supply's level",
+        f"vrst_tx rst_tx_src 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + T_EDGE:.4e} {{vdd_tx}})",
+        "rrst_tx rst_tx_src rst_n_tx 1k",
+        f"vrst_rx rst_rx_src 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + T_EDGE:.4e} {{vdd}})",
+        "rrst_rx rst_rx_src rst_n_rx 1k",
         "vidle idle_src 0 0",
         "ridle idle_src idle 1k",
         "",
@@ -206,15 +222,15 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
     ]
     for i in range(8):
         levels = [w[i] for w in stim.words]
-        lines.append(f"vd{i} d{i}_src 0 pwl({pwl_bits(wt, levels, 'vdd')})")
+        lines.append(f"vd{i} d{i}_src 0 pwl({pwl_bits(wt, levels, 'vdd_tx')})")
         lines.append(f"rd{i} d{i}_src d{i} 1k")
     lines += [
         "",
         "* transmit side",
         "xtxclk ck ckb ck1 ck1b vdd_tx_clock 0 tx_clkbuf",
-        "xdiv ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd_tx_clock 0 tx_div",
+        "xdiv ck1 ck1b rst_n_tx ck500 ck500b ck250 ck250b vdd_tx_clock 0 tx_div",
         "xser d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd_ser8 0 ser8",
-        "ven en_src 0 {vdd}",
+        "ven en_src 0 {vdd_tx}",
         "rven en_src en 1k",
         "xdrv q qb en txp txn vdd_tx_data 0 tx_drv",
         "xdrvc ck1 ck1b en tcp tcn vdd_tx_forward 0 tx_drv",
@@ -226,14 +242,14 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
     agg, at = aggressor(t_stop)
     lines += [
         "",
-        "* the aggressor pair: its own tx_drv and supply, an unrelated PRBS15",
-        f"vag ag_src 0 pwl({pwl_bits(at, agg, 'vdd')})",
-        f"vagb agb_src 0 pwl({pwl_bits(at, [1 - b for b in agg], 'vdd')})",
+        "* the aggressor pair: its own tx_drv and supplies, an unrelated PRBS15",
+        f"vag ag_src 0 pwl({pwl_bits(at, agg, 'vdd_tx')})",
+        f"vagb agb_src 0 pwl({pwl_bits(at, [1 - b for b in agg], 'vdd_tx')})",
         "rag ag_src ag 200",
         "ragb agb_src agb 200",
-        "xdrva ag agb en tap tan vdda 0 tx_drv",
-        "xpad_tap tap vdda 0 pad_esd",
-        "xpad_tan tan vdda 0 pad_esd",
+        "xdrva ag agb en tap tan vdda_tx 0 tx_drv",
+        "xpad_tap tap vdda_tx 0 pad_esd",
+        "xpad_tan tan vdda_tx 0 pad_esd",
         "",
         "* the 5 mm interposer: the data pair beside the aggressor, the clock pair on its own",
         "xch txp txn tap tan rxp rxn rap ran 0 chan2_5mm",
@@ -271,7 +287,7 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
         "xso rxp rxn clk_sb tpo tno qo qob vdd_slicers 0 slicer",
         "xte iref_te te0 te1 te2 te3 te4 te5 tpe tne vdd_trim_dacs 0 trim_dac",
         "xto iref_to to0 to1 to2 to3 to4 to5 tpo tno vdd_trim_dacs 0 trim_dac",
-        "xdes qe qo clk_s clk_sb rst_n w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd_des2to8 0 des2to8",
+        "xdes qe qo clk_s clk_sb rst_n_rx w0 w1 w2 w3 w4 w5 w6 w7 rx_clk250 vdd_des2to8 0 des2to8",
         "* the logic's inputs: 2 fF each",
     ]
     for i in range(8):
@@ -279,10 +295,11 @@ def build_deck(header: str, netlist: str, stim: Stimulus, t_stop: float,
     lines.append("crx250 rx_clk250 0 4f")
     lines += [
         "",
-        "* the slice's supply groups, each on a 0 V ammeter with the sign of i(vdd). They are",
-        "* listed after the blocks because, listed first, they sent KLU's transient op astray at tt",
+        "* the slice's supply groups, each on a 0 V ammeter with the sign of its die's supply",
+        "* current. They are listed after the blocks because, listed first, they sent KLU's",
+        "* transient op astray at tt",
     ]
-    lines += [f"vm_{g} vdd_{g} vdd 0" for g in SUPPLY_GROUPS]
+    lines += [f"vm_{g} vdd_{g} {supply_of(g)} 0" for g in SUPPLY_GROUPS]
     saves = SAVED
     lines += [
         "",
@@ -355,27 +372,38 @@ def run_ends(t: np.ndarray, q: np.ndarray, vdd: float, t_from: float) -> tuple[f
     return float(qe[i + 1]), float(qe[i + 2])
 
 
-def energy_split(t: np.ndarray, data: dict[str, np.ndarray], vdd: float, t_start: float,
-                 t_stop: float, nbits: int) -> dict[str, float]:
-    """Energy per bit of the whole slice and of each supply group (pJ), the sum checked."""
-    try:
-        currents = [data[f"i(vm_{g})"] for g in SUPPLY_GROUPS]
-        whole = data["i(vdd)"]
-    except KeyError as e:
-        raise LaneError(f"supply current {e.args[0]} was not saved") from e
-    fig = {"energy_pj_per_bit": 1e12 * measure.energy_per_bit(t, whole, vdd, t_start, t_stop,
-                                                              nbits)}
-    for g, i in zip(SUPPLY_GROUPS, currents):
-        fig[f"energy_{g}_pj_per_bit"] = 1e12 * measure.energy_per_bit(t, i, vdd, t_start, t_stop,
-                                                                     nbits)
-    total = sum(fig[f"energy_{g}_pj_per_bit"] for g in SUPPLY_GROUPS)
-    if fig["energy_pj_per_bit"] <= 0:
-        raise LaneError(f"the slice draws no energy ({fig['energy_pj_per_bit']:.4g} pJ/b)")
-    error = abs(total - fig["energy_pj_per_bit"]) / fig["energy_pj_per_bit"]
-    if error > SPLIT_TOLERANCE:
-        raise LaneError(f"the supply groups sum to {total:.4g} pJ/b, the slice draws "
-                        f"{fig['energy_pj_per_bit']:.4g} pJ/b ({100 * error:.2f} % apart)")
-    fig["energy_split_err_pct"] = 100 * error
+def energy_split(t: np.ndarray, data: dict[str, np.ndarray], levels: dict[str, float],
+                 t_start: float, t_stop: float, nbits: int) -> dict[str, float]:
+    """Energy per bit of the whole slice, of each die's supply and of each group (pJ), each die's
+    groups checked against its supply."""
+    fig: dict[str, float] = {}
+    worst = 0.0
+    for supply, groups in SUPPLIES:
+        if supply not in levels:
+            raise LaneError(f"no level given for the supply {supply}")
+        try:
+            whole = data[f"i({supply})"]
+            currents = [data[f"i(vm_{g})"] for g in groups]
+        except KeyError as e:
+            raise LaneError(f"supply current {e.args[0]} was not saved") from e
+
+        def energy(current):
+            return 1e12 * measure.energy_per_bit(t, current, levels[supply], t_start, t_stop, nbits)
+
+        die = energy(whole)
+        if die <= 0:
+            raise LaneError(f"{supply} delivers no energy ({die:.4g} pJ/b)")
+        fig[f"energy_{supply}_pj_per_bit"] = die
+        for g, current in zip(groups, currents):
+            fig[f"energy_{g}_pj_per_bit"] = energy(current)
+        total = sum(fig[f"energy_{g}_pj_per_bit"] for g in groups)
+        error = abs(total - die) / die
+        if error > SPLIT_TOLERANCE:
+            raise LaneError(f"the groups on {supply} sum to {total:.4g} pJ/b, the supply "
+                            f"delivers {die:.4g} pJ/b ({100 * error:.2f} % apart)")
+        worst = max(worst, error)
+    fig["energy_pj_per_bit"] = sum(fig[f"energy_{supply}_pj_per_bit"] for supply, _ in SUPPLIES)
+    fig["energy_split_err_pct"] = 100 * worst
     return fig
 
 
@@ -388,6 +416,13 @@ class Fold:
     t_launch: float              # bit 0's launch at tx_drv's input, ser8's q crossing (s)
     agg_bits: list[int]          # the aggressor's bits from bit 0's launch on
     agg_shift: float             # aggressor bit k's launch after victim bit k's (s)
+    decisions: dict[str, np.ndarray]  # each slicer's decision instants, clock edge and aperture (s)
+    tx_edges: dict[str, np.ndarray]   # the ck1 edges that each slicer's clock answers (s)
+
+    @property
+    def data_delay(self) -> float:
+        """From bit 0's launch to its eye's centre at the slicer inputs (s)."""
+        return self.t_lo + (self.eye.left + self.eye.right) / 2 - self.t_launch
 
 
 def launch_instant(t: np.ndarray, q: np.ndarray, vdd: float, t0: float, bits: list[int]) -> float:
@@ -456,15 +491,16 @@ def decision_margins(edges: dict[str, np.ndarray], eye: measure.Eye, t_lo: float
     return fig
 
 
-def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float,
+def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float, vdd_tx: float,
             aperture_e: float = 0.0, aperture_o: float = 0.0) -> tuple[dict[str, float], Fold]:
+    """The lane's figures, vdd the receive die's supply and vdd_tx the transmit die's."""
     t = data["time"]
     sent = stim.bits
     wt = word_change_times(len(stim.words))
     fig: dict[str, float] = {}
 
     # word timing
-    setup = check_word_timing(t, data["v(ck250)"], vdd, wt)
+    setup = check_word_timing(t, data["v(ck250)"], vdd_tx, wt)
     fig["word_timing_margin_ns"] = setup * 1e9
     if setup < 1.0e-9:
         raise LaneError(f"ser8's inputs change {setup*1e12:.0f} ps from a ck250 edge")
@@ -480,9 +516,10 @@ def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float,
     errors = sum(rx[j] != sent[j - shift] for j in idx)
     fig["bits"] = len(idx)
     fig["errors"] = errors
+    fig["compare_lag_bits"] = shift
 
     # settled swing at the preamble's run ends
-    t_end_ones, t_end_zeros = run_ends(t, data["v(q)"], vdd, wt[0])
+    t_end_ones, t_end_zeros = run_ends(t, data["v(q)"], vdd_tx, wt[0])
     vd_pads = data["v(rxp)"] - data["v(rxn)"]
     fig["swing_mvppd"] = 1e3 * measure.settled_swing(t, vd_pads, t_end_ones, t_end_zeros, 1e-9)
     fig["swing_run_bits"] = N_RUN
@@ -502,17 +539,91 @@ def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float,
     t_hi = t_lo + stim.n_prbs * UI
     edges, skew = decision_edges(t, data, vdd, t_lo, t_hi)
     fig["clock_skew_ps"] = 1e12 * float(np.mean(skew))
-    fig.update(decision_margins(edges, eye, t_lo, {"e": aperture_e, "o": aperture_o}))
+    apertures = {"e": aperture_e, "o": aperture_o}
+    fig.update(decision_margins(edges, eye, t_lo, apertures))
 
-    # energy per bit, slice supply and its groups
-    fig.update(energy_split(t, data, vdd, t_lo, t_hi, stim.n_prbs))
+    # energy per bit, each die's supply and its groups
+    fig.update(energy_split(t, data, {"vdd": vdd, "vdd_tx": vdd_tx}, t_lo, t_hi, stim.n_prbs))
     fig["vcm_mv"] = 1e3 * float(np.mean(data["v(vcm)"]))
 
-    # launch instants for the model
-    t_launch = launch_instant(t, data["v(q)"], vdd, t0, prbs_bits)
-    agg_bits, agg_shift = aggressor_alignment(t, data["v(ag)"], vdd, float(t[-1]), t_launch,
+    # launch instants for the model and the latency
+    t_launch = launch_instant(t, data["v(q)"], vdd_tx, t0, prbs_bits)
+    agg_bits, agg_shift = aggressor_alignment(t, data["v(ag)"], vdd_tx, float(t[-1]), t_launch,
                                               stim.n_prbs)
-    return fig, Fold(prbs_bits, eye, t_lo, t_launch, agg_bits, agg_shift)
+    if "v(ck1)" not in data:
+        raise LaneError("v(ck1), the transmit clock, was not saved")
+    tx_edges = {name: measure.crossings(t, data["v(ck1)"], vdd_tx / 2, edge)
+                for name, edge in TX_EDGES.items()}
+    decisions = {name: ce + apertures[name] for name, ce in edges.items()}
+    return fig, Fold(prbs_bits, eye, t_lo, t_launch, agg_bits, agg_shift, decisions, tx_edges)
+
+
+# --------------------------------------------------------------------------------------------
+# The sampling latency
+#
+# A slicer's latency is the bit that it samples, counted from the bit that the ck1 edge behind
+# its clock edge launches: k = round(u / UI), where u is the decision instant less that launch
+# and less the data's delay from a launch to its eye's centre at the slicer inputs. At the
+# training point the model gives u = lat + d(code) - lat_q - its own data delay; in the
+# transistor run u is each decision instant less the launch of its ck1 edge's bit and less the
+# run's own data delay. The clock carries no pattern, so the run knows which ck1 edge stands
+# behind a decision only to within a clock period: u is read within one UI either side of the
+# training point's, and a movement of more than a UI reads as its alias one period away.
+
+
+@dataclass
+class Latency:
+    """Which bit a slicer samples, at its training point and in the run."""
+    trained_bits: int           # from its ck1 edge's bit, at the training point
+    bits: int                   # the same, in the run
+    movement: float             # decision instant against the data since training (s)
+
+    @property
+    def slip_bits(self) -> int:
+        """Bits the slicer slipped: negative when it samples an earlier bit than it trained on."""
+        return self.bits - self.trained_bits
+
+
+def finite(values, what: str) -> np.ndarray:
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise LaneError(f"{what} must be a non-empty list of finite instants")
+    return values
+
+
+def launch_parity(tx_edges, t_launch: float, n_bits: int) -> float:
+    """0 or UI: where the bits launched by one kind of ck1 edge sit after bit 0, modulo TCK."""
+    edges = finite(tx_edges, "the transmit clock's edges")
+    edges = edges[(edges > t_launch - UI) & (edges < t_launch + n_bits * UI)]
+    if len(edges) < 4:
+        raise LaneError(f"the transmit clock has {len(edges)} edges beside the compared bits")
+
+    # each edge launches the first bit after it
+    launches = t_launch + np.ceil((edges - t_launch) / UI) * UI
+    delays = launches - edges
+    if np.min(delays) < 0.05 * UI or np.max(delays) > 0.95 * UI:
+        raise LaneError(f"ck1 to a launch takes {1e12 * np.min(delays):.0f} to "
+                        f"{1e12 * np.max(delays):.0f} ps: the edges sit on the bit grid")
+    parity = np.round(np.mod(launches - t_launch, TCK) / UI).astype(int) % 2
+    if np.any(parity != parity[0]):
+        raise LaneError("one kind of ck1 edge launches bits of both parities")
+    return float(parity[0] * UI)
+
+
+def sampling_latency(decisions, tx_edges, t_launch: float, data_delay: float, trained: float,
+                     n_bits: int) -> Latency:
+    """A slicer's latency in the run against TRAINED, the training point's u (s)."""
+    decisions = finite(decisions, "the decision instants")
+    if not all(np.isfinite(x) for x in (t_launch, data_delay, trained)):
+        raise LaneError("the launch, data delay and trained instant must be finite")
+    u = decisions - t_launch - launch_parity(tx_edges, t_launch, n_bits) - data_delay
+
+    # each within a period of the first, then the mean within a UI of the training point's
+    u = u[0] + np.mod(u - u[0] + UI, TCK) - UI
+    if np.ptp(u) > UI / 4:
+        raise LaneError(f"the decisions wander {1e12 * np.ptp(u):.0f} ps against the data")
+    instant = trained + float(np.mod(np.mean(u) - trained + UI, TCK)) - UI
+    return Latency(round(trained / UI), round(instant / UI), instant - trained)
 
 
 # --------------------------------------------------------------------------------------------
@@ -520,7 +631,7 @@ def analyse(data: dict[str, np.ndarray], stim: Stimulus, vdd: float,
 
 
 def run(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
-        delay_code: int, trim_e: int = NO_TRIM, trim_o: int = NO_TRIM,
+        vdd_tx: float, delay_code: int, trim_e: int = NO_TRIM, trim_o: int = NO_TRIM,
         aperture_e: float = 0.0, aperture_o: float = 0.0) -> tuple[dict[str, float], Fold]:
     check_netlist(netlist.read_text(), CELLS)
     stim = stimulus()
@@ -532,7 +643,7 @@ def run(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd:
         data = sim.run_deck(deck, workdir, "lane", SAVED, t_stop)
     except sim.SimError as e:
         raise LaneError(str(e)) from e
-    return analyse(data, stim, vdd, aperture_e, aperture_o)
+    return analyse(data, stim, vdd, vdd_tx, aperture_e, aperture_o)
 
 
 # --------------------------------------------------------------------------------------------
@@ -541,30 +652,65 @@ def run(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd:
 LIMITS = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "lane.limits.toml"
 
 
-def locked_point(corner: str, limits: pathlib.Path = LIMITS) -> tuple[float, float]:
-    """The locked corner table's supply and temperature for CORNER."""
+def locked_corner(corner: str, limits: pathlib.Path = LIMITS) -> dict:
+    """CORNER's row of the locked corner table."""
     try:
         table = tomllib.loads(limits.read_text())
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise LaneError(f"the locked corner table can't be read: {e}") from e
     for row in table.get("corner", []):
         if row.get("name") == corner:
-            return float(row["vdd"]), float(row["temp"])
+            return row
     raise LaneError(f"corner {corner!r} is not in the locked corner table")
 
 
-def header_at(text: str, vdd: float, temp: float) -> str:
-    """A corner header moved to another supply and temperature."""
-    out, n_temp, n_vdd = [], 0, 0
+def locked_point(corner: str, limits: pathlib.Path = LIMITS) -> tuple[float, float]:
+    """The locked corner table's supply and temperature for CORNER."""
+    row = locked_corner(corner, limits)
+    return float(row["vdd"]), float(row["temp"])
+
+
+def locked_vdd_tx(corner: str, limits: pathlib.Path = LIMITS) -> float:
+    """The locked corner table's transmit die supply for CORNER."""
+    params = locked_corner(corner, limits).get("params", {})
+    if "vdd_tx" not in params:
+        raise LaneError(f"corner {corner!r} of the locked corner table has no vdd_tx")
+    return float(params["vdd_tx"])
+
+
+PARAM_LINE = r"\s*\.param\s+{}\s*=\s*(\S+)\s*$"
+
+
+def header_at(text: str, vdd: float, temp: float, vdd_tx: float | None = None) -> str:
+    """A corner header moved to another supply and temperature, and the transmit die's supply
+    with it when vdd_tx is given."""
+    out, counts = [], {"temp": 0, "vdd": 0, "vdd_tx": 0}
     for line in text.splitlines():
         if re.match(r"\s*\.temp\s", line, re.I):
-            line, n_temp = f".temp {temp:g}", n_temp + 1
-        elif re.match(r"\s*\.param\s+vdd\s*=\s*\S+\s*$", line, re.I):
-            line, n_vdd = f".param vdd={vdd:g}", n_vdd + 1
+            line, counts["temp"] = f".temp {temp:g}", counts["temp"] + 1
+        elif re.match(PARAM_LINE.format("vdd"), line, re.I):
+            line, counts["vdd"] = f".param vdd={vdd:g}", counts["vdd"] + 1
+        elif vdd_tx is not None and re.match(PARAM_LINE.format("vdd_tx"), line, re.I):
+            line, counts["vdd_tx"] = f".param vdd_tx={vdd_tx:g}", counts["vdd_tx"] + 1
         out.append(line)
-    if n_temp != 1 or n_vdd != 1:
-        raise LaneError(f"the header holds {n_temp} .temp and {n_vdd} vdd lines, not one of each")
+    if counts["temp"] != 1 or counts["vdd"] != 1:
+        raise LaneError(f"the header holds {counts['temp']} .temp and {counts['vdd']} vdd lines, "
+                        "not one of each")
+    if vdd_tx is not None and counts["vdd_tx"] != 1:
+        raise LaneError(f"the header holds {counts['vdd_tx']} vdd_tx lines, not one")
     return "\n".join(out) + "\n"
+
+
+def header_param(text: str, name: str) -> float:
+    """The value of a header's one .param NAME line."""
+    values = [m.group(1) for line in text.splitlines()
+              if (m := re.match(PARAM_LINE.format(re.escape(name)), line, re.I))]
+    if len(values) != 1:
+        raise LaneError(f"the header holds {len(values)} {name} lines, not one")
+    try:
+        return float(values[0])
+    except ValueError as e:
+        raise LaneError(f"the header's {name} is not a number: {values[0]!r}") from e
 
 
 def cpu_seconds() -> float:
@@ -602,6 +748,45 @@ def agreement(link, fold: Fold, fig: dict[str, float], delay_code: int) -> dict[
     return out
 
 
+def model_data_delay(link, fold: Fold) -> float:
+    """From a bit's launch to its eye's centre at the slicer inputs, on the model's eye of the
+    lane's own bits (s)."""
+    from boathook import model
+    if abs(link.ui_ps * 1e-12 - UI) > 1e-15:
+        raise LaneError(f"the model's bit is {link.ui_ps} ps, the lane's {UI * 1e12:g} ps")
+    max_lag = math.ceil(link.span_ps / link.ui_ps)
+    t, v, _ = model.model_wave(link, fold.bits, fold.agg_bits, fold.agg_shift * 1e12,
+                               tail_bits=max_lag + 2)
+    keep = t >= 0
+    lag, eye = measure.find_eye(t[keep] * 1e-12, v[keep] * 1e-3, 0.0, UI,
+                                np.asarray(fold.bits, dtype=int), max_lag)
+    if eye.height <= 0:
+        raise LaneError("the model's eye is closed, so it gives no data delay")
+    return lag * UI + (eye.left + eye.right) / 2
+
+
+def slip_figures(link, fold: Fold, delay_code: int, lane_fig: dict[str, float]) -> dict[str, float]:
+    """Each slicer's latency at the training point (the model built there) and in the run, its
+    movement and slip. A slip counts every compared bit as an error: the comparison realigns
+    freely, while in use the word aligner keeps the trained latency and every word is wrong."""
+    delay = model_data_delay(link, fold)
+    out = {"model_data_delay_ps": 1e12 * delay, "data_delay_ps": 1e12 * fold.data_delay}
+    slips = []
+    for slicer in ("e", "o"):
+        trained = 1e-12 * link.phase_ps(slicer, delay_code) - delay
+        latency = sampling_latency(fold.decisions[slicer], fold.tx_edges[slicer], fold.t_launch,
+                                   fold.data_delay, trained, len(fold.bits))
+        out[f"latency_trained_{slicer}_bits"] = latency.trained_bits
+        out[f"latency_{slicer}_bits"] = latency.bits
+        out[f"movement_{slicer}_ps"] = 1e12 * latency.movement
+        out[f"slip_{slicer}_bits"] = latency.slip_bits
+        slips.append(latency.slip_bits)
+    out["slip_bits"] = max(slips, key=abs)
+    out["errors_realigned"] = lane_fig["errors"]
+    out["errors"] = lane_fig["bits"] if out["slip_bits"] else lane_fig["errors"]
+    return out
+
+
 def error_rate(link, pda, delay_code: int) -> dict[str, float]:
     """The model's error-rate estimate at each slicer's trained instant, its line printed."""
     from boathook import model
@@ -611,18 +796,24 @@ def error_rate(link, pda, delay_code: int) -> dict[str, float]:
 
 
 def bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vdd: float,
-          corner: str, held: bool) -> dict[str, float]:
+          vdd_tx: float, corner: str, held: bool) -> dict[str, float]:
     from boathook import blocks, model, train   # here, as blocks imports lane
     check_netlist(netlist.read_text(), CELLS)
     fig: dict[str, float] = {}
+    in_header = header_param(header.read_text(), "vdd_tx")
+    if abs(in_header - vdd_tx) > 1e-9:
+        raise LaneError(f"the header's vdd_tx is {in_header:g} V, the bench's {vdd_tx:g} V")
 
     # training point, the run's own or the locked corner's
-    train_header, train_vdd = header, vdd
+    train_header, train_vdd, train_vdd_tx = header, vdd, vdd_tx
     if held:
         train_vdd, train_temp = locked_point(corner)
+        train_vdd_tx = locked_vdd_tx(corner)
         train_header = workdir / "train_header.spice"
-        train_header.write_text(header_at(header.read_text(), train_vdd, train_temp))
-        fig["train_vdd"], fig["train_temp"] = train_vdd, train_temp
+        train_header.write_text(header_at(header.read_text(), train_vdd, train_temp,
+                                          train_vdd_tx))
+        fig["train_vdd"], fig["train_vdd_tx"], fig["train_temp"] = (train_vdd, train_vdd_tx,
+                                                                    train_temp)
 
     # model from the block benches, then training on it
     c0 = cpu_seconds()
@@ -661,7 +852,7 @@ def bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vd
     c3 = cpu_seconds()
 
     # the transistor lane at those codes
-    lane_fig, fold = run(header, netlist, workdir, vdd, codes["delay"], codes["trim_e"],
+    lane_fig, fold = run(header, netlist, workdir, vdd, vdd_tx, codes["delay"], codes["trim_e"],
                          codes["trim_o"], apertures["e"] * 1e-12, apertures["o"] * 1e-12)
     c4 = cpu_seconds()
     fig.update(lane_fig)
@@ -669,6 +860,7 @@ def bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vd
     fig["aperture_train_e_ps"] = clock["aperture_e_ps"]
     fig["aperture_train_o_ps"] = clock["aperture_o_ps"]
     fig.update(agreement(link, fold, lane_fig, codes["delay"]))
+    fig.update(slip_figures(link, fold, codes["delay"], lane_fig))
     fig["blocks_cpu_s"], fig["train_cpu_s"] = c1 - c0 + c3 - c_drift, c2 - c1
     fig["drift_cpu_s"] = c_drift - c2
     fig["deck_cpu_s"] = c4 - c3
@@ -677,10 +869,11 @@ def bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path, vd
     trained = {"trim_e": int(codes["trim_e"]), "trim_o": int(codes["trim_o"]),
                "delay": int(codes["delay"]), "run_first": int(codes["run_first"]),
                "run_length": int(codes["run_length"]), "vdd": float(train_vdd),
-               "temp": float(snap["temp"]),
+               "vdd_tx": float(train_vdd_tx), "temp": float(snap["temp"]),
                "instant_e_ps": link.phase_ps("e", codes["delay"]),
                "instant_o_ps": link.phase_ps("o", codes["delay"])}
-    run_point = {"vdd": float(vdd), "temp": float(blocks.read_temp(header))}
+    run_point = {"vdd": float(vdd), "vdd_tx": float(vdd_tx),
+                 "temp": float(blocks.read_temp(header))}
     record = {"corner": corner, "snapshot": snap, "trained": trained, "drift": drift,
               "run": run_point, "figures": fig}
     (workdir / SNAPSHOT_NAME).write_text(json.dumps(record, indent=1, default=plain))
@@ -697,20 +890,21 @@ def plain(value):
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="the whole slice in transistors, trained")
     parser.add_argument("--held", action="store_true",
-                        help="train at the corner's locked supply and temperature, run at the row's")
+                        help="train at the corner's locked supplies and temperature, run at the row's")
     args = parser.parse_args(argv)
     try:
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd_tx = float(os.environ["SIGNOFF_VDD_TX"])
         corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as e:
         print(f"lane: {e.args[0]} is not set (the lane runs under signoff)", file=sys.stderr)
         return 2
     from boathook import blocks, model, train
     try:
-        fig = bench(header, netlist, workdir, vdd, corner, args.held)
+        fig = bench(header, netlist, workdir, vdd, vdd_tx, corner, args.held)
     except (LaneError, measure.MeasureError, blocks.BlockError, model.ModelError,
             train.TrainError, OSError) as e:
         print(f"lane: {type(e).__name__}: {e}", file=sys.stderr)

@@ -35,10 +35,12 @@ def main() -> int:
             return 1
         a.vdd = float(vals[-1])
     try:
+        vdd_tx = lane.header_param((pathlib.Path(a.run_dir) / "header.spice").read_text(),
+                                   "vdd_tx")
         data = measure.read_wrdata(pathlib.Path(a.run_dir) / "lane.txt", lane.SAVED)
         stim = lane.stimulus()
-        fig, _ = lane.analyse(data, stim, a.vdd)
-    except (lane.LaneError, measure.MeasureError) as e:
+        fig, _ = lane.analyse(data, stim, a.vdd, vdd_tx)
+    except (lane.LaneError, measure.MeasureError, OSError) as e:
         print(f"plot_eye: {e}", file=sys.stderr)
         return 1
     t = data["time"]
