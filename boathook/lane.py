@@ -51,10 +51,10 @@ CELLS = ["dffr", "tx_clkbuf", "tx_div", "ser_mux", "ser8", "tx_drv", "pad_esd", 
 
 # each slicer's clock net, both slicers deciding on its rising edge
 SLICER_CLOCKS = (("e", "v(clk_s)"), ("o", "v(clk_sb)"))
+MAX_CLOCK_SKEW = UI / 4  # clk_sb's rise from clk_s's fall; more is a wrong net
 
 # the edge of ck1 that each slicer's clock answers, through the forwarded clock
 TX_EDGES = {"e": "rise", "o": "fall"}
-MAX_CLOCK_SKEW = UI / 4  # clk_sb's rise from clk_s's fall; more is a wrong net
 
 # controlled sources, XSPICE models and switches
 BEHAVIOURAL = set("befghasw")
