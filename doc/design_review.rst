@@ -753,3 +753,120 @@ stands in signoff/pending.
        alone the budget says that no code was trained.
      - pytest tests/test_lane.py (the snapshot written, held or not) and tests/test_budget.py
        (no code trained).
+
+Review of the signed-off lane
+-----------------------------
+
+A reading of the lane after its release checks, in three parts: the circuits in operation and
+at the range's ends, the project's rules, and the clock path's options. Runs outside CI are
+named where a case rests on one. Z9 to Z11 change the clock path and are to come; each stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Z1
+     - The block benches' snapshot was kept under build/cache by a hash of its inputs, and the
+       lane, the held lanes and the model at one corner read it. The logic bench kept its
+       cursors on disk between cases. A bench then reported what another bench had measured.
+     - risk
+     - The cache is removed. The lane, the held lanes and the model each run the block benches
+       they use in their own run folder, and each logic case works out its cursors in memory.
+     - pytest tests/test_logic_bench.py (cursors follow the snapshot, nothing written);
+       ``signoff sim signoff/lane.toml logic`` at 427ed2b (532 CPU s against 535 s before);
+       CI's CPU in the README.
+   * - Z2
+     - The crossings script read the locked rows, judged each figure and picked the worst seed
+       itself, and its record still showed the first sizes' schematic slicer.
+     - risk
+     - ``make crossings`` writes a configuration under build/ with the block benches' rows
+       copied as they stand, each crossing an ``at`` point or a corner of its own, and runs
+       ``signoff run`` on it. The record quotes signoff's table and the items it did not pass.
+     - pytest tests/test_crossings.py (rows and bounds copied unchanged, garbled input fails);
+       ``make crossings`` (Block benches at crossed corners, section 1, names the run).
+   * - Z3
+     - The datasheet recomputed each row's worst from signoff's values and checked the table
+       against it.
+     - risk
+     - The recomputation and its tests are removed. The datasheet quotes signoff's table and
+       values as they stand.
+     - pytest tests/test_datasheet.py; ``make datasheet`` on the committed record.
+   * - Z4
+     - A slicer output left between 30 and 70 % of vdd still gave a threshold in the slicer
+       bench, and the decision bench read q against vdd/2 alone.
+     - risk
+     - Row slicer_undecided holds the slicer bench's unclear reads to 0 over 20 seeds. The
+       decision bench prints undecided_reads, held to 0 by rows decision_undecided and
+       decision_undecided_cold. The aperture bench fails on an undecided read.
+     - pytest tests/test_undecided.py on a stub slicer that stays near mid-rail
+       (tests/cases/slicer_undecided.sp): each bench fails on it, and the decision bench passed
+       it before.
+   * - Z5
+     - The logic bench read X or Z as 0, so an unknown dout_valid read as "not valid".
+     - risk
+     - An unknown read fails the case and names the signal.
+     - pytest tests/test_logic_bench.py with the planted tests/faults/dout_valid_unknown.patch
+       (the old reading passed the nominal case) and a read of X and Z.
+   * - Z6
+     - The flip-flop's setup behind the slicer's 450 ps bound came from a deck that was not
+       kept, and the logic bench ran on a model snapshot of the first schematic slicer.
+     - risk
+     - benches/dffr.sp times dffr as des2to8's first flip-flop. Rows dffr_setup and
+       dffr_setup_cold hold its setup to the 30 ps that the bound assumes. ``make
+       model-snapshot`` regenerates the logic bench's snapshot and names itself in the file.
+     - ``signoff sim signoff/lane.toml dffr`` at f2bd9b8: setup 7.0, 5.7, 9.2 and 6.2 ps and
+       hold 39.9, 55.2, 28.6 and 53.5 ps at tt, ss, ff and ss −40 °C. The snapshot made at
+       372fdac, on which the logic bench's 27 cases pass.
+   * - Z7
+     - The late held row ran at 1.71 V, 125 °C, while the clock path is slowest against the
+       data at 1.71 V, −40 °C.
+     - risk
+     - The held rows run the typical corner's codes at RX 1.71 V, TX 1.89 V, −40 °C (late) and
+       RX 1.89 V, TX 1.71 V, −40 °C (early).
+     - Bench lane_held in CI (README). The late row errs and stands in signoff/pending until
+       the clock is tracked.
+   * - Z8
+     - Both dies shared one supply, so ser8's last mux moved with the receiver's clock path and
+       hid some 36 ps of drift.
+     - margin
+     - The lane deck, the pulse, front end and clock-path runs, the transmit bench and the
+       cascade feed the transmitting die from vdd_tx. The drift runs ser8 at the transmitting
+       die's points, and the budget pairs every point of one die with every point of the other.
+     - At tt's locked point the lane, model and tx figures are unchanged (4755c81, 5c7d5a1).
+       The budget on the tt lane at 5c7d5a1 gives +273.4 ps late at RX 1.71 V, TX 1.89 V,
+       −40 °C, 36.3 ps beyond both dies at 1.71 V. pytest tests/test_budget.py.
+   * - Z9
+     - The spacing of clk_s's fall and clk_sb's rise under mismatch is bounded by nothing.
+     - margin
+     - To come with the short delay line: a ckb_skew row over 20 seeds, the spread in the
+       model.
+     - To come (signoff/pending, review-Z9).
+   * - Z10
+     - The decision and aperture benches clock the slicer from an ideal ramp and read it before
+       iref has settled.
+     - risk
+     - To come: both benches clocked through rx_clkbuf with its lane load, read after iref
+       settles.
+     - To come (signoff/pending, review-Z10).
+   * - Z11
+     - The clock path holds 4.5 UI of delay that nothing tracks, and user-mode margins come
+       out negative over the range.
+     - blocks
+     - To come: a short delay line, then clock tracking by a third slicer.
+     - To come (signoff/pending, review-Z11 and clock-drift-margin).
+   * - Z12
+     - The slow corner's codes held at 1.89 V, −40 °C read 0 errors with the instant a whole
+       bit early, because the comparison searched the latency afresh.
+     - risk
+     - The held lane prints each slicer's latency from its training point's model and from its
+       own run, the movement against the data and the slip. A slip counts every compared bit
+       as an error.
+     - pytest tests/test_lane.py (a stream one bit early and one bit late caught, an unmoved
+       one reads 0). The case run at 85c9933: movement −443 ps, slip −1, 127 errors (0 after
+       realignment).
