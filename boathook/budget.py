@@ -20,14 +20,15 @@ APERTURE_PS = 30.0                  # the slicer's aperture window, allowance (n
 MONITOR_CODES = 3                   # the margin monitor's step after reset (register MARGIN)
 SNAPSHOT_NAMES = ("lane.json", "model.json")
 
-# the held lanes' margins in CI at 3b5c012 (lane_held, transistors, extracted slicer): the side
-# that each row's point closes, slicer_e and slicer_o, in ps, at the tt codes held at (vdd,
-# vdd_tx, temp), both dies then on one supply. They stand beside a prediction only for the delay
-# code they were measured at.
-HELD_RECORDED = {(1.71, 1.71, 125.0): {"late": (60.0, 61.0)},
-                 (1.89, 1.89, -40.0): {"early": (60.0, 60.0)}}
+# the held lanes' margins on the transistors (lane_held, extracted slicer): the side that each
+# point closes, slicer_e and slicer_o, in ps, at the tt codes held at (vdd, vdd_tx, temp), with
+# the run that gave them. They stand beside a prediction only for the delay code they were
+# measured at.
+HELD_RECORDED = {(1.71, 1.71, 125.0): ("late", (60.0, 61.0), "lane_held in CI at 3b5c012"),
+                 (1.89, 1.89, -40.0): ("early", (60.0, 60.0), "lane_held in CI at 3b5c012"),
+                 (1.71, 1.89, -40.0): ("late", (-10.9, -10.7), "lane_held at 368daf6"),
+                 (1.89, 1.71, -40.0): ("early", (26.3, 26.2), "lane_held at 85c9933")}
 HELD_RECORD_CODE = 61
-HELD_RECORD_RUN = "lane_held in CI at 3b5c012"
 
 
 class BudgetError(Exception):
@@ -473,8 +474,8 @@ def clock_path_lines(link: model.Link, data: dict, result: model.Pda) -> list[st
         key = (round(p.vdd, 3), round(p.vdd_tx, 3), round(p.temp, 1))
         recorded = HELD_RECORDED.get(key) if at_tt else None
         if recorded:
-            text += "; " + ", ".join(f"{side} {pair(m)}" for side, m in recorded.items()) + \
-                f" measured ({HELD_RECORD_RUN})"
+            side, (e, o), run = recorded
+            text += f"; {side} {pair({'e': e, 'o': o})} measured ({run})"
         lines.append(text)
     return lines + [""]
 

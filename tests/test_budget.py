@@ -200,8 +200,11 @@ def test_budget_held_codes_and_recorded_lanes(tmp_path, capsys, monkeypatch):
                     "late 60/61 measured (lane_held in CI at 3b5c012)"]
     assert any(line.startswith("    held at RX 1.89 V, TX 1.89 V, -40 C: ")
                and "early 60/60 measured" in line for line in out.splitlines())
+    assert any(line.startswith("    held at RX 1.71 V, TX 1.89 V, -40 C: ")
+               and line.endswith("late -11/-11 measured (lane_held at 368daf6)")
+               for line in out.splitlines())
     assert not any("measured (lane_held" in line for line in out.splitlines()
-                   if "RX 1.71 V, TX 1.89 V" in line)
+                   if "RX 1.71 V, TX 1.89 V, 125 C" in line)
 
 
 def test_budget_one_sided_at_the_slow_corner(tmp_path, capsys):
