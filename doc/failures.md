@@ -154,6 +154,12 @@ Each first cut that did not work, with its cause and its fix, newest last within
   cross pfets still left an undecided step and 2 or 4 µm hold stacks left none. Fix: 2 µm stacks,
   and the pull-downs cut to 2 µm (two 1 µm fingers) to fit below them: 258.9, 362.8, 182.7 and
   388.8 ps at tt, ss, ff and ss, −40 °C, memory 0.10 to 0.26 mV.
+- With undecided reads failing the slicer bench (row slicer_undecided), one read of q at ss,
+  mismatch sample 7 of 20, ended between 30 and 70 % of vdd 1.95 ns after the clock's rising
+  edge (`signoff sim signoff/lane.toml slicer --corner ss --samples 20` at 368daf6). ff gave none
+  in 20 seeds. The same sample's deck run by plain ngspice gave none, with thresholds some
+  0.2 mV apart, so the read lies on a threshold to within the bisection's 0.195 mV cell. Not
+  fixed: the row stands in signoff/pending until the slicer is timed with the lane's clock.
 
 ## Flip-flop and deserialiser (spice/dffr.sp, spice/des2to8.sp)
 
@@ -237,6 +243,19 @@ Each first cut that did not work, with its cause and its fix, newest last within
   Rejected, the preamble stays at 32. ngspice's bypass alone, on the same deck from the clean
   CI run at 6ad89b6, cut the deck's CPU from 939 to 782 s with the margins within 0.1 ps, the
   eye within 0.03 mV and the swing within 0.01 mV, and is kept.
+- The typical corner's codes held with the receiving die at 1.71 V, the transmitting die at
+  1.89 V and −40 °C gave 17 errors of 127, with late margins of −10.9 and −10.7 ps
+  (`signoff sim signoff/lane.toml lane_held --corner tt --at vdd=1.71 --at vdd_tx=1.89 --at
+  temp=-40` at 368daf6). Cause: the clock path's CMOS delay, which the data path does not
+  repeat, moved each instant 247 ps later against the data, against some 237 ps of late margin at
+  the training point. The same codes with both dies at 1.71 V and 125 °C had left 60 ps. Not
+  fixed: the row stands in signoff/pending, and the clock is to be tracked in user mode.
+- The slow corner's codes held at 1.89 V, −40 °C read 0 errors although each instant had moved
+  443 ps early, into the previous bit: the comparison searched the latency over 96 bits afresh.
+  Fix: the held lane reads each slicer's latency against its training point's model, and a slip
+  counts every compared bit as an error (127 errors there, at 85c9933).
+- The first deck on two supplies read ck250, q and the aggressor at vdd/2. Fix: the
+  transmitting die's nets are read at vdd_tx/2, and each die has its own reset source.
 
 ## Training logic and its bench (rtl/, boathook/logic_tb.py)
 
@@ -302,6 +321,9 @@ Each first cut that did not work, with its cause and its fix, newest last within
   its samples, and the command benches without corners (logic, flow) carry the netlist
   "configured". Fix: such a where-string is read as the run's own summary, used only for a row of
   that statistic and never beside samples, and "configured" is a netlist kind; tests of both.
+- The first run of the crossings' generated configuration errored on every row at ff, 1.71 V,
+  125 °C: the crossing moved vdd_tx with vdd, and signoff refuses to move a parameter that a deck
+  never reads. Fix: a crossing leaves vdd_tx at its corner's value.
 
 ## Tests (tests/)
 
@@ -334,6 +356,11 @@ Each first cut that did not work, with its cause and its fix, newest last within
   ff against the full table.
 - A single interaction term fitted at code 127 alone still missed by 1.06 steps at ff and 1.16
   at ff and 1.71 V, 125 °C, around codes 63 and 64. Fix: the second term, fitted at code 63.
+- ser8's launch delay at the transmitting die's seven drift points cost some 410 CPU s a lane
+  at 14 ns a point, 8 ns of it filling ser8's pipeline from reset. Fix: the flip-flops start on
+  the word's state (.ic on a low node of each closed slave), reset ends before ck1's first edge,
+  and three launches of each kind are read up to 3.75 ns with bypass on: 75 CPU s at tt, every
+  delay within 0.03 ps. A 10 ps step limit moved the delays by 0.9 to 1.6 ps and was not kept.
 
 ## Link model (boathook/model.py, boathook/cascade.py)
 
