@@ -247,7 +247,7 @@ Each first cut that did not work, with its cause and its fix, newest last within
   1.89 V and −40 °C gave 17 errors of 127, with late margins of −10.9 and −10.7 ps
   (`signoff sim signoff/lane.toml lane_held --corner tt --at vdd=1.71 --at vdd_tx=1.89 --at
   temp=-40` at 368daf6). Cause: the clock path's CMOS delay, which the data path does not
-  repeat, moved each instant 247 ps later against the data, against some 237 ps of late margin at
+  repeat, moved each instant 247 ps later against the data, against 233 ps of late margin at
   the training point. The same codes with both dies at 1.71 V and 125 °C had left 60 ps. Not
   fixed: the row stands in signoff/pending, and the clock is to be tracked in user mode.
 - The slow corner's codes held at 1.89 V, −40 °C read 0 errors although each instant had moved
