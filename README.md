@@ -143,7 +143,9 @@ The cell's own rows hold the clock-to-q time for a 5 mV input to 450 ps at tt, s
 ss, −40 °C, and allow no wrong decision, over ten decisions that each follow a repeated or a
 changed one. The loads are the trim DAC at code 32 and, on q, the deserialiser's first flip-flop on
 its clock phase with 30 µm of route, as in the lane. The deserialiser takes the even slicer's
-output on the other clock edge, 500 ps on, with 30 ps of setup. The SR latch drives each output
+output on the other clock edge, 500 ps on, and 30 ps of that are kept for its flip-flop's setup,
+which is 5.7 ps at ss and 6.2 ps at ss, −40 °C (bench dffr, `signoff sim signoff/lane.toml dffr
+--corner ss` at f2bd9b8, held by rows dffr_setup and dffr_setup_cold). The SR latch drives each output
 from both sides, so q's fall does not wait for qb to rise (doc/blocks.md, slicer). The extracted
 cell gives 258.9, 362.8, 182.7 and 388.8 ps at tt, ss, ff and ss cold (bench decision, 0 wrong
 decisions), against 309.9, 426.9, 224.4 and 447.8 ps for the NAND latch before it on the same
@@ -184,8 +186,9 @@ Other targets:
 | `python3 -m boathook.budget --run build/lane/tt` | the same from a lane's run folder (its lane.json), with the trained codes: each slicer's drift against the data over the whole specified range, the supply-induced jitter, the margins in user mode and those the margin monitor leaves in PRBS mode, and the margins with the codes held at each corner of the range |
 | `make drift-check CORNER=tt` | the lane's assembled drift against the model bench's whole clock path at each end of the range (one model run a point; DRIFT_LANE names the lane's run folder) |
 | `make train` | the logic bench's cases in cocotb on Icarus, and the training trace on the committed tt snapshot |
+| `make model-snapshot` | that snapshot (tests/cases/model_tt.json) made again from the model bench at tt on a committed tree, its header naming the command and the commit |
 | `make synth` | the logic through Yosys for sky130hd, with its cell count (2708 cells) |
-| `make crossings` | the block benches at the crossed corners (long) |
+| `make crossings` | the block benches' rows at the crossed corners in a generated configuration, judged by `signoff run` and quoted in doc/crossed_corners.md (about 75 minutes on 3 cores) |
 | `make eye`, `make slicer`, `make delay` | the lane's eye PNG; block benches at CORNER |
 | `make sizing`, `make channel` | the gm/ID and FO4 tables, the interposer ladders and their loss plot |
 | `make delay-sweep` | the lane at a list of delay codes at CORNER |
