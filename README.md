@@ -121,9 +121,13 @@ Channel loss (5 mm: 1.96 dB at 1 GHz with pads and termination; 8 mm: 5.21 dB), 
 
 ![channel loss](doc/plots/channel_loss.png)
 
-The block benches at the crossed corners (slow and cold, fast and hot at low supply, passives
-against transistors) are recorded in doc/crossed_corners.md, from a run on the slicer's schematic
-at its first sizes, before its resize for the drawing.
+The block benches' rows are also held at crossings of the locked corners inside the specified
+range (ss at 1.71 V, −40 °C; ff at 1.71 V, 125 °C; ss with res and cap low; ff with res and cap
+high), on a configuration that `make crossings` generates and `signoff run` judges, outside CI.
+doc/crossed_corners.md quotes signoff's table of that run (make crossings at 7ccdf67, extracted
+slicer): SIGNOFF FAIL, with 41 of 44 items passed. One undecided slicer read in 20 seeds at ss,
+−40 °C and at ss with res and cap low, and clk_amp's duty error under mismatch at 15.41 ps against
+15 ps at ff, 1.71 V, 125 °C, stand in signoff/pending.
 
 ## The drawn slicer
 
