@@ -28,8 +28,9 @@ the design failures met are in doc/failures.md.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone at commit 3b5c012 on 2026-12-21, whose
-`signoff run` gave SIGNOFF PASS on signoff/lane.toml and on signoff/slicer.toml, with the slicer
+The figures below come from `.ci/run` on a clean clone at commit 9ac447b on 2026-12-22, whose
+`signoff run` gave SIGNOFF OPEN on signoff/lane.toml (two rows missed, both on the pending list:
+prbs_errors_drift and slicer_undecided) and SIGNOFF PASS on signoff/slicer.toml, with the slicer
 simulated from its extracted layout and every other block from its schematic with estimated wire
 loads. The datasheet is written from the record in doc/run/ of that run. Each row says whether its
 figure comes from those transistors ("extracted slicer"), from schematics alone, from the link
@@ -53,13 +54,18 @@ the specified range. slicer_e's margins are read on clk_s's rise and slicer_o's 
 | Peak-distortion eye height, 12 mV offset, 30 ps jitter, aggressor at its worst phase (≥ 40 mV) | 134.4 | 128.5 | 139.9 | 130.1 | model, model (ss cold: lane) |
 | Peak-distortion eye width (≥ 0.3 UI) | 0.693 | 0.648 | 0.726 | 0.651 | model, model (ss cold: lane) |
 | Peak-distortion eye over 8 mm, height / width (stretch) | 124 mV / 0.659 | 120 mV / 0.616 | 99 mV / 0.618 | | model (cascade), model |
-| Cascade against the transistor pulse at 5 mm (≤ 2 %; project row) | 0.005 % | 0.020 % | 0.016 % | | model, model |
+| Cascade against the transistor pulse at 5 mm (≤ 2 %; project row) | 0.005 % | 0.020 % | 0.063 % | | model, model |
 | Slicer offset after trim, worst of 20 seeds (≤ 12 mV) | 0.88 | 2.05 | 1.46 | | extracted slicer, slicer |
 | Trim reach, smaller side, worst of 20 seeds (≥ 40 mV) | 59.4 | 74.2 | 56.6 | | extracted slicer, slicer |
 | Slicer raw offset sigma, 20 seeds (reported) | 5.67 mV | 5.59 mV | 6.31 mV | | extracted slicer, slicer |
 | Delay line range (≥ 500 ps) | 1285 | 1544 | 1106 | | schematic, delay |
 | Delay line largest step (≤ 40 ps) | 12.8 | 15.0 | 11.9 | | schematic, delay |
 | Short delay table against the full one (≤ 1 step; project row) | 0.33 | 0.28 | 0.60 | | schematic, delay |
+| Undecided slicer reads, worst of 20 seeds (0; project row) | 0 | **1** (pending) | 0 | | extracted slicer, slicer |
+| Undecided reads of ten decisions at 5 mV (0; project rows) | 0 | 0 | 0 | 0 | extracted slicer, decision |
+| dffr setup, worse edge (≤ 30 ps; project rows) | 7.0 ps | 5.7 ps | 9.2 ps | 6.2 ps | schematic, dffr |
+| Typical corner's codes held at RX 1.71 V, TX 1.89 V, −40 °C: errors (0; project row) | **17 of 127** (pending) | | | | extracted slicer, lane_held |
+| Typical corner's codes held at RX 1.89 V, TX 1.71 V, −40 °C: errors (0; project row) | 0 of 127 | | | | extracted slicer, lane_held |
 | Clock amplifier duty error, worst of both outputs and 20 seeds (≤ 15 ps; project row) | 8.8 ps | | | | schematic, clkamp_dcd |
 | Clock amplifier at ss cold: edges, swing, duty, delay (project rows) | | | | 10, 1782 mV, 49.9 %, 387 ps | schematic, clkamp |
 | Logic bench: failures / cases / unknown bits after reset (0 / ≥ 6 / 0) | 0 / 27 / 0 | | | | RTL, logic |
@@ -67,17 +73,22 @@ the specified range. slicer_e's margins are read on clk_s's rise and slicer_o's 
 | Hold slack after routing, worst of slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.083 ns | | | | RTL through OpenROAD, flow |
 | Violations after detailed routing (0); derate applied (≥ 5 %) | 0; 5 % | | | | RTL through OpenROAD, flow |
 
-The typical corner's codes held while supply and temperature move (bench lane_held, project rows)
-gave 0 errors of 127 at 1.71 V, 125 °C (late margins 60 and 61 ps at delay code 61, with the
-aperture measured there, 52.0 ps, against 43.6 ps at the training point) and at 1.89 V, −40 °C
-(early margins 60 and 60 ps, aperture 37.0 ps), on the extracted slicer. The budget from the lanes'
-own snapshots (`python3 -m boathook.budget --run` on the lanes of the same CI run, doc/blocks.md)
-predicts 59/60 ps and 52/52 ps there on the model, and −8/−8 ps of late margin at 1.71 V, −40 °C,
-where no held lane runs. It puts the typical corner's drift over the specified range at +245 ps late
-(1.71 V, −40 °C) and −182 ps early (1.89 V, −40 °C), and the slow corner's at −449 ps when the
-supply rises to 1.89 V while user data run. Its margins in user mode come out negative at both corners
-(signoff/pending, clock-drift-margin). The logic goes through the stock OpenROAD flow
-for sky130hd at 2708 cells; its slow Liberty corner (1.60 V, 100 °C) is slower than the specified
+The transmitting die runs from its own supply, vdd_tx, in the lane deck and in every bench that
+holds both dies, and the locked corners set it equal to vdd. The typical corner's codes (delay 61,
+trims 33/33) are held with the dies at opposite ends of the supply and cold (bench lane_held,
+project rows), each slicer's movement against the data and its slip against the latency of its
+training point printed, a slip counting every compared bit as an error. At RX 1.71 V, TX 1.89 V,
+−40 °C the instants move 247 ps later and the lane makes 17 errors of 127 (late margins −10.9 and
+−10.7 ps, no slip). At RX 1.89 V, TX 1.71 V, −40 °C they move 207 ps earlier and the lane makes
+none (early margins 26.3 and 26.2 ps, aperture 37.0 ps). The slow corner's codes held at 1.89 V,
+−40 °C slip one bit early (movement −443 ps) and now read 127 errors, where the comparison had
+realigned to 0 (`signoff sim signoff/lane.toml lane_held --corner ss --at vdd=1.89 --at vdd_tx=1.89
+--at temp=-40` at 85c9933, outside CI). The budget from the lanes' own snapshots
+(`python3 -m boathook.budget --run` on the lanes of the same CI run, doc/blocks.md) puts the
+typical corner's drift at +273 ps (RX 1.71 V, TX 1.89 V, −40 °C) and −212 ps (RX 1.89 V, TX 1.71 V,
+−40 °C) with 75 ps of supply-induced jitter, and the slow corner's at +217 and −485 ps. Its margins
+in user mode come out negative at both corners (signoff/pending, clock-drift-margin). The logic
+goes through the stock OpenROAD flow for sky130hd at 2708 cells; its slow Liberty corner (1.60 V, 100 °C) is slower than the specified
 one on the worst paths' cells (`make liberty-corner`, doc/blocks.md), and its port budgets to ser8
 and des2to8 come from their measured timing (flow/io_delays.csv). The planted model fault
 (both termination resistors drawn a tenth as long) takes pda_height to 5.3 mV at ss, 8.4 mV at
@@ -87,8 +98,8 @@ The release checks give SIGNOFF PASS on both configurations: `signoff run signof
 --release` at c2cf37b (spec 36 of 36 in 3466 s, faults 3 of 3 in 678 s; 69.3 minutes and 381.5 CPU
 minutes on 8 cores), and `signoff run signoff/slicer.toml --release` at 6ad89b6. No source, bench
 or layout changed between 6ad89b6 and c2cf37b. Neither release check has been run again on the
-changes after c2cf37b (the margin monitor's fence, crosstalk at its worst phase, the drift and the
-CPU cuts), which CI at 3b5c012 passed. The lane's release check after the slicer's first
+changes after c2cf37b. Since 9ac447b the lane's configuration is OPEN, not PASS: the late held row
+at its new point and the undecided-read row at ss are missed and pending, so no release is cut. The lane's release check after the slicer's first
 redraw (acf3d7d) had failed: the model's and the lane's aperture bench at ss stopped on an
 undecided slicer output (doc/failures.md, slicer), fixed in 6ad89b6. The project's own open items stay in signoff/pending,
 which CI prints: budgets of the architecture that no locked row holds (the slicer's 250 ps decision
@@ -206,27 +217,29 @@ Other targets:
 `make datasheet` writes the datasheet, [doc/datasheet.md](doc/datasheet.md), from the record of one sign-off run committed in doc/run/, which `make datasheet-record` takes from a finished `signoff run` of both configurations.
 
 The CPU time of each bench, in one `signoff run signoff/lane.toml` with others beside it (the
-lane's and the model's from their own printed figures in the clean CI run at 3b5c012, the others
-from single runs named in the table):
+lane's, the held lanes' and the model's from their own printed figures in the clean CI run at
+9ac447b, the others from single runs named in the table). Every bench runs the block benches it
+uses in its own folder, and nothing is kept between benches or runs.
 
 | bench | CPU time a run | runs in `make test` |
 |---|---|---|
-| lane | 5.1 to 5.4 min of block benches (once a corner, kept for the model and the held lanes), 15 s of training, 1.2 to 2.3 min of drift at the trained code, 11.7 to 15.5 min of transistor lane | 4 |
-| lane_held | 15 to 17 s with the block benches kept (the aperture at the row's point), 13 s of training, 11.9 to 14.4 min of transistor lane | 2 |
-| model | 55 to 57 s of cascade with the block benches kept; about 6 min under its planted fault, which changes the netlist | 3, and 3 more for its planted fault |
+| lane | 6.4 to 7.2 min of block benches, 20 s of training, 2.4 to 4.5 min of drift at the trained code (ser8 at the transmitting die's points among it), 15.1 to 19.6 min of transistor lane | 4 |
+| lane_held | 6.8 min of block benches at the training point, the aperture at the row's point, 16.7 to 17.3 min of transistor lane | 2 |
+| model | 6.9 min of block benches and 1.2 min of cascade at tt; about 8 min under its planted fault | 3, and 3 more for its planted fault |
 | delay | 10 min at tt and ss, 14 min at ff, each run stopping as its own code's edges leave the line (`signoff sim`, -j 1, at ddfe6b1) | 3 |
 | slicer | 16 to 20 s a seed in 38 to 48 runs, 25 s in 59 runs under its planted fault (`signoff sim`, 5 seeds, -j 1, at 2bfee7d) | 60, and 60 more for its planted fault |
-| logic | about 6 min (5.9 CPU minutes in `python3 -m boathook.logic_bench` at f6e899d, 7.3 at 6498c37) | 1, and 1 more for each of its two planted faults |
+| logic | about 9 min (532 CPU s in `signoff sim signoff/lane.toml logic` at 427ed2b) | 1, and 1 more for each of its two planted faults |
 | flow | about 11 min of wall time, 18 CPU minutes (OpenROAD on 2 threads) | 1 |
+| dffr | 8 to 12 s a point (`signoff sim`, at f2bd9b8) | 4 |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
-`make test` took 54.5 minutes and 277.7 CPU minutes on 8 cores on a clean clone (`.ci/run` at
-commit 3b5c012, both configurations): the lane's rows 39 minutes, its faults 14. It took 68.2
-minutes and 352.6 CPU minutes at 6ad89b6. The cuts are the block benches measured once a corner,
-ngspice's device bypass in the lane deck (17 % of its CPU, figures within 0.1 ps), the slicer
-bench's narrowed bisections and the delay bench's per-code stop (every printed figure unchanged),
-and the logic bench's fewer Python wake-ups. The lane's drift runs, the logic bench's seven new
-cases and its second planted fault add to it. `.ci/run` prints its wall and CPU time.
+`make test` took 67.3 minutes and 387.2 CPU minutes on 8 cores on a clean clone (`.ci/run` at
+commit 9ac447b, both configurations): the lane's rows 52 minutes, its faults 14. It took 54.5
+minutes and 277.7 CPU minutes at 3b5c012, with the block benches measured once a corner and shared
+by the lane, the held lanes and the model; that sharing is removed, because benches share no
+results, and each of those five runs now pays its own 6 to 7 CPU minutes of block benches. ser8's
+runs at the transmitting die's points add about 1.2 CPU minutes to each drift, and the decision
+and dffr rows a few seconds a point. `.ci/run` prints its wall and CPU time.
 
 ## Layout of the repository
 

@@ -475,3 +475,8 @@ Each first cut that did not work, with its cause and its fix, newest last within
   bench's new cases and second fault included. Cause of what is left: six transistor lanes of 12
   to 15 CPU minutes, set by edge activity in dline, des2to8 and ser8, and the delay bench's 128
   codes at three corners.
+- The block benches' snapshot shared between the lane, the held lanes and the model at one corner
+  was removed, because benches share no results: each of those runs measures its own block
+  benches again (6 to 7 CPU minutes). With ser8's drift runs on the transmitting die's supply
+  (about 1.2 CPU minutes a lane after they were cut from 14 to 3.75 ns a point) and the new
+  decision and dffr rows, CI took 67.3 minutes and 387.2 CPU minutes at 9ac447b.

@@ -4,3 +4,5 @@
 | clk to q for a 5 mV input, worst change of q after a repeated or a changed decision; loads: the trim DAC at code 32, and on q the deserialiser's first flip-flop on its clock phase with 4.5 fF of route (schematics) | at most 450 | 362.84 | ps | ss | 182.65 | 362.84 | met |
 | clk to q for a 5 mV input at ss, 1.71 V, -40 C, loads as decision_time | at most 450 | 388.83 | ps | ss temp=-40 | 388.83 | 388.83 | met |
 | wrong decisions of ten at 5 mV, each after a repeated or a changed decision | at most 0 | 0 |  | tt | 0 | 0 | met |
+| reads of q between 30 and 70 % of vdd, of ten at 5 mV, each read while the latch holds it | at most 0 | 0 |  | tt | 0 | 0 | met |
+| reads of q between 30 and 70 % of vdd, of ten at 5 mV, at ss, 1.71 V, -40 C | at most 0 | 0 |  | ss temp=-40 | 0 | 0 | met |
