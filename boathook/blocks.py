@@ -543,6 +543,20 @@ def ser8_state(word: list[int]) -> list[str]:
     return [".ic " + " ".join(held[i:i + 5]) for i in range(0, len(held), 5)]
 
 
+# the transmitting die: ser8 and its clocks, both pairs' tx_drv and pads
+TRANSMIT_DIE = [
+    "xtxclk ck ckb ck1 ck1b vdd_tx 0 tx_clkbuf",
+    "xdiv ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd_tx 0 tx_div",
+    "xser d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd_tx 0 ser8",
+    "xdrv q qb en txp txn vdd_tx 0 tx_drv",
+    "xpad_txp txp vdd_tx 0 pad_esd",
+    "xpad_txn txn vdd_tx 0 pad_esd",
+    "xdrvc ck1 ck1b en tcp tcn vdd_tx 0 tx_drv",
+    "xpad_tcp tcp vdd_tx 0 pad_esd",
+    "xpad_tcn tcn vdd_tx 0 pad_esd",
+]
+
+
 def ser8_deck(header, netlist, points: list[tuple[float, float]]) -> str:
     """tx_clkbuf, tx_div and ser8 on 1010 words, once at each (vdd_tx, temperature)."""
     t0 = T_CK0 - T_EDGE / 2
@@ -565,15 +579,7 @@ def ser8_deck(header, netlist, points: list[tuple[float, float]]) -> str:
     lines += [
         "",
         "* ser8 and its clocks, both pairs' tx_drv and pads as their loads",
-        "xtxclk ck ckb ck1 ck1b vdd_tx 0 tx_clkbuf",
-        "xdiv ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd_tx 0 tx_div",
-        "xser d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd_tx 0 ser8",
-        "xdrv q qb en txp txn vdd_tx 0 tx_drv",
-        "xpad_txp txp vdd_tx 0 pad_esd",
-        "xpad_txn txn vdd_tx 0 pad_esd",
-        "xdrvc ck1 ck1b en tcp tcn vdd_tx 0 tx_drv",
-        "xpad_tcp tcp vdd_tx 0 pad_esd",
-        "xpad_tcn tcn vdd_tx 0 pad_esd",
+    ] + TRANSMIT_DIE + [
         "",
         "* ser8's flip-flops start on the word",
         "* Each closed slave is held at its bit for the operating point, which lets q alternate",
@@ -819,15 +825,7 @@ def clock_tx_lines(running: bool = False) -> list[str]:
     lines += [
         "",
         "* transmitting die",
-        "xtxclk ck ckb ck1 ck1b vdd_tx 0 tx_clkbuf",
-        "xdiv ck1 ck1b rst_n ck500 ck500b ck250 ck250b vdd_tx 0 tx_div",
-        "xser d0 d1 d2 d3 d4 d5 d6 d7 idle ck1 ck1b ck500 ck500b ck250 ck250b q qb vdd_tx 0 ser8",
-        "xdrv q qb en txp txn vdd_tx 0 tx_drv",
-        "xpad_txp txp vdd_tx 0 pad_esd",
-        "xpad_txn txn vdd_tx 0 pad_esd",
-        "xdrvc ck1 ck1b en tcp tcn vdd_tx 0 tx_drv",
-        "xpad_tcp tcp vdd_tx 0 pad_esd",
-        "xpad_tcn tcn vdd_tx 0 pad_esd",
+    ] + TRANSMIT_DIE + [
         "",
         "* receiving die",
         "xchc tcp tcn rcp rcn 0 chan1_5mm",
