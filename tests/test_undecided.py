@@ -45,7 +45,7 @@ def on_stub(bench, includes, params):
     supply = "\nVdd vdd 0 {vdd}\n"
     assert supply in deck
     head = "\n".join(params) + f"\n.include {STUB}"
-    return deck.replace(supply, "\n" + head + supply, 1)
+    return deck.replace(supply, "\n" + head + supply, 1).replace("$ROOT", str(ROOT))
 
 
 # --- decision bench ---------------------------------------------------------------------------
@@ -99,7 +99,9 @@ def aperture(tmp_path, window):
     tmp_path.mkdir(parents=True, exist_ok=True)
     header = tmp_path / "header.spice"
     header.write_text("\n".join(stub_params(0.0, window)) + "\n")
-    return blocks.aperture(header, STUB, tmp_path, VDD, 0.0)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STUB.read_text() + (ROOT / "spice" / "rx_clkbuf.sp").read_text())
+    return blocks.aperture(header, netlist, tmp_path, VDD, 0.0)
 
 
 def test_aperture_of_a_decided_stub(tmp_path):

@@ -31,10 +31,15 @@ Rq q vss 1meg
 Rqb qb vss 1meg
 .ends dffr
 
-.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
-Rds d s 10k
+* kit devices as switches with gate and drain charge, so that clock buffers switch
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0 nf=1
+Bds d s I = {100u*w/l}*v(d,s)*(1 + tanh((v(g,s) - 0.9)/0.05))/2
+Cg g s {1.5f*w}
+Cd d b {1f*w}
 .ends sky130_fd_pr__nfet_01v8
 
-.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
-Rds d s 10k
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0 nf=1
+Bds d s I = {100u*w/l}*v(d,s)*(1 + tanh((v(s,g) - 0.9)/0.05))/2
+Cg g s {1.5f*w}
+Cd d b {1f*w}
 .ends sky130_fd_pr__pfet_01v8
