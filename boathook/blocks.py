@@ -688,71 +688,146 @@ def drift(header, netlist, workdir, code: int, vdd: float, temp: float, aperture
 # Aperture
 
 
+SLICER_CLOCK = """\
+* clock source: dline's output drivers, 1 GHz
+Vca ca 0 pulse(0 {vdd} 0.28n 30p 30p 470p 1n)
+Vcb cb 0 pulse({vdd} 0 0.28n 30p 30p 470p 1n)
+Xa2n aq ca 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xa2p aq ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xb2n bq cb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xb2p bq cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xa3n ckd aq 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xa3p ckd aq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xb3n ckdb bq 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xb3p ckdb bq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xxcn ckdb ckd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xxcp ckdb ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xxdn ckd ckdb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xxdp ckd ckdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Cw_ckd ckd 0 7.5f
+Cw_ckdb ckdb 0 7.5f
+Xrb ckd ckdb clk_s clk_sb vdd 0 rx_clkbuf
+
+* odd slicer on clk_sb and the same pair, with its own trim DAC
+Iref_o vdd iref_o dc 20u
+Xso inp inn clk_sb tpo tno qo qob vdd 0 slicer
+Xto iref_o t0 t1 t2 t3 t4 t5 tpo tno vdd 0 trim_dac
+Cw_qo qo 0 4.5f
+
+* des2to8's clock buffers on clk_s
+Xcs1n cksn clk_s 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xcs1p cksn clk_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xcs2n cks cksn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xcs2p cks cksn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+Cw_cks cks 0 12f
+* eight flip-flops' clock inverters on cks, as one
+Xfsn fsk cks 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=0.754 as=1.508 pd=5.78 ps=11.56
+Xfsp fsk cks vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 nf=2 ad=1.508 as=3.016 pd=10.98 ps=21.96
+
+* des2to8's clock buffers on clk_sb, and the next stage: fe0 takes q, qb unloaded as in the lane
+Xcb1n cksbn clk_sb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xcb1p cksbn clk_sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xcb2n cksb cksbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcb2p cksb cksbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_cksb cksb 0 6f
+Xfe0 q cksb vdd e0 e0b vdd 0 dffr
+Cw_q q 0 4.5f
+Cw_e0 e0 0 1.5f
+* fa and fb's clock inverters on cksb, as one
+Xfbn fbk cksb 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xfbp fbk cksb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+"""
+
+T_APERTURE_CK = 0.28e-9      # the aperture deck's first clock edge at the source
+APERTURE_SETTLE = 20         # clock cycles of the settling run
+
+
 def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, nbis: int = 12,
                   early: float = -250e-12, late: float = 350e-12) -> str:
     lo_v = (centre_v - half_step_v) / 2
     hi_v = (centre_v + half_step_v) / 2
+    edges = [T_APERTURE_CK + k * TCK for k in range(APERTURE_SETTLE + 1)]
+    levels = [hi_v if k % 2 else lo_v for k in range(APERTURE_SETTLE + 1)]
+    settle = [f"0 {lo_v:.6e}"]
+    for k in range(1, APERTURE_SETTLE + 1):
+        settle += [f"{edges[k - 1] + 0.8e-9:.4e} {levels[k - 1]:.6e}",
+                   f"{edges[k - 1] + 0.84e-9:.4e} {levels[k]:.6e}"]
     lines = deck_head("blocks: slicer aperture from an input step around the clock edge",
                       header, netlist)
     lines += [
         "Vdd vdd 0 {vdd}",
         "Iref vdd iref dc 20u",
         "",
-        "* input step: each side moves by half the differential step, 20 ps edges",
+        "* iref held at its settled value through the operating point, let go at 50 ps",
+        "Vhold iref_set 0 dc 0",
+        "Vhctl hctl 0 pwl(0 0 1n 0)",
+        "Shold iref_set iref hctl 0 hold_switch",
+        ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+        "",
+        "* input: the settling run's alternating decisions, then a step for each bisection run",
         "Vcm ncm 0 {vdd/2}",
-        f"Vdp sp ncm pwl(0 {lo_v:.6e} 1.3n {lo_v:.6e} 1.32n {hi_v:.6e})",
-        f"Vdn ncm sm pwl(0 {lo_v:.6e} 1.3n {lo_v:.6e} 1.32n {hi_v:.6e})",
+        f"Vdp sp ncm pwl({' '.join(settle)})",
+        "Edn sm ncm sp ncm -1",
         "Rsp sp inp 200",
         "Rsm sm inn 200",
         "Cw_inp inp 0 4.5f",
         "Cw_inn inn 0 4.5f",
         "",
-        "* clock: a first decision at 0.3 ns sets q low, the second edge at 1.3 ns is measured",
-        "Vck cks 0 pulse(0 {vdd} 0.28n 40p 40p 0.46n 1n)",
-        "Rck cks clk 100",
-        "Cw_clk clk 0 7.5f",
-        "",
     ]
     lines += static_lines("t", code_bits(TRIM_NEUTRAL, 6), [f"t{i}" for i in range(6)])
     lines += [
-        "Xsl inp inn clk trp trn q qb vdd 0 slicer",
+        "",
+        "* device under test: the even slicer on clk_s",
+        "Xsl inp inn clk_s trp trn q qb vdd 0 slicer",
         "Xtd iref t0 t1 t2 t3 t4 t5 trp trn vdd 0 trim_dac",
         "",
-        "* next stage: des2to8's fe0 on the complement clock through its buffer, qb unloaded",
-        "Vckb cksbs 0 pulse({vdd} 0 0.28n 40p 40p 0.46n 1n)",
-        "Rckb cksbs clkb 100",
-        "Cw_clkb clkb 0 7.5f",
-        *inverter("cb1", "cksbn", "clkb", 0.65, 1.3),
-        *inverter("cb2", "cksb", "cksbn", 1, 2),
-        "Cw_cksb cksb 0 6f",
-        "Xfe0 q cksb vdd e0 e0b vdd 0 dffr",
-        "Cw_q q 0 4.5f",
-        "Cw_e0 e0 0 1.5f",
-        "",
+        SLICER_CLOCK,
         ".control",
         "let vddv = @vdd[dc]",
         "let half = vddv/2",
+        "let clock_delay = 0",
+        "let iref_settled = 0",
+        "",
+        "* settling run: iref takes some 15 cycles of kickback from the sinks' drains to settle",
+        f"tran 2p {edges[-1] + 0.9e-9:.4e}",
+        f"meas tran s_ck when v(clk_s)=half rise=1 td={edges[-1]:.4e}",
+        "let t_hold = s_ck - 50e-12",
+        "meas tran s_ir find v(iref) at=$&t_hold",
+        f"let const.clock_delay[0] = s_ck - {edges[-1]:.4e}",
+        "let const.iref_settled[0] = s_ir",
+        "destroy all",
+        "",
+        "* Each bisection run holds iref through the operating point at its settled value just",
+        "* before a clock edge, so that both decisions see the settled trim current.",
+        "alter vhold dc = $&iref_settled",
+        "alter vhctl pwl = [ 0 1 50p 1 60p 0 ]",
+        f"let t_edge = {1e-9 + T_APERTURE_CK:.4e} + clock_delay",
+        "let t_stop = t_edge + 1e-9",
+        "let t_read1 = t_edge - 50e-12",
+        "let t_read2 = t_stop - 50e-12",
         f"let offset = vector({nbis})*0",
         f"let flipped = vector({nbis})*0",
         f"let first = vector({nbis})*0",
+        f"let iref_moved = vector({nbis})*0",
         f"let lo = {early}",
         f"let hi = {late}",
         "let ib = 0",
         f"while ib < {nbis}",
         "  let mid = (lo + hi)/2",
-        "  let t1 = 1.3e-9 + mid - 10e-12",
+        "  let t1 = t_edge + mid - 10e-12",
         "  let t2 = t1 + 20e-12",
         f"  alter vdp pwl = [ 0 {lo_v:.6e} $&t1 {lo_v:.6e} $&t2 {hi_v:.6e} ]",
-        f"  alter vdn pwl = [ 0 {lo_v:.6e} $&t1 {lo_v:.6e} $&t2 {hi_v:.6e} ]",
-        "  tran 2p 2.3n",
+        "  tran 2p $&t_stop",
         "  let vdi = v(inp) - v(inn)",
         f"  meas tran a_in when vdi={centre_v:.6e} cross=1",
-        "  meas tran a_ck when v(clk)=half rise=2",
-        "  meas tran a_q1 find v(q) at=1.25n",
-        "  meas tran a_q2 find v(q) at=2.28n",
+        "  meas tran a_ck when v(clk_s)=half rise=2",
+        "  meas tran a_q1 find v(q) at=$&t_read1",
+        "  meas tran a_q2 find v(q) at=$&t_read2",
+        "  meas tran a_ir find v(iref) at=$&t_read1",
         "  let const.offset[ib] = a_in - a_ck",
         "  let const.first[ib] = a_q1",
         "  let const.flipped[ib] = a_q2",
+        "  let const.iref_moved[ib] = a_ir - iref_settled",
         "  if a_q2 > half",
         "    let lo = mid",
         "  else",
@@ -764,14 +839,14 @@ def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, n
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        *control_tail("aperture", ["offset", "flipped", "first"]),
+        *control_tail("aperture", ["offset", "flipped", "first", "iref_moved"]),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-APERTURE_CELLS = ["slicer", "trim_dac", "dffr"]
+APERTURE_CELLS = ["slicer", "trim_dac", "dffr", "rx_clkbuf"]
 
 
 def aperture(header, netlist, workdir, vdd, centre_v) -> float:

@@ -350,31 +350,80 @@ def test_aperture_bad_trials_fail():
         blocks.aperture_from_runs(offset, np.zeros(3), [VDD, 0, VDD], VDD)     # not monotonic
 
 
-def test_aperture_deck_loads_q_with_des2to8_first_flip_flop():
-    deck = blocks.aperture_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3)
+def aperture_nets(deck):
     lines = [ln.split() for ln in deck.splitlines() if ln and ln[0] not in "*.+"]
     on = {}
     for f in lines:
         for net in f[1:]:
             on.setdefault(net, []).append(f[0])
+    return lines, on
+
+
+def test_aperture_deck_loads_q_with_des2to8_first_flip_flop():
+    deck = blocks.aperture_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3)
+    lines, on = aperture_nets(deck)
     assert sorted(on["q"]) == ["Cw_q", "Xfe0", "Xsl"]
     assert on["qb"] == ["Xsl"]
     fe0 = next(f for f in lines if f[0] == "Xfe0")
     assert fe0[1:] == ["q", "cksb", "vdd", "e0", "e0b", "vdd", "0", "dffr"]
     assert next(f for f in lines if f[0] == "Cw_q")[3] == "4.5f"
     assert next(f for f in lines if f[0] == "Cw_e0")[3] == "1.5f"
-    # the flop's clock is the complement of the slicer's, through two inverters
-    ck = next(f for f in lines if f[0] == "Vck")
-    ckb = next(f for f in lines if f[0] == "Vckb")
-    assert ck[3:] == ["pulse(0", "{vdd}"] + ckb[5:]
-    assert ckb[3:5] == ["pulse({vdd}", "0"]
-    assert {f[0] for f in lines if "cksbn" in f[1:3]} >= {"Xcb1n", "Xcb1p"}
+    # the flop's clock is clk_sb through des2to8's two inverters
+    assert {f[0] for f in lines if f[1:3] == ["cksbn", "clk_sb"]} == {"Xcb1n", "Xcb1p"}
+    assert {f[0] for f in lines if f[1:3] == ["cksb", "cksbn"]} == {"Xcb2n", "Xcb2p"}
+
+
+def test_aperture_deck_clocks_the_slicer_as_the_lane():
+    deck = blocks.aperture_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3)
+    lines, on = aperture_nets(deck)
+    rb = next(f for f in lines if f[0] == "Xrb")
+    assert rb[1:] == ["ckd", "ckdb", "clk_s", "clk_sb", "vdd", "0", "rx_clkbuf"]
+    sl = next(f for f in lines if f[0] == "Xsl")
+    so = next(f for f in lines if f[0] == "Xso")
+    assert sl[1:4] == ["inp", "inn", "clk_s"] and so[1:4] == ["inp", "inn", "clk_sb"]
+    # both phases carry a slicer and des2to8's first clock inverter, and nothing drives them
+    # but rx_clkbuf
+    assert sorted(on["clk_s"]) == ["Xcs1n", "Xcs1p", "Xrb", "Xsl"]
+    assert sorted(on["clk_sb"]) == ["Xcb1n", "Xcb1p", "Xrb", "Xso"]
+    # rx_clkbuf's inputs from inverters sized as dline's output drivers, on complementary pulses
+    widths = {f[0]: f[6] for f in lines if f[0] in ("Xa3n", "Xa3p", "Xb3n", "Xb3p")}
+    assert widths == {"Xa3n": "w=0.84", "Xa3p": "w=1.68", "Xb3n": "w=0.84", "Xb3p": "w=1.68"}
+    ca = next(f for f in lines if f[0] == "Vca")
+    cb = next(f for f in lines if f[0] == "Vcb")
+    assert ca[3:5] == ["pulse(0", "{vdd}"] and cb[3:5] == ["pulse({vdd}", "0"]
+    assert ca[5:] == cb[5:]
+
+
+def test_aperture_deck_reads_after_iref_settles():
+    deck = blocks.aperture_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3)
+    runs = [ln.split() for ln in deck.splitlines() if ln.strip().startswith("tran ")]
+    # a settling run of twenty cycles at least, then the bisection's runs from iref held at
+    # the value that it ends on
+    assert float(runs[0][2]) > 20e-9 + blocks.T_APERTURE_CK
+    assert deck.index("alter vhold dc = $&iref_settled") < deck.index("while ib")
+    assert "meas tran s_ir find v(iref)" in deck
+    shold = next(ln.split() for ln in deck.splitlines() if ln.startswith("Shold"))
+    assert shold[1:3] == ["iref_set", "iref"]
+    # the settling run's input alternates about the centre, so both decisions occur
+    pwl = next(ln for ln in deck.splitlines() if ln.startswith("Vdp"))
+    levels = sorted({float(v) for v in pwl[pwl.index("(") + 1:-1].split()[1::2]})
+    assert levels == pytest.approx([(1e-3 - 5e-3) / 2, (1e-3 + 5e-3) / 2])
 
 
 def test_aperture_without_dffr_fails(tmp_path):
     net = tmp_path / "cells.spice"
-    net.write_text("".join(f".subckt {c} a b\nR1 a b 1\n.ends {c}\n" for c in ("slicer", "trim_dac")))
+    cells = ("slicer", "trim_dac", "rx_clkbuf")
+    net.write_text("".join(f".subckt {c} a b\nR1 a b 1\n.ends {c}\n" for c in cells))
     with pytest.raises(BlockError, match="lacks dffr"):
+        blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0)
+    assert not (tmp_path / "aperture.sp").exists()
+
+
+def test_aperture_without_rx_clkbuf_fails(tmp_path):
+    net = tmp_path / "cells.spice"
+    cells = ("slicer", "trim_dac", "dffr")
+    net.write_text("".join(f".subckt {c} a b\nR1 a b 1\n.ends {c}\n" for c in cells))
+    with pytest.raises(BlockError, match="lacks rx_clkbuf"):
         blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0)
     assert not (tmp_path / "aperture.sp").exists()
 
