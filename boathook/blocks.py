@@ -648,7 +648,8 @@ def far_aperture(header, netlist, workdir, vdd, temp, centre_v, aperture_ps) -> 
     centre = aperture_ps * 1e-12
     data = run_table(aperture_deck(moved, netlist, centre_v, nbis=APERTURE_STEPS,
                                    early=centre - APERTURE_SPAN, late=centre + APERTURE_SPAN),
-                     workdir, "aperture", ["offset", "flipped", "first"])
+                     workdir, "aperture", APERTURE_VECTORS)
+    iref_held(data["iref_moved"])
     return aperture_from_runs(data["offset"], data["first"], data["flipped"], vdd)
 
 
@@ -740,6 +741,8 @@ Xfbp fbk cksb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=
 
 T_APERTURE_CK = 0.28e-9      # the aperture deck's first clock edge at the source
 APERTURE_SETTLE = 20         # clock cycles of the settling run
+IREF_SETTLED = 2e-3          # V: iref at the measured edge within this of the settling run's
+APERTURE_VECTORS = ["offset", "flipped", "first", "iref_moved"]
 
 
 def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, nbis: int = 12,
@@ -758,7 +761,7 @@ def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, n
         "Vdd vdd 0 {vdd}",
         "Iref vdd iref dc 20u",
         "",
-        "* iref held at its settled value through the operating point, let go at 50 ps",
+        "* iref held at its settled value until just before the first clock edge",
         "Vhold iref_set 0 dc 0",
         "Vhctl hctl 0 pwl(0 0 1n 0)",
         "Shold iref_set iref hctl 0 hold_switch",
@@ -797,10 +800,13 @@ def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, n
         "let const.iref_settled[0] = s_ir",
         "destroy all",
         "",
-        "* Each bisection run holds iref through the operating point at its settled value just",
-        "* before a clock edge, so that both decisions see the settled trim current.",
+        "* Each bisection run holds iref at the value that it settles to 50 ps before a rise",
+        "* of clk_s and lets it go 50 ps before the first rise, so that both decisions see the",
+        "* settled trim current without twenty cycles a run.",
         "alter vhold dc = $&iref_settled",
-        "alter vhctl pwl = [ 0 1 50p 1 60p 0 ]",
+        f"let t_let = {T_APERTURE_CK:.4e} + clock_delay - 50e-12",
+        "let t_open = t_let + 10e-12",
+        "alter vhctl pwl = [ 0 1 $&t_let 1 $&t_open 0 ]",
         f"let t_edge = {1e-9 + T_APERTURE_CK:.4e} + clock_delay",
         "let t_stop = t_edge + 1e-9",
         "let t_read1 = t_edge - 50e-12",
@@ -839,7 +845,7 @@ def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, n
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        *control_tail("aperture", ["offset", "flipped", "first", "iref_moved"]),
+        *control_tail("aperture", APERTURE_VECTORS),
         ".endc",
         ".end",
     ]
@@ -854,8 +860,19 @@ def aperture(header, netlist, workdir, vdd, centre_v) -> float:
     if missing:
         raise BlockError(f"aperture: the netlist lacks {', '.join(missing)}")
     data = run_table(aperture_deck(header, netlist, centre_v), workdir, "aperture",
-                     ["offset", "flipped", "first"])
+                     APERTURE_VECTORS)
+    iref_held(data["iref_moved"])
     return aperture_from_runs(data["offset"], data["first"], data["flipped"], vdd)
+
+
+def iref_held(moved) -> None:
+    """Each bisection run's iref before the measured edge against the settling run's (V)."""
+    moved = np.asarray(moved, dtype=float)
+    if moved.size == 0:
+        raise BlockError("aperture: no run read iref")
+    if not np.all(np.abs(moved) <= IREF_SETTLED):
+        raise BlockError(f"aperture: iref stands {1e3 * np.max(np.abs(moved)):.2f} mV from its "
+                         f"settled value at the measured edge")
 
 
 def aperture_from_runs(offset, first, flipped, vdd) -> float:

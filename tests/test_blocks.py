@@ -410,6 +410,35 @@ def test_aperture_deck_reads_after_iref_settles():
     assert levels == pytest.approx([(1e-3 - 5e-3) / 2, (1e-3 + 5e-3) / 2])
 
 
+def test_iref_held_near_its_settled_value():
+    blocks.iref_held([1.9e-3, -1.9e-3, 0.0])
+    for moved in ([0.0, 2.5e-3], [2.5e-3, 0.0], [0.0, -2.5e-3], [-13e-3] * 12):
+        with pytest.raises(BlockError, match="settled value"):
+            blocks.iref_held(moved)
+    with pytest.raises(BlockError):
+        blocks.iref_held([])
+    with pytest.raises(BlockError):
+        blocks.iref_held([0.0, float("nan")])
+
+
+def test_aperture_fails_when_iref_left_its_settled_value(tmp_path, monkeypatch):
+    net = tmp_path / "cells.spice"
+    cells = blocks.APERTURE_CELLS
+    net.write_text("".join(f".subckt {c} a b\nR1 a b 1\n.ends {c}\n" for c in cells))
+    offset = np.array([50, -100, 0, 40, 45, 42]) * 1e-12
+    runs = {"offset": offset, "first": np.zeros(6), "flipped": np.array([0, 1, 1, 1, 0, 1]) * VDD}
+
+    def table(deck, workdir, name, vectors, moved):
+        assert set(vectors) == set(runs) | {"iref_moved"}
+        return runs | {"iref_moved": np.full(6, moved)}
+
+    monkeypatch.setattr(blocks, "run_table", lambda *a: table(*a, moved=1e-3))
+    assert blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0) == pytest.approx(43.5)
+    monkeypatch.setattr(blocks, "run_table", lambda *a: table(*a, moved=-13e-3))
+    with pytest.raises(BlockError, match="iref stands 13.00 mV"):
+        blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0)
+
+
 def test_aperture_without_dffr_fails(tmp_path):
     net = tmp_path / "cells.spice"
     cells = ("slicer", "trim_dac", "rx_clkbuf")
