@@ -646,10 +646,8 @@ def far_aperture(header, netlist, workdir, vdd, temp, centre_v, aperture_ps) -> 
     except LaneError as e:
         raise BlockError(f"aperture at {vdd:g} V, {temp:g} C: {e}") from e
     centre = aperture_ps * 1e-12
-    data = run_table(aperture_deck(moved, netlist, centre_v, nbis=APERTURE_STEPS,
-                                   early=centre - APERTURE_SPAN, late=centre + APERTURE_SPAN),
-                     workdir, "aperture", APERTURE_VECTORS)
-    iref_held(data["iref_moved"])
+    data = aperture_runs(moved, netlist, workdir, centre_v, nbis=APERTURE_STEPS,
+                         early=centre - APERTURE_SPAN, late=centre + APERTURE_SPAN)
     return aperture_from_runs(data["offset"], data["first"], data["flipped"], vdd)
 
 
@@ -741,35 +739,42 @@ Xfbp fbk cksb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=
 
 T_APERTURE_CK = 0.28e-9      # the aperture deck's first clock edge at the source
 APERTURE_SETTLE = 20         # clock cycles of the settling run
+T_HOLD = 50e-12              # iref let go this long before the first rise of clk_s
 IREF_SETTLED = 2e-3          # V: iref at the measured edge within this of the settling run's
 APERTURE_VECTORS = ["offset", "flipped", "first", "iref_moved"]
 
 
-def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, nbis: int = 12,
-                  early: float = -250e-12, late: float = 350e-12) -> str:
-    lo_v = (centre_v - half_step_v) / 2
-    hi_v = (centre_v + half_step_v) / 2
-    edges = [T_APERTURE_CK + k * TCK for k in range(APERTURE_SETTLE + 1)]
-    levels = [hi_v if k % 2 else lo_v for k in range(APERTURE_SETTLE + 1)]
-    settle = [f"0 {lo_v:.6e}"]
-    for k in range(1, APERTURE_SETTLE + 1):
-        settle += [f"{edges[k - 1] + 0.8e-9:.4e} {levels[k - 1]:.6e}",
-                   f"{edges[k - 1] + 0.84e-9:.4e} {levels[k]:.6e}"]
-    lines = deck_head("blocks: slicer aperture from an input step around the clock edge",
-                      header, netlist)
+def trim_dac_nodes(netlist) -> list[str]:
+    """The trim DAC's own nodes, less its pins."""
+    text = pathlib.Path(netlist).read_text()
+    head = re.search(r"(?im)^\.subckt\s+trim_dac\s+([^\n]*)$", text)
+    if head is None:
+        raise BlockError("aperture: the netlist lacks trim_dac")
+    pins = {tok.lower() for tok in head.group(1).split() if "=" not in tok}
+    nodes = []
+    for line in subckt_bodies(text)["trim_dac"]:
+        tokens = [tok.lower() for tok in line.split() if "=" not in tok]
+        kind = tokens[0][0]
+        if kind == "x":
+            nets = tokens[1:-1]
+        elif kind == "m":
+            nets = tokens[1:5]
+        elif kind in "rcldbvi":
+            nets = tokens[1:3]
+        else:
+            raise BlockError(f"aperture: trim_dac's element {tokens[0]} is of no known kind")
+        nodes += [n for n in nets if n not in pins and n != "0" and n not in nodes]
+    return nodes
+
+
+def aperture_circuit(header, netlist, title: str, input_pwl: str) -> list[str]:
+    lines = deck_head(title, header, netlist)
     lines += [
         "Vdd vdd 0 {vdd}",
         "Iref vdd iref dc 20u",
         "",
-        "* iref held at its settled value until just before the first clock edge",
-        "Vhold iref_set 0 dc 0",
-        "Vhctl hctl 0 pwl(0 0 1n 0)",
-        "Shold iref_set iref hctl 0 hold_switch",
-        ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12",
-        "",
-        "* input: the settling run's alternating decisions, then a step for each bisection run",
         "Vcm ncm 0 {vdd/2}",
-        f"Vdp sp ncm pwl({' '.join(settle)})",
+        f"Vdp sp ncm pwl({input_pwl})",
         "Edn sm ncm sp ncm -1",
         "Rsp sp inp 200",
         "Rsm sm inn 200",
@@ -785,32 +790,73 @@ def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, n
         "Xtd iref t0 t1 t2 t3 t4 t5 trp trn vdd 0 trim_dac",
         "",
         SLICER_CLOCK,
+    ]
+    return lines
+
+
+def aperture_settle_deck(header, netlist, centre_v: float, nodes: list[str],
+                         half_step_v: float = 5e-3) -> str:
+    """Twenty cycles of alternating decisions, and the state that starts each bisection run."""
+    # iref is read 50 ps before a rise of clk_s, where the bisection runs let it go. The trim
+    # DAC's other nodes are read as far before that rise as the bisection runs start before
+    # their first, so that they drift alike until it.
+    lo_v = (centre_v - half_step_v) / 2
+    hi_v = (centre_v + half_step_v) / 2
+    edges = [T_APERTURE_CK + k * TCK for k in range(APERTURE_SETTLE + 1)]
+    levels = [hi_v if k % 2 else lo_v for k in range(APERTURE_SETTLE + 1)]
+    pwl = [f"0 {lo_v:.6e}"]
+    for k in range(1, APERTURE_SETTLE + 1):
+        pwl += [f"{edges[k - 1] + 0.8e-9:.4e} {levels[k - 1]:.6e}",
+                f"{edges[k - 1] + 0.84e-9:.4e} {levels[k]:.6e}"]
+    lines = aperture_circuit(header, netlist, "blocks: slicer aperture, trim DAC settling run",
+                             " ".join(pwl))
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "let half = @vdd[dc]/2",
+        f"let state = vector({len(nodes) + 2})*0",
+        f"tran 2p {edges[-1] + 0.9e-9:.4e}",
+        f"meas tran s_ck when v(clk_s)=$&half rise=1 td={edges[-1]:.4e}",
+        f"let const.state[0] = s_ck - {edges[-1]:.4e}",
+        f"let t_hold = s_ck - {T_HOLD:.3e}",
+        "meas tran s_iref find v(iref) at=$&t_hold",
+        "let const.state[1] = s_iref",
+    ]
+    for k, node in enumerate(nodes):
+        lines += [f"meas tran s_{k} find v(xtd.{node}) at={edges[-1] - T_APERTURE_CK:.4e}",
+                  f"let const.state[{k + 2}] = s_{k}"]
+    lines += [*control_tail("aperture_settle", ["state"]), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def aperture_deck(header, netlist, centre_v: float, start: dict, half_step_v: float = 5e-3,
+                  nbis: int = 12, early: float = -250e-12, late: float = 350e-12) -> str:
+    """Bisection runs from the settling run's state: start holds clock_delay (s), iref (V) and
+    the trim DAC's nodes (V)."""
+    lo_v = (centre_v - half_step_v) / 2
+    hi_v = (centre_v + half_step_v) / 2
+    t_edge = TCK + T_APERTURE_CK + start["clock_delay"]
+    t_let = T_APERTURE_CK + start["clock_delay"] - T_HOLD
+    lines = aperture_circuit(header, netlist,
+                             "blocks: slicer aperture from an input step around the clock edge",
+                             f"0 {lo_v:.6e} 1n {lo_v:.6e}")
+    lines += [
+        "* The trim DAC starts where the settling run left it, and iref is held at its value 50 ps",
+        "* before a rise of clk_s until as long before the first, so that both decisions see the",
+        "* settled trim current without twenty cycles a run.",
+        f"Vhold iref_set 0 dc {start['iref']:.9g}",
+        f"Vhctl hctl 0 pwl(0 1 {t_let:.4e} 1 {t_let + 10e-12:.4e} 0)",
+        "Shold iref_set iref hctl 0 hold_switch",
+        ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+    ]
+    if start["nodes"]:
+        lines.append(".ic " + " ".join(f"v(xtd.{n})={v:.9g}" for n, v in start["nodes"].items()))
+    lines += [
         ".control",
         "let vddv = @vdd[dc]",
         "let half = vddv/2",
-        "let clock_delay = 0",
-        "let iref_settled = 0",
-        "",
-        "* settling run: iref takes some 15 cycles of kickback from the sinks' drains to settle",
-        f"tran 2p {edges[-1] + 0.9e-9:.4e}",
-        f"meas tran s_ck when v(clk_s)=half rise=1 td={edges[-1]:.4e}",
-        "let t_hold = s_ck - 50e-12",
-        "meas tran s_ir find v(iref) at=$&t_hold",
-        f"let const.clock_delay[0] = s_ck - {edges[-1]:.4e}",
-        "let const.iref_settled[0] = s_ir",
-        "destroy all",
-        "",
-        "* Each bisection run holds iref at the value that it settles to 50 ps before a rise",
-        "* of clk_s and lets it go 50 ps before the first rise, so that both decisions see the",
-        "* settled trim current without twenty cycles a run.",
-        "alter vhold dc = $&iref_settled",
-        f"let t_let = {T_APERTURE_CK:.4e} + clock_delay - 50e-12",
-        "let t_open = t_let + 10e-12",
-        "alter vhctl pwl = [ 0 1 $&t_let 1 $&t_open 0 ]",
-        f"let t_edge = {1e-9 + T_APERTURE_CK:.4e} + clock_delay",
-        "let t_stop = t_edge + 1e-9",
-        "let t_read1 = t_edge - 50e-12",
-        "let t_read2 = t_stop - 50e-12",
         f"let offset = vector({nbis})*0",
         f"let flipped = vector({nbis})*0",
         f"let first = vector({nbis})*0",
@@ -820,20 +866,20 @@ def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, n
         "let ib = 0",
         f"while ib < {nbis}",
         "  let mid = (lo + hi)/2",
-        "  let t1 = t_edge + mid - 10e-12",
+        f"  let t1 = {t_edge:.6e} + mid - 10e-12",
         "  let t2 = t1 + 20e-12",
         f"  alter vdp pwl = [ 0 {lo_v:.6e} $&t1 {lo_v:.6e} $&t2 {hi_v:.6e} ]",
-        "  tran 2p $&t_stop",
+        f"  tran 2p {t_edge + TCK:.6e}",
         "  let vdi = v(inp) - v(inn)",
         f"  meas tran a_in when vdi={centre_v:.6e} cross=1",
         "  meas tran a_ck when v(clk_s)=half rise=2",
-        "  meas tran a_q1 find v(q) at=$&t_read1",
-        "  meas tran a_q2 find v(q) at=$&t_read2",
-        "  meas tran a_ir find v(iref) at=$&t_read1",
+        f"  meas tran a_q1 find v(q) at={t_edge - T_HOLD:.6e}",
+        f"  meas tran a_q2 find v(q) at={t_edge + TCK - T_HOLD:.6e}",
+        f"  meas tran a_iref find v(iref) at={t_edge - T_HOLD:.6e}",
         "  let const.offset[ib] = a_in - a_ck",
         "  let const.first[ib] = a_q1",
         "  let const.flipped[ib] = a_q2",
-        "  let const.iref_moved[ib] = a_ir - iref_settled",
+        f"  let const.iref_moved[ib] = a_iref - {start['iref']:.9g}",
         "  if a_q2 > half",
         "    let lo = mid",
         "  else",
@@ -855,13 +901,27 @@ def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, n
 APERTURE_CELLS = ["slicer", "trim_dac", "dffr", "rx_clkbuf"]
 
 
+def aperture_runs(header, netlist, workdir, centre_v, **search) -> dict:
+    """The settling run, then the bisection runs from its state."""
+    nodes = trim_dac_nodes(netlist)
+    state = run_table(aperture_settle_deck(header, netlist, centre_v, nodes), workdir,
+                      "aperture_settle", ["state"])["state"]
+    if len(state) != len(nodes) + 2 or not np.all(np.isfinite(state)):
+        raise BlockError(f"aperture: the settling run wrote {len(state)} values for "
+                         f"{len(nodes) + 2}")
+    start = {"clock_delay": float(state[0]), "iref": float(state[1]),
+             "nodes": dict(zip(nodes, (float(v) for v in state[2:])))}
+    data = run_table(aperture_deck(header, netlist, centre_v, start, **search), workdir,
+                     "aperture", APERTURE_VECTORS)
+    iref_held(data["iref_moved"])
+    return data
+
+
 def aperture(header, netlist, workdir, vdd, centre_v) -> float:
     missing = sorted(set(APERTURE_CELLS) - set(subckt_bodies(pathlib.Path(netlist).read_text())))
     if missing:
         raise BlockError(f"aperture: the netlist lacks {', '.join(missing)}")
-    data = run_table(aperture_deck(header, netlist, centre_v), workdir, "aperture",
-                     APERTURE_VECTORS)
-    iref_held(data["iref_moved"])
+    data = aperture_runs(header, netlist, workdir, centre_v)
     return aperture_from_runs(data["offset"], data["first"], data["flipped"], vdd)
 
 

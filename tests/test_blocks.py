@@ -350,6 +350,9 @@ def test_aperture_bad_trials_fail():
         blocks.aperture_from_runs(offset, np.zeros(3), [VDD, 0, VDD], VDD)     # not monotonic
 
 
+START = {"clock_delay": 300e-12, "iref": 0.811, "nodes": {"sd": 0.006, "sn0": 0.17}}
+
+
 def aperture_nets(deck):
     lines = [ln.split() for ln in deck.splitlines() if ln and ln[0] not in "*.+"]
     on = {}
@@ -359,9 +362,12 @@ def aperture_nets(deck):
     return lines, on
 
 
+def bisection_deck():
+    return blocks.aperture_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3, START)
+
+
 def test_aperture_deck_loads_q_with_des2to8_first_flip_flop():
-    deck = blocks.aperture_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3)
-    lines, on = aperture_nets(deck)
+    lines, on = aperture_nets(bisection_deck())
     assert sorted(on["q"]) == ["Cw_q", "Xfe0", "Xsl"]
     assert on["qb"] == ["Xsl"]
     fe0 = next(f for f in lines if f[0] == "Xfe0")
@@ -374,8 +380,7 @@ def test_aperture_deck_loads_q_with_des2to8_first_flip_flop():
 
 
 def test_aperture_deck_clocks_the_slicer_as_the_lane():
-    deck = blocks.aperture_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3)
-    lines, on = aperture_nets(deck)
+    lines, on = aperture_nets(bisection_deck())
     rb = next(f for f in lines if f[0] == "Xrb")
     assert rb[1:] == ["ckd", "ckdb", "clk_s", "clk_sb", "vdd", "0", "rx_clkbuf"]
     sl = next(f for f in lines if f[0] == "Xsl")
@@ -394,20 +399,56 @@ def test_aperture_deck_clocks_the_slicer_as_the_lane():
     assert ca[5:] == cb[5:]
 
 
-def test_aperture_deck_reads_after_iref_settles():
-    deck = blocks.aperture_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3)
-    runs = [ln.split() for ln in deck.splitlines() if ln.strip().startswith("tran ")]
-    # a settling run of twenty cycles at least, then the bisection's runs from iref held at
-    # the value that it ends on
-    assert float(runs[0][2]) > 20e-9 + blocks.T_APERTURE_CK
-    assert deck.index("alter vhold dc = $&iref_settled") < deck.index("while ib")
-    assert "meas tran s_ir find v(iref)" in deck
-    shold = next(ln.split() for ln in deck.splitlines() if ln.startswith("Shold"))
-    assert shold[1:3] == ["iref_set", "iref"]
-    # the settling run's input alternates about the centre, so both decisions occur
+def test_aperture_settling_run_of_twenty_cycles():
+    deck = blocks.aperture_settle_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3,
+                                       ["sd", "sn0"])
+    run = next(ln.split() for ln in deck.splitlines() if ln.startswith("tran "))
+    assert float(run[2]) > 20e-9 + blocks.T_APERTURE_CK
+    # iref is read 50 ps before the rise of clk_s that follows the twentieth cycle
+    assert "meas tran s_ck when v(clk_s)=$&half rise=1 td=2.0280e-08" in deck
+    assert "let t_hold = s_ck - 5.000e-11" in deck
+    assert "meas tran s_iref find v(iref) at=$&t_hold" in deck
+    # the trim DAC's nodes as far before that edge as the bisection runs start before theirs
+    assert "meas tran s_1 find v(xtd.sn0) at=2.0000e-08" in deck
+    assert "let const.state[3] = s_1" in deck
+    # the input alternates about the centre, so both decisions occur
     pwl = next(ln for ln in deck.splitlines() if ln.startswith("Vdp"))
-    levels = sorted({float(v) for v in pwl[pwl.index("(") + 1:-1].split()[1::2]})
-    assert levels == pytest.approx([(1e-3 - 5e-3) / 2, (1e-3 + 5e-3) / 2])
+    values = [float(v) for v in pwl[pwl.index("(") + 1:-1].split()[1::2]]
+    assert sorted(set(values)) == pytest.approx([(1e-3 - 5e-3) / 2, (1e-3 + 5e-3) / 2])
+    assert len(values) == 2 * 20 + 1
+
+
+def test_aperture_deck_starts_from_the_settled_trim_dac():
+    deck = bisection_deck()
+    assert ".ic v(xtd.sd)=0.006 v(xtd.sn0)=0.17" in deck
+    assert "Vhold iref_set 0 dc 0.811" in deck
+    # iref let go 50 ps before the first rise of clk_s (0.28 ns at the source, 300 ps of delay)
+    assert "Vhctl hctl 0 pwl(0 1 5.3000e-10 1 5.4000e-10 0)" in deck
+    shold = next(ln.split() for ln in deck.splitlines() if ln.startswith("Shold"))
+    assert shold[1:4] == ["iref_set", "iref", "hctl"]
+    # the step sits around the second rise, and iref is compared 50 ps before it
+    assert "let t1 = 1.580000e-09 + mid - 10e-12" in deck
+    assert "meas tran a_iref find v(iref) at=1.530000e-09" in deck
+    assert "let const.iref_moved[ib] = a_iref - 0.811" in deck
+
+
+def test_trim_dac_nodes_less_its_pins(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt other a b\nR1 a n9 1\n.ends other\n"
+                   ".subckt trim_dac iref trp trn vdd vss\n"
+                   "Xdio iref iref sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=14 m=14\n"
+                   "Xsw sd vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42\n"
+                   "+ l=0.15\n"
+                   "Mun trn iref sn0 vss nmos w=1\n"
+                   "Cw sn0 0 1f\n"
+                   ".ends trim_dac\n")
+    assert blocks.trim_dac_nodes(net) == ["sd", "sn0"]
+    net.write_text(".subckt trim_dac iref trp trn vdd vss\nQ1 trp iref sd npn\n.ends trim_dac\n")
+    with pytest.raises(BlockError, match="no known kind"):
+        blocks.trim_dac_nodes(net)
+    net.write_text(".subckt slicer a b\nR1 a b 1\n.ends slicer\n")
+    with pytest.raises(BlockError, match="lacks trim_dac"):
+        blocks.trim_dac_nodes(net)
 
 
 def test_iref_held_near_its_settled_value():
@@ -421,21 +462,48 @@ def test_iref_held_near_its_settled_value():
         blocks.iref_held([0.0, float("nan")])
 
 
-def test_aperture_fails_when_iref_left_its_settled_value(tmp_path, monkeypatch):
-    net = tmp_path / "cells.spice"
-    cells = blocks.APERTURE_CELLS
-    net.write_text("".join(f".subckt {c} a b\nR1 a b 1\n.ends {c}\n" for c in cells))
+def fake_runs(monkeypatch, moved, state=(300e-12, 0.811)):
     offset = np.array([50, -100, 0, 40, 45, 42]) * 1e-12
-    runs = {"offset": offset, "first": np.zeros(6), "flipped": np.array([0, 1, 1, 1, 0, 1]) * VDD}
+    runs = {"offset": offset, "first": np.zeros(6), "flipped": np.array([0, 1, 1, 1, 0, 1]) * VDD,
+            "iref_moved": np.full(6, moved)}
+    decks = {}
 
-    def table(deck, workdir, name, vectors, moved):
-        assert set(vectors) == set(runs) | {"iref_moved"}
-        return runs | {"iref_moved": np.full(6, moved)}
+    def table(deck, workdir, name, vectors):
+        decks[name] = deck
+        if name == "aperture_settle":
+            assert vectors == ["state"]
+            return {"state": np.array(state)}
+        assert set(vectors) == set(runs)
+        return runs
 
-    monkeypatch.setattr(blocks, "run_table", lambda *a: table(*a, moved=1e-3))
+    monkeypatch.setattr(blocks, "run_table", table)
+    return decks
+
+
+def cells_netlist(tmp_path, cells):
+    net = tmp_path / "cells.spice"
+    net.write_text("".join(f".subckt {c} a b\nR1 a b 1\n.ends {c}\n" for c in cells))
+    return net
+
+
+def test_aperture_from_the_settled_state(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch, 1e-3)
+    net = cells_netlist(tmp_path, blocks.APERTURE_CELLS)
     assert blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0) == pytest.approx(43.5)
-    monkeypatch.setattr(blocks, "run_table", lambda *a: table(*a, moved=-13e-3))
+    assert "Vhold iref_set 0 dc 0.811" in decks["aperture"]
+
+
+def test_aperture_fails_when_iref_left_its_settled_value(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, -13e-3)
+    net = cells_netlist(tmp_path, blocks.APERTURE_CELLS)
     with pytest.raises(BlockError, match="iref stands 13.00 mV"):
+        blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0)
+
+
+def test_aperture_fails_on_a_short_settled_state(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, 0.0, state=(300e-12,))
+    net = cells_netlist(tmp_path, blocks.APERTURE_CELLS)
+    with pytest.raises(BlockError, match="settling run wrote 1 values for 2"):
         blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0)
 
 
