@@ -739,32 +739,14 @@ Xfbp fbk cksb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=
 
 T_APERTURE_CK = 0.28e-9      # the aperture deck's first clock edge at the source
 APERTURE_SETTLE = 20         # clock cycles of the settling run
-T_HOLD = 50e-12              # iref let go this long before the first rise of clk_s
-IREF_SETTLED = 2e-3          # V: iref at the measured edge within this of the settling run's
+APERTURE_FREE = {"ncm", "sp", "sm", "inp", "inn", "ca", "cb"}   # set by the sources, not the state
+IREF_SETTLED = 2e-3          # V: iref's move over the first cycle of a bisection run, at most
 APERTURE_VECTORS = ["offset", "flipped", "first", "iref_moved"]
 
 
-def trim_dac_nodes(netlist) -> list[str]:
-    """The trim DAC's own nodes, less its pins."""
-    text = pathlib.Path(netlist).read_text()
-    head = re.search(r"(?im)^\.subckt\s+trim_dac\s+([^\n]*)$", text)
-    if head is None:
-        raise BlockError("aperture: the netlist lacks trim_dac")
-    pins = {tok.lower() for tok in head.group(1).split() if "=" not in tok}
-    nodes = []
-    for line in subckt_bodies(text)["trim_dac"]:
-        tokens = [tok.lower() for tok in line.split() if "=" not in tok]
-        kind = tokens[0][0]
-        if kind == "x":
-            nets = tokens[1:-1]
-        elif kind == "m":
-            nets = tokens[1:5]
-        elif kind in "rcldbvi":
-            nets = tokens[1:3]
-        else:
-            raise BlockError(f"aperture: trim_dac's element {tokens[0]} is of no known kind")
-        nodes += [n for n in nets if n not in pins and n != "0" and n not in nodes]
-    return nodes
+def aperture_levels(centre_v: float, half_step_v: float) -> tuple[float, float]:
+    """Each input's offset from vdd/2 below and above the threshold (V)."""
+    return (centre_v - half_step_v) / 2, (centre_v + half_step_v) / 2
 
 
 def aperture_circuit(header, netlist, title: str, input_pwl: str) -> list[str]:
@@ -794,21 +776,39 @@ def aperture_circuit(header, netlist, title: str, input_pwl: str) -> list[str]:
     return lines
 
 
+def aperture_names_deck(header, netlist) -> str:
+    lines = aperture_circuit(header, netlist, "blocks: slicer aperture, node names", "0 0")
+    return "\n".join(lines + operating_point_tail("aperture_names", [])) + "\n"
+
+
+def aperture_nodes(log: str) -> list[str]:
+    """The nodes of the aperture circuit that a bisection run starts on, from `print all`."""
+    nodes = []
+    for name, value in printed_nodes(log):
+        if name in APERTURE_FREE:
+            continue
+        try:
+            float(value)
+        except ValueError as e:
+            raise BlockError(f"aperture: {name} = {value} is no node voltage") from e
+        nodes.append(name)
+    for must in ("iref", "clk_s", "clk_sb", "q", "trp", "trn"):
+        if must not in nodes:
+            raise BlockError(f"aperture: the operating point lists no {must}")
+    return nodes
+
+
 def aperture_settle_deck(header, netlist, centre_v: float, nodes: list[str],
                          half_step_v: float = 5e-3) -> str:
-    """Twenty cycles of alternating decisions, and the state that starts each bisection run."""
-    # iref is read 50 ps before a rise of clk_s, where the bisection runs let it go. The trim
-    # DAC's other nodes are read as far before that rise as the bisection runs start before
-    # their first, so that they drift alike until it.
-    lo_v = (centre_v - half_step_v) / 2
-    hi_v = (centre_v + half_step_v) / 2
+    """Twenty cycles of alternating decisions, ending where a bisection run starts."""
+    lo_v, hi_v = aperture_levels(centre_v, half_step_v)
     edges = [T_APERTURE_CK + k * TCK for k in range(APERTURE_SETTLE + 1)]
     levels = [hi_v if k % 2 else lo_v for k in range(APERTURE_SETTLE + 1)]
     pwl = [f"0 {lo_v:.6e}"]
     for k in range(1, APERTURE_SETTLE + 1):
         pwl += [f"{edges[k - 1] + 0.8e-9:.4e} {levels[k - 1]:.6e}",
                 f"{edges[k - 1] + 0.84e-9:.4e} {levels[k]:.6e}"]
-    lines = aperture_circuit(header, netlist, "blocks: slicer aperture, trim DAC settling run",
+    lines = aperture_circuit(header, netlist, "blocks: slicer aperture, settling run",
                              " ".join(pwl))
     lines += [
         ".control",
@@ -816,43 +816,34 @@ def aperture_settle_deck(header, netlist, centre_v: float, nodes: list[str],
         "set wr_vecnames",
         "option numdgt=12",
         "let half = @vdd[dc]/2",
-        f"let state = vector({len(nodes) + 2})*0",
-        f"tran 2p {edges[-1] + 0.9e-9:.4e}",
-        f"meas tran s_ck when v(clk_s)=$&half rise=1 td={edges[-1]:.4e}",
-        f"let const.state[0] = s_ck - {edges[-1]:.4e}",
-        f"let t_hold = s_ck - {T_HOLD:.3e}",
-        "meas tran s_iref find v(iref) at=$&t_hold",
-        "let const.state[1] = s_iref",
+        f"let state = vector({len(nodes) + 1})*0",
+        f"tran 2p {edges[-1] - T_APERTURE_CK:.4e}",
+        f"meas tran s_ck when v(clk_s)=$&half rise=1 td={edges[-2]:.4e}",
+        f"let const.state[0] = s_ck - {edges[-2]:.4e}",
+        "let last = length(time) - 1",
+        *[f"let const.state[{i + 1}] = v({n})[$&last]" for i, n in enumerate(nodes)],
+        *control_tail("aperture_settle", ["state"]),
+        ".endc",
+        ".end",
     ]
-    for k, node in enumerate(nodes):
-        lines += [f"meas tran s_{k} find v(xtd.{node}) at={edges[-1] - T_APERTURE_CK:.4e}",
-                  f"let const.state[{k + 2}] = s_{k}"]
-    lines += [*control_tail("aperture_settle", ["state"]), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def aperture_deck(header, netlist, centre_v: float, start: dict, half_step_v: float = 5e-3,
                   nbis: int = 12, early: float = -250e-12, late: float = 350e-12) -> str:
-    """Bisection runs from the settling run's state: start holds clock_delay (s), iref (V) and
-    the trim DAC's nodes (V)."""
-    lo_v = (centre_v - half_step_v) / 2
-    hi_v = (centre_v + half_step_v) / 2
+    """Bisection runs, each continuing the settling run: start holds clock_delay (s) and the
+    node voltages (V)."""
+    lo_v, hi_v = aperture_levels(centre_v, half_step_v)
     t_edge = TCK + T_APERTURE_CK + start["clock_delay"]
-    t_let = T_APERTURE_CK + start["clock_delay"] - T_HOLD
     lines = aperture_circuit(header, netlist,
                              "blocks: slicer aperture from an input step around the clock edge",
                              f"0 {lo_v:.6e} 1n {lo_v:.6e}")
     lines += [
-        "* The trim DAC starts where the settling run left it, and iref is held at its value 50 ps",
-        "* before a rise of clk_s until as long before the first, so that both decisions see the",
-        "* settled trim current without twenty cycles a run.",
-        f"Vhold iref_set 0 dc {start['iref']:.9g}",
-        f"Vhctl hctl 0 pwl(0 1 {t_let:.4e} 1 {t_let + 10e-12:.4e} 0)",
-        "Shold iref_set iref hctl 0 hold_switch",
-        ".model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+        "* Every node starts where the settling run ended, at the same clock phase, so that both",
+        "* decisions see the trim DAC settled without twenty cycles a run.",
     ]
-    if start["nodes"]:
-        lines.append(".ic " + " ".join(f"v(xtd.{n})={v:.9g}" for n, v in start["nodes"].items()))
+    items = [f"v({n})={v:.9g}" for n, v in start["nodes"].items()]
+    lines += [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
     lines += [
         ".control",
         "let vddv = @vdd[dc]",
@@ -873,13 +864,14 @@ def aperture_deck(header, netlist, centre_v: float, start: dict, half_step_v: fl
         "  let vdi = v(inp) - v(inn)",
         f"  meas tran a_in when vdi={centre_v:.6e} cross=1",
         "  meas tran a_ck when v(clk_s)=half rise=2",
-        f"  meas tran a_q1 find v(q) at={t_edge - T_HOLD:.6e}",
-        f"  meas tran a_q2 find v(q) at={t_edge + TCK - T_HOLD:.6e}",
-        f"  meas tran a_iref find v(iref) at={t_edge - T_HOLD:.6e}",
+        f"  meas tran a_q1 find v(q) at={t_edge - 50e-12:.6e}",
+        f"  meas tran a_q2 find v(q) at={t_edge + TCK - 50e-12:.6e}",
+        f"  meas tran a_iref0 find v(iref) at={t_edge - TCK - 50e-12:.6e}",
+        f"  meas tran a_iref1 find v(iref) at={t_edge - 50e-12:.6e}",
         "  let const.offset[ib] = a_in - a_ck",
         "  let const.first[ib] = a_q1",
         "  let const.flipped[ib] = a_q2",
-        f"  let const.iref_moved[ib] = a_iref - {start['iref']:.9g}",
+        "  let const.iref_moved[ib] = a_iref1 - a_iref0",
         "  if a_q2 > half",
         "    let lo = mid",
         "  else",
@@ -902,15 +894,15 @@ APERTURE_CELLS = ["slicer", "trim_dac", "dffr", "rx_clkbuf"]
 
 
 def aperture_runs(header, netlist, workdir, centre_v, **search) -> dict:
-    """The settling run, then the bisection runs from its state."""
-    nodes = trim_dac_nodes(netlist)
+    """The settling run, then the bisection runs from its end state."""
+    sim.run_deck(aperture_names_deck(header, netlist), workdir, "aperture_names", ["r_done"])
+    nodes = aperture_nodes((workdir / "aperture_names.log").read_text())
     state = run_table(aperture_settle_deck(header, netlist, centre_v, nodes), workdir,
                       "aperture_settle", ["state"])["state"]
-    if len(state) != len(nodes) + 2 or not np.all(np.isfinite(state)):
+    if len(state) != len(nodes) + 1 or not np.all(np.isfinite(state)):
         raise BlockError(f"aperture: the settling run wrote {len(state)} values for "
-                         f"{len(nodes) + 2}")
-    start = {"clock_delay": float(state[0]), "iref": float(state[1]),
-             "nodes": dict(zip(nodes, (float(v) for v in state[2:])))}
+                         f"{len(nodes) + 1}")
+    start = {"clock_delay": float(state[0]), "nodes": dict(zip(nodes, map(float, state[1:])))}
     data = run_table(aperture_deck(header, netlist, centre_v, start, **search), workdir,
                      "aperture", APERTURE_VECTORS)
     iref_held(data["iref_moved"])
@@ -926,13 +918,13 @@ def aperture(header, netlist, workdir, vdd, centre_v) -> float:
 
 
 def iref_held(moved) -> None:
-    """Each bisection run's iref before the measured edge against the settling run's (V)."""
+    """iref's move over the first cycle of each bisection run (V), which is settled if small."""
     moved = np.asarray(moved, dtype=float)
     if moved.size == 0:
         raise BlockError("aperture: no run read iref")
     if not np.all(np.abs(moved) <= IREF_SETTLED):
-        raise BlockError(f"aperture: iref stands {1e3 * np.max(np.abs(moved)):.2f} mV from its "
-                         f"settled value at the measured edge")
+        raise BlockError(f"aperture: iref moved {1e3 * np.max(np.abs(moved)):.2f} mV over a "
+                         f"bisection run's first cycle, so it started unsettled")
 
 
 def aperture_from_runs(offset, first, flipped, vdd) -> float:

@@ -350,7 +350,7 @@ def test_aperture_bad_trials_fail():
         blocks.aperture_from_runs(offset, np.zeros(3), [VDD, 0, VDD], VDD)     # not monotonic
 
 
-START = {"clock_delay": 300e-12, "iref": 0.811, "nodes": {"sd": 0.006, "sn0": 0.17}}
+START = {"clock_delay": 300e-12, "nodes": {"iref": 0.811, "xtd.sn0": 0.17, "clk_s": 1.8}}
 
 
 def aperture_nets(deck):
@@ -401,16 +401,14 @@ def test_aperture_deck_clocks_the_slicer_as_the_lane():
 
 def test_aperture_settling_run_of_twenty_cycles():
     deck = blocks.aperture_settle_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3,
-                                       ["sd", "sn0"])
+                                       ["iref", "xtd.sn0"])
     run = next(ln.split() for ln in deck.splitlines() if ln.startswith("tran "))
-    assert float(run[2]) > 20e-9 + blocks.T_APERTURE_CK
-    # iref is read 50 ps before the rise of clk_s that follows the twentieth cycle
-    assert "meas tran s_ck when v(clk_s)=$&half rise=1 td=2.0280e-08" in deck
-    assert "let t_hold = s_ck - 5.000e-11" in deck
-    assert "meas tran s_iref find v(iref) at=$&t_hold" in deck
-    # the trim DAC's nodes as far before that edge as the bisection runs start before theirs
-    assert "meas tran s_1 find v(xtd.sn0) at=2.0000e-08" in deck
-    assert "let const.state[3] = s_1" in deck
+    # twenty cycles, ending at the bisection runs' starting phase: 0.28 ns before an edge
+    assert run[2] == "2.0000e-08"
+    assert "meas tran s_ck when v(clk_s)=$&half rise=1 td=1.9280e-08" in deck
+    assert "let const.state[0] = s_ck - 1.9280e-08" in deck
+    assert "let const.state[2] = v(xtd.sn0)[$&last]" in deck
+    assert "let state = vector(3)*0" in deck
     # the input alternates about the centre, so both decisions occur
     pwl = next(ln for ln in deck.splitlines() if ln.startswith("Vdp"))
     values = [float(v) for v in pwl[pwl.index("(") + 1:-1].split()[1::2]]
@@ -418,43 +416,32 @@ def test_aperture_settling_run_of_twenty_cycles():
     assert len(values) == 2 * 20 + 1
 
 
-def test_aperture_deck_starts_from_the_settled_trim_dac():
+def test_aperture_deck_continues_the_settling_run():
     deck = bisection_deck()
-    assert ".ic v(xtd.sd)=0.006 v(xtd.sn0)=0.17" in deck
-    assert "Vhold iref_set 0 dc 0.811" in deck
-    # iref let go 50 ps before the first rise of clk_s (0.28 ns at the source, 300 ps of delay)
-    assert "Vhctl hctl 0 pwl(0 1 5.3000e-10 1 5.4000e-10 0)" in deck
-    shold = next(ln.split() for ln in deck.splitlines() if ln.startswith("Shold"))
-    assert shold[1:4] == ["iref_set", "iref", "hctl"]
-    # the step sits around the second rise, and iref is compared 50 ps before it
+    assert ".ic v(iref)=0.811 v(xtd.sn0)=0.17 v(clk_s)=1.8" in deck
+    # the step sits around the second rise of clk_s (0.28 ns at the source, 300 ps of delay);
+    # iref is compared 50 ps before each of the two rises
     assert "let t1 = 1.580000e-09 + mid - 10e-12" in deck
-    assert "meas tran a_iref find v(iref) at=1.530000e-09" in deck
-    assert "let const.iref_moved[ib] = a_iref - 0.811" in deck
+    assert "meas tran a_iref0 find v(iref) at=5.300000e-10" in deck
+    assert "meas tran a_iref1 find v(iref) at=1.530000e-09" in deck
+    assert "let const.iref_moved[ib] = a_iref1 - a_iref0" in deck
 
 
-def test_trim_dac_nodes_less_its_pins(tmp_path):
-    net = tmp_path / "cells.spice"
-    net.write_text(".subckt other a b\nR1 a n9 1\n.ends other\n"
-                   ".subckt trim_dac iref trp trn vdd vss\n"
-                   "Xdio iref iref sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=14 m=14\n"
-                   "Xsw sd vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42\n"
-                   "+ l=0.15\n"
-                   "Mun trn iref sn0 vss nmos w=1\n"
-                   "Cw sn0 0 1f\n"
-                   ".ends trim_dac\n")
-    assert blocks.trim_dac_nodes(net) == ["sd", "sn0"]
-    net.write_text(".subckt trim_dac iref trp trn vdd vss\nQ1 trp iref sd npn\n.ends trim_dac\n")
-    with pytest.raises(BlockError, match="no known kind"):
-        blocks.trim_dac_nodes(net)
-    net.write_text(".subckt slicer a b\nR1 a b 1\n.ends slicer\n")
-    with pytest.raises(BlockError, match="lacks trim_dac"):
-        blocks.trim_dac_nodes(net)
+def test_aperture_nodes_from_the_operating_point():
+    log = "\n".join(["iref = 7.497e-01", "vdd = 1.8", "ca = 0", "sp = 8.98e-01", "ncm = 0.9",
+                     "t5_src = 1.8", "inp = 0.898", "vdd#branch = -1e-04", "clk_s = 1e-07", "clk_sb = 1.8",
+                     "q = 1.8", "trp = 1.7", "trn = 1.7", "xtd.sn0 = 0.514"])
+    assert blocks.aperture_nodes(log) == ["iref", "clk_s", "clk_sb", "q", "trp", "trn", "xtd.sn0"]
+    with pytest.raises(BlockError, match="lists no trn"):
+        blocks.aperture_nodes(log.replace("trn = 1.7", ""))
+    with pytest.raises(BlockError, match="no node voltage"):
+        blocks.aperture_nodes(log.replace("xtd.sn0 = 0.514", "xtd.sn0 = nan?"))
 
 
 def test_iref_held_near_its_settled_value():
     blocks.iref_held([1.9e-3, -1.9e-3, 0.0])
     for moved in ([0.0, 2.5e-3], [2.5e-3, 0.0], [0.0, -2.5e-3], [-13e-3] * 12):
-        with pytest.raises(BlockError, match="settled value"):
+        with pytest.raises(BlockError, match="started unsettled"):
             blocks.iref_held(moved)
     with pytest.raises(BlockError):
         blocks.iref_held([])
@@ -462,11 +449,15 @@ def test_iref_held_near_its_settled_value():
         blocks.iref_held([0.0, float("nan")])
 
 
-def fake_runs(monkeypatch, moved, state=(300e-12, 0.811)):
+def fake_runs(monkeypatch, moved, state=(300e-12, 0.811, 1.8, 1.8, 1.8, 1.7, 1.7)):
     offset = np.array([50, -100, 0, 40, 45, 42]) * 1e-12
     runs = {"offset": offset, "first": np.zeros(6), "flipped": np.array([0, 1, 1, 1, 0, 1]) * VDD,
             "iref_moved": np.full(6, moved)}
     decks = {}
+
+    def names(deck, workdir, name, saved):
+        (workdir / "aperture_names.log").write_text("\n".join(
+            f"{n} = 1" for n in ("iref", "clk_s", "clk_sb", "q", "trp", "trn")))
 
     def table(deck, workdir, name, vectors):
         decks[name] = deck
@@ -476,6 +467,7 @@ def fake_runs(monkeypatch, moved, state=(300e-12, 0.811)):
         assert set(vectors) == set(runs)
         return runs
 
+    monkeypatch.setattr(blocks.sim, "run_deck", names)
     monkeypatch.setattr(blocks, "run_table", table)
     return decks
 
@@ -490,20 +482,20 @@ def test_aperture_from_the_settled_state(tmp_path, monkeypatch):
     decks = fake_runs(monkeypatch, 1e-3)
     net = cells_netlist(tmp_path, blocks.APERTURE_CELLS)
     assert blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0) == pytest.approx(43.5)
-    assert "Vhold iref_set 0 dc 0.811" in decks["aperture"]
+    assert ".ic v(iref)=0.811 v(clk_s)=1.8" in decks["aperture"]
 
 
 def test_aperture_fails_when_iref_left_its_settled_value(tmp_path, monkeypatch):
     fake_runs(monkeypatch, -13e-3)
     net = cells_netlist(tmp_path, blocks.APERTURE_CELLS)
-    with pytest.raises(BlockError, match="iref stands 13.00 mV"):
+    with pytest.raises(BlockError, match="iref moved 13.00 mV"):
         blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0)
 
 
 def test_aperture_fails_on_a_short_settled_state(tmp_path, monkeypatch):
     fake_runs(monkeypatch, 0.0, state=(300e-12,))
     net = cells_netlist(tmp_path, blocks.APERTURE_CELLS)
-    with pytest.raises(BlockError, match="settling run wrote 1 values for 2"):
+    with pytest.raises(BlockError, match="settling run wrote 1 values for 7"):
         blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0)
 
 
