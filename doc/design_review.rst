@@ -759,7 +759,7 @@ Review of the signed-off lane
 
 A reading of the lane after its release checks, in three parts: the circuits in operation and
 at the range's ends, the project's rules, and the clock path's options. Runs outside CI are
-named where a case rests on one. Z9 to Z11 change the clock path and are to come; each stands in
+named where a case rests on one. Z9 and Z11 change the clock path and are to come; each stands in
 signoff/pending.
 
 .. list-table::
@@ -852,9 +852,15 @@ signoff/pending.
      - The decision and aperture benches clock the slicer from an ideal ramp and read it before
        iref has settled.
      - risk
-     - To come: both benches clocked through rx_clkbuf with its lane load, read after iref
-       settles.
-     - To come (signoff/pending, review-Z10).
+     - Both benches drive rx_clkbuf from inverters sized as dline's output drivers, with the
+       odd slicer, des2to8's clock buffers and fe0 as its load. The decision bench measures
+       after twenty cycles. The aperture bench starts each bisection run from the end state of a
+       twenty-cycle run and fails when iref moves more than 2 mV over a run's first cycle.
+     - ``signoff sim signoff/slicer.toml decision --corner tt,ss`` and ``--corner ff`` at
+       88001f6: decision_time 350.8 ps (ss), decision_time_cold 375.7 ps, against 362.8 and
+       388.8 ps on the ramp (clean CI at 9ac447b). ``signoff sim signoff/lane.toml model
+       --corner tt`` at ac6e236: aperture 40.2 ps against 43.6 ps at 1d63daf. pytest
+       tests/test_blocks.py and tests/test_undecided.py.
    * - Z11
      - The clock path holds 4.5 UI of delay that nothing tracks, and user-mode margins come
        out negative over the range.

@@ -73,6 +73,21 @@ def test_decision_counts_reads_between_the_rails(tmp_path, thr0, window, undecid
     assert 0 < figures["tcq_ps"] < 100
 
 
+def test_decision_bench_clocks_the_slicer_as_the_lane():
+    deck = (ROOT / "benches" / "decision.sp").read_text()
+    lines = [ln.split() for ln in deck.splitlines() if ln and ln[0] not in "*.+"]
+    on = {}
+    for f in lines:
+        for net in f[1:]:
+            on.setdefault(net, []).append(f[0])
+    assert ".include $ROOT/spice/rx_clkbuf.sp" in deck
+    assert sorted(on["clk_s"]) == ["Xcs1n", "Xcs1p", "Xrb", "Xsl"]
+    assert sorted(on["clk_sb"]) == ["Xcb1n", "Xcb1p", "Xrb", "Xso"]
+    # the first decision measured follows 21 clock edges, at 0.3 to 20.3 ns
+    tds = [float(m) for m in re.findall(r"td=([0-9.]+)n", deck)]
+    assert min(tds) == pytest.approx(21.3)
+
+
 # --- slicer bench -----------------------------------------------------------------------------
 
 def slicer(tmp_path, window):

@@ -271,6 +271,11 @@ the real load (des2to8's first flip-flop and 4.5 fF of route on q, qb unloaded).
 | ff, 1.89 V, −40 °C | 230.4 | 224.4 | 182.7 | 0.09 | 0.10 |
 | ss, 1.71 V, −40 °C | 458.2 | 447.8 | 388.8 | 0.45 | 0.26 |
 
+The figures above were taken with clk from a 40 ps ramp through 100 Ω. Clocked as in the lane, from
+rx_clkbuf with both slicers and des2to8's clock buffers on its outputs, and read after iref has
+settled, the new latch takes 253.9, 350.8, 178.7 and 375.7 ps at the same four points (`signoff sim
+signoff/slicer.toml decision` at 88001f6).
+
 The faster sn and rn precharge (2.5 µm) is part of the change: with 1.5 µm and the larger first
 inverters, sn and rn were not back at vdd by the next edge at ss, −40 °C, and the memory there was
 1.4 mV. So are the first inverters' 0.84 µm nfets, the second inverters' 2 µm pfets and the 2 µm
@@ -289,7 +294,7 @@ adds 5 to 6 fF to sn, rn, trp, trn, q and qb. With the inputs at vdd/2 (0.855 V)
 threshold at 0.563 V, the tail sits at 55 to 75 mV while the pair integrates, so Vgs is 0.77 to
 0.79 V and the pair runs at 28 to 34 µA/µm, a gm/ID of about 8 in the sizing table and 8.1 to 8.6
 on the device. The other sizes come from transient sweeps of the cell at ss. The architecture's
-250 ps budget for the decision at ss is not met (362.8 ps), in part because of the trim DAC's drains
+250 ps budget for the decision at ss is not met (350.8 ps), in part because of the trim DAC's drains
 and common-mode sink on trp and trn. The routes to trim_dac, des2to8, the clock buffer and rx_term
 carry their wire loads outside the cell.
 
@@ -420,7 +425,7 @@ and the figures it prints.
 | deck | drives | loads | figures |
 |---|---|---|---|
 | slicer.sp | slicer and trim_dac. Inputs at vdd/2 through 200 Ω and 30 µm each, clk a 1 GHz pulse with 40 ps edges through 100 Ω and 50 µm, iref 20 µA, code bits static through 1 kΩ. | des2to8's first flip-flop (dffr) and 30 µm on q, clocked by a complementary pulse through 100 Ω, 50 µm and des2to8's two-inverter clock buffer with its 40 µm, and 10 µm on the flip-flop's output. qb is unloaded, as in the lane. | raw_offset_mv, trim_code, trimmed_offset_mv, trim_range_mv, lsb_mv, thr_code0_mv, thr_code63_mv, thr_res_mv, unclear_decisions |
-| decision.sp | slicer, with trim_dac at code 32 from its schematic as its load. ±5 mV through 200 Ω and 30 µm each, clk as in slicer.sp. | as in slicer.sp | tcq_rise_ps, tcq_fall_ps, tcq_ps, wrong_decisions, undecided_reads |
+| decision.sp | slicer on clk_s, with trim_dac at code 32 from its schematic as its load. ±5 mV through 200 Ω and 30 µm each, twenty cycles of the pattern before the ten decisions measured. rx_clkbuf from its schematic, its inputs from a 1 GHz pulse with 30 ps edges through two inverters sized as dline's output drivers (n 0.42 and 0.84 µm, p twice that, with dline's cross pair and 50 µm). | the odd slicer and its own trim DAC on clk_sb and the same inputs, des2to8's two-inverter clock buffers on clk_s and clk_sb with their routes and their flip-flops' clock inverters, and des2to8's first flip-flop (dffr) and 30 µm on q, qb unloaded, as in the lane | tcq_rise_ps, tcq_fall_ps, tcq_ps, wrong_decisions, undecided_reads |
 | dffr.sp | dffr as des2to8's fe0. d through 200 Ω with 40 ps edges and 30 µm, ck a 1 GHz pulse with 40 ps edges through 100 Ω, 50 µm and des2to8's clk_sb buffer with its 40 µm and the clock inverters of fa and fb, rst_n high through 1 kΩ. | fe1's d pin (a dffr with its master open) and 10 µm on q, qb unloaded | tcq_rise_ps, tcq_fall_ps, tcq_ps, setup_rise_ps, setup_fall_ps, setup_ps, hold_rise_ps, hold_fall_ps, hold_ps |
 | delay.sp | dline and rx_clkbuf on a supply of their own. A 1 GHz clock with 30 ps edges through an inverter pair that stands for clk_amp's output stage (n 1, p 2.55 µm, with a weak cross pair) and 50 µm, each code bit from its own source through 1 kΩ. | per phase, a slicer's clock input (an inverter of n 4, p 8 µm, about 15 fF) and des2to8's (n 5, p 10 µm, about 19 fF), each loaded by a 5 fF MIM | range_ps, max_step_ps, min_step_ps, dcd_added_ps, dcd_se_ps, phase_skew_ps, delay0_ps, delay127_ps, sum_err_steps, glitch_runts, glitch_extra_edges, power_c0_mw, power_c63_mw, power_c64_mw, power_c127_mw, and delay_table.txt in the run folder |
 | clkamp.sp | rx_term and clk_amp, twice, each clk_amp on a supply of its own. A 1 GHz sine around vdd/2 from 1 kΩ a leg into 150 fF pads, 180 mVppd at the pads for copy A and 300 mVppd for copy B, iref 20 µA. | two inverters in series (n 1, p 2 µm) on each output | delay_ps, delay_rise_ps, delay_fall_ps, duty_pct, dcd_ps, power_uw, vppd_pad_mv, ck_low_mv, ck_high_mv, ck_swing_mv, period_ps, ck_rises, and copy B's delay, duty, distortion, power and pad swing with the suffix _300 |
@@ -579,10 +584,15 @@ lane saves both clocks and fails when clk_sb does not rise within a quarter UI o
 prints the mean of that skew as clock_skew_ps. In the clock-path bench, lat_e_ps runs from ck1's
 rising edge through cka's rise to clk_s's rise, and lat_o_ps from ck1's falling edge through cka's
 fall to clk_sb's rise, each with the aperture added. dcd_ps is lat_o_ps − lat_e_ps. The aperture
-bench steps the input around the second of two clock edges and bisects for the latest step that
-the decision still takes. q drives des2to8's first flip-flop (a dffr with d = q) on the
-complement clock through des2to8's two-inverter buffer, with 4.5 fF of route on q and 1.5 fF on
-the flop's output, and qb drives nothing, as in the lane.
+bench clocks the slicer as the decision bench does, through rx_clkbuf with the lane's load on
+clk_s and clk_sb. It steps the input around the second of two clock edges and bisects for the
+latest step that the decision still takes. q drives des2to8's first flip-flop (a dffr with d = q)
+on clk_sb through des2to8's two-inverter buffer, with 4.5 fF of route on q and 1.5 fF on the flop's
+output, and qb drives nothing, as in the lane. A settling run of twenty cycles of alternating
+decisions comes first, and every bisection run starts from its end state (`.ic` on every node
+that no source sets), because iref and the floating sources of the trim DAC's switched-off sinks
+take some 15 cycles to settle. A bisection run fails when iref moves more than 2 mV over its first
+cycle.
 
 With `--held`, the block benches and training run at the locked corner's point, and the aperture
 bench runs once more at the row's own supply and temperature, because the slicer is slower away

@@ -160,6 +160,42 @@ Each first cut that did not work, with its cause and its fix, newest last within
   in 20 seeds. The same sample's deck run by plain ngspice gave none, with thresholds some
   0.2 mV apart, so the read lies on a threshold to within the bisection's 0.195 mV cell. Not
   fixed: the row stands in signoff/pending until the slicer is timed with the lane's clock.
+- The decision and aperture benches drove clk from a 40 ps ramp through 100 Ω and read the
+  decisions from the first cycles, while the lane clocks the slicer from rx_clkbuf into both
+  slicers and des2to8's clock buffers, and iref moves for some 15 cycles after the start. With
+  probe lines added to the decision deck of 88001f6, clk_s rose in 75 ps at tt and 94 ps at ss, −40 °C
+  (20 to 80 %), 271 and 340 ps after the source's edge, and iref's mean over a cycle went from
+  0.750 V at the operating point to 0.737 V (tt, code 32) and from 0.805 to 0.796 V (ss, −40 °C),
+  within 0.2 mV of its end by cycle 20. Fix: both benches drive rx_clkbuf from inverters sized as
+  dline's output drivers, with the odd slicer and its trim DAC on clk_sb, des2to8's clock buffers
+  on both phases and fe0 on q. The decision bench runs twenty cycles of its pattern before the
+  first decision it measures and reads each decision 50 ps before the next rise of clk_s. The
+  aperture bench runs twenty cycles once, and each bisection run starts from that run's end state,
+  failing if iref moves more than 2 mV over its first cycle.
+- Three cheaper starts for the aperture's bisection runs were tried and dropped, each read at tt
+  by `signoff sim signoff/lane.toml model --corner tt`. Holding iref at its settled value through
+  the operating point and letting it go at 50 ps left it 12.97 mV below that value at the measured
+  edge (aperture 39.10 ps, 64ecffb), and holding it until 50 ps before the first edge left it
+  2.86 mV below (39.39 ps, 6983670). The floating sources of the switched-off sinks sit at 0.51 V
+  at the operating point and at 0.09 to 0.17 V when running (probe lines added to the decision
+  deck of 88001f6, and the settling run at 7166c8d). Starting the trim DAC's own nodes from the
+  settling run as well still left 2.14 mV (40.50 ps, 7166c8d). Starting every node from the
+  settling run's end state at the same clock phase left 0.013 mV (40.20 ps, ac6e236).
+- Clock to q fell at every point on the lane's clock, and both rows stay met. The table gives
+  tcq_ps before (clean CI at 9ac447b) and after (`signoff sim signoff/slicer.toml decision
+  --corner tt,ss` and `--corner ff` at 88001f6). The deck takes about 2 CPU minutes a point
+  against 22 s.
+
+  | figure | tt | ss | ff | ss, −40 °C |
+  |---|---|---|---|---|
+  | tcq_ps before (ps) | 258.92 | 362.84 | 182.65 | 388.83 |
+  | tcq_ps after (ps) | 253.91 | 350.82 | 178.73 | 375.68 |
+
+  Row decision_time went from 362.84 to 350.82 ps (ss) and decision_time_cold from 388.83 to
+  375.68 ps, against 450 ps. The model bench's aperture at tt went from 43.61 ps (`signoff sim
+  signoff/lane.toml model --corner tt` at 1d63daf) to 40.20 ps (the same at ac6e236). The
+  aperture bench took some 114 s of wall time there against 25 s, and the clock bench 326.0 CPU s
+  against 237.8.
 
 ## Flip-flop and deserialiser (spice/dffr.sp, spice/des2to8.sp)
 
