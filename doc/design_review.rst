@@ -859,7 +859,8 @@ signoff/pending.
      - ``signoff sim signoff/slicer.toml decision --corner tt,ss`` and ``--corner ff`` at
        88001f6: decision_time 350.8 ps (ss), decision_time_cold 375.7 ps, against 362.8 and
        388.8 ps on the ramp (clean CI at 9ac447b). ``signoff sim signoff/lane.toml model
-       --corner tt`` at ac6e236: aperture 40.2 ps against 43.6 ps at 1d63daf. pytest
+       --corner tt`` at ac6e236: aperture 40.2 ps against 43.6 ps at 1d63daf, and ``--corner
+       ss`` at 1b9237e: 93.5 ps against 76.9 ps (clean CI at 9ac447b). pytest
        tests/test_blocks.py and tests/test_undecided.py.
    * - Z11
      - The clock path holds 4.5 UI of delay that nothing tracks, and user-mode margins come

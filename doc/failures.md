@@ -193,9 +193,11 @@ Each first cut that did not work, with its cause and its fix, newest last within
 
   Row decision_time went from 362.84 to 350.82 ps (ss) and decision_time_cold from 388.83 to
   375.68 ps, against 450 ps. The model bench's aperture at tt went from 43.61 ps (`signoff sim
-  signoff/lane.toml model --corner tt` at 1d63daf) to 40.20 ps (the same at ac6e236). The
-  aperture bench took some 114 s of wall time there against 25 s, and the clock bench 326.0 CPU s
-  against 237.8.
+  signoff/lane.toml model --corner tt` at 1d63daf) to 40.20 ps (the same at ac6e236). At ss it
+  went from 76.90 ps (lane bench in the clean CI at 9ac447b) to 93.52 ps (`signoff sim
+  signoff/lane.toml model --corner ss` at 1b9237e), and the lane's modelled decision instants move
+  later by as much. The aperture bench took some 114 s of wall time at tt against 25 s, and the
+  clock bench 326.0 CPU s against 237.8.
 
 ## Flip-flop and deserialiser (spice/dffr.sp, spice/des2to8.sp)
 
