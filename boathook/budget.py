@@ -120,10 +120,12 @@ def report(link: model.Link, route_mm: float, corner: str, path: pathlib.Path,
     ui = link.ui_ps
     t = result.best_phase_ps
     terms = model.worst_instant(link, result, t)
-    bare = model.pda(link, jitter_ps=0.0, dcd_mismatch_ps=0.0)
-    jittered = model.pda(link, dcd_mismatch_ps=0.0)
+    bare = model.pda(link, jitter_ps=0.0, dcd_mismatch_ps=0.0, skew_mismatch_ps=0.0)
+    jittered = model.pda(link, dcd_mismatch_ps=0.0, skew_mismatch_ps=0.0)
+    duty = model.pda(link, skew_mismatch_ps=0.0)
     w0 = span_ps(bare.phases_ps, bare.h_e_mv)
     w1 = span_ps(jittered.phases_ps, jittered.h_e_mv)
+    wd = duty.width_ui * ui
     w2 = result.width_ui * ui
     steps = np.diff(link.delay_ps)
     quantisation = float(np.max(np.abs(steps))) / 2
@@ -153,7 +155,8 @@ def report(link: model.Link, route_mm: float, corner: str, path: pathlib.Path,
         row("ISI and crosstalk closure, offset and sensitivity taken", -(ui - w0)),
         row(f"{result.jitter_ps:g} ps peak jitter, both sides", -(w0 - w1)),
         row(f"DCD between the slicers ({result.dcd_ps:.1f} ps, +-{result.dcd_mismatch_ps:g} ps "
-            f"mismatch)", -(w1 - w2)),
+            f"clk_amp mismatch)", -(w1 - wd)),
+        row(f"delay chains' spacing (+-{result.skew_mismatch_ps:g} ps mismatch)", -(wd - w2)),
         row(f"eye width (pda_width, {result.width_ui:.3f} UI)", w2),
         row("dline quantisation, half the largest step", -quantisation),
         row("slicer aperture window (allowance, not measured)", -APERTURE_PS),

@@ -22,6 +22,7 @@ from boathook import measure
 OFFSET_MV = 12.0            # trimmed offset, the slicer row's bound
 JITTER_PS = 30.0            # peak jitter, each side
 DCD_MISMATCH_PS = 15.0      # clock path's duty error with mismatch, row clk_amp_dcd
+SKEW_MISMATCH_PS = 10.0     # delay chains' spacing with mismatch, row ckb_skew
 
 # Assumptions of the error-rate estimate
 NOISE_MV_RMS = 1.0
@@ -293,7 +294,13 @@ class Pda:
     offset_mv: float
     jitter_ps: float
     dcd_mismatch_ps: float
+    skew_mismatch_ps: float
     dcd_ps: float
+
+    @property
+    def odd_spread_ps(self) -> float:
+        """The odd slicer's instant against the even one's, each side of the DCD."""
+        return self.dcd_mismatch_ps + self.skew_mismatch_ps
 
 
 def worst_xtalk(link: Link) -> tuple[float, float]:
@@ -379,9 +386,10 @@ def open_run(phases: np.ndarray, h: np.ndarray, k: int) -> tuple[float, float]:
 
 
 def pda(link: Link, offset_mv: float = OFFSET_MV, jitter_ps: float = JITTER_PS,
-        dcd_mismatch_ps: float = DCD_MISMATCH_PS) -> Pda:
+        dcd_mismatch_ps: float = DCD_MISMATCH_PS,
+        skew_mismatch_ps: float = SKEW_MISMATCH_PS) -> Pda:
     """Peak-distortion eye of both slicers on one delay code."""
-    if offset_mv < 0 or jitter_ps < 0 or dcd_mismatch_ps < 0:
+    if offset_mv < 0 or jitter_ps < 0 or dcd_mismatch_ps < 0 or skew_mismatch_ps < 0:
         raise ModelError("offset, jitter and mismatch allowances must be >= 0")
     ui = link.ui_ps
     dcd = link.clock["dcd_ps"]
@@ -389,8 +397,8 @@ def pda(link: Link, offset_mv: float = OFFSET_MV, jitter_ps: float = JITTER_PS,
     step = link.dt_ps / 4
     phases = t_peak + np.arange(-round(1.5 * ui / step), round(1.5 * ui / step) + 1) * step
     h_e = window_min(link, phases, -jitter_ps, jitter_ps, offset_mv)
-    h_o = window_min(link, phases, dcd - dcd_mismatch_ps - jitter_ps,
-                     dcd + dcd_mismatch_ps + jitter_ps, offset_mv)
+    spread = dcd_mismatch_ps + skew_mismatch_ps
+    h_o = window_min(link, phases, dcd - spread - jitter_ps, dcd + spread + jitter_ps, offset_mv)
     h = np.minimum(h_e, h_o)
     height, best, left, right = open_span(phases, h)
     he, _, le, re_ = open_span(phases, h_e)
@@ -399,14 +407,14 @@ def pda(link: Link, offset_mv: float = OFFSET_MV, jitter_ps: float = JITTER_PS,
                right_ps=right, phases_ps=phases, h_mv=h, h_e_mv=h_e, h_o_mv=h_o,
                height_e_mv=he, width_e_ui=(re_ - le) / ui, height_o_mv=ho,
                width_o_ui=(ro - lo) / ui, offset_mv=offset_mv, jitter_ps=jitter_ps,
-               dcd_mismatch_ps=dcd_mismatch_ps, dcd_ps=dcd)
+               dcd_mismatch_ps=dcd_mismatch_ps, skew_mismatch_ps=skew_mismatch_ps, dcd_ps=dcd)
 
 
 def worst_instant(link: Link, result: Pda, t_ps: float) -> Terms:
     """Terms at the instant that sets h at phase t_ps (worse slicer, worst point of its window)."""
     windows = [(-result.jitter_ps, result.jitter_ps),
-               (result.dcd_ps - result.dcd_mismatch_ps - result.jitter_ps,
-                result.dcd_ps + result.dcd_mismatch_ps + result.jitter_ps)]
+               (result.dcd_ps - result.odd_spread_ps - result.jitter_ps,
+                result.dcd_ps + result.odd_spread_ps + result.jitter_ps)]
     candidates = []
     for lo, hi in windows:
         grid = np.concatenate(([t_ps + lo, t_ps + hi],
@@ -462,11 +470,11 @@ def error_rate(link: Link, result: Pda, slicer: str, t_ps: float,
     if isinstance(t_ps, bool) or not isinstance(t_ps, (int, float)) or not math.isfinite(t_ps):
         raise ModelError(f"slicer_{slicer}'s instant is not a finite number: {t_ps!r}")
 
-    # the slicer's own eye: the odd one sits DCD later with the mismatch on its window
+    # the slicer's own eye: the odd one sits DCD later with both mismatch terms on its window
     odd = slicer == "o"
     phases = result.phases_ps + (result.dcd_ps if odd else 0.0)
     h = result.h_o_mv if odd else result.h_e_mv
-    half = result.jitter_ps + (result.dcd_mismatch_ps if odd else 0.0)
+    half = result.jitter_ps + (result.odd_spread_ps if odd else 0.0)
     best = int(np.argmax(h))
     if h[best] <= 0:
         return Estimate(slicer, float(t_ps), float(h[best]), 0.0, 0.0,
@@ -540,9 +548,10 @@ def allowances(link: Link, result: Pda, noise_mv: float = NOISE_MV_RMS,
     """Every allowance that the estimate rests on, in words."""
     return (f"{noise_mv:g} mV rms Gaussian noise and {rj_ps:g} ps rms random jitter on top of "
             f"{result.offset_mv:g} mV trimmed offset, {result.jitter_ps:g} ps peak jitter, "
-            f"{result.dcd_ps:.1f} ps duty error with {result.dcd_mismatch_ps:g} ps mismatch at the "
-            f"odd slicer and {link.sensitivity_mv:.2f} mV slicer sensitivity, every bit the "
-            f"worst pattern and the aggressor at its worst phase")
+            f"{result.dcd_ps:.1f} ps duty error with {result.dcd_mismatch_ps:g} ps clock amplifier "
+            f"mismatch and {result.skew_mismatch_ps:g} ps delay chain mismatch at the odd slicer "
+            f"and {link.sensitivity_mv:.2f} mV slicer sensitivity, every bit the worst pattern and "
+            f"the aggressor at its worst phase")
 
 
 def error_rate_line(link: Link, result: Pda, rates: dict[str, Estimate],
@@ -656,7 +665,8 @@ def run_bench(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path
     figures.update(pda_figures(result8, "_8mm"))
     return {"snapshot": snap, "figures": figures, "cascade": parts.to_json(),
             "assumptions": {"offset_mv": OFFSET_MV, "jitter_ps": JITTER_PS,
-                            "dcd_mismatch_ps": DCD_MISMATCH_PS, "noise_mv_rms": NOISE_MV_RMS,
+                            "dcd_mismatch_ps": DCD_MISMATCH_PS,
+                            "skew_mismatch_ps": SKEW_MISMATCH_PS, "noise_mv_rms": NOISE_MV_RMS,
                             "rj_ps_rms": RJ_PS_RMS}}
 
 

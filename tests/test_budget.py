@@ -176,12 +176,12 @@ def test_budget_prints_drift_whole_and_margins(tmp_path, capsys):
     assert r["drift early, slicer_e, at RX 1.89 V, TX 1.71 V, 125 C (whole)"] == "-175.0"
     assert r["drift early, slicer_o, at RX 1.89 V, TX 1.71 V, 125 C (whole)"] == "-184.0"
     assert r["supply-induced jitter, (RX 1400 + TX 200) ps/V x 30 mV peak (assumed)"] == "48.0"
-    # pda margins at 1000 ps: e 201.5 / 209.375, o (10 ps later, +-15 ps) 196.5 / 184.375
+    # pda margins at 1000 ps: e 201.5 / 209.375, o (10 ps later, +-15 +-10 ps) 186.5 / 174.375
     label = "slicer_{} {}: pda {}, less half the aperture window, drift and jitter"
     assert float(r[label.format("e", "early", "201.5")]) == pytest.approx(-36.5, abs=0.06)
     assert float(r[label.format("e", "late", "209.4")]) == pytest.approx(-14.625, abs=0.06)
-    assert float(r[label.format("o", "early", "196.5")]) == pytest.approx(-50.5, abs=0.06)
-    assert float(r[label.format("o", "late", "184.4")]) == pytest.approx(-48.625, abs=0.06)
+    assert float(r[label.format("o", "early", "186.5")]) == pytest.approx(-60.5, abs=0.06)
+    assert float(r[label.format("o", "late", "174.4")]) == pytest.approx(-58.625, abs=0.06)
     # the monitor moves 3 codes from 30: codes 27 (270 ps) and 33 (330 ps)
     assert r["margin it leaves early, 3 codes below code 30"] == "30.0"
     assert r["margin it leaves late, 3 codes above code 30"] == "30.0"

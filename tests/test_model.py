@@ -82,7 +82,7 @@ def test_terms_add_up(link):
 def test_width_shrinks_by_jitter_on_both_sides(link):
     result = model.pda(link)
     assert result.width_e_ui * UI == pytest.approx((H0_RIGHT - 30) - (H0_LEFT + 30), abs=0.01)
-    bare = model.pda(link, jitter_ps=0.0, dcd_mismatch_ps=0.0)
+    bare = model.pda(link, jitter_ps=0.0, dcd_mismatch_ps=0.0, skew_mismatch_ps=0.0)
     assert bare.width_e_ui * UI == pytest.approx(H0_RIGHT - H0_LEFT, abs=0.01)
 
 
@@ -90,14 +90,27 @@ def test_width_shrinks_by_jitter_on_both_sides(link):
 def test_odd_slicer_window_both_signs(dcd):
     link = model.Link.from_snapshot(snapshot(dcd=dcd))
     result = model.pda(link)
-    assert result.left_ps == pytest.approx(H0_LEFT + 30 + 15 - dcd, abs=0.01)
-    assert result.right_ps == pytest.approx(H0_RIGHT - 30 - 15 - dcd, abs=0.01)
-    assert result.width_o_ui * UI == pytest.approx(H0_RIGHT - H0_LEFT - 90, abs=0.01)
+    assert result.left_ps == pytest.approx(H0_LEFT + 30 + 15 + 10 - dcd, abs=0.01)
+    assert result.right_ps == pytest.approx(H0_RIGHT - 30 - 15 - 10 - dcd, abs=0.01)
+    assert result.width_o_ui * UI == pytest.approx(H0_RIGHT - H0_LEFT - 110, abs=0.01)
+
+
+@pytest.mark.parametrize("dcd_mismatch, skew_mismatch", [(15.0, 4.0), (4.0, 15.0)])
+def test_odd_slicer_carries_both_mismatch_terms(link, dcd_mismatch, skew_mismatch):
+    result = model.pda(link, dcd_mismatch_ps=dcd_mismatch, skew_mismatch_ps=skew_mismatch)
+    assert result.odd_spread_ps == pytest.approx(19.0)
+    assert result.width_o_ui * UI == pytest.approx(H0_RIGHT - H0_LEFT - 2 * (30 + 19), abs=0.01)
+    assert result.width_e_ui * UI == pytest.approx(H0_RIGHT - H0_LEFT - 60, abs=0.01)
+
+
+def test_negative_skew_allowance_fails(link):
+    with pytest.raises(ModelError, match="allowances"):
+        model.pda(link, skew_mismatch_ps=-1.0)
 
 
 def test_odd_slicer_shift():
     link = model.Link.from_snapshot(snapshot(dcd=40.0))
-    result = model.pda(link, jitter_ps=0.0, dcd_mismatch_ps=0.0)
+    result = model.pda(link, jitter_ps=0.0, dcd_mismatch_ps=0.0, skew_mismatch_ps=0.0)
     t = result.phases_ps
     assert np.allclose(result.h_o_mv, model.h0(link, t + 40.0, model.OFFSET_MV), atol=1e-9)
     assert np.allclose(result.h_e_mv, model.h0(link, t, model.OFFSET_MV), atol=1e-9)
@@ -177,7 +190,7 @@ def q_tail(z):
 
 def test_error_rate_at_trained_instants_known_answer(link):
     # code 30 puts slicer_e at 2000 ps, two UIs after 1000 ps on the flat top, and slicer_o
-    # 10 ps later; slicer_e's window is 30 ps each side, slicer_o's 30 + 15 ps
+    # 10 ps later; slicer_e's window is 30 ps each side, slicer_o's 30 + 15 + 10 ps
     result = model.pda(link)
     instants = model.code_instants(link, 30)
     assert (instants["e"], instants["o"]) == pytest.approx((2000.0, 2010.0))
@@ -188,29 +201,29 @@ def test_error_rate_at_trained_instants_known_answer(link):
         assert rate.height_mv == pytest.approx(94.0, abs=1e-6)
         assert rate.log10 == pytest.approx(math.log10(q_tail(1.0)), abs=1e-9)
 
-    # random jitter alone: slicer_e 193.5 and 199.375 ps to its edges, slicer_o 188.5 and
-    # 174.375 ps, each against 50 ps rms
+    # random jitter alone: slicer_e 193.5 and 199.375 ps to its edges, slicer_o 178.5 and
+    # 164.375 ps, each against 50 ps rms
     rates = model.error_rates(link, result, instants, noise_mv=1.0, rj_ps=50.0)
     e, o = rates["e"], rates["o"]
     assert (e.t_ps, o.t_ps) == pytest.approx((1000.0, 1010.0))
     assert (e.early_ps, e.late_ps) == pytest.approx((193.5, 199.375), abs=1e-6)
-    assert (o.early_ps, o.late_ps) == pytest.approx((188.5, 174.375), abs=1e-6)
+    assert (o.early_ps, o.late_ps) == pytest.approx((178.5, 164.375), abs=1e-6)
     assert e.log10 == pytest.approx(math.log10(q_tail(3.87) + q_tail(3.9875)), abs=1e-6)
-    assert o.log10 == pytest.approx(math.log10(q_tail(3.77) + q_tail(3.4875)), abs=1e-6)
+    assert o.log10 == pytest.approx(math.log10(q_tail(3.57) + q_tail(3.2875)), abs=1e-6)
     assert model.worse(rates) is o
 
 
 @pytest.mark.parametrize("dcd, worse_slicer", [(40.0, "o"), (-40.0, "e")])
 def test_error_rate_worse_slicer_either_order(dcd, worse_slicer):
     # code 42 puts slicer_e at 1120 ps, 79.375 ps before its right edge; slicer_o 40 ps later
-    # has 24.375 ps left, 40 ps earlier 104.375 ps
+    # has 14.375 ps left, 40 ps earlier 94.375 ps
     link = model.Link.from_snapshot(snapshot(dcd=dcd))
     result = model.pda(link)
     rates = model.error_rates(link, result, model.code_instants(link, 42), noise_mv=1.0,
                               rj_ps=10.0)
     other = "e" if worse_slicer == "o" else "o"
     assert rates["e"].late_ps == pytest.approx(79.375, abs=1e-6)
-    assert rates["o"].late_ps == pytest.approx(79.375 - 15 - dcd, abs=1e-6)
+    assert rates["o"].late_ps == pytest.approx(79.375 - 15 - 10 - dcd, abs=1e-6)
     assert rates[worse_slicer].log10 > rates[other].log10 + 1
     assert model.worse(rates).slicer == worse_slicer
     figures = model.error_rate_figures(rates)
@@ -469,8 +482,9 @@ def test_budget_terms_of_a_known_pulse(tmp_path, capsys):
     assert rows["eye height left"] == "94.0"
     assert rows["30 ps peak jitter, both sides"] == "-60.0"
     assert rows["DCD between the slicers"] == "-30.0"
+    assert rows["delay chains' spacing"] == "-20.0"
     assert rows["ISI and crosstalk closure, offset and sensitivity taken"] == "-47.1"
-    assert rows["eye width"] == "362.9"
+    assert rows["eye width"] == "342.9"
 
 
 def budget_run(tmp_path, capsys, run):
@@ -503,7 +517,9 @@ def test_budget_error_rate_at_the_trained_instants(tmp_path, capsys):
     assert f"10^{rates['o'].log10:.1f} at the trained instants" in lines[0]
     assert f"slicer_e 10^{rates['e'].log10:.1f}" in lines[0]
     for allowance in ("1 mV rms Gaussian noise", "2 ps rms random jitter", "12 mV trimmed offset",
-                      "30 ps peak jitter", "10.0 ps duty error with 15 ps mismatch",
+                      "30 ps peak jitter",
+                      "10.0 ps duty error with 15 ps clock amplifier mismatch and 10 ps delay chain "
+                      "mismatch at the odd slicer",
                       "5.00 mV slicer sensitivity"):
         assert allowance in lines[0]
 
