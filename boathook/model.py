@@ -299,7 +299,7 @@ class Pda:
 
     @property
     def odd_spread_ps(self) -> float:
-        """The odd slicer's instant against the even one's, each side of the DCD."""
+        """Mismatch spread of the odd slicer's instant, each side of its DCD."""
         return self.dcd_mismatch_ps + self.skew_mismatch_ps
 
 
