@@ -425,6 +425,7 @@ and the figures it prints.
 | delay.sp | dline and rx_clkbuf on a supply of their own. A 1 GHz clock with 30 ps edges through an inverter pair that stands for clk_amp's output stage (n 1, p 2.55 µm, with a weak cross pair) and 50 µm, each code bit from its own source through 1 kΩ. | per phase, a slicer's clock input (an inverter of n 4, p 8 µm, about 15 fF) and des2to8's (n 5, p 10 µm, about 19 fF), each loaded by a 5 fF MIM | range_ps, max_step_ps, min_step_ps, dcd_added_ps, dcd_se_ps, phase_skew_ps, delay0_ps, delay127_ps, sum_err_steps, glitch_runts, glitch_extra_edges, power_c0_mw, power_c63_mw, power_c64_mw, power_c127_mw, and delay_table.txt in the run folder |
 | clkamp.sp | rx_term and clk_amp, twice, each clk_amp on a supply of its own. A 1 GHz sine around vdd/2 from 1 kΩ a leg into 150 fF pads, 180 mVppd at the pads for copy A and 300 mVppd for copy B, iref 20 µA. | two inverters in series (n 1, p 2 µm) on each output | delay_ps, delay_rise_ps, delay_fall_ps, duty_pct, dcd_ps, power_uw, vppd_pad_mv, ck_low_mv, ck_high_mv, ck_swing_mv, period_ps, ck_rises, and copy B's delay, duty, distortion, power and pad swing with the suffix _300 |
 | clkamp_dcd.sp | copy A of clkamp.sp alone, with mismatch on fixed seeds | as clkamp.sp | dcd_ps, duty_pct, delay_ps, power_uw, ck_swing_mv, ck_rises, dcd_ck_ps, dcd_ckb_ps, ckb_duty_pct, ckb_delay_ps, ckb_skew_ps |
+| ckb_skew.sp | dline and rx_clkbuf as in delay.sp, at code 64 alone, with mismatch on fixed seeds | as delay.sp | spacing_ps, cross_ps, source_spacing_ps |
 | des.sp | des2to8. clk_s and clk_sb as 1 GHz pulses with 30 ps edges through 100 Ω and 15 fF, de and do with 40 ps edges through 200 Ω, rst_n rising at 4.2 ns through 1 kΩ. | an inverter on each w (n 0.42, p 0.84 µm) and on rx_clk250 (n 1, p 2 µm), on a supply of their own | bits_compared, errors, unclear, clk_bad, reset_bad, latency_ns, setup_ns, hold_ns, idd_ua, p_uw, and each word read |
 | tx.sp | tx_clkbuf, tx_div, ser8, tx_drv for data and for the clock pair, and their pads, each on a supply of its own at vdd_tx. A 1 GHz differential clock with 30 ps edges through 100 Ω, rst_n, idle and en through 1 kΩ, d0 to d7 with 50 ps edges through 200 Ω, and a third tx_drv, disabled, whose inputs toggle at 1 GHz. | each pair over the 5 mm channel (no aggressor) into pads and 1 kΩ a leg to a 0.9 V vcm, the pads on vdd, and the logic's clk_tx input (an inverter of n 0.65, p 1.3 µm) on ck250, on a vdd_tx supply that is not counted | swing_mvppd, drv_delay_ps, drv_edge_ps, off_mvpp, i_drv_off_ua, ser8_dcd_ps, ser8_ui_ps, ser8_edge_ps, ser8_latency_ps, ser8_order_errors, ser_mux_settle_ps, ser_mux_settle_frac, ser8_last_setup_ps, data_clk_skew_ps, div_ck500_delay_ps, div_ck250_delay_ps, idle_far_mv, ck1_duty_pct, ck1_duty_se_pct, ck1_edge_ps, clk_far_duty_pct, clk_far_mvpp, the supply currents i_*_ua, p_tx_mw, e_tx_pj_per_bit |
 
@@ -433,6 +434,12 @@ takes the worst seed. clkamp_dcd.sp reads both outputs, because slicer_e's clock
 slicer_o's from ckb. Its dcd_ps is the worse of the two outputs' own duty errors (dcd_ck_ps and
 dcd_ckb_ps), and ckb_skew_ps is ckb's rise after ck's less half a period. duty_pct and delay_ps
 are ck's.
+
+ckb_skew.sp steps code 64 in before its clock starts and reads the edges of the second period at
+vdd/2. spacing_ps is the time from clk_s's rise to clk_sb's next rise, 500 ps when the two chains
+match, and cross_ps is the time from clk_s's fall to clk_sb's rise. source_spacing_ps is the same
+spacing taken from ck to ckb, the share of the stand-in source. A clock that does not reach its
+second period within the 6 ns run prints every figure as failed.
 
 The slicer bench finds a threshold by bisection on a static differential input over ±200 mV in 11
 steps, a bracket of 0.195 mV, and prints the bracket's centre. A threshold whose range is already
@@ -1018,4 +1025,5 @@ These rules come from the design review (doc/design_review.rst) and bind the par
   prbs_errors_drift_cold).
 - Model (second review, case 5): the odd slicer samples at t + DCD, where DCD is the clock
   path's measured duty error plus, in the worse direction, the bound of the row clk_amp_dcd
-  (15 ps) for its spread with mismatch, because benches share no results.
+  (15 ps) for its spread with mismatch, because benches share no results. The bound of the row
+  ckb_skew (10 ps), for the spread of the two delay chains' spacing, adds to it.
