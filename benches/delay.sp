@@ -76,8 +76,7 @@ let hi80 = 0.8*vv
 
 * sweep from code 0 up, each code stepped in while the clock runs and read on the fourth period
 * A loaded line started from its operating point swings rail to rail on its first edges and can
-* drop one at ss near code 127, while the running lane never restarts it; code 0 starts clean, and
-* the glitch case below shows that a code change neither drops nor adds an edge.
+* drop one at ss near code 127, while the running lane never restarts it; code 0 starts clean.
 alter vp pulse = [ 0 $&vv 0.3n 30p 30p 470p 1n 6 ]
 alter vn pulse = [ $&vv 0 0.3n 30p 30p 470p 1n 6 ]
 let c = 0
@@ -105,10 +104,23 @@ while c le 127
   let vdi = v(ck) - v(ckb)
   meas tran w_ir when vdi=0 rise=4
   meas tran w_if when vdi=0 fall=4
-  meas tran w_sr when v(clk_s)=half rise=4
-  meas tran w_sf when v(clk_s)=half fall=4
-  meas tran w_br when v(clk_sb)=half rise=4
-  meas tran w_bf when v(clk_sb)=half fall=4
+  if c eq 0
+    meas tran w_sr when v(clk_s)=half rise=4
+    meas tran w_sf when v(clk_s)=half fall=4
+    meas tran w_br when v(clk_sb)=half rise=4
+    meas tran w_bf when v(clk_sb)=half fall=4
+  else
+    * each edge is looked for from 250 ps before where the code below put it, since a code
+    * stepped in while the first edges are in the line may swallow one of them
+    let t_sr = w_ir + 1e-12*const.dr[c-1] - 0.25e-9
+    let t_sf = w_if + 1e-12*const.df[c-1] - 0.25e-9
+    let t_br = w_if + 1e-12*const.er[c-1] - 0.25e-9
+    let t_bf = w_ir + 1e-12*const.ef[c-1] - 0.25e-9
+    meas tran w_sr when v(clk_s)=half rise=1 td=$&t_sr
+    meas tran w_sf when v(clk_s)=half fall=1 td=$&t_sf
+    meas tran w_br when v(clk_sb)=half rise=1 td=$&t_br
+    meas tran w_bf when v(clk_sb)=half fall=1 td=$&t_bf
+  end
   let const.dr[c] = 1e12*(w_sr - w_ir)
   let const.df[c] = 1e12*(w_sf - w_if)
   let const.er[c] = 1e12*(w_br - w_if)

@@ -39,11 +39,11 @@ Xa51 a1 dl5 dn5 vdd vss dline_unit
 Xa53 a3 dl5 dn5 vdd vss dline_unit
 Xa55 a5 dl5 dn5 vdd vss dline_unit
 Xa57 a7 dl5 dn5 vdd vss dline_unit
-Xa42 a4 dl4 dn4 vdd vss dline_unit wc=3.89
-Xa46 a8 dl4 dn4 vdd vss dline_unit wc=3.89
+Xa42 a4 dl4 dn4 vdd vss dline_unit wc=8.25
+Xa46 a8 dl4 dn4 vdd vss dline_unit wc=8.25
 Xa34 a2 dl3 dn3 vdd vss dline_unit
-Xa28 a6 dl2 dn2 vdd vss dline_unit wc=1.07 wn=0.42 wp=0.42
-Xa18 a6 dl1 dn1 vdd vss dline_unit wc=0.42 lc=0.21 wn=0.42 wp=0.42
+Xa28 a6 dl2 dn2 vdd vss dline_unit wc=2.27 wn=0.84 wp=0.84
+Xa18 a6 dl1 dn1 vdd vss dline_unit wc=0.84 lc=0.22 wn=0.84 wp=0.84
 Xa04 a2 dl0 vss dline_switch
 
 * chain b, ck to ckdb
@@ -67,24 +67,24 @@ Xb51 b1 dl5 dn5 vdd vss dline_unit
 Xb53 b3 dl5 dn5 vdd vss dline_unit
 Xb55 b5 dl5 dn5 vdd vss dline_unit
 Xb57 b7 dl5 dn5 vdd vss dline_unit
-Xb42 b4 dl4 dn4 vdd vss dline_unit wc=3.89
-Xb46 b8 dl4 dn4 vdd vss dline_unit wc=3.89
+Xb42 b4 dl4 dn4 vdd vss dline_unit wc=8.25
+Xb46 b8 dl4 dn4 vdd vss dline_unit wc=8.25
 Xb34 b2 dl3 dn3 vdd vss dline_unit
-Xb28 b6 dl2 dn2 vdd vss dline_unit wc=1.07 wn=0.42 wp=0.42
-Xb18 b6 dl1 dn1 vdd vss dline_unit wc=0.42 lc=0.21 wn=0.42 wp=0.42
+Xb28 b6 dl2 dn2 vdd vss dline_unit wc=2.27 wn=0.84 wp=0.84
+Xb18 b6 dl1 dn1 vdd vss dline_unit wc=0.84 lc=0.22 wn=0.84 wp=0.84
 Xb04 b2 dl0 vss dline_switch
 
 * output drivers
-Xaon ckd a8 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fanout ~3 into rx_clkbuf, the cross pair and 7.5 fF of route (sizing/fo4.csv)
-Xaop ckd a8 vdd vdd sky130_fd_pr__pfet_01v8 w=4.28 l=0.15 ad=1.241 as=1.241 pd=9.14 ps=9.14 $ p/n 2.55, equal rise and fall at tt (sizing/fo4.csv equal_tt)
-Xbon ckdb b8 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as Xaon
-Xbop ckdb b8 vdd vdd sky130_fd_pr__pfet_01v8 w=4.28 l=0.15 ad=1.241 as=1.241 pd=9.14 ps=9.14 $ as Xaop
+Xaon ckd a8 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ fanout ~3 into rx_clkbuf, the cross pair and 7.5 fF of route (sizing/fo4.csv)
+Xaop ckd a8 vdd vdd sky130_fd_pr__pfet_01v8 w=8.56 l=0.15 ad=2.482 as=2.482 pd=17.7 ps=17.7 $ p/n 2.55, equal rise and fall at tt (sizing/fo4.csv equal_tt)
+Xbon ckdb b8 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as Xaon
+Xbop ckdb b8 vdd vdd sky130_fd_pr__pfet_01v8 w=8.56 l=0.15 ad=2.482 as=2.482 pd=17.7 ps=17.7 $ as Xaop
 
 * cross pair at ckd, ckdb
-Xxan ckdb ckd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a quarter of the driver: pulls the chains' edges together, never holds them
-Xxap ckdb ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-Xxbn ckd ckdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xxan
-Xxbp ckd ckdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
+Xxan ckdb ckd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a quarter of the driver: pulls the chains' edges together, never holds them
+Xxap ckdb ckd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n
+Xxbn ckd ckdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Xxan
+Xxbp ckd ckdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n
 
 * wire loads
 Cw_dl6 dl6 vss 20f $ 130 um along both chains
@@ -107,15 +107,15 @@ Cw_ckdb ckdb vss 7.5f $ 50 um to rx_clkbuf
 * stage: one inverter whose output carries the units
 .subckt dline_stage in out vdd vss
 
-Xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum: code 0 is set by the next gate and the units' switches, not by this width
-Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ p/n 2.5, equal rise and fall at tt (sizing/fo4.csv equal_tt)
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice minimum: code 0 is set by the next gate and the units' switches, not by this width
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ p/n 2.5, equal rise and fall at tt (sizing/fo4.csv equal_tt)
 .ends dline_stage
 
 * unit: a transmission gate onto a MOS capacitor
 * A gate passes both halves of the swing, so the capacitor slows the rising and the falling edge
 * alike; an nfet switch alone loads the rising edge only, and the clock's duty then swings from
 * node to node by the added delay.
-.subckt dline_unit n b bn vdd vss wn=0.48 wp=1.2 wc=3.7 lc=0.45
+.subckt dline_unit n b bn vdd vss wn=0.96 wp=2.4 wc=7.85 lc=0.45
 
 Xs n b x vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ lvt: passes the lower half with little drop
 Xt n bn x vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ 2.5x n: equal on-resistance over the upper half
@@ -125,5 +125,5 @@ Xc vss x vss vss sky130_fd_pr__nfet_01v8_lvt w={wc} l={lc} ad={0.29*wc} as={0.29
 * least bit: an nfet switch alone, its source junction the capacitor
 .subckt dline_switch n b vss
 
-Xs n b x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1.6 ps at tt, a quarter of the least full step
+Xs n b x vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 1.6 ps at tt, a quarter of the least full step
 .ends dline_switch
