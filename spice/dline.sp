@@ -5,7 +5,9 @@
 .subckt dline ck ckb dl0 dl1 dl2 dl3 dl4 dl5 dl6 ckd ckdb vdd vss
 
 * code complements for the transmission gates
-Xi1n dn1 dl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static line: minimum p2n1 (sizing/fo4.csv)
+Xi0n dn0 dl0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static line: minimum p2n1 (sizing/fo4.csv)
+Xi0p dn0 dl0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
+Xi1n dn1 dl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xi0n
 Xi1p dn1 dl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
 Xi2n dn2 dl2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xi1n
 Xi2p dn2 dl2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
@@ -36,15 +38,15 @@ Xa66 a6 dl6 dn6 vdd vss dline_unit
 Xa67 a7 dl6 dn6 vdd vss dline_unit
 Xa68 a8 dl6 dn6 vdd vss dline_unit
 Xa51 a1 dl5 dn5 vdd vss dline_unit
-Xa53 a3 dl5 dn5 vdd vss dline_unit
+Xa54 a4 dl5 dn5 vdd vss dline_unit
 Xa55 a5 dl5 dn5 vdd vss dline_unit
-Xa57 a7 dl5 dn5 vdd vss dline_unit
-Xa42 a4 dl4 dn4 vdd vss dline_unit wc=8.25
-Xa46 a8 dl4 dn4 vdd vss dline_unit wc=8.25
-Xa34 a2 dl3 dn3 vdd vss dline_unit
-Xa28 a6 dl2 dn2 vdd vss dline_unit wc=2.27 wn=0.84 wp=0.84
-Xa18 a6 dl1 dn1 vdd vss dline_unit wc=0.84 lc=0.22 wn=0.84 wp=0.84
-Xa04 a2 dl0 vss dline_switch
+Xa58 a8 dl5 dn5 vdd vss dline_unit
+Xa42 a2 dl4 dn4 vdd vss dline_unit wc=8.25
+Xa47 a7 dl4 dn4 vdd vss dline_unit wc=8.25
+Xa33 a3 dl3 dn3 vdd vss dline_unit
+Xa26 a6 dl2 dn2 vdd vss dline_unit wc=2.27 wn=0.84 wp=0.84
+Xa16 a6 dl1 dn1 vdd vss dline_unit wc=0.84 lc=0.22 wn=0.84 wp=0.84
+Xa03 a3 dl0 dn0 vdd vss dline_gate
 
 * chain b, ck to ckdb
 Xb1 ck b1 vdd vss dline_stage
@@ -64,15 +66,15 @@ Xb66 b6 dl6 dn6 vdd vss dline_unit
 Xb67 b7 dl6 dn6 vdd vss dline_unit
 Xb68 b8 dl6 dn6 vdd vss dline_unit
 Xb51 b1 dl5 dn5 vdd vss dline_unit
-Xb53 b3 dl5 dn5 vdd vss dline_unit
+Xb54 b4 dl5 dn5 vdd vss dline_unit
 Xb55 b5 dl5 dn5 vdd vss dline_unit
-Xb57 b7 dl5 dn5 vdd vss dline_unit
-Xb42 b4 dl4 dn4 vdd vss dline_unit wc=8.25
-Xb46 b8 dl4 dn4 vdd vss dline_unit wc=8.25
-Xb34 b2 dl3 dn3 vdd vss dline_unit
-Xb28 b6 dl2 dn2 vdd vss dline_unit wc=2.27 wn=0.84 wp=0.84
-Xb18 b6 dl1 dn1 vdd vss dline_unit wc=0.84 lc=0.22 wn=0.84 wp=0.84
-Xb04 b2 dl0 vss dline_switch
+Xb58 b8 dl5 dn5 vdd vss dline_unit
+Xb42 b2 dl4 dn4 vdd vss dline_unit wc=8.25
+Xb47 b7 dl4 dn4 vdd vss dline_unit wc=8.25
+Xb33 b3 dl3 dn3 vdd vss dline_unit
+Xb26 b6 dl2 dn2 vdd vss dline_unit wc=2.27 wn=0.84 wp=0.84
+Xb16 b6 dl1 dn1 vdd vss dline_unit wc=0.84 lc=0.22 wn=0.84 wp=0.84
+Xb03 b3 dl0 dn0 vdd vss dline_gate
 
 * output drivers
 Xaon ckd a8 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ fanout ~3 into rx_clkbuf, the cross pair and 7.5 fF of route (sizing/fo4.csv)
@@ -100,6 +102,7 @@ Cw_dn2 dn2 vss 3f $ 20 um
 Cw_dl1 dl1 vss 3f $ 20 um
 Cw_dn1 dn1 vss 3f $ 20 um
 Cw_dl0 dl0 vss 3f $ 20 um
+Cw_dn0 dn0 vss 3f $ 20 um
 Cw_ckd ckd vss 7.5f $ 50 um to rx_clkbuf
 Cw_ckdb ckdb vss 7.5f $ 50 um to rx_clkbuf
 .ends dline
@@ -117,13 +120,14 @@ Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98
 * node to node by the added delay.
 .subckt dline_unit n b bn vdd vss wn=0.96 wp=2.4 wc=7.85 lc=0.45
 
-Xs n b x vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ lvt: passes the lower half with little drop
+Xs n b x vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ lvt: passes the lower half with little drop
 Xt n bn x vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ 2.5x n: equal on-resistance over the upper half
-Xc vss x vss vss sky130_fd_pr__nfet_01v8_lvt w={wc} l={lc} ad={0.29*wc} as={0.29*wc} pd={2*wc+0.58} ps={2*wc+0.58} $ 1.67 um2: the range at ss short of losing the clock at code 127
+Xc vss x vss vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} ad={0.29*wc} as={0.29*wc} pd={2*wc+0.58} ps={2*wc+0.58} $ 1.67 um2: the range at ss short of losing the clock at code 127
 .ends dline_unit
 
-* least bit: an nfet switch alone, its source junction the capacitor
-.subckt dline_switch n b vss
+* least bit: a transmission gate alone, its junctions the capacitor
+.subckt dline_gate n b bn vdd vss
 
-Xs n b x vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 1.6 ps at tt, a quarter of the least full step
-.ends dline_switch
+Xs n b x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the small units' gates
+Xt n bn x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Xs
+.ends dline_gate
