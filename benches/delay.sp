@@ -61,7 +61,8 @@ XCb2 lb2 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 * Results live in the const plot, made before any analysis and filled by index, so that they
 * outlast the plot of each run, which is destroyed.
 let vv = 0
-let tstp = 5.5e-9
+let tstp = 12e-9
+let tfall = 0
 let dr = vector(128)
 let df = vector(128)
 let er = vector(128)
@@ -74,13 +75,10 @@ let half = vv/2
 let lo20 = 0.2*vv
 let hi80 = 0.8*vv
 
-* sweep from code 0 up, each code stepped in while the clock runs and read on the fourth period
-* A loaded line started from its operating point swings rail to rail on its first edges and can
-* drop one at ss near code 127, while the running lane never restarts it; code 0 starts clean.
-alter vp pulse = [ 0 $&vv 0.3n 30p 30p 470p 1n 6 ]
-alter vn pulse = [ $&vv 0 0.3n 30p 30p 470p 1n 6 ]
-let c = 0
-while c le 127
+* sweep from code 127 down, code 127 with the long stop
+let n = 0
+while n le 127
+  let c = 127 - n
   let b0 = vv*(c - 2*floor(c/2))
   let b1 = vv*(floor(c/2) - 2*floor(c/4))
   let b2 = vv*(floor(c/4) - 2*floor(c/8))
@@ -88,45 +86,41 @@ while c le 127
   let b4 = vv*(floor(c/16) - 2*floor(c/32))
   let b5 = vv*(floor(c/32) - 2*floor(c/64))
   let b6 = vv*(floor(c/64) - 2*floor(c/128))
-  alter vb0 pwl = [ 0 0 0.5n 0 0.55n $&b0 ]
-  alter vb1 pwl = [ 0 0 0.5n 0 0.55n $&b1 ]
-  alter vb2 pwl = [ 0 0 0.5n 0 0.55n $&b2 ]
-  alter vb3 pwl = [ 0 0 0.5n 0 0.55n $&b3 ]
-  alter vb4 pwl = [ 0 0 0.5n 0 0.55n $&b4 ]
-  alter vb5 pwl = [ 0 0 0.5n 0 0.55n $&b5 ]
-  alter vb6 pwl = [ 0 0 0.5n 0 0.55n $&b6 ]
-  * each run stops 0.35 ns past the last edge that the code below it gave, plus a 40 ps step
+  alter vb0 pwl = [ 0 0 50p 0 100p $&b0 ]
+  alter vb1 pwl = [ 0 0 50p 0 100p $&b1 ]
+  alter vb2 pwl = [ 0 0 50p 0 100p $&b2 ]
+  alter vb3 pwl = [ 0 0 50p 0 100p $&b3 ]
+  alter vb4 pwl = [ 0 0 50p 0 100p $&b4 ]
+  alter vb5 pwl = [ 0 0 50p 0 100p $&b5 ]
+  alter vb6 pwl = [ 0 0 50p 0 100p $&b6 ]
+  * Every other run stops 0.15 ns after the second falling edge of the code with c's lowest
+  * clear bit set would leave the line, since that code's switches include c's.
   let ts = const.tstp
-  if c gt 0
-    let ts = 3.8e-9 + 1e-12*max(const.df[c-1], const.er[c-1]) + 0.39e-9
+  if n gt 0
+    let bw = 1
+    while floor(c/bw) - 2*floor(c/(2*bw)) gt 0.5
+      let bw = 2*bw
+    end
+    let sup = c + bw
+    let ts = tfall + 1e-12*max(df[sup], er[sup]) + 0.15e-9
   end
   tran 20p $&ts
   let vdi = v(ck) - v(ckb)
-  meas tran w_ir when vdi=0 rise=4
-  meas tran w_if when vdi=0 fall=4
-  if c eq 0
-    meas tran w_sr when v(clk_s)=half rise=4
-    meas tran w_sf when v(clk_s)=half fall=4
-    meas tran w_br when v(clk_sb)=half rise=4
-    meas tran w_bf when v(clk_sb)=half fall=4
-  else
-    * each edge is looked for from 250 ps before where the code below put it, since a code
-    * stepped in while the first edges are in the line may swallow one of them
-    let t_sr = w_ir + 1e-12*const.dr[c-1] - 0.25e-9
-    let t_sf = w_if + 1e-12*const.df[c-1] - 0.25e-9
-    let t_br = w_if + 1e-12*const.er[c-1] - 0.25e-9
-    let t_bf = w_ir + 1e-12*const.ef[c-1] - 0.25e-9
-    meas tran w_sr when v(clk_s)=half rise=1 td=$&t_sr
-    meas tran w_sf when v(clk_s)=half fall=1 td=$&t_sf
-    meas tran w_br when v(clk_sb)=half rise=1 td=$&t_br
-    meas tran w_bf when v(clk_sb)=half fall=1 td=$&t_bf
-  end
+  meas tran w_ir when vdi=0 rise=2
+  meas tran w_if when vdi=0 fall=2
+  meas tran w_sr when v(clk_s)=half rise=2
+  meas tran w_sf when v(clk_s)=half fall=2
+  meas tran w_br when v(clk_sb)=half rise=2
+  meas tran w_bf when v(clk_sb)=half fall=2
   let const.dr[c] = 1e12*(w_sr - w_ir)
   let const.df[c] = 1e12*(w_sf - w_if)
   let const.er[c] = 1e12*(w_br - w_if)
   let const.ef[c] = 1e12*(w_bf - w_ir)
+  if n eq 0
+    let const.tfall[0] = w_if
+  end
   destroy
-  let c = c + 1
+  let n = n + 1
 end
 
 * sweep figures

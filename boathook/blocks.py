@@ -262,16 +262,10 @@ XCb2 lb2 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 """
 
 
-T_CODE_STEP = 0.5e-9            # after the clock's first edge at 0.3 ns
-DELAY_READ_EDGE = 4             # the fourth edge of a clock that starts at 0.3 ns
-T_READ_FALL = 3.8e-9            # its input's fourth fall
-
-
 def delay_deck(header, netlist, runs: list[tuple], title: str, name: str,
                t_stop: float | None = None) -> str:
-    """Delay of dline and rx_clkbuf at each (code, supply offset[, temperature]), fourth period."""
-    # The code steps in while the clock runs from code 0, as in the delay bench, because a loaded
-    # line started from its operating point can drop an edge. Without t_stop the first run must be the slowest, as the others stop 0.35 ns after its
+    """Delay of dline and rx_clkbuf at each (code, supply offset[, temperature]), second period."""
+    # Without t_stop the first run must be the slowest, as the others stop 0.35 ns after its
     # last output edge. A run whose edge falls past its stop fails its meas, and the deck with it.
     temps = [r[2] for r in runs if len(r) > 2]
     if temps and len(temps) != len(runs):
@@ -311,24 +305,24 @@ def delay_deck(header, netlist, runs: list[tuple], title: str, name: str,
         "  let half = vv/2",
         "  alter vdd dc = $&vv",
         "  alter vdut dc = $&vv",
-        "  alter vp pulse = [ 0 $&vv 0.3n 30p 30p 470p 1n 6 ]",
-        "  alter vn pulse = [ $&vv 0 0.3n 30p 30p 470p 1n 6 ]",
+        "  alter vp pulse = [ 0 $&vv 0.3n 30p 30p 470p 1n 2 ]",
+        "  alter vn pulse = [ $&vv 0 0.3n 30p 30p 470p 1n 2 ]",
         "  let c = const.codes[n]",
     ]
     if temps:
         lines += ["  let tc = const.temps[n]", "  set temp = $&tc"]
     for k in range(7):
         lines += [f"  let b{k} = vv*(floor(c/{2 ** k}) - 2*floor(c/{2 ** (k + 1)}))",
-                  f"  alter vb{k} pwl = [ 0 0 {T_CODE_STEP:.3e} 0 {T_CODE_STEP + 50e-12:.3e} $&b{k} ]"]
+                  f"  alter vb{k} pwl = [ 0 0 50p 0 100p $&b{k} ]"]
     lines += [
         "  let ts = const.tstp",
         "  tran 10p $&ts",
         "  let vdi = v(ck) - v(ckb)",
-        f"  meas tran w_ir when vdi=0 rise={DELAY_READ_EDGE}",
-        f"  meas tran w_if when vdi=0 fall={DELAY_READ_EDGE}",
-        f"  meas tran w_sr when v(clk_s)=half rise={DELAY_READ_EDGE}",
-        f"  meas tran w_sf when v(clk_s)=half fall={DELAY_READ_EDGE}",
-        f"  meas tran w_br when v(clk_sb)=half rise={DELAY_READ_EDGE}",
+        "  meas tran w_ir when vdi=0 rise=2",
+        "  meas tran w_if when vdi=0 fall=2",
+        "  meas tran w_sr when v(clk_s)=half rise=2",
+        "  meas tran w_sf when v(clk_s)=half fall=2",
+        "  meas tran w_br when v(clk_sb)=half rise=2",
         "  let const.dr[n] = w_sr - w_ir",
         "  let const.df[n] = w_sf - w_if",
         "  let const.dbr[n] = w_br - w_if",
@@ -473,11 +467,11 @@ def clkamp_deck(header, netlist, points: list[tuple[float, float]]) -> str:
         "iref vddb iref 20u",
         "xca pad padn iref ck ckb vdd 0 clk_amp",
         "",
-        "* dline's first stages stand in for its load, their nodes with a unit on",
-        *inverter("la", "la0", "ck", 0.84, 2.1),
-        *inverter("lb", "lb0", "ckb", 0.84, 2.1),
-        "Cla la0 0 12f",
-        "Clb lb0 0 12f",
+        "* dline's input inverters stand in for its load",
+        *inverter("la", "la0", "ck", 0.42, 0.84),
+        *inverter("lb", "lb0", "ckb", 0.42, 0.84),
+        "Cla la0 0 2f",
+        "Clb lb0 0 2f",
         "",
         ".options method=gear",
         ".control",
@@ -671,7 +665,7 @@ def drift(header, netlist, workdir, code: int, vdd: float, temp: float, aperture
     points = [(vdd, temp)] + far
     tx_points = [(vdd_tx, temp)] + far_points(vdd_tx, temp)
     runs = [(code, v - vdd, t) for v, t in points]
-    stop = T_READ_FALL + DRIFT_STOP_SCALE * delay_ps * 1e-12 + 0.35e-9
+    stop = 1.8e-9 + DRIFT_STOP_SCALE * delay_ps * 1e-12 + 0.35e-9
     line = delay_edges(header, netlist, workdir / "dline", runs,
                        f"blocks: dline with rx_clkbuf at code {code}, trained point and range ends",
                        "drift", stop)
@@ -852,11 +846,11 @@ def settle_circuit(header, netlist) -> list[str]:
                       header, netlist, "chan1_5mm")
     lines += clock_tx_lines()
     lines += [
-        "* dline's first stages stand in for its load, their nodes with a unit on",
-        *inverter("la", "la0", "cka", 0.84, 2.1),
-        *inverter("lb", "lb0", "ckab", 0.84, 2.1),
-        "Cla la0 0 12f",
-        "Clb lb0 0 12f",
+        "* dline's input inverters stand in for its load",
+        *inverter("la", "la0", "cka", 0.42, 0.84),
+        *inverter("lb", "lb0", "ckab", 0.42, 0.84),
+        "Cla la0 0 2f",
+        "Clb lb0 0 2f",
         "",
         ".options method=gear",
     ]
