@@ -759,7 +759,7 @@ Review of the signed-off lane
 
 A reading of the lane after its release checks, in three parts: the circuits in operation and
 at the range's ends, the project's rules, and the clock path's options. Runs outside CI are
-named where a case rests on one. Z9 and Z11 change the clock path and are to come; each stands in
+named where a case rests on one. Z9's row and Z11 wait on the clock path's change; each stands in
 signoff/pending.
 
 .. list-table::
@@ -845,9 +845,13 @@ signoff/pending.
    * - Z9
      - The spacing of clk_s's fall and clk_sb's rise under mismatch is bounded by nothing.
      - margin
-     - To come with the short delay line: a ckb_skew row over 20 seeds, the spread in the
-       model.
-     - To come (signoff/pending, review-Z9).
+     - Bench ckb_skew (dline and rx_clkbuf at code 64) with rows ckb_skew (clk_s's rise to
+       clk_sb's, 490 to 510 ps) and ckb_cross (clk_s's fall to clk_sb's rise, ±10 ps) over 20
+       seeds at tt; the model widens the odd slicer's window by 10 ps beside clk_amp's 15 ps. A
+       line that meets the row is to come.
+     - ``signoff sim signoff/lane.toml ckb_skew --corner tt --samples 20`` at d59b285: spacing
+       445.9 to 541.0 ps (row missed, signoff/pending), cross 2.0 to 6.0 ps. pytest
+       tests/test_ckb_skew_bench.py, tests/test_model.py and tests/test_budget.py.
    * - Z10
      - The decision and aperture benches clock the slicer from an ideal ramp and read it before
        iref has settled.
@@ -878,3 +882,91 @@ signoff/pending.
      - pytest tests/test_lane.py (a stream one bit early and one bit late caught, an unmoved
        one reads 0). The case run at 85c9933: movement −443 ps, slip −1, 127 errors (0 after
        realignment).
+
+Review of the short delay line
+------------------------------
+
+P2 comes from the review of the plan that followed Z1 to Z11. Q1 to Q8 are one reading pass over
+the short line as built (a71b8e1), given only the specification, the limits and that plan, without
+simulation. The short line is not in the product (doc/failures.md, delay line), so every case here
+is to come and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P2
+     - The shorter line divides the drift by two to three only, and not at the worst phase: a
+       centre up to half a run plus one UI above code 0 still leaves the eye when the supply
+       rises at ss, and a 600 ps range at ff is too short to track it.
+     - blocks
+     - The range at ss bounded at the worst phase (1 UI, half the widest run, the worst early
+       drift and one code); a pinned code raises retrain_req; training may take a run cut by
+       code 0, judged by its twin one UI later.
+     - To come (signoff/pending, review-P2). The lines built reach some 730 ps at ss
+       (doc/failures.md).
+   * - Q1
+     - With a range of 526 ps at ff and 638 ps at tt, a run of 300 ps lies whole in range at
+       only 45 % and 68 % of the data-to-clock phases; the lane runs one phase a corner.
+     - blocks
+     - Training takes a run cut by code 0 by its twin; the range at ff lengthened; a model sweep
+       of the latency across one UI in steps of 25 ps at every corner, each step needing a
+       centre three codes inside an error-free run.
+     - To come (signoff/pending, review-Q1).
+   * - Q2
+     - An idle exit restarts the clock at the trained code, where the loaded line can swallow an
+       edge at ss; the bench's steady-state reading hides it, and a swallowed edge swaps the
+       slicers.
+     - risk
+     - A bench started from rest at codes 0, 64, 96 and 127 at ss, counting edges; the clock
+       gated after the line, or a restart at code 0 with the code restored later, with its logic
+       case.
+     - To come (signoff/pending, review-Q2).
+   * - Q3
+     - A unit's capacitor floats while off and shares its charge with the node when it switches
+       on (4 extra edges and 6 runts at ss in the glitch case).
+     - risk
+     - Units held at a known level while off, or code changes retimed to the line's clock; the
+       change instant swept over one period at ss and ff for 0 to 127, 63 to 64, 95 to 96 and
+       steps of ±3.
+     - To come (signoff/pending, review-Q3).
+   * - Q4
+     - The chains' spacing misses its row (489.4 to 511.9 ps) and is run at tt and code 64 only;
+       at ss and code 127 it scales to some ±22 ps, against the model's 10 ps.
+     - margin
+     - The mismatch bench at tt and ss, codes 0, 63, 64 and 127; the model's allowance from the
+       worst measured spread, or larger stages.
+     - To come (signoff/pending, review-Q4 and lane:spec:ckb_skew).
+   * - Q5
+     - A MOS capacitor loads one edge more than the other, and bits on nodes of one polarity
+       then move the duty with the code; the spacing is run only at code 64, where it cancels.
+     - margin
+     - Every bit split over both polarities, or an nfet and a pfet capacitor a unit; duty and
+       spacing reported at every code and corner.
+     - To come (signoff/pending, review-Q5).
+   * - Q6
+     - The new path's drift and supply-induced jitter are not measured; scaled from the long line
+       they are some −200 ps and 30 ps, the model's whole peak jitter.
+     - margin
+     - The budget run on the lanes of the short line, with the dies at opposite supply ends.
+     - To come (signoff/pending, review-Q6).
+   * - Q7
+     - The units use nfet_01v8_lvt outside the slicer, against the specification; the largest
+       step at ss is 22.7 ps against 20, and the smallest 0.8 ps.
+     - blocks
+     - The kit's nfet_01v8 in the line, the weights derived again, the step listed as unmet
+       while it misses, and the delay bench run over mismatch seeds for its smallest step.
+     - To come (signoff/pending, review-Q7). The nfet_01v8 line (a1afec6) lost the clock at ss
+       before ff reached 516 ps (doc/failures.md).
+   * - Q8
+     - clk_amp's benches load it with the first stage and 12 fF, while node 1 carries 18 to
+       75 fF with the code; at code 127 the units cost some 1.3 pJ/b more than at code 0.
+     - margin
+     - clk_amp loaded with the whole line at codes 0 and 127 at ss and ff; the line's energy at
+       codes 0, 64 and 127.
+     - To come (signoff/pending, review-Q8).

@@ -249,6 +249,42 @@ Each first cut that did not work, with its cause and its fix, newest last within
   an output pfet/nfet ratio of 2.67.
 - Open: the delay bench takes 14 to 20 CPU minutes per corner (128 transients on some 550
   transistors), against about 2 planned.
+- A short line (code 0 with rx_clkbuf at most 500 ps at tt, eight loaded nodes a chain instead
+  of 32) was built three ways and is not in the product; the long line stays. The attempts are in
+  the history (daf114a, a71b8e1, a1afec6) and in the figures below.
+  - An nfet switch onto a MOS capacitor, as in the long line, on six to eight nodes: the switch
+    passes the node only up to vdd − Vt, so its capacitor loads the rising edge alone (at ss, code
+    127, 190 to 290 ps a rising node against 60 to 75 ps falling). The high time then shrinks from
+    node to node, and the line lost the clock at ss near code 127 beyond some 775 ps of range (runs
+    outside CI). Fix tried: a transmission gate per unit, which loads both edges alike.
+  - Transmission gates onto lvt MOS capacitors, 156 transistors (a71b8e1, delay bench `signoff sim
+    signoff/lane.toml delay -j 3`): code 0 457.7, 600.3 and 355.7 ps at tt, ss and ff; range
+    637.8, 731.4 and 525.7 ps; largest step of a single edge 28.5, 22.7 and 24.2 ps, smallest 1.4,
+    0.8 and 1.2 ps; duty added at most 4.5 ps. It failed on four counts. The lvt devices break the
+    specification's rule that only the slicer uses them. The glitch case gave 4 extra edges and 6
+    runts at ss (2 runts at tt): a unit of some 30 fF, floating while off, shares its charge with a
+    node of some 20 fF when it switches on. The short delay table (code 0, single bits, 63, 127)
+    missed the full one by 6.1, 6.7 and 5.2 mean steps (row delay_sum_err, at most 1), up to
+    38.6 ps near code 95 at ss: a node's delay depends on the units of its neighbours, which a sum
+    over bits with one interaction term does not follow. The chains' spacing under mismatch (bench
+    ckb_skew, 20 seeds at code 64, tt) was 484.8 to 519.9 ps at half this size (daf114a) and 489.4
+    to 511.9 ps at this size with 6 % less capacitance, against 490 to 510.
+  - The kit's nfet_01v8 in place of the lvt devices, each bit split between nodes of both edge
+    polarities (a1afec6): the capacitors load the falling edge more than the rising one, and the
+    line lost the clock at ss code 127 before the range at ff reached 516 ps. MIM capacitors
+    (linear) raise the range at ss to 1.75 times that at ff, and the clock was lost at ss before ff
+    reached 494 ps (runs outside CI).
+  - The limit found: at 1 GHz a node's edge must finish inside the half period, so at ss a loaded
+    node may add only some 100 ps, and eight nodes are what code 0 at 500 ps allows. Next: nine
+    nodes with capacitors that load both edges alike (an nfet and a pfet capacitor a unit),
+    rx_clkbuf's first stage doubled to win back the ninth node's code-0 delay, units that switch on
+    slowly or at a known level, and a short delay table that follows the nodes.
+- The delay bench read its second period with the code stepped in before the clock starts. A
+  heavily loaded line starts from its operating point rail to rail and can swallow an edge at ss
+  near code 127, which the lane, whose clock never restarts, does not do. The short line's bench
+  (a71b8e1) steps the code in while the clock runs at code 0 and looks for each code's edges near
+  the previous code's; an idle exit, which restarts the clock at the trained code, is not covered
+  by it (review Q2).
 
 ## Lane bench (boathook/lane.py)
 
