@@ -417,8 +417,8 @@ CLKAMP_SOURCE_MV = 180.0        # clk_amp's input at the pads, the clkamp bench'
 CLKAMP_K_SRC = 2.61             # source amplitude over the pads', as in the clkamp bench
 T_CLKAMP_SETTLE = 20e-9         # clk_amp's bias and duty loop, as in the clkamp bench
 T_CLKAMP_WINDOW = 4e-9
-APERTURE_SPAN = 60e-12          # far points' aperture search, each side of the trained point's
-APERTURE_STEPS = 8
+APERTURE_SPAN = 100e-12         # far points' aperture search, each side of the trained point's
+APERTURE_STEPS = 9
 T_SER8_RST = 20e-12             # tx_div's reset ends before ck1's first rise
 T_SER8_FROM = 0.75e-9           # q's first fall, launched from rest, left out
 T_SER8_STOP = 3.75e-9           # three launches of each edge kind
@@ -817,7 +817,7 @@ def aperture_settle_deck(header, netlist, centre_v: float, nodes: list[str],
         "option numdgt=12",
         "let half = @vdd[dc]/2",
         f"let state = vector({len(nodes) + 1})*0",
-        f"tran 2p {edges[-1] - T_APERTURE_CK:.4e}",
+        f"tran 5p {edges[-1] - T_APERTURE_CK:.4e}",
         f"meas tran s_ck when v(clk_s)=$&half rise=1 td={edges[-2]:.4e}",
         f"let const.state[0] = s_ck - {edges[-2]:.4e}",
         "let last = length(time) - 1",

@@ -631,7 +631,7 @@ at 1.8 V but 13 ps earlier at 1.71 V, and the sum of the two axes put the instan
 |---|---|---|---|
 | dline and rx_clkbuf | receiving (vdd) | the delay deck at the trained code, one entry a point, its temperature set in the deck's loop | ck's rise to clk_s's rise, ck's fall to clk_sb's rise |
 | clk_amp | receiving (vdd) | clk_amp alone as in the clkamp bench: 1 GHz at 180 mVppd from 1 kΩ a leg into pad_esd and rx_term, dline's input inverters as load, 20 ns to settle and four periods read | the pads' rising crossing to ck's rise, the falling crossing to ckb's rise |
-| slicer aperture | receiving (vdd) | the aperture deck at the point, in 8 steps within ±60 ps of the trained point's aperture | the same cell for both |
+| slicer aperture | receiving (vdd) | the aperture deck at the point, in 9 steps within ±100 ps of the trained point's aperture | the same cell for both |
 | ser8's last mux | transmitting (vdd_tx) | tx_clkbuf, tx_div and ser8 on 1010 words with both pairs' tx_drv and pads as load, one entry a point, its flip-flops started on the word, 3.75 ns each, q read from 0.75 ns | each ck1 edge to the q edge it launches, the mean of three of each kind |
 
 The clock pair's swing is set by the transmitting die, so the clk_amp runs keep the trained

@@ -435,6 +435,12 @@ Each first cut that did not work, with its cause and its fix, newest last within
   the word's state (.ic on a low node of each closed slave), reset ends before ck1's first edge,
   and three launches of each kind are read up to 3.75 ns with bypass on: 75 CPU s at tt, every
   delay within 0.03 ps. A 10 ps step limit moved the delays by 0.9 to 1.6 ps and was not kept.
+- With the slicer clocked through rx_clkbuf, the lane at ss, −40 °C stopped in its drift runs:
+  the aperture at RX 1.89 V lay more than 60 ps before the trained point's 107.3 ps, outside the
+  far points' search, and no trial flipped (`signoff sim signoff/lane.toml lane --corner ss` at
+  6ab661e). Fix: the search spans ±100 ps in nine steps (0.4 ps). The settling run before the
+  bisection steps at 5 ps instead of 2 ps: the aperture at tt moved by 0.001 ps and a point's
+  runs took 61 s instead of 78 s (runs outside CI).
 
 ## Link model (boathook/model.py, boathook/cascade.py)
 
