@@ -417,8 +417,8 @@ CLKAMP_SOURCE_MV = 180.0        # clk_amp's input at the pads, the clkamp bench'
 CLKAMP_K_SRC = 2.61             # source amplitude over the pads', as in the clkamp bench
 T_CLKAMP_SETTLE = 20e-9         # clk_amp's bias and duty loop, as in the clkamp bench
 T_CLKAMP_WINDOW = 4e-9
-APERTURE_SPAN = 60e-12          # far points' aperture search, each side of the trained point's
-APERTURE_STEPS = 8
+APERTURE_SPAN = 100e-12         # far points' aperture search, each side of the trained point's
+APERTURE_STEPS = 9
 T_SER8_RST = 20e-12             # tx_div's reset ends before ck1's first rise
 T_SER8_FROM = 0.75e-9           # q's first fall, launched from rest, left out
 T_SER8_STOP = 3.75e-9           # three launches of each edge kind
@@ -646,9 +646,8 @@ def far_aperture(header, netlist, workdir, vdd, temp, centre_v, aperture_ps) -> 
     except LaneError as e:
         raise BlockError(f"aperture at {vdd:g} V, {temp:g} C: {e}") from e
     centre = aperture_ps * 1e-12
-    data = run_table(aperture_deck(moved, netlist, centre_v, nbis=APERTURE_STEPS,
-                                   early=centre - APERTURE_SPAN, late=centre + APERTURE_SPAN),
-                     workdir, "aperture", ["offset", "flipped", "first"])
+    data = aperture_runs(moved, netlist, workdir, centre_v, nbis=APERTURE_STEPS,
+                         early=centre - APERTURE_SPAN, late=centre + APERTURE_SPAN)
     return aperture_from_runs(data["offset"], data["first"], data["flipped"], vdd)
 
 
@@ -688,71 +687,191 @@ def drift(header, netlist, workdir, code: int, vdd: float, temp: float, aperture
 # Aperture
 
 
-def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, nbis: int = 12,
-                  early: float = -250e-12, late: float = 350e-12) -> str:
-    lo_v = (centre_v - half_step_v) / 2
-    hi_v = (centre_v + half_step_v) / 2
-    lines = deck_head("blocks: slicer aperture from an input step around the clock edge",
-                      header, netlist)
+SLICER_CLOCK = """\
+* clock source: dline's output drivers, 1 GHz
+Vca ca 0 pulse(0 {vdd} 0.28n 30p 30p 470p 1n)
+Vcb cb 0 pulse({vdd} 0 0.28n 30p 30p 470p 1n)
+Xa2n aq ca 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xa2p aq ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xb2n bq cb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xb2p bq cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xa3n ckd aq 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xa3p ckd aq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xb3n ckdb bq 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xb3p ckdb bq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xxcn ckdb ckd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xxcp ckdb ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xxdn ckd ckdb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xxdp ckd ckdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Cw_ckd ckd 0 7.5f
+Cw_ckdb ckdb 0 7.5f
+Xrb ckd ckdb clk_s clk_sb vdd 0 rx_clkbuf
+
+* odd slicer on clk_sb and the same pair, with its own trim DAC
+Iref_o vdd iref_o dc 20u
+Xso inp inn clk_sb tpo tno qo qob vdd 0 slicer
+Xto iref_o t0 t1 t2 t3 t4 t5 tpo tno vdd 0 trim_dac
+Cw_qo qo 0 4.5f
+
+* des2to8's clock buffers on clk_s
+Xcs1n cksn clk_s 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xcs1p cksn clk_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xcs2n cks cksn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xcs2p cks cksn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+Cw_cks cks 0 12f
+* eight flip-flops' clock inverters on cks, as one
+Xfsn fsk cks 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=0.754 as=1.508 pd=5.78 ps=11.56
+Xfsp fsk cks vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 nf=2 ad=1.508 as=3.016 pd=10.98 ps=21.96
+
+* des2to8's clock buffers on clk_sb, and the next stage: fe0 takes q, qb unloaded as in the lane
+Xcb1n cksbn clk_sb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xcb1p cksbn clk_sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xcb2n cksb cksbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcb2p cksb cksbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_cksb cksb 0 6f
+Xfe0 q cksb vdd e0 e0b vdd 0 dffr
+Cw_q q 0 4.5f
+Cw_e0 e0 0 1.5f
+* fa and fb's clock inverters on cksb, as one
+Xfbn fbk cksb 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xfbp fbk cksb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+"""
+
+T_APERTURE_CK = 0.28e-9      # the aperture deck's first clock edge at the source
+APERTURE_SETTLE = 20         # clock cycles of the settling run
+APERTURE_FREE = {"ncm", "sp", "sm", "inp", "inn", "ca", "cb"}   # set by the sources, not the state
+IREF_SETTLED = 2e-3          # V: iref's move over the first cycle of a bisection run, at most
+APERTURE_VECTORS = ["offset", "flipped", "first", "iref_moved"]
+
+
+def aperture_levels(centre_v: float, half_step_v: float) -> tuple[float, float]:
+    """Each input's offset from vdd/2 below and above the threshold (V)."""
+    return (centre_v - half_step_v) / 2, (centre_v + half_step_v) / 2
+
+
+def aperture_circuit(header, netlist, title: str, input_pwl: str) -> list[str]:
+    lines = deck_head(title, header, netlist)
     lines += [
         "Vdd vdd 0 {vdd}",
         "Iref vdd iref dc 20u",
         "",
-        "* input step: each side moves by half the differential step, 20 ps edges",
         "Vcm ncm 0 {vdd/2}",
-        f"Vdp sp ncm pwl(0 {lo_v:.6e} 1.3n {lo_v:.6e} 1.32n {hi_v:.6e})",
-        f"Vdn ncm sm pwl(0 {lo_v:.6e} 1.3n {lo_v:.6e} 1.32n {hi_v:.6e})",
+        f"Vdp sp ncm pwl({input_pwl})",
+        "Edn sm ncm sp ncm -1",
         "Rsp sp inp 200",
         "Rsm sm inn 200",
         "Cw_inp inp 0 4.5f",
         "Cw_inn inn 0 4.5f",
         "",
-        "* clock: a first decision at 0.3 ns sets q low, the second edge at 1.3 ns is measured",
-        "Vck cks 0 pulse(0 {vdd} 0.28n 40p 40p 0.46n 1n)",
-        "Rck cks clk 100",
-        "Cw_clk clk 0 7.5f",
-        "",
     ]
     lines += static_lines("t", code_bits(TRIM_NEUTRAL, 6), [f"t{i}" for i in range(6)])
     lines += [
-        "Xsl inp inn clk trp trn q qb vdd 0 slicer",
+        "",
+        "* device under test: the even slicer on clk_s",
+        "Xsl inp inn clk_s trp trn q qb vdd 0 slicer",
         "Xtd iref t0 t1 t2 t3 t4 t5 trp trn vdd 0 trim_dac",
         "",
-        "* next stage: des2to8's fe0 on the complement clock through its buffer, qb unloaded",
-        "Vckb cksbs 0 pulse({vdd} 0 0.28n 40p 40p 0.46n 1n)",
-        "Rckb cksbs clkb 100",
-        "Cw_clkb clkb 0 7.5f",
-        *inverter("cb1", "cksbn", "clkb", 0.65, 1.3),
-        *inverter("cb2", "cksb", "cksbn", 1, 2),
-        "Cw_cksb cksb 0 6f",
-        "Xfe0 q cksb vdd e0 e0b vdd 0 dffr",
-        "Cw_q q 0 4.5f",
-        "Cw_e0 e0 0 1.5f",
-        "",
+        SLICER_CLOCK,
+    ]
+    return lines
+
+
+def aperture_names_deck(header, netlist) -> str:
+    lines = aperture_circuit(header, netlist, "blocks: slicer aperture, node names", "0 0")
+    return "\n".join(lines + operating_point_tail("aperture_names", [])) + "\n"
+
+
+def aperture_nodes(log: str) -> list[str]:
+    """The nodes of the aperture circuit that a bisection run starts on, from `print all`."""
+    nodes = []
+    for name, value in printed_nodes(log):
+        if name in APERTURE_FREE:
+            continue
+        try:
+            float(value)
+        except ValueError as e:
+            raise BlockError(f"aperture: {name} = {value} is no node voltage") from e
+        nodes.append(name)
+    for must in ("iref", "clk_s", "clk_sb", "q", "trp", "trn"):
+        if must not in nodes:
+            raise BlockError(f"aperture: the operating point lists no {must}")
+    return nodes
+
+
+def aperture_settle_deck(header, netlist, centre_v: float, nodes: list[str],
+                         half_step_v: float = 5e-3) -> str:
+    """Twenty cycles of alternating decisions, ending where a bisection run starts."""
+    lo_v, hi_v = aperture_levels(centre_v, half_step_v)
+    edges = [T_APERTURE_CK + k * TCK for k in range(APERTURE_SETTLE + 1)]
+    levels = [hi_v if k % 2 else lo_v for k in range(APERTURE_SETTLE + 1)]
+    pwl = [f"0 {lo_v:.6e}"]
+    for k in range(1, APERTURE_SETTLE + 1):
+        pwl += [f"{edges[k - 1] + 0.8e-9:.4e} {levels[k - 1]:.6e}",
+                f"{edges[k - 1] + 0.84e-9:.4e} {levels[k]:.6e}"]
+    lines = aperture_circuit(header, netlist, "blocks: slicer aperture, settling run",
+                             " ".join(pwl))
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "let half = @vdd[dc]/2",
+        f"let state = vector({len(nodes) + 1})*0",
+        f"tran 5p {edges[-1] - T_APERTURE_CK:.4e}",
+        f"meas tran s_ck when v(clk_s)=$&half rise=1 td={edges[-2]:.4e}",
+        f"let const.state[0] = s_ck - {edges[-2]:.4e}",
+        "let last = length(time) - 1",
+        *[f"let const.state[{i + 1}] = v({n})[$&last]" for i, n in enumerate(nodes)],
+        *control_tail("aperture_settle", ["state"]),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def aperture_deck(header, netlist, centre_v: float, start: dict, half_step_v: float = 5e-3,
+                  nbis: int = 12, early: float = -250e-12, late: float = 350e-12) -> str:
+    """Bisection runs, each continuing the settling run: start holds clock_delay (s) and the
+    node voltages (V)."""
+    lo_v, hi_v = aperture_levels(centre_v, half_step_v)
+    t_edge = TCK + T_APERTURE_CK + start["clock_delay"]
+    lines = aperture_circuit(header, netlist,
+                             "blocks: slicer aperture from an input step around the clock edge",
+                             f"0 {lo_v:.6e} 1n {lo_v:.6e}")
+    lines += [
+        "* Every node starts where the settling run ended, at the same clock phase, so that both",
+        "* decisions see the trim DAC settled without twenty cycles a run.",
+    ]
+    items = [f"v({n})={v:.9g}" for n, v in start["nodes"].items()]
+    lines += [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+    lines += [
         ".control",
         "let vddv = @vdd[dc]",
         "let half = vddv/2",
         f"let offset = vector({nbis})*0",
         f"let flipped = vector({nbis})*0",
         f"let first = vector({nbis})*0",
+        f"let iref_moved = vector({nbis})*0",
         f"let lo = {early}",
         f"let hi = {late}",
         "let ib = 0",
         f"while ib < {nbis}",
         "  let mid = (lo + hi)/2",
-        "  let t1 = 1.3e-9 + mid - 10e-12",
+        f"  let t1 = {t_edge:.6e} + mid - 10e-12",
         "  let t2 = t1 + 20e-12",
         f"  alter vdp pwl = [ 0 {lo_v:.6e} $&t1 {lo_v:.6e} $&t2 {hi_v:.6e} ]",
-        f"  alter vdn pwl = [ 0 {lo_v:.6e} $&t1 {lo_v:.6e} $&t2 {hi_v:.6e} ]",
-        "  tran 2p 2.3n",
+        f"  tran 2p {t_edge + TCK:.6e}",
         "  let vdi = v(inp) - v(inn)",
         f"  meas tran a_in when vdi={centre_v:.6e} cross=1",
-        "  meas tran a_ck when v(clk)=half rise=2",
-        "  meas tran a_q1 find v(q) at=1.25n",
-        "  meas tran a_q2 find v(q) at=2.28n",
+        "  meas tran a_ck when v(clk_s)=half rise=2",
+        f"  meas tran a_q1 find v(q) at={t_edge - 50e-12:.6e}",
+        f"  meas tran a_q2 find v(q) at={t_edge + TCK - 50e-12:.6e}",
+        f"  meas tran a_iref0 find v(iref) at={t_edge - TCK - 50e-12:.6e}",
+        f"  meas tran a_iref1 find v(iref) at={t_edge - 50e-12:.6e}",
         "  let const.offset[ib] = a_in - a_ck",
         "  let const.first[ib] = a_q1",
         "  let const.flipped[ib] = a_q2",
+        "  let const.iref_moved[ib] = a_iref1 - a_iref0",
         "  if a_q2 > half",
         "    let lo = mid",
         "  else",
@@ -764,23 +883,48 @@ def aperture_deck(header, netlist, centre_v: float, half_step_v: float = 5e-3, n
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        *control_tail("aperture", ["offset", "flipped", "first"]),
+        *control_tail("aperture", APERTURE_VECTORS),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-APERTURE_CELLS = ["slicer", "trim_dac", "dffr"]
+APERTURE_CELLS = ["slicer", "trim_dac", "dffr", "rx_clkbuf"]
+
+
+def aperture_runs(header, netlist, workdir, centre_v, **search) -> dict:
+    """The settling run, then the bisection runs from its end state."""
+    sim.run_deck(aperture_names_deck(header, netlist), workdir, "aperture_names", ["r_done"])
+    nodes = aperture_nodes((workdir / "aperture_names.log").read_text())
+    state = run_table(aperture_settle_deck(header, netlist, centre_v, nodes), workdir,
+                      "aperture_settle", ["state"])["state"]
+    if len(state) != len(nodes) + 1 or not np.all(np.isfinite(state)):
+        raise BlockError(f"aperture: the settling run wrote {len(state)} values for "
+                         f"{len(nodes) + 1}")
+    start = {"clock_delay": float(state[0]), "nodes": dict(zip(nodes, map(float, state[1:])))}
+    data = run_table(aperture_deck(header, netlist, centre_v, start, **search), workdir,
+                     "aperture", APERTURE_VECTORS)
+    iref_held(data["iref_moved"])
+    return data
 
 
 def aperture(header, netlist, workdir, vdd, centre_v) -> float:
     missing = sorted(set(APERTURE_CELLS) - set(subckt_bodies(pathlib.Path(netlist).read_text())))
     if missing:
         raise BlockError(f"aperture: the netlist lacks {', '.join(missing)}")
-    data = run_table(aperture_deck(header, netlist, centre_v), workdir, "aperture",
-                     ["offset", "flipped", "first"])
+    data = aperture_runs(header, netlist, workdir, centre_v)
     return aperture_from_runs(data["offset"], data["first"], data["flipped"], vdd)
+
+
+def iref_held(moved) -> None:
+    """iref's move over the first cycle of each bisection run (V), which is settled if small."""
+    moved = np.asarray(moved, dtype=float)
+    if moved.size == 0:
+        raise BlockError("aperture: no run read iref")
+    if not np.all(np.abs(moved) <= IREF_SETTLED):
+        raise BlockError(f"aperture: iref moved {1e3 * np.max(np.abs(moved)):.2f} mV over a "
+                         f"bisection run's first cycle, so it started unsettled")
 
 
 def aperture_from_runs(offset, first, flipped, vdd) -> float:

@@ -350,31 +350,169 @@ def test_aperture_bad_trials_fail():
         blocks.aperture_from_runs(offset, np.zeros(3), [VDD, 0, VDD], VDD)     # not monotonic
 
 
-def test_aperture_deck_loads_q_with_des2to8_first_flip_flop():
-    deck = blocks.aperture_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3)
+START = {"clock_delay": 300e-12, "nodes": {"iref": 0.811, "xtd.sn0": 0.17, "clk_s": 1.8}}
+
+
+def aperture_nets(deck):
     lines = [ln.split() for ln in deck.splitlines() if ln and ln[0] not in "*.+"]
     on = {}
     for f in lines:
         for net in f[1:]:
             on.setdefault(net, []).append(f[0])
+    return lines, on
+
+
+def bisection_deck():
+    return blocks.aperture_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3, START)
+
+
+def test_aperture_deck_loads_q_with_des2to8_first_flip_flop():
+    lines, on = aperture_nets(bisection_deck())
     assert sorted(on["q"]) == ["Cw_q", "Xfe0", "Xsl"]
     assert on["qb"] == ["Xsl"]
     fe0 = next(f for f in lines if f[0] == "Xfe0")
     assert fe0[1:] == ["q", "cksb", "vdd", "e0", "e0b", "vdd", "0", "dffr"]
     assert next(f for f in lines if f[0] == "Cw_q")[3] == "4.5f"
     assert next(f for f in lines if f[0] == "Cw_e0")[3] == "1.5f"
-    # the flop's clock is the complement of the slicer's, through two inverters
-    ck = next(f for f in lines if f[0] == "Vck")
-    ckb = next(f for f in lines if f[0] == "Vckb")
-    assert ck[3:] == ["pulse(0", "{vdd}"] + ckb[5:]
-    assert ckb[3:5] == ["pulse({vdd}", "0"]
-    assert {f[0] for f in lines if "cksbn" in f[1:3]} >= {"Xcb1n", "Xcb1p"}
+    # the flop's clock is clk_sb through des2to8's two inverters
+    assert {f[0] for f in lines if f[1:3] == ["cksbn", "clk_sb"]} == {"Xcb1n", "Xcb1p"}
+    assert {f[0] for f in lines if f[1:3] == ["cksb", "cksbn"]} == {"Xcb2n", "Xcb2p"}
+
+
+def test_aperture_deck_clocks_the_slicer_as_the_lane():
+    lines, on = aperture_nets(bisection_deck())
+    rb = next(f for f in lines if f[0] == "Xrb")
+    assert rb[1:] == ["ckd", "ckdb", "clk_s", "clk_sb", "vdd", "0", "rx_clkbuf"]
+    sl = next(f for f in lines if f[0] == "Xsl")
+    so = next(f for f in lines if f[0] == "Xso")
+    assert sl[1:4] == ["inp", "inn", "clk_s"] and so[1:4] == ["inp", "inn", "clk_sb"]
+    # both phases carry a slicer and des2to8's first clock inverter, and nothing drives them
+    # but rx_clkbuf
+    assert sorted(on["clk_s"]) == ["Xcs1n", "Xcs1p", "Xrb", "Xsl"]
+    assert sorted(on["clk_sb"]) == ["Xcb1n", "Xcb1p", "Xrb", "Xso"]
+    # rx_clkbuf's inputs from inverters sized as dline's output drivers, on complementary pulses
+    widths = {f[0]: f[6] for f in lines if f[0] in ("Xa3n", "Xa3p", "Xb3n", "Xb3p")}
+    assert widths == {"Xa3n": "w=0.84", "Xa3p": "w=1.68", "Xb3n": "w=0.84", "Xb3p": "w=1.68"}
+    ca = next(f for f in lines if f[0] == "Vca")
+    cb = next(f for f in lines if f[0] == "Vcb")
+    assert ca[3:5] == ["pulse(0", "{vdd}"] and cb[3:5] == ["pulse({vdd}", "0"]
+    assert ca[5:] == cb[5:]
+
+
+def test_aperture_settling_run_of_twenty_cycles():
+    deck = blocks.aperture_settle_deck(pathlib.Path("h.spice"), pathlib.Path("n.spice"), 1e-3,
+                                       ["iref", "xtd.sn0"])
+    run = next(ln.split() for ln in deck.splitlines() if ln.startswith("tran "))
+    # twenty cycles, ending at the bisection runs' starting phase: 0.28 ns before an edge
+    assert run[2] == "2.0000e-08"
+    assert "meas tran s_ck when v(clk_s)=$&half rise=1 td=1.9280e-08" in deck
+    assert "let const.state[0] = s_ck - 1.9280e-08" in deck
+    assert "let const.state[2] = v(xtd.sn0)[$&last]" in deck
+    assert "let state = vector(3)*0" in deck
+    # the input alternates about the centre, so both decisions occur
+    pwl = next(ln for ln in deck.splitlines() if ln.startswith("Vdp"))
+    values = [float(v) for v in pwl[pwl.index("(") + 1:-1].split()[1::2]]
+    assert sorted(set(values)) == pytest.approx([(1e-3 - 5e-3) / 2, (1e-3 + 5e-3) / 2])
+    assert len(values) == 2 * 20 + 1
+
+
+def test_aperture_deck_continues_the_settling_run():
+    deck = bisection_deck()
+    assert ".ic v(iref)=0.811 v(xtd.sn0)=0.17 v(clk_s)=1.8" in deck
+    # the step sits around the second rise of clk_s (0.28 ns at the source, 300 ps of delay);
+    # iref is compared 50 ps before each of the two rises
+    assert "let t1 = 1.580000e-09 + mid - 10e-12" in deck
+    assert "meas tran a_iref0 find v(iref) at=5.300000e-10" in deck
+    assert "meas tran a_iref1 find v(iref) at=1.530000e-09" in deck
+    assert "let const.iref_moved[ib] = a_iref1 - a_iref0" in deck
+
+
+def test_aperture_nodes_from_the_operating_point():
+    log = "\n".join(["iref = 7.497e-01", "vdd = 1.8", "ca = 0", "sp = 8.98e-01", "ncm = 0.9",
+                     "t5_src = 1.8", "inp = 0.898", "vdd#branch = -1e-04", "clk_s = 1e-07", "clk_sb = 1.8",
+                     "q = 1.8", "trp = 1.7", "trn = 1.7", "xtd.sn0 = 0.514"])
+    assert blocks.aperture_nodes(log) == ["iref", "clk_s", "clk_sb", "q", "trp", "trn", "xtd.sn0"]
+    with pytest.raises(BlockError, match="lists no trn"):
+        blocks.aperture_nodes(log.replace("trn = 1.7", ""))
+    with pytest.raises(BlockError, match="no node voltage"):
+        blocks.aperture_nodes(log.replace("xtd.sn0 = 0.514", "xtd.sn0 = nan?"))
+
+
+def test_iref_held_near_its_settled_value():
+    blocks.iref_held([1.9e-3, -1.9e-3, 0.0])
+    for moved in ([0.0, 2.5e-3], [2.5e-3, 0.0], [0.0, -2.5e-3], [-13e-3] * 12):
+        with pytest.raises(BlockError, match="started unsettled"):
+            blocks.iref_held(moved)
+    with pytest.raises(BlockError):
+        blocks.iref_held([])
+    with pytest.raises(BlockError):
+        blocks.iref_held([0.0, float("nan")])
+
+
+def fake_runs(monkeypatch, moved, state=(300e-12, 0.811, 1.8, 1.8, 1.8, 1.7, 1.7)):
+    offset = np.array([50, -100, 0, 40, 45, 42]) * 1e-12
+    runs = {"offset": offset, "first": np.zeros(6), "flipped": np.array([0, 1, 1, 1, 0, 1]) * VDD,
+            "iref_moved": np.full(6, moved)}
+    decks = {}
+
+    def names(deck, workdir, name, saved):
+        (workdir / "aperture_names.log").write_text("\n".join(
+            f"{n} = 1" for n in ("iref", "clk_s", "clk_sb", "q", "trp", "trn")))
+
+    def table(deck, workdir, name, vectors):
+        decks[name] = deck
+        if name == "aperture_settle":
+            assert vectors == ["state"]
+            return {"state": np.array(state)}
+        assert set(vectors) == set(runs)
+        return runs
+
+    monkeypatch.setattr(blocks.sim, "run_deck", names)
+    monkeypatch.setattr(blocks, "run_table", table)
+    return decks
+
+
+def cells_netlist(tmp_path, cells):
+    net = tmp_path / "cells.spice"
+    net.write_text("".join(f".subckt {c} a b\nR1 a b 1\n.ends {c}\n" for c in cells))
+    return net
+
+
+def test_aperture_from_the_settled_state(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch, 1e-3)
+    net = cells_netlist(tmp_path, blocks.APERTURE_CELLS)
+    assert blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0) == pytest.approx(43.5)
+    assert ".ic v(iref)=0.811 v(clk_s)=1.8" in decks["aperture"]
+
+
+def test_aperture_fails_when_iref_left_its_settled_value(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, -13e-3)
+    net = cells_netlist(tmp_path, blocks.APERTURE_CELLS)
+    with pytest.raises(BlockError, match="iref moved 13.00 mV"):
+        blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0)
+
+
+def test_aperture_fails_on_a_short_settled_state(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, 0.0, state=(300e-12,))
+    net = cells_netlist(tmp_path, blocks.APERTURE_CELLS)
+    with pytest.raises(BlockError, match="settling run wrote 1 values for 7"):
+        blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0)
 
 
 def test_aperture_without_dffr_fails(tmp_path):
     net = tmp_path / "cells.spice"
-    net.write_text("".join(f".subckt {c} a b\nR1 a b 1\n.ends {c}\n" for c in ("slicer", "trim_dac")))
+    cells = ("slicer", "trim_dac", "rx_clkbuf")
+    net.write_text("".join(f".subckt {c} a b\nR1 a b 1\n.ends {c}\n" for c in cells))
     with pytest.raises(BlockError, match="lacks dffr"):
+        blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0)
+    assert not (tmp_path / "aperture.sp").exists()
+
+
+def test_aperture_without_rx_clkbuf_fails(tmp_path):
+    net = tmp_path / "cells.spice"
+    cells = ("slicer", "trim_dac", "dffr")
+    net.write_text("".join(f".subckt {c} a b\nR1 a b 1\n.ends {c}\n" for c in cells))
+    with pytest.raises(BlockError, match="lacks rx_clkbuf"):
         blocks.aperture(tmp_path / "h.spice", net, tmp_path, VDD, 0.0)
     assert not (tmp_path / "aperture.sp").exists()
 

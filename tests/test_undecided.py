@@ -45,7 +45,7 @@ def on_stub(bench, includes, params):
     supply = "\nVdd vdd 0 {vdd}\n"
     assert supply in deck
     head = "\n".join(params) + f"\n.include {STUB}"
-    return deck.replace(supply, "\n" + head + supply, 1)
+    return deck.replace(supply, "\n" + head + supply, 1).replace("$ROOT", str(ROOT))
 
 
 # --- decision bench ---------------------------------------------------------------------------
@@ -71,6 +71,21 @@ def test_decision_counts_reads_between_the_rails(tmp_path, thr0, window, undecid
     # every read is on the right side of vdd/2, so the older figures see nothing wrong
     assert figures["wrong_decisions"] == 0
     assert 0 < figures["tcq_ps"] < 100
+
+
+def test_decision_bench_clocks_the_slicer_as_the_lane():
+    deck = (ROOT / "benches" / "decision.sp").read_text()
+    lines = [ln.split() for ln in deck.splitlines() if ln and ln[0] not in "*.+"]
+    on = {}
+    for f in lines:
+        for net in f[1:]:
+            on.setdefault(net, []).append(f[0])
+    assert ".include $ROOT/spice/rx_clkbuf.sp" in deck
+    assert sorted(on["clk_s"]) == ["Xcs1n", "Xcs1p", "Xrb", "Xsl"]
+    assert sorted(on["clk_sb"]) == ["Xcb1n", "Xcb1p", "Xrb", "Xso"]
+    # the first decision measured follows 21 clock edges, at 0.3 to 20.3 ns
+    tds = [float(m) for m in re.findall(r"td=([0-9.]+)n", deck)]
+    assert min(tds) == pytest.approx(21.3)
 
 
 # --- slicer bench -----------------------------------------------------------------------------
@@ -99,7 +114,9 @@ def aperture(tmp_path, window):
     tmp_path.mkdir(parents=True, exist_ok=True)
     header = tmp_path / "header.spice"
     header.write_text("\n".join(stub_params(0.0, window)) + "\n")
-    return blocks.aperture(header, STUB, tmp_path, VDD, 0.0)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STUB.read_text() + (ROOT / "spice" / "rx_clkbuf.sp").read_text())
+    return blocks.aperture(header, netlist, tmp_path, VDD, 0.0)
 
 
 def test_aperture_of_a_decided_stub(tmp_path):

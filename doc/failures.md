@@ -160,6 +160,44 @@ Each first cut that did not work, with its cause and its fix, newest last within
   in 20 seeds. The same sample's deck run by plain ngspice gave none, with thresholds some
   0.2 mV apart, so the read lies on a threshold to within the bisection's 0.195 mV cell. Not
   fixed: the row stands in signoff/pending until the slicer is timed with the lane's clock.
+- The decision and aperture benches drove clk from a 40 ps ramp through 100 Ω and read the
+  decisions from the first cycles, while the lane clocks the slicer from rx_clkbuf into both
+  slicers and des2to8's clock buffers, and iref moves for some 15 cycles after the start. With
+  probe lines added to the decision deck of 88001f6, clk_s rose in 75 ps at tt and 94 ps at ss, −40 °C
+  (20 to 80 %), 271 and 340 ps after the source's edge, and iref's mean over a cycle went from
+  0.750 V at the operating point to 0.737 V (tt, code 32) and from 0.805 to 0.796 V (ss, −40 °C),
+  within 0.2 mV of its end by cycle 20. Fix: both benches drive rx_clkbuf from inverters sized as
+  dline's output drivers, with the odd slicer and its trim DAC on clk_sb, des2to8's clock buffers
+  on both phases and fe0 on q. The decision bench runs twenty cycles of its pattern before the
+  first decision it measures and reads each decision 50 ps before the next rise of clk_s. The
+  aperture bench runs twenty cycles once, and each bisection run starts from that run's end state,
+  failing if iref moves more than 2 mV over its first cycle.
+- Three cheaper starts for the aperture's bisection runs were tried and dropped, each read at tt
+  by `signoff sim signoff/lane.toml model --corner tt`. Holding iref at its settled value through
+  the operating point and letting it go at 50 ps left it 12.97 mV below that value at the measured
+  edge (aperture 39.10 ps, 64ecffb), and holding it until 50 ps before the first edge left it
+  2.86 mV below (39.39 ps, 6983670). The floating sources of the switched-off sinks sit at 0.51 V
+  at the operating point and at 0.09 to 0.17 V when running (probe lines added to the decision
+  deck of 88001f6, and the settling run at 7166c8d). Starting the trim DAC's own nodes from the
+  settling run as well still left 2.14 mV (40.50 ps, 7166c8d). Starting every node from the
+  settling run's end state at the same clock phase left 0.013 mV (40.20 ps, ac6e236).
+- Clock to q fell at every point on the lane's clock, and both rows stay met. The table gives
+  tcq_ps before (clean CI at 9ac447b) and after (`signoff sim signoff/slicer.toml decision
+  --corner tt,ss` and `--corner ff` at 88001f6). The deck takes about 2 CPU minutes a point
+  against 22 s.
+
+  | figure | tt | ss | ff | ss, −40 °C |
+  |---|---|---|---|---|
+  | tcq_ps before (ps) | 258.92 | 362.84 | 182.65 | 388.83 |
+  | tcq_ps after (ps) | 253.91 | 350.82 | 178.73 | 375.68 |
+
+  Row decision_time went from 362.84 to 350.82 ps (ss) and decision_time_cold from 388.83 to
+  375.68 ps, against 450 ps. The model bench's aperture at tt went from 43.61 ps (`signoff sim
+  signoff/lane.toml model --corner tt` at 1d63daf) to 40.20 ps (the same at ac6e236). At ss it
+  went from 76.90 ps (lane bench in the clean CI at 9ac447b) to 93.52 ps (`signoff sim
+  signoff/lane.toml model --corner ss` at 1b9237e), and the lane's modelled decision instants move
+  later by as much. The aperture bench took some 114 s of wall time at tt against 25 s, and the
+  clock bench 326.0 CPU s against 237.8.
 
 ## Flip-flop and deserialiser (spice/dffr.sp, spice/des2to8.sp)
 
@@ -211,6 +249,42 @@ Each first cut that did not work, with its cause and its fix, newest last within
   an output pfet/nfet ratio of 2.67.
 - Open: the delay bench takes 14 to 20 CPU minutes per corner (128 transients on some 550
   transistors), against about 2 planned.
+- A short line (code 0 with rx_clkbuf at most 500 ps at tt, eight loaded nodes a chain instead
+  of 32) was built three ways and is not in the product; the long line stays. The attempts are in
+  the history (daf114a, a71b8e1, a1afec6) and in the figures below.
+  - An nfet switch onto a MOS capacitor, as in the long line, on six to eight nodes: the switch
+    passes the node only up to vdd − Vt, so its capacitor loads the rising edge alone (at ss, code
+    127, 190 to 290 ps a rising node against 60 to 75 ps falling). The high time then shrinks from
+    node to node, and the line lost the clock at ss near code 127 beyond some 775 ps of range (runs
+    outside CI). Fix tried: a transmission gate per unit, which loads both edges alike.
+  - Transmission gates onto lvt MOS capacitors, 156 transistors (a71b8e1, delay bench `signoff sim
+    signoff/lane.toml delay -j 3`): code 0 457.7, 600.3 and 355.7 ps at tt, ss and ff; range
+    637.8, 731.4 and 525.7 ps; largest step of a single edge 28.5, 22.7 and 24.2 ps, smallest 1.4,
+    0.8 and 1.2 ps; duty added at most 4.5 ps. It failed on four counts. The lvt devices break the
+    specification's rule that only the slicer uses them. The glitch case gave 4 extra edges and 6
+    runts at ss (2 runts at tt): a unit of some 30 fF, floating while off, shares its charge with a
+    node of some 20 fF when it switches on. The short delay table (code 0, single bits, 63, 127)
+    missed the full one by 6.1, 6.7 and 5.2 mean steps (row delay_sum_err, at most 1), up to
+    38.6 ps near code 95 at ss: a node's delay depends on the units of its neighbours, which a sum
+    over bits with one interaction term does not follow. The chains' spacing under mismatch (bench
+    ckb_skew, 20 seeds at code 64, tt) was 484.8 to 519.9 ps at half this size (daf114a) and 489.4
+    to 511.9 ps at this size with 6 % less capacitance, against 490 to 510.
+  - The kit's nfet_01v8 in place of the lvt devices, each bit split between nodes of both edge
+    polarities (a1afec6): the capacitors load the falling edge more than the rising one, and the
+    line lost the clock at ss code 127 before the range at ff reached 516 ps. MIM capacitors
+    (linear) raise the range at ss to 1.75 times that at ff, and the clock was lost at ss before ff
+    reached 494 ps (runs outside CI).
+  - The limit found: at 1 GHz a node's edge must finish inside the half period, so at ss a loaded
+    node may add only some 100 ps, and eight nodes are what code 0 at 500 ps allows. Next: nine
+    nodes with capacitors that load both edges alike (an nfet and a pfet capacitor a unit),
+    rx_clkbuf's first stage doubled to win back the ninth node's code-0 delay, units that switch on
+    slowly or at a known level, and a short delay table that follows the nodes.
+- The delay bench read its second period with the code stepped in before the clock starts. A
+  heavily loaded line starts from its operating point rail to rail and can swallow an edge at ss
+  near code 127, which the lane, whose clock never restarts, does not do. The short line's bench
+  (a71b8e1) steps the code in while the clock runs at code 0 and looks for each code's edges near
+  the previous code's; an idle exit, which restarts the clock at the trained code, is not covered
+  by it (review Q2).
 
 ## Lane bench (boathook/lane.py)
 
@@ -361,6 +435,12 @@ Each first cut that did not work, with its cause and its fix, newest last within
   the word's state (.ic on a low node of each closed slave), reset ends before ck1's first edge,
   and three launches of each kind are read up to 3.75 ns with bypass on: 75 CPU s at tt, every
   delay within 0.03 ps. A 10 ps step limit moved the delays by 0.9 to 1.6 ps and was not kept.
+- With the slicer clocked through rx_clkbuf, the lane at ss, −40 °C stopped in its drift runs:
+  the aperture at RX 1.89 V lay more than 60 ps before the trained point's 107.3 ps, outside the
+  far points' search, and no trial flipped (`signoff sim signoff/lane.toml lane --corner ss` at
+  6ab661e). Fix: the search spans ±100 ps in nine steps (0.4 ps). The settling run before the
+  bisection steps at 5 ps instead of 2 ps: the aperture at tt moved by 0.001 ps and a point's
+  runs took 61 s instead of 78 s (runs outside CI).
 
 ## Link model (boathook/model.py, boathook/cascade.py)
 
