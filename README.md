@@ -28,9 +28,9 @@ the design failures met are in doc/failures.md.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone at commit 9ac447b on 2026-12-22, whose
-`signoff run` gave SIGNOFF OPEN on signoff/lane.toml (two rows missed, both on the pending list:
-prbs_errors_drift and slicer_undecided) and SIGNOFF PASS on signoff/slicer.toml, with the slicer
+The figures below come from `.ci/run` on a clean clone at commit 114a2d3 on 2026-12-22, whose
+`signoff run` gave SIGNOFF OPEN on signoff/lane.toml (three rows missed, all on the pending list:
+prbs_errors_drift, slicer_undecided and ckb_skew) and SIGNOFF PASS on signoff/slicer.toml, with the slicer
 simulated from its extracted layout and every other block from its schematic with estimated wire
 loads. The datasheet is written from the record in doc/run/ of that run. Each row says whether its
 figure comes from those transistors ("extracted slicer"), from schematics alone, from the link
@@ -43,17 +43,17 @@ the specified range. slicer_e's margins are read on clk_s's rise and slicer_o's 
 | PRBS7 errors at 2 Gb/s over 5 mm, trained codes (0) | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | extracted slicer, lane |
 | Trained codes: trim_e / trim_o / delay | 33 / 33 / 61 | 33 / 33 / 36 | 34 / 34 / 62 | 33 / 33 / 24 | RTL on the model, lane |
 | Settled swing at the receiver pads (≥ 150 mVppd) | 205 | 197 | 212 | 200 | extracted slicer, lane |
-| Eye height at the slicer inputs (≥ 80 mV) | 209 | 209 | 206 | 210 | extracted slicer, lane |
+| Eye height at the slicer inputs (≥ 80 mV) | 209 | 210 | 206 | 211 | extracted slicer, lane |
 | Eye width at the slicer inputs (≥ 0.45 UI) | 0.945 | 0.930 | 0.954 | 0.934 | extracted slicer, lane |
-| Decision instant to the eye's edges, slicer_e early / late (ps) | 236 / 233 | 223 / 238 | 234 / 238 | 220 / 243 | extracted slicer, lane |
-| Decision instant to the eye's edges, slicer_o early / late (ps) | 236 / 234 | 223 / 239 | 233 / 239 | 220 / 244 | extracted slicer, lane |
+| Decision instant to the eye's edges, slicer_e early / late (ps) | 233 / 237 | 229 / 232 | 230 / 243 | 226 / 237 | extracted slicer, lane |
+| Decision instant to the eye's edges, slicer_o early / late (ps) | 232 / 237 | 229 / 234 | 229 / 244 | 226 / 237 | extracted slicer, lane |
 | Energy per bit, whole slice, PRBS7 (≤ 10 pJ/b at tt; stretch 6) | 4.55 | 4.12 | 5.18 | 3.56 | extracted slicer, lane |
-| Model against transistors, eye height (≤ 20 %) | 2.0 % | 5.0 % | 1.7 % | 4.1 % | model and extracted slicer, lane |
-| Model against transistors, eye width (≤ 20 %) | 0.38 % | 0.01 % | 0.18 % | 0.44 % | model and extracted slicer, lane |
-| Model against transistors, margins (≤ 30 ps; project row) | 4.0 ps | 8.2 ps | 6.8 ps | 3.8 ps | model and extracted slicer, lane |
-| Peak-distortion eye height, 12 mV offset, 30 ps jitter, aggressor at its worst phase (≥ 40 mV) | 134.4 | 128.5 | 139.9 | 130.1 | model, model (ss cold: lane) |
-| Peak-distortion eye width (≥ 0.3 UI) | 0.693 | 0.648 | 0.726 | 0.651 | model, model (ss cold: lane) |
-| Peak-distortion eye over 8 mm, height / width (stretch) | 124 mV / 0.659 | 120 mV / 0.616 | 99 mV / 0.618 | | model (cascade), model |
+| Model against transistors, eye height (≤ 20 %) | 2.0 % | 4.7 % | 1.7 % | 3.9 % | model and extracted slicer, lane |
+| Model against transistors, eye width (≤ 20 %) | 0.38 % | 0.01 % | 0.18 % | 0.46 % | model and extracted slicer, lane |
+| Model against transistors, margins (≤ 30 ps; project row) | 4.0 ps | 8.4 ps | 6.8 ps | 4.3 ps | model and extracted slicer, lane |
+| Peak-distortion eye height, 12 mV offset, 30 ps jitter, aggressor at its worst phase, slicer_o's window widened by clk_amp's 15 ps and the chains' 10 ps (≥ 40 mV) | 134.4 | 128.5 | 139.9 | 130.1 | model, model (ss cold: lane) |
+| Peak-distortion eye width (≥ 0.3 UI) | 0.653 | 0.608 | 0.686 | 0.611 | model, model (ss cold: lane) |
+| Peak-distortion eye over 8 mm, height / width (stretch) | 121 mV / 0.619 | 117 mV / 0.576 | 97 mV / 0.578 | | model (cascade), model |
 | Cascade against the transistor pulse at 5 mm (≤ 2 %; project row) | 0.005 % | 0.020 % | 0.063 % | | model, model |
 | Slicer offset after trim, worst of 20 seeds (≤ 12 mV) | 0.88 | 2.05 | 1.46 | | extracted slicer, slicer |
 | Trim reach, smaller side, worst of 20 seeds (≥ 40 mV) | 59.4 | 74.2 | 56.6 | | extracted slicer, slicer |
@@ -67,6 +67,8 @@ the specified range. slicer_e's margins are read on clk_s's rise and slicer_o's 
 | Typical corner's codes held at RX 1.71 V, TX 1.89 V, −40 °C: errors (0; project row) | **17 of 127** (pending) | | | | extracted slicer, lane_held |
 | Typical corner's codes held at RX 1.89 V, TX 1.71 V, −40 °C: errors (0; project row) | 0 of 127 | | | | extracted slicer, lane_held |
 | Clock amplifier duty error, worst of both outputs and 20 seeds (≤ 15 ps; project row) | 8.8 ps | | | | schematic, clkamp_dcd |
+| clk_s's rise to clk_sb's rise at code 64, 20 seeds (490 to 510 ps; project row) | **445.9 to 541.0 ps** (pending) | | | | schematic, ckb_skew |
+| clk_s's fall to clk_sb's rise at code 64, 20 seeds (±10 ps; project row) | 2.0 to 6.0 ps | | | | schematic, ckb_skew |
 | Clock amplifier at ss cold: edges, swing, duty, delay (project rows) | | | | 10, 1782 mV, 49.9 %, 387 ps | schematic, clkamp |
 | Logic bench: failures / cases / unknown bits after reset (0 / ≥ 6 / 0) | 0 / 27 / 0 | | | | RTL, logic |
 | Setup slack after routing, worst of slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.014 ns | | | | RTL through OpenROAD, flow |
@@ -162,8 +164,9 @@ output on the other clock edge, 500 ps on, and 30 ps of that are kept for its fl
 which is 5.7 ps at ss and 6.2 ps at ss, −40 °C (bench dffr, `signoff sim signoff/lane.toml dffr
 --corner ss` at f2bd9b8, held by rows dffr_setup and dffr_setup_cold). The SR latch drives each output
 from both sides, so q's fall does not wait for qb to rise (doc/blocks.md, slicer). The extracted
-cell gives 258.9, 362.8, 182.7 and 388.8 ps at tt, ss, ff and ss cold (bench decision, 0 wrong
-decisions), against 309.9, 426.9, 224.4 and 447.8 ps for the NAND latch before it on the same
+cell, clocked through rx_clkbuf with the lane's load and read after iref has settled, gives 253.9,
+350.8, 178.7 and 375.7 ps at tt, ss, ff and ss cold (bench decision, 0 wrong decisions; 258.9, 362.8,
+182.7 and 388.8 ps from an ideal 40 ps ramp before 114a2d3), against 309.9, 426.9, 224.4 and 447.8 ps for the NAND latch before it on the same
 load; its schematic alone gives 199.5, 281.4, 140.1 and 294.9 ps.
 The table below sets the extracted slicer against its schematic at tt.
 
@@ -218,12 +221,12 @@ Other targets:
 
 The CPU time of each bench, in one `signoff run signoff/lane.toml` with others beside it (the
 lane's, the held lanes' and the model's from their own printed figures in the clean CI run at
-9ac447b, the others from single runs named in the table). Every bench runs the block benches it
+114a2d3, the others from single runs named in the table). Every bench runs the block benches it
 uses in its own folder, and nothing is kept between benches or runs.
 
 | bench | CPU time a run | runs in `make test` |
 |---|---|---|
-| lane | 6.4 to 7.2 min of block benches, 20 s of training, 2.4 to 4.5 min of drift at the trained code (ser8 at the transmitting die's points among it), 15.1 to 19.6 min of transistor lane | 4 |
+| lane | 6.4 to 8.7 min of block benches, 20 s of training, 3.9 to 8.6 min of drift at the trained code (ser8 at the transmitting die's points and the aperture at each far point among it), 12.1 to 16.4 min of transistor lane | 4 |
 | lane_held | 6.8 min of block benches at the training point, the aperture at the row's point, 16.7 to 17.3 min of transistor lane | 2 |
 | model | 6.9 min of block benches and 1.2 min of cascade at tt; about 8 min under its planted fault | 3, and 3 more for its planted fault |
 | delay | 10 min at tt and ss, 14 min at ff, each run stopping as its own code's edges leave the line (`signoff sim`, -j 1, at ddfe6b1) | 3 |
@@ -233,8 +236,10 @@ uses in its own folder, and nothing is kept between benches or runs.
 | dffr | 8 to 12 s a point (`signoff sim`, at f2bd9b8) | 4 |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
-`make test` took 67.3 minutes and 387.2 CPU minutes on 8 cores on a clean clone (`.ci/run` at
-commit 9ac447b, both configurations): the lane's rows 52 minutes, its faults 14. It took 54.5
+`make test` took 69.6 minutes and 383.3 CPU minutes on 8 cores on a clean clone (`.ci/run` at
+commit 114a2d3, both configurations): the lane's rows 50 minutes, its faults 16. It took 67.3
+minutes and 387.2 CPU minutes at 9ac447b, before the slicer's benches ran twenty cycles through
+rx_clkbuf and the ckb_skew bench its 20 seeds, and 54.5
 minutes and 277.7 CPU minutes at 3b5c012, with the block benches measured once a corner and shared
 by the lane, the held lanes and the model; that sharing is removed, because benches share no
 results, and each of those five runs now pays its own 6 to 7 CPU minutes of block benches. ser8's

@@ -78,9 +78,9 @@ Every figure in sections 3 to 6 that is not marked otherwise comes from the run 
 | | lane and model | drawn slicer |
 |---|---|---|
 | command | signoff run signoff/lane.toml | signoff run signoff/slicer.toml |
-| run folder | /tmp/ci.UapW/main/build/signoff/lane | /tmp/ci.UapW/main/build/signoff/slicer |
-| commit | 9ac447b | 9ac447b |
-| finished | 2026-12-22 00:50 UTC | 2026-12-22 00:50 UTC |
+| run folder | /tmp/ci.aZK4/main/build/signoff/lane | /tmp/ci.aZK4/main/build/signoff/slicer |
+| commit | 114a2d3 | 114a2d3 |
+| finished | 2026-12-22 05:58 UTC | 2026-12-22 06:00 UTC |
 | verdict | OPEN | PASS |
 | slicer netlist | extracted | extracted |
 
@@ -94,17 +94,17 @@ Signoff's own table of the slice's rows in the recorded run is quoted below as i
 | PRBS7 bits compared, typical corner (transistors) | at least 127 | 127 |  | tt | 127 | 127 | met on the schematic |
 | PRBS7 errors at 2 Gb/s over 5 mm, every corner, extracted slicer once drawn (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | PRBS7 bits compared, every corner (transistors) | at least 127 | 127 |  | tt | 127 | 127 | met on the schematic |
-| settled swing at the receiver pads (transistors; the slow corner is the worst) | at least 150 | 197.07 | mVppd | ss | 197.07 | 211.68 | met on the schematic |
-| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 | 205.54 | mV | ff | 205.54 | 209.19 | met on the schematic |
-| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 | 0.92973 | UI | ss | 0.92973 | 0.95386 | met on the schematic |
+| settled swing at the receiver pads (transistors; the slow corner is the worst) | at least 150 | 197.06 | mVppd | ss | 197.06 | 211.68 | met on the schematic |
+| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 | 205.54 | mV | ff | 205.54 | 209.84 | met on the schematic |
+| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 | 0.92974 | UI | ss | 0.92974 | 0.95386 | met on the schematic |
 | whole slice energy per bit on PRBS7 (transistors) | at most 10 | 4.546 | pJ/b | tt | 4.546 | 4.546 | met on the schematic |
 | whole slice energy per bit on PRBS7, stretch (transistors) | at most 6 | 4.546 | pJ/b | tt | 4.546 | 4.546 | met on the schematic (stretch) |
-| model against transistors: eye height on the same PRBS7 pattern | at most 20 | 5.0049 | % | ss | 1.6648 | 5.0049 | met on the schematic |
-| model against transistors: eye width on the same PRBS7 pattern | at most 20 | 0.37668 | % | tt | 0.013398 | 0.37668 | met on the schematic |
+| model against transistors: eye height on the same PRBS7 pattern | at most 20 | 4.6827 | % | ss | 1.6648 | 4.6827 | met on the schematic |
+| model against transistors: eye width on the same PRBS7 pattern | at most 20 | 0.37668 | % | tt | 0.014223 | 0.37668 | met on the schematic |
 | peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 40 | 128.52 | mV | ss | 128.52 | 139.93 | met on the schematic |
-| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 | 0.64757 | UI | ss | 0.64757 | 0.7262 | met on the schematic |
-| stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 | 98.512 | mV | ff | 98.512 | 123.55 | met on the schematic (stretch) |
-| stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 | 0.61648 | UI | ss | 0.61648 | 0.65851 | met on the schematic (stretch) |
+| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 | 0.60757 | UI | ss | 0.60757 | 0.6862 | met on the schematic |
+| stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 | 96.591 | mV | ff | 96.591 | 121.42 | met on the schematic (stretch) |
+| stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 | 0.57648 | UI | ss | 0.57648 | 0.61851 | met on the schematic (stretch) |
 | slicer offset after trim, worst of 20 mismatch seeds at each corner (block bench) | at most 12 | 2.0508 | mV | ss sample 15 | 0.097656 | 2.0508 | met on the schematic |
 | trim DAC reach, the smaller of its two sides (block bench) | at least 40 | 56.641 | mV | ff sample 18 | 56.641 | 84.766 | met on the schematic |
 | slicer raw offset, sigma of 20 mismatch seeds, reported (block bench) | no limit | 5.6665 | mV | tt, sigma of 20 samples | 5.5932 | 6.3094 | measured on the schematic (stretch) |
@@ -121,6 +121,8 @@ Signoff's own table of the slice's rows in the recorded run is quoted below as i
 | dffr setup, the worse of rising and falling d, at a clock to q at most 10 % over the settled one, clocked through des2to8's clk_sb buffer (block bench) | at most 30 | 9.241 | ps | ff | 5.656 | 9.241 | met on the schematic |
 | dffr setup as in dffr_setup, ss at 1.71 V and -40 C (block bench) | at most 30 | 6.19 | ps | ss temp=-40 | 6.19 | 6.19 | met on the schematic |
 | clock amplifier duty error, worst of 20 mismatch seeds, 180 mVppd at 1 GHz (block bench) | at most 15 | 8.7925 | ps | tt sample 10 | 0.35875 | 8.7925 | met on the schematic |
+| clk_s rise to the next clk_sb rise, 1 GHz source, delay code 64, worst of 20 mismatch seeds (block bench) | at least 490, at most 510 | 445.94 | ps | tt sample 7 | 445.94 | 541.03 | missed on the schematic |
+| clk_s fall to clk_sb rise, 1 GHz source, delay code 64, worst of 20 mismatch seeds (block bench) | at least -10, at most 10 | 6.012 | ps | tt sample 14 | 2.043 | 6.012 | met on the schematic |
 | rising edges of ck in 14-24 ns, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 10, at most 10 | 10 |  | ss temp=-40 | 10 | 10 | met on the schematic |
 | ck swing, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at 1.71 V and -40 C (block bench) | at least 1500 | 1782.3 | mV | ss temp=-40 | 1782.3 | 1782.3 | met on the schematic |
 | ck duty cycle, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 48.5, at most 51.5 | 49.908 | % | ss temp=-40 | 49.908 | 49.908 | met on the schematic |
@@ -130,9 +132,9 @@ Signoff's own table of the slice's rows in the recorded run is quoted below as i
 | PRBS7 errors, a slip counting every bit, with the typical corner's codes held at RX 1.71 V, TX 1.89 V, -40 C (transistors) | at most 0 | 17 |  | tt temp=-40 vdd=1.71 vdd_tx=1.89 | 17 | 17 | missed on the schematic |
 | PRBS7 errors, a slip counting every bit, with the typical corner's codes held at RX 1.89 V, TX 1.71 V, -40 C (transistors) | at most 0 | 0 |  | tt temp=-40 vdd=1.89 vdd_tx=1.71 | 0 | 0 | met on the schematic |
 | PRBS7 errors at ss, 1.71 V, -40 C on codes trained there (transistors) | at most 0 | 0 |  | ss temp=-40 | 0 | 0 | met on the schematic |
-| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 | 210.14 | mV | ss temp=-40 | 210.14 | 210.14 | met on the schematic |
-| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 | 0.93356 | UI | ss temp=-40 | 0.93356 | 0.93356 | met on the schematic |
-| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 8.2258 | ps | ss | 3.952 | 8.2258 | met on the schematic |
+| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 | 210.54 | mV | ss temp=-40 | 210.54 | 210.54 | met on the schematic |
+| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 | 0.93365 | UI | ss temp=-40 | 0.93365 | 0.93365 | met on the schematic |
+| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 8.377 | ps | ss | 3.952 | 8.377 | met on the schematic |
 
 The values at each corner are quoted from the same run in the next table. Each row names its source: the transistors with the extracted or the schematic slicer, schematics alone, the link model, or the logic's RTL. A row with mismatch samples gives their count, and their worst is in the table above. A blank cell is a corner at which the row was not run.
 
@@ -142,17 +144,17 @@ The values at each corner are quoted from the same run in the next table. Each r
 | PRBS7 bits compared, typical corner (transistors) | 127 |  |  |  |  | extracted slicer, lane |
 | PRBS7 errors at 2 Gb/s over 5 mm, every corner, extracted slicer once drawn (transistors) | 0 | 0 | 0 |  |  | extracted slicer, lane |
 | PRBS7 bits compared, every corner (transistors) | 127 | 127 | 127 |  |  | extracted slicer, lane |
-| settled swing at the receiver pads (transistors; the slow corner is the worst) | 205.051 | 197.066 | 211.684 |  | mVppd | extracted slicer, lane |
-| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | 209.007 | 209.191 | 205.539 |  | mV | extracted slicer, lane |
-| eye width at the slicer inputs (transistors; the slow corner is the worst) | 0.945327 | 0.929733 | 0.953861 |  | UI | extracted slicer, lane |
+| settled swing at the receiver pads (transistors; the slow corner is the worst) | 205.051 | 197.061 | 211.684 |  | mVppd | extracted slicer, lane |
+| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | 209.007 | 209.838 | 205.539 |  | mV | extracted slicer, lane |
+| eye width at the slicer inputs (transistors; the slow corner is the worst) | 0.945327 | 0.92974 | 0.953861 |  | UI | extracted slicer, lane |
 | whole slice energy per bit on PRBS7 (transistors) | 4.546 |  |  |  | pJ/b | extracted slicer, lane |
 | whole slice energy per bit on PRBS7, stretch (transistors) | 4.546 |  |  |  | pJ/b | extracted slicer, lane |
-| model against transistors: eye height on the same PRBS7 pattern | 2.02946 | 5.00487 | 1.66479 |  | % | model and extracted slicer, lane |
-| model against transistors: eye width on the same PRBS7 pattern | 0.376681 | 0.0133979 | 0.182845 |  | % | model and extracted slicer, lane |
+| model against transistors: eye height on the same PRBS7 pattern | 2.02946 | 4.68269 | 1.66479 |  | % | model and extracted slicer, lane |
+| model against transistors: eye width on the same PRBS7 pattern | 0.376681 | 0.0142228 | 0.182845 |  | % | model and extracted slicer, lane |
 | peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | 134.433 | 128.517 | 139.934 |  | mV | model, model |
-| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | 0.692998 | 0.647572 | 0.726196 |  | UI | model, model |
-| stretch: peak-distortion eye open over 8 mm, height (model) | 123.545 | 120.067 | 98.5122 |  | mV | model, model |
-| stretch: peak-distortion eye open over 8 mm, width (model) | 0.658509 | 0.61648 | 0.618112 |  | UI | model, model |
+| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | 0.652998 | 0.607572 | 0.686196 |  | UI | model, model |
+| stretch: peak-distortion eye open over 8 mm, height (model) | 121.422 | 117.085 | 96.5907 |  | mV | model, model |
+| stretch: peak-distortion eye open over 8 mm, width (model) | 0.618509 | 0.57648 | 0.578112 |  | UI | model, model |
 | slicer offset after trim, worst of 20 mismatch seeds at each corner (block bench) | 20 samples | 20 samples | 20 samples |  | mV | extracted slicer, slicer |
 | trim DAC reach, the smaller of its two sides (block bench) | 20 samples | 20 samples | 20 samples |  | mV | extracted slicer, slicer |
 | slicer raw offset, sigma of 20 mismatch seeds, reported (block bench) | 5.66653 (sigma) | 5.59322 (sigma) | 6.30943 (sigma) |  | mV | extracted slicer, slicer |
@@ -169,6 +171,8 @@ The values at each corner are quoted from the same run in the next table. Each r
 | dffr setup, the worse of rising and falling d, at a clock to q at most 10 % over the settled one, clocked through des2to8's clk_sb buffer (block bench) | 6.966 | 5.656 | 9.241 |  | ps | schematic, dffr |
 | dffr setup as in dffr_setup, ss at 1.71 V and -40 C (block bench) |  |  |  | 6.19 | ps | schematic, dffr |
 | clock amplifier duty error, worst of 20 mismatch seeds, 180 mVppd at 1 GHz (block bench) | 20 samples |  |  |  | ps | schematic, clkamp_dcd |
+| clk_s rise to the next clk_sb rise, 1 GHz source, delay code 64, worst of 20 mismatch seeds (block bench) | 20 samples |  |  |  | ps | schematic, ckb_skew |
+| clk_s fall to clk_sb rise, 1 GHz source, delay code 64, worst of 20 mismatch seeds (block bench) | 20 samples |  |  |  | ps | schematic, ckb_skew |
 | rising edges of ck in 14-24 ns, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) |  |  |  | 10 |  | schematic, clkamp |
 | ck swing, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at 1.71 V and -40 C (block bench) |  |  |  | 1782.25 | mV | schematic, clkamp |
 | ck duty cycle, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) |  |  |  | 49.9079 | % | schematic, clkamp |
@@ -178,9 +182,9 @@ The values at each corner are quoted from the same run in the next table. Each r
 | PRBS7 errors, a slip counting every bit, with the typical corner's codes held at RX 1.71 V, TX 1.89 V, -40 C (transistors); tt at 1.71 V, −40 °C | 17 |  |  |  |  | extracted slicer, lane_held |
 | PRBS7 errors, a slip counting every bit, with the typical corner's codes held at RX 1.89 V, TX 1.71 V, -40 C (transistors); tt at 1.89 V, −40 °C | 0 |  |  |  |  | extracted slicer, lane_held |
 | PRBS7 errors at ss, 1.71 V, -40 C on codes trained there (transistors) |  |  |  | 0 |  | extracted slicer, lane |
-| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) |  |  |  | 210.137 | mV | extracted slicer, lane |
-| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) |  |  |  | 0.933564 | UI | extracted slicer, lane |
-| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | 3.95197 | 8.22582 | 6.76763 |  | ps | model and extracted slicer, lane |
+| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) |  |  |  | 210.544 | mV | extracted slicer, lane |
+| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) |  |  |  | 0.933647 | UI | extracted slicer, lane |
+| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | 3.95197 | 8.37698 | 6.76763 |  | ps | model and extracted slicer, lane |
 
 The lane also prints the codes that training found on the model and the margins from each slicer's decision instant to the eye's edges, given in the next table (extracted slicer).
 
@@ -188,11 +192,11 @@ The lane also prints the codes that training found on the model and the margins 
 |---|---|---|---|---|
 | trained trim_e code | 33 | 33 | 34 | 33 |
 | trained trim_o code | 33 | 33 | 34 | 33 |
-| trained delay code | 61 | 36 | 62 | 24 |
-| slicer_e margin, early (ps) | 236.1 | 223.4 | 234.3 | 220 |
-| slicer_e margin, late (ps) | 233.3 | 237.6 | 238.3 | 243.5 |
-| slicer_o margin, early (ps) | 235.8 | 223.4 | 233.4 | 220.1 |
-| slicer_o margin, late (ps) | 233.9 | 239.2 | 238.8 | 243.6 |
+| trained delay code | 61 | 35 | 62 | 23 |
+| slicer_e margin, early (ps) | 232.7 | 229.1 | 229.6 | 226 |
+| slicer_e margin, late (ps) | 236.7 | 231.9 | 243 | 237.3 |
+| slicer_o margin, early (ps) | 232.4 | 228.9 | 228.7 | 226.2 |
+| slicer_o margin, late (ps) | 237.3 | 233.6 | 243.5 | 237.4 |
 
 ### 3.4 The drawn slicer
 
@@ -200,16 +204,16 @@ Signoff's table of the drawn slicer's own run is quoted below as it stands, foll
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clk to q for a 5 mV input, worst change of q after a repeated or a changed decision; loads: the trim DAC at code 32, and on q the deserialiser's first flip-flop on its clock phase with 4.5 fF of route (schematics) | at most 450 | 362.84 | ps | ss | 182.65 | 362.84 | met |
-| clk to q for a 5 mV input at ss, 1.71 V, -40 C, loads as decision_time | at most 450 | 388.83 | ps | ss temp=-40 | 388.83 | 388.83 | met |
+| clk to q for a 5 mV input, worst change of q after a repeated or a changed decision; loads: the trim DAC at code 32, and on q the deserialiser's first flip-flop on its clock phase with 4.5 fF of route (schematics) | at most 450 | 350.82 | ps | ss | 178.73 | 350.82 | met |
+| clk to q for a 5 mV input at ss, 1.71 V, -40 C, loads as decision_time | at most 450 | 375.68 | ps | ss temp=-40 | 375.68 | 375.68 | met |
 | wrong decisions of ten at 5 mV, each after a repeated or a changed decision | at most 0 | 0 |  | tt | 0 | 0 | met |
 | reads of q between 30 and 70 % of vdd, of ten at 5 mV, each read while the latch holds it | at most 0 | 0 |  | tt | 0 | 0 | met |
 | reads of q between 30 and 70 % of vdd, of ten at 5 mV, at ss, 1.71 V, -40 C | at most 0 | 0 |  | ss temp=-40 | 0 | 0 | met |
 
 | Parameter | tt | ss | ff | ss, −40 °C | Unit | Source, bench |
 |---|---|---|---|---|---|---|
-| clk to q for a 5 mV input, worst change of q after a repeated or a changed decision; loads: the trim DAC at code 32, and on q the deserialiser's first flip-flop on its clock phase with 4.5 fF of route (schematics) | 258.916 | 362.837 | 182.651 |  | ps | extracted slicer, decision |
-| clk to q for a 5 mV input at ss, 1.71 V, -40 C, loads as decision_time |  |  |  | 388.827 | ps | extracted slicer, decision |
+| clk to q for a 5 mV input, worst change of q after a repeated or a changed decision; loads: the trim DAC at code 32, and on q the deserialiser's first flip-flop on its clock phase with 4.5 fF of route (schematics) | 253.91 | 350.82 | 178.727 |  | ps | extracted slicer, decision |
+| clk to q for a 5 mV input at ss, 1.71 V, -40 C, loads as decision_time |  |  |  | 375.68 | ps | extracted slicer, decision |
 | wrong decisions of ten at 5 mV, each after a repeated or a changed decision | 0 | 0 | 0 |  |  | extracted slicer, decision |
 | reads of q between 30 and 70 % of vdd, of ten at 5 mV, each read while the latch holds it | 0 | 0 | 0 |  |  | extracted slicer, decision |
 | reads of q between 30 and 70 % of vdd, of ten at 5 mV, at ss, 1.71 V, -40 C |  |  |  | 0 |  | extracted slicer, decision |
@@ -226,13 +230,13 @@ The lane runs each group of blocks from its own 0 V ammeter on the slice's suppl
 | tx_forward | tx_drv (clock), pad_esd x2 | 0.598 | 0.579 | 0.621 | 0.555 |
 | rx_term | rx_term x2, pad_esd x4 (data and clock) | 0.080 | 0.060 | 0.105 | 0.066 |
 | clk_amp | clk_amp | 0.547 | 0.479 | 0.830 | 0.188 |
-| dline | dline | 0.758 | 0.621 | 0.830 | 0.535 |
+| dline | dline | 0.758 | 0.618 | 0.830 | 0.533 |
 | rx_clkbuf | rx_clkbuf | 0.375 | 0.342 | 0.422 | 0.309 |
 | slicers | slicer x2 | 0.628 | 0.579 | 0.676 | 0.528 |
 | trim_dacs | trim_dac x2 | -0.000 | 0.000 | -0.000 | -0.000 |
-| des2to8 | des2to8 | 0.516 | 0.485 | 0.560 | 0.455 |
-| sum of the groups | | 4.546 | 4.123 | 5.178 | 3.561 |
-| whole slice, PRBS7 | every block on vdd | 4.546 | 4.123 | 5.178 | 3.561 |
+| des2to8 | des2to8 | 0.516 | 0.485 | 0.560 | 0.454 |
+| sum of the groups | | 4.546 | 4.119 | 5.178 | 3.558 |
+| whole slice, PRBS7 | every block on vdd | 4.546 | 4.119 | 5.178 | 3.558 |
 
 The trim DACs' own supply pins carry only leakage, because the current they steer is drawn through the slicers and counts there. The 20 µA reference currents of clk_amp and the trim DACs come from a bench supply and are in none of the lane's figures.
 
@@ -249,28 +253,29 @@ The model's worst-case budget at ss over 5 mm is given below, with every voltage
 
 ```
 boathook-lane worst-case eye at 5 mm, corner ss (model)
-  from /tmp/ci.UapW/main/build/signoff/lane/spec/model/ss/model.json
+  from /tmp/ci.aZK4/main/build/signoff/lane/spec/model/ss/model.json
   pulses from the transistor pulse bench at 5 mm
 
   voltage, differential at the slicer inputs                           mV
-    cursor at the worst instant (468 ps), 2 p                       294.8
-    ISI, 2 sum |p| at the other cursors                             -93.1
-    crosstalk, 2 sum |x| at its worst (aggressor 136 ps late)       -39.2
+    cursor at the worst instant (488 ps), 2 p                       295.5
+    ISI, 2 sum |p| at the other cursors                             -93.8
+    crosstalk, 2 sum |x| at its worst (aggressor 156 ps late)       -39.2
     trimmed offset, 2 x 12 mV                                       -24.0
     slicer sensitivity, 2 x 5 mV                                    -10.0
     eye height left (pda_height)                                    128.5
     settled swing, for reference                                    201.7
-    crosstalk with the aggressor's edges aligned, for reference      32.3
+    crosstalk with the aggressor's edges aligned, for reference      31.3
 
   timing                                                               ps
     UI                                                              500.0
     ISI and crosstalk closure, offset and sensitivity taken         -86.2
     30 ps peak jitter, both sides                                   -60.0
-    DCD between the slicers (0.6 ps, +-15 ps mismatch)              -30.0
-    eye width (pda_width, 0.648 UI)                                 323.8
+    DCD between the slicers (0.6 ps, +-15 ps clk_amp mismatch)      -30.0
+    delay chains' spacing (+-10 ps mismatch)                        -20.0
+    eye width (pda_width, 0.608 UI)                                 303.8
     dline quantisation, half the largest step                        -7.3
     slicer aperture window (allowance, not measured)                -30.0
-    width left                                                      286.4
+    width left                                                      266.4
 
   clock path from the trained point (outside pda_width)                ps
     no delay code was trained in this run (the model bench does not train), so
@@ -318,7 +323,8 @@ The items below were open when the run was recorded, quoted from the project's p
 
 | Item | Reason |
 |---|---|
-| slicer-decision-time | clk to q for 5 mV at ss is 362.8 ps on the drawn slicer, extracted, with the trim DAC and des2to8's first flip-flop as loads (row decision_time; 388.8 ps at ss, -40 C, row decision_time_cold), against 250 ps; three attempts are recorded in doc/failures.md (first drawing 526 ps, resize 435 ps, latch driven from both sides 362.8 ps); the trim DAC's drains and sink on trp and trn remain; the deserialiser's retiming allows 450 ps |
+| dline-short | the short delay line is not in the product: code 0 with rx_clkbuf is 1.65 ns at tt on the long line against 500 ps, with 532 transistors against 200; the three short lines built (doc/failures.md, delay line) reached 457.7 ps at tt and 156 transistors, with ranges 637.8/731.4/525.7 ps at tt/ss/ff against 600 ps at ff and about 1000 ps at ss (1 UI, half the widest run, the worst early drift, one code), steps of 22.7 ps at ss against 20, glitches at ss and a short delay table 6.7 steps out (delay bench at a71b8e1), and lvt devices outside the slicer; at 1 GHz a loaded node may add only some 100 ps at ss before the line loses the clock |
+| slicer-decision-time | clk to q for 5 mV at ss is 350.8 ps on the drawn slicer, extracted, clocked through rx_clkbuf with its lane load and read after iref settles, with the trim DAC and des2to8's first flip-flop as loads (row decision_time; 375.7 ps at ss, -40 C, row decision_time_cold; signoff sim signoff/slicer.toml decision at 88001f6), against 250 ps; three attempts are recorded in doc/failures.md (first drawing 526 ps, resize 435 ps, latch driven from both sides 362.8 ps); the trim DAC's drains and sink on trp and trn remain; the deserialiser's retiming allows 450 ps |
 | trim-dac-lsb | the trim step is up to 2.67 mV at ss, 2.15 mV at tt and 2.07 mV at ff on the extracted slicer (slicer bench, second decision, largest of 20 seeds, at 5de8e72 before the latch change) against a 2 mV budget, and about 3.1 mV at ss once iref has settled (row trim-iref-settling); a fixed iref cannot hold both the step and the reach (54.1 mV at ff, worst of 20 seeds); at the crossings the greatest step of 20 seeds is 2.73 mV at ss with res and cap low and 2.55 mV at ff, 1.71 V, 125 C (make crossings at 7ccdf67, Block benches at crossed corners) |
 | clk_amp-delay-cold | clk_amp takes 387 ps at ss, 1.71 V, -40 C against its 250 ps budget (212 ps at ss, 125 C); the project row clk_amp_cold_delay holds it to 450 ps, and the held-code rows judge the drift |
 | clk_amp-power | clk_amp draws 1.18 mW at tt and 1.82 mW at ff against the 1 mW of the energy budget: the self-biased stages' standing current (review V3); the lane's energy row is met |
@@ -326,24 +332,33 @@ The items below were open when the run was recorded, quoted from the project's p
 | dline-duty-added | dline adds 5.28 ps of duty error at ff with res and cap high against 5 ps (make crossings at 7ccdf67, Block benches at crossed corners) |
 | tx-swing-target | the settled swing was 189.5 mVppd at ff, 1.71 V, 125 C against the 190 mVppd target with both dies at 1.71 V (crossings on one supply, before 7ccdf67); the crossings run at 7ccdf67 holds the transmitting die at the ff corner's 1.89 V there (209.6 mVppd), so that point is not run again with both dies low (the rx_swing row's 150 is met) |
 | xtalk-allocation | the crosstalk term at the aggressor's worst phase is 40.8 mV at tt, 39.2 mV at ss and 41.7 mV at ff (model bench, worst over the aggressor's phase at every instant, at 557bc98) against the architecture's 35 mV allocation; pda_height stays met (134.4, 128.5 and 139.9 mV against 40) |
-| clock-drift-margin | the budget's margins at the trained instant in user mode (no monitor credit) are negative: tt (code 61) -116/-172 ps early/late for slicer_e and -131/-187 for slicer_o, with the drift at +273 ps at RX 1.71 V, TX 1.89 V, -40 C and -212 ps at RX 1.89 V, TX 1.71 V, -40 C and 75 ps of supply-induced jitter (python3 -m boathook.budget --run on the tt lane at 5c7d5a1); ss -365/-58 and -379/-74 with both dies on one supply (lanes of the clean CI run at 3b5c012), not yet run with the dies apart; the monitor acts in PRBS mode only |
+| clock-drift-margin | the budget's margins at the trained instant in user mode (no monitor credit) are negative: tt (code 61) -116/-172 ps early/late for slicer_e and -131/-187 for slicer_o (drift +273 ps at RX 1.71 V, TX 1.89 V, -40 C and -212 ps at RX 1.89 V, TX 1.71 V, -40 C, supply-induced jitter 75 ps), ss (code 36) -412/-116 and -426/-132 (drift +217/-485 ps, jitter 75 ps); the tt codes held at RX 1.71 V, TX 1.89 V, -40 C leave -36 ps of late margin on the model and -10.9/-10.7 ps on the transistors (python3 -m boathook.budget --run on the lanes of the clean CI run at 9ac447b); the monitor acts in PRBS mode only |
 | clk-amp-dcd-crossed | clk_amp's duty error under mismatch is 15.41 ps at ff, 1.71 V, 125 C (sample 10 of 20) against the 15 ps of the project row clk_amp_dcd, which CI holds at tt only (make crossings at 7ccdf67, Block benches at crossed corners) |
 | crossings-tx-die | the crossing ff at 1.71 V, 125 C moves the receiving die only, because signoff refuses to move vdd_tx for the decks that do not read it; the tx bench, which reads it, is not run there with both dies at 1.71 V |
 | drift-clkamp-swing | the drift's clk_amp runs keep the trained point's clock-pair swing; the swing's share of the transmitting die's supply (±5 %) is not run |
 | model-aperture-odd | the odd slicer's aperture is taken equal to the even one's (the same cell on clk_sb), not measured |
 | model-trim-first-decision | the model's trim table (bench trim in boathook/blocks.py) still reads a first decision with an inverter on q and qb; the slicer bench reads the second decision on des2to8's flip-flop, with reach and step about a fifth larger |
-| trim-iref-settling | each decision kicks the trim DAC's iref node through the sinks' drains, and iref settles only after about 15 cycles (0.810 V against 0.750 V at the operating point, tt, code 63); settled, the ends of the trim range are -83.1/+77.1 mV at tt against -67.1/+61.4 mV at the second decision (probe decks outside CI); no bench reads the settled state |
+| trim-iref-settling | each decision kicks the trim DAC's iref node through the sinks' drains, and iref settles only after about 15 cycles (0.810 V against 0.750 V at the operating point, tt, code 63); settled, the ends of the trim range are -83.1/+77.1 mV at tt against -67.1/+61.4 mV at the second decision (probe decks outside CI); the decision and aperture benches read the slicer with iref settled, but the slicer bench reads the second decision and the model's trim table the first |
 | drift-clkamp-cold | the lane's assembled drift at tt puts the instant 24 ps later than the model bench's whole clock path at 1.71 V, -40 C (244.8 against 220.7 ps; within 9 ps at the other five points), because clk_amp is run alone from a sine (make drift-check at tt, 30e345d, doc/blocks.md); the late drift there is pessimistic by that much |
 | model-cal-settling | the logic bench's emulator switches the far transmitter at once; the sequencer's 256 ns wait after cal is not exercised against a settling time (review V1) |
 | review-R10-sweep | the recorded sweep of Cs with its crosstalk at ss is not built; x(t) at ss is in the model bench (about 15 mV at the sampling phase, 20 mV at its worst) |
-| ci-time | CI aims at 30 minutes and at most 150 CPU minutes; .ci/run took 54.5 minutes and 277.7 CPU minutes on 8 cores on a clean clone at 3b5c012 (68.2 and 352.6 at 6ad89b6): the six lane decks take 12 to 15 CPU minutes each, the delay bench 10 to 14 at each corner, the slicer bench 16 to 25 s a seed over 120 seeds, the logic bench 6 minutes three times; the attempts are in doc/failures.md (CI's cost) |
+| ci-time | CI aims at 30 minutes and at most 150 CPU minutes; .ci/run took 67.3 minutes and 387.2 CPU minutes on 8 cores on a clean clone at 9ac447b (54.5 and 277.7 at 3b5c012, with the block benches then shared between benches): the six lane decks take 15 to 20 CPU minutes each, each lane, held lane and model 6 to 7 more of its own block benches, the delay bench 10 to 14 at each corner, the slicer bench 16 to 25 s a seed over 120 seeds, the decision bench about 2 minutes at each of its four points (22 s before it ran twenty cycles through rx_clkbuf), the logic bench 9 minutes three times; the shorter delay line is where the block benches' cost is to be won back; the attempts are in doc/failures.md (CI's cost) |
 | review-W12 | CI's cost (row ci-time): the lane deck's bypass, the slicer and delay benches' cuts and the logic bench's took CI from 352.6 to 277.7 CPU minutes (clean CI at 3b5c012), not yet to 150; the block benches now run in every bench that uses them, and the shorter delay line is where that is to be won back |
 | review-X1 | the drift of W10 is measured by new short runs in each of four lanes (72 to 139 CPU s a lane, drift_cpu_s in the clean CI at 3b5c012, and about 75 CPU s more at tt for ser8 at the transmitting die's seven points), not assembled from runs CI already makes |
 | review-Y3 | the decision bench times changes of q at 5 mV with the trim DAC at code 32 only; decisions at the ends of the trim range and at smaller inputs are not timed |
 | review-Y1 | a glitch on a held q from the losing side's pull-down was looked for at tt, ss -40 C and ff only (repeated decisions at 5, 1 and 0.2 mV, outside CI); ff at 125 C and the skewed corners are not run |
 | review-Y12 | the latch has no reset; hold with clk stopped for a long time (idle) is not run |
+| lane:spec:ckb_skew | clk_s's rise to clk_sb's rise at code 64 spans 445.9 to 541.0 ps over 20 mismatch seeds at tt (sigma 21.2 ps, 12 of 20 outside 490 to 510; signoff sim signoff/lane.toml ckb_skew --corner tt --samples 20 at d59b285) on the long line's 36 inversions a chain; the short lines gave 484.8 to 519.9 ps (daf114a) and 489.4 to 511.9 ps at twice the size (doc/failures.md); the model widens the odd slicer's window by the row's 10 ps, short of this spread |
 | lane:spec:slicer_undecided | one read of q between 30 and 70 % of vdd at ss, mismatch sample 7 of 20 (raw offset -2.83 mV, trim code 33), read 1.95 ns after the clock's rising edge; the bench does not print which search step it was, and a rerun of that sample's deck by plain ngspice gave 0 with slightly other thresholds; ff 0 of 20 seeds, tt 0 in 2 (signoff sim signoff/lane.toml slicer --corner ss/ff --samples 20 at 368daf6); the slicer's resolution from a near-threshold input at ss is to be looked at with the decision bench clocked as in the lane; at the crossings also one read each at ss, -40 C (sample 11) and ss with res and cap low (sample 7) (make crossings at 7ccdf67, Block benches at crossed corners) |
 | lane:spec:prbs_errors_drift | 17 errors of 127 with the typical corner's codes (delay 61, trims 33/33) held at RX 1.71 V, TX 1.89 V, -40 C: late margins -10.9/-10.7 ps, the instant +247 ps later against the data, no slip (signoff sim signoff/lane.toml lane_held --corner tt at 85c9933); the clock path's drift is untracked in user mode, and clock tracking is the fix |
-| review-Z9 | the spacing of clk_s's fall and clk_sb's rise under mismatch is bounded by nothing; a ckb_skew row over 20 seeds with the short delay line, and the spread in the model |
-| review-Z10 | the decision and aperture benches clock the slicer from a 40 ps ramp through 100 ohm and read it before iref settles; both to be clocked through rx_clkbuf with its lane load and read after iref settles |
+| review-Z9 | the ckb_skew bench, its two rows and the model's 10 ps are built; a line whose chains meet the ckb_skew row is to come (lane:spec:ckb_skew) |
 | review-Z11 | the clock path holds 4.5 UI of untracked delay; the short delay line and clock tracking are to come, with tracked lanes at RX 1.71 V, TX 1.89 V, -40 C and RX 1.89 V, TX 1.71 V, -40 C at 0 errors and margins of 30 ps or more (the held early row leaves 26.3/26.2 ps at 85c9933) |
+| review-P2 | the short line's range at ss at the worst phase, a pinned code raising retrain_req and training on a run cut by code 0; to come with the short line and clock tracking |
+| review-Q1 | a complete run in range at every data-to-clock phase: a model sweep of the latency over one UI in 25 ps steps at every corner, with the cut run taken by its twin |
+| review-Q2 | an idle exit restarts the loaded line at the trained code: a bench started from rest at codes 0, 64, 96 and 127 at ss counting edges, and the restart in the logic |
+| review-Q3 | units switched on with the clock running share their charge with the node: units held at a known level or code changes retimed, the change instant swept over one period |
+| review-Q4 | the chains' spacing at tt and ss, codes 0, 63, 64 and 127, and the model's allowance from the worst measured spread |
+| review-Q5 | duty and spacing with the code: every bit over both edge polarities, reported at every code and corner |
+| review-Q6 | the short line's drift and supply-induced jitter in the budget, from its own lanes with the dies at opposite supply ends |
+| review-Q7 | the kit's nfet_01v8 in the line and the weights derived again, the smallest step over mismatch seeds |
+| review-Q8 | clk_amp loaded by the whole line at codes 0 and 127 at ss and ff, and the line's energy at codes 0, 64 and 127 |

@@ -5,17 +5,17 @@
 | PRBS7 bits compared, typical corner (transistors) | at least 127 | 127 |  | tt | 127 | 127 | met on the schematic |
 | PRBS7 errors at 2 Gb/s over 5 mm, every corner, extracted slicer once drawn (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | PRBS7 bits compared, every corner (transistors) | at least 127 | 127 |  | tt | 127 | 127 | met on the schematic |
-| settled swing at the receiver pads (transistors; the slow corner is the worst) | at least 150 | 197.07 | mVppd | ss | 197.07 | 211.68 | met on the schematic |
-| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 | 205.54 | mV | ff | 205.54 | 209.19 | met on the schematic |
-| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 | 0.92973 | UI | ss | 0.92973 | 0.95386 | met on the schematic |
+| settled swing at the receiver pads (transistors; the slow corner is the worst) | at least 150 | 197.06 | mVppd | ss | 197.06 | 211.68 | met on the schematic |
+| differential eye height at the slicer inputs (transistors; the slow corner is the worst) | at least 80 | 205.54 | mV | ff | 205.54 | 209.84 | met on the schematic |
+| eye width at the slicer inputs (transistors; the slow corner is the worst) | at least 0.45 | 0.92974 | UI | ss | 0.92974 | 0.95386 | met on the schematic |
 | whole slice energy per bit on PRBS7 (transistors) | at most 10 | 4.546 | pJ/b | tt | 4.546 | 4.546 | met on the schematic |
 | whole slice energy per bit on PRBS7, stretch (transistors) | at most 6 | 4.546 | pJ/b | tt | 4.546 | 4.546 | met on the schematic (stretch) |
-| model against transistors: eye height on the same PRBS7 pattern | at most 20 | 5.0049 | % | ss | 1.6648 | 5.0049 | met on the schematic |
-| model against transistors: eye width on the same PRBS7 pattern | at most 20 | 0.37668 | % | tt | 0.013398 | 0.37668 | met on the schematic |
+| model against transistors: eye height on the same PRBS7 pattern | at most 20 | 4.6827 | % | ss | 1.6648 | 4.6827 | met on the schematic |
+| model against transistors: eye width on the same PRBS7 pattern | at most 20 | 0.37668 | % | tt | 0.014223 | 0.37668 | met on the schematic |
 | peak-distortion worst-case eye height, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 40 | 128.52 | mV | ss | 128.52 | 139.93 | met on the schematic |
-| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 | 0.64757 | UI | ss | 0.64757 | 0.7262 | met on the schematic |
-| stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 | 98.512 | mV | ff | 98.512 | 123.55 | met on the schematic (stretch) |
-| stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 | 0.61648 | UI | ss | 0.61648 | 0.65851 | met on the schematic (stretch) |
+| peak-distortion worst-case eye width, trimmed offset and 30 ps peak jitter taken (model; slow corner worst) | at least 0.3 | 0.60757 | UI | ss | 0.60757 | 0.6862 | met on the schematic |
+| stretch: peak-distortion eye open over 8 mm, height (model) | at least 0 | 96.591 | mV | ff | 96.591 | 121.42 | met on the schematic (stretch) |
+| stretch: peak-distortion eye open over 8 mm, width (model) | at least 0 | 0.57648 | UI | ss | 0.57648 | 0.61851 | met on the schematic (stretch) |
 | slicer offset after trim, worst of 20 mismatch seeds at each corner (block bench) | at most 12 | 2.0508 | mV | ss sample 15 | 0.097656 | 2.0508 | met on the schematic |
 | trim DAC reach, the smaller of its two sides (block bench) | at least 40 | 56.641 | mV | ff sample 18 | 56.641 | 84.766 | met on the schematic |
 | slicer raw offset, sigma of 20 mismatch seeds, reported (block bench) | no limit | 5.6665 | mV | tt, sigma of 20 samples | 5.5932 | 6.3094 | measured on the schematic (stretch) |
@@ -32,6 +32,8 @@
 | dffr setup, the worse of rising and falling d, at a clock to q at most 10 % over the settled one, clocked through des2to8's clk_sb buffer (block bench) | at most 30 | 9.241 | ps | ff | 5.656 | 9.241 | met on the schematic |
 | dffr setup as in dffr_setup, ss at 1.71 V and -40 C (block bench) | at most 30 | 6.19 | ps | ss temp=-40 | 6.19 | 6.19 | met on the schematic |
 | clock amplifier duty error, worst of 20 mismatch seeds, 180 mVppd at 1 GHz (block bench) | at most 15 | 8.7925 | ps | tt sample 10 | 0.35875 | 8.7925 | met on the schematic |
+| clk_s rise to the next clk_sb rise, 1 GHz source, delay code 64, worst of 20 mismatch seeds (block bench) | at least 490, at most 510 | 445.94 | ps | tt sample 7 | 445.94 | 541.03 | missed on the schematic |
+| clk_s fall to clk_sb rise, 1 GHz source, delay code 64, worst of 20 mismatch seeds (block bench) | at least -10, at most 10 | 6.012 | ps | tt sample 14 | 2.043 | 6.012 | met on the schematic |
 | rising edges of ck in 14-24 ns, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 10, at most 10 | 10 |  | ss temp=-40 | 10 | 10 | met on the schematic |
 | ck swing, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at 1.71 V and -40 C (block bench) | at least 1500 | 1782.3 | mV | ss temp=-40 | 1782.3 | 1782.3 | met on the schematic |
 | ck duty cycle, 1 GHz at 190 mVppd (the typical corner's 180 mVppd source), ss at -40 C (block bench) | at least 48.5, at most 51.5 | 49.908 | % | ss temp=-40 | 49.908 | 49.908 | met on the schematic |
@@ -41,6 +43,6 @@
 | PRBS7 errors, a slip counting every bit, with the typical corner's codes held at RX 1.71 V, TX 1.89 V, -40 C (transistors) | at most 0 | 17 |  | tt temp=-40 vdd=1.71 vdd_tx=1.89 | 17 | 17 | missed on the schematic |
 | PRBS7 errors, a slip counting every bit, with the typical corner's codes held at RX 1.89 V, TX 1.71 V, -40 C (transistors) | at most 0 | 0 |  | tt temp=-40 vdd=1.89 vdd_tx=1.71 | 0 | 0 | met on the schematic |
 | PRBS7 errors at ss, 1.71 V, -40 C on codes trained there (transistors) | at most 0 | 0 |  | ss temp=-40 | 0 | 0 | met on the schematic |
-| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 | 210.14 | mV | ss temp=-40 | 210.14 | 210.14 | met on the schematic |
-| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 | 0.93356 | UI | ss temp=-40 | 0.93356 | 0.93356 | met on the schematic |
-| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 8.2258 | ps | ss | 3.952 | 8.2258 | met on the schematic |
+| differential eye height at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 80 | 210.54 | mV | ss temp=-40 | 210.54 | 210.54 | met on the schematic |
+| eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 | 0.93365 | UI | ss temp=-40 | 0.93365 | 0.93365 | met on the schematic |
+| largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 8.377 | ps | ss | 3.952 | 8.377 | met on the schematic |
