@@ -970,3 +970,122 @@ is to come and stands in signoff/pending.
      - clk_amp loaded with the whole line at codes 0 and 127 at ss and ff; the line's energy at
        codes 0, 64 and 127.
      - To come (signoff/pending, review-Q8).
+
+Review of clock tracking
+------------------------
+
+P1, P3, P4 and P5 come from the review of the plan that followed Z1 to Z11. T1 to T10 are one
+reading pass over the plan for clock tracking as it is being built (slicer_t clocked through an
+offset line, tline, from ckd; the model's ``track`` section; a tracking state in seq), given only
+the specification and that plan, without simulation. Clock tracking is not in the product yet, so
+every case here is to come and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - slicer_t on clk_s samples the clock's flat top (+133 mV at tt, 68 ps before the crossing),
+       outside trim_t's reach of about ±52 mV.
+     - blocks
+     - slicer_t's instant put on the crossing by a short trained offset line; the clock's level
+       there plus 3σ of raw offset at most 40 mV at every corner, seed and point.
+     - To come (signoff/pending, review-P1). tline's first versions reach the crossing at ss
+       but not at ff (doc/failures.md, delay line).
+   * - P3
+     - The margin monitor writes the trained code back in its side windows and on a mode change,
+       throwing the tracked code away.
+     - risk
+     - The monitor's centre and restores follow the tracked code, tracking paused in side
+       windows; a logic case returning from PRBS to user words with DELAY within one code.
+     - To come (signoff/pending, review-P3).
+   * - P4
+     - Benches that measure for themselves raise CI's CPU; held and tracked lanes at two points
+       would be four transistor lanes.
+     - cost
+     - The tracked lanes replace the held rows; ci-time stays pending with its figures.
+     - To come (signoff/pending, review-P4 and ci-time).
+   * - P5
+     - The plan's drift ramps pass the retrain trigger, so no case shows tracking.
+     - missing test
+     - At each corner a ramp below the trigger with retrain_req low, one past it, one with the
+       code pinned.
+     - To come (signoff/pending, review-P5).
+   * - T1
+     - Tracking changes the delay code while user words run; at a binary carry (63 to 64) the
+       switches change at slightly different times, and a unit switched onto a moving node can
+       leave a runt on clk_s.
+     - risk
+     - One step at a time at a fixed phase of the line's clock; the lane deck stepped by one code
+       across 31/32 and 63/64 at swept phases at ss and ff, zero errors and no runt.
+     - To come (signoff/pending, review-T1).
+   * - T2
+     - The loop holds only the shared clock path against the clock pair: lat_q, rx_clkbuf, the
+       duty of clk_s, trim_t's drift and tline's own drift stay untracked, and tline's drift may be
+       20 to 30 % of its delay, not 10 %.
+     - margin
+     - Each untracked term in the budget; tline built like rx_clkbuf's first stage so that their
+       drifts cancel; a lane trained at one end of the range and run at the other, tracked against
+       held.
+     - To come (signoff/pending, review-T2).
+   * - T3
+     - tline's range is not shown at both ends: at ss its code 0 must come in under rx_clkbuf, at
+       ff its code 31 must reach 114 ps plus rx_clkbuf while staying within 250 ps at ss.
+     - blocks
+     - The offset table at three corners, both temperatures and 20 seeds, with the needed span
+       drawn from lat_q at each point.
+     - To come (signoff/pending, review-T3).
+   * - T4
+     - The step that the level budget allows rests on slicer_t's raw offset sigma, which the plan
+       does not state.
+     - margin
+     - sigma from the 20-seed slicer bench, the level at the best code checked at every corner.
+     - To come (signoff/pending, review-T4).
+   * - T5
+     - Dither, dead band and follow rate pull against each other: with jitter the window's count
+       near the split is noisy, decisions in flight carry the old code into the next window, and
+       the model's track_mv has no noise.
+     - risk
+     - N and the dead band from a stated noise figure, the first window after a step discarded,
+       noise on slicer_t in the emulator; a ramp case with the code error recorded.
+     - To come (signoff/pending, review-T5).
+   * - T6
+     - slicer_t fires on the crossing that clk_amp switches on, and its kickback follows its
+       decision, a jitter on every slicer's clock.
+     - margin
+     - The kickback measured for both decisions at ss and ff and both temperatures, and added to
+       the model's jitter if it is not small.
+     - To come (signoff/pending, review-T6).
+   * - T7
+     - slicer_t sits at balance by design, so its q resolves slowly; the retiming edge, its time
+       and the synchroniser are not stated.
+     - risk
+     - The retiming edge given its time after the slowest decision at ss, -40 C; the logic takes
+       track through two flip-flops; the lane judges track, not slicer_t's raw q.
+     - To come (signoff/pending, review-T7).
+   * - T8
+     - After idle or a side window the first window mixes decisions taken before, and a restore
+       can race a step.
+     - risk
+     - Windows discarded after every pause and code change; restores and steps in one state
+       machine; logic cases for idle and wake and for the monitor's return.
+     - To come (signoff/pending, review-T8).
+   * - T9
+     - The sign read by two codes each side is weak at ff or on the clock's flat top, and a wrong
+       sign runs away until the retrain trigger.
+     - risk
+     - A minimum count difference with a failure flag; the planted fault with the sign reversed
+       caught by the ramp case.
+     - To come (signoff/pending, review-T9).
+   * - T10
+     - The lane's transistor runs use fixed codes, so tracking never runs on transistors, and
+       slicer_t's energy and CI's cost are not counted.
+     - missing test
+     - The tracked rows at the two worst points, the clock-path bench against the model's split,
+       slicer_t and tline in the energy split, CI's CPU printed.
+     - To come (signoff/pending, review-T10).

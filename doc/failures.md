@@ -286,6 +286,22 @@ Each first cut that did not work, with its cause and its fix, newest last within
   the previous code's; an idle exit, which restarts the clock at the trained code, is not covered
   by it (review Q2).
 
+- slicer_t's offset line (tline, not in the product; 87020a1): two inverting stages from ckd with
+  switched MOS capacitors on both nodes, 5 bits, regular-Vt devices. Its delay bench
+  (`signoff sim signoff/lane.toml tline --corner ss|ff` at 87020a1) put slicer_t's instant at
+  -42.9 to +74.4 ps from clk_s's rise at ss (largest step 5.86 ps, monotonic, longest delay
+  286.2 ps) and -28.6 to +84.0 ps at ff (5.61 ps, 215.3 ps). ff needs some +80 to +114 ps, so the
+  reach falls short there, and the longest delay at ss passes the 250 ps that the plan allows a
+  delay of slicer_t's own. The cause is in the plan's numbers: the delay that tline must give is
+  the needed offset plus rx_clkbuf's own delay (163.6 ps at tt, 211.4 at ss, 131.0 at ff), which
+  comes to some 207 to 268 ps at ss, 232 at tt and 211 to 245 at ff, nearly the same at every
+  corner, while a CMOS line is 1.4 to 1.7 times slower at ss than at ff. A line whose top code
+  reaches ff's crossing is some 350 ps long at ss. Next: read the 250 ps bound as the offset
+  between slicer_t's instant and the slicers' (tline less rx_clkbuf, both drifting alike if
+  tline's stages copy rx_clkbuf's), which the line meets at every code, and scale the switched
+  capacitance some 1.4 times for ff's reach; tline's edge at code 31 and its load on ckd against
+  ckdb are still to be measured.
+
 ## Lane bench (boathook/lane.py)
 
 - The first lane deck ran with ngspice's default SPARSE solver and a 2 ps step limit: 16 CPU
