@@ -1323,7 +1323,10 @@ def write(record_dir: pathlib.Path = RECORD, blocks: pathlib.Path = BLOCKS,
         "names its source: the transistors with the extracted or the schematic slicer, "
         "schematics alone, the link model, or the logic's RTL. A row with mismatch samples "
         "gives their count, and their worst is in the table above. A blank cell is a corner "
-        "at which the row was not run.", "",
+        "at which the row was not run. The slicer bench reads the offset after trim at the "
+        "second decision after start-up, as the smallest threshold among the trim search's "
+        "code and its two neighbours. The running slicer's trimmed threshold is larger and "
+        "moves with the last decision (doc/blocks.md, slicer).", "",
         *characteristics(rec, "lane"), ""]
 
     # trained codes and margins

@@ -693,6 +693,12 @@ and a two-cycle bisection of the threshold after a +50 mV and after a −50 mV d
      - des2to8 and the logic see rst_n; the first words after the clock starts are not compared
        by the lane. Hold with clk stopped for a long time is not run.
      - Not run (signoff/pending review-Y12).
+   * - Y13
+     - Memory and trimmed offset, read one or two decisions after start-up, were stated for the
+       running slicer.
+     - fault
+     - Narrowed to start-up, with the settled memory and threshold stated (doc/blocks.md, slicer).
+     - No bench in CI reads them settled.
 
 Review of the changes after W1 to W14
 -------------------------------------

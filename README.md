@@ -55,7 +55,7 @@ the specified range. slicer_e's margins are read on clk_s's rise and slicer_o's 
 | Peak-distortion eye width (≥ 0.3 UI) | 0.653 | 0.608 | 0.686 | 0.611 | model, model (ss cold: lane) |
 | Peak-distortion eye over 8 mm, height / width (stretch) | 121 mV / 0.619 | 117 mV / 0.576 | 97 mV / 0.578 | | model (cascade), model |
 | Cascade against the transistor pulse at 5 mm (≤ 2 %; project row) | 0.005 % | 0.020 % | 0.063 % | | model, model |
-| Slicer offset after trim, worst of 20 seeds (≤ 12 mV) | 0.88 | 2.05 | 1.46 | | extracted slicer, slicer |
+| Slicer offset after trim, second decision after start-up, worst of 20 seeds (≤ 12 mV) | 0.88 | 2.05 | 1.46 | | extracted slicer, slicer |
 | Trim reach, smaller side, worst of 20 seeds (≥ 40 mV) | 59.4 | 74.2 | 56.6 | | extracted slicer, slicer |
 | Slicer raw offset sigma, 20 seeds (reported) | 5.67 mV | 5.59 mV | 6.31 mV | | extracted slicer, slicer |
 | Delay line range (≥ 500 ps) | 1285 | 1544 | 1106 | | schematic, delay |
@@ -74,6 +74,10 @@ the specified range. slicer_e's margins are read on clk_s's rise and slicer_o's 
 | Setup slack after routing, worst of slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.014 ns | | | | RTL through OpenROAD, flow |
 | Hold slack after routing, worst of slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.083 ns | | | | RTL through OpenROAD, flow |
 | Violations after detailed routing (0); derate applied (≥ 5 %) | 0; 5 % | | | | RTL through OpenROAD, flow |
+
+The slicer bench reads the offset after trim at the second decision after start-up, as the
+smallest threshold among the trim search's code and its two neighbours. The running slicer's
+trimmed threshold is larger and moves with the last decision (doc/blocks.md, slicer).
 
 The transmitting die runs from its own supply, vdd_tx, in the lane deck and in every bench that
 holds both dies, and the locked corners set it equal to vdd. The typical corner's codes (delay 61,
@@ -170,16 +174,18 @@ cell, clocked through rx_clkbuf with the lane's load and read after iref has set
 load; its schematic alone gives 199.5, 281.4, 140.1 and 294.9 ps.
 The table below sets the extracted slicer against its schematic at tt.
 
-| at tt | decision time (ps) | raw offset sigma, 20 seeds (mV) | trimmed offset, worst (mV) | trim reach, worst (mV) | trained codes e / o / delay | eye height (mV) | eye width (UI) | energy (pJ/b) |
+| at tt | decision time (ps) | raw offset sigma, 20 seeds (mV) | trimmed offset at the second decision, worst (mV) | trim reach, worst (mV) | trained codes e / o / delay | eye height (mV) | eye width (UI) | energy (pJ/b) |
 |---|---|---|---|---|---|---|---|---|
 | extracted slicer | 259 | 5.67 | 0.88 | 59.4 | 33 / 33 / 60 | 208.9 | 0.945 | 4.54 |
 | schematic slicer | 200 | 7.35 | 1.27 | 66.4 | 32 / 32 / 62 | 208.4 | 0.945 | 4.43 |
 
-The extracted row is the CI run at 6ad89b6. The schematic row comes from `signoff sim
-signoff/lane.toml lane --corner tt --schematic` and `signoff sim signoff/lane.toml slicer --corner tt
---schematic --samples 20` at acf3d7d, on the latch's first sizes (0.42 µm first-inverter nfets,
-1 µm second-inverter pfets and hold stacks), and its decision time from `signoff sim
-signoff/slicer.toml decision --schematic` at 6ad89b6.
+The trimmed offset is read as in the results table, at the second decision after start-up at the
+best of the search's code and its neighbours, and the running slicer's is larger and moves with the
+last decision (doc/blocks.md, slicer). The extracted row is the CI run at 6ad89b6. The schematic row
+comes from `signoff sim signoff/lane.toml lane --corner tt --schematic` and `signoff sim
+signoff/lane.toml slicer --corner tt --schematic --samples 20` at acf3d7d, on the latch's first
+sizes (0.42 µm first-inverter nfets, 1 µm second-inverter pfets and hold stacks), and its decision
+time from `signoff sim signoff/slicer.toml decision --schematic` at 6ad89b6.
 
 ![slicer layout](doc/plots/slicer_layout.png)
 

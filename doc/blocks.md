@@ -254,17 +254,24 @@ NAND stacks of 2 µm and two 1 µm cross pfets hold the state while clk is low, 
 snb = rnb = 1 turn every driving device off. Driven straight from sn and rn, a switching output
 loads its node with its Miller charge while the other does not. That gave a memory of the previous
 decision of 0.7 to 1.7 mV at tt with the first NAND latch, and through the inverters it is below
-0.4 mV at every corner (table below). The first inverter is pfet-heavy, so that it trips early on
-the falling node, and the second nfet-heavy, so that its output falls fast.
+0.4 mV one decision after start-up (table below). The first inverter is pfet-heavy, so that it
+trips early on the falling node, and the second nfet-heavy, so that its output falls fast.
+
+Once iref and the trim DAC's switched-off sinks have settled, as in use, the trim DAC leaves a
+memory of the last decision above 0.4 mV at every corner, largest at ss. The slicer bench reads the
+offset after trim at the second decision after start-up, at the best of the trim search's code and
+its two neighbours (Block benches). The running slicer's trimmed threshold is larger, with the
+larger steps of a settled iref (trim_dac, below), and it moves with the last decision.
 
 The output stage was a plain NAND SR latch until the drawn cell missed 450 ps at ss, −40 °C (458 ps;
 q's fall waited for qb to rise through the other NAND). The table gives the decision bench's clk
-to q for 5 mV on the extracted cell, and the memory, the shift of the threshold after a +50 mV
-decision against after a −50 mV one (a two-cycle bisection to 1 µV on the extracted cell, run once
-outside CI). "Old" is the NAND latch, on its bench's former load (an inverter on q and qb) and on
-the real load (des2to8's first flip-flop and 4.5 fF of route on q, qb unloaded).
+to q for 5 mV on the extracted cell, and the memory one decision after start-up, the shift of the
+threshold after a +50 mV decision against after a −50 mV one (a two-cycle bisection from start-up
+to 1 µV on the extracted cell, run once outside CI). "Old" is the NAND latch, on its bench's
+former load (an inverter on q and qb) and on the real load (des2to8's first flip-flop and 4.5 fF of
+route on q, qb unloaded).
 
-| Point | Old, former load (ps) | Old, real load (ps) | New, real load (ps) | Memory old (mV) | Memory new (mV) |
+| Point | Old, former load (ps) | Old, real load (ps) | New, real load (ps) | Memory old, one decision after start-up (mV) | Memory new, one decision after start-up (mV) |
 |---|---|---|---|---|---|
 | tt, 1.8 V, 25 °C | 317.4 | 309.9 | 258.9 | 0.13 | 0.14 |
 | ss, 1.71 V, 125 °C | 435.1 | 426.9 | 362.8 | 0.43 | 0.24 |

@@ -136,7 +136,7 @@ Signoff's own table of the slice's rows in the recorded run is quoted below as i
 | eye width at the slicer inputs, ss, 1.71 V, -40 C (transistors) | at least 0.45 | 0.93365 | UI | ss temp=-40 | 0.93365 | 0.93365 | met on the schematic |
 | largest gap between the model's and the lane's early and late margins, both slicers (model against transistors) | at most 30 | 8.377 | ps | ss | 3.952 | 8.377 | met on the schematic |
 
-The values at each corner are quoted from the same run in the next table. Each row names its source: the transistors with the extracted or the schematic slicer, schematics alone, the link model, or the logic's RTL. A row with mismatch samples gives their count, and their worst is in the table above. A blank cell is a corner at which the row was not run.
+The values at each corner are quoted from the same run in the next table. Each row names its source: the transistors with the extracted or the schematic slicer, schematics alone, the link model, or the logic's RTL. A row with mismatch samples gives their count, and their worst is in the table above. A blank cell is a corner at which the row was not run. The slicer bench reads the offset after trim at the second decision after start-up, as the smallest threshold among the trim search's code and its two neighbours. The running slicer's trimmed threshold is larger and moves with the last decision (doc/blocks.md, slicer).
 
 | Parameter | tt | ss | ff | ss, −40 °C | Unit | Source, bench |
 |---|---|---|---|---|---|---|

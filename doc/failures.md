@@ -198,6 +198,19 @@ Each first cut that did not work, with its cause and its fix, newest last within
   signoff/lane.toml model --corner ss` at 1b9237e), and the lane's modelled decision instants move
   later by as much. The aperture bench took some 114 s of wall time at tt against 25 s, and the
   clock bench 326.0 CPU s against 237.8.
+- doc/blocks.md stated the memory of the previous decision as below 0.4 mV at every corner, and the
+  README and the datasheet gave the slicer bench's offset after trim, both read as the slicer in
+  use. Both figures are taken one or two decisions after start-up, while iref and the floating
+  sources of the trim DAC's switched-off sinks still hold their start-up state. In use they settle
+  within some 15 cycles. A run of the extracted slicer settled as in use (clocked through rx_clkbuf
+  for some 10 ns before the first trial, with the odd slicer and des2to8 on the other phase, outside
+  CI and not committed) gave a memory of the last decision above 0.4 mV at every corner, largest at
+  ss. Cause: the trim DAC, because the memory fell below 0.4 mV with trim_dac taken off trp and trn.
+  With mismatch the same run gave trimmed thresholds larger than the bench's figure, still inside
+  the 12 mV of the offset row, and the code that the logic's near step keeps depends on noise and on
+  that memory. Fix: the statements are narrowed to start-up, and the settled memory and the larger
+  running threshold are stated (doc/blocks.md, slicer, with the README and the datasheet). No
+  circuit, bench or row changed, and no bench in CI reads the settled slicer.
 
 ## Flip-flop and deserialiser (spice/dffr.sp, spice/des2to8.sp)
 
