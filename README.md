@@ -41,7 +41,7 @@ the specified range. slicer_e's margins are read on clk_s's rise and slicer_o's 
 | Row (limit) | tt | ss | ff | ss cold | Source, bench |
 |---|---|---|---|---|---|
 | PRBS7 errors at 2 Gb/s over 5 mm, trained codes (0) | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | extracted slicer, lane |
-| Trained codes: trim_e / trim_o / delay | 33 / 33 / 61 | 33 / 33 / 36 | 34 / 34 / 62 | 33 / 33 / 24 | RTL on the model, lane |
+| Trained codes: trim_e / trim_o / delay | 33 / 33 / 61 | 33 / 33 / 35 | 34 / 34 / 62 | 33 / 33 / 23 | RTL on the model, lane |
 | Settled swing at the receiver pads (≥ 150 mVppd) | 205 | 197 | 212 | 200 | extracted slicer, lane |
 | Eye height at the slicer inputs (≥ 80 mV) | 209 | 210 | 206 | 211 | extracted slicer, lane |
 | Eye width at the slicer inputs (≥ 0.45 UI) | 0.945 | 0.930 | 0.954 | 0.934 | extracted slicer, lane |
@@ -89,10 +89,10 @@ training point printed, a slip counting every compared bit as an error. At RX 1.
 none (early margins 26.3 and 26.2 ps, aperture 37.0 ps). The slow corner's codes held at 1.89 V,
 −40 °C slip one bit early (movement −443 ps) and now read 127 errors, where the comparison had
 realigned to 0 (`signoff sim signoff/lane.toml lane_held --corner ss --at vdd=1.89 --at vdd_tx=1.89
---at temp=-40` at 85c9933, outside CI). The budget from the lanes' own snapshots
+--at temp=-40` at 85c9933, outside CI). The budget from the lanes' run folders
 (`python3 -m boathook.budget --run` on the lanes of the same CI run, doc/blocks.md) puts the
-typical corner's drift at +273 ps (RX 1.71 V, TX 1.89 V, −40 °C) and −212 ps (RX 1.89 V, TX 1.71 V,
-−40 °C) with 75 ps of supply-induced jitter, and the slow corner's at +217 and −485 ps. Its margins
+typical corner's drift at +277 ps (RX 1.71 V, TX 1.89 V, −40 °C) and −214 ps (RX 1.89 V, TX 1.71 V,
+−40 °C) with 76 ps of supply-induced jitter, and the slow corner's at +218 and −505 ps with 77 ps. Its margins
 in user mode come out negative at both corners (signoff/pending, clock-drift-margin). The logic
 goes through the stock OpenROAD flow for sky130hd at 2708 cells; its slow Liberty corner (1.60 V, 100 °C) is slower than the specified
 one on the worst paths' cells (`make liberty-corner`, doc/blocks.md), and its port budgets to ser8
@@ -179,13 +179,11 @@ The table below sets the extracted slicer against its schematic at tt.
 | extracted slicer | 259 | 5.67 | 0.88 | 59.4 | 33 / 33 / 60 | 208.9 | 0.945 | 4.54 |
 | schematic slicer | 200 | 7.35 | 1.27 | 66.4 | 32 / 32 / 62 | 208.4 | 0.945 | 4.43 |
 
-The trimmed offset is read as in the results table, at the second decision after start-up at the
-best of the search's code and its neighbours, and the running slicer's is larger and moves with the
-last decision (doc/blocks.md, slicer). The extracted row is the CI run at 6ad89b6. The schematic row
-comes from `signoff sim signoff/lane.toml lane --corner tt --schematic` and `signoff sim
-signoff/lane.toml slicer --corner tt --schematic --samples 20` at acf3d7d, on the latch's first
-sizes (0.42 µm first-inverter nfets, 1 µm second-inverter pfets and hold stacks), and its decision
-time from `signoff sim signoff/slicer.toml decision --schematic` at 6ad89b6.
+The trimmed offset is read as under the results table. The extracted row is the CI run at 6ad89b6.
+The schematic row comes from `signoff sim signoff/lane.toml lane --corner tt --schematic` and
+`signoff sim signoff/lane.toml slicer --corner tt --schematic --samples 20` at acf3d7d, on the
+latch's first sizes (0.42 µm first-inverter nfets, 1 µm second-inverter pfets and hold stacks), and
+its decision time from `signoff sim signoff/slicer.toml decision --schematic` at 6ad89b6.
 
 ![slicer layout](doc/plots/slicer_layout.png)
 
@@ -242,15 +240,16 @@ uses in its own folder, and nothing is kept between benches or runs.
 | dffr | 8 to 12 s a point (`signoff sim`, at f2bd9b8) | 4 |
 | clkamp, clkamp_dcd | about 15 s, about 10 s a seed | 1, 20 |
 
-`make test` took 69.6 minutes and 383.3 CPU minutes on 8 cores on a clean clone (`.ci/run` at
-commit 114a2d3, both configurations): the lane's rows 50 minutes, its faults 16. It took 67.3
-minutes and 387.2 CPU minutes at 9ac447b, before the slicer's benches ran twenty cycles through
-rx_clkbuf and the ckb_skew bench its 20 seeds, and 54.5
-minutes and 277.7 CPU minutes at 3b5c012, with the block benches measured once a corner and shared
-by the lane, the held lanes and the model; that sharing is removed, because benches share no
-results, and each of those five runs now pays its own 6 to 7 CPU minutes of block benches. ser8's
-runs at the transmitting die's points add about 1.2 CPU minutes to each drift, and the decision
-and dffr rows a few seconds a point. `.ci/run` prints its wall and CPU time.
+`make test` took 39.9 minutes and 208.0 CPU minutes on 8 cores on a clean clone (`.ci/run` at commit
+b889bab, both configurations): the lane's rows 29 minutes, its faults 9. The same benches took 69.6
+minutes and 383.3 CPU minutes at 114a2d3 (rows 50 minutes, faults 16). It took 67.3 minutes and
+387.2 CPU minutes at 9ac447b, before the slicer's benches ran twenty cycles through rx_clkbuf and
+the ckb_skew bench its 20 seeds, and 54.5 minutes and 277.7 CPU minutes at 3b5c012, with the block
+benches measured once a corner and shared by the lane, the held lanes and the model; that sharing is
+removed, because benches share no results, and each of those five runs now pays its own 6 to 7 CPU
+minutes of block benches. ser8's runs at the transmitting die's points add about 1.2 CPU minutes to
+each drift, and the decision and dffr rows a few seconds a point. `.ci/run` prints its wall and CPU
+time.
 
 ## Layout of the repository
 

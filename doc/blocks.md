@@ -258,10 +258,10 @@ decision of 0.7 to 1.7 mV at tt with the first NAND latch, and through the inver
 trips early on the falling node, and the second nfet-heavy, so that its output falls fast.
 
 Once iref and the trim DAC's switched-off sinks have settled, as in use, the trim DAC leaves a
-memory of the last decision above 0.4 mV at every corner, largest at ss. The slicer bench reads the
-offset after trim at the second decision after start-up, at the best of the trim search's code and
-its two neighbours (Block benches). The running slicer's trimmed threshold is larger, with the
-larger steps of a settled iref (trim_dac, below), and it moves with the last decision.
+memory of the last decision above 0.4 mV at every corner, largest at ss. The slicer bench's offset
+after trim is read at the second decision after start-up (Block benches). The running slicer's
+trimmed threshold is larger, with the larger steps of a settled iref (trim_dac, below), and it moves
+with the last decision.
 
 The output stage was a plain NAND SR latch until the drawn cell missed 450 ps at ss, −40 °C (458 ps;
 q's fall waited for qb to rise through the other NAND). The table gives the decision bench's clk

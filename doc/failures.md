@@ -299,7 +299,7 @@ Each first cut that did not work, with its cause and its fix, newest last within
   the previous code's; an idle exit, which restarts the clock at the trained code, is not covered
   by it (review Q2).
 
-- slicer_t's offset line (tline, not in the product; 87020a1): two inverting stages from ckd with
+- slicer_t's offset line (tline, not in the product; 87020a1, a commit that did not land): two inverting stages from ckd with
   switched MOS capacitors on both nodes, 5 bits, regular-Vt devices. Its delay bench
   (`signoff sim signoff/lane.toml tline --corner ss|ff` at 87020a1) put slicer_t's instant at
   -42.9 to +74.4 ps from clk_s's rise at ss (largest step 5.86 ps, monotonic, longest delay
@@ -427,6 +427,13 @@ Each first cut that did not work, with its cause and its fix, newest last within
 - The first run of the crossings' generated configuration errored on every row at ff, 1.71 V,
   125 °C: the crossing moved vdd_tx with vdd, and signoff refuses to move a parameter that a deck
   never reads. Fix: a crossing leaves vdd_tx at its corner's value.
+- The README named the clean CI run at 114a2d3 for its results, but its trained delay codes at ss
+  and ss, −40 °C (36 and 24) and the budget's drift (+273 and −212 ps at tt, +217 and −485 ps at
+  ss, 75 ps of jitter) were left from an earlier run, while the record and signoff/pending held 35,
+  23, +277, −214, +218, −505 and 76 to 77 ps. Cause: the README is written by hand and only part of
+  it was brought up to that run. Fix: the README takes the record's codes and the pending row's
+  budget, which `python3 -m boathook.budget --run` gave again on the lanes of the clean CI run at
+  b889bab.
 
 ## Tests (tests/)
 
